@@ -1,0 +1,137 @@
+# ------------------------------------------------------------------------------
+# tuning.py  oscillator sweeps and the band search rule
+# ------------------------------------------------------------------------------
+import math
+
+import numpy as np
+
+from orplex import bench, measure, spice
+
+SETTLE = 25e-9
+WINDOW = 60e-9
+EDGE = 50e-12
+BANDS = 8
+COUNT_CYCLES = 32
+
+
+def _pwl(points):
+    return "PWL(" + " ".join(f"{time:.6g} {value:.6g}" for time, value in points) + ")"
+
+
+def _steps(values, window):
+    """PWL points holding each value for one window, with EDGE-long transitions."""
+    points = [(0.0, values[0])]
+    for index in range(1, len(values)):
+        start = index * window
+        points += [(start, values[index - 1]), (start + EDGE, values[index])]
+    return points
+
+
+def sweep_deck(corner, windows, p_code=4, maxstep=15e-12):
+    """Oscillator, buffers and divider stepping through (band, vctrl) windows."""
+    vdd = corner.vdd
+    bands = [band for band, _ in windows]
+    levels = [level for _, level in windows]
+    stop = len(windows) * WINDOW
+    lines = [
+        "* orplex oscillator tuning sweep",
+        corner.includes(),
+        f".include {spice.stdcell_netlist()}",
+        ".option method=trap",
+        f"vdd vdd 0 {vdd}",
+        bench.logic_source("en", "en", 1, vdd),
+        bench.code_sources("p", p_code, 3, vdd),
+    ]
+    for bit in range(3):
+        bit_levels = [vdd * ((band >> bit) & 1) for band in bands]
+        lines.append(f"vband{bit} band{bit} 0 {_pwl(_steps(bit_levels, WINDOW))}")
+
+    # vctrl from a stepped source through a filter-sized rppd
+    lines += [
+        f"vctrl_source vctrl_source 0 {_pwl(_steps(levels, WINDOW))}",
+        "xrs vctrl_source vctrl 0 rppd w=1u l=40u",
+        "xw_vctrl vctrl 0 cparasitic c=10f",
+        "xosc en vctrl band2 band1 band0 p2 p1 p0 ph0 ph90 ph180 ph270 fb ibias vmid vdd 0 orplex_osc",
+        "xibias ibias ibias 0 0 sg13_lv_nmos w=2u l=1u",
+        bench.phase_loads(),
+        "xfb_load fb_b fb vdd 0 sg13g2_inv_1",
+        f".tran {maxstep:.3g} {stop:.6g} 0 {maxstep:.3g}",
+        ".control",
+        "save v(ph0) v(fb)",
+        "run",
+        "wrdata sweep.txt v(ph0) v(fb)",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def frequencies(time, ph0, vdd, count):
+    """Output frequency in each window, from its last WINDOW - SETTLE."""
+    result = []
+    for index in range(count):
+        start = index * WINDOW + SETTLE
+        stop = (index + 1) * WINDOW
+        result.append(measure.frequency(time, ph0, vdd / 2, start, stop))
+    return result
+
+
+def run_sweep(corner, windows, folder, name="sweep"):
+    deck = sweep_deck(corner, windows)
+    spice.run(deck, folder, name)
+    time, (ph0, _fb) = spice.read_wrdata(folder / "sweep.txt", 2)
+    return frequencies(time, ph0, corner.vdd, len(windows))
+
+
+# ------------------------------------------------------------------------------
+# band search rule
+# ------------------------------------------------------------------------------
+def search_count(frequency, n_divide, reference=bench.REFERENCE_HZ, cycles=COUNT_CYCLES):
+    """fb edges counted in `cycles` reference cycles."""
+    if not (frequency > 0 and math.isfinite(frequency)):
+        raise measure.MeasurementError(f"no frequency to count: {frequency}")
+    return int(math.floor(frequency / n_divide / reference * cycles))
+
+
+def search_band(counts, target=COUNT_CYCLES):
+    """Three binary steps from band 4, then the nearer of the band and its upper neighbour.
+
+    counts[band] is the fb count of that band at vmid; a higher band runs faster.
+    """
+    if len(counts) != BANDS:
+        raise measure.MeasurementError(f"{len(counts)} band counts; {BANDS} are needed")
+    band = 0
+    for bit in (2, 1, 0):
+        trial = band | (1 << bit)
+        if counts[trial] <= target:
+            band = trial
+    if band < BANDS - 1 and abs(counts[band + 1] - target) < abs(counts[band] - target):
+        band += 1
+    return band
+
+
+def lock_vctrl(levels, frequencies_hz, target):
+    """vctrl at which the band reaches target, by interpolation of a monotonic curve."""
+    levels = np.asarray(levels, float)
+    values = np.asarray(frequencies_hz, float)
+    if levels.size < 2 or levels.shape != values.shape or np.any(np.diff(levels) <= 0):
+        raise measure.MeasurementError("tuning curve needs two or more increasing levels")
+    if np.any(np.diff(values) <= 0):
+        raise measure.MeasurementError("tuning curve is not monotonic")
+    if not values[0] <= target <= values[-1]:
+        raise measure.MeasurementError(
+            f"target {target / 1e6:.1f} MHz lies outside {values[0] / 1e6:.1f} to {values[-1] / 1e6:.1f} MHz")
+    return float(np.interp(target, values, levels))
+
+
+def overlap_pct(low_band, high_band):
+    """Overlap of two adjacent bands over the window, as a share of the lower band's span.
+
+    Each band is (frequency at VDD/4, frequency at 3VDD/4).
+    """
+    low_bottom, low_top = low_band
+    high_bottom, _ = high_band
+    span = low_top - low_bottom
+    if not span > 0:
+        raise measure.MeasurementError("band has no span over the window")
+    return 100.0 * (low_top - high_bottom) / span

@@ -1,0 +1,71 @@
+# ------------------------------------------------------------------------------
+# test_bench.py  bench environment and waveform files
+# ------------------------------------------------------------------------------
+import numpy as np
+import pytest
+
+from orplex import bench, spice
+
+
+def environment(folder):
+    header = folder / "header.spice"
+    netlist = folder / "cells.spice"
+    header.write_text("* header\n")
+    netlist.write_text("* cells\n")
+    return {"SIGNOFF_HEADER": str(header), "SIGNOFF_NETLIST": str(netlist), "SIGNOFF_DIR": str(folder),
+            "SIGNOFF_VDD": "1.14", "SIGNOFF_CORNER": "ss", "SIGNOFF_TEMP": "-40"}
+
+
+def test_corner_is_read(tmp_path):
+    corner = bench.Corner(environment(tmp_path))
+    assert corner.vdd == pytest.approx(1.14)
+    assert corner.temp == pytest.approx(-40)
+    assert str(tmp_path / "cells.spice") in corner.includes()
+
+
+@pytest.mark.parametrize("key", ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD", "SIGNOFF_DIR"])
+def test_missing_environment_fails(tmp_path, key):
+    values = environment(tmp_path)
+    del values[key]
+    with pytest.raises(bench.BenchError):
+        bench.Corner(values)
+
+
+def test_missing_netlist_file_fails(tmp_path):
+    values = environment(tmp_path)
+    (tmp_path / "cells.spice").unlink()
+    with pytest.raises(bench.BenchError):
+        bench.Corner(values)
+
+
+def test_garbled_supply_fails(tmp_path):
+    values = environment(tmp_path)
+    values["SIGNOFF_VDD"] = "1.2V"
+    with pytest.raises(bench.BenchError):
+        bench.Corner(values)
+
+
+def test_code_sources_are_most_significant_first():
+    lines = bench.code_sources("band", 6, 3, 1.2).splitlines()
+    assert lines == ["vband2 band2 0 1.2", "vband1 band1 0 1.2", "vband0 band0 0 0"]
+
+
+def test_wrdata_is_read(tmp_path):
+    path = tmp_path / "data.txt"
+    path.write_text(" 0.0 1.0 0.0 5.0\n 1e-9 2.0 1e-9 6.0\n")
+    time, (first, second) = spice.read_wrdata(path, 2)
+    assert np.allclose(time, [0.0, 1e-9])
+    assert np.allclose(first, [1.0, 2.0]) and np.allclose(second, [5.0, 6.0])
+
+
+@pytest.mark.parametrize("text", ["", " 0.0 1.0 0.0\n", " 0.0 1.0 0.0 x\n"])
+def test_garbled_wrdata_fails(tmp_path, text):
+    path = tmp_path / "data.txt"
+    path.write_text(text)
+    with pytest.raises((spice.SimulationError, ValueError)):
+        spice.read_wrdata(path, 2)
+
+
+def test_missing_wrdata_fails(tmp_path):
+    with pytest.raises(spice.SimulationError):
+        spice.read_wrdata(tmp_path / "absent.txt", 2)

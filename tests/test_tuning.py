@@ -1,0 +1,86 @@
+# ------------------------------------------------------------------------------
+# test_tuning.py  band search rule and tuning-curve arithmetic
+# ------------------------------------------------------------------------------
+import pytest
+
+from orplex import tuning
+from orplex.measure import MeasurementError
+
+
+# search rule
+
+def test_search_ends_below_and_keeps_the_nearer():
+    assert tuning.search_band([20, 23, 26, 29, 33, 38, 44, 50]) == 4
+    assert tuning.search_band([20, 23, 26, 31, 35, 38, 44, 50]) == 3
+
+
+def test_search_takes_the_upper_neighbour_at_the_top():
+    # a binary search alone stops at band 6 here and pins the loop
+    assert tuning.search_band([12, 14, 16, 18, 21, 24, 27, 33]) == 7
+
+
+def test_search_at_the_ends():
+    assert tuning.search_band([40] * 8) == 0
+    assert tuning.search_band([10, 12, 14, 16, 18, 20, 22, 24]) == 7
+
+
+def test_search_is_not_reversed():
+    counts = [10, 14, 18, 22, 26, 30, 32, 40]
+    assert tuning.search_band(counts) == 6
+    assert tuning.search_band(counts[::-1]) != 6
+
+
+def test_search_needs_every_band():
+    with pytest.raises(MeasurementError):
+        tuning.search_band([30, 31, 32])
+
+
+def test_count_of_a_known_frequency():
+    assert tuning.search_count(600e6, 12) == 32
+    assert tuning.search_count(590e6, 12) == 31
+    assert tuning.search_count(1200e6, 12) == 64
+    with pytest.raises(MeasurementError):
+        tuning.search_count(0.0, 12)
+    with pytest.raises(MeasurementError):
+        tuning.search_count(float("nan"), 12)
+
+
+# lock point and overlap
+
+def test_lock_vctrl_interpolates():
+    assert tuning.lock_vctrl([0.3, 0.6, 0.9], [400e6, 500e6, 700e6], 600e6) == pytest.approx(0.75)
+    assert tuning.lock_vctrl([0.3, 0.6, 0.9], [400e6, 500e6, 700e6], 450e6) == pytest.approx(0.45)
+
+
+def test_lock_vctrl_outside_the_band_fails():
+    with pytest.raises(MeasurementError):
+        tuning.lock_vctrl([0.3, 0.6, 0.9], [400e6, 500e6, 700e6], 800e6)
+
+
+def test_lock_vctrl_refuses_a_falling_curve():
+    with pytest.raises(MeasurementError):
+        tuning.lock_vctrl([0.3, 0.6, 0.9], [700e6, 500e6, 400e6], 600e6)
+    with pytest.raises(MeasurementError):
+        tuning.lock_vctrl([0.3], [400e6], 400e6)
+
+
+def test_overlap_of_known_bands():
+    assert tuning.overlap_pct((400e6, 600e6), (560e6, 800e6)) == pytest.approx(20.0)
+    assert tuning.overlap_pct((400e6, 600e6), (620e6, 800e6)) == pytest.approx(-10.0)
+
+
+def test_overlap_is_taken_on_the_lower_band():
+    assert tuning.overlap_pct((400e6, 500e6), (480e6, 900e6)) == pytest.approx(20.0)
+    assert tuning.overlap_pct((480e6, 900e6), (400e6, 500e6)) != pytest.approx(20.0)
+
+
+def test_overlap_of_a_flat_band_fails():
+    with pytest.raises(MeasurementError):
+        tuning.overlap_pct((500e6, 500e6), (480e6, 900e6))
+
+
+def test_pwl_steps_hold_each_value():
+    points = tuning._steps([0.0, 1.0, 0.5], 10e-9)
+    assert points[0] == (0.0, 0.0)
+    assert (10e-9, 0.0) in points and (10e-9 + tuning.EDGE, 1.0) in points
+    assert points[-1] == (20e-9 + tuning.EDGE, 0.5)
