@@ -69,3 +69,15 @@ def test_garbled_wrdata_fails(tmp_path, text):
 def test_missing_wrdata_fails(tmp_path):
     with pytest.raises(spice.SimulationError):
         spice.read_wrdata(tmp_path / "absent.txt", 2)
+
+
+def test_every_run_takes_one_thread(monkeypatch, tmp_path):
+    (tmp_path / "ihp-sg13g2").mkdir()
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    assert "set num_threads=1" in spice.spiceinit().splitlines()
+
+
+def test_missing_kit_fails(monkeypatch, tmp_path):
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "nokit"))
+    with pytest.raises(spice.SimulationError):
+        spice.spiceinit()
