@@ -19,40 +19,49 @@ PUMP_CODE = 4
 STEPS_PER_CYCLE = 50
 PRE_RUN = 80e-9
 LEVELS = (0.0, 0.25, 0.5, 0.75, 1.0)
+LF_NODE = "zero"
 
 
 # ==============================================================================
 # Oscillator at this corner
 # ==============================================================================
 def pick_band(corner, folder):
-    """The band that the search rule picks from this corner's measured tuning."""
-    windows = [(band, corner.vdd / 2) for band in range(tuning.BANDS)]
-    values = tuning.run_sweep(corner, windows, folder / "search", "search")
-    counts = [tuning.search_count(value, bench.N_TARGET) for value in values]
-    band = tuning.search_band(counts)
-    for index, (value, count) in enumerate(zip(values, counts)):
-        print(f"search: band {index} at vmid {value / 1e6:.1f} MHz, count {count}")
+    """The band that the search rule picks from this corner's measured tuning at vmid."""
+    counts = {}
+
+    def count(band):
+        if band not in counts:
+            value = tuning.run_sweep(corner, [(band, corner.vdd / 2)], folder / f"search{band}", "search")[0]
+            counts[band] = tuning.search_count(value, bench.N_TARGET)
+            print(f"search: band {band} at vmid {value / 1e6:.1f} MHz, count {counts[band]}")
+        return counts[band]
+
+    band = tuning.search_band(count)
     print(f"search: band {band} picked by the search rule (binary steps from band 4, "
           "then the nearer of the band and its upper neighbour)")
     return band
 
 
-def find_lock_vctrl(corner, band, folder):
+def find_lock_vctrl(corner, band, folder, steps=2):
+    """vctrl at which the picked band runs at the target, by regula falsi on measured points."""
     levels = [share * corner.vdd for share in LEVELS]
     values = tuning.run_sweep(corner, [(band, level) for level in levels], folder / "curve", "curve")
     print("tuning: band %d: %s" % (band, ", ".join(
         f"{value / 1e6:.1f} MHz at {level:.3f} V" for level, value in zip(levels, values))))
-    estimate = tuning.lock_vctrl(levels, values, bench.TARGET_HZ)
-
-    # one refinement step on the local slope
-    check = tuning.run_sweep(corner, [(band, estimate)], folder / "refine", "refine")[0]
-    below = max(i for i, level in enumerate(levels) if level <= estimate)
-    above = min(below + 1, len(levels) - 1)
-    slope = (values[above] - values[below]) / (levels[above] - levels[below])
-    refined = estimate + (bench.TARGET_HZ - check) / slope
-    print(f"tuning: {check / 1e6:.1f} MHz at {estimate:.4f} V; lock vctrl {refined:.4f} V, "
-          f"Kvco {slope / 1e6:.0f} MHz/V")
-    return refined
+    points = sorted(zip(levels, values))
+    estimate = tuning.lock_vctrl(*zip(*points), bench.TARGET_HZ)
+    for step in range(steps):
+        value = tuning.run_sweep(corner, [(band, estimate)], folder / f"refine{step}", "refine")[0]
+        print(f"tuning: {value / 1e6:.1f} MHz at {estimate:.4f} V")
+        trial = sorted(points + [(estimate, value)])
+        try:
+            estimate = tuning.lock_vctrl(*zip(*trial), bench.TARGET_HZ)
+        except measure.MeasurementError:
+            # run-to-run spread larger than the step: keep the last estimate
+            break
+        points = trial
+    print(f"tuning: lock vctrl {estimate:.4f} V")
+    return estimate
 
 
 # ==============================================================================
@@ -90,8 +99,10 @@ def loop_deck(corner, band, vctrl_start, reference_delay, stop):
         bench.phase_loads(),
         "xfb_load fb_b fb vdd 0 sg13g2_inv_1",
 
-        # preset filter state
+        # preset filter, ring and PFD state
         f".ic v(vctrl)={vctrl_start:.5f} v(xcore.xlf.{LF_NODE})={vctrl_start:.5f}",
+        tuning.ring_preset("xcore.xosc", vdd),
+        f".ic v(xcore.xpfd.upn)={vdd} v(xcore.xpfd.dnn)={vdd}",
         f".tran {maxstep:.3g} {stop:.6g} 0 {maxstep:.3g}",
         ".control",
         "save v(ref) v(fb) v(vctrl) i(vdd)",
@@ -101,9 +112,6 @@ def loop_deck(corner, band, vctrl_start, reference_delay, stop):
         ".end",
     ]
     return "\n".join(lines) + "\n"
-
-
-LF_NODE = "c1_top"
 
 
 def first_feedback_edge(corner, band, vctrl_start, folder):

@@ -13,7 +13,7 @@ import numpy as np
 # bench/ is no package, so the tree's root goes on the path for orplex
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
-from orplex import spice  # noqa: E402
+from orplex import measure, spice  # noqa: E402
 
 DECK = ROOT / "bench" / "loop_behavioural.sp"
 FOLDER = ROOT / "build" / "behavioural"
@@ -50,24 +50,13 @@ def deck_values(deck):
 
 # edges and phase error
 
-def rising(time, values, threshold):
-    below = values < threshold
-    index = np.nonzero(below[:-1] & ~below[1:])[0]
-    fraction = (threshold - values[index]) / (values[index + 1] - values[index])
-    return time[index] + fraction * (time[index + 1] - time[index])
-
-
 def phase_error(time, reference, feedback, threshold):
     """Each reference edge against its nearest feedback edge (t_fb - t_ref)."""
-    edges_ref = rising(time, reference, threshold)
-    edges_fb = rising(time, feedback, threshold)
+    edges_ref = measure.crossings(time, reference, threshold, "rise")
+    edges_fb = measure.crossings(time, feedback, threshold, "rise")
     if len(edges_ref) < 2 * LAST_CYCLES or len(edges_fb) < 2:
         raise spice.SimulationError("too few edges at the PFD inputs")
-    after = np.clip(np.searchsorted(edges_fb, edges_ref), 1, len(edges_fb) - 1)
-    before = after - 1
-    nearest = np.where(np.abs(edges_fb[after] - edges_ref) < np.abs(edges_fb[before] - edges_ref),
-                       after, before)
-    return edges_ref, edges_fb[nearest] - edges_ref
+    return edges_ref, measure.phase_errors(edges_ref, edges_fb)
 
 
 def settling_time(edges, error):
@@ -135,7 +124,6 @@ def main():
 
     spice.run(deck, FOLDER, NAME)
     time, (reference, feedback, vctrl) = spice.read_wrdata(FOLDER / f"{NAME}.dat", 3)
-    time, reference, feedback, vctrl = map(np.asarray, (time, reference, feedback, vctrl))
 
     edges, error = phase_error(time, reference, feedback, values["vhigh"] / 2)
     delay = 0.5 / values["fref"]

@@ -7,8 +7,8 @@ import numpy as np
 
 from orplex import bench, measure, spice
 
-SETTLE = 25e-9
-WINDOW = 60e-9
+SETTLE = 15e-9
+WINDOW = 40e-9
 EDGE = 50e-12
 BANDS = 8
 COUNT_CYCLES = 32
@@ -27,7 +27,7 @@ def _steps(values, window):
     return points
 
 
-def sweep_deck(corner, windows, p_code=4, maxstep=15e-12):
+def sweep_deck(corner, windows, p_code=4, maxstep=16e-12):
     """Oscillator, buffers and divider stepping through (band, vctrl) windows."""
     vdd = corner.vdd
     bands = [band for band, _ in windows]
@@ -55,6 +55,7 @@ def sweep_deck(corner, windows, p_code=4, maxstep=15e-12):
         "xibias ibias ibias 0 0 sg13_lv_nmos w=2u l=1u",
         bench.phase_loads(),
         "xfb_load fb_b fb vdd 0 sg13g2_inv_1",
+        ring_preset("xosc", vdd),
         f".tran {maxstep:.3g} {stop:.6g} 0 {maxstep:.3g}",
         ".control",
         "save v(ph0) v(fb)",
@@ -64,6 +65,17 @@ def sweep_deck(corner, windows, p_code=4, maxstep=15e-12):
         ".end",
     ]
     return "\n".join(lines) + "\n"
+
+
+def ring_preset(instance, vdd):
+    """Ring nodes preset one eighth of a cycle after n0 rises.
+
+    The ring's exactly symmetric operating point is metastable and a noiseless run can sit there,
+    so oscillator benches start from a state on the cycle (ring start-up from the symmetric presets
+    is the ring bench's job).
+    """
+    levels = {"n0": vdd, "n1": vdd, "n2": 0, "n3": 0}
+    return ".ic " + " ".join(f"v({instance}.{node})={level}" for node, level in levels.items())
 
 
 def frequencies(time, ph0, vdd, count):
@@ -93,19 +105,18 @@ def search_count(frequency, n_divide, reference=bench.REFERENCE_HZ, cycles=COUNT
     return int(math.floor(frequency / n_divide / reference * cycles))
 
 
-def search_band(counts, target=COUNT_CYCLES):
+def search_band(count, target=COUNT_CYCLES):
     """Three binary steps from band 4, then the nearer of the band and its upper neighbour.
 
-    counts[band] is the fb count of that band at vmid; a higher band runs faster.
+    count(band) gives the fb count of a band at vmid; a higher band runs faster. Only the bands
+    that the logic would visit are asked for.
     """
-    if len(counts) != BANDS:
-        raise measure.MeasurementError(f"{len(counts)} band counts; {BANDS} are needed")
     band = 0
     for bit in (2, 1, 0):
         trial = band | (1 << bit)
-        if counts[trial] <= target:
+        if count(trial) <= target:
             band = trial
-    if band < BANDS - 1 and abs(counts[band + 1] - target) < abs(counts[band] - target):
+    if band < BANDS - 1 and abs(count(band + 1) - target) < abs(count(band) - target):
         band += 1
     return band
 

@@ -1,3 +1,87 @@
-.subckt orplex_v2i a b
-R1 a b 1k
+* ------------------------------------------------------------------------------
+* orplex_v2i.spice  control voltage to ring starving bias
+* ------------------------------------------------------------------------------
+
+.subckt orplex_v2i en vctrl vbp vbn ibias vmid vdd vss
+
+* ------------------------------------------------------------------------------
+* enable
+* ------------------------------------------------------------------------------
+XEP  enb en vdd vdd   sg13_lv_pmos w=1u l=0.13u      ; logic inverter
+XEN  enb en vss vss   sg13_lv_nmos w=0.5u l=0.13u    ; logic inverter
+XE1  pb en vdd vdd    sg13_lv_pmos w=0.5u l=0.13u    ; parks the reference off
+XE2  nb enb vss vss   sg13_lv_nmos w=0.5u l=0.13u    ; parks the reference off
+XE3  nf enb vss vss   sg13_lv_nmos w=0.5u l=0.13u    ; drains the floor filter at once
+XE4  ge en vss vss    sg13_lv_nmos w=4u l=0.13u      ; transconductor foot, 60 Ohm against 3 kOhm
+XE5  vbi en vdd vdd   sg13_lv_pmos w=1u l=0.13u      ; holds the sum node off
+XE6  vbn enb vss vss  sg13_lv_nmos w=1u l=0.13u      ; vbn to vss stops the ring
+XE7  vbp en vdd vdd   sg13_lv_pmos w=1u l=0.13u      ; vbp to vdd stops the ring
+
+* ------------------------------------------------------------------------------
+* constant-gm reference, 10 uA
+* ------------------------------------------------------------------------------
+XBP1 nb pb vdd vdd    sg13_lv_pmos w=4u l=2u         ; long mirror for matching
+XBP2 pb pb vdd vdd    sg13_lv_pmos w=4u l=2u         ; long mirror for matching
+XBN1 nb nb vss vss    sg13_lv_nmos w=2u l=2u         ; unit device of the beta multiplier
+XBN2 pb nb rb vss     sg13_lv_nmos w=8u l=2u ng=4    ; K = 4 against XBN1
+XRB  rb vss vss       rppd         w=0.5u l=24u b=0  ; 12.7 kOhm sets 10 uA at tt
+
+* start-up
+* XS1 pulls pb low while nb sits at vss, and XS2 releases it once the loop conducts.
+XS1  pb st vss vss    sg13_lv_nmos w=0.5u l=0.5u     ; kick into the PMOS gate
+XS2  st nb vss vss    sg13_lv_nmos w=1u l=0.5u       ; strong against XS3 when running
+XS3  st nb sx vdd     sg13_lv_pmos w=0.5u l=4u       ; weak pull-up, sub-uA when running
+XS4  sx enb vdd vdd   sg13_lv_pmos w=0.5u l=0.13u    ; no start-up current when disabled
+XS5  st enb vss vss   sg13_lv_nmos w=0.5u l=0.13u    ; holds the kick off when disabled
+
+* charge pump bias
+XOB  ibias pb vdd vdd sg13_lv_pmos w=4u l=2u         ; copy of XBP2, 10 uA out
+
+* ------------------------------------------------------------------------------
+* floor current, filtered
+* ------------------------------------------------------------------------------
+* The RC sits on the floor mirror gate only, outside the vctrl path, so it adds no
+* pole to the loop. The 0.1 us time constant settles well inside the bias phase.
+XRF  nb nf vss        rppd         w=0.5u l=190u b=0 ; 100 kOhm filter resistor
+XCF  vss nf vss vss   sg13_lv_nmos w=10u l=10u ng=2  ; about 1 pF gate capacitor
+XNF  vbi nf vss vss   sg13_lv_nmos w=3.6u l=2u ng=2  ; 1.8x XBN1, 18 uA floor
+
+* ------------------------------------------------------------------------------
+* transconductor
+* ------------------------------------------------------------------------------
+XNG  vbi vctrl sg vss sg13_lv_nmos w=8u l=1u ng=2    ; long for flicker noise, Vgs near Vt
+XRG  sg ge vss        rppd         w=1u l=12u b=0    ; 3.2 kOhm degeneration sets Kvco
+
+* ------------------------------------------------------------------------------
+* sum branch and starving bias
+* ------------------------------------------------------------------------------
+* Floor and transconductor currents add in the vbi diode. vbn and vbp are both
+* copied from that one branch, so the P and N starving currents keep their ratio.
+XRPI vdd pi vss       rppd         w=2u l=2u b=0     ; degeneration
+XPI  vbi vbi pi vdd   sg13_lv_pmos w=24u l=1u ng=4   ; wide for headroom under XNG
+XRPN vdd pn vss       rppd         w=2u l=2u b=0     ; degeneration, matches XRPI
+XPN  vbn vbi pn vdd   sg13_lv_pmos w=24u l=1u ng=4   ; 1:1 copy of the sum
+XND  vbn vbn nd vss   sg13_lv_nmos w=4u l=1u         ; vbn diode, L of the ring sources
+XRND nd vss vss       rppd         w=0.5u l=2u b=0   ; degeneration
+XNP  vbp vbn np vss   sg13_lv_nmos w=8u l=1u ng=2    ; 2x copy into the vbp diode
+XRNP np vss vss       rppd         w=1u l=2u b=0     ; degeneration, half of XRND
+XPD  vbp vbp pd vdd   sg13_lv_pmos w=6u l=1u         ; vbp diode, finger of the ring sources
+XRPD vdd pd vss       rppd         w=1u l=2u b=0     ; degeneration, 12x the ring resistor
+
+* ------------------------------------------------------------------------------
+* vmid divider
+* ------------------------------------------------------------------------------
+XRM1 vdd vmid vss     rppd         w=0.5u l=55u b=0  ; 29 kOhm, 15 kOhm source with XRM2
+XRM2 vmid vss vss     rppd         w=0.5u l=55u b=0  ; matches XRM1
+
+* ------------------------------------------------------------------------------
+* wire estimates
+* ------------------------------------------------------------------------------
+XWBI vbi vss          cparasitic   c=5f              ; wire estimate, sum node
+XWBP vbp vss          cparasitic   c=10f             ; wire estimate, vbp leaves the block
+XWBN vbn vss          cparasitic   c=10f             ; wire estimate, vbn leaves the block
+XWIB ibias vss        cparasitic   c=10f             ; wire estimate, to the charge pump
+XWVM vmid vss         cparasitic   c=10f             ; wire estimate, to the charge pump
+XWNF nf vss           cparasitic   c=2f              ; wire estimate, local
+
 .ends orplex_v2i

@@ -9,30 +9,43 @@ from orplex.measure import MeasurementError
 
 # search rule
 
+def search(counts):
+    return tuning.search_band(counts.__getitem__)
+
+
 def test_search_ends_below_and_keeps_the_nearer():
-    assert tuning.search_band([20, 23, 26, 29, 33, 38, 44, 50]) == 4
-    assert tuning.search_band([20, 23, 26, 31, 35, 38, 44, 50]) == 3
+    assert search([20, 23, 26, 29, 33, 38, 44, 50]) == 4
+    assert search([20, 23, 26, 31, 35, 38, 44, 50]) == 3
 
 
 def test_search_takes_the_upper_neighbour_at_the_top():
     # a binary search alone stops at band 6 here and pins the loop
-    assert tuning.search_band([12, 14, 16, 18, 21, 24, 27, 33]) == 7
+    assert search([12, 14, 16, 18, 21, 24, 27, 33]) == 7
 
 
 def test_search_at_the_ends():
-    assert tuning.search_band([40] * 8) == 0
-    assert tuning.search_band([10, 12, 14, 16, 18, 20, 22, 24]) == 7
+    assert search([40] * 8) == 0
+    assert search([10, 12, 14, 16, 18, 20, 22, 24]) == 7
 
 
 def test_search_is_not_reversed():
     counts = [10, 14, 18, 22, 26, 30, 32, 40]
-    assert tuning.search_band(counts) == 6
-    assert tuning.search_band(counts[::-1]) != 6
+    assert search(counts) == 6
+    assert search(counts[::-1]) != 6
 
 
-def test_search_needs_every_band():
+def test_search_visits_only_the_logic_s_bands():
+    visited = []
+    counts = [20, 23, 26, 29, 33, 38, 44, 50]
+    tuning.search_band(lambda band: visited.append(band) or counts[band])
+    assert visited[:3] == [4, 2, 3] and set(visited) <= {2, 3, 4}
+
+
+def test_search_with_a_failed_count_fails():
+    def count(band):
+        raise MeasurementError("no edges")
     with pytest.raises(MeasurementError):
-        tuning.search_band([30, 31, 32])
+        tuning.search_band(count)
 
 
 def test_count_of_a_known_frequency():

@@ -1,0 +1,139 @@
+=====================
+Orplex design notes
+=====================
+
+Each note records a failure met while the first transistor loop was built, with its cause and its fix. Figures come from the schematic with estimated wire loads unless a note says otherwise. Block figures were measured with each block's own development testbench, which is not committed. Notes marked open are on the pending list.
+
+1. Behavioural loop
+===================
+
+1.1 First fb edge read as an edge at time zero
+----------------------------------------------
+The behavioural feedback square started high, so the edge detector saw an edge at t = 0, held dn for 9 ns and slipped a cycle. Both inputs now start low, with the first reference edge at 4 ns and the first fb edge at 5 ns.
+
+1.2 Expression functions
+------------------------
+ngspice parameter expressions know neither pi nor atanh, and the run stopped with a formula error. The constants are written out in the deck.
+
+2. Oscillator
+=============
+
+2.1 Latch too weak to leave the even-ring state
+-----------------------------------------------
+With a weak tail the ring settled in the even-ring latched state (n1 and n3 both high), because the NMOS latch could not resolve RSNM_H. The latch tail was raised to 3/4 of the PMOS starving current and the latch devices made 2 um at 0.13 um.
+
+2.2 Rise twice as slow as fall
+------------------------------
+With equal P and N starving currents tr was about twice tf, because each latch holds a rising node down until its partner falls. The NMOS starving current was cut to about a tenth of the PMOS current, so the latch does most of the pull-down.
+
+2.3 Band bank off capacitance
+-----------------------------
+A bottom-switched MOS capacitor keeps about 20% of its value when switched off, which held band 7 near 620 MHz. A transmission-gate bank (2.4 fF off against 45 fF on) gave a partial-swing mode and stuck states in band 0. The bottom switch was kept and the ring currents raised (PMOS starving sources 72 um).
+
+2.4 Transconductor in triode
+----------------------------
+Summing the transconductor and floor currents directly in the vbp diode left vbp near 0.3 V and the transconductor in triode. The currents now add in a separate wide PMOS diode (vbi), and vbn and vbp are both copied from it.
+
+2.5 Stuck mid-rail state at high current
+----------------------------------------
+Once the PMOS mirror saturated at high current, the latch tail current exceeded the PMOS current and the ring held a node at mid-rail. The vbn diode was widened (4 um) so the tail follows the PMOS current.
+
+2.6 Latch returned straight to vss
+----------------------------------
+A latch pull-down returned straight to vss matched tr and tf at 600 MHz (1.036) but did not oscillate within 30 ns at vctrl = 0 V in band 0. The tail biased from vbn was kept, because its current tracks the starving current.
+
+2.7 Ring held at its symmetric operating point (open)
+-----------------------------------------------------
+In the vco bench at tt and -40 C the ring did not start in band 0 at vctrl of 0 V and VDD/4 within 80 ns from its DC operating point, and started only when vctrl reached VDD/2. With all four nodes exactly equal the circuit is exactly symmetric and a noiseless run can stay at the metastable point (0.56 V). The oscillator benches now start from a state on the cycle, and start-up from the symmetric presets with mismatch is left to the ring bench, which is not built. The ring_start row stays open.
+
+2.8 Control gain compresses above VDD/2 (open)
+----------------------------------------------
+Above about 0.65 V vbp falls to 0.13 V and its NMOS copy enters triode, so the frequency rises only about 1% from 0.9 V to VDD and Kvco/f near VDD/2 is not the planned 0.7 /V. At tt band 5 runs 388 MHz at 0.3 V, 597 MHz at 0.6 V and 674 MHz at 0.9 V. A lower-density PMOS starving source or a cascoded copy is the next step.
+
+2.9 Rise and fall delays at the skewed corners (open)
+-----------------------------------------------------
+tr against tf is +4.5% at tt (2.0 degrees), 3.0 degrees at ss, -1.8 degrees at ff, -4.9 degrees at sf and +12 degrees at fs, at 600 MHz, and drifts from 0.61 at vctrl = 0 V to 1.30 at VDD. The 3% target of the review's finding 12 is not met. The quadrature row stays open.
+
+2.10 Swing at the highest current (open)
+----------------------------------------
+At band 7 with vctrl of 0.9 V or more the ring's high level is 1.06 V, under the 90% of VDD that the start-up row asks for. This shows at tt and at ff and 125 C.
+
+3. Divider
+==========
+
+3.1 Charge sharing in the first TSPC stage
+------------------------------------------
+With the clocked PMOS at the supply end, charge in the PMOS stack lifted an internal node to 0.55 V during evaluation, a runt pulse mis-clocked the next cell, and N = 12 counted 11. The clocked PMOS now sits next to the output node in both flip-flops of every cell.
+
+3.2 Leakage at low frequency and high temperature (open)
+--------------------------------------------------------
+At ff and 125 C an N = 9 interval split into 5 and 4 at 97 MHz, most likely a dynamic node leaking during the long holds of cells 2 and 3. The divider is correct from 150 MHz up there, which covers every frequency the loop reaches. A weak keeper on the stage-3 outputs of cells 2 and 3 is the planned fix.
+
+4. Output buffer
+================
+
+4.1 Duty-cycle distortion
+-------------------------
+The fixed input stage switches at 0.55 V with a weak PMOS, which gave -58 ps of duty-cycle distortion. Stages 2 to 4 are skewed alternately (P/N about 1.0, 2.4 and 2.2), which leaves -3 ps at tt.
+
+4.2 Slow edges at ss
+--------------------
+A 24/46 um output stage gave 91 ps edges at ss and 125 C. It was raised to 28/62 um, which costs 0.04 mW a buffer.
+
+5. Phase-frequency detector
+===========================
+
+5.1 Reset pulse too long
+------------------------
+Four minimum inverters in the reset path gave 360 ps at tt. Two inverters skewed for the reset edge, the last split per side, give 102 ps at tt and 149.5 ps at ss and 125 C.
+
+5.2 Runt output pulse
+---------------------
+A reset path faster than the output NAND's fall made the up pulse a runt, which is a dead zone. The output NAND3 pull-down was widened to 3 um.
+
+5.3 Complement outputs
+----------------------
+A transmission-gate complement could not pass a 150 ps pulse at ss, and a cross-coupled deskew pair swallowed short pulses. Three-stage and two-stage inverter paths sized for equal delay now keep up and upb within 12 ps.
+
+5.4 Power-up state
+------------------
+A DC state with up held high is stable, so a loop started from its operating point began with a 19 ns pump pulse. Loop benches preset the PFD's idle state (upn and dnn high).
+
+5.5 Gain near zero phase (open)
+-------------------------------
+The reset NAND falls faster when one input switches alone than when both switch together, so the late side's pulse shrinks as the offset grows. The average (up - dn) time is 1.65 times the phase offset within 50 ps and 1.0 beyond 100 ps at tt. The transfer is monotonic with no dead zone. Moving the gate inputs to the bottom of the NAND4 stacks gives 1.2 to 1.36 but a 184 ps reset pulse at ss, outside the 100 to 150 ps of finding 8. The model must take the measured PFD gain.
+
+6. Charge pump and filter
+=========================
+
+6.1 Hold amplifier feedback polarity
+------------------------------------
+The first hold buffer had its feedback on the wrong input and latched. The inputs were swapped.
+
+6.2 Matching amplifier oscillation
+----------------------------------
+The up-current matching amplifier rang near 10 MHz because its gate node carries about 2.5 pF of leg gates. The dump sink was moved to the NMOS gate line, the replica reduced to 2 units, the tails cut to 1.25 uA and a 1 pF Miller capacitor added.
+
+6.3 Shared steering switches
+----------------------------
+One steering switch carrying every leg did not match the 1-unit replica's drop (2.7% mismatch). Switches scaled per leg bring it under 0.5%.
+
+6.4 Hold gates in series with vctrl
+-----------------------------------
+Transmission gates in series with vctrl leaked 7 nA at ff and 125 C or dropped enough for -5.6% mismatch at ss, code 7. Hold now acts in the switch drive logic.
+
+6.5 Dump buffer too weak
+------------------------
+A single-stage dump buffer drifted 60 to 330 mV when one side was steered to vctrl. A two-stage buffer holds the dump node within 16 mV.
+
+6.6 Short pulses lost
+---------------------
+Minimum-size drive gates lost pulses of 100 ps or less at ss and -40 C, a dead-zone risk with a 100 ps reset pulse. The drive gates were doubled.
+
+6.7 Hold gate length
+--------------------
+At ss and -40 C a 0.13 um transmission gate is about three times as resistive as one at 0.3 um. The hold gate uses 0.3 um.
+
+6.8 C1 settling through the filter resistor (open)
+--------------------------------------------------
+The hold path measures 456 Ohm at ss and -40 C, well under the 3 kOhm of finding 7, and vctrl settles within 1% in 587 ns. C1 charges through the 12 kOhm zero resistor, though, so it needs at least 4.6 R C1 (1.7 us at tt, 2.2 us at ss and -40 C) to settle within 1%. The finding's 640 ns of BIAS leaves C1 25% short at ss and -40 C. The logic's BIAS state must last about 2.2 us (110 reference cycles), which moves the cold-lock budget from 9.4 to about 11 us. This is on the pending list under the logic.
