@@ -36,7 +36,7 @@ def lock(folder, output):
     bottom.plot([row[0] * 1e6 for row in phase], [row[1] * 1e12 for row in phase], ".-", ms=2, lw=0.6)
     bottom.axhline(50, color="grey", lw=0.5, ls="--")
     bottom.axhline(-50, color="grey", lw=0.5, ls="--")
-    bottom.set_ylim(-1200, 400)
+    bottom.set_ylim(-400, 1200)
     bottom.set_ylabel("fb - ref (ps)")
     bottom.set_xlabel("time (us)")
     top.set_title("Lock transient at tt, 600 MHz, transistors (schematic)", fontsize=9)
