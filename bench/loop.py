@@ -202,8 +202,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (bench.BenchError, measure.MeasurementError, spice.SimulationError) as error:
-        print(f"loop bench failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    bench.run("loop", main)

@@ -6,7 +6,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from orplex import bench, measure, spice, tuning  # noqa: E402
+from orplex import bench, tuning  # noqa: E402
 
 LEVELS = (0.0, 0.25, 0.5, 0.75, 1.0)
 
@@ -38,8 +38,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (bench.BenchError, measure.MeasurementError, spice.SimulationError) as error:
-        print(f"vco bench failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    bench.run("vco", main)

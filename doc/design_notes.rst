@@ -137,3 +137,18 @@ At ss and -40 C a 0.13 um transmission gate is about three times as resistive as
 6.8 C1 settling through the filter resistor (open)
 --------------------------------------------------
 The hold path measures 456 Ohm at ss and -40 C, well under the 3 kOhm of finding 7, and vctrl settles within 1% in 587 ns. C1 charges through the 12 kOhm zero resistor, though, so it needs at least 4.6 R C1 (1.7 us at tt, 2.2 us at ss and -40 C) to settle within 1%. The finding's 640 ns of BIAS leaves C1 25% short at ss and -40 C. The logic's BIAS state must last about 2.2 us (110 reference cycles), which moves the cold-lock budget from 9.4 to about 11 us. This is on the pending list under the logic.
+
+7. Closed loop
+==============
+
+7.1 Loop run time
+-----------------
+The plan expected about 20 minutes for 3 us of transistor loop. The loop bench at tt measured 1.2 s a simulated ns (4140 accepted and 1115 rejected time points a 100 ns, four Newton iterations each, about 460 PSP devices on one thread), and its 3 us run took 3103 s. The bench's time limit is set to 90 minutes with the measured figure beside it. The specification's split for runs over 30 minutes (a settling run with behavioural oscillator and divider fitted at the corner, and ten reference cycles on transistors started in lock) is not built and is on the pending list.
+
+7.2 Lock-point estimate
+-----------------------
+The first version refined the lock vctrl with the slope of the tuning segment above its estimate. Band 5 bends sharply near VDD/2 at tt, so the start point was 3.6 mV from the vctrl the loop settled at (0.5747 V), not 20 mV. The bench now refines the estimate by regula falsi on its measured points, two steps.
+
+7.3 Oscillator sweep time
+-------------------------
+The first vco bench held each band and control level for 60 ns with 15 ps steps, and a corner took 21 minutes. The windows are now 40 ns, measured over their last 25 ns, with 16 ps steps.

@@ -65,12 +65,12 @@ The table lists every finding with its failing case, severity, fix and cover.
      - Four buffers into 0.5 pF take about 2.8 to 3.0 mW, not 2.4.
      - minor
      - Buffers budgeted at 3.0 mW.
-     - loop bench power_mw at tt (power and power_stretch rows). The split by supply branch is open.
+     - loop bench power_mw at tt (power and power_stretch rows), 4.02 mW with the four buffers and their loads. The split by supply branch is open.
    * - 10
      - The CPU plan left out fault reruns and model refits, and the loop rows started last, at 50 to 87 minutes on 8 cores.
      - costs CI time
      - Loop run 3 us, loop rows first, faults aimed at short benches.
-     - The whole sign-off run in CI with its wall time recorded in the README. The loop bench prints its own run time.
+     - The loop bench prints its own run time. At tt its 3 us run took 3103 s (1.2 s a simulated ns), well over the plan's estimate, so the bench's limit is 90 minutes and the specification's split run is on the pending list (design notes, loop run time). The whole sign-off run's wall time is recorded in the README.
    * - 11
      - The fb domain runs to 250 MHz and its crossing had no constraint.
      - minor

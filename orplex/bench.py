@@ -2,6 +2,7 @@
 # bench.py  command-bench environment and deck pieces
 # ------------------------------------------------------------------------------
 import os
+import sys
 from pathlib import Path
 
 from orplex import spice
@@ -70,3 +71,14 @@ def phase_loads():
         lines.append(f"xload_{phase} {phase} 0 cap_cmim w=18.26u l=18.26u")
         lines.append(f"xwire_{phase} {phase} 0 cparasitic c=10f")
     return "\n".join(lines)
+
+
+def run(name, main):
+    """Run a bench's main; a failed simulation or measurement exits non-zero with its reason."""
+    from orplex import measure
+
+    try:
+        main()
+    except (BenchError, measure.MeasurementError, spice.SimulationError) as error:
+        print(f"{name} bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -81,3 +81,12 @@ def test_missing_kit_fails(monkeypatch, tmp_path):
     monkeypatch.setenv("PDK_ROOT", str(tmp_path / "nokit"))
     with pytest.raises(spice.SimulationError):
         spice.spiceinit()
+
+
+def test_a_failed_bench_exits_non_zero(capsys):
+    def main():
+        raise spice.SimulationError("timestep too small")
+    with pytest.raises(SystemExit) as stop:
+        bench.run("vco", main)
+    assert stop.value.code == 1
+    assert "vco bench failed: timestep too small" in capsys.readouterr().err
