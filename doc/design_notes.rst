@@ -69,6 +69,10 @@ With the clocked PMOS at the supply end, charge in the PMOS stack lifted an inte
 --------------------------------------------------------
 At ff and 125 C an N = 9 interval split into 5 and 4 at 97 MHz, most likely a dynamic node leaking during the long holds of cells 2 and 3. The divider is correct from 150 MHz up there, which covers every frequency the loop reaches. A weak keeper on the stage-3 outputs of cells 2 and 3 is the planned fix.
 
+3.3 No operating point at ss and -40 C
+--------------------------------------
+The oscillator benches stopped at ss and -40 C with "Transient op failed, timestep too small". The divider alone showed it: its dynamic nodes have no well-defined DC solution there, and gmin and source stepping both failed. The benches set ngspice's rshunt to 1 TOhm, which puts 1 pA on every node, far below device leakage, and the operating point then converges. A weak keeper on the dynamic nodes (note 3.2) would remove the need.
+
 4. Output buffer
 ================
 
@@ -149,6 +153,10 @@ The plan expected about 20 minutes for 3 us of transistor loop. The loop bench a
 -----------------------
 The first version refined the lock vctrl with the slope of the tuning segment above its estimate. Band 5 bends sharply near VDD/2 at tt, so the start point was 3.6 mV from the vctrl the loop settled at (0.5747 V), not 20 mV. The bench now refines the estimate by regula falsi on its measured points, two steps.
 
-7.3 Oscillator sweep time
--------------------------
-The first vco bench held each band and control level for 60 ns with 15 ps steps, and a corner took 21 minutes. The windows are now 40 ns, measured over their last 25 ns, with 16 ps steps.
+7.3 Oscillator sweep settling
+-----------------------------
+The first vco bench stepped band and vctrl through one long run, holding each point 60 ns and measuring its last 35 ns, and a corner took 21 minutes. A step from VDD to 0 V still moved the frequency by 3% between 45 and 60 ns (band 7 at tt and 125 C: 735, 624, 569 and 554 MHz over successive 15 ns), because the V2I settles with a time constant near 20 ns. The stepped values were therefore biased, and the loop bench's lock estimate at tt landed 26 mV above the vctrl the loop settled at. Every point is now its own run from its own operating point, held 35 ns and measured over the last 25 ns. At tt a point run this way gave 597.8 MHz at 0.5747 V, the vctrl at which the loop settled at 600 MHz. The sign-off run recorded in the README used the stepped version for the vco rows and the lock estimate.
+
+7.4 V2I pole in the loop path (open)
+------------------------------------
+The 20 ns settling above is a pole near 8 MHz between vctrl and the ring current, which costs about 11 degrees of phase margin at a 1.6 MHz crossover. The model must include it, and the V2I's mirror nodes (about 1 pF of gate on the summing diode) are the place to raise it.

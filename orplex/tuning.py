@@ -7,8 +7,8 @@ import numpy as np
 
 from orplex import bench, measure, spice
 
-SETTLE = 15e-9
-WINDOW = 40e-9
+SETTLE = 10e-9
+WINDOW = 35e-9
 EDGE = 50e-12
 BANDS = 8
 COUNT_CYCLES = 32
@@ -37,7 +37,9 @@ def sweep_deck(corner, windows, p_code=4, maxstep=16e-12):
         "* orplex oscillator tuning sweep",
         corner.includes(),
         f".include {spice.stdcell_netlist()}",
-        ".option method=trap",
+        # The TSPC divider's dynamic nodes have no DC solution at ss and -40 C. A 1 TOhm shunt
+        # on every node (1 pA) lets the operating point converge and is far below device leakage.
+        ".option method=trap rshunt=1e12",
         f"vdd vdd 0 {vdd}",
         bench.logic_source("en", "en", 1, vdd),
         bench.code_sources("p", p_code, 3, vdd),
@@ -89,10 +91,18 @@ def frequencies(time, ph0, vdd, count):
 
 
 def run_sweep(corner, windows, folder, name="sweep"):
-    deck = sweep_deck(corner, windows)
-    spice.run(deck, folder, name)
-    time, (ph0, _fb) = spice.read_wrdata(folder / "sweep.txt", 2)
-    return frequencies(time, ph0, corner.vdd, len(windows))
+    """Output frequency at each (band, vctrl), one run from its own operating point each.
+
+    The V2I settles with a time constant of about 20 ns, so stepping vctrl inside one run left the
+    first tens of ns of each window off by up to 10%. A separate run starts every point settled.
+    """
+    values = []
+    for index, window in enumerate(windows):
+        run_folder = folder / f"{name}{index}" if len(windows) > 1 else folder
+        spice.run(sweep_deck(corner, [window]), run_folder, name)
+        time, (ph0, _fb) = spice.read_wrdata(run_folder / "sweep.txt", 2)
+        values += frequencies(time, ph0, corner.vdd, 1)
+    return values
 
 
 # ------------------------------------------------------------------------------
