@@ -80,9 +80,7 @@ def loop_deck(corner, band, vctrl_start, reference_delay, stop):
         "* orplex closed loop on transistors",
         corner.includes(),
         f".include {spice.stdcell_netlist()}",
-        # The TSPC divider's dynamic nodes have no DC solution at ss and -40 C. A 1 TOhm shunt
-        # on every node (1 pA) lets the operating point converge and is far below device leakage.
-        ".option method=trap rshunt=1e12",
+        ".option method=trap",
         f"vdd vdd 0 {vdd}",
         f"vdd_reference vdd_reference 0 {vdd}",
         bench.logic_source("en", "en", 1, vdd),

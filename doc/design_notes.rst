@@ -71,7 +71,7 @@ At ff and 125 C an N = 9 interval split into 5 and 4 at 97 MHz, most likely a dy
 
 3.3 No operating point at ss and -40 C
 --------------------------------------
-The oscillator benches stopped at ss and -40 C with "Transient op failed, timestep too small". The divider alone showed it: its dynamic nodes have no well-defined DC solution there, and gmin and source stepping both failed. The benches set ngspice's rshunt to 1 TOhm, which puts 1 pA on every node, far below device leakage, and the operating point then converges. A weak keeper on the dynamic nodes (note 3.2) would remove the need.
+The oscillator benches stopped at ss and -40 C with "Transient op failed, timestep too small". The divider alone showed it: its dynamic nodes have no well-defined DC solution there, and gmin and source stepping both failed. ngspice's rshunt of 1 TOhm (1 pA on every node, far below device leakage) lets that operating point converge, but the same shunt on every run stopped the V2I's operating point at tt. A run whose operating point fails is therefore tried once more with the shunt. A weak keeper on the divider's dynamic nodes (note 3.2) would remove the need.
 
 4. Output buffer
 ================

@@ -37,9 +37,7 @@ def sweep_deck(corner, windows, p_code=4, maxstep=16e-12):
         "* orplex oscillator tuning sweep",
         corner.includes(),
         f".include {spice.stdcell_netlist()}",
-        # The TSPC divider's dynamic nodes have no DC solution at ss and -40 C. A 1 TOhm shunt
-        # on every node (1 pA) lets the operating point converge and is far below device leakage.
-        ".option method=trap rshunt=1e12",
+        ".option method=trap",
         f"vdd vdd 0 {vdd}",
         bench.logic_source("en", "en", 1, vdd),
         bench.code_sources("p", p_code, 3, vdd),
