@@ -7,7 +7,7 @@ Orplex PLL clock generator, datasheet
 
 Orplex is an integer-N charge-pump PLL in IHP SG13G2 1.2 V CMOS. It multiplies a 50 MHz reference by N = 8 to 12 and delivers four quadrature phases at 400 to 600 MHz. The oscillator is an even ring of four current-starved inverters held in oscillation by two NMOS-only cross-coupled latches, one on (n0, n2) and one on (n1, n3). Two latches of the same polarity one stage apart need only the write margin and the high read margin, after "An Optimal Design Method for CMOS Even-Stage Ring Oscillators Containing Plural Latches" (SSDM 2009), Sections 2 and 4. Each stage delay is a quarter period, so rising edges run n0, n3, n2, n1 a quarter period apart and give ph0, ph90, ph180 and ph270 through four equal buffers.
 
-This issue of the datasheet covers the first transistor loop, run from preset codes. The control logic (start-up sequencer, band search, lock detection, registers), the loop model and the ring's layout are not built yet. Every figure below comes from the schematic with estimated wire loads.
+This edition of the datasheet covers the first transistor loop, run from preset codes. The control logic (start-up sequencer, band search, lock detection, registers), the loop model and the ring's layout are not built yet. Every figure below comes from the schematic with estimated wire loads.
 
 2. Pins
 =======
@@ -73,7 +73,45 @@ The loop numbers below were set from the plan's oscillator gain and checked on b
 4. Characteristics
 ==================
 
-CHARACTERISTICS_TABLE
+The table below gives the characteristics measured so far. Each comes from the schematic with estimated wire loads, in the sign-off run of 2026-12-21 (`make check`) unless its line names another run. The limits are the specification's.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Condition
+     - Value
+     - Limit
+   * - Phase error, last 20 reference cycles after lock
+     - 600 MHz, N = 12, tt / ss / ff
+     - 23.5 / 14.2 / 10.1 ps
+     - 50 ps at most
+   * - Supply power, locked, four buffers into 0.5 pF each
+     - 600 MHz, tt / ss / ff
+     - 4.02 / 3.57 / 4.71 mW
+     - 9 mW at tt (stretch 6)
+   * - Lowest output frequency (band 0, VDD/4)
+     - every corner, -40 and 125 C
+     - 270 MHz worst (ff, 125 C)
+     - 400 MHz at most
+   * - Highest output frequency (band 7, 3VDD/4)
+     - every corner, -40 and 125 C
+     - 658 MHz worst (ss, 125 C)
+     - 600 MHz at least
+   * - Band overlap, least over adjacent bands
+     - every corner, -40 and 125 C
+     - 3.8% (ff, 125 C), not met
+     - 10% at least
+   * - Band picked for 600 MHz and settled vctrl
+     - tt / ss / ff
+     - band 5, 0.575 V / band 7, 0.483 V / band 3, 0.716 V
+     -
+   * - Transistor loop run time, 3 us
+     - tt, one thread
+     - 3338 s
+     -
+
+The oscillator rows at fs and -40 C come from `signoff sim signoff/orplex.toml vco --corner fs`, because that run timed out in the sign-off run (design notes, operating point that never finished).
 
 5. Blocks
 =========

@@ -58,6 +58,10 @@ tr against tf is +4.5% at tt (2.0 degrees), 3.0 degrees at ss, -1.8 degrees at f
 ----------------------------------------
 At band 7 with vctrl of 0.9 V or more the ring's high level is 1.06 V, under the 90% of VDD that the start-up row asks for. This shows at tt and at ff and 125 C.
 
+2.11 Band overlap at ff and 125 C (open)
+----------------------------------------
+In the sign-off run band 3 reaches 466.6 MHz at 3VDD/4 and band 4 starts at 453.5 MHz at VDD/4 at ff and 125 C, an overlap of 3.8% of band 3's span against the 10% row. Two causes add up: the step from band 3 to band 4 is the bank's largest (1.22 against the planned 1.15), and the hot corners' window ratio shrinks to about 1.3 because the control gain compresses above VDD/2 (note 2.8). Evening out the bank's weights and restoring the V2I's range are the fixes. The band_overlap row stays open.
+
 3. Divider
 ==========
 
@@ -155,8 +159,12 @@ The first version refined the lock vctrl with the slope of the tuning segment ab
 
 7.3 Oscillator sweep settling
 -----------------------------
-The first vco bench stepped band and vctrl through one long run, holding each point 60 ns and measuring its last 35 ns, and a corner took 21 minutes. A step from VDD to 0 V still moved the frequency by 3% between 45 and 60 ns (band 7 at tt and 125 C: 735, 624, 569 and 554 MHz over successive 15 ns), because the V2I settles with a time constant near 20 ns. The stepped values were therefore biased, and the loop bench's lock estimate at tt landed 26 mV above the vctrl the loop settled at. Every point is now its own run from its own operating point, held 35 ns and measured over the last 25 ns. At tt a point run this way gave 597.8 MHz at 0.5747 V, the vctrl at which the loop settled at 600 MHz. The sign-off run recorded in the README used the stepped version for the vco rows and the lock estimate.
+The first vco bench stepped band and vctrl through one long run, holding each point 60 ns and measuring its last 35 ns, and a corner took 21 minutes. A step from VDD to 0 V still moved the frequency by 3% between 45 and 60 ns (band 7 at tt and 125 C: 735, 624, 569 and 554 MHz over successive 15 ns), because the V2I settles with a time constant near 20 ns. The stepped values were therefore biased, and in a first sign-off attempt the loop bench's lock estimate at tt landed 26 mV above the vctrl the loop settles at. Every point is now its own run from its own operating point, held 35 ns and measured over the last 25 ns. At tt a point run this way gave 597.8 MHz at 0.5747 V, the vctrl at which the loop settles at 600 MHz. The sign-off run recorded in the README used the point-by-point version, and its estimates lay 2 to 17 mV from the settled vctrl.
 
 7.4 V2I pole in the loop path (open)
 ------------------------------------
 The 20 ns settling above is a pole near 8 MHz between vctrl and the ring current, which costs about 11 degrees of phase margin at a 1.6 MHz crossover. The model must include it, and the V2I's mirror nodes (about 1 pF of gate on the summing diode) are the place to raise it.
+
+7.5 Operating point that never finished
+---------------------------------------
+In the sign-off run the vco bench at fs and -40 C was stopped by its 30-minute limit at its first point. Gmin and source stepping had failed, and ngspice's last resort, 10 us of transient in 100 ns steps to find the operating point, was still running. Every run now sets that transient to 10 ns in 1 ns steps, with which the same point converged and finished in 33 s.

@@ -62,7 +62,9 @@ def corner_header(name="tt", temp=None, vdd=None):
 
 def spiceinit():
     osdi = pdk_root() / KIT / "libs.tech" / "ngspice" / "osdi"
-    lines = ["set num_threads=1", "set ngbehavior=hsa"]
+    # ngspice's last resort for an operating point is 10 us of transient in 100 ns steps, which
+    # ran for over 30 minutes on the oscillator at fs and -40 C. 10 ns in 1 ns steps settles it.
+    lines = ["set num_threads=1", "set ngbehavior=hsa", "optran 1 1 1 1n 10n 0"]
     lines += [f"osdi '{osdi / name}'" for name in OSDI]
     return "\n".join(lines) + "\n"
 

@@ -117,3 +117,9 @@ def test_other_failures_are_not_retried(monkeypatch, tmp_path):
     with pytest.raises(spice.SimulationError):
         spice.run("* t\n.end\n", tmp_path)
     assert len(calls) == 1
+
+
+def test_operating_point_transient_is_bounded(monkeypatch, tmp_path):
+    (tmp_path / "ihp-sg13g2").mkdir()
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    assert "optran 1 1 1 1n 10n 0" in spice.spiceinit().splitlines()
