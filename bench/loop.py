@@ -18,7 +18,6 @@ REFERENCE_LEAD = 1e-9
 PUMP_CODE = 4
 STEPS_PER_CYCLE = 50
 PRE_RUN = 80e-9
-LEVELS = (0.0, 0.25, 0.5, 0.75, 1.0)
 LF_NODE = "zero"
 
 
@@ -44,7 +43,7 @@ def pick_band(corner, folder):
 
 def find_lock_vctrl(corner, band, folder, steps=2):
     """vctrl at which the picked band runs at the target, by regula falsi on measured points."""
-    levels = [share * corner.vdd for share in LEVELS]
+    levels = [share * corner.vdd for share in tuning.LEVELS]
     values = tuning.run_sweep(corner, [(band, level) for level in levels], folder / "curve", "curve")
     print("tuning: band %d: %s" % (band, ", ".join(
         f"{value / 1e6:.1f} MHz at {level:.3f} V" for level, value in zip(levels, values))))

@@ -8,12 +8,11 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from orplex import bench, tuning  # noqa: E402
 
-LEVELS = (0.0, 0.25, 0.5, 0.75, 1.0)
 
 
 def main():
     corner = bench.Corner()
-    levels = [share * corner.vdd for share in LEVELS]
+    levels = [share * corner.vdd for share in tuning.LEVELS]
     windows = [(band, level) for band in range(tuning.BANDS) for level in levels]
     values = tuning.run_sweep(corner, windows, corner.folder)
     table = {window: value for window, value in zip(windows, values)}

@@ -5,7 +5,7 @@ import os
 import sys
 from pathlib import Path
 
-from orplex import spice
+from orplex import measure, spice
 
 ROOT = spice.ROOT
 REFERENCE_HZ = 50e6
@@ -75,8 +75,6 @@ def phase_loads():
 
 def run(name, main):
     """Run a bench's main; a failed simulation or measurement exits non-zero with its reason."""
-    from orplex import measure
-
     try:
         main()
     except (BenchError, measure.MeasurementError, spice.SimulationError) as error:

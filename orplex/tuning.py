@@ -13,6 +13,9 @@ EDGE = 50e-12
 BANDS = 8
 COUNT_CYCLES = 32
 
+# control levels as shares of VDD: both rails, the window's ends and vmid
+LEVELS = (0.0, 0.25, 0.5, 0.75, 1.0)
+
 
 def _pwl(points):
     return "PWL(" + " ".join(f"{time:.6g} {value:.6g}" for time, value in points) + ")"
