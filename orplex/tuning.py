@@ -9,7 +9,6 @@ from orplex import bench, measure, spice
 
 SETTLE = 10e-9
 WINDOW = 35e-9
-EDGE = 50e-12
 BANDS = 8
 COUNT_CYCLES = 32
 
@@ -17,49 +16,29 @@ COUNT_CYCLES = 32
 LEVELS = (0.0, 0.25, 0.5, 0.75, 1.0)
 
 
-def _pwl(points):
-    return "PWL(" + " ".join(f"{time:.6g} {value:.6g}" for time, value in points) + ")"
-
-
-def _steps(values, window):
-    """PWL points holding each value for one window, with EDGE-long transitions."""
-    points = [(0.0, values[0])]
-    for index in range(1, len(values)):
-        start = index * window
-        points += [(start, values[index - 1]), (start + EDGE, values[index])]
-    return points
-
-
-def sweep_deck(corner, windows, p_code=4, maxstep=16e-12):
-    """Oscillator, buffers and divider stepping through (band, vctrl) windows."""
+def sweep_deck(corner, band, level, p_code=4, maxstep=16e-12):
+    """Oscillator, buffers and divider at one band and one control voltage."""
     vdd = corner.vdd
-    bands = [band for band, _ in windows]
-    levels = [level for _, level in windows]
-    stop = len(windows) * WINDOW
     lines = [
-        "* orplex oscillator tuning sweep",
+        "* orplex oscillator tuning point",
         corner.includes(),
         f".include {spice.stdcell_netlist()}",
         ".option method=trap",
         f"vdd vdd 0 {vdd}",
         bench.logic_source("en", "en", 1, vdd),
         bench.code_sources("p", p_code, 3, vdd),
-    ]
-    for bit in range(3):
-        bit_levels = [vdd * ((band >> bit) & 1) for band in bands]
-        lines.append(f"vband{bit} band{bit} 0 {_pwl(_steps(bit_levels, WINDOW))}")
+        bench.code_sources("band", band, 3, vdd),
 
-    # vctrl from a stepped source through a filter-sized rppd
-    lines += [
-        f"vctrl_source vctrl_source 0 {_pwl(_steps(levels, WINDOW))}",
+        # vctrl through a filter-sized rppd; ibias into the pump's 4/2 um diode
+        f"vctrl_source vctrl_source 0 {level:.6g}",
         "xrs vctrl_source vctrl 0 rppd w=1u l=40u",
         "xw_vctrl vctrl 0 cparasitic c=10f",
         "xosc en vctrl band2 band1 band0 p2 p1 p0 ph0 ph90 ph180 ph270 fb ibias vmid vdd 0 orplex_osc",
-        "xibias ibias ibias 0 0 sg13_lv_nmos w=2u l=1u",
+        "xibias ibias ibias 0 0 sg13_lv_nmos w=4u l=2u",
         bench.phase_loads(),
         "xfb_load fb_b fb vdd 0 sg13g2_inv_1",
         ring_preset("xosc", vdd),
-        f".tran {maxstep:.3g} {stop:.6g} 0 {maxstep:.3g}",
+        f".tran {maxstep:.3g} {WINDOW:.6g} 0 {maxstep:.3g}",
         ".control",
         "save v(ph0) v(fb)",
         "run",
@@ -81,16 +60,6 @@ def ring_preset(instance, vdd):
     return ".ic " + " ".join(f"v({instance}.{node})={level}" for node, level in levels.items())
 
 
-def frequencies(time, ph0, vdd, count):
-    """Output frequency in each window, from its last WINDOW - SETTLE."""
-    result = []
-    for index in range(count):
-        start = index * WINDOW + SETTLE
-        stop = (index + 1) * WINDOW
-        result.append(measure.frequency(time, ph0, vdd / 2, start, stop))
-    return result
-
-
 def run_sweep(corner, windows, folder, name="sweep"):
     """Output frequency at each (band, vctrl), one run from its own operating point each.
 
@@ -100,9 +69,9 @@ def run_sweep(corner, windows, folder, name="sweep"):
     values = []
     for index, window in enumerate(windows):
         run_folder = folder / f"{name}{index}" if len(windows) > 1 else folder
-        spice.run(sweep_deck(corner, [window]), run_folder, name)
+        spice.run(sweep_deck(corner, *window), run_folder, name)
         time, (ph0, _fb) = spice.read_wrdata(run_folder / "sweep.txt", 2)
-        values += frequencies(time, ph0, corner.vdd, 1)
+        values.append(measure.frequency(time, ph0, corner.vdd / 2, SETTLE, WINDOW))
     return values
 
 

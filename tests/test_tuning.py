@@ -90,10 +90,3 @@ def test_overlap_is_taken_on_the_lower_band():
 def test_overlap_of_a_flat_band_fails():
     with pytest.raises(MeasurementError):
         tuning.overlap_pct((500e6, 500e6), (480e6, 900e6))
-
-
-def test_pwl_steps_hold_each_value():
-    points = tuning._steps([0.0, 1.0, 0.5], 10e-9)
-    assert points[0] == (0.0, 0.0)
-    assert (10e-9, 0.0) in points and (10e-9 + tuning.EDGE, 1.0) in points
-    assert points[-1] == (20e-9 + tuning.EDGE, 0.5)
