@@ -1,0 +1,513 @@
+# ------------------------------------------------------------------------------
+# model.py  loop model: fit record, small-signal loop, edge-by-edge loop
+# ------------------------------------------------------------------------------
+import bisect
+import json
+import math
+from dataclasses import asdict, dataclass, field
+from pathlib import Path
+
+from orplex import measure
+from orplex.measure import MeasurementError
+
+REFERENCE_HZ = 50e6
+UNIT_CURRENT = 5e-6
+
+# PFD gain is read from the measured transfer within this offset of zero
+PFD_GAIN_SPAN = 50e-12
+
+# time steps of the edge-by-edge loop
+STEP_RUNNING = 0.5e-9
+STEP_HOLD = 0.2e-9
+
+
+def pump_code_current(code):
+    """Nominal pump current of a code, (code + 1) x 5 uA."""
+    if not 0 <= int(code) <= 7:
+        raise MeasurementError(f"pump code {code} outside 0..7")
+    return (int(code) + 1) * UNIT_CURRENT
+
+
+# ==============================================================================
+# Fit record
+# ==============================================================================
+def _increasing(name, values, least=2):
+    values = [float(value) for value in values]
+    if len(values) < least:
+        raise MeasurementError(f"{name} needs at least {least} points")
+    if not all(math.isfinite(value) for value in values):
+        raise MeasurementError(f"{name} holds a non-finite value")
+    if any(b <= a for a, b in zip(values, values[1:])):
+        raise MeasurementError(f"{name} must increase strictly")
+    return values
+
+
+def _table(name, table, length, positive=True):
+    result = {}
+    for key, values in table.items():
+        try:
+            index = int(key)
+        except (TypeError, ValueError) as error:
+            raise MeasurementError(f"{name}: key {key!r} is not a code") from error
+        values = [float(value) for value in values]
+        if len(values) != length:
+            raise MeasurementError(f"{name}[{index}] has {len(values)} points, {length} expected")
+        if not all(math.isfinite(value) for value in values):
+            raise MeasurementError(f"{name}[{index}] holds a non-finite value")
+        if positive and any(value <= 0 for value in values):
+            raise MeasurementError(f"{name}[{index}] holds a value that is not positive")
+        result[index] = values
+    if not result:
+        raise MeasurementError(f"{name} is empty")
+    return result
+
+
+def _interp(xs, ys, x):
+    """Piecewise-linear interpolation, clamped at both ends."""
+    if x <= xs[0]:
+        return ys[0]
+    if x >= xs[-1]:
+        return ys[-1]
+    index = bisect.bisect_right(xs, x)
+    x0, x1 = xs[index - 1], xs[index]
+    y0, y1 = ys[index - 1], ys[index]
+    return y0 + (y1 - y0) * (x - x0) / (x1 - x0)
+
+
+@dataclass
+class Fit:
+    """Block parameters fitted at one corner and temperature.
+
+    tuning holds whole curves over levels for the bands measured from 0 to VDD; vmid_tuning holds
+    the frequency at vmid of bands measured only there (the bands a band search visits).
+    """
+
+    corner: str
+    vdd: float
+    temp: float
+    levels: list
+    tuning: dict
+    pump_levels: list
+    pump_up: dict
+    pump_down: dict
+    r: float
+    c1: float
+    c2: float
+    pfd_offset: list
+    pfd_net: list
+    pfd_reset: float
+    v2i_pole: float
+    divider_delay: float
+    hold_resistance: float
+    vmid: float
+    bias_start: float
+    reference: float = REFERENCE_HZ
+    vmid_tuning: dict = field(default_factory=dict)
+
+    def __post_init__(self):
+        self.vdd = float(self.vdd)
+        self.temp = float(self.temp)
+        self.levels = _increasing("levels", self.levels)
+        self.tuning = _table("tuning", self.tuning, len(self.levels))
+        self.pump_levels = _increasing("pump_levels", self.pump_levels)
+        self.pump_up = _table("pump_up", self.pump_up, len(self.pump_levels))
+        self.pump_down = _table("pump_down", self.pump_down, len(self.pump_levels))
+        if set(self.pump_up) != set(self.pump_down):
+            raise MeasurementError("pump_up and pump_down hold different codes")
+        self.pfd_offset = _increasing("pfd_offset", self.pfd_offset, least=3)
+        self.pfd_net = [float(value) for value in self.pfd_net]
+        if len(self.pfd_net) != len(self.pfd_offset):
+            raise MeasurementError("pfd_net and pfd_offset differ in length")
+        if not (self.pfd_offset[0] < 0 < self.pfd_offset[-1]):
+            raise MeasurementError("pfd_offset must span zero")
+        self.vmid_tuning = {int(band): float(value) for band, value in self.vmid_tuning.items()}
+        for name in ("vdd", "r", "c1", "c2", "pfd_reset", "v2i_pole", "hold_resistance", "vmid",
+                     "reference"):
+            value = float(getattr(self, name))
+            if not (math.isfinite(value) and value > 0):
+                raise MeasurementError(f"{name} must be positive, not {value}")
+            setattr(self, name, value)
+        for name in ("divider_delay", "bias_start"):
+            value = float(getattr(self, name))
+            if not (math.isfinite(value) and value >= 0):
+                raise MeasurementError(f"{name} must not be negative, not {value}")
+            setattr(self, name, value)
+        if any(value <= 0 for value in self.vmid_tuning.values()):
+            raise MeasurementError("vmid_tuning holds a value that is not positive")
+        self._curves = {}
+
+    # ---- record ----------------------------------------------------------------
+    def save(self, path):
+        record = asdict(self)
+        for key in ("tuning", "pump_up", "pump_down", "vmid_tuning"):
+            record[key] = {str(index): values for index, values in sorted(record[key].items())}
+        Path(path).write_text(json.dumps(record, indent=1) + "\n")
+
+    @classmethod
+    def load(cls, path):
+        path = Path(path)
+        if not path.is_file():
+            raise MeasurementError(f"{path}: no fit record")
+        try:
+            record = json.loads(path.read_text())
+        except json.JSONDecodeError as error:
+            raise MeasurementError(f"{path}: {error}") from error
+        if not isinstance(record, dict):
+            raise MeasurementError(f"{path}: not a fit record")
+        try:
+            return cls(**record)
+        except TypeError as error:
+            raise MeasurementError(f"{path}: {error}") from error
+
+    # ---- oscillator ------------------------------------------------------------
+    def _curve(self, band):
+        """The band's curve over levels: measured, or a measured curve scaled to its vmid point."""
+        band = int(band)
+        if band in self.tuning:
+            return self.tuning[band]
+        if band not in self._curves:
+            self._curves[band] = self._scaled_curve(band)
+        return self._curves[band]
+
+    def _scaled_curve(self, band):
+        if not 0 <= band <= 7:
+            raise MeasurementError(f"band {band} outside 0..7")
+        nearest = min(self.tuning, key=lambda measured: (abs(measured - band), measured))
+        base = self.tuning[nearest]
+        at_vmid = _interp(self.levels, base, self.vmid)
+        if band in self.vmid_tuning:
+            ratio = self.vmid_tuning[band] / at_vmid
+        else:
+            # neither measured: the bank's steps are near equal in ratio, so take the geometric
+            # step of the measured vmid points on either side
+            ratio = self._band_ratio(nearest, band)
+        return [value * ratio for value in base]
+
+    def _band_ratio(self, measured, band):
+        points = {index: _interp(self.levels, curve, self.vmid) for index, curve in self.tuning.items()}
+        points.update({index: value for index, value in self.vmid_tuning.items() if index not in points})
+        if len(points) < 2:
+            raise MeasurementError(f"band {band} is not measured and one band gives no step")
+        bands = sorted(points)
+        step = (points[bands[-1]] / points[bands[0]]) ** (1.0 / (bands[-1] - bands[0]))
+        return step ** (band - measured)
+
+    def frequency(self, band, vctrl):
+        return _interp(self.levels, self._curve(band), vctrl)
+
+    def gain(self, band, vctrl):
+        """Local slope of the band's curve in Hz/V (the segment holding vctrl)."""
+        curve = self._curve(band)
+        levels = self.levels
+        index = min(max(bisect.bisect_right(levels, vctrl), 1), len(levels) - 1)
+        return (curve[index] - curve[index - 1]) / (levels[index] - levels[index - 1])
+
+    # ---- pump ------------------------------------------------------------------
+    def currents(self, code, vctrl):
+        code = int(code)
+        if code not in self.pump_up:
+            raise MeasurementError(f"pump code {code} not measured")
+        return (_interp(self.pump_levels, self.pump_up[code], vctrl),
+                _interp(self.pump_levels, self.pump_down[code], vctrl))
+
+    # ---- PFD -------------------------------------------------------------------
+    def pfd_transfer(self, offset):
+        """Net (up - down) on-time for an fb-minus-ref offset; slope 1 beyond the measured span."""
+        if offset < self.pfd_offset[0]:
+            return self.pfd_net[0] + (offset - self.pfd_offset[0])
+        if offset > self.pfd_offset[-1]:
+            return self.pfd_net[-1] + (offset - self.pfd_offset[-1])
+        return _interp(self.pfd_offset, self.pfd_net, offset)
+
+    def pfd_gain(self):
+        """Least-squares slope of the transfer within PFD_GAIN_SPAN of zero."""
+        points = [(x, y) for x, y in zip(self.pfd_offset, self.pfd_net) if abs(x) <= PFD_GAIN_SPAN]
+        if len(points) < 2:
+            raise MeasurementError("PFD transfer has fewer than two points near zero")
+        mean_x = sum(x for x, _ in points) / len(points)
+        mean_y = sum(y for _, y in points) / len(points)
+        spread = sum((x - mean_x) ** 2 for x, _ in points)
+        if spread <= 0:
+            raise MeasurementError("PFD transfer points near zero coincide")
+        return sum((x - mean_x) * (y - mean_y) for x, y in points) / spread
+
+
+# ==============================================================================
+# Small-signal loop
+# ==============================================================================
+def lock_vctrl(fit, band, n):
+    """vctrl at which the band runs at n times the reference; None outside the curve."""
+    target = n * fit.reference
+    curve = fit._curve(band)
+    levels = fit.levels
+    for index in range(1, len(levels)):
+        f0, f1 = curve[index - 1], curve[index]
+        if f0 <= target <= f1 and f1 > f0:
+            return levels[index - 1] + (target - f0) * (levels[index] - levels[index - 1]) / (f1 - f0)
+    return None
+
+
+def _terms(fit, band, n, code):
+    vctrl = lock_vctrl(fit, band, n)
+    if vctrl is None:
+        raise MeasurementError(f"band {band} does not reach {n * fit.reference / 1e6:.0f} MHz")
+    up, down = fit.currents(code, vctrl)
+    kvco = 2 * math.pi * fit.gain(band, vctrl)
+    if not kvco > 0:
+        raise MeasurementError(f"band {band} has no positive gain at {vctrl:.3f} V")
+    return dict(
+        kpd=fit.pfd_gain() * 0.5 * (up + down) / (2 * math.pi),
+        kvco=kvco,
+        series=fit.c1 * fit.c2 / (fit.c1 + fit.c2),
+        delay=0.5 / fit.reference + fit.divider_delay,
+    )
+
+
+def loop_gain(fit, band, n, code, frequency):
+    """Open-loop gain at one frequency (complex)."""
+    terms = _terms(fit, band, n, code)
+    s = 2j * math.pi * frequency
+    impedance = (1 + s * fit.r * fit.c1) / (s * (fit.c1 + fit.c2) * (1 + s * fit.r * terms["series"]))
+    lag = 1 / (1 + s / (2 * math.pi * fit.v2i_pole))
+    delay = complex(math.cos(-2 * math.pi * frequency * terms["delay"]),
+                    math.sin(-2 * math.pi * frequency * terms["delay"]))
+    return terms["kpd"] * impedance * terms["kvco"] / (s * n) * lag * delay
+
+
+def _margin(fit, terms, frequency):
+    """180 degrees plus the loop's phase, summed term by term so that nothing wraps."""
+    w = 2 * math.pi * frequency
+    radians = (math.atan(w * fit.r * fit.c1) - math.atan(w * fit.r * terms["series"])
+               - math.atan(frequency / fit.v2i_pole) - w * terms["delay"])
+    return math.degrees(radians)
+
+
+def open_loop(fit, band, n, code):
+    """Crossover in Hz and phase margin in degrees at the band's lock point."""
+    terms = _terms(fit, band, n, code)
+
+    def magnitude(frequency):
+        return abs(loop_gain(fit, band, n, code, frequency))
+
+    low, high = 1e3, 1e10
+    if not magnitude(low) > 1 > magnitude(high):
+        raise MeasurementError("loop gain does not cross unity between 1 kHz and 10 GHz")
+    # the magnitude falls monotonically for this loop, so bisection on log f finds the crossover
+    for _ in range(100):
+        middle = math.sqrt(low * high)
+        if magnitude(middle) > 1:
+            low = middle
+        else:
+            high = middle
+        if high / low < 1 + 1e-9:
+            break
+    crossover = math.sqrt(low * high)
+    return crossover, _margin(fit, terms, crossover)
+
+
+# ==============================================================================
+# Edge-by-edge loop
+# ==============================================================================
+class Loop:
+    """The loop in continuous time, with the PFD, divider and reference acting edge by edge.
+
+    The filter, the V2I's lag and the oscillator's phase are integrated by fourth-order
+    Runge-Kutta between events; reference edges, fb edges and the ends of pump pulses are events.
+    """
+
+    def __init__(self, fit, n, band, code, vctrl, vc1=None, hold=False, en=True, phase=0.0, time=0.0):
+        self.fit = fit
+        self.n = int(n)
+        self.band = int(band)
+        self.code = int(code)
+        self.hold = bool(hold)
+        self.en = bool(en)
+        self.scale = 1.0
+        self.drop_fb = 0
+        self.time = float(time)
+        self.vctrl = float(vctrl)
+        self.vc1 = float(vctrl if vc1 is None else vc1)
+        self.control = self.vctrl
+        self.phase = float(phase)
+        self._next_fb = (math.floor(self.phase / self.n) + 1) * self.n
+        self._pending_fb = []
+        self._enabled = self.en
+        self._running_from = self.time if self.en else math.inf
+        # PFD: start time of an open pulse, and its scheduled end once both edges are in
+        self._up_start = self._down_start = None
+        self._up_end = self._down_end = None
+
+    # ---- continuous part -------------------------------------------------------
+    def _running(self, time):
+        return self.en and time >= self._running_from
+
+    def _pump(self):
+        if self.hold or not self._running(self.time):
+            return 0.0
+        up_on = self._up_start is not None
+        down_on = self._down_start is not None
+        if not (up_on or down_on):
+            return 0.0
+        up, down = self.fit.currents(self.code, self.vctrl)
+        return (up if up_on else 0.0) - (down if down_on else 0.0)
+
+    def _derivatives(self, state, current):
+        vctrl, vc1 = state
+        fit = self.fit
+        into_c2 = current + (vc1 - vctrl) / fit.r
+        if self.hold and self.en:
+            into_c2 += (fit.vmid - vctrl) / fit.hold_resistance
+        return into_c2 / fit.c2, (vctrl - vc1) / (fit.r * fit.c1)
+
+    def _lagged(self, start, begin, end, share, step):
+        """The V2I's lagged control after share of the step, vctrl taken linear over the step."""
+        rate = 2 * math.pi * self.fit.v2i_pole
+        span = share * step
+        decay = math.exp(-rate * span)
+        target = begin + (end - begin) * share
+        slope = (end - begin) / step
+        return target - slope / rate * (1 - decay) + (start - begin) * decay
+
+    def _integrate(self, step):
+        current = self._pump()
+        oscillating = self._running(self.time)
+        state = (self.vctrl, self.vc1)
+
+        # filter by fourth-order Runge-Kutta
+        def shifted(slope, share):
+            return tuple(value + share * step * rate for value, rate in zip(state, slope))
+
+        k1 = self._derivatives(state, current)
+        k2 = self._derivatives(shifted(k1, 0.5), current)
+        k3 = self._derivatives(shifted(k2, 0.5), current)
+        k4 = self._derivatives(shifted(k3, 1.0), current)
+        vctrl, vc1 = (value + step / 6 * (a + 2 * b + 2 * c + d)
+                      for value, a, b, c, d in zip(state, k1, k2, k3, k4))
+
+        # V2I lag solved exactly, oscillator phase by Simpson's rule
+        middle = self._lagged(self.control, self.vctrl, vctrl, 0.5, step)
+        control = self._lagged(self.control, self.vctrl, vctrl, 1.0, step)
+        if oscillating:
+            frequency = self.fit.frequency
+            phase = self.phase + step / 6 * self.scale * (
+                frequency(self.band, self.control) + 4 * frequency(self.band, middle)
+                + frequency(self.band, control))
+        else:
+            phase = self.phase
+        new = (vctrl, vc1, control, phase)
+        start_phase, start_time = self.phase, self.time
+        self.vctrl, self.vc1, self.control, self.phase = new
+        self.time = start_time + step
+
+        # divider: an fb edge every n ph0 cycles, divider_delay after the crossing
+        while self.phase >= self._next_fb:
+            share = (self._next_fb - start_phase) / (self.phase - start_phase)
+            crossing = start_time + share * step
+            if self.drop_fb > 0:
+                self.drop_fb -= 1
+            else:
+                self._pending_fb.append(crossing + self.fit.divider_delay)
+            self._next_fb += self.n
+
+    def _step_limit(self, until):
+        """Largest step that reaches no event and no fb crossing plus divider delay."""
+        if self.hold:
+            # the hold path's time constant can be well under a nanosecond
+            limit = min(STEP_HOLD, 0.5 * self.fit.hold_resistance * self.fit.c2)
+        else:
+            limit = STEP_RUNNING
+        limit = min(until - self.time, limit)
+        if self._running(self.time):
+            frequency = self.scale * self.fit.frequency(self.band, self.control)
+            if frequency > 0:
+                ahead = (self._next_fb - self.phase) / frequency
+                # a hair past the crossing, so the crossing falls inside this step
+                if ahead + self.fit.divider_delay < limit:
+                    limit = ahead * (1 + 1e-6) + 1e-15
+        elif self.en and self._running_from > self.time:
+            limit = min(limit, self._running_from - self.time)
+        return limit
+
+    # ---- PFD -------------------------------------------------------------------
+    def _reference_edge(self, time):
+        if not self._running(time) or self._up_end is not None:
+            return
+        if self._down_start is not None and self._down_end is None:
+            self._close(reference=time, feedback=self._down_start)
+        elif self._up_start is None:
+            self._up_start = time
+
+    def _feedback_edge(self, time):
+        if not self._running(time) or self._down_end is not None:
+            return
+        if self._up_start is not None and self._up_end is None:
+            self._close(reference=self._up_start, feedback=time)
+        elif self._down_start is None:
+            self._down_start = time
+
+    def _close(self, reference, feedback):
+        """Both edges are in: schedule both pulse ends from the measured transfer."""
+        now = max(reference, feedback)
+        net = self.fit.pfd_transfer(feedback - reference)
+        if self._up_start is None:
+            self._up_start = reference
+        if self._down_start is None:
+            self._down_start = feedback
+        self._up_end = max(now, self._up_start + self.fit.pfd_reset + max(net, 0.0))
+        self._down_end = max(now, self._down_start + self.fit.pfd_reset + max(-net, 0.0))
+
+    def _pulse_ends(self, time):
+        if self._up_end is not None and time >= self._up_end:
+            self._up_start = self._up_end = None
+        if self._down_end is not None and time >= self._down_end:
+            self._down_start = self._down_end = None
+
+    # ---- run -------------------------------------------------------------------
+    def run(self, until, reference):
+        """Advance to `until`; return the fb rising edges in (time, until]."""
+        until = float(until)
+        if until < self.time:
+            raise MeasurementError("the loop cannot run backwards")
+        edges = sorted(float(edge) for edge in reference)
+        if edges and (edges[0] <= self.time or edges[-1] > until):
+            raise MeasurementError("reference edges must lie in (time, until]")
+        if self.en and not self._enabled:
+            self._running_from = self.time + self.fit.bias_start
+        if not self.en:
+            self._running_from = math.inf
+            self._up_start = self._down_start = self._up_end = self._down_end = None
+        self._enabled = self.en
+
+        feedback = []
+        position = 0
+        while self.time < until:
+            events = [until] + [edge for edge in self._pending_fb if edge > self.time]
+            if position < len(edges):
+                events.append(edges[position])
+            events += [end for end in (self._up_end, self._down_end) if end is not None and end > self.time]
+            if self.en and self._running_from > self.time:
+                events.append(self._running_from)
+            target = min(events)
+            step = self._step_limit(until)
+            if step >= target - self.time:
+                self._integrate(target - self.time)
+                self.time = target
+            else:
+                self._integrate(step)
+
+            # events due now, in time order
+            self._pulse_ends(self.time)
+            for edge in sorted(edge for edge in self._pending_fb if edge <= self.time):
+                self._pending_fb.remove(edge)
+                feedback.append(edge)
+                self._feedback_edge(edge)
+            while position < len(edges) and edges[position] <= self.time:
+                self._reference_edge(edges[position])
+                position += 1
+            self._pulse_ends(self.time)
+        return feedback
+
+
+def phase_errors(reference_edges, feedback_edges):
+    """Signed fb-minus-ref error of the nearest fb edge to each reference edge."""
+    return measure.phase_errors(reference_edges, feedback_edges)
