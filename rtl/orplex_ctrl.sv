@@ -1,0 +1,463 @@
+// =============================================================================
+// orplex_ctrl.sv  Orplex start-up, band search, lock and registers
+// =============================================================================
+`timescale 1ps / 1ps
+
+`include "orplex_icp_table.svh"
+
+module orplex_ctrl (
+  input  logic       clk_ref,
+  input  logic       rst_n,
+  input  logic       fb,
+  input  logic [3:0] addr,
+  input  logic [7:0] wdata,
+  input  logic       we,
+  output logic [7:0] rdata,
+  output logic       en,
+  output logic       hold,
+  output logic [2:0] band,
+  output logic [2:0] icp,
+  output logic [2:0] p,
+  output logic       lock
+);
+
+  // ---------------------------------------------------------------------------
+  // constants
+  // ---------------------------------------------------------------------------
+  localparam logic [7:0] BIAS_CYCLES    = 8'd110;
+  localparam logic [7:0] SETTLE_CYCLES  = 8'd8;
+  localparam logic [7:0] WINDOW_CYCLES  = 8'd32;
+  localparam logic [7:0] SEARCH_TARGET  = 8'd32;
+  localparam logic [9:0] ACQUIRE_TARGET = 10'd128;
+  localparam logic [4:0] ACQUIRE_LIMIT  = 5'd16;
+  localparam logic [4:0] FAIL_WINDOWS   = 5'd16;
+  localparam logic [1:0] BAND_MOVES     = 2'd2;
+  localparam logic [2:0] BIAS_BAND      = 3'd4;
+
+  localparam logic [3:0] ADDR_CTRL   = 4'h0;
+  localparam logic [3:0] ADDR_NDIV   = 4'h1;
+  localparam logic [3:0] ADDR_STATUS = 4'h2;
+  localparam logic [3:0] ADDR_BAND   = 4'h3;
+  localparam logic [3:0] ADDR_INDEX  = 4'h4;
+  localparam logic [3:0] ADDR_DATA   = 4'h5;
+  localparam logic [3:0] ADDR_COUNT  = 4'h6;
+
+  typedef enum logic [2:0] {
+    OFF     = 3'd0,
+    BIAS    = 3'd1,
+    SEARCH  = 3'd2,
+    ACQUIRE = 3'd3,
+    LOCKED  = 3'd4,
+    FAIL    = 3'd5,
+    LOST    = 3'd6
+  } state_t;
+
+  // ---------------------------------------------------------------------------
+  // reset release on each clock
+  // ---------------------------------------------------------------------------
+  logic [1:0] reset_sync;
+  logic       reset_n;
+
+  always_ff @(posedge clk_ref or negedge rst_n)
+    if (!rst_n) reset_sync <= 2'b00;
+    else        reset_sync <= {reset_sync[0], 1'b1};
+
+  assign reset_n = reset_sync[1];
+
+  logic [1:0] fb_reset_sync;
+  logic       fb_reset_n;
+
+  always_ff @(posedge fb or negedge rst_n)
+    if (!rst_n) fb_reset_sync <= 2'b00;
+    else        fb_reset_sync <= {fb_reset_sync[0], 1'b1};
+
+  assign fb_reset_n = fb_reset_sync[1];
+
+  // ---------------------------------------------------------------------------
+  // fb edge counter, Gray coded across the clock boundary
+  // ---------------------------------------------------------------------------
+  logic [7:0] fb_binary;
+  logic [7:0] fb_binary_next;
+  logic [7:0] fb_gray;
+
+  assign fb_binary_next = fb_binary + 8'd1;
+
+  always_ff @(posedge fb or negedge fb_reset_n)
+    if (!fb_reset_n) begin
+      fb_binary <= 8'd0;
+      fb_gray   <= 8'd0;
+    end else begin
+      fb_binary <= fb_binary_next;
+      fb_gray   <= fb_binary_next ^ (fb_binary_next >> 1);
+    end
+
+  // Only fb_gray crosses into clk_ref, one bit changing per fb edge, so a sample caught
+  // mid-change reads either the old or the new count.
+  logic [7:0] gray_meta;
+  logic [7:0] gray_sync;
+  logic [7:0] fb_count;
+  logic [7:0] fb_count_last;
+  logic [7:0] fb_delta;
+
+  always_ff @(posedge clk_ref or negedge reset_n)
+    if (!reset_n) begin
+      gray_meta     <= 8'd0;
+      gray_sync     <= 8'd0;
+      fb_count_last <= 8'd0;
+    end else begin
+      gray_meta     <= fb_gray;
+      gray_sync     <= gray_meta;
+      fb_count_last <= fb_count;
+    end
+
+  always_comb
+    for (int i = 0; i < 8; i++) fb_count[i] = ^(gray_sync >> i);
+
+  assign fb_delta = fb_count - fb_count_last;
+
+  // ---------------------------------------------------------------------------
+  // registers
+  // ---------------------------------------------------------------------------
+  logic       ctrl_en;
+  logic       auto_relock;
+  logic       manual_en;
+  logic [2:0] manual_band;
+  logic [2:0] ndiv;
+  logic       lol;
+  logic       cal_fail;
+  logic [5:0] table_index;
+  logic [2:0] icp_table [8][5];
+  logic       restart;
+
+  state_t     state;
+  logic [2:0] p_latched;
+  logic [7:0] window_count;
+  logic [7:0] last_count;
+  logic       set_lol;
+  logic       set_cal_fail;
+
+  wire write_ctrl  = we && addr == ADDR_CTRL;
+  wire write_ndiv  = we && addr == ADDR_NDIV;
+  wire index_valid = table_index[2:0] <= 3'd4;
+
+  // Only a change of N or of the manual band restarts the sequence, so a repeated write is
+  // harmless. CTRL bit 7 asks for a restart outright and reads as zero.
+  assign restart = (write_ndiv && wdata[2:0] != ndiv)
+                || (write_ctrl && wdata[7])
+                || (write_ctrl && (wdata[2] != manual_en || (wdata[2] && wdata[6:4] != manual_band)));
+
+  always_ff @(posedge clk_ref or negedge reset_n)
+    if (!reset_n) begin
+      ctrl_en     <= 1'b1;
+      auto_relock <= 1'b1;
+      manual_en   <= 1'b0;
+      manual_band <= 3'd0;
+      ndiv        <= 3'd4;
+      table_index <= 6'd0;
+      lol         <= 1'b0;
+      cal_fail    <= 1'b0;
+      for (int b = 0; b < 8; b++)
+        for (int c = 0; c < 5; c++)
+          icp_table[b][c] <= icp_reset_value(3'(b), 3'(c));
+    end else begin
+      if (write_ctrl) begin
+        ctrl_en     <= wdata[0];
+        auto_relock <= wdata[1];
+        manual_en   <= wdata[2];
+        manual_band <= wdata[6:4];
+      end
+      if (write_ndiv)                 ndiv        <= wdata[2:0];
+      if (we && addr == ADDR_INDEX)   table_index <= wdata[5:0];
+      if (we && addr == ADDR_DATA && index_valid)
+        icp_table[table_index[5:3]][table_index[2:0]] <= wdata[2:0];
+
+      // status flags clear on a written one, and a new event wins
+      if (set_lol)                                   lol <= 1'b1;
+      else if (we && addr == ADDR_STATUS && wdata[1]) lol <= 1'b0;
+      if (set_cal_fail)                                   cal_fail <= 1'b1;
+      else if (we && addr == ADDR_STATUS && wdata[2]) cal_fail <= 1'b0;
+    end
+
+  // read port
+  wire unsupported = ndiv > 3'd4;
+
+  always_ff @(posedge clk_ref or negedge reset_n)
+    if (!reset_n) rdata <= 8'd0;
+    else
+      case (addr)
+        ADDR_CTRL:   rdata <= {1'b0, manual_band, 1'b0, manual_en, auto_relock, ctrl_en};
+        ADDR_NDIV:   rdata <= {5'd0, ndiv};
+        ADDR_STATUS: rdata <= {1'b0, state, unsupported, cal_fail, lol, lock};
+        ADDR_BAND:   rdata <= {1'b0, icp, 1'b0, band};
+        ADDR_INDEX:  rdata <= {2'd0, table_index};
+        ADDR_DATA:   rdata <= index_valid ? {5'd0, icp_table[table_index[5:3]][table_index[2:0]]} : 8'd0;
+        ADDR_COUNT:  rdata <= last_count;
+        default:     rdata <= 8'd0;
+      endcase
+
+  // pump current for the band in use; N = 13 to 15 take the N = 12 column
+  wire [2:0] column = p_latched > 3'd4 ? 3'd4 : p_latched;
+
+  always_ff @(posedge clk_ref or negedge reset_n)
+    if (!reset_n) icp <= 3'd4;
+    else          icp <= icp_table[band][column];
+
+  // ---------------------------------------------------------------------------
+  // sequencer
+  // ---------------------------------------------------------------------------
+  logic [7:0] timer;
+  logic [4:0] windows;
+  logic [1:0] step;
+  logic [2:0] held_band;
+  logic [7:0] held_count;
+  logic       held_valid;
+  logic [7:0] trial_count;
+  logic       final_measure;
+  logic [7:0] history [3];
+  logic [1:0] span_sign [4];
+  logic [1:0] moves;
+  logic signed [3:0] drift;
+  logic       record_valid;
+  logic [2:0] record_band;
+  logic       record_low;
+
+  // search arithmetic on the count that closes this cycle
+  wire [7:0] count_now  = window_count + fb_delta;
+  wire       keep_trial = count_now <= SEARCH_TARGET;
+  wire       window_end = timer == SETTLE_CYCLES + WINDOW_CYCLES - 8'd1;
+
+  function automatic logic [7:0] distance(input logic [7:0] count);
+    distance = count >= SEARCH_TARGET ? count - SEARCH_TARGET : SEARCH_TARGET - count;
+  endfunction
+
+  // acquisition span of four windows
+  wire [9:0] span      = {2'd0, history[0]} + {2'd0, history[1]} + {2'd0, history[2]} + {2'd0, count_now};
+  wire       span_low  = span < ACQUIRE_TARGET - 10'd1;
+  wire       span_high = span > ACQUIRE_TARGET + 10'd1;
+
+  // running fb count against the reference
+  wire signed [3:0] drift_now = drift + $signed({1'b0, fb_delta[2:0]}) - 4'sd1;
+  wire              slip      = fb_delta > 8'd3 || drift_now >= 4'sd2 || drift_now <= -4'sd2;
+  wire              slip_low  = fb_delta <= 8'd3 && drift_now < 0;
+
+  always_ff @(posedge clk_ref or negedge reset_n)
+    if (!reset_n) begin
+      state         <= OFF;
+      en            <= 1'b0;
+      hold          <= 1'b1;
+      band          <= BIAS_BAND;
+      p_latched     <= 3'd4;
+      lock          <= 1'b0;
+      timer         <= 8'd0;
+      windows       <= 5'd0;
+      step          <= 2'd0;
+      window_count  <= 8'd0;
+      last_count    <= 8'd0;
+      held_band     <= 3'd0;
+      held_count    <= 8'd0;
+      held_valid    <= 1'b0;
+      trial_count   <= 8'd0;
+      final_measure <= 1'b0;
+      for (int i = 0; i < 3; i++) history[i] <= 8'd0;
+      for (int i = 0; i < 4; i++) span_sign[i] <= 2'd0;
+      moves         <= 2'd0;
+      drift         <= 4'sd0;
+      record_valid  <= 1'b0;
+      record_band   <= 3'd0;
+      record_low    <= 1'b0;
+      set_lol       <= 1'b0;
+      set_cal_fail  <= 1'b0;
+    end else begin
+      set_lol      <= 1'b0;
+      set_cal_fail <= 1'b0;
+      timer        <= timer + 8'd1;
+
+      if (!ctrl_en) begin
+        state <= OFF;
+        en    <= 1'b0;
+        hold  <= 1'b1;
+        lock  <= 1'b0;
+
+      end else if (restart || state == OFF) begin
+        state        <= BIAS;
+        en           <= 1'b1;
+        hold         <= 1'b1;
+        lock         <= 1'b0;
+        band         <= BIAS_BAND;
+        timer        <= 8'd0;
+        record_valid <= 1'b0;
+
+      end else
+        case (state)
+          BIAS: begin
+            record_valid <= 1'b0;
+            if (timer == BIAS_CYCLES - 8'd1) begin
+              p_latched    <= ndiv;
+              timer        <= 8'd0;
+              window_count <= 8'd0;
+              moves        <= 2'd0;
+              if (manual_en) begin
+                state   <= ACQUIRE;
+                hold    <= 1'b0;
+                band    <= manual_band;
+                windows <= 5'd0;
+              end else begin
+                state         <= SEARCH;
+                step          <= 2'd0;
+                band          <= 3'd4;
+                held_band     <= 3'd0;
+                held_valid    <= 1'b0;
+                final_measure <= 1'b0;
+              end
+            end
+          end
+
+          // Three binary steps, then the chosen band against its upper neighbour. Each step
+          // settles for 8 cycles and counts fb for 32 with vctrl held at vmid.
+          SEARCH: begin
+            window_count <= timer < SETTLE_CYCLES ? 8'd0 : count_now;
+            if (window_end) begin
+              timer       <= 8'd0;
+              last_count  <= count_now;
+              trial_count <= count_now;
+              if (!final_measure) begin
+                if (keep_trial) begin
+                  held_band  <= band;
+                  held_count <= count_now;
+                  held_valid <= 1'b1;
+                end
+                if (step != 2'd2) begin
+                  step <= step + 2'd1;
+                  band <= (keep_trial ? band : held_band) | (3'd4 >> (step + 2'd1));
+                end else begin
+                  // fourth compare: measure whichever of the pair is still unknown
+                  final_measure <= 1'b1;
+                  if (keep_trial) begin
+                    if (band == 3'd7) begin
+                      state   <= ACQUIRE;
+                      hold    <= 1'b0;
+                      windows <= 5'd0;
+                    end else
+                      band <= band + 3'd1;
+                  end else if (held_valid) begin
+                    state   <= ACQUIRE;
+                    hold    <= 1'b0;
+                    windows <= 5'd0;
+                    band    <= distance(count_now) < distance(held_count) ? band : held_band;
+                  end else
+                    band <= held_band;
+                end
+              end else begin
+                // the pair is (held_band, held_band + 1); one count came from the step before
+                state   <= ACQUIRE;
+                hold    <= 1'b0;
+                windows <= 5'd0;
+                if (band == held_band)
+                  band <= distance(trial_count) < distance(count_now) ? held_band + 3'd1 : held_band;
+                else
+                  band <= distance(count_now) < distance(held_count) ? band : held_band;
+              end
+              window_count <= 8'd0;
+            end
+          end
+
+          // Lock needs 128 +-1 fb counts in 128 cycles. A span off in the same direction as the
+          // span four windows before moves the band that way.
+          ACQUIRE: begin
+            window_count <= count_now;
+            if (timer == WINDOW_CYCLES - 8'd1) begin
+              timer        <= 8'd0;
+              window_count <= 8'd0;
+              last_count   <= count_now;
+              history[0]   <= count_now;
+              history[1]   <= history[0];
+              history[2]   <= history[1];
+              windows      <= windows + 5'd1;
+              span_sign[0] <= 2'd0;
+              span_sign[1] <= span_sign[0];
+              span_sign[2] <= span_sign[1];
+              span_sign[3] <= span_sign[2];
+              if (windows >= 5'd3) begin
+                span_sign[0] <= {span_high, span_low};
+                if (!span_low && !span_high) begin
+                  state <= LOCKED;
+                  lock  <= 1'b1;
+                  drift <= 4'sd0;
+                end else if (!manual_en && moves != BAND_MOVES && windows >= 5'd7
+                             && span_sign[3] == {span_high, span_low}
+                             && (span_low ? band != 3'd7 : band != 3'd0)) begin
+                  band         <= span_low ? band + 3'd1 : band - 3'd1;
+                  record_valid <= 1'b0;
+                  moves        <= moves + 2'd1;
+                  windows      <= 5'd0;
+                  for (int i = 0; i < 4; i++) span_sign[i] <= 2'd0;
+                end else if (windows == ACQUIRE_LIMIT - 5'd1) begin
+                  state        <= FAIL;
+                  hold         <= 1'b1;
+                  windows      <= 5'd0;
+                  set_cal_fail <= 1'b1;
+                end
+              end
+            end
+          end
+
+          // A drift of two counts is a cycle slip. The record of the last slip keeps a loop that
+          // is pinned just off frequency from relocking in the same band for ever.
+          LOCKED: begin
+            drift <= drift_now;
+            if (slip) begin
+              lock         <= 1'b0;
+              set_lol      <= 1'b1;
+              timer        <= 8'd0;
+              window_count <= 8'd0;
+              windows      <= 5'd0;
+              for (int i = 0; i < 4; i++) span_sign[i] <= 2'd0;
+              if (!auto_relock)
+                state <= LOST;
+              else if (record_valid && record_band == band && record_low == slip_low) begin
+                record_valid <= 1'b0;
+                if (!manual_en && slip_low && band != 3'd7) begin
+                  state <= ACQUIRE;
+                  band  <= band + 3'd1;
+                end else if (!manual_en && !slip_low && band != 3'd0) begin
+                  state <= ACQUIRE;
+                  band  <= band - 3'd1;
+                end else begin
+                  state <= BIAS;
+                  hold  <= 1'b1;
+                  band  <= BIAS_BAND;
+                end
+              end else begin
+                state        <= ACQUIRE;
+                record_valid <= 1'b1;
+                record_band  <= band;
+                record_low   <= slip_low;
+              end
+            end
+          end
+
+          LOST:
+            if (auto_relock) begin
+              state        <= ACQUIRE;
+              timer        <= 8'd0;
+              window_count <= 8'd0;
+              windows      <= 5'd0;
+            end
+
+          FAIL:
+            if (timer == WINDOW_CYCLES - 8'd1) begin
+              timer   <= 8'd0;
+              windows <= windows + 5'd1;
+              if (windows == FAIL_WINDOWS - 5'd1) begin
+                state <= BIAS;
+                band  <= BIAS_BAND;
+              end
+            end
+
+          default: state <= OFF;
+        endcase
+    end
+
+  assign p = p_latched;
+
+endmodule
