@@ -181,9 +181,10 @@ class Harness:
         # bus and reset change a quarter period after the last edge
         quarter = self.edge_time(self.cycle) + self.period // 4
         if self.cycle == 0:
+            # a picosecond on, since a harness can start in the read-only phase of an earlier one
             for name, value in (("clk_ref", 0), ("fb", 0), ("rst_n", 0), ("we", 0), ("addr", 0),
                                 ("wdata", 0)):
-                self._schedule(self.now, name, value, order=-1)
+                self._schedule(self.now + 1, name, value, order=-1)
         self._schedule(quarter, "rst_n", self.reset_n)
         address, data, write = self.request if self.request else (None, 0, 0)
         if address is not None:

@@ -92,20 +92,24 @@ module orplex_ctrl (
     end
 
   // Only fb_gray crosses into clk_ref, one bit changing per fb edge, so a sample caught
-  // mid-change reads either the old or the new count.
+  // mid-change reads either the old or the new count. The first flop samples on the falling
+  // edge, half a period from the fb edge of a locked loop, so the count in lock is exact and a
+  // single slipped cycle shows.
   logic [7:0] gray_meta;
   logic [7:0] gray_sync;
   logic [7:0] fb_count;
   logic [7:0] fb_count_last;
   logic [7:0] fb_delta;
 
+  always_ff @(negedge clk_ref or negedge reset_n)
+    if (!reset_n) gray_meta <= 8'd0;
+    else          gray_meta <= fb_gray;
+
   always_ff @(posedge clk_ref or negedge reset_n)
     if (!reset_n) begin
-      gray_meta     <= 8'd0;
       gray_sync     <= 8'd0;
       fb_count_last <= 8'd0;
     end else begin
-      gray_meta     <= fb_gray;
       gray_sync     <= gray_meta;
       fb_count_last <= fb_count;
     end
@@ -216,7 +220,6 @@ module orplex_ctrl (
   logic [7:0] history [3];
   logic [1:0] span_sign [4];
   logic [1:0] moves;
-  logic signed [3:0] drift;
   logic       record_valid;
   logic [2:0] record_band;
   logic       record_low;
@@ -235,10 +238,9 @@ module orplex_ctrl (
   wire       span_low  = span < ACQUIRE_TARGET - 10'd1;
   wire       span_high = span > ACQUIRE_TARGET + 10'd1;
 
-  // running fb count against the reference
-  wire signed [3:0] drift_now = drift + $signed({1'b0, fb_delta[2:0]}) - 4'sd1;
-  wire              slip      = fb_delta > 8'd3 || drift_now >= 4'sd2 || drift_now <= -4'sd2;
-  wire              slip_low  = fb_delta <= 8'd3 && drift_now < 0;
+  // fb count against the reference, one a cycle in lock
+  wire slip     = fb_delta != 8'd1;
+  wire slip_low = fb_delta == 8'd0;
 
   always_ff @(posedge clk_ref or negedge reset_n)
     if (!reset_n) begin
@@ -261,7 +263,6 @@ module orplex_ctrl (
       for (int i = 0; i < 3; i++) history[i] <= 8'd0;
       for (int i = 0; i < 4; i++) span_sign[i] <= 2'd0;
       moves         <= 2'd0;
-      drift         <= 4'sd0;
       record_valid  <= 1'b0;
       record_band   <= 3'd0;
       record_low    <= 1'b0;
@@ -382,7 +383,6 @@ module orplex_ctrl (
                 if (!span_low && !span_high) begin
                   state <= LOCKED;
                   lock  <= 1'b1;
-                  drift <= 4'sd0;
                 end else if (!manual_en && moves != BAND_MOVES && windows >= 5'd7
                              && span_sign[3] == {span_high, span_low}
                              && (span_low ? band != 3'd7 : band != 3'd0)) begin
@@ -401,10 +401,10 @@ module orplex_ctrl (
             end
           end
 
-          // A drift of two counts is a cycle slip. The record of the last slip keeps a loop that
-          // is pinned just off frequency from relocking in the same band for ever.
-          LOCKED: begin
-            drift <= drift_now;
+          // Any cycle without exactly one fb count is a slip, since the count is sampled clear of
+          // the fb edge. The record of the last slip keeps a loop that is pinned just off
+          // frequency from relocking in the same band for ever.
+          LOCKED:
             if (slip) begin
               lock         <= 1'b0;
               set_lol      <= 1'b1;
@@ -434,7 +434,6 @@ module orplex_ctrl (
                 record_low   <= slip_low;
               end
             end
-          end
 
           LOST:
             if (auto_relock) begin
