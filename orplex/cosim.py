@@ -5,6 +5,7 @@ import json
 import logging
 import math
 import os
+import re
 import shutil
 import sys
 from pathlib import Path
@@ -100,6 +101,68 @@ def cold_lock(fit_path, n, folder):
         raise CosimError(f"no lock within {LOCK_LIMIT * 1e6:.0f} us of en at N = {n} ({fit_path.name}); "
                          f"ended in {result.get('state', 'an unknown state')}")
     return float(seconds)
+
+
+# ==============================================================================
+# Measurements on a run's record
+# ==============================================================================
+def lock_time(enables, locks, period):
+    """Seconds from the first sample with en set to the first with lock set, None if lock never is.
+
+    enables and locks hold one sample a reference period, and lock before en is an error.
+    """
+    enables, locks = list(enables), list(locks)
+    if not enables or len(enables) != len(locks):
+        raise CosimError("lock_time needs equal, non-empty records of en and lock")
+    if not period > 0:
+        raise CosimError(f"reference period {period} is not positive")
+    first_en = next((index for index, value in enumerate(enables) if value), None)
+    first_lock = next((index for index, value in enumerate(locks) if value), None)
+    if first_lock is None:
+        return None
+    if first_en is None or first_lock < first_en:
+        raise CosimError("lock is set before en")
+    return (first_lock - first_en) * period
+
+
+def longest_run(values, wanted=1):
+    """Length of the longest run of consecutive samples equal to wanted."""
+    best = run = 0
+    for value in values:
+        run = run + 1 if value == wanted else 0
+        best = max(best, run)
+    return best
+
+
+def edges_between(edges, begin, end):
+    """Number of edge times in (begin, end]."""
+    if end < begin:
+        raise CosimError(f"window ends at {end} before it begins at {begin}")
+    return sum(1 for time in edges if begin < time <= end)
+
+
+def excursion(frequencies, target):
+    """Lowest and highest frequency as shares of the target, relative to it (-0.1 is 10 % low)."""
+    frequencies = list(frequencies)
+    if not frequencies or not target > 0:
+        raise CosimError("excursion needs frequencies and a positive target")
+    shares = [value / target - 1 for value in frequencies]
+    return min(shares), max(shares)
+
+
+def table_values(text):
+    """Pump-current table reset values {(band, column): code} from orplex_icp_table.svh."""
+    values = {}
+    for octal, value in re.findall(r"6'o([0-7]{2}):\s*icp_reset_value\s*=\s*3'd([0-7])\s*;", text):
+        key = (int(octal[0]), int(octal[1]))
+        if key in values:
+            raise CosimError(f"table entry {key} is given twice")
+        values[key] = int(value)
+    wanted = {(band, column) for band in range(8) for column in range(5)}
+    if set(values) != wanted:
+        raise CosimError(f"the table include gives {len(set(values) & wanted)} of the 40 entries "
+                         f"and {len(set(values) - wanted)} outside them")
+    return values
 
 
 # ==============================================================================
@@ -222,7 +285,7 @@ class Harness:
         edges = loop.run(until, [until])
         self.frequency = (loop.phase - start_phase) / self.seconds(1)
         self.history.append((outputs["state"], outputs["lock"], outputs["band"], outputs["lol"],
-                             outputs["cal_fail"], self.frequency))
+                             outputs["cal_fail"], self.frequency, outputs["en"]))
         for time in edges:
             self.fb_edges.append(time)
             rise = max(self.origin + math.ceil(time * 1e12 - 1e-3), edge + 1)
@@ -259,18 +322,18 @@ class Harness:
         return cycles
 
     async def run_to_lock(self, limit):
-        """Seconds from en rising to lock, or None when lock is not set within `limit`."""
+        """Seconds from en first rising to lock first set, or None when lock is not set within
+        `limit` of en."""
         while True:
             outputs = await self.step()
-            if self.en_cycle is None:
-                if self.cycle > RESET_CYCLES + 8:
-                    return None
-                continue
-            elapsed = self.seconds(self.cycle - self.en_cycle)
             if outputs["lock"]:
-                return elapsed
-            if elapsed > limit:
+                break
+            if self.en_cycle is None and self.cycle > RESET_CYCLES + 8:
                 return None
+            if self.en_cycle is not None and self.seconds(self.cycle - self.en_cycle) > limit:
+                return None
+        return lock_time([entry[6] for entry in self.history], [entry[1] for entry in self.history],
+                         self.seconds(1))
 
     def state_name(self):
         return STATES[self.outputs["state"]] if self.outputs["state"] < len(STATES) else "unknown"

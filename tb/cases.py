@@ -1,8 +1,6 @@
 # ------------------------------------------------------------------------------
 # cases.py  self-checking cases of orplex_ctrl closed around the model
 # ------------------------------------------------------------------------------
-import re
-
 import cocotb
 
 from orplex import cosim, model, tuning
@@ -64,11 +62,7 @@ def cycles(seconds, fit):
 
 
 def longest(history, field, value=1, start=0):
-    best = run = 0
-    for entry in history[start:]:
-        run = run + 1 if entry[field] == value else 0
-        best = max(best, run)
-    return best
+    return cosim.longest_run([entry[field] for entry in history[start:]], value)
 
 
 def rule_band(fit, n, scale=1.0):
@@ -77,8 +71,7 @@ def rule_band(fit, n, scale=1.0):
 
 def fb_count(harness, first_cycle):
     """fb edges between the rising edges of first_cycle and of the present cycle."""
-    begin, end = harness.seconds(first_cycle), harness.seconds(harness.cycle)
-    return sum(1 for time in harness.fb_edges if begin < time <= end)
+    return cosim.edges_between(harness.fb_edges, harness.seconds(first_cycle), harness.seconds(harness.cycle))
 
 
 async def hold_check(harness, failures, label="lock"):
@@ -92,17 +85,6 @@ async def hold_check(harness, failures, label="lock"):
     if abs(counted - HOLD_CYCLES) > 1:
         failures.append(f"{counted} fb edges in {HOLD_CYCLES} reference cycles")
     return counted
-
-
-def table_values():
-    """Reset values of the pump-current table as the generated include gives them."""
-    text = (cosim.RTL / "orplex_icp_table.svh").read_text()
-    values = {}
-    for octal, value in re.findall(r"6'o([0-7]{2}):\s*icp_reset_value\s*=\s*3'd([0-7])", text):
-        values[(int(octal[0]), int(octal[1]))] = int(value)
-    if len(values) != 40:
-        raise cosim.CosimError(f"orplex_icp_table.svh gives {len(values)} of the 40 table entries")
-    return values
 
 
 # ==============================================================================
@@ -380,7 +362,7 @@ async def registers(dut):
         status = await harness.read(STATUS)
         if status & 0x0F or (status >> 4) & 7 != BIAS:
             failures.append(f"STATUS reads {status:#04x} just after reset")
-        defaults = table_values()
+        defaults = cosim.table_values((cosim.RTL / "orplex_icp_table.svh").read_text())
         for (band, column), expected in defaults.items():
             await harness.write(TABLE_INDEX, band << 3 | column)
             value = await harness.read(TABLE_DATA)
@@ -478,9 +460,7 @@ async def relock_bounded(dut):
         begin = len(harness.history)
         if not await run_until(harness, lambda out: out["lock"], cycles(RELOCK_LIMIT, fit)):
             failures.append(f"no relock, ended in {harness.state_name()}")
-        target = n * fit.reference * 1.0
-        excursion = [entry[5] / target - 1 for entry in harness.history[begin:]]
-        high, low = max(excursion), min(excursion)
+        low, high = cosim.excursion([entry[5] for entry in harness.history[begin:]], n * fit.reference)
         if high > FREQUENCY_BOUND or low < -FREQUENCY_BOUND:
             failures.append(f"output frequency from {100 * low:+.1f}% to {100 * high:+.1f}% of the target")
         if harness.outputs["band"] != band:
