@@ -168,3 +168,212 @@ The 20 ns settling above is a pole near 8 MHz between vctrl and the ring current
 7.5 Operating point that never finished
 ---------------------------------------
 In the sign-off run the vco bench at fs and -40 C was stopped by its 30-minute limit at its first point. Gmin and source stepping had failed, and ngspice's last resort, 10 us of transient in 100 ns steps to find the operating point, was still running. Every run now sets that transient to 10 ns in 1 ns steps, with which the same point converged and finished in 33 s.
+
+8. Control logic
+================
+
+orplex_ctrl runs on clk_ref. Its reset is asserted asynchronously and released through two flip-flops on each clock. A sequencer brings the loop up from reset without software, searches the band with vctrl held at vmid, acquires and watches the lock, and a small register block holds the settings and the pump-current table. Figures in this section come from the model closed around the RTL, never from transistors.
+
+8.1 Sequencer
+-------------
+
+The states are listed below with the outputs they drive. STATUS reports the state by its code.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 12 6 6 12 58
+
+   * - Code
+     - State
+     - en
+     - hold
+     - band
+     - Leaves when
+   * - 0
+     - OFF
+     - 0
+     - 1
+     - kept
+     - CTRL.en is set
+   * - 1
+     - BIAS
+     - 1
+     - 1
+     - 4
+     - 110 reference cycles have passed, because C1 charges through the zero resistor (6.8), and N is then latched into p
+   * - 2
+     - SEARCH
+     - 1
+     - 1
+     - trial
+     - the three binary steps and the fourth compare are done
+   * - 3
+     - ACQUIRE
+     - 1
+     - 0
+     - chosen
+     - a 128-cycle span counts 128 +-1 fb edges (to LOCKED), or 16 windows pass without one (to FAIL)
+   * - 4
+     - LOCKED
+     - 1
+     - 0
+     - kept
+     - a reference cycle does not add exactly one fb count
+   * - 5
+     - FAIL
+     - 1
+     - 1
+     - kept
+     - 16 windows of 32 cycles have passed (to BIAS)
+   * - 6
+     - LOST
+     - 1
+     - 0
+     - kept
+     - auto_relock is set (to ACQUIRE)
+
+lock is set in LOCKED only and is the clock-valid flag. Clearing CTRL.en leads to OFF from any state. A change of NDIV or of the manual band, or a written one in CTRL bit 7, restarts the sequence at BIAS from any other state. cal_fail is set on entry to FAIL and stays set until a one is written to it.
+
+Each search step waits 8 cycles after the band changes and then counts fb edges for 32 cycles. A trial band that counts 32 or fewer is kept. After three binary steps from band 4, the chosen band is compared with its upper neighbour and the one whose count lies nearer 32 is taken, the upper one only when strictly nearer. Where the binary steps left one of that pair unmeasured, a fourth step measures it, so the search takes 120 or 160 cycles. The rule is the search_band rule of the tuning module, and every cold start of the testbench is checked against it.
+
+ACQUIRE counts fb edges in 32-cycle windows. From the fourth window on, the last four windows are summed into a 128-cycle span at the end of every window, and a span of 128 +-1 sets lock. A span off in the same direction as the span four windows earlier moves the band one step that way and restarts the count. The band moves at most twice after a search. Sixteen windows without lock, counted from entry or from the last move, lead to FAIL.
+
+In LOCKED every reference cycle must add exactly one fb count. A cycle that adds none or two is a slip, which sets lol and drops lock. With auto_relock set, the band is kept, the band and the direction of the slip are recorded, and ACQUIRE is tried. A second slip in the same band and direction moves the band one step that way and goes to ACQUIRE. Where no step is left (band 0 or 7, or a manual band) the sequence restarts at BIAS for a new search. The record clears whenever the band changes. Without auto_relock the sequencer waits in LOST with the loop running.
+
+A cold start takes at least 358 reference cycles (7.16 us), which are 110 of BIAS, 120 or 160 of search and one 128-cycle span.
+
+8.2 Frequency count
+-------------------
+
+An 8-bit Gray counter runs on fb. It is reset by rst_n and released by two fb edges of its own. Its value is sampled on the falling edge of clk_ref, sampled again on the rising edge, converted to binary and differenced every cycle. A 32-cycle window counts 32 in lock and 16 to 160 during the search. The flow must bound the skew of the Gray bits to one fb period (4 ns) and treat fb and clk_ref as asynchronous.
+
+The first sampling flip-flop uses the falling edge of clk_ref on purpose. In lock the fb edge coincides with the rising edge, where either count could be read, while half a period away the count in lock is exact and a single slipped cycle shows in the cycle it happens.
+
+8.3 Registers
+-------------
+
+The register port is synchronous to clk_ref. A write takes effect on the rising edge at which we is high, and rdata holds the addressed register from the next rising edge on. The registers are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 14 44 14 20
+
+   * - Address
+     - Name
+     - Bits
+     - Reset
+     - Access
+   * - 0x0
+     - CTRL
+     - 0 en, 1 auto_relock, 2 manual band enable, 6:4 manual band, 7 restart (reads 0)
+     - 0x03
+     - read and write
+   * - 0x1
+     - NDIV
+     - 2:0 N - 8
+     - 0x04
+     - read and write
+   * - 0x2
+     - STATUS
+     - 0 lock, 1 lol, 2 cal_fail, 3 N above 12, 6:4 state
+     - 0x00, then 0x10 (BIAS)
+     - read, bits 1 and 2 clear on a written one
+   * - 0x3
+     - BAND
+     - 2:0 band in use, 6:4 pump code in use
+     - 0x44
+     - read
+   * - 0x4
+     - TABLE_INDEX
+     - 5:3 band, 2:0 column (N - 8)
+     - 0x00
+     - read and write
+   * - 0x5
+     - TABLE_DATA
+     - 2:0 pump code of the indexed entry
+     - generated
+     - read and write, columns 5 to 7 read 0 and ignore writes
+   * - 0x6
+     - COUNT
+     - 7:0 count of the last search or acquisition window
+     - 0x00
+     - read
+
+N = 13 to 15 reach the divider, set STATUS bit 3 and take the pump code from the N = 12 column. The table's reset values come from the generated include of the pump-current table. Until the generator's output is committed, that include holds code 4 in every entry.
+
+8.4 Testbench
+-------------
+
+The testbench runs orplex_ctrl in Icarus under cocotb and closes it around the edge-by-edge loop model. In every reference cycle the outputs registered at the rising edge set the model's en, hold, band, pump code and N, the model runs to the next rising edge, and its fb edges are driven onto fb with 1 ps resolution. Each case starts from reset and checks its own outcome. A case that raises is counted as failed and the bench goes on. The checks are these:
+
+* A lock must hold for 200 reference cycles with 200 +-1 fb edges, and a cold start must lock within 15 us in the band of the search rule.
+* A calibration that cannot succeed must reach FAIL with cal_fail set and must never set lock.
+* A rail short by a share s of the target must set lol or cal_fail and never hold lock for more than 8/s cycles.
+* A pinned loop must leave its band within 250 us and then lock again.
+* A slipping loop must set lol within 3 us and never hold lock for 3 us.
+* A relock must keep the output within 25% of the target, against the 2.1 times of a relock through BIAS in band 4.
+
+The reset test runs in Icarus alone and checks every output for x or z at the assertion of rst_n, after four clock edges in reset and four edges after its release.
+
+The cases below were run on parameter sets made from the design figures, because the parameter sets fitted at tt, ss and ff were not yet recorded. Band 5 runs at 388, 597 and 674 MHz at 0.3, 0.6 and 0.9 V at tt, the bands step by 1.15, and ss and ff scale the tuning by 0.76 and 1.32. The other figures are those of the loop model's record (pump current (code + 1) x 5 uA, 12 kOhm, 31 pF and 2 pF, PFD gain 1.65, 25 MHz V2I pole, 456 Ohm hold path). Every case passed, the reset test found no unknown output, and the whole bench took 37 s of CPU.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 8 68
+
+   * - Case
+     - Set
+     - Result
+   * - cold_start_n8 to n12
+     - tt
+     - lock after 7.18 to 7.98 us in bands 2, 3, 4, 4 and 5, each the search rule's band, vctrl 0.568 to 0.738 V
+   * - cold_start_n8 to n12
+     - ss
+     - lock after 7.16 to 7.98 us in bands 4, 5, 6, 6 and 7, vctrl 0.536 to 0.690 V
+   * - cold_start_n8 to n12
+     - ff
+     - lock after 7.18 to 7.98 us in bands 0, 1, 2, 2 and 3, vctrl 0.598 to 0.780 V
+   * - cannot_lock_slow, cannot_lock_fast
+     - tt
+     - tuning scaled so that band 7 at VDD reaches 80% of 600 MHz, or band 0 at 0 V 120%, gives FAIL with cal_fail after 25.2 and 26.0 us and a retry from BIAS, with lock never set
+   * - rail_short_1p0, 2p5, 5p0
+     - tt
+     - band 7 at VDD 1%, 2.5% and 5% short of the target gives lock for 68, 0 and 0 cycles at most, never held
+   * - acquire_band_move
+     - tt
+     - ring 25% fast during BIAS and search, so band 3 is chosen and moved to 4 in ACQUIRE, with lock 11.7 us later at 1.085 V
+   * - pinned_0p1, pinned_0p5
+     - tt
+     - tuning drifted over 20 us until band 5 at VDD runs 0.1% or 0.5% short, and band 6 is taken 19.1 and 4.3 us later, with lock set for 826 and 84 of those cycles
+   * - slip_1_per_us
+     - tt
+     - one fb edge swallowed every microsecond for 40 us sets lol 4 cycles after the first, lock never lasts over 22 cycles, and the loop relocks in band 5 once the slips stop
+   * - ndiv_in_STATE_relockR
+     - tt
+     - NDIV changed to N = 10 in each of OFF, BIAS, SEARCH, ACQUIRE, LOCKED and FAIL with auto_relock 1 and 0, and in LOST, restarts at BIAS and locks at N = 10 every time, with cal_fail kept after FAIL
+   * - disturbed_search_retry
+     - tt
+     - with no fb edge from the first search until FAIL, the retry from BIAS locks 7.96 us later in the search rule's band
+   * - register_reset_values, register_table_access, register_status_manual_band
+     - tt
+     - reset values, all 40 table entries written and read, unused columns, icp from the table, N = 13 flagged and served from the N = 12 column, manual band, lol cleared by a written one
+   * - relock_bounded
+     - ff
+     - three fb edges swallowed in lock at N = 8 give a relock in band 0 after 2.56 us, with the output from -1.0% to +10.7% of 400 MHz
+
+The planted fault that reverses the search compare was applied to a copy and the bench run by hand on the same parameter sets: 26 of the 42 cases failed (every cold start, the band move, the pinned and slip cases, the three NDIV cases that need a lock first, the retry, two register cases and the relock), so the bench catches it.
+
+8.5 Swallowed fb edge never read as a slip
+------------------------------------------
+
+The first version counted fb against the reference from a sample taken on the rising edge of clk_ref and set lol on a drift of two counts. With one fb edge swallowed every microsecond, lol was never set and lock stayed high for all 40 us. The PFD wins the lost cycle back within a fraction of a microsecond, so the count drifts by one and returns, and a sample at the rising edge is ambiguous by one count in lock anyway. The count is now sampled on the falling edge, where it is exact in lock, and any cycle that does not add exactly one count is a slip. The pinned cases leave the band sooner as a result (0.1% short: 19 us after the drift ends).
+
+8.6 Register write lost in the reset synchroniser
+-------------------------------------------------
+
+The testbench's first cold starts wrote NDIV one cycle after rst_n rose, while the synchroniser still held the registers in reset, so every case ran at N = 12. The testbench now waits three edges after the release before its first write.
+
+8.7 Logic size (open)
+---------------------
+
+Yosys's generic synthesis gives 296 flip-flops, 120 of them in the pump-current table, against about 130 in the area budget. The flow will give the routed area.

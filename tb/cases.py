@@ -174,6 +174,39 @@ async def rail_short(dut):
 
 
 # ==============================================================================
+# Search misled into a band that cannot reach the target
+# ==============================================================================
+@cocotb.test()
+async def acquire_move(dut):
+    fit = fits()["tt"]
+    fast = 1.25
+
+    async def body():
+        # the ring runs 25 % fast through BIAS and the search, then returns to its fit
+        failures = []
+        harness = await start(dut, fit, scale=fast)
+        if not await run_until(harness, lambda out: out["state"] == ACQUIRE, 400):
+            return [f"no ACQUIRE, ended in {harness.state_name()}"], ""
+        harness.loop.scale = 1.0
+        chosen = harness.outputs["band"]
+        if chosen != rule_band(fit, 12, fast):
+            failures.append(f"search chose band {chosen}, the rule gives {rule_band(fit, 12, fast)}")
+        if fit.frequency(chosen, fit.vdd) >= 12 * fit.reference:
+            return failures + [f"band {chosen} reaches the target, so no move is needed"], ""
+        entry = harness.cycle
+        if not await run_until(harness, lambda out: out["lock"], cycles(40e-6, fit)):
+            return failures + [f"no lock, ended in {harness.state_name()} in band {harness.outputs['band']}"], ""
+        band = harness.outputs["band"]
+        if not chosen < band <= chosen + 2:
+            failures.append(f"locked in band {band} from band {chosen}")
+        await hold_check(harness, failures)
+        return failures, (f"band {chosen} moved to {band}, lock {harness.seconds(harness.cycle - entry) * 1e6:.2f} us "
+                          f"after ACQUIRE began, vctrl {harness.loop.vctrl:.3f} V")
+
+    await case("acquire_band_move", "tt", body)
+
+
+# ==============================================================================
 # Locked loop drifting until it is pinned at the rail just off frequency
 # ==============================================================================
 @cocotb.test()
