@@ -341,7 +341,7 @@ The cases below were run on parameter sets made from the design figures, because
      - band 7 at VDD 1%, 2.5% and 5% short of the target gives lock for 68, 0 and 0 cycles at most, never held
    * - acquire_band_move
      - tt
-     - ring 25% fast during BIAS and search, so band 3 is chosen and moved to 4 in ACQUIRE, with lock 11.7 us later at 1.085 V
+     - ring 25% fast through BIAS and search (the least speed-up in 5% steps that misleads the search), so band 3 is chosen and moved to 4 in ACQUIRE, with lock 11.7 us later at 1.085 V
    * - pinned_0p1, pinned_0p5
      - tt
      - tuning drifted over 20 us until band 5 at VDD runs 0.1% or 0.5% short, and band 6 is taken 19.1 and 4.3 us later, with lock set for 826 and 84 of those cycles

@@ -199,7 +199,7 @@ module orplex_ctrl (
         default:     rdata <= 8'd0;
       endcase
 
-  // pump current for the band in use; N = 13 to 15 take the N = 12 column
+  // pump code of the band in use, N = 13 to 15 from the N = 12 column
   wire [2:0] column = p_latched > 3'd4 ? 3'd4 : p_latched;
 
   always_ff @(posedge clk_ref or negedge reset_n)

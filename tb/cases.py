@@ -176,13 +176,26 @@ async def rail_short(dut):
 # ==============================================================================
 # Search misled into a band that cannot reach the target
 # ==============================================================================
+def misleading_speed(fit, n):
+    """Least ring speed-up, in steps of 5 %, that leads the search to a band whose rail is short."""
+    target = n * fit.reference
+    for step in range(1, 21):
+        speed = 1 + 0.05 * step
+        band = rule_band(fit, n, speed)
+        if band < 7 and fit.frequency(band, fit.vdd) < target:
+            return speed
+    return None
+
+
 @cocotb.test()
 async def acquire_move(dut):
     fit = fits()["tt"]
-    fast = 1.25
+    fast = misleading_speed(fit, 12)
 
     async def body():
-        # the ring runs 25 % fast through BIAS and the search, then returns to its fit
+        # the ring runs fast through BIAS and the search, then returns to its fit
+        if fast is None:
+            return ["no ring speed-up up to 2 leads the search to a band that falls short"], ""
         failures = []
         harness = await start(dut, fit, scale=fast)
         if not await run_until(harness, lambda out: out["state"] == ACQUIRE, 400):
@@ -191,8 +204,6 @@ async def acquire_move(dut):
         chosen = harness.outputs["band"]
         if chosen != rule_band(fit, 12, fast):
             failures.append(f"search chose band {chosen}, the rule gives {rule_band(fit, 12, fast)}")
-        if fit.frequency(chosen, fit.vdd) >= 12 * fit.reference:
-            return failures + [f"band {chosen} reaches the target, so no move is needed"], ""
         entry = harness.cycle
         if not await run_until(harness, lambda out: out["lock"], cycles(40e-6, fit)):
             return failures + [f"no lock, ended in {harness.state_name()} in band {harness.outputs['band']}"], ""
@@ -200,8 +211,9 @@ async def acquire_move(dut):
         if not chosen < band <= chosen + 2:
             failures.append(f"locked in band {band} from band {chosen}")
         await hold_check(harness, failures)
-        return failures, (f"band {chosen} moved to {band}, lock {harness.seconds(harness.cycle - entry) * 1e6:.2f} us "
-                          f"after ACQUIRE began, vctrl {harness.loop.vctrl:.3f} V")
+        return failures, (f"ring {100 * (fast - 1):.0f}% fast in the search, band {chosen} moved to {band}, "
+                          f"lock {harness.seconds(harness.cycle - entry) * 1e6:.2f} us after ACQUIRE began, "
+                          f"vctrl {harness.loop.vctrl:.3f} V")
 
     await case("acquire_band_move", "tt", body)
 
