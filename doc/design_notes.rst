@@ -212,7 +212,7 @@ The states are listed below with the outputs they drive. STATUS reports the stat
      - 1
      - 0
      - chosen
-     - a 128-cycle span counts 128 +-1 fb edges (to LOCKED), or 16 windows pass without one (to FAIL)
+     - 128 cycles in a row count exactly one fb edge each (to LOCKED), or 16 windows pass without lock (to FAIL)
    * - 4
      - LOCKED
      - 1
@@ -236,11 +236,11 @@ lock is set in LOCKED only and is the clock-valid flag. Clearing CTRL.en leads t
 
 Each search step waits 8 cycles after the band changes and then counts fb edges for 32 cycles. A trial band that counts 32 or fewer is kept. After three binary steps from band 4, the chosen band is compared with its upper neighbour and the one whose count lies nearer 32 is taken, the upper one only when strictly nearer. Where the binary steps left one of that pair unmeasured, a fourth step measures it, so the search takes 120 or 160 cycles. The rule is the search_band rule of the tuning module, and every cold start of the testbench is checked against it.
 
-ACQUIRE counts fb edges in 32-cycle windows. From the fourth window on, the last four windows are summed into a 128-cycle span at the end of every window, and a span of 128 +-1 sets lock. A span off in the same direction as the span four windows earlier moves the band one step that way and restarts the count. The band moves at most twice after a search. Sixteen windows without lock, counted from entry or from the last move, lead to FAIL.
+ACQUIRE sets lock after 128 reference cycles in a row that each add exactly one fb count. That is 128 counts in 128 cycles with the phase held within half a reference period throughout, which is stricter than 128 +-1 counts (8.6). ACQUIRE also counts fb edges in 32-cycle windows, and from the fourth window on sums the last four into a 128-cycle span at the end of every window. A span off by more than one in the same direction as the span four windows earlier moves the band one step that way and restarts the count. The band moves at most twice after a search. Sixteen windows without lock, counted from entry or from the last move, lead to FAIL.
 
 In LOCKED every reference cycle must add exactly one fb count. A cycle that adds none or two is a slip, which sets lol and drops lock. With auto_relock set, the band is kept, the band and the direction of the slip are recorded, and ACQUIRE is tried. A second slip in the same band and direction moves the band one step that way and goes to ACQUIRE. Where no step is left (band 0 or 7, or a manual band) the sequence restarts at BIAS for a new search. The record clears whenever the band changes. Without auto_relock the sequencer waits in LOST with the loop running.
 
-A cold start takes at least 358 reference cycles (7.16 us), which are 110 of BIAS, 120 or 160 of search and one 128-cycle span.
+A cold start takes at least 360 reference cycles (7.2 us), which are 110 of BIAS, 120 or 160 of search, 128 steady cycles and two of synchroniser delay.
 
 8.2 Frequency count
 -------------------
@@ -315,7 +315,7 @@ The testbench runs orplex_ctrl in Icarus under cocotb and closes it around the e
 
 The reset test runs in Icarus alone and checks every output for x or z at the assertion of rst_n, after four clock edges in reset and four edges after its release.
 
-The cases below were run on parameter sets made from the design figures, because the parameter sets fitted at tt, ss and ff were not yet recorded. Band 5 runs at 388, 597 and 674 MHz at 0.3, 0.6 and 0.9 V at tt, the bands step by 1.15, and ss and ff scale the tuning by 0.76 and 1.32. The other figures are those of the loop model's record (pump current (code + 1) x 5 uA, 12 kOhm, 31 pF and 2 pF, PFD gain 1.65, 25 MHz V2I pole, 456 Ohm hold path). Every case passed, the reset test found no unknown output, and the whole bench took 37 s of CPU.
+The cases below were run on parameter sets made from the design figures, because the parameter sets fitted at tt, ss and ff were not yet recorded. Band 5 runs at 388, 597 and 674 MHz at 0.3, 0.6 and 0.9 V at tt, the bands step by 1.15, and ss and ff scale the tuning by 0.76 and 1.32. The other figures are those of the loop model's record (pump current (code + 1) x 5 uA, 12 kOhm, 31 pF and 2 pF, PFD gain 1.65, 25 MHz V2I pole, 456 Ohm hold path). Every case passed, the reset test found no unknown output, and the whole bench took 39 s of CPU.
 
 .. list-table::
    :header-rows: 1
@@ -326,19 +326,19 @@ The cases below were run on parameter sets made from the design figures, because
      - Result
    * - cold_start_n8 to n12
      - tt
-     - lock after 7.18 to 7.98 us in bands 2, 3, 4, 4 and 5, each the search rule's band, vctrl 0.568 to 0.738 V
+     - lock after 7.24 to 8.08 us in bands 2, 3, 4, 4 and 5, each the search rule's band for the counts taken, vctrl 0.568 to 0.738 V
    * - cold_start_n8 to n12
      - ss
-     - lock after 7.16 to 7.98 us in bands 4, 5, 6, 6 and 7, vctrl 0.536 to 0.690 V
+     - lock after 7.18 to 8.08 us in bands 4, 5, 6, 6 and 7, vctrl 0.536 to 0.690 V
    * - cold_start_n8 to n12
      - ff
-     - lock after 7.18 to 7.98 us in bands 0, 1, 2, 2 and 3, vctrl 0.598 to 0.780 V
+     - lock after 7.18 to 8.06 us in bands 0, 1, 2, 2 and 3, vctrl 0.598 to 0.780 V
    * - cannot_lock_slow, cannot_lock_fast
      - tt
      - tuning scaled so that band 7 at VDD reaches 80% of 600 MHz, or band 0 at 0 V 120%, gives FAIL with cal_fail after 25.2 and 26.0 us and a retry from BIAS, with lock never set
    * - rail_short_1p0, 2p5, 5p0
      - tt
-     - band 7 at VDD 1%, 2.5% and 5% short of the target gives lock for 68, 0 and 0 cycles at most, never held
+     - band 7 at VDD 1%, 2.5% and 5% short of the target never sets lock, and each ends in FAIL and retries
    * - acquire_band_move
      - tt
      - ring 25% fast through BIAS and search (the least speed-up in 5% steps that misleads the search), so band 3 is chosen and moved to 4 in ACQUIRE, with lock 11.7 us later at 1.085 V
@@ -347,7 +347,7 @@ The cases below were run on parameter sets made from the design figures, because
      - tuning drifted over 20 us until band 5 at VDD runs 0.1% or 0.5% short, and band 6 is taken 19.1 and 4.3 us later, with lock set for 826 and 84 of those cycles
    * - slip_1_per_us
      - tt
-     - one fb edge swallowed every microsecond for 40 us sets lol 4 cycles after the first, lock never lasts over 22 cycles, and the loop relocks in band 5 once the slips stop
+     - one fb edge swallowed every microsecond for 40 us sets lol 4 cycles after the first, lock is never set again while they last, and the loop relocks in band 4 once they stop
    * - ndiv_in_STATE_relockR
      - tt
      - NDIV changed to N = 10 in each of OFF, BIAS, SEARCH, ACQUIRE, LOCKED and FAIL with auto_relock 1 and 0, and in LOST, restarts at BIAS and locks at N = 10 every time, with cal_fail kept after FAIL
@@ -359,7 +359,7 @@ The cases below were run on parameter sets made from the design figures, because
      - reset values, all 40 table entries written and read, unused columns, icp from the table, N = 13 flagged and served from the N = 12 column, manual band, lol cleared by a written one
    * - relock_bounded
      - ff
-     - three fb edges swallowed in lock at N = 8 give a relock in band 0 after 2.56 us, with the output from -1.0% to +10.7% of 400 MHz
+     - three fb edges swallowed in lock at N = 8 give a relock in band 0 after 2.68 us, with the output from -1.0% to +10.7% of 400 MHz
 
 The planted fault that reverses the search compare was applied to a copy and the bench run by hand on the same parameter sets: 26 of the 42 cases failed (every cold start, the band move, the pinned and slip cases, the three NDIV cases that need a lock first, the retry, two register cases and the relock), so the bench catches it.
 
@@ -373,7 +373,12 @@ The first version counted fb against the reference from a sample taken on the ri
 
 The testbench's first cold starts wrote NDIV one cycle after rst_n rose, while the synchroniser still held the registers in reset, so every case ran at N = 12. The testbench now waits three edges after the release before its first write.
 
-8.7 Logic size (open)
+8.7 Lock on a loop pinned 1% off (open)
+-------------------------------------
+
+A second development set, with an uneven bank (steps of 1.10 at the bottom to 1.23 at the top) and the tuning gain compressed above vmid, sent the search at ss and N = 12 to band 6, whose top lies 1.05% short of 600 MHz, because band 6 and band 7 counted 29 and 35 and a tie keeps the lower band. A span of 128 +-1 then accepted counts of 127, lock was set twice and dropped after about 40 cycles each time, and the relock rule moved the band to 7 only after the second slip. Lock now needs 128 cycles in a row of exactly one count. The same case now reaches band 7 by a move in ACQUIRE and locks once, after 13.5 us. At tt and N = 11 on that set the search chose band 4 on a tie in the same way, and band 4 tops out 0.3% above 550 MHz. The loop locked at 1.197 V, where the pump's up current is nearly gone, and dropped lock once before it held. This is the only case of that set that still fails, and it is listed in the pending list.
+
+8.8 Logic size (open)
 ---------------------
 
-Yosys's generic synthesis gives 296 flip-flops, 120 of them in the pump-current table, against about 130 in the area budget. The flow will give the routed area.
+Yosys's generic synthesis gives 304 flip-flops, 120 of them in the pump-current table, against about 130 in the area budget. The flow will give the routed area.

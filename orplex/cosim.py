@@ -20,6 +20,7 @@ TOP = "orplex_ctrl"
 LOCK_LIMIT = 30e-6
 RESET_CYCLES = 4
 FB_WIDTH_PS = 1000
+SEARCH_STEP = 40
 
 # register map
 CTRL = 0x0
@@ -205,6 +206,8 @@ class Harness:
         self.rdata = 0
         self.outputs = {}
         self.en_cycle = None
+        self.searches = []
+        self.chosen = []
         self.history = []
         self.fb_edges = []
         self.frequency = 0.0
@@ -265,9 +268,9 @@ class Harness:
         dut = self.dut
         outputs = {name: int(getattr(dut, name).value)
                    for name in ("en", "hold", "band", "icp", "p", "lock", "rdata")}
-        outputs["state"] = int(dut.state.value)
-        outputs["lol"] = int(dut.lol.value)
-        outputs["cal_fail"] = int(dut.cal_fail.value)
+        for name in ("state", "lol", "cal_fail", "timer", "last_count"):
+            outputs[name] = int(getattr(dut, name).value)
+        self._follow_search(self.outputs, outputs)
         self.outputs = outputs
         self.rdata = outputs["rdata"]
         if outputs["en"] and self.en_cycle is None:
@@ -293,6 +296,18 @@ class Harness:
             self._schedule(rise + FB_WIDTH_PS, "fb", 0)
         self._schedule(edge + self.period // 2, "clk_ref", 0)
         return outputs
+
+    def _follow_search(self, previous, outputs):
+        """Record each search's (band, count) pairs and the band it hands to ACQUIRE."""
+        search, acquire = STATES.index("SEARCH"), STATES.index("ACQUIRE")
+        if not previous:
+            return
+        if outputs["state"] == search and previous["state"] != search:
+            self.searches.append([])
+        if previous["state"] == search and previous["timer"] == SEARCH_STEP - 1 and self.searches:
+            self.searches[-1].append((previous["band"], outputs["last_count"]))
+        if outputs["state"] == acquire and previous["state"] == search:
+            self.chosen.append(outputs["band"])
 
     # ---- sequences -------------------------------------------------------------
     async def reset(self, cycles=RESET_CYCLES):

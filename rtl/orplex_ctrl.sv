@@ -29,6 +29,7 @@ module orplex_ctrl (
   localparam logic [7:0] WINDOW_CYCLES  = 8'd32;
   localparam logic [7:0] SEARCH_TARGET  = 8'd32;
   localparam logic [9:0] ACQUIRE_TARGET = 10'd128;
+  localparam logic [7:0] ACQUIRE_CYCLES = 8'd128;
   localparam logic [4:0] ACQUIRE_LIMIT  = 5'd16;
   localparam logic [4:0] FAIL_WINDOWS   = 5'd16;
   localparam logic [1:0] BAND_MOVES     = 2'd2;
@@ -220,6 +221,7 @@ module orplex_ctrl (
   logic [7:0] history [3];
   logic [1:0] span_sign [4];
   logic [1:0] moves;
+  logic [7:0] steady;
   logic       record_valid;
   logic [2:0] record_band;
   logic       record_low;
@@ -263,6 +265,7 @@ module orplex_ctrl (
       for (int i = 0; i < 3; i++) history[i] <= 8'd0;
       for (int i = 0; i < 4; i++) span_sign[i] <= 2'd0;
       moves         <= 2'd0;
+      steady        <= 8'd0;
       record_valid  <= 1'b0;
       record_band   <= 3'd0;
       record_low    <= 1'b0;
@@ -272,6 +275,7 @@ module orplex_ctrl (
       set_lol      <= 1'b0;
       set_cal_fail <= 1'b0;
       timer        <= timer + 8'd1;
+      steady       <= 8'd0;
 
       if (!ctrl_en) begin
         state <= OFF;
@@ -362,11 +366,17 @@ module orplex_ctrl (
             end
           end
 
-          // Lock needs 128 +-1 fb counts in 128 cycles. A span off in the same direction as the
-          // span four windows before moves the band that way.
+          // Lock needs 128 cycles in a row of exactly one fb count, which is 128 counts in 128
+          // cycles with the phase kept within half a period. A count within one of 128 alone
+          // passes a loop pinned 1% off. A span off in the same direction as the span four windows
+          // before moves the band that way.
           ACQUIRE: begin
             window_count <= count_now;
-            if (timer == WINDOW_CYCLES - 8'd1) begin
+            steady       <= slip ? 8'd0 : steady + 8'd1;
+            if (!slip && steady == ACQUIRE_CYCLES - 8'd1) begin
+              state <= LOCKED;
+              lock  <= 1'b1;
+            end else if (timer == WINDOW_CYCLES - 8'd1) begin
               timer        <= 8'd0;
               window_count <= 8'd0;
               last_count   <= count_now;
@@ -380,13 +390,11 @@ module orplex_ctrl (
               span_sign[3] <= span_sign[2];
               if (windows >= 5'd3) begin
                 span_sign[0] <= {span_high, span_low};
-                if (!span_low && !span_high) begin
-                  state <= LOCKED;
-                  lock  <= 1'b1;
-                end else if (!manual_en && moves != BAND_MOVES && windows >= 5'd7
-                             && span_sign[3] == {span_high, span_low}
-                             && (span_low ? band != 3'd7 : band != 3'd0)) begin
+                if (!manual_en && moves != BAND_MOVES && windows >= 5'd7
+                    && span_sign[3] == {span_high, span_low}
+                    && (span_low ? band != 3'd7 : band != 3'd0)) begin
                   band         <= span_low ? band + 3'd1 : band - 3'd1;
+                  steady       <= 8'd0;
                   record_valid <= 1'b0;
                   moves        <= moves + 2'd1;
                   windows      <= 5'd0;

@@ -69,6 +69,26 @@ def rule_band(fit, n, scale=1.0):
     return tuning.search_band(lambda band: tuning.search_count(scale * fit.frequency(band, fit.vmid), n))
 
 
+def search_check(harness, fit, n, scale=1.0):
+    """The last search must apply the search rule to its own counts, and each count must lie
+    within one of the model's fb rate at vmid."""
+    if not harness.searches or not harness.chosen:
+        return ["no search handed a band to ACQUIRE"]
+    counts = dict(harness.searches[-1])
+    failures = []
+    for band, count in counts.items():
+        exact = scale * fit.frequency(band, fit.vmid) * tuning.COUNT_CYCLES / (n * fit.reference)
+        if abs(count - exact) > 1:
+            failures.append(f"band {band} counted {count} against {exact:.2f}")
+    try:
+        expected = tuning.search_band(counts.__getitem__)
+    except KeyError as error:
+        return failures + [f"the search rule needs band {error}, which the search did not count"]
+    if harness.chosen[-1] != expected:
+        failures.append(f"search chose band {harness.chosen[-1]} from counts {counts}, the rule gives {expected}")
+    return failures
+
+
 def fb_count(harness, first_cycle):
     """fb edges between the rising edges of first_cycle and of the present cycle."""
     return cosim.edges_between(harness.fb_edges, harness.seconds(first_cycle), harness.seconds(harness.cycle))
@@ -102,9 +122,7 @@ async def cold_starts(dut):
                     return [f"no lock within {cosim.LOCK_LIMIT * 1e6:.0f} us, ended in {harness.state_name()}"], ""
                 if seconds > COLD_LIMIT:
                     failures.append(f"lock after {seconds * 1e6:.2f} us")
-                expected = rule_band(fit, n)
-                if harness.outputs["band"] != expected:
-                    failures.append(f"band {harness.outputs['band']}, search rule gives {expected}")
+                failures += search_check(harness, fit, n)
                 if harness.outputs["p"] != n - 8:
                     failures.append(f"p {harness.outputs['p']}")
                 await hold_check(harness, failures)
@@ -202,8 +220,7 @@ async def acquire_move(dut):
             return [f"no ACQUIRE, ended in {harness.state_name()}"], ""
         harness.loop.scale = 1.0
         chosen = harness.outputs["band"]
-        if chosen != rule_band(fit, 12, fast):
-            failures.append(f"search chose band {chosen}, the rule gives {rule_band(fit, 12, fast)}")
+        failures += search_check(harness, fit, 12, fast)
         entry = harness.cycle
         if not await run_until(harness, lambda out: out["lock"], cycles(40e-6, fit)):
             return failures + [f"no lock, ended in {harness.state_name()} in band {harness.outputs['band']}"], ""
@@ -379,9 +396,7 @@ async def disturbed_search(dut):
         if not await run_until(harness, lambda out: out["lock"], cycles(COLD_LIMIT, fit)):
             return [f"no lock within 15 us of the retry, ended in {harness.state_name()}"], ""
         seconds = harness.seconds(harness.cycle - retry)
-        expected = rule_band(fit, 12)
-        if harness.outputs["band"] != expected:
-            failures.append(f"band {harness.outputs['band']}, search rule gives {expected}")
+        failures += search_check(harness, fit, 12)
         if not harness.outputs["cal_fail"]:
             failures.append("cal_fail not kept")
         await hold_check(harness, failures)

@@ -112,9 +112,9 @@ def fit_record(path, speed=1.0):
 
 
 def test_cold_lock_covers_bias_search_and_one_span(tmp_path):
-    # 110 cycles of BIAS, four 40-cycle search steps and at least one 128-cycle span
+    # 110 cycles of BIAS, three or four 40-cycle search steps and 128 steady cycles
     seconds = cosim.cold_lock(fit_record(tmp_path / "fit.json"), 12, tmp_path / "run")
-    assert (110 + 160 + 128) * PERIOD <= seconds < 15e-6
+    assert (110 + 120 + 128) * PERIOD <= seconds < 15e-6
 
 
 def test_cold_lock_raises_where_no_band_reaches(tmp_path):
