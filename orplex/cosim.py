@@ -8,6 +8,7 @@ import os
 import re
 import shutil
 import sys
+from collections import namedtuple
 from pathlib import Path
 
 from orplex import model
@@ -33,6 +34,9 @@ COUNT = 0x6
 
 # sequencer states as STATUS reports them
 STATES = ("OFF", "BIAS", "SEARCH", "ACQUIRE", "LOCKED", "FAIL", "LOST")
+
+# one reference period of a run, frequency being the mean ph0 frequency over it
+Sample = namedtuple("Sample", "state lock band lol cal_fail frequency en")
 
 
 class CosimError(RuntimeError):
@@ -287,8 +291,8 @@ class Harness:
         until = self.seconds(self.cycle + 1)
         edges = loop.run(until, [until])
         self.frequency = (loop.phase - start_phase) / self.seconds(1)
-        self.history.append((outputs["state"], outputs["lock"], outputs["band"], outputs["lol"],
-                             outputs["cal_fail"], self.frequency, outputs["en"]))
+        self.history.append(Sample(outputs["state"], outputs["lock"], outputs["band"], outputs["lol"],
+                                   outputs["cal_fail"], self.frequency, outputs["en"]))
         for time in edges:
             self.fb_edges.append(time)
             rise = max(self.origin + math.ceil(time * 1e12 - 1e-3), edge + 1)
@@ -347,7 +351,7 @@ class Harness:
                 return None
             if self.en_cycle is not None and self.seconds(self.cycle - self.en_cycle) > limit:
                 return None
-        return lock_time([entry[6] for entry in self.history], [entry[1] for entry in self.history],
+        return lock_time([sample.en for sample in self.history], [sample.lock for sample in self.history],
                          self.seconds(1))
 
     def state_name(self):

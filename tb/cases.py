@@ -49,9 +49,9 @@ async def start(dut, fit, n=12, relock=1, scale=1.0):
     return harness
 
 
-async def run_until(harness, condition, cycles):
-    """Run until condition(outputs) holds; False when it never does within `cycles`."""
-    for _ in range(cycles):
+async def run_until(harness, condition, limit):
+    """Run until condition(outputs) holds; False when it never does within `limit` periods."""
+    for _ in range(limit):
         if condition(await harness.step()):
             return True
     return False
@@ -61,8 +61,8 @@ def cycles(seconds, fit):
     return int(round(seconds * fit.reference))
 
 
-def longest(history, field, value=1, start=0):
-    return cosim.longest_run([entry[field] for entry in history[start:]], value)
+def longest_lock(history, start=0):
+    return cosim.longest_run([sample.lock for sample in history[start:]])
 
 
 def rule_band(fit, n, scale=1.0):
@@ -98,7 +98,7 @@ async def hold_check(harness, failures, label="lock"):
     """Lock must stay set for HOLD_CYCLES with exactly one fb edge a reference cycle."""
     first = harness.cycle
     await harness.run(HOLD_CYCLES)
-    dropped = [entry for entry in harness.history[-HOLD_CYCLES:] if not entry[1]]
+    dropped = [sample for sample in harness.history[-HOLD_CYCLES:] if not sample.lock]
     counted = fb_count(harness, first)
     if dropped:
         failures.append(f"{label} dropped within {HOLD_CYCLES} cycles")
@@ -156,7 +156,7 @@ async def cannot_lock(dut):
                     failures.append("no retry from FAIL within 12 us")
                 elif not harness.outputs["cal_fail"]:
                     failures.append("cal_fail cleared by the retry")
-            if any(entry[1] for entry in harness.history):
+            if any(sample.lock for sample in harness.history):
                 failures.append("lock was raised")
             return failures, f"FAIL after {harness.seconds(harness.cycle) * 1e6:.1f} us, scale {scale:.3f}"
         await case(name, "tt", body)
@@ -177,15 +177,15 @@ async def rail_short(dut):
             history = harness.history
             # a slip of two counts takes 2 / short reference cycles, and relock takes 128 more
             bound = int(4 * 2 / short)
-            held = longest(history, 1)
+            held = longest_lock(history)
             failures = []
-            if not any(entry[3] or entry[4] for entry in history):
+            if not any(sample.lol or sample.cal_fail for sample in history):
                 failures.append("neither lol nor cal_fail was set")
             if held > bound:
                 failures.append(f"lock held {held} cycles (bound {bound})")
             if harness.outputs["lock"] and not harness.outputs["lol"] and not harness.outputs["cal_fail"]:
                 failures.append("ended locked with no lol")
-            locked = sum(entry[1] for entry in history) / len(history)
+            locked = sum(sample.lock for sample in history) / len(history)
             return failures, (f"longest lock {held} cycles, lock {100 * locked:.0f}% of 80 us, "
                               f"ended in {harness.state_name()}")
         await case(f"rail_short_{label}", "tt", body)
@@ -260,7 +260,7 @@ async def pinned(dut):
             begin = len(harness.history)
             moved = await run_until(harness, lambda out: out["band"] != band or out["state"] in (BIAS, SEARCH),
                                     cycles(250e-6, fit))
-            locked_in_band = sum(entry[1] for entry in harness.history[begin:])
+            locked_in_band = sum(sample.lock for sample in harness.history[begin:])
             if not moved:
                 failures.append(f"band {band} kept for 250 us, locked {locked_in_band} cycles of it")
                 return failures, ""
@@ -293,9 +293,9 @@ async def slipping(dut):
             if index % period == 0:
                 harness.loop.drop_fb = 1
             out = await harness.step()
-            if first_lol is None and not harness.history[-2][3] and out["lol"]:
+            if first_lol is None and not harness.history[-2].lol and out["lol"]:
                 first_lol = index
-        held = longest(harness.history, 1, start=begin)
+        held = longest_lock(harness.history, start=begin)
         if first_lol is None:
             failures.append("lol never set")
         elif first_lol > 3 * period:
@@ -520,7 +520,7 @@ async def relock_bounded(dut):
         begin = len(harness.history)
         if not await run_until(harness, lambda out: out["lock"], cycles(RELOCK_LIMIT, fit)):
             failures.append(f"no relock, ended in {harness.state_name()}")
-        low, high = cosim.excursion([entry[5] for entry in harness.history[begin:]], n * fit.reference)
+        low, high = cosim.excursion([sample.frequency for sample in harness.history[begin:]], n * fit.reference)
         if high > FREQUENCY_BOUND or low < -FREQUENCY_BOUND:
             failures.append(f"output frequency from {100 * low:+.1f}% to {100 * high:+.1f}% of the target")
         if harness.outputs["band"] != band:
