@@ -236,7 +236,7 @@ lock is set in LOCKED only and is the clock-valid flag. Clearing CTRL.en leads t
 
 Each search step waits 8 cycles after the band changes and then counts fb edges for 32 cycles. A trial band that counts 32 or fewer is kept. After three binary steps from band 4, the chosen band is compared with its upper neighbour and the one whose count lies nearer 32 is taken, the upper one only when strictly nearer. Where the binary steps left one of that pair unmeasured, a fourth step measures it, so the search takes 120 or 160 cycles. The rule is the search_band rule of the tuning module, and every cold start of the testbench is checked against it.
 
-ACQUIRE sets lock after 128 reference cycles in a row that each add exactly one fb count. That is 128 counts in 128 cycles with the phase held within half a reference period throughout, which is stricter than 128 +-1 counts (8.6). ACQUIRE also counts fb edges in 32-cycle windows, and from the fourth window on sums the last four into a 128-cycle span at the end of every window. A span off by more than one in the same direction as the span four windows earlier moves the band one step that way and restarts the count. The band moves at most twice after a search. Sixteen windows without lock, counted from entry or from the last move, lead to FAIL.
+ACQUIRE sets lock after 128 reference cycles in a row that each add exactly one fb count. That is 128 counts in 128 cycles with the phase held within half a reference period throughout, which is stricter than 128 +-1 counts (8.7). ACQUIRE also counts fb edges in 32-cycle windows, and from the fourth window on sums the last four into a 128-cycle span at the end of every window. A span off by more than one in the same direction as the span four windows earlier moves the band one step that way and restarts the count. The band moves at most twice after a search. Sixteen windows without lock, counted from entry or from the last move, lead to FAIL.
 
 In LOCKED every reference cycle must add exactly one fb count. A cycle that adds none or two is a slip, which sets lol and drops lock. With auto_relock set, the band is kept, the band and the direction of the slip are recorded, and ACQUIRE is tried. A second slip in the same band and direction moves the band one step that way and goes to ACQUIRE. Where no step is left (band 0 or 7, or a manual band) the sequence restarts at BIAS for a new search. The record clears whenever the band changes. Without auto_relock the sequencer waits in LOST with the loop running.
 
@@ -306,7 +306,7 @@ N = 13 to 15 reach the divider, set STATUS bit 3 and take the pump code from the
 
 The testbench runs orplex_ctrl in Icarus under cocotb and closes it around the edge-by-edge loop model. In every reference cycle the outputs registered at the rising edge set the model's en, hold, band, pump code and N, the model runs to the next rising edge, and its fb edges are driven onto fb with 1 ps resolution. Each case starts from reset and checks its own outcome. A case that raises is counted as failed and the bench goes on. The checks are these:
 
-* A lock must hold for 200 reference cycles with 200 +-1 fb edges, and a cold start must lock within 15 us in the band of the search rule.
+* A lock must hold for 200 reference cycles with 200 +-1 fb edges. A cold start must lock within 15 us, its search must take the band that the search rule gives for the counts it took, and each count must lie within one of the model's fb rate.
 * A calibration that cannot succeed must reach FAIL with cal_fail set and must never set lock.
 * A rail short by a share s of the target must set lol or cal_fail and never hold lock for more than 8/s cycles.
 * A pinned loop must leave its band within 250 us and then lock again.
@@ -374,7 +374,7 @@ The first version counted fb against the reference from a sample taken on the ri
 The testbench's first cold starts wrote NDIV one cycle after rst_n rose, while the synchroniser still held the registers in reset, so every case ran at N = 12. The testbench now waits three edges after the release before its first write.
 
 8.7 Lock on a loop pinned 1% off (open)
--------------------------------------
+---------------------------------------
 
 A second development set, with an uneven bank (steps of 1.10 at the bottom to 1.23 at the top) and the tuning gain compressed above vmid, sent the search at ss and N = 12 to band 6, whose top lies 1.05% short of 600 MHz, because band 6 and band 7 counted 29 and 35 and a tie keeps the lower band. A span of 128 +-1 then accepted counts of 127, lock was set twice and dropped after about 40 cycles each time, and the relock rule moved the band to 7 only after the second slip. Lock now needs 128 cycles in a row of exactly one count. The same case now reaches band 7 by a move in ACQUIRE and locks once, after 13.5 us. At tt and N = 11 on that set the search chose band 4 on a tie in the same way, and band 4 tops out 0.3% above 550 MHz. The loop locked at 1.197 V, where the pump's up current is nearly gone, and dropped lock once before it held. This is the only case of that set that still fails, and it is listed in the pending list.
 
