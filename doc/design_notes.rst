@@ -310,12 +310,13 @@ The testbench runs orplex_ctrl in Icarus under cocotb and closes it around the e
 * A calibration that cannot succeed must reach FAIL with cal_fail set and must never set lock.
 * A rail short by a share s of the target must set lol or cal_fail and never hold lock for more than 8/s cycles.
 * A pinned loop must leave its band within 250 us and then lock again.
+* A sweep of the ring speed across a band edge must lock at every step as a cold start does.
 * A slipping loop must set lol within 3 us and never hold lock for 3 us.
 * A relock must keep the output within 25% of the target, against the 2.1 times of a relock through BIAS in band 4.
 
 The reset test runs in Icarus alone and checks every output for x or z at the assertion of rst_n, after four clock edges in reset and four edges after its release.
 
-The cases below were run on parameter sets made from the design figures, because the parameter sets fitted at tt, ss and ff were not yet recorded. Band 5 runs at 388, 597 and 674 MHz at 0.3, 0.6 and 0.9 V at tt, the bands step by 1.15, and ss and ff scale the tuning by 0.76 and 1.32. The other figures are those of the loop model's record (pump current (code + 1) x 5 uA, 12 kOhm, 31 pF and 2 pF, PFD gain 1.65, 25 MHz V2I pole, 456 Ohm hold path). Every case passed, the reset test found no unknown output, and the whole bench took 39 s of CPU.
+The cases below were run on parameter sets made from the design figures, because the parameter sets fitted at tt, ss and ff were not yet recorded. Band 5 runs at 388, 597 and 674 MHz at 0.3, 0.6 and 0.9 V at tt, the bands step by 1.15, and ss and ff scale the tuning by 0.76 and 1.32. The other figures are those of the loop model's record (pump current (code + 1) x 5 uA, 12 kOhm, 31 pF and 2 pF, PFD gain 1.65, 25 MHz V2I pole, 456 Ohm hold path). Every case passed, the reset test found no unknown output, and the whole bench took 49 s of CPU.
 
 .. list-table::
    :header-rows: 1
@@ -333,6 +334,9 @@ The cases below were run on parameter sets made from the design figures, because
    * - cold_start_n8 to n12
      - ff
      - lock after 7.18 to 8.06 us in bands 0, 1, 2, 2 and 3, vctrl 0.598 to 0.780 V
+   * - band_edge_sweep
+     - ss
+     - cold starts at N = 12 with the ring at 0.90 to 1.10 of the fit in 1% steps, across the edge between bands 6 and 7, all lock and hold, the slowest after 7.60 us
    * - cannot_lock_slow, cannot_lock_fast
      - tt
      - tuning scaled so that band 7 at VDD reaches 80% of 600 MHz, or band 0 at 0 V 120%, gives FAIL with cal_fail after 25.2 and 26.0 us and a retry from BIAS, with lock never set
@@ -376,7 +380,7 @@ The testbench's first cold starts wrote NDIV one cycle after rst_n rose, while t
 8.7 Lock on a loop pinned 1% off (open)
 ---------------------------------------
 
-A second development set, with an uneven bank (steps of 1.10 at the bottom to 1.23 at the top) and the tuning gain compressed above vmid, sent the search at ss and N = 12 to band 6, whose top lies 1.05% short of 600 MHz, because band 6 and band 7 counted 29 and 35 and a tie keeps the lower band. A span of 128 +-1 then accepted counts of 127, lock was set twice and dropped after about 40 cycles each time, and the relock rule moved the band to 7 only after the second slip. Lock now needs 128 cycles in a row of exactly one count. The same case now reaches band 7 by a move in ACQUIRE and locks once, after 13.5 us. At tt and N = 11 on that set the search chose band 4 on a tie in the same way, and band 4 tops out 0.3% above 550 MHz. The loop locked at 1.197 V, where the pump's up current is nearly gone, and dropped lock once before it held. This is the only case of that set that still fails, and it is listed in the pending list.
+A second development set, with an uneven bank (steps of 1.10 at the bottom to 1.23 at the top) and the tuning gain compressed above vmid, sent the search at ss and N = 12 to band 6, whose top lies 1.05% short of 600 MHz, because band 6 and band 7 counted 29 and 35 and a tie keeps the lower band. A span of 128 +-1 then accepted counts of 127, lock was set twice and dropped after about 40 cycles each time, and the relock rule moved the band to 7 only after the second slip. Lock now needs 128 cycles in a row of exactly one count. The same case now reaches band 7 by a move in ACQUIRE and locks once, after 13.5 us, and the band-edge sweep at ss locks at every step on that set too. At tt and N = 11 on that set the search chose band 4 on a tie in the same way, and band 4 tops out 0.3% above 550 MHz. The loop locked at 1.197 V, where the pump's up current is nearly gone, and dropped lock once before it held. This is the only case of that set that still fails, and it is listed in the pending list.
 
 8.8 Logic size (open)
 ---------------------

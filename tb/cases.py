@@ -132,6 +132,37 @@ async def cold_starts(dut):
 
 
 # ==============================================================================
+# Ring speed swept across a band edge
+# ==============================================================================
+@cocotb.test()
+async def band_edge_sweep(dut):
+    fit = fits()["ss"]
+    n = 12
+
+    async def body():
+        # 1 % steps from 0.90 to 1.10 of the fit, each a cold start that must lock and hold
+        failures, bands, slowest = [], set(), 0.0
+        for step in range(-10, 11):
+            speed = 1 + 0.01 * step
+            harness = await start(dut, fit, n, scale=speed)
+            seconds = await harness.run_to_lock(cosim.LOCK_LIMIT)
+            if seconds is None:
+                failures.append(f"speed {speed:.2f} gave no lock, ended in {harness.state_name()}")
+                continue
+            problems = search_check(harness, fit, n, speed)
+            await hold_check(harness, problems)
+            if seconds > COLD_LIMIT:
+                problems.append(f"lock after {seconds * 1e6:.2f} us")
+            failures += [f"speed {speed:.2f}: {problem}" for problem in problems]
+            bands.add(harness.outputs["band"])
+            slowest = max(slowest, seconds)
+        return failures, (f"21 speeds from 0.90 to 1.10 locked in bands {sorted(bands)}, "
+                          f"slowest lock {slowest * 1e6:.2f} us")
+
+    await case("band_edge_sweep", "ss", body)
+
+
+# ==============================================================================
 # Calibrations that cannot succeed
 # ==============================================================================
 @cocotb.test()
