@@ -365,7 +365,7 @@ The cases below were run on parameter sets made from the design figures, because
      - ff
      - three fb edges swallowed in lock at N = 8 give a relock in band 0 after 2.68 us, with the output from -1.0% to +10.7% of 400 MHz
 
-The planted fault that reverses the search compare was applied to a copy and the bench run by hand on the same parameter sets: 26 of the 42 cases failed (every cold start, the band move, the pinned and slip cases, the three NDIV cases that need a lock first, the retry, two register cases and the relock), so the bench catches it.
+The planted fault that reverses the search compare was applied to a copy and the bench run by hand on the same parameter sets: 27 of the 43 cases failed (every cold start, the band-edge sweep, the band move, the pinned and slip cases, the three NDIV cases that need a lock first, the retry, two register cases and the relock), so the bench catches it.
 
 8.5 Swallowed fb edge never read as a slip
 ------------------------------------------
