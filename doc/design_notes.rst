@@ -385,4 +385,4 @@ A second development set, with an uneven bank (steps of 1.10 at the bottom to 1.
 8.8 Logic size (open)
 ---------------------
 
-Yosys's generic synthesis gives 304 flip-flops, 120 of them in the pump-current table, against about 130 in the area budget. The flow will give the routed area.
+Yosys's synthesis gives 304 flip-flops, 120 of them in the pump-current table, against about 130 in the area budget. Mapped by ABC onto the kit's standard cells at the typical corner (1.2 V, 25 C) the block holds 1707 cells and 29,300 um2 of cell area, of which the flip-flops are 14,900 um2, against 12,000 um2 routed in the budget. The flow will give the routed area.
