@@ -316,7 +316,7 @@ The testbench runs orplex_ctrl in Icarus under cocotb and closes it around the e
 
 The reset test runs in Icarus alone and checks every output for x or z at the assertion of rst_n, after four clock edges in reset and four edges after its release.
 
-The cases below were run on parameter sets made from the design figures, because the parameter sets fitted at tt, ss and ff were not yet recorded. Band 5 runs at 388, 597 and 674 MHz at 0.3, 0.6 and 0.9 V at tt, the bands step by 1.15, and ss and ff scale the tuning by 0.76 and 1.32. The other figures are those of the loop model's record (pump current (code + 1) x 5 uA, 12 kOhm, 31 pF and 2 pF, PFD gain 1.65, 25 MHz V2I pole, 456 Ohm hold path). Every case passed, the reset test found no unknown output, and the whole bench took 49 s of CPU.
+The cases below were run on parameter sets made from the design figures, because the parameter sets fitted at tt, ss and ff were not yet recorded. Band 5 runs at 388, 597 and 674 MHz at 0.3, 0.6 and 0.9 V at tt, the bands step by 1.15, and ss and ff scale the tuning by 0.76 and 1.32. The other figures are those of the loop model's record (pump current (code + 1) x 5 uA, 12 kOhm, 31 pF and 2 pF, PFD gain 1.65, 25 MHz V2I pole, 456 Ohm hold path). Every case passed, the reset test found no unknown output, and the whole bench took 47 to 49 s of CPU.
 
 .. list-table::
    :header-rows: 1
@@ -361,11 +361,14 @@ The cases below were run on parameter sets made from the design figures, because
    * - register_reset_values, register_table_access, register_status_manual_band
      - tt
      - reset values, all 40 table entries written and read, unused columns, icp from the table, N = 13 flagged and served from the N = 12 column, manual band, lol cleared by a written one
+   * - manual_band_lock
+     - tt
+     - manual band 5 written after reset locks 4.82 us later with no search
    * - relock_bounded
      - ff
      - three fb edges swallowed in lock at N = 8 give a relock in band 0 after 2.68 us, with the output from -1.0% to +10.7% of 400 MHz
 
-The planted fault that reverses the search compare was applied to a copy and the bench run by hand on the same parameter sets: 27 of the 43 cases failed (every cold start, the band-edge sweep, the band move, the pinned and slip cases, the three NDIV cases that need a lock first, the retry, two register cases and the relock), so the bench catches it.
+The planted fault that reverses the search compare was applied to a copy and the bench run by hand on the same parameter sets: 27 of the 44 cases failed (every cold start, the band-edge sweep, the band move, the pinned and slip cases, the three NDIV cases that need a lock first, the retry, two register cases and the relock), so the bench catches it.
 
 8.5 Swallowed fb edge never read as a slip
 ------------------------------------------

@@ -526,9 +526,26 @@ async def registers(dut):
             failures.append("lol not cleared by a written one")
         return failures, "unsupported N flagged and served from column 4, manual band, lol cleared"
 
+    async def manual_band():
+        failures = []
+        harness = await start(dut, fit)
+        band = rule_band(fit, 12)
+        await harness.write(CTRL, 0x03 | 0x04 | band << 4)
+        begin = len(harness.history)
+        if not await run_until(harness, lambda out: out["lock"], cycles(20e-6, fit)):
+            return [f"no lock in manual band {band}, ended in {harness.state_name()}"], ""
+        if any(sample.state == SEARCH for sample in harness.history[begin:]):
+            failures.append("a search ran with the manual band set")
+        if harness.outputs["band"] != band:
+            failures.append(f"locked in band {harness.outputs['band']}, manual band {band}")
+        seconds = harness.seconds(len(harness.history) - begin)
+        await hold_check(harness, failures)
+        return failures, f"manual band {band} locked {seconds * 1e6:.2f} us after the write, no search"
+
     await case("register_reset_values", "tt", reset_values)
     await case("register_table_access", "tt", table_access)
     await case("register_status_manual_band", "tt", status_and_unsupported)
+    await case("manual_band_lock", "tt", manual_band)
 
 
 # ==============================================================================
