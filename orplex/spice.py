@@ -69,35 +69,11 @@ def spiceinit():
     return "\n".join(lines) + "\n"
 
 
-OP_FAILED = ("Transient op failed", "operating point could not be simulated")
-
-# The TSPC divider's dynamic nodes have no DC solution at ss and -40 C, while at tt the same shunt
-# stops the V2I's operating point. A run whose operating point fails is tried once more with a
-# 1 TOhm shunt on every node (1 pA, far below device leakage).
-OP_FALLBACK = "rshunt=1e12"
-
-
-def run(deck, folder, name="run", timeout=None, op_fallback=OP_FALLBACK):
+def run(deck, folder, name="run", timeout=None):
     """Run one deck in batch mode in its own folder; return its standard output.
 
-    Any ngspice error, a non-zero exit or a time-out raises SimulationError. A failed operating
-    point is retried once with op_fallback added to the deck's options.
+    Any ngspice error, a non-zero exit or a time-out raises SimulationError.
     """
-    try:
-        return _run_once(deck, folder, name, timeout)
-    except SimulationError as error:
-        if not op_fallback or not any(text in str(error) for text in OP_FAILED):
-            raise
-    lines = deck.splitlines()
-    index = next((i for i, line in enumerate(lines) if line.lower().startswith(".option")), None)
-    if index is None:
-        lines.insert(1, f".option {op_fallback}")
-    else:
-        lines[index] += f" {op_fallback}"
-    return _run_once("\n".join(lines) + "\n", folder, name, timeout)
-
-
-def _run_once(deck, folder, name, timeout):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(spiceinit())

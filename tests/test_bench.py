@@ -92,33 +92,6 @@ def test_a_failed_bench_exits_non_zero(capsys):
     assert "vco bench failed: timestep too small" in capsys.readouterr().err
 
 
-def test_failed_operating_point_is_retried_with_the_shunt(monkeypatch, tmp_path):
-    decks = []
-
-    def once(deck, folder, name, timeout):
-        decks.append(deck)
-        if len(decks) == 1:
-            raise spice.SimulationError("run.sp: Error: Transient op failed, timestep too small")
-        return "done"
-
-    monkeypatch.setattr(spice, "_run_once", once)
-    assert spice.run("* t\n.option method=trap\n.end\n", tmp_path) == "done"
-    assert ".option method=trap rshunt=1e12" in decks[1].splitlines()
-
-
-def test_other_failures_are_not_retried(monkeypatch, tmp_path):
-    calls = []
-
-    def once(deck, folder, name, timeout):
-        calls.append(deck)
-        raise spice.SimulationError("run.sp: Error: no such vector v(ph0)")
-
-    monkeypatch.setattr(spice, "_run_once", once)
-    with pytest.raises(spice.SimulationError):
-        spice.run("* t\n.end\n", tmp_path)
-    assert len(calls) == 1
-
-
 def test_operating_point_transient_is_bounded(monkeypatch, tmp_path):
     (tmp_path / "ihp-sg13g2").mkdir()
     monkeypatch.setenv("PDK_ROOT", str(tmp_path))

@@ -1,0 +1,114 @@
+# ------------------------------------------------------------------------------
+# div.py  divider headroom and low-end count check
+# ------------------------------------------------------------------------------
+import sys
+import time as clock
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from orplex import bench, divider, measure, oscillator, spice  # noqa: E402
+
+RATIOS = (8, 15)
+FASTEST_BAND = 7
+SLOWEST_BAND = 0
+
+# sweep from 0.9 to 1.5 times the oscillator's highest frequency, about 4% per N = 15 interval
+SWEEP_START = 0.9
+SWEEP_STOP = 1.5
+SWEEP_CYCLES = 225
+SKIP = 2
+
+# 20 steps a cycle gave the same counts as 50 at tt in 60% of the time. A step over about 100 ps
+# stopped the ph0 buffer's transient with "timestep too small", so it is capped.
+STEPS_PER_CYCLE = 20
+LONGEST_STEP = 50e-12
+
+# low end: two start-up and three judged N = 15 intervals
+LOW_CYCLES = 5 * max(RATIOS) + 2
+
+# The slowest point still drifts down by about 1% over tens of ns after its preset, so it is
+# accepted within 3% and the divider is checked 5% below it.
+LOW_SETTLED = 0.03
+LOW_MARGIN = 0.95
+
+
+def count_run(corner, folder, clock_source, duration, maxstep):
+    """Counts and clock frequencies of every interval at each ratio."""
+    deck = divider.divider_deck(corner, clock_source, RATIOS, duration, maxstep)
+    spice.run(deck, folder, "divider")
+    time, columns = spice.read_wrdata(folder / "divider.txt", 2 + len(RATIOS))
+    source, ph0 = columns[:2]
+    low, high = measure.swing(time, ph0, 0.5 * duration, duration)
+    if high - low < 0.9 * corner.vdd:
+        raise bench.BenchError(f"ph0 swings {low:.3f} to {high:.3f} V, short of 90% of VDD")
+    edges = measure.crossings(time, source, corner.vdd / 2, "rise")
+    results = {}
+    for ratio, fb in zip(RATIOS, columns[2:]):
+        feedback = measure.crossings(time, fb, corner.vdd / 2, "rise")
+        results[ratio] = (divider.interval_counts(edges, feedback),
+                          divider.interval_frequencies(edges, feedback))
+    return results
+
+
+def main():
+    corner = bench.Corner()
+    folder = corner.folder
+    started = clock.process_time()
+
+    # oscillator extremes at this corner
+    fastest = oscillator.frequency(corner, FASTEST_BAND, corner.vdd, folder / "fastest",
+                                   settle=5e-9, window=6e-9, expected_hz=2e9)
+    slowest = oscillator.frequency(corner, SLOWEST_BAND, 0.0, folder / "slowest", settle=8e-9,
+                                   window=35e-9, expected_hz=500e6, options=oscillator.LOW_END_OPTIONS,
+                                   tolerance=LOW_SETTLED)
+    print(f"oscillator: band {FASTEST_BAND} at vctrl {corner.vdd:.3f} V runs {fastest / 1e6:.1f} MHz, "
+          f"band {SLOWEST_BAND} at 0 V runs {slowest / 1e6:.1f} MHz (V2I, ring, buffers and divider)")
+
+    # swept clock through the ph0 buffer
+    source, duration = divider.chirp_expression(corner.vdd, SWEEP_START * fastest, SWEEP_STOP * fastest,
+                                                SWEEP_CYCLES)
+    maxstep = min(1 / (STEPS_PER_CYCLE * SWEEP_STOP * fastest), LONGEST_STEP)
+    sweep = count_run(corner, folder / "sweep", source, duration, maxstep)
+    highest = {}
+    for ratio, (counts, frequencies) in sweep.items():
+        value, limited = divider.highest_correct(frequencies, counts, ratio, SKIP)
+        highest[ratio] = value
+        if value is None:
+            print(f"sweep: N = {ratio} miscounted from the sweep's start "
+                  f"({SWEEP_START * fastest / 1e6:.0f} MHz)")
+        else:
+            bound = "first miscount above it" if limited else "no miscount up to the sweep's end"
+            print(f"sweep: N = {ratio} counts correctly up to {value / 1e6:.1f} MHz ({bound})")
+    worst = divider.lowest(highest.values())
+    if worst is None:
+        # a value that fails the row: the divider fails below the sweep's start
+        print(f"headroom_pct = {100 * (SWEEP_START - 1):.2f}")
+        print("headroom: upper bound, the divider miscounted from the sweep's start")
+    else:
+        print(f"headroom_pct = {divider.headroom_pct(worst, fastest):.2f}")
+        if all(value is not None and value >= SWEEP_STOP * fastest * 0.96 for value in highest.values()):
+            print("headroom: lower bound, the divider counted correctly to the sweep's end")
+
+    # lowest reachable frequency
+    low_hz = LOW_MARGIN * slowest
+    source, duration = divider.chirp_expression(corner.vdd, low_hz, low_hz, LOW_CYCLES)
+    maxstep = min(1 / (STEPS_PER_CYCLE * low_hz), LONGEST_STEP)
+    low = count_run(corner, folder / "low", source, duration, maxstep)
+    failures = []
+    for ratio, (counts, _frequencies) in low.items():
+        wrong = divider.miscounts(counts, ratio, SKIP)
+        print(f"low end: N = {ratio} at {low_hz / 1e6:.1f} MHz, {counts.size - SKIP} intervals judged, "
+              f"{wrong} miscounted")
+        if wrong:
+            failures.append(f"N = {ratio} miscounted {wrong} of {counts.size - SKIP} intervals "
+                            f"at {low_hz / 1e6:.1f} MHz")
+
+    print(f"corner: {corner.label()}; schematic with estimated wire loads; "
+          f"bench CPU {clock.process_time() - started:.0f} s in Python")
+    if failures:
+        raise bench.BenchError("low end: " + "; ".join(failures))
+
+
+if __name__ == "__main__":
+    bench.run("div", main)

@@ -1,0 +1,154 @@
+# ------------------------------------------------------------------------------
+# divider.py  divider count checks under a swept clock
+# ------------------------------------------------------------------------------
+import math
+
+import numpy as np
+
+from orplex import bench, measure, spice
+
+
+# ==============================================================================
+# Clock
+# ==============================================================================
+def chirp_expression(vdd, start_hz, stop_hz, cycles):
+    """A sine whose frequency rises exponentially from start_hz to stop_hz over `cycles` periods.
+
+    Returns the B-source expression and the sweep's duration. Equal frequencies give a plain sine.
+    """
+    for value in (start_hz, stop_hz):
+        if not (math.isfinite(value) and value > 0):
+            raise measure.MeasurementError(f"clock frequency must be positive: {value}")
+    if stop_hz < start_hz or cycles < 1:
+        raise measure.MeasurementError("the sweep must rise over at least one cycle")
+    amplitude = f"{vdd / 2:.6g}+{vdd / 2:.6g}*sin"
+    if stop_hz == start_hz:
+        return f"{amplitude}(6.283185307179586*{start_hz:.9e}*time)", cycles / start_hz
+    tau = cycles / (stop_hz - start_hz)
+    duration = tau * math.log(stop_hz / start_hz)
+    return f"{amplitude}(6.283185307179586*{start_hz * tau:.9e}*(exp(time/{tau:.9e})-1))", duration
+
+
+# ==============================================================================
+# Count checks
+# ==============================================================================
+def interval_counts(clock_edges, feedback_edges):
+    """Clock rising edges inside each interval between successive feedback rising edges."""
+    clock = np.asarray(clock_edges, float)
+    feedback = np.asarray(feedback_edges, float)
+    for edges in (clock, feedback):
+        if not np.all(np.isfinite(edges)):
+            raise measure.MeasurementError("edge list holds a non-finite value")
+        if np.any(np.diff(edges) <= 0):
+            raise measure.MeasurementError("edges must be in increasing time order")
+    if feedback.size < 2:
+        raise measure.MeasurementError(f"{feedback.size} feedback edges; two are needed for a count")
+    return np.diff(np.searchsorted(clock, feedback))
+
+
+def interval_frequencies(clock_edges, feedback_edges):
+    """Mean clock frequency inside each interval between successive feedback rising edges."""
+    clock = np.asarray(clock_edges, float)
+    feedback = np.asarray(feedback_edges, float)
+    interval_counts(clock, feedback)
+    first = np.searchsorted(clock, feedback[:-1])
+    last = np.searchsorted(clock, feedback[1:]) - 1
+    if np.any(last - first < 1):
+        raise measure.MeasurementError("an interval holds fewer than two clock edges")
+    return (last - first) / (clock[last] - clock[first])
+
+
+def highest_correct(frequencies, counts, ratio, skip=2, needed=2):
+    """Highest clock frequency counted correctly, taken in time order up to the first miscount.
+
+    The first `skip` intervals hold the divider's start from its operating point and are not
+    judged. Returns (frequency, limited): limited is False when no miscount was met, so the
+    frequency is only a lower bound. Returns (None, True) when fewer than `needed` intervals were
+    counted correctly before the first miscount.
+    """
+    frequencies = np.asarray(frequencies, float)
+    counts = np.asarray(counts, int)
+    if frequencies.shape != counts.shape:
+        raise measure.MeasurementError("one frequency is needed per count")
+    if counts.size < skip + needed:
+        raise measure.MeasurementError(f"{counts.size} intervals; {skip + needed} are needed")
+    best, correct = None, 0
+    for frequency, count in zip(frequencies[skip:], counts[skip:]):
+        if count != ratio:
+            return (best if correct >= needed else None), True
+        correct += 1
+        best = float(frequency) if best is None else max(best, float(frequency))
+    return best, False
+
+
+def miscounts(counts, ratio, skip=2, needed=2):
+    """Intervals after the first `skip` that do not hold exactly `ratio` clock edges."""
+    counts = np.asarray(counts, int)
+    if counts.size < skip + needed:
+        raise measure.MeasurementError(f"{counts.size} intervals; {skip + needed} are needed")
+    return int(np.count_nonzero(counts[skip:] != ratio))
+
+
+def headroom_pct(divider_hz, oscillator_hz):
+    """Divider's highest correct frequency over the oscillator's highest, less 100%."""
+    for value in (divider_hz, oscillator_hz):
+        if value is None or not (math.isfinite(value) and value > 0):
+            raise measure.MeasurementError(f"no frequency to compare: {value}")
+    return 100.0 * (divider_hz / oscillator_hz - 1)
+
+
+def lowest(values):
+    """The smallest of per-ratio results; None counts as lowest."""
+    values = list(values)
+    if not values:
+        raise measure.MeasurementError("no results to pick from")
+    if any(value is None for value in values):
+        return None
+    return min(values)
+
+
+# ==============================================================================
+# Divider deck
+# ==============================================================================
+def divider_deck(corner, clock, ratios, stop, maxstep):
+    """Dividers at each ratio, clocked together from a kit buffer through the ph0 buffer and load.
+
+    clock is the stimulus expression. The kit buffer squares it, so the divider sees the edges
+    of the product's own ph0 buffer into its load.
+    """
+    vdd = corner.vdd
+    lines = [
+        "* orplex divider count check",
+        corner.includes(),
+        f".include {spice.stdcell_netlist()}",
+        ".option method=trap",
+        f"vdd vdd 0 {vdd}",
+        f"vdd_clock vdd_clock 0 {vdd}",
+        f"bclock_source clock_source 0 V={clock}",
+        "xclock_buffer clock_in clock_source vdd_clock 0 sg13g2_buf_4",
+        "xw_clock_in clock_in 0 cparasitic c=3f",
+        "xbuf clock_in ph0 vdd 0 orplex_buf",
+        "xw_ph0 ph0 0 cparasitic c=5f",
+        "xload_ph0 ph0 0 cap_cmim w=18.26u l=18.26u",
+        "xwire_ph0 ph0 0 cparasitic c=10f",
+    ]
+    saves = ["v(clock_source)", "v(ph0)"]
+    for ratio in ratios:
+        code = ratio - 8
+        lines += [
+            bench.code_sources(f"p{ratio}_", code, 3, vdd),
+            f"xdiv{ratio} ph0 p{ratio}_2 p{ratio}_1 p{ratio}_0 fb{ratio} vdd 0 orplex_div",
+            f"xw_fb{ratio} fb{ratio} 0 cparasitic c=10f",
+            f"xfb_load{ratio} fb{ratio}_b fb{ratio} vdd 0 sg13g2_inv_1",
+        ]
+        saves.append(f"v(fb{ratio})")
+    lines += [
+        f".tran {maxstep:.3g} {stop:.6g} 0 {maxstep:.3g}",
+        ".control",
+        "save " + " ".join(saves),
+        "run",
+        "wrdata divider.txt " + " ".join(saves),
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"

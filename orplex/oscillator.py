@@ -1,0 +1,74 @@
+# ------------------------------------------------------------------------------
+# oscillator.py  loaded oscillator points with run-time windows
+# ------------------------------------------------------------------------------
+from orplex import bench, measure, spice, tuning
+
+STEPS_PER_CYCLE = 50
+SETTLED = 0.01
+
+# Neither gmin nor source stepping finds the V2I's operating point at vctrl = 0 V, and ngspice's
+# 10 ns transient fallback leaves its floor filter unsettled, so the ring ran at 30 MHz rising to
+# 90 MHz over 150 ns at tt against 177 MHz settled. A 1 TOhm shunt (1 pA a node) lets source
+# stepping converge there.
+LOW_END_OPTIONS = "rshunt=1e12"
+
+
+def point_deck(corner, band, level, stop, maxstep, p_code=4, options=""):
+    """V2I, ring, four buffers into their load and the divider at one band and vctrl."""
+    vdd = corner.vdd
+    lines = [
+        "* orplex oscillator point",
+        corner.includes(),
+        f".include {spice.stdcell_netlist()}",
+        f".option method=trap {options}".rstrip(),
+        f"vdd vdd 0 {vdd}",
+        bench.logic_source("en", "en", 1, vdd),
+        bench.code_sources("p", p_code, 3, vdd),
+        bench.code_sources("band", band, 3, vdd),
+
+        # vctrl through a filter-sized rppd; ibias into the pump's 4/2 um diode
+        f"vctrl_source vctrl_source 0 {level:.6g}",
+        "xrs vctrl_source vctrl 0 rppd w=1u l=40u",
+        "xw_vctrl vctrl 0 cparasitic c=10f",
+        "xosc en vctrl band2 band1 band0 p2 p1 p0 ph0 ph90 ph180 ph270 fb ibias vmid vdd 0 orplex_osc",
+        "xibias ibias ibias 0 0 sg13_lv_nmos w=4u l=2u",
+        bench.phase_loads(),
+        "xfb_load fb_b fb vdd 0 sg13g2_inv_1",
+        tuning.ring_preset("xosc", vdd),
+        f".tran {maxstep:.3g} {stop:.6g} 0 {maxstep:.3g}",
+        ".control",
+        "save v(ph0)",
+        "run",
+        "wrdata point.txt v(ph0)",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def frequency(corner, band, level, folder, settle, window, expected_hz, options="", tolerance=SETTLED):
+    """Output frequency over [settle, settle + window] from the point's own operating point.
+
+    expected_hz only sets the time step (50 a cycle); the figure is measured. The two halves of
+    the window must agree within SETTLED, or the point is taken as unsettled and fails.
+    """
+    maxstep = 1 / (STEPS_PER_CYCLE * expected_hz)
+    stop = settle + window
+    spice.run(point_deck(corner, band, level, stop, maxstep, options=options), folder, "point")
+    time, (ph0,) = spice.read_wrdata(folder / "point.txt", 1)
+    return settled_frequency(time, ph0, corner.vdd / 2, settle, stop, tolerance)
+
+
+def settled_frequency(time, values, level, start, stop, tolerance=SETTLED):
+    """Mean frequency over [start, stop], checked against its first and second halves."""
+    edges = measure.crossings(time, values, level, "rise")
+    edges = edges[(edges >= start) & (edges <= stop)]
+    if edges.size < 5:
+        raise measure.MeasurementError(f"{edges.size} rising edges in the window; five are needed")
+    middle = edges.size // 2
+    first = middle / (edges[middle] - edges[0])
+    second = (edges.size - 1 - middle) / (edges[-1] - edges[middle])
+    if abs(second / first - 1) > tolerance:
+        raise measure.MeasurementError(
+            f"oscillator not settled: {first / 1e6:.1f} MHz then {second / 1e6:.1f} MHz")
+    return (edges.size - 1) / (edges[-1] - edges[0])
