@@ -13,10 +13,11 @@ RATIOS = (8, 15)
 FASTEST_BAND = 7
 SLOWEST_BAND = 0
 
-# sweep from 0.9 to 1.5 times the oscillator's highest frequency, about 4% per N = 15 interval
-SWEEP_START = 0.9
-SWEEP_STOP = 1.5
-SWEEP_CYCLES = 225
+# sweep from 1.0 to 1.3 times the oscillator's highest frequency, about 4% per N = 15 interval
+# after two start-up intervals
+SWEEP_START = 1.0
+SWEEP_STOP = 1.3
+SWEEP_CYCLES = 130
 SKIP = 2
 
 # 20 steps a cycle gave the same counts as 50 at tt in 60% of the time. A step over about 100 ps
@@ -60,8 +61,7 @@ def main():
     fastest = oscillator.frequency(corner, FASTEST_BAND, corner.vdd, folder / "fastest",
                                    settle=5e-9, window=6e-9, expected_hz=2e9)
     slowest = oscillator.frequency(corner, SLOWEST_BAND, 0.0, folder / "slowest", settle=8e-9,
-                                   window=35e-9, expected_hz=500e6, options=oscillator.LOW_END_OPTIONS,
-                                   tolerance=LOW_SETTLED)
+                                   window=35e-9, expected_hz=500e6, tolerance=LOW_SETTLED)
     print(f"oscillator: band {FASTEST_BAND} at vctrl {corner.vdd:.3f} V runs {fastest / 1e6:.1f} MHz, "
           f"band {SLOWEST_BAND} at 0 V runs {slowest / 1e6:.1f} MHz (V2I, ring, buffers and divider)")
 
@@ -70,10 +70,10 @@ def main():
                                                 SWEEP_CYCLES)
     maxstep = min(1 / (STEPS_PER_CYCLE * SWEEP_STOP * fastest), LONGEST_STEP)
     sweep = count_run(corner, folder / "sweep", source, duration, maxstep)
-    highest = {}
+    highest, limits = {}, {}
     for ratio, (counts, frequencies) in sweep.items():
         value, limited = divider.highest_correct(frequencies, counts, ratio, SKIP)
-        highest[ratio] = value
+        highest[ratio], limits[ratio] = value, limited
         if value is None:
             print(f"sweep: N = {ratio} miscounted from the sweep's start "
                   f"({SWEEP_START * fastest / 1e6:.0f} MHz)")
@@ -87,7 +87,7 @@ def main():
         print("headroom: upper bound, the divider miscounted from the sweep's start")
     else:
         print(f"headroom_pct = {divider.headroom_pct(worst, fastest):.2f}")
-        if all(value is not None and value >= SWEEP_STOP * fastest * 0.96 for value in highest.values()):
+        if not any(limits.values()):
             print("headroom: lower bound, the divider counted correctly to the sweep's end")
 
     # lowest reachable frequency

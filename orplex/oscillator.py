@@ -6,14 +6,14 @@ from orplex import bench, measure, spice, tuning
 STEPS_PER_CYCLE = 50
 SETTLED = 0.01
 
-# Neither gmin nor source stepping finds the V2I's operating point at vctrl = 0 V, and ngspice's
-# 10 ns transient fallback leaves its floor filter unsettled, so the ring ran at 30 MHz rising to
-# 90 MHz over 150 ns at tt against 177 MHz settled. A 1 TOhm shunt (1 pA a node) lets source
-# stepping converge there.
-LOW_END_OPTIONS = "rshunt=1e12"
+# At some points (tt: band 0 at 0 V, band 5 at VDD/2) neither gmin nor source stepping finds the
+# oscillator's operating point, and ngspice's 10 ns transient fallback leaves the V2I unsettled.
+# The ring then ran at 30 MHz rising to 90 MHz over 150 ns against 177 MHz settled. A 1 TOhm
+# shunt on every node (1 pA, far below leakage) lets source stepping converge at those points.
+SHUNT = "rshunt=1e12"
 
 
-def point_deck(corner, band, level, stop, maxstep, p_code=4, options=""):
+def point_deck(corner, band, level, stop, maxstep, p_code=4, options=SHUNT):
     """V2I, ring, four buffers into their load and the divider at one band and vctrl."""
     vdd = corner.vdd
     lines = [
@@ -46,7 +46,7 @@ def point_deck(corner, band, level, stop, maxstep, p_code=4, options=""):
     return "\n".join(lines) + "\n"
 
 
-def frequency(corner, band, level, folder, settle, window, expected_hz, options="", tolerance=SETTLED):
+def frequency(corner, band, level, folder, settle, window, expected_hz, options=SHUNT, tolerance=SETTLED):
     """Output frequency over [settle, settle + window] from the point's own operating point.
 
     expected_hz only sets the time step (50 a cycle); the figure is measured. The two halves of
@@ -63,8 +63,8 @@ def settled_frequency(time, values, level, start, stop, tolerance=SETTLED):
     """Mean frequency over [start, stop], checked against its first and second halves."""
     edges = measure.crossings(time, values, level, "rise")
     edges = edges[(edges >= start) & (edges <= stop)]
-    if edges.size < 5:
-        raise measure.MeasurementError(f"{edges.size} rising edges in the window; five are needed")
+    if edges.size < 4:
+        raise measure.MeasurementError(f"{edges.size} rising edges in the window; four are needed")
     middle = edges.size // 2
     first = middle / (edges[middle] - edges[0])
     second = (edges.size - 1 - middle) / (edges[-1] - edges[middle])

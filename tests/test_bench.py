@@ -1,6 +1,8 @@
 # ------------------------------------------------------------------------------
 # test_bench.py  bench environment and waveform files
 # ------------------------------------------------------------------------------
+import subprocess
+
 import numpy as np
 import pytest
 
@@ -90,6 +92,21 @@ def test_a_failed_bench_exits_non_zero(capsys):
         bench.run("vco", main)
     assert stop.value.code == 1
     assert "vco bench failed: timestep too small" in capsys.readouterr().err
+
+
+def test_failed_operating_point_is_an_error_at_once(monkeypatch, tmp_path):
+    (tmp_path / "ihp-sg13g2").mkdir()
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    calls = []
+
+    def ngspice(command, **options):
+        calls.append(command)
+        return subprocess.CompletedProcess(command, 0, "Error: Transient op failed, timestep too small\n", "")
+
+    monkeypatch.setattr(subprocess, "run", ngspice)
+    with pytest.raises(spice.SimulationError, match="Transient op failed"):
+        spice.run("* t\n.end\n", tmp_path / "run")
+    assert len(calls) == 1
 
 
 def test_operating_point_transient_is_bounded(monkeypatch, tmp_path):

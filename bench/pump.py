@@ -1,0 +1,159 @@
+# ------------------------------------------------------------------------------
+# pump.py  reference spur from the locked pump ripple
+# ------------------------------------------------------------------------------
+import sys
+import time as clock
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from orplex import bench, measure, oscillator, pump, spice, tuning  # noqa: E402
+
+PUMP_CODE = 4
+SETTLE = 5e-9
+WINDOW = 15e-9
+SECANT_STEP = 0.10
+GAIN_STEP = 0.025
+
+# The first periods carry the filter's own R-C2 settling from the preset (24 ns), so drift and
+# ripple are taken over the last periods only.
+CYCLES = 7
+JUDGED = 3
+OFFSET_STEP = 20e-12
+OFFSET_TOLERANCE = 2e-12
+
+
+# ==============================================================================
+# Oscillator at this corner
+# ==============================================================================
+class Oscillator:
+    """Measured output frequency of the loaded ring, one run a point."""
+
+    def __init__(self, corner):
+        self.corner = corner
+        self.points = {}
+
+    def __call__(self, band, level):
+        key = (band, round(level, 6))
+        if key not in self.points:
+            folder = self.corner.folder / f"point{len(self.points)}"
+            self.points[key] = oscillator.frequency(self.corner, band, level, folder, SETTLE, WINDOW,
+                                                    bench.TARGET_HZ)
+            print(f"oscillator: band {band} at {level:.4f} V runs {self.points[key] / 1e6:.2f} MHz")
+        return self.points[key]
+
+    def curve(self, band):
+        return sorted((level, value) for (point_band, level), value in self.points.items() if point_band == band)
+
+
+def lock_point(corner, run):
+    """The search rule's band for 600 MHz, its lock vctrl and the gain there."""
+    vmid = corner.vdd / 2
+    band = tuning.search_band(lambda trial: tuning.search_count(run(trial, vmid), bench.N_TARGET))
+    print(f"search: band {band} picked by the search rule from the counts at {vmid:.3f} V")
+
+    middle = run(band, vmid)
+    second = vmid + (SECANT_STEP if middle < bench.TARGET_HZ else -SECANT_STEP)
+    run(band, second)
+    estimate = lock_estimate(run.curve(band))
+    low, high = estimate - GAIN_STEP, estimate + GAIN_STEP
+    kvco = pump.gain([low, high], [run(band, low), run(band, high)])
+    vctrl = lock_estimate(run.curve(band))
+    return band, vctrl, kvco
+
+
+def lock_estimate(curve):
+    """vctrl for the target by interpolation, or by the nearest two points' line outside them."""
+    levels, values = zip(*curve)
+    try:
+        return tuning.lock_vctrl(levels, values, bench.TARGET_HZ)
+    except measure.MeasurementError:
+        nearest = sorted(curve, key=lambda point: abs(point[1] - bench.TARGET_HZ))[:2]
+        slope = pump.gain(*zip(*nearest))
+        return nearest[0][0] + (bench.TARGET_HZ - nearest[0][1]) / slope
+
+
+# ==============================================================================
+# Pump and filter
+# ==============================================================================
+def pump_run(corner, vctrl, delay, name):
+    """Net filter charge per reference period (volts on C1) and the vctrl waveform."""
+    folder = corner.folder / name
+    spice.run(pump.pump_deck(corner, vctrl, delay, CYCLES, PUMP_CODE), folder, "pump")
+    time, (control, zero, ref, _fb) = spice.read_wrdata(folder / "pump.txt", 4)
+    edges = measure.crossings(time, ref, corner.vdd / 2, "rise")
+    if edges.size < CYCLES:
+        raise measure.MeasurementError(f"{edges.size} reference edges; {CYCLES} are needed")
+
+    # charge sampled half a period after each ref edge, when the pump is idle
+    period = 1 / bench.REFERENCE_HZ
+    samples = edges[CYCLES - JUDGED - 1:CYCLES] + period / 2
+    samples = samples[samples <= time[-1]]
+    if samples.size < JUDGED:
+        raise measure.MeasurementError(f"{samples.size - 1} whole periods to judge; {JUDGED - 1} are needed")
+    drift = float(np.mean(pump.charge_steps(time, zero, control, pump.FILTER_RATIO, samples)))
+    start = edges[CYCLES - JUDGED] - period / 4
+    return drift, (time, control, start)
+
+
+def bracket(corner, vctrl, name):
+    """Runs with fb early and late by OFFSET_STEP, and the zero of the line through them."""
+    runs = [(delay, pump_run(corner, vctrl, delay, f"{name}{index}"))
+            for index, delay in enumerate((-OFFSET_STEP, OFFSET_STEP))]
+    return runs, pump.zero_offset([delay for delay, _ in runs], [result[0] for _, result in runs])
+
+
+def locked_offset(corner, vctrl, name):
+    """fb delay at which the net pump charge per reference period is zero, refined once.
+
+    The PFD's gain is higher within 50 ps of zero, so the line through the bracket is refined
+    with the run at its zero.
+    """
+    runs, offset = bracket(corner, vctrl, name)
+    result = pump_run(corner, vctrl, offset, f"{name}{len(runs)}")
+    runs.append((offset, result))
+    nearest = sorted(runs, key=lambda run: abs(run[1][0]))[:2]
+    refined = pump.zero_offset([delay for delay, _ in nearest], [result[0] for _, result in nearest])
+    if abs(refined - offset) > OFFSET_TOLERANCE:
+        result = pump_run(corner, vctrl, refined, f"{name}{len(runs)}")
+        offset = refined
+    return offset, result
+
+
+def main():
+    corner = bench.Corner()
+    started = clock.process_time()
+
+    run = Oscillator(corner)
+    band, vctrl, kvco = lock_point(corner, run)
+    print(f"lock: band {band}, vctrl {vctrl:.4f} V, Kvco {kvco / 1e6:.1f} MHz/V "
+          f"(Kvco/f {kvco / bench.TARGET_HZ:.3f} /V) on the loaded ring")
+
+    # locked state and ripple
+    offset, (drift, (time, control, start)) = locked_offset(corner, vctrl, "lock")
+    amplitude = pump.fundamental(time, control, bench.REFERENCE_HZ, start, JUDGED)
+    print(f"pump: static phase offset {offset * 1e12:+.2f} ps (positive: fb late), C1 drift "
+          f"{drift * 1e6:+.2f} uV a period, ripple at 50 MHz {amplitude * 1e6:.3f} uV, pump code {PUMP_CODE}")
+    print(f"spur_dbc = {pump.spur_dbc(kvco, amplitude, bench.REFERENCE_HZ):.2f}")
+
+    # static offset at the window's ends, from the bracket alone
+    for label, share in (("low", 0.25), ("high", 0.75)):
+        _runs, level_offset = bracket(corner, share * corner.vdd, f"offset_{label}")
+        print(f"offset_{label}_ps = {level_offset * 1e12:.2f}")
+
+    # pump current per code at vmid
+    codes = range(8)
+    output = spice.run(pump.current_deck(corner, corner.vdd / 2, codes), corner.folder / "current", "current")
+    for code, (up, down) in pump.read_currents(output, codes).items():
+        print(f"icp_code{code}_ua = {up * 1e6:.3f}")
+        print(f"pump: code {code} up {up * 1e6:.3f} uA, down {down * 1e6:.3f} uA, "
+              f"mismatch {100 * (up - down) / down:+.2f}%")
+
+    print(f"corner: {corner.label()}; schematic with estimated wire loads; "
+          f"bench CPU {clock.process_time() - started:.0f} s in Python")
+
+
+if __name__ == "__main__":
+    bench.run("pump", main)
