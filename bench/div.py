@@ -1,8 +1,8 @@
 # ------------------------------------------------------------------------------
 # div.py  divider headroom and low-end count check
 # ------------------------------------------------------------------------------
+import os
 import sys
-import time as clock
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
@@ -25,7 +25,7 @@ SKIP = 2
 STEPS_PER_CYCLE = 20
 LONGEST_STEP = 50e-12
 
-# low end: two start-up and three judged N = 15 intervals
+# low end: start-up and three judged N = 15 intervals
 LOW_CYCLES = 5 * max(RATIOS) + 2
 
 # The slowest point still drifts down by about 1% over tens of ns after its preset, so it is
@@ -52,10 +52,14 @@ def count_run(corner, folder, clock_source, duration, maxstep):
     return results
 
 
+def cpu_seconds():
+    times = os.times()
+    return times.user + times.system + times.children_user + times.children_system
+
+
 def main():
     corner = bench.Corner()
     folder = corner.folder
-    started = clock.process_time()
 
     # oscillator extremes at this corner
     fastest = oscillator.frequency(corner, FASTEST_BAND, corner.vdd, folder / "fastest",
@@ -97,15 +101,13 @@ def main():
     low = count_run(corner, folder / "low", source, duration, maxstep)
     failures = []
     for ratio, (counts, _frequencies) in low.items():
-        wrong = divider.miscounts(counts, ratio, SKIP)
-        print(f"low end: N = {ratio} at {low_hz / 1e6:.1f} MHz, {counts.size - SKIP} intervals judged, "
-              f"{wrong} miscounted")
+        wrong, judged = divider.miscounts(counts, ratio, SKIP)
+        print(f"low end: N = {ratio} at {low_hz / 1e6:.1f} MHz, {judged} intervals judged, {wrong} miscounted")
         if wrong:
-            failures.append(f"N = {ratio} miscounted {wrong} of {counts.size - SKIP} intervals "
-                            f"at {low_hz / 1e6:.1f} MHz")
+            failures.append(f"N = {ratio} miscounted {wrong} of {judged} intervals at {low_hz / 1e6:.1f} MHz")
 
     print(f"corner: {corner.label()}; schematic with estimated wire loads; "
-          f"bench CPU {clock.process_time() - started:.0f} s in Python")
+          f"CPU {cpu_seconds():.0f} s")
     if failures:
         raise bench.BenchError("low end: " + "; ".join(failures))
 

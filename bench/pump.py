@@ -1,8 +1,8 @@
 # ------------------------------------------------------------------------------
 # pump.py  reference spur from the locked pump ripple
 # ------------------------------------------------------------------------------
+import os
 import sys
-import time as clock
 from pathlib import Path
 
 import numpy as np
@@ -122,9 +122,13 @@ def locked_offset(corner, vctrl, name):
     return offset, result
 
 
+def cpu_seconds():
+    times = os.times()
+    return times.user + times.system + times.children_user + times.children_system
+
+
 def main():
     corner = bench.Corner()
-    started = clock.process_time()
 
     run = Oscillator(corner)
     band, vctrl, kvco = lock_point(corner, run)
@@ -152,7 +156,7 @@ def main():
               f"mismatch {100 * (up - down) / down:+.2f}%")
 
     print(f"corner: {corner.label()}; schematic with estimated wire loads; "
-          f"bench CPU {clock.process_time() - started:.0f} s in Python")
+          f"CPU {cpu_seconds():.0f} s")
 
 
 if __name__ == "__main__":

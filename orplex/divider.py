@@ -58,13 +58,24 @@ def interval_frequencies(clock_edges, feedback_edges):
     return (last - first) / (clock[last] - clock[first])
 
 
+def first_judged(counts, ratio, skip=2):
+    """Index of the first interval judged: past `skip` and at the first exact count after them.
+
+    The divider leaves its operating point in an arbitrary state and takes two or three
+    intervals to fall into step. A divider that never counts exactly has nothing to skip to,
+    so every interval after `skip` is judged.
+    """
+    counts = np.asarray(counts, int)
+    exact = np.nonzero(counts[skip:] == ratio)[0]
+    return skip + int(exact[0]) if exact.size else skip
+
+
 def highest_correct(frequencies, counts, ratio, skip=2, needed=2):
     """Highest clock frequency counted correctly, taken in time order up to the first miscount.
 
-    The first `skip` intervals hold the divider's start from its operating point and are not
-    judged. Returns (frequency, limited): limited is False when no miscount was met, so the
-    frequency is only a lower bound. Returns (None, True) when fewer than `needed` intervals were
-    counted correctly before the first miscount.
+    Returns (frequency, limited): limited is False when no miscount was met, so the frequency is
+    only a lower bound. Returns (None, True) when fewer than `needed` intervals were counted
+    correctly before the first miscount.
     """
     frequencies = np.asarray(frequencies, float)
     counts = np.asarray(counts, int)
@@ -72,21 +83,28 @@ def highest_correct(frequencies, counts, ratio, skip=2, needed=2):
         raise measure.MeasurementError("one frequency is needed per count")
     if counts.size < skip + needed:
         raise measure.MeasurementError(f"{counts.size} intervals; {skip + needed} are needed")
+    start = first_judged(counts, ratio, skip)
     best, correct = None, 0
-    for frequency, count in zip(frequencies[skip:], counts[skip:]):
+    for frequency, count in zip(frequencies[start:], counts[start:]):
         if count != ratio:
             return (best if correct >= needed else None), True
         correct += 1
         best = float(frequency) if best is None else max(best, float(frequency))
+    if correct < needed:
+        return None, True
     return best, False
 
 
 def miscounts(counts, ratio, skip=2, needed=2):
-    """Intervals after the first `skip` that do not hold exactly `ratio` clock edges."""
+    """Judged intervals that do not hold exactly `ratio` clock edges, and the number judged."""
     counts = np.asarray(counts, int)
     if counts.size < skip + needed:
         raise measure.MeasurementError(f"{counts.size} intervals; {skip + needed} are needed")
-    return int(np.count_nonzero(counts[skip:] != ratio))
+    start = first_judged(counts, ratio, skip)
+    judged = counts[start:]
+    if judged.size < needed:
+        raise measure.MeasurementError(f"{judged.size} intervals judged; {needed} are needed")
+    return int(np.count_nonzero(judged != ratio)), int(judged.size)
 
 
 def headroom_pct(divider_hz, oscillator_hz):

@@ -59,14 +59,28 @@ def test_a_miscount_at_the_start_gives_no_frequency():
     assert divider.highest_correct([1e9, 2e9, 3e9, 4e9, 5e9], [8, 8, 8, 7, 8], 8) == (None, True)
 
 
+def test_a_longer_start_is_skipped_to_the_first_exact_count():
+    frequencies = [1e9, 2e9, 3e9, 4e9, 5e9, 6e9, 7e9]
+    assert divider.highest_correct(frequencies, [4, 9, 7, 8, 8, 8, 9], 8) == (6e9, True)
+
+
+def test_a_divider_that_never_counts_exactly_gives_no_frequency():
+    assert divider.highest_correct([1e9, 2e9, 3e9, 4e9, 5e9], [5, 4, 5, 4, 5], 9) == (None, True)
+
+
 def test_too_few_intervals_fail():
     with pytest.raises(measure.MeasurementError):
         divider.highest_correct([1e9, 2e9, 3e9], [8, 8, 8], 8)
 
 
 def test_miscounts_skip_the_start():
-    assert divider.miscounts([5, 11, 15, 15, 16, 15], 15) == 1
-    assert divider.miscounts([5, 11, 15, 15, 15], 15) == 0
+    assert divider.miscounts([5, 11, 15, 15, 16, 15], 15) == (1, 4)
+    assert divider.miscounts([5, 11, 15, 15, 15], 15) == (0, 3)
+
+
+def test_a_split_interval_is_a_miscount():
+    assert divider.miscounts([4, 9, 9, 5, 4, 9, 9], 9) == (2, 5)
+    assert divider.miscounts([4, 9, 5, 4, 5, 4], 9) == (4, 4)
 
 
 @pytest.mark.parametrize("values", [[2.4e9, 2.9e9], [2.9e9, 2.4e9]])
