@@ -91,8 +91,8 @@ def pump_run(corner, vctrl, delay, name):
     period = 1 / bench.REFERENCE_HZ
     samples = edges[CYCLES - JUDGED - 1:CYCLES] + period / 2
     samples = samples[samples <= time[-1]]
-    if samples.size < JUDGED:
-        raise measure.MeasurementError(f"{samples.size - 1} whole periods to judge; {JUDGED - 1} are needed")
+    if samples.size < JUDGED + 1:
+        raise measure.MeasurementError(f"{samples.size - 1} whole periods to judge; {JUDGED} are needed")
     drift = float(np.mean(pump.charge_steps(time, zero, control, pump.FILTER_RATIO, samples)))
     start = edges[CYCLES - JUDGED] - period / 4
     return drift, (time, control, start)

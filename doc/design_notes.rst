@@ -69,13 +69,31 @@ In the sign-off run band 3 reaches 466.6 MHz at 3VDD/4 and band 4 starts at 453.
 ------------------------------------------
 With the clocked PMOS at the supply end, charge in the PMOS stack lifted an internal node to 0.55 V during evaluation, a runt pulse mis-clocked the next cell, and N = 12 counted 11. The clocked PMOS now sits next to the output node in both flip-flops of every cell.
 
-3.2 Leakage at low frequency and high temperature (open)
---------------------------------------------------------
-At ff and 125 C an N = 9 interval split into 5 and 4 at 97 MHz, most likely a dynamic node leaking during the long holds of cells 2 and 3. The divider is correct from 150 MHz up there, which covers every frequency the loop reaches. A weak keeper on the stage-3 outputs of cells 2 and 3 is the planned fix.
+3.2 Leakage at low frequency and high temperature
+-------------------------------------------------
+At ff and 125 C an N = 9 interval split into 5 and 4 at 97 MHz, most likely a dynamic node leaking during the long holds of cells 2 and 3. The stage-3 outputs of cells 2 and 3 (z and modoutb) now carry keepers. Each is a weak PMOS and NMOS pair (0.15/0.5 um) driven by the cell's own inverter on that node, so the node and its inverter form a weak latch. The keeper's W/L of 0.3 is about 4% of the 1/0.13 um devices that it fights, which still leaves it far stronger than the off-state leakage of those devices. Cell 1 has no keeper, because its holds last half an input period at most and the keeper's contention slows the fastest cell. Divider-only runs at tt with a stepped clock (4% steps, not committed) put the highest correct frequency at N = 15 near 2.7 GHz with no keeper, 2.48 GHz with keepers in cells 2 and 3, and 2.38 GHz with keepers in all three cells.
+
+With the divider clocked through the ph0 buffer at 97 MHz at ff and 125 C the split was not seen again, with or without keepers, once the start-up intervals of note 3.5 are left out. The div bench checks the count at every corner's lowest reachable frequency (section 3.8).
 
 3.3 No operating point at ss and -40 C
 --------------------------------------
-The oscillator benches stopped at ss and -40 C with "Transient op failed, timestep too small". The divider alone showed it: its dynamic nodes have no well-defined DC solution there, and gmin and source stepping both failed. ngspice's rshunt of 1 TOhm (1 pA on every node, far below device leakage) lets that operating point converge, but the same shunt on every run stopped the V2I's operating point at tt. A run whose operating point fails is therefore tried once more with the shunt. A weak keeper on the divider's dynamic nodes (note 3.2) would remove the need.
+The oscillator benches stopped at ss and -40 C with "Transient op failed, timestep too small". The divider alone showed it, because its dynamic nodes had no well-defined DC solution there. ngspice's rshunt of 1 TOhm let that operating point converge, and a run whose operating point failed was tried once more with the shunt. The keepers of note 3.2 give every long-held node of cells 2 and 3 a DC path. With them an oscillator point at ss and -40 C (band 4, VDD/2) converges by source stepping with no shunt, and one at tt (band 7, VDD) by gmin stepping. The retry was removed from the ngspice runner.
+
+3.4 Unsettled operating point from the transient fallback (open)
+----------------------------------------------------------------
+At tt the oscillator points at band 0 with vctrl at 0 V and at band 5 with vctrl at VDD/2 still find no operating point by gmin or source stepping, for a reason outside the divider. ngspice then starts from the state at the end of its 10 ns transient fallback and reports no error, but the V2I has not settled there. The ring ran at 30 MHz rising to 90 MHz over 150 ns against 177 MHz from a converged point, and band 5 read 491 MHz then 522 MHz against 610 MHz. The oscillator points of the div and pump benches therefore carry the 1 TOhm shunt, with which source stepping converges at both points. Each point must also give the same frequency over the two halves of its window within 1%, or the bench fails. The lowest point is allowed 3%, because it still drifts by about 1% over tens of ns after its preset. The vco and loop benches' points carry neither the shunt nor the check.
+
+3.5 Start-up intervals
+----------------------
+The divider leaves its operating point in an arbitrary state. Its first output intervals held 4 and 9 input periods at N = 8, and 5 and 11 or 5 and 12 at N = 15. In the first sign-off run at tt and 125 C the N = 8 divider miscounted in its first judged interval at 820 MHz, while the same sweep run outside sign-off counted correctly from its third interval, so a longer start-up is the likely cause. The div bench now judges no interval before the first exact count that follows the first two intervals.
+
+3.6 Time step of the divider runs
+---------------------------------
+With a maximum step over about 100 ps the ph0 buffer stopped the low-end run with "timestep too small". The step is capped at 50 ps. The count runs use 20 steps a clock cycle, which gave the same counts as 50 steps at tt in 60% of the time.
+
+3.7 Divider bench
+-----------------
+The div bench first measures the oscillator's highest frequency (band 7, vctrl at VDD) and its lowest (band 0, vctrl at 0 V) on the loaded ring, which holds the V2I, the ring, four buffers into their load and the divider. Two dividers at N = 8 and N = 15 are then clocked together through a kit buffer and the product's ph0 buffer into its 0.5 pF load. The clock is a sine whose frequency rises exponentially from 1.0 to 1.3 times the oscillator's highest frequency over 130 cycles, about 4% for each N = 15 interval. Every interval between fb rising edges must hold exactly N clock edges. The highest correct frequency is the clock's mean frequency over the last correct interval before the first miscount. headroom_pct compares the lower of the two ratios' figures with the oscillator's highest frequency, less 100%. When no interval miscounts, the figure is the top of the sweep and only a lower bound, which the bench prints. A divider that miscounts from the start prints 0% and says so. At 0.95 of the lowest frequency both dividers must count correctly over at least three intervals (N = 15), or the bench fails with the reason.
 
 4. Output buffer
 ================
@@ -145,6 +163,18 @@ At ss and -40 C a 0.13 um transmission gate is about three times as resistive as
 6.8 C1 settling through the filter resistor (open)
 --------------------------------------------------
 The hold path measures 456 Ohm at ss and -40 C, well under the 3 kOhm of finding 7, and vctrl settles within 1% in 587 ns. C1 charges through the 12 kOhm zero resistor, though, so it needs at least 4.6 R C1 (1.7 us at tt, 2.2 us at ss and -40 C) to settle within 1%. The finding's 640 ns of BIAS leaves C1 25% short at ss and -40 C. The logic's BIAS state must last about 2.2 us (110 reference cycles), which moves the cold-lock budget from 9.4 to about 11 us. This is on the pending list under the logic.
+
+6.9 Locked state from the C1 voltage alone
+------------------------------------------
+The first pump bench took the drift of the C1 node per reference period as the net pump charge. After the preset the zero resistor moves charge between C2 and C1 for several periods (R C2 = 24 ns), so at tt the offset search ended at +24.5 ps with 96 uV a period of drift left. The bench now takes the filter's charge as C1 v(zero) + C2 v(vctrl), sampled half a period after each reference edge when the pump is idle. The zero resistor cannot change that sum. The same search then ended at -1.9 ps with 4 uV a period left, which is about 1 ps of offset.
+
+6.10 Pump bench
+---------------
+The pump bench runs the band search rule on measured frequencies at VDD/2 on the loaded ring (V2I, ring, four buffers into their load and the divider). It finds the picked band's lock vctrl for 600 MHz by interpolation between measured points, and measures Kvco as the slope between points 25 mV either side of it. PFD, pump, filter and V2I then run with ref and fb from kit buffers at 50 MHz with 100 ps edges, and the V2I's input stays on vctrl as its load. vctrl and C1 start at the lock voltage and the PFD idle, with pump code 4, because the pump-current table is not built. fb is placed 20 ps early and 20 ps late, and the line through the two charge drifts gives the static phase offset. A third run at that offset gives the ripple, and a fourth follows when the two runs nearest zero drift move the offset by more than 2 ps. The fundamental of vctrl at 50 MHz over the last three whole reference periods, with the line through the period means taken out, is A1, and
+
+  spur_dbc = 20 log10(Kvco A1 / (2 fref))
+
+is the narrowband FM sideband. Each run lasts seven reference periods, and the first four carry the filter's own settling from the preset. The offsets at VDD/4 and 3VDD/4 (offset_low_ps and offset_high_ps) come from the two bracketing runs alone. The pump current per code is the DC current into a source that holds vctrl at VDD/2 in place of the filter, with up and then down held on. These figures gate nothing.
 
 7. Closed loop
 ==============
