@@ -140,3 +140,43 @@ def test_too_few_edges_fail():
     time, values = square(100e6, 20e-9)
     with pytest.raises(measure.MeasurementError):
         oscillator.settled_frequency(time, values, 0.6, 5e-9, 20e-9)
+
+
+class PointCorner:
+    vdd = 1.2
+
+    def includes(self):
+        return "* models"
+
+
+def test_a_point_is_rerun_until_its_operating_point_converges(monkeypatch, tmp_path):
+    options_seen = []
+
+    def run(deck, folder, name):
+        options = next(line for line in deck.splitlines() if line.startswith(".option"))
+        options_seen.append(options)
+        folder.mkdir(parents=True, exist_ok=True)
+        failed = len(options_seen) == 1
+        (folder / "point.log").write_text("Warning: source stepping failed\n" if failed else "Note: Source stepping completed\n")
+        time = np.linspace(0, 20e-9, 4001)
+        values = np.where((600e6 * time) % 1 < 0.5, 1.2, 0.0)
+        (folder / "point.txt").write_text("".join(f"{t:.6e} {v:.4f}\n" for t, v in zip(time, values)))
+        return ""
+
+    monkeypatch.setattr(oscillator.spice, "run", run)
+    monkeypatch.setattr(oscillator.spice, "stdcell_netlist", lambda: "cells.spice")
+    value = oscillator.frequency(PointCorner(), 4, 0.6, tmp_path / "point", 5e-9, 15e-9, 600e6)
+    assert value == pytest.approx(600e6, rel=1e-3)
+    assert options_seen == [".option method=trap rshunt=1e12", ".option method=trap"]
+
+
+def test_a_point_with_no_operating_point_fails(monkeypatch, tmp_path):
+    def run(deck, folder, name):
+        folder.mkdir(parents=True, exist_ok=True)
+        (folder / "point.log").write_text("Warning: source stepping failed\n")
+        return ""
+
+    monkeypatch.setattr(oscillator.spice, "run", run)
+    monkeypatch.setattr(oscillator.spice, "stdcell_netlist", lambda: "cells.spice")
+    with pytest.raises(measure.MeasurementError):
+        oscillator.frequency(PointCorner(), 4, 0.6, tmp_path / "point", 5e-9, 15e-9, 600e6)
