@@ -43,12 +43,13 @@ def count_run(corner, folder, clock_source, duration, maxstep):
     low, high = measure.swing(time, ph0, 0.5 * duration, duration)
     if high - low < 0.9 * corner.vdd:
         raise bench.BenchError(f"ph0 swings {low:.3f} to {high:.3f} V, short of 90% of VDD")
-    edges = measure.crossings(time, source, corner.vdd / 2, "rise")
+    rising = measure.crossings(time, source, corner.vdd / 2, "rise")
+    falling = measure.crossings(time, source, corner.vdd / 2, "fall")
     results = {}
     for ratio, fb in zip(RATIOS, columns[2:]):
         feedback = measure.crossings(time, fb, corner.vdd / 2, "rise")
-        results[ratio] = (divider.interval_counts(edges, feedback),
-                          divider.interval_frequencies(edges, feedback))
+        results[ratio] = (divider.interval_counts(rising, feedback, falling),
+                          divider.interval_frequencies(rising, feedback))
     return results
 
 
@@ -65,7 +66,7 @@ def main():
     fastest = oscillator.frequency(corner, FASTEST_BAND, corner.vdd, folder / "fastest",
                                    settle=5e-9, window=6e-9, expected_hz=2e9)
     slowest = oscillator.frequency(corner, SLOWEST_BAND, 0.0, folder / "slowest", settle=8e-9,
-                                   window=35e-9, expected_hz=500e6, tolerance=LOW_SETTLED)
+                                   window=60e-9, expected_hz=400e6, tolerance=LOW_SETTLED)
     print(f"oscillator: band {FASTEST_BAND} at vctrl {corner.vdd:.3f} V runs {fastest / 1e6:.1f} MHz, "
           f"band {SLOWEST_BAND} at 0 V runs {slowest / 1e6:.1f} MHz (V2I, ring, buffers and divider)")
 

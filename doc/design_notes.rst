@@ -81,7 +81,7 @@ The oscillator benches stopped at ss and -40 C with "Transient op failed, timest
 
 3.4 Unsettled operating point from the transient fallback (open)
 ----------------------------------------------------------------
-At tt the oscillator points at band 0 with vctrl at 0 V and at band 5 with vctrl at VDD/2 still find no operating point by gmin or source stepping, for a reason outside the divider. ngspice then starts from the state at the end of its 10 ns transient fallback and reports no error, but the V2I has not settled there. The ring ran at 30 MHz rising to 90 MHz over 150 ns against 177 MHz from a converged point, and band 5 read 491 MHz then 522 MHz against 610 MHz. The oscillator points of the div and pump benches therefore carry the 1 TOhm shunt, with which source stepping converges at both points. Each point must also give the same frequency over the two halves of its window within 1%, or the bench fails. The lowest point is allowed 3%, because it still drifts by about 1% over tens of ns after its preset. The vco and loop benches' points carry neither the shunt nor the check.
+At tt the oscillator points at band 0 with vctrl at 0 V and at band 5 with vctrl at VDD/2 still find no operating point by gmin or source stepping, for a reason outside the divider. ngspice then starts from the state at the end of its 10 ns transient fallback and reports no error, but the V2I has not settled there. The ring ran at 30 MHz rising to 90 MHz over 150 ns against 177 MHz from a converged point, and band 5 read 491 MHz then 522 MHz against 610 MHz. The 1 TOhm shunt lets source stepping converge at both points. At sf and -40 C, though, band 4 at VDD/2 converged without the shunt and with a 10 GOhm shunt, but not with 1 TOhm. The div and pump benches therefore run each oscillator point with a 1 TOhm shunt, then with none, then with 10 GOhm, until the log shows that stepping converged. These three gave 534.5 to 535.3 MHz at that point. Each point must also give the same frequency over the two halves of its window within 1%, or the bench fails. The lowest point is allowed 3%, because it still drifts by about 1% over tens of ns after its preset. The vco and loop benches' points have neither the reruns nor the check.
 
 3.5 Start-up intervals
 ----------------------

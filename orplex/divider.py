@@ -32,18 +32,43 @@ def chirp_expression(vdd, start_hz, stop_hz, cycles):
 # ==============================================================================
 # Count checks
 # ==============================================================================
-def interval_counts(clock_edges, feedback_edges):
-    """Clock rising edges inside each interval between successive feedback rising edges."""
-    clock = np.asarray(clock_edges, float)
-    feedback = np.asarray(feedback_edges, float)
-    for edges in (clock, feedback):
-        if not np.all(np.isfinite(edges)):
-            raise measure.MeasurementError("edge list holds a non-finite value")
-        if np.any(np.diff(edges) <= 0):
-            raise measure.MeasurementError("edges must be in increasing time order")
+def interval_counts(clock_edges, feedback_edges, other_edges=None):
+    """Clock edges inside each interval between successive feedback rising edges.
+
+    fb is launched from the clock's falling edge, so as a swept clock's period shrinks an fb
+    edge can drift onto a rising clock edge and a correct interval then reads N + 1 or N - 1.
+    With other_edges (the clock's falling edges) each interval is counted on whichever edge set
+    lies farther from its two fb edges. A real miscount moves both counts alike.
+    """
+    clock = _edges(clock_edges)
+    feedback = _edges(feedback_edges)
     if feedback.size < 2:
         raise measure.MeasurementError(f"{feedback.size} feedback edges; two are needed for a count")
-    return np.diff(np.searchsorted(clock, feedback))
+    counts = np.diff(np.searchsorted(clock, feedback))
+    if other_edges is None:
+        return counts
+    other = _edges(other_edges)
+    other_counts = np.diff(np.searchsorted(other, feedback))
+    use_other = _clearance(other, feedback) > _clearance(clock, feedback)
+    return np.where(use_other, other_counts, counts)
+
+
+def _edges(edges):
+    edges = np.asarray(edges, float)
+    if not np.all(np.isfinite(edges)):
+        raise measure.MeasurementError("edge list holds a non-finite value")
+    if np.any(np.diff(edges) <= 0):
+        raise measure.MeasurementError("edges must be in increasing time order")
+    return edges
+
+
+def _clearance(clock, feedback):
+    """Distance from each interval's nearer fb edge to the nearest clock edge."""
+    if clock.size == 0:
+        raise measure.MeasurementError("no clock edges")
+    position = np.clip(np.searchsorted(clock, feedback), 1, clock.size - 1)
+    distance = np.minimum(np.abs(feedback - clock[position - 1]), np.abs(clock[position] - feedback))
+    return np.minimum(distance[:-1], distance[1:])
 
 
 def interval_frequencies(clock_edges, feedback_edges):

@@ -134,3 +134,21 @@ def test_equal_frequencies_give_a_plain_clock():
 def test_bad_sweeps_fail(start, stop, cycles):
     with pytest.raises(measure.MeasurementError):
         divider.chirp_expression(1.2, start, stop, cycles)
+
+
+def test_an_fb_edge_on_a_rising_clock_edge_is_counted_on_the_falling_edges():
+    period = 1e-9
+    rising = pulse_train(period, 100)
+    falling = rising + period / 2
+    # fb edges land within 2 ps either side of rising edges
+    feedback = rising[[5, 13, 21, 29]] + np.array([2e-12, -2e-12, 2e-12, -2e-12])
+    assert list(divider.interval_counts(rising, feedback)) == [7, 9, 7]
+    assert list(divider.interval_counts(rising, feedback, falling)) == [8, 8, 8]
+
+
+def test_a_real_miscount_shows_on_either_edge_set():
+    period = 1e-9
+    rising = pulse_train(period, 100)
+    falling = rising + period / 2
+    feedback = rising[[5, 13, 22, 30]] + 0.3e-9
+    assert list(divider.interval_counts(rising, feedback, falling)) == [8, 9, 8]
