@@ -73,7 +73,7 @@ With the clocked PMOS at the supply end, charge in the PMOS stack lifted an inte
 -------------------------------------------------
 At ff and 125 C an N = 9 interval split into 5 and 4 at 97 MHz, most likely a dynamic node leaking during the long holds of cells 2 and 3. The stage-3 outputs of cells 2 and 3 (z and modoutb) now carry keepers. Each is a weak PMOS and NMOS pair (0.15/0.5 um) driven by the cell's own inverter on that node, so the node and its inverter form a weak latch. The keeper's W/L of 0.3 is about 4% of the 1/0.13 um devices that it fights, which still leaves it far stronger than the off-state leakage of those devices. Cell 1 has no keeper, because its holds last half an input period at most and the keeper's contention slows the fastest cell. Divider-only runs at tt with a stepped clock (4% steps, not committed) put the highest correct frequency at N = 15 near 2.7 GHz with no keeper, 2.48 GHz with keepers in cells 2 and 3, and 2.38 GHz with keepers in all three cells.
 
-With the divider clocked through the ph0 buffer at 97 MHz at ff and 125 C the split was not seen again, with or without keepers, once the start-up intervals of note 3.5 are left out. The div bench checks the count at every corner's lowest reachable frequency (section 3.8).
+With the divider clocked through the ph0 buffer at 97 MHz at ff and 125 C the split was not seen again, with or without keepers, once the start-up intervals of note 3.5 are left out. The div bench checks the count at every corner's lowest reachable frequency (note 3.9).
 
 3.3 No operating point at ss and -40 C
 --------------------------------------
@@ -85,13 +85,17 @@ At tt the oscillator points at band 0 with vctrl at 0 V and at band 5 with vctrl
 
 3.5 Start-up intervals
 ----------------------
-The divider leaves its operating point in an arbitrary state. Its first output intervals held 4 and 9 input periods at N = 8, and 5 and 11 or 5 and 12 at N = 15. In the first sign-off run at tt and 125 C the N = 8 divider miscounted in its first judged interval at 820 MHz, while the same sweep run outside sign-off counted correctly from its third interval, so a longer start-up is the likely cause. The div bench now judges no interval before the first exact count that follows the first two intervals.
+The divider leaves its operating point in an arbitrary state. Its first output intervals held 4 and 9 input periods at N = 8, and 5 and 11 or 5 and 12 at N = 15. In the first sign-off run at tt and 125 C the N = 8 divider miscounted in its first judged interval at 820 MHz, while the same sweep run outside sign-off counted correctly from its third interval. A longer start-up or the edge effect of note 3.7 is the likely cause. The div bench now judges no interval before the first exact count that follows the first two intervals.
 
 3.6 Time step of the divider runs
 ---------------------------------
 With a maximum step over about 100 ps the ph0 buffer stopped the low-end run with "timestep too small". The step is capped at 50 ps. The count runs use 20 steps a clock cycle, which gave the same counts as 50 steps at tt in 60% of the time.
 
-3.7 Divider bench
+3.7 Count taken on the wrong clock edge
+---------------------------------------
+In the first sign-off run at ff and 125 C both dividers read one interval long near 1.12 GHz (9 at N = 8, 16 at N = 15) and counted correctly above it, which gave 9.45% of headroom. fb is launched from the clock's falling edge, and as the swept period shrank the fb edge drifted onto a rising edge of the clock source, so the count of rising edges flipped while ph0 held exactly N edges. Each interval is now counted on the rising or the falling edges of the clock source, whichever lie farther from its two fb edges. The same run then counted correctly to the end of the sweep. A real miscount changes both counts alike.
+
+3.8 Divider bench
 -----------------
 The div bench first measures the oscillator's highest frequency (band 7, vctrl at VDD) and its lowest (band 0, vctrl at 0 V) on the loaded ring, which holds the V2I, the ring, four buffers into their load and the divider. Two dividers at N = 8 and N = 15 are then clocked together through a kit buffer and the product's ph0 buffer into its 0.5 pF load. The clock is a sine whose frequency rises exponentially from 1.0 to 1.3 times the oscillator's highest frequency over 130 cycles, about 4% for each N = 15 interval. Every interval between fb rising edges must hold exactly N clock edges. The highest correct frequency is the clock's mean frequency over the last correct interval before the first miscount. headroom_pct compares the lower of the two ratios' figures with the oscillator's highest frequency, less 100%. When no interval miscounts, the figure is the top of the sweep and only a lower bound, which the bench prints. A divider that miscounts from the start prints 0% and says so. At 0.95 of the lowest frequency both dividers must count correctly over at least three intervals (N = 15), or the bench fails with the reason.
 
@@ -128,6 +132,27 @@ A DC state with up held high is stable, so a loop started from its operating poi
 5.5 Gain near zero phase (open)
 -------------------------------
 The reset NAND falls faster when one input switches alone than when both switch together, so the late side's pulse shrinks as the offset grows. The average (up - dn) time is 1.65 times the phase offset within 50 ps and 1.0 beyond 100 ps at tt. The transfer is monotonic with no dead zone. Moving the gate inputs to the bottom of the NAND4 stacks gives 1.2 to 1.36 but a 184 ps reset pulse at ss, outside the 100 to 150 ps of finding 8. The model must take the measured PFD gain.
+
+3.9 Divider results
+-------------------
+The table below gives the div bench's figures from ``signoff sim signoff/orplex.toml div`` at every corner and both temperature ends. They come from the schematic with estimated wire loads and the V2I of this release, whose gain compresses above VDD/2 (note 2.8). Highest and lowest are the oscillator's frequencies, and the N = 8 and N = 15 columns give each divider's highest correct frequency. Neither divider miscounted up to the end of the sweep in any run, so every headroom is a lower bound. Both dividers counted correctly at 0.95 of the lowest frequency in every run. CPU is the whole bench with its ngspice runs on one thread.
+
+======  ========  =============  ============  ===========  ============  ==============  =======  =======
+Corner  Temp (C)  Highest (MHz)  Lowest (MHz)  N = 8 (MHz)  N = 15 (MHz)  Headroom (%)    Low end  CPU (s)
+======  ========  =============  ============  ===========  ============  ==============  =======  =======
+tt      -40       1172.7         165.6         1506.8       1489.2        at least 26.99  correct  79
+tt      125       819.7          195.9         1053.3       1041.0        at least 26.99  correct  83
+ss      -40       928.3          147.2         1192.8       1178.9        at least 26.99  correct  82
+ss      125       663.5          177.5         852.6        842.6         at least 26.99  correct  84
+ff      -40       1396.5         181.4         1794.4       1773.4        at least 26.99  correct  85
+ff      125       988.4          215.3         1270.1       1255.2        at least 26.99  correct  81
+sf      -40       1059.3         173.1         1361.2       1345.2        at least 26.99  correct  105
+sf      125       776.6          202.2         997.9        986.2         at least 26.99  correct  76
+fs      -40       1070.8         156.7         1373.5       1340.1        at least 25.15  correct  84
+fs      125       752.0          185.0         969.8        956.7         at least 27.22  correct  72
+======  ========  =============  ============  ===========  ============  ==============  =======  =======
+
+The limit is at least 10% at every run, so divider_headroom is met on the schematic. The divider's own limit lies well above the sweep, near 2.5 GHz at tt and 27 C (note 3.2). A raised V2I gain moves the oscillator's highest frequency up, and the bench then measures against it.
 
 6. Charge pump and filter
 =========================
@@ -170,11 +195,30 @@ The first pump bench took the drift of the C1 node per reference period as the n
 
 6.10 Pump bench
 ---------------
-The pump bench runs the band search rule on measured frequencies at VDD/2 on the loaded ring (V2I, ring, four buffers into their load and the divider). It finds the picked band's lock vctrl for 600 MHz by interpolation between measured points, and measures Kvco as the slope between points 25 mV either side of it. PFD, pump, filter and V2I then run with ref and fb from kit buffers at 50 MHz with 100 ps edges, and the V2I's input stays on vctrl as its load. vctrl and C1 start at the lock voltage and the PFD idle, with pump code 4, because the pump-current table is not built. fb is placed 20 ps early and 20 ps late, and the line through the two charge drifts gives the static phase offset. A third run at that offset gives the ripple, and a fourth follows when the two runs nearest zero drift move the offset by more than 2 ps. The fundamental of vctrl at 50 MHz over the last three whole reference periods, with the line through the period means taken out, is A1, and
+The pump bench runs the band search rule on measured frequencies at VDD/2 on the loaded ring (V2I, ring, four buffers into their load and the divider). It finds the picked band's lock vctrl for 600 MHz by interpolation between measured points, and measures Kvco as the slope between points 25 mV either side of it. PFD, pump, filter and V2I then run with ref and fb from kit buffers at 50 MHz with 100 ps edges, and the V2I's input stays on vctrl as its load. vctrl and C1 start at the lock voltage and the PFD idle, with pump code 4, because the pump-current table is not built. fb is placed 20 ps early and 20 ps late, and the line through the two charge drifts gives the static phase offset. A third run at that offset gives the ripple, and a fourth follows when the two runs nearest zero drift move the offset by more than 2 ps. The fundamental of vctrl at 50 MHz over the last three whole reference periods, with the line through the period means taken out, is A1, and the narrowband FM sideband is
 
-  spur_dbc = 20 log10(Kvco A1 / (2 fref))
+  spur_dbc = 20 log10(Kvco A1 / (2 fref)) Each run lasts seven reference periods, and the first four carry the filter's own settling from the preset. The offsets at VDD/4 and 3VDD/4 (offset_low_ps and offset_high_ps) come from the two bracketing runs alone. The pump current per code is the DC current into a source that holds vctrl at VDD/2 in place of the filter, with up and then down held on. These figures gate nothing.
 
-is the narrowband FM sideband. Each run lasts seven reference periods, and the first four carry the filter's own settling from the preset. The offsets at VDD/4 and 3VDD/4 (offset_low_ps and offset_high_ps) come from the two bracketing runs alone. The pump current per code is the DC current into a source that holds vctrl at VDD/2 in place of the filter, with up and then down held on. These figures gate nothing.
+6.11 Pump results
+-----------------
+The table below gives the pump bench's figures from ``signoff sim signoff/orplex.toml pump`` at every corner and both temperature ends, on the schematic with estimated wire loads and the V2I of this release. Band is the search rule's pick for 600 MHz, vctrl its lock voltage, Kvco the gain of the loaded ring there, offset the static phase offset in lock (positive when fb is late), and A1 the ripple's fundamental at 50 MHz. The offsets at VDD/4 and 3VDD/4 come from the bracketing runs alone.
+
+======  ========  ====  =========  ============  ===========  =======  ==========  =================  ==================  =======
+Corner  Temp (C)  Band  vctrl (V)  Kvco (MHz/V)  Offset (ps)  A1 (uV)  Spur (dBc)  Offset VDD/4 (ps)  Offset 3VDD/4 (ps)  CPU (s)
+======  ========  ====  =========  ============  ===========  =======  ==========  =================  ==================  =======
+tt      -40       4     0.6249     567.0         +4.82        71.213   -67.88      -0.14              0.67                88
+tt      125       6     0.4360     394.8         +7.37        0.960    -108.43     0.41               1.67                95
+ss      -40       6     0.5302     988.7         +6.94        10.874   -79.37      2.79               3.07                85
+ss      125       7     0.5004     290.3         +2.49        13.901   -87.88      2.97               2.49                86
+ff      -40       3     0.7117     345.4         +3.46        79.662   -71.21      0.09               0.11                108
+ff      125       5     0.5045     272.1         +0.23        11.599   -90.02      0.09               -1.94               92
+sf      -40       5     0.5548     767.9         +4.64        24.274   -74.59      1.72               3.55                148
+sf      125       6     0.5149     243.2         +1.04        35.289   -81.33      1.01               0.03                82
+fs      -40       5     0.5279     795.8         +7.36        246.998  -54.13      1.25               0.65                89
+fs      125       6     0.5791     182.7         +7.26        443.917  -61.82      1.36               0.94                79
+======  ========  ====  =========  ============  ===========  =======  ==========  =================  ==================  =======
+
+Every run meets the specification's -30 dBc, and the worst, -54.1 dBc at fs and -40 C, is also inside the -50 dBc budget. The ripple is largest at fs (247 and 444 uV). The static offset lies within 8 ps in lock and within 4 ps at the window's ends. Up and down currents agree within 0.93% at every code and run (worst at code 0, ff and 125 C). The unit current at VDD/2 is 4.19 uA at ss and -40 C and 6.14 uA at ff and -40 C, because Icp R is held constant and R follows the resistor corner.
 
 7. Closed loop
 ==============
