@@ -88,19 +88,16 @@ Xcell1 ck    mod2   p0   fo1  z1  mod1  mod1b  vdd  vss  orplex_div_cell
 Xcell2 fo1   mod3   p1   fo2  z2  mod2  mod2b  vdd  vss  orplex_div_cell
 Xcell3 fo2   vdd    p2   fo3  z3  mod3  mod3b  vdd  vss  orplex_div_cell
 
-* keepers, cells 2 and 3
+* keepers, cell 3
 * z and modoutb float while the cell's clock is low, which lasts several input
-* periods in cells 2 and 3. A weak inverter from each output back onto its node
-* holds it against hot leakage and gives it a DC path. Cell 1 has none, because
-* its holds are short and the keeper's contention slows the fastest cell.
-XK1    z2    fo2    vdd  vdd  sg13_lv_pmos  w=0.15u l=0.5u  ; about 5% of the NMOS stack it fights
-XK2    z2    fo2    vss  vss  sg13_lv_nmos  w=0.15u l=0.5u  ; about 5% of the pull-up it fights
-XK3    mod2b mod2   vdd  vdd  sg13_lv_pmos  w=0.15u l=0.5u  ; as XK1
-XK4    mod2b mod2   vss  vss  sg13_lv_nmos  w=0.15u l=0.5u  ; as XK2
-XK5    z3    fo3    vdd  vdd  sg13_lv_pmos  w=0.15u l=0.5u  ; as XK1
-XK6    z3    fo3    vss  vss  sg13_lv_nmos  w=0.15u l=0.5u  ; as XK2
-XK7    mod3b mod3   vdd  vdd  sg13_lv_pmos  w=0.15u l=0.5u  ; as XK1
-XK8    mod3b mod3   vss  vss  sg13_lv_nmos  w=0.15u l=0.5u  ; as XK2
+* periods in cell 3. A weak inverter from each output back onto its node holds it
+* against hot leakage. Cells 1 and 2 have none: their holds are short, keepers
+* there slowed the chain, and with keepers in cell 2 too the oscillator's
+* operating point failed at tt.
+XK1    z3    fo3    vdd  vdd  sg13_lv_pmos  w=0.15u l=0.5u  ; W/L 0.3, about 4% of the NMOS stack it fights
+XK2    z3    fo3    vss  vss  sg13_lv_nmos  w=0.15u l=0.5u  ; about 4% of the pull-up it fights
+XK3    mod3b mod3   vdd  vdd  sg13_lv_pmos  w=0.15u l=0.5u  ; as XK1
+XK4    mod3b mod3   vss  vss  sg13_lv_nmos  w=0.15u l=0.5u  ; as XK2
 
 * output driver
 XMP2   fb    mod1b  vdd  vdd  sg13_lv_pmos  w=2.0u  l=0.13u ; fb rise near 80 ps into the PFD and wire
