@@ -71,17 +71,29 @@ With the clocked PMOS at the supply end, charge in the PMOS stack lifted an inte
 
 3.2 Leakage at low frequency and high temperature
 -------------------------------------------------
-At ff and 125 C an N = 9 interval split into 5 and 4 at 97 MHz, most likely a dynamic node leaking during the long holds of cells 2 and 3. The stage-3 outputs of cells 2 and 3 (z and modoutb) now carry keepers. Each is a weak PMOS and NMOS pair (0.15/0.5 um) driven by the cell's own inverter on that node, so the node and its inverter form a weak latch. The keeper's W/L of 0.3 is about 4% of the 1/0.13 um devices that it fights, which still leaves it far stronger than the off-state leakage of those devices. Cell 1 has no keeper, because its holds last half an input period at most and the keeper's contention slows the fastest cell. Divider-only runs at tt with a stepped clock (4% steps, not committed) put the highest correct frequency at N = 15 near 2.7 GHz with no keeper, 2.48 GHz with keepers in cells 2 and 3, and 2.38 GHz with keepers in all three cells.
+At ff and 125 C an N = 9 interval split into 5 and 4 at 97 MHz, most likely a dynamic node leaking during the long holds of cells 2 and 3. The stage-3 outputs of cell 3 (z and modoutb) now carry keepers. Each is a weak PMOS and NMOS pair (0.15/0.5 um) driven by the cell's own inverter on that node, so the node and its inverter form a weak latch. The keeper's W/L of 0.3 is about 4% of the 1/0.13 um devices that it fights, which still leaves it far stronger than the off-state leakage of those devices. Cell 3 holds longest, because its input runs at a quarter of the divider's input rate or less. Cells 1 and 2 have no keeper, because their holds are short, keepers there slow the chain, and keepers in cell 2 made the oscillator's operating point fail at tt (note 3.3). Divider-only runs at tt with a stepped clock (4% steps, not committed) put the highest correct frequency at N = 15 near 2.7 GHz with no keeper, 2.48 GHz with keepers in cells 2 and 3, and 2.38 GHz with keepers in all three cells.
 
 With the divider clocked through the ph0 buffer at 97 MHz at ff and 125 C the split was not seen again, with or without keepers, once the start-up intervals of note 3.5 are left out. The div bench checks the count at every corner's lowest reachable frequency (note 3.9).
 
-3.3 No operating point at ss and -40 C
---------------------------------------
-The oscillator benches stopped at ss and -40 C with "Transient op failed, timestep too small". The divider alone showed it, because its dynamic nodes had no well-defined DC solution there. ngspice's rshunt of 1 TOhm let that operating point converge, and a run whose operating point failed was tried once more with the shunt. The keepers of note 3.2 give every long-held node of cells 2 and 3 a DC path. With them an oscillator point at ss and -40 C (band 4, VDD/2) converges by source stepping with no shunt, and one at tt (band 7, VDD) by gmin stepping. The retry was removed from the ngspice runner.
+3.3 No operating point for the oscillator (open)
+------------------------------------------------
+The oscillator benches stopped at ss and -40 C with "Transient op failed, timestep too small", and a run whose operating point failed was tried once more with ngspice's rshunt of 1 TOhm. That retry was removed from the ngspice runner. The trouble is the divider's. With the divider taken out of an oscillator point, gmin stepping converged at tt and at fs and -40 C, where the whole point failed. The divider's dynamic nodes float or latch while its clock stands still, and keepers change which points fail, but no arrangement tried converges everywhere. The table below counts the oscillator points whose operating point converged by gmin or source stepping with no shunt (bands 0, 4, 5 and 7 at the levels the benches use).
 
-3.4 Unsettled operating point from the transient fallback (open)
-----------------------------------------------------------------
-At tt the oscillator points at band 0 with vctrl at 0 V and at band 5 with vctrl at VDD/2 still find no operating point by gmin or source stepping, for a reason outside the divider. ngspice then starts from the state at the end of its 10 ns transient fallback and reports no error, but the V2I has not settled there. The ring ran at 30 MHz rising to 90 MHz over 150 ns against 177 MHz from a converged point, and band 5 read 491 MHz then 522 MHz against 610 MHz. The 1 TOhm shunt lets source stepping converge at both points. At sf and -40 C, though, band 4 at VDD/2 converged without the shunt and with a 10 GOhm shunt, but not with 1 TOhm. The div and pump benches therefore run each oscillator point with a 1 TOhm shunt, then with none, then with 10 GOhm, until the log shows that stepping converged. These three gave 534.5 to 535.3 MHz at that point. Each point must also give the same frequency over the two halves of its window within 1%, or the bench fails. The lowest point is allowed 3%, because it still drifts by about 1% over tens of ns after its preset. The vco and loop benches' points have neither the reruns nor the check.
+=====================  =====  ======  ======  ======  ======  ======
+Keepers                tt     ss      ff      ff      sf      fs
+                       27 C   -40 C   -40 C   125 C   -40 C   -40 C
+=====================  =====  ======  ======  ======  ======  ======
+none                   4/4    0/3
+cells 2 and 3          2/4    3/3     4/4     4/4     4/4     0/4
+cell 3                 4/4    2/3     4/4     4/4     4/4     0/4
+cells 1, 2 and 3       0/4
+=====================  =====  ======  ======  ======  ======  ======
+
+With keepers in cell 3 alone or in cells 2 and 3, five points each converged at ss and 125 C, tt and -40 C, and sf and 125 C. Cell 3 alone was kept, because it converges at tt, where the loop bench picks its band. The div and pump benches run each point through the options of note 3.4. The vco and loop benches still start from ngspice's transient fallback wherever stepping fails, every point at fs and -40 C among them.
+
+3.4 Unsettled operating point from the transient fallback
+---------------------------------------------------------
+Where neither gmin nor source stepping converges, ngspice starts from the state at the end of its 10 ns transient fallback and reports no error, but the V2I has not settled there. With keepers in cells 2 and 3, band 0 at vctrl of 0 V at tt ran at 30 MHz rising to 90 MHz over 150 ns against 177 MHz from a converged point, and band 5 at VDD/2 read 491 MHz then 522 MHz against 610 MHz. The 1 TOhm shunt let source stepping converge at both points. At sf and -40 C, though, band 4 at VDD/2 converged without the shunt and with a 10 GOhm shunt, but not with 1 TOhm. The div and pump benches therefore run each oscillator point with a 1 TOhm shunt, then with none, then with 10 GOhm, until the log shows that stepping converged, and fail when none does. These three gave 534.5 to 535.3 MHz at that point. Each point must also give the same frequency over the two halves of its window within 1%, or the bench fails. The lowest point is allowed 3%, because it still drifts by about 1% over tens of ns after its preset.
 
 3.5 Start-up intervals
 ----------------------
