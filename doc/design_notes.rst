@@ -111,6 +111,27 @@ In the first sign-off run at ff and 125 C both dividers read one interval long n
 -----------------
 The div bench first measures the oscillator's highest frequency (band 7, vctrl at VDD) and its lowest (band 0, vctrl at 0 V) on the loaded ring, which holds the V2I, the ring, four buffers into their load and the divider. Two dividers at N = 8 and N = 15 are then clocked together through a kit buffer and the product's ph0 buffer into its 0.5 pF load. The clock is a sine whose frequency rises exponentially from 1.0 to 1.3 times the oscillator's highest frequency over 130 cycles, about 4% for each N = 15 interval. Every interval between fb rising edges must hold exactly N clock edges. The highest correct frequency is the clock's mean frequency over the last correct interval before the first miscount. headroom_pct compares the lower of the two ratios' figures with the oscillator's highest frequency, less 100%. When no interval miscounts, the figure is the top of the sweep and only a lower bound, which the bench prints. A divider that miscounts from the start prints 0% and says so. At 0.95 of the lowest frequency both dividers must count correctly over at least three intervals (N = 15), or the bench fails with the reason.
 
+3.9 Divider results
+-------------------
+The table below gives the div bench's figures from ``signoff sim signoff/orplex.toml div`` at every corner and both temperature ends. They come from the schematic with estimated wire loads and the V2I of this release, whose gain compresses above VDD/2 (note 2.8). Highest and lowest are the oscillator's frequencies, and the N = 8 and N = 15 columns give each divider's highest correct frequency. Neither divider miscounted up to the end of the sweep in any run, so every headroom is a lower bound. Both dividers counted correctly at 0.95 of the lowest frequency in every run. CPU is the whole bench with its ngspice runs on one thread.
+
+======  ========  =============  ============  ===========  ============  ==============  =======  =======
+Corner  Temp (C)  Highest (MHz)  Lowest (MHz)  N = 8 (MHz)  N = 15 (MHz)  Headroom (%)    Low end  CPU (s)
+======  ========  =============  ============  ===========  ============  ==============  =======  =======
+tt      -40       1172.7         165.6         1506.8       1489.2        at least 26.99  correct  79
+tt      125       819.7          195.9         1053.3       1041.0        at least 26.99  correct  83
+ss      -40       928.3          147.2         1192.8       1178.9        at least 26.99  correct  82
+ss      125       663.5          177.5         852.6        842.6         at least 26.99  correct  84
+ff      -40       1396.5         181.4         1794.4       1773.4        at least 26.99  correct  85
+ff      125       988.4          215.3         1270.1       1255.2        at least 26.99  correct  81
+sf      -40       1059.3         173.1         1361.2       1345.2        at least 26.99  correct  105
+sf      125       776.6          202.2         997.9        986.2         at least 26.99  correct  76
+fs      -40       1070.8         156.7         1373.5       1340.1        at least 25.15  correct  84
+fs      125       752.0          185.0         969.8        956.7         at least 27.22  correct  72
+======  ========  =============  ============  ===========  ============  ==============  =======  =======
+
+The limit is at least 10% at every run, so divider_headroom is met on the schematic. The divider's own limit lies well above the sweep, near 2.5 GHz at tt and 27 C (note 3.2). A raised V2I gain moves the oscillator's highest frequency up, and the bench then measures against it.
+
 4. Output buffer
 ================
 
@@ -144,27 +165,6 @@ A DC state with up held high is stable, so a loop started from its operating poi
 5.5 Gain near zero phase (open)
 -------------------------------
 The reset NAND falls faster when one input switches alone than when both switch together, so the late side's pulse shrinks as the offset grows. The average (up - dn) time is 1.65 times the phase offset within 50 ps and 1.0 beyond 100 ps at tt. The transfer is monotonic with no dead zone. Moving the gate inputs to the bottom of the NAND4 stacks gives 1.2 to 1.36 but a 184 ps reset pulse at ss, outside the 100 to 150 ps of finding 8. The model must take the measured PFD gain.
-
-3.9 Divider results
--------------------
-The table below gives the div bench's figures from ``signoff sim signoff/orplex.toml div`` at every corner and both temperature ends. They come from the schematic with estimated wire loads and the V2I of this release, whose gain compresses above VDD/2 (note 2.8). Highest and lowest are the oscillator's frequencies, and the N = 8 and N = 15 columns give each divider's highest correct frequency. Neither divider miscounted up to the end of the sweep in any run, so every headroom is a lower bound. Both dividers counted correctly at 0.95 of the lowest frequency in every run. CPU is the whole bench with its ngspice runs on one thread.
-
-======  ========  =============  ============  ===========  ============  ==============  =======  =======
-Corner  Temp (C)  Highest (MHz)  Lowest (MHz)  N = 8 (MHz)  N = 15 (MHz)  Headroom (%)    Low end  CPU (s)
-======  ========  =============  ============  ===========  ============  ==============  =======  =======
-tt      -40       1172.7         165.6         1506.8       1489.2        at least 26.99  correct  79
-tt      125       819.7          195.9         1053.3       1041.0        at least 26.99  correct  83
-ss      -40       928.3          147.2         1192.8       1178.9        at least 26.99  correct  82
-ss      125       663.5          177.5         852.6        842.6         at least 26.99  correct  84
-ff      -40       1396.5         181.4         1794.4       1773.4        at least 26.99  correct  85
-ff      125       988.4          215.3         1270.1       1255.2        at least 26.99  correct  81
-sf      -40       1059.3         173.1         1361.2       1345.2        at least 26.99  correct  105
-sf      125       776.6          202.2         997.9        986.2         at least 26.99  correct  76
-fs      -40       1070.8         156.7         1373.5       1340.1        at least 25.15  correct  84
-fs      125       752.0          185.0         969.8        956.7         at least 27.22  correct  72
-======  ========  =============  ============  ===========  ============  ==============  =======  =======
-
-The limit is at least 10% at every run, so divider_headroom is met on the schematic. The divider's own limit lies well above the sweep, near 2.5 GHz at tt and 27 C (note 3.2). A raised V2I gain moves the oscillator's highest frequency up, and the bench then measures against it.
 
 6. Charge pump and filter
 =========================
