@@ -118,16 +118,16 @@ The table below gives the div bench's figures from ``signoff sim signoff/orplex.
 ======  ========  =============  ============  ===========  ============  ==============  =======  =======
 Corner  Temp (C)  Highest (MHz)  Lowest (MHz)  N = 8 (MHz)  N = 15 (MHz)  Headroom (%)    Low end  CPU (s)
 ======  ========  =============  ============  ===========  ============  ==============  =======  =======
-tt      -40       1172.7         165.6         1506.8       1489.2        at least 26.99  correct  79
-tt      125       819.7          195.9         1053.3       1041.0        at least 26.99  correct  83
-ss      -40       928.3          147.2         1192.8       1178.9        at least 26.99  correct  82
-ss      125       663.5          177.5         852.6        842.6         at least 26.99  correct  84
-ff      -40       1396.5         181.4         1794.4       1773.4        at least 26.99  correct  85
-ff      125       988.4          215.3         1270.1       1255.2        at least 26.99  correct  81
-sf      -40       1059.3         173.1         1361.2       1345.2        at least 26.99  correct  105
-sf      125       776.6          202.2         997.9        986.2         at least 26.99  correct  76
-fs      -40       1070.8         156.7         1373.5       1340.1        at least 25.15  correct  84
-fs      125       752.0          185.0         969.8        956.7         at least 27.22  correct  72
+tt      -40       1172.7         165.6         1506.9       1475.7        at least 25.84  correct  81
+tt      125       819.7          195.9         1053.3       1025.9        at least 25.15  correct  83
+ss      -40       928.3          147.2         1192.8       1168.2        at least 25.84  correct  83
+ss      125       663.5          177.5         852.6        838.0         at least 26.30  correct  84
+ff      -40       1396.5         181.4         1794.4       1757.3        at least 25.84  correct  97
+ff      125       988.4          215.3         1270.1       1236.9        at least 25.15  correct  82
+sf      -40       1059.3         173.1         1361.2       1342.8        at least 26.76  correct  115
+sf      125       776.6          202.2         997.9        977.3         at least 25.84  correct  88
+fs      -40       1070.8         156.7         1380.9       1362.3        at least 27.22  correct  91
+fs      125       752.0          185.0         969.8        956.7         at least 27.22  correct  71
 ======  ========  =============  ============  ===========  ============  ==============  =======  =======
 
 The limit is at least 10% at every run, so divider_headroom is met on the schematic. The divider's own limit lies well above the sweep, near 2.5 GHz at tt and 27 C (note 3.2). A raised V2I gain moves the oscillator's highest frequency up, and the bench then measures against it.
@@ -218,16 +218,16 @@ The table below gives the pump bench's figures from ``signoff sim signoff/orplex
 ======  ========  ====  =========  ============  ===========  =======  ==========  =================  ==================  =======
 Corner  Temp (C)  Band  vctrl (V)  Kvco (MHz/V)  Offset (ps)  A1 (uV)  Spur (dBc)  Offset VDD/4 (ps)  Offset 3VDD/4 (ps)  CPU (s)
 ======  ========  ====  =========  ============  ===========  =======  ==========  =================  ==================  =======
-tt      -40       4     0.6249     567.0         +4.82        71.213   -67.88      -0.14              0.67                88
-tt      125       6     0.4360     394.8         +7.37        0.960    -108.43     0.41               1.67                95
-ss      -40       6     0.5302     988.7         +6.94        10.874   -79.37      2.79               3.07                85
-ss      125       7     0.5004     290.3         +2.49        13.901   -87.88      2.97               2.49                86
-ff      -40       3     0.7117     345.4         +3.46        79.662   -71.21      0.09               0.11                108
-ff      125       5     0.5045     272.1         +0.23        11.599   -90.02      0.09               -1.94               92
-sf      -40       5     0.5548     767.9         +4.64        24.274   -74.59      1.72               3.55                148
-sf      125       6     0.5149     243.2         +1.04        35.289   -81.33      1.01               0.03                82
-fs      -40       5     0.5279     795.8         +7.36        246.998  -54.13      1.25               0.65                89
-fs      125       6     0.5791     182.7         +7.26        443.917  -61.82      1.36               0.94                79
+tt      -40       4     0.6248     567.4         +4.81        71.150   -67.88      -0.14              0.67                95
+tt      125       6     0.4361     394.4         +7.37        0.960    -108.44     0.41               1.67                96
+ss      -40       6     0.5302     989.0         +6.94        10.866   -79.37      2.79               3.07                87
+ss      125       7     0.5003     289.8         +2.49        13.887   -87.91      2.97               2.49                87
+ff      -40       3     0.7118     343.6         +3.46        79.670   -71.25      0.09               0.11                123
+ff      125       5     0.5047     271.3         +0.23        11.603   -90.04      0.09               -1.94               84
+sf      -40       5     0.5548     767.1         +4.64        24.275   -74.60      1.72               3.55                174
+sf      125       6     0.5149     243.0         +1.04        35.293   -81.33      1.01               0.03                88
+fs      -40       5     0.5279     795.8         +7.36        246.999  -54.13      1.25               0.65                90
+fs      125       6     0.5791     183.0         +7.26        443.918  -61.80      1.36               0.94                81
 ======  ========  ====  =========  ============  ===========  =======  ==========  =================  ==================  =======
 
 Every run meets the specification's -30 dBc, and the worst, -54.1 dBc at fs and -40 C, is also inside the -50 dBc budget. The ripple is largest at fs (247 and 444 uV). The static offset lies within 8 ps in lock and within 4 ps at the window's ends. Up and down currents agree within 0.93% at every code and run (worst at code 0, ff and 125 C). The unit current at VDD/2 is 4.19 uA at ss and -40 C and 6.14 uA at ff and -40 C, because Icp R is held constant and R follows the resistor corner.

@@ -72,15 +72,20 @@ def _clearance(clock, feedback):
 
 
 def interval_frequencies(clock_edges, feedback_edges):
-    """Mean clock frequency inside each interval between successive feedback rising edges."""
-    clock = np.asarray(clock_edges, float)
-    feedback = np.asarray(feedback_edges, float)
+    """Mean clock frequency inside each interval between successive feedback rising edges.
+
+    An interval with fewer than two clock edges (a glitch on fb) has no frequency and gives NaN,
+    and its count can never be right.
+    """
+    clock = _edges(clock_edges)
+    feedback = _edges(feedback_edges)
     interval_counts(clock, feedback)
     first = np.searchsorted(clock, feedback[:-1])
     last = np.searchsorted(clock, feedback[1:]) - 1
-    if np.any(last - first < 1):
-        raise measure.MeasurementError("an interval holds fewer than two clock edges")
-    return (last - first) / (clock[last] - clock[first])
+    valid = last - first >= 1
+    values = np.full(first.shape, np.nan)
+    values[valid] = (last[valid] - first[valid]) / (clock[last[valid]] - clock[first[valid]])
+    return values
 
 
 def first_judged(counts, ratio, skip=2):

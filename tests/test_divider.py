@@ -32,6 +32,16 @@ def test_interval_frequency_of_a_known_clock():
     assert np.allclose(divider.interval_frequencies(clock, feedback), 2e9, rtol=1e-9)
 
 
+def test_a_glitch_on_fb_has_no_frequency_and_miscounts():
+    clock = pulse_train(1e-9, 60, 0.3e-9)
+    feedback = np.array([0.5, 8.5, 8.6, 16.5, 24.5, 32.5]) * 1e-9
+    frequencies = divider.interval_frequencies(clock, feedback)
+    assert np.isnan(frequencies[1]) and frequencies[0] == pytest.approx(1e9)
+    counts = divider.interval_counts(clock, feedback)
+    assert list(counts) == [8, 0, 8, 8, 8]
+    assert divider.highest_correct(frequencies, counts, 8, skip=0, needed=1) == (1e9, True)
+
+
 @pytest.mark.parametrize("clock, feedback", [
     ([1e-9, 2e-9, 3e-9], [1.5e-9]),
     ([1e-9, 3e-9, 2e-9], [0.5e-9, 3.5e-9]),
