@@ -71,7 +71,7 @@ With the clocked PMOS at the supply end, charge in the PMOS stack lifted an inte
 
 3.2 Leakage at low frequency and high temperature
 -------------------------------------------------
-At ff and 125 C an N = 9 interval split into 5 and 4 at 97 MHz, most likely a dynamic node leaking during the long holds of cells 2 and 3. The stage-3 outputs of cell 3 (z and modoutb) now carry keepers. Each is a weak PMOS and NMOS pair (0.15/0.5 um) driven by the cell's own inverter on that node, so the node and its inverter form a weak latch. The keeper's W/L of 0.3 is about 4% of the 1/0.13 um devices that it fights, which still leaves it far stronger than the off-state leakage of those devices. Cell 3 holds longest, because its input runs at a quarter of the divider's input rate or less. Cells 1 and 2 have no keeper, because their holds are short, keepers there slow the chain, and keepers in cell 2 made the oscillator's operating point fail at tt (note 3.3). Divider-only runs at tt with a stepped clock (4% steps, not committed) put the highest correct frequency at N = 15 near 2.7 GHz with no keeper, 2.48 GHz with keepers in cells 2 and 3, and 2.38 GHz with keepers in all three cells.
+At ff and 125 C an N = 9 interval split into 5 and 4 at 97 MHz, most likely a dynamic node leaking during the long holds of cells 2 and 3. The stage-3 outputs of cell 3 (z and modoutb) now carry keepers. Each is a weak PMOS and NMOS pair (0.15/0.5 um) driven by the cell's own inverter on that node, so the node and its inverter form a weak latch. The keeper's W/L of 0.3 is about 4% of the 1/0.13 um devices that it fights, which still leaves it far stronger than the off-state leakage of those devices. Cell 3 holds longest, because its input runs at a quarter of the divider's input rate or less. Cells 1 and 2 have no keeper, because their holds are short, keepers there slow the chain, and keepers in cell 2 made the oscillator's operating point fail at tt (note 3.3). Divider-only runs at tt with a stepped clock (4% steps, not committed) put the highest correct frequency at N = 15 near 2.7 GHz with no keeper, 2.48 GHz with keepers in cells 2 and 3, and 2.38 GHz with keepers in all three cells. With the keepers of cell 3 alone the div bench's count run, swept from 2.2 to 3.2 GHz by hand at tt and 27 C, counted correctly up to 2.74 GHz at N = 15 and 2.85 GHz at N = 8.
 
 With the divider clocked through the ph0 buffer at 97 MHz at ff and 125 C the split was not seen again, with or without keepers, once the start-up intervals of note 3.5 are left out. The div bench checks the count at every corner's lowest reachable frequency (note 3.9).
 
@@ -130,7 +130,7 @@ fs      -40       1070.8         156.7         1380.9       1362.3        at lea
 fs      125       752.0          185.0         969.8        956.7         at least 27.22  correct  71
 ======  ========  =============  ============  ===========  ============  ==============  =======  =======
 
-The limit is at least 10% at every run, so divider_headroom is met on the schematic. The divider's own limit lies well above the sweep, near 2.5 GHz at tt and 27 C (note 3.2). A raised V2I gain moves the oscillator's highest frequency up, and the bench then measures against it.
+The limit is at least 10% at every run, so divider_headroom is met on the schematic. The divider's own limit lies well above the sweep, at 2.74 GHz (N = 15) at tt and 27 C (note 3.2). A raised V2I gain moves the oscillator's highest frequency up, and the bench then measures against it.
 
 4. Output buffer
 ================
