@@ -73,7 +73,7 @@ With the clocked PMOS at the supply end, charge in the PMOS stack lifted an inte
 -------------------------------------------------
 At ff and 125 C an N = 9 interval split into 5 and 4 at 97 MHz, most likely a dynamic node leaking during the long holds of cells 2 and 3. The stage-3 outputs of cell 3 (z and modoutb) now carry keepers. Each is a weak PMOS and NMOS pair (0.15/0.5 um) driven by the cell's own inverter on that node, so the node and its inverter form a weak latch. The keeper's W/L of 0.3 is about 4% of the 1/0.13 um devices that it fights, which still leaves it far stronger than the off-state leakage of those devices. Cell 3 holds longest, because its input runs at a quarter of the divider's input rate or less. Cells 1 and 2 have no keeper, because their holds are short, keepers there slow the chain, and keepers in cell 2 made the oscillator's operating point fail at tt (note 3.3). Divider-only runs at tt with a stepped clock (4% steps, not committed) put the highest correct frequency at N = 15 near 2.7 GHz with no keeper, 2.48 GHz with keepers in cells 2 and 3, and 2.38 GHz with keepers in all three cells. With the keepers of cell 3 alone the div bench's count run, swept from 2.2 to 3.2 GHz by hand at tt and 27 C, counted correctly up to 2.74 GHz at N = 15 and 2.85 GHz at N = 8.
 
-With the divider clocked through the ph0 buffer at 97 MHz at ff and 125 C the split was not seen again, with or without keepers, once the start-up intervals of note 3.5 are left out. The div bench checks the count at every corner's lowest reachable frequency (note 3.9).
+With the divider clocked through the ph0 buffer at ff and 125 C the split was not seen again at 97 MHz or at 50 MHz, with or without keepers, once the start-up intervals of note 3.5 are left out (N = 9 and N = 15). At 15 MHz, far below any frequency the loop reaches, both versions gave a single fb edge in 5 us, which was not looked into further. The div bench checks the count at every corner's lowest reachable frequency (note 3.9).
 
 3.3 No operating point for the oscillator (open)
 ------------------------------------------------
