@@ -69,13 +69,68 @@ In the sign-off run band 3 reaches 466.6 MHz at 3VDD/4 and band 4 starts at 453.
 ------------------------------------------
 With the clocked PMOS at the supply end, charge in the PMOS stack lifted an internal node to 0.55 V during evaluation, a runt pulse mis-clocked the next cell, and N = 12 counted 11. The clocked PMOS now sits next to the output node in both flip-flops of every cell.
 
-3.2 Leakage at low frequency and high temperature (open)
---------------------------------------------------------
-At ff and 125 C an N = 9 interval split into 5 and 4 at 97 MHz, most likely a dynamic node leaking during the long holds of cells 2 and 3. The divider is correct from 150 MHz up there, which covers every frequency the loop reaches. A weak keeper on the stage-3 outputs of cells 2 and 3 is the planned fix.
+3.2 Leakage at low frequency and high temperature
+-------------------------------------------------
+At ff and 125 C an N = 9 interval split into 5 and 4 at 97 MHz, most likely a dynamic node leaking during the long holds of cells 2 and 3. The stage-3 outputs of cell 3 (z and modoutb) now carry keepers. Each is a weak PMOS and NMOS pair (0.15/0.5 um) driven by the cell's own inverter on that node, so the node and its inverter form a weak latch. The keeper's W/L of 0.3 is about 4% of the 1/0.13 um devices that it fights, which still leaves it far stronger than the off-state leakage of those devices. Cell 3 holds longest, because its input runs at a quarter of the divider's input rate or less. Cells 1 and 2 have no keeper, because their holds are short, keepers there slow the chain, and keepers in cell 2 made the oscillator's operating point fail at tt (note 3.3). Divider-only runs at tt with a stepped clock (4% steps, not committed) put the highest correct frequency at N = 15 near 2.7 GHz with no keeper, 2.48 GHz with keepers in cells 2 and 3, and 2.38 GHz with keepers in all three cells. With the keepers of cell 3 alone the div bench's count run, swept from 2.2 to 3.2 GHz by hand at tt and 27 C, counted correctly up to 2.74 GHz at N = 15 and 2.85 GHz at N = 8.
 
-3.3 No operating point at ss and -40 C
---------------------------------------
-The oscillator benches stopped at ss and -40 C with "Transient op failed, timestep too small". The divider alone showed it: its dynamic nodes have no well-defined DC solution there, and gmin and source stepping both failed. ngspice's rshunt of 1 TOhm (1 pA on every node, far below device leakage) lets that operating point converge, but the same shunt on every run stopped the V2I's operating point at tt. A run whose operating point fails is therefore tried once more with the shunt. A weak keeper on the divider's dynamic nodes (note 3.2) would remove the need.
+With the divider clocked through the ph0 buffer at ff and 125 C the split was not seen again at 97 MHz or at 50 MHz, with or without keepers, once the start-up intervals of note 3.5 are left out (N = 9 and N = 15). At 15 MHz, far below any frequency the loop reaches, both versions gave a single fb edge in 5 us, which was not looked into further. The div bench checks the count at every corner's lowest reachable frequency (note 3.9).
+
+3.3 No operating point for the oscillator (open)
+------------------------------------------------
+The oscillator benches stopped at ss and -40 C with "Transient op failed, timestep too small", and a run whose operating point failed was tried once more with ngspice's rshunt of 1 TOhm. That retry was removed from the ngspice runner. The trouble is the divider's. With the divider taken out of an oscillator point, gmin stepping converged at tt and at fs and -40 C, where the whole point failed. The divider's dynamic nodes float or latch while its clock stands still, and keepers change which points fail, but no arrangement tried converges everywhere. The table below counts the oscillator points whose operating point converged by gmin or source stepping with no shunt (bands 0, 4, 5 and 7 at the levels the benches use).
+
+=====================  =====  ======  ======  ======  ======  ======
+Keepers                tt     ss      ff      ff      sf      fs
+                       27 C   -40 C   -40 C   125 C   -40 C   -40 C
+=====================  =====  ======  ======  ======  ======  ======
+none                   4/4    0/3
+cells 2 and 3          2/4    3/3     4/4     4/4     4/4     0/4
+cell 3                 4/4    2/3     4/4     4/4     4/4     0/4
+cells 1, 2 and 3       0/4
+=====================  =====  ======  ======  ======  ======  ======
+
+With keepers in cell 3 alone or in cells 2 and 3, five points each converged at ss and 125 C, tt and -40 C, and sf and 125 C. Cell 3 alone was kept, because it converges at tt, where the loop bench picks its band. The div and pump benches run each point through the options of note 3.4. The vco and loop benches still start from ngspice's transient fallback wherever stepping fails, every point at fs and -40 C among them.
+
+3.4 Unsettled operating point from the transient fallback
+---------------------------------------------------------
+Where neither gmin nor source stepping converges, ngspice starts from the state at the end of its 10 ns transient fallback and reports no error, but the V2I has not settled there. With keepers in cells 2 and 3, band 0 at vctrl of 0 V at tt ran at 30 MHz rising to 90 MHz over 150 ns against 177 MHz from a converged point, and band 5 at VDD/2 read 491 MHz then 522 MHz against 610 MHz. The 1 TOhm shunt let source stepping converge at both points. At sf and -40 C, though, band 4 at VDD/2 converged without the shunt and with a 10 GOhm shunt, but not with 1 TOhm. The div and pump benches therefore run each oscillator point with a 1 TOhm shunt, then with none, then with 10 GOhm, until the log shows that stepping converged, and fail when none does. These three gave 534.5 to 535.3 MHz at that point. Each point must also give the same frequency over the two halves of its window within 1%, or the bench fails. The lowest point is allowed 3%, because it still drifts by about 1% over tens of ns after its preset.
+
+3.5 Start-up intervals
+----------------------
+The divider leaves its operating point in an arbitrary state. Its first output intervals held 4 and 9 input periods at N = 8, and 5 and 11 or 5 and 12 at N = 15. In the first sign-off run at tt and 125 C the N = 8 divider miscounted in its first judged interval at 820 MHz, while the same sweep run outside sign-off counted correctly from its third interval. A longer start-up or the edge effect of note 3.7 is the likely cause. The div bench now judges no interval before the first exact count that follows the first two intervals.
+
+3.6 Time step of the divider runs
+---------------------------------
+With a maximum step over about 100 ps the ph0 buffer stopped the low-end run with "timestep too small". The step is capped at 50 ps. The count runs use 20 steps a clock cycle, which gave the same counts as 50 steps at tt in 60% of the time.
+
+3.7 Count taken on the wrong clock edge
+---------------------------------------
+In the first sign-off run at ff and 125 C both dividers read one interval long near 1.12 GHz (9 at N = 8, 16 at N = 15) and counted correctly above it, which gave 9.45% of headroom. fb is launched from the clock's falling edge, and as the swept period shrank the fb edge drifted onto a rising edge of the clock source, so the count of rising edges flipped while ph0 held exactly N edges. Each interval is now counted on the rising or the falling edges of the clock source, whichever lie farther from its two fb edges. The same run then counted correctly to the end of the sweep. A real miscount changes both counts alike.
+
+3.8 Divider bench
+-----------------
+The div bench first measures the oscillator's highest frequency (band 7, vctrl at VDD) and its lowest (band 0, vctrl at 0 V) on the loaded ring, which holds the V2I, the ring, four buffers into their load and the divider. Two dividers at N = 8 and N = 15 are then clocked together through a kit buffer and the product's ph0 buffer into its 0.5 pF load. The clock is a sine whose frequency rises exponentially from 1.0 to 1.3 times the oscillator's highest frequency over 130 cycles, about 4% for each N = 15 interval. Every interval between fb rising edges must hold exactly N clock edges. The highest correct frequency is the clock's mean frequency over the last correct interval before the first miscount. headroom_pct compares the lower of the two ratios' figures with the oscillator's highest frequency, less 100%. When no interval miscounts, the figure is the top of the sweep and only a lower bound, which the bench prints. A divider that miscounts from the start prints 0% and says so. At 0.95 of the lowest frequency both dividers must count correctly over at least three intervals (N = 15), or the bench fails with the reason.
+
+3.9 Divider results
+-------------------
+The table below gives the div bench's figures from ``signoff sim signoff/orplex.toml div`` at every corner and both temperature ends. They come from the schematic with estimated wire loads and the V2I of this release, whose gain compresses above VDD/2 (note 2.8). Highest and lowest are the oscillator's frequencies, and the N = 8 and N = 15 columns give each divider's highest correct frequency. Neither divider miscounted up to the end of the sweep in any run, so every headroom is a lower bound. Both dividers counted correctly at 0.95 of the lowest frequency in every run. CPU is the whole bench with its ngspice runs on one thread.
+
+======  ========  =============  ============  ===========  ============  ==============  =======  =======
+Corner  Temp (C)  Highest (MHz)  Lowest (MHz)  N = 8 (MHz)  N = 15 (MHz)  Headroom (%)    Low end  CPU (s)
+======  ========  =============  ============  ===========  ============  ==============  =======  =======
+tt      -40       1172.7         165.6         1506.9       1475.7        at least 25.84  correct  81
+tt      125       819.7          195.9         1053.3       1025.9        at least 25.15  correct  83
+ss      -40       928.3          147.2         1192.8       1168.2        at least 25.84  correct  83
+ss      125       663.5          177.5         852.6        838.0         at least 26.30  correct  84
+ff      -40       1396.5         181.4         1794.4       1757.3        at least 25.84  correct  97
+ff      125       988.4          215.3         1270.1       1236.9        at least 25.15  correct  82
+sf      -40       1059.3         173.1         1361.2       1342.8        at least 26.76  correct  115
+sf      125       776.6          202.2         997.9        977.3         at least 25.84  correct  88
+fs      -40       1070.8         156.7         1380.9       1362.3        at least 27.22  correct  91
+fs      125       752.0          185.0         969.8        956.7         at least 27.22  correct  71
+======  ========  =============  ============  ===========  ============  ==============  =======  =======
+
+The limit is at least 10% at every run, so divider_headroom is met on the schematic. The divider's own limit lies well above the sweep, at 2.74 GHz (N = 15) at tt and 27 C (note 3.2). A raised V2I gain moves the oscillator's highest frequency up, and the bench then measures against it.
 
 4. Output buffer
 ================
@@ -145,6 +200,37 @@ At ss and -40 C a 0.13 um transmission gate is about three times as resistive as
 6.8 C1 settling through the filter resistor (open)
 --------------------------------------------------
 The hold path measures 456 Ohm at ss and -40 C, well under the 3 kOhm of finding 7, and vctrl settles within 1% in 587 ns. C1 charges through the 12 kOhm zero resistor, though, so it needs at least 4.6 R C1 (1.7 us at tt, 2.2 us at ss and -40 C) to settle within 1%. The finding's 640 ns of BIAS leaves C1 25% short at ss and -40 C. The logic's BIAS state must last about 2.2 us (110 reference cycles), which moves the cold-lock budget from 9.4 to about 11 us. This is on the pending list under the logic.
+
+6.9 Locked state from the C1 voltage alone
+------------------------------------------
+The first pump bench took the drift of the C1 node per reference period as the net pump charge. After the preset the zero resistor moves charge between C2 and C1 for several periods (R C2 = 24 ns), so at tt the offset search ended at +24.5 ps with 96 uV a period of drift left. The bench now takes the filter's charge as C1 v(zero) + C2 v(vctrl), sampled half a period after each reference edge when the pump is idle. The zero resistor cannot change that sum. The same search then ended at -1.9 ps with 4 uV a period left, which is about 1 ps of offset.
+
+6.10 Pump bench
+---------------
+The pump bench runs the band search rule on measured frequencies at VDD/2 on the loaded ring (V2I, ring, four buffers into their load and the divider). It finds the picked band's lock vctrl for 600 MHz by interpolation between measured points, and measures Kvco as the slope between points 25 mV either side of it. PFD, pump, filter and V2I then run with ref and fb from kit buffers at 50 MHz with 100 ps edges, and the V2I's input stays on vctrl as its load. vctrl and C1 start at the lock voltage and the PFD idle, with pump code 4, because the pump-current table is not built. fb is placed 20 ps early and 20 ps late, and the line through the two charge drifts gives the static phase offset. A third run at that offset gives the ripple, and a fourth follows when the two runs nearest zero drift move the offset by more than 2 ps. The fundamental of vctrl at 50 MHz over the last three whole reference periods, with the line through the period means taken out, is A1, and the narrowband FM sideband is
+
+  spur_dbc = 20 log10(Kvco A1 / (2 fref)) Each run lasts seven reference periods, and the first four carry the filter's own settling from the preset. The offsets at VDD/4 and 3VDD/4 (offset_low_ps and offset_high_ps) come from the two bracketing runs alone. The pump current per code is the DC current into a source that holds vctrl at VDD/2 in place of the filter, with up and then down held on. These figures gate nothing.
+
+6.11 Pump results
+-----------------
+The table below gives the pump bench's figures from ``signoff sim signoff/orplex.toml pump`` at every corner and both temperature ends, on the schematic with estimated wire loads and the V2I of this release. Band is the search rule's pick for 600 MHz, vctrl its lock voltage, Kvco the gain of the loaded ring there, offset the static phase offset in lock (positive when fb is late), and A1 the ripple's fundamental at 50 MHz. The offsets at VDD/4 and 3VDD/4 come from the bracketing runs alone.
+
+======  ========  ====  =========  ============  ===========  =======  ==========  =================  ==================  =======
+Corner  Temp (C)  Band  vctrl (V)  Kvco (MHz/V)  Offset (ps)  A1 (uV)  Spur (dBc)  Offset VDD/4 (ps)  Offset 3VDD/4 (ps)  CPU (s)
+======  ========  ====  =========  ============  ===========  =======  ==========  =================  ==================  =======
+tt      -40       4     0.6248     567.4         +4.81        71.150   -67.88      -0.14              0.67                95
+tt      125       6     0.4361     394.4         +7.37        0.960    -108.44     0.41               1.67                96
+ss      -40       6     0.5302     989.0         +6.94        10.866   -79.37      2.79               3.07                87
+ss      125       7     0.5003     289.8         +2.49        13.887   -87.91      2.97               2.49                87
+ff      -40       3     0.7118     343.6         +3.46        79.670   -71.25      0.09               0.11                123
+ff      125       5     0.5047     271.3         +0.23        11.603   -90.04      0.09               -1.94               84
+sf      -40       5     0.5548     767.1         +4.64        24.275   -74.60      1.72               3.55                174
+sf      125       6     0.5149     243.0         +1.04        35.293   -81.33      1.01               0.03                88
+fs      -40       5     0.5279     795.8         +7.36        246.999  -54.13      1.25               0.65                90
+fs      125       6     0.5791     183.0         +7.26        443.918  -61.80      1.36               0.94                81
+======  ========  ====  =========  ============  ===========  =======  ==========  =================  ==================  =======
+
+Every run meets the specification's -30 dBc, and the worst, -54.1 dBc at fs and -40 C, is also inside the -50 dBc budget. The ripple is largest at fs (247 and 444 uV). The static offset lies within 8 ps in lock and within 4 ps at the window's ends. Up and down currents agree within 0.93% at every code and run (worst at code 0, ff and 125 C). The unit current at VDD/2 is 4.19 uA at ss and -40 C and 6.14 uA at ff and -40 C, because Icp R is held constant and R follows the resistor corner.
 
 7. Closed loop
 ==============

@@ -1,6 +1,8 @@
 # ------------------------------------------------------------------------------
 # test_bench.py  bench environment and waveform files
 # ------------------------------------------------------------------------------
+import subprocess
+
 import numpy as np
 import pytest
 
@@ -92,30 +94,18 @@ def test_a_failed_bench_exits_non_zero(capsys):
     assert "vco bench failed: timestep too small" in capsys.readouterr().err
 
 
-def test_failed_operating_point_is_retried_with_the_shunt(monkeypatch, tmp_path):
-    decks = []
-
-    def once(deck, folder, name, timeout):
-        decks.append(deck)
-        if len(decks) == 1:
-            raise spice.SimulationError("run.sp: Error: Transient op failed, timestep too small")
-        return "done"
-
-    monkeypatch.setattr(spice, "_run_once", once)
-    assert spice.run("* t\n.option method=trap\n.end\n", tmp_path) == "done"
-    assert ".option method=trap rshunt=1e12" in decks[1].splitlines()
-
-
-def test_other_failures_are_not_retried(monkeypatch, tmp_path):
+def test_failed_operating_point_is_an_error_at_once(monkeypatch, tmp_path):
+    (tmp_path / "ihp-sg13g2").mkdir()
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
     calls = []
 
-    def once(deck, folder, name, timeout):
-        calls.append(deck)
-        raise spice.SimulationError("run.sp: Error: no such vector v(ph0)")
+    def ngspice(command, **options):
+        calls.append(command)
+        return subprocess.CompletedProcess(command, 0, "Error: Transient op failed, timestep too small\n", "")
 
-    monkeypatch.setattr(spice, "_run_once", once)
-    with pytest.raises(spice.SimulationError):
-        spice.run("* t\n.end\n", tmp_path)
+    monkeypatch.setattr(subprocess, "run", ngspice)
+    with pytest.raises(spice.SimulationError, match="Transient op failed"):
+        spice.run("* t\n.end\n", tmp_path / "run")
     assert len(calls) == 1
 
 
