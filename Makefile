@@ -32,10 +32,10 @@ signoff: $(VENV)/ready
 	@grep -v '^\s*#' signoff/pending | grep -v '^\s*$$' | sed 's/^/  /'
 	signoff run $(CONFIG)
 
-# tuning curves at typical
+# tuning curves at typical, rails included
 plots: tuning
 tuning: $(VENV)/ready
-	signoff sim $(CONFIG) vco --corner tt
+	ORPLEX_TUNING_PLOT=1 signoff sim $(CONFIG) vco --corner tt
 	$(PYTHON) doc/plots.py tuning $(SIM).vco/spec/vco doc/tuning_curves.png
 
 # loop numbers on behavioural stand-ins

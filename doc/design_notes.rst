@@ -62,6 +62,10 @@ At band 7 with vctrl of 0.9 V or more the ring's high level is 1.06 V, under the
 ----------------------------------------
 In the sign-off run band 3 reaches 466.6 MHz at 3VDD/4 and band 4 starts at 453.5 MHz at VDD/4 at ff and 125 C, an overlap of 3.8% of band 3's span against the 10% row. Two causes add up: the step from band 3 to band 4 is the bank's largest (1.22 against the planned 1.15), and the hot corners' window ratio shrinks to about 1.3 because the control gain compresses above VDD/2 (note 2.8). Evening out the bank's weights and restoring the V2I's range are the fixes. The band_overlap row stays open.
 
+2.12 Start state lost at ss and -40 C
+-------------------------------------
+In a sign-off run the vco bench stopped at ss and -40 C on its first point (band 0, vctrl 0 V), which never oscillated. The divider's dynamic nodes have no DC solution there, so gmin and source stepping failed and ngspice fell back to its bounded transient operating point. That fallback drops every .ic, so the ring sat at its symmetric point (n0 0.59 V, n1 0.57 V), and 10 ns of it left the constant-gm reference half started (vbn 0.10 V, pb still rising from 0.35 to 0.52 V). The oscillator benches now take their start state in two steps. A DC solution of the V2I, ring and buffers without the divider, with the ring held in its preset state, gives nodesets for every node. The transient run then holds the ring's presets and every divider net (at 0 V) through its operating point, which Newton solves at once from the nodesets at every corner tried, so no gmin stepping and no fallback is used. A start with uic from the same solution was tried first and rejected, because the models' internal gate nodes start at 0 V and pulled the floor filter node from 0.47 to 0.21 V, which took 300 ns to recover.
+
 3. Divider
 ==========
 

@@ -2,82 +2,335 @@
 # tuning.py  oscillator sweeps and the band search rule
 # ------------------------------------------------------------------------------
 import math
+import re
 
 import numpy as np
 
 from orplex import bench, measure, spice
 
-SETTLE = 10e-9
-WINDOW = 35e-9
 BANDS = 8
 COUNT_CYCLES = 32
 
 # control levels as shares of VDD: both rails, the window's ends and vmid
 LEVELS = (0.0, 0.25, 0.5, 0.75, 1.0)
 
+# band windows in one run
+STEPS_PER_CYCLE = 50
+MAX_STEP = 1 / (bench.TARGET_HZ * STEPS_PER_CYCLE)
+FIRST_SETTLE = 40e-9
+BAND_SETTLE = 5e-9
+WINDOW_CYCLES = 3.2
+SLOW_RETRY = 4
 
-def sweep_deck(corner, band, level, p_code=4, maxstep=16e-12):
-    """Oscillator, buffers and divider at one band and one control voltage."""
+# Band 0's slowest expected frequency at each level of LEVELS, and the bank's step. Each window
+# holds WINDOW_CYCLES periods at that floor, so a slower ring leaves under three edges and the
+# level is rerun with longer windows.
+FLOOR_HZ = (40e6, 130e6, 190e6, 250e6, 250e6)
+BANK_STEP = 1.15
+BAND_EDGE = 50e-12
+FULL_SWING = 0.1
+RING_SWING = 0.25
+
+# ring state on the cycle, one eighth of a period after n0 rises
+PRESET = {"n0": 1, "n1": 1, "n2": 0, "n3": 0}
+
+
+# ==============================================================================
+# Start state
+# ==============================================================================
+def ring_preset(instance, vdd):
+    """.ic line that puts the ring of `instance` (an orplex_osc) on its cycle.
+
+    The ring's exactly symmetric operating point is metastable and a noiseless run can sit there,
+    so oscillator benches start from a state on the cycle (ring start-up from the symmetric presets
+    is the ring bench's job).
+    """
+    return ".ic " + " ".join(f"v({instance}.{node})={vdd * level:g}" for node, level in PRESET.items())
+
+
+def _oscillator_without_divider():
+    """orplex_osc from the top level, renamed and with its divider left out.
+
+    The TSPC divider's dynamic nodes have no DC solution at some corners, and ngspice's fallback
+    (a transient operating point) then drops every .ic, so the bias is solved without it.
+    """
+    text = (spice.ROOT / "spice" / "orplex_core.spice").read_text()
+    match = re.search(r"^\.subckt orplex_osc\b.*?^\.ends orplex_osc\b", text, re.MULTILINE | re.DOTALL | re.IGNORECASE)
+    if not match:
+        raise spice.SimulationError("orplex_osc not found in orplex_core.spice")
+    lines = [line for line in match.group(0).splitlines()
+             if not (line.split() and line.split()[-1].lower() == "orplex_div")]
+    body = "\n".join(lines)
+    body = re.sub(r"^\.subckt orplex_osc\b", ".subckt orplex_osc_static", body, flags=re.IGNORECASE | re.MULTILINE)
+    return re.sub(r"^\.ends orplex_osc\b", ".ends orplex_osc_static", body, flags=re.IGNORECASE | re.MULTILINE)
+
+
+def _control_sources(corner, level):
     vdd = corner.vdd
-    lines = [
-        "* orplex oscillator tuning point",
-        corner.includes(),
-        f".include {spice.stdcell_netlist()}",
-        ".option method=trap",
+    return [
         f"vdd vdd 0 {vdd}",
         bench.logic_source("en", "en", 1, vdd),
-        bench.code_sources("p", p_code, 3, vdd),
-        bench.code_sources("band", band, 3, vdd),
+        bench.code_sources("p", 4, 3, vdd),
 
-        # vctrl through a filter-sized rppd; ibias into the pump's 4/2 um diode
+        # vctrl through a filter-sized rppd
         f"vctrl_source vctrl_source 0 {level:.6g}",
         "xrs vctrl_source vctrl 0 rppd w=1u l=40u",
         "xw_vctrl vctrl 0 cparasitic c=10f",
-        "xosc en vctrl band2 band1 band0 p2 p1 p0 ph0 ph90 ph180 ph270 fb ibias vmid vdd 0 orplex_osc",
         "xibias ibias ibias 0 0 sg13_lv_nmos w=4u l=2u",
         bench.phase_loads(),
-        "xfb_load fb_b fb vdd 0 sg13g2_inv_1",
-        ring_preset("xosc", vdd),
-        f".tran {maxstep:.3g} {WINDOW:.6g} 0 {maxstep:.3g}",
+    ]
+
+
+def bias_deck(corner, level, band=0):
+    """DC solution of the oscillator with its ring held in the preset state."""
+    vdd = corner.vdd
+    lines = [
+        "* orplex oscillator start state",
+        corner.includes(),
+        _oscillator_without_divider(),
+        *_control_sources(corner, level),
+        bench.code_sources("band", band, 3, vdd),
+        "xosc en vctrl band2 band1 band0 p2 p1 p0 ph0 ph90 ph180 ph270 fb ibias vmid vdd 0 orplex_osc_static",
+        "rfb fb 0 1meg",
+
+        # ring held on its cycle
+        *(f"vhold_{node} xosc.{node} 0 {vdd * level_share:g}" for node, level_share in PRESET.items()),
         ".control",
-        "save v(ph0) v(fb)",
-        "run",
-        "wrdata sweep.txt v(ph0) v(fb)",
+        "op",
+        "print all",
         ".endc",
         ".end",
     ]
     return "\n".join(lines) + "\n"
 
 
-def ring_preset(instance, vdd):
-    """Ring nodes preset one eighth of a cycle after n0 rises.
+def parse_operating_point(text):
+    """Node voltages from ngspice's 'print all' after an op: {node: volts}.
 
-    The ring's exactly symmetric operating point is metastable and a noiseless run can sit there,
-    so oscillator benches start from a state on the cycle (ring start-up from the symmetric presets
-    is the ring bench's job).
+    Branch currents and the models' internal nodes are left out, since .ic and .nodeset reach
+    neither.
     """
-    levels = {"n0": vdd, "n1": vdd, "n2": 0, "n3": 0}
-    return ".ic " + " ".join(f"v({instance}.{node})={level}" for node, level in levels.items())
+    voltages = {}
+    for line in text.splitlines():
+        match = re.fullmatch(r"\s*([A-Za-z0-9_.]+)\s*=\s*([-+0-9.eE]+)\s*", line)
+        if match:
+            voltages[match.group(1).lower()] = float(match.group(2))
+    if not voltages:
+        raise measure.MeasurementError("operating point printed no node voltage")
+    return voltages
 
 
-def run_sweep(corner, windows, folder, name="sweep"):
-    """Output frequency at each (band, vctrl), one run from its own operating point each.
+def subcircuits(text):
+    """{name: (ports, instances)} of a netlist; each instance is its words without parameters."""
+    lines = []
+    for raw in text.splitlines():
+        line = raw.split(";")[0].rstrip()
+        if not line.strip() or line.lstrip().startswith("*"):
+            continue
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+    table, current = {}, None
+    for line in lines:
+        words = [word for word in line.lower().split() if "=" not in word]
+        if words[0] == ".subckt":
+            current = words[1]
+            table[current] = (words[2:], [])
+        elif words[0] == ".ends":
+            current = None
+        elif current and words[0].startswith("x") and len(words) > 2:
+            table[current][1].append(words)
+    return table
 
-    The V2I settles with a time constant of about 20 ns, so stepping vctrl inside one run left the
-    first tens of ns of each window off by up to 10%. A separate run starts every point settled.
+
+def internal_nets(table, cell, path):
+    """Hierarchical names of every net inside `cell`, instantiated at `path`."""
+    if cell not in table:
+        raise measure.MeasurementError(f"{cell} is not in the netlist")
+    ports, instances = table[cell]
+    names = set()
+    for words in instances:
+        instance, nodes, child = words[0], words[1:-1], words[-1]
+        names |= {f"{path}.{node}" for node in nodes if node not in ports and node != "0"}
+        if child in table:
+            names |= set(internal_nets(table, child, f"{path}.{instance}"))
+    return sorted(names)
+
+
+def start_state(corner, level, folder, band=0, instance="xosc"):
+    """.ic and .nodeset lines that start an orplex_osc at `instance` settled at vctrl = level.
+
+    The bias comes from a DC solution without the divider, given as nodesets, and the ring is
+    held in its preset state. The divider's nets are held at 0 V through the operating point,
+    because its dynamic nodes have no DC solution at some corners, and a failed operating point
+    falls back to a transient one that drops every .ic.
     """
-    values = []
-    for index, window in enumerate(windows):
-        run_folder = folder / f"{name}{index}" if len(windows) > 1 else folder
-        spice.run(sweep_deck(corner, *window), run_folder, name)
-        time, (ph0, _fb) = spice.read_wrdata(run_folder / "sweep.txt", 2)
-        values.append(measure.frequency(time, ph0, corner.vdd / 2, SETTLE, WINDOW))
+    output = spice.run(bias_deck(corner, level, band), folder, "bias", op_fallback=None)
+    voltages = parse_operating_point(output)
+    ring = [f"xosc.{node}" for node in PRESET]
+    if not all(node in voltages for node in ring + ["xosc.vbn", "xosc.vbp"]):
+        raise measure.MeasurementError("operating point lacks the ring or bias nodes")
+    driven = {"vdd", "en", "fb", "vctrl_source", "p2", "p1", "p0", "band2", "band1", "band0"}
+    nodesets = []
+    for node, value in sorted(voltages.items()):
+        if node in driven or node in ring:
+            continue
+        if node.startswith("xosc."):
+            node = f"{instance}.{node[len('xosc.'):]}"
+        nodesets.append(f"v({node})={value:.6g}")
+    divider = internal_nets(subcircuits(corner.netlist.read_text()), "orplex_div", f"{instance}.xdiv")
+    lines = [ring_preset(instance, corner.vdd)]
+    lines += [".nodeset " + " ".join(nodesets[index:index + 8]) for index in range(0, len(nodesets), 8)]
+    lines += [".ic " + " ".join(f"v({node})=0" for node in divider[index:index + 8])
+              for index in range(0, len(divider), 8)]
+    return "\n".join(lines)
+
+
+# ==============================================================================
+# Band sweep at one control level
+# ==============================================================================
+class FewEdges(measure.MeasurementError):
+    pass
+
+
+def band_window(band, share):
+    """Measurement window of a band at vctrl = share * VDD."""
+    floor = float(np.interp(share, LEVELS, FLOOR_HZ)) * BANK_STEP ** band
+    return WINDOW_CYCLES / floor
+
+
+def band_schedule(bands, share, scale=1.0):
+    """(band, start, stop) of each band's measurement window, in run order.
+
+    The first band waits longer, because the bias moves once the held ring starts to swing.
+    """
+    schedule, time = [], 0.0
+    for index, band in enumerate(bands):
+        window = band_window(band, share) * scale
+        begin = time + scale * (FIRST_SETTLE if index == 0 else BAND_SETTLE)
+        schedule.append((band, begin, begin + window))
+        time = begin + window
+    return schedule
+
+
+def band_sources(schedule, vdd, edge=BAND_EDGE):
+    """PWL band bits that switch the code at the end of each window."""
+    lines = []
+    for bit in reversed(range(3)):
+        points, level = [], None
+        for index, (band, _begin, stop) in enumerate(schedule):
+            value = vdd if (band >> bit) & 1 else 0.0
+            if index == 0:
+                points.append((0.0, value))
+            elif value != level:
+                switch = schedule[index - 1][2]
+                points += [(switch, level), (switch + edge, value)]
+            level = value
+        pairs = " ".join(f"{time:.6g} {value:g}" for time, value in points)
+        lines.append(f"vband{bit} band{bit} 0 PWL({pairs})")
+    return "\n".join(lines)
+
+
+def band_deck(corner, level, schedule, state):
+    """Oscillator, buffers and divider at one control level, stepping the band code."""
+    stop = schedule[-1][2]
+    lines = [
+        "* orplex oscillator band sweep",
+        corner.includes(),
+        f".include {spice.stdcell_netlist()}",
+        ".option method=trap",
+        *_control_sources(corner, level),
+        band_sources(schedule, corner.vdd),
+        "xosc en vctrl band2 band1 band0 p2 p1 p0 ph0 ph90 ph180 ph270 fb ibias vmid vdd 0 orplex_osc",
+        "xfb_load fb_b fb vdd 0 sg13g2_inv_1",
+        state,
+        f".tran {MAX_STEP:.3g} {stop:.6g} 0 {MAX_STEP:.3g}",
+        ".control",
+        "save v(ph0) v(xosc.n0)",
+        "run",
+        "wrdata bands.txt v(ph0) v(xosc.n0)",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def window_frequency(time, values, vdd, start, stop, share=FULL_SWING):
+    """Frequency over [start, stop], refused unless every cycle there swings rail to rail.
+
+    Each period between rising mid-level crossings must reach both share * vdd and
+    (1 - share) * vdd, so a stalled or partial-swing ring gives no figure.
+    """
+    time, values = np.asarray(time, float), np.asarray(values, float)
+    edges = measure.crossings(time, values, vdd / 2, "rise")
+    edges = edges[(edges >= start) & (edges <= stop)]
+    if edges.size < 3:
+        raise FewEdges(
+            f"{edges.size} rising edges from {start * 1e9:.1f} to {stop * 1e9:.1f} ns; three are needed")
+    for first, last in zip(edges[:-1], edges[1:]):
+        inside = (time >= first) & (time <= last)
+        low, high = values[inside].min(), values[inside].max()
+        if low > share * vdd or high < (1 - share) * vdd:
+            raise measure.MeasurementError(
+                f"partial swing {low:.3f} to {high:.3f} V near {first * 1e9:.1f} ns")
+    return (edges.size - 1) / (edges[-1] - edges[0])
+
+
+def run_bands(corner, level, folder, bands=range(BANDS), name="bands"):
+    """ph0 frequency in Hz of each band at one control level: {band: Hz}.
+
+    One settled operating point serves every band, because the bank switches at once while the
+    bias, which follows vctrl alone, stays put.
+    """
+    bands = list(bands)
+    state = start_state(corner, level, folder, bands[0])
+    try:
+        return _measure_bands(corner, level, folder, bands, name, state, 1.0)
+    except FewEdges:
+        # A slow ring near vctrl = 0 V can run under 100 MHz; only then are the windows stretched.
+        return _measure_bands(corner, level, folder, bands, name, state, SLOW_RETRY)
+
+
+def _measure_bands(corner, level, folder, bands, name, state, scale):
+    schedule = band_schedule(bands, level / corner.vdd, scale)
+    spice.run(band_deck(corner, level, schedule, state), folder, name, op_fallback=None)
+    time, (ph0, node) = spice.read_wrdata(folder / "bands.txt", 2)
+    values = {}
+    for band, begin, stop in schedule:
+        values[band] = window_frequency(time, ph0, corner.vdd, begin, stop)
+        window_frequency(time, node, corner.vdd, begin, stop, share=RING_SWING)
     return values
 
 
-# ------------------------------------------------------------------------------
-# band search rule
-# ------------------------------------------------------------------------------
+def run_levels(corner, levels, folder, bands=range(BANDS), name="bands"):
+    """Every band at every control level, one run a level: {(band, level): Hz}."""
+    table = {}
+    for index, level in enumerate(levels):
+        values = run_bands(corner, level, folder / f"{name}{index}", bands, name)
+        table.update({(band, level): value for band, value in values.items()})
+    return table
+
+
+def run_sweep(corner, windows, folder, name="sweep"):
+    """Output frequency in Hz at each (band, vctrl) window, in the order given."""
+    levels = []
+    for _band, level in windows:
+        if level not in levels:
+            levels.append(level)
+    table = {}
+    for index, level in enumerate(levels):
+        bands = [band for band, window_level in windows if window_level == level]
+        bands = list(dict.fromkeys(bands))
+        run_folder = folder / f"{name}{index}" if len(levels) > 1 else folder
+        values = run_bands(corner, level, run_folder, bands, name)
+        table.update({(band, level): value for band, value in values.items()})
+    return [table[window] for window in windows]
+
+
+# ==============================================================================
+# Band search rule
+# ==============================================================================
 def search_count(frequency, n_divide, reference=bench.REFERENCE_HZ, cycles=COUNT_CYCLES):
     """fb edges counted in `cycles` reference cycles."""
     if not (frequency > 0 and math.isfinite(frequency)):

@@ -1,6 +1,7 @@
 # ------------------------------------------------------------------------------
 # test_tuning.py  band search rule and tuning-curve arithmetic
 # ------------------------------------------------------------------------------
+import numpy as np
 import pytest
 
 from orplex import tuning
@@ -90,3 +91,140 @@ def test_overlap_is_taken_on_the_lower_band():
 def test_overlap_of_a_flat_band_fails():
     with pytest.raises(MeasurementError):
         tuning.overlap_pct((500e6, 500e6), (480e6, 900e6))
+
+
+# band windows
+
+def square(frequency, stop, vdd=1.2, step=5e-12, low=0.0, high=None):
+    time = np.arange(0, stop, step)
+    high = vdd if high is None else high
+    values = np.where((time * frequency) % 1 < 0.5, high, low)
+    return time, values
+
+
+def test_window_frequency_of_a_known_square():
+    time, values = square(500e6, 30e-9)
+    assert tuning.window_frequency(time, values, 1.2, 2e-9, 28e-9) == pytest.approx(500e6, rel=1e-3)
+    time, values = square(250e6, 30e-9)
+    assert tuning.window_frequency(time, values, 1.2, 2e-9, 28e-9) == pytest.approx(250e6, rel=1e-3)
+
+
+def test_window_frequency_refuses_a_partial_swing():
+    time, values = square(500e6, 30e-9, high=0.9)
+    with pytest.raises(MeasurementError):
+        tuning.window_frequency(time, values, 1.2, 2e-9, 28e-9)
+    time, values = square(500e6, 30e-9, low=0.3)
+    with pytest.raises(MeasurementError):
+        tuning.window_frequency(time, values, 1.2, 2e-9, 28e-9)
+
+
+def test_window_frequency_refuses_a_stalled_ring():
+    time = np.arange(0, 30e-9, 5e-12)
+    with pytest.raises(MeasurementError):
+        tuning.window_frequency(time, np.full(time.shape, 0.6), 1.2, 2e-9, 28e-9)
+    time, values = square(500e6, 30e-9)
+    values[time > 10e-9] = 1.2
+    with pytest.raises(tuning.FewEdges):
+        tuning.window_frequency(time, values, 1.2, 12e-9, 28e-9)
+
+
+def test_window_frequency_refuses_garbled_input():
+    with pytest.raises(MeasurementError):
+        tuning.window_frequency([0.0, 1e-9, 1e-9], [0.0, 1.2, 0.0], 1.2, 0, 1e-9)
+    with pytest.raises(MeasurementError):
+        tuning.window_frequency([0.0, 1e-9], [0.0, float("nan")], 1.2, 0, 1e-9)
+
+
+def test_schedule_puts_windows_in_order():
+    schedule = tuning.band_schedule([0, 1, 2], 0.25)
+    assert [band for band, _, _ in schedule] == [0, 1, 2]
+    assert schedule[0][1] == pytest.approx(tuning.FIRST_SETTLE)
+    for (_, _, stop), (_, begin, _) in zip(schedule, schedule[1:]):
+        assert begin - stop == pytest.approx(tuning.BAND_SETTLE)
+    for band, begin, stop in schedule:
+        assert stop - begin == pytest.approx(tuning.band_window(band, 0.25))
+    window = tuning.band_window(0, 0.25)
+    assert tuning.band_schedule([0], 0.25, 4)[0][2] == pytest.approx(4 * (tuning.FIRST_SETTLE + window))
+
+
+def test_windows_hold_enough_cycles_of_the_floor():
+    for share, floor in zip(tuning.LEVELS, tuning.FLOOR_HZ):
+        assert tuning.band_window(0, share) * floor == pytest.approx(tuning.WINDOW_CYCLES)
+    assert tuning.band_window(7, 0.25) < tuning.band_window(0, 0.25) / 2
+    assert tuning.band_window(0, 0.75) < tuning.band_window(0, 0.25)
+
+
+def pwl_level(line, time):
+    pairs = [float(word) for word in line[line.index("(") + 1:line.index(")")].split()]
+    times, levels = pairs[0::2], pairs[1::2]
+    return float(np.interp(time, times, levels))
+
+
+def test_band_sources_hold_each_code_through_its_window():
+    schedule = tuning.band_schedule([0, 1, 2, 3, 4, 5, 6, 7], 0.25)
+    lines = tuning.band_sources(schedule, 1.2).splitlines()
+    assert [line.split()[0] for line in lines] == ["vband2", "vband1", "vband0"]
+    for band, begin, stop in schedule:
+        for time in (begin, stop - 1e-12):
+            bits = [pwl_level(line, time) > 0.6 for line in lines]
+            assert bits[0] * 4 + bits[1] * 2 + bits[2] == band
+
+
+def test_band_sources_of_one_band():
+    lines = tuning.band_sources(tuning.band_schedule([5], 0.5), 1.2).splitlines()
+    assert [pwl_level(line, 50e-9) for line in lines] == [1.2, 0.0, 1.2]
+
+
+# start state
+
+def test_operating_point_is_read():
+    text = "\n".join(["Note: no output", "xosc.vbn = 4.440692e-01", "vdd#branch = -1.2e-03",
+                      "n.xosc.xring.xl0.nsg13_lv_nmos#gp = 5.0e-01", "XOSC.N0 = 1.2e+00", ""])
+    assert tuning.parse_operating_point(text) == {"xosc.vbn": pytest.approx(0.4440692), "xosc.n0": 1.2}
+
+
+def test_empty_operating_point_fails():
+    with pytest.raises(MeasurementError):
+        tuning.parse_operating_point("Error: no convergence\n")
+
+
+NETLIST = """
+.subckt cell a b vdd vss
+XN1 x a vss vss sg13_lv_nmos w=1u
++ l=0.13u
+XP1 x a vdd vdd sg13_lv_pmos w=1u l=0.13u ; comment with y
+XN2 b x vss vss sg13_lv_nmos w=1u l=0.13u
+.ends cell
+* .subckt fake q
+.subckt top clk out vdd vss
+xc1 clk mid vdd vss cell
+xc2 mid out vdd vss cell
+xw mid vss cparasitic c=1f
+.ends top
+"""
+
+
+def test_internal_nets_of_a_hierarchy():
+    table = tuning.subcircuits(NETLIST)
+    assert set(table) == {"cell", "top"}
+    assert tuning.internal_nets(table, "top", "xosc.xdiv") == [
+        "xosc.xdiv.mid", "xosc.xdiv.xc1.x", "xosc.xdiv.xc2.x"]
+
+
+def test_internal_nets_of_a_missing_cell_fail():
+    with pytest.raises(MeasurementError):
+        tuning.internal_nets(tuning.subcircuits(NETLIST), "orplex_div", "xosc.xdiv")
+
+
+def test_sweep_keeps_the_order_of_its_windows(monkeypatch, tmp_path):
+    calls = []
+
+    def fake(corner, level, folder, bands, name):
+        calls.append((level, list(bands)))
+        return {band: 1e8 * band + 1e9 * level for band in bands}
+
+    monkeypatch.setattr(tuning, "run_bands", fake)
+    windows = [(3, 0.9), (0, 0.3), (3, 0.3), (1, 0.9)]
+    values = tuning.run_sweep(None, windows, tmp_path)
+    assert values == [pytest.approx(1e8 * band + 1e9 * level) for band, level in windows]
+    assert calls == [(0.9, [3, 1]), (0.3, [0, 3])]
