@@ -20,13 +20,13 @@ MAX_STEP = 1 / (bench.TARGET_HZ * STEPS_PER_CYCLE)
 FIRST_SETTLE = 40e-9
 BAND_SETTLE = 5e-9
 WINDOW_CYCLES = 3.2
-SLOW_RETRY = 4
+SLOW_RETRY = 3
 
-# Band 0's slowest expected frequency at each level of LEVELS, and the bank's step. Each window
-# holds WINDOW_CYCLES periods at that floor, so a slower ring leaves under three edges and the
-# level is rerun with longer windows.
-FLOOR_HZ = (40e6, 130e6, 190e6, 250e6, 250e6)
-BANK_STEP = 1.15
+# Band 0's expected floor at each level of LEVELS, and the bank's least step. Each window holds
+# WINDOW_CYCLES periods at that floor. A band that runs slower (band 0 at ss and -40 C) leaves
+# under three edges and is measured again alone with longer windows.
+FLOOR_HZ = (30e6, 100e6, 170e6, 280e6, 280e6)
+BANK_STEP = 1.12
 BAND_EDGE = 50e-12
 FULL_SWING = 0.1
 RING_SWING = 0.25
@@ -208,7 +208,7 @@ def band_schedule(bands, share, scale=1.0):
     schedule, time = [], 0.0
     for index, band in enumerate(bands):
         window = band_window(band, share) * scale
-        begin = time + scale * (FIRST_SETTLE if index == 0 else BAND_SETTLE)
+        begin = time + (FIRST_SETTLE if index == 0 else BAND_SETTLE)
         schedule.append((band, begin, begin + window))
         time = begin + window
     return schedule
@@ -284,23 +284,30 @@ def run_bands(corner, level, folder, bands=range(BANDS), name="bands"):
     bias, which follows vctrl alone, stays put.
     """
     bands = list(bands)
+    values, slow = _measure_bands(corner, level, folder, bands, name, 1.0)
+    if slow:
+        more, still = _measure_bands(corner, level, folder / "slow", slow, name, SLOW_RETRY)
+        if still:
+            raise FewEdges(f"bands {still} give under three edges even in {SLOW_RETRY}x windows")
+        values.update(more)
+    return {band: values[band] for band in bands}
+
+
+def _measure_bands(corner, level, folder, bands, name, scale):
+    """({band: Hz}, [bands with too few edges]) from one run."""
     state = start_state(corner, level, folder, bands[0])
-    try:
-        return _measure_bands(corner, level, folder, bands, name, state, 1.0)
-    except FewEdges:
-        # A slow ring near vctrl = 0 V can run under 100 MHz; only then are the windows stretched.
-        return _measure_bands(corner, level, folder, bands, name, state, SLOW_RETRY)
-
-
-def _measure_bands(corner, level, folder, bands, name, state, scale):
     schedule = band_schedule(bands, level / corner.vdd, scale)
     spice.run(band_deck(corner, level, schedule, state), folder, name, op_fallback=None)
     time, (ph0, node) = spice.read_wrdata(folder / "bands.txt", 2)
-    values = {}
+    values, slow = {}, []
     for band, begin, stop in schedule:
-        values[band] = window_frequency(time, ph0, corner.vdd, begin, stop)
+        try:
+            values[band] = window_frequency(time, ph0, corner.vdd, begin, stop)
+        except FewEdges:
+            slow.append(band)
+            continue
         window_frequency(time, node, corner.vdd, begin, stop, share=RING_SWING)
-    return values
+    return values, slow
 
 
 def run_levels(corner, levels, folder, bands=range(BANDS), name="bands"):
@@ -326,6 +333,62 @@ def run_sweep(corner, windows, folder, name="sweep"):
         values = run_bands(corner, level, run_folder, bands, name)
         table.update({(band, level): value for band, value in values.items()})
     return [table[window] for window in windows]
+
+
+# ==============================================================================
+# V2I pole
+# ==============================================================================
+def pole_deck(header, netlist, vdd, level):
+    """Small-signal vctrl to starving current, the V2I loaded by the ring held on its cycle.
+
+    With n0 and n1 held high and n2 and n3 low, stage 2's PMOS source feeds the n3 hold and
+    stage 0's NMOS source drains the n1 hold, so the two hold currents are the two paths.
+    """
+    return "\n".join([
+        "* orplex V2I pole",
+        f".include {header}",
+        f".include {netlist}",
+        f"vdd vdd 0 {vdd}",
+        f"ven en 0 {vdd}",
+        f"vctrl vctrl 0 dc {level:.6g} ac 1",
+        "xv2i en vctrl vbp vbn ibias vmid vdd 0 orplex_v2i",
+        "xibias ibias ibias 0 0 sg13_lv_nmos w=4u l=2u",
+        "xring vbp vbn 0 0 0 n0 n1 n2 n3 vdd 0 orplex_ring",
+        "xw_vbp vbp 0 cparasitic c=10f",
+        "xw_vbn vbn 0 cparasitic c=10f",
+        *(f"vhold_{node} {node} 0 {vdd * share:g}" for node, share in PRESET.items()),
+        ".control",
+        "ac dec 100 1e5 3e9",
+        "wrdata pole.txt mag(i(vhold_n3)) mag(i(vhold_n1))",
+        ".endc",
+        ".end",
+    ]) + "\n"
+
+
+def pole_frequency(frequency, magnitude):
+    """-3 dB frequency of a low-pass response, log-interpolated between points."""
+    frequency, magnitude = np.asarray(frequency, float), np.asarray(magnitude, float)
+    if frequency.size < 3 or frequency.shape != magnitude.shape or np.any(np.diff(frequency) <= 0):
+        raise measure.MeasurementError("response needs three or more increasing frequencies")
+    if not (np.all(np.isfinite(magnitude)) and magnitude[0] > 0):
+        raise measure.MeasurementError("response has no low-frequency gain")
+    level = magnitude[0] / math.sqrt(2)
+    below = np.nonzero(magnitude < level)[0]
+    if below.size == 0:
+        raise measure.MeasurementError("response never falls 3 dB")
+    index = below[0]
+    if index == 0 or np.any(magnitude[:index] > 1.05 * magnitude[0]):
+        raise measure.MeasurementError("response is not flat below its pole")
+    f0, f1 = math.log(frequency[index - 1]), math.log(frequency[index])
+    m0, m1 = magnitude[index - 1], magnitude[index]
+    return math.exp(f0 + (level - m0) * (f1 - f0) / (m1 - m0))
+
+
+def v2i_pole(header, netlist, vdd, level, folder):
+    """(PMOS path, NMOS path) pole in Hz at vctrl = level."""
+    spice.run(pole_deck(header, netlist, vdd, level), folder, "pole", op_fallback=None)
+    frequency, (pmos, nmos) = spice.read_wrdata(folder / "pole.txt", 2)
+    return pole_frequency(frequency, pmos), pole_frequency(frequency, nmos)
 
 
 # ==============================================================================
@@ -379,3 +442,27 @@ def overlap_pct(low_band, high_band):
     if not span > 0:
         raise measure.MeasurementError("band has no span over the window")
     return 100.0 * (low_top - high_bottom) / span
+
+
+# ==============================================================================
+# Hand runs of the V2I pole
+# ==============================================================================
+def main(arguments):
+    if len(arguments) != 3:
+        raise SystemExit("usage: python -m orplex.tuning CORNER TEMP FOLDER")
+    name, temp, folder = arguments[0], float(arguments[1]), spice.ROOT / arguments[2]
+    vdd = spice.CORNERS[name]["vdd"]
+    folder.mkdir(parents=True, exist_ok=True)
+    header = folder / "header.spice"
+    header.write_text(spice.corner_header(name, temp=temp))
+    netlist = folder / "cells.spice"
+    netlist.write_text("".join((spice.ROOT / "spice" / f"orplex_{cell}.spice").read_text() for cell in ("v2i", "ring")))
+    for share in (0.25, 0.5, 0.75):
+        pmos, nmos = v2i_pole(header, netlist, vdd, share * vdd, folder / f"pole{share}")
+        print(f"{name} {temp:g} C, vctrl {share * vdd:.3f} V: PMOS path {pmos / 1e6:.1f} MHz, "
+              f"NMOS path {nmos / 1e6:.1f} MHz (schematic with estimated wire loads)")
+
+
+if __name__ == "__main__":
+    import sys
+    main(sys.argv[1:])

@@ -44,7 +44,7 @@ XOB  ibias pb vdd vdd sg13_lv_pmos w=4u l=2u         ; copy of XBP2, 10 uA out
 * pole to the loop. The 0.1 us time constant settles well inside the bias phase.
 XRF  nb nf vss        rppd         w=0.5u l=190u b=0 ; 100 kOhm filter resistor
 XCF  vss nf vss vss   sg13_lv_nmos w=10u l=10u ng=2  ; about 1 pF gate capacitor
-XNF  vbi nf vss vss   sg13_lv_nmos w=3.6u l=2u ng=2  ; 1.8x XBN1, 18 uA floor
+XNF  vbi nf vss vss   sg13_lv_nmos w=2.4u l=2u ng=2  ; 1.2x XBN1, 12 uA floor, low enough that hot bands still span 1.3
 
 * ------------------------------------------------------------------------------
 * transconductor
@@ -55,18 +55,27 @@ XRG  sg ge vss        rppd         w=1u l=12u b=0    ; 3.2 kOhm degeneration set
 * ------------------------------------------------------------------------------
 * sum branch and starving bias
 * ------------------------------------------------------------------------------
-* Floor and transconductor currents add in the vbi diode. vbn and vbp are both
-* copied from that one branch, so the P and N starving currents keep their ratio.
+* Floor and transconductor currents add in the vbi diode, and vbn and vbp are
+* both copied from it. vbp is fed through its own light diode (vbx) rather than
+* from vbn, so each starving line sees one heavy pole and not two in series.
 XRPI vdd pi vss       rppd         w=2u l=2u b=0     ; degeneration
 XPI  vbi vbi pi vdd   sg13_lv_pmos w=24u l=1u ng=4   ; wide for headroom under XNG
-XRPN vdd pn vss       rppd         w=2u l=2u b=0     ; degeneration, matches XRPI
-XPN  vbn vbi pn vdd   sg13_lv_pmos w=24u l=1u ng=4   ; 1:1 copy of the sum
-XND  vbn vbn nd vss   sg13_lv_nmos w=4u l=1u         ; vbn diode, L of the ring sources
-XRND nd vss vss       rppd         w=0.5u l=2u b=0   ; degeneration
-XNP  vbp vbn np vss   sg13_lv_nmos w=8u l=1u ng=2    ; 2x copy into the vbp diode
-XRNP np vss vss       rppd         w=1u l=2u b=0     ; degeneration, half of XRND
-XPD  vbp vbp pd vdd   sg13_lv_pmos w=6u l=1u         ; vbp diode, finger of the ring sources
-XRPD vdd pd vss       rppd         w=1u l=2u b=0     ; degeneration, 12x the ring resistor
+
+* vbn line
+XRPN vdd pn vss       rppd         w=4u l=2u b=0     ; degeneration, scaled with XPN
+XPN  vbn vbi pn vdd   sg13_lv_pmos w=48u l=1u ng=8   ; 2x the sum, gm for a vbn pole near 37 MHz
+XND  vbn vbn nd vss   sg13_lv_nmos w=8u l=1u ng=2    ; vbn diode, ring sources keep their 2.4x and 18x
+XRND nd vss vss       rppd         w=1u l=2u b=0     ; degeneration, same density as the ring's
+
+* vbp line
+XRPX vdd px vss       rppd         w=2u l=2u b=0     ; degeneration, matches XRPI
+XPX  vbx vbi px vdd   sg13_lv_pmos w=24u l=1u ng=4   ; 1:1 copy of the sum
+XNX  vbx vbx nx vss   sg13_lv_nmos w=4u l=1u         ; light diode, only XNP on its gate
+XRNX nx vss vss       rppd         w=0.5u l=2u b=0   ; degeneration
+XNP  vbp vbx np vss   sg13_lv_nmos w=16u l=1u ng=4   ; 4x copy into the vbp diode
+XRNP np vss vss       rppd         w=2u l=2u b=0     ; degeneration, scaled with XNP
+XPD  vbp vbp pd vdd   sg13_lv_pmos w=24u l=1u ng=4   ; 1/3 of a ring source, so 12x the sum; vbp stays above 0.2 V
+XRPD vdd pd vss       rppd         w=4u l=2u b=0     ; degeneration, same density as the ring's
 
 * ------------------------------------------------------------------------------
 * vmid divider
@@ -83,5 +92,6 @@ XWBN vbn vss          cparasitic   c=10f             ; wire estimate, vbn leaves
 XWIB ibias vss        cparasitic   c=10f             ; wire estimate, to the charge pump
 XWVM vmid vss         cparasitic   c=10f             ; wire estimate, to the charge pump
 XWNF nf vss           cparasitic   c=2f              ; wire estimate, local
+XWBX vbx vss          cparasitic   c=5f              ; wire estimate, local
 
 .ends orplex_v2i

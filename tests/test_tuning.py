@@ -144,7 +144,7 @@ def test_schedule_puts_windows_in_order():
     for band, begin, stop in schedule:
         assert stop - begin == pytest.approx(tuning.band_window(band, 0.25))
     window = tuning.band_window(0, 0.25)
-    assert tuning.band_schedule([0], 0.25, 4)[0][2] == pytest.approx(4 * (tuning.FIRST_SETTLE + window))
+    assert tuning.band_schedule([0], 0.25, 3)[0][2] == pytest.approx(tuning.FIRST_SETTLE + 3 * window)
 
 
 def test_windows_hold_enough_cycles_of_the_floor():
@@ -228,3 +228,24 @@ def test_sweep_keeps_the_order_of_its_windows(monkeypatch, tmp_path):
     values = tuning.run_sweep(None, windows, tmp_path)
     assert values == [pytest.approx(1e8 * band + 1e9 * level) for band, level in windows]
     assert calls == [(0.9, [3, 1]), (0.3, [0, 3])]
+
+
+def test_slow_bands_are_measured_again_alone(monkeypatch, tmp_path):
+    runs = []
+
+    def fake(corner, level, folder, bands, name, scale):
+        runs.append((list(bands), scale))
+        if scale == 1.0:
+            return {band: 1e8 * (band + 1) for band in bands if band > 1}, [band for band in bands if band <= 1]
+        return {band: 5e7 * (band + 1) for band in bands}, []
+
+    monkeypatch.setattr(tuning, "_measure_bands", fake)
+    values = tuning.run_bands(None, 0.3, tmp_path, [0, 1, 2, 3])
+    assert runs == [([0, 1, 2, 3], 1.0), ([0, 1], tuning.SLOW_RETRY)]
+    assert values == {0: 5e7, 1: 1e8, 2: 3e8, 3: 4e8}
+
+
+def test_a_band_slow_even_in_long_windows_fails(monkeypatch, tmp_path):
+    monkeypatch.setattr(tuning, "_measure_bands", lambda corner, level, folder, bands, name, scale: ({}, list(bands)))
+    with pytest.raises(MeasurementError):
+        tuning.run_bands(None, 0.3, tmp_path, [0, 1])
