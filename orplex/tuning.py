@@ -20,7 +20,7 @@ MAX_STEP = 1 / (bench.TARGET_HZ * STEPS_PER_CYCLE)
 FIRST_SETTLE = 40e-9
 BAND_SETTLE = 5e-9
 WINDOW_CYCLES = 3.2
-SLOW_RETRY = 3
+SLOW_RETRY = 2
 
 # Band 0's expected floor at each level of LEVELS, and the bank's least step. Each window holds
 # WINDOW_CYCLES periods at that floor. A band that runs slower (band 0 at ss and -40 C) leaves
@@ -256,24 +256,37 @@ def band_deck(corner, level, schedule, state):
     return "\n".join(lines) + "\n"
 
 
+def window_edges(time, values, vdd, start, stop):
+    """Rising mid-level crossings inside [start, stop]; three or more are needed."""
+    edges = measure.crossings(time, values, vdd / 2, "rise")
+    edges = edges[(edges >= start) & (edges <= stop)]
+    if edges.size < 3:
+        raise FewEdges(
+            f"{edges.size} rising edges from {start * 1e9:.1f} to {stop * 1e9:.1f} ns; three are needed")
+    return edges
+
+
+def check_swing(time, values, edges, vdd, share=FULL_SWING):
+    """Refuse a waveform that fails to reach share * vdd and (1 - share) * vdd between any two edges."""
+    time, values = np.asarray(time, float), np.asarray(values, float)
+    for first, last in zip(edges[:-1], edges[1:]):
+        inside = (time >= first) & (time <= last)
+        if not inside.any():
+            raise measure.MeasurementError(f"no samples between edges near {first * 1e9:.1f} ns")
+        low, high = values[inside].min(), values[inside].max()
+        if low > share * vdd or high < (1 - share) * vdd:
+            raise measure.MeasurementError(
+                f"partial swing {low:.3f} to {high:.3f} V near {first * 1e9:.1f} ns")
+
+
 def window_frequency(time, values, vdd, start, stop, share=FULL_SWING):
     """Frequency over [start, stop], refused unless every cycle there swings rail to rail.
 
     Each period between rising mid-level crossings must reach both share * vdd and
     (1 - share) * vdd, so a stalled or partial-swing ring gives no figure.
     """
-    time, values = np.asarray(time, float), np.asarray(values, float)
-    edges = measure.crossings(time, values, vdd / 2, "rise")
-    edges = edges[(edges >= start) & (edges <= stop)]
-    if edges.size < 3:
-        raise FewEdges(
-            f"{edges.size} rising edges from {start * 1e9:.1f} to {stop * 1e9:.1f} ns; three are needed")
-    for first, last in zip(edges[:-1], edges[1:]):
-        inside = (time >= first) & (time <= last)
-        low, high = values[inside].min(), values[inside].max()
-        if low > share * vdd or high < (1 - share) * vdd:
-            raise measure.MeasurementError(
-                f"partial swing {low:.3f} to {high:.3f} V near {first * 1e9:.1f} ns")
+    edges = window_edges(time, values, vdd, start, stop)
+    check_swing(time, values, edges, vdd, share)
     return (edges.size - 1) / (edges[-1] - edges[0])
 
 
@@ -306,7 +319,10 @@ def _measure_bands(corner, level, folder, bands, name, scale):
         except FewEdges:
             slow.append(band)
             continue
-        window_frequency(time, node, corner.vdd, begin, stop, share=RING_SWING)
+
+        # the ring node too, over the same periods
+        edges = window_edges(time, ph0, corner.vdd, begin, stop)
+        check_swing(time, node, edges, corner.vdd, RING_SWING)
     return values, slow
 
 

@@ -70,65 +70,92 @@ XRT13 st13 vss vss         rppd         w=9u l=2u b=0     ; degeneration, scaled
 * band bank, a low band bit switches its unit in
 * ------------------------------------------------------------------------------
 * Each unit pairs an NMOS and a PMOS gate capacitor so rise and fall see the same
-* charge. Units are weighted 1 : 2.12 : 4.46 and sized for a bank of 2.5 at ff
-* and 125 C, where the top steps are largest. Frequency follows 1/C, so three
-* binary units cannot give equal steps, and these weights give the least largest
-* step (about 1.19 there).
+* charge. Frequency follows 1/C, so three binary units cannot give equal steps.
+* Units are weighted 1 : 2.12 : 4.46, within 0.5% of the least largest step for
+* this bank, and sized at ff and 125 C, where the top steps are largest (bank 2.9
+* at VDD/4, largest step 1.23).
+* A switched-out plate is held at the far rail, where the unit's channel cannot
+* form. Left floating, its charge depended on the band history and moved band 7
+* by 7% at ss and -40 C.
 * node n0
 XCN02 cn02 n0 cn02 vss     sg13_lv_nmos w=3.61u l=1u      ; bit 2 unit, inversion capacitor
 XSN02 cn02 bandb2 vss vss  sg13_lv_nmos w=1.805u l=0.13u  ; switch, R well under the stage delay
+XKN02 cn02 bandb2 vdd vdd  sg13_lv_pmos w=0.3u l=0.13u    ; holds the off plate at vdd, see above
 XCP02 cp02 n0 cp02 vdd     sg13_lv_pmos w=3.61u l=1u      ; bit 2 unit, matches XCN02
 XSP02 cp02 band2 vdd vdd   sg13_lv_pmos w=3.61u l=0.13u   ; switch, 2x XSN for equal R
+XKP02 cp02 band2 vss vss   sg13_lv_nmos w=0.3u l=0.13u    ; holds the off plate at vss, see above
 XCN01 cn01 n0 cn01 vss     sg13_lv_nmos w=1.72u l=1u      ; bit 1 unit, inversion capacitor
 XSN01 cn01 bandb1 vss vss  sg13_lv_nmos w=0.86u l=0.13u   ; switch, R well under the stage delay
+XKN01 cn01 bandb1 vdd vdd  sg13_lv_pmos w=0.3u l=0.13u    ; holds the off plate at vdd, see above
 XCP01 cp01 n0 cp01 vdd     sg13_lv_pmos w=1.72u l=1u      ; bit 1 unit, matches XCN01
 XSP01 cp01 band1 vdd vdd   sg13_lv_pmos w=1.72u l=0.13u   ; switch, 2x XSN for equal R
+XKP01 cp01 band1 vss vss   sg13_lv_nmos w=0.3u l=0.13u    ; holds the off plate at vss, see above
 XCN00 cn00 n0 cn00 vss     sg13_lv_nmos w=0.81u l=1u      ; bit 0 unit, inversion capacitor
 XSN00 cn00 bandb0 vss vss  sg13_lv_nmos w=0.405u l=0.13u  ; switch, R well under the stage delay
+XKN00 cn00 bandb0 vdd vdd  sg13_lv_pmos w=0.3u l=0.13u    ; holds the off plate at vdd, see above
 XCP00 cp00 n0 cp00 vdd     sg13_lv_pmos w=0.81u l=1u      ; bit 0 unit, matches XCN00
 XSP00 cp00 band0 vdd vdd   sg13_lv_pmos w=0.81u l=0.13u   ; switch, 2x XSN for equal R
+XKP00 cp00 band0 vss vss   sg13_lv_nmos w=0.3u l=0.13u    ; holds the off plate at vss, see above
 
 * node n1
 XCN12 cn12 n1 cn12 vss     sg13_lv_nmos w=3.61u l=1u      ; bit 2 unit, inversion capacitor
 XSN12 cn12 bandb2 vss vss  sg13_lv_nmos w=1.805u l=0.13u  ; switch, R well under the stage delay
+XKN12 cn12 bandb2 vdd vdd  sg13_lv_pmos w=0.3u l=0.13u    ; holds the off plate at vdd, see above
 XCP12 cp12 n1 cp12 vdd     sg13_lv_pmos w=3.61u l=1u      ; bit 2 unit, matches XCN12
 XSP12 cp12 band2 vdd vdd   sg13_lv_pmos w=3.61u l=0.13u   ; switch, 2x XSN for equal R
+XKP12 cp12 band2 vss vss   sg13_lv_nmos w=0.3u l=0.13u    ; holds the off plate at vss, see above
 XCN11 cn11 n1 cn11 vss     sg13_lv_nmos w=1.72u l=1u      ; bit 1 unit, inversion capacitor
 XSN11 cn11 bandb1 vss vss  sg13_lv_nmos w=0.86u l=0.13u   ; switch, R well under the stage delay
+XKN11 cn11 bandb1 vdd vdd  sg13_lv_pmos w=0.3u l=0.13u    ; holds the off plate at vdd, see above
 XCP11 cp11 n1 cp11 vdd     sg13_lv_pmos w=1.72u l=1u      ; bit 1 unit, matches XCN11
 XSP11 cp11 band1 vdd vdd   sg13_lv_pmos w=1.72u l=0.13u   ; switch, 2x XSN for equal R
+XKP11 cp11 band1 vss vss   sg13_lv_nmos w=0.3u l=0.13u    ; holds the off plate at vss, see above
 XCN10 cn10 n1 cn10 vss     sg13_lv_nmos w=0.81u l=1u      ; bit 0 unit, inversion capacitor
 XSN10 cn10 bandb0 vss vss  sg13_lv_nmos w=0.405u l=0.13u  ; switch, R well under the stage delay
+XKN10 cn10 bandb0 vdd vdd  sg13_lv_pmos w=0.3u l=0.13u    ; holds the off plate at vdd, see above
 XCP10 cp10 n1 cp10 vdd     sg13_lv_pmos w=0.81u l=1u      ; bit 0 unit, matches XCN10
 XSP10 cp10 band0 vdd vdd   sg13_lv_pmos w=0.81u l=0.13u   ; switch, 2x XSN for equal R
+XKP10 cp10 band0 vss vss   sg13_lv_nmos w=0.3u l=0.13u    ; holds the off plate at vss, see above
 
 * node n2
 XCN22 cn22 n2 cn22 vss     sg13_lv_nmos w=3.61u l=1u      ; bit 2 unit, inversion capacitor
 XSN22 cn22 bandb2 vss vss  sg13_lv_nmos w=1.805u l=0.13u  ; switch, R well under the stage delay
+XKN22 cn22 bandb2 vdd vdd  sg13_lv_pmos w=0.3u l=0.13u    ; holds the off plate at vdd, see above
 XCP22 cp22 n2 cp22 vdd     sg13_lv_pmos w=3.61u l=1u      ; bit 2 unit, matches XCN22
 XSP22 cp22 band2 vdd vdd   sg13_lv_pmos w=3.61u l=0.13u   ; switch, 2x XSN for equal R
+XKP22 cp22 band2 vss vss   sg13_lv_nmos w=0.3u l=0.13u    ; holds the off plate at vss, see above
 XCN21 cn21 n2 cn21 vss     sg13_lv_nmos w=1.72u l=1u      ; bit 1 unit, inversion capacitor
 XSN21 cn21 bandb1 vss vss  sg13_lv_nmos w=0.86u l=0.13u   ; switch, R well under the stage delay
+XKN21 cn21 bandb1 vdd vdd  sg13_lv_pmos w=0.3u l=0.13u    ; holds the off plate at vdd, see above
 XCP21 cp21 n2 cp21 vdd     sg13_lv_pmos w=1.72u l=1u      ; bit 1 unit, matches XCN21
 XSP21 cp21 band1 vdd vdd   sg13_lv_pmos w=1.72u l=0.13u   ; switch, 2x XSN for equal R
+XKP21 cp21 band1 vss vss   sg13_lv_nmos w=0.3u l=0.13u    ; holds the off plate at vss, see above
 XCN20 cn20 n2 cn20 vss     sg13_lv_nmos w=0.81u l=1u      ; bit 0 unit, inversion capacitor
 XSN20 cn20 bandb0 vss vss  sg13_lv_nmos w=0.405u l=0.13u  ; switch, R well under the stage delay
+XKN20 cn20 bandb0 vdd vdd  sg13_lv_pmos w=0.3u l=0.13u    ; holds the off plate at vdd, see above
 XCP20 cp20 n2 cp20 vdd     sg13_lv_pmos w=0.81u l=1u      ; bit 0 unit, matches XCN20
 XSP20 cp20 band0 vdd vdd   sg13_lv_pmos w=0.81u l=0.13u   ; switch, 2x XSN for equal R
+XKP20 cp20 band0 vss vss   sg13_lv_nmos w=0.3u l=0.13u    ; holds the off plate at vss, see above
 
 * node n3
 XCN32 cn32 n3 cn32 vss     sg13_lv_nmos w=3.61u l=1u      ; bit 2 unit, inversion capacitor
 XSN32 cn32 bandb2 vss vss  sg13_lv_nmos w=1.805u l=0.13u  ; switch, R well under the stage delay
+XKN32 cn32 bandb2 vdd vdd  sg13_lv_pmos w=0.3u l=0.13u    ; holds the off plate at vdd, see above
 XCP32 cp32 n3 cp32 vdd     sg13_lv_pmos w=3.61u l=1u      ; bit 2 unit, matches XCN32
 XSP32 cp32 band2 vdd vdd   sg13_lv_pmos w=3.61u l=0.13u   ; switch, 2x XSN for equal R
+XKP32 cp32 band2 vss vss   sg13_lv_nmos w=0.3u l=0.13u    ; holds the off plate at vss, see above
 XCN31 cn31 n3 cn31 vss     sg13_lv_nmos w=1.72u l=1u      ; bit 1 unit, inversion capacitor
 XSN31 cn31 bandb1 vss vss  sg13_lv_nmos w=0.86u l=0.13u   ; switch, R well under the stage delay
+XKN31 cn31 bandb1 vdd vdd  sg13_lv_pmos w=0.3u l=0.13u    ; holds the off plate at vdd, see above
 XCP31 cp31 n3 cp31 vdd     sg13_lv_pmos w=1.72u l=1u      ; bit 1 unit, matches XCN31
 XSP31 cp31 band1 vdd vdd   sg13_lv_pmos w=1.72u l=0.13u   ; switch, 2x XSN for equal R
+XKP31 cp31 band1 vss vss   sg13_lv_nmos w=0.3u l=0.13u    ; holds the off plate at vss, see above
 XCN30 cn30 n3 cn30 vss     sg13_lv_nmos w=0.81u l=1u      ; bit 0 unit, inversion capacitor
 XSN30 cn30 bandb0 vss vss  sg13_lv_nmos w=0.405u l=0.13u  ; switch, R well under the stage delay
+XKN30 cn30 bandb0 vdd vdd  sg13_lv_pmos w=0.3u l=0.13u    ; holds the off plate at vdd, see above
 XCP30 cp30 n3 cp30 vdd     sg13_lv_pmos w=0.81u l=1u      ; bit 0 unit, matches XCN30
 XSP30 cp30 band0 vdd vdd   sg13_lv_pmos w=0.81u l=0.13u   ; switch, 2x XSN for equal R
+XKP30 cp30 band0 vss vss   sg13_lv_nmos w=0.3u l=0.13u    ; holds the off plate at vss, see above
 
 * ------------------------------------------------------------------------------
 * wire estimates

@@ -249,3 +249,15 @@ def test_a_band_slow_even_in_long_windows_fails(monkeypatch, tmp_path):
     monkeypatch.setattr(tuning, "_measure_bands", lambda corner, level, folder, bands, name, scale: ({}, list(bands)))
     with pytest.raises(MeasurementError):
         tuning.run_bands(None, 0.3, tmp_path, [0, 1])
+
+
+def test_ring_node_swing_is_checked_between_output_edges():
+    time, output = square(500e6, 30e-9)
+    edges = tuning.window_edges(time, output, 1.2, 2e-9, 28e-9)
+    _, node = square(500e6, 30e-9, low=0.2, high=1.0)
+    tuning.check_swing(time, node, edges, 1.2, 0.25)
+    _, weak = square(500e6, 30e-9, low=0.4, high=1.0)
+    with pytest.raises(MeasurementError):
+        tuning.check_swing(time, weak, edges, 1.2, 0.25)
+    with pytest.raises(MeasurementError):
+        tuning.check_swing(time, node, edges, 1.2, 0.1)
