@@ -48,7 +48,18 @@ In the vco bench at tt and -40 C the ring did not start in band 0 at vctrl of 0 
 
 2.8 Control gain compresses above VDD/2 (open)
 ----------------------------------------------
-Above about 0.65 V vbp falls to 0.13 V and its NMOS copy enters triode, so the frequency rises only about 1% from 0.9 V to VDD and Kvco/f near VDD/2 is not the planned 0.7 /V. At tt band 5 runs 388 MHz at 0.3 V, 597 MHz at 0.6 V and 674 MHz at 0.9 V. A lower-density PMOS starving source or a cascoded copy is the next step.
+Above about 0.65 V vbp fell to 0.13 V and its NMOS copy entered triode, so at tt band 5 ran 388 MHz at 0.3 V, 597 MHz at 0.6 V and 674 MHz at 0.9 V. The V2I part of this is mended. vbp now comes from its own diode line at half the old current density and stays at 0.23 V or more at 3VDD/4 at tt, so its copy stays in saturation.
+
+Most of the compression lies in the ring, though. In the upper half of the window the starving sources are set well above the current that the stage's switching devices pass, so the frequency follows the bias current only weakly (about as its 0.25 power at tt). Halving the PMOS starving current moved band 7 at 3VDD/4 by 1% at tt, and halving the latch tails moved it by 1% at ff and 125 C. In development runs at tt, PMOS switches widened from 6 to 9 um raised the top by 8% and NMOS switches widened from 2 to 3 um raised it by 5%, but the ratio from VDD/2 to 3VDD/4 rose only from 1.13 to 1.15 and 1.17. The gain near VDD/2 measured by the vco bench's deck at three levels 60 mV apart (schematic with estimated wire loads) is given below.
+
+==========  ======  ====  ==================  ============  ============
+Corner      Temp.   Band  f at VDD/2           Kvco/f below  Kvco/f above
+==========  ======  ====  ==================  ============  ============
+tt          27 C    4     628.9 MHz           1.08 /V       0.76 /V
+ff          125 C   3     548.3 MHz           0.47 /V       0.37 /V
+==========  ======  ====  ==================  ============  ============
+
+Kvco/f across VDD/2 is 0.92 /V at tt and 0.42 /V at ff and 125 C, against the planned 0.7 /V. A rework of the stage (switch widths against the bank's fixed load) is the remaining step. It belongs to the ring's own corner work, because it moves the latch margins and start-up.
 
 2.9 Rise and fall delays at the skewed corners (open)
 -----------------------------------------------------
@@ -58,13 +69,48 @@ tr against tf is +4.5% at tt (2.0 degrees), 3.0 degrees at ss, -1.8 degrees at f
 ----------------------------------------
 At band 7 with vctrl of 0.9 V or more the ring's high level is 1.06 V, under the 90% of VDD that the start-up row asks for. This shows at tt and at ff and 125 C.
 
-2.11 Band overlap at ff and 125 C (open)
-----------------------------------------
-In the sign-off run band 3 reaches 466.6 MHz at 3VDD/4 and band 4 starts at 453.5 MHz at VDD/4 at ff and 125 C, an overlap of 3.8% of band 3's span against the 10% row. Two causes add up: the step from band 3 to band 4 is the bank's largest (1.22 against the planned 1.15), and the hot corners' window ratio shrinks to about 1.3 because the control gain compresses above VDD/2 (note 2.8). Evening out the bank's weights and restoring the V2I's range are the fixes. The band_overlap row stays open.
+2.11 Band overlap at ff and 125 C
+---------------------------------
+In the sign-off run band 3 reached 466.6 MHz at 3VDD/4 and band 4 started at 453.5 MHz at VDD/4 at ff and 125 C, an overlap of 3.8% of band 3's span against the 10% row. Two causes added up. The step from band 3 to band 4 was the bank's largest (1.22), and each band's span over the window had shrunk to about 1.25 at the hot corners (note 2.8). The floor current was cut and the bank re-weighted (notes 2.13 to 2.15). Each of the ten runs below is the vco bench by `signoff sim` (schematic with estimated wire loads).
+
+==========  ======  ==========  ==========  ===========  =======
+Corner      Temp.   f_lo        f_hi        Overlap      CPU
+==========  ======  ==========  ==========  ===========  =======
+tt          -40 C   119.5 MHz   1244.4 MHz  82.2%        82 s
+tt          125 C   252.7 MHz   945.2 MHz   50.4%        80 s
+ss          -40 C   83.5 MHz    971.8 MHz   86.8%        91 s
+ss          125 C   212.0 MHz   770.6 MHz   62.1%        68 s
+ff          -40 C   179.2 MHz   1544.4 MHz  77.7%        98 s
+ff          125 C   294.8 MHz   1131.9 MHz  36.9%        91 s
+sf          -40 C   108.0 MHz   1130.7 MHz  84.3%        75 s
+sf          125 C   245.4 MHz   890.6 MHz   51.9%        75 s
+fs          -40 C   133.6 MHz   1134.2 MHz  83.9%        77 s
+fs          125 C   246.1 MHz   869.0 MHz   46.8%        75 s
+==========  ======  ==========  ==========  ===========  =======
+
+The least overlap is 36.9% (ff and 125 C, bands 6 and 7), the highest f_lo 294.8 MHz (ff and 125 C) and the lowest f_hi 770.6 MHz (ss and 125 C).
+
+Fast and hot at low supply (ff, 1.14 V, 125 C), a crossing that the corners do not cover, gave 283.2 MHz, 1001.7 MHz and 33.3% in one run outside CI (vco bench by `signoff sim`, schematic with estimated wire loads). Slow and cold is the ss run at -40 C above, since ss is already at 1.14 V. Passives against transistors were not run.
 
 2.12 Start state lost at ss and -40 C
 -------------------------------------
-In a sign-off run the vco bench stopped at ss and -40 C on its first point (band 0, vctrl 0 V), which never oscillated. The divider's dynamic nodes have no DC solution there, so gmin and source stepping failed and ngspice fell back to its bounded transient operating point. That fallback drops every .ic, so the ring sat at its symmetric point (n0 0.59 V, n1 0.57 V), and 10 ns of it left the constant-gm reference half started (vbn 0.10 V, pb still rising from 0.35 to 0.52 V). The oscillator benches now take their start state in two steps. A DC solution of the V2I, ring and buffers without the divider, with the ring held in its preset state, gives nodesets for every node. The transient run then holds the ring's presets and every divider net (at 0 V) through its operating point, which Newton solves at once from the nodesets at every corner tried, so no gmin stepping and no fallback is used. A start with uic from the same solution was tried first and rejected, because the models' internal gate nodes start at 0 V and pulled the floor filter node from 0.47 to 0.21 V, which took 300 ns to recover.
+In a sign-off run the vco bench stopped at ss and -40 C on its first point (band 0, vctrl 0 V), which never oscillated. The divider's dynamic nodes have no DC solution there, so gmin and source stepping failed and ngspice fell back to its bounded transient operating point. That fallback drops every .ic, so the ring sat at its symmetric point (n0 0.59 V, n1 0.57 V), and 10 ns of it left the constant-gm reference half started (vbn 0.10 V, pb still rising from 0.35 to 0.52 V).
+
+The oscillator benches now take their start state in two steps. A DC solution of the V2I, ring and buffers without the divider, with the ring held in its preset state, gives nodesets for every node. The transient run then holds the ring's presets and every divider net (at 0 V) through its operating point, which Newton solves at once from the nodesets. No transient run of the ten in note 2.11 needed gmin stepping, and the DC solution without the divider needed dynamic gmin stepping at most. A run whose operating point still falls back to a transient one fails. A start with uic from the same solution was tried first and rejected, because the models' internal gate nodes start at 0 V and pulled the floor filter node from 0.47 to 0.21 V, which took 300 ns to recover.
+
+The reference itself starts well inside BIAS. From en, at ss and -40 C, it conducts within 10 ns and every bias node is within 1% of its final value after 600 ns, a time set by the floor filter (development run of the V2I and the held ring at vctrl of 0 V, VDD/4 and VDD/2, schematic with estimated wire loads).
+
+2.13 Bank steps cannot be equal
+-------------------------------
+The plan asked for bank steps near 1.15. A unit switched in adds a fixed capacitance and the frequency follows 1/C, so with three binary units the steps near band 0 are small and those near band 7 large whatever the weights. Over a bank of 2.66 the least possible largest step is 1.206, against 1.22 for the old weights. The units are now 0.81, 1.72 and 3.61 um (1 : 2.12 : 4.46), set at ff and 125 C, where the top steps are largest, and within 0.5% of the optimum there. The largest step measured is 1.23, between bands 6 and 7 at VDD/4 at ff and 125 C. Equal steps would need a decoded bank of seven units.
+
+2.14 Band history held in floating plates
+-----------------------------------------
+A switched-out unit's plate floated, and its charge depended on the band history. At ss and -40 C band 7 at VDD/4 ran 318 MHz when started in band 7 and 276 to 297 MHz when reached from lower bands, because the plate had been left at 0 V and the unit's channel still formed on every high swing. Each plate is now held at the far rail by a 0.3 um device while its unit is out. A band reached from other bands then agrees with the same band started alone within 0.4% at ss and -40 C and 0.6% at tt and -40 C. The off capacitance also fell, which raised band 7 at 3VDD/4 at tt and -40 C from 1217 to 1244 MHz.
+
+2.15 Floor current and the hot bands' span
+------------------------------------------
+At ff and 125 C the transconductor already conducts at VDD/4 and the floor current is at its highest, so the bottom of each band sat close to the top. Cutting the floor from 18 to 12 uA raised band 7's span over the window from 1.23 to 1.34 there, while the top of the band moved by under 1%.
 
 3. Divider
 ==========
@@ -163,11 +209,35 @@ The first version refined the lock vctrl with the slope of the tuning segment ab
 
 7.3 Oscillator sweep settling
 -----------------------------
-The first vco bench stepped band and vctrl through one long run, holding each point 60 ns and measuring its last 35 ns, and a corner took 21 minutes. A step from VDD to 0 V still moved the frequency by 3% between 45 and 60 ns (band 7 at tt and 125 C: 735, 624, 569 and 554 MHz over successive 15 ns), because the V2I settles with a time constant near 20 ns. The stepped values were therefore biased, and in a first sign-off attempt the loop bench's lock estimate at tt landed 26 mV above the vctrl the loop settles at. Every point is now its own run from its own operating point, held 35 ns and measured over the last 25 ns. At tt a point run this way gave 597.8 MHz at 0.5747 V, the vctrl at which the loop settles at 600 MHz. The sign-off run recorded in the README used the point-by-point version, and its estimates lay 2 to 17 mV from the settled vctrl.
+The first vco bench stepped band and vctrl through one long run, and a step of vctrl moved the frequency by 3% over the next 15 ns, because the V2I then settled with a time constant near 20 ns. Points were next run one by one from their own operating points, 35 ns each, which cost about 200 CPU minutes for the ten runs.
 
-7.4 V2I pole in the loop path (open)
-------------------------------------
-The 20 ns settling above is a pole near 8 MHz between vctrl and the ring current, which costs about 11 degrees of phase margin at a 1.6 MHz crossover. The model must include it, and the V2I's mirror nodes (about 1 pF of gate on the summing diode) are the place to raise it.
+The bench now runs once for each control level. The band code steps inside the run, since the bank switches at once while the bias follows vctrl alone, and one operating point (note 2.12) serves all eight bands. The first band waits 40 ns, because the bias moves slightly once the held ring starts to swing, and every later band 5 ns. Each window holds 3.2 periods of an expected floor (100 MHz for band 0 at VDD/4 and 280 MHz at 3VDD/4, rising 12% a band). A band that gives fewer than three edges is measured again alone in windows twice as long, which happens for bands 0 to 6 at VDD/4 at ss and -40 C. Every period in a window must swing through 10% and 90% of VDD at ph0 and through 25% and 75% at n0, or the bench fails. Bands reached by stepping agree with the same bands run alone for 200 ns within 0.6% (development runs at tt and at ss, both at -40 C, schematic with estimated wire loads).
+
+The bench prints its own CPU time. It took 82 s at tt and -40 C and 80 s at tt and 125 C, and 13.5 CPU minutes for the ten runs in note 2.11, measured while other runs shared the machine.
+
+7.4 V2I pole in the loop path
+-----------------------------
+The pole between vctrl and the ring current was near 8 MHz, which costs about 11 degrees of phase margin at a 1.6 MHz crossover. vbn and vbp were copied in series, and each of these nodes carries about 2 pF of ring source gate. vbp now has its own light diode (vbx) copied from the sum, so each line sees one heavy pole, and the vbn diode carries twice the sum at its old current density while the vbp diode carries four times the sum at half of it. The V2I now draws 0.60 mW at VDD/2 at tt against 0.32 mW before (0.92 mW at 3VDD/4).
+
+The pole is the -3 dB point of each starving current in an AC run of the V2I loaded by the ring held on its cycle (`python -m orplex.tuning CORNER TEMP FOLDER`). The table below gives the lower of the PMOS and NMOS paths (schematic with estimated wire loads).
+
+==========  ======  ==========  ==========  ==========
+Corner      Temp.   VDD/4       VDD/2       3VDD/4
+==========  ======  ==========  ==========  ==========
+tt          27 C    19.3 MHz    29.1 MHz    40.2 MHz
+tt          -40 C   18.4 MHz    30.6 MHz    44.4 MHz
+tt          125 C   19.4 MHz    28.6 MHz    35.0 MHz
+ss          -40 C   14.8 MHz    26.7 MHz    40.5 MHz
+ss          125 C   16.7 MHz    25.7 MHz    32.0 MHz
+ff          -40 C   22.9 MHz    34.2 MHz    48.4 MHz
+ff          125 C   22.1 MHz    31.5 MHz    38.1 MHz
+sf          -40 C   16.4 MHz    28.0 MHz    42.6 MHz
+sf          125 C   18.2 MHz    27.4 MHz    34.2 MHz
+fs          -40 C   18.5 MHz    30.5 MHz    44.1 MHz
+fs          125 C   19.3 MHz    28.1 MHz    34.2 MHz
+==========  ======  ==========  ==========  ==========
+
+At VDD/2 every run is at 25.7 MHz or more. Toward VDD/4 the sum falls to the floor current and the pole with it, to 14.8 MHz at ss and -40 C, so the model must carry the pole as a function of vctrl where the loop locks low in its window.
 
 7.5 Operating point that never finished
 ---------------------------------------

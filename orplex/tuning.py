@@ -31,6 +31,8 @@ BAND_EDGE = 50e-12
 FULL_SWING = 0.1
 RING_SWING = 0.25
 
+FALLBACK_NOTE = "Transient op started"
+
 # ring state on the cycle, one eighth of a period after n0 rises
 PRESET = {"n0": 1, "n1": 1, "n2": 0, "n3": 0}
 
@@ -120,6 +122,12 @@ def parse_operating_point(text):
     return voltages
 
 
+def refuse_fallback(log):
+    """Fail a run whose operating point came from ngspice's transient fallback, which drops .ic."""
+    if FALLBACK_NOTE in log.read_text():
+        raise measure.MeasurementError(f"{log}: operating point fell back to a transient run")
+
+
 def subcircuits(text):
     """{name: (ports, instances)} of a netlist; each instance is its words without parameters."""
     lines = []
@@ -167,6 +175,7 @@ def start_state(corner, level, folder, band=0, instance="xosc"):
     falls back to a transient one that drops every .ic.
     """
     output = spice.run(bias_deck(corner, level, band), folder, "bias", op_fallback=None)
+    refuse_fallback(folder / "bias.log")
     voltages = parse_operating_point(output)
     ring = [f"xosc.{node}" for node in PRESET]
     if not all(node in voltages for node in ring + ["xosc.vbn", "xosc.vbp"]):
@@ -311,6 +320,7 @@ def _measure_bands(corner, level, folder, bands, name, scale):
     state = start_state(corner, level, folder, bands[0])
     schedule = band_schedule(bands, level / corner.vdd, scale)
     spice.run(band_deck(corner, level, schedule, state), folder, name, op_fallback=None)
+    refuse_fallback(folder / f"{name}.log")
     time, (ph0, node) = spice.read_wrdata(folder / "bands.txt", 2)
     values, slow = {}, []
     for band, begin, stop in schedule:

@@ -261,3 +261,12 @@ def test_ring_node_swing_is_checked_between_output_edges():
         tuning.check_swing(time, weak, edges, 1.2, 0.25)
     with pytest.raises(MeasurementError):
         tuning.check_swing(time, node, edges, 1.2, 0.1)
+
+
+def test_a_transient_operating_point_is_refused(tmp_path):
+    log = tmp_path / "run.log"
+    log.write_text("Note: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\n")
+    tuning.refuse_fallback(log)
+    log.write_text("Warning: source stepping failed\nNote: Transient op started\n")
+    with pytest.raises(MeasurementError):
+        tuning.refuse_fallback(log)
