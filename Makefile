@@ -32,11 +32,12 @@ signoff: $(VENV)/ready
 	@grep -v '^\s*#' signoff/pending | grep -v '^\s*$$' | sed 's/^/  /'
 	signoff run $(CONFIG)
 
-# tuning curves at typical, rails included
+# tuning curves at typical, rails included, and the V2I pole
 plots: tuning
 tuning: $(VENV)/ready
 	ORPLEX_TUNING_PLOT=1 signoff sim $(CONFIG) vco --corner tt
 	$(PYTHON) doc/plots.py tuning $(SIM).vco/spec/vco doc/tuning_curves.png
+	$(PYTHON) -m orplex.tuning tt 27 build/pole
 
 # loop numbers on behavioural stand-ins
 behavioural: $(VENV)/ready

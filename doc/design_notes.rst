@@ -67,7 +67,7 @@ tr against tf is +4.5% at tt (2.0 degrees), 3.0 degrees at ss, -1.8 degrees at f
 
 2.10 Swing at the highest current (open)
 ----------------------------------------
-At band 7 with vctrl of 0.9 V or more the ring's high level is 1.06 V, under the 90% of VDD that the start-up row asks for. This shows at tt and at ff and 125 C.
+At band 7 with vctrl of 0.9 V or more the ring's high level is 1.06 V, under the 90% of VDD that the start-up row asks for. This shows at tt and at ff and 125 C. After the V2I and bank changes of notes 2.8 and 2.13 to 2.15 it is 1.066 V at tt and 1.103 V at ff and -40 C, both at band 7 with vctrl at VDD (development runs of the vco bench's deck, schematic with estimated wire loads).
 
 2.11 Band overlap at ff and 125 C
 ---------------------------------

@@ -60,7 +60,7 @@ def tuning(folder, output):
         axis.set_xlabel("vctrl (V)")
     axes[0][0].set_ylabel("output frequency (MHz)")
     axes[0][-1].legend(fontsize=6, ncol=2)
-    figure.suptitle("Tuning curves, transistors (schematic)", fontsize=9)
+    figure.suptitle("Tuning curves, transistors (schematic with estimated wire loads)", fontsize=9)
     figure.tight_layout()
     figure.savefig(output, dpi=DPI)
 

@@ -8,33 +8,35 @@ import numpy as np
 
 from orplex import bench, measure, spice
 
-BANDS = 8
-COUNT_CYCLES = 32
+BANDS         = 8
+COUNT_CYCLES  = 32
 
 # control levels as shares of VDD: both rails, the window's ends and vmid
-LEVELS = (0.0, 0.25, 0.5, 0.75, 1.0)
+LEVELS        = (0.0, 0.25, 0.5, 0.75, 1.0)
 
-# band windows in one run
+# band sweep timing
 STEPS_PER_CYCLE = 50
-MAX_STEP = 1 / (bench.TARGET_HZ * STEPS_PER_CYCLE)
-FIRST_SETTLE = 40e-9
-BAND_SETTLE = 5e-9
+MAX_STEP      = 1 / (bench.TARGET_HZ * STEPS_PER_CYCLE)
+FIRST_SETTLE  = 40e-9
+BAND_SETTLE   = 5e-9
+BAND_EDGE     = 50e-12
 WINDOW_CYCLES = 3.2
-SLOW_RETRY = 2
+SLOW_RETRY    = 2
 
-# Band 0's expected floor at each level of LEVELS, and the bank's least step. Each window holds
-# WINDOW_CYCLES periods at that floor. A band that runs slower (band 0 at ss and -40 C) leaves
-# under three edges and is measured again alone with longer windows.
-FLOOR_HZ = (30e6, 100e6, 170e6, 280e6, 280e6)
-BANK_STEP = 1.12
-BAND_EDGE = 50e-12
-FULL_SWING = 0.1
-RING_SWING = 0.25
+# Each window holds WINDOW_CYCLES periods of an expected floor: band 0's at each of LEVELS, rising
+# by BANK_STEP a band. A band that runs slower (bands 0 to 6 at VDD/4 at ss and -40 C) leaves
+# under three edges and is measured again alone in SLOW_RETRY times longer windows.
+FLOOR_HZ      = (30e6, 100e6, 170e6, 280e6, 280e6)
+BANK_STEP     = 1.12
+
+# swing every period must reach, as a share of VDD from each rail
+FULL_SWING    = 0.1
+RING_SWING    = 0.25
 
 FALLBACK_NOTE = "Transient op started"
 
 # ring state on the cycle, one eighth of a period after n0 rises
-PRESET = {"n0": 1, "n1": 1, "n2": 0, "n3": 0}
+PRESET        = {"n0": 1, "n1": 1, "n2": 0, "n3": 0}
 
 
 # ==============================================================================
@@ -93,7 +95,7 @@ def bias_deck(corner, level, band=0):
         *_control_sources(corner, level),
         bench.code_sources("band", band, 3, vdd),
         "xosc en vctrl band2 band1 band0 p2 p1 p0 ph0 ph90 ph180 ph270 fb ibias vmid vdd 0 orplex_osc_static",
-        "rfb fb 0 1meg",
+        "rfb fb 0 1meg",  # fb has no driver without the divider
 
         # ring held on its cycle
         *(f"vhold_{node} xosc.{node} 0 {vdd * level_share:g}" for node, level_share in PRESET.items()),

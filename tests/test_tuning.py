@@ -270,3 +270,33 @@ def test_a_transient_operating_point_is_refused(tmp_path):
     log.write_text("Warning: source stepping failed\nNote: Transient op started\n")
     with pytest.raises(MeasurementError):
         tuning.refuse_fallback(log)
+
+
+# V2I pole
+
+def low_pass(corner_hz, frequency=np.logspace(5, 9.5, 451), gain=2e-4):
+    return frequency, gain / np.sqrt(1 + (frequency / corner_hz) ** 2)
+
+
+def test_pole_of_a_known_low_pass():
+    assert tuning.pole_frequency(*low_pass(30e6)) == pytest.approx(30e6, rel=0.01)
+    assert tuning.pole_frequency(*low_pass(15e6)) == pytest.approx(15e6, rel=0.01)
+
+
+def test_pole_of_a_response_that_never_falls_fails():
+    frequency, magnitude = low_pass(30e6)
+    with pytest.raises(MeasurementError):
+        tuning.pole_frequency(frequency, np.full(frequency.shape, 2e-4))
+    with pytest.raises(MeasurementError):
+        tuning.pole_frequency(frequency[::-1], magnitude[::-1])
+
+
+def test_pole_of_garbled_input_fails():
+    frequency, magnitude = low_pass(30e6)
+    magnitude[10] = float("nan")
+    with pytest.raises(MeasurementError):
+        tuning.pole_frequency(frequency, magnitude)
+    with pytest.raises(MeasurementError):
+        tuning.pole_frequency([1e6, 2e6], [1.0, 0.1])
+    with pytest.raises(MeasurementError):
+        tuning.pole_frequency(*low_pass(30e6)[:1], np.zeros(451))
