@@ -77,15 +77,15 @@ In the sign-off run band 3 reached 466.6 MHz at 3VDD/4 and band 4 started at 453
 Corner      Temp.   f_lo        f_hi        Overlap      CPU
 ==========  ======  ==========  ==========  ===========  =======
 tt          -40 C   119.5 MHz   1244.4 MHz  82.2%        82 s
-tt          125 C   252.7 MHz   945.2 MHz   50.4%        80 s
-ss          -40 C   83.5 MHz    971.8 MHz   86.8%        91 s
-ss          125 C   212.0 MHz   770.6 MHz   62.1%        68 s
+tt          125 C   252.7 MHz   945.2 MHz   50.4%        81 s
+ss          -40 C   83.5 MHz    971.8 MHz   86.8%        96 s
+ss          125 C   212.0 MHz   770.6 MHz   62.1%        73 s
 ff          -40 C   179.2 MHz   1544.4 MHz  77.7%        98 s
 ff          125 C   294.8 MHz   1131.9 MHz  36.9%        91 s
-sf          -40 C   108.0 MHz   1130.7 MHz  84.3%        75 s
-sf          125 C   245.4 MHz   890.6 MHz   51.9%        75 s
-fs          -40 C   133.6 MHz   1134.2 MHz  83.9%        77 s
-fs          125 C   246.1 MHz   869.0 MHz   46.8%        75 s
+sf          -40 C   108.0 MHz   1130.7 MHz  84.3%        88 s
+sf          125 C   245.4 MHz   890.6 MHz   51.9%        87 s
+fs          -40 C   133.6 MHz   1134.2 MHz  83.9%        82 s
+fs          125 C   246.1 MHz   869.0 MHz   46.8%        79 s
 ==========  ======  ==========  ==========  ===========  =======
 
 The least overlap is 36.9% (ff and 125 C, bands 6 and 7), the highest f_lo 294.8 MHz (ff and 125 C) and the lowest f_hi 770.6 MHz (ss and 125 C).
@@ -213,7 +213,7 @@ The first vco bench stepped band and vctrl through one long run, and a step of v
 
 The bench now runs once for each control level. The band code steps inside the run, since the bank switches at once while the bias follows vctrl alone, and one operating point (note 2.12) serves all eight bands. The first band waits 40 ns, because the bias moves slightly once the held ring starts to swing, and every later band 5 ns. Each window holds 3.2 periods of an expected floor (100 MHz for band 0 at VDD/4 and 280 MHz at 3VDD/4, rising 12% a band). A band that gives fewer than three edges is measured again alone in windows twice as long, which happens for bands 0 to 6 at VDD/4 at ss and -40 C. Every period in a window must swing through 10% and 90% of VDD at ph0 and through 25% and 75% at n0, or the bench fails. Bands reached by stepping agree with the same bands run alone for 200 ns within 0.6% (development runs at tt and at ss, both at -40 C, schematic with estimated wire loads).
 
-The bench prints its own CPU time. It took 82 s at tt and -40 C and 80 s at tt and 125 C, and 13.5 CPU minutes for the ten runs in note 2.11, measured while other runs shared the machine.
+The bench prints its own CPU time. It took 82 s at tt and -40 C and 81 s at tt and 125 C, and 14.3 CPU minutes for the ten runs in note 2.11, measured while other runs shared the machine.
 
 7.4 V2I pole in the loop path
 -----------------------------
