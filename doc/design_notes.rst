@@ -90,7 +90,7 @@ fs          125 C   246.1 MHz   869.0 MHz   46.8%        79 s
 
 The least overlap is 36.9% (ff and 125 C, bands 6 and 7), the highest f_lo 294.8 MHz (ff and 125 C) and the lowest f_hi 770.6 MHz (ss and 125 C).
 
-Fast and hot at low supply (ff, 1.14 V, 125 C), a crossing that the corners do not cover, gave 283.2 MHz, 1001.7 MHz and 33.3% in one run outside CI (vco bench by `signoff sim`, schematic with estimated wire loads). Slow and cold is the ss run at -40 C above, since ss is already at 1.14 V. Passives against transistors were not run.
+Fast and hot at low supply (ff, 1.14 V, 125 C), a crossing that the corners do not cover, gave 283.2 MHz, 1001.7 MHz and 33.3% in one run outside CI (vco bench by `signoff sim`, schematic with estimated wire loads). Slow and cold is the ss run at -40 C above, since ss is already at 1.14 V. Slow transistors with fast passives (ss, bcs, 1.14 V, 125 C), which raise the floor current of a slow ring, gave 233.7 MHz, 796.1 MHz and 55.5% (development run of the vco bench's deck at the window's ends, schematic with estimated wire loads).
 
 2.12 Start state lost at ss and -40 C
 -------------------------------------
