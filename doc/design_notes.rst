@@ -102,15 +102,15 @@ The reference itself starts well inside BIAS. From en, at ss and -40 C, it condu
 
 2.13 Bank steps cannot be equal
 -------------------------------
-The plan asked for bank steps near 1.15. A unit switched in adds a fixed capacitance and the frequency follows 1/C, so with three binary units the steps near band 0 are small and those near band 7 large whatever the weights. Over a bank of 2.66 the least possible largest step is 1.206, against 1.22 for the old weights. The units are now 0.81, 1.72 and 3.61 um (1 : 2.12 : 4.46), set at ff and 125 C, where the top steps are largest, and within 0.5% of the optimum there. The largest step measured is 1.23, between bands 6 and 7 at VDD/4 at ff and 125 C. Equal steps would need a decoded bank of seven units.
+The bank was meant to step by about 1.15 a band. A unit switched in adds a fixed capacitance and the frequency follows 1/C, so with three binary units the steps near band 0 are small and those near band 7 large whatever the weights. By that law, over a bank of 2.66, the least possible largest step is 1.206, against 1.22 for the old weights. The units are now 0.81, 1.72 and 3.61 um (1 : 2.12 : 4.46), set at ff and 125 C, where the top steps are largest, and within 0.5% of the optimum there. The largest step measured is 1.23, between bands 6 and 7 at VDD/4 (vco bench, ff and 125 C, schematic with estimated wire loads). Equal steps would need a decoded bank of seven units.
 
 2.14 Band history held in floating plates
 -----------------------------------------
-A switched-out unit's plate floated, and its charge depended on the band history. At ss and -40 C band 7 at VDD/4 ran 318 MHz when started in band 7 and 276 to 297 MHz when reached from lower bands, because the plate had been left at 0 V and the unit's channel still formed on every high swing. Each plate is now held at the far rail by a 0.3 um device while its unit is out. A band reached from other bands then agrees with the same band started alone within 0.4% at ss and -40 C and 0.6% at tt and -40 C. The off capacitance also fell, which raised band 7 at 3VDD/4 at tt and -40 C from 1217 to 1244 MHz.
+A switched-out unit's plate floated, and its charge depended on the band history. At ss and -40 C band 7 at VDD/4 ran 318 MHz when started in band 7 and 276 to 297 MHz when reached from lower bands, because the plate had been left at 0 V and the unit's channel still formed on every high swing. Each plate is now held at the far rail by a 0.3 um device while its unit is out. A band reached from other bands then agrees with the same band started alone within 0.4% at ss and -40 C and 0.6% at tt and -40 C. The off capacitance also fell, which raised band 7 at 3VDD/4 at tt and -40 C from 1217 to 1244 MHz. These figures come from the vco bench and development runs of its deck (schematic with estimated wire loads).
 
 2.15 Floor current and the hot bands' span
 ------------------------------------------
-At ff and 125 C the transconductor already conducts at VDD/4 and the floor current is at its highest, so the bottom of each band sat close to the top. Cutting the floor from 18 to 12 uA raised band 7's span over the window from 1.23 to 1.34 there, while the top of the band moved by under 1%.
+At ff and 125 C the transconductor already conducts at VDD/4 and the floor current is at its highest, so the bottom of each band sat close to the top. Cutting the floor from 18 to 12 uA raised band 7's span over the window from 1.23 to 1.34 there, while the top of the band moved by under 1% (development runs of the vco bench's deck at ff and 125 C, schematic with estimated wire loads).
 
 3. Divider
 ==========
