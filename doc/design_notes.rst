@@ -50,16 +50,21 @@ In the vco bench at tt and -40 C the ring did not start in band 0 at vctrl of 0 
 ----------------------------------------------
 Above about 0.65 V vbp fell to 0.13 V and its NMOS copy entered triode, so at tt band 5 ran 388 MHz at 0.3 V, 597 MHz at 0.6 V and 674 MHz at 0.9 V. The V2I part of this is mended. vbp now comes from its own diode line at half the old current density and stays at 0.23 V or more at 3VDD/4 at tt, so its copy stays in saturation.
 
-Most of the compression lies in the ring, though. In the upper half of the window the starving sources are set well above the current that the stage's switching devices pass, so the frequency follows the bias current only weakly (about as its 0.25 power at tt). Halving the PMOS starving current moved band 7 at 3VDD/4 by 1% at tt, and halving the latch tails moved it by 1% at ff and 125 C. In development runs at tt, PMOS switches widened from 6 to 9 um raised the top by 8% and NMOS switches widened from 2 to 3 um raised it by 5%, but the ratio from VDD/2 to 3VDD/4 rose only from 1.13 to 1.15 and 1.17. The gain near VDD/2 measured by the vco bench's deck at three levels 60 mV apart (schematic with estimated wire loads) is given below.
+Most of the compression lies in the ring, though. In the upper half of the window the starving sources are set well above the current that the stage's switching devices pass, so the frequency follows the bias current only weakly (about as its 0.25 power at tt). Halving the PMOS starving current moved band 7 at 3VDD/4 by 1% at tt, and halving the latch tails moved it by 1% at ff and 125 C. In development runs at tt, PMOS switches widened from 6 to 9 um raised the top by 8% and NMOS switches widened from 2 to 3 um raised it by 5%, but the ratio from VDD/2 to 3VDD/4 rose only from 1.13 to 1.15 and 1.17. The gain near VDD/2 is given below for the band nearest 600 MHz, from development runs of the vco bench's deck at VDD/2 and at VDD/40 (tt at 27 C, ff at 125 C, VDD/20) either side (schematic with estimated wire loads).
 
-==========  ======  ====  ==================  ============  ============
-Corner      Temp.   Band  f at VDD/2           Kvco/f below  Kvco/f above
-==========  ======  ====  ==================  ============  ============
-tt          27 C    4     628.9 MHz           1.08 /V       0.76 /V
-ff          125 C   3     548.3 MHz           0.47 /V       0.37 /V
-==========  ======  ====  ==================  ============  ============
+==========  ======  ====  ============  ============  ============  ============
+Corner      Temp.   Band  f at VDD/2    Kvco/f below  Kvco/f above  Kvco/f across
+==========  ======  ====  ============  ============  ============  ============
+tt          -40 C   3     573.7 MHz     1.44 /V       1.24 /V       1.34 /V
+tt          27 C    4     628.9 MHz     1.08 /V       0.76 /V       0.92 /V
+tt          125 C   5     635.0 MHz     0.49 /V       0.43 /V       0.46 /V
+ss          -40 C   5     586.2 MHz     1.82 /V       1.56 /V       1.69 /V
+ss          125 C   6     614.0 MHz     0.56 /V       0.50 /V       0.53 /V
+ff          -40 C   2     624.4 MHz     1.20 /V       1.03 /V       1.11 /V
+ff          125 C   3     548.3 MHz     0.47 /V       0.37 /V       0.42 /V
+==========  ======  ====  ============  ============  ============  ============
 
-Kvco/f across VDD/2 is 0.92 /V at tt and 0.42 /V at ff and 125 C, against the planned 0.7 /V. A rework of the stage (switch widths against the bank's fixed load) is the remaining step. It belongs to the ring's own corner work, because it moves the latch margins and start-up.
+Kvco/f across VDD/2 runs from 0.42 /V (ff and 125 C) to 1.69 /V (ss and -40 C) against the planned 0.7 /V. The loop's crossover follows Kvco, so a spread of four times is more than the bandwidth row's 1 to 3 MHz can hold with one pump code per band and N. The spread follows the transconductor's threshold, which sets how far above turn-on VDD/2 lies, and the ring's compression at the hot corners. A floor current near 1.2 V times the transconductance would hold Kvco/f near 0.7 /V over temperature, but raising the floor shrinks each band's span at the hot corners (note 2.15), where the largest bank step is already 1.23. A rework of the stage (switch widths against the bank's fixed load) comes first. It belongs to the ring's own corner work, because it moves the latch margins and start-up.
 
 2.9 Rise and fall delays at the skewed corners (open)
 -----------------------------------------------------
