@@ -130,8 +130,8 @@ At ff and 125 C an N = 9 interval split into 5 and 4 at 97 MHz, most likely a dy
 
 With the divider clocked through the ph0 buffer at ff and 125 C the split was not seen again at 97 MHz or at 50 MHz, with or without keepers, once the start-up intervals of note 3.5 are left out (N = 9 and N = 15). At 15 MHz, far below any frequency the loop reaches, both versions gave a single fb edge in 5 us, which was not looked into further. The div bench checks the count at every corner's lowest reachable frequency (note 3.9).
 
-3.3 No operating point for the oscillator (open)
-------------------------------------------------
+3.3 No operating point for the oscillator
+-----------------------------------------
 The oscillator benches stopped at ss and -40 C with "Transient op failed, timestep too small", and a run whose operating point failed was tried once more with ngspice's rshunt of 1 TOhm. That retry was removed from the ngspice runner. The trouble is the divider's. With the divider taken out of an oscillator point, gmin stepping converged at tt and at fs and -40 C, where the whole point failed. The divider's dynamic nodes float or latch while its clock stands still, and keepers change which points fail, but no arrangement tried converges everywhere. The table below counts the oscillator points whose operating point converged by gmin or source stepping with no shunt (bands 0, 4, 5 and 7 at the levels the benches use).
 
 =====================  =====  ======  ======  ======  ======  ======
@@ -144,11 +144,13 @@ cell 3                 4/4    2/3     4/4     4/4     4/4     0/4
 cells 1, 2 and 3       0/4
 =====================  =====  ======  ======  ======  ======  ======
 
-With keepers in cell 3 alone or in cells 2 and 3, five points each converged at ss and 125 C, tt and -40 C, and sf and 125 C. Cell 3 alone was kept, because it converges at tt, where the loop bench picks its band. The div and pump benches run each point through the options of note 3.4. The vco and loop benches still start from ngspice's transient fallback wherever stepping fails, every point at fs and -40 C among them.
+With keepers in cell 3 alone or in cells 2 and 3, five points each converged at ss and 125 C, tt and -40 C, and sf and 125 C. Cell 3 alone was kept, because it converges at tt, where the loop bench picks its band.
+
+No keeper arrangement solves the whole oscillator's operating point everywhere, so no bench asks ngspice for it any more. The div and pump benches take the start state of note 2.12, as the vco bench does: a DC solution without the divider gives nodesets, and the ring's presets and the divider's nets are held through the transient run's operating point. A run whose operating point still falls back to a transient one fails. The div bench at fs and -40 C, where every point failed before, ran this way with no fallback and gave 27.22% of headroom (`signoff sim signoff/orplex.toml div --corner fs`, -40 C, schematic with estimated wire loads).
 
 3.4 Unsettled operating point from the transient fallback
 ---------------------------------------------------------
-Where neither gmin nor source stepping converges, ngspice starts from the state at the end of its 10 ns transient fallback and reports no error, but the V2I has not settled there. With keepers in cells 2 and 3, band 0 at vctrl of 0 V at tt ran at 30 MHz rising to 90 MHz over 150 ns against 177 MHz from a converged point, and band 5 at VDD/2 read 491 MHz then 522 MHz against 610 MHz. The 1 TOhm shunt let source stepping converge at both points. At sf and -40 C, though, band 4 at VDD/2 converged without the shunt and with a 10 GOhm shunt, but not with 1 TOhm. The div and pump benches therefore run each oscillator point with a 1 TOhm shunt, then with none, then with 10 GOhm, until the log shows that stepping converged, and fail when none does. These three gave 534.5 to 535.3 MHz at that point. Each point must also give the same frequency over the two halves of its window within 1%, or the bench fails. The lowest point is allowed 3%, because it still drifts by about 1% over tens of ns after its preset.
+Where neither gmin nor source stepping converges, ngspice starts from the state at the end of its 10 ns transient fallback and reports no error, but the V2I has not settled there. With keepers in cells 2 and 3, band 0 at vctrl of 0 V at tt ran at 30 MHz rising to 90 MHz over 150 ns against 177 MHz from a converged point, and band 5 at VDD/2 read 491 MHz then 522 MHz against 610 MHz. A 1 TOhm shunt let source stepping converge at both points, but at sf and -40 C band 4 at VDD/2 converged only without it or with 10 GOhm, so the div and pump benches first ran each point through those three options. They now start from the state of note 2.12 instead, which needs no shunt. Each point must also give the same frequency over the two halves of its window within 1%, or the bench fails. The lowest point is allowed 3%, because it still drifts by about 1% over tens of ns after its preset.
 
 3.5 Start-up intervals
 ----------------------

@@ -6,25 +6,15 @@ from orplex import bench, measure, spice, tuning
 STEPS_PER_CYCLE = 50
 SETTLED = 0.01
 
-# Neither gmin nor source stepping finds the oscillator's operating point at some points, and
-# ngspice then starts from the end of its 10 ns transient fallback with the V2I unsettled and no
-# error. At tt the ring ran at 30 MHz rising to 90 MHz over 150 ns against 177 MHz settled. A
-# 1 TOhm shunt on every node (1 pA, far below leakage) lets stepping converge at most points, but
-# at sf and -40 C band 4 at VDD/2 converged only without it or with 10 GOhm. A point is therefore
-# run with each of these options in turn until its operating point converges.
-SHUNT = "rshunt=1e12"
-OPERATING_POINT_OPTIONS = (SHUNT, "", "rshunt=1e10")
-STEPPING_FAILED = "source stepping failed"
 
-
-def point_deck(corner, band, level, stop, maxstep, p_code=4, options=SHUNT):
+def point_deck(corner, band, level, stop, maxstep, state, p_code=4):
     """V2I, ring, four buffers into their load and the divider at one band and vctrl."""
     vdd = corner.vdd
     lines = [
         "* orplex oscillator point",
         corner.includes(),
         f".include {spice.stdcell_netlist()}",
-        f".option method=trap {options}".rstrip(),
+        ".option method=trap",
         f"vdd vdd 0 {vdd}",
         bench.logic_source("en", "en", 1, vdd),
         bench.code_sources("p", p_code, 3, vdd),
@@ -38,7 +28,7 @@ def point_deck(corner, band, level, stop, maxstep, p_code=4, options=SHUNT):
         "xibias ibias ibias 0 0 sg13_lv_nmos w=4u l=2u",
         bench.phase_loads(),
         "xfb_load fb_b fb vdd 0 sg13g2_inv_1",
-        tuning.ring_preset("xosc", vdd),
+        state,
         f".tran {maxstep:.3g} {stop:.6g} 0 {maxstep:.3g}",
         ".control",
         "save v(ph0)",
@@ -51,25 +41,18 @@ def point_deck(corner, band, level, stop, maxstep, p_code=4, options=SHUNT):
 
 
 def frequency(corner, band, level, folder, settle, window, expected_hz, tolerance=SETTLED):
-    """Output frequency over [settle, settle + window] from the point's own operating point.
+    """Output frequency over [settle, settle + window] from the point's own settled start.
 
     expected_hz only sets the time step (50 a cycle); the figure is measured. The two halves of
     the window must agree within `tolerance`, or the point is taken as unsettled and fails.
     """
     maxstep = 1 / (STEPS_PER_CYCLE * expected_hz)
     stop = settle + window
-    for options in OPERATING_POINT_OPTIONS:
-        try:
-            spice.run(point_deck(corner, band, level, stop, maxstep, options=options), folder, "point")
-        except spice.SimulationError as error:
-            if "op failed" not in str(error).lower():
-                raise
-            continue
-        if STEPPING_FAILED not in (folder / "point.log").read_text().lower():
-            break
-    else:
-        raise measure.MeasurementError(
-            f"band {band} at {level:.4f} V: no operating point with any of {', '.join(map(repr, OPERATING_POINT_OPTIONS))}")
+
+    # settled bias and the ring on its cycle, never ngspice's transient fallback
+    state = tuning.start_state(corner, level, folder, band)
+    spice.run(point_deck(corner, band, level, stop, maxstep, state), folder, "point")
+    tuning.refuse_fallback(folder / "point.log")
     time, (ph0,) = spice.read_wrdata(folder / "point.txt", 1)
     return settled_frequency(time, ph0, corner.vdd / 2, settle, stop, tolerance)
 
