@@ -1,0 +1,682 @@
+# ------------------------------------------------------------------------------
+# fit.py  block measurements for the loop model
+# ------------------------------------------------------------------------------
+import math
+from pathlib import Path
+
+import numpy as np
+
+from orplex import bench, model, spice, tuning
+from orplex.measure import MeasurementError, crossings
+
+N_RANGE = range(8, 13)
+
+# control levels as shares of VDD, dense near vmid where the loops lock and the gain bends
+LEVELS = (0.0, 0.25, 0.375, 0.4375, 0.5, 0.5625, 0.625, 0.75, 1.0)
+PUMP_CODES = range(8)
+PUMP_STEPS = 24
+HOLD_STEPS = 240
+HOLD_SPAN = 0.02
+
+# The Fit record holds positive currents. At the rail a side's current falls to zero and its
+# leakage can reverse it by a nA, so such points are recorded as 1 pA.
+CURRENT_FLOOR = 1e-12
+
+# PFD offsets, fb minus ref, s; fine within 50 ps where the gain bends
+PFD_OFFSETS = (-300e-12, -200e-12, -150e-12, -100e-12, -75e-12, -50e-12, -40e-12, -30e-12, -20e-12,
+               -10e-12, -5e-12, 0.0, 5e-12, 10e-12, 20e-12, 30e-12, 40e-12, 50e-12, 75e-12, 100e-12,
+               150e-12, 200e-12, 300e-12)
+PFD_PERIOD = 2.5e-9
+PFD_START = 2e-9
+PFD_WARMUP = 2
+PFD_MAXSTEP = 10e-12
+EDGE = 100e-12
+STEPS_PER_CYCLE = 50
+
+FILTER_START = 1e3
+FILTER_STOP = 1e9
+
+# the search leaves the lock within VDD/8 of vmid, so the pole is taken over that span
+POLE_LEVELS = (0.375, 0.5, 0.625)
+POLE_BAND = 4
+POLE_FIT = (1e6, 4e6)
+
+DIVIDER_CLOCK = 600e6
+DIVIDER_CYCLES = 40
+
+BIAS_BAND = 4
+BIAS_EN = 2e-9
+BIAS_WINDOW = 700e-9
+BIAS_TAIL = 0.1
+BIAS_TOLERANCE = 0.01
+BIAS_FASTEST = 1e9
+
+
+class FitError(MeasurementError):
+    pass
+
+
+# ==============================================================================
+# Hand-run corner
+# ==============================================================================
+BLOCKS = ("orplex_pfd", "orplex_cp", "orplex_lf", "orplex_v2i", "orplex_ring", "orplex_div", "orplex_buf")
+
+
+class HandCorner(bench.Corner):
+    """A corner from the project's corner table and spice/ files, for runs outside signoff."""
+
+    def __init__(self, name, folder, temp=None, spice_folder=None):
+        if name not in spice.CORNERS:
+            raise FitError(f"unknown corner {name!r}")
+        self.folder = Path(folder)
+        self.folder.mkdir(parents=True, exist_ok=True)
+        spice_folder = Path(spice_folder) if spice_folder else bench.ROOT / "spice"
+        settings = dict(spice.CORNERS[name])
+        if temp is not None:
+            settings["temp"] = temp
+        self.name = name
+        self.vdd = float(settings["vdd"])
+        self.temp = float(settings["temp"])
+        self.seed = ""
+        self.header = self.folder / "header.spice"
+        self.header.write_text(spice.corner_header(name, temp=self.temp, vdd=self.vdd))
+        self.netlist = self.folder / "cells.spice"
+        self.netlist.write_text("".join(f".include {spice_folder / block}.spice\n" for block in BLOCKS))
+        self.core = spice_folder / "orplex_core.spice"
+
+    def includes(self):
+        return "\n".join([f".include {self.header}", f".include {self.netlist}", f".include {self.core}"])
+
+
+def hand_corner(name, folder, temp=None, spice_folder=None):
+    return HandCorner(name, folder, temp, spice_folder)
+
+
+def _preamble(corner, title, cells=False):
+    lines = [f"* orplex {title}", corner.includes()]
+    if cells:
+        lines.append(f".include {spice.stdcell_netlist()}")
+    lines += [".option method=trap", f"vdd vdd 0 {corner.vdd}"]
+    return lines
+
+
+def _number(output, name):
+    """A value printed by ngspice as 'name = value'; a missing one fails."""
+    for line in output.splitlines():
+        words = line.split()
+        if len(words) >= 3 and words[0].lower() == name.lower() and words[1] == "=":
+            return float(words[2])
+    raise FitError(f"{name} was not printed")
+
+
+# ==============================================================================
+# Oscillator tuning
+# ==============================================================================
+def search_picks(frequency_at_vmid, n_range=N_RANGE):
+    """Band that the search rule picks for each N, from a band's frequency at vmid."""
+    return {n: tuning.search_band(lambda band: tuning.search_count(frequency_at_vmid(band), n))
+            for n in n_range}
+
+
+def tuning_curves(corner, folder, bands=None, neighbours=0):
+    """ph0 frequency of each band at the tuning levels, on the loaded oscillator.
+
+    With bands None, the search's picks for N = 8 to 12 and as many neighbours on each side.
+    """
+    levels = [share * corner.vdd for share in LEVELS]
+    measured = {}
+
+    def point(band, level):
+        if (band, level) not in measured:
+            name = f"b{band}_{level:.4f}".replace(".", "p")
+            measured[band, level] = tuning.run_sweep(corner, [(band, level)], folder / name, "sweep")[0]
+        return measured[band, level]
+
+    picks = {}
+    if bands is None:
+        picks = search_picks(lambda band: point(band, corner.vdd / 2))
+        bands = sorted({band + step for band in picks.values() for step in range(-neighbours, neighbours + 1)
+                        if 0 <= band + step < tuning.BANDS})
+    curves = {band: [point(band, level) for level in levels] for band in bands}
+    visited = {band: value for (band, level), value in measured.items() if band not in curves}
+    return levels, curves, visited, picks
+
+
+def fit_picks(record, n_range=N_RANGE):
+    """The search's band for each N, from a Fit's own points at VDD/2."""
+    middle = record.vdd / 2
+    index = next((i for i, level in enumerate(record.levels) if abs(level - middle) < 1e-9), None)
+    if index is None:
+        raise FitError("the fit holds no tuning level at VDD/2")
+
+    def at_vmid(band):
+        if band in record.tuning:
+            return record.tuning[band][index]
+        if band in record.vmid_tuning:
+            return record.vmid_tuning[band]
+        raise FitError(f"band {band} is visited by the search but was not measured")
+
+    return search_picks(at_vmid, n_range)
+
+
+# ==============================================================================
+# Pump currents and hold path
+# ==============================================================================
+def pump_deck(corner):
+    vdd = corner.vdd
+    sweep = f"dc vforce 0 {vdd} {vdd / PUMP_STEPS:.6g}"
+    hold_sweep = f"dc vforce 0 {vdd} {vdd / HOLD_STEPS:.6g}"
+    lines = _preamble(corner, "pump currents and hold path") + [
+        bench.logic_source("en", "en", 1, vdd),
+        bench.logic_source("hold", "hold", 0, vdd),
+        "vup up 0 0",
+        f"vupb upb 0 {vdd}",
+        "vdn dn 0 0",
+        f"vdnb dnb 0 {vdd}",
+        bench.code_sources("icp", 0, 3, vdd),
+        f"vforce vctrl 0 {vdd / 2}",
+        "xv2i en vctrl vbp vbn ibias vmid vdd 0 orplex_v2i",
+        "xcp up upb dn dnb icp2 icp1 icp0 hold ibias vmid vctrl vdd 0 orplex_cp",
+        "xw_vctrl vctrl 0 cparasitic c=10f",
+        "xw_ibias ibias 0 cparasitic c=10f",
+        "xw_vmid vmid 0 cparasitic c=10f",
+        ".control",
+    ]
+
+    # each code steered up, then down, with vctrl forced
+    for direction, (up, down) in (("up", (1, 0)), ("down", (0, 1))):
+        lines += [f"alter vup dc={vdd * up}", f"alter vupb dc={vdd * (1 - up)}",
+                  f"alter vdn dc={vdd * down}", f"alter vdnb dc={vdd * (1 - down)}"]
+        for code in PUMP_CODES:
+            lines += [f"alter vicp{bit} dc={vdd * ((code >> bit) & 1)}" for bit in range(3)]
+            lines += [sweep, f"wrdata {direction}{code}.txt i(vforce)"]
+
+    # hold path with both currents parked
+    lines += ["alter vup dc=0", f"alter vupb dc={vdd}", "alter vdn dc=0", f"alter vdnb dc={vdd}",
+              f"alter vhold dc={vdd}", hold_sweep, "wrdata hold.txt i(vforce)",
+              ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def pump_currents(corner, folder):
+    spice.run(pump_deck(corner), folder, "pump")
+    levels = None
+    up, down = {}, {}
+    for code in PUMP_CODES:
+        for direction, table, sign in (("up", up, 1.0), ("down", down, -1.0)):
+            sweep, (current,) = spice.read_wrdata(folder / f"{direction}{code}.txt", 1)
+            if sweep.size != PUMP_STEPS + 1:
+                raise FitError(f"{direction} code {code}: {sweep.size} points in the sweep")
+            levels = sweep if levels is None else levels
+            table[code] = [max(float(value), CURRENT_FLOOR) for value in sign * current]
+    check_pump_codes(up, down)
+    sweep, (current,) = spice.read_wrdata(folder / "hold.txt", 1)
+    vmid, resistance = hold_path(sweep, current)
+    return [float(level) for level in levels], up, down, vmid, resistance
+
+
+def check_pump_codes(up, down):
+    """The mid-range current must rise with the code in both directions."""
+    for name, table in (("up", up), ("down", down)):
+        middle = [table[code][len(table[code]) // 2] for code in sorted(table)]
+        if not all(value > CURRENT_FLOOR for value in middle) or np.any(np.diff(middle) <= 0):
+            raise FitError(f"{name} current does not rise with the code at vmid: {middle}")
+
+
+def hold_path(vctrl, current, span=HOLD_SPAN):
+    """Open-circuit voltage and small-signal resistance of the hold path.
+
+    current flows into vctrl, so it falls through zero where vctrl reaches the hold target.
+    """
+    vctrl = np.asarray(vctrl, float)
+    current = np.asarray(current, float)
+    if vctrl.size < 3 or vctrl.shape != current.shape or np.any(np.diff(vctrl) <= 0):
+        raise FitError("hold sweep needs three or more increasing points")
+    falling = np.nonzero((current[:-1] > 0) & (current[1:] <= 0))[0]
+    if falling.size != 1:
+        raise FitError(f"hold current crosses zero falling {falling.size} times")
+    i = falling[0]
+    target = vctrl[i] + current[i] * (vctrl[i + 1] - vctrl[i]) / (current[i] - current[i + 1])
+    near = np.abs(vctrl - target) <= span
+    if near.sum() < 2:
+        raise FitError("too few hold points near the target")
+    slope = np.polyfit(vctrl[near], current[near], 1)[0]
+    if not slope < 0:
+        raise FitError("hold current does not fall with vctrl")
+    return float(target), float(-1.0 / slope)
+
+
+# ==============================================================================
+# Loop filter
+# ==============================================================================
+def filter_deck(corner):
+    lines = _preamble(corner, "loop filter impedance") + [
+        "vtest vctrl 0 dc 0 ac 1",
+        "xlf vctrl 0 orplex_lf",
+        ".control",
+        f"ac dec 10 {FILTER_START:g} {FILTER_STOP:g}",
+        "let yr = -real(i(vtest))",
+        "let yi = -imag(i(vtest))",
+        "wrdata filter.txt yr yi",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def filter_values(frequency, admittance):
+    """R, C1 and C2 of R + C1 in parallel with C2, from the measured admittance.
+
+    Y (1 + s R C1) = s (C1 + C2) + s^2 R C1 C2 is linear in a = R C1, b = C1 + C2, c = R C1 C2,
+    so a least-squares solve, each point weighted by 1/|Y|, gives them without a start value.
+    """
+    frequency = np.asarray(frequency, float)
+    admittance = np.asarray(admittance, complex)
+    if frequency.size < 4 or frequency.shape != admittance.shape or np.any(np.diff(frequency) <= 0):
+        raise FitError("filter fit needs four or more increasing frequencies")
+    if not (np.all(np.isfinite(admittance)) and np.all(np.abs(admittance) > 0)):
+        raise FitError("filter admittance holds a zero or non-finite value")
+    s = 2j * np.pi * frequency
+    weight = 1.0 / np.abs(admittance)
+    matrix = np.column_stack([-s * admittance, s, s * s]) * weight[:, None]
+    target = admittance * weight
+    rows = np.vstack([matrix.real, matrix.imag])
+    values = np.concatenate([target.real, target.imag])
+    scale = np.abs(rows).max(axis=0)
+    solution = np.linalg.lstsq(rows / scale, values, rcond=None)[0] / scale
+    a, b, c = solution
+    if not (a > 0 and b > 0 and c > 0):
+        raise FitError(f"filter fit gave a non-physical result: {solution}")
+    c2 = c / a
+    c1 = b - c2
+    if not c1 > 0:
+        raise FitError("filter fit gave C1 <= 0")
+    r = a / c1
+    model = s * c2 + s * c1 / (1 + s * r * c1)
+    error = np.max(np.abs(model / admittance - 1))
+    if error > 0.05:
+        raise FitError(f"filter impedance departs {100 * error:.1f}% from R, C1, C2")
+    return float(r), float(c1), float(c2)
+
+
+def loop_filter(corner, folder):
+    spice.run(filter_deck(corner), folder, "filter")
+    frequency, (real, imaginary) = spice.read_wrdata(folder / "filter.txt", 2)
+    return filter_values(frequency, real + 1j * imaginary)
+
+
+# ==============================================================================
+# Phase-frequency detector
+# ==============================================================================
+def pfd_schedule(offsets=PFD_OFFSETS, period=PFD_PERIOD, start=PFD_START, warmup=PFD_WARMUP):
+    """Reference edge time and fb offset of each cycle, warm-up cycles first at zero offset."""
+    return [(start + k * period, offset)
+            for k, offset in enumerate([0.0] * warmup + list(offsets))]
+
+
+def _pwl(name, node, edges, vdd, period):
+    points = [(0.0, 0.0)]
+    for edge in edges:
+        points += [(edge, 0.0), (edge + EDGE, vdd), (edge + period / 2, vdd), (edge + period / 2 + EDGE, 0.0)]
+    text = " ".join(f"{time:.5e} {level:g}" for time, level in points)
+    return f"{name} {node} 0 PWL({text})"
+
+
+def pfd_deck(corner, schedule, period=PFD_PERIOD):
+    vdd = corner.vdd
+    stop = schedule[-1][0] + period
+    lines = _preamble(corner, "PFD transfer", cells=True) + [
+        f"vdd_clock vdd_clock 0 {vdd}",
+        bench.logic_source("en", "en", 1, vdd),
+        bench.logic_source("hold", "hold", 0, vdd),
+        bench.code_sources("icp", 4, 3, vdd),
+
+        # both inputs through kit buffers on their own supply
+        _pwl("vref_source", "ref_source", [edge for edge, _ in schedule], vdd, period),
+        _pwl("vfb_source", "fb_source", [edge + offset for edge, offset in schedule], vdd, period),
+        "xref_buffer ref ref_source vdd_clock 0 sg13g2_buf_2",
+        "xfb_buffer fb fb_source vdd_clock 0 sg13g2_buf_2",
+        "xw_ref ref 0 cparasitic c=10f",
+        "xw_fb fb 0 cparasitic c=10f",
+
+        # PFD into the pump, vctrl forced at mid-window
+        "xpfd ref fb up upb dn dnb vdd 0 orplex_pfd",
+        "xcp up upb dn dnb icp2 icp1 icp0 hold ibias vmid vctrl vdd 0 orplex_cp",
+        "xv2i en vctrl vbp vbn ibias vmid vdd 0 orplex_v2i",
+        f"vforce vctrl 0 {vdd / 2}",
+        "xw_up up 0 cparasitic c=5f",
+        "xw_upb upb 0 cparasitic c=5f",
+        "xw_dn dn 0 cparasitic c=5f",
+        "xw_dnb dnb 0 cparasitic c=5f",
+        "xw_ibias ibias 0 cparasitic c=10f",
+        "xw_vmid vmid 0 cparasitic c=10f",
+        f".ic v(xpfd.upn)={vdd} v(xpfd.dnn)={vdd}",
+        f".tran {PFD_MAXSTEP:.3g} {stop:.6g} 0 {PFD_MAXSTEP:.3g}",
+        ".control",
+        "save v(ref) v(fb) v(up) v(dn)",
+        "run",
+        "wrdata pfd.txt v(ref) v(fb) v(up) v(dn)",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def _pulses(time, values, level, start, stop):
+    """High intervals of a logic waveform inside [start, stop); a pulse cut by the window fails."""
+    rises = crossings(time, values, level, "rise")
+    falls = crossings(time, values, level, "fall")
+    rises = rises[(rises >= start) & (rises < stop)]
+    falls = falls[(falls >= start) & (falls < stop)]
+    if np.interp(start, time, values) >= level or np.interp(stop, time, values) >= level:
+        raise FitError(f"pulse crosses the cycle window at {start * 1e9:.3f} or {stop * 1e9:.3f} ns")
+    if rises.size != falls.size or np.any(falls <= rises):
+        raise FitError(f"unpaired pulse edges between {start * 1e9:.3f} and {stop * 1e9:.3f} ns")
+    return list(zip(rises, falls))
+
+
+def _overlap(first, second):
+    return sum(max(0.0, min(a1, b1) - max(a0, b0)) for a0, a1 in first for b0, b1 in second)
+
+
+def pfd_transfer(time, ref, fb, up, down, level, schedule, period=PFD_PERIOD, warmup=PFD_WARMUP):
+    """Offset at the PFD inputs, net up-minus-down on-time and both-on time of each measured cycle."""
+    offsets, nets, overlaps = [], [], []
+    rising = [crossings(time, values, level, "rise") for values in (ref, fb)]
+    for edge, _ in schedule[warmup:]:
+        start, stop = edge - period / 4, edge + 3 * period / 4
+        ref_edges = rising[0][(rising[0] >= start) & (rising[0] < edge + period / 4)]
+        fb_edges = rising[1][(rising[1] >= start) & (rising[1] < edge + period / 4)]
+        if len(ref_edges) != 1 or len(fb_edges) != 1:
+            raise FitError(f"cycle at {edge * 1e9:.3f} ns: {len(ref_edges)} ref and {len(fb_edges)} fb edges")
+        up_pulses = _pulses(time, up, level, start, stop)
+        down_pulses = _pulses(time, down, level, start, stop)
+        offsets.append(fb_edges[0] - ref_edges[0])
+        nets.append(sum(b - a for a, b in up_pulses) - sum(b - a for a, b in down_pulses))
+        overlaps.append(_overlap(up_pulses, down_pulses))
+    order = np.argsort(offsets)
+    offsets = np.asarray(offsets)[order]
+    if np.any(np.diff(offsets) <= 0):
+        raise FitError("two PFD cycles measured the same offset")
+    return offsets, np.asarray(nets)[order], np.asarray(overlaps)[order]
+
+
+def pfd_gain(offsets, nets, span=20e-12):
+    """Slope of the net on-time against offset through the points within span of zero."""
+    offsets = np.asarray(offsets, float)
+    near = np.abs(offsets) <= span
+    if near.sum() < 3:
+        raise FitError("too few PFD points near zero offset")
+    return float(np.polyfit(offsets[near], np.asarray(nets, float)[near], 1)[0])
+
+
+def phase_detector(corner, folder):
+    schedule = pfd_schedule()
+    spice.run(pfd_deck(corner, schedule), folder, "pfd")
+    time, (ref, fb, up, down) = spice.read_wrdata(folder / "pfd.txt", 4)
+    offsets, nets, overlaps = pfd_transfer(time, ref, fb, up, down, corner.vdd / 2, schedule)
+    if not np.all(np.diff(nets) > 0):
+        raise FitError("PFD net on-time is not monotonic in the offset")
+    reset = float(overlaps[np.argmin(np.abs(offsets))])
+    if not reset > 0:
+        raise FitError("no both-on reset pulse at zero offset")
+    return [float(x) for x in offsets], [float(x) for x in nets], reset
+
+
+# ==============================================================================
+# V2I pole
+# ==============================================================================
+def pole_deck(corner):
+    vdd = corner.vdd
+    lines = _preamble(corner, "V2I response into the ring") + [
+        bench.logic_source("en", "en", 1, vdd),
+        bench.code_sources("band", POLE_BAND, 3, vdd),
+        f"vctrl_source vctrl 0 dc {vdd / 2} ac 1",
+        "xv2i en vctrl vbp vbn ibias vmid vdd 0 orplex_v2i",
+        "xring vbp vbn band2 band1 band0 n0 n1 n2 n3 vdd 0 orplex_ring",
+        "xibias ibias ibias 0 0 sg13_lv_nmos w=4u l=2u",
+        "xw_vbp vbp 0 cparasitic c=10f",
+        "xw_vbn vbn 0 cparasitic c=10f",
+        ".control",
+    ]
+    for index, share in enumerate(POLE_LEVELS):
+        lines += [f"alter vctrl_source dc={share * vdd:.6g}",
+                  "ac dec 20 100k 1g",
+                  f"wrdata pole{index}.txt real(v(vbn)) imag(v(vbn)) real(v(vbp)) imag(v(vbp))"]
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def equivalent_pole(frequency, response, band=POLE_FIT):
+    """First-order pole with the response's phase lag over band, normalized to its low-frequency sign."""
+    frequency = np.asarray(frequency, float)
+    response = np.asarray(response, complex)
+    if frequency.size < 2 or frequency.shape != response.shape or np.any(np.diff(frequency) <= 0):
+        raise FitError("pole fit needs increasing frequencies")
+    if not (np.all(np.isfinite(response)) and abs(response[0]) > 0):
+        raise FitError("response holds a zero or non-finite value")
+    if frequency[0] > band[0] / 5:
+        raise FitError("response starts too high to give its low-frequency value")
+    normalized = response / response[0].real
+    inside = (frequency >= band[0]) & (frequency <= band[1])
+    if inside.sum() < 2:
+        raise FitError("too few points in the pole fit band")
+    lag = -np.angle(normalized[inside])
+    if np.any(lag <= 0) or np.any(lag >= np.pi / 2):
+        raise FitError("response lag lies outside 0 to 90 degrees in the fit band")
+    tau = np.tan(lag) / (2 * np.pi * frequency[inside])
+    return float(1.0 / (2 * np.pi * np.mean(tau)))
+
+
+def v2i_pole(corner, folder):
+    """Lowest pole over the window, from the starving gates' mean normalized response."""
+    spice.run(pole_deck(corner), folder, "pole")
+    poles = []
+    for index in range(len(POLE_LEVELS)):
+        frequency, (nr, ni, pr, pi) = spice.read_wrdata(folder / f"pole{index}.txt", 4)
+        vbn = nr + 1j * ni
+        vbp = pr + 1j * pi
+        mean = 0.5 * (vbn / vbn[0].real + vbp / vbp[0].real)
+        poles.append(equivalent_pole(frequency, mean))
+    return min(poles), poles
+
+
+# ==============================================================================
+# Divider delay
+# ==============================================================================
+def divider_deck(corner):
+    vdd = corner.vdd
+    period = 1 / DIVIDER_CLOCK
+    stop = DIVIDER_CYCLES * period
+    maxstep = period / STEPS_PER_CYCLE
+    lines = _preamble(corner, "divider delay", cells=True) + [
+        f"vdd_clock vdd_clock 0 {vdd}",
+        bench.code_sources("p", bench.N_TARGET - 8, 3, vdd),
+        f"vclock clock_source 0 PULSE(0 {vdd} 1n {EDGE:.3g} {EDGE:.3g} {period / 2 - EDGE:.6g} {period:.6g})",
+        "xclock_buffer clock clock_source vdd_clock 0 sg13g2_buf_2",
+        "xbuf0 clock ph0 vdd 0 orplex_buf",
+        "xload_ph0 ph0 0 cap_cmim w=18.26u l=18.26u",
+        "xwire_ph0 ph0 0 cparasitic c=10f",
+        "xw_ph0 ph0 0 cparasitic c=5f",
+        "xdiv ph0 p2 p1 p0 fb vdd 0 orplex_div",
+        "xw_fb fb 0 cparasitic c=10f",
+        "xfb_load fb_b fb vdd 0 sg13g2_inv_1",
+        f".tran {maxstep:.3g} {stop:.6g} 0 {maxstep:.3g}",
+        ".control",
+        "save v(ph0) v(fb)",
+        "run",
+        "wrdata divider.txt v(ph0) v(fb)",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def clock_to_output(clock_edges, output_edges, period):
+    """Delay from the last clock edge before each output edge, the last output edge's value."""
+    clock_edges = np.asarray(clock_edges, float)
+    output_edges = np.asarray(output_edges, float)
+    if output_edges.size < 2:
+        raise FitError(f"{output_edges.size} output edges; two are needed")
+    delays = []
+    for edge in output_edges[1:]:
+        before = clock_edges[clock_edges < edge]
+        if before.size == 0:
+            raise FitError("no clock edge before an output edge")
+        delays.append(edge - before[-1])
+    if abs(delays[-1] - delays[0]) > 0.1 * period:
+        raise FitError("divider delay differs between output cycles")
+    return float(delays[-1])
+
+
+def divider_delay(corner, folder):
+    spice.run(divider_deck(corner), folder, "divider")
+    time, (ph0, fb) = spice.read_wrdata(folder / "divider.txt", 2)
+    level = corner.vdd / 2
+    return clock_to_output(crossings(time, ph0, level, "rise"),
+                           crossings(time, fb, level, "rise"), 1 / DIVIDER_CLOCK)
+
+
+# ==============================================================================
+# Bias start-up
+# ==============================================================================
+def bias_deck(corner, vmid, stop=BIAS_WINDOW):
+    vdd = corner.vdd
+    maxstep = 1 / (BIAS_FASTEST * STEPS_PER_CYCLE)
+    lines = _preamble(corner, "bias start-up") + [
+        f"ven en 0 PWL(0 0 {BIAS_EN:.3g} 0 {BIAS_EN + EDGE:.3g} {vdd})",
+        bench.code_sources("band", BIAS_BAND, 3, vdd),
+        f"vctrl_source vctrl 0 {vmid:.6g}",
+        "xv2i en vctrl vbp vbn ibias vmid vdd 0 orplex_v2i",
+        "xring vbp vbn band2 band1 band0 n0 n1 n2 n3 vdd 0 orplex_ring",
+        "xibias ibias ibias 0 0 sg13_lv_nmos w=4u l=2u",
+        "xw_vbp vbp 0 cparasitic c=10f",
+        "xw_vbn vbn 0 cparasitic c=10f",
+        "xw_n0 n0 0 cparasitic c=3f",
+        "xw_n1 n1 0 cparasitic c=3f",
+        "xw_n2 n2 0 cparasitic c=3f",
+        "xw_n3 n3 0 cparasitic c=3f",
+        tuning.ring_preset("xring", vdd).replace("xring.", ""),
+        f".tran {maxstep:.3g} {stop:.6g} 0 {maxstep:.3g}",
+        ".control",
+        "save v(n0)",
+        "run",
+        "wrdata bias.txt v(n0)",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def settling_time(edges, start, tolerance=BIAS_TOLERANCE, tail=BIAS_TAIL):
+    """Time after start from which every cycle stays within tolerance of the settled frequency.
+
+    The settled frequency is the mean of the window's last share (tail), which must agree with the
+    share before it to a fifth of the tolerance, or the window was too short.
+    """
+    edges = np.asarray(edges, float)
+    edges = edges[edges > start]
+    if edges.size < 30:
+        raise FitError(f"{edges.size} oscillator edges after enable; 30 are needed")
+    frequency = 1.0 / np.diff(edges)
+    times = edges[1:]
+    count = max(3, int(tail * frequency.size))
+    final = float(np.mean(frequency[-count:]))
+    earlier = float(np.mean(frequency[-2 * count:-count]))
+    if abs(earlier / final - 1) > tolerance / 5:
+        raise FitError(f"oscillator still settling at the end of the window ({earlier / final - 1:+.2%})")
+    outside = np.nonzero(np.abs(frequency / final - 1) > tolerance)[0]
+    if outside.size == 0:
+        return float(times[0] - start)
+    if outside[-1] >= frequency.size - count:
+        raise FitError("oscillator leaves the tolerance near the end of the window")
+    return float(times[outside[-1]] - start)
+
+
+def bias_start(corner, vmid, folder):
+    spice.run(bias_deck(corner, vmid), folder, "bias")
+    time, (n0,) = spice.read_wrdata(folder / "bias.txt", 1)
+    return settling_time(crossings(time, n0, corner.vdd / 2, "rise"), BIAS_EN + EDGE / 2)
+
+
+# ==============================================================================
+# Whole fit
+# ==============================================================================
+def block_values(corner, folder, bands=None, log=print, neighbours=0):
+    """Every block measurement at the corner, keyed as the model's Fit record."""
+    folder = Path(folder)
+    levels, curves, visited, picks = tuning_curves(corner, folder / "tuning", bands, neighbours)
+    for n, band in picks.items():
+        log(f"fit: search picks band {band} for N = {n}")
+    for band, curve in curves.items():
+        log(f"fit: band {band}: " + ", ".join(f"{value / 1e6:.1f}" for value in curve) + " MHz at "
+            + ", ".join(f"{level:.3f}" for level in levels) + " V")
+
+    pump_levels, up, down, vmid, hold_resistance = pump_currents(corner, folder / "pump")
+    middle = len(pump_levels) // 2
+    log("fit: pump at {:.3f} V, up/down uA by code: {}".format(pump_levels[middle], ", ".join(
+        f"{up[code][middle] * 1e6:.2f}/{down[code][middle] * 1e6:.2f}" for code in PUMP_CODES)))
+    log(f"fit: hold path {hold_resistance:.0f} Ohm to {vmid:.4f} V")
+
+    r, c1, c2 = loop_filter(corner, folder / "filter")
+    log(f"fit: filter R {r / 1e3:.3f} kOhm, C1 {c1 * 1e12:.2f} pF, C2 {c2 * 1e12:.3f} pF (AC fit)")
+
+    pfd_offset, pfd_net, pfd_reset = phase_detector(corner, folder / "pfd")
+    log(f"fit: PFD gain {pfd_gain(pfd_offset, pfd_net):.3f} within 20 ps, reset pulse {pfd_reset * 1e12:.1f} ps")
+
+    pole, poles = v2i_pole(corner, folder / "pole")
+    log("fit: V2I pole " + ", ".join(f"{value / 1e6:.2f}" for value in poles) + " MHz at "
+        + ", ".join(f"{share:g}" for share in POLE_LEVELS) + " VDD, lowest kept")
+
+    delay = divider_delay(corner, folder / "divider")
+    log(f"fit: divider delay {delay * 1e12:.1f} ps (ph0 rise to fb rise)")
+
+    start = bias_start(corner, vmid, folder / "bias")
+    log(f"fit: bias start {start * 1e9:.1f} ns (en to the ring within {100 * BIAS_TOLERANCE:g}%)")
+
+    return dict(
+        corner=corner.name, vdd=corner.vdd, temp=corner.temp,
+        levels=levels, tuning=curves, vmid_tuning=visited,
+        pump_levels=pump_levels, pump_up=up, pump_down=down,
+        r=r, c1=c1, c2=c2,
+        pfd_offset=pfd_offset, pfd_net=pfd_net, pfd_reset=pfd_reset,
+        v2i_pole=pole, divider_delay=delay,
+        hold_resistance=hold_resistance, vmid=vmid, bias_start=start,
+        reference=bench.REFERENCE_HZ,
+    )
+
+
+def measure(corner, folder, bands=None, log=print, neighbours=0):
+    """The model's Fit at this corner, from block runs in their own folders under folder."""
+    return model.Fit(**block_values(corner, folder, bands, log, neighbours))
+
+
+# ==============================================================================
+# Hand run
+# ==============================================================================
+def main(arguments=None):
+    import argparse
+    import os
+
+    parser = argparse.ArgumentParser(description="Measure the model's block fit at one corner.")
+    parser.add_argument("corner", choices=sorted(spice.CORNERS))
+    parser.add_argument("--temp", type=float, help="temperature in C (default: the corner's own)")
+    parser.add_argument("--folder", default=None, help="run folder (default: build/fit/CORNER_TEMP)")
+    parser.add_argument("--bands", type=int, nargs="+", help="bands to measure (default: the search's)")
+    parser.add_argument("--save", help="write the Fit record as JSON here")
+    options = parser.parse_args(arguments)
+
+    temp = options.temp if options.temp is not None else spice.CORNERS[options.corner]["temp"]
+    folder = Path(options.folder or bench.ROOT / "build" / "fit" / f"{options.corner}_{temp:g}")
+    corner = HandCorner(options.corner, folder, temp)
+    before = os.times()
+    record = measure(corner, folder, options.bands)
+    after = os.times()
+    cpu = (after.children_user - before.children_user) + (after.children_system - before.children_system)
+    print(f"fit: {corner.label()}, {cpu:.0f} s of ngspice CPU")
+    if options.save:
+        record.save(options.save)
+
+
+if __name__ == "__main__":
+    main()

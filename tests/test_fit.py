@@ -1,0 +1,274 @@
+# ------------------------------------------------------------------------------
+# test_fit.py  block-fit arithmetic on signals with known answers
+# ------------------------------------------------------------------------------
+import math
+
+import numpy as np
+import pytest
+
+from orplex import fit, model
+from orplex.measure import MeasurementError
+
+
+# ==============================================================================
+# Loop filter
+# ==============================================================================
+R, C1, C2 = 12e3, 31e-12, 2e-12
+
+
+def admittance(frequency, r=R, c1=C1, c2=C2):
+    s = 2j * np.pi * frequency
+    return s * c2 + s * c1 / (1 + s * r * c1)
+
+
+FREQUENCY = np.logspace(3, 9, 61)
+
+
+def test_filter_values_are_recovered():
+    r, c1, c2 = fit.filter_values(FREQUENCY, admittance(FREQUENCY))
+    assert r == pytest.approx(R, rel=1e-6)
+    assert c1 == pytest.approx(C1, rel=1e-6)
+    assert c2 == pytest.approx(C2, rel=1e-6)
+
+
+def test_half_resistor_is_seen():
+    r, c1, c2 = fit.filter_values(FREQUENCY, admittance(FREQUENCY, r=R / 2))
+    assert r == pytest.approx(R / 2, rel=1e-6)
+    assert c1 == pytest.approx(C1, rel=1e-6)
+
+
+def test_swapped_capacitors_are_told_apart():
+    r, c1, c2 = fit.filter_values(FREQUENCY, admittance(FREQUENCY, c1=C2, c2=C1))
+    assert c1 == pytest.approx(C2, rel=1e-6)
+    assert c2 == pytest.approx(C1, rel=1e-6)
+
+
+def test_filter_admittance_sign_is_checked():
+    with pytest.raises(MeasurementError):
+        fit.filter_values(FREQUENCY, -admittance(FREQUENCY))
+
+
+def test_filter_bad_input_fails():
+    with pytest.raises(MeasurementError):
+        fit.filter_values(FREQUENCY[:3], admittance(FREQUENCY[:3]))
+    values = admittance(FREQUENCY)
+    values[10] = np.nan
+    with pytest.raises(MeasurementError):
+        fit.filter_values(FREQUENCY, values)
+    with pytest.raises(MeasurementError):
+        fit.filter_values(FREQUENCY, 1 / (2j * np.pi * FREQUENCY * 1e-12) + 0 * FREQUENCY)
+
+
+# ==============================================================================
+# Hold path
+# ==============================================================================
+def test_hold_path_target_and_resistance():
+    vctrl = np.linspace(0, 1.2, 241)
+    current = (0.6012 - vctrl) / 450.0
+    target, resistance = fit.hold_path(vctrl, current)
+    assert target == pytest.approx(0.6012, abs=1e-6)
+    assert resistance == pytest.approx(450.0, rel=1e-6)
+
+
+def test_hold_path_with_the_wrong_sign_fails():
+    vctrl = np.linspace(0, 1.2, 241)
+    with pytest.raises(MeasurementError):
+        fit.hold_path(vctrl, (vctrl - 0.6) / 450.0)
+
+
+def test_hold_path_garbled_input_fails():
+    with pytest.raises(MeasurementError):
+        fit.hold_path([0.0, 0.5], [1e-3, -1e-3])
+    with pytest.raises(MeasurementError):
+        fit.hold_path([0.0, 0.6, 0.3], [1e-3, 0.0, -1e-3])
+
+
+def test_pump_codes_must_rise():
+    up = {code: [0.0, (code + 1) * 5e-6, 0.0] for code in range(8)}
+    fit.check_pump_codes(up, up)
+    swapped = dict(up)
+    swapped[3], swapped[4] = up[4], up[3]
+    with pytest.raises(MeasurementError):
+        fit.check_pump_codes(up, swapped)
+    with pytest.raises(MeasurementError):
+        fit.check_pump_codes({code: [-value for value in up[code]] for code in up}, up)
+
+
+# ==============================================================================
+# PFD transfer
+# ==============================================================================
+def pulse_train(schedule, gain, reset, vdd=1.2, period=fit.PFD_PERIOD, step=1e-12):
+    """ref, fb, up and down waveforms of a PFD whose net on-time is gain x offset."""
+    stop = schedule[-1][0] + period
+    time = np.arange(0.0, stop, step)
+    ref, fb, up, down = (np.zeros_like(time) for _ in range(4))
+    for edge, offset in schedule:
+        ref[(time >= edge) & (time < edge + period / 2)] = vdd
+        fb[(time >= edge + offset) & (time < edge + offset + period / 2)] = vdd
+        first = edge + min(0.0, offset)
+        late = first + gain * abs(offset)
+        end = late + reset
+        leading, trailing = (first, end), (late, end)
+        up_on, down_on = (leading, trailing) if offset >= 0 else (trailing, leading)
+        up[(time >= up_on[0]) & (time < up_on[1])] = vdd
+        down[(time >= down_on[0]) & (time < down_on[1])] = vdd
+    return time, ref, fb, up, down
+
+
+def transfer(gain, reset=120e-12, offsets=(-100e-12, -20e-12, -10e-12, 0.0, 10e-12, 20e-12, 100e-12)):
+    schedule = fit.pfd_schedule(offsets)
+    waves = pulse_train(schedule, gain, reset)
+    return fit.pfd_transfer(*waves, 0.6, schedule)
+
+
+def test_pfd_transfer_of_a_known_train():
+    offsets, nets, overlaps = transfer(1.65)
+    assert offsets == pytest.approx([-100e-12, -20e-12, -10e-12, 0.0, 10e-12, 20e-12, 100e-12], abs=2e-12)
+    assert nets == pytest.approx(1.65 * offsets, abs=3e-12)
+    assert fit.pfd_gain(offsets, nets) == pytest.approx(1.65, rel=0.05)
+
+
+def test_pfd_gain_of_one_and_sign():
+    offsets, nets, _ = transfer(1.0)
+    assert fit.pfd_gain(offsets, nets) == pytest.approx(1.0, rel=0.05)
+    assert nets[-1] > 0 > nets[0]
+
+
+def test_pfd_reset_pulse_is_the_overlap():
+    offsets, _, overlaps = transfer(1.0, reset=150e-12)
+    assert overlaps[np.argmin(np.abs(offsets))] == pytest.approx(150e-12, abs=3e-12)
+
+
+def test_pfd_missing_pulse_edge_fails():
+    schedule = fit.pfd_schedule((0.0, 10e-12))
+    time, ref, fb, up, down = pulse_train(schedule, 1.0, 120e-12)
+    up[time > schedule[-1][0]] = 1.2
+    with pytest.raises(MeasurementError):
+        fit.pfd_transfer(time, ref, fb, up, down, 0.6, schedule)
+
+
+def test_pfd_missing_fb_edge_fails():
+    schedule = fit.pfd_schedule((0.0, 10e-12))
+    time, ref, fb, up, down = pulse_train(schedule, 1.0, 120e-12)
+    fb[time > schedule[-1][0] - fit.PFD_PERIOD / 4] = 0.0
+    with pytest.raises(MeasurementError):
+        fit.pfd_transfer(time, ref, fb, up, down, 0.6, schedule)
+
+
+# ==============================================================================
+# V2I pole
+# ==============================================================================
+def first_order(frequency, pole, gain=1.0):
+    return gain / (1 + 1j * frequency / pole)
+
+
+POLE_FREQUENCY = np.logspace(5, 9, 81)
+
+
+@pytest.mark.parametrize("pole", [8e6, 25e6])
+def test_known_pole(pole):
+    assert fit.equivalent_pole(POLE_FREQUENCY, first_order(POLE_FREQUENCY, pole)) == pytest.approx(pole, rel=1e-3)
+
+
+def test_inverting_response_gives_the_same_pole():
+    value = fit.equivalent_pole(POLE_FREQUENCY, first_order(POLE_FREQUENCY, 8e6, gain=-0.3))
+    assert value == pytest.approx(8e6, rel=1e-3)
+
+
+def test_pole_is_not_read_at_twice_its_value():
+    value = fit.equivalent_pole(POLE_FREQUENCY, first_order(POLE_FREQUENCY, 8e6) ** 2)
+    assert value < 5e6
+
+
+def test_pole_bad_input_fails():
+    with pytest.raises(MeasurementError):
+        fit.equivalent_pole(POLE_FREQUENCY[40:], first_order(POLE_FREQUENCY[40:], 8e6))
+    with pytest.raises(MeasurementError):
+        fit.equivalent_pole(POLE_FREQUENCY, np.conj(first_order(POLE_FREQUENCY, 8e6)))
+
+
+# ==============================================================================
+# Divider delay and bias start
+# ==============================================================================
+def test_divider_delay():
+    period = 1 / 600e6
+    clock = np.arange(1e-9, 80e-9, period)
+    output = clock[5::12] + 0.9e-9
+    assert fit.clock_to_output(clock, output, period) == pytest.approx(0.9e-9, abs=1e-15)
+
+
+def test_divider_delay_needs_output_edges():
+    with pytest.raises(MeasurementError):
+        fit.clock_to_output(np.arange(0, 1e-8, 1e-9), [5.5e-9], 1e-9)
+
+
+def oscillator_edges(start, tau, final=600e6, stop=1.5e-6):
+    edges, time = [], start
+    while time < stop:
+        frequency = final * (1 - 0.3 * math.exp(-(time - start) / tau))
+        time += 1 / frequency
+        edges.append(time)
+    return np.asarray(edges)
+
+
+def test_settling_time_of_an_exponential():
+    # 30% short, settling with tau: within 1% at tau ln 30
+    value = fit.settling_time(oscillator_edges(2e-9, 100e-9), 2e-9)
+    assert value == pytest.approx(100e-9 * math.log(30), abs=3e-9)
+
+
+def test_settling_time_orders():
+    slow = fit.settling_time(oscillator_edges(2e-9, 150e-9), 2e-9)
+    fast = fit.settling_time(oscillator_edges(2e-9, 75e-9), 2e-9)
+    assert slow == pytest.approx(2 * fast, rel=0.05)
+
+
+def test_window_too_short_fails():
+    edges = oscillator_edges(2e-9, 100e-9, stop=300e-9)
+    with pytest.raises(MeasurementError):
+        fit.settling_time(edges, 2e-9)
+    with pytest.raises(MeasurementError):
+        fit.settling_time(edges[:10], 2e-9)
+
+
+# ==============================================================================
+# Search picks and hand corner
+# ==============================================================================
+def test_search_picks_follow_n():
+    at_vmid = [300e6, 345e6, 397e6, 456e6, 525e6, 603e6, 694e6, 798e6]
+    picks = fit.search_picks(lambda band: at_vmid[band])
+    assert picks[8] < picks[12]
+    assert picks[12] in (5, 6)
+
+
+def test_unknown_corner_fails(tmp_path):
+    with pytest.raises(MeasurementError):
+        fit.HandCorner("nokit", tmp_path)
+
+
+def small_fit(tuning, vmid_tuning):
+    levels = [share * 1.2 for share in fit.LEVELS]
+    return model.Fit(
+        corner="tt", vdd=1.2, temp=27, levels=levels,
+        tuning={band: [value * (0.6 + share) for share in fit.LEVELS] for band, value in tuning.items()},
+        vmid_tuning=vmid_tuning,
+        pump_levels=[0.0, 1.2], pump_up={4: [25e-6, 25e-6]}, pump_down={4: [25e-6, 25e-6]},
+        r=12e3, c1=31e-12, c2=2e-12, pfd_offset=[-1e-10, 0.0, 1e-10], pfd_net=[-1e-10, 0.0, 1e-10],
+        pfd_reset=1e-10, v2i_pole=25e6, divider_delay=1e-9, hold_resistance=300.0, vmid=0.6,
+        bias_start=4e-7)
+
+
+def test_fit_picks_use_curves_and_vmid_points():
+    # a band's value at VDD/2 is 1.1 times its entry here
+    at_vmid = {0: 300e6, 1: 345e6, 2: 397e6, 3: 456e6, 4: 525e6, 5: 603e6, 6: 694e6, 7: 798e6}
+    entries = {band: value / 1.1 for band, value in at_vmid.items()}
+    expected = fit.search_picks(lambda band: at_vmid[band])
+    curves = {band: entries[band] for band in set(expected.values())}
+    record = small_fit(curves, {band: at_vmid[band] for band in at_vmid if band not in curves})
+    assert fit.fit_picks(record) == expected
+
+
+def test_fit_picks_need_the_visited_bands():
+    record = small_fit({5: 550e6}, {})
+    with pytest.raises(MeasurementError):
+        fit.fit_picks(record)
