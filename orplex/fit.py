@@ -48,6 +48,7 @@ BIAS_BAND = 4
 BIAS_EN = 2e-9
 BIAS_WINDOW = 700e-9
 BIAS_TAIL = 0.1
+BIAS_LONGEST = 2.8e-6
 BIAS_TOLERANCE = 0.01
 BIAS_FASTEST = 1e9
 
@@ -593,10 +594,16 @@ def settling_time(edges, start, tolerance=BIAS_TOLERANCE, tail=BIAS_TAIL):
     return float(times[outside[-1]] - start)
 
 
-def bias_start(corner, vmid, folder):
-    spice.run(bias_deck(corner, vmid), folder, "bias")
+def bias_start(corner, vmid, folder, window=BIAS_WINDOW):
+    """Bias start-up time; a run too short to see the settled frequency is repeated twice as long."""
+    spice.run(bias_deck(corner, vmid, window), folder, "bias")
     time, (n0,) = spice.read_wrdata(folder / "bias.txt", 1)
-    return settling_time(crossings(time, n0, corner.vdd / 2, "rise"), BIAS_EN + EDGE / 2)
+    try:
+        return settling_time(crossings(time, n0, corner.vdd / 2, "rise"), BIAS_EN + EDGE / 2)
+    except FitError:
+        if window >= BIAS_LONGEST:
+            raise
+    return bias_start(corner, vmid, folder, 2 * window)
 
 
 # ==============================================================================

@@ -1,0 +1,85 @@
+# ------------------------------------------------------------------------------
+# model.py  loop model bench: bandwidth, margin, window, cold lock
+# ------------------------------------------------------------------------------
+import importlib.util
+import os
+import sys
+import time as clock
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from orplex import bench, fit, model, pump_table  # noqa: E402
+
+
+def cold_lock_runner():
+    """orplex.cosim's cold_lock, or None where the co-simulation is not in the tree."""
+    if importlib.util.find_spec("orplex.cosim") is None:
+        return None
+    from orplex import cosim
+    return cosim
+
+
+def main():
+    corner = bench.Corner()
+    started = clock.time()
+    before = os.times()
+
+    record = fit.measure(corner, corner.folder / "fit")
+    fit_path = corner.folder / "fit.json"
+    record.save(fit_path)
+    codes = pump_table.read_table()
+    picks = fit.fit_picks(record)
+
+    # every (band, N) that the search picks, with the table's code
+    vdd = record.vdd
+    crossovers, margins, windows, missing = [], [], [], []
+    for n, band in sorted(picks.items()):
+        code = codes[band, n - 8]
+        vctrl = model.lock_vctrl(record, band, n)
+        if vctrl is None:
+            missing.append(f"band {band} does not reach {n * record.reference / 1e6:.0f} MHz "
+                           f"inside 0..{vdd:.2f} V at N = {n}")
+            print(f"model: N = {n}, band {band}, code {code}: no lock vctrl inside 0..VDD")
+            continue
+        crossover, margin = model.open_loop(record, band, n, code)
+        window = min(vctrl - vdd / 4, 3 * vdd / 4 - vctrl)
+        crossovers.append(crossover)
+        margins.append(margin)
+        windows.append(window)
+        print(f"model: N = {n}, band {band}, code {code}: lock vctrl {vctrl:.4f} V, crossover "
+              f"{crossover / 1e6:.3f} MHz, phase margin {margin:.1f} deg, {window * 1e3:.1f} mV inside the window")
+    if missing:
+        raise bench.BenchError("; ".join(missing))
+
+    print("model: the four figures below come from the loop model fitted at this corner "
+          "(PFD gain, V2I pole, sampling delay and divider delay included)")
+    print(f"bw_min_mhz = {min(crossovers) / 1e6:.3f}")
+    print(f"bw_max_mhz = {max(crossovers) / 1e6:.3f}")
+    print(f"pm_min_deg = {min(margins):.2f}")
+    print(f"window_margin_mv = {min(windows) * 1e3:.1f}")
+
+    # cold start with the RTL in the loop
+    cosim = cold_lock_runner()
+    if cosim is None:
+        print("model: lock_us not printed, because the cold-start co-simulation (orplex.cosim) "
+              "is not in this tree")
+    else:
+        times = {}
+        for n in sorted(picks):
+            try:
+                times[n] = cosim.cold_lock(fit_path, n, corner.folder / f"cold_lock_{n}")
+            except cosim.CosimError as error:
+                raise bench.BenchError(f"cold start at N = {n}: {error}") from error
+            print(f"model: cold start at N = {n} locked {times[n] * 1e6:.2f} us after en "
+                  "(RTL under cocotb closed around the model)")
+        print(f"lock_us = {max(times.values()) * 1e6:.3f}")
+
+    after = os.times()
+    cpu = (after.children_user - before.children_user) + (after.children_system - before.children_system)
+    print(f"corner: {corner.label()}; block fits from the schematic with estimated wire loads; "
+          f"{cpu:.0f} s of simulator CPU, {clock.time() - started:.0f} s wall")
+
+
+if __name__ == "__main__":
+    bench.run("model", main)
