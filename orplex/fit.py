@@ -7,9 +7,13 @@ from pathlib import Path
 import numpy as np
 
 from orplex import bench, model, spice, tuning
-from orplex.measure import MeasurementError, crossings
+from orplex.measure import MeasurementError, crossings, swing
 
 N_RANGE = range(8, 13)
+
+# A ring that stalls below the window is recorded at this frequency, because the Fit record holds
+# positive frequencies. Only points under VDD/4 may stall; anywhere else a stall fails the fit.
+STALLED_HZ = 1.0
 
 # control levels as shares of VDD, dense near vmid where the loops lock and the gain bends
 LEVELS = (0.0, 0.25, 0.375, 0.4375, 0.5, 0.5625, 0.625, 0.75, 1.0)
@@ -119,7 +123,14 @@ def search_picks(frequency_at_vmid, n_range=N_RANGE):
             for n in n_range}
 
 
-def tuning_curves(corner, folder, bands=None, neighbours=0):
+def stalled(path, vdd):
+    """True when ph0 stays on one side of VDD/2 over the measurement window."""
+    time, (ph0, _fb) = spice.read_wrdata(path, 2)
+    low, high = swing(time, ph0, tuning.SETTLE, tuning.WINDOW)
+    return high < vdd / 2 or low > vdd / 2
+
+
+def tuning_curves(corner, folder, bands=None, neighbours=0, log=print):
     """ph0 frequency of each band at the tuning levels, on the loaded oscillator.
 
     With bands None, the search's picks for N = 8 to 12 and as many neighbours on each side.
@@ -130,7 +141,14 @@ def tuning_curves(corner, folder, bands=None, neighbours=0):
     def point(band, level):
         if (band, level) not in measured:
             name = f"b{band}_{level:.4f}".replace(".", "p")
-            measured[band, level] = tuning.run_sweep(corner, [(band, level)], folder / name, "sweep")[0]
+            try:
+                value = tuning.run_sweep(corner, [(band, level)], folder / name, "sweep")[0]
+            except MeasurementError:
+                if not (level < corner.vdd / 4 and stalled(folder / name / "sweep.txt", corner.vdd)):
+                    raise
+                log(f"fit: band {band} does not oscillate at {level:.3f} V; recorded as {STALLED_HZ:g} Hz")
+                value = STALLED_HZ
+            measured[band, level] = value
         return measured[band, level]
 
     picks = {}
@@ -612,7 +630,7 @@ def bias_start(corner, vmid, folder, window=BIAS_WINDOW):
 def block_values(corner, folder, bands=None, log=print, neighbours=0):
     """Every block measurement at the corner, keyed as the model's Fit record."""
     folder = Path(folder)
-    levels, curves, visited, picks = tuning_curves(corner, folder / "tuning", bands, neighbours)
+    levels, curves, visited, picks = tuning_curves(corner, folder / "tuning", bands, neighbours, log)
     for n, band in picks.items():
         log(f"fit: search picks band {band} for N = {n}")
     for band, curve in curves.items():
@@ -670,6 +688,7 @@ def main(arguments=None):
     parser.add_argument("--temp", type=float, help="temperature in C (default: the corner's own)")
     parser.add_argument("--folder", default=None, help="run folder (default: build/fit/CORNER_TEMP)")
     parser.add_argument("--bands", type=int, nargs="+", help="bands to measure (default: the search's)")
+    parser.add_argument("--neighbours", type=int, default=0, help="also measure this many bands each side")
     parser.add_argument("--save", help="write the Fit record as JSON here")
     options = parser.parse_args(arguments)
 
@@ -677,7 +696,7 @@ def main(arguments=None):
     folder = Path(options.folder or bench.ROOT / "build" / "fit" / f"{options.corner}_{temp:g}")
     corner = HandCorner(options.corner, folder, temp)
     before = os.times()
-    record = measure(corner, folder, options.bands)
+    record = measure(corner, folder, options.bands, neighbours=options.neighbours)
     after = os.times()
     cpu = (after.children_user - before.children_user) + (after.children_system - before.children_system)
     print(f"fit: {corner.label()}, {cpu:.0f} s of ngspice CPU")

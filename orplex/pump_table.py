@@ -177,11 +177,22 @@ def measure_run(name, temp, folder):
     return (name, temp), record, lines
 
 
-def measure_all(folder):
-    """Fits at every run, two ngspice at once; every run is tried before a failure is raised."""
+def measure_all(folder, saved=None):
+    """Fits at every run, two ngspice at once; every run is tried before a failure is raised.
+
+    With saved, a folder of an earlier run's fits, only the runs missing there are measured.
+    """
     records, failures = {}, []
+    runs = corner_runs()
+    if saved:
+        for name, temp in runs:
+            path = Path(saved) / f"fit_{name}_{temp:g}.json"
+            if path.is_file():
+                records[name, temp] = model.Fit.load(path)
+                print(f"fit: {name} at {temp:g} C read from {path}")
+        runs = [run for run in runs if run not in records]
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        jobs = {(name, temp): pool.submit(measure_run, name, temp, folder) for name, temp in corner_runs()}
+        jobs = {(name, temp): pool.submit(measure_run, name, temp, folder) for name, temp in runs}
         for (name, temp), job in jobs.items():
             try:
                 key, record, lines = job.result()
@@ -197,23 +208,17 @@ def measure_all(folder):
     return records
 
 
-def load_all(folder):
-    """Fits saved by an earlier run of this generator."""
-    return {(name, float(temp)): model.Fit.load(Path(folder) / f"fit_{name}_{temp:g}.json")
-            for name, temp in corner_runs()}
-
-
 def main(arguments=None):
     import argparse
 
     parser = argparse.ArgumentParser(description="Measure the fits at every corner and write the table.")
-    parser.add_argument("--fits", type=Path, help="build the table from the fits saved in this folder")
+    parser.add_argument("--fits", type=Path, help="reuse the fits saved in this folder, measuring the rest")
     options = parser.parse_args(arguments)
 
     folder = bench.ROOT / "build" / "pump_table"
     folder.mkdir(parents=True, exist_ok=True)
     started = clock.time()
-    records = load_all(options.fits) if options.fits else measure_all(folder)
+    records = measure_all(folder, options.fits)
 
     # parameter sets of the logic bench, at the corners' own temperatures
     for name in CASE_CORNERS:

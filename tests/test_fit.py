@@ -272,3 +272,17 @@ def test_fit_picks_need_the_visited_bands():
     record = small_fit({5: 550e6}, {})
     with pytest.raises(MeasurementError):
         fit.fit_picks(record)
+
+
+def write_wave(path, time, ph0):
+    path.write_text("".join(f"{t:.6e} {v:.6e} {t:.6e} 0.0\n" for t, v in zip(time, ph0)))
+
+
+def test_stall_is_told_from_oscillation(tmp_path):
+    time = np.linspace(0, 40e-9, 4001)
+    write_wave(tmp_path / "stuck.txt", time, np.full_like(time, 1.14))
+    write_wave(tmp_path / "running.txt", time, 0.57 + 0.57 * np.sin(2 * np.pi * 500e6 * time))
+    assert fit.stalled(tmp_path / "stuck.txt", 1.14)
+    assert not fit.stalled(tmp_path / "running.txt", 1.14)
+    with pytest.raises(Exception):
+        fit.stalled(tmp_path / "none.txt", 1.14)
