@@ -168,3 +168,46 @@ The 20 ns settling above is a pole near 8 MHz between vctrl and the ring current
 7.5 Operating point that never finished
 ---------------------------------------
 In the sign-off run the vco bench at fs and -40 C was stopped by its 30-minute limit at its first point. Gmin and source stepping had failed, and ngspice's last resort, 10 us of transient in 100 ns steps to find the operating point, was still running. Every run now sets that transient to 10 ns in 1 ns steps, with which the same point converged and finished in 33 s.
+
+9. Loop model
+=============
+
+The loop model takes every parameter from block runs at the corner that it judges, made by ``orplex/fit.py`` with ngspice on the schematic with estimated wire loads. The model bench fits the blocks at its own corner and then evaluates every (band, N) that the band search picks there, with the pump code from the committed table. The pump-current table and the logic bench's parameter sets come from the same fits, made by ``python3 -m orplex.pump_table`` at all five corners and both temperature ends.
+
+9.1 Fit method
+--------------
+
+Each block is run in its own folder with its next stage as load. The measurements are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - Run
+     - Reduction
+   * - f(band, vctrl)
+     - V2I, ring, four buffers into 0.5 pF and the divider, at 0, 1/4, 3/8, 7/16, 1/2, 9/16, 5/8, 3/4 and 1 of VDD
+     - ph0 frequency; bands are those the search picks for N = 8 to 12 from the frequencies at VDD/2
+   * - Pump currents
+     - V2I and pump, up or down steered to vctrl, vctrl forced, DC sweep 0 to VDD in 24 steps, each code
+     - current into vctrl
+   * - Hold path
+     - the same deck with hold asserted, DC sweep in VDD/240 steps
+     - zero crossing gives vmid, slope within 20 mV gives the resistance
+   * - R, C1, C2
+     - orplex_lf alone, AC 1 kHz to 1 GHz
+     - least squares on the admittance, Y (1 + s R C1) = s (C1 + C2) + s^2 R C1 C2, which is linear in R C1, C1 + C2 and R C1 C2; the fit must match within 5% at every point
+   * - PFD transfer
+     - ref and fb through kit buffers, PFD into the pump, 23 offsets from -300 to +300 ps (every 10 ps within 50 ps) in one 2.5 ns-a-cycle run
+     - offset between the rising edges at the PFD inputs against the up minus down on-time; the both-on time at zero offset is the reset pulse
+   * - V2I pole
+     - V2I into the ring, AC at 3/8, 1/2 and 5/8 of VDD
+     - the lowest pole over the three levels, because the search leaves the lock within VDD/8 of vmid
+   * - Divider delay
+     - kit buffer, ph0 buffer into 0.5 pF and the divider at N = 12, 600 MHz
+     - ph0 rise to the fb rise that it clocks
+   * - Bias start
+     - V2I and ring, band 4, vctrl at vmid, en rising at 2 ns, 700 ns (doubled while the end is not settled)
+     - last cycle outside 1% of the settled frequency
+
+The model's crossover and phase margin carry the measured PFD gain (the slope of the transfer within 50 ps of zero), the mean of the up and down currents at the lock vctrl, the fitted filter, the V2I pole and a delay of half a reference period plus the divider delay.

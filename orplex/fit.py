@@ -73,9 +73,9 @@ class HandCorner(bench.Corner):
     def __init__(self, name, folder, temp=None, spice_folder=None):
         if name not in spice.CORNERS:
             raise FitError(f"unknown corner {name!r}")
-        self.folder = Path(folder)
+        self.folder = Path(folder).resolve()
         self.folder.mkdir(parents=True, exist_ok=True)
-        spice_folder = Path(spice_folder) if spice_folder else bench.ROOT / "spice"
+        spice_folder = Path(spice_folder).resolve() if spice_folder else bench.ROOT / "spice"
         settings = dict(spice.CORNERS[name])
         if temp is not None:
             settings["temp"] = temp
