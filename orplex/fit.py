@@ -7,13 +7,9 @@ from pathlib import Path
 import numpy as np
 
 from orplex import bench, model, spice, tuning
-from orplex.measure import MeasurementError, crossings, swing
+from orplex.measure import MeasurementError, crossings
 
 N_RANGE = range(8, 13)
-
-# A ring that stalls below the window is recorded at this frequency, because the Fit record holds
-# positive frequencies. Only points under VDD/4 may stall; anywhere else a stall fails the fit.
-STALLED_HZ = 1.0
 
 # control levels as shares of VDD, dense near vmid where the loops lock and the gain bends
 LEVELS = (0.0, 0.25, 0.375, 0.4375, 0.5, 0.5625, 0.625, 0.75, 1.0)
@@ -86,7 +82,8 @@ class HandCorner(bench.Corner):
         self.header = self.folder / "header.spice"
         self.header.write_text(spice.corner_header(name, temp=self.temp, vdd=self.vdd))
         self.netlist = self.folder / "cells.spice"
-        self.netlist.write_text("".join(f".include {spice_folder / block}.spice\n" for block in BLOCKS))
+        # the cells' text itself, as signoff writes it, because some decks read subcircuits from it
+        self.netlist.write_text("".join((spice_folder / f"{block}.spice").read_text() + "\n" for block in BLOCKS))
         self.core = spice_folder / "orplex_core.spice"
 
     def includes(self):
@@ -123,41 +120,25 @@ def search_picks(frequency_at_vmid, n_range=N_RANGE):
             for n in n_range}
 
 
-def stalled(path, vdd):
-    """True when ph0 stays on one side of VDD/2 over the measurement window."""
-    time, (ph0, _fb) = spice.read_wrdata(path, 2)
-    low, high = swing(time, ph0, tuning.SETTLE, tuning.WINDOW)
-    return high < vdd / 2 or low > vdd / 2
-
-
 def tuning_curves(corner, folder, bands=None, neighbours=0, log=print):
     """ph0 frequency of each band at the tuning levels, on the loaded oscillator.
 
-    With bands None, the search's picks for N = 8 to 12 and as many neighbours on each side.
+    Every band is measured at VDD/2 in one run, for the search. With bands None, the curves are
+    those of the search's picks for N = 8 to 12 and as many neighbours on each side.
     """
     levels = [share * corner.vdd for share in LEVELS]
-    measured = {}
-
-    def point(band, level):
-        if (band, level) not in measured:
-            name = f"b{band}_{level:.4f}".replace(".", "p")
-            try:
-                value = tuning.run_sweep(corner, [(band, level)], folder / name, "sweep")[0]
-            except MeasurementError:
-                if not (level < corner.vdd / 4 and stalled(folder / name / "sweep.txt", corner.vdd)):
-                    raise
-                log(f"fit: band {band} does not oscillate at {level:.3f} V; recorded as {STALLED_HZ:g} Hz")
-                value = STALLED_HZ
-            measured[band, level] = value
-        return measured[band, level]
-
+    middle = corner.vdd / 2
+    at_vmid = tuning.run_bands(corner, middle, folder / "vmid", range(tuning.BANDS))
     picks = {}
     if bands is None:
-        picks = search_picks(lambda band: point(band, corner.vdd / 2))
+        picks = search_picks(at_vmid.__getitem__)
         bands = sorted({band + step for band in picks.values() for step in range(-neighbours, neighbours + 1)
                         if 0 <= band + step < tuning.BANDS})
-    curves = {band: [point(band, level) for level in levels] for band in bands}
-    visited = {band: value for (band, level), value in measured.items() if band not in curves}
+    others = [level for level in levels if level != middle]
+    table = tuning.run_levels(corner, others, folder, bands, "level")
+    table.update({(band, middle): at_vmid[band] for band in bands})
+    curves = {band: [table[band, level] for level in levels] for band in bands}
+    visited = {band: value for band, value in at_vmid.items() if band not in curves}
     return levels, curves, visited, picks
 
 

@@ -221,6 +221,7 @@ def main(arguments=None):
     records = measure_all(folder, options.fits)
 
     # parameter sets of the logic bench, at the corners' own temperatures
+    CASES.mkdir(parents=True, exist_ok=True)
     for name in CASE_CORNERS:
         records[name, float(spice.CORNERS[name]["temp"])].save(CASES / f"fit_{name}.json")
 

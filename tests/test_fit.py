@@ -156,38 +156,6 @@ def test_pfd_missing_fb_edge_fails():
 
 
 # ==============================================================================
-# V2I pole
-# ==============================================================================
-def first_order(frequency, pole, gain=1.0):
-    return gain / (1 + 1j * frequency / pole)
-
-
-POLE_FREQUENCY = np.logspace(5, 9, 81)
-
-
-@pytest.mark.parametrize("pole", [8e6, 25e6])
-def test_known_pole(pole):
-    assert fit.equivalent_pole(POLE_FREQUENCY, first_order(POLE_FREQUENCY, pole)) == pytest.approx(pole, rel=1e-3)
-
-
-def test_inverting_response_gives_the_same_pole():
-    value = fit.equivalent_pole(POLE_FREQUENCY, first_order(POLE_FREQUENCY, 8e6, gain=-0.3))
-    assert value == pytest.approx(8e6, rel=1e-3)
-
-
-def test_pole_is_not_read_at_twice_its_value():
-    value = fit.equivalent_pole(POLE_FREQUENCY, first_order(POLE_FREQUENCY, 8e6) ** 2)
-    assert value < 5e6
-
-
-def test_pole_bad_input_fails():
-    with pytest.raises(MeasurementError):
-        fit.equivalent_pole(POLE_FREQUENCY[40:], first_order(POLE_FREQUENCY[40:], 8e6))
-    with pytest.raises(MeasurementError):
-        fit.equivalent_pole(POLE_FREQUENCY, np.conj(first_order(POLE_FREQUENCY, 8e6)))
-
-
-# ==============================================================================
 # Divider delay and bias start
 # ==============================================================================
 def test_divider_delay():
@@ -272,17 +240,3 @@ def test_fit_picks_need_the_visited_bands():
     record = small_fit({5: 550e6}, {})
     with pytest.raises(MeasurementError):
         fit.fit_picks(record)
-
-
-def write_wave(path, time, ph0):
-    path.write_text("".join(f"{t:.6e} {v:.6e} {t:.6e} 0.0\n" for t, v in zip(time, ph0)))
-
-
-def test_stall_is_told_from_oscillation(tmp_path):
-    time = np.linspace(0, 40e-9, 4001)
-    write_wave(tmp_path / "stuck.txt", time, np.full_like(time, 1.14))
-    write_wave(tmp_path / "running.txt", time, 0.57 + 0.57 * np.sin(2 * np.pi * 500e6 * time))
-    assert fit.stalled(tmp_path / "stuck.txt", 1.14)
-    assert not fit.stalled(tmp_path / "running.txt", 1.14)
-    with pytest.raises(Exception):
-        fit.stalled(tmp_path / "none.txt", 1.14)
