@@ -8,31 +8,35 @@ import numpy as np
 
 from orplex import bench, measure, spice
 
-BANDS = 8
-COUNT_CYCLES = 32
+BANDS         = 8
+COUNT_CYCLES  = 32
 
 # control levels as shares of VDD: both rails, the window's ends and vmid
-LEVELS = (0.0, 0.25, 0.5, 0.75, 1.0)
+LEVELS        = (0.0, 0.25, 0.5, 0.75, 1.0)
 
-# band windows in one run
+# band sweep timing
 STEPS_PER_CYCLE = 50
-MAX_STEP = 1 / (bench.TARGET_HZ * STEPS_PER_CYCLE)
-FIRST_SETTLE = 40e-9
-BAND_SETTLE = 5e-9
+MAX_STEP      = 1 / (bench.TARGET_HZ * STEPS_PER_CYCLE)
+FIRST_SETTLE  = 40e-9
+BAND_SETTLE   = 5e-9
+BAND_EDGE     = 50e-12
 WINDOW_CYCLES = 3.2
-SLOW_RETRY = 4
+SLOW_RETRY    = 2
 
-# Band 0's slowest expected frequency at each level of LEVELS, and the bank's step. Each window
-# holds WINDOW_CYCLES periods at that floor, so a slower ring leaves under three edges and the
-# level is rerun with longer windows.
-FLOOR_HZ = (40e6, 130e6, 190e6, 250e6, 250e6)
-BANK_STEP = 1.15
-BAND_EDGE = 50e-12
-FULL_SWING = 0.1
-RING_SWING = 0.25
+# Each window holds WINDOW_CYCLES periods of an expected floor: band 0's at each of LEVELS, rising
+# by BANK_STEP a band. A band that runs slower (bands 0 to 6 at VDD/4 at ss and -40 C) leaves
+# under three edges and is measured again alone in SLOW_RETRY times longer windows.
+FLOOR_HZ      = (30e6, 100e6, 170e6, 280e6, 280e6)
+BANK_STEP     = 1.12
+
+# swing every period must reach, as a share of VDD from each rail
+FULL_SWING    = 0.1
+RING_SWING    = 0.25
+
+FALLBACK_NOTE = "Transient op started"
 
 # ring state on the cycle, one eighth of a period after n0 rises
-PRESET = {"n0": 1, "n1": 1, "n2": 0, "n3": 0}
+PRESET        = {"n0": 1, "n1": 1, "n2": 0, "n3": 0}
 
 
 # ==============================================================================
@@ -91,7 +95,7 @@ def bias_deck(corner, level, band=0):
         *_control_sources(corner, level),
         bench.code_sources("band", band, 3, vdd),
         "xosc en vctrl band2 band1 band0 p2 p1 p0 ph0 ph90 ph180 ph270 fb ibias vmid vdd 0 orplex_osc_static",
-        "rfb fb 0 1meg",
+        "rfb fb 0 1meg",  # fb has no driver without the divider
 
         # ring held on its cycle
         *(f"vhold_{node} xosc.{node} 0 {vdd * level_share:g}" for node, level_share in PRESET.items()),
@@ -118,6 +122,12 @@ def parse_operating_point(text):
     if not voltages:
         raise measure.MeasurementError("operating point printed no node voltage")
     return voltages
+
+
+def refuse_fallback(log):
+    """Fail a run whose operating point came from ngspice's transient fallback, which drops .ic."""
+    if FALLBACK_NOTE in log.read_text():
+        raise measure.MeasurementError(f"{log}: operating point fell back to a transient run")
 
 
 def subcircuits(text):
@@ -167,6 +177,7 @@ def start_state(corner, level, folder, band=0, instance="xosc"):
     falls back to a transient one that drops every .ic.
     """
     output = spice.run(bias_deck(corner, level, band), folder, "bias", op_fallback=None)
+    refuse_fallback(folder / "bias.log")
     voltages = parse_operating_point(output)
     ring = [f"xosc.{node}" for node in PRESET]
     if not all(node in voltages for node in ring + ["xosc.vbn", "xosc.vbp"]):
@@ -208,7 +219,7 @@ def band_schedule(bands, share, scale=1.0):
     schedule, time = [], 0.0
     for index, band in enumerate(bands):
         window = band_window(band, share) * scale
-        begin = time + scale * (FIRST_SETTLE if index == 0 else BAND_SETTLE)
+        begin = time + (FIRST_SETTLE if index == 0 else BAND_SETTLE)
         schedule.append((band, begin, begin + window))
         time = begin + window
     return schedule
@@ -256,24 +267,37 @@ def band_deck(corner, level, schedule, state):
     return "\n".join(lines) + "\n"
 
 
+def window_edges(time, values, vdd, start, stop):
+    """Rising mid-level crossings inside [start, stop]; three or more are needed."""
+    edges = measure.crossings(time, values, vdd / 2, "rise")
+    edges = edges[(edges >= start) & (edges <= stop)]
+    if edges.size < 3:
+        raise FewEdges(
+            f"{edges.size} rising edges from {start * 1e9:.1f} to {stop * 1e9:.1f} ns; three are needed")
+    return edges
+
+
+def check_swing(time, values, edges, vdd, share=FULL_SWING):
+    """Refuse a waveform that fails to reach share * vdd and (1 - share) * vdd between any two edges."""
+    time, values = np.asarray(time, float), np.asarray(values, float)
+    for first, last in zip(edges[:-1], edges[1:]):
+        inside = (time >= first) & (time <= last)
+        if not inside.any():
+            raise measure.MeasurementError(f"no samples between edges near {first * 1e9:.1f} ns")
+        low, high = values[inside].min(), values[inside].max()
+        if low > share * vdd or high < (1 - share) * vdd:
+            raise measure.MeasurementError(
+                f"partial swing {low:.3f} to {high:.3f} V near {first * 1e9:.1f} ns")
+
+
 def window_frequency(time, values, vdd, start, stop, share=FULL_SWING):
     """Frequency over [start, stop], refused unless every cycle there swings rail to rail.
 
     Each period between rising mid-level crossings must reach both share * vdd and
     (1 - share) * vdd, so a stalled or partial-swing ring gives no figure.
     """
-    time, values = np.asarray(time, float), np.asarray(values, float)
-    edges = measure.crossings(time, values, vdd / 2, "rise")
-    edges = edges[(edges >= start) & (edges <= stop)]
-    if edges.size < 3:
-        raise FewEdges(
-            f"{edges.size} rising edges from {start * 1e9:.1f} to {stop * 1e9:.1f} ns; three are needed")
-    for first, last in zip(edges[:-1], edges[1:]):
-        inside = (time >= first) & (time <= last)
-        low, high = values[inside].min(), values[inside].max()
-        if low > share * vdd or high < (1 - share) * vdd:
-            raise measure.MeasurementError(
-                f"partial swing {low:.3f} to {high:.3f} V near {first * 1e9:.1f} ns")
+    edges = window_edges(time, values, vdd, start, stop)
+    check_swing(time, values, edges, vdd, share)
     return (edges.size - 1) / (edges[-1] - edges[0])
 
 
@@ -284,23 +308,34 @@ def run_bands(corner, level, folder, bands=range(BANDS), name="bands"):
     bias, which follows vctrl alone, stays put.
     """
     bands = list(bands)
+    values, slow = _measure_bands(corner, level, folder, bands, name, 1.0)
+    if slow:
+        more, still = _measure_bands(corner, level, folder / "slow", slow, name, SLOW_RETRY)
+        if still:
+            raise FewEdges(f"bands {still} give under three edges even in {SLOW_RETRY}x windows")
+        values.update(more)
+    return {band: values[band] for band in bands}
+
+
+def _measure_bands(corner, level, folder, bands, name, scale):
+    """({band: Hz}, [bands with too few edges]) from one run."""
     state = start_state(corner, level, folder, bands[0])
-    try:
-        return _measure_bands(corner, level, folder, bands, name, state, 1.0)
-    except FewEdges:
-        # A slow ring near vctrl = 0 V can run under 100 MHz; only then are the windows stretched.
-        return _measure_bands(corner, level, folder, bands, name, state, SLOW_RETRY)
-
-
-def _measure_bands(corner, level, folder, bands, name, state, scale):
     schedule = band_schedule(bands, level / corner.vdd, scale)
     spice.run(band_deck(corner, level, schedule, state), folder, name, op_fallback=None)
+    refuse_fallback(folder / f"{name}.log")
     time, (ph0, node) = spice.read_wrdata(folder / "bands.txt", 2)
-    values = {}
+    values, slow = {}, []
     for band, begin, stop in schedule:
-        values[band] = window_frequency(time, ph0, corner.vdd, begin, stop)
-        window_frequency(time, node, corner.vdd, begin, stop, share=RING_SWING)
-    return values
+        try:
+            values[band] = window_frequency(time, ph0, corner.vdd, begin, stop)
+        except FewEdges:
+            slow.append(band)
+            continue
+
+        # the ring node too, over the same periods
+        edges = window_edges(time, ph0, corner.vdd, begin, stop)
+        check_swing(time, node, edges, corner.vdd, RING_SWING)
+    return values, slow
 
 
 def run_levels(corner, levels, folder, bands=range(BANDS), name="bands"):
@@ -326,6 +361,62 @@ def run_sweep(corner, windows, folder, name="sweep"):
         values = run_bands(corner, level, run_folder, bands, name)
         table.update({(band, level): value for band, value in values.items()})
     return [table[window] for window in windows]
+
+
+# ==============================================================================
+# V2I pole
+# ==============================================================================
+def pole_deck(header, netlist, vdd, level):
+    """Small-signal vctrl to starving current, the V2I loaded by the ring held on its cycle.
+
+    With n0 and n1 held high and n2 and n3 low, stage 2's PMOS source feeds the n3 hold and
+    stage 0's NMOS source drains the n1 hold, so the two hold currents are the two paths.
+    """
+    return "\n".join([
+        "* orplex V2I pole",
+        f".include {header}",
+        f".include {netlist}",
+        f"vdd vdd 0 {vdd}",
+        f"ven en 0 {vdd}",
+        f"vctrl vctrl 0 dc {level:.6g} ac 1",
+        "xv2i en vctrl vbp vbn ibias vmid vdd 0 orplex_v2i",
+        "xibias ibias ibias 0 0 sg13_lv_nmos w=4u l=2u",
+        "xring vbp vbn 0 0 0 n0 n1 n2 n3 vdd 0 orplex_ring",
+        "xw_vbp vbp 0 cparasitic c=10f",
+        "xw_vbn vbn 0 cparasitic c=10f",
+        *(f"vhold_{node} {node} 0 {vdd * share:g}" for node, share in PRESET.items()),
+        ".control",
+        "ac dec 100 1e5 3e9",
+        "wrdata pole.txt mag(i(vhold_n3)) mag(i(vhold_n1))",
+        ".endc",
+        ".end",
+    ]) + "\n"
+
+
+def pole_frequency(frequency, magnitude):
+    """-3 dB frequency of a low-pass response, log-interpolated between points."""
+    frequency, magnitude = np.asarray(frequency, float), np.asarray(magnitude, float)
+    if frequency.size < 3 or frequency.shape != magnitude.shape or np.any(np.diff(frequency) <= 0):
+        raise measure.MeasurementError("response needs three or more increasing frequencies")
+    if not (np.all(np.isfinite(magnitude)) and magnitude[0] > 0):
+        raise measure.MeasurementError("response has no low-frequency gain")
+    level = magnitude[0] / math.sqrt(2)
+    below = np.nonzero(magnitude < level)[0]
+    if below.size == 0:
+        raise measure.MeasurementError("response never falls 3 dB")
+    index = below[0]
+    if index == 0 or np.any(magnitude[:index] > 1.05 * magnitude[0]):
+        raise measure.MeasurementError("response is not flat below its pole")
+    f0, f1 = math.log(frequency[index - 1]), math.log(frequency[index])
+    m0, m1 = magnitude[index - 1], magnitude[index]
+    return math.exp(f0 + (level - m0) * (f1 - f0) / (m1 - m0))
+
+
+def v2i_pole(header, netlist, vdd, level, folder):
+    """(PMOS path, NMOS path) pole in Hz at vctrl = level."""
+    spice.run(pole_deck(header, netlist, vdd, level), folder, "pole", op_fallback=None)
+    frequency, (pmos, nmos) = spice.read_wrdata(folder / "pole.txt", 2)
+    return pole_frequency(frequency, pmos), pole_frequency(frequency, nmos)
 
 
 # ==============================================================================
@@ -379,3 +470,27 @@ def overlap_pct(low_band, high_band):
     if not span > 0:
         raise measure.MeasurementError("band has no span over the window")
     return 100.0 * (low_top - high_bottom) / span
+
+
+# ==============================================================================
+# Hand runs of the V2I pole
+# ==============================================================================
+def main(arguments):
+    if len(arguments) != 3:
+        raise SystemExit("usage: python -m orplex.tuning CORNER TEMP FOLDER")
+    name, temp, folder = arguments[0], float(arguments[1]), spice.ROOT / arguments[2]
+    vdd = spice.CORNERS[name]["vdd"]
+    folder.mkdir(parents=True, exist_ok=True)
+    header = folder / "header.spice"
+    header.write_text(spice.corner_header(name, temp=temp))
+    netlist = folder / "cells.spice"
+    netlist.write_text("".join((spice.ROOT / "spice" / f"orplex_{cell}.spice").read_text() for cell in ("v2i", "ring")))
+    for share in (0.25, 0.5, 0.75):
+        pmos, nmos = v2i_pole(header, netlist, vdd, share * vdd, folder / f"pole{share}")
+        print(f"{name} {temp:g} C, vctrl {share * vdd:.3f} V: PMOS path {pmos / 1e6:.1f} MHz, "
+              f"NMOS path {nmos / 1e6:.1f} MHz (schematic with estimated wire loads)")
+
+
+if __name__ == "__main__":
+    import sys
+    main(sys.argv[1:])

@@ -144,7 +144,7 @@ def test_schedule_puts_windows_in_order():
     for band, begin, stop in schedule:
         assert stop - begin == pytest.approx(tuning.band_window(band, 0.25))
     window = tuning.band_window(0, 0.25)
-    assert tuning.band_schedule([0], 0.25, 4)[0][2] == pytest.approx(4 * (tuning.FIRST_SETTLE + window))
+    assert tuning.band_schedule([0], 0.25, 3)[0][2] == pytest.approx(tuning.FIRST_SETTLE + 3 * window)
 
 
 def test_windows_hold_enough_cycles_of_the_floor():
@@ -228,3 +228,75 @@ def test_sweep_keeps_the_order_of_its_windows(monkeypatch, tmp_path):
     values = tuning.run_sweep(None, windows, tmp_path)
     assert values == [pytest.approx(1e8 * band + 1e9 * level) for band, level in windows]
     assert calls == [(0.9, [3, 1]), (0.3, [0, 3])]
+
+
+def test_slow_bands_are_measured_again_alone(monkeypatch, tmp_path):
+    runs = []
+
+    def fake(corner, level, folder, bands, name, scale):
+        runs.append((list(bands), scale))
+        if scale == 1.0:
+            return {band: 1e8 * (band + 1) for band in bands if band > 1}, [band for band in bands if band <= 1]
+        return {band: 5e7 * (band + 1) for band in bands}, []
+
+    monkeypatch.setattr(tuning, "_measure_bands", fake)
+    values = tuning.run_bands(None, 0.3, tmp_path, [0, 1, 2, 3])
+    assert runs == [([0, 1, 2, 3], 1.0), ([0, 1], tuning.SLOW_RETRY)]
+    assert values == {0: 5e7, 1: 1e8, 2: 3e8, 3: 4e8}
+
+
+def test_a_band_slow_even_in_long_windows_fails(monkeypatch, tmp_path):
+    monkeypatch.setattr(tuning, "_measure_bands", lambda corner, level, folder, bands, name, scale: ({}, list(bands)))
+    with pytest.raises(MeasurementError):
+        tuning.run_bands(None, 0.3, tmp_path, [0, 1])
+
+
+def test_ring_node_swing_is_checked_between_output_edges():
+    time, output = square(500e6, 30e-9)
+    edges = tuning.window_edges(time, output, 1.2, 2e-9, 28e-9)
+    _, node = square(500e6, 30e-9, low=0.2, high=1.0)
+    tuning.check_swing(time, node, edges, 1.2, 0.25)
+    _, weak = square(500e6, 30e-9, low=0.4, high=1.0)
+    with pytest.raises(MeasurementError):
+        tuning.check_swing(time, weak, edges, 1.2, 0.25)
+    with pytest.raises(MeasurementError):
+        tuning.check_swing(time, node, edges, 1.2, 0.1)
+
+
+def test_a_transient_operating_point_is_refused(tmp_path):
+    log = tmp_path / "run.log"
+    log.write_text("Note: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\n")
+    tuning.refuse_fallback(log)
+    log.write_text("Warning: source stepping failed\nNote: Transient op started\n")
+    with pytest.raises(MeasurementError):
+        tuning.refuse_fallback(log)
+
+
+# V2I pole
+
+def low_pass(corner_hz, frequency=np.logspace(5, 9.5, 451), gain=2e-4):
+    return frequency, gain / np.sqrt(1 + (frequency / corner_hz) ** 2)
+
+
+def test_pole_of_a_known_low_pass():
+    assert tuning.pole_frequency(*low_pass(30e6)) == pytest.approx(30e6, rel=0.01)
+    assert tuning.pole_frequency(*low_pass(15e6)) == pytest.approx(15e6, rel=0.01)
+
+
+def test_pole_of_a_response_that_never_falls_fails():
+    frequency, magnitude = low_pass(30e6)
+    with pytest.raises(MeasurementError):
+        tuning.pole_frequency(frequency, np.full(frequency.shape, 2e-4))
+    with pytest.raises(MeasurementError):
+        tuning.pole_frequency(frequency[::-1], magnitude[::-1])
+
+
+def test_pole_of_garbled_input_fails():
+    frequency, magnitude = low_pass(30e6)
+    magnitude[10] = float("nan")
+    with pytest.raises(MeasurementError):
+        tuning.pole_frequency(frequency, magnitude)
+    with pytest.raises(MeasurementError):
+        tuning.pole_frequency([1e6, 2e6], [1.0, 0.1])
+    with pytest.raises(MeasurementError):
+        tuning.pole_frequency(*low_pass(30e6)[:1], np.zeros(451))
