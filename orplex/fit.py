@@ -38,8 +38,6 @@ FILTER_STOP = 1e9
 
 # the search leaves the lock within VDD/8 of vmid, so the pole is taken over that span
 POLE_LEVELS = (0.375, 0.5, 0.625)
-POLE_BAND = 4
-POLE_FIT = (1e6, 4e6)
 
 DIVIDER_CLOCK = 600e6
 DIVIDER_CYCLES = 40
@@ -426,58 +424,12 @@ def phase_detector(corner, folder):
 # ==============================================================================
 # V2I pole
 # ==============================================================================
-def pole_deck(corner):
-    vdd = corner.vdd
-    lines = _preamble(corner, "V2I response into the ring") + [
-        bench.logic_source("en", "en", 1, vdd),
-        bench.code_sources("band", POLE_BAND, 3, vdd),
-        f"vctrl_source vctrl 0 dc {vdd / 2} ac 1",
-        "xv2i en vctrl vbp vbn ibias vmid vdd 0 orplex_v2i",
-        "xring vbp vbn band2 band1 band0 n0 n1 n2 n3 vdd 0 orplex_ring",
-        "xibias ibias ibias 0 0 sg13_lv_nmos w=4u l=2u",
-        "xw_vbp vbp 0 cparasitic c=10f",
-        "xw_vbn vbn 0 cparasitic c=10f",
-        ".control",
-    ]
-    for index, share in enumerate(POLE_LEVELS):
-        lines += [f"alter vctrl_source dc={share * vdd:.6g}",
-                  "ac dec 20 100k 1g",
-                  f"wrdata pole{index}.txt real(v(vbn)) imag(v(vbn)) real(v(vbp)) imag(v(vbp))"]
-    lines += [".endc", ".end"]
-    return "\n".join(lines) + "\n"
-
-
-def equivalent_pole(frequency, response, band=POLE_FIT):
-    """First-order pole with the response's phase lag over band, normalized to its low-frequency sign."""
-    frequency = np.asarray(frequency, float)
-    response = np.asarray(response, complex)
-    if frequency.size < 2 or frequency.shape != response.shape or np.any(np.diff(frequency) <= 0):
-        raise FitError("pole fit needs increasing frequencies")
-    if not (np.all(np.isfinite(response)) and abs(response[0]) > 0):
-        raise FitError("response holds a zero or non-finite value")
-    if frequency[0] > band[0] / 5:
-        raise FitError("response starts too high to give its low-frequency value")
-    normalized = response / response[0].real
-    inside = (frequency >= band[0]) & (frequency <= band[1])
-    if inside.sum() < 2:
-        raise FitError("too few points in the pole fit band")
-    lag = -np.angle(normalized[inside])
-    if np.any(lag <= 0) or np.any(lag >= np.pi / 2):
-        raise FitError("response lag lies outside 0 to 90 degrees in the fit band")
-    tau = np.tan(lag) / (2 * np.pi * frequency[inside])
-    return float(1.0 / (2 * np.pi * np.mean(tau)))
-
-
 def v2i_pole(corner, folder):
-    """Lowest pole over the window, from the starving gates' mean normalized response."""
-    spice.run(pole_deck(corner), folder, "pole")
+    """Lowest pole of the two starving paths over the levels where the loop locks."""
     poles = []
-    for index in range(len(POLE_LEVELS)):
-        frequency, (nr, ni, pr, pi) = spice.read_wrdata(folder / f"pole{index}.txt", 4)
-        vbn = nr + 1j * ni
-        vbp = pr + 1j * pi
-        mean = 0.5 * (vbn / vbn[0].real + vbp / vbp[0].real)
-        poles.append(equivalent_pole(frequency, mean))
+    for index, share in enumerate(POLE_LEVELS):
+        poles += tuning.v2i_pole(corner.header, corner.netlist, corner.vdd, share * corner.vdd,
+                                 folder / f"pole{index}")
     return min(poles), poles
 
 
@@ -631,8 +583,8 @@ def block_values(corner, folder, bands=None, log=print, neighbours=0):
     log(f"fit: PFD gain {pfd_gain(pfd_offset, pfd_net):.3f} within 20 ps, reset pulse {pfd_reset * 1e12:.1f} ps")
 
     pole, poles = v2i_pole(corner, folder / "pole")
-    log("fit: V2I pole " + ", ".join(f"{value / 1e6:.2f}" for value in poles) + " MHz at "
-        + ", ".join(f"{share:g}" for share in POLE_LEVELS) + " VDD, lowest kept")
+    log("fit: V2I pole " + ", ".join(f"{value / 1e6:.2f}" for value in poles) + " MHz (PMOS and NMOS paths at "
+        + ", ".join(f"{share:g}" for share in POLE_LEVELS) + " VDD), lowest kept")
 
     delay = divider_delay(corner, folder / "divider")
     log(f"fit: divider delay {delay * 1e12:.1f} ps (ph0 rise to fb rise)")
