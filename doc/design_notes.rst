@@ -260,7 +260,7 @@ Each block is run in its own folder with its next stage as load. The measurement
      - Run
      - Reduction
    * - f(band, vctrl)
-     - V2I, ring, four buffers into 0.5 pF and the divider, at 0, 1/4, 3/8, 7/16, 1/2, 9/16, 5/8, 3/4 and 1 of VDD
+     - the fast band sweep (V2I, ring, four buffers into 0.5 pF and the divider), every band at VDD/2, then the picked bands at 0, 1/4, 3/8, 7/16, 9/16, 5/8, 3/4 and 1 of VDD
      - ph0 frequency; bands are those the search picks for N = 8 to 12 from the frequencies at VDD/2
    * - Pump currents
      - V2I and pump, up or down steered to vctrl, vctrl forced, DC sweep 0 to VDD in 24 steps, each code
@@ -275,8 +275,8 @@ Each block is run in its own folder with its next stage as load. The measurement
      - ref and fb through kit buffers, PFD into the pump, 23 offsets from -300 to +300 ps (every 10 ps within 50 ps) in one 2.5 ns-a-cycle run
      - offset between the rising edges at the PFD inputs against the up minus down on-time; the both-on time at zero offset is the reset pulse
    * - V2I pole
-     - V2I into the ring, AC at 3/8, 1/2 and 5/8 of VDD
-     - the lowest pole over the three levels, because the search leaves the lock within VDD/8 of vmid
+     - the oscillator bench's pole deck (V2I into the ring held on its cycle), AC at 3/8, 1/2 and 5/8 of VDD
+     - the lowest -3 dB frequency of the PMOS and NMOS starving paths over the three levels, because the search leaves the lock within VDD/8 of vmid
    * - Divider delay
      - kit buffer, ph0 buffer into 0.5 pF and the divider at N = 12, 600 MHz
      - ph0 rise to the fb rise that it clocks
@@ -285,3 +285,50 @@ Each block is run in its own folder with its next stage as load. The measurement
      - last cycle outside 1% of the settled frequency
 
 The model's crossover and phase margin carry the measured PFD gain (the slope of the transfer within 50 ps of zero), the mean of the up and down currents at the lock vctrl, the fitted filter, the V2I pole and a delay of half a reference period plus the divider delay.
+
+9.2 Fits of the first table run
+-------------------------------
+
+The first run of the table generator fitted the blocks with the V2I whose pole lay near 8 MHz, before the V2I change of the oscillator section. Its fits are listed below (model runs on schematic block fits). Crossover, phase margin and window are the model's over the search's picks for N = 8 to 12 with the codes that the run generated. The V2I pole in this run came from the phase lag of the starving gate voltages between 1 and 4 MHz, not from the oscillator bench's pole deck used since.
+
+========  ======  =====  =====  ========  ========  ========  ======  ========  =======  =============  ======  =========================
+Run       R kOhm  C1 pF  C2 pF  PFD gain  Reset ps  Pole MHz  Div ps  Hold Ohm  Bias ns  Crossover MHz  PM deg  Window mV
+========  ======  =====  =====  ========  ========  ========  ======  ========  =======  =============  ======  =========================
+tt -40 C  11.82   30.3   2.02   1.78      96        8.9       1039    265       395      1.48 to 2.09   40.1    247
+tt 125 C  12.17   30.2   2.02   1.81      101       9.6       1031    322       374      0.67 to 1.79   44.3    140
+ss -40 C  12.97   32.6   2.22   1.77      136       7.6       1127    476       457      2.08 to 2.96   22.9    240
+ss 125 C  13.35   32.5   2.22   1.74      143       8.5       1108    457       425      0.60 to 0.94   46.2    157
+ff -40 C  10.65   27.6   1.82   1.85      68        10.3      981     197       346      1.41 to 2.75   35.6    232
+ff 125 C  10.97   27.6   1.82   2.02      72        10.8      976     255       336      0.66 to 1.42   40.9    131
+sf -40 C  11.82   30.3   2.02   1.86      103       8.2       1061    371       419      1.57 to 2.85   28.9    240
+sf 125 C  12.17   30.2   2.02   1.88      107       9.1       1049    388       392      0.74 to 1.00   46.1    231, no lock at N = 8, 11
+fs -40 C  11.82   30.3   2.02   1.74      113       8.9       1068    298       398      1.49 to 2.79   31.1    233
+fs 125 C  12.17   30.2   2.02   1.77      116       9.7       1056    342       363      0.57 to 1.66   42.3    110
+========  ======  =====  =====  ========  ========  ========  ======  ========  =======  =============  ======  =========================
+
+With that V2I no code meets 1.3 to 2.3 MHz and 45 degrees at every corner run of any (band, N), and the generated file lists every entry that misses. Two causes dominate. The V2I pole near 8 MHz and the half-period sampling delay leave at most about 46 degrees at 1.5 MHz. The control gain of a band also changes about fourfold between -40 and 125 C near vmid (band 4 at tt between 7/16 and 1/2 of VDD: 733 MHz/V at -40 C against 185 MHz/V at 125 C), which one code per (band, N) cannot follow. At sf and 125 C the search picks band 3 for N = 8 and band 5 for N = 11, and neither reaches its target even at VDD (398.7 and 548.0 MHz), because the gain above VDD/2 compresses when hot.
+
+9.3 Tuning levels too coarse near vmid
+--------------------------------------
+
+The first fits used the oscillator bench's five levels (0, 1/4, 1/2, 3/4 and 1 of VDD). At tt band 4 then had 603 MHz/V below VDD/2 and 195 MHz/V above, so N = 10 (lock at 0.546 V) and N = 11 (0.690 V) in the same band gave 3.75 and 1.43 MHz of crossover at one code. The curve bends near VDD/2 and the piecewise-linear slope took the whole segment's mean. The fits now add 3/8, 7/16, 9/16 and 5/8 of VDD, so the segments near the lock points are 37.5 mV wide.
+
+9.4 Bias start slower than the window
+-------------------------------------
+
+A first 400 ns start-up run at tt ended still settling (570 MHz, rising 0.5 MHz in every 10 ns). The floor current's 100 kOhm and 1 pF filter settles with a time constant near 100 ns, and the frequency tail is not one exponential: an extrapolation from the first 250 ns gave 688 ns against 456 ns from 400 ns. The run is therefore 700 ns long, doubled while its last tenth differs from the tenth before by more than 0.2%, and the crossing of 1% is measured. It lies at 336 to 457 ns over the ten runs, well inside the 2.2 us of BIAS.
+
+9.5 Pump current at the rails
+-----------------------------
+
+With vctrl at VDD the up current falls to zero and junction leakage reverses it by under 1 nA, and so does the down current at 0 V. The Fit record holds positive currents only, so such points are recorded as 1 pA.
+
+9.6 Start state lost at ss and -40 C
+------------------------------------
+
+The first table run stopped at ss and -40 C, where band 4 at 0 V and at VDD/4 never oscillated. The oscillator point deck of that time lost its ring presets in ngspice's fallback operating point (oscillator notes, start state lost at ss and -40 C). The fits now take their tuning from the fast band sweep, and ss at -40 C was measured with it before the V2I change.
+
+9.7 PFD gain with its real drive
+--------------------------------
+
+Driven through kit buffers and loaded by the pump, the PFD's net on-time rises 1.74 to 2.02 times the input offset within 50 ps of zero over the ten runs, above the 1.65 of the PFD notes. Beyond 100 ps the slope is 0.9 to 1.0. The model carries the measured slope.

@@ -166,18 +166,18 @@ def corner_runs():
     return runs
 
 
-def measure_run(name, temp, folder):
+def measure_run(name, temp, folder, neighbours=NEIGHBOURS):
     """One corner's fit, with the search's bands and their neighbours measured over the whole range."""
     corner = fit.HandCorner(name, folder / f"{name}_{temp:g}", temp)
     lines = []
     started = clock.time()
-    record = fit.measure(corner, corner.folder, log=lines.append, neighbours=NEIGHBOURS)
+    record = fit.measure(corner, corner.folder, log=lines.append, neighbours=neighbours)
     lines.append(f"fit: {corner.label()}: bands {sorted(record.tuning)} measured, "
                  f"{clock.time() - started:.0f} s wall")
     return (name, temp), record, lines
 
 
-def measure_all(folder, saved=None):
+def measure_all(folder, saved=None, neighbours=NEIGHBOURS):
     """Fits at every run, two ngspice at once; every run is tried before a failure is raised.
 
     With saved, a folder of an earlier run's fits, only the runs missing there are measured.
@@ -192,7 +192,7 @@ def measure_all(folder, saved=None):
                 print(f"fit: {name} at {temp:g} C read from {path}")
         runs = [run for run in runs if run not in records]
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        jobs = {(name, temp): pool.submit(measure_run, name, temp, folder) for name, temp in runs}
+        jobs = {(name, temp): pool.submit(measure_run, name, temp, folder, neighbours) for name, temp in runs}
         for (name, temp), job in jobs.items():
             try:
                 key, record, lines = job.result()
@@ -213,12 +213,14 @@ def main(arguments=None):
 
     parser = argparse.ArgumentParser(description="Measure the fits at every corner and write the table.")
     parser.add_argument("--fits", type=Path, help="reuse the fits saved in this folder, measuring the rest")
+    parser.add_argument("--neighbours", type=int, default=NEIGHBOURS,
+                        help=f"bands measured on each side of the search's picks (default {NEIGHBOURS})")
     options = parser.parse_args(arguments)
 
     folder = bench.ROOT / "build" / "pump_table"
     folder.mkdir(parents=True, exist_ok=True)
     started = clock.time()
-    records = measure_all(folder, options.fits)
+    records = measure_all(folder, options.fits, options.neighbours)
 
     # parameter sets of the logic bench, at the corners' own temperatures
     CASES.mkdir(parents=True, exist_ok=True)
