@@ -1,7 +1,6 @@
 # ------------------------------------------------------------------------------
 # fit.py  block measurements for the loop model
 # ------------------------------------------------------------------------------
-import math
 from pathlib import Path
 
 import numpy as np
@@ -88,25 +87,12 @@ class HandCorner(bench.Corner):
         return "\n".join([f".include {self.header}", f".include {self.netlist}", f".include {self.core}"])
 
 
-def hand_corner(name, folder, temp=None, spice_folder=None):
-    return HandCorner(name, folder, temp, spice_folder)
-
-
 def _preamble(corner, title, cells=False):
     lines = [f"* orplex {title}", corner.includes()]
     if cells:
         lines.append(f".include {spice.stdcell_netlist()}")
     lines += [".option method=trap", f"vdd vdd 0 {corner.vdd}"]
     return lines
-
-
-def _number(output, name):
-    """A value printed by ngspice as 'name = value'; a missing one fails."""
-    for line in output.splitlines():
-        words = line.split()
-        if len(words) >= 3 and words[0].lower() == name.lower() and words[1] == "=":
-            return float(words[2])
-    raise FitError(f"{name} was not printed")
 
 
 # ==============================================================================
