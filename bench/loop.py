@@ -1,6 +1,8 @@
 # ------------------------------------------------------------------------------
-# loop.py  closed loop on transistors: lock, phase error, power
+# loop.py  closed loop: settling, transistor and model runs
 # ------------------------------------------------------------------------------
+import argparse
+import resource
 import sys
 import time as clock
 from pathlib import Path
@@ -11,72 +13,296 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from orplex import bench, measure, spice, tuning  # noqa: E402
 
-RUN = 3e-6
-LAST_CYCLES = 20
+# ==============================================================================
+# Settings
+# ==============================================================================
+# The pump-current table is not generated yet, so every run uses the nominal code (25 uA).
+PUMP_CODE = 4
+
 START_OFFSET = 0.020
 REFERENCE_LEAD = 1e-9
-PUMP_CODE = 4
+SETTLING_RUN = 3e-6
+SETTLING_STEP = 200e-12
+FIRST_EDGE = 10e-9
+LAST_CYCLES = 20
+
+PHASE_STEP = 500e-12
+TRANSISTOR_CYCLES = 25
+PRE_RUN = 42e-9
+EARLIEST_EDGE = 5e-9
+SIGN_THRESHOLD = 20e-12
 STEPS_PER_CYCLE = 50
-PRE_RUN = 80e-9
-LF_NODE = "zero"
+
+MAP_STEP = 0.01
+EDGE_TIME = 100e-12
+C1_NODE = "zero"
+
+PERIOD = 1 / bench.REFERENCE_HZ
+MAX_STEP = 1 / (bench.TARGET_HZ * STEPS_PER_CYCLE)
 
 
 # ==============================================================================
-# Oscillator at this corner
+# Progress and CPU time
+# ==============================================================================
+def children_cpu():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+class Step:
+    """Prints a step's start and its end with the CPU time of its ngspice runs."""
+
+    spent = {}
+
+    def __init__(self, name):
+        self.name = name
+
+    def __enter__(self):
+        print(f"[{self.name}] started", flush=True)
+        self.cpu = children_cpu()
+        self.wall = clock.time()
+        return self
+
+    def __exit__(self, kind, value, trace):
+        cpu = children_cpu() - self.cpu
+        Step.spent[self.name] = Step.spent.get(self.name, 0.0) + cpu
+        state = "done" if kind is None else "failed"
+        print(f"[{self.name}] {state}: {cpu:.0f} s CPU in ngspice, {clock.time() - self.wall:.0f} s wall",
+              flush=True)
+        return False
+
+
+# ==============================================================================
+# Step 1: band and tuning curve at this corner
 # ==============================================================================
 def pick_band(corner, folder):
-    """The band that the search rule picks from this corner's measured tuning at vmid."""
+    """The band that the search rule picks from this corner's tuning at vmid."""
     counts = {}
 
     def count(band):
         if band not in counts:
             value = tuning.run_sweep(corner, [(band, corner.vdd / 2)], folder / f"search{band}", "search")[0]
             counts[band] = tuning.search_count(value, bench.N_TARGET)
-            print(f"search: band {band} at vmid {value / 1e6:.1f} MHz, count {counts[band]}")
+            print(f"search: band {band} runs {value / 1e6:.1f} MHz at vmid, count {counts[band]} "
+                  f"of {tuning.COUNT_CYCLES}", flush=True)
         return counts[band]
 
     band = tuning.search_band(count)
-    print(f"search: band {band} picked by the search rule (binary steps from band 4, "
-          "then the nearer of the band and its upper neighbour)")
+    print(f"search: band {band}, picked by the search rule (three binary steps from band 4, then the "
+          "nearer of the band and its upper neighbour)", flush=True)
     return band
 
 
-def find_lock_vctrl(corner, band, folder, steps=2):
-    """vctrl at which the picked band runs at the target, by regula falsi on measured points."""
+def tuning_curve(corner, band, folder):
     levels = [share * corner.vdd for share in tuning.LEVELS]
     values = tuning.run_sweep(corner, [(band, level) for level in levels], folder / "curve", "curve")
     print("tuning: band %d: %s" % (band, ", ".join(
-        f"{value / 1e6:.1f} MHz at {level:.3f} V" for level, value in zip(levels, values))))
-    points = sorted(zip(levels, values))
-    estimate = tuning.lock_vctrl(*zip(*points), bench.TARGET_HZ)
-    for step in range(steps):
-        value = tuning.run_sweep(corner, [(band, estimate)], folder / f"refine{step}", "refine")[0]
-        print(f"tuning: {value / 1e6:.1f} MHz at {estimate:.4f} V")
-        trial = sorted(points + [(estimate, value)])
-        try:
-            estimate = tuning.lock_vctrl(*zip(*trial), bench.TARGET_HZ)
-        except measure.MeasurementError:
-            # run-to-run spread larger than the step: keep the last estimate
-            break
-        points = trial
-    print(f"tuning: lock vctrl {estimate:.4f} V")
-    return estimate
+        f"{value / 1e6:.1f} MHz at {level:.3f} V" for level, value in zip(levels, values))), flush=True)
+    return np.asarray(levels), np.asarray(values)
 
 
-# ==============================================================================
-# Loop deck
-# ==============================================================================
-def loop_deck(corner, band, vctrl_start, reference_delay, stop):
+def bias_map(corner, band, folder):
+    """vbp against vctrl at DC, the V2I loaded by the ring's gates."""
     vdd = corner.vdd
-    period = 1 / bench.REFERENCE_HZ
-    maxstep = 1 / (bench.TARGET_HZ * STEPS_PER_CYCLE)
-    if reference_delay is None:
-        reference = "vref_source ref_source 0 0"
-    else:
-        reference = (f"vref_source ref_source 0 PULSE(0 {vdd} {reference_delay:.6g} 100p 100p "
-                     f"{period / 2 - 100e-12:.6g} {period:.6g})")
     lines = [
-        "* orplex closed loop on transistors",
+        "* orplex V2I static map",
+        corner.includes(),
+        f"vdd vdd 0 {vdd}",
+        bench.logic_source("en", "en", 1, vdd),
+        bench.code_sources("band", band, 3, vdd),
+        "vctrl_source vctrl 0 0",
+        "xv2i en vctrl vbp vbn ibias vmid vdd 0 orplex_v2i",
+        ring_load(),
+        "xibias ibias ibias 0 0 sg13_lv_nmos w=4u l=2u",
+        f".dc vctrl_source 0 {vdd:.6g} {MAP_STEP:.6g}",
+        ".control",
+        "run",
+        "wrdata map.txt v(vbp)",
+        ".endc",
+        ".end",
+    ]
+    spice.run("\n".join(lines) + "\n", folder, "map")
+    levels, (vbp,) = spice.read_wrdata(folder / "map.txt", 1)
+    if np.any(np.diff(vbp) >= 0):
+        raise measure.MeasurementError("vbp does not fall steadily with vctrl")
+    return levels, vbp
+
+
+def ring_load():
+    """The ring with its four nodes tied together, so it loads vbp and vbn but cannot oscillate."""
+    return "xring_load vbp vbn band2 band1 band0 ring ring ring ring vdd 0 orplex_ring"
+
+
+# ==============================================================================
+# Step 2: settling run
+# ==============================================================================
+class Oscillator:
+    """Behavioural oscillator: the measured curve, read through the V2I's static vbp."""
+
+    def __init__(self, levels, frequencies, map_levels, map_vbp):
+        self.levels = np.asarray(levels, float)
+        self.frequencies = np.asarray(frequencies, float)
+        self.map_levels = np.asarray(map_levels, float)
+        self.map_vbp = np.asarray(map_vbp, float)
+
+    def vbp(self, vctrl):
+        return float(np.interp(vctrl, self.map_levels, self.map_vbp))
+
+    def table(self):
+        """(vbp, frequency) pairs in increasing vbp for the deck's pwl()."""
+        points = sorted((self.vbp(level), value) for level, value in zip(self.levels, self.frequencies))
+        kept = [points[0]]
+        for vbp, value in points[1:]:
+            if vbp - kept[-1][0] > 1e-4:
+                kept.append((vbp, value))
+        return kept
+
+    def frequency(self, vctrl):
+        vbp, values = zip(*self.table())
+        return float(np.interp(self.vbp(vctrl), vbp, values))
+
+    def lock_vctrl(self, target):
+        grid = self.map_levels
+        values = np.array([self.frequency(level) for level in grid])
+        if not values.min() <= target <= values.max():
+            raise measure.MeasurementError(f"the behavioural oscillator never reaches {target / 1e6:.0f} MHz")
+        index = int(np.nonzero(values >= target)[0][0])
+        if index == 0:
+            return float(grid[0])
+        low, high = grid[index - 1], grid[index]
+        for _ in range(40):
+            middle = 0.5 * (low + high)
+            if self.frequency(middle) < target:
+                low = middle
+            else:
+                high = middle
+        return 0.5 * (low + high)
+
+
+def settling_deck(corner, band, oscillator, vctrl_start, stop):
+    vdd = corner.vdd
+    f0 = bench.TARGET_HZ
+    n = bench.N_TARGET
+    table = ", ".join(f"{vbp:.6g},{value - f0:.6g}" for vbp, value in oscillator.table())
+    excess = -(oscillator.frequency(vctrl_start) - f0) * FIRST_EDGE
+    width = 2 * np.pi * f0 / n * EDGE_TIME / (2 * np.log(3))
+    lines = [
+        "* orplex settling run",
+        corner.includes(),
+        f".include {spice.stdcell_netlist()}",
+        ".option method=trap",
+        f"vdd vdd 0 {vdd}",
+        f"vdd_reference vdd_reference 0 {vdd}",
+        f"vdd_feedback vdd_feedback 0 {vdd}",
+        bench.logic_source("en", "en", 1, vdd),
+        bench.logic_source("hold", "hold", 0, vdd),
+        bench.code_sources("band", band, 3, vdd),
+        bench.code_sources("icp", PUMP_CODE, 3, vdd),
+        reference_source(vdd, FIRST_EDGE - REFERENCE_LEAD, "ref_source"),
+        "xref_buffer ref ref_source vdd_reference 0 sg13g2_buf_2",
+        "xw_ref ref 0 cparasitic c=10f",
+
+        # transistor PFD, pump, filter and V2I
+        "xpfd ref fb up upb dn dnb vdd 0 orplex_pfd",
+        "xcp up upb dn dnb icp2 icp1 icp0 hold ibias vmid vctrl vdd 0 orplex_cp",
+        "xlf vctrl 0 orplex_lf",
+        "xv2i en vctrl vbp vbn ibias vmid vdd 0 orplex_v2i",
+        ring_load(),
+        "xw_up up 0 cparasitic c=5f",
+        "xw_upb upb 0 cparasitic c=5f",
+        "xw_dn dn 0 cparasitic c=5f",
+        "xw_dnb dnb 0 cparasitic c=5f",
+        "xw_fb fb 0 cparasitic c=10f",
+        "xw_vctrl vctrl 0 cparasitic c=10f",
+        "xw_ibias ibias 0 cparasitic c=10f",
+        "xw_vmid vmid 0 cparasitic c=10f",
+        "xw_vbp vbp 0 cparasitic c=10f",
+        "xw_vbn vbn 0 cparasitic c=10f",
+
+        # behavioural oscillator and divider
+        # The capacitor integrates only the departure from 600 MHz, in ph0 cycles, so the
+        # time step never works on a phase of thousands of cycles.
+        f"bexcess 0 excess I = 1n*pwl(v(vbp), {table})",
+        f"cexcess excess 0 1n ic={excess:.6g}",
+        "rexcess excess 0 1T",
+        f"bfb fb_source 0 V = {vdd / 2:.6g}*(1 + tanh(sin(6.283185307*({f0:.6g}*(time - {FIRST_EDGE:.6g})"
+        f" + v(excess))/{n}) / {width:.6g}))",
+        "xfb_buffer fb fb_source vdd_feedback 0 sg13g2_buf_2",
+
+        # preset filter and PFD
+        f".ic v(vctrl)={vctrl_start:.5f} v(xlf.{C1_NODE})={vctrl_start:.5f} v(excess)={excess:.6g}",
+        f".ic v(xpfd.upn)={vdd} v(xpfd.dnn)={vdd}",
+        f".tran {SETTLING_STEP:.3g} {stop:.6g} 0 {SETTLING_STEP:.3g}",
+        ".control",
+        f"save v(ref) v(fb) v(vctrl) v(xlf.{C1_NODE})",
+        "run",
+        f"wrdata settling.txt v(ref) v(fb) v(vctrl) v(xlf.{C1_NODE})",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def reference_source(vdd, first_edge, node):
+    """50 MHz reference whose 50% point at the source falls at first_edge."""
+    delay = first_edge - EDGE_TIME / 2
+    if delay < 0:
+        raise measure.MeasurementError(f"reference would start {-delay * 1e9:.2f} ns before time zero")
+    return (f"vref_source {node} 0 PULSE(0 {vdd} {delay:.6g} {EDGE_TIME:.3g} {EDGE_TIME:.3g} "
+            f"{PERIOD / 2 - EDGE_TIME:.6g} {PERIOD:.6g})")
+
+
+def phase_record(time, reference, feedback, level):
+    reference_edges = measure.crossings(time, reference, level, "rise")
+    feedback_edges = measure.crossings(time, feedback, level, "rise")
+    return reference_edges, feedback_edges, measure.phase_errors(reference_edges, feedback_edges)
+
+
+def settling_run(corner, band, oscillator, folder, stop=SETTLING_RUN):
+    lock = oscillator.lock_vctrl(bench.TARGET_HZ)
+    vctrl_start = lock + START_OFFSET
+    print(f"settling run: behavioural lock at {lock:.4f} V, start at {vctrl_start:.4f} V "
+          f"({START_OFFSET * 1e3:.0f} mV above), {oscillator.frequency(vctrl_start) / 1e6:.2f} MHz, "
+          f"reference {REFERENCE_LEAD * 1e9:.0f} ns early, pump code {PUMP_CODE}", flush=True)
+    spice.run(settling_deck(corner, band, oscillator, vctrl_start, stop), folder, "settling")
+    time, (ref, fb, vctrl, vc1) = spice.read_wrdata(folder / "settling.txt", 4)
+    reference_edges, _, errors = phase_record(time, ref, fb, corner.vdd / 2)
+    if reference_edges.size < LAST_CYCLES + 1:
+        raise measure.MeasurementError(f"settling run: {reference_edges.size} reference edges")
+    worst = measure.worst(errors[-LAST_CYCLES:])
+
+    # hand-over state, half a cycle after the last reference edge while the pump is idle
+    handover = reference_edges[-1] + PERIOD / 2
+    if handover > time[-1]:
+        handover = reference_edges[-2] + PERIOD / 2
+    final_vctrl = float(np.interp(handover, time, vctrl))
+    final_c1 = float(np.interp(handover, time, vc1))
+    write_csv(folder / "settling.csv", ["time_s", "phase_error_s"], zip(reference_edges, errors))
+    print(f"settling run: first error {errors[0] * 1e12:+.1f} ps, worst of the last {LAST_CYCLES} "
+          f"{worst * 1e12:+.1f} ps, vctrl {final_vctrl:.4f} V and C1 {final_c1:.4f} V at "
+          f"{handover * 1e6:.3f} us", flush=True)
+    return abs(worst), final_vctrl, final_c1
+
+
+def write_csv(path, header, rows):
+    with open(path, "w") as out:
+        out.write(",".join(header) + "\n")
+        for row in rows:
+            out.write(",".join(f"{value:.6e}" for value in row) + "\n")
+
+
+# ==============================================================================
+# Step 3: transistor run
+# ==============================================================================
+def core_deck(corner, band, vctrl, vc1, reference_edge, stop, title, data, open_loop=False):
+    """The whole loop on transistors from a preset state.
+
+    With open_loop the PFD's fb input is held low and no reference edge comes, so the
+    pump stays idle and the oscillator runs free.
+    """
+    vdd = corner.vdd
+    lines = [
+        f"* orplex {title}",
         corner.includes(),
         f".include {spice.stdcell_netlist()}",
         ".option method=trap",
@@ -87,117 +313,206 @@ def loop_deck(corner, band, vctrl_start, reference_delay, stop):
         bench.code_sources("band", band, 3, vdd),
         bench.code_sources("icp", PUMP_CODE, 3, vdd),
         bench.code_sources("p", bench.N_TARGET - 8, 3, vdd),
-
-        # reference through a kit buffer on its own supply
-        reference,
         "xref_buffer ref ref_source vdd_reference 0 sg13g2_buf_2",
         "xw_ref ref 0 cparasitic c=10f",
-
-        "xcore ref en hold band2 band1 band0 icp2 icp1 icp0 p2 p1 p0 ph0 ph90 ph180 ph270 fb vctrl vdd 0"
-        " orplex_core",
+    ]
+    if open_loop:
+        lines += [
+            "vref_source ref_source 0 0",
+            "vfb_held fb_held 0 0",
+            "xfb_held_buffer fb_pfd fb_held vdd_reference 0 sg13g2_buf_2",
+            "xw_fb_pfd fb_pfd 0 cparasitic c=10f",
+            open_core(),
+            "xcore ref fb_pfd en hold band2 band1 band0 icp2 icp1 icp0 p2 p1 p0 ph0 ph90 ph180 ph270 fb vctrl"
+            " vdd 0 orplex_core_open",
+        ]
+    else:
+        lines += [
+            reference_source(vdd, reference_edge, "ref_source"),
+            "xcore ref en hold band2 band1 band0 icp2 icp1 icp0 p2 p1 p0 ph0 ph90 ph180 ph270 fb vctrl vdd 0"
+            " orplex_core",
+        ]
+    lines += [
         bench.phase_loads(),
         "xfb_load fb_b fb vdd 0 sg13g2_inv_1",
 
-        # preset filter, ring and PFD state
-        f".ic v(vctrl)={vctrl_start:.5f} v(xcore.xlf.{LF_NODE})={vctrl_start:.5f}",
+        # preset filter, ring and PFD
+        f".ic v(vctrl)={vctrl:.5f} v(xcore.xlf.{C1_NODE})={vc1:.5f}",
         tuning.ring_preset("xcore.xosc", vdd),
         f".ic v(xcore.xpfd.upn)={vdd} v(xcore.xpfd.dnn)={vdd}",
-        f".tran {maxstep:.3g} {stop:.6g} 0 {maxstep:.3g}",
+        f".tran {MAX_STEP:.3g} {stop:.6g} 0 {MAX_STEP:.3g}",
         ".control",
-        "save v(ref) v(fb) v(vctrl) i(vdd)",
+        f"save v(ref) v(fb) v(ph0) v(vctrl) v(xcore.xlf.{C1_NODE}) i(vdd)",
         "run",
-        "wrdata loop.txt v(ref) v(fb) v(vctrl) i(vdd)",
+        f"wrdata {data} v(ref) v(fb) v(ph0) v(vctrl) v(xcore.xlf.{C1_NODE}) i(vdd)",
         ".endc",
         ".end",
     ]
     return "\n".join(lines) + "\n"
 
 
-def first_feedback_edge(corner, band, vctrl_start, folder):
-    """Time of the first fb rising edge with the reference held low."""
-    spice.run(loop_deck(corner, band, vctrl_start, None, PRE_RUN), folder, "pre")
-    time, (_ref, fb, _vctrl, _supply) = spice.read_wrdata(folder / "loop.txt", 4)
-    edges = measure.crossings(time, fb, corner.vdd / 2, "rise")
-    edges = edges[edges > 5e-9]
-    if edges.size == 0:
-        raise measure.MeasurementError(f"no fb edge in the first {PRE_RUN * 1e9:.0f} ns")
-    return float(edges[0])
+def open_core():
+    """orplex_core as written, with the PFD's fb input brought out as its own port."""
+    text = (spice.ROOT / "spice" / "orplex_core.spice").read_text()
+    start = text.find(".subckt orplex_core ")
+    end = text.find(".ends orplex_core", start)
+    if start < 0 or end < 0:
+        raise measure.MeasurementError("orplex_core.spice holds no orplex_core subcircuit")
+    body = text[start:end].splitlines()
+    body[0] = body[0].replace(".subckt orplex_core ref ", ".subckt orplex_core_open ref fb_pfd ", 1)
+    pfd = [index for index, line in enumerate(body) if line.split()[:1] == ["xpfd"]]
+    if len(pfd) != 1 or body[pfd[0]].split()[2] != "fb" or "fb_pfd" not in body[0]:
+        raise measure.MeasurementError("orplex_core's PFD line is not 'xpfd ref fb ...'")
+    words = body[pfd[0]].split()
+    words[2] = "fb_pfd"
+    body[pfd[0]] = " ".join(words)
+    return "\n".join(body) + "\n.ends orplex_core_open"
 
 
-def buffer_delay(corner, folder):
-    """Input-to-output delay of the kit reference buffer, loaded as in the loop."""
-    deck = "\n".join([
-        "* orplex reference buffer delay",
-        f".include {corner.header}",
-        f".include {spice.stdcell_netlist()}",
-        f"vdd vdd 0 {corner.vdd}",
-        f"vin in 0 PULSE(0 {corner.vdd} 1n 100p 100p 4.9n 10n)",
-        "xbuf out in vdd 0 sg13g2_buf_2",
-        "xw out 0 cparasitic c=10f",
-        "xpfd_input out_b out vdd 0 sg13g2_inv_1",
-        ".tran 1p 5n",
-        f".meas tran delay trig v(in) val={corner.vdd / 2} rise=1 targ v(out) val={corner.vdd / 2} rise=1",
+def pre_run(corner, band, vctrl, vc1, folder):
+    """Free-running transistors from the hand-over state: frequency, fb edge and ph0 edges."""
+    spice.run(core_deck(corner, band, vctrl, vc1, None, PRE_RUN, "open-loop pre-run", "pre.txt", True),
+              folder, "pre")
+    time, (_ref, fb, ph0, _vctrl, _vc1, _supply) = spice.read_wrdata(folder / "pre.txt", 6)
+    level = corner.vdd / 2
+    feedback = measure.crossings(time, fb, level, "rise")
+    feedback = feedback[feedback > EARLIEST_EDGE]
+    if feedback.size == 0:
+        raise measure.MeasurementError(f"pre-run: no fb edge after {EARLIEST_EDGE * 1e9:.0f} ns")
+    clock_edges = measure.crossings(time, ph0, level, "rise")
+    frequency = measure.frequency(time, ph0, level, EARLIEST_EDGE, time[-1])
+    if feedback.size > 1:
+        counts = measure.cycle_counts(clock_edges, feedback[:2])
+        if counts[0] != bench.N_TARGET:
+            raise measure.MeasurementError(f"pre-run: fb interval holds {counts[0]} ph0 cycles")
+    return frequency, float(feedback[0]), clock_edges
+
+
+def filter_capacitors(corner, folder):
+    """C1 and C2 of the filter at this corner, from its admittance at 1 kHz and 100 MHz."""
+    lines = [
+        "* orplex filter capacitors",
+        corner.includes(),
+        "iprobe 0 vctrl dc 0 ac 1",
+        "xlf vctrl 0 orplex_lf",
+        ".control",
+        "ac lin 1 1k 1k",
+        "let low = 1/v(vctrl)",
+        "print real(low) imag(low)",
+        "ac lin 1 100meg 100meg",
+        "let high = 1/v(vctrl)",
+        "print real(high) imag(high)",
+        ".endc",
         ".end",
-    ])
-    output = spice.run(deck + "\n", folder, "buffer")
+    ]
+    output = spice.run("\n".join(lines) + "\n", folder, "filter")
+    found = {}
     for line in output.splitlines():
-        words = line.split()
-        if len(words) >= 3 and words[0] == "delay" and words[1] == "=":
-            return float(words[2])
-    raise measure.MeasurementError("reference buffer delay was not measured")
+        words = line.replace("(", " ").replace(")", " ").split()
+        if len(words) == 4 and words[0] in ("real", "imag") and words[2] == "=":
+            found[(words[0], words[1])] = float(words[3])
+    try:
+        total = measure.capacitance(1e3, found[("imag", "low")])
+        c2 = measure.capacitance(100e6, found[("imag", "high")])
+    except KeyError as error:
+        raise measure.MeasurementError(f"filter admittance not printed: {error}") from error
+    if not 0 < c2 < total:
+        raise measure.MeasurementError(f"filter capacitances out of order: {total}, {c2}")
+    return total - c2, c2
+
+
+def transistor_run(corner, band, curve, vctrl, vc1, folder):
+    levels, values = curve
+
+    # hand-over: free-running frequency and fb edge, then the trim
+    frequency, edge, clock_edges = pre_run(corner, band, vctrl, vc1, folder / "pre")
+    gain = measure.local_slope(levels, values, vctrl)
+    trim = (bench.TARGET_HZ - frequency) / gain
+    ratio = frequency / bench.TARGET_HZ
+    anchor = clock_edges[clock_edges > EARLIEST_EDGE][0]
+    predicted = anchor + (edge - anchor) * ratio
+    reference_edge = predicted - PHASE_STEP
+    print(f"hand-over: pre-run {frequency / 1e6:.3f} MHz at {vctrl:.4f} V (C1 {vc1:.4f} V), "
+          f"fb edge at {edge * 1e9:.3f} ns; gain {gain / 1e6:.0f} MHz/V, trim {trim * 1e3:+.2f} mV; "
+          f"fb edge expected at {predicted * 1e9:.3f} ns, reference at {reference_edge * 1e9:.3f} ns",
+          flush=True)
+
+    # closed loop from the trimmed state
+    stop = reference_edge + (TRANSISTOR_CYCLES - 1) * PERIOD + PERIOD / 2
+    spice.run(core_deck(corner, band, vctrl + trim, vc1 + trim, reference_edge, stop, "transistor run",
+                        "loop.txt"), folder, "loop")
+    time, (ref, fb, ph0, vctrl_wave, vc1_wave, supply) = spice.read_wrdata(folder / "loop.txt", 6)
+    level = corner.vdd / 2
+    reference_edges, feedback_edges, errors = phase_record(time, ref, fb, level)
+    clock_edges = measure.crossings(time, ph0, level, "rise")
+    counts = measure.cycle_counts(clock_edges, feedback_edges)
+    count_errors = int(np.count_nonzero(counts != bench.N_TARGET))
+
+    # net pump charge over each reference cycle, from the filter's own nodes
+    c1, c2 = filter_capacitors(corner, folder / "filter")
+    samples = np.concatenate((reference_edges - PERIOD / 2, [reference_edges[-1] + PERIOD / 2]))
+    samples = samples[samples <= time[-1]]
+    cycles = min(reference_edges.size, samples.size - 1)
+    charges = measure.net_charges(time, [vc1_wave, vctrl_wave], [c1, c2], samples[:cycles + 1])
+    judged = int(np.count_nonzero(np.abs(errors[:cycles]) > SIGN_THRESHOLD))
+    sign_errors = measure.sign_errors(errors[:cycles], charges, SIGN_THRESHOLD)
+    if judged == 0:
+        raise measure.MeasurementError(
+            f"transistor run: no cycle with over {SIGN_THRESHOLD * 1e12:.0f} ps of error, so the sign is not judged")
+
+    start = reference_edges[-min(LAST_CYCLES, cycles)]
+    power = measure.average_power(time, supply, corner.vdd, start, samples[cycles])
+    write_csv(folder / "transistor.csv", ["time_s", "phase_error_s", "charge_c"],
+              zip(reference_edges[:cycles], errors[:cycles], charges))
+    for index in range(cycles):
+        print(f"transistor run: cycle {index + 1:2d} at {reference_edges[index] * 1e9:8.2f} ns, error "
+              f"{errors[index] * 1e12:+7.1f} ps, net charge {charges[index] * 1e15:+8.1f} fC")
+    print(f"transistor run: C1 {c1 * 1e12:.2f} pF, C2 {c2 * 1e12:.3f} pF; {judged} cycles over "
+          f"{SIGN_THRESHOLD * 1e12:.0f} ps judged for sign; {counts.size} fb intervals counted", flush=True)
+    return dict(cycles=cycles, count_errors=count_errors, sign_errors=sign_errors, power=power,
+                errors=errors[:cycles], reference_edges=reference_edges[:cycles],
+                feedback_edges=feedback_edges, frequency=frequency, vctrl=vctrl, trim=trim,
+                time=time, vctrl_wave=vctrl_wave, vc1_wave=vc1_wave)
 
 
 # ==============================================================================
 # Bench
 # ==============================================================================
-def main():
-    corner = bench.Corner()
+def split(corner):
     folder = corner.folder
-    started = clock.time()
 
-    band = pick_band(corner, folder)
-    vctrl_lock = find_lock_vctrl(corner, band, folder)
-    vctrl_start = vctrl_lock + START_OFFSET
+    with Step("step 1, band and tuning curve"):
+        band = pick_band(corner, folder)
+        curve = tuning_curve(corner, band, folder)
+        levels, vbp = bias_map(corner, band, folder / "map")
+        oscillator = Oscillator(*curve, levels, vbp)
 
-    # reference 1 ns ahead of the first fb edge at the PFD inputs
-    delay = buffer_delay(corner, folder / "buffer")
-    first_fb = first_feedback_edge(corner, band, vctrl_start, folder / "pre")
-    reference_delay = first_fb - REFERENCE_LEAD - delay
-    print(f"start: band {band}, pump code {PUMP_CODE}, vctrl {vctrl_start:.4f} V "
-          f"({START_OFFSET * 1e3:.0f} mV above lock), first fb edge {first_fb * 1e9:.3f} ns, "
-          f"reference {REFERENCE_LEAD * 1e9:.0f} ns early")
+    with Step("step 2, settling run"):
+        worst, vctrl, vc1 = settling_run(corner, band, oscillator, folder / "settling")
+    print(f"phase_err_ps = {worst * 1e12:.2f}   (settling run, behavioural oscillator and divider)", flush=True)
 
-    run_started = clock.time()
-    spice.run(loop_deck(corner, band, vctrl_start, reference_delay, RUN), folder, "loop")
-    run_seconds = clock.time() - run_started
-    time, (ref, fb, vctrl, supply) = spice.read_wrdata(folder / "loop.txt", 4)
+    with Step("step 3, transistor run"):
+        result = transistor_run(corner, band, curve, vctrl, vc1, folder / "transistor")
+    print(f"cycles = {result['cycles']}   (transistor run)")
+    print(f"count_errors = {result['count_errors']}   (transistor run)")
+    print(f"sign_errors = {result['sign_errors']}   (transistor run)")
+    print(f"power_mw = {result['power'] * 1e3:.3f}   (transistor run, last {LAST_CYCLES} cycles)", flush=True)
 
-    reference_edges = measure.crossings(time, ref, corner.vdd / 2, "rise")
-    feedback_edges = measure.crossings(time, fb, corner.vdd / 2, "rise")
-    errors = measure.phase_errors(reference_edges, feedback_edges)
-    worst = measure.worst_phase_error(reference_edges, feedback_edges, LAST_CYCLES)
-    start = reference_edges[-LAST_CYCLES]
-    stop = time[-1]
-    power = measure.average_power(time, supply, corner.vdd, start, stop)
-    locked_vctrl = float(np.mean(vctrl[time >= start]))
+    with Step("step 4, model"):
+        print("model: not run, because the loop model is not on this branch")
 
-    with open(folder / "lock.csv", "w") as out:
-        out.write("time_s,phase_error_s\n")
-        for edge, error in zip(reference_edges, errors):
-            out.write(f"{edge:.6e},{error:.6e}\n")
-    with open(folder / "vctrl.csv", "w") as out:
-        out.write("time_s,vctrl_v\n")
-        for index in range(0, time.size, max(1, time.size // 3000)):
-            out.write(f"{time[index]:.6e},{vctrl[index]:.6f}\n")
+    print(f"corner: {corner.label()}, band {band}; PFD, pump, filter and V2I transistors in every run "
+          "(schematic with estimated wire loads)")
+    print("cpu: " + ", ".join(f"{name} {seconds:.0f} s" for name, seconds in Step.spent.items()))
 
-    print(f"loop: {len(reference_edges)} reference edges, {len(feedback_edges)} fb edges, "
-          f"vctrl {locked_vctrl:.4f} V over the last {LAST_CYCLES} cycles")
-    print(f"loop: worst phase error {worst * 1e12:+.1f} ps (positive: fb late)")
-    print(f"phase_err_ps = {abs(worst) * 1e12:.2f}")
-    print(f"power_mw = {power * 1e3:.3f}")
-    print(f"corner: {corner.label()}; every block transistors (schematic with estimated wire loads); "
-          f"loop run {run_seconds:.0f} s, bench {clock.time() - started:.0f} s")
-    print("model_err_pct: not printed, because the loop model is not built yet")
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--whole", action="store_true")
+    parser.add_argument("--stop", type=float, default=SETTLING_RUN)
+    arguments = parser.parse_args()
+    corner = bench.Corner()
+    split(corner)
 
 
 if __name__ == "__main__":

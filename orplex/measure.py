@@ -110,3 +110,101 @@ def average_power(time, supply_current, vdd, start, stop):
     grid = np.concatenate(([start], time[(time > start) & (time < stop)], [stop]))
     delivered = -np.interp(grid, time, current)
     return vdd * float(np.trapezoid(delivered, grid)) / (stop - start)
+
+
+# ------------------------------------------------------------------------------
+# loop measurements
+# ------------------------------------------------------------------------------
+def _edges(edges, name):
+    edges = np.asarray(edges, dtype=float)
+    if edges.ndim != 1 or not np.all(np.isfinite(edges)):
+        raise MeasurementError(f"{name} edges must be a vector of finite times")
+    if np.any(np.diff(edges) <= 0):
+        raise MeasurementError(f"{name} edges must be in increasing time order")
+    return edges
+
+
+def cycle_counts(clock_edges, divided_edges):
+    """Clock rising edges inside each interval (t_k, t_k+1] of the divided output."""
+    clock = _edges(clock_edges, "clock")
+    divided = _edges(divided_edges, "divided")
+    if divided.size < 2:
+        raise MeasurementError("two divided edges are needed to count an interval")
+    if clock.size == 0 or clock[0] > divided[0] or clock[-1] < divided[-1]:
+        raise MeasurementError("clock edges do not cover the divided intervals")
+    return np.diff(np.searchsorted(clock, divided, side="right"))
+
+
+def capacitance(frequency, susceptance):
+    """Capacitance from the imaginary part of an admittance at one frequency."""
+    if not (math.isfinite(frequency) and frequency > 0 and math.isfinite(susceptance)):
+        raise MeasurementError("capacitance needs a positive frequency and a finite susceptance")
+    if susceptance <= 0:
+        raise MeasurementError("admittance is not capacitive")
+    return susceptance / (2 * math.pi * frequency)
+
+
+def local_slope(levels, values, at):
+    """Slope of a piecewise-linear curve in the segment holding `at`."""
+    levels = np.asarray(levels, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if levels.size < 2 or levels.shape != values.shape or np.any(np.diff(levels) <= 0):
+        raise MeasurementError("a curve needs two or more increasing levels")
+    if not np.all(np.isfinite(values)) or not math.isfinite(at):
+        raise MeasurementError("curve or point is not finite")
+    index = int(np.clip(np.searchsorted(levels, at) - 1, 0, levels.size - 2))
+    slope = (values[index + 1] - values[index]) / (levels[index + 1] - levels[index])
+    if slope <= 0:
+        raise MeasurementError("curve does not rise at the point")
+    return float(slope)
+
+
+def net_charges(time, voltages, capacitors, samples):
+    """Charge gained by a set of grounded capacitors between successive sample times.
+
+    The filter's total charge changes only through the pump, so C1 dv1 + C2 dv2 is the pump's
+    net charge over the interval whatever the resistor between the two plates has moved.
+    """
+    if len(voltages) != len(capacitors) or not voltages:
+        raise MeasurementError("one voltage waveform is needed for each capacitor")
+    samples = _edges(samples, "sample")
+    if samples.size < 2:
+        raise MeasurementError("two sample times are needed")
+    total = np.zeros(samples.size)
+    for values, capacitor in zip(voltages, capacitors):
+        grid, values = _waveform(time, values)
+        if not (math.isfinite(capacitor) and capacitor > 0):
+            raise MeasurementError("capacitors must be positive")
+        if samples[0] < grid[0] or samples[-1] > grid[-1]:
+            raise MeasurementError("sample times lie outside the waveform")
+        total += capacitor * np.interp(samples, grid, values)
+    return np.diff(total)
+
+
+def sign_errors(errors, charges, threshold):
+    """Cycles with more than `threshold` of phase error whose net charge has the wrong sign.
+
+    A late feedback edge (positive error) needs a positive charge, which raises vctrl and
+    the oscillator's frequency.
+    """
+    errors = np.asarray(errors, dtype=float)
+    charges = np.asarray(charges, dtype=float)
+    if errors.shape != charges.shape or errors.ndim != 1 or errors.size == 0:
+        raise MeasurementError("one charge is needed for each phase error")
+    if not (np.all(np.isfinite(errors)) and np.all(np.isfinite(charges))):
+        raise MeasurementError("phase errors and charges must be finite")
+    judged = np.abs(errors) > threshold
+    return int(np.count_nonzero(judged & (np.sign(charges) != np.sign(errors))))
+
+
+def sequence_difference_pct(first, second, step):
+    """Largest difference of two phase-error sequences as a share of the step."""
+    first = np.asarray(first, dtype=float)
+    second = np.asarray(second, dtype=float)
+    if first.shape != second.shape or first.ndim != 1 or first.size == 0:
+        raise MeasurementError("the two sequences must hold the same number of cycles")
+    if not (np.all(np.isfinite(first)) and np.all(np.isfinite(second))):
+        raise MeasurementError("phase errors must be finite")
+    if not (math.isfinite(step) and step > 0):
+        raise MeasurementError("step must be positive")
+    return 100.0 * float(np.max(np.abs(first - second))) / step
