@@ -12,14 +12,35 @@ export PATH := $(abspath $(VENV))/bin:$(PATH)
 CONFIG  := signoff/orplex.toml
 SIM     := build/signoff/orplex.sim
 
-.PHONY: all loop check test signoff plots tuning behavioural clean
+CELLS   := $(foreach cell,pfd cp lf v2i ring div buf,spice/orplex_$(cell).spice)
+LOOP    := $(SIM).loop/spec/loop/tt
+WHOLE   := build/loop-transistor
+STOP    ?= 3e-6
 
-# closed loop at typical
+.PHONY: all loop loop-transistor check test signoff plots tuning behavioural clean
+
+# ==============================================================================
+# Closed loop at typical
+# ==============================================================================
 all: loop
 
+# signoff sim keeps the bench's output in a log, so the log is followed while it runs
 loop: $(VENV)/ready
-	signoff sim $(CONFIG) loop --corner tt
-	$(PYTHON) doc/plots.py lock $(SIM).loop/spec/loop/tt doc/lock_transient.png
+	@rm -rf $(LOOP)
+	@signoff sim $(CONFIG) loop --corner tt > $(SIM).loop.out 2>&1 & pid=$$!; \
+	  while [ ! -s $(LOOP)/command.log ] && kill -0 $$pid 2>/dev/null; do sleep 1; done; \
+	  tail --pid=$$pid -n +1 -f $(LOOP)/command.log 2>/dev/null; \
+	  wait $$pid; status=$$?; cat $(SIM).loop.out; exit $$status
+	$(PYTHON) doc/plots.py lock $(LOOP) doc/lock_transient.png
+
+# the settling run with every block transistors (about an hour of CPU)
+loop-transistor: $(VENV)/ready
+	@mkdir -p $(WHOLE)
+	@$(PYTHON) -c "from orplex import spice; print(spice.corner_header('tt'))" > $(WHOLE)/header.spice
+	@cat $(CELLS) > $(WHOLE)/cells.spice
+	SIGNOFF_HEADER=$(abspath $(WHOLE))/header.spice SIGNOFF_NETLIST=$(abspath $(WHOLE))/cells.spice \
+	  SIGNOFF_DIR=$(abspath $(WHOLE)) SIGNOFF_CORNER=tt SIGNOFF_VDD=1.2 SIGNOFF_TEMP=27 \
+	  $(PYTHON) bench/loop.py --whole --stop $(STOP)
 
 # tests and the whole sign-off
 check: test signoff

@@ -29,7 +29,10 @@ LAST_CYCLES = 20
 PHASE_STEP = 500e-12
 TRANSISTOR_CYCLES = 25
 PRE_RUN = 42e-9
+TRIMS = 2
+TRIM_TOLERANCE = 0.3e6
 EARLIEST_EDGE = 5e-9
+FIRST_FEEDBACK = 2e-9
 SIGN_THRESHOLD = 20e-12
 STEPS_PER_CYCLE = 50
 
@@ -369,23 +372,49 @@ def open_core():
     return "\n".join(body) + "\n.ends orplex_core_open"
 
 
-def pre_run(corner, band, vctrl, vc1, folder):
-    """Free-running transistors from the hand-over state: frequency, fb edge and ph0 edges."""
-    spice.run(core_deck(corner, band, vctrl, vc1, None, PRE_RUN, "open-loop pre-run", "pre.txt", True),
+def pre_run(corner, band, vctrl, vc1, folder, stop):
+    """Free-running transistors from a preset state: frequency, first fb edge and ph0 edges."""
+    spice.run(core_deck(corner, band, vctrl, vc1, None, stop, "open-loop pre-run", "pre.txt", True),
               folder, "pre")
     time, (_ref, fb, ph0, _vctrl, _vc1, _supply) = spice.read_wrdata(folder / "pre.txt", 6)
     level = corner.vdd / 2
     feedback = measure.crossings(time, fb, level, "rise")
-    feedback = feedback[feedback > EARLIEST_EDGE]
     if feedback.size == 0:
-        raise measure.MeasurementError(f"pre-run: no fb edge after {EARLIEST_EDGE * 1e9:.0f} ns")
+        raise measure.MeasurementError(f"pre-run: no fb edge in {stop * 1e9:.0f} ns")
+    if feedback[0] < FIRST_FEEDBACK:
+        raise measure.MeasurementError(
+            f"pre-run: first fb edge at {feedback[0] * 1e9:.2f} ns leaves no room for the reference ahead of it")
     clock_edges = measure.crossings(time, ph0, level, "rise")
     frequency = measure.frequency(time, ph0, level, EARLIEST_EDGE, time[-1])
     if feedback.size > 1:
         counts = measure.cycle_counts(clock_edges, feedback[:2])
         if counts[0] != bench.N_TARGET:
             raise measure.MeasurementError(f"pre-run: fb interval holds {counts[0]} ph0 cycles")
-    return frequency, float(feedback[0]), clock_edges
+    return frequency, float(feedback[0])
+
+
+def buffer_delay(corner, folder):
+    """Input-to-output delay of the kit reference buffer, loaded as in the loop."""
+    vdd = corner.vdd
+    deck = "\n".join([
+        "* orplex reference buffer delay",
+        f".include {corner.header}",
+        f".include {spice.stdcell_netlist()}",
+        f"vdd vdd 0 {vdd}",
+        f"vin in 0 PULSE(0 {vdd} 1n {EDGE_TIME:.3g} {EDGE_TIME:.3g} 4.9n 10n)",
+        "xbuf out in vdd 0 sg13g2_buf_2",
+        "xw out 0 cparasitic c=10f",
+        "xpfd_input out_b out vdd 0 sg13g2_inv_1",
+        ".tran 1p 5n",
+        f".meas tran delay trig v(in) val={vdd / 2} rise=1 targ v(out) val={vdd / 2} rise=1",
+        ".end",
+    ])
+    output = spice.run(deck + "\n", folder, "buffer")
+    for line in output.splitlines():
+        words = line.split()
+        if len(words) >= 3 and words[0] == "delay" and words[1] == "=":
+            return float(words[2])
+    raise measure.MeasurementError("reference buffer delay was not measured")
 
 
 def filter_capacitors(corner, folder):
@@ -424,22 +453,40 @@ def filter_capacitors(corner, folder):
 def transistor_run(corner, band, curve, vctrl, vc1, folder):
     levels, values = curve
 
-    # hand-over: free-running frequency and fb edge, then the trim
-    frequency, edge, clock_edges = pre_run(corner, band, vctrl, vc1, folder / "pre")
-    gain = measure.local_slope(levels, values, vctrl)
-    trim = (bench.TARGET_HZ - frequency) / gain
-    ratio = frequency / bench.TARGET_HZ
-    anchor = clock_edges[clock_edges > EARLIEST_EDGE][0]
-    predicted = anchor + (edge - anchor) * ratio
-    reference_edge = predicted - PHASE_STEP
-    print(f"hand-over: pre-run {frequency / 1e6:.3f} MHz at {vctrl:.4f} V (C1 {vc1:.4f} V), "
-          f"fb edge at {edge * 1e9:.3f} ns; gain {gain / 1e6:.0f} MHz/V, trim {trim * 1e3:+.2f} mV; "
-          f"fb edge expected at {predicted * 1e9:.3f} ns, reference at {reference_edge * 1e9:.3f} ns",
-          flush=True)
+    # hand-over: free-running frequency and fb edge, trimmed until near the target
+    target = bench.TARGET_HZ
+    frequency, edge = pre_run(corner, band, vctrl, vc1, folder / "pre0", PRE_RUN)
+    print(f"hand-over: pre-run 0 {frequency / 1e6:.3f} MHz at vctrl {vctrl:.4f} V and C1 {vc1:.4f} V, "
+          f"first fb edge at {edge * 1e9:.3f} ns", flush=True)
+    first = (vctrl, frequency)
+    for attempt in range(1, TRIMS + 1):
+        if abs(frequency - target) < TRIM_TOLERANCE:
+            break
+        if attempt == 1:
+            gain = measure.secant_gain(levels, values, vctrl, frequency, target)
+        else:
+            gain = (frequency - first[1]) / (vctrl - first[0])
+            if not gain > 0:
+                raise measure.MeasurementError("pre-runs give no rising gain to trim with")
+            first = (vctrl, frequency)
+        trim = (target - frequency) / gain
+        vctrl, vc1 = vctrl + trim, vc1 + trim
+        expected = edge * frequency / target
+        frequency, edge = pre_run(corner, band, vctrl, vc1, folder / f"pre{attempt}",
+                                  max(expected + 3e-9, PRE_RUN / 2))
+        print(f"hand-over: trim {attempt} by {trim * 1e3:+.2f} mV at {gain / 1e6:.0f} MHz/V, pre-run {attempt} "
+              f"{frequency / 1e6:.3f} MHz at vctrl {vctrl:.4f} V, first fb edge at {edge * 1e9:.3f} ns",
+              flush=True)
+
+    # the reference source leads its PFD input by the kit buffer's delay
+    delay = buffer_delay(corner, folder / "buffer")
+    reference_edge = edge - PHASE_STEP - delay
+    print(f"hand-over: reference source at {reference_edge * 1e9:.3f} ns, {delay * 1e12:.1f} ps ahead of its "
+          f"PFD input, so {PHASE_STEP * 1e12:.0f} ps ahead of the fb edge", flush=True)
 
     # closed loop from the trimmed state
-    stop = reference_edge + (TRANSISTOR_CYCLES - 1) * PERIOD + PERIOD / 2
-    spice.run(core_deck(corner, band, vctrl + trim, vc1 + trim, reference_edge, stop, "transistor run",
+    stop = reference_edge + (TRANSISTOR_CYCLES - 1) * PERIOD + PERIOD / 2 + 2e-9
+    spice.run(core_deck(corner, band, vctrl, vc1, reference_edge, stop, "transistor run",
                         "loop.txt"), folder, "loop")
     time, (ref, fb, ph0, vctrl_wave, vc1_wave, supply) = spice.read_wrdata(folder / "loop.txt", 6)
     level = corner.vdd / 2
@@ -471,8 +518,46 @@ def transistor_run(corner, band, curve, vctrl, vc1, folder):
           f"{SIGN_THRESHOLD * 1e12:.0f} ps judged for sign; {counts.size} fb intervals counted", flush=True)
     return dict(cycles=cycles, count_errors=count_errors, sign_errors=sign_errors, power=power,
                 errors=errors[:cycles], reference_edges=reference_edges[:cycles],
-                feedback_edges=feedback_edges, frequency=frequency, vctrl=vctrl, trim=trim,
+                feedback_edges=feedback_edges, frequency=frequency, vctrl=vctrl,
                 time=time, vctrl_wave=vctrl_wave, vc1_wave=vc1_wave)
+
+
+# ==============================================================================
+# Step 4: model
+# ==============================================================================
+def model_run(corner, band, curve, result, folder):
+    """The loop model from this corner's block fits, started as the transistor run was.
+
+    Returns the model's phase errors, or None with the reason printed when the fits are missing.
+    """
+    try:
+        from orplex import fit as fitting
+    except ImportError:
+        print("model: model_err_pct not printed, because the block fits (orplex/fit.py) are not built")
+        return None
+    from orplex import model
+
+    record = fitting.measure(corner, folder, bands=[band], log=lambda text: print(f"model: {text}", flush=True))
+    levels, values = curve
+    if np.allclose(record.levels, levels):
+        record.tuning[band] = [float(value) for value in values]
+        print(f"model: band {band} takes the tuning curve of step 1")
+
+    # same start: filter state, fb edge and residual frequency error of the transistor run
+    time = result["time"]
+    first_feedback = result["feedback_edges"][0]
+    frequency = result["frequency"]
+    start = first_feedback - record.divider_delay - 0.5 / frequency
+    vctrl = float(np.interp(start, time, result["vctrl_wave"]))
+    vc1 = float(np.interp(start, time, result["vc1_wave"]))
+    loop = model.Loop(record, bench.N_TARGET, band, PUMP_CODE, vctrl, vc1=vc1,
+                      phase=bench.N_TARGET - 0.5, time=start)
+    loop.scale = frequency / record.frequency(band, result["vctrl"])
+    reference = result["reference_edges"]
+    feedback = loop.run(reference[-1] + PERIOD / 2, reference)
+    errors = model.phase_errors(reference, feedback)
+    print(f"model: started at {start * 1e9:.3f} ns, vctrl {vctrl:.4f} V, C1 {vc1:.4f} V, scale {loop.scale:.5f}")
+    return np.asarray(errors)
 
 
 # ==============================================================================
@@ -499,20 +584,70 @@ def split(corner):
     print(f"power_mw = {result['power'] * 1e3:.3f}   (transistor run, last {LAST_CYCLES} cycles)", flush=True)
 
     with Step("step 4, model"):
-        print("model: not run, because the loop model is not on this branch")
+        model_errors = model_run(corner, band, curve, result, folder / "model")
+    if model_errors is not None:
+        for index, (edge, measured, modelled) in enumerate(zip(result["reference_edges"], result["errors"],
+                                                                model_errors)):
+            print(f"model: cycle {index + 1:2d} at {edge * 1e9:8.2f} ns, transistors {measured * 1e12:+7.1f} ps, "
+                  f"model {modelled * 1e12:+7.1f} ps")
+        write_csv(folder / "model" / "model.csv", ["time_s", "phase_error_s"],
+                  zip(result["reference_edges"], model_errors))
+        share = measure.sequence_difference_pct(result["errors"], model_errors, PHASE_STEP)
+        print(f"model_err_pct = {share:.2f}   (model against the transistor run, "
+              f"share of the {PHASE_STEP * 1e12:.0f} ps step)", flush=True)
 
     print(f"corner: {corner.label()}, band {band}; PFD, pump, filter and V2I transistors in every run "
           "(schematic with estimated wire loads)")
     print("cpu: " + ", ".join(f"{name} {seconds:.0f} s" for name, seconds in Step.spent.items()))
 
 
+def whole(corner, stop):
+    """The settling run with every block transistors, as the first loop bench ran it."""
+    folder = corner.folder
+
+    with Step("step 1, band and tuning curve"):
+        band = pick_band(corner, folder)
+        levels, values = tuning_curve(corner, band, folder)
+    lock = tuning.lock_vctrl(levels, values, bench.TARGET_HZ)
+    vctrl = lock + START_OFFSET
+
+    with Step("whole transistor settling run"):
+        frequency, edge = pre_run(corner, band, vctrl, vctrl, folder / "pre", PRE_RUN)
+        delay = buffer_delay(corner, folder / "buffer")
+        reference_edge = edge - REFERENCE_LEAD - delay
+        print(f"whole transistor run: lock estimate {lock:.4f} V from the curve, start at {vctrl:.4f} V "
+              f"({frequency / 1e6:.2f} MHz), first fb edge at {edge * 1e9:.3f} ns, reference "
+              f"{REFERENCE_LEAD * 1e9:.0f} ns early, pump code {PUMP_CODE}, stop at {stop * 1e6:.2f} us",
+              flush=True)
+        spice.run(core_deck(corner, band, vctrl, vctrl, reference_edge, stop, "whole transistor settling run",
+                            "loop.txt"), folder / "whole", "loop")
+    time, (ref, fb, _ph0, vctrl_wave, _vc1, supply) = spice.read_wrdata(folder / "whole" / "loop.txt", 6)
+    reference_edges, _, errors = phase_record(time, ref, fb, corner.vdd / 2)
+    if reference_edges.size < LAST_CYCLES + 1:
+        raise measure.MeasurementError(f"whole transistor run: {reference_edges.size} reference edges, "
+                                       f"{LAST_CYCLES + 1} needed")
+    worst = measure.worst(errors[-LAST_CYCLES:])
+    power = measure.average_power(time, supply, corner.vdd, reference_edges[-LAST_CYCLES], time[-1])
+    write_csv(folder / "whole" / "whole.csv", ["time_s", "phase_error_s"], zip(reference_edges, errors))
+    print(f"whole transistor run: worst of the last {LAST_CYCLES} cycles {worst * 1e12:+.1f} ps, vctrl "
+          f"{np.mean(vctrl_wave[time >= reference_edges[-LAST_CYCLES]]):.4f} V over them")
+    print(f"phase_err_ps = {abs(worst) * 1e12:.2f}   (whole transistor settling run)")
+    print(f"power_mw = {power * 1e3:.3f}   (whole transistor settling run, last {LAST_CYCLES} cycles)")
+    print(f"corner: {corner.label()}, band {band}; every block transistors (schematic with estimated wire loads)")
+    print("cpu: " + ", ".join(f"{name} {seconds:.0f} s" for name, seconds in Step.spent.items()))
+
+
 def main():
-    parser = argparse.ArgumentParser()
-    parser.add_argument("--whole", action="store_true")
-    parser.add_argument("--stop", type=float, default=SETTLING_RUN)
+    parser = argparse.ArgumentParser(description="Closed-loop bench at the corner signoff sets.")
+    parser.add_argument("--whole", action="store_true",
+                        help="run the settling run with every block transistors instead of the split")
+    parser.add_argument("--stop", type=float, default=SETTLING_RUN, help="stop time of --whole, s")
     arguments = parser.parse_args()
     corner = bench.Corner()
-    split(corner)
+    if arguments.whole:
+        whole(corner, arguments.stop)
+    else:
+        split(corner)
 
 
 if __name__ == "__main__":

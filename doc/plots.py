@@ -28,18 +28,31 @@ def read_columns(path):
 
 def lock(folder, output):
     folder = Path(folder)
-    _, phase = read_columns(folder / "lock.csv")
-    _, control = read_columns(folder / "vctrl.csv")
-    figure, (top, bottom) = plt.subplots(2, 1, sharex=True, figsize=SIZE)
-    top.plot([row[0] * 1e6 for row in control], [row[1] for row in control], lw=0.8)
-    top.set_ylabel("vctrl (V)")
-    bottom.plot([row[0] * 1e6 for row in phase], [row[1] * 1e12 for row in phase], ".-", ms=2, lw=0.6)
-    bottom.axhline(50, color="grey", lw=0.5, ls="--")
-    bottom.axhline(-50, color="grey", lw=0.5, ls="--")
-    bottom.set_ylim(-400, 1200)
-    bottom.set_ylabel("fb - ref (ps)")
-    bottom.set_xlabel("time (us)")
-    top.set_title("Lock transient at tt, 600 MHz, transistors (schematic)", fontsize=9)
+    _, settling = read_columns(folder / "settling" / "settling.csv")
+    _, transistor = read_columns(folder / "transistor" / "transistor.csv")
+    model_path = folder / "model" / "model.csv"
+    model = read_columns(model_path)[1] if model_path.is_file() else None
+
+    figure, (left, right) = plt.subplots(1, 2, figsize=SIZE, gridspec_kw={"width_ratios": [3, 2]})
+    left.plot([row[0] * 1e6 for row in settling], [row[1] * 1e12 for row in settling], ".-", ms=2, lw=0.6)
+    left.set_xlabel("time (us)")
+    left.set_ylabel("fb - ref (ps)")
+    left.set_title("Settling run (behavioural oscillator)", fontsize=8)
+
+    start = transistor[0][0]
+    right.plot([(row[0] - start) * 1e9 for row in transistor], [row[1] * 1e12 for row in transistor], ".-",
+               ms=3, lw=0.8, label="transistors")
+    if model:
+        right.plot([(row[0] - start) * 1e9 for row in model], [row[1] * 1e12 for row in model], "x--",
+                   ms=3, lw=0.6, label="model")
+        right.legend(fontsize=6)
+    right.set_xlabel("time after the step (ns)")
+    right.set_title("Transistor run, 500 ps step", fontsize=8)
+    for axis in (left, right):
+        axis.axhline(50, color="grey", lw=0.5, ls="--")
+        axis.axhline(-50, color="grey", lw=0.5, ls="--")
+        axis.grid(True, lw=0.3)
+    figure.suptitle("Lock at tt, 600 MHz (schematic)", fontsize=9)
     figure.tight_layout()
     figure.savefig(output, dpi=DPI)
 

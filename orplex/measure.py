@@ -208,3 +208,22 @@ def sequence_difference_pct(first, second, step):
     if not (math.isfinite(step) and step > 0):
         raise MeasurementError("step must be positive")
     return 100.0 * float(np.max(np.abs(first - second))) / step
+
+
+def secant_gain(levels, values, vctrl, frequency, target):
+    """Gain from a measured point to the nearest curve point on the side of the target."""
+    levels = np.asarray(levels, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if levels.size < 2 or levels.shape != values.shape or np.any(np.diff(levels) <= 0):
+        raise MeasurementError("a curve needs two or more increasing levels")
+    if not all(math.isfinite(value) for value in (vctrl, frequency, target)):
+        raise MeasurementError("point and target must be finite")
+    side = levels > vctrl + 1e-6 if frequency < target else levels < vctrl - 1e-6
+    if not side.any():
+        raise MeasurementError("the curve holds no point on the side of the target")
+    index = np.nonzero(side)[0]
+    nearest = index[np.argmin(np.abs(levels[index] - vctrl))]
+    gain = (values[nearest] - frequency) / (levels[nearest] - vctrl)
+    if not gain > 0:
+        raise MeasurementError("frequency does not rise with vctrl between the two points")
+    return float(gain)
