@@ -26,12 +26,12 @@ all: loop
 
 # signoff sim keeps the bench's output in a log, so the log is followed while it runs
 loop: $(VENV)/ready
-	@rm -rf $(LOOP)
+	@rm -rf $(LOOP) && mkdir -p $(dir $(SIM))
 	@signoff sim $(CONFIG) loop --corner tt > $(SIM).loop.out 2>&1 & pid=$$!; \
 	  while [ ! -s $(LOOP)/command.log ] && kill -0 $$pid 2>/dev/null; do sleep 1; done; \
 	  tail --pid=$$pid -n +1 -f $(LOOP)/command.log 2>/dev/null; \
-	  wait $$pid; status=$$?; cat $(SIM).loop.out; exit $$status
-	$(PYTHON) doc/plots.py lock $(LOOP) doc/lock_transient.png
+	  wait $$pid; status=$$?; cat $(SIM).loop.out; \
+	  $(PYTHON) doc/plots.py lock $(LOOP) doc/lock_transient.png || status=1; exit $$status
 
 # the settling run with every block transistors (about an hour of CPU)
 loop-transistor: $(VENV)/ready

@@ -23,7 +23,7 @@ START_OFFSET = 0.020
 REFERENCE_LEAD = 1e-9
 SETTLING_RUN = 3e-6
 SETTLING_STEP = 200e-12
-FIRST_EDGE = 10e-9
+FIRST_EDGE = 5e-9
 LAST_CYCLES = 20
 
 PHASE_STEP = 500e-12
@@ -80,11 +80,12 @@ class Step:
 # ==============================================================================
 def pick_band(corner, folder):
     """The band that the search rule picks from this corner's tuning at vmid."""
-    counts = {}
+    counts, at_vmid = {}, {}
 
     def count(band):
         if band not in counts:
             value = tuning.run_sweep(corner, [(band, corner.vdd / 2)], folder / f"search{band}", "search")[0]
+            at_vmid[band] = value
             counts[band] = tuning.search_count(value, bench.N_TARGET)
             print(f"search: band {band} runs {value / 1e6:.1f} MHz at vmid, count {counts[band]} "
                   f"of {tuning.COUNT_CYCLES}", flush=True)
@@ -93,15 +94,36 @@ def pick_band(corner, folder):
     band = tuning.search_band(count)
     print(f"search: band {band}, picked by the search rule (three binary steps from band 4, then the "
           "nearer of the band and its upper neighbour)", flush=True)
-    return band
+    return band, at_vmid[band]
 
 
-def tuning_curve(corner, band, folder):
+def tuning_curve(corner, band, at_vmid, folder):
+    """The band's curve from 0 to VDD; the search's own point serves at vmid."""
     levels = [share * corner.vdd for share in tuning.LEVELS]
-    values = tuning.run_sweep(corner, [(band, level) for level in levels], folder / "curve", "curve")
+    others = [level for level in levels if abs(level - corner.vdd / 2) > 1e-9]
+    found = dict(zip(others, tuning.run_sweep(corner, [(band, level) for level in others], folder / "curve",
+                                              "curve")))
+    values = [found.get(level, at_vmid) for level in levels]
     print("tuning: band %d: %s" % (band, ", ".join(
         f"{value / 1e6:.1f} MHz at {level:.3f} V" for level, value in zip(levels, values))), flush=True)
     return np.asarray(levels), np.asarray(values)
+
+
+def refine_lock_vctrl(corner, band, curve, folder, steps=2):
+    """vctrl at which the band runs at the target, by regula falsi on measured points."""
+    points = sorted(zip(*curve))
+    estimate = tuning.lock_vctrl(*zip(*points), bench.TARGET_HZ)
+    for step in range(steps):
+        value = tuning.run_sweep(corner, [(band, estimate)], folder / f"refine{step}", "refine")[0]
+        print(f"tuning: {value / 1e6:.1f} MHz at {estimate:.4f} V", flush=True)
+        trial = sorted(points + [(estimate, value)])
+        try:
+            estimate = tuning.lock_vctrl(*zip(*trial), bench.TARGET_HZ)
+        except measure.MeasurementError:
+            # run-to-run spread larger than the step: keep the last estimate
+            break
+        points = trial
+    return estimate
 
 
 def bias_map(corner, band, folder):
@@ -567,8 +589,8 @@ def split(corner):
     folder = corner.folder
 
     with Step("step 1, band and tuning curve"):
-        band = pick_band(corner, folder)
-        curve = tuning_curve(corner, band, folder)
+        band, at_vmid = pick_band(corner, folder)
+        curve = tuning_curve(corner, band, at_vmid, folder)
         levels, vbp = bias_map(corner, band, folder / "map")
         oscillator = Oscillator(*curve, levels, vbp)
 
@@ -606,16 +628,16 @@ def whole(corner, stop):
     folder = corner.folder
 
     with Step("step 1, band and tuning curve"):
-        band = pick_band(corner, folder)
-        levels, values = tuning_curve(corner, band, folder)
-    lock = tuning.lock_vctrl(levels, values, bench.TARGET_HZ)
+        band, at_vmid = pick_band(corner, folder)
+        curve = tuning_curve(corner, band, at_vmid, folder)
+        lock = refine_lock_vctrl(corner, band, curve, folder)
     vctrl = lock + START_OFFSET
 
     with Step("whole transistor settling run"):
         frequency, edge = pre_run(corner, band, vctrl, vctrl, folder / "pre", PRE_RUN)
         delay = buffer_delay(corner, folder / "buffer")
         reference_edge = edge - REFERENCE_LEAD - delay
-        print(f"whole transistor run: lock estimate {lock:.4f} V from the curve, start at {vctrl:.4f} V "
+        print(f"whole transistor run: lock estimate {lock:.4f} V, start at {vctrl:.4f} V "
               f"({frequency / 1e6:.2f} MHz), first fb edge at {edge * 1e9:.3f} ns, reference "
               f"{REFERENCE_LEAD * 1e9:.0f} ns early, pump code {PUMP_CODE}, stop at {stop * 1e6:.2f} us",
               flush=True)
