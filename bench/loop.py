@@ -80,18 +80,17 @@ class Step:
 # ==============================================================================
 def pick_band(corner, folder):
     """The band that the search rule picks from this corner's tuning at vmid."""
-    counts, at_vmid = {}, {}
+    at_vmid = tuning.run_bands(corner, corner.vdd / 2, folder / "search", range(tuning.BANDS), "search")
+    visited = []
 
     def count(band):
-        if band not in counts:
-            value = tuning.run_sweep(corner, [(band, corner.vdd / 2)], folder / f"search{band}", "search")[0]
-            at_vmid[band] = value
-            counts[band] = tuning.search_count(value, bench.N_TARGET)
-            print(f"search: band {band} runs {value / 1e6:.1f} MHz at vmid, count {counts[band]} "
-                  f"of {tuning.COUNT_CYCLES}", flush=True)
-        return counts[band]
+        visited.append(band)
+        return tuning.search_count(at_vmid[band], bench.N_TARGET)
 
     band = tuning.search_band(count)
+    for step, trial in enumerate(dict.fromkeys(visited)):
+        print(f"search: step {step + 1}, band {trial} runs {at_vmid[trial] / 1e6:.1f} MHz at vmid, count "
+              f"{count(trial)} of {tuning.COUNT_CYCLES}", flush=True)
     print(f"search: band {band}, picked by the search rule (three binary steps from band 4, then the "
           "nearer of the band and its upper neighbour)", flush=True)
     return band, at_vmid[band]

@@ -153,13 +153,20 @@ The hold path measures 456 Ohm at ss and -40 C, well under the 3 kOhm of finding
 7. Closed loop
 ==============
 
-7.1 Loop run time
------------------
-The plan expected about 20 minutes for 3 us of transistor loop. The loop bench at tt measured 1.2 s a simulated ns (4140 accepted and 1115 rejected time points a 100 ns, four Newton iterations each, about 460 PSP devices on one thread), and its 3 us run took 3103 s. The bench's time limit is set to 90 minutes with the measured figure beside it. The specification's split for runs over 30 minutes (a settling run with behavioural oscillator and divider fitted at the corner, and ten reference cycles on transistors started in lock) is not built and is on the pending list.
+7.1 Split of the closed-loop run
+--------------------------------
+The whole transistor loop (about 460 PSP devices on one thread) ran at 1.2 s of CPU a simulated ns in the first loop bench, so its 3 us settling run took 3103 s at tt and 52 to 58 minutes a corner. That is over the 30 minutes a corner after which the specification splits the closed-loop run in two, so the loop bench now runs the four steps below at each of tt, ss and ff. Every step prints when it starts and when it ends, with the CPU time of its ngspice runs.
+
+1. The search rule picks the band from the oscillator's frequency at vmid (three binary steps from band 4 and a last compare with the upper neighbour), and that band's tuning curve is measured from 0 to VDD. A DC sweep of the V2I, loaded by the ring's gates, maps vctrl to vbp.
+2. The settling run. PFD, pump, filter and V2I are transistors. The ring, buffers and divider are one behavioural phase integrator whose frequency is the measured curve read through vbp, so the V2I's own lag stays in the loop. Its fb leaves through a kit buffer with 100 ps edges. The V2I is loaded by an orplex_ring instance whose four nodes are tied together, which keeps every starving and tail gate on vbp and vbn without an oscillation to follow. The run starts 20 mV above the behavioural lock point with the reference 1 ns early, lasts 3 us at a 200 ps maximum step and prints phase_err_ps over its last 20 reference cycles.
+3. The transistor run. Every block is transistors, started from the settling run's final vctrl and C1 voltage with the ring preset on its cycle. Open-loop pre-runs (the PFD's fb input held low and no reference edge, so the pump stays idle) give the oscillator's frequency and first fb edge. vctrl and C1 are trimmed together, first by the secant from the pre-run point to the curve point beyond the target and then by the secant of two pre-runs, until the frequency is within 0.3 MHz of 600 MHz or two trims are spent. The reference is then placed so that its edge at the PFD input leads the last pre-run's fb edge by 500 ps, the kit buffer's measured delay included. The run lasts 25 reference cycles at a 33 ps maximum step. It prints cycles, count_errors (fb intervals that do not hold 12 ph0 cycles), sign_errors and power_mw over the last 20 cycles. The net pump charge of a cycle is C1 dv(zero) + C2 dv(vctrl) between the midpoints before and after its reference edge, with C1 and C2 from an AC run of the filter at the corner. A cycle with more than 20 ps of error must have a charge of the sign of its error (fb late needs a positive charge). The bench fails when no cycle has more than 20 ps of error, since the sign would then judge nothing.
+4. The model (the edge-by-edge loop with this corner's block fits) starts from the transistor run's state at its first fb edge, with its frequency scaled by the last pre-run's frequency over the fit's frequency at that vctrl. model_err_pct is the largest difference of the two phase-error sequences as a share of the 500 ps step.
+
+The whole transistor settling run of the first bench is kept as ``make loop-transistor`` (3 us, every block transistors, band from the search rule, 20 mV above the refined lock estimate and the reference 1 ns early). It prints its own phase_err_ps and power_mw and is no part of the sign-off run.
 
 7.2 Lock-point estimate
 -----------------------
-The first version refined the lock vctrl with the slope of the tuning segment above its estimate. Band 5 bends sharply near VDD/2 at tt, so the start point was 3.6 mV from the vctrl the loop settled at (0.5747 V), not 20 mV. The bench now refines the estimate by regula falsi on its measured points, two steps.
+The first version refined the lock vctrl with the slope of the tuning segment above its estimate. Band 5 bends sharply near VDD/2 at tt, so the start point was 3.6 mV from the vctrl the loop settled at (0.5747 V), not 20 mV. The whole transistor run (``make loop-transistor``) refines the estimate by regula falsi on its measured points, two steps.
 
 7.3 Oscillator sweep settling
 -----------------------------
