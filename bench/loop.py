@@ -28,7 +28,8 @@ LAST_CYCLES = 20
 
 PHASE_STEP = 500e-12
 TRANSISTOR_CYCLES = 25
-PRE_RUN = 42e-9
+PRE_RUN = 30e-9
+PLATE_RUN = 400e-9
 TRIMS = 2
 TRIM_TOLERANCE = 0.3e6
 EARLIEST_EDGE = 5e-9
@@ -318,7 +319,8 @@ def write_csv(path, header, rows):
 # ==============================================================================
 # Step 3: transistor run
 # ==============================================================================
-def core_deck(corner, band, vctrl, vc1, reference_edge, stop, title, data, open_loop=False):
+def core_deck(corner, band, vctrl, vc1, reference_edge, stop, title, data, open_loop=False, presets=None,
+              probes=()):
     """The whole loop on transistors from a preset state.
 
     With open_loop the PFD's fb input is held low and no reference edge comes, so the
@@ -364,11 +366,18 @@ def core_deck(corner, band, vctrl, vc1, reference_edge, stop, title, data, open_
         f".ic v(vctrl)={vctrl:.5f} v(xcore.xlf.{C1_NODE})={vc1:.5f}",
         tuning.ring_preset("xcore.xosc", vdd),
         f".ic v(xcore.xpfd.upn)={vdd} v(xcore.xpfd.dnn)={vdd}",
+    ]
+    nodes = sorted(presets or {})
+    lines += [".ic " + " ".join(f"v({node})={presets[node]:.5f}" for node in nodes[index:index + 6])
+              for index in range(0, len(nodes), 6)]
+    saved = f"v(ref) v(fb) v(ph0) v(vctrl) v(xcore.xlf.{C1_NODE}) i(vdd)" + "".join(
+        f" v({node})" for node in probes)
+    lines += [
         f".tran {MAX_STEP:.3g} {stop:.6g} 0 {MAX_STEP:.3g}",
         ".control",
-        f"save v(ref) v(fb) v(ph0) v(vctrl) v(xcore.xlf.{C1_NODE}) i(vdd)",
+        f"save {saved}",
         "run",
-        f"wrdata {data} v(ref) v(fb) v(ph0) v(vctrl) v(xcore.xlf.{C1_NODE}) i(vdd)",
+        f"wrdata {data} {saved}",
         ".endc",
         ".end",
     ]
@@ -393,9 +402,42 @@ def open_core():
     return "\n".join(body) + "\n.ends orplex_core_open"
 
 
-def pre_run(corner, band, vctrl, vc1, folder, stop):
+def bank_plates(corner):
+    """The ring's MOS-capacitor plates (drain tied to source), as nets inside the loop deck."""
+    table = tuning.subcircuits(corner.netlist.read_text())
+    if "orplex_ring" not in table:
+        raise measure.MeasurementError("orplex_ring is not in the netlist")
+    plates = sorted({words[1] for words in table["orplex_ring"][1] if len(words) >= 6 and words[1] == words[3]})
+    if not plates:
+        raise measure.MeasurementError("orplex_ring holds no MOS capacitor")
+    return [f"xcore.xosc.xring.{plate}" for plate in plates]
+
+
+def settle_plates(corner, band, vctrl, vc1, folder):
+    """Free-running transistors long enough for the bank's floating plates to charge.
+
+    Returns the frequency over the last 20 ns and each plate's mean over the last ph0 cycle.
+    """
+    plates = bank_plates(corner)
+    spice.run(core_deck(corner, band, vctrl, vc1, None, PLATE_RUN, "open-loop plate settling", "pre.txt",
+                        True, probes=plates), folder, "pre")
+    time, columns = spice.read_wrdata(folder / "pre.txt", 6 + len(plates))
+    level = corner.vdd / 2
+    frequency = measure.frequency(time, columns[2], level, PLATE_RUN - 20e-9, time[-1])
+    clock_edges = measure.crossings(time, columns[2], level, "rise")
+    feedback = measure.crossings(time, columns[1], level, "rise")
+    counts = measure.cycle_counts(clock_edges, feedback)
+    if np.any(counts != bench.N_TARGET):
+        raise measure.MeasurementError(f"free run: fb intervals hold {sorted(set(counts.tolist()))} ph0 cycles")
+    begin, end = clock_edges[-2], clock_edges[-1]
+    values = {plate: measure.mean(time, column, begin, end) for plate, column in zip(plates, columns[6:])}
+    start = measure.frequency(time, columns[2], level, EARLIEST_EDGE, EARLIEST_EDGE + 20e-9)
+    return frequency, start, values
+
+
+def pre_run(corner, band, vctrl, vc1, folder, stop, presets=None):
     """Free-running transistors from a preset state: frequency, first fb edge and ph0 edges."""
-    spice.run(core_deck(corner, band, vctrl, vc1, None, stop, "open-loop pre-run", "pre.txt", True),
+    spice.run(core_deck(corner, band, vctrl, vc1, None, stop, "open-loop pre-run", "pre.txt", True, presets),
               folder, "pre")
     time, (_ref, fb, ph0, _vctrl, _vc1, _supply) = spice.read_wrdata(folder / "pre.txt", 6)
     level = corner.vdd / 2
@@ -474,27 +516,30 @@ def filter_capacitors(corner, folder):
 def transistor_run(corner, band, curve, vctrl, vc1, folder):
     levels, values = curve
 
-    # hand-over: free-running frequency and fb edge, trimmed until near the target
+    # The band bank's floating plates charge over hundreds of ns and raise the frequency, so a
+    # long free run sets them first and every later run starts from their settled values.
     target = bench.TARGET_HZ
-    frequency, edge = pre_run(corner, band, vctrl, vc1, folder / "pre0", PRE_RUN)
-    print(f"hand-over: pre-run 0 {frequency / 1e6:.3f} MHz at vctrl {vctrl:.4f} V and C1 {vc1:.4f} V, "
-          f"first fb edge at {edge * 1e9:.3f} ns", flush=True)
-    first = (vctrl, frequency)
+    frequency, early, plates = settle_plates(corner, band, vctrl, vc1, folder / "plates")
+    print(f"hand-over: free run {early / 1e6:.3f} MHz at first and {frequency / 1e6:.3f} MHz after "
+          f"{PLATE_RUN * 1e9:.0f} ns at vctrl {vctrl:.4f} V and C1 {vc1:.4f} V; plates preset from there",
+          flush=True)
+
+    # trims, each checked by a pre-run from the settled plates
+    previous = (vctrl, frequency)
+    edge = None
     for attempt in range(1, TRIMS + 1):
-        if abs(frequency - target) < TRIM_TOLERANCE:
+        if edge is not None and abs(frequency - target) < TRIM_TOLERANCE:
             break
         if attempt == 1:
             gain = measure.secant_gain(levels, values, vctrl, frequency, target)
         else:
-            gain = (frequency - first[1]) / (vctrl - first[0])
+            gain = (frequency - previous[1]) / (vctrl - previous[0])
             if not gain > 0:
                 raise measure.MeasurementError("pre-runs give no rising gain to trim with")
-            first = (vctrl, frequency)
+            previous = (vctrl, frequency)
         trim = (target - frequency) / gain
         vctrl, vc1 = vctrl + trim, vc1 + trim
-        expected = edge * frequency / target
-        frequency, edge = pre_run(corner, band, vctrl, vc1, folder / f"pre{attempt}",
-                                  max(expected + 3e-9, PRE_RUN / 2))
+        frequency, edge = pre_run(corner, band, vctrl, vc1, folder / f"pre{attempt}", PRE_RUN, plates)
         print(f"hand-over: trim {attempt} by {trim * 1e3:+.2f} mV at {gain / 1e6:.0f} MHz/V, pre-run {attempt} "
               f"{frequency / 1e6:.3f} MHz at vctrl {vctrl:.4f} V, first fb edge at {edge * 1e9:.3f} ns",
               flush=True)
@@ -508,7 +553,7 @@ def transistor_run(corner, band, curve, vctrl, vc1, folder):
     # closed loop from the trimmed state
     stop = reference_edge + (TRANSISTOR_CYCLES - 1) * PERIOD + PERIOD / 2 + 2e-9
     spice.run(core_deck(corner, band, vctrl, vc1, reference_edge, stop, "transistor run",
-                        "loop.txt"), folder, "loop")
+                        "loop.txt", presets=plates), folder, "loop")
     time, (ref, fb, ph0, vctrl_wave, vc1_wave, supply) = spice.read_wrdata(folder / "loop.txt", 6)
     level = corner.vdd / 2
     reference_edges, feedback_edges, errors = phase_record(time, ref, fb, level)
@@ -546,23 +591,24 @@ def transistor_run(corner, band, curve, vctrl, vc1, folder):
 # ==============================================================================
 # Step 4: model
 # ==============================================================================
-def model_run(corner, band, curve, result, folder):
-    """The loop model from this corner's block fits, started as the transistor run was.
-
-    Returns the model's phase errors, or None with the reason printed when the fits are missing.
-    """
+def block_fits(corner, band, folder):
+    """This corner's block fits with the band's tuning curve, or None and the reason."""
     try:
         from orplex import fit as fitting
     except ImportError:
-        print("model: model_err_pct not printed, because the block fits (orplex/fit.py) are not built")
-        return None
-    from orplex import model
+        return None, "the block fits (orplex/fit.py) are not built"
+    try:
+        record = fitting.measure(corner, folder, bands=[band], log=lambda text: print(text, flush=True))
+    except (measure.MeasurementError, spice.SimulationError) as error:
+        print(f"model: block fits failed: {error}", flush=True)
+        return None, f"the block fits failed ({error})"
+    record.save(folder / "fit.json")
+    return record, ""
 
-    record = fitting.measure(corner, folder, bands=[band], log=lambda text: print(f"model: {text}", flush=True))
-    levels, values = curve
-    if np.allclose(record.levels, levels):
-        record.tuning[band] = [float(value) for value in values]
-        print(f"model: band {band} takes the tuning curve of step 1")
+
+def model_run(record, band, result):
+    """The model's phase errors from the transistor run's start."""
+    from orplex import model
 
     # same start: filter state, fb edge and residual frequency error of the transistor run
     time = result["time"]
@@ -576,9 +622,9 @@ def model_run(corner, band, curve, result, folder):
     loop.scale = frequency / record.frequency(band, result["vctrl"])
     reference = result["reference_edges"]
     feedback = loop.run(reference[-1] + PERIOD / 2, reference)
-    errors = model.phase_errors(reference, feedback)
-    print(f"model: started at {start * 1e9:.3f} ns, vctrl {vctrl:.4f} V, C1 {vc1:.4f} V, scale {loop.scale:.5f}")
-    return np.asarray(errors)
+    print(f"model: started at {start * 1e9:.3f} ns, vctrl {vctrl:.4f} V, C1 {vc1:.4f} V, "
+          f"frequency scale {loop.scale:.5f}", flush=True)
+    return np.asarray(model.phase_errors(reference, feedback))
 
 
 # ==============================================================================
@@ -587,10 +633,19 @@ def model_run(corner, band, curve, result, folder):
 def split(corner):
     folder = corner.folder
 
-    with Step("step 1, band and tuning curve"):
+    with Step("step 1, band search"):
         band, at_vmid = pick_band(corner, folder)
-        curve = tuning_curve(corner, band, at_vmid, folder)
         levels, vbp = bias_map(corner, band, folder / "map")
+
+    # One tuning curve serves the behavioural oscillator, the trim and the model.
+    with Step("step 1, tuning curve and block fits"):
+        record, reason = block_fits(corner, band, folder / "fit")
+        if record is None:
+            curve = tuning_curve(corner, band, at_vmid, folder)
+        else:
+            curve = (np.asarray(record.levels), np.asarray(record.tuning[band]))
+            print("tuning: band %d: %s (block fits)" % (band, ", ".join(
+                f"{value / 1e6:.1f} MHz at {level:.3f} V" for level, value in zip(*curve))), flush=True)
         oscillator = Oscillator(*curve, levels, vbp)
 
     with Step("step 2, settling run"):
@@ -604,13 +659,18 @@ def split(corner):
     print(f"sign_errors = {result['sign_errors']}   (transistor run)")
     print(f"power_mw = {result['power'] * 1e3:.3f}   (transistor run, last {LAST_CYCLES} cycles)", flush=True)
 
-    with Step("step 4, model"):
-        model_errors = model_run(corner, band, curve, result, folder / "model")
+    model_errors = None
+    if record is None:
+        print(f"model: model_err_pct not printed, because {reason}")
+    else:
+        with Step("step 4, model"):
+            model_errors = model_run(record, band, result)
     if model_errors is not None:
         for index, (edge, measured, modelled) in enumerate(zip(result["reference_edges"], result["errors"],
                                                                 model_errors)):
             print(f"model: cycle {index + 1:2d} at {edge * 1e9:8.2f} ns, transistors {measured * 1e12:+7.1f} ps, "
                   f"model {modelled * 1e12:+7.1f} ps")
+        (folder / "model").mkdir(exist_ok=True)
         write_csv(folder / "model" / "model.csv", ["time_s", "phase_error_s"],
                   zip(result["reference_edges"], model_errors))
         share = measure.sequence_difference_pct(result["errors"], model_errors, PHASE_STEP)

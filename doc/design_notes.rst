@@ -179,3 +179,15 @@ The 20 ns settling above is a pole near 8 MHz between vctrl and the ring current
 7.5 Operating point that never finished
 ---------------------------------------
 In the sign-off run the vco bench at fs and -40 C was stopped by its 30-minute limit at its first point. Gmin and source stepping had failed, and ngspice's last resort, 10 us of transient in 100 ns steps to find the operating point, was still running. Every run now sets that transient to 10 ns in 1 ns steps, with which the same point converged and finished in 33 s.
+
+7.6 Feedback at mid-rail at the settling run's operating point
+--------------------------------------------------------------
+The first settling run at tt placed the behavioural fb's first rising edge 10 ns after the start, which is half an fb period after a falling edge, so fb sat at mid-rail at the operating point. vctrl then fell from 0.5865 to 0.39 V in the first 29 ns instead of rising on the first up pulse, the phase error passed half a reference period and the loop slipped a cycle before it settled near 0.7 us. The first fb edge now comes 5 ns after the start, where fb is at its low level at the operating point, and vctrl rises from the first reference edge on. That run still met lock_tt (18.2 ps), because it settled within the 3 us.
+
+7.7 Hand-over trim from the tuning curve
+----------------------------------------
+In a hand run of the transistor step at tt, the first pre-run gave 593.07 MHz at 0.5653 V. A trim by the slope of the curve's 0.3 to 0.6 V segment (684 MHz/V, +10.1 mV) left the oscillator slow, so the first error was 410 ps rather than 500 ps and grew in the next cycle. The secant from the pre-run point to the curve's 0.6 V point (466 MHz/V, +14.9 mV) gave 601.28 MHz. That residual 1.28 MHz turned the 500 ps step into an overshoot to -215 ps, still -105 ps after 24 cycles. A second trim by the secant of the two pre-runs (554 MHz/V) now follows, and the reference is placed on the fb edge of a pre-run from the trimmed state. At tt that left 600.18 MHz.
+
+7.8 One transistor cycle short
+------------------------------
+The same hand run measured 24 cycles instead of 25, because the half-cycle sample after the last reference edge fell on the stop time. The run now stops 2 ns later.

@@ -227,3 +227,12 @@ def secant_gain(levels, values, vctrl, frequency, target):
     if not gain > 0:
         raise MeasurementError("frequency does not rise with vctrl between the two points")
     return float(gain)
+
+
+def mean(time, values, start, stop):
+    """Time average of a waveform over [start, stop]."""
+    time, values = _waveform(time, values)
+    if not (time[0] <= start < stop <= time[-1]):
+        raise MeasurementError("averaging window lies outside the waveform")
+    grid = np.concatenate(([start], time[(time > start) & (time < stop)], [stop]))
+    return float(np.trapezoid(np.interp(grid, time, values), grid)) / (stop - start)

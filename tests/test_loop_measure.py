@@ -196,3 +196,20 @@ def test_local_slope_of_a_segment():
         measure.local_slope(LEVELS, CURVE[::-1], 0.45)
     with pytest.raises(MeasurementError):
         measure.local_slope([0.0], [1.0], 0.0)
+
+
+# plate averages
+
+def test_mean_of_a_square_wave():
+    time = np.linspace(0, 40e-9, 40001)
+    values = np.where((time % 10e-9) < 2.5e-9, 1.2, 0.0)
+    assert measure.mean(time, values, 10e-9, 30e-9) == pytest.approx(0.3, rel=1e-3)
+    assert measure.mean(time, 2 * values, 10e-9, 30e-9) == pytest.approx(0.6, rel=1e-3)
+
+
+def test_mean_window_outside_or_reversed_fails():
+    time = np.linspace(0, 40e-9, 401)
+    with pytest.raises(MeasurementError):
+        measure.mean(time, np.zeros(401), 30e-9, 50e-9)
+    with pytest.raises(MeasurementError):
+        measure.mean(time, np.zeros(401), 30e-9, 10e-9)
