@@ -416,22 +416,25 @@ def bank_plates(corner):
 def settle_plates(corner, band, vctrl, vc1, folder):
     """Free-running transistors long enough for the bank's floating plates to charge.
 
-    Returns the frequency over the last 20 ns and each plate's mean over the last ph0 cycle.
+    Returns the frequency at the start and over the last 20 ns, and each plate's voltage one
+    eighth of a cycle after the last n0 rise, which is the ring's preset state.
     """
     plates = bank_plates(corner)
+    probes = ["xcore.xosc.n0"] + plates
     spice.run(core_deck(corner, band, vctrl, vc1, None, PLATE_RUN, "open-loop plate settling", "pre.txt",
-                        True, probes=plates), folder, "pre")
-    time, columns = spice.read_wrdata(folder / "pre.txt", 6 + len(plates))
+                        True, probes=probes), folder, "pre")
+    time, columns = spice.read_wrdata(folder / "pre.txt", 6 + len(probes))
     level = corner.vdd / 2
     frequency = measure.frequency(time, columns[2], level, PLATE_RUN - 20e-9, time[-1])
+    start = measure.frequency(time, columns[2], level, EARLIEST_EDGE, EARLIEST_EDGE + 20e-9)
     clock_edges = measure.crossings(time, columns[2], level, "rise")
     feedback = measure.crossings(time, columns[1], level, "rise")
     counts = measure.cycle_counts(clock_edges, feedback)
     if np.any(counts != bench.N_TARGET):
         raise measure.MeasurementError(f"free run: fb intervals hold {sorted(set(counts.tolist()))} ph0 cycles")
-    begin, end = clock_edges[-2], clock_edges[-1]
-    values = {plate: measure.mean(time, column, begin, end) for plate, column in zip(plates, columns[6:])}
-    start = measure.frequency(time, columns[2], level, EARLIEST_EDGE, EARLIEST_EDGE + 20e-9)
+    rises = measure.crossings(time, columns[6], level, "rise")
+    moment = rises[rises < time[-1] - 1 / frequency][-1] + 0.125 / frequency
+    values = {plate: float(np.interp(moment, time, column)) for plate, column in zip(plates, columns[7:])}
     return frequency, start, values
 
 
