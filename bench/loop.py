@@ -28,8 +28,10 @@ LAST_CYCLES = 20
 
 PHASE_STEP = 500e-12
 TRANSISTOR_CYCLES = 25
-PRE_RUN = 30e-9
-PLATE_RUN = 400e-9
+PRE_RUN = 45e-9
+PRE_WINDOW = 20e-9
+PLATE_RUN = 150e-9
+RING_NODES = tuple(tuning.PRESET)
 TRIMS = 2
 TRIM_TOLERANCE = 0.3e6
 EARLIEST_EDGE = 5e-9
@@ -403,24 +405,29 @@ def open_core():
 
 
 def bank_plates(corner):
-    """The ring's MOS-capacitor plates (drain tied to source), as nets inside the loop deck."""
+    """The ring's MOS-capacitor plates (drain tied to source) and the ring node on each gate."""
     table = tuning.subcircuits(corner.netlist.read_text())
     if "orplex_ring" not in table:
         raise measure.MeasurementError("orplex_ring is not in the netlist")
-    plates = sorted({words[1] for words in table["orplex_ring"][1] if len(words) >= 6 and words[1] == words[3]})
-    if not plates:
-        raise measure.MeasurementError("orplex_ring holds no MOS capacitor")
-    return [f"xcore.xosc.xring.{plate}" for plate in plates]
+    ports = table["orplex_ring"][0]
+    plates = {words[1]: words[2] for words in table["orplex_ring"][1]
+              if len(words) >= 6 and words[1] == words[3] and words[2] in RING_NODES}
+    if not plates or any(node not in ports for node in RING_NODES):
+        raise measure.MeasurementError("orplex_ring holds no MOS capacitor on its ring nodes")
+    return {f"xcore.xosc.xring.{plate}": f"xcore.xosc.{node}" for plate, node in sorted(plates.items())}
 
 
 def settle_plates(corner, band, vctrl, vc1, folder):
     """Free-running transistors long enough for the bank's floating plates to charge.
 
-    Returns the frequency at the start and over the last 20 ns, and each plate's voltage one
-    eighth of a cycle after the last n0 rise, which is the ring's preset state.
+    Returns the frequency at the start and over the last 20 ns, and a preset for each plate.
+    Each plate is taken at the moment of the last cycles when the ring nodes come nearest their
+    preset levels, and moved with its own ring node onto that node's preset level, so the charge
+    across the capacitor is kept.
     """
     plates = bank_plates(corner)
-    probes = ["xcore.xosc.n0"] + plates
+    nodes = [f"xcore.xosc.{node}" for node in RING_NODES]
+    probes = nodes + list(plates)
     spice.run(core_deck(corner, band, vctrl, vc1, None, PLATE_RUN, "open-loop plate settling", "pre.txt",
                         True, probes=probes), folder, "pre")
     time, columns = spice.read_wrdata(folder / "pre.txt", 6 + len(probes))
@@ -432,9 +439,15 @@ def settle_plates(corner, band, vctrl, vc1, folder):
     counts = measure.cycle_counts(clock_edges, feedback)
     if np.any(counts != bench.N_TARGET):
         raise measure.MeasurementError(f"free run: fb intervals hold {sorted(set(counts.tolist()))} ph0 cycles")
-    rises = measure.crossings(time, columns[6], level, "rise")
-    moment = rises[rises < time[-1] - 1 / frequency][-1] + 0.125 / frequency
-    values = {plate: float(np.interp(moment, time, column)) for plate, column in zip(plates, columns[7:])}
+
+    # the moment of the last three cycles nearest the preset
+    wave = dict(zip(probes, columns[6:]))
+    preset = {f"xcore.xosc.{node}": corner.vdd * share for node, share in tuning.PRESET.items()}
+    window = time >= time[-1] - 3 / frequency
+    distance = sum((wave[node][window] - preset[node]) ** 2 for node in nodes)
+    moment = int(np.nonzero(window)[0][np.argmin(distance)])
+    values = {plate: float(wave[plate][moment] - wave[node][moment] + preset[node])
+              for plate, node in plates.items()}
     return frequency, start, values
 
 
@@ -451,7 +464,8 @@ def pre_run(corner, band, vctrl, vc1, folder, stop, presets=None):
         raise measure.MeasurementError(
             f"pre-run: first fb edge at {feedback[0] * 1e9:.2f} ns leaves no room for the reference ahead of it")
     clock_edges = measure.crossings(time, ph0, level, "rise")
-    frequency = measure.frequency(time, ph0, level, EARLIEST_EDGE, time[-1])
+    # the plates' preset settles within about 30 ns, so the frequency is read after it
+    frequency = measure.frequency(time, ph0, level, stop - PRE_WINDOW, time[-1])
     if feedback.size > 1:
         counts = measure.cycle_counts(clock_edges, feedback[:2])
         if counts[0] != bench.N_TARGET:
@@ -520,26 +534,28 @@ def transistor_run(corner, band, curve, vctrl, vc1, folder):
     levels, values = curve
 
     # The band bank's floating plates charge over hundreds of ns and raise the frequency, so a
-    # long free run sets them first and every later run starts from their settled values.
+    # free run sets them first and every later run starts from their charged state.
     target = bench.TARGET_HZ
-    frequency, early, plates = settle_plates(corner, band, vctrl, vc1, folder / "plates")
-    print(f"hand-over: free run {early / 1e6:.3f} MHz at first and {frequency / 1e6:.3f} MHz after "
+    settled, early, plates = settle_plates(corner, band, vctrl, vc1, folder / "plates")
+    print(f"hand-over: free run {early / 1e6:.3f} MHz at first and {settled / 1e6:.3f} MHz after "
           f"{PLATE_RUN * 1e9:.0f} ns at vctrl {vctrl:.4f} V and C1 {vc1:.4f} V; plates preset from there",
           flush=True)
+    frequency, edge = pre_run(corner, band, vctrl, vc1, folder / "pre0", PRE_RUN, plates)
+    print(f"hand-over: pre-run 0 {frequency / 1e6:.3f} MHz at vctrl {vctrl:.4f} V, first fb edge at "
+          f"{edge * 1e9:.3f} ns", flush=True)
 
-    # trims, each checked by a pre-run from the settled plates
-    previous = (vctrl, frequency)
-    edge = None
+    # trims, each checked by a pre-run
+    previous = None
     for attempt in range(1, TRIMS + 1):
-        if edge is not None and abs(frequency - target) < TRIM_TOLERANCE:
+        if abs(frequency - target) < TRIM_TOLERANCE:
             break
-        if attempt == 1:
+        if previous is None:
             gain = measure.secant_gain(levels, values, vctrl, frequency, target)
         else:
             gain = (frequency - previous[1]) / (vctrl - previous[0])
             if not gain > 0:
                 raise measure.MeasurementError("pre-runs give no rising gain to trim with")
-            previous = (vctrl, frequency)
+        previous = (vctrl, frequency)
         trim = (target - frequency) / gain
         vctrl, vc1 = vctrl + trim, vc1 + trim
         frequency, edge = pre_run(corner, band, vctrl, vc1, folder / f"pre{attempt}", PRE_RUN, plates)
