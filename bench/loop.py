@@ -96,16 +96,13 @@ def pick_band(corner, folder):
               f"{count(trial)} of {tuning.COUNT_CYCLES}", flush=True)
     print(f"search: band {band}, picked by the search rule (three binary steps from band 4, then the "
           "nearer of the band and its upper neighbour)", flush=True)
-    return band, at_vmid[band]
+    return band
 
 
-def tuning_curve(corner, band, at_vmid, folder):
-    """The band's curve from 0 to VDD; the search's own point serves at vmid."""
+def tuning_curve(corner, band, folder):
+    """The band's curve from 0 to VDD, each level in a run of this band alone."""
     levels = [share * corner.vdd for share in tuning.LEVELS]
-    others = [level for level in levels if abs(level - corner.vdd / 2) > 1e-9]
-    found = dict(zip(others, tuning.run_sweep(corner, [(band, level) for level in others], folder / "curve",
-                                              "curve")))
-    values = [found.get(level, at_vmid) for level in levels]
+    values = tuning.run_sweep(corner, [(band, level) for level in levels], folder / "curve", "curve")
     print("tuning: band %d: %s" % (band, ", ".join(
         f"{value / 1e6:.1f} MHz at {level:.3f} V" for level, value in zip(levels, values))), flush=True)
     return np.asarray(levels), np.asarray(values)
@@ -653,14 +650,14 @@ def split(corner):
     folder = corner.folder
 
     with Step("step 1, band search"):
-        band, at_vmid = pick_band(corner, folder)
+        band = pick_band(corner, folder)
         levels, vbp = bias_map(corner, band, folder / "map")
 
     # One tuning curve serves the behavioural oscillator, the trim and the model.
     with Step("step 1, tuning curve and block fits"):
         record, reason = block_fits(corner, band, folder / "fit")
         if record is None:
-            curve = tuning_curve(corner, band, at_vmid, folder)
+            curve = tuning_curve(corner, band, folder)
         else:
             curve = (np.asarray(record.levels), np.asarray(record.tuning[band]))
             print("tuning: band %d: %s (block fits)" % (band, ", ".join(
@@ -706,8 +703,8 @@ def whole(corner, stop):
     folder = corner.folder
 
     with Step("step 1, band and tuning curve"):
-        band, at_vmid = pick_band(corner, folder)
-        curve = tuning_curve(corner, band, at_vmid, folder)
+        band = pick_band(corner, folder)
+        curve = tuning_curve(corner, band, folder)
         lock = refine_lock_vctrl(corner, band, curve, folder)
     vctrl = lock + START_OFFSET
 

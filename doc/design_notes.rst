@@ -159,7 +159,7 @@ The whole transistor loop (about 460 PSP devices on one thread) ran at 1.2 s of 
 
 1. The search rule picks the band from the oscillator's frequency at vmid in one fast band sweep (three binary steps from band 4 and a last compare with the upper neighbour). The block fits of the model are then measured at the corner with that band's tuning curve from 0 to VDD, and the same curve serves the settling run, the trim and the model. A DC sweep of the V2I, loaded by the ring's gates, maps vctrl to vbp.
 2. The settling run. PFD, pump, filter and V2I are transistors. The ring, buffers and divider are one behavioural phase integrator whose frequency is the measured curve read through vbp, so the V2I's own lag stays in the loop. Its fb leaves through a kit buffer with 100 ps edges. The V2I is loaded by an orplex_ring instance whose four nodes are tied together, which keeps every starving and tail gate on vbp and vbn without an oscillation to follow. The run starts 20 mV above the behavioural lock point with the reference 1 ns early, lasts 3 us at a 200 ps maximum step and prints phase_err_ps over its last 20 reference cycles.
-3. The transistor run. Every block is transistors, started from the settling run's final vctrl and C1 voltage with the ring preset on its cycle. The oscillator first runs free for 400 ns (the PFD's fb input held low and no reference edge, so the pump stays idle), which settles the band bank's floating plates (note 7.9) and checks that every fb interval holds 12 ph0 cycles. Every later run presets the plates to their voltages one eighth of a cycle after the last n0 rise, which is the phase of the ring's own preset. vctrl and C1 are trimmed together, first by the secant from the settled point to the curve point beyond the target and then by the secant of two runs, until a 30 ns pre-run gives 600 MHz within 0.3 MHz or two trims are spent. The reference is placed so that its edge at the PFD input leads the last pre-run's first fb edge by 500 ps, the kit buffer's measured delay included. The run lasts 25 reference cycles at a 33 ps maximum step. It prints cycles, count_errors (fb intervals that do not hold 12 ph0 cycles), sign_errors and power_mw over the last 20 cycles. The net pump charge of a cycle is C1 dv(zero) + C2 dv(vctrl) between the midpoints before and after its reference edge, with C1 and C2 from an AC run of the filter at the corner. A cycle with more than 20 ps of error must have a charge of the sign of its error (fb late needs a positive charge). The bench fails when no cycle has more than 20 ps of error, since the sign would then judge nothing.
+3. The transistor run. Every block is transistors, started from the settling run's final vctrl and C1 voltage with the ring preset on its cycle. The oscillator first runs free for 150 ns (the PFD's fb input held low and no reference edge, so the pump stays idle), which charges the band bank's floating plates (note 7.9) and checks that every fb interval holds 12 ph0 cycles. Every later run presets each plate from that free run. Open-loop pre-runs of 45 ns read the frequency over their last 20 ns and their first fb edge. vctrl and C1 are trimmed together, first by the secant from the pre-run point to the curve point beyond the target and then by the secant of two pre-runs, until the frequency is within 0.3 MHz of 600 MHz or two trims are spent. The reference is placed so that its edge at the PFD input leads the last pre-run's first fb edge by 500 ps, the kit buffer's measured delay included. The run lasts 25 reference cycles at a 33 ps maximum step. It prints cycles, count_errors (fb intervals that do not hold 12 ph0 cycles), sign_errors and power_mw over the last 20 cycles. The net pump charge of a cycle is C1 dv(zero) + C2 dv(vctrl) between the midpoints before and after its reference edge, with C1 and C2 from an AC run of the filter at the corner. A cycle with more than 20 ps of error must have a charge of the sign of its error (fb late needs a positive charge). The bench fails when no cycle has more than 20 ps of error, since the sign would then judge nothing.
 4. The model (the edge-by-edge loop with this corner's block fits) starts from the transistor run's state at its first fb edge, with its frequency scaled by the last pre-run's frequency over the fit's frequency at that vctrl. model_err_pct is the largest difference of the two phase-error sequences as a share of the 500 ps step.
 
 The whole transistor settling run of the first bench is kept as ``make loop-transistor`` (3 us, every block transistors, band from the search rule, 20 mV above the refined lock estimate and the reference 1 ns early). It prints its own phase_err_ps and power_mw and is no part of the sign-off run.
@@ -194,4 +194,6 @@ The same hand run measured 24 cycles instead of 25, because the half-cycle sampl
 
 7.9 Band bank plates charging in the transistor run
 ---------------------------------------------------
-The first transistor run at ss (band 7, every bank unit switched out) overshot the 500 ps step to -929 ps and was still at -841 ps after 25 cycles, while the pre-run had read 600.12 MHz. A free run at the same vctrl (0.498 V) showed the cause: the frequency rose from 600.07 MHz in the first 20 ns to 604.61 MHz after 265 ns and was still rising. The cycle mean of the NMOS bank plates, which float while their unit is switched out, rose from 0.03 to 0.185 V over 280 ns, so the off units lost capacitance as the run went on. The transistor run now starts with a 400 ns free run, and every later run presets the plates to the voltages they had in it. A first version preset each plate to its mean over the last cycle. Each plate follows its ring node through the capacitor, so a mean set against a ring node held at a rail put the wrong charge on it, and the next pre-run read 612.16 MHz against 602.88 MHz at the end of the free run. The plates are now sampled one eighth of a cycle after the last n0 rise, the phase of the ring's preset, and the next pre-run at ss read 600.82 MHz after a trim of -6.4 mV. Note that a tuning point measured within tens of ns of its operating point reads the bank before its plates have charged.
+The first transistor run at ss (band 7, every bank unit switched out) overshot the 500 ps step to -929 ps and was still at -841 ps after 25 cycles, although its pre-run had read 600.12 MHz. A free run at the same vctrl (0.498 V) showed the cause. Its frequency rose from 600.07 MHz in the first 20 ns to 604.61 MHz after 265 ns and was still rising, and of the 68 nets of the oscillator without its divider and buffers only the 24 bank plates moved (by about 60 mV in their cycle means between 60 and 280 ns). A plate floats while its unit is switched out, so the operating point leaves it with a charge that the oscillation then pumps away over hundreds of ns.
+
+The transistor run now starts with a 150 ns free run and presets every plate in the later runs. Each plate is taken at the moment of the last three cycles when the ring nodes come nearest their preset levels, and is moved together with its own ring node onto that node's preset level, so that the charge across the capacitor is kept. From such a preset the frequency at ss settled within about 30 ns and then moved by 0.17 MHz in 80 ns. Two simpler presets failed first. Plates set to their means over the last cycle read 612.16 MHz against 602.88 MHz at the end of a 400 ns free run, and plates sampled a fixed eighth of a cycle after the last n0 rise still drifted by 2.5 MHz in 160 ns. Note that a tuning point measured within tens of ns of its operating point reads the bank before its plates have charged.
