@@ -16,7 +16,7 @@ from orplex import bench, measure, spice, tuning  # noqa: E402
 # ==============================================================================
 # Settings
 # ==============================================================================
-# The pump-current table is not generated yet, so every run uses the nominal code (25 uA).
+# set from the pump-current table once the band is known
 PUMP_CODE = 4
 
 START_OFFSET = 0.020
@@ -30,7 +30,7 @@ PHASE_STEP = 500e-12
 TRANSISTOR_CYCLES = 25
 PRE_RUN = 45e-9
 PRE_WINDOW = 20e-9
-PLATE_RUN = 150e-9
+PLATE_RUN = 400e-9
 RING_NODES = tuple(tuning.PRESET)
 TRIMS = 2
 TRIM_TOLERANCE = 0.3e6
@@ -106,6 +106,18 @@ def tuning_curve(corner, band, folder):
     print("tuning: band %d: %s" % (band, ", ".join(
         f"{value / 1e6:.1f} MHz at {level:.3f} V" for level, value in zip(levels, values))), flush=True)
     return np.asarray(levels), np.asarray(values)
+
+
+def table_code(band):
+    """The pump-current table's reset code for the band at N = 12."""
+    from orplex import pump_table
+
+    code = pump_table.read_table()[band, bench.N_TARGET - 8]
+    first = pump_table.TABLE.read_text().splitlines()[0]
+    state = " (the table still holds its placeholder values)" if "placeholder" in first else ""
+    print(f"pump: code {code} from the pump-current table's entry for band {band} and N = {bench.N_TARGET}"
+          f"{state}", flush=True)
+    return code
 
 
 def refine_lock_vctrl(corner, band, curve, folder, steps=2):
@@ -647,10 +659,12 @@ def model_run(record, band, result):
 # Bench
 # ==============================================================================
 def split(corner):
+    global PUMP_CODE
     folder = corner.folder
 
     with Step("step 1, band search"):
         band = pick_band(corner, folder)
+        PUMP_CODE = table_code(band)
         levels, vbp = bias_map(corner, band, folder / "map")
 
     # One tuning curve serves the behavioural oscillator, the trim and the model.
@@ -700,10 +714,12 @@ def split(corner):
 
 def whole(corner, stop):
     """The settling run with every block transistors, as the first loop bench ran it."""
+    global PUMP_CODE
     folder = corner.folder
 
     with Step("step 1, band and tuning curve"):
         band = pick_band(corner, folder)
+        PUMP_CODE = table_code(band)
         curve = tuning_curve(corner, band, folder)
         lock = refine_lock_vctrl(corner, band, curve, folder)
     vctrl = lock + START_OFFSET

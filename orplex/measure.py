@@ -144,21 +144,6 @@ def capacitance(frequency, susceptance):
     return susceptance / (2 * math.pi * frequency)
 
 
-def local_slope(levels, values, at):
-    """Slope of a piecewise-linear curve in the segment holding `at`."""
-    levels = np.asarray(levels, dtype=float)
-    values = np.asarray(values, dtype=float)
-    if levels.size < 2 or levels.shape != values.shape or np.any(np.diff(levels) <= 0):
-        raise MeasurementError("a curve needs two or more increasing levels")
-    if not np.all(np.isfinite(values)) or not math.isfinite(at):
-        raise MeasurementError("curve or point is not finite")
-    index = int(np.clip(np.searchsorted(levels, at) - 1, 0, levels.size - 2))
-    slope = (values[index + 1] - values[index]) / (levels[index + 1] - levels[index])
-    if slope <= 0:
-        raise MeasurementError("curve does not rise at the point")
-    return float(slope)
-
-
 def net_charges(time, voltages, capacitors, samples):
     """Charge gained by a set of grounded capacitors between successive sample times.
 

@@ -189,15 +189,6 @@ def test_secant_gain_fails_without_a_point_beyond_or_with_a_falling_curve():
         measure.secant_gain(LEVELS[::-1], CURVE, 0.5, 590e6, 600e6)
 
 
-def test_local_slope_of_a_segment():
-    assert measure.local_slope(LEVELS, CURVE, 0.45) == pytest.approx((609e6 - 404e6) / 0.3)
-    assert measure.local_slope(LEVELS, CURVE, 0.75) == pytest.approx((674e6 - 609e6) / 0.3)
-    with pytest.raises(MeasurementError):
-        measure.local_slope(LEVELS, CURVE[::-1], 0.45)
-    with pytest.raises(MeasurementError):
-        measure.local_slope([0.0], [1.0], 0.0)
-
-
 # plate averages
 
 def test_mean_of_a_square_wave():
