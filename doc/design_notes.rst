@@ -157,10 +157,61 @@ The hold path measures 456 Ohm at ss and -40 C, well under the 3 kOhm of finding
 --------------------------------
 The whole transistor loop (about 460 PSP devices on one thread) ran at 1.2 s of CPU a simulated ns in the first loop bench, so its 3 us settling run took 3103 s at tt and 52 to 58 minutes a corner. That is over the 30 minutes a corner after which the specification splits the closed-loop run in two, so the loop bench now runs the four steps below at each of tt, ss and ff. Every step prints when it starts and when it ends, with the CPU time of its ngspice runs.
 
-1. The search rule picks the band from the oscillator's frequency at vmid in one fast band sweep (three binary steps from band 4 and a last compare with the upper neighbour). The block fits of the model are then measured at the corner with that band's tuning curve from 0 to VDD, and the same curve serves the settling run, the trim and the model. A DC sweep of the V2I, loaded by the ring's gates, maps vctrl to vbp.
+1. The search rule picks the band from the oscillator's frequency at vmid in one fast band sweep (three binary steps from band 4 and a last compare with the upper neighbour). The block fits of the model are then measured at the corner with that band's tuning curve from 0 to VDD, and the same curve serves the settling run, the trim and the model. A DC sweep of the V2I, loaded by the ring's gates, maps vctrl to vbp. The pump code is the pump-current table's entry for the band and N = 12. The table still holds its placeholder value of 4 in every entry.
 2. The settling run. PFD, pump, filter and V2I are transistors. The ring, buffers and divider are one behavioural phase integrator whose frequency is the measured curve read through vbp, so the V2I's own lag stays in the loop. Its fb leaves through a kit buffer with 100 ps edges. The V2I is loaded by an orplex_ring instance whose four nodes are tied together, which keeps every starving and tail gate on vbp and vbn without an oscillation to follow. The run starts 20 mV above the behavioural lock point with the reference 1 ns early, lasts 3 us at a 200 ps maximum step and prints phase_err_ps over its last 20 reference cycles.
-3. The transistor run. Every block is transistors, started from the settling run's final vctrl and C1 voltage with the ring preset on its cycle. The oscillator first runs free for 150 ns (the PFD's fb input held low and no reference edge, so the pump stays idle), which charges the band bank's floating plates (note 7.9) and checks that every fb interval holds 12 ph0 cycles. Every later run presets each plate from that free run. Open-loop pre-runs of 45 ns read the frequency over their last 20 ns and their first fb edge. vctrl and C1 are trimmed together, first by the secant from the pre-run point to the curve point beyond the target and then by the secant of two pre-runs, until the frequency is within 0.3 MHz of 600 MHz or two trims are spent. The reference is placed so that its edge at the PFD input leads the last pre-run's first fb edge by 500 ps, the kit buffer's measured delay included. The run lasts 25 reference cycles at a 33 ps maximum step. It prints cycles, count_errors (fb intervals that do not hold 12 ph0 cycles), sign_errors and power_mw over the last 20 cycles. The net pump charge of a cycle is C1 dv(zero) + C2 dv(vctrl) between the midpoints before and after its reference edge, with C1 and C2 from an AC run of the filter at the corner. A cycle with more than 20 ps of error must have a charge of the sign of its error (fb late needs a positive charge). The bench fails when no cycle has more than 20 ps of error, since the sign would then judge nothing.
+3. The transistor run. Every block is transistors, started from the settling run's final vctrl and C1 voltage with the ring preset on its cycle. The oscillator first runs free for 400 ns (the PFD's fb input held low and no reference edge, so the pump stays idle), which charges the band bank's floating plates (note 7.9) and checks that every fb interval holds 12 ph0 cycles. Every later run presets each plate from that free run. Open-loop pre-runs of 45 ns read the frequency over their last 20 ns and their first fb edge. vctrl and C1 are trimmed together, first by the secant from the pre-run point to the curve point beyond the target and then by the secant of two pre-runs, until the frequency is within 0.3 MHz of 600 MHz or two trims are spent. The reference is placed so that its edge at the PFD input leads the last pre-run's first fb edge by 500 ps, the kit buffer's measured delay included. The run lasts 25 reference cycles at a 33 ps maximum step. It prints cycles, count_errors (fb intervals that do not hold 12 ph0 cycles), sign_errors and power_mw over the last 20 cycles. The net pump charge of a cycle is C1 dv(zero) + C2 dv(vctrl) between the midpoints before and after its reference edge, with C1 and C2 from an AC run of the filter at the corner. A cycle with more than 20 ps of error must have a charge of the sign of its error (fb late needs a positive charge). The bench fails when no cycle has more than 20 ps of error, since the sign would then judge nothing.
 4. The model (the edge-by-edge loop with this corner's block fits) starts from the transistor run's state at its first fb edge, with its frequency scaled by the last pre-run's frequency over the fit's frequency at that vctrl. model_err_pct is the largest difference of the two phase-error sequences as a share of the 500 ps step.
+
+The results below come from ``signoff sim signoff/orplex.toml loop`` at each corner, on the schematic with estimated wire loads. The tt, ss and ff columns were run with a 150 ns free run before the hand-over. The ss column of note 7.10 was run with the 400 ns free run of the committed bench.
+
+.. table:: Loop bench results
+
+   ========================  ==================  =======  =======  =======  ======
+   Figure                    Run                 tt       ss       ff       Limit
+   ========================  ==================  =======  =======  =======  ======
+   band (search rule)        step 1              5        7        3
+   phase_err_ps              settling run        29.68    39.52    7.36     50
+   cycles                    transistor run      25       25       25       10 min
+   count_errors              transistor run      0        0        0        0
+   sign_errors               transistor run      0        1        0        0
+   power_mw                  transistor run      4.019    3.572    4.702    9 (tt)
+   model_err_pct             model               11.20    37.58    13.49    20
+   ========================  ==================  =======  =======  =======  ======
+
+The hand-over at each corner is listed below. Frequencies are those of ph0 on transistors with the pump idle.
+
+.. table:: Hand-over from the settling run
+
+   ==============================  ============  ============  ============
+   Quantity                        tt            ss            ff
+   ==============================  ============  ============  ============
+   vctrl, C1 from settling run     0.5797 V,     0.4972 V,     0.7150 V,
+                                   0.5809 V      0.4964 V      0.7150 V
+   free run, first 20 ns           600.763 MHz   599.343 MHz   601.320 MHz
+   free run, after 150 ns          600.393 MHz   602.700 MHz   600.000 MHz
+   pre-run 0 from the presets      597.795 MHz   599.807 MHz   599.554 MHz
+   trim                            +4.30 mV      none          +1.48 mV
+   last pre-run                    599.830 MHz   599.807 MHz   600.086 MHz
+   first fb edge                   12.968 ns     13.229 ns     12.775 ns
+   kit buffer delay                86.4 ps       113.7 ps      68.1 ps
+   ==============================  ============  ============  ============
+
+The CPU time of each step, as the bench prints it (ngspice runs only), is listed below. The block fits include the band's tuning curve.
+
+.. table:: CPU time per step
+
+   ==============================  ======  ======  ======
+   Step                            tt      ss      ff
+   ==============================  ======  ======  ======
+   1, band search and V2I map      32 s    25 s    40 s
+   1, tuning curve and block fits  192 s   177 s   214 s
+   2, settling run                 113 s   118 s   124 s
+   3, transistor run               370 s   318 s   465 s
+   4, model                        0 s     0 s     0 s
+   Total                           707 s   638 s   843 s
+   ==============================  ======  ======  ======
+
+The settling run at tt ends in a ripple of about 30 ps with a period near 0.1 us, which sets its figure. The 3 us runs are no longer the loop bench's cost, and the three corners take 36 CPU minutes against the 45 planned, so the bench's minutes stay at signoff's default.
 
 The whole transistor settling run of the first bench is kept as ``make loop-transistor`` (3 us, every block transistors, band from the search rule, 20 mV above the refined lock estimate and the reference 1 ns early). It prints its own phase_err_ps and power_mw and is no part of the sign-off run.
 
@@ -196,4 +247,8 @@ The same hand run measured 24 cycles instead of 25, because the half-cycle sampl
 ---------------------------------------------------
 The first transistor run at ss (band 7, every bank unit switched out) overshot the 500 ps step to -929 ps and was still at -841 ps after 25 cycles, although its pre-run had read 600.12 MHz. A free run at the same vctrl (0.498 V) showed the cause. Its frequency rose from 600.07 MHz in the first 20 ns to 604.61 MHz after 265 ns and was still rising, and of the 68 nets of the oscillator without its divider and buffers only the 24 bank plates moved (by about 60 mV in their cycle means between 60 and 280 ns). A plate floats while its unit is switched out, so the operating point leaves it with a charge that the oscillation then pumps away over hundreds of ns.
 
-The transistor run now starts with a 150 ns free run and presets every plate in the later runs. Each plate is taken at the moment of the last three cycles when the ring nodes come nearest their preset levels, and is moved together with its own ring node onto that node's preset level, so that the charge across the capacitor is kept. From such a preset the frequency at ss settled within about 30 ns and then moved by 0.17 MHz in 80 ns. Two simpler presets failed first. Plates set to their means over the last cycle read 612.16 MHz against 602.88 MHz at the end of a 400 ns free run, and plates sampled a fixed eighth of a cycle after the last n0 rise still drifted by 2.5 MHz in 160 ns. Note that a tuning point measured within tens of ns of its operating point reads the bank before its plates have charged.
+The transistor run now starts with a free run (150 ns at first, 400 ns since note 7.10) and presets every plate in the later runs. Each plate is taken at the moment of the last three cycles when the ring nodes come nearest their preset levels, and is moved together with its own ring node onto that node's preset level, so that the charge across the capacitor is kept. From such a preset the frequency at ss settled within about 30 ns and then moved by 0.17 MHz in 80 ns. Two simpler presets failed first. Plates set to their means over the last cycle read 612.16 MHz against 602.88 MHz at the end of a 400 ns free run, and plates sampled a fixed eighth of a cycle after the last n0 rise still drifted by 2.5 MHz in 160 ns. Note that a tuning point measured within tens of ns of its operating point reads the bank before its plates have charged.
+
+7.10 Wrong-sign cycle and model agreement at ss (open)
+------------------------------------------------------
+At ss the transistor run settled to a steady error near -198 ps while the pump delivered -6.5 fC in every reference cycle, which is the error of a loop tracking an oscillator whose frequency still rises. The bank plates were still charging after the 150 ns free run (599.34 MHz at first and 602.70 MHz after 150 ns). The cycle that crossed zero error on the way (-26.0 ps) carried +0.1 fC, so lock_sign counted one wrong-sign cycle, and the model, which holds no such drift, differed by 37.58% of the step. tt and ff, whose plates settled within the free run, met both rows. The free run was lengthened to 400 ns as the first attempt.
