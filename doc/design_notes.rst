@@ -211,7 +211,7 @@ The CPU time of each step, as the bench prints it (ngspice runs only), is listed
    Total                           707 s   638 s   843 s
    ==============================  ======  ======  ======
 
-The settling run at tt ends in a ripple of about 30 ps with a period near 0.1 us, which sets its figure. The 3 us runs are no longer the loop bench's cost, and the three corners take 36 CPU minutes against the 45 planned, so the bench's minutes stay at signoff's default.
+The settling run at tt ends in a ripple of about 30 ps with a period near 0.1 us, which sets its figure. The three corners took 36 CPU minutes in all against the 45 planned, so the bench keeps signoff's default time limit.
 
 The whole transistor settling run of the first bench is kept as ``make loop-transistor`` (3 us, every block transistors, band from the search rule, 20 mV above the refined lock estimate and the reference 1 ns early). It prints its own phase_err_ps and power_mw and is no part of the sign-off run.
 
@@ -249,6 +249,6 @@ The first transistor run at ss (band 7, every bank unit switched out) overshot t
 
 The transistor run now starts with a free run (150 ns at first, 400 ns since note 7.10) and presets every plate in the later runs. Each plate is taken at the moment of the last three cycles when the ring nodes come nearest their preset levels, and is moved together with its own ring node onto that node's preset level, so that the charge across the capacitor is kept. From such a preset the frequency at ss settled within about 30 ns and then moved by 0.17 MHz in 80 ns. Two simpler presets failed first. Plates set to their means over the last cycle read 612.16 MHz against 602.88 MHz at the end of a 400 ns free run, and plates sampled a fixed eighth of a cycle after the last n0 rise still drifted by 2.5 MHz in 160 ns. Note that a tuning point measured within tens of ns of its operating point reads the bank before its plates have charged.
 
-7.10 Wrong-sign cycle and model agreement at ss (open)
-------------------------------------------------------
-At ss the transistor run settled to a steady error near -198 ps while the pump delivered -6.5 fC in every reference cycle, which is the error of a loop tracking an oscillator whose frequency still rises. The bank plates were still charging after the 150 ns free run (599.34 MHz at first and 602.70 MHz after 150 ns). The cycle that crossed zero error on the way (-26.0 ps) carried +0.1 fC, so lock_sign counted one wrong-sign cycle, and the model, which holds no such drift, differed by 37.58% of the step. tt and ff, whose plates settled within the free run, met both rows. The free run was lengthened to 400 ns as the first attempt.
+7.10 Wrong-sign cycle and model agreement at ss
+-----------------------------------------------
+With a 150 ns free run, the transistor run at ss settled to a steady error near -198 ps while the pump delivered -6.5 fC in every reference cycle, which is the error of a loop tracking an oscillator whose frequency still rises. The bank plates were still charging at the end of the free run (599.34 MHz at first and 602.70 MHz after 150 ns). The cycle that crossed zero error on the way (-26.0 ps) carried +0.1 fC, so lock_sign counted one wrong-sign cycle, and the model, which holds no such drift, differed by 37.58% of the step. At tt and ff the free run moved by only -0.37 and -1.32 MHz, and both rows were met there. The free run now lasts 400 ns. At ss the frequency then reached 604.72 MHz in the free run, the transistor run came back to -13.7 ps within 20 cycles, no cycle had the wrong sign and the model agreed within 13.77%.
