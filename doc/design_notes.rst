@@ -292,13 +292,71 @@ Every run meets the specification's -30 dBc, and the worst, -54.1 dBc at fs and 
 7. Closed loop
 ==============
 
-7.1 Loop run time
------------------
-The plan expected about 20 minutes for 3 us of transistor loop. The loop bench at tt measured 1.2 s a simulated ns (4140 accepted and 1115 rejected time points a 100 ns, four Newton iterations each, about 460 PSP devices on one thread), and its 3 us run took 3103 s. The bench's time limit is set to 90 minutes with the measured figure beside it. The specification's split for runs over 30 minutes (a settling run with behavioural oscillator and divider fitted at the corner, and ten reference cycles on transistors started in lock) is not built and is on the pending list.
+7.1 Split of the closed-loop run
+--------------------------------
+The whole transistor loop (about 460 PSP devices on one thread) ran at 1.2 s of CPU a simulated ns in the first loop bench, so its 3 us settling run took 3103 s at tt and 52 to 58 minutes a corner. That is over the 30 minutes a corner after which the specification splits the closed-loop run in two, so the loop bench now runs the four steps below at each of tt, ss and ff. Every step prints when it starts and when it ends, with the CPU time of its ngspice runs.
+
+1. The search rule picks the band from the oscillator's frequency at vmid in one fast band sweep (three binary steps from band 4 and a last compare with the upper neighbour). The block fits of the model are then measured at the corner with that band's tuning curve from 0 to VDD, and the same curve serves the settling run, the trim and the model. A DC sweep of the V2I, loaded by the ring's gates, maps vctrl to vbp. The pump code is the pump-current table's entry for the band and N = 12. The table still holds its placeholder value of 4 in every entry.
+2. The settling run. PFD, pump, filter and V2I are transistors. The ring, buffers and divider are one behavioural phase integrator whose frequency is the measured curve read through vbp, so the V2I's own lag stays in the loop. Its fb leaves through a kit buffer with 100 ps edges. The V2I is loaded by an orplex_ring instance whose four nodes are tied together, which keeps every starving and tail gate on vbp and vbn without an oscillation to follow. The run starts 20 mV above the behavioural lock point with the reference 1 ns early, lasts 3 us at a 200 ps maximum step and prints phase_err_ps over its last 20 reference cycles.
+3. The transistor run. Every block is transistors, started from the settling run's final vctrl and C1 voltage with the ring preset on its cycle. The oscillator first runs free for 400 ns (the PFD's fb input held low and no reference edge, so the pump stays idle), which charges the band bank's floating plates (note 7.9) and checks that every fb interval holds 12 ph0 cycles. Every later run presets each plate from that free run. Open-loop pre-runs of 45 ns read the frequency over their last 20 ns and their first fb edge. vctrl and C1 are trimmed together, first by the secant from the pre-run point to the curve point beyond the target and then by the secant of two pre-runs, until the frequency is within 0.3 MHz of 600 MHz or two trims are spent. The reference is placed so that its edge at the PFD input leads the last pre-run's first fb edge by 500 ps, the kit buffer's measured delay included. The run lasts 25 reference cycles at a 33 ps maximum step. It prints cycles, count_errors (fb intervals that do not hold 12 ph0 cycles), sign_errors and power_mw over the last 20 cycles. The net pump charge of a cycle is C1 dv(zero) + C2 dv(vctrl) between the midpoints before and after its reference edge, with C1 and C2 from an AC run of the filter at the corner. A cycle with more than 20 ps of error must have a charge of the sign of its error (fb late needs a positive charge). The bench fails when no cycle has more than 20 ps of error, since the sign would then judge nothing.
+4. The model (the edge-by-edge loop with this corner's block fits) starts from the transistor run's state at its first fb edge, with its frequency scaled by the last pre-run's frequency over the fit's frequency at that vctrl. model_err_pct is the largest difference of the two phase-error sequences as a share of the 500 ps step.
+
+The results below come from ``signoff sim signoff/orplex.toml loop`` at each corner, on the schematic with estimated wire loads. The tt, ss and ff columns were run with a 150 ns free run before the hand-over. The ss column of note 7.10 was run with the 400 ns free run of the committed bench.
+
+.. table:: Loop bench results
+
+   ========================  ==================  =======  =======  =======  ======
+   Figure                    Run                 tt       ss       ff       Limit
+   ========================  ==================  =======  =======  =======  ======
+   band (search rule)        step 1              5        7        3
+   phase_err_ps              settling run        29.68    39.52    7.36     50
+   cycles                    transistor run      25       25       25       10 min
+   count_errors              transistor run      0        0        0        0
+   sign_errors               transistor run      0        1        0        0
+   power_mw                  transistor run      4.019    3.572    4.702    9 (tt)
+   model_err_pct             model               11.20    37.58    13.49    20
+   ========================  ==================  =======  =======  =======  ======
+
+The hand-over at each corner is listed below. Frequencies are those of ph0 on transistors with the pump idle.
+
+.. table:: Hand-over from the settling run
+
+   ==============================  ============  ============  ============
+   Quantity                        tt            ss            ff
+   ==============================  ============  ============  ============
+   vctrl, C1 from settling run     0.5797 V,     0.4972 V,     0.7150 V,
+                                   0.5809 V      0.4964 V      0.7150 V
+   free run, first 20 ns           600.763 MHz   599.343 MHz   601.320 MHz
+   free run, after 150 ns          600.393 MHz   602.700 MHz   600.000 MHz
+   pre-run 0 from the presets      597.795 MHz   599.807 MHz   599.554 MHz
+   trim                            +4.30 mV      none          +1.48 mV
+   last pre-run                    599.830 MHz   599.807 MHz   600.086 MHz
+   first fb edge                   12.968 ns     13.229 ns     12.775 ns
+   kit buffer delay                86.4 ps       113.7 ps      68.1 ps
+   ==============================  ============  ============  ============
+
+The CPU time of each step, as the bench prints it (ngspice runs only), is listed below. The block fits include the band's tuning curve.
+
+.. table:: CPU time per step
+
+   ==============================  ======  ======  ======
+   Step                            tt      ss      ff
+   ==============================  ======  ======  ======
+   1, band search and V2I map      32 s    25 s    40 s
+   1, tuning curve and block fits  192 s   177 s   214 s
+   2, settling run                 113 s   118 s   124 s
+   3, transistor run               370 s   318 s   465 s
+   4, model                        0 s     0 s     0 s
+   Total                           707 s   638 s   843 s
+   ==============================  ======  ======  ======
+
+The settling run at tt ends in a ripple of about 30 ps with a period near 0.1 us, which sets its figure. The three corners took 36 CPU minutes in all against the 45 planned, so the bench keeps signoff's default time limit.
+
+The whole transistor settling run of the first bench is kept as ``make loop-transistor`` (3 us, every block transistors, band from the search rule, 20 mV above the refined lock estimate and the reference 1 ns early). It prints its own phase_err_ps and power_mw and is no part of the sign-off run.
 
 7.2 Lock-point estimate
 -----------------------
-The first version refined the lock vctrl with the slope of the tuning segment above its estimate. Band 5 bends sharply near VDD/2 at tt, so the start point was 3.6 mV from the vctrl the loop settled at (0.5747 V), not 20 mV. The bench now refines the estimate by regula falsi on its measured points, two steps.
+The first version refined the lock vctrl with the slope of the tuning segment above its estimate. Band 5 bends sharply near VDD/2 at tt, so the start point was 3.6 mV from the vctrl the loop settled at (0.5747 V), not 20 mV. The whole transistor run (``make loop-transistor``) refines the estimate by regula falsi on its measured points, two steps.
 
 7.3 Oscillator sweep settling
 -----------------------------
@@ -335,6 +393,28 @@ At VDD/2 every run is at 25.7 MHz or more. Toward VDD/4 the sum falls to the flo
 7.5 Operating point that never finished
 ---------------------------------------
 In the sign-off run the vco bench at fs and -40 C was stopped by its 30-minute limit at its first point. Gmin and source stepping had failed, and ngspice's last resort, 10 us of transient in 100 ns steps to find the operating point, was still running. Every run now sets that transient to 10 ns in 1 ns steps, with which the same point converged and finished in 33 s.
+
+7.6 Feedback at mid-rail at the settling run's operating point
+--------------------------------------------------------------
+The first settling run at tt placed the behavioural fb's first rising edge 10 ns after the start, which is half an fb period after a falling edge, so fb sat at mid-rail at the operating point. vctrl then fell from 0.5865 to 0.39 V in the first 29 ns instead of rising on the first up pulse, the phase error passed half a reference period and the loop slipped a cycle before it settled near 0.7 us. The first fb edge now comes 5 ns after the start, where fb is at its low level at the operating point, and vctrl rises from the first reference edge on. That run still met lock_tt (18.2 ps), because it settled within the 3 us.
+
+7.7 Hand-over trim from the tuning curve
+----------------------------------------
+In a hand run of the transistor step at tt, the first pre-run gave 593.07 MHz at 0.5653 V. A trim by the slope of the curve's 0.3 to 0.6 V segment (684 MHz/V, +10.1 mV) left the oscillator slow, so the first error was 410 ps rather than 500 ps and grew in the next cycle. The secant from the pre-run point to the curve's 0.6 V point (466 MHz/V, +14.9 mV) gave 601.28 MHz. That residual 1.28 MHz turned the 500 ps step into an overshoot to -215 ps, still -105 ps after 24 cycles. A second trim by the secant of the two pre-runs (554 MHz/V) now follows, and the reference is placed on the fb edge of a pre-run from the trimmed state. At tt that left 600.18 MHz.
+
+7.8 One transistor cycle short
+------------------------------
+The same hand run measured 24 cycles instead of 25, because the half-cycle sample after the last reference edge fell on the stop time. The run now stops 2 ns later.
+
+7.9 Band bank plates charging in the transistor run
+---------------------------------------------------
+The first transistor run at ss (band 7, every bank unit switched out) overshot the 500 ps step to -929 ps and was still at -841 ps after 25 cycles, although its pre-run had read 600.12 MHz. A free run at the same vctrl (0.498 V) showed the cause. Its frequency rose from 600.07 MHz in the first 20 ns to 604.61 MHz after 265 ns and was still rising, and of the 68 nets of the oscillator without its divider and buffers only the 24 bank plates moved (by about 60 mV in their cycle means between 60 and 280 ns). A plate floats while its unit is switched out, so the operating point leaves it with a charge that the oscillation then pumps away over hundreds of ns.
+
+The transistor run now starts with a free run (150 ns at first, 400 ns since note 7.10) and presets every plate in the later runs. Each plate is taken at the moment of the last three cycles when the ring nodes come nearest their preset levels, and is moved together with its own ring node onto that node's preset level, so that the charge across the capacitor is kept. From such a preset the frequency at ss settled within about 30 ns and then moved by 0.17 MHz in 80 ns. Two simpler presets failed first. Plates set to their means over the last cycle read 612.16 MHz against 602.88 MHz at the end of a 400 ns free run, and plates sampled a fixed eighth of a cycle after the last n0 rise still drifted by 2.5 MHz in 160 ns. Note that a tuning point measured within tens of ns of its operating point reads the bank before its plates have charged.
+
+7.10 Wrong-sign cycle and model agreement at ss
+-----------------------------------------------
+With a 150 ns free run, the transistor run at ss settled to a steady error near -198 ps while the pump delivered -6.5 fC in every reference cycle, which is the error of a loop tracking an oscillator whose frequency still rises. The bank plates were still charging at the end of the free run (599.34 MHz at first and 602.70 MHz after 150 ns). The cycle that crossed zero error on the way (-26.0 ps) carried +0.1 fC, so lock_sign counted one wrong-sign cycle, and the model, which holds no such drift, differed by 37.58% of the step. At tt and ff the free run moved by only -0.37 and -1.32 MHz, and both rows were met there. The free run now lasts 400 ns. At ss the frequency then reached 604.72 MHz in the free run, the transistor run came back to -13.7 ps within 20 cycles, no cycle had the wrong sign and the model agreed within 13.77%.
 
 8. Control logic
 ================
