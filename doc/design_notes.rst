@@ -162,7 +162,7 @@ The whole transistor loop (about 460 PSP devices on one thread) ran at 1.2 s of 
 3. The transistor run. Every block is transistors, started from the settling run's final vctrl and C1 voltage with the ring preset on its cycle. The oscillator first runs free for 400 ns (the PFD's fb input held low and no reference edge, so the pump stays idle), which charges the band bank's floating plates (note 7.9) and checks that every fb interval holds 12 ph0 cycles. Every later run presets each plate from that free run. Open-loop pre-runs of 45 ns read the frequency over their last 20 ns and their first fb edge. vctrl and C1 are trimmed together, first by the secant from the pre-run point to the curve point beyond the target and then by the secant of two pre-runs, until the frequency is within 0.3 MHz of 600 MHz or two trims are spent. The reference is placed so that its edge at the PFD input leads the last pre-run's first fb edge by 500 ps, the kit buffer's measured delay included. The run lasts 25 reference cycles at a 33 ps maximum step. It prints cycles, count_errors (fb intervals that do not hold 12 ph0 cycles), sign_errors and power_mw over the last 20 cycles. The net pump charge of a cycle is C1 dv(zero) + C2 dv(vctrl) between the midpoints before and after its reference edge, with C1 and C2 from an AC run of the filter at the corner. A cycle with more than 20 ps of error must have a charge of the sign of its error (fb late needs a positive charge). The bench fails when no cycle has more than 20 ps of error, since the sign would then judge nothing.
 4. The model (the edge-by-edge loop with this corner's block fits) starts from the transistor run's state at its first fb edge, with its frequency scaled by the last pre-run's frequency over the fit's frequency at that vctrl. model_err_pct is the largest difference of the two phase-error sequences as a share of the 500 ps step.
 
-The results below come from ``signoff sim signoff/orplex.toml loop`` at each corner, on the schematic with estimated wire loads. The tt, ss and ff columns were run with a 150 ns free run before the hand-over. The ss column of note 7.10 was run with the 400 ns free run of the committed bench.
+The results below come from the committed bench on the schematic with estimated wire loads. tt and ss were run by ``signoff sim signoff/orplex.toml loop``. ff was run by ``signoff sim`` with the earlier 150 ns free run (7.36 ps, 25 cycles, no count or sign error, 4.702 mW, 13.49%) and again outside signoff with the committed bench, whose figures are listed.
 
 .. table:: Loop bench results
 
@@ -173,9 +173,9 @@ The results below come from ``signoff sim signoff/orplex.toml loop`` at each cor
    phase_err_ps              settling run        29.68    39.52    7.36     50
    cycles                    transistor run      25       25       25       10 min
    count_errors              transistor run      0        0        0        0
-   sign_errors               transistor run      0        1        0        0
-   power_mw                  transistor run      4.019    3.572    4.702    9 (tt)
-   model_err_pct             model               11.20    37.58    13.49    20
+   sign_errors               transistor run      0        0        0        0
+   power_mw                  transistor run      4.016    3.569    4.703    9 (tt)
+   model_err_pct             model               11.75    13.77    14.46    20
    ========================  ==================  =======  =======  =======  ======
 
 The hand-over at each corner is listed below. Frequencies are those of ph0 on transistors with the pump idle.
@@ -185,35 +185,36 @@ The hand-over at each corner is listed below. Frequencies are those of ph0 on tr
    ==============================  ============  ============  ============
    Quantity                        tt            ss            ff
    ==============================  ============  ============  ============
-   vctrl, C1 from settling run     0.5797 V,     0.4972 V,     0.7150 V,
-                                   0.5809 V      0.4964 V      0.7150 V
+   vctrl from the settling run     0.5797 V      0.4972 V      0.7150 V
+   C1 from the settling run        0.5809 V      0.4964 V      0.7150 V
    free run, first 20 ns           600.763 MHz   599.343 MHz   601.320 MHz
-   free run, after 150 ns          600.393 MHz   602.700 MHz   600.000 MHz
-   pre-run 0 from the presets      597.795 MHz   599.807 MHz   599.554 MHz
-   trim                            +4.30 mV      none          +1.48 mV
-   last pre-run                    599.830 MHz   599.807 MHz   600.086 MHz
-   first fb edge                   12.968 ns     13.229 ns     12.775 ns
+   free run, after 400 ns          601.296 MHz   604.723 MHz   599.996 MHz
+   pre-run 0 from the presets      599.693 MHz   603.836 MHz   599.724 MHz
+   trims                           +0.73 mV      -9.44 mV,     none
+                                                 -2.64 mV
+   last pre-run                    600.016 MHz   599.940 MHz   599.724 MHz
+   first fb edge                   12.961 ns     13.226 ns     12.788 ns
    kit buffer delay                86.4 ps       113.7 ps      68.1 ps
    ==============================  ============  ============  ============
 
-The CPU time of each step, as the bench prints it (ngspice runs only), is listed below. The block fits include the band's tuning curve.
+The CPU time of each step, as the bench prints it (ngspice runs only), is listed below. The block fits include the band's tuning curve. The tt and ff runs shared the machine with each other.
 
 .. table:: CPU time per step
 
    ==============================  ======  ======  ======
    Step                            tt      ss      ff
    ==============================  ======  ======  ======
-   1, band search and V2I map      32 s    25 s    40 s
-   1, tuning curve and block fits  192 s   177 s   214 s
-   2, settling run                 113 s   118 s   124 s
-   3, transistor run               370 s   318 s   465 s
+   1, band search and V2I map      31 s    31 s    40 s
+   1, tuning curve and block fits  191 s   176 s   209 s
+   2, settling run                 115 s   121 s   116 s
+   3, transistor run               532 s   449 s   539 s
    4, model                        0 s     0 s     0 s
-   Total                           707 s   638 s   843 s
+   Total                           869 s   777 s   904 s
    ==============================  ======  ======  ======
 
-The settling run at tt ends in a ripple of about 30 ps with a period near 0.1 us, which sets its figure. The three corners took 36 CPU minutes in all against the 45 planned, so the bench keeps signoff's default time limit.
+The settling run at tt ends in a ripple of about 30 ps with a period near 0.1 us, which sets its figure. The three corners took 43 CPU minutes in all against the 45 planned, so the bench keeps signoff's default time limit.
 
-The whole transistor settling run of the first bench is kept as ``make loop-transistor`` (3 us, every block transistors, band from the search rule, 20 mV above the refined lock estimate and the reference 1 ns early). It prints its own phase_err_ps and power_mw and is no part of the sign-off run.
+The whole transistor settling run of the first bench is kept as ``make loop-transistor`` (3 us, every block transistors, band from the search rule, 20 mV above the refined lock estimate and the reference 1 ns early). It prints its own phase_err_ps and power_mw and is no part of the sign-off run. It was checked at tt with a 0.45 us stop, where it started, measured and printed. The whole 3 us run was not run here.
 
 7.2 Lock-point estimate
 -----------------------
