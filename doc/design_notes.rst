@@ -332,3 +332,49 @@ The first table run stopped at ss and -40 C, where band 4 at 0 V and at VDD/4 ne
 --------------------------------
 
 Driven through kit buffers and loaded by the pump, the PFD's net on-time rises 1.74 to 2.02 times the input offset within 50 ps of zero over the ten runs, above the 1.65 of the PFD notes. Beyond 100 ps the slope is 0.9 to 1.0. The model carries the measured slope.
+
+9.8 Table run with the raised V2I pole
+--------------------------------------
+
+The committed table and parameter sets come from a second run of the generator on the V2I whose pole lies near 30 MHz (``python3 -m orplex.pump_table --neighbours 0``, so each corner run measured only the search's own bands). Its fits and the model's figures with the generated codes are listed below (model runs on schematic block fits).
+
+========  ======  =====  =====  ========  ========  ========  ======  ========  =======  =============  ======  =========
+Run       R kOhm  C1 pF  C2 pF  PFD gain  Reset ps  Pole MHz  Div ps  Hold Ohm  Bias ns  Crossover MHz  PM deg  Window mV
+========  ======  =====  =====  ========  ========  ========  ======  ========  =======  =============  ======  =========
+tt -40 C  11.82   30.3   2.02   1.78      96        25.0      1039    265       360      2.42 to 3.39   35.9    256
+tt 125 C  12.17   30.2   2.02   1.81      101       23.2      1031    322       349      0.48 to 1.86   41.0    165
+ss -40 C  12.97   32.6   2.22   1.77      136       20.9      1127    476       419      1.48 to 3.65   27.9    250
+ss 125 C  13.35   32.5   2.22   1.74      143       20.2      1108    457       394      0.60 to 1.80   48.5    189
+ff -40 C  10.65   27.6   1.82   1.85      68        28.9      981     197       311      3.15 to 3.45   39.1    167
+ff 125 C  10.97   27.6   1.82   2.02      72        26.3      976     255       312      0.85 to 2.59   45.7    177
+sf -40 C  11.82   30.3   2.02   1.86      103       22.7      1061    371       384      1.43 to 4.36   24.4    241
+sf 125 C  12.17   30.2   2.02   1.88      107       21.6      1049    388       369      0.64 to 1.98   46.3    193
+fs -40 C  11.82   30.3   2.02   1.74      113       24.6      1068    298       358      1.70 to 4.02   28.9    252
+fs 125 C  12.17   30.2   2.02   1.77      116       24.1      1056    342       340      0.55 to 1.71   43.8    101
+========  ======  =====  =====  ========  ========  ========  ======  ========  =======  =============  ======  =========
+
+The raised pole and the restored gain above VDD/2 make the bands steeper, so the codes fall to 0 to 3 for most pairs that lock somewhere, but 27 of the 40 entries still miss the target at some corner run and are listed in the file. The spread of the control gain with temperature remains the cause: at ss the crossovers span 1.48 to 3.65 MHz at -40 C and 0.60 to 1.80 MHz at 125 C for the same codes. phase_margin is met at ss, ff and sf at 125 C and missed at the other seven runs, bw_low is missed at every 125 C run and bw_high at every -40 C run. lock_window is met at all ten runs with 101 mV or more, so every band that the search picks locks inside the window with this V2I. The cold start (the RTL under cocotb closed around each fit, N = 8 to 12) locked within 7.16 to 8.60 us at every run, the longest at ff and 125 C with N = 12.
+
+9.9 Model bench
+---------------
+
+The model bench was run by ``signoff sim`` at tt and -40 C with the new V2I and the table of the first run, before the second table run. It printed bw_min_mhz = 2.514, bw_max_mhz = 4.346, pm_min_deg = 25.64, window_margin_mv = 255.9 and lock_us = 7.98 (model runs), which shows that the first table's codes are too high for the steeper tuning of the new V2I. It took 443 s of simulator CPU with the machine shared with other runs: about 325 s for the tuning sweep, 67 s for the bias start-up, 22 s for the PFD and 16 s for the pump. That is over the 2 minutes planned a corner. The generator's runs with the search's own bands took 313 to 437 s of wall time a corner on one core each, which bounds the bench at ss as well.
+
+9.10 Planted fault: filter resistor at half value
+-------------------------------------------------
+
+The fault halves the drawn length of the zero resistor, which the AC fit reads as 6.39 kOhm in place of 11.82 kOhm at tt and -40 C (C1 30.8 pF, C2 2.01 pF). The model bench was run on a patched copy at tt and -40 C, and separately the same fit was evaluated with the new table's codes:
+
+At tt and -40 C the loop without the fault already misses phase_margin (35.9 deg, crossover up to 3.39 MHz), and the fault lowers the crossovers to 1.53 to 2.14 MHz, which raises the least margin to 46.0 deg. The bench run on the patched copy with the first table printed 44.32 deg there. The fault is seen where the loop meets the row without it. The filter was fitted again on the patched copy at each 125 C run and the model evaluated with the new table's codes, which gave the least phase margin below.
+
+=========  =============  ==========  =============  ==========
+Run        R kOhm         PM deg      R kOhm         PM deg
+           without fault  without     with fault     with fault
+=========  =============  ==========  =============  ==========
+ss 125 C   13.35          48.5        7.23           30.2
+sf 125 C   12.17          46.3        6.58           27.7
+ff 125 C   10.97          45.7        5.93           28.7
+tt 125 C   12.17          41.0        6.58           23.4
+=========  =============  ==========  =============  ==========
+
+So the fault moves phase_margin from a pass to a failure at ss, sf and ff at 125 C. These figures come from the model on the generator's fits with the patched filter fit, not from a whole bench run on the patched copy with the new table.
