@@ -336,7 +336,7 @@ Driven through kit buffers and loaded by the pump, the PFD's net on-time rises 1
 9.8 Table run with the raised V2I pole
 --------------------------------------
 
-The committed table and parameter sets come from a second run of the generator on the V2I whose pole lies near 30 MHz (``python3 -m orplex.pump_table --neighbours 0``, so each corner run measured only the search's own bands). Its fits and the model's figures with the generated codes are listed below (model runs on schematic block fits).
+The committed table and parameter sets come from a second run of the generator on the V2I whose pole lies near 30 MHz (``python3 -m orplex.pump_table --neighbours 0``, so each corner run measured only the search's own bands). The eleven fits (the ten corner runs and tt at 27 C for the parameter sets) took 4326 s of ngspice CPU, 40 minutes of wall time with two runs at once. Its fits and the model's figures with the generated codes are listed below (model runs on schematic block fits).
 
 ========  ======  =====  =====  ========  ========  ========  ======  ========  =======  =============  ======  =========
 Run       R kOhm  C1 pF  C2 pF  PFD gain  Reset ps  Pole MHz  Div ps  Hold Ohm  Bias ns  Crossover MHz  PM deg  Window mV
