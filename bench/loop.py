@@ -30,7 +30,7 @@ PHASE_STEP = 500e-12
 TRANSISTOR_CYCLES = 25
 PRE_RUN = 45e-9
 PRE_WINDOW = 20e-9
-PLATE_RUN = 400e-9
+PLATE_RUN = 100e-9
 RING_NODES = tuple(tuning.PRESET)
 TRIMS = 2
 TRIM_TOLERANCE = 0.3e6
@@ -542,8 +542,9 @@ def filter_capacitors(corner, folder):
 def transistor_run(corner, band, curve, vctrl, vc1, folder):
     levels, values = curve
 
-    # The band bank's floating plates charge over hundreds of ns and raise the frequency, so a
-    # free run sets them first and every later run starts from their charged state.
+    # A free run checks the count and sets the bank's plates, and every later run starts from
+    # their state. Switched-out plates are now held at a rail, so 100 ns serves where a floating
+    # plate once needed 400 ns.
     target = bench.TARGET_HZ
     settled, early, plates = settle_plates(corner, band, vctrl, vc1, folder / "plates")
     print(f"hand-over: free run {early / 1e6:.3f} MHz at first and {settled / 1e6:.3f} MHz after "
