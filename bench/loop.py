@@ -11,7 +11,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from orplex import bench, measure, spice, tuning  # noqa: E402
+from orplex import bench, fit, measure, model, pump_table, spice, tuning  # noqa: E402
 
 # ==============================================================================
 # Settings
@@ -110,8 +110,6 @@ def tuning_curve(corner, band, folder):
 
 def table_code(band):
     """The pump-current table's reset code for the band at N = 12."""
-    from orplex import pump_table
-
     code = pump_table.read_table()[band, bench.N_TARGET - 8]
     first = pump_table.TABLE.read_text().splitlines()[0]
     state = " (the table still holds its placeholder values)" if "placeholder" in first else ""
@@ -623,11 +621,8 @@ def transistor_run(corner, band, curve, vctrl, vc1, folder):
 def block_fits(corner, band, folder):
     """This corner's block fits with the band's tuning curve, or None and the reason."""
     try:
-        from orplex import fit as fitting
-    except ImportError:
-        return None, "the block fits (orplex/fit.py) are not built"
-    try:
-        record = fitting.measure(corner, folder, bands=[band], log=lambda text: print(text, flush=True))
+        record = fit.measure(corner, folder, bands=[band], log=lambda text: print(text, flush=True),
+                             bias=False)
     except (measure.MeasurementError, spice.SimulationError) as error:
         print(f"model: block fits failed: {error}", flush=True)
         return None, f"the block fits failed ({error})"
@@ -637,8 +632,6 @@ def block_fits(corner, band, folder):
 
 def model_run(record, band, result):
     """The model's phase errors from the transistor run's start."""
-    from orplex import model
-
     # same start: filter state, fb edge and residual frequency error of the transistor run
     time = result["time"]
     first_feedback = result["feedback_edges"][0]

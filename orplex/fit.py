@@ -546,8 +546,12 @@ def bias_start(corner, vmid, folder, window=BIAS_WINDOW):
 # ==============================================================================
 # Whole fit
 # ==============================================================================
-def block_values(corner, folder, bands=None, log=print, neighbours=0):
-    """Every block measurement at the corner, keyed as the model's Fit record."""
+def block_values(corner, folder, bands=None, log=print, neighbours=0, bias=True):
+    """Every block measurement at the corner, keyed as the model's Fit record.
+
+    bias=False leaves out the bias start-up run (about a minute), which a loop started in lock
+    never uses; the record then holds None for it.
+    """
     folder = Path(folder)
     levels, curves, visited, picks = tuning_curves(corner, folder / "tuning", bands, neighbours, log)
     for n, band in picks.items():
@@ -575,8 +579,12 @@ def block_values(corner, folder, bands=None, log=print, neighbours=0):
     delay = divider_delay(corner, folder / "divider")
     log(f"fit: divider delay {delay * 1e12:.1f} ps (ph0 rise to fb rise)")
 
-    start = bias_start(corner, vmid, folder / "bias")
-    log(f"fit: bias start {start * 1e9:.1f} ns (en to the ring within {100 * BIAS_TOLERANCE:g}%)")
+    if bias:
+        start = bias_start(corner, vmid, folder / "bias")
+        log(f"fit: bias start {start * 1e9:.1f} ns (en to the ring within {100 * BIAS_TOLERANCE:g}%)")
+    else:
+        start = None
+        log("fit: bias start not measured, because this run starts in lock")
 
     return dict(
         corner=corner.name, vdd=corner.vdd, temp=corner.temp,
@@ -590,9 +598,9 @@ def block_values(corner, folder, bands=None, log=print, neighbours=0):
     )
 
 
-def measure(corner, folder, bands=None, log=print, neighbours=0):
+def measure(corner, folder, bands=None, log=print, neighbours=0, bias=True):
     """The model's Fit at this corner, from block runs in their own folders under folder."""
-    return model.Fit(**block_values(corner, folder, bands, log, neighbours))
+    return model.Fit(**block_values(corner, folder, bands, log, neighbours, bias))
 
 
 # ==============================================================================

@@ -78,7 +78,7 @@ def _interp(xs, ys, x):
 class Fit:
     """Block parameters fitted at one corner and temperature.
 
-    tuning holds whole curves over levels for the bands measured from 0 to VDD; vmid_tuning holds
+    bias_start is None where it was not measured (a run that starts in lock needs none). tuning holds whole curves over levels for the bands measured from 0 to VDD; vmid_tuning holds
     the frequency at vmid of bands measured only there (the bands a band search visits).
     """
 
@@ -100,7 +100,7 @@ class Fit:
     divider_delay: float
     hold_resistance: float
     vmid: float
-    bias_start: float
+    bias_start: "float | None"
     reference: float = REFERENCE_HZ
     vmid_tuning: dict = field(default_factory=dict)
 
@@ -128,6 +128,8 @@ class Fit:
                 raise MeasurementError(f"{name} must be positive, not {value}")
             setattr(self, name, value)
         for name in ("divider_delay", "bias_start"):
+            if name == "bias_start" and self.bias_start is None:
+                continue
             value = float(getattr(self, name))
             if not (math.isfinite(value) and value >= 0):
                 raise MeasurementError(f"{name} must not be negative, not {value}")
@@ -137,10 +139,13 @@ class Fit:
         self._curves = {}
 
     # ---- record ----------------------------------------------------------------
-    def save(self, path):
+    def save(self, path, note=None):
+        """Write the record as JSON; a note (what generated it) goes first, under "generated"."""
         record = asdict(self)
         for key in ("tuning", "pump_up", "pump_down", "vmid_tuning"):
             record[key] = {str(index): values for index, values in sorted(record[key].items())}
+        if note:
+            record = {"generated": note, **record}
         Path(path).write_text(json.dumps(record, indent=1) + "\n")
 
     @classmethod
@@ -154,6 +159,7 @@ class Fit:
             raise MeasurementError(f"{path}: {error}") from error
         if not isinstance(record, dict):
             raise MeasurementError(f"{path}: not a fit record")
+        record.pop("generated", None)
         try:
             return cls(**record)
         except TypeError as error:
@@ -472,6 +478,8 @@ class Loop:
         if edges and (edges[0] <= self.time or edges[-1] > until):
             raise MeasurementError("reference edges must lie in (time, until]")
         if self.en and not self._enabled:
+            if self.fit.bias_start is None:
+                raise MeasurementError("the fit holds no bias start-up time, so en cannot rise")
             self._running_from = self.time + self.fit.bias_start
         if not self.en:
             self._running_from = math.inf
