@@ -590,7 +590,10 @@ def transistor_run(corner, band, curve, vctrl, vc1, folder):
 
     # net pump charge over each reference cycle, from the filter's own nodes
     c1, c2 = filter_capacitors(corner, folder / "filter")
+    # The first cycle's window opens at the run's start where the first reference edge comes
+    # within half a period of it; the PFD is preset idle, so nothing is pumped before that edge.
     samples = np.concatenate((reference_edges - PERIOD / 2, [reference_edges[-1] + PERIOD / 2]))
+    samples[0] = max(samples[0], time[0])
     samples = samples[samples <= time[-1]]
     cycles = min(reference_edges.size, samples.size - 1)
     charges = measure.net_charges(time, [vc1_wave, vctrl_wave], [c1, c2], samples[:cycles + 1])
