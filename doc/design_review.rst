@@ -25,57 +25,57 @@ The table lists every finding with its failing case, severity, fix and cover.
      - Typical bands of 290 to 1150 MHz over a 0.65 to 1.4 corner spread put band 0 at 406 MHz at ff and band 7 under 600 MHz at ss after extraction.
      - blocks range rows
      - Typical range designed to 260 MHz or less (band 0, VDD/4) and 1015 MHz or more (band 7, 3VDD/4) with wire loads. Extraction factor measured on the drawn ring and the range restored by the V2I current scale.
-     - vco bench rows range_low, range_high and band_overlap at all five corners and both temperature ends, on the schematic: 270 MHz worst lowest and 658 MHz worst highest frequency, band overlap 3.8% at ff and 125 C (open). Open for the extracted ring (layout not built).
+     - vco bench rows range_low, range_high and band_overlap at all five corners and both temperature ends, on the schematic, with the V2I and bank of design notes 2.13 to 2.15. Figures of the sign-off run are in the README. Open for the extracted ring (layout not built).
    * - 2
      - A pump current from a constant-gm reference goes as 1/(beta R^2), so a table entry set at typical leaves 0.8 to 4.1 MHz of bandwidth at the corners.
      - blocks bw rows and phase margin
      - The pump's unit current is a fraction of vmid across an rppd of the filter resistor's width, so Icp R is a voltage ratio. The table is generated from the five corners' fits.
-     - Built into orplex_cp. The pump bench (Icp per code at every corner) and the model bench rows bw_low, bw_high and phase_margin are open (not built).
+     - The pump bench prints Icp per code at every corner and both temperature ends (up and down within 0.93%). The model bench prints bw_min_mhz, bw_max_mhz and pm_min_deg at every corner and both ends, with the generated table. bw_low, bw_high and phase_margin are not met (design notes 9.8), because the oscillator's gain changes about fourfold from -40 to 125 C, which one code per (band, N) cannot cover. Open, on the pending list.
    * - 3
      - A three-step binary search on an uneven bank can stop a whole step below the target band, so vctrl pins at 3VDD/4 (ss, N = 12, band 7 counting 33 picks band 6).
      - blocks lock at some corners
      - A fourth compare keeps the nearer of the band and its upper neighbour. New row lock_window.
-     - tests/test_tuning.py holds the rule's cases, among them the band 6 and band 7 case. The loop bench picks its band with the same rule. The model cold start across a band edge and the lock_window row are open (model not built).
+     - tests/test_tuning.py holds the rule's cases, the RTL's search is checked against the same rule at every cold start of the logic bench, and the logic bench's band_edge_sweep case sweeps the ring speed in 1% steps across a band edge at ss. lock_window is printed by the model bench at every corner and both ends.
    * - 4
      - 32-cycle windows cannot see a steady error under 3.1%, so a loop pinned at 585 MHz for 600 MHz is declared locked and never sets lol.
      - blocks cold lock
      - ACQUIRE needs 128 +-1 fb counts in 128 reference cycles. LOCKED keeps a running count and sets lol on a drift of 2.
-     - Logic bench cases 1%, 2.5% and 5% short of the target. Open (logic not built).
+     - Logic bench cases rail_short_1p0, 2p5 and 5p0 (never a held lock, each ends in FAIL) and slip_1_per_us (lol within 4 cycles). Lock is judged on exactly one fb count in every reference cycle (design notes 8.5).
    * - 5
      - A new N written during SEARCH or ACQUIRE leaves the loop in FAIL with no exit, lol can leave lock set, relock at band 4 runs the clock 2.1 times fast, and FAIL needs software.
      - blocks start every time
      - N latched at SEARCH, any NDIV or band change restarts at BIAS, auto_relock resets to 1, the band is kept on lol, FAIL retries from BIAS.
-     - Logic bench with NDIV written in every state. Open (logic not built).
+     - Logic bench cases ndiv_in_STATE for every state under both auto_relock values, disturbed_search_retry and relock_bounded (design notes 8.4).
    * - 6
      - vctrl can reach 0 V or VDD in pull-in, where the ring runs near 2 GHz at ff, beyond a divider sized for 1.6 GHz.
      - blocks divider headroom
      - Control range 0 to VDD named apart from the window. Divider sized for band 7 at vctrl = VDD at ff plus 10%. Start-up and margins judged at 0 V and VDD.
-     - orplex_div designed to the fastest frequency. The vco bench prints every band at 0 V and VDD. The div bench (divider_headroom) and the ring and margins rows at both rails are open (not built).
+     - The div bench prints divider_headroom against band 7 at vctrl = VDD at every corner and both ends, and checks the count at band 0 and 0 V. The ring and margins rows at both rails are open (ring corner work).
    * - 7
      - A 2/4 um hold switch and a 30 kOhm vmid divider charge C1 with a time constant near 1 us at ss -40 C, so the first search count reads up to 17% slow.
      - costs search accuracy
      - The hold path (vmid buffer and switch) charges C1 within 1% during BIAS at every corner, 3 kOhm or less at ss -40 C.
-     - Built into orplex_cp (buffered vmid). The hold-settling bench and the model's measured hold resistance are open (not built).
+     - The model bench measures the hold path (265 to 476 Ohm) and carries it into the cold start, and BIAS lasts 110 reference cycles (row C1 below).
    * - 8
      - Simple 0.26 um mirrors mismatch up and down by +18% and -41% at the window's ends, so the static offset reaches 70 to 105 ps.
      - costs lock margin
      - The replica amplifier and long mirrors match the currents within 5% over the window. Reset delay 100 to 150 ps at ss.
-     - The loop bench at ss (lock_corners), 14.2 ps of phase error after lock. The pump bench's static offset figure is open (not built).
+     - The loop bench at ss (lock_corners, lock_sign) and the pump bench's static offsets at VDD/4 and 3VDD/4 at every corner and both ends, -1.94 to +3.55 ps in the pump bench's runs (design notes 6.11).
    * - 9
      - Four buffers into 0.5 pF take about 2.8 to 3.0 mW, not 2.4.
      - minor
      - Buffers budgeted at 3.0 mW.
-     - loop bench power_mw at tt (power and power_stretch rows), 4.02 mW with the four buffers and their loads. The split by supply branch is open.
+     - loop bench power_mw at tt (power and power_stretch rows). The split by supply branch is open.
    * - 10
      - The CPU plan left out fault reruns and model refits, and the loop rows started last, at 50 to 87 minutes on 8 cores.
      - costs CI time
      - Loop run 3 us, loop rows first, faults aimed at short benches.
-     - The loop bench prints its own run time. At tt its 3 us run took 3103 s (1.2 s a simulated ns), well over the plan's estimate, so the bench's limit is 90 minutes and the specification's split run is on the pending list (design notes, loop run time). The whole sign-off run's wall time is recorded in the README.
+     - Superseded by R1 and R4 below. The README gives the sign-off run's wall time and each bench's CPU time.
    * - 11
      - The fb domain runs to 250 MHz and its crossing had no constraint.
      - minor
      - fb at 4 ns, clocks asynchronous, Gray skew bounded.
-     - The flow's slack at slow and fast. Open (flow not built).
+     - The flow's slack at slow and fast. Open (flow not built). The RTL samples the Gray count on the falling edge of clk_ref (design notes 8.2).
    * - 12
      - Rising-edge spacings alternate between tr and tf, so 12% of tr - tf spends the whole 5 degrees of quadrature.
      - blocks quadrature
@@ -105,17 +105,17 @@ The table lists every finding with its failing case, severity, fix and cover.
      - The corners' own temperatures do not bound a starved ring, which is slowest at ss -40 C and fastest at ff 125 C.
      - blocks bw_low and range rows
      - Oscillator, ring, pump and model rows run both temperature ends at every corner.
-     - vco rows at -40 and 125 C at every corner. The model and pump rows are open (not built).
+     - vco, div, pump and model rows run at -40 and 125 C at every corner.
    * - 18
      - A model fitted inside the window with fixed pump currents cannot show a pinned loop or a late precharge.
      - costs model fidelity
      - Fit f from 0 to VDD, pump currents against vctrl, and the hold settling.
-     - model_agreement at a lock near the window's edge. Open (model not built).
+     - The block fits take f from 0 to VDD, the pump currents against vctrl and the hold path (design notes 9.1), and model_agreement compares the model with the transistor run at tt, ss and ff.
    * - 19
      - Benches could start where it is comfortable.
      - costs the rows' honesty
      - Loop and quad benches start in the band the search rule picks at that corner, the pump bench carries the real loads, ACQUIRE moves one band on a pinned count.
-     - The loop bench picks its band from the corner's measured tuning by the search rule and prints why (band 5 at tt, 7 at ss, 3 at ff). The quad bench and the logic's pinned case are open (not built).
+     - The loop bench picks its band from the corner's measured tuning by the search rule and prints why. The logic bench's acquire_band_move case moves a band chosen one low. The quad bench is open (ring corner work).
 
 3. Second review
 ================
@@ -134,8 +134,8 @@ A second reading of the plan gave the three cases below. Each was worked through
    * - S1
      - Locked with auto_relock set, a drift that pins vctrl leaves the output 0.5% low. lol is set after 400 reference cycles, ACQUIRE with the same band sees 127 or 128 counts in 128 cycles, inside +-1, and lock is set again. The cycle repeats and the band never moves, so the clock-valid flag is high most of the time on an unlocked clock.
      - blocks lock
-     - A second lol within 1024 reference cycles of a relock starts a new search instead of ACQUIRE with the same band.
-     - A logic bench case with the loop pinned 0.5% off frequency, which must end in a new search and a lock. Open (logic not built), listed in the pending list.
+     - First planned as a new search on a second lol within 1024 reference cycles of a relock, then replaced by the rule of R5.
+     - Replaced by the rule of R5, which the logic bench's pinned_0p1 and pinned_0p5 cases cover (design notes 8.1).
    * - S2
      - If extraction adds a fixed load to every node (band 7's load 1 becoming 1.78 against band 0's 3.38), the bank ratio falls from 2.6 to 1.9, and current scaling keeps that ratio. 400 to 600 MHz over the 0.65 to 1.4 spread then needs 3.23 of range but 2.85 is left, so the fast corner's lowest frequency is near 453 MHz.
      - blocks range_low after layout
@@ -146,3 +146,63 @@ A second reading of the plan gave the three cases below. Each was worked through
      - blocks sign-off of the layout
      - A configuration of kind analog for orplex_ring with DRC, LVS and the ring, quad, vco and margin rows on the extracted netlist, and the loop bench run with that netlist.
      - Open (layout not built), listed in the pending list.
+
+4. Review after the first loop
+==============================
+
+The first transistor loop was reviewed as designers would read it: its sign-off run repeated in a fresh clone, one oscillator point timed with and without KLU, and the changed plan worked through by hand. The findings and the rows added for them are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 10 25 25
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and status
+   * - R1
+     - The transistor loop runs at 1.2 s of CPU a simulated ns, so 3 us took 52 to 58 minutes a corner and the whole sign-off run 76 minutes on 8 cores and 390 CPU minutes. A 2-core machine would pass CI's 120 minutes.
+     - blocks every landing
+     - The loop bench is split: a settling run with a behavioural oscillator and divider fitted at the corner, and a transistor run of at least 25 reference cycles started in lock. Rows lock_cycles, lock_count and lock_sign judge the transistor run. The 3 us transistor run stays as a make target.
+     - The loop bench runs the split at tt, ss and ff (rows lock_tt, lock_corners, lock_cycles, lock_count, lock_sign, model_agreement and power), each step printing its CPU time (design notes 7.1). ``make loop-transistor`` keeps the whole transistor run. The README gives the sign-off run's wall time and each bench's CPU time.
+   * - R2
+     - The V2I's pole near 8 MHz and the PFD's gain of 1.65 near zero were left out of the loop numbers. Together they leave about 35 degrees at the nominal code, and the table's 2.3 MHz end moves to 3.3 MHz.
+     - blocks phase_margin, bw_high
+     - The V2I's pole is raised, the model carries the measured PFD transfer and the measured pole, and the pump-current table is generated with both.
+     - The V2I's pole is 23.9 MHz or more from 3/8 to 5/8 of VDD at tt (design notes 2.8 and 7.4; it falls to 14.8 MHz at VDD/4 at ss and -40 C, on the pending list). The model carries the measured PFD transfer (gain 1.74 to 2.02 within 20 ps) and the pole, and the table is generated with both. phase_margin and bw_high are still not met, because of the gain spread over temperature (finding 2 above). Open, on the pending list.
+   * - R3
+     - The transistor run did not start in lock. The behavioural fit's static curve sat up to 17 mV from the transistors' lock point, which drifts more than the step in one reference cycle.
+     - blocks model_agreement, lock_sign
+     - The hand-over is measured. An open-loop transistor pre-run gives the frequency and the fb edge, vctrl and C1 are trimmed by the frequency error, the PFD is preset idle and the reference is placed 500 ps ahead of the measured fb edge. The model starts from the same state.
+     - The loop bench prints its hand-over (free run, pre-runs, trims, reference placement) at tt, ss and ff, and the model starts from the same measured state (design notes 7.1). Rows lock_sign and model_agreement.
+   * - R4
+     - The CPU plan was under-costed two to four times at the measured rates.
+     - costs CI time
+     - Every bench is timed at tt before it joins CI, and the cheap forms are the rule (only the points a row needs, short windows, 50 steps a cycle, shared operating points).
+     - Every bench prints its own CPU time. The README gives each bench's CPU time from the sign-off run.
+   * - R5
+     - A relock rule keyed on 1024 cycles misses a slow pin. Pinned 0.1% slow, the count drifts by 2 in 2000 cycles and the loop relocks in the same band for ever.
+     - blocks start every time
+     - A second loss of lock in the same band with the same sign of drift moves the band one step that way, or starts a new search where no step is left. The record clears on a band change.
+     - The RTL keeps the band and direction of the last slip (design notes 8.1). Logic bench cases pinned_0p1 and pinned_0p5 leave the band after 19.1 and 4.3 us on the development sets and relock.
+   * - R6
+     - Finding 12's formula does not hold for this ring, whose rising edges are a quarter period apart whatever the rise and fall delays. A run at fs gave 89.7 to 90.2 degrees, a duty cycle of 47% and a high level of 91% of VDD.
+     - costs design freedom
+     - No rise-against-fall target. Quadrature is budgeted on mismatch and unequal loading, and the duty cycle is reported.
+     - Open. The quad bench with mismatch at sf and fs and the duty cycle in the datasheet belong to the ring's corner work, which is not built.
+   * - C1
+     - C1 charges to Vmid through the 12 kOhm zero resistor, so the 640 ns of BIAS in the first plan leaves it 25% short at ss and -40 C (design notes 6.8).
+     - blocks search accuracy
+     - BIAS lasts 110 reference cycles (2.2 us), and the cold-lock budget grows to about 11 us.
+     - The RTL's BIAS state counts 110 reference cycles (design notes 8.1). The model's cold start carries the measured hold path and R C1, and cold_lock is printed by the model bench at every corner and both ends.
+   * - S1b
+     - The relock rule of case S1 (a second loss of lock within 1024 reference cycles) is the rule that R5 breaks.
+     - blocks lock
+     - The band-and-direction record of R5 replaces it.
+     - Logic bench cases pinned_0p1 and pinned_0p5.
+   * - D1
+     - At ff and 125 C the divider split an N = 9 interval into 5 and 4 at 97 MHz, a dynamic node leaking through the long holds of cells 2 and 3 (design notes 3.2). The loop can pull the ring to its lowest frequency in pull-in.
+     - blocks lock at the hot fast corner
+     - Keepers on the stage-3 outputs of cell 3, which holds longest. The oscillator benches take their operating point without the divider (design notes 2.12 and 3.3), so no shunt is needed.
+     - The div bench checks the count at band 0 and vctrl of 0 V at every corner and both ends, ff and 125 C among them (design notes 3.2 and 3.9). The split of note 3.2 did not reappear with or without the keepers.
