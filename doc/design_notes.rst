@@ -296,12 +296,12 @@ Every run meets the specification's -30 dBc, and the worst, -54.1 dBc at fs and 
 --------------------------------
 The whole transistor loop (about 460 PSP devices on one thread) ran at 1.2 s of CPU a simulated ns in the first loop bench, so its 3 us settling run took 3103 s at tt and 52 to 58 minutes a corner. That is over the 30 minutes a corner after which the specification splits the closed-loop run in two, so the loop bench now runs the four steps below at each of tt, ss and ff. Every step prints when it starts and when it ends, with the CPU time of its ngspice runs.
 
-1. The search rule picks the band from the oscillator's frequency at vmid in one fast band sweep (three binary steps from band 4 and a last compare with the upper neighbour). The block fits of the model are then measured at the corner with that band's tuning curve from 0 to VDD, and the same curve serves the settling run, the trim and the model. A DC sweep of the V2I, loaded by the ring's gates, maps vctrl to vbp. The pump code is the pump-current table's entry for the band and N = 12. The table still holds its placeholder value of 4 in every entry.
+1. The search rule picks the band from the oscillator's frequency at vmid in one fast band sweep (three binary steps from band 4 and a last compare with the upper neighbour). The block fits of the model are then measured at the corner with that band's tuning curve from 0 to VDD, and the same curve serves the settling run, the trim and the model. A DC sweep of the V2I, loaded by the ring's gates, maps vctrl to vbp. The pump code is the pump-current table's entry for the band and N = 12.
 2. The settling run. PFD, pump, filter and V2I are transistors. The ring, buffers and divider are one behavioural phase integrator whose frequency is the measured curve read through vbp, so the V2I's own lag stays in the loop. Its fb leaves through a kit buffer with 100 ps edges. The V2I is loaded by an orplex_ring instance whose four nodes are tied together, which keeps every starving and tail gate on vbp and vbn without an oscillation to follow. The run starts 20 mV above the behavioural lock point with the reference 1 ns early, lasts 3 us at a 200 ps maximum step and prints phase_err_ps over its last 20 reference cycles.
-3. The transistor run. Every block is transistors, started from the settling run's final vctrl and C1 voltage with the ring preset on its cycle. The oscillator first runs free for 400 ns (the PFD's fb input held low and no reference edge, so the pump stays idle), which charges the band bank's floating plates (note 7.9) and checks that every fb interval holds 12 ph0 cycles. Every later run presets each plate from that free run. Open-loop pre-runs of 45 ns read the frequency over their last 20 ns and their first fb edge. vctrl and C1 are trimmed together, first by the secant from the pre-run point to the curve point beyond the target and then by the secant of two pre-runs, until the frequency is within 0.3 MHz of 600 MHz or two trims are spent. The reference is placed so that its edge at the PFD input leads the last pre-run's first fb edge by 500 ps, the kit buffer's measured delay included. The run lasts 25 reference cycles at a 33 ps maximum step. It prints cycles, count_errors (fb intervals that do not hold 12 ph0 cycles), sign_errors and power_mw over the last 20 cycles. The net pump charge of a cycle is C1 dv(zero) + C2 dv(vctrl) between the midpoints before and after its reference edge, with C1 and C2 from an AC run of the filter at the corner. A cycle with more than 20 ps of error must have a charge of the sign of its error (fb late needs a positive charge). The bench fails when no cycle has more than 20 ps of error, since the sign would then judge nothing.
+3. The transistor run. Every block is transistors, started from the settling run's final vctrl and C1 voltage with the ring preset on its cycle. The oscillator first runs free for 100 ns (the PFD's fb input held low and no reference edge, so the pump stays idle), which charges the band bank's floating plates (note 7.9) and checks that every fb interval holds 12 ph0 cycles. Every later run presets each plate from that free run. Open-loop pre-runs of 45 ns read the frequency over their last 20 ns and their first fb edge. vctrl and C1 are trimmed together, first by the secant from the pre-run point to the curve point beyond the target and then by the secant of two pre-runs, until the frequency is within 0.3 MHz of 600 MHz or two trims are spent. The reference is placed so that its edge at the PFD input leads the last pre-run's first fb edge by 500 ps, the kit buffer's measured delay included. The run lasts 25 reference cycles at a 33 ps maximum step. It prints cycles, count_errors (fb intervals that do not hold 12 ph0 cycles), sign_errors and power_mw over the last 20 cycles. The net pump charge of a cycle is C1 dv(zero) + C2 dv(vctrl) between the midpoints before and after its reference edge, with C1 and C2 from an AC run of the filter at the corner. A cycle with more than 20 ps of error must have a charge of the sign of its error (fb late needs a positive charge). The bench fails when no cycle has more than 20 ps of error, since the sign would then judge nothing.
 4. The model (the edge-by-edge loop with this corner's block fits) starts from the transistor run's state at its first fb edge, with its frequency scaled by the last pre-run's frequency over the fit's frequency at that vctrl. model_err_pct is the largest difference of the two phase-error sequences as a share of the 500 ps step.
 
-The results below come from the committed bench on the schematic with estimated wire loads. tt and ss were run by ``signoff sim signoff/orplex.toml loop``. ff was run by ``signoff sim`` with the earlier 150 ns free run (7.36 ps, 25 cycles, no count or sign error, 4.702 mW, 13.49%) and again outside signoff with the committed bench, whose figures are listed.
+The results below come from the bench before the V2I and bank changes of notes 2.13 to 2.15 and with code 4 in every entry of the pump-current table, on the schematic with estimated wire loads, so they hold a 400 ns free run (note 7.11). The sign-off run's figures of the present design are in the README. tt and ss were run by ``signoff sim signoff/orplex.toml loop``. ff was run by ``signoff sim`` with the earlier 150 ns free run (7.36 ps, 25 cycles, no count or sign error, 4.702 mW, 13.49%) and again outside signoff with the committed bench, whose figures are listed.
 
 .. table:: Loop bench results
 
@@ -416,6 +416,14 @@ The transistor run now starts with a free run (150 ns at first, 400 ns since not
 7.10 Wrong-sign cycle and model agreement at ss
 -----------------------------------------------
 With a 150 ns free run, the transistor run at ss settled to a steady error near -198 ps while the pump delivered -6.5 fC in every reference cycle, which is the error of a loop tracking an oscillator whose frequency still rises. The bank plates were still charging at the end of the free run (599.34 MHz at first and 602.70 MHz after 150 ns). The cycle that crossed zero error on the way (-26.0 ps) carried +0.1 fC, so lock_sign counted one wrong-sign cycle, and the model, which holds no such drift, differed by 37.58% of the step. At tt and ff the free run moved by only -0.37 and -1.32 MHz, and both rows were met there. The free run now lasts 400 ns. At ss the frequency then reached 604.72 MHz in the free run, the transistor run came back to -13.7 ps within 20 cycles, no cycle had the wrong sign and the model agreed within 13.77%.
+
+7.11 Free run shortened with the plates held
+--------------------------------------------
+The bank's switched-out plates are now held at a rail (note 2.14), so they no longer charge over hundreds of ns, and the free run before the hand-over was cut from 400 to 100 ns, which saves about 6 minutes of CPU a corner. It still checks the count and presets the plates. At tt the free run then read 602.39 MHz at first and 601.38 MHz after 100 ns (``signoff sim signoff/orplex.toml loop --corner tt``, schematic with estimated wire loads).
+
+7.12 First reference edge within half a period of the start
+------------------------------------------------------------
+After the V2I, bank and divider changes the divider left the loop deck's operating point in another state, and at tt the first fb edge of the pre-run came at 6.34 ns instead of 12.97 ns. The reference edge 500 ps ahead of it then lay less than half a period after the start, the net-charge window of the first cycle opened before the waveform began, and the bench stopped. That window now opens at the run's start, which loses no charge, because the PFD is preset idle and nothing is pumped before the first reference edge.
 
 8. Control logic
 ================
@@ -547,7 +555,7 @@ The register port is synchronous to clk_ref. A write takes effect on the rising 
      - 0x00
      - read
 
-N = 13 to 15 reach the divider, set STATUS bit 3 and take the pump code from the N = 12 column. The table's reset values come from the generated include of the pump-current table. Until the generator's output is committed, that include holds code 4 in every entry.
+N = 13 to 15 reach the divider, set STATUS bit 3 and take the pump code from the N = 12 column. The table's reset values come from the generated include rtl/orplex_icp_table.svh, which ``python3 -m orplex.pump_table`` writes from the model fits (section 9).
 
 8.4 Testbench
 -------------
