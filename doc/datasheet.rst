@@ -5,14 +5,21 @@ Orplex PLL clock generator, datasheet
 1. Description
 ==============
 
-Orplex is an integer-N charge-pump PLL in IHP SG13G2 1.2 V CMOS. It multiplies a 50 MHz reference by N = 8 to 12 and delivers four quadrature phases at 400 to 600 MHz. The oscillator is an even ring of four current-starved inverters held in oscillation by two NMOS-only cross-coupled latches, one on (n0, n2) and one on (n1, n3). Two latches of the same polarity one stage apart need only the write margin and the high read margin, after "An Optimal Design Method for CMOS Even-Stage Ring Oscillators Containing Plural Latches" (SSDM 2009), Sections 2 and 4. Each stage delay is a quarter period, so rising edges run n0, n3, n2, n1 a quarter period apart and give ph0, ph90, ph180 and ph270 through four equal buffers.
+Orplex is an integer-N charge-pump PLL in IHP SG13G2 1.2 V CMOS. It multiplies a 50 MHz reference by N = 8 to 12 and delivers four quadrature phases at 400 to 600 MHz. The oscillator is an even ring of four current-starved inverters held in oscillation by two NMOS-only cross-coupled latches, one on (n0, n2) and one on (n1, n3). Two latches of the same polarity one stage apart need only the write margin and the high read margin, after "An Optimal Design Method for CMOS Even-Stage Ring Oscillators Containing Plural Latches" (SSDM 2009), Sections 2 and 4. Rising edges run n0, n3, n2, n1 a quarter period apart and give ph0, ph90, ph180 and ph270 through four equal buffers.
 
-This edition of the datasheet covers the first transistor loop, run from preset codes. The control logic (start-up sequencer, band search, lock detection, registers), the loop model and the ring's layout are not built yet. Every figure below comes from the schematic with estimated wire loads.
+The control logic (orplex_ctrl) brings the loop up from reset without software. It biases the loop, searches the oscillator's band with the control voltage held at mid-rail, sets the pump current from a table indexed by band and N, acquires, and watches the lock. This edition covers the analog core and the logic. The ring's layout, its start-up and quadrature benches, the latch margin sweep, the noise estimate and the logic's OpenROAD flow are not built yet. Every analog figure below comes from the schematic with estimated wire loads, and every loop-dynamics figure from the model fitted to those schematics.
+
+.. code-block:: text
+
+    ref ──► PFD ──up/dn──► CP ──► LF ──vctrl──► V2I ──vbp/vbn──► RING ──n0..n3──► BUF x4 ──► ph0 ph90 ph180 ph270
+             ▲              ▲ icp[2:0]            ibias, vmid ◄────┘   ▲ band[2:0]            │ (0.5 pF each)
+             └───── fb ◄─── DIV (8 + p[2:0]) ◄──────────────────────────────────────────────┘ (from ph0)
+    orplex_ctrl (clk_ref): en, hold, band, icp, p ──► analog core        fb ──► orplex_ctrl
 
 2. Pins
 =======
 
-The top level, orplex_core, has the pins below. Codes are static logic levels from the control logic, most significant bit first.
+The analog core, orplex_core, has the pins below. Codes are most significant bit first.
 
 .. list-table::
    :header-rows: 1
@@ -51,10 +58,124 @@ The top level, orplex_core, has the pins below. Codes are static logic levels fr
      - supply
      - 1.2 V +-5%
 
-3. Loop
+The control logic, orplex_ctrl, has the pins below. It drives en, hold, band, icp and p of the core and counts its fb.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Function
+   * - clk_ref
+     - in
+     - the 50 MHz reference
+   * - rst_n
+     - in
+     - reset, asserted asynchronously and released synchronously
+   * - fb
+     - in
+     - divided clock from the core
+   * - addr[3:0], wdata[7:0], we
+     - in
+     - register port, synchronous to clk_ref
+   * - rdata[7:0]
+     - out
+     - register read data, from the rising edge after the address
+   * - en, hold, band[2:0], icp[2:0], p[2:0]
+     - out
+     - controls of the core
+   * - lock
+     - out
+     - clock-valid flag
+
+3. Operating modes
+==================
+
+After reset the sequencer runs the states below without software. lock is set in LOCKED only and is the clock-valid flag, because the output runs off frequency during the search.
+
+.. list-table::
+   :header-rows: 1
+
+   * - State
+     - Outputs
+     - Leaves when
+   * - OFF
+     - en = 0, hold = 1
+     - CTRL.en is set
+   * - BIAS
+     - en = 1, hold = 1, band 4
+     - 110 reference cycles have passed, so C1 has charged to vmid through the zero resistor
+   * - SEARCH
+     - hold = 1, N latched
+     - three binary steps from band 4 and a last compare with the upper neighbour are done, each 8 cycles of settling and a 32-cycle count
+   * - ACQUIRE
+     - hold = 0, pump code from the table
+     - 128 reference cycles in a row add exactly one fb count each (to LOCKED); a 128-cycle count off in one direction moves the band that way, twice at most; 16 windows without lock lead to FAIL
+   * - LOCKED
+     - lock = 1
+     - a reference cycle adds other than one fb count; lol is set, and with auto_relock the band is kept and ACQUIRE tried; a second slip in the same band and direction moves the band, or starts a new search where no step is left
+   * - FAIL
+     - hold = 1, cal_fail = 1 (sticky)
+     - 16 windows have passed (to BIAS)
+   * - LOST
+     - hold = 0
+     - auto_relock is set (to ACQUIRE)
+
+Any change of NDIV or of the manual band restarts the sequence at BIAS. N = 13 to 15 reach the divider, lie outside the specification, set STATUS bit 3 and use the N = 12 column of the pump-current table.
+
+4. Registers
+============
+
+The register port is synchronous to clk_ref. A write takes effect on the rising edge at which we is high. The registers are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Address
+     - Name
+     - Bits
+     - Reset
+     - Access
+   * - 0x0
+     - CTRL
+     - 0 en, 1 auto_relock, 2 manual band enable, 6:4 manual band, 7 restart (reads 0)
+     - 0x03
+     - read and write
+   * - 0x1
+     - NDIV
+     - 2:0 N - 8
+     - 0x04
+     - read and write
+   * - 0x2
+     - STATUS
+     - 0 lock, 1 lol, 2 cal_fail, 3 N above 12, 6:4 state (0 OFF to 6 LOST)
+     - 0x00, then 0x10 (BIAS)
+     - read; bits 1 and 2 clear on a written one
+   * - 0x3
+     - BAND
+     - 2:0 band in use, 6:4 pump code in use
+     - 0x44
+     - read
+   * - 0x4
+     - TABLE_INDEX
+     - 5:3 band, 2:0 column (N - 8)
+     - 0x00
+     - read and write
+   * - 0x5
+     - TABLE_DATA
+     - 2:0 pump code of the indexed entry
+     - generated from the model fits
+     - read and write; columns 5 to 7 read 0
+   * - 0x6
+     - COUNT
+     - 7:0 count of the last search or acquisition window
+     - 0x00
+     - read
+
+5. Loop
 =======
 
-The loop numbers below were set from the plan's oscillator gain and checked on behavioural stand-ins (bench/loop_behavioural.sp, which is not the IP). The behavioural run (`make behavioural`) gave a crossover of 1.59 MHz, a phase margin of 62.2 degrees continuous and 56.5 degrees with half a reference period of sampling delay, and settled within 50 ps in 1.12 us from 20 mV and 1 ns off.
+The loop's blocks are listed below with their values at tt, as the model bench fits them from the schematics (model bench at tt and -40 C and the loop bench at tt).
 
 .. list-table::
    :header-rows: 1
@@ -62,61 +183,27 @@ The loop numbers below were set from the plan's oscillator gain and checked on b
    * - Quantity
      - Value
    * - Pump current
-     - (code + 1) x 5 uA, unit current vmid / 60 kOhm of the filter's rppd
+     - (code + 1) x 5 uA, unit current vmid over 60 kOhm of the filter's rppd; up and down within 0.93% at every code
    * - Filter
-     - R = 12 kOhm rppd, C1 = 31 pF, C2 = 2 pF cap_cmim
-   * - Zero, pole
-     - 0.43 MHz, 7.0 MHz
-   * - PFD reset pulse
-     - 102 ps at tt, 149.5 ps at ss and 125 C, 76.5 ps at ff and 125 C
+     - R = 11.9 kOhm rppd, C1 = 30.2 pF, C2 = 2.02 pF cap_cmim (AC fit)
+   * - PFD
+     - net on-time 1.8 times the offset within 20 ps of zero, 0.9 to 1.0 beyond 100 ps; reset pulse 99 ps
+   * - V2I pole
+     - 23.9 MHz or more from 3/8 to 5/8 of VDD
+   * - Divider delay
+     - 1.03 ns from the ph0 edge to the fb edge
+   * - Hold path
+     - 280 Ohm to vmid
 
-4. Characteristics
+6. Characteristics
 ==================
 
-The table below gives the characteristics measured so far. Each comes from the schematic with estimated wire loads, in the sign-off run of 2026-12-21 (`make check`) unless its line names another run. The limits are the specification's.
+@CHARACTERISTICS@
 
-.. list-table::
-   :header-rows: 1
-
-   * - Parameter
-     - Condition
-     - Value
-     - Limit
-   * - Phase error, last 20 reference cycles after lock
-     - 600 MHz, N = 12, tt / ss / ff
-     - 23.5 / 14.2 / 10.1 ps
-     - 50 ps at most
-   * - Supply power, locked, four buffers into 0.5 pF each
-     - 600 MHz, tt / ss / ff
-     - 4.02 / 3.57 / 4.71 mW
-     - 9 mW at tt (stretch 6)
-   * - Lowest output frequency (band 0, VDD/4)
-     - every corner, -40 and 125 C
-     - 270 MHz worst (ff, 125 C)
-     - 400 MHz at most
-   * - Highest output frequency (band 7, 3VDD/4)
-     - every corner, -40 and 125 C
-     - 658 MHz worst (ss, 125 C)
-     - 600 MHz at least
-   * - Band overlap, least over adjacent bands
-     - every corner, -40 and 125 C
-     - 3.8% (ff, 125 C), not met
-     - 10% at least
-   * - Band picked for 600 MHz and settled vctrl
-     - tt / ss / ff
-     - band 5, 0.575 V / band 7, 0.483 V / band 3, 0.716 V
-     -
-   * - Transistor loop run time, 3 us
-     - tt, one thread
-     - 3338 s
-     -
-
-The oscillator rows at fs and -40 C come from `signoff sim signoff/orplex.toml vco --corner fs`, because that run timed out in the sign-off run (design notes, operating point that never finished).
-
-5. Blocks
+7. Blocks
 =========
 
-The blocks and their measured figures are listed below, each from its own development testbench at the corner named.
+The blocks and their measured figures are listed below, each from the bench or development testbench named.
 
 .. list-table::
    :header-rows: 1
@@ -126,27 +213,30 @@ The blocks and their measured figures are listed below, each from its own develo
      - Measured
    * - orplex_pfd
      - nine-NAND tristate PFD, skewed two-inverter reset delay, matched true and complement outputs
-     - reset pulse 102 ps (tt), 149.5 ps (ss, 125 C); output skew 12 ps or less; 32 uW at 50 MHz (tt)
+     - reset pulse 99 ps (tt) to 143 ps (ss, 125 C) in the model's fits
    * - orplex_cp
      - current steering with binary legs, replica matching amplifier, two-stage dump buffer, buffered hold path
-     - up and down within 1.39% over VDD/4 to 3VDD/4 at every corner and code 0, 4, 7; dump node within 16 mV; hold path 456 Ohm at ss and -40 C; 177 uW at code 4 (tt)
+     - up and down within 0.93% at every code, static offset -1.9 to +3.6 ps at the window's ends (pump bench)
    * - orplex_lf
      - 12 kOhm rppd, 25 plates for C1, 2 plates for C2
-     - zero 0.427 MHz, pole 7.00 MHz (tt)
+     - zero 0.44 MHz, pole 7.0 MHz (tt, AC fit)
    * - orplex_v2i
-     - beta-multiplier reference with start-up, filtered floor current, degenerated transconductor, one branch setting vbp and vbn
-     - 10 uA to the pump; vmid 0.600 V (tt)
+     - beta-multiplier reference with start-up, filtered 12 uA floor current, degenerated transconductor, separate vbp and vbn lines from one summing branch
+     - pole 23.9 MHz or more near vmid (model fit at tt), 0.60 mW at vmid (tt, development run)
    * - orplex_ring
-     - four starved inverters, two NMOS latches on tails, three-bit weighted MOS-capacitor bank
-     - ring and V2I 0.93 mW at 630 MHz (tt)
+     - four starved inverters, two NMOS latches on tails, three-bit weighted MOS-capacitor bank (1 : 2.12 : 4.46) with its switched-out plates held at a rail
+     - see section 6
    * - orplex_buf
      - four tapered inverters, first stage 1/2 um at 0.26 um
-     - 0.73 mW each at 600 MHz into 0.5 pF (tt); edges 53/48 ps
+     - 0.73 mW each at 600 MHz into 0.5 pF (tt, development testbench of the first loop)
    * - orplex_div
-     - three TSPC 2/3 cells on the inverted clock
-     - correct to 2.68 GHz (tt), 1.76 GHz (ss, -40 C), 3.6 GHz (ff); 63 uW at 600 MHz (tt)
+     - three TSPC 2/3 cells on the inverted clock, keepers on cell 3's stage-3 outputs
+     - correct to 2.74 GHz at N = 15 (tt, development run)
+   * - orplex_ctrl
+     - sequencer, Gray fb counter sampled on the falling clock edge, lock detector, registers and the 8 x 5 pump-current table
+     - 304 flip-flops and 29,300 um2 of mapped cells from Yosys at typical, before the flow
 
-6. Limitations
+8. Limitations
 ==============
 
-The rows that are not yet met, or have no bench, are listed with their reasons in the pending list (signoff/pending) and in the design notes. The main ones for a user are the ring's start-up from a symmetric state at low current, its compressed control gain above VDD/2, and its rise and fall delay difference at the skewed corners, which costs quadrature.
+The rows that are not met, or have no bench yet, stand in the pending list (signoff/pending) with their reasons. For a user the main ones are the loop's bandwidth and phase margin over temperature, because the oscillator's gain near vmid changes about fourfold from -40 to 125 C and one pump code per band and N cannot cover that, and the ring's start-up from a symmetric state, which has no bench yet. The datasheet's margin trade-offs of latch polarity and position and the duty cycle of each phase come with the ring's corner work.
