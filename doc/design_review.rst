@@ -78,9 +78,9 @@ The table lists every finding with its failing case, severity, fix and cover.
      - The flow's slack at slow and fast. Open (flow not built). The RTL samples the Gray count on the falling edge of clk_ref (design notes 8.2).
    * - 12
      - Rising-edge spacings alternate between tr and tf, so 12% of tr - tf spends the whole 5 degrees of quadrature.
-     - blocks quadrature
-     - Both starving currents mirrored from one branch, latches sized for tr and tf within 3%.
-     - Built into orplex_v2i and orplex_ring. The quad bench at five corners and the ring bench's tr and tf figures are open (not built).
+     - withdrawn
+     - Withdrawn by R6: the ring is unchanged when every node index shifts by one, so its rising edges are a quarter period apart whatever tr and tf are, and their difference moves only the duty cycle.
+     - The quad bench measures the spacing under mismatch and the datasheet reports the duty cycle (R6). Open (the quad bench is not built).
    * - 13
      - Bias-line noise had no budget line. A stand-in V2I at 0.26 um gave 44 ps of integrated jitter.
      - blocks jitter
