@@ -781,3 +781,20 @@ tt 125 C   12.17          41.0        6.58           23.4
 =========  =============  ==========  =============  ==========
 
 So the fault moves phase_margin from a pass to a failure at ss, sf and ff at 125 C. These figures come from the model on the generator's fits with the patched filter fit, not from a whole bench run on the patched copy with the new table.
+
+9.11 Loop bandwidth and phase margin over temperature (open)
+-------------------------------------------------------------
+
+bw_low, bw_high and phase_margin are not met. The crossover of a (band, N) pair with one pump code moves about fourfold between -40 and 125 C, because the oscillator's gain near vmid does (band 4 at tt: 733 MHz/V at -40 C against 185 MHz/V at 125 C, note 2.8), while Icp R is held by a voltage. The specification's 1 to 3 MHz is a span of three, so no table of one code per (band, N) can hold every corner and temperature, and the margin falls where the crossover is high, since the half-period sampling delay, the V2I's pole and the filter's pole near 7 MHz all add lag there.
+
+The attempts so far are listed below, each with the figure it reached.
+
+1. The table generated from the ten corner fits with the measured PFD gain (1.74 to 2.02) and the raised V2I pole (note 9.8, regenerated on the integrated design by ``python3 -m orplex.pump_table --neighbours 0``). The least margin was 24.4 deg and the crossovers spanned 0.48 to 4.36 MHz over the generator's fits. The sign-off run's figures are in the README.
+
+The next step is at the cause: a control gain that tracks the current the ring needs (for example a V2I whose transconductance is a fixed share of its own bias, so that Kvco/f holds over temperature), or a pump code that the logic trims at each start from a measured gain. Either changes the ring's bias, which belongs to the ring's corner work.
+
+9.12 Fit record
+---------------
+
+The fit record may hold no bias start-up time, because the loop bench starts its model in lock and needs none. The loop bench therefore skips the bias run (about a minute of CPU a corner), and a loop model asked to raise en without that time stops with an error. The generated parameter sets carry a "generated" line naming the command that wrote them, which the record's reader passes over.
+
