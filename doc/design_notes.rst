@@ -170,7 +170,7 @@ The div bench first measures the oscillator's highest frequency (band 7, vctrl a
 
 3.9 Divider results
 -------------------
-The table below gives the div bench's figures from ``signoff sim signoff/orplex.toml div`` at every corner and both temperature ends. They come from the schematic with estimated wire loads and the V2I of this release, whose gain compresses above VDD/2 (note 2.8). Highest and lowest are the oscillator's frequencies, and the N = 8 and N = 15 columns give each divider's highest correct frequency. Neither divider miscounted up to the end of the sweep in any run, so every headroom is a lower bound. Both dividers counted correctly at 0.95 of the lowest frequency in every run. CPU is the whole bench with its ngspice runs on one thread.
+The table below gives the div bench's figures from ``signoff sim signoff/orplex.toml div`` at every corner and both temperature ends. They come from the schematic with estimated wire loads and the V2I before the changes of notes 2.13 to 2.15, whose gain compressed above VDD/2 (note 2.8), so they are superseded by the sign-off run's figures in the README. Highest and lowest are the oscillator's frequencies, and the N = 8 and N = 15 columns give each divider's highest correct frequency. Neither divider miscounted up to the end of the sweep in any run, so every headroom is a lower bound. Both dividers counted correctly at 0.95 of the lowest frequency in every run. CPU is the whole bench with its ngspice runs on one thread.
 
 ======  ========  =============  ============  ===========  ============  ==============  =======  =======
 Corner  Temp (C)  Highest (MHz)  Lowest (MHz)  N = 8 (MHz)  N = 15 (MHz)  Headroom (%)    Low end  CPU (s)
@@ -270,7 +270,7 @@ The pump bench runs the band search rule on measured frequencies at VDD/2 on the
 
 6.11 Pump results
 -----------------
-The table below gives the pump bench's figures from ``signoff sim signoff/orplex.toml pump`` at every corner and both temperature ends, on the schematic with estimated wire loads and the V2I of this release. Band is the search rule's pick for 600 MHz, vctrl its lock voltage, Kvco the gain of the loaded ring there, offset the static phase offset in lock (positive when fb is late), and A1 the ripple's fundamental at 50 MHz. The offsets at VDD/4 and 3VDD/4 come from the bracketing runs alone.
+The table below gives the pump bench's figures from ``signoff sim signoff/orplex.toml pump`` at every corner and both temperature ends, on the schematic with estimated wire loads and the V2I before the changes of notes 2.13 to 2.15, so they are superseded by the sign-off run's figures in the README. Band is the search rule's pick for 600 MHz, vctrl its lock voltage, Kvco the gain of the loaded ring there, offset the static phase offset in lock (positive when fb is late), and A1 the ripple's fundamental at 50 MHz. The offsets at VDD/4 and 3VDD/4 come from the bracketing runs alone.
 
 ======  ========  ====  =========  ============  ===========  =======  ==========  =================  ==================  =======
 Corner  Temp (C)  Band  vctrl (V)  Kvco (MHz/V)  Offset (ps)  A1 (uV)  Spur (dBc)  Offset VDD/4 (ps)  Offset 3VDD/4 (ps)  CPU (s)
