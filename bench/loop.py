@@ -36,6 +36,8 @@ TRIMS = 2
 TRIM_TOLERANCE = 0.3e6
 EARLIEST_EDGE = 5e-9
 FIRST_FEEDBACK = 2e-9
+FEEDBACK_LEAD = 10e-9
+DIVIDER_START = 2
 SIGN_THRESHOLD = 20e-12
 STEPS_PER_CYCLE = 50
 
@@ -424,17 +426,26 @@ def bank_plates(corner):
     return {f"xcore.xosc.xring.{plate}": f"xcore.xosc.{node}" for plate, node in sorted(plates.items())}
 
 
-def settle_plates(corner, band, vctrl, vc1, folder):
-    """Free-running transistors long enough for the bank's floating plates to charge.
+def divider_nets(corner):
+    """Every net inside the divider, by its name in the loop deck."""
+    table = tuning.subcircuits(corner.netlist.read_text())
+    return tuning.internal_nets(table, "orplex_div", "xcore.xosc.xdiv")
 
-    Returns the frequency at the start and over the last 20 ns, and a preset for each plate.
-    Each plate is taken at the moment of the last cycles when the ring nodes come nearest their
-    preset levels, and moved with its own ring node onto that node's preset level, so the charge
-    across the capacitor is kept.
+
+def settle_plates(corner, band, vctrl, vc1, folder):
+    """Free-running transistors that set the state every later run starts from.
+
+    Returns the frequency at the start and over the last 20 ns, and a preset for each bank plate
+    and each divider net. The state is taken at a moment when the ring nodes come nearest their
+    preset levels, one in each ph0 cycle of the run's second-last fb period, choosing the one whose
+    next fb edge lies nearest FEEDBACK_LEAD ahead. Each plate is moved with its own ring node onto
+    that node's preset level, so the charge across the capacitor is kept, and the divider's nets
+    keep their values, so the divider goes on counting from where it was.
     """
     plates = bank_plates(corner)
     nodes = [f"xcore.xosc.{node}" for node in RING_NODES]
-    probes = nodes + list(plates)
+    divider = divider_nets(corner)
+    probes = nodes + list(plates) + divider
     spice.run(core_deck(corner, band, vctrl, vc1, None, PLATE_RUN, "open-loop plate settling", "pre.txt",
                         True, probes=probes), folder, "pre")
     time, columns = spice.read_wrdata(folder / "pre.txt", 6 + len(probes))
@@ -443,18 +454,38 @@ def settle_plates(corner, band, vctrl, vc1, folder):
     start = measure.frequency(time, columns[2], level, EARLIEST_EDGE, EARLIEST_EDGE + 20e-9)
     clock_edges = measure.crossings(time, columns[2], level, "rise")
     feedback = measure.crossings(time, columns[1], level, "rise")
-    counts = measure.cycle_counts(clock_edges, feedback)
-    if np.any(counts != bench.N_TARGET):
-        raise measure.MeasurementError(f"free run: fb intervals hold {sorted(set(counts.tolist()))} ph0 cycles")
 
-    # the moment of the last three cycles nearest the preset
+    # The divider leaves its operating point in no particular state, so its first two intervals
+    # are not judged.
+    counts = measure.cycle_counts(clock_edges, feedback)[DIVIDER_START:]
+    if counts.size < 2 or np.any(counts != bench.N_TARGET):
+        raise measure.MeasurementError(f"free run: fb intervals after the first {DIVIDER_START} hold "
+                                       f"{sorted(set(counts.tolist()))} ph0 cycles")
+
+    # one moment a ph0 cycle, nearest the preset, over the second-last fb period
     wave = dict(zip(probes, columns[6:]))
     preset = {f"xcore.xosc.{node}": corner.vdd * share for node, share in tuning.PRESET.items()}
-    window = time >= time[-1] - 3 / frequency
-    distance = sum((wave[node][window] - preset[node]) ** 2 for node in nodes)
-    moment = int(np.nonzero(window)[0][np.argmin(distance)])
+    distance = sum((wave[node] - preset[node]) ** 2 for node in nodes)
+    fb_period = bench.N_TARGET / frequency
+    cycles = clock_edges[(clock_edges >= time[-1] - 2 * fb_period) & (clock_edges < time[-1] - fb_period)]
+    best = None
+    for edge in cycles:
+        inside = np.nonzero((time >= edge) & (time < edge + 1 / frequency))[0]
+        if inside.size == 0:
+            continue
+        moment = int(inside[np.argmin(distance[inside])])
+        ahead = feedback[feedback > time[moment]]
+        if ahead.size == 0:
+            continue
+        miss = abs(ahead[0] - time[moment] - FEEDBACK_LEAD)
+        if best is None or miss < best[0]:
+            best = (miss, moment)
+    if best is None:
+        raise measure.MeasurementError("free run: no moment with an fb edge after it")
+    moment = best[1]
     values = {plate: float(wave[plate][moment] - wave[node][moment] + preset[node])
               for plate, node in plates.items()}
+    values.update({net: float(wave[net][moment]) for net in divider})
     return frequency, start, values
 
 
