@@ -432,8 +432,7 @@ def search_count(frequency, n_divide, reference=bench.REFERENCE_HZ, cycles=COUNT
 def search_band(count, target=COUNT_CYCLES):
     """Three binary steps from band 4, then the nearer of the band and its upper neighbour.
 
-    A tie goes to the upper neighbour where the pair straddles the target, because its lock then
-    lies below vmid, where the tuning is steeper than above it. count(band) gives the fb count of a band at vmid; a higher band runs faster. Only the bands
+    count(band) gives the fb count of a band at vmid; a higher band runs faster. Only the bands
     that the logic would visit are asked for.
     """
     band = 0
@@ -441,10 +440,8 @@ def search_band(count, target=COUNT_CYCLES):
         trial = band | (1 << bit)
         if count(trial) <= target:
             band = trial
-    if band < BANDS - 1:
-        upper, lower = abs(count(band + 1) - target), abs(count(band) - target)
-        if upper < lower or (upper == lower and count(band) <= target):
-            band += 1
+    if band < BANDS - 1 and abs(count(band + 1) - target) < abs(count(band) - target):
+        band += 1
     return band
 
 

@@ -235,13 +235,6 @@ module orplex_ctrl (
     distance = count >= SEARCH_TARGET ? count - SEARCH_TARGET : SEARCH_TARGET - count;
   endfunction
 
-  // The upper band wins a tie where the pair straddles the target, because its lock then lies
-  // below vmid, where the tuning is steeper than above it.
-  function automatic logic upper_wins(input logic [7:0] upper, input logic [7:0] lower);
-    upper_wins = distance(upper) < distance(lower) ||
-                 (distance(upper) == distance(lower) && lower <= SEARCH_TARGET);
-  endfunction
-
   // acquisition span of four windows
   wire [9:0] span      = {2'd0, history[0]} + {2'd0, history[1]} + {2'd0, history[2]} + {2'd0, count_now};
   wire       span_low  = span < ACQUIRE_TARGET - 10'd1;
@@ -355,7 +348,7 @@ module orplex_ctrl (
                     state   <= ACQUIRE;
                     hold    <= 1'b0;
                     windows <= 5'd0;
-                    band    <= upper_wins(count_now, held_count) ? band : held_band;
+                    band    <= distance(count_now) < distance(held_count) ? band : held_band;
                   end else
                     band <= held_band;
                 end
@@ -365,9 +358,9 @@ module orplex_ctrl (
                 hold    <= 1'b0;
                 windows <= 5'd0;
                 if (band == held_band)
-                  band <= upper_wins(trial_count, count_now) ? held_band + 3'd1 : held_band;
+                  band <= distance(trial_count) < distance(count_now) ? held_band + 3'd1 : held_band;
                 else
-                  band <= upper_wins(count_now, held_count) ? band : held_band;
+                  band <= distance(count_now) < distance(held_count) ? band : held_band;
               end
               window_count <= 8'd0;
             end

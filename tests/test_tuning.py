@@ -300,11 +300,3 @@ def test_pole_of_garbled_input_fails():
         tuning.pole_frequency([1e6, 2e6], [1.0, 0.1])
     with pytest.raises(MeasurementError):
         tuning.pole_frequency(*low_pass(30e6)[:1], np.zeros(451))
-
-
-def test_search_tie_goes_up_only_where_the_pair_straddles():
-    # band 3 counts 30 and band 4 counts 34: equally near, and band 4's lock lies below vmid
-    assert search([20, 23, 26, 30, 34, 38, 44, 50]) == 4
-    # one count nearer either way decides as before
-    assert search([20, 23, 26, 31, 34, 38, 44, 50]) == 3
-    assert search([20, 23, 26, 29, 34, 38, 44, 50]) == 4
