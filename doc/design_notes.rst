@@ -490,7 +490,7 @@ The states are listed below with the outputs they drive. STATUS reports the stat
 
 lock is set in LOCKED only and is the clock-valid flag. Clearing CTRL.en leads to OFF from any state. A change of NDIV or of the manual band, or a written one in CTRL bit 7, restarts the sequence at BIAS from any other state. cal_fail is set on entry to FAIL and stays set until a one is written to it.
 
-Each search step waits 8 cycles after the band changes and then counts fb edges for 32 cycles. A trial band that counts 32 or fewer is kept. After three binary steps from band 4, the chosen band is compared with its upper neighbour and the one whose count lies nearer 32 is taken, the upper one only when strictly nearer. Where the binary steps left one of that pair unmeasured, a fourth step measures it, so the search takes 120 or 160 cycles. The rule is the search_band rule of the tuning module, and every cold start of the testbench is checked against it.
+Each search step waits 8 cycles after the band changes and then counts fb edges for 32 cycles. A trial band that counts 32 or fewer is kept. After three binary steps from band 4, the chosen band is compared with its upper neighbour and the one whose count lies nearer 32 is taken. The upper one is taken only when strictly nearer. Where the binary steps left one of that pair unmeasured, a fourth step measures it, so the search takes 120 or 160 cycles. The rule is the search_band rule of the tuning module, and every cold start of the testbench is checked against it.
 
 ACQUIRE sets lock after 128 reference cycles in a row that each add exactly one fb count. That is 128 counts in 128 cycles with the phase held within half a reference period throughout, which is stricter than 128 +-1 counts (8.7). ACQUIRE also counts fb edges in 32-cycle windows, and from the fourth window on sums the last four into a 128-cycle span at the end of every window. A span off by more than one in the same direction as the span four windows earlier moves the band one step that way and restarts the count. The band moves at most twice after a search. Sixteen windows without lock, counted from entry or from the last move, lead to FAIL.
 
@@ -645,6 +645,11 @@ A second development set, with an uneven bank (steps of 1.10 at the bottom to 1.
 ---------------------
 
 Yosys's synthesis gives 304 flip-flops, 120 of them in the pump-current table, against about 130 in the area budget. Mapped by ABC onto the kit's standard cells at the typical corner (1.2 V, 25 C) the block holds 1707 cells and 29,300 um2 of cell area, of which the flip-flops are 14,900 um2, against 12,000 um2 routed in the budget. The flow will give the routed area.
+
+8.9 Cold start pinned at the rail at ff and 125 C (open)
+--------------------------------------------------------
+
+In the first whole sign-off run the model bench's cold start at ff and 125 C and N = 12 first set lock 18.84 us after en, against the 15 us of cold_lock, in band 3 with vctrl at 1.259 V on a 1.26 V supply, where band 3 runs 597 MHz, 0.5% short of the target. A run of the same fit traced state by state (development run of the cosim runner, not committed) showed the sequence. The search measured bands 4, 2 and 3, then band 4 again, and kept band 3 although band 4 at vmid (648 MHz, a count near 34.6) lay nearer 32 than band 3 (548 MHz, near 29.2) in the fit. ACQUIRE began in band 3, moved to band 2 at cycle 557 with vctrl already at the rail, back to band 3 at cycle 813, set lock at cycle 941 on the pinned loop and lost it five cycles later, and reached band 4 only at cycle 1152. Three faults show here: the fourth compare keeping the farther band, a band move in ACQUIRE away from the target while the loop is pinned, and lock set on a loop 0.5% short, which still adds exactly one count a cycle for over 128 cycles. None is mended yet. A first try that broke count ties toward the upper band did not change this run and was taken back.
 
 9. Loop model
 =============
