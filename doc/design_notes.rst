@@ -425,6 +425,10 @@ The bank's switched-out plates are now held at a rail (note 2.14), so they no lo
 ------------------------------------------------------------
 After the V2I, bank and divider changes the divider left the loop deck's operating point in another state, and at tt the first fb edge of the pre-run came at 6.34 ns instead of 12.97 ns. The reference edge 500 ps ahead of it then lay less than half a period after the start, the net-charge window of the first cycle opened before the waveform began, and the bench stopped. That window now opens at the run's start, which loses no charge, because the PFD is preset idle and nothing is pumped before the first reference edge.
 
+7.13 Sign and agreement at ss with the present design (open)
+-------------------------------------------------------------
+After the V2I, bank and divider changes and with the generated pump code (band 6, code 3), the transistor run at ss (``signoff sim signoff/orplex.toml loop --corner ss``, schematic with estimated wire loads) went from +510 ps through -109 ps at cycle 12 and back to about -20 ps, where its net charge per cycle passed through zero (-0.7 fC at -29.3 ps, +0.0 fC at -20.7 ps, +0.2 fC at -18.6 ps), and then drifted out to -39 ps with -2.7 fC. A zero net charge near -20 ps is a static offset. With the measured PFD gain of 1.76 and 20 uA it corresponds to about 0.7 fC a cycle, or 35 nA of leakage into vctrl at 125 C, which the hold switch's junctions are the first suspects for (note 6.4). The cycle at -20.7 ps counts as one wrong sign against the 20 ps threshold of lock_sign. The model, which holds no leakage and answered the step more slowly (+105 ps against +14.5 ps at cycle 8), differed by 20.01% of the step. Both rows are on the pending list with these figures. The leakage path and the model's slower answer at ss are the next things to measure.
+
 8. Control logic
 ================
 
