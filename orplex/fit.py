@@ -47,8 +47,7 @@ BIAS_WINDOW = 700e-9
 BIAS_TAIL = 0.1
 BIAS_LONGEST = 2.8e-6
 BIAS_TOLERANCE = 0.01
-# band 4 at vmid runs 530 to 790 MHz over the corners, so the step holds 38 to 60 points a cycle
-BIAS_FASTEST = 600e6
+BIAS_FASTEST = 1e9
 
 
 class FitError(MeasurementError):
