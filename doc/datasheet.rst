@@ -198,7 +198,71 @@ The loop's blocks are listed below with their values at tt, as the model bench f
 6. Characteristics
 ==================
 
-@CHARACTERISTICS@
+The table below gives the characteristics measured so far, from the sign-off run of 2026-12-22 (README, section 1) unless a line names another run. Loop rows come from the schematic with estimated wire loads, the loop-dynamics rows from the model fitted to it. The limits are the specification's.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Condition
+     - Value
+     - Limit
+   * - Phase error, last 20 cycles of the settling run
+     - 600 MHz, N = 12, tt / ss / ff
+     - 18.11 / 12.66 / 9.80 ps
+     - 50 ps at most
+   * - Transistor run from a 500 ps step: cycles, count errors, wrong-sign cycles
+     - tt / ss / ff
+     - 25, 0, 0 / 25, 0, 1 / 25, 0, 0
+     - 10 at least, 0, 0
+   * - Model against transistors on the same step
+     - tt / ss / ff
+     - 10.24 / 20.01 / 4.03%
+     - 20% at most
+   * - Supply power, locked, four buffers into 0.5 pF each
+     - 600 MHz, tt / ss / ff
+     - 4.209 / 3.762 / 4.883 mW
+     - 9 mW at tt (stretch 6)
+   * - Loop crossover over every band and N that the search picks
+     - every corner, -40 and 125 C
+     - 0.482 to 4.359 MHz, not met
+     - 1 to 3 MHz
+   * - Phase margin, sampling delay and V2I pole included
+     - every corner, -40 and 125 C
+     - 24.48 to 48.56 deg, not met
+     - 45 deg at least
+   * - Lock distance from the window's ends
+     - every corner, -40 and 125 C
+     - 100.8 to 255.9 mV
+     - 50 mV at least
+   * - Cold start, enable to lock, worst N
+     - every corner, -40 and 125 C
+     - 8.04 to 18.84 us, not met at ff and 125 C
+     - 15 us at most
+   * - Lowest output frequency (band 0, VDD/4)
+     - every corner, -40 and 125 C
+     - 83.52 to 294.84 MHz
+     - 400 MHz at most
+   * - Highest output frequency (band 7, 3VDD/4)
+     - every corner, -40 and 125 C
+     - 770.58 to 1544.2 MHz
+     - 600 MHz at least
+   * - Band overlap, least over adjacent bands
+     - every corner, -40 and 125 C
+     - 36.87 to 86.79 %
+     - 10% at least
+   * - Divider headroom over the fastest oscillator (band 7, VDD)
+     - every corner, -40 and 125 C
+     - 24.92 to 27.22 %, lower bounds
+     - 10% at least
+   * - Reference spur
+     - every corner, -40 and 125 C
+     - -87.15 to -53.37 dBc
+     - -30 dBc at most
+   * - Area
+     - 
+     - not reported, the ring is not drawn yet
+     - reported only
 
 7. Blocks
 =========

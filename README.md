@@ -11,11 +11,46 @@ Orplex is a clock-generator IP for systems on chip in IHP SG13G2 1.2 V CMOS. It 
 
 ## 1. Results
 
-@RESULTS@
+The table below gives every row of the specification that has a bench, with its figure and the run that made it. Loop figures come from the schematic with estimated wire loads (the settling run's oscillator and divider are behavioural, fitted at the corner), the model rows from the loop model fitted to the schematics at each corner and temperature, and the rest from the schematic. The limits are the specification's. "Sign-off run" is `bash .ci/run` in a fresh clone with an empty HOME on 2026-12-22 (section 2).
+
+| Row | Limit | Figure | Run | Source |
+|---|---|---|---|---|
+| lock_tt: largest phase error, last 20 cycles of the settling run | at most 50 ps | 18.11 ps at tt | loop bench, sign-off run | schematic, behavioural oscillator and divider |
+| lock_corners: the same at tt, ss, ff | at most 50 ps | tt 18.11, ss 12.66, ff 9.80 ps (not met) | loop bench, sign-off run | as above |
+| lock_cycles: transistor-run reference cycles | at least 10 | tt 25, ss 25, ff 25 (not met) | loop bench, sign-off run | schematic |
+| lock_count: fb intervals not holding N cycles | 0 | tt 0, ss 0, ff 0 (not met) | loop bench, sign-off run | schematic |
+| lock_sign: cycles over 20 ps with a wrong-sign charge | 0 | tt 0, ss 1, ff 0 (not met) | loop bench, sign-off run | schematic |
+| model_agreement: model against transistors on a 500 ps step | at most 20% | tt 10.24, ss 20.01, ff 4.03% (not met) | loop bench, sign-off run | model and schematic |
+| power: supply power at 600 MHz, buffers into 0.5 pF | at most 9 mW (stretch 6) | 4.209 mW at tt (ss 3.762, ff 4.883) | loop bench, sign-off run | schematic |
+| bw_low: least crossover | at least 1 MHz | 0.482 MHz at tt temp=125 (not met) | model bench, sign-off run | model |
+| bw_high: greatest crossover | at most 3 MHz | 4.359 MHz at sf temp=-40 (not met) | model bench, sign-off run | model |
+| phase_margin: least margin | at least 45 deg | 24.48 deg at sf temp=-40 (not met) | model bench, sign-off run | model |
+| lock_window: least distance of the lock from the window's ends | at least 50 mV | 100.8 mV at fs temp=125 | model bench, sign-off run | model |
+| cold_lock: enable to lock, worst N | at most 15 us | 18.84 us at ff temp=125 (not met) | model bench with the RTL under cocotb, sign-off run | model |
+| logic_bench, logic_cases, logic_reset | 0 failures, 12 cases, 0 unknown outputs | 0 failures, 44 cases, 0 unknown outputs | logic bench, sign-off run | RTL and model |
+| range_low: band 0 at VDD/4 | at most 400 MHz | 294.84 MHz at ff temp=125 | vco bench, sign-off run | schematic |
+| range_high: band 7 at 3VDD/4 | at least 600 MHz | 770.58 MHz at ss temp=125 | vco bench, sign-off run | schematic |
+| band_overlap: least overlap of adjacent bands | at least 10% | 36.87 % at ff temp=125 | vco bench, sign-off run | schematic |
+| divider_headroom | at least 10% | 24.92 % at tt temp=-40 (lower bound: no miscount up to the sweep's end) | div bench, sign-off run | schematic |
+| ref_spur | at most -30 dBc | -53.37 dBc at ss temp=-40 | pump bench, sign-off run | schematic |
+
+Rows on the pending list (`signoff/pending`) are printed by every run and not met, or have no bench yet. Of those with a bench, bw_low, bw_high and phase_margin miss because the oscillator's gain near vmid changes about fourfold from -40 to 125 C, which one pump code per (band, N) cannot cover (design notes 9.11). cold_lock misses at ff and 125 C, where the search and the acquisition left the loop pinned at the rail (design notes 8.9), and lock_sign and model_agreement miss narrowly at ss (design notes 7.13). The rows without a bench are jitter, the flow's route, setup and hold, and the ring's start-up, order, quadrature and latch margins.
+
+The whole transistor settling run (`make loop-transistor`: 3 us at tt, every block transistors, band from the search rule, 20 mV above the lock estimate and the reference 1 ns early) was started on 2026-12-22 on this design; its figures were not in when this edition was written.
 
 ## 2. CI time
 
-@CITIME@
+The sign-off run took 28 min 44 s of wall time on 8 cores and 185 CPU minutes in all, against 30 minutes and 200 CPU minutes. Each bench's share, from the CPU time that it prints for its simulator runs, is listed below; the rest is signoff itself, the tests and the installs.
+
+| Bench | Runs | CPU minutes | Per run |
+|---|---|---|---|
+| loop | 3 | 36.9 | 557 to 1028 s, ss and ff stopped at the hand-over |
+| model | 10 | 86.6 | 424 to 620 s |
+| vco | 10 | 18.8 | 98 to 139 s |
+| div | 10 | 20.3 | 98 to 145 s |
+| pump | 10 | 19.6 | 105 to 130 s |
+| logic | 1 | 1.1 | 63 s |
+
 
 ## 3. Using it
 
