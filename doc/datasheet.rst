@@ -217,11 +217,11 @@ The table below gives the characteristics measured so far, from the sign-off run
      - 10 at least, 0, 0
    * - Model against transistors on the same step
      - tt / ss / ff
-     - 10.24 / 20.01 / 4.03%
+     - 9.71 / 20.01 / 4.03%
      - 20% at most
    * - Supply power, locked, four buffers into 0.5 pF each
      - 600 MHz, tt / ss / ff
-     - 4.209 / 3.762 / 4.883 mW
+     - 4.208 / 3.762 / 4.883 mW
      - 9 mW at tt (stretch 6)
    * - Loop crossover over every band and N that the search picks
      - every corner, -40 and 125 C
@@ -249,11 +249,11 @@ The table below gives the characteristics measured so far, from the sign-off run
      - 600 MHz at least
    * - Band overlap, least over adjacent bands
      - every corner, -40 and 125 C
-     - 36.87 to 86.79 %
+     - 36.87% to 86.79%
      - 10% at least
    * - Divider headroom over the fastest oscillator (band 7, VDD)
      - every corner, -40 and 125 C
-     - 24.92 to 27.22 %, lower bounds
+     - 24.92% to 27.22%, lower bounds
      - 10% at least
    * - Reference spur
      - every corner, -40 and 125 C

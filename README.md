@@ -16,41 +16,40 @@ The table below gives every row of the specification that has a bench, with its 
 | Row | Limit | Figure | Run | Source |
 |---|---|---|---|---|
 | lock_tt: largest phase error, last 20 cycles of the settling run | at most 50 ps | 18.11 ps at tt | loop bench, sign-off run | schematic, behavioural oscillator and divider |
-| lock_corners: the same at tt, ss, ff | at most 50 ps | tt 18.11, ss 12.66, ff 9.80 ps (not met) | loop bench, sign-off run | as above |
-| lock_cycles: transistor-run reference cycles | at least 10 | tt 25, ss 25, ff 25 (not met) | loop bench, sign-off run | schematic |
-| lock_count: fb intervals not holding N cycles | 0 | tt 0, ss 0, ff 0 (not met) | loop bench, sign-off run | schematic |
+| lock_corners: the same at tt, ss, ff | at most 50 ps | tt 18.11, ss 12.66, ff 9.80 ps | loop bench, sign-off run | as above |
+| lock_cycles: transistor-run reference cycles | at least 10 | tt 25, ss 25, ff 25 | loop bench, sign-off run | schematic |
+| lock_count: fb intervals not holding N cycles | 0 | tt 0, ss 0, ff 0 | loop bench, sign-off run | schematic |
 | lock_sign: cycles over 20 ps with a wrong-sign charge | 0 | tt 0, ss 1, ff 0 (not met) | loop bench, sign-off run | schematic |
-| model_agreement: model against transistors on a 500 ps step | at most 20% | tt 10.24, ss 20.01, ff 4.03% (not met) | loop bench, sign-off run | model and schematic |
-| power: supply power at 600 MHz, buffers into 0.5 pF | at most 9 mW (stretch 6) | 4.209 mW at tt (ss 3.762, ff 4.883) | loop bench, sign-off run | schematic |
-| bw_low: least crossover | at least 1 MHz | 0.482 MHz at tt temp=125 (not met) | model bench, sign-off run | model |
-| bw_high: greatest crossover | at most 3 MHz | 4.359 MHz at sf temp=-40 (not met) | model bench, sign-off run | model |
-| phase_margin: least margin | at least 45 deg | 24.48 deg at sf temp=-40 (not met) | model bench, sign-off run | model |
-| lock_window: least distance of the lock from the window's ends | at least 50 mV | 100.8 mV at fs temp=125 | model bench, sign-off run | model |
-| cold_lock: enable to lock, worst N | at most 15 us | 18.84 us at ff temp=125 (not met) | model bench with the RTL under cocotb, sign-off run | model |
+| model_agreement: model against transistors on a 500 ps step | at most 20% | tt 9.71, ss 20.01, ff 4.03% (not met) | loop bench, sign-off run | model and schematic |
+| power: supply power at 600 MHz, buffers into 0.5 pF | at most 9 mW (stretch 6) | 4.208 mW at tt (ss 3.762, ff 4.883) | loop bench, sign-off run | schematic |
+| bw_low: least crossover | at least 1 MHz | 0.482 MHz at tt and 125 C (not met) | model bench, sign-off run | model |
+| bw_high: greatest crossover | at most 3 MHz | 4.359 MHz at sf and -40 C (not met) | model bench, sign-off run | model |
+| phase_margin: least margin | at least 45 deg | 24.48 deg at sf and -40 C (not met) | model bench, sign-off run | model |
+| lock_window: least distance of the lock from the window's ends | at least 50 mV | 100.8 mV at fs and 125 C | model bench, sign-off run | model |
+| cold_lock: enable to lock, worst N | at most 15 us | 18.84 us at ff and 125 C (not met) | model bench with the RTL under cocotb, sign-off run | model |
 | logic_bench, logic_cases, logic_reset | 0 failures, 12 cases, 0 unknown outputs | 0 failures, 44 cases, 0 unknown outputs | logic bench, sign-off run | RTL and model |
-| range_low: band 0 at VDD/4 | at most 400 MHz | 294.84 MHz at ff temp=125 | vco bench, sign-off run | schematic |
-| range_high: band 7 at 3VDD/4 | at least 600 MHz | 770.58 MHz at ss temp=125 | vco bench, sign-off run | schematic |
-| band_overlap: least overlap of adjacent bands | at least 10% | 36.87 % at ff temp=125 | vco bench, sign-off run | schematic |
-| divider_headroom | at least 10% | 24.92 % at tt temp=-40 (lower bound: no miscount up to the sweep's end) | div bench, sign-off run | schematic |
-| ref_spur | at most -30 dBc | -53.37 dBc at ss temp=-40 | pump bench, sign-off run | schematic |
+| range_low: band 0 at VDD/4 | at most 400 MHz | 294.84 MHz at ff and 125 C | vco bench, sign-off run | schematic |
+| range_high: band 7 at 3VDD/4 | at least 600 MHz | 770.58 MHz at ss and 125 C | vco bench, sign-off run | schematic |
+| band_overlap: least overlap of adjacent bands | at least 10% | 36.87% at ff and 125 C | vco bench, sign-off run | schematic |
+| divider_headroom | at least 10% | 24.92% at tt and -40 C (lower bound: no miscount up to the sweep's end) | div bench, sign-off run | schematic |
+| ref_spur | at most -30 dBc | -53.37 dBc at ss and -40 C | pump bench, sign-off run | schematic |
 
 Rows on the pending list (`signoff/pending`) are printed by every run and not met, or have no bench yet. Of those with a bench, bw_low, bw_high and phase_margin miss because the oscillator's gain near vmid changes about fourfold from -40 to 125 C, which one pump code per (band, N) cannot cover (design notes 9.11). cold_lock misses at ff and 125 C, where the search and the acquisition left the loop pinned at the rail (design notes 8.9), and lock_sign and model_agreement miss narrowly at ss (design notes 7.13). The rows without a bench are jitter, the flow's route, setup and hold, and the ring's start-up, order, quadrature and latch margins.
 
-The whole transistor settling run (`make loop-transistor`: 3 us at tt, every block transistors, band from the search rule, 20 mV above the lock estimate and the reference 1 ns early) was started on 2026-12-22 on this design; its figures were not in when this edition was written.
+The whole transistor settling run (`make loop-transistor`: 3 us at tt with every block transistors, band 4 from the search rule, pump code 3 from the table, 20 mV above the lock estimate and the reference 1 ns early) was run on 2026-12-22 on commit 0c2e2c6, whose circuits, RTL and table are those of this edition. Its largest phase error over the last 20 reference cycles was -18.9 ps and its power 4.210 mW, and the run took 2008 s of CPU, 0.67 s a simulated ns (schematic with estimated wire loads).
 
 ## 2. CI time
 
-The sign-off run took 28 min 44 s of wall time on 8 cores and 185 CPU minutes in all, against 30 minutes and 200 CPU minutes. Each bench's share, from the CPU time that it prints for its simulator runs, is listed below; the rest is signoff itself, the tests and the installs.
+The sign-off run took 26 min 40 s of wall time on 8 cores and 195 CPU minutes in all, against 30 minutes and 200 CPU minutes. Each bench's share, from the CPU time that it prints for its simulator runs, is listed below. The rest is signoff itself, the tests, the installs and the search_sign fault's rerun of the logic bench. The model bench spends about 8 minutes a run against the 1.5 planned, most of it in the tuning curves, and the loop bench about 16 minutes a corner against 15.
 
 | Bench | Runs | CPU minutes | Per run |
 |---|---|---|---|
-| loop | 3 | 36.9 | 557 to 1028 s, ss and ff stopped at the hand-over |
-| model | 10 | 86.6 | 424 to 620 s |
-| vco | 10 | 18.8 | 98 to 139 s |
-| div | 10 | 20.3 | 98 to 145 s |
-| pump | 10 | 19.6 | 105 to 130 s |
-| logic | 1 | 1.1 | 63 s |
-
+| loop | 3 | 49.0 | 860 to 1103 s |
+| model | 10 | 86.2 | 446 to 583 s |
+| vco | 10 | 15.7 | 74 to 105 s |
+| div | 10 | 21.1 | 94 to 150 s |
+| pump | 10 | 20.2 | 106 to 138 s |
+| logic | 1 | 1.0 | 60 s |
 
 ## 3. Using it
 
@@ -58,7 +57,7 @@ The sign-off run took 28 min 44 s of wall time on 8 cores and 185 CPU minutes in
 
 | Command | What it does |
 |---|---|
-| `make` | The loop bench at tt (band search, block fits, settling run, transistor run, model), each step printed with its CPU time as it ends, then `doc/lock_transient.png`; about 15 minutes of CPU |
+| `make` | The loop bench at tt (band search, block fits, settling run, transistor run, model), each step printed with its CPU time as it ends, then `doc/lock_transient.png`; 15 to 18 minutes of CPU |
 | `make check` | Measurement tests, then `signoff run signoff/orplex.toml` whole (what CI runs) |
 | `make test` | The measurement, model and logic-runner tests alone |
 | `make tuning` | The vco bench at tt with the rails added and the V2I's pole, then `doc/tuning_curves.png` |
