@@ -38,6 +38,8 @@ Rows on the pending list (`signoff/pending`) are printed by every run and not me
 
 The whole transistor settling run (`make loop-transistor`: 3 us at tt with every block transistors, band 4 from the search rule, pump code 3 from the table, 20 mV above the lock estimate and the reference 1 ns early) was run on 2026-12-22 on commit 0c2e2c6, whose circuits, RTL and table are those of this edition. Its largest phase error over the last 20 reference cycles was -18.9 ps and its power 4.210 mW, and the run took 2008 s of CPU, 0.67 s a simulated ns (schematic with estimated wire loads).
 
+The plots in doc/ are small PNGs: `doc/lock_transient.png` shows the settling run and the transistor run against the model at tt from the sign-off run's loop bench, `doc/tuning_curves.png` the bands at tt from `make tuning` on the present V2I and bank (schematic with estimated wire loads), and `doc/lock_behavioural.png` the behavioural stand-in of `make behavioural`, which is no part of the IP.
+
 ## 2. CI time
 
 The sign-off run took 26 min 40 s of wall time on 8 cores and 195 CPU minutes in all, against 30 minutes and 200 CPU minutes. Each bench's share, from the CPU time that it prints for its simulator runs, is listed below. The rest is signoff itself, the tests, the installs and the search_sign fault's rerun of the logic bench. The model bench spends about 8 minutes a run against the 1.5 planned, most of it in the tuning curves, and the loop bench about 16 minutes a corner against 15.
