@@ -11,7 +11,7 @@ Orplex is a clock-generator IP for systems on chip in IHP SG13G2 1.2 V CMOS. It 
 
 ## 1. Results
 
-The table below gives every row of the specification that has a bench, with its figure and the run that made it. Loop figures come from the schematic with estimated wire loads (the settling run's oscillator and divider are behavioural, fitted at the corner), the model rows from the loop model fitted to the schematics at each corner and temperature, and the rest from the schematic. The limits are the specification's. "Sign-off run" is `bash .ci/run` in a fresh clone with an empty HOME on 2026-12-22 (section 2).
+The table below gives every row of the specification that has a bench, with its figure and the run that made it. Loop figures come from the schematic with estimated wire loads (the settling run's oscillator and divider are behavioural, fitted at the corner), the model rows from the loop model fitted to the schematics at each corner and temperature, and the rest from the schematic. The limits are the specification's. "Sign-off run" is `bash .ci/run` in a fresh clone with an empty HOME on 2026-12-22 (section 2); the two whole runs of section 2 gave the same figures.
 
 | Row | Limit | Figure | Run | Source |
 |---|---|---|---|---|
@@ -42,16 +42,16 @@ The plots in doc/ are small PNGs: `doc/lock_transient.png` shows the settling ru
 
 ## 2. CI time
 
-The sign-off run took 26 min 40 s of wall time on 8 cores and 195 CPU minutes in all, against 30 minutes and 200 CPU minutes. Each bench's share, from the CPU time that it prints for its simulator runs, is listed below. The rest is signoff itself, the tests, the installs and the search_sign fault's rerun of the logic bench. The model bench spends about 8 minutes a run against the 1.5 planned, most of it in the tuning curves, and the loop bench about 16 minutes a corner against 15.
+The last whole sign-off run (`bash .ci/run` on commit a0d69d5 in a fresh clone with an empty HOME, 2026-12-22) took 28 min 22 s of wall time on 8 cores and 207 CPU minutes in all. That is within the 30 minutes but over the 200 CPU minutes that keep a 2-core machine inside CI's 120 minutes, so the budget is on the pending list (ci_cpu_budget). The run before it, on commit 9ad7270 with the same circuits and benches, took 26 min 40 s and 195 CPU minutes. Each bench's share in the last run, from the CPU time that it prints for its simulator runs, is listed below. The rest is signoff itself, the tests, the installs and the search_sign fault's rerun of the logic bench. The model bench spends about 9 minutes a run against the 1.5 planned, most of it in its tuning curves, which is where the budget must be recovered; the loop bench spends about 18 minutes a corner against 15.
 
 | Bench | Runs | CPU minutes | Per run |
 |---|---|---|---|
-| loop | 3 | 49.0 | 860 to 1103 s |
-| model | 10 | 86.2 | 446 to 583 s |
-| vco | 10 | 15.7 | 74 to 105 s |
-| div | 10 | 21.1 | 94 to 150 s |
-| pump | 10 | 20.2 | 106 to 138 s |
-| logic | 1 | 1.0 | 60 s |
+| loop | 3 | 53.1 | 929 to 1181 s |
+| model | 10 | 91.0 | 454 to 653 s |
+| vco | 10 | 19.7 | 94 to 148 s |
+| div | 10 | 20.9 | 99 to 158 s |
+| pump | 10 | 19.1 | 100 to 128 s |
+| logic | 1 | 1.1 | 65 s |
 
 ## 3. Using it
 
@@ -59,7 +59,7 @@ The sign-off run took 26 min 40 s of wall time on 8 cores and 195 CPU minutes in
 
 | Command | What it does |
 |---|---|
-| `make` | The loop bench at tt (band search, block fits, settling run, transistor run, model), each step printed with its CPU time as it ends, then `doc/lock_transient.png`; 15 to 18 minutes of CPU |
+| `make` | The loop bench at tt (band search, block fits, settling run, transistor run, model), each step printed with its CPU time as it ends, then `doc/lock_transient.png`; 15 to 20 minutes of CPU |
 | `make check` | Measurement tests, then `signoff run signoff/orplex.toml` whole (what CI runs) |
 | `make test` | The measurement, model and logic-runner tests alone |
 | `make tuning` | The vco bench at tt with the rails added and the V2I's pole, then `doc/tuning_curves.png` |
