@@ -20,12 +20,13 @@ def point_deck(corner, band, level, stop, maxstep, state, p_code=4):
         bench.code_sources("p", p_code, 3, vdd),
         bench.code_sources("band", band, 3, vdd),
 
-        # vctrl through a filter-sized rppd; ibias into the pump's 4/2 um diode
+        # vctrl through a filter-sized rppd; ibias and iunit into the pump's diodes
         f"vctrl_source vctrl_source 0 {level:.6g}",
         "xrs vctrl_source vctrl 0 rppd w=1u l=40u",
         "xw_vctrl vctrl 0 cparasitic c=10f",
-        "xosc en vctrl band2 band1 band0 p2 p1 p0 ph0 ph90 ph180 ph270 fb ibias vmid vdd 0 orplex_osc",
+        "xosc en vctrl band2 band1 band0 p2 p1 p0 ph0 ph90 ph180 ph270 fb ibias iunit vmid vdd 0 orplex_osc",
         "xibias ibias ibias 0 0 sg13_lv_nmos w=4u l=2u",
+        "xiunit iunit iunit 0 0 sg13_lv_nmos w=4u l=2u ng=2",
         bench.phase_loads(),
         "xfb_load fb_b fb vdd 0 sg13g2_inv_1",
         state,

@@ -150,9 +150,9 @@ def pump_deck(corner, vctrl, delay, cycles, code, maxstep=100e-12):
         "xfb_buffer fb fb_source vdd_clock 0 sg13g2_buf_2",
 
         "xpfd ref fb up upb dn dnb vdd 0 orplex_pfd",
-        "xcp up upb dn dnb icp2 icp1 icp0 hold ibias vmid vctrl vdd 0 orplex_cp",
+        "xcp up upb dn dnb icp2 icp1 icp0 hold ibias iunit vmid vctrl vdd 0 orplex_cp",
         "xlf vctrl 0 orplex_lf",
-        "xv2i en vctrl vbp vbn ibias vmid vdd 0 orplex_v2i",
+        "xv2i en vctrl vbp vbn ibias iunit vmid vdd 0 orplex_v2i",
 
         # wire estimates as in the core
         "xw_ref ref 0 cparasitic c=10f",
@@ -163,6 +163,7 @@ def pump_deck(corner, vctrl, delay, cycles, code, maxstep=100e-12):
         "xw_dnb dnb 0 cparasitic c=5f",
         "xw_vctrl vctrl 0 cparasitic c=10f",
         "xw_ibias ibias 0 cparasitic c=10f",
+        "xw_iunit iunit 0 cparasitic c=10f",
         "xw_vmid vmid 0 cparasitic c=10f",
         "xw_vbp vbp 0 cparasitic c=10f",
         "xw_vbn vbn 0 cparasitic c=10f",
@@ -198,9 +199,10 @@ def current_deck(corner, level, codes):
         bench.logic_source("dn", "dn", 0, vdd),
         bench.logic_source("dnb", "dnb", 1, vdd),
         f"vmeter vctrl 0 {level:.6g}",
-        "xcp up upb dn dnb icp2 icp1 icp0 hold ibias vmid vctrl vdd 0 orplex_cp",
-        "xv2i en vctrl vbp vbn ibias vmid vdd 0 orplex_v2i",
+        "xcp up upb dn dnb icp2 icp1 icp0 hold ibias iunit vmid vctrl vdd 0 orplex_cp",
+        "xv2i en vctrl vbp vbn ibias iunit vmid vdd 0 orplex_v2i",
         "xw_ibias ibias 0 cparasitic c=10f",
+        "xw_iunit iunit 0 cparasitic c=10f",
         "xw_vmid vmid 0 cparasitic c=10f",
         "xw_vbp vbp 0 cparasitic c=10f",
         "xw_vbn vbn 0 cparasitic c=10f",

@@ -81,6 +81,7 @@ def _control_sources(corner, level):
         "xrs vctrl_source vctrl 0 rppd w=1u l=40u",
         "xw_vctrl vctrl 0 cparasitic c=10f",
         "xibias ibias ibias 0 0 sg13_lv_nmos w=4u l=2u",
+        "xiunit iunit iunit 0 0 sg13_lv_nmos w=4u l=2u ng=2",
         bench.phase_loads(),
     ]
 
@@ -94,7 +95,7 @@ def bias_deck(corner, level, band=0):
         _oscillator_without_divider(),
         *_control_sources(corner, level),
         bench.code_sources("band", band, 3, vdd),
-        "xosc en vctrl band2 band1 band0 p2 p1 p0 ph0 ph90 ph180 ph270 fb ibias vmid vdd 0 orplex_osc_static",
+        "xosc en vctrl band2 band1 band0 p2 p1 p0 ph0 ph90 ph180 ph270 fb ibias iunit vmid vdd 0 orplex_osc_static",
         "rfb fb 0 1meg",  # fb has no driver without the divider
 
         # ring held on its cycle
@@ -253,7 +254,7 @@ def band_deck(corner, level, schedule, state):
         ".option method=trap",
         *_control_sources(corner, level),
         band_sources(schedule, corner.vdd),
-        "xosc en vctrl band2 band1 band0 p2 p1 p0 ph0 ph90 ph180 ph270 fb ibias vmid vdd 0 orplex_osc",
+        "xosc en vctrl band2 band1 band0 p2 p1 p0 ph0 ph90 ph180 ph270 fb ibias iunit vmid vdd 0 orplex_osc",
         "xfb_load fb_b fb vdd 0 sg13g2_inv_1",
         state,
         f".tran {MAX_STEP:.3g} {stop:.6g} 0 {MAX_STEP:.3g}",
@@ -379,8 +380,9 @@ def pole_deck(header, netlist, vdd, level):
         f"vdd vdd 0 {vdd}",
         f"ven en 0 {vdd}",
         f"vctrl vctrl 0 dc {level:.6g} ac 1",
-        "xv2i en vctrl vbp vbn ibias vmid vdd 0 orplex_v2i",
+        "xv2i en vctrl vbp vbn ibias iunit vmid vdd 0 orplex_v2i",
         "xibias ibias ibias 0 0 sg13_lv_nmos w=4u l=2u",
+        "xiunit iunit iunit 0 0 sg13_lv_nmos w=4u l=2u ng=2",
         "xring vbp vbn 0 0 0 n0 n1 n2 n3 vdd 0 orplex_ring",
         "xw_vbp vbp 0 cparasitic c=10f",
         "xw_vbn vbn 0 cparasitic c=10f",

@@ -5,8 +5,8 @@
 * ==============================================================================
 * Oscillator with bias, output buffers and divider
 * ==============================================================================
-.subckt orplex_osc en vctrl band2 band1 band0 p2 p1 p0 ph0 ph90 ph180 ph270 fb ibias vmid vdd vss
-xv2i    en vctrl vbp vbn ibias vmid vdd vss                orplex_v2i
+.subckt orplex_osc en vctrl band2 band1 band0 p2 p1 p0 ph0 ph90 ph180 ph270 fb ibias iunit vmid vdd vss
+xv2i    en vctrl vbp vbn ibias iunit vmid vdd vss          orplex_v2i
 xring   vbp vbn band2 band1 band0 n0 n1 n2 n3 vdd vss      orplex_ring
 
 * rising edges run n0, n3, n2, n1
@@ -32,9 +32,9 @@ xw_ph0  ph0   vss cparasitic c=5f
 .subckt orplex_core ref en hold band2 band1 band0 icp2 icp1 icp0 p2 p1 p0
 + ph0 ph90 ph180 ph270 fb vctrl vdd vss
 xpfd    ref fb up upb dn dnb vdd vss                       orplex_pfd
-xcp     up upb dn dnb icp2 icp1 icp0 hold ibias vmid vctrl vdd vss  orplex_cp
+xcp     up upb dn dnb icp2 icp1 icp0 hold ibias iunit vmid vctrl vdd vss  orplex_cp
 xlf     vctrl vss                                          orplex_lf
-xosc    en vctrl band2 band1 band0 p2 p1 p0 ph0 ph90 ph180 ph270 fb ibias vmid vdd vss  orplex_osc
+xosc    en vctrl band2 band1 band0 p2 p1 p0 ph0 ph90 ph180 ph270 fb ibias iunit vmid vdd vss  orplex_osc
 
 * wire estimates between blocks
 xw_up    up    vss cparasitic c=5f
@@ -44,5 +44,6 @@ xw_dnb   dnb   vss cparasitic c=5f
 xw_fb    fb    vss cparasitic c=10f
 xw_vctrl vctrl vss cparasitic c=10f
 xw_ibias ibias vss cparasitic c=10f
+xw_iunit iunit vss cparasitic c=10f
 xw_vmid  vmid  vss cparasitic c=10f
 .ends orplex_core

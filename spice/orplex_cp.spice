@@ -2,7 +2,7 @@
 * orplex_cp.spice  current-steering charge pump with replica matching
 * ------------------------------------------------------------------------------
 
-.subckt orplex_cp up upb dn dnb icp2 icp1 icp0 hold ibias vmid vctrl vdd vss
+.subckt orplex_cp up upb dn dnb icp2 icp1 icp0 hold ibias iunit vmid vctrl vdd vss
 
 * ------------------------------------------------------------------------------
 * bias and control logic
@@ -27,23 +27,9 @@ XL8   icp2b    icp2     vdd      vdd      sg13_lv_pmos  w=1u    l=0.13u         
 * unit current reference
 * ------------------------------------------------------------------------------
 
-* vmid is forced across five filter-resistor segments, so Icp R = (code + 1) vmid / 10
-XA1   refmir   refnode  reftail  vss      sg13_lv_nmos  w=4u    l=1u             ; input pair, long for offset
-XA2   refgate  vmid     reftail  vss      sg13_lv_nmos  w=4u    l=1u             ; input pair, gate only on vmid
-XA3   reftail  ibias    vss      vss      sg13_lv_nmos  w=2u    l=2u             ; 5 uA tail
-XA4   refmir   refmir   vdd      vdd      sg13_lv_pmos  w=2u    l=1u             ; mirror load
-XA5   refgate  refmir   vdd      vdd      sg13_lv_pmos  w=2u    l=1u             ; mirror load
-XA6   refnode  refgate  vdd      vdd      sg13_lv_pmos  w=8u    l=2u    ng=2     ; 10 uA pass device
-XA7   ngate    refgate  vdd      vdd      sg13_lv_pmos  w=8u    l=2u    ng=2     ; copy into the NMOS diode
-XA8   ngate    ngate    vss      vss      sg13_lv_nmos  w=4u    l=2u    ng=2     ; two down units
-XA9   refgate  vdd                        cap_cmim      w=18u   l=18u            ; 0.5 pF, dominant pole of the reference loop
-
-* reference resistor
-XR1   refnode  ref1     vss               rppd          w=2u    l=21.4u b=3      ; same segment as the filter resistor
-XR2   ref1     ref2     vss               rppd          w=2u    l=21.4u b=3      ; filter segment
-XR3   ref2     ref3     vss               rppd          w=2u    l=21.4u b=3      ; filter segment
-XR4   ref3     ref4     vss               rppd          w=2u    l=21.4u b=3      ; filter segment
-XR5   ref4     vss      vss               rppd          w=2u    l=21.4u b=3      ; filter segment
+* iunit is a sixth of the V2I's sum current, so Icp rises with the current the ring runs
+* on and offsets part of the gain the oscillator loses when hot.
+XU1   iunit    iunit    vss      vss      sg13_lv_nmos  w=4u    l=2u    ng=2     ; two units, so a unit is 1/12 of the sum, 5 uA at vmid at tt as before
 
 * ------------------------------------------------------------------------------
 * current legs
@@ -53,10 +39,10 @@ XR5   ref4     vss      vss               rppd          w=2u    l=21.4u b=3     
 * switch drops match the replica at every code.
 
 * down legs, binary
-XN0   dleg0    ngate    vss      vss      sg13_lv_nmos  w=2u    l=2u             ; unit, always on
-XN1   dleg1    ngate    vss      vss      sg13_lv_nmos  w=2u    l=2u             ; one unit
-XN2   dleg2    ngate    vss      vss      sg13_lv_nmos  w=4u    l=2u    ng=2     ; two units
-XN3   dleg3    ngate    vss      vss      sg13_lv_nmos  w=8u    l=2u    ng=4     ; four units
+XN0   dleg0    iunit    vss      vss      sg13_lv_nmos  w=2u    l=2u             ; unit, always on
+XN1   dleg1    iunit    vss      vss      sg13_lv_nmos  w=2u    l=2u             ; one unit
+XN2   dleg2    iunit    vss      vss      sg13_lv_nmos  w=4u    l=2u    ng=2     ; two units
+XN3   dleg3    iunit    vss      vss      sg13_lv_nmos  w=8u    l=2u    ng=4     ; four units
 XN4   dsw0     vdd      dleg0    vss      sg13_lv_nmos  w=0.5u  l=0.13u          ; dummy code switch
 XN5   dsw1     icp0     dleg1    vss      sg13_lv_nmos  w=0.5u  l=0.13u          ; code switch
 XN6   dsw2     icp1     dleg2    vss      sg13_lv_nmos  w=1u    l=0.13u ng=2     ; code switch
@@ -134,7 +120,7 @@ XS16  dsw3     dndb     dump     vss      sg13_lv_nmos  w=1.2u  l=0.13u ng=4    
 XM1   rlegp    pgate    vdd      vdd      sg13_lv_pmos  w=8u    l=2u    ng=2     ; up replica, two units
 XM2   rswp     vss      rlegp    vdd      sg13_lv_pmos  w=2u    l=0.13u ng=2     ; code switch replica
 XM3   replica  vss      rswp     vdd      sg13_lv_pmos  w=1u    l=0.13u ng=2     ; steering switch replica
-XM4   rlegn    ngate    vss      vss      sg13_lv_nmos  w=4u    l=2u    ng=2     ; down replica, two units
+XM4   rlegn    iunit    vss      vss      sg13_lv_nmos  w=4u    l=2u    ng=2     ; down replica, two units
 XM5   rswn     vdd      rlegn    vss      sg13_lv_nmos  w=1u    l=0.13u ng=2     ; code switch replica
 XM6   replica  vdd      rswn     vss      sg13_lv_nmos  w=0.6u  l=0.13u ng=2     ; steering switch replica
 XM7   replica  pgate                      cap_cmim      w=25.8u l=25.8u          ; 1 pF Miller capacitor
@@ -180,8 +166,8 @@ XD13  dmpo     dmpa     vdd      vdd      sg13_lv_pmos  w=2u    l=1u            
 XD14  dmpo     dmpb     vss      vss      sg13_lv_nmos  w=1u    l=1u             ; first stage output
 
 * output stage
-* The sink is ten down units on ngate, so it tracks Icp and covers code 7 with two units to spare.
-XD15  dump     ngate    vss      vss      sg13_lv_nmos  w=20u   l=2u    ng=10    ; ten units, sinks the parked up current
+* The sink is ten down units on iunit, so it tracks Icp and covers code 7 with two units to spare.
+XD15  dump     iunit    vss      vss      sg13_lv_nmos  w=20u   l=2u    ng=10    ; ten units, sinks the parked up current
 XD16  dump     dmpo     vdd      vdd      sg13_lv_pmos  w=16u   l=0.5u  ng=4     ; common source, sources the parked down current
 XD17  dmpo     dump                       cap_cmim      w=18u   l=18u            ; 0.5 pF Miller capacitor
 XD18  dump     vss                        cap_cmim      w=25.8u l=25.8u          ; 1 pF, holds dump through short pulses
@@ -225,19 +211,17 @@ XW5   updb     vss                        cparasitic    c=3f                    
 XW6   dnvb     vss                        cparasitic    c=3f                     ; wire estimate, to four switches
 XW7   dndb     vss                        cparasitic    c=3f                     ; wire estimate, to four switches
 XW8   pgate    vss                        cparasitic    c=5f                     ; wire estimate, across the legs
-XW9   ngate    vss                        cparasitic    c=5f                     ; wire estimate, across the legs
+XW9   iunit    vss                        cparasitic    c=5f                     ; wire estimate, across the legs
 XW10  ibias    vss                        cparasitic    c=5f                     ; wire estimate, bias to all tails
 XW11  pbias    vss                        cparasitic    c=3f                     ; wire estimate
-XW12  refnode  vss                        cparasitic    c=5f                     ; wire estimate, to the resistor
-XW13  refgate  vss                        cparasitic    c=2f                     ; wire estimate
-XW14  replica  vss                        cparasitic    c=2f                     ; wire estimate
-XW15  holdout  vss                        cparasitic    c=5f                     ; wire estimate, to the hold switch
-XW16  holdgate vss                        cparasitic    c=2f                     ; wire estimate
-XW17  vmid     vss                        cparasitic    c=5f                     ; wire estimate, from the V2I
-XW18  holdb    vss                        cparasitic    c=3f                     ; wire estimate
-XW19  up       vss                        cparasitic    c=2f                     ; wire estimate
-XW20  upb      vss                        cparasitic    c=2f                     ; wire estimate
-XW21  dn       vss                        cparasitic    c=2f                     ; wire estimate
-XW22  dnb      vss                        cparasitic    c=2f                     ; wire estimate
+XW12  replica  vss                        cparasitic    c=2f                     ; wire estimate
+XW13  holdout  vss                        cparasitic    c=5f                     ; wire estimate, to the hold switch
+XW14  holdgate vss                        cparasitic    c=2f                     ; wire estimate
+XW15  vmid     vss                        cparasitic    c=5f                     ; wire estimate, from the V2I
+XW16  holdb    vss                        cparasitic    c=3f                     ; wire estimate
+XW17  up       vss                        cparasitic    c=2f                     ; wire estimate
+XW18  upb      vss                        cparasitic    c=2f                     ; wire estimate
+XW19  dn       vss                        cparasitic    c=2f                     ; wire estimate
+XW20  dnb      vss                        cparasitic    c=2f                     ; wire estimate
 
 .ends orplex_cp

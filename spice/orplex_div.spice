@@ -100,8 +100,14 @@ XK3    mod3b mod3   vdd  vdd  sg13_lv_pmos  w=0.15u l=0.5u  ; as XK1
 XK4    mod3b mod3   vss  vss  sg13_lv_nmos  w=0.15u l=0.5u  ; as XK2
 
 * output driver
-XMP2   fb    mod1b  vdd  vdd  sg13_lv_pmos  w=2.0u  l=0.13u ; fb rise near 80 ps into the PFD and wire
-XMN2   fb    mod1b  vss  vss  sg13_lv_nmos  w=1.0u  l=0.13u ; fb fall, edge not used by the PFD
+* Three inverters tapered by two keep fb = not mod1b and give fb an edge near ref's at
+* the PFD. A single 2/1 um inverter on mod1b gave twice ref's edge at ss.
+XMP2   fbo1  mod1b  vdd  vdd  sg13_lv_pmos  w=1.0u  l=0.13u ; half the old driver, lighter on mod1b
+XMN2   fbo1  mod1b  vss  vss  sg13_lv_nmos  w=0.5u  l=0.13u ; half the old driver, lighter on mod1b
+XMP3   fbo2  fbo1   vdd  vdd  sg13_lv_pmos  w=2.0u  l=0.13u ; taper of two
+XMN3   fbo2  fbo1   vss  vss  sg13_lv_nmos  w=1.0u  l=0.13u ; taper of two
+XMP4   fb    fbo2   vdd  vdd  sg13_lv_pmos  w=4.0u  l=0.13u ; taper of two, drives the PFD and wire
+XMN4   fb    fbo2   vss  vss  sg13_lv_nmos  w=2.0u  l=0.13u ; taper of two, fall edge not used by the PFD
 
 * wire estimates
 XC1    clk   vss    cparasitic  c=2f ; wire estimate, clock input

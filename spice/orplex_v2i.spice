@@ -2,7 +2,7 @@
 * orplex_v2i.spice  control voltage to ring starving bias
 * ------------------------------------------------------------------------------
 
-.subckt orplex_v2i en vctrl vbp vbn ibias vmid vdd vss
+.subckt orplex_v2i en vctrl vbp vbn ibias iunit vmid vdd vss
 
 * ------------------------------------------------------------------------------
 * enable
@@ -77,6 +77,12 @@ XRNP np vss vss       rppd         w=2u l=2u b=0     ; degeneration, scaled with
 XPD  vbp vbp pd vdd   sg13_lv_pmos w=24u l=1u ng=4   ; 1/3 of a ring source, so 12x the sum; vbp stays above 0.2 V
 XRPD vdd pd vss       rppd         w=4u l=2u b=0     ; degeneration, same density as the ring's
 
+* pump unit current
+* The pump takes its unit current from the sum, so that Icp follows the ring's current
+* over temperature and not a fixed reference.
+XRPU vdd pu vss       rppd         w=0.5u l=3u b=0   ; degeneration, six times XRPI for a sixth of its current
+XPU  iunit vbi pu vdd sg13_lv_pmos w=4u l=1u         ; 1/6 of XPI, 10 uA at vmid at tt, what the pump's fixed reference gave
+
 * ------------------------------------------------------------------------------
 * vmid divider
 * ------------------------------------------------------------------------------
@@ -90,6 +96,7 @@ XWBI vbi vss          cparasitic   c=5f              ; wire estimate, sum node
 XWBP vbp vss          cparasitic   c=10f             ; wire estimate, vbp leaves the block
 XWBN vbn vss          cparasitic   c=10f             ; wire estimate, vbn leaves the block
 XWIB ibias vss        cparasitic   c=10f             ; wire estimate, to the charge pump
+XWIU iunit vss        cparasitic   c=10f             ; wire estimate, to the charge pump
 XWVM vmid vss         cparasitic   c=10f             ; wire estimate, to the charge pump
 XWNF nf vss           cparasitic   c=2f              ; wire estimate, local
 XWBX vbx vss          cparasitic   c=5f              ; wire estimate, local
