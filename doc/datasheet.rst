@@ -12,7 +12,7 @@ The control logic (orplex_ctrl) brings the loop up from reset without software. 
 .. code-block:: text
 
     ref ──► PFD ──up/dn──► CP ──► LF ──vctrl──► V2I ──vbp/vbn──► RING ──n0..n3──► BUF x4 ──► ph0 ph90 ph180 ph270
-             ▲              ▲ icp[2:0]            ibias, vmid ◄────┘   ▲ band[2:0]            │ (0.5 pF each)
+             ▲              ▲ icp[2:0]         ibias, iunit, vmid ◄┘   ▲ band[2:0]            │ (0.5 pF each)
              └───── fb ◄─── DIV (8 + p[2:0]) ◄──────────────────────────────────────────────┘ (from ph0)
     orplex_ctrl (clk_ref): en, hold, band, icp, p ──► analog core        fb ──► orplex_ctrl
 
@@ -183,7 +183,7 @@ The loop's blocks are listed below with their values at tt, as the model bench f
    * - Quantity
      - Value
    * - Pump current
-     - (code + 1) x 5 uA, unit current vmid over 60 kOhm of the filter's rppd; up and down within 0.93% at every code
+     - (code + 1) x 5 uA at vmid, the unit being a twelfth of the V2I's sum current, so it rises from -40 to 125 C; up and down within 0.93% at every code
    * - Filter
      - R = 11.9 kOhm rppd, C1 = 30.2 pF, C2 = 2.02 pF cap_cmim (AC fit)
    * - PFD
@@ -279,13 +279,13 @@ The blocks and their measured figures are listed below, each from the bench or d
      - nine-NAND tristate PFD, skewed two-inverter reset delay, matched true and complement outputs
      - reset pulse 99 ps (tt) to 143 ps (ss, 125 C) in the model's fits
    * - orplex_cp
-     - current steering with binary legs, replica matching amplifier, two-stage dump buffer, buffered hold path
+     - current steering with binary legs, unit current from the V2I, replica matching amplifier, two-stage dump buffer, buffered hold path
      - up and down within 0.93% at every code, static offset -1.9 to +3.6 ps at the window's ends (pump bench)
    * - orplex_lf
      - 12 kOhm rppd, 25 plates for C1, 2 plates for C2
      - zero 0.44 MHz, pole 7.0 MHz (tt, AC fit)
    * - orplex_v2i
-     - beta-multiplier reference with start-up, filtered 12 uA floor current, degenerated transconductor, separate vbp and vbn lines from one summing branch
+     - beta-multiplier reference with start-up, filtered 12 uA floor current, degenerated transconductor, separate vbp and vbn lines from one summing branch, a sixth of the sum to the pump
      - pole 23.9 MHz or more near vmid (model fit at tt), 0.60 mW at vmid (tt, development run)
    * - orplex_ring
      - four starved inverters, two NMOS latches on tails, three-bit weighted MOS-capacitor bank (1 : 2.12 : 4.46) with its switched-out plates held at a rail
@@ -294,8 +294,8 @@ The blocks and their measured figures are listed below, each from the bench or d
      - four tapered inverters, first stage 1/2 um at 0.26 um
      - 0.73 mW each at 600 MHz into 0.5 pF (tt, development testbench of the first loop)
    * - orplex_div
-     - three TSPC 2/3 cells on the inverted clock, keepers on cell 3's stage-3 outputs
-     - correct to 2.74 GHz at N = 15 (tt, development run)
+     - three TSPC 2/3 cells on the inverted clock, keepers on cell 3's stage-3 outputs, three-inverter tapered fb driver
+     - correct to 2.74 GHz at N = 15 (tt, development run), fb edge 63 to 72 ps at ss (development run)
    * - orplex_ctrl
      - sequencer, Gray fb counter sampled on the falling clock edge, lock detector, registers and the 8 x 5 pump-current table
      - 304 flip-flops and 29,300 um2 of mapped cells from Yosys at typical, before the flow

@@ -189,6 +189,19 @@ fs      125       752.0          185.0         969.8        956.7         at lea
 
 The limit is at least 10% at every run, so divider_headroom is met on the schematic. The divider's own limit lies well above the sweep, at 2.74 GHz (N = 15) at tt and 27 C (note 3.2). A raised V2I gain moves the oscillator's highest frequency up, and the bench then measures against it.
 
+3.10 Slow fb edge at the PFD
+----------------------------
+fb was driven by a single 2/1 um inverter on mod1b, the modulus output of cell 1, and reached the PFD with a rising edge of 159.7 ps (10 to 90%) at ss and -40 C and 163.4 ps at ss and 125 C, against 78.5 and 89.4 ps for ref from its kit buffer. A slow fb edge was the cause of the wrong-sign cycle at ss (note 7.13). The driver is now three inverters tapered by two (1/0.5, 2/1 and 4/2 um), which keeps fb the inverse of mod1b and loads mod1b with half the gate of the old driver. fb's edge is then 62.9 ps at -40 C and 72.0 ps at 125 C, slightly faster than ref's. These edges come from development runs of the divider at N = 12, clocked at 600 MHz through the ph0 buffer into its 0.5 pF load, with fb into the PFD and 12 fF of wire and ref from a kit buffer (fifth fb edge of a 150 ns run, schematic with estimated wire loads).
+
+The div bench was run at ff with the new driver (``signoff sim signoff/orplex.toml div --corner ff``, schematic with estimated wire loads), because ff at 125 C holds the divider's slowest reachable clock. Its figures are listed below in the columns of note 3.9. Neither divider miscounted up to the end of the sweep, and at 0.95 of the lowest frequency 7 intervals were judged at N = 8 and 2 at N = 15, none of them wrong.
+
+======  ========  =============  ============  ===========  ============  ==============  =======  =======
+Corner  Temp (C)  Highest (MHz)  Lowest (MHz)  N = 8 (MHz)  N = 15 (MHz)  Headroom (%)    Low end  CPU (s)
+======  ========  =============  ============  ===========  ============  ==============  =======  =======
+ff      -40       1571.3         78.9          2019.0       1984.5        at least 26.30  correct  118
+ff      125       1145.6         170.2         1472.1       1436.3        at least 25.38  correct  87
+======  ========  =============  ============  ===========  ============  ==============  =======  =======
+
 4. Output buffer
 ================
 
@@ -288,6 +301,38 @@ fs      125       6     0.5791     183.0         +7.26        443.918  -61.80   
 ======  ========  ====  =========  ============  ===========  =======  ==========  =================  ==================  =======
 
 Every run meets the specification's -30 dBc, and the worst, -54.1 dBc at fs and -40 C, is also inside the -50 dBc budget. The ripple is largest at fs (247 and 444 uV). The static offset lies within 8 ps in lock and within 4 ps at the window's ends. Up and down currents agree within 0.93% at every code and run (worst at code 0, ff and 125 C). The unit current at VDD/2 is 4.19 uA at ss and -40 C and 6.14 uA at ff and -40 C, because Icp R is held constant and R follows the resistor corner.
+
+6.13 Pump unit current from the V2I
+-----------------------------------
+The unit current was vmid forced across five filter-resistor segments, so Icp R was a voltage ratio and stayed flat over temperature while the oscillator's gain near vmid fell about fourfold from -40 to 125 C (notes 2.8 and 9.11). The unit now follows the V2I's sum current, which at vmid rises from -40 to 125 C. A PMOS copy of a sixth of the sum (4/1 um against the 24/1 um sum diode, with its degeneration resistor scaled by six) leaves the V2I as iunit and feeds the pump's two-unit NMOS diode, so one unit is a twelfth of the sum. The sixth was chosen for the present pump codes. At vmid at tt and 27 C the sum is 60 uA and the unit 5.1 uA, against the 5 uA for which the pump-current table was generated. The reference amplifier, its 0.5 pF capacitor and the five resistor segments were removed. vmid still sets the hold level.
+
+The unit current at VDD/2 is listed below for the fixed reference and for the V2I copy (development DC runs of the pump and V2I with up held on, schematic with estimated wire loads).
+
+======  ========  ===============  ===============
+Corner  Temp (C)  Fixed ref (uA)   From V2I (uA)
+======  ========  ===============  ===============
+tt      -40       5.08             4.72
+tt      125       5.04             5.72
+ss      -40       4.19             3.10
+ss      125       4.22             4.18
+ff      -40       6.14             6.75
+ff      125       6.05             7.61
+sf      -40       4.67             3.78
+sf      125       4.71             4.94
+fs      -40       4.83             4.52
+fs      125       4.80             5.50
+======  ========  ===============  ===============
+
+From -40 to 125 C the unit now rises by 1.13 (ff) to 1.35 (ss), which covers only part of the gain's fall. The pump bench at ss (``signoff sim signoff/orplex.toml pump --corner ss``, schematic with estimated wire loads, pump code 4) gave the figures below in the columns of note 6.11, with the unit current added.
+
+======  ========  ====  =========  ============  ===========  =======  ==========  =================  ==================  =========  =======
+Corner  Temp (C)  Band  vctrl (V)  Kvco (MHz/V)  Offset (ps)  A1 (uV)  Spur (dBc)  Offset VDD/4 (ps)  Offset 3VDD/4 (ps)  Unit (uA)  CPU (s)
+======  ========  ====  =========  ============  ===========  =======  ==========  =================  ==================  =========  =======
+ss      -40       5     0.5837     922.8         +3.94        8.364    -82.25      -6.96              3.42               3.10       119
+ss      125       6     0.5293     377.6         +6.29        104.868  -68.05      0.79               4.10               4.18       118
+======  ========  ====  =========  ============  ===========  =======  ==========  =================  ==================  =========  =======
+
+Every offset lies within 7 ps, and up and down agree within 0.08% at every code. The pump's switch drive is unchanged. The crossover and phase margin need new fits and a regenerated pump-current table, which were not made with this change, so bw_low, bw_high and phase_margin keep the figures of note 9.8.
 
 7. Closed loop
 ==============

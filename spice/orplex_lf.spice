@@ -5,8 +5,7 @@
 .subckt orplex_lf vctrl vss
 
 * zero resistor
-* The pump's reference resistor uses this exact segment, so change both together.
-XR1   vctrl  zero  vss  rppd      w=2u     l=21.4u  b=3  ; 12 kOhm at 260 Ohm/sq, width shared with the pump
+XR1   vctrl  zero  vss  rppd      w=2u     l=21.4u  b=3  ; 12 kOhm at 260 Ohm/sq
 
 * integrating capacitor, 25 plates of 1.24 pF
 XC1   zero   vss   cap_cmim       w=28.7u  l=28.7u       ; C1 plate, 31 pF in all

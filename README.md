@@ -4,7 +4,7 @@ Orplex is a clock-generator IP for systems on chip in IHP SG13G2 1.2 V CMOS. It 
 
 ```
  ref ──► PFD ──up/dn──► CP ──► LF ──vctrl──► V2I ──vbp/vbn──► RING ──n0..n3──► BUF x4 ──► ph0 ph90 ph180 ph270
-          ▲              ▲ icp[2:0]            ibias, vmid ◄────┘   ▲ band[2:0]            │ (0.5 pF each)
+          ▲              ▲ icp[2:0]         ibias, iunit, vmid ◄┘   ▲ band[2:0]            │ (0.5 pF each)
           └───── fb ◄─── DIV (8 + p[2:0]) ◄──────────────────────────────────────────────┘ (from ph0)
  orplex_ctrl (clk_ref): en, hold, band, icp, p ──► analog core        fb ──► orplex_ctrl
 ```
