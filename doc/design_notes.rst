@@ -332,7 +332,7 @@ ss      -40       5     0.5837     922.8         +3.94        8.364    -82.25   
 ss      125       6     0.5293     377.6         +6.29        104.868  -68.05      0.79               4.10               4.18       118
 ======  ========  ====  =========  ============  ===========  =======  ==========  =================  ==================  =========  =======
 
-Every offset lies within 7 ps, and up and down agree within 0.08% at every code. The pump's switch drive is unchanged. The crossover and phase margin need new fits and a regenerated pump-current table, which were not made with this change, so bw_low, bw_high and phase_margin keep the figures of note 9.8.
+Every offset lies within 7 ps, and up and down agree within 0.08% at every code. The pump's switch drive is unchanged. The copy adds a 4 um gate to the V2I's sum node. The vco bench at tt (``signoff sim signoff/orplex.toml vco --corner tt``, schematic with estimated wire loads) then gave 119.48 MHz, 1244.7 MHz and 82.15% at -40 C (100 s of CPU) and 252.72 MHz, 945.18 MHz and 50.39% at 125 C (94 s), within 0.03% of the figures in note 2.11. The crossover and phase margin need new fits and a regenerated pump-current table, which were not made with this change, so bw_low, bw_high and phase_margin keep the figures of note 9.8.
 
 7. Closed loop
 ==============
@@ -472,7 +472,11 @@ After the V2I, bank and divider changes the divider left the loop deck's operati
 
 7.13 Sign and agreement at ss with the present design (open)
 -------------------------------------------------------------
-After the V2I, bank and divider changes and with the generated pump code (band 6, code 3), the transistor run at ss (``signoff sim signoff/orplex.toml loop --corner ss``, schematic with estimated wire loads) went from +510 ps through -109 ps at cycle 12 and back to about -20 ps, where its net charge per cycle passed through zero (-0.7 fC at -29.3 ps, +0.0 fC at -20.7 ps, +0.2 fC at -18.6 ps), and then drifted out to -39 ps with -2.7 fC. A zero net charge near -20 ps is a static offset. With the measured PFD gain of 1.76 and 20 uA it corresponds to about 0.7 fC a cycle, or 35 nA of leakage into vctrl at 125 C, which the hold switch's junctions are the first suspects for (note 6.4). The cycle at -20.7 ps counts as one wrong sign against the 20 ps threshold of lock_sign. The model, which holds no leakage and answered the step more slowly (+105 ps against +14.5 ps at cycle 8), differed by 20.01% of the step. Both rows are on the pending list with these figures. The leakage path and the model's slower answer at ss are the next things to measure.
+After the V2I, bank and divider changes and with the generated pump code (band 6, code 3), the transistor run at ss (``signoff sim signoff/orplex.toml loop --corner ss``, schematic with estimated wire loads) went from +510 ps through -109 ps at cycle 12 and back to about -20 ps, where its net charge per cycle passed through zero (-0.7 fC at -29.3 ps, +0.0 fC at -20.7 ps, +0.2 fC at -18.6 ps), and then drifted out to -39 ps with -2.7 fC. A zero net charge near -20 ps is a static offset. With the measured PFD gain of 1.76 and 20 uA it corresponds to about 0.7 fC a cycle, or 35 nA of leakage into vctrl at 125 C, which the hold switch's junctions are the first suspects for (note 6.4). The cycle at -20.7 ps counts as one wrong sign against the 20 ps threshold of lock_sign. The model, which holds no leakage and answered the step more slowly (+105 ps against +14.5 ps at cycle 8), differed by 20.01% of the step. Both rows were put on the pending list with these figures.
+
+Leakage is not the cause. With the pump idle (up and down low, hold low) and vctrl forced, the current into vctrl is 0.73 nA at 0.50 V and 0.67 nA at 0.55 V at ss and 125 C (development DC run of the pump and V2I, schematic with estimated wire loads), about fifty times less than the 35 nA that the offset would need. The cause is fb's edge. fb reached the PFD with a 163 ps edge against ref's 89 ps (note 3.10), so the PFD's fb side switched late on every cycle, and in the cycle with fb 20.7 ps early the short dn pulse did not reach the pump as charge. The likely path is a runt through the PFD's complement outputs, which was not traced at the PFD's own nodes.
+
+With the three-stage fb driver of note 3.10 the loop bench at ss (``signoff sim signoff/orplex.toml loop --corner ss``, schematic with estimated wire loads) gave phase_err_ps 10.42, 25 cycles, no count or sign error, 3.740 mW and model_err_pct 15.89. The pump's unit current of note 6.13 was in the same run, but it moves the unit at ss and 125 C by under 1% (4.18 against 4.22 uA). The search again picked band 6 with code 3. The transistor run went from +501 ps through -80.5 ps at cycle 12 and came back to within 11 ps, and the cycle at -20.7 ps now carried -2.6 fC. The last five cycles lie between +1.1 and -11.1 ps, with no offset near -20 ps. Of the 25 cycles, 18 had more than 20 ps of error and were judged for sign. The steps took 40, 184, 126 and 306 s of ngspice CPU.
 
 8. Control logic
 ================
@@ -844,6 +848,7 @@ bw_low, bw_high and phase_margin are not met. The crossover of a (band, N) pair 
 The attempts so far are listed below, each with the figure it reached.
 
 1. The table generated from the ten corner fits with the measured PFD gain (1.74 to 2.02) and the raised V2I pole (note 9.8, regenerated on the integrated design by ``python3 -m orplex.pump_table --neighbours 0``). The least margin was 24.4 deg and the crossovers spanned 0.48 to 4.36 MHz over the generator's fits. The sign-off run's figures are in the README.
+2. The pump's unit current taken from the V2I's sum current, so that it rises by 1.13 to 1.35 from -40 to 125 C (note 6.13). Its fits and pump-current table have not been made yet, so it has no crossover or margin here.
 
 The next step is at the cause: a control gain that tracks the current the ring needs (for example a V2I whose transconductance is a fixed share of its own bias, so that Kvco/f holds over temperature), or a pump code that the logic trims at each start from a measured gain. Either changes the ring's bias, which belongs to the ring's corner work.
 
