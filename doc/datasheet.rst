@@ -191,7 +191,7 @@ The loop's blocks are listed below with their values at tt, as the model bench f
    * - V2I pole
      - 23.9 MHz or more from 3/8 to 5/8 of VDD
    * - Divider delay
-     - 1.03 ns from the ph0 edge to the fb edge
+     - 1.09 ns from the ph0 edge to the fb edge (loop bench's fit at tt, three-stage fb driver)
    * - Hold path
      - 280 Ohm to vmid
 
