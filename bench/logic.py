@@ -15,7 +15,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from orplex import bench, cosim  # noqa: E402
 
-CORNERS = ("tt", "ss", "ff")
+# parameter sets at the corners' own temperatures, and ff at 125 C, where the loop runs out of tuning
+SETS = ("tt", "ss", "ff", "ff_125")
 FITS = bench.ROOT / "tests" / "cases"
 RESET_TB = bench.ROOT / "tb" / "orplex_ctrl_reset_tb.sv"
 
@@ -65,7 +66,7 @@ def closed_loop_cases(fits, folder):
 
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("--fits", type=Path, default=FITS, help="folder of fit_tt.json, fit_ss.json, fit_ff.json")
+    parser.add_argument("--fits", type=Path, default=FITS, help="folder of the parameter sets fit_SET.json")
     parser.add_argument("--folder", type=Path, default=None, help="work folder (default $SIGNOFF_DIR)")
     arguments = parser.parse_args()
     folder = arguments.folder or (Path(os.environ["SIGNOFF_DIR"]) if os.environ.get("SIGNOFF_DIR") else None)
@@ -73,7 +74,7 @@ def main():
         raise bench.BenchError("no work folder: run by signoff or give --folder")
     folder = folder.resolve()
 
-    fits = {corner: (arguments.fits / f"fit_{corner}.json").resolve() for corner in CORNERS}
+    fits = {name: (arguments.fits / f"fit_{name}.json").resolve() for name in SETS}
     missing = [str(path) for path in fits.values() if not path.is_file()]
     if missing:
         raise bench.BenchError("parameter sets missing: " + ", ".join(missing))

@@ -22,6 +22,7 @@ LOCK_LIMIT = 30e-6
 RESET_CYCLES = 4
 FB_WIDTH_PS = 1000
 SEARCH_STEP = 40
+PAIR_STEP = 75
 
 # register map
 CTRL = 0x0
@@ -211,6 +212,7 @@ class Harness:
         self.outputs = {}
         self.en_cycle = None
         self.searches = []
+        self.pairs = []
         self.chosen = []
         self.history = []
         self.fb_edges = []
@@ -302,7 +304,8 @@ class Harness:
         return outputs
 
     def _follow_search(self, previous, outputs):
-        """Record each search's (band, count) pairs and the band it hands to ACQUIRE."""
+        """Record each search's (band, count) pairs, its pair window as (lower band, count), and the
+        band it hands to ACQUIRE."""
         search, acquire = STATES.index("SEARCH"), STATES.index("ACQUIRE")
         if not previous:
             return
@@ -310,6 +313,10 @@ class Harness:
             self.searches.append([])
         if previous["state"] == search and previous["timer"] == SEARCH_STEP - 1 and self.searches:
             self.searches[-1].append((previous["band"], outputs["last_count"]))
+        if previous["state"] == search and previous["timer"] == PAIR_STEP - 1 and self.searches:
+            # the third step's band and the band at the window's end are the pair
+            lower = min(previous["band"], self.searches[-1][-1][0])
+            self.pairs.append((len(self.searches) - 1, lower, outputs["last_count"]))
         if outputs["state"] == acquire and previous["state"] == search:
             self.chosen.append(outputs["band"])
 

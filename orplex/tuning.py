@@ -11,6 +11,11 @@ from orplex import bench, measure, spice
 BANDS         = 8
 COUNT_CYCLES  = 32
 
+# pair window of the search's last compare, the lower band counted for PAIR_CYCLES and the upper
+# for COUNT_CYCLES in one run of the counter
+PAIR_CYCLES   = 35
+PAIR_TARGET   = 67
+
 # control levels as shares of VDD: both rails, the window's ends and vmid
 LEVELS        = (0.0, 0.25, 0.5, 0.75, 1.0)
 
@@ -422,27 +427,49 @@ def v2i_pole(header, netlist, vdd, level, folder):
 # ==============================================================================
 # Band search rule
 # ==============================================================================
+class Count(int):
+    """A window's fb count that keeps the fb rate it was taken from, for the pair window."""
+
+    def __new__(cls, value, rate):
+        count = super().__new__(cls, value)
+        count.rate = rate
+        return count
+
+
 def search_count(frequency, n_divide, reference=bench.REFERENCE_HZ, cycles=COUNT_CYCLES):
     """fb edges counted in `cycles` reference cycles."""
     if not (frequency > 0 and math.isfinite(frequency)):
         raise measure.MeasurementError(f"no frequency to count: {frequency}")
-    return int(math.floor(frequency / n_divide / reference * cycles))
+    rate = frequency / n_divide / reference
+    return Count(math.floor(rate * cycles), rate)
 
 
-def search_band(count, target=COUNT_CYCLES):
-    """Three binary steps from band 4, then the nearer of the band and its upper neighbour.
+def pair_count(lower, upper):
+    """fb edges of the pair window from two counts that carry their rates."""
+    rates = [getattr(count, "rate", None) for count in (lower, upper)]
+    if None in rates:
+        raise measure.MeasurementError("the pair window needs counts that carry their fb rate")
+    return math.floor(PAIR_CYCLES * rates[0] + COUNT_CYCLES * rates[1])
 
-    count(band) gives the fb count of a band at vmid; a higher band runs faster. Only the bands
-    that the logic would visit are asked for.
+
+def search_band(count, pair=None, target=COUNT_CYCLES):
+    """Three binary steps from band 4, then one window over the band and its upper neighbour.
+
+    count(band) gives the 32-cycle fb count of a band at vmid; a higher band runs faster. The pair
+    window counts the lower band for 35 cycles and the upper for 32, and the upper band is taken
+    when that count is 67 or less. pair(lower) gives that count where it was measured, and
+    otherwise it comes from the rates that search_count's counts carry. Only the bands that the
+    logic would visit are asked for.
     """
     band = 0
     for bit in (2, 1, 0):
         trial = band | (1 << bit)
         if count(trial) <= target:
             band = trial
-    if band < BANDS - 1 and abs(count(band + 1) - target) < abs(count(band) - target):
-        band += 1
-    return band
+    if band == BANDS - 1:
+        return band
+    total = pair(band) if pair is not None else pair_count(count(band), count(band + 1))
+    return band + 1 if total <= PAIR_TARGET else band
 
 
 def lock_vctrl(levels, frequencies_hz, target):

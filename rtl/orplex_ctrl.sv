@@ -28,8 +28,11 @@ module orplex_ctrl (
   localparam logic [7:0] SETTLE_CYCLES  = 8'd8;
   localparam logic [7:0] WINDOW_CYCLES  = 8'd32;
   localparam logic [7:0] SEARCH_TARGET  = 8'd32;
+  localparam logic [7:0] PAIR_CYCLES    = 8'd35;
+  localparam logic [7:0] PAIR_TARGET    = 8'd67;
   localparam logic [9:0] ACQUIRE_TARGET = 10'd128;
-  localparam logic [7:0] ACQUIRE_CYCLES = 8'd128;
+  localparam logic [7:0] LOCK_CYCLES    = 8'd255;
+  localparam logic [7:0] NEAR_CYCLES    = 8'd64;
   localparam logic [4:0] ACQUIRE_LIMIT  = 5'd16;
   localparam logic [4:0] FAIL_WINDOWS   = 5'd16;
   localparam logic [1:0] BAND_MOVES     = 2'd2;
@@ -214,10 +217,8 @@ module orplex_ctrl (
   logic [4:0] windows;
   logic [1:0] step;
   logic [2:0] held_band;
-  logic [7:0] held_count;
-  logic       held_valid;
-  logic [7:0] trial_count;
   logic       final_measure;
+  logic       lower_first;
   logic [7:0] history [3];
   logic [1:0] span_sign [4];
   logic [1:0] moves;
@@ -227,13 +228,13 @@ module orplex_ctrl (
   logic       record_low;
 
   // search arithmetic on the count that closes this cycle
-  wire [7:0] count_now  = window_count + fb_delta;
-  wire       keep_trial = count_now <= SEARCH_TARGET;
-  wire       window_end = timer == SETTLE_CYCLES + WINDOW_CYCLES - 8'd1;
-
-  function automatic logic [7:0] distance(input logic [7:0] count);
-    distance = count >= SEARCH_TARGET ? count - SEARCH_TARGET : SEARCH_TARGET - count;
-  endfunction
+  wire [8:0] count_sum   = {1'b0, window_count} + {1'b0, fb_delta};
+  wire [7:0] count_now   = count_sum[8] ? 8'hFF : count_sum[7:0];
+  wire       keep_trial  = count_now <= SEARCH_TARGET;
+  wire       take_upper  = count_now <= PAIR_TARGET;
+  wire       window_end  = timer == SETTLE_CYCLES + WINDOW_CYCLES - 8'd1;
+  wire       pair_switch = timer == SETTLE_CYCLES + PAIR_CYCLES - 8'd1;
+  wire       pair_end    = timer == SETTLE_CYCLES + PAIR_CYCLES + WINDOW_CYCLES - 8'd1;
 
   // acquisition span of four windows
   wire [9:0] span      = {2'd0, history[0]} + {2'd0, history[1]} + {2'd0, history[2]} + {2'd0, count_now};
@@ -258,10 +259,8 @@ module orplex_ctrl (
       window_count  <= 8'd0;
       last_count    <= 8'd0;
       held_band     <= 3'd0;
-      held_count    <= 8'd0;
-      held_valid    <= 1'b0;
-      trial_count   <= 8'd0;
       final_measure <= 1'b0;
+      lower_first   <= 1'b0;
       for (int i = 0; i < 3; i++) history[i] <= 8'd0;
       for (int i = 0; i < 4; i++) span_sign[i] <= 2'd0;
       moves         <= 2'd0;
@@ -311,58 +310,53 @@ module orplex_ctrl (
                 step          <= 2'd0;
                 band          <= 3'd4;
                 held_band     <= 3'd0;
-                held_valid    <= 1'b0;
                 final_measure <= 1'b0;
               end
             end
           end
 
-          // Three binary steps, then the chosen band against its upper neighbour. Each step
-          // settles for 8 cycles and counts fb for 32 with vctrl held at vmid.
+          // Three binary steps, each settling for 8 cycles and counting fb for 32 with vctrl held
+          // at vmid. The third window runs on as the pair window, which counts the lower band of
+          // the pair for 35 cycles and the upper for 32 without a break, so the pair is judged on
+          // one count and one quantisation step instead of two.
           SEARCH: begin
             window_count <= timer < SETTLE_CYCLES ? 8'd0 : count_now;
-            if (window_end) begin
-              timer       <= 8'd0;
-              last_count  <= count_now;
-              trial_count <= count_now;
-              if (!final_measure) begin
-                if (keep_trial) begin
-                  held_band  <= band;
-                  held_count <= count_now;
-                  held_valid <= 1'b1;
-                end
+            if (!final_measure) begin
+              if (window_end) begin
+                last_count <= count_now;
                 if (step != 2'd2) begin
-                  step <= step + 2'd1;
+                  timer        <= 8'd0;
+                  window_count <= 8'd0;
+                  step         <= step + 2'd1;
+                  if (keep_trial) held_band <= band;
                   band <= (keep_trial ? band : held_band) | (3'd4 >> (step + 2'd1));
+                end else if (keep_trial && band == 3'd7) begin
+                  state        <= ACQUIRE;
+                  hold         <= 1'b0;
+                  timer        <= 8'd0;
+                  window_count <= 8'd0;
+                  windows      <= 5'd0;
                 end else begin
-                  // fourth compare: measure whichever of the pair is still unknown
                   final_measure <= 1'b1;
-                  if (keep_trial) begin
-                    if (band == 3'd7) begin
-                      state   <= ACQUIRE;
-                      hold    <= 1'b0;
-                      windows <= 5'd0;
-                    end else
-                      band <= band + 3'd1;
-                  end else if (held_valid) begin
-                    state   <= ACQUIRE;
-                    hold    <= 1'b0;
-                    windows <= 5'd0;
-                    band    <= distance(count_now) < distance(held_count) ? band : held_band;
-                  end else
-                    band <= held_band;
+                  lower_first   <= keep_trial;
+                  if (keep_trial) held_band <= band;
+                  else            band      <= held_band;
                 end
-              end else begin
-                // the pair is (held_band, held_band + 1); one count came from the step before
-                state   <= ACQUIRE;
-                hold    <= 1'b0;
-                windows <= 5'd0;
-                if (band == held_band)
-                  band <= distance(trial_count) < distance(count_now) ? held_band + 3'd1 : held_band;
-                else
-                  band <= distance(count_now) < distance(held_count) ? band : held_band;
               end
-              window_count <= 8'd0;
+            end else begin
+              if (lower_first && pair_switch)
+                band <= held_band + 3'd1;
+
+              // the upper band wins a tie
+              if (pair_end) begin
+                state        <= ACQUIRE;
+                hold         <= 1'b0;
+                timer        <= 8'd0;
+                window_count <= 8'd0;
+                windows      <= 5'd0;
+                last_count   <= count_now;
+                band         <= take_upper ? held_band + 3'd1 : held_band;
+              end
             end
           end
 
@@ -373,7 +367,7 @@ module orplex_ctrl (
           ACQUIRE: begin
             window_count <= count_now;
             steady       <= slip ? 8'd0 : steady + 8'd1;
-            if (!slip && steady == ACQUIRE_CYCLES - 8'd1) begin
+            if (!slip && steady == LOCK_CYCLES) begin
               state <= LOCKED;
               lock  <= 1'b1;
             end else if (timer == WINDOW_CYCLES - 8'd1) begin

@@ -70,22 +70,33 @@ def rule_band(fit, n, scale=1.0):
 
 
 def search_check(harness, fit, n, scale=1.0):
-    """The last search must apply the search rule to its own counts, and each count must lie
-    within one of the model's fb rate at vmid."""
+    """The last search must apply the search rule to its own counts, and each count, the pair
+    window's included, must lie within one of the model's fb rate at vmid."""
     if not harness.searches or not harness.chosen:
         return ["no search handed a band to ACQUIRE"]
+    last = len(harness.searches) - 1
     counts = dict(harness.searches[-1])
+    pairs = {lower: count for search, lower, count in harness.pairs if search == last}
     failures = []
+
+    def rate(band):
+        return scale * fit.frequency(band, fit.vmid) / (n * fit.reference)
+
     for band, count in counts.items():
-        exact = scale * fit.frequency(band, fit.vmid) * tuning.COUNT_CYCLES / (n * fit.reference)
+        exact = rate(band) * tuning.COUNT_CYCLES
         if abs(count - exact) > 1:
             failures.append(f"band {band} counted {count} against {exact:.2f}")
+    for lower, count in pairs.items():
+        exact = tuning.PAIR_CYCLES * rate(lower) + tuning.COUNT_CYCLES * rate(lower + 1)
+        if abs(count - exact) > 1:
+            failures.append(f"pair of bands {lower} and {lower + 1} counted {count} against {exact:.2f}")
     try:
-        expected = tuning.search_band(counts.__getitem__)
+        expected = tuning.search_band(counts.__getitem__, pair=pairs.__getitem__)
     except KeyError as error:
-        return failures + [f"the search rule needs band {error}, which the search did not count"]
+        return failures + [f"the search rule needs a count the search did not take ({error})"]
     if harness.chosen[-1] != expected:
-        failures.append(f"search chose band {harness.chosen[-1]} from counts {counts}, the rule gives {expected}")
+        failures.append(f"search chose band {harness.chosen[-1]} from counts {counts} and pair window "
+                        f"{pairs}, the rule gives {expected}")
     return failures
 
 

@@ -113,3 +113,13 @@ def test_table_keeps_every_corner_in_both_orders():
 
     # a pair that locks at no corner keeps the default
     assert first[0, 0] == pump_table.DEFAULT_CODE
+
+
+def test_logic_sets_cover_own_temperatures_and_ff_hot():
+    runs = pump_table.case_runs()
+    assert ("ff", 125.0, "fit_ff_125.json") in runs
+    assert ("ss", 125.0, "fit_ss.json") in runs and ("ff", -40.0, "fit_ff.json") in runs
+    assert len({file_name for _, _, file_name in runs}) == len(runs)
+    measured = pump_table.corner_runs()
+    assert all((name, temp) in measured for name, temp, _ in runs)
+    assert len(set(measured)) == len(measured)

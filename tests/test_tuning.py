@@ -10,35 +10,87 @@ from orplex.measure import MeasurementError
 
 # search rule
 
-def search(counts):
-    return tuning.search_band(counts.__getitem__)
+REFERENCE = 50e6
 
 
-def test_search_ends_below_and_keeps_the_nearer():
-    assert search([20, 23, 26, 29, 33, 38, 44, 50]) == 4
-    assert search([20, 23, 26, 31, 35, 38, 44, 50]) == 3
+def counted(rates, n=12):
+    """count(band) as the benches give it, from fb rates per reference cycle."""
+    return lambda band: tuning.search_count(rates[band] * n * REFERENCE, n)
 
 
-def test_search_takes_the_upper_neighbour_at_the_top():
-    # a binary search alone stops at band 6 here and pins the loop
-    assert search([12, 14, 16, 18, 21, 24, 27, 33]) == 7
+def search(rates):
+    return tuning.search_band(counted(rates))
+
+
+def per_cycle(counts):
+    """Rates a little above each 32-cycle count, so each count reads back as written."""
+    return [(count + 0.2) / 32 for count in counts]
+
+
+def test_binary_steps_end_below_the_target():
+    # band 3 counts 29 and band 4 counts 33: the pair 35 x 0.913 + 33.2 = 65.2 takes band 4
+    assert search(per_cycle([20, 23, 26, 29, 33, 38, 44, 50])) == 4
+    # band 3 at 31 and band 4 at 38: 34.1 + 38.2 = 72.3 keeps band 3
+    assert search(per_cycle([20, 23, 26, 31, 38, 42, 44, 50])) == 3
+
+
+def test_pair_window_weighs_the_lower_band_35_cycles():
+    # equally far either side of the target by rate: 35 x 0.9 + 32 x 1.125 = 67.5 takes the upper
+    # band, where 32 x 0.9 + 35 x 1.125 = 68.2 would keep the lower
+    rates = [0.5, 0.6, 0.7, 0.9, 1.125, 1.3, 1.5, 1.7]
+    assert search(rates) == 4
+    assert search([0.5, 0.6, 0.7, 0.9, 1.16, 1.3, 1.5, 1.7]) == 3
+
+
+def test_pair_window_tie_goes_to_the_upper_band():
+    # 35 x 0.9 + 32 x 1.1125 = 67.1 counts 67, the target itself
+    assert search([0.5, 0.6, 0.7, 0.9, 1.1125, 1.3, 1.5, 1.7]) == 4
+    # 35 x 0.9 + 32 x 1.1563 = 68.5 counts 68
+    assert search([0.5, 0.6, 0.7, 0.9, 1.1563, 1.3, 1.5, 1.7]) == 3
+
+
+def test_pair_window_takes_the_band_that_the_quantised_counts_missed():
+    # the ff and 125 C cold start: band 3 near 29.2 and band 4 near 34.6 count 29 and 34 or 35,
+    # and the pair window's 66 takes band 4 whatever the phase of the counts
+    assert search([0.5, 0.6, 0.75, 29.2 / 32, 34.6 / 32, 1.3, 1.5, 1.7]) == 4
+
+
+def test_pair_count_of_known_rates():
+    lower, upper = tuning.Count(28, 0.9), tuning.Count(36, 1.125)
+    assert tuning.pair_count(lower, upper) == 67
+    assert tuning.pair_count(upper, lower) == 68
+    assert tuning.pair_count(tuning.Count(0, 0.0), tuning.Count(32, 1.0)) == 32
+    with pytest.raises(MeasurementError):
+        tuning.pair_count(28, 36)
+
+
+def test_pair_count_measured_by_the_logic_is_used():
+    counts = [20, 23, 26, 29, 33, 38, 44, 50]
+    assert tuning.search_band(counts.__getitem__, pair={3: 67}.__getitem__) == 4
+    assert tuning.search_band(counts.__getitem__, pair={3: 68}.__getitem__) == 3
+    with pytest.raises(KeyError):
+        tuning.search_band(counts.__getitem__, pair={2: 60}.__getitem__)
+    with pytest.raises(MeasurementError):
+        tuning.search_band(counts.__getitem__)
 
 
 def test_search_at_the_ends():
-    assert search([40] * 8) == 0
-    assert search([10, 12, 14, 16, 18, 20, 22, 24]) == 7
+    assert search([1.3] * 8) == 0
+    assert search([0.3, 0.35, 0.4, 0.45, 0.5, 0.6, 0.7, 0.8]) == 7
+    # band 7 kept by the binary steps needs no pair window
+    assert tuning.search_band([10, 12, 14, 16, 18, 20, 22, 24].__getitem__) == 7
 
 
 def test_search_is_not_reversed():
-    counts = [10, 14, 18, 22, 26, 30, 32, 40]
-    assert search(counts) == 6
-    assert search(counts[::-1]) != 6
+    rates = per_cycle([10, 14, 18, 22, 26, 30, 32, 40])
+    assert search(rates) == 6
+    assert search(rates[::-1]) != 6
 
 
 def test_search_visits_only_the_logic_s_bands():
     visited = []
-    counts = [20, 23, 26, 29, 33, 38, 44, 50]
-    tuning.search_band(lambda band: visited.append(band) or counts[band])
+    count = counted(per_cycle([20, 23, 26, 29, 33, 38, 44, 50]))
+    tuning.search_band(lambda band: visited.append(band) or count(band))
     assert visited[:3] == [4, 2, 3] and set(visited) <= {2, 3, 4}
 
 
@@ -53,6 +105,8 @@ def test_count_of_a_known_frequency():
     assert tuning.search_count(600e6, 12) == 32
     assert tuning.search_count(590e6, 12) == 31
     assert tuning.search_count(1200e6, 12) == 64
+    assert tuning.search_count(1200e6, 12).rate == pytest.approx(2.0)
+    assert tuning.search_count(450e6, 9).rate == pytest.approx(1.0)
     with pytest.raises(MeasurementError):
         tuning.search_count(0.0, 12)
     with pytest.raises(MeasurementError):
