@@ -245,6 +245,16 @@ module orplex_ctrl (
   wire slip     = fb_delta != 8'd1;
   wire slip_low = fb_delta == 8'd0;
 
+  // band moves in ACQUIRE, only ever toward the frequency error
+  wire window_last = timer == WINDOW_CYCLES - 8'd1;
+  wire can_move    = !manual_en && moves != BAND_MOVES;
+  wire span_move   = window_last && windows >= 5'd7 && can_move && (span_low || span_high)
+                  && span_sign[3] == {span_high, span_low} && (span_low ? band != 3'd7 : band != 3'd0);
+  wire near_slip   = slip && steady >= NEAR_CYCLES;
+  wire near_repeat = near_slip && record_valid && record_band == band && record_low == slip_low;
+  wire near_move   = !span_move && near_repeat && can_move && (slip_low ? band != 3'd7 : band != 3'd0);
+  wire move_up     = span_move ? span_low : slip_low;
+
   always_ff @(posedge clk_ref or negedge reset_n)
     if (!reset_n) begin
       state         <= OFF;
@@ -360,45 +370,51 @@ module orplex_ctrl (
             end
           end
 
-          // Lock needs 128 cycles in a row of exactly one fb count, which is 128 counts in 128
-          // cycles with the phase kept within half a period. A count within one of 128 alone
-          // passes a loop pinned 1% off. A span off in the same direction as the span four windows
-          // before moves the band that way.
+          // Lock needs 256 cycles in a row of exactly one fb count. A loop pinned 0.5% short
+          // still adds one count a cycle for about 200 cycles between slips, so a shorter run can
+          // pass it. A span off in the same direction as the span four windows before moves the
+          // band that way, and a span on target never moves it. A slip after 64 or more clean
+          // cycles is recorded as LOCKED records a slip, and a second one in the same band and
+          // direction moves the band that way, so a pinned loop leaves its band without ever
+          // setting lock.
           ACQUIRE: begin
             window_count <= count_now;
             steady       <= slip ? 8'd0 : steady + 8'd1;
             if (!slip && steady == LOCK_CYCLES) begin
               state <= LOCKED;
               lock  <= 1'b1;
-            end else if (timer == WINDOW_CYCLES - 8'd1) begin
-              timer        <= 8'd0;
-              window_count <= 8'd0;
-              last_count   <= count_now;
-              history[0]   <= count_now;
-              history[1]   <= history[0];
-              history[2]   <= history[1];
-              windows      <= windows + 5'd1;
-              span_sign[0] <= 2'd0;
-              span_sign[1] <= span_sign[0];
-              span_sign[2] <= span_sign[1];
-              span_sign[3] <= span_sign[2];
-              if (windows >= 5'd3) begin
-                span_sign[0] <= {span_high, span_low};
-                if (!manual_en && moves != BAND_MOVES && windows >= 5'd7
-                    && span_sign[3] == {span_high, span_low}
-                    && (span_low ? band != 3'd7 : band != 3'd0)) begin
-                  band         <= span_low ? band + 3'd1 : band - 3'd1;
-                  steady       <= 8'd0;
-                  record_valid <= 1'b0;
-                  moves        <= moves + 2'd1;
-                  windows      <= 5'd0;
-                  for (int i = 0; i < 4; i++) span_sign[i] <= 2'd0;
-                end else if (windows == ACQUIRE_LIMIT - 5'd1) begin
+            end else begin
+              if (window_last) begin
+                timer        <= 8'd0;
+                window_count <= 8'd0;
+                last_count   <= count_now;
+                history[0]   <= count_now;
+                history[1]   <= history[0];
+                history[2]   <= history[1];
+                windows      <= windows + 5'd1;
+                span_sign[0] <= windows >= 5'd3 ? {span_high, span_low} : 2'd0;
+                span_sign[1] <= span_sign[0];
+                span_sign[2] <= span_sign[1];
+                span_sign[3] <= span_sign[2];
+                if (windows == ACQUIRE_LIMIT - 5'd1 && !span_move && !near_move) begin
                   state        <= FAIL;
                   hold         <= 1'b1;
                   windows      <= 5'd0;
                   set_cal_fail <= 1'b1;
                 end
+              end
+
+              if (span_move || near_move) begin
+                band         <= move_up ? band + 3'd1 : band - 3'd1;
+                steady       <= 8'd0;
+                record_valid <= 1'b0;
+                moves        <= moves + 2'd1;
+                windows      <= 5'd0;
+                for (int i = 0; i < 4; i++) span_sign[i] <= 2'd0;
+              end else if (near_slip && !near_repeat) begin
+                record_valid <= 1'b1;
+                record_band  <= band;
+                record_low   <= slip_low;
               end
             end
           end

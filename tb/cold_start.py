@@ -20,4 +20,5 @@ async def cold_start(dut):
 
     seconds = await harness.run_to_lock(float(settings["limit"]))
     cosim.write_result({"lock_seconds": seconds, "state": harness.state_name(),
-                        "band": harness.outputs["band"], "vctrl": harness.loop.vctrl})
+                        "band": harness.outputs["band"], "vctrl": harness.loop.vctrl,
+                        "searches": harness.searches, "pairs": harness.pairs, "chosen": harness.chosen})

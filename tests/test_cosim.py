@@ -3,7 +3,7 @@
 # ------------------------------------------------------------------------------
 import pytest
 
-from orplex import cosim, model
+from orplex import cosim, model, tuning
 from orplex.cosim import CosimError
 
 PERIOD = 20e-9
@@ -112,9 +112,36 @@ def fit_record(path, speed=1.0):
 
 
 def test_cold_lock_covers_bias_search_and_one_span(tmp_path):
-    # 110 cycles of BIAS, three or four 40-cycle search steps and 128 steady cycles
+    # 110 cycles of BIAS, two 40-cycle search steps, the third run on into the 75-cycle pair
+    # window, and 256 steady cycles
     seconds = cosim.cold_lock(fit_record(tmp_path / "fit.json"), 12, tmp_path / "run")
-    assert (110 + 120 + 128) * PERIOD <= seconds < 15e-6
+    assert (110 + 155 + 256) * PERIOD <= seconds < 15e-6
+
+
+@pytest.mark.parametrize("speed, clear", [(0.93, True), (1.09, False), (1.12, True)])
+def test_logic_picks_the_rule_s_band_from_its_own_counts(tmp_path, speed, clear):
+    # The pair window takes the upper band on a tie at 0.93 and keeps the lower at 1.09 and 1.12.
+    # At 1.09 the exact pair count is 67.7, so the logic's count may read 67 or 68 and only its
+    # own counts decide.
+    fit_path = fit_record(tmp_path / "fit.json", speed)
+    result = cosim.simulate("cold_start", tmp_path / "run", {"fit": str(fit_path), "n": 12, "limit": 30e-6})
+    (search,) = result["searches"]
+    (pair,) = result["pairs"]
+    counts = dict(search)
+    rule = tuning.search_band(counts.__getitem__, pair={pair[1]: pair[2]}.__getitem__)
+    assert result["chosen"] == [rule]
+
+    # the counts themselves lie within one of the made-up curve's fb rate
+    fit = model.Fit.load(fit_path)
+    rate = {band: fit.frequency(band, fit.vmid) / (12 * fit.reference) for band in range(8)}
+    for band, count in counts.items():
+        assert abs(count - 32 * rate[band]) <= 1
+    assert abs(pair[2] - 35 * rate[pair[1]] - 32 * rate[pair[1] + 1]) <= 1
+
+    # the benches' path, the rule on the curve's frequencies, picks the same band where the pair
+    # count lies clear of the target
+    if clear:
+        assert tuning.search_band(lambda band: tuning.search_count(fit.frequency(band, fit.vmid), 12)) == rule
 
 
 def test_cold_lock_raises_where_no_band_reaches(tmp_path):
