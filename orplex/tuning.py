@@ -11,9 +11,10 @@ from orplex import bench, measure, spice
 BANDS         = 8
 COUNT_CYCLES  = 32
 
-# pair window of the search's last compare, the lower band counted for PAIR_CYCLES and the upper
-# for COUNT_CYCLES in one run of the counter
-PAIR_CYCLES   = 35
+# pair window of the search's last compare: the cycles of each band in one run of the counter,
+# halves because the count lags the band by a cycle and a half
+PAIR_LOWER    = 34.5
+PAIR_UPPER    = 32.5
 PAIR_TARGET   = 67
 
 # control levels as shares of VDD: both rails, the window's ends and vmid
@@ -449,15 +450,15 @@ def pair_count(lower, upper):
     rates = [getattr(count, "rate", None) for count in (lower, upper)]
     if None in rates:
         raise measure.MeasurementError("the pair window needs counts that carry their fb rate")
-    return math.floor(PAIR_CYCLES * rates[0] + COUNT_CYCLES * rates[1])
+    return math.floor(PAIR_LOWER * rates[0] + PAIR_UPPER * rates[1])
 
 
 def search_band(count, pair=None, target=COUNT_CYCLES):
     """Three binary steps from band 4, then one window over the band and its upper neighbour.
 
     count(band) gives the 32-cycle fb count of a band at vmid; a higher band runs faster. The pair
-    window counts the lower band for 35 cycles and the upper for 32, and the upper band is taken
-    when that count is 67 or less. pair(lower) gives that count where it was measured, and
+    window counts the lower band for 34.5 cycles and the upper for 32.5, and the upper band is
+    taken when that count is 67 or less. pair(lower) gives that count where it was measured, and
     otherwise it comes from the rates that search_count's counts carry. Only the bands that the
     logic would visit are asked for.
     """

@@ -28,7 +28,8 @@ module orplex_ctrl (
   localparam logic [7:0] SETTLE_CYCLES  = 8'd8;
   localparam logic [7:0] WINDOW_CYCLES  = 8'd32;
   localparam logic [7:0] SEARCH_TARGET  = 8'd32;
-  localparam logic [7:0] PAIR_CYCLES    = 8'd35;
+  localparam logic [7:0] PAIR_SWITCH    = 8'd41;
+  localparam logic [7:0] PAIR_END       = 8'd75;
   localparam logic [7:0] PAIR_TARGET    = 8'd67;
   localparam logic [9:0] ACQUIRE_TARGET = 10'd128;
   localparam logic [7:0] LOCK_CYCLES    = 8'd255;
@@ -219,6 +220,7 @@ module orplex_ctrl (
   logic [2:0] held_band;
   logic       final_measure;
   logic       lower_first;
+  logic [2:0] first_delta;
   logic [7:0] history [3];
   logic [1:0] span_sign [4];
   logic [1:0] moves;
@@ -231,10 +233,15 @@ module orplex_ctrl (
   wire [8:0] count_sum   = {1'b0, window_count} + {1'b0, fb_delta};
   wire [7:0] count_now   = count_sum[8] ? 8'hFF : count_sum[7:0];
   wire       keep_trial  = count_now <= SEARCH_TARGET;
-  wire       take_upper  = count_now <= PAIR_TARGET;
   wire       window_end  = timer == SETTLE_CYCLES + WINDOW_CYCLES - 8'd1;
-  wire       pair_switch = timer == SETTLE_CYCLES + PAIR_CYCLES - 8'd1;
-  wire       pair_end    = timer == SETTLE_CYCLES + PAIR_CYCLES + WINDOW_CYCLES - 8'd1;
+  wire       pair_switch = timer == PAIR_SWITCH;
+  wire       pair_end    = timer == PAIR_END;
+
+  // The count runs a cycle and a half behind the band, from the negative-edge sample. The pair
+  // window therefore leaves out the first cycle of the third step's count, so that in either
+  // order the lower band fills 34.5 of its 67 counted cycles and the upper band 32.5.
+  wire [7:0] pair_now   = count_now - {5'd0, first_delta};
+  wire       take_upper = pair_now <= PAIR_TARGET;
 
   // acquisition span of four windows
   wire [9:0] span      = {2'd0, history[0]} + {2'd0, history[1]} + {2'd0, history[2]} + {2'd0, count_now};
@@ -271,6 +278,7 @@ module orplex_ctrl (
       held_band     <= 3'd0;
       final_measure <= 1'b0;
       lower_first   <= 1'b0;
+      first_delta   <= 3'd0;
       for (int i = 0; i < 3; i++) history[i] <= 8'd0;
       for (int i = 0; i < 4; i++) span_sign[i] <= 2'd0;
       moves         <= 2'd0;
@@ -326,11 +334,13 @@ module orplex_ctrl (
           end
 
           // Three binary steps, each settling for 8 cycles and counting fb for 32 with vctrl held
-          // at vmid. The third window runs on as the pair window, which counts the lower band of
-          // the pair for 35 cycles and the upper for 32 without a break, so the pair is judged on
-          // one count and one quantisation step instead of two.
+          // at vmid. The third window runs on as the pair window, which counts the band and its
+          // upper neighbour without a break, so the pair is judged on one count and one
+          // quantisation step instead of two.
           SEARCH: begin
             window_count <= timer < SETTLE_CYCLES ? 8'd0 : count_now;
+            if (timer == SETTLE_CYCLES)
+              first_delta <= fb_delta > 8'd7 ? 3'd7 : fb_delta[2:0];
             if (!final_measure) begin
               if (window_end) begin
                 last_count <= count_now;
@@ -364,7 +374,7 @@ module orplex_ctrl (
                 timer        <= 8'd0;
                 window_count <= 8'd0;
                 windows      <= 5'd0;
-                last_count   <= count_now;
+                last_count   <= pair_now;
                 band         <= take_upper ? held_band + 3'd1 : held_band;
               end
             end

@@ -87,7 +87,7 @@ def search_check(harness, fit, n, scale=1.0):
         if abs(count - exact) > 1:
             failures.append(f"band {band} counted {count} against {exact:.2f}")
     for lower, count in pairs.items():
-        exact = tuning.PAIR_CYCLES * rate(lower) + tuning.COUNT_CYCLES * rate(lower + 1)
+        exact = tuning.PAIR_LOWER * rate(lower) + tuning.PAIR_UPPER * rate(lower + 1)
         if abs(count - exact) > 1:
             failures.append(f"pair of bands {lower} and {lower + 1} counted {count} against {exact:.2f}")
     try:

@@ -112,17 +112,17 @@ def fit_record(path, speed=1.0):
 
 
 def test_cold_lock_covers_bias_search_and_one_span(tmp_path):
-    # 110 cycles of BIAS, two 40-cycle search steps, the third run on into the 75-cycle pair
-    # window, and 256 steady cycles
+    # 110 cycles of BIAS, two 40-cycle search steps, the third run on to the pair window's end
+    # 76 cycles after it began, and 256 steady cycles
     seconds = cosim.cold_lock(fit_record(tmp_path / "fit.json"), 12, tmp_path / "run")
-    assert (110 + 155 + 256) * PERIOD <= seconds < 15e-6
+    assert (110 + 156 + 256) * PERIOD <= seconds < 15e-6
 
 
 @pytest.mark.parametrize("speed, clear", [(0.93, True), (1.09, False), (1.12, True)])
 def test_logic_picks_the_rule_s_band_from_its_own_counts(tmp_path, speed, clear):
-    # The pair window takes the upper band on a tie at 0.93 and keeps the lower at 1.09 and 1.12.
-    # At 1.09 the exact pair count is 67.7, so the logic's count may read 67 or 68 and only its
-    # own counts decide.
+    # The pair window counts 67, a tie that takes the upper band, at 0.93 and keeps the lower at
+    # 1.09 and 1.12. At 1.09 the exact pair count is 67.8, so the logic's count may read 67 or 68
+    # and only its own counts decide.
     fit_path = fit_record(tmp_path / "fit.json", speed)
     result = cosim.simulate("cold_start", tmp_path / "run", {"fit": str(fit_path), "n": 12, "limit": 30e-6})
     (search,) = result["searches"]
@@ -136,7 +136,7 @@ def test_logic_picks_the_rule_s_band_from_its_own_counts(tmp_path, speed, clear)
     rate = {band: fit.frequency(band, fit.vmid) / (12 * fit.reference) for band in range(8)}
     for band, count in counts.items():
         assert abs(count - 32 * rate[band]) <= 1
-    assert abs(pair[2] - 35 * rate[pair[1]] - 32 * rate[pair[1] + 1]) <= 1
+    assert abs(pair[2] - 34.5 * rate[pair[1]] - 32.5 * rate[pair[1] + 1]) <= 1
 
     # the benches' path, the rule on the curve's frequencies, picks the same band where the pair
     # count lies clear of the target

@@ -28,35 +28,39 @@ def per_cycle(counts):
 
 
 def test_binary_steps_end_below_the_target():
-    # band 3 counts 29 and band 4 counts 33: the pair 35 x 0.913 + 33.2 = 65.2 takes band 4
+    # band 3 counts 29 and band 4 counts 33: the pair 34.5 x 0.913 + 32.5 x 1.038 = 65.2 takes band 4
     assert search(per_cycle([20, 23, 26, 29, 33, 38, 44, 50])) == 4
-    # band 3 at 31 and band 4 at 38: 34.1 + 38.2 = 72.3 keeps band 3
+    # band 3 at 31 and band 4 at 38: 33.6 + 38.8 = 72.4 keeps band 3
     assert search(per_cycle([20, 23, 26, 31, 38, 42, 44, 50])) == 3
 
 
-def test_pair_window_weighs_the_lower_band_35_cycles():
-    # equally far either side of the target by rate: 35 x 0.9 + 32 x 1.125 = 67.5 takes the upper
-    # band, where 32 x 0.9 + 35 x 1.125 = 68.2 would keep the lower
-    rates = [0.5, 0.6, 0.7, 0.9, 1.125, 1.3, 1.5, 1.7]
-    assert search(rates) == 4
-    assert search([0.5, 0.6, 0.7, 0.9, 1.16, 1.3, 1.5, 1.7]) == 3
+def test_pair_window_weighs_the_lower_band_more():
+    # 34.5 x 0.9 + 32.5 x 1.12 = 67.45 takes the upper band
+    assert search([0.5, 0.6, 0.7, 0.9, 1.12, 1.3, 1.5, 1.7]) == 4
+    # 34.5 x 0.9 + 32.5 x 1.14 = 68.1 keeps the lower
+    assert search([0.5, 0.6, 0.7, 0.9, 1.14, 1.3, 1.5, 1.7]) == 3
+    # 34.5 x 0.7 + 32.5 x 1.33 = 67.4, where the weights the other way round give 68.6
+    assert search([0.4, 0.5, 0.6, 0.7, 1.33, 1.4, 1.5, 1.7]) == 4
 
 
 def test_pair_window_tie_goes_to_the_upper_band():
-    # 35 x 0.9 + 32 x 1.1125 = 67.1 counts 67, the target itself
-    assert search([0.5, 0.6, 0.7, 0.9, 1.1125, 1.3, 1.5, 1.7]) == 4
-    # 35 x 0.9 + 32 x 1.1563 = 68.5 counts 68
-    assert search([0.5, 0.6, 0.7, 0.9, 1.1563, 1.3, 1.5, 1.7]) == 3
+    # 34.5 x 0.9 + 32.5 x 1.11 = 67.1 counts 67, the target itself
+    assert search([0.5, 0.6, 0.7, 0.9, 1.11, 1.3, 1.5, 1.7]) == 4
+    # 34.5 x 0.9 + 32.5 x 1.15 = 68.4 counts 68
+    assert search([0.5, 0.6, 0.7, 0.9, 1.15, 1.3, 1.5, 1.7]) == 3
 
 
 def test_pair_window_takes_the_band_that_the_quantised_counts_missed():
     # the ff and 125 C cold start: band 3 near 29.2 and band 4 near 34.6 count 29 and 34 or 35,
-    # and the pair window's 66 takes band 4 whatever the phase of the counts
+    # and the pair window's 66.6 takes band 4 whatever the phase of the counts
     assert search([0.5, 0.6, 0.75, 29.2 / 32, 34.6 / 32, 1.3, 1.5, 1.7]) == 4
 
 
 def test_pair_count_of_known_rates():
-    lower, upper = tuning.Count(28, 0.9), tuning.Count(36, 1.125)
+    lower, upper = tuning.Count(28, 0.9), tuning.Count(36, 1.12)
+    assert tuning.pair_count(lower, upper) == 67
+    assert tuning.pair_count(upper, lower) == 67
+    lower, upper = tuning.Count(22, 0.7), tuning.Count(42, 1.33)
     assert tuning.pair_count(lower, upper) == 67
     assert tuning.pair_count(upper, lower) == 68
     assert tuning.pair_count(tuning.Count(0, 0.0), tuning.Count(32, 1.0)) == 32
