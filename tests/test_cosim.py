@@ -1,6 +1,9 @@
 # ------------------------------------------------------------------------------
 # test_cosim.py  lock-time and record measurements, cold start in Icarus
 # ------------------------------------------------------------------------------
+import shutil
+import subprocess
+
 import pytest
 
 from orplex import cosim, model, tuning
@@ -154,3 +157,17 @@ def test_cold_lock_rejects_a_missing_fit_and_a_bad_n(tmp_path):
         cosim.cold_lock(tmp_path / "none.json", 12, tmp_path / "run")
     with pytest.raises(CosimError):
         cosim.cold_lock(fit_record(tmp_path / "fit.json"), 16, tmp_path / "run")
+
+
+def test_planted_search_fault_applies_and_misleads_the_search(tmp_path, monkeypatch):
+    rtl = tmp_path / "rtl"
+    shutil.copytree(cosim.RTL, rtl)
+    patch = cosim.ROOT / "tests" / "faults" / "search_sign.patch"
+    subprocess.run(["patch", "-p1", "-s", "-i", str(patch)], cwd=tmp_path, check=True)
+    monkeypatch.setattr(cosim, "RTL", rtl)
+
+    # band 5 counts 71 in the pair window with band 6, so the rule keeps band 5
+    fit_path = fit_record(tmp_path / "fit.json")
+    result = cosim.simulate("cold_start", tmp_path / "run", {"fit": str(fit_path), "n": 12, "limit": 30e-6})
+    assert result["pairs"][0][1] == 5 and result["pairs"][0][2] > 67
+    assert result["chosen"] == [6]
