@@ -107,10 +107,10 @@ After reset the sequencer runs the states below without software. lock is set in
      - 110 reference cycles have passed, so C1 has charged to vmid through the zero resistor
    * - SEARCH
      - hold = 1, N latched
-     - three binary steps from band 4 and a last compare with the upper neighbour are done, each 8 cycles of settling and a 32-cycle count
+     - three binary steps from band 4 are done, each 8 cycles of settling and a 32-cycle count, and then one 67-cycle count over the band and its upper neighbour, which takes the upper band on 67 or fewer, 156 cycles in all
    * - ACQUIRE
      - hold = 0, pump code from the table
-     - 128 reference cycles in a row add exactly one fb count each (to LOCKED); a 128-cycle count off in one direction moves the band that way, twice at most; 16 windows without lock lead to FAIL
+     - 256 reference cycles in a row add exactly one fb count each (to LOCKED); a 128-cycle count off by more than one in the same direction as four windows earlier moves the band that way, and so does a second slip after 64 or more clean cycles in the same band and direction, twice at most in all; 16 windows without lock lead to FAIL
    * - LOCKED
      - lock = 1
      - a reference cycle adds other than one fb count; lol is set, and with auto_relock the band is kept and ACQUIRE tried; a second slip in the same band and direction moves the band, or starts a new search where no step is left

@@ -466,13 +466,13 @@ The states are listed below with the outputs they drive. STATUS reports the stat
      - 1
      - 1
      - trial
-     - the three binary steps and the fourth compare are done
+     - the three binary steps and the pair window are done
    * - 3
      - ACQUIRE
      - 1
      - 0
      - chosen
-     - 128 cycles in a row count exactly one fb edge each (to LOCKED), or 16 windows pass without lock (to FAIL)
+     - 256 cycles in a row count exactly one fb edge each (to LOCKED), or 16 windows pass without lock (to FAIL)
    * - 4
      - LOCKED
      - 1
@@ -494,13 +494,15 @@ The states are listed below with the outputs they drive. STATUS reports the stat
 
 lock is set in LOCKED only and is the clock-valid flag. Clearing CTRL.en leads to OFF from any state. A change of NDIV or of the manual band, or a written one in CTRL bit 7, restarts the sequence at BIAS from any other state. cal_fail is set on entry to FAIL and stays set until a one is written to it.
 
-Each search step waits 8 cycles after the band changes and then counts fb edges for 32 cycles. A trial band that counts 32 or fewer is kept. After three binary steps from band 4, the chosen band is compared with its upper neighbour and the one whose count lies nearer 32 is taken. The upper one is taken only when strictly nearer. Where the binary steps left one of that pair unmeasured, a fourth step measures it, so the search takes 120 or 160 cycles. The rule is the search_band rule of the tuning module, and every cold start of the testbench is checked against it.
+Each search step waits 8 cycles after the band changes and then counts fb edges for 32 cycles. A trial band that counts 32 or fewer is kept. Three binary steps from band 4 leave the highest band that counts 32 or fewer, or band 0 where none does. That band and its upper neighbour are then compared in one pair window, in which the third step's count runs on without a break. Once the third count is known the band is switched to the other member of the pair, at once where the third band was too fast and 41 cycles into the step where it was kept, and the window closes 75 cycles into the step. The count lags the band by a cycle and a half (8.2), so the window leaves out the third step's first counted cycle. The lower band then fills 34.5 of the 67 counted cycles and the upper band 32.5, in either order. The upper band is taken when the window counts 67 or fewer, so it wins a tie. A band 7 kept by the binary steps is taken at once. The search takes 156 cycles, or 120 where it ends in band 7. The rule is the search_band rule of the tuning module, and every cold start of the testbench is checked against it, pair window included.
 
-ACQUIRE sets lock after 128 reference cycles in a row that each add exactly one fb count. That is 128 counts in 128 cycles with the phase held within half a reference period throughout, which is stricter than 128 +-1 counts (8.7). ACQUIRE also counts fb edges in 32-cycle windows, and from the fourth window on sums the last four into a 128-cycle span at the end of every window. A span off by more than one in the same direction as the span four windows earlier moves the band one step that way and restarts the count. The band moves at most twice after a search. Sixteen windows without lock, counted from entry or from the last move, lead to FAIL.
+The pair is judged on one count, so on one quantisation step instead of the two of separate counts, which could each read one off and keep the farther band (8.9). The larger share of the lower band moves the decision a little upward. The upper band is taken while it lies up to 1.06 times as far above the target as the lower band lies below it, because the upper band's lock then lies below vmid, where the tuning is steeper than above it.
+
+ACQUIRE sets lock after 256 reference cycles in a row that each add exactly one fb count. That is 256 counts in 256 cycles with the phase held within half a reference period throughout. A loop pinned at a rail 0.5% short of the target still adds exactly one count a cycle for about 200 cycles between slips, so the 128 cycles needed before passed it (8.9). ACQUIRE also counts fb edges in 32-cycle windows, and from the fourth window on sums the last four into a 128-cycle span at the end of every window. A span off by more than one in the same direction as the span four windows earlier moves the band one step that way and restarts the count. A span within one of 128 never moves the band. A slip that ends a run of 64 or more clean cycles is recorded with its band and direction, as a slip in LOCKED is, and a second such slip in the same band and direction moves the band one step that way. A loop pinned just off frequency therefore leaves its band without setting lock. The slips of a loop that is still pulling in come after shorter runs and are not recorded. The band moves at most twice after a search, by either rule, and never with a manual band. Sixteen windows without lock, counted from entry or from the last move, lead to FAIL.
 
 In LOCKED every reference cycle must add exactly one fb count. A cycle that adds none or two is a slip, which sets lol and drops lock. With auto_relock set, the band is kept, the band and the direction of the slip are recorded, and ACQUIRE is tried. A second slip in the same band and direction moves the band one step that way and goes to ACQUIRE. Where no step is left (band 0 or 7, or a manual band) the sequence restarts at BIAS for a new search. The record clears whenever the band changes. Without auto_relock the sequencer waits in LOST with the loop running.
 
-A cold start takes at least 360 reference cycles (7.2 us), which are 110 of BIAS, 120 or 160 of search, 128 steady cycles and two of synchroniser delay.
+A cold start takes at least 522 reference cycles (10.44 us) from en to lock, which are 110 of BIAS, 156 of search and 256 steady cycles.
 
 8.2 Frequency count
 -------------------
@@ -508,6 +510,8 @@ A cold start takes at least 360 reference cycles (7.2 us), which are 110 of BIAS
 An 8-bit Gray counter runs on fb. It is reset by rst_n and released by two fb edges of its own. Its value is sampled on the falling edge of clk_ref, sampled again on the rising edge, converted to binary and differenced every cycle. A 32-cycle window counts 32 in lock and 16 to 160 during the search. The flow must bound the skew of the Gray bits to one fb period (4 ns) and treat fb and clk_ref as asynchronous.
 
 The first sampling flip-flop uses the falling edge of clk_ref on purpose. In lock the fb edge coincides with the rising edge, where either count could be read, while half a period away the count in lock is exact and a single slipped cycle shows in the cycle it happens.
+
+The count added in a cycle holds the fb edges from one and a half to half a cycle before that cycle begins. A band change, made at a rising edge, therefore shows in the count a cycle and a half later, and the shares of a window that spans a band change are whole cycles plus a half. The search's pair window is laid out for this lag (8.1). A window count saturates at 255 instead of wrapping, so a band far too fast in the search never reads as slow.
 
 8.3 Registers
 -------------
@@ -566,7 +570,7 @@ N = 13 to 15 reach the divider, set STATUS bit 3 and take the pump code from the
 
 The testbench runs orplex_ctrl in Icarus under cocotb and closes it around the edge-by-edge loop model. In every reference cycle the outputs registered at the rising edge set the model's en, hold, band, pump code and N, the model runs to the next rising edge, and its fb edges are driven onto fb with 1 ps resolution. Each case starts from reset and checks its own outcome. A case that raises is counted as failed and the bench goes on. The checks are these:
 
-* A lock must hold for 200 reference cycles with 200 +-1 fb edges. A cold start must lock within 15 us, its search must take the band that the search rule gives for the counts it took, and each count must lie within one of the model's fb rate.
+* A lock must hold for 200 reference cycles with 200 +-1 fb edges. A cold start must lock within 15 us, its search must take the band that the search rule gives for the counts it took, pair window included, and each count must lie within one of the model's fb rate over its window.
 * A calibration that cannot succeed must reach FAIL with cal_fail set and must never set lock.
 * A rail short by a share s of the target must set lol or cal_fail and never hold lock for more than 8/s cycles.
 * A pinned loop must leave its band within 250 us and then lock again.
@@ -576,7 +580,7 @@ The testbench runs orplex_ctrl in Icarus under cocotb and closes it around the e
 
 The reset test runs in Icarus alone and checks every output for x or z at the assertion of rst_n, after four clock edges in reset and four edges after its release.
 
-The cases below were run on parameter sets made from the design figures, because the parameter sets fitted at tt, ss and ff were not yet recorded. Band 5 runs at 388, 597 and 674 MHz at 0.3, 0.6 and 0.9 V at tt, the bands step by 1.15, and ss and ff scale the tuning by 0.76 and 1.32. The other figures are those of the loop model's record (pump current (code + 1) x 5 uA, 12 kOhm, 31 pF and 2 pF, PFD gain 1.65, 25 MHz V2I pole, 456 Ohm hold path). Every case passed, the reset test found no unknown output, and the whole bench took 47 to 49 s of CPU.
+The cold starts run on four parameter sets of the model, fitted from the schematic with estimated wire loads at tt and 27 C, ss and 125 C, ff and -40 C, and ff and 125 C. The last is where the loop runs out of tuning first (8.9). The other cases use the set named in the table. The results below come from the logic bench run by ``signoff sim`` at tt on commit 9d5a4ad. Every case passed, the reset test found no unknown output, and the bench took 69 s of CPU.
 
 .. list-table::
    :header-rows: 1
@@ -587,48 +591,51 @@ The cases below were run on parameter sets made from the design figures, because
      - Result
    * - cold_start_n8 to n12
      - tt
-     - lock after 7.24 to 8.08 us in bands 2, 3, 4, 4 and 5, each the search rule's band for the counts taken, vctrl 0.568 to 0.738 V
+     - lock after 10.46 to 10.70 us in bands 0, 1, 2, 3 and 4, each the search rule's band for the counts taken, vctrl 0.557 to 0.638 V
    * - cold_start_n8 to n12
      - ss
-     - lock after 7.18 to 8.08 us in bands 4, 5, 6, 6 and 7, vctrl 0.536 to 0.690 V
+     - lock after 10.46 to 11.74 us in bands 3, 4, 5, 5 and 6, vctrl 0.493 to 0.666 V
    * - cold_start_n8 to n12
      - ff
-     - lock after 7.18 to 8.06 us in bands 0, 1, 2, 2 and 3, vctrl 0.598 to 0.780 V
+     - lock after 10.52 to 10.86 us in bands 0, 0, 0, 1 and 2, vctrl 0.482 to 0.618 V
+   * - cold_start_n8 to n12
+     - ff, 125 C
+     - lock after 10.44 to 10.58 us in bands 0, 1, 2, 3 and 4, vctrl 0.492 to 0.680 V
    * - band_edge_sweep
      - ss
-     - cold starts at N = 12 with the ring at 0.90 to 1.10 of the fit in 1% steps, across the edge between bands 6 and 7, all lock and hold, the slowest after 7.60 us
+     - cold starts at N = 12 with the ring at 0.90 to 1.10 of the fit in 1% steps, across bands 5, 6 and 7, all lock and hold, the slowest after 11.48 us
    * - cannot_lock_slow, cannot_lock_fast
      - tt
-     - tuning scaled so that band 7 at VDD reaches 80% of 600 MHz, or band 0 at 0 V 120%, gives FAIL with cal_fail after 25.2 and 26.0 us and a retry from BIAS, with lock never set
+     - tuning scaled so that band 7 at VDD reaches 80% of 600 MHz, or band 0 at 0 V 120%, gives FAIL with cal_fail after 25.2 and 25.9 us and a retry from BIAS, with lock never set
    * - rail_short_1p0, 2p5, 5p0
      - tt
-     - band 7 at VDD 1%, 2.5% and 5% short of the target never sets lock, and each ends in FAIL and retries
+     - band 7 at VDD 1%, 2.5% and 5% short of the target never sets lock in 80 us, and sets lol or cal_fail
    * - acquire_band_move
      - tt
-     - ring 25% fast through BIAS and search (the least speed-up in 5% steps that misleads the search), so band 3 is chosen and moved to 4 in ACQUIRE, with lock 11.7 us later at 1.085 V
+     - ring 20% fast through BIAS and search (the least speed-up in 5% steps that misleads the search), so band 2 is chosen and moved to 3 in ACQUIRE, with lock 15.98 us later at 0.820 V
    * - pinned_0p1, pinned_0p5
      - tt
-     - tuning drifted over 20 us until band 5 at VDD runs 0.1% or 0.5% short, and band 6 is taken 19.1 and 4.3 us later, with lock set for 826 and 84 of those cycles
+     - tuning drifted over 20 us until band 4 at VDD runs 0.1% or 0.5% short, and band 5 is taken 19.8 and 4.1 us later, with lock set for 734 and 10 of those cycles
    * - slip_1_per_us
      - tt
-     - one fb edge swallowed every microsecond for 40 us sets lol 4 cycles after the first, lock is never set again while they last, and the loop relocks in band 4 once they stop
+     - one fb edge swallowed every microsecond for 40 us sets lol 4 cycles after the first, lock is set for at most 3 cycles while they last, and the loop relocks in band 4 once they stop
    * - ndiv_in_STATE_relockR
      - tt
      - NDIV changed to N = 10 in each of OFF, BIAS, SEARCH, ACQUIRE, LOCKED and FAIL with auto_relock 1 and 0, and in LOST, restarts at BIAS and locks at N = 10 every time, with cal_fail kept after FAIL
    * - disturbed_search_retry
      - tt
-     - with no fb edge from the first search until FAIL, the retry from BIAS locks 7.96 us later in the search rule's band
+     - with no fb edge from the first search until FAIL, the retry from BIAS locks 10.54 us later in the search rule's band
    * - register_reset_values, register_table_access, register_status_manual_band
      - tt
      - reset values, all 40 table entries written and read, unused columns, icp from the table, N = 13 flagged and served from the N = 12 column, manual band, lol cleared by a written one
    * - manual_band_lock
      - tt
-     - manual band 5 written after reset locks 4.82 us later with no search
+     - manual band 4 written after reset locks 7.32 us later with no search
    * - relock_bounded
      - ff
-     - three fb edges swallowed in lock at N = 8 give a relock in band 0 after 2.68 us, with the output from -1.0% to +10.7% of 400 MHz
+     - three fb edges swallowed in lock at N = 8 give a relock in band 0 after 5.18 us, with the output from -1.3% to +20.3% of 400 MHz
 
-The planted fault that reverses the search compare was applied to a copy and the bench run by hand on the same parameter sets: 27 of the 44 cases failed (every cold start, the band-edge sweep, the band move, the pinned and slip cases, the three NDIV cases that need a lock first, the retry, two register cases and the relock), so the bench catches it.
+The planted fault that reverses the pair window's compare was applied to a copy of the same design and the bench run by hand on the same parameter sets. 23 of the 49 cases failed (every cold start, the band-edge sweep, the band move and the retry), so the bench catches it. Each failed on a search that took the other band of the pair, except the cold start at ss and N = 9, which did not lock within 30 us. A test of the co-simulation also applies the patch to a copy and checks that a cold start then leaves the rule's band.
 
 8.5 Swallowed fb edge never read as a slip
 ------------------------------------------
