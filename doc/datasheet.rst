@@ -298,7 +298,7 @@ The blocks and their measured figures are listed below, each from the bench or d
      - correct to 2.74 GHz at N = 15 (tt, development run)
    * - orplex_ctrl
      - sequencer, Gray fb counter sampled on the falling clock edge, lock detector, registers and the 8 x 5 pump-current table
-     - 304 flip-flops and 29,300 um2 of mapped cells from Yosys at typical, before the flow
+     - 291 flip-flops and 28,000 um2 of mapped cells from Yosys at typical, before the flow
 
 8. Limitations
 ==============

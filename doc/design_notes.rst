@@ -650,17 +650,23 @@ The testbench's first cold starts wrote NDIV one cycle after rst_n rose, while t
 8.7 Lock on a loop pinned 1% off (open)
 ---------------------------------------
 
-A second development set, with an uneven bank (steps of 1.10 at the bottom to 1.23 at the top) and the tuning gain compressed above vmid, sent the search at ss and N = 12 to band 6, whose top lies 1.05% short of 600 MHz, because band 6 and band 7 counted 29 and 35 and a tie keeps the lower band. A span of 128 +-1 then accepted counts of 127, lock was set twice and dropped after about 40 cycles each time, and the relock rule moved the band to 7 only after the second slip. Lock now needs 128 cycles in a row of exactly one count. The same case now reaches band 7 by a move in ACQUIRE and locks once, after 13.5 us, and the band-edge sweep at ss locks at every step on that set too. At tt and N = 11 on that set the search chose band 4 on a tie in the same way, and band 4 tops out 0.3% above 550 MHz. The loop locked at 1.197 V, where the pump's up current is nearly gone, and dropped lock once before it held. This is the only case of that set that still fails, and it is listed in the pending list.
+A second development set, with an uneven bank (steps of 1.10 at the bottom to 1.23 at the top) and the tuning gain compressed above vmid, sent the search at ss and N = 12 to band 6, whose top lies 1.05% short of 600 MHz, because band 6 and band 7 counted 29 and 35 and a tie keeps the lower band. A span of 128 +-1 then accepted counts of 127, lock was set twice and dropped after about 40 cycles each time, and the relock rule moved the band to 7 only after the second slip. Lock was then made to need 128 cycles in a row of exactly one count, and later 256 (8.9). The same case now reaches band 7 by a move in ACQUIRE and locks once, after 13.5 us, and the band-edge sweep at ss locks at every step on that set too. At tt and N = 11 on that set the search chose band 4 on a tie in the same way, and band 4 tops out 0.3% above 550 MHz. The loop locked at 1.197 V, where the pump's up current is nearly gone, and dropped lock once before it held. This is the only case of that set that still fails, and it is listed in the pending list.
 
 8.8 Logic size (open)
 ---------------------
 
-Yosys's synthesis gives 304 flip-flops, 120 of them in the pump-current table, against about 130 in the area budget. Mapped by ABC onto the kit's standard cells at the typical corner (1.2 V, 25 C) the block holds 1707 cells and 29,300 um2 of cell area, of which the flip-flops are 14,900 um2, against 12,000 um2 routed in the budget. The flow will give the routed area.
+Yosys's generic synthesis gives 291 flip-flops, 120 of them in the pump-current table, against about 130 in the area budget. The pair window of the search (8.1) needs 13 fewer than the two stored counts it replaced, which gave 304. Mapped by ABC onto the kit's standard cells at the typical corner (1.2 V, 25 C) the block holds 1648 cells and 28,000 um2 of cell area, of which the flip-flops are 14,300 um2, against 12,000 um2 routed in the budget. The same mapping script gives 29,200 um2 for the RTL before the pair window, for which 29,300 um2 were recorded earlier. The flow will give the routed area.
 
-8.9 Cold start pinned at the rail at ff and 125 C (open)
---------------------------------------------------------
+8.9 Cold start pinned at the rail at ff and 125 C
+-------------------------------------------------
 
-In the first whole sign-off run the model bench's cold start at ff and 125 C and N = 12 first set lock 18.84 us after en, against the 15 us of cold_lock, in band 3 with vctrl at 1.259 V on a 1.26 V supply, where band 3 runs 597 MHz, 0.5% short of the target. A run of the same fit traced state by state (development run of the cosim runner, not committed) showed the sequence. The search measured bands 4, 2 and 3, then band 4 again, and kept band 3 although band 4 at vmid (648 MHz, a count near 34.6) lay nearer 32 than band 3 (548 MHz, near 29.2) in the fit. ACQUIRE began in band 3, moved to band 2 at cycle 557 with vctrl already at the rail, back to band 3 at cycle 813, set lock at cycle 941 on the pinned loop and lost it five cycles later, and reached band 4 only at cycle 1152. Three faults show here: the fourth compare keeping the farther band, a band move in ACQUIRE away from the target while the loop is pinned, and lock set on a loop 0.5% short, which still adds exactly one count a cycle for over 128 cycles. None is mended yet. A first try that broke count ties toward the upper band did not change this run and was taken back.
+In the first whole sign-off run the model bench's cold start at ff and 125 C and N = 12 first set lock 18.84 us after en, against the 15 us of cold_lock, in band 3 with vctrl at 1.259 V on a 1.26 V supply, where band 3 runs 597 MHz, 0.5% short of the target. A run of the same fit traced state by state (development run of the cosim runner, not committed) showed the sequence. The search measured bands 4, 2 and 3, then band 4 again, and kept band 3 although band 4 at vmid (648 MHz, a count near 34.6) lay nearer 32 than band 3 (548 MHz, near 29.2) in the fit. ACQUIRE began in band 3, moved to band 2 at cycle 557 with vctrl already at the rail, back to band 3 at cycle 813, set lock at cycle 941 on the pinned loop and lost it five cycles later, and reached band 4 only at cycle 1152. Three faults show here: the fourth compare keeping the farther band, a band move in ACQUIRE away from the target while the loop is pinned, and lock set on a loop 0.5% short, which still adds exactly one count a cycle for over 128 cycles. A first try that broke count ties toward the upper band did not change this run and was taken back.
+
+The same fit, later generated as the logic bench's parameter set at ff and 125 C, gave the cause of each fault in a trace of the earlier RTL. Band 4 counted 35 and band 3 counted 30 against 34.6 and 29.2 exactly, so each count read high and the two lay equally far from 32, and the tie kept band 3. The move to band 2 came from two spans four windows apart that each lay within one of 128. Neither was off, but their signs (none) matched, and the rule read that as a span not low and moved the band down. The pinned loop then slipped one count about every 200 cycles, and 128 clean cycles set lock.
+
+All three are mended (8.1). The last compare of the search is one pair window over bands 3 and 4, which counts 66.6 exactly there and read 67, so band 4 is taken. ACQUIRE moves the band only on a span that is off, lock needs 256 clean cycles, and a second slip after 64 clean cycles in the same band and direction moves the band. The model bench at ff (``signoff sim`` on commit 9d5a4ad, both temperatures) then locked at N = 8 to 12 after 10.44 to 10.58 us at 125 C in bands 0 to 4, and after 10.52 to 10.86 us at -40 C, so its lock_us is 10.58 and 10.86 us. Every cold start of the logic bench, which now includes the set at ff and 125 C, locked within 10.44 to 11.74 us (8.4). With the pair window's compare reversed, which keeps band 3 at ff and 125 C and N = 12, the slip record still moved the loop to band 4, but lock came only after 20.02 us.
+
+The model bench was not run again at tt, ss, sf and fs. The longer lock adds about 2.6 us to the 8.04 to 9.16 us that those eight runs gave in the first sign-off run, so cold_lock stays on the pending list until they are made.
 
 9. Loop model
 =============
