@@ -502,7 +502,7 @@ ACQUIRE sets lock after 256 reference cycles in a row that each add exactly one 
 
 In LOCKED every reference cycle must add exactly one fb count. A cycle that adds none or two is a slip, which sets lol and drops lock. With auto_relock set, the band is kept, the band and the direction of the slip are recorded, and ACQUIRE is tried. A second slip in the same band and direction moves the band one step that way and goes to ACQUIRE. Where no step is left (band 0 or 7, or a manual band) the sequence restarts at BIAS for a new search. The record clears whenever the band changes. Without auto_relock the sequencer waits in LOST with the loop running.
 
-A cold start takes at least 522 reference cycles (10.44 us) from en to lock, which are 110 of BIAS, 156 of search and 256 steady cycles.
+A cold start takes at least 522 reference cycles (10.44 us) from en to lock, which are 110 of BIAS, 156 of search and 256 steady cycles, or 486 where the search ends in band 7.
 
 8.2 Frequency count
 -------------------
@@ -662,7 +662,7 @@ Yosys's generic synthesis gives 291 flip-flops, 120 of them in the pump-current 
 
 In the first whole sign-off run the model bench's cold start at ff and 125 C and N = 12 first set lock 18.84 us after en, against the 15 us of cold_lock, in band 3 with vctrl at 1.259 V on a 1.26 V supply, where band 3 runs 597 MHz, 0.5% short of the target. A run of the same fit traced state by state (development run of the cosim runner, not committed) showed the sequence. The search measured bands 4, 2 and 3, then band 4 again, and kept band 3 although band 4 at vmid (648 MHz, a count near 34.6) lay nearer 32 than band 3 (548 MHz, near 29.2) in the fit. ACQUIRE began in band 3, moved to band 2 at cycle 557 with vctrl already at the rail, back to band 3 at cycle 813, set lock at cycle 941 on the pinned loop and lost it five cycles later, and reached band 4 only at cycle 1152. Three faults show here: the fourth compare keeping the farther band, a band move in ACQUIRE away from the target while the loop is pinned, and lock set on a loop 0.5% short, which still adds exactly one count a cycle for over 128 cycles. A first try that broke count ties toward the upper band did not change this run and was taken back.
 
-The same fit, later generated as the logic bench's parameter set at ff and 125 C, gave the cause of each fault in a trace of the earlier RTL. Band 4 counted 35 and band 3 counted 30 against 34.6 and 29.2 exactly, so each count read high and the two lay equally far from 32, and the tie kept band 3. The move to band 2 came from two spans four windows apart that each lay within one of 128. Neither was off, but their signs (none) matched, and the rule read that as a span not low and moved the band down. The pinned loop then slipped one count about every 200 cycles, and 128 clean cycles set lock.
+A fit at the same corner and temperature, generated on the present circuits as the logic bench's parameter set at ff and 125 C, gives the same vmid frequencies, and a trace of the earlier RTL on it (development run, not committed) gave the cause of each fault. Band 4 counted 35 and band 3 counted 30 against 34.6 and 29.2 exactly, so each count read high and the two lay equally far from 32, and the tie kept band 3. The move to band 2 came from two spans four windows apart that each lay within one of 128. Neither was off, but their signs (none) matched, and the rule read that as a span not low and moved the band down. The pinned loop then slipped one count about every 200 cycles, and 128 clean cycles set lock.
 
 All three are mended (8.1). The last compare of the search is one pair window over bands 3 and 4, which counts 66.6 exactly there and read 67, so band 4 is taken. ACQUIRE moves the band only on a span that is off, lock needs 256 clean cycles, and a second slip after 64 clean cycles in the same band and direction moves the band. The model bench at ff (``signoff sim`` on commit 9d5a4ad, both temperatures) then locked at N = 8 to 12 after 10.44 to 10.58 us at 125 C in bands 0 to 4, and after 10.52 to 10.86 us at -40 C, so its lock_us is 10.58 and 10.86 us. Every cold start of the logic bench, which now includes the set at ff and 125 C, locked within 10.44 to 11.74 us (8.4). With the pair window's compare reversed, which keeps band 3 at ff and 125 C and N = 12, the slip record still moved the loop to band 4, but lock came only after 20.02 us.
 
