@@ -217,7 +217,7 @@ async def rail_short(dut):
             harness = await start(dut, fit, scale=scale)
             await harness.run(cycles(80e-6, fit))
             history = harness.history
-            # a slip of two counts takes 2 / short reference cycles, and relock takes 128 more
+            # a slip of two counts takes 2 / short reference cycles, and relock takes 256 more
             bound = int(4 * 2 / short)
             held = longest_lock(history)
             failures = []
