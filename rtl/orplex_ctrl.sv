@@ -28,8 +28,12 @@ module orplex_ctrl (
   localparam logic [7:0] SETTLE_CYCLES  = 8'd8;
   localparam logic [7:0] WINDOW_CYCLES  = 8'd32;
   localparam logic [7:0] SEARCH_TARGET  = 8'd32;
+  localparam logic [7:0] PAIR_SWITCH    = 8'd41;
+  localparam logic [7:0] PAIR_END       = 8'd75;
+  localparam logic [7:0] PAIR_TARGET    = 8'd67;
   localparam logic [9:0] ACQUIRE_TARGET = 10'd128;
-  localparam logic [7:0] ACQUIRE_CYCLES = 8'd128;
+  localparam logic [7:0] LOCK_CYCLES    = 8'd255;
+  localparam logic [7:0] NEAR_CYCLES    = 8'd64;
   localparam logic [4:0] ACQUIRE_LIMIT  = 5'd16;
   localparam logic [4:0] FAIL_WINDOWS   = 5'd16;
   localparam logic [1:0] BAND_MOVES     = 2'd2;
@@ -214,10 +218,9 @@ module orplex_ctrl (
   logic [4:0] windows;
   logic [1:0] step;
   logic [2:0] held_band;
-  logic [7:0] held_count;
-  logic       held_valid;
-  logic [7:0] trial_count;
   logic       final_measure;
+  logic       lower_first;
+  logic [2:0] first_delta;
   logic [7:0] history [3];
   logic [1:0] span_sign [4];
   logic [1:0] moves;
@@ -227,13 +230,18 @@ module orplex_ctrl (
   logic       record_low;
 
   // search arithmetic on the count that closes this cycle
-  wire [7:0] count_now  = window_count + fb_delta;
-  wire       keep_trial = count_now <= SEARCH_TARGET;
-  wire       window_end = timer == SETTLE_CYCLES + WINDOW_CYCLES - 8'd1;
+  wire [8:0] count_sum   = {1'b0, window_count} + {1'b0, fb_delta};
+  wire [7:0] count_now   = count_sum[8] ? 8'hFF : count_sum[7:0];
+  wire       keep_trial  = count_now <= SEARCH_TARGET;
+  wire       window_end  = timer == SETTLE_CYCLES + WINDOW_CYCLES - 8'd1;
+  wire       pair_switch = timer == PAIR_SWITCH;
+  wire       pair_end    = timer == PAIR_END;
 
-  function automatic logic [7:0] distance(input logic [7:0] count);
-    distance = count >= SEARCH_TARGET ? count - SEARCH_TARGET : SEARCH_TARGET - count;
-  endfunction
+  // The count runs a cycle and a half behind the band, from the negative-edge sample. The pair
+  // window therefore leaves out the first cycle of the third step's count, so that in either
+  // order the lower band fills 34.5 of its 67 counted cycles and the upper band 32.5.
+  wire [7:0] pair_now   = count_now - {5'd0, first_delta};
+  wire       take_upper = pair_now <= PAIR_TARGET;
 
   // acquisition span of four windows
   wire [9:0] span      = {2'd0, history[0]} + {2'd0, history[1]} + {2'd0, history[2]} + {2'd0, count_now};
@@ -243,6 +251,16 @@ module orplex_ctrl (
   // fb count against the reference, one a cycle in lock
   wire slip     = fb_delta != 8'd1;
   wire slip_low = fb_delta == 8'd0;
+
+  // band moves in ACQUIRE, only ever toward the frequency error
+  wire window_last = timer == WINDOW_CYCLES - 8'd1;
+  wire can_move    = !manual_en && moves != BAND_MOVES;
+  wire span_move   = window_last && windows >= 5'd7 && can_move && (span_low || span_high)
+                  && span_sign[3] == {span_high, span_low} && (span_low ? band != 3'd7 : band != 3'd0);
+  wire near_slip   = slip && steady >= NEAR_CYCLES;
+  wire near_repeat = near_slip && record_valid && record_band == band && record_low == slip_low;
+  wire near_move   = !span_move && near_repeat && can_move && (slip_low ? band != 3'd7 : band != 3'd0);
+  wire move_up     = span_move ? span_low : slip_low;
 
   always_ff @(posedge clk_ref or negedge reset_n)
     if (!reset_n) begin
@@ -258,10 +276,9 @@ module orplex_ctrl (
       window_count  <= 8'd0;
       last_count    <= 8'd0;
       held_band     <= 3'd0;
-      held_count    <= 8'd0;
-      held_valid    <= 1'b0;
-      trial_count   <= 8'd0;
       final_measure <= 1'b0;
+      lower_first   <= 1'b0;
+      first_delta   <= 3'd0;
       for (int i = 0; i < 3; i++) history[i] <= 8'd0;
       for (int i = 0; i < 4; i++) span_sign[i] <= 2'd0;
       moves         <= 2'd0;
@@ -311,100 +328,103 @@ module orplex_ctrl (
                 step          <= 2'd0;
                 band          <= 3'd4;
                 held_band     <= 3'd0;
-                held_valid    <= 1'b0;
                 final_measure <= 1'b0;
               end
             end
           end
 
-          // Three binary steps, then the chosen band against its upper neighbour. Each step
-          // settles for 8 cycles and counts fb for 32 with vctrl held at vmid.
+          // Three binary steps, each settling for 8 cycles and counting fb for 32 with vctrl held
+          // at vmid. The third window runs on as the pair window, which counts the band and its
+          // upper neighbour without a break, so the pair is judged on one count and one
+          // quantisation step instead of two.
           SEARCH: begin
             window_count <= timer < SETTLE_CYCLES ? 8'd0 : count_now;
-            if (window_end) begin
-              timer       <= 8'd0;
-              last_count  <= count_now;
-              trial_count <= count_now;
-              if (!final_measure) begin
-                if (keep_trial) begin
-                  held_band  <= band;
-                  held_count <= count_now;
-                  held_valid <= 1'b1;
-                end
+            if (timer == SETTLE_CYCLES)
+              first_delta <= fb_delta > 8'd7 ? 3'd7 : fb_delta[2:0];
+            if (!final_measure) begin
+              if (window_end) begin
+                last_count <= count_now;
                 if (step != 2'd2) begin
-                  step <= step + 2'd1;
+                  timer        <= 8'd0;
+                  window_count <= 8'd0;
+                  step         <= step + 2'd1;
+                  if (keep_trial) held_band <= band;
                   band <= (keep_trial ? band : held_band) | (3'd4 >> (step + 2'd1));
+                end else if (keep_trial && band == 3'd7) begin
+                  state        <= ACQUIRE;
+                  hold         <= 1'b0;
+                  timer        <= 8'd0;
+                  window_count <= 8'd0;
+                  windows      <= 5'd0;
                 end else begin
-                  // fourth compare: measure whichever of the pair is still unknown
                   final_measure <= 1'b1;
-                  if (keep_trial) begin
-                    if (band == 3'd7) begin
-                      state   <= ACQUIRE;
-                      hold    <= 1'b0;
-                      windows <= 5'd0;
-                    end else
-                      band <= band + 3'd1;
-                  end else if (held_valid) begin
-                    state   <= ACQUIRE;
-                    hold    <= 1'b0;
-                    windows <= 5'd0;
-                    band    <= distance(count_now) < distance(held_count) ? band : held_band;
-                  end else
-                    band <= held_band;
+                  lower_first   <= keep_trial;
+                  if (keep_trial) held_band <= band;
+                  else            band      <= held_band;
                 end
-              end else begin
-                // the pair is (held_band, held_band + 1); one count came from the step before
-                state   <= ACQUIRE;
-                hold    <= 1'b0;
-                windows <= 5'd0;
-                if (band == held_band)
-                  band <= distance(trial_count) < distance(count_now) ? held_band + 3'd1 : held_band;
-                else
-                  band <= distance(count_now) < distance(held_count) ? band : held_band;
               end
-              window_count <= 8'd0;
+            end else begin
+              if (lower_first && pair_switch)
+                band <= held_band + 3'd1;
+
+              // the upper band wins a tie
+              if (pair_end) begin
+                state        <= ACQUIRE;
+                hold         <= 1'b0;
+                timer        <= 8'd0;
+                window_count <= 8'd0;
+                windows      <= 5'd0;
+                last_count   <= pair_now;
+                band         <= take_upper ? held_band + 3'd1 : held_band;
+              end
             end
           end
 
-          // Lock needs 128 cycles in a row of exactly one fb count, which is 128 counts in 128
-          // cycles with the phase kept within half a period. A count within one of 128 alone
-          // passes a loop pinned 1% off. A span off in the same direction as the span four windows
-          // before moves the band that way.
+          // Lock needs 256 cycles in a row of exactly one fb count. A loop pinned 0.5% short
+          // still adds one count a cycle for about 200 cycles between slips, so a shorter run can
+          // pass it. A span off in the same direction as the span four windows before moves the
+          // band that way, and a span on target never moves it. A slip after 64 or more clean
+          // cycles is recorded as LOCKED records a slip, and a second one in the same band and
+          // direction moves the band that way, so a pinned loop leaves its band without ever
+          // setting lock.
           ACQUIRE: begin
             window_count <= count_now;
             steady       <= slip ? 8'd0 : steady + 8'd1;
-            if (!slip && steady == ACQUIRE_CYCLES - 8'd1) begin
+            if (!slip && steady == LOCK_CYCLES) begin
               state <= LOCKED;
               lock  <= 1'b1;
-            end else if (timer == WINDOW_CYCLES - 8'd1) begin
-              timer        <= 8'd0;
-              window_count <= 8'd0;
-              last_count   <= count_now;
-              history[0]   <= count_now;
-              history[1]   <= history[0];
-              history[2]   <= history[1];
-              windows      <= windows + 5'd1;
-              span_sign[0] <= 2'd0;
-              span_sign[1] <= span_sign[0];
-              span_sign[2] <= span_sign[1];
-              span_sign[3] <= span_sign[2];
-              if (windows >= 5'd3) begin
-                span_sign[0] <= {span_high, span_low};
-                if (!manual_en && moves != BAND_MOVES && windows >= 5'd7
-                    && span_sign[3] == {span_high, span_low}
-                    && (span_low ? band != 3'd7 : band != 3'd0)) begin
-                  band         <= span_low ? band + 3'd1 : band - 3'd1;
-                  steady       <= 8'd0;
-                  record_valid <= 1'b0;
-                  moves        <= moves + 2'd1;
-                  windows      <= 5'd0;
-                  for (int i = 0; i < 4; i++) span_sign[i] <= 2'd0;
-                end else if (windows == ACQUIRE_LIMIT - 5'd1) begin
+            end else begin
+              if (window_last) begin
+                timer        <= 8'd0;
+                window_count <= 8'd0;
+                last_count   <= count_now;
+                history[0]   <= count_now;
+                history[1]   <= history[0];
+                history[2]   <= history[1];
+                windows      <= windows + 5'd1;
+                span_sign[0] <= windows >= 5'd3 ? {span_high, span_low} : 2'd0;
+                span_sign[1] <= span_sign[0];
+                span_sign[2] <= span_sign[1];
+                span_sign[3] <= span_sign[2];
+                if (windows == ACQUIRE_LIMIT - 5'd1 && !span_move && !near_move) begin
                   state        <= FAIL;
                   hold         <= 1'b1;
                   windows      <= 5'd0;
                   set_cal_fail <= 1'b1;
                 end
+              end
+
+              if (span_move || near_move) begin
+                band         <= move_up ? band + 3'd1 : band - 3'd1;
+                steady       <= 8'd0;
+                record_valid <= 1'b0;
+                moves        <= moves + 2'd1;
+                windows      <= 5'd0;
+                for (int i = 0; i < 4; i++) span_sign[i] <= 2'd0;
+              end else if (near_slip && !near_repeat) begin
+                record_valid <= 1'b1;
+                record_band  <= band;
+                record_low   <= slip_low;
               end
             end
           end
