@@ -12,6 +12,13 @@ N_RANGE = range(8, 13)
 
 # control levels as shares of VDD, dense near vmid where the loops lock and the gain bends
 LEVELS = (0.0, 0.25, 0.375, 0.4375, 0.5, 0.5625, 0.625, 0.75, 1.0)
+
+# Least ratio of a band's frequency at each level below vmid to its frequency at the next level
+# up, which sizes the windows there. The fits at tt, ss and ff gave 0.44 or more at 0 and VDD/4
+# (ff and -40 C) and 0.85 or more nearer vmid. A band slower than this is measured again in
+# longer windows.
+DROP = {0.4375: 0.6, 0.375: 0.6, 0.25: 0.3, 0.0: 0.3}
+
 PUMP_CODES = range(8)
 PUMP_STEPS = 24
 HOLD_STEPS = 240
@@ -118,12 +125,39 @@ def tuning_curves(corner, folder, bands=None, neighbours=0, log=print):
         picks = search_picks(at_vmid.__getitem__)
         bands = sorted({band + step for band in picks.values() for step in range(-neighbours, neighbours + 1)
                         if 0 <= band + step < tuning.BANDS})
-    others = [level for level in levels if level != middle]
-    table = tuning.run_levels(corner, others, folder, bands, "level")
-    table.update({(band, middle): at_vmid[band] for band in bands})
+    shares = [share for share in LEVELS if share * corner.vdd != middle]
+    table = {(band, middle): at_vmid[band] for band in bands}
+
+    # up from vmid, then down, each level's windows from the level measured before it
+    upward = [index for index, share in enumerate(shares) if share > 0.5]
+    downward = [index for index, share in reversed(list(enumerate(shares))) if share < 0.5]
+    for order in (upward, downward):
+        previous = at_vmid
+        for index in order:
+            level = shares[index] * corner.vdd
+            windows = band_windows(shares[index], bands, previous)
+            previous = tuning.run_bands(corner, level, folder / f"level{index}", bands, "level", windows)
+            table.update({(band, level): value for band, value in previous.items()})
     curves = {band: [table[band, level] for level in levels] for band in bands}
     visited = {band: value for band, value in at_vmid.items() if band not in curves}
     return levels, curves, visited, picks
+
+
+def band_windows(share, bands, previous, cycles=tuning.WINDOW_CYCLES):
+    """Window of each band at vctrl = share * VDD, from its frequency at the level run before.
+
+    Above vmid a band runs at least as fast as at the level below, so its own frequency there
+    sizes the window. Below vmid it may drop to DROP of it. A window never exceeds the floor's.
+    """
+    windows = {}
+    for band in bands:
+        floor = tuning.band_window(band, share)
+        drop = 1.0 if share > 0.5 else DROP.get(share)
+        if drop is None or not previous.get(band, 0) > 0:
+            windows[band] = floor
+        else:
+            windows[band] = min(floor, cycles / (drop * previous[band]))
+    return windows
 
 
 def fit_picks(record, n_range=N_RANGE):

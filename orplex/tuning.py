@@ -211,14 +211,15 @@ def band_window(band, share):
     return WINDOW_CYCLES / floor
 
 
-def band_schedule(bands, share, scale=1.0):
+def band_schedule(bands, share, scale=1.0, windows=None):
     """(band, start, stop) of each band's measurement window, in run order.
 
+    windows ({band: s}) replaces the floor's window where a run knows its bands' frequencies.
     The first band waits longer, because the bias moves once the held ring starts to swing.
     """
     schedule, time = [], 0.0
     for index, band in enumerate(bands):
-        window = band_window(band, share) * scale
+        window = (band_window(band, share) if windows is None else windows[band]) * scale
         begin = time + (FIRST_SETTLE if index == 0 else BAND_SETTLE)
         schedule.append((band, begin, begin + window))
         time = begin + window
@@ -301,26 +302,27 @@ def window_frequency(time, values, vdd, start, stop, share=FULL_SWING):
     return (edges.size - 1) / (edges[-1] - edges[0])
 
 
-def run_bands(corner, level, folder, bands=range(BANDS), name="bands"):
+def run_bands(corner, level, folder, bands=range(BANDS), name="bands", windows=None):
     """ph0 frequency in Hz of each band at one control level: {band: Hz}.
 
     One settled operating point serves every band, because the bank switches at once while the
-    bias, which follows vctrl alone, stays put.
+    bias, which follows vctrl alone, stays put. windows ({band: s}) sizes each band's window in
+    place of the floor's.
     """
     bands = list(bands)
-    values, slow = _measure_bands(corner, level, folder, bands, name, 1.0)
+    values, slow = _measure_bands(corner, level, folder, bands, name, 1.0, windows)
     if slow:
-        more, still = _measure_bands(corner, level, folder / "slow", slow, name, SLOW_RETRY)
+        more, still = _measure_bands(corner, level, folder / "slow", slow, name, SLOW_RETRY, windows)
         if still:
             raise FewEdges(f"bands {still} give under three edges even in {SLOW_RETRY}x windows")
         values.update(more)
     return {band: values[band] for band in bands}
 
 
-def _measure_bands(corner, level, folder, bands, name, scale):
+def _measure_bands(corner, level, folder, bands, name, scale, windows=None):
     """({band: Hz}, [bands with too few edges]) from one run."""
     state = start_state(corner, level, folder, bands[0])
-    schedule = band_schedule(bands, level / corner.vdd, scale)
+    schedule = band_schedule(bands, level / corner.vdd, scale, windows)
     spice.run(band_deck(corner, level, schedule, state), folder, name)
     refuse_fallback(folder / f"{name}.log")
     time, (ph0, node) = spice.read_wrdata(folder / "bands.txt", 2)

@@ -6,7 +6,7 @@ import math
 import numpy as np
 import pytest
 
-from orplex import fit, model
+from orplex import fit, model, tuning
 from orplex.measure import MeasurementError
 
 
@@ -240,3 +240,50 @@ def test_fit_picks_need_the_visited_bands():
     record = small_fit({5: 550e6}, {})
     with pytest.raises(MeasurementError):
         fit.fit_picks(record)
+
+
+# ==============================================================================
+# Tuning-curve windows
+# ==============================================================================
+def test_windows_above_vmid_hold_the_cycles_of_the_level_below():
+    windows = fit.band_windows(0.5625, [3, 4], {3: 500e6, 4: 600e6})
+    assert windows[3] == pytest.approx(tuning.WINDOW_CYCLES / 500e6)
+    assert windows[4] == pytest.approx(tuning.WINDOW_CYCLES / 600e6)
+
+
+def test_windows_below_vmid_allow_for_the_drop():
+    windows = fit.band_windows(0.0, [2], {2: 200e6})
+    assert windows[2] == pytest.approx(tuning.WINDOW_CYCLES / (fit.DROP[0.0] * 200e6))
+    windows = fit.band_windows(0.4375, [2], {2: 500e6})
+    assert windows[2] == pytest.approx(tuning.WINDOW_CYCLES / (fit.DROP[0.4375] * 500e6))
+
+
+def test_windows_never_exceed_the_floor():
+    assert fit.band_windows(0.0, [0], {0: 10e6})[0] == pytest.approx(tuning.band_window(0, 0.0))
+
+
+def test_windows_without_a_frequency_fall_back_to_the_floor():
+    assert fit.band_windows(0.25, [1], {})[1] == pytest.approx(tuning.band_window(1, 0.25))
+    assert fit.band_windows(0.25, [1], {1: float("nan")})[1] == pytest.approx(tuning.band_window(1, 0.25))
+    assert fit.band_windows(0.3, [1], {1: 300e6})[1] == pytest.approx(tuning.band_window(1, 0.3))
+
+
+def test_each_level_is_sized_from_the_one_run_before(monkeypatch, tmp_path):
+    runs = []
+
+    def fake(corner, level, folder, bands, name="bands", windows=None):
+        runs.append((round(level / corner.vdd, 4), windows))
+        return {band: 1e8 * (band + 1) * (0.5 + level / corner.vdd) for band in bands}
+
+    monkeypatch.setattr(tuning, "run_bands", fake)
+    corner = type("Corner", (), {"vdd": 1.2})()
+    levels, curves, _visited, _picks = fit.tuning_curves(corner, tmp_path, bands=[2])
+    assert [share for share, _ in runs] == [0.5, 0.5625, 0.625, 0.75, 1.0, 0.4375, 0.375, 0.25, 0.0]
+    assert runs[0][1] is None
+    for (share, windows), (before, _) in zip(runs[1:], runs):
+        if share == 0.4375:
+            before = 0.5
+        drop = 1.0 if share > 0.5 else fit.DROP[share]
+        expected = min(tuning.band_window(2, share), tuning.WINDOW_CYCLES / (drop * 3e8 * (0.5 + before)))
+        assert windows[2] == pytest.approx(expected)
+    assert curves[2] == pytest.approx([3e8 * (0.5 + share) for share in fit.LEVELS])
