@@ -19,6 +19,11 @@ LEVELS = (0.0, 0.25, 0.375, 0.4375, 0.5, 0.5625, 0.625, 0.75, 1.0)
 # longer windows.
 DROP = {0.4375: 0.6, 0.375: 0.6, 0.25: 0.3, 0.0: 0.3}
 
+# From VDD*3/8 up the released ring settles within 0.02% in 20 ns. Lower levels keep the sweep's
+# 40 ns, because there the floor current's slow filter still moves the frequency.
+NEAR_SETTLE = 20e-9
+NEAR_SHARE = 0.375
+
 PUMP_CODES = range(8)
 PUMP_STEPS = 24
 HOLD_STEPS = 240
@@ -135,8 +140,8 @@ def tuning_curves(corner, folder, bands=None, neighbours=0, log=print):
         previous = at_vmid
         for index in order:
             level = shares[index] * corner.vdd
-            windows = band_windows(shares[index], bands, previous)
-            previous = tuning.run_bands(corner, level, folder / f"level{index}", bands, "level", windows)
+            timing = level_timing(shares[index], bands, previous)
+            previous = tuning.run_bands(corner, level, folder / f"level{index}", bands, "level", timing)
             table.update({(band, level): value for band, value in previous.items()})
     curves = {band: [table[band, level] for level in levels] for band in bands}
     visited = {band: value for band, value in at_vmid.items() if band not in curves}
@@ -158,6 +163,20 @@ def band_windows(share, bands, previous, cycles=tuning.WINDOW_CYCLES):
         else:
             windows[band] = min(floor, cycles / (drop * previous[band]))
     return windows
+
+
+def level_timing(share, bands, previous):
+    """Windows, settling and time step of one level's run, from the level run before it.
+
+    Below vmid no band runs faster than at the level before, so the step is set from the fastest
+    of them there, still 50 a cycle.
+    """
+    settle = NEAR_SETTLE if share >= NEAR_SHARE else tuning.FIRST_SETTLE
+    step = tuning.MAX_STEP
+    fastest = max((previous.get(band, 0) for band in bands), default=0)
+    if share < 0.5 and fastest > 0:
+        step = max(step, 1 / (tuning.STEPS_PER_CYCLE * fastest))
+    return tuning.Timing(band_windows(share, bands, previous), first_settle=settle, max_step=step)
 
 
 def fit_picks(record, n_range=N_RANGE):

@@ -3,6 +3,7 @@
 # ------------------------------------------------------------------------------
 import math
 import re
+from dataclasses import dataclass
 
 import numpy as np
 
@@ -205,22 +206,33 @@ class FewEdges(measure.MeasurementError):
     pass
 
 
+@dataclass(frozen=True)
+class Timing:
+    """Settling, time step and each band's window ({band: s}) of a run that knows its bands' frequencies."""
+
+    windows: dict
+    first_settle: float = FIRST_SETTLE
+    band_settle: float = BAND_SETTLE
+    max_step: float = MAX_STEP
+
+
 def band_window(band, share):
     """Measurement window of a band at vctrl = share * VDD."""
     floor = float(np.interp(share, LEVELS, FLOOR_HZ)) * BANK_STEP ** band
     return WINDOW_CYCLES / floor
 
 
-def band_schedule(bands, share, scale=1.0, windows=None):
+def band_schedule(bands, share, scale=1.0, timing=None):
     """(band, start, stop) of each band's measurement window, in run order.
 
-    windows ({band: s}) replaces the floor's window where a run knows its bands' frequencies.
-    The first band waits longer, because the bias moves once the held ring starts to swing.
+    timing replaces the floor's windows and the settling times where it is given. The first band
+    waits longer, because the bias moves once the held ring starts to swing.
     """
+    first, later = (FIRST_SETTLE, BAND_SETTLE) if timing is None else (timing.first_settle, timing.band_settle)
     schedule, time = [], 0.0
     for index, band in enumerate(bands):
-        window = (band_window(band, share) if windows is None else windows[band]) * scale
-        begin = time + (FIRST_SETTLE if index == 0 else BAND_SETTLE)
+        window = (band_window(band, share) if timing is None else timing.windows[band]) * scale
+        begin = time + (first if index == 0 else later)
         schedule.append((band, begin, begin + window))
         time = begin + window
     return schedule
@@ -244,7 +256,7 @@ def band_sources(schedule, vdd, edge=BAND_EDGE):
     return "\n".join(lines)
 
 
-def band_deck(corner, level, schedule, state):
+def band_deck(corner, level, schedule, state, max_step=MAX_STEP):
     """Oscillator, buffers and divider at one control level, stepping the band code."""
     stop = schedule[-1][2]
     lines = [
@@ -257,7 +269,7 @@ def band_deck(corner, level, schedule, state):
         "xosc en vctrl band2 band1 band0 p2 p1 p0 ph0 ph90 ph180 ph270 fb ibias vmid vdd 0 orplex_osc",
         "xfb_load fb_b fb vdd 0 sg13g2_inv_1",
         state,
-        f".tran {MAX_STEP:.3g} {stop:.6g} 0 {MAX_STEP:.3g}",
+        f".tran {max_step:.3g} {stop:.6g} 0 {max_step:.3g}",
         ".control",
         "save v(ph0) v(xosc.n0)",
         "run",
@@ -302,28 +314,28 @@ def window_frequency(time, values, vdd, start, stop, share=FULL_SWING):
     return (edges.size - 1) / (edges[-1] - edges[0])
 
 
-def run_bands(corner, level, folder, bands=range(BANDS), name="bands", windows=None):
+def run_bands(corner, level, folder, bands=range(BANDS), name="bands", timing=None):
     """ph0 frequency in Hz of each band at one control level: {band: Hz}.
 
     One settled operating point serves every band, because the bank switches at once while the
-    bias, which follows vctrl alone, stays put. windows ({band: s}) sizes each band's window in
-    place of the floor's.
+    bias, which follows vctrl alone, stays put. A Timing replaces the floor's windows.
     """
     bands = list(bands)
-    values, slow = _measure_bands(corner, level, folder, bands, name, 1.0, windows)
+    values, slow = _measure_bands(corner, level, folder, bands, name, 1.0, timing)
     if slow:
-        more, still = _measure_bands(corner, level, folder / "slow", slow, name, SLOW_RETRY, windows)
+        more, still = _measure_bands(corner, level, folder / "slow", slow, name, SLOW_RETRY, timing)
         if still:
             raise FewEdges(f"bands {still} give under three edges even in {SLOW_RETRY}x windows")
         values.update(more)
     return {band: values[band] for band in bands}
 
 
-def _measure_bands(corner, level, folder, bands, name, scale, windows=None):
+def _measure_bands(corner, level, folder, bands, name, scale, timing=None):
     """({band: Hz}, [bands with too few edges]) from one run."""
     state = start_state(corner, level, folder, bands[0])
-    schedule = band_schedule(bands, level / corner.vdd, scale, windows)
-    spice.run(band_deck(corner, level, schedule, state), folder, name)
+    schedule = band_schedule(bands, level / corner.vdd, scale, timing)
+    max_step = MAX_STEP if timing is None else timing.max_step
+    spice.run(band_deck(corner, level, schedule, state, max_step), folder, name)
     refuse_fallback(folder / f"{name}.log")
     time, (ph0, node) = spice.read_wrdata(folder / "bands.txt", 2)
     values, slow = {}, []

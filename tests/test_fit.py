@@ -271,8 +271,8 @@ def test_windows_without_a_frequency_fall_back_to_the_floor():
 def test_each_level_is_sized_from_the_one_run_before(monkeypatch, tmp_path):
     runs = []
 
-    def fake(corner, level, folder, bands, name="bands", windows=None):
-        runs.append((round(level / corner.vdd, 4), windows))
+    def fake(corner, level, folder, bands, name="bands", timing=None):
+        runs.append((round(level / corner.vdd, 4), timing))
         return {band: 1e8 * (band + 1) * (0.5 + level / corner.vdd) for band in bands}
 
     monkeypatch.setattr(tuning, "run_bands", fake)
@@ -280,10 +280,45 @@ def test_each_level_is_sized_from_the_one_run_before(monkeypatch, tmp_path):
     levels, curves, _visited, _picks = fit.tuning_curves(corner, tmp_path, bands=[2])
     assert [share for share, _ in runs] == [0.5, 0.5625, 0.625, 0.75, 1.0, 0.4375, 0.375, 0.25, 0.0]
     assert runs[0][1] is None
-    for (share, windows), (before, _) in zip(runs[1:], runs):
+    for (share, timing), (before, _) in zip(runs[1:], runs):
         if share == 0.4375:
             before = 0.5
         drop = 1.0 if share > 0.5 else fit.DROP[share]
         expected = min(tuning.band_window(2, share), tuning.WINDOW_CYCLES / (drop * 3e8 * (0.5 + before)))
-        assert windows[2] == pytest.approx(expected)
+        assert timing.windows[2] == pytest.approx(expected)
     assert curves[2] == pytest.approx([3e8 * (0.5 + share) for share in fit.LEVELS])
+
+
+def test_levels_near_vmid_settle_shorter():
+    assert fit.level_timing(0.375, [1], {1: 3e8}).first_settle == pytest.approx(fit.NEAR_SETTLE)
+    assert fit.level_timing(1.0, [1], {1: 3e8}).first_settle == pytest.approx(fit.NEAR_SETTLE)
+    assert fit.level_timing(0.25, [1], {1: 3e8}).first_settle == pytest.approx(tuning.FIRST_SETTLE)
+    assert fit.level_timing(0.0, [1], {1: 3e8}).band_settle == pytest.approx(tuning.BAND_SETTLE)
+
+
+def test_schedule_follows_a_timing():
+    timing = tuning.Timing({4: 6e-9, 5: 4e-9}, first_settle=20e-9, band_settle=3e-9)
+    schedule = tuning.band_schedule([4, 5], 0.75, timing=timing)
+    assert schedule == [(4, pytest.approx(20e-9), pytest.approx(26e-9)),
+                        (5, pytest.approx(29e-9), pytest.approx(33e-9))]
+    assert tuning.band_schedule([4], 0.75, 2, timing)[0][2] == pytest.approx(32e-9)
+
+
+def test_step_below_vmid_follows_the_fastest_band_before():
+    timing = fit.level_timing(0.0, [1, 2], {1: 100e6, 2: 160e6})
+    assert timing.max_step == pytest.approx(1 / (tuning.STEPS_PER_CYCLE * 160e6))
+    timing = fit.level_timing(0.25, [1, 2], {2: 160e6, 1: 100e6})
+    assert timing.max_step == pytest.approx(1 / (tuning.STEPS_PER_CYCLE * 160e6))
+
+
+def test_step_above_vmid_or_past_the_target_stays():
+    assert fit.level_timing(0.75, [1], {1: 100e6}).max_step == pytest.approx(tuning.MAX_STEP)
+    assert fit.level_timing(0.4375, [1], {1: 900e6}).max_step == pytest.approx(tuning.MAX_STEP)
+    assert fit.level_timing(0.0, [1], {}).max_step == pytest.approx(tuning.MAX_STEP)
+
+
+def test_band_deck_takes_the_step():
+    corner = type("Corner", (), {"vdd": 1.2, "includes": lambda self: "* models"})()
+    schedule = tuning.band_schedule([3], 0.0)
+    deck = tuning.band_deck(corner, 0.0, schedule, "* state", max_step=1.25e-10)
+    assert f".tran 1.25e-10 {schedule[-1][2]:.6g} 0 1.25e-10" in deck.splitlines()

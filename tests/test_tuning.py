@@ -233,7 +233,7 @@ def test_sweep_keeps_the_order_of_its_windows(monkeypatch, tmp_path):
 def test_slow_bands_are_measured_again_alone(monkeypatch, tmp_path):
     runs = []
 
-    def fake(corner, level, folder, bands, name, scale, windows=None):
+    def fake(corner, level, folder, bands, name, scale, timing=None):
         runs.append((list(bands), scale))
         if scale == 1.0:
             return {band: 1e8 * (band + 1) for band in bands if band > 1}, [band for band in bands if band <= 1]
@@ -246,7 +246,7 @@ def test_slow_bands_are_measured_again_alone(monkeypatch, tmp_path):
 
 
 def test_a_band_slow_even_in_long_windows_fails(monkeypatch, tmp_path):
-    monkeypatch.setattr(tuning, "_measure_bands", lambda corner, level, folder, bands, name, scale, windows=None: ({}, list(bands)))
+    monkeypatch.setattr(tuning, "_measure_bands", lambda corner, level, folder, bands, name, scale, timing=None: ({}, list(bands)))
     with pytest.raises(MeasurementError):
         tuning.run_bands(None, 0.3, tmp_path, [0, 1])
 
