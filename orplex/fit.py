@@ -61,6 +61,9 @@ BIAS_LONGEST = 2.8e-6
 BIAS_TOLERANCE = 0.01
 BIAS_FASTEST = 1e9
 
+# the ring without its buffers ran 1.10 times its loaded band 4 at vmid (tt at -40 and 125 C)
+BIAS_HEADROOM = 1.25
+
 
 class FitError(MeasurementError):
     pass
@@ -124,7 +127,9 @@ def tuning_curves(corner, folder, bands=None, neighbours=0, log=print):
     """
     levels = [share * corner.vdd for share in LEVELS]
     middle = corner.vdd / 2
-    at_vmid = tuning.run_bands(corner, middle, folder / "vmid", range(tuning.BANDS))
+    floor = {band: tuning.band_window(band, 0.5) for band in range(tuning.BANDS)}
+    at_vmid = tuning.run_bands(corner, middle, folder / "vmid", range(tuning.BANDS),
+                               timing=tuning.Timing(floor, first_settle=NEAR_SETTLE))
     picks = {}
     if bands is None:
         picks = search_picks(at_vmid.__getitem__)
@@ -531,9 +536,9 @@ def divider_delay(corner, folder):
 # ==============================================================================
 # Bias start-up
 # ==============================================================================
-def bias_deck(corner, vmid, stop=BIAS_WINDOW):
+def bias_deck(corner, vmid, stop=BIAS_WINDOW, fastest=BIAS_FASTEST):
     vdd = corner.vdd
-    maxstep = 1 / (BIAS_FASTEST * STEPS_PER_CYCLE)
+    maxstep = 1 / (fastest * STEPS_PER_CYCLE)
     lines = _preamble(corner, "bias start-up") + [
         f"ven en 0 PWL(0 0 {BIAS_EN:.3g} 0 {BIAS_EN + EDGE:.3g} {vdd})",
         bench.code_sources("band", BIAS_BAND, 3, vdd),
@@ -584,16 +589,24 @@ def settling_time(edges, start, tolerance=BIAS_TOLERANCE, tail=BIAS_TAIL):
     return float(times[outside[-1]] - start)
 
 
-def bias_start(corner, vmid, folder, window=BIAS_WINDOW):
+def bias_fastest(values):
+    """Highest ring frequency the bias run can meet, from band 4's values at vmid (Hz)."""
+    values = [value for value in values if value > 0]
+    if not values:
+        return BIAS_FASTEST
+    return min(BIAS_FASTEST, BIAS_HEADROOM * max(values))
+
+
+def bias_start(corner, vmid, folder, window=BIAS_WINDOW, fastest=BIAS_FASTEST):
     """Bias start-up time; a run too short to see the settled frequency is repeated twice as long."""
-    spice.run(bias_deck(corner, vmid, window), folder, "bias")
+    spice.run(bias_deck(corner, vmid, window, fastest), folder, "bias")
     time, (n0,) = spice.read_wrdata(folder / "bias.txt", 1)
     try:
         return settling_time(crossings(time, n0, corner.vdd / 2, "rise"), BIAS_EN + EDGE / 2)
     except FitError:
         if window >= BIAS_LONGEST:
             raise
-    return bias_start(corner, vmid, folder, 2 * window)
+    return bias_start(corner, vmid, folder, 2 * window, fastest)
 
 
 # ==============================================================================
@@ -633,7 +646,9 @@ def block_values(corner, folder, bands=None, log=print, neighbours=0, bias=True)
     log(f"fit: divider delay {delay * 1e12:.1f} ps (ph0 rise to fb rise)")
 
     if bias:
-        start = bias_start(corner, vmid, folder / "bias")
+        middle = min(range(len(levels)), key=lambda index: abs(levels[index] - corner.vdd / 2))
+        at_vmid = [curves[BIAS_BAND][middle]] if BIAS_BAND in curves else [visited.get(BIAS_BAND, 0)]
+        start = bias_start(corner, vmid, folder / "bias", fastest=bias_fastest(at_vmid))
         log(f"fit: bias start {start * 1e9:.1f} ns (en to the ring within {100 * BIAS_TOLERANCE:g}%)")
     else:
         start = None

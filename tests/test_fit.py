@@ -279,7 +279,8 @@ def test_each_level_is_sized_from_the_one_run_before(monkeypatch, tmp_path):
     corner = type("Corner", (), {"vdd": 1.2})()
     levels, curves, _visited, _picks = fit.tuning_curves(corner, tmp_path, bands=[2])
     assert [share for share, _ in runs] == [0.5, 0.5625, 0.625, 0.75, 1.0, 0.4375, 0.375, 0.25, 0.0]
-    assert runs[0][1] is None
+    assert runs[0][1].first_settle == pytest.approx(fit.NEAR_SETTLE)
+    assert runs[0][1].windows[2] == pytest.approx(tuning.band_window(2, 0.5))
     for (share, timing), (before, _) in zip(runs[1:], runs):
         if share == 0.4375:
             before = 0.5
@@ -322,3 +323,16 @@ def test_band_deck_takes_the_step():
     schedule = tuning.band_schedule([3], 0.0)
     deck = tuning.band_deck(corner, 0.0, schedule, "* state", max_step=1.25e-10)
     assert f".tran 1.25e-10 {schedule[-1][2]:.6g} 0 1.25e-10" in deck.splitlines()
+
+
+def test_bias_step_follows_band_4_with_headroom():
+    assert fit.bias_fastest([600e6]) == pytest.approx(fit.BIAS_HEADROOM * 600e6)
+    assert fit.bias_fastest([900e6]) == pytest.approx(fit.BIAS_FASTEST)
+    assert fit.bias_fastest([0]) == pytest.approx(fit.BIAS_FASTEST)
+    assert fit.bias_fastest([]) == pytest.approx(fit.BIAS_FASTEST)
+
+
+def test_bias_deck_takes_the_step(tmp_path):
+    corner = type("Corner", (), {"vdd": 1.2, "includes": lambda self: "* models"})()
+    deck = fit.bias_deck(corner, 0.6, 700e-9, 500e6)
+    assert ".tran 4e-11 7e-07 0 4e-11" in deck.splitlines()
