@@ -14,9 +14,9 @@ N_RANGE = range(8, 13)
 LEVELS = (0.0, 0.25, 0.375, 0.4375, 0.5, 0.5625, 0.625, 0.75, 1.0)
 
 # Least ratio of a band's frequency at each level below vmid to its frequency at the next level
-# up, which sizes the windows there. The fits at tt, ss and ff gave 0.44 or more at 0 and VDD/4
-# (ff and -40 C) and 0.85 or more nearer vmid. A band slower than this is measured again in
-# longer windows.
+# up, which sizes the windows there. The fits gave 0.36 or more at VDD/4 (ss and -40 C), 0.44 or
+# more at 0 (ff and -40 C) and 0.79 or more nearer vmid. A band slower than this is measured
+# again in longer windows.
 DROP = {0.4375: 0.6, 0.375: 0.6, 0.25: 0.3, 0.0: 0.3}
 
 # From VDD*3/8 up the released ring settles within 0.02% in 20 ns. Lower levels keep the sweep's
@@ -157,16 +157,16 @@ def band_windows(share, bands, previous, cycles=tuning.WINDOW_CYCLES):
     """Window of each band at vctrl = share * VDD, from its frequency at the level run before.
 
     Above vmid a band runs at least as fast as at the level below, so its own frequency there
-    sizes the window. Below vmid it may drop to DROP of it. A window never exceeds the floor's.
+    sizes the window. Below vmid it may drop to DROP of it. A band without a frequency before
+    gets the sweep's floor window.
     """
     windows = {}
     for band in bands:
-        floor = tuning.band_window(band, share)
         drop = 1.0 if share > 0.5 else DROP.get(share)
         if drop is None or not previous.get(band, 0) > 0:
-            windows[band] = floor
+            windows[band] = tuning.band_window(band, share)
         else:
-            windows[band] = min(floor, cycles / (drop * previous[band]))
+            windows[band] = cycles / (drop * previous[band])
     return windows
 
 

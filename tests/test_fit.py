@@ -258,8 +258,11 @@ def test_windows_below_vmid_allow_for_the_drop():
     assert windows[2] == pytest.approx(tuning.WINDOW_CYCLES / (fit.DROP[0.4375] * 500e6))
 
 
-def test_windows_never_exceed_the_floor():
-    assert fit.band_windows(0.0, [0], {0: 10e6})[0] == pytest.approx(tuning.band_window(0, 0.0))
+def test_slow_bands_get_windows_longer_than_the_floor():
+    # bands 0 to 6 at VDD/4 at ss and -40 C run under the sweep's floor
+    windows = fit.band_windows(0.25, [2], {2: 278e6})
+    assert windows[2] == pytest.approx(tuning.WINDOW_CYCLES / (fit.DROP[0.25] * 278e6))
+    assert windows[2] > tuning.band_window(2, 0.25)
 
 
 def test_windows_without_a_frequency_fall_back_to_the_floor():
@@ -285,7 +288,7 @@ def test_each_level_is_sized_from_the_one_run_before(monkeypatch, tmp_path):
         if share == 0.4375:
             before = 0.5
         drop = 1.0 if share > 0.5 else fit.DROP[share]
-        expected = min(tuning.band_window(2, share), tuning.WINDOW_CYCLES / (drop * 3e8 * (0.5 + before)))
+        expected = tuning.WINDOW_CYCLES / (drop * 3e8 * (0.5 + before))
         assert timing.windows[2] == pytest.approx(expected)
     assert curves[2] == pytest.approx([3e8 * (0.5 + share) for share in fit.LEVELS])
 
