@@ -24,6 +24,10 @@ DROP = {0.4375: 0.6, 0.375: 0.6, 0.25: 0.3, 0.0: 0.3}
 NEAR_SETTLE = 20e-9
 NEAR_SHARE = 0.375
 
+# Band 0 ran 308 MHz or more at vmid in the fits (ss and 125 C), so the vmid sweep's windows hold
+# 3.2 periods of 250 MHz rising by the bank's step, against the band sweep's 170 MHz.
+VMID_FLOOR_HZ = 250e6
+
 PUMP_CODES = range(8)
 PUMP_STEPS = 24
 HOLD_STEPS = 240
@@ -127,7 +131,8 @@ def tuning_curves(corner, folder, bands=None, neighbours=0, log=print):
     """
     levels = [share * corner.vdd for share in LEVELS]
     middle = corner.vdd / 2
-    floor = {band: tuning.band_window(band, 0.5) for band in range(tuning.BANDS)}
+    floor = {band: tuning.WINDOW_CYCLES / (VMID_FLOOR_HZ * tuning.BANK_STEP ** band)
+             for band in range(tuning.BANDS)}
     at_vmid = tuning.run_bands(corner, middle, folder / "vmid", range(tuning.BANDS),
                                timing=tuning.Timing(floor, first_settle=NEAR_SETTLE))
     picks = {}
