@@ -283,7 +283,8 @@ def test_each_level_is_sized_from_the_one_run_before(monkeypatch, tmp_path):
     levels, curves, _visited, _picks = fit.tuning_curves(corner, tmp_path, bands=[2])
     assert [share for share, _ in runs] == [0.5, 0.5625, 0.625, 0.75, 1.0, 0.4375, 0.375, 0.25, 0.0]
     assert runs[0][1].first_settle == pytest.approx(fit.NEAR_SETTLE)
-    assert runs[0][1].windows[2] * fit.VMID_FLOOR_HZ * tuning.BANK_STEP ** 2 == pytest.approx(tuning.WINDOW_CYCLES)
+    floor = runs[0][1].windows[2]
+    assert floor * fit.VMID_FLOOR_HZ * tuning.BANK_STEP ** 2 == pytest.approx(tuning.WINDOW_CYCLES)
     assert runs[0][1].windows[2] < tuning.band_window(2, 0.5)
     for (share, timing), (before, _) in zip(runs[1:], runs):
         if share == 0.4375:
