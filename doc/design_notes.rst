@@ -800,13 +800,13 @@ tt -40 C     before  424 s   52047   2.421 MHz  3.389 MHz  35.89   255.9 mV  8.1
 tt -40 C     after   299 s   29334   2.424 MHz  3.385 MHz  35.93   255.8 mV  8.06 us
 tt 125 C     before  374 s   46304   0.482 MHz  1.860 MHz  40.99   164.7 mV  9.16 us
 tt 125 C     after   272 s   29871   0.482 MHz  1.862 MHz  40.98   164.4 mV  9.16 us
-ss -40 C     after   SSCPU   SSPTS   SSBWN      SSBWX      SSPM    SSWIN     SSLK
+ss -40 C     after   315 s   27930   1.476 MHz  3.653 MHz  27.89   249.9 mV  8.04 us
 ss 125 C     after   253 s   27838   0.601 MHz  1.806 MHz  48.56   189.3 mV  8.72 us
 ===========  ======  ======  ======  =========  =========  ======  ========  =======
 
 At ss only the after runs were made, and they agree with the fits of the table run in note 9.8 (1.48 to 3.65 MHz and 27.9 deg at -40 C, 0.60 to 1.80 MHz and 48.5 deg at 125 C, windows 250 and 189 mV). The figures moved by 0.2% or less, except lock_us at tt and -40 C, which moved by 0.7%.
 
-The bench still takes 4 to 5 minutes a corner run against the 2 planned, so ci_cpu_budget stays on the pending list, and the whole sign-off run has not been repeated. What remains is about 180 s of tuning sweeps, which need nine operating points, 20 to 40 ns of settling, 5 ns after each band switch and three periods a band, and about 60 s of bias start-up, which is 700 ns of ring at 50 steps a cycle. The pump currents are already DC sweeps. In a development run of the pump deck at tt and -40 C, one nested sweep over all eight codes in place of eight sweeps gave the same currents to 0.2 pA and took no less CPU.
+The bench still takes 253 to 315 s a corner run against the 120 s planned, so ci_cpu_budget stays on the pending list, and the whole sign-off run has not been repeated. What remains is about 180 s of tuning sweeps, which need nine operating points, 20 to 40 ns of settling, 5 ns after each band switch and three periods a band, and about 60 s of bias start-up, which is 700 ns of ring at 50 steps a cycle. The pump currents are already DC sweeps. In a development run of the pump deck at tt and -40 C, one nested sweep over all eight codes in place of eight sweeps gave the same currents to 0.2 pA and took no less CPU.
 
 9.10 Planted fault: filter resistor at half value
 -------------------------------------------------
