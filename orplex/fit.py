@@ -12,6 +12,22 @@ N_RANGE = range(8, 13)
 
 # control levels as shares of VDD, dense near vmid where the loops lock and the gain bends
 LEVELS = (0.0, 0.25, 0.375, 0.4375, 0.5, 0.5625, 0.625, 0.75, 1.0)
+
+# Least ratio of a band's frequency at each level below vmid to its frequency at the next level
+# up, which sizes the windows there. The fits gave 0.36 or more at VDD/4 (ss and -40 C), 0.44 or
+# more at 0 (ff and -40 C) and 0.79 or more nearer vmid. A band slower than this is measured
+# again in longer windows.
+DROP = {0.4375: 0.6, 0.375: 0.6, 0.25: 0.3, 0.0: 0.3}
+
+# From VDD*3/8 up the released ring settles within 0.02% in 20 ns. Lower levels keep the sweep's
+# 40 ns, because there the floor current's slow filter still moves the frequency.
+NEAR_SETTLE = 20e-9
+NEAR_SHARE = 0.375
+
+# Band 0 ran 308 MHz or more at vmid in the fits (ss and 125 C), so the vmid sweep's windows hold
+# 3.2 periods of 250 MHz rising by the bank's step, against the band sweep's 170 MHz.
+VMID_FLOOR_HZ = 250e6
+
 PUMP_CODES = range(8)
 PUMP_STEPS = 24
 HOLD_STEPS = 240
@@ -48,6 +64,9 @@ BIAS_TAIL = 0.1
 BIAS_LONGEST = 2.8e-6
 BIAS_TOLERANCE = 0.01
 BIAS_FASTEST = 1e9
+
+# the ring without its buffers ran 1.10 times its loaded band 4 at vmid (tt at -40 and 125 C)
+BIAS_HEADROOM = 1.25
 
 
 class FitError(MeasurementError):
@@ -112,18 +131,62 @@ def tuning_curves(corner, folder, bands=None, neighbours=0, log=print):
     """
     levels = [share * corner.vdd for share in LEVELS]
     middle = corner.vdd / 2
-    at_vmid = tuning.run_bands(corner, middle, folder / "vmid", range(tuning.BANDS))
+    floor = {band: tuning.WINDOW_CYCLES / (VMID_FLOOR_HZ * tuning.BANK_STEP ** band)
+             for band in range(tuning.BANDS)}
+    at_vmid = tuning.run_bands(corner, middle, folder / "vmid", range(tuning.BANDS),
+                               timing=tuning.Timing(floor, first_settle=NEAR_SETTLE))
     picks = {}
     if bands is None:
         picks = search_picks(at_vmid.__getitem__)
         bands = sorted({band + step for band in picks.values() for step in range(-neighbours, neighbours + 1)
                         if 0 <= band + step < tuning.BANDS})
-    others = [level for level in levels if level != middle]
-    table = tuning.run_levels(corner, others, folder, bands, "level")
-    table.update({(band, middle): at_vmid[band] for band in bands})
+    shares = [share for share in LEVELS if share * corner.vdd != middle]
+    table = {(band, middle): at_vmid[band] for band in bands}
+
+    # up from vmid, then down, each level's windows from the level measured before it
+    upward = [index for index, share in enumerate(shares) if share > 0.5]
+    downward = [index for index, share in reversed(list(enumerate(shares))) if share < 0.5]
+    for order in (upward, downward):
+        previous = at_vmid
+        for index in order:
+            level = shares[index] * corner.vdd
+            timing = level_timing(shares[index], bands, previous)
+            previous = tuning.run_bands(corner, level, folder / f"level{index}", bands, "level", timing)
+            table.update({(band, level): value for band, value in previous.items()})
     curves = {band: [table[band, level] for level in levels] for band in bands}
     visited = {band: value for band, value in at_vmid.items() if band not in curves}
     return levels, curves, visited, picks
+
+
+def band_windows(share, bands, previous, cycles=tuning.WINDOW_CYCLES):
+    """Window of each band at vctrl = share * VDD, from its frequency at the level run before.
+
+    Above vmid a band runs at least as fast as at the level below, so its own frequency there
+    sizes the window. Below vmid it may drop to DROP of it. A band without a frequency before
+    gets the sweep's floor window.
+    """
+    windows = {}
+    for band in bands:
+        drop = 1.0 if share > 0.5 else DROP.get(share)
+        if drop is None or not previous.get(band, 0) > 0:
+            windows[band] = tuning.band_window(band, share)
+        else:
+            windows[band] = cycles / (drop * previous[band])
+    return windows
+
+
+def level_timing(share, bands, previous):
+    """Windows, settling and time step of one level's run, from the level run before it.
+
+    Below vmid no band runs faster than at the level before, so the step is set from the fastest
+    of them there, still 50 a cycle.
+    """
+    settle = NEAR_SETTLE if share >= NEAR_SHARE else tuning.FIRST_SETTLE
+    step = tuning.MAX_STEP
+    fastest = max((previous.get(band, 0) for band in bands), default=0)
+    if share < 0.5 and fastest > 0:
+        step = max(step, 1 / (tuning.STEPS_PER_CYCLE * fastest))
+    return tuning.Timing(band_windows(share, bands, previous), first_settle=settle, max_step=step)
 
 
 def fit_picks(record, n_range=N_RANGE):
@@ -480,9 +543,9 @@ def divider_delay(corner, folder):
 # ==============================================================================
 # Bias start-up
 # ==============================================================================
-def bias_deck(corner, vmid, stop=BIAS_WINDOW):
+def bias_deck(corner, vmid, stop=BIAS_WINDOW, fastest=BIAS_FASTEST):
     vdd = corner.vdd
-    maxstep = 1 / (BIAS_FASTEST * STEPS_PER_CYCLE)
+    maxstep = 1 / (fastest * STEPS_PER_CYCLE)
     lines = _preamble(corner, "bias start-up") + [
         f"ven en 0 PWL(0 0 {BIAS_EN:.3g} 0 {BIAS_EN + EDGE:.3g} {vdd})",
         bench.code_sources("band", BIAS_BAND, 3, vdd),
@@ -534,16 +597,24 @@ def settling_time(edges, start, tolerance=BIAS_TOLERANCE, tail=BIAS_TAIL):
     return float(times[outside[-1]] - start)
 
 
-def bias_start(corner, vmid, folder, window=BIAS_WINDOW):
+def bias_fastest(values):
+    """Highest ring frequency the bias run can meet, from band 4's values at vmid (Hz)."""
+    values = [value for value in values if value > 0]
+    if not values:
+        return BIAS_FASTEST
+    return min(BIAS_FASTEST, BIAS_HEADROOM * max(values))
+
+
+def bias_start(corner, vmid, folder, window=BIAS_WINDOW, fastest=BIAS_FASTEST):
     """Bias start-up time; a run too short to see the settled frequency is repeated twice as long."""
-    spice.run(bias_deck(corner, vmid, window), folder, "bias")
+    spice.run(bias_deck(corner, vmid, window, fastest), folder, "bias")
     time, (n0,) = spice.read_wrdata(folder / "bias.txt", 1)
     try:
         return settling_time(crossings(time, n0, corner.vdd / 2, "rise"), BIAS_EN + EDGE / 2)
     except FitError:
         if window >= BIAS_LONGEST:
             raise
-    return bias_start(corner, vmid, folder, 2 * window)
+    return bias_start(corner, vmid, folder, 2 * window, fastest)
 
 
 # ==============================================================================
@@ -583,7 +654,9 @@ def block_values(corner, folder, bands=None, log=print, neighbours=0, bias=True)
     log(f"fit: divider delay {delay * 1e12:.1f} ps (ph0 rise to fb rise)")
 
     if bias:
-        start = bias_start(corner, vmid, folder / "bias")
+        middle = min(range(len(levels)), key=lambda index: abs(levels[index] - corner.vdd / 2))
+        at_vmid = [curves[BIAS_BAND][middle]] if BIAS_BAND in curves else [visited.get(BIAS_BAND, 0)]
+        start = bias_start(corner, vmid, folder / "bias", fastest=bias_fastest(at_vmid))
         log(f"fit: bias start {start * 1e9:.1f} ns (en to the ring within {100 * BIAS_TOLERANCE:g}%)")
     else:
         start = None

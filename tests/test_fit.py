@@ -6,7 +6,7 @@ import math
 import numpy as np
 import pytest
 
-from orplex import fit, model
+from orplex import fit, model, tuning
 from orplex.measure import MeasurementError
 
 
@@ -240,3 +240,104 @@ def test_fit_picks_need_the_visited_bands():
     record = small_fit({5: 550e6}, {})
     with pytest.raises(MeasurementError):
         fit.fit_picks(record)
+
+
+# ==============================================================================
+# Tuning-curve windows
+# ==============================================================================
+def test_windows_above_vmid_hold_the_cycles_of_the_level_below():
+    windows = fit.band_windows(0.5625, [3, 4], {3: 500e6, 4: 600e6})
+    assert windows[3] == pytest.approx(tuning.WINDOW_CYCLES / 500e6)
+    assert windows[4] == pytest.approx(tuning.WINDOW_CYCLES / 600e6)
+
+
+def test_windows_below_vmid_allow_for_the_drop():
+    windows = fit.band_windows(0.0, [2], {2: 200e6})
+    assert windows[2] == pytest.approx(tuning.WINDOW_CYCLES / (fit.DROP[0.0] * 200e6))
+    windows = fit.band_windows(0.4375, [2], {2: 500e6})
+    assert windows[2] == pytest.approx(tuning.WINDOW_CYCLES / (fit.DROP[0.4375] * 500e6))
+
+
+def test_slow_bands_get_windows_longer_than_the_floor():
+    # bands 0 to 6 at VDD/4 at ss and -40 C run under the sweep's floor
+    windows = fit.band_windows(0.25, [2], {2: 278e6})
+    assert windows[2] == pytest.approx(tuning.WINDOW_CYCLES / (fit.DROP[0.25] * 278e6))
+    assert windows[2] > tuning.band_window(2, 0.25)
+
+
+def test_windows_without_a_frequency_fall_back_to_the_floor():
+    assert fit.band_windows(0.25, [1], {})[1] == pytest.approx(tuning.band_window(1, 0.25))
+    assert fit.band_windows(0.25, [1], {1: float("nan")})[1] == pytest.approx(tuning.band_window(1, 0.25))
+    assert fit.band_windows(0.3, [1], {1: 300e6})[1] == pytest.approx(tuning.band_window(1, 0.3))
+
+
+def test_each_level_is_sized_from_the_one_run_before(monkeypatch, tmp_path):
+    runs = []
+
+    def fake(corner, level, folder, bands, name="bands", timing=None):
+        runs.append((round(level / corner.vdd, 4), timing))
+        return {band: 1e8 * (band + 1) * (0.5 + level / corner.vdd) for band in bands}
+
+    monkeypatch.setattr(tuning, "run_bands", fake)
+    corner = type("Corner", (), {"vdd": 1.2})()
+    levels, curves, _visited, _picks = fit.tuning_curves(corner, tmp_path, bands=[2])
+    assert [share for share, _ in runs] == [0.5, 0.5625, 0.625, 0.75, 1.0, 0.4375, 0.375, 0.25, 0.0]
+    assert runs[0][1].first_settle == pytest.approx(fit.NEAR_SETTLE)
+    floor = runs[0][1].windows[2]
+    assert floor * fit.VMID_FLOOR_HZ * tuning.BANK_STEP ** 2 == pytest.approx(tuning.WINDOW_CYCLES)
+    assert runs[0][1].windows[2] < tuning.band_window(2, 0.5)
+    for (share, timing), (before, _) in zip(runs[1:], runs):
+        if share == 0.4375:
+            before = 0.5
+        drop = 1.0 if share > 0.5 else fit.DROP[share]
+        expected = tuning.WINDOW_CYCLES / (drop * 3e8 * (0.5 + before))
+        assert timing.windows[2] == pytest.approx(expected)
+    assert curves[2] == pytest.approx([3e8 * (0.5 + share) for share in fit.LEVELS])
+
+
+def test_levels_near_vmid_settle_shorter():
+    assert fit.level_timing(0.375, [1], {1: 3e8}).first_settle == pytest.approx(fit.NEAR_SETTLE)
+    assert fit.level_timing(1.0, [1], {1: 3e8}).first_settle == pytest.approx(fit.NEAR_SETTLE)
+    assert fit.level_timing(0.25, [1], {1: 3e8}).first_settle == pytest.approx(tuning.FIRST_SETTLE)
+    assert fit.level_timing(0.0, [1], {1: 3e8}).band_settle == pytest.approx(tuning.BAND_SETTLE)
+
+
+def test_schedule_follows_a_timing():
+    timing = tuning.Timing({4: 6e-9, 5: 4e-9}, first_settle=20e-9, band_settle=3e-9)
+    schedule = tuning.band_schedule([4, 5], 0.75, timing=timing)
+    assert schedule == [(4, pytest.approx(20e-9), pytest.approx(26e-9)),
+                        (5, pytest.approx(29e-9), pytest.approx(33e-9))]
+    assert tuning.band_schedule([4], 0.75, 2, timing)[0][2] == pytest.approx(32e-9)
+
+
+def test_step_below_vmid_follows_the_fastest_band_before():
+    timing = fit.level_timing(0.0, [1, 2], {1: 100e6, 2: 160e6})
+    assert timing.max_step == pytest.approx(1 / (tuning.STEPS_PER_CYCLE * 160e6))
+    timing = fit.level_timing(0.25, [1, 2], {2: 160e6, 1: 100e6})
+    assert timing.max_step == pytest.approx(1 / (tuning.STEPS_PER_CYCLE * 160e6))
+
+
+def test_step_above_vmid_or_past_the_target_stays():
+    assert fit.level_timing(0.75, [1], {1: 100e6}).max_step == pytest.approx(tuning.MAX_STEP)
+    assert fit.level_timing(0.4375, [1], {1: 900e6}).max_step == pytest.approx(tuning.MAX_STEP)
+    assert fit.level_timing(0.0, [1], {}).max_step == pytest.approx(tuning.MAX_STEP)
+
+
+def test_band_deck_takes_the_step():
+    corner = type("Corner", (), {"vdd": 1.2, "includes": lambda self: "* models"})()
+    schedule = tuning.band_schedule([3], 0.0)
+    deck = tuning.band_deck(corner, 0.0, schedule, "* state", max_step=1.25e-10)
+    assert f".tran 1.25e-10 {schedule[-1][2]:.6g} 0 1.25e-10" in deck.splitlines()
+
+
+def test_bias_step_follows_band_4_with_headroom():
+    assert fit.bias_fastest([600e6]) == pytest.approx(fit.BIAS_HEADROOM * 600e6)
+    assert fit.bias_fastest([900e6]) == pytest.approx(fit.BIAS_FASTEST)
+    assert fit.bias_fastest([0]) == pytest.approx(fit.BIAS_FASTEST)
+    assert fit.bias_fastest([]) == pytest.approx(fit.BIAS_FASTEST)
+
+
+def test_bias_deck_takes_the_step(tmp_path):
+    corner = type("Corner", (), {"vdd": 1.2, "includes": lambda self: "* models"})()
+    deck = fit.bias_deck(corner, 0.6, 700e-9, 500e6)
+    assert ".tran 4e-11 7e-07 0 4e-11" in deck.splitlines()
