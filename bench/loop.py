@@ -97,7 +97,7 @@ def pick_band(corner, folder):
         print(f"search: step {step + 1}, band {trial} runs {at_vmid[trial] / 1e6:.1f} MHz at vmid, count "
               f"{count(trial)} of {tuning.COUNT_CYCLES}", flush=True)
     print(f"search: band {band}, picked by the search rule (three binary steps from band 4, then the "
-          "nearer of the band and its upper neighbour)", flush=True)
+          "pair window over the band and its upper neighbour)", flush=True)
     return band
 
 
