@@ -470,13 +470,32 @@ The bank's switched-out plates are now held at a rail (note 2.14), so they no lo
 ------------------------------------------------------------
 After the V2I, bank and divider changes the divider left the loop deck's operating point in another state, and at tt the first fb edge of the pre-run came at 6.34 ns instead of 12.97 ns. The reference edge 500 ps ahead of it then lay less than half a period after the start, the net-charge window of the first cycle opened before the waveform began, and the bench stopped. That window now opens at the run's start, which loses no charge, because the PFD is preset idle and nothing is pumped before the first reference edge.
 
-7.13 Sign and agreement at ss with the present design (open)
--------------------------------------------------------------
+7.13 Wrong-sign cycle at ss from the slow fb edge
+-------------------------------------------------
 After the V2I, bank and divider changes and with the generated pump code (band 6, code 3), the transistor run at ss (``signoff sim signoff/orplex.toml loop --corner ss``, schematic with estimated wire loads) went from +510 ps through -109 ps at cycle 12 and back to about -20 ps, where its net charge per cycle passed through zero (-0.7 fC at -29.3 ps, +0.0 fC at -20.7 ps, +0.2 fC at -18.6 ps), and then drifted out to -39 ps with -2.7 fC. A zero net charge near -20 ps is a static offset. With the measured PFD gain of 1.76 and 20 uA it corresponds to about 0.7 fC a cycle, or 35 nA of leakage into vctrl at 125 C, which the hold switch's junctions are the first suspects for (note 6.4). The cycle at -20.7 ps counts as one wrong sign against the 20 ps threshold of lock_sign. The model, which holds no leakage and answered the step more slowly (+105 ps against +14.5 ps at cycle 8), differed by 20.01% of the step. Both rows were put on the pending list with these figures.
 
 Leakage is not the cause. With the pump idle (up and down low, hold low) and vctrl forced, the current into vctrl is 0.73 nA at 0.50 V and 0.67 nA at 0.55 V at ss and 125 C (development DC run of the pump and V2I, schematic with estimated wire loads), about fifty times less than the 35 nA that the offset would need. The cause is fb's edge. fb reached the PFD with a 163 ps edge against ref's 89 ps (note 3.10), so the PFD's fb side switched late on every cycle, and in the cycle with fb 20.7 ps early the short dn pulse did not reach the pump as charge. The likely path is a runt through the PFD's complement outputs, which was not traced at the PFD's own nodes.
 
 With the three-stage fb driver of note 3.10 the loop bench at ss (``signoff sim signoff/orplex.toml loop --corner ss``, schematic with estimated wire loads) gave phase_err_ps 10.42, 25 cycles, no count or sign error, 3.740 mW and model_err_pct 15.89. The pump's unit current of note 6.13 was in the same run, but it moves the unit at ss and 125 C by under 1% (4.18 against 4.22 uA). The search again picked band 6 with code 3. The transistor run went from +501 ps through -80.5 ps at cycle 12 and came back to within 11 ps, and the cycle at -20.7 ps now carried -2.6 fC. The last five cycles lie between +1.1 and -11.1 ps, with no offset near -20 ps. Of the 25 cycles, 18 had more than 20 ps of error and were judged for sign. The steps took 40, 184, 126 and 306 s of ngspice CPU.
+
+The loop bench was then run at tt and at ff with the same design (``signoff sim signoff/orplex.toml loop --corner tt`` and ``--corner ff``, schematic with estimated wire loads). Both rows are met at all three corners, so they left the pending list. The figures are listed below.
+
+.. table:: Loop bench with the three-stage fb driver and the pump unit from the V2I
+
+   ========================  ==================  =======  =======  =======  ======
+   Figure                    Run                 tt       ss       ff       Limit
+   ========================  ==================  =======  =======  =======  ======
+   band, pump code           step 1              4, 3     6, 3     2, 2
+   phase_err_ps              settling run        13.85    10.42    9.97     50
+   cycles                    transistor run      25       25       25       10 min
+   count_errors              transistor run      0        0        0        0
+   sign_errors               transistor run      0        0        0        0
+   cycles judged for sign    transistor run      11       18       14
+   power_mw                  transistor run      4.182    3.740    4.867    9 (tt)
+   model_err_pct             model               12.11    15.89    6.30     20
+   divider delay             step 1 fit          1092 ps  1181 ps  1024 ps
+   CPU, all steps            ngspice             794 s    656 s    928 s
+   ========================  ==================  =======  =======  =======  ======
 
 8. Control logic
 ================
