@@ -302,7 +302,7 @@ fs      125       6     0.5791     183.0         +7.26        443.918  -61.80   
 
 Every run meets the specification's -30 dBc, and the worst, -54.1 dBc at fs and -40 C, is also inside the -50 dBc budget. The ripple is largest at fs (247 and 444 uV). The static offset lies within 8 ps in lock and within 4 ps at the window's ends. Up and down currents agree within 0.93% at every code and run (worst at code 0, ff and 125 C). The unit current at VDD/2 is 4.19 uA at ss and -40 C and 6.14 uA at ff and -40 C, because Icp R is held constant and R follows the resistor corner.
 
-6.13 Pump unit current from the V2I
+6.12 Pump unit current from the V2I
 -----------------------------------
 The unit current was vmid forced across five filter-resistor segments, so Icp R was a voltage ratio and stayed flat over temperature while the oscillator's gain near vmid fell about fourfold from -40 to 125 C (notes 2.8 and 9.11). The unit now follows the V2I's sum current, which at vmid rises from -40 to 125 C. A PMOS copy of a sixth of the sum (4/1 um against the 24/1 um sum diode, with its degeneration resistor scaled by six) leaves the V2I as iunit and feeds the pump's two-unit NMOS diode, so one unit is a twelfth of the sum. The sixth was chosen for the present pump codes. At vmid at tt and 27 C the sum is 60 uA and the unit 5.1 uA, against the 5 uA for which the pump-current table was generated. The reference amplifier, its 0.5 pF capacitor and the five resistor segments were removed. vmid still sets the hold level.
 
@@ -476,7 +476,7 @@ After the V2I, bank and divider changes and with the generated pump code (band 6
 
 Leakage is not the cause. With the pump idle (up and down low, hold low) and vctrl forced, the current into vctrl is 0.73 nA at 0.50 V and 0.67 nA at 0.55 V at ss and 125 C (development DC run of the pump and V2I, schematic with estimated wire loads), about fifty times less than the 35 nA that the offset would need. The cause is fb's edge. fb reached the PFD with a 163 ps edge against ref's 89 ps (note 3.10), so the PFD's fb side switched late on every cycle, and in the cycle with fb 20.7 ps early the short dn pulse did not reach the pump as charge. The likely path is a runt through the PFD's complement outputs, which was not traced at the PFD's own nodes.
 
-With the three-stage fb driver of note 3.10 the loop bench at ss (``signoff sim signoff/orplex.toml loop --corner ss``, schematic with estimated wire loads) gave phase_err_ps 10.42, 25 cycles, no count or sign error, 3.740 mW and model_err_pct 15.89. The pump's unit current of note 6.13 was in the same run, but it moves the unit at ss and 125 C by under 1% (4.18 against 4.22 uA). The search again picked band 6 with code 3. The transistor run went from +501 ps through -80.5 ps at cycle 12 and came back to within 11 ps, and the cycle at -20.7 ps now carried -2.6 fC. The last five cycles lie between +1.1 and -11.1 ps, with no offset near -20 ps. Of the 25 cycles, 18 had more than 20 ps of error and were judged for sign. The steps took 40, 184, 126 and 306 s of ngspice CPU.
+With the three-stage fb driver of note 3.10 the loop bench at ss (``signoff sim signoff/orplex.toml loop --corner ss``, schematic with estimated wire loads) gave phase_err_ps 10.42, 25 cycles, no count or sign error, 3.740 mW and model_err_pct 15.89. The pump's unit current of note 6.12 was in the same run, but it moves the unit at ss and 125 C by under 1% (4.18 against 4.22 uA). The search again picked band 6 with code 3. The transistor run went from +501 ps through -80.5 ps at cycle 12 and came back to within 11 ps, and the cycle at -20.7 ps now carried -2.6 fC. The last five cycles lie between +1.1 and -11.1 ps, with no offset near -20 ps. Of the 25 cycles, 18 had more than 20 ps of error and were judged for sign. The steps took 40, 184, 126 and 306 s of ngspice CPU.
 
 The loop bench was then run at tt and at ff with the same design (``signoff sim signoff/orplex.toml loop --corner tt`` and ``--corner ff``, schematic with estimated wire loads). Both rows are met at all three corners, so they left the pending list. The figures are listed below.
 
@@ -916,7 +916,7 @@ bw_low, bw_high and phase_margin are not met. The crossover of a (band, N) pair 
 The attempts so far are listed below, each with the figure it reached.
 
 1. The table generated from the ten corner fits with the measured PFD gain (1.74 to 2.02) and the raised V2I pole (note 9.8, regenerated on the integrated design by ``python3 -m orplex.pump_table --neighbours 0``). The least margin was 24.4 deg and the crossovers spanned 0.48 to 4.36 MHz over the generator's fits. The sign-off run's figures are in the README.
-2. The pump's unit current taken from the V2I's sum current, so that it rises by 1.13 to 1.35 from -40 to 125 C (note 6.13). Its fits and pump-current table have not been made yet, so it has no crossover or margin here.
+2. The pump's unit current taken from the V2I's sum current, so that it rises by 1.13 to 1.35 from -40 to 125 C (note 6.12). Its fits and pump-current table have not been made yet, so it has no crossover or margin here.
 
 The next step is at the cause: a control gain that tracks the current the ring needs (for example a V2I whose transconductance is a fixed share of its own bias, so that Kvco/f holds over temperature), or a pump code that the logic trims at each start from a measured gain. Either changes the ring's bias, which belongs to the ring's corner work.
 

@@ -36,7 +36,7 @@ The table below gives every row of the specification that has a bench, with its 
 
 Rows on the pending list (`signoff/pending`) are printed by every run and not met, or have no bench yet. Of those with a bench, bw_low, bw_high and phase_margin miss because the oscillator's gain near vmid changes about fourfold from -40 to 125 C, which one pump code per (band, N) cannot cover (design notes 9.11). cold_lock misses at ff and 125 C, where the search and the acquisition left the loop pinned at the rail (design notes 8.9). lock_sign and model_agreement, which missed narrowly at ss in the sign-off run, were met at tt, ss and ff by single loop bench runs after the divider's output stage was rebuilt (design notes 7.13). The rows without a bench are jitter, the flow's route, setup and hold, and the ring's start-up, order, quadrature and latch margins.
 
-The whole transistor settling run (`make loop-transistor`: 3 us at tt with every block transistors, band 4 from the search rule, pump code 3 from the table, 20 mV above the lock estimate and the reference 1 ns early) was run on 2026-12-22 on commit 0c2e2c6, with the pump's fixed unit reference and the divider's single-inverter output stage that design notes 6.13 and 3.10 replace. Its largest phase error over the last 20 reference cycles was -18.9 ps and its power 4.210 mW, and the run took 2008 s of CPU, 0.67 s a simulated ns (schematic with estimated wire loads).
+The whole transistor settling run (`make loop-transistor`: 3 us at tt with every block transistors, band 4 from the search rule, pump code 3 from the table, 20 mV above the lock estimate and the reference 1 ns early) was run on 2026-12-22 on commit 0c2e2c6, with the pump's fixed unit reference and the divider's single-inverter output stage that design notes 6.12 and 3.10 replace. Its largest phase error over the last 20 reference cycles was -18.9 ps and its power 4.210 mW, and the run took 2008 s of CPU, 0.67 s a simulated ns (schematic with estimated wire loads).
 
 The plots in doc/ are small PNGs: `doc/lock_transient.png` shows the settling run and the transistor run against the model at tt from the sign-off run's loop bench, `doc/tuning_curves.png` the bands at tt from `make tuning` on the present V2I and bank (schematic with estimated wire loads), and `doc/lock_behavioural.png` the behavioural stand-in of `make behavioural`, which is no part of the IP.
 
