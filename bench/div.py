@@ -26,7 +26,8 @@ STEPS_PER_CYCLE = 20
 LONGEST_STEP = 50e-12
 
 # low end: start-up and three judged N = 15 intervals
-LOW_CYCLES = 5 * max(RATIOS) + 2
+LOW_JUDGED = 3
+LOW_CYCLES = (SKIP + LOW_JUDGED + 1) * max(RATIOS) + 2
 
 # The slowest point still drifts down by about 1% over tens of ns after its preset, so it is
 # accepted within 3% and the divider is checked 5% below it.
@@ -102,7 +103,7 @@ def main():
     low = count_run(corner, folder / "low", source, duration, maxstep)
     failures = []
     for ratio, (counts, _frequencies) in low.items():
-        wrong, judged = divider.miscounts(counts, ratio, SKIP)
+        wrong, judged = divider.miscounts(counts, ratio, SKIP, needed=LOW_JUDGED)
         print(f"low end: N = {ratio} at {low_hz / 1e6:.1f} MHz, {judged} intervals judged, {wrong} miscounted")
         if wrong:
             failures.append(f"N = {ratio} miscounted {wrong} of {judged} intervals at {low_hz / 1e6:.1f} MHz")
