@@ -10,8 +10,8 @@ from orplex import bench, measure, spice
 EDGE = 100e-12
 FIRST_EDGE = 5e-9
 
-# C2 over C1 from the filter's plates: two of 25.8 um against 25 of 28.7 um
-FILTER_RATIO = (2 * 25.8 ** 2) / (25 * 28.7 ** 2)
+# C2 over C1 from the filter's plates: one of 25.8 um against 25 of 28.7 um
+FILTER_RATIO = 25.8 ** 2 / (25 * 28.7 ** 2)
 
 
 # ==============================================================================

@@ -133,12 +133,21 @@ def locks_in_window(record, band, n):
 
 
 def build_table(records):
-    """Codes for every (band, column) and the notes on entries that miss the target."""
+    """Codes for every (band, column) and the notes on entries that miss the target.
+
+    A pair is judged at the corner runs where the search picks it, because the loop locks there
+    with that pair. A pair that no run picks (one that acquisition may step to) is judged at every
+    run where it locks inside the window.
+    """
+    picks = [fit.fit_picks(record) for record in records]
     codes, notes = {}, []
     for band in BANDS:
         for column in COLUMNS:
             n = column + 8
             locking = [record for record in records if locks_in_window(record, band, n) is not None]
+            picked = [record for record, chosen in zip(records, picks)
+                      if chosen.get(n) == band and record in locking]
+            locking = picked or locking
             if not locking:
                 codes[band, column] = DEFAULT_CODE
                 continue
@@ -150,8 +159,9 @@ def build_table(records):
                 low = min(crossover for crossover, _ in points) / 1e6
                 high = max(crossover for crossover, _ in points) / 1e6
                 margin = min(margin for _, margin in points)
+                judged = "picked" if picked else "locking"
                 notes.append(f"band {band}, N = {n}: code {code} misses the target (crossover {low:.2f} to "
-                             f"{high:.2f} MHz, margin {margin:.1f} deg over {len(points)} corner runs)")
+                             f"{high:.2f} MHz, margin {margin:.1f} deg over {len(points)} {judged} corner runs)")
     return codes, notes
 
 

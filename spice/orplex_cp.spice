@@ -29,7 +29,7 @@ XL8   icp2b    icp2     vdd      vdd      sg13_lv_pmos  w=1u    l=0.13u         
 
 * iunit is a sixth of the V2I's sum current, so Icp rises with the current the ring runs
 * on and offsets part of the gain the oscillator loses when hot.
-XU1   iunit    iunit    vss      vss      sg13_lv_nmos  w=4u    l=2u    ng=2     ; two units, so a unit is 1/12 of the sum (5 uA at tt)
+XU1   iunit    iunit    vss      vss      sg13_lv_nmos  w=8u    l=2u    ng=4     ; four units, so a unit is 1/24 of the sum (2.5 uA at tt) and the codes step finely
 
 * ------------------------------------------------------------------------------
 * current legs

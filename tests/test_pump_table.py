@@ -3,7 +3,7 @@
 # ------------------------------------------------------------------------------
 import pytest
 
-from orplex import model, pump_table
+from orplex import fit, model, pump_table
 from orplex.measure import MeasurementError
 
 
@@ -86,11 +86,12 @@ def test_no_codes_fails():
         pump_table.choose_code({})
 
 
-def fit_record(scale, vdd=1.2):
+def fit_record(scale, vdd=1.2, bands=(5,)):
     levels = [0.0, 0.3, 0.45, 0.6, 0.75, 0.9, 1.2]
     return model.Fit(
         corner="tt", vdd=vdd, temp=27, levels=levels,
-        tuning={5: [scale * (400e6 + 350e6 * level) for level in levels]},
+        tuning={band: [scale * (400e6 + 350e6 * level) * 1.1 ** (band - 5) for level in levels]
+                for band in bands},
         pump_levels=[0.0, 1.2],
         pump_up={code: [(code + 1) * 5e-6] * 2 for code in range(8)},
         pump_down={code: [(code + 1) * 5e-6] * 2 for code in range(8)},
@@ -101,7 +102,7 @@ def fit_record(scale, vdd=1.2):
 
 
 def test_table_keeps_every_corner_in_both_orders():
-    records = [fit_record(1.0), fit_record(0.97)]
+    records = [fit_record(1.0, bands=range(8)), fit_record(0.97, bands=range(8))]
     first, _ = pump_table.build_table(records)
     second, _ = pump_table.build_table(records[::-1])
     assert first == second
@@ -112,7 +113,24 @@ def test_table_keeps_every_corner_in_both_orders():
         assert 1.3e6 <= crossover <= 2.3e6
 
     # a pair that locks at no corner keeps the default
-    assert first[0, 0] == pump_table.DEFAULT_CODE
+    assert pump_table.locks_in_window(records[0], 0, 12) is None
+    assert first[0, 4] == pump_table.DEFAULT_CODE
+
+
+def test_pair_judged_only_where_the_search_picks_it():
+    # band 5 at N = 12 is picked on the slow record and only locks in the window on the fast one
+    slow, fast = fit_record(1.0, bands=range(8)), fit_record(1.08, bands=range(8))
+    assert fit.fit_picks(slow)[12] == 5 and fit.fit_picks(fast)[12] != 5
+    assert pump_table.locks_in_window(fast, 5, 12) is not None
+    for records in ([slow, fast], [fast, slow]):
+        codes, _ = pump_table.build_table(records)
+        alone, _ = pump_table.build_table([slow])
+        assert codes[5, 4] == alone[5, 4]
+
+
+def test_record_without_the_search_bands_fails():
+    with pytest.raises(fit.FitError):
+        pump_table.build_table([fit_record(1.0)])
 
 
 def test_logic_sets_cover_own_temperatures_and_ff_hot():
