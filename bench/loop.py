@@ -216,7 +216,7 @@ class Oscillator:
         return 0.5 * (low + high)
 
 
-def settling_deck(corner, band, oscillator, vctrl_start, stop):
+def settling_deck(corner, band, oscillator, vctrl_start, stop, step=SETTLING_STEP):
     vdd = corner.vdd
     f0 = bench.TARGET_HZ
     n = bench.N_TARGET
@@ -270,7 +270,7 @@ def settling_deck(corner, band, oscillator, vctrl_start, stop):
         # preset filter and PFD
         f".ic v(vctrl)={vctrl_start:.5f} v(xlf.{C1_NODE})={vctrl_start:.5f} v(excess)={excess:.6g}",
         f".ic v(xpfd.upn)={vdd} v(xpfd.dnn)={vdd}",
-        f".tran {SETTLING_STEP:.3g} {stop:.6g} 0 {SETTLING_STEP:.3g}",
+        f".tran {step:.3g} {stop:.6g} 0 {step:.3g}",
         ".control",
         f"save v(ref) v(fb) v(vctrl) v(xlf.{C1_NODE})",
         "run",
@@ -302,7 +302,17 @@ def settling_run(corner, band, oscillator, folder, stop=SETTLING_RUN):
     print(f"settling run: behavioural lock at {lock:.4f} V, start at {vctrl_start:.4f} V "
           f"({START_OFFSET * 1e3:.0f} mV above), {oscillator.frequency(vctrl_start) / 1e6:.2f} MHz, "
           f"reference {REFERENCE_LEAD * 1e9:.0f} ns early, pump code {PUMP_CODE}", flush=True)
-    spice.run(settling_deck(corner, band, oscillator, vctrl_start, stop), folder, "settling")
+    try:
+        spice.run(settling_deck(corner, band, oscillator, vctrl_start, stop), folder, "settling")
+    except spice.SimulationError:
+        # At ff and -40 C ngspice stopped once on "timestep too small" at the 200 ps step; the
+        # run is repeated once at half the step, and any other failure stands.
+        log = folder / "settling.log"
+        if not (log.is_file() and "timestep too small" in log.read_text().lower()):
+            raise
+        print(f"settling run: stopped on timestep too small, repeated at {SETTLING_STEP / 2 * 1e12:.0f} ps",
+              flush=True)
+        spice.run(settling_deck(corner, band, oscillator, vctrl_start, stop, SETTLING_STEP / 2), folder, "settling")
     time, (ref, fb, vctrl, vc1) = spice.read_wrdata(folder / "settling.txt", 4)
     reference_edges, _, errors = phase_record(time, ref, fb, corner.vdd / 2)
     if reference_edges.size < LAST_CYCLES + 1:
