@@ -304,7 +304,7 @@ Every run meets the specification's -30 dBc, and the worst, -54.1 dBc at fs and 
 
 6.12 Pump unit current from the V2I
 -----------------------------------
-The unit current was vmid forced across five filter-resistor segments, so Icp R was a voltage ratio and stayed flat over temperature while the oscillator's gain near vmid fell about fourfold from -40 to 125 C (notes 2.8 and 9.11). The unit now follows the V2I's sum current, which at vmid rises from -40 to 125 C. A PMOS copy of a sixth of the sum (4/1 um against the 24/1 um sum diode, with its degeneration resistor scaled by six) leaves the V2I as iunit and feeds the pump's two-unit NMOS diode, so one unit is a twelfth of the sum. The sixth was chosen for the present pump codes. At vmid at tt and 27 C the sum is 60 uA and the unit 5.1 uA, against the 5 uA for which the pump-current table was generated. The reference amplifier, its 0.5 pF capacitor and the five resistor segments were removed. vmid still sets the hold level.
+The unit current was vmid forced across five filter-resistor segments, so Icp R was a voltage ratio and stayed flat over temperature while the oscillator's gain near vmid fell about fourfold from -40 to 125 C (notes 2.8 and 9.11). The unit now follows the V2I's sum current, which at vmid rises from -40 to 125 C. A PMOS copy of a sixth of the sum (4/1 um against the 24/1 um sum diode, with its degeneration resistor scaled by six) leaves the V2I as iunit and feeds the pump's two-unit NMOS diode, so one unit is a twelfth of the sum. The sixth was chosen for the present pump codes. At vmid at tt and 27 C the sum is 60 uA and the unit 5.1 uA, against the 5 uA for which the pump-current table was generated. The reference amplifier, its 0.5 pF capacitor and the five resistor segments were removed. vmid still sets the hold level. Note 6.13 later halved the unit to a 24th of the sum.
 
 The unit current at VDD/2 is listed below for the fixed reference and for the V2I copy (development DC runs of the pump and V2I with up held on, schematic with estimated wire loads).
 
@@ -333,6 +333,14 @@ ss      125       6     0.5293     377.6         +6.29        104.868  -68.05   
 ======  ========  ====  =========  ============  ===========  =======  ==========  =================  ==================  =========  =======
 
 Every offset lies within 7 ps, and up and down agree within 0.08% at every code. The pump's switch drive is unchanged. The copy adds a 4 um gate to the V2I's sum node. The vco bench at tt (``signoff sim signoff/orplex.toml vco --corner tt``, schematic with estimated wire loads) then gave 119.48 MHz, 1244.7 MHz and 82.15% at -40 C (100 s of CPU) and 252.72 MHz, 945.18 MHz and 50.39% at 125 C (94 s), within 0.03% of the figures in note 2.11. The crossover and phase margin need new fits and a regenerated pump-current table, which were not made with this change, so bw_low, bw_high and phase_margin keep the figures of note 9.8.
+
+6.13 Ripple capacitor and pump unit for the loop's margin
+---------------------------------------------------------
+The loop's phase margin fell where the crossover was high (note 9.11), and the filter's pole near 7 MHz took about 22 deg of it at 3 MHz. C2 is now one 1.0 pF plate (0.91 to 1.11 pF in the AC fits with the wiring), which moves the pole near 14 MHz and its lag at 3 MHz to about 11 deg. The pump's reference diode is now four units, so a unit is a 24th of the V2I's sum (2.5 uA at vmid at tt and 27 C). With a twelfth the table's codes fell at 0 to 3, where one code step changes the current by 1.5 to 2 times, and with a 24th they fall at 1 to 7. The pump bench at ss (``signoff sim signoff/orplex.toml pump --corner ss``, schematic with estimated wire loads, pump code 4) gave -51.52 dBc at -40 C and -79.50 dBc at 125 C, against -82.25 and -68.05 dBc with the twelfth and two plates, so the spur row keeps more than 20 dB of margin.
+
+6.14 Static offset at ss and -40 C with the smaller unit (open)
+---------------------------------------------------------------
+In the same pump run the static phase offset at ss and -40 C moved from +3.94 ps to -22.09 ps (fb early, so up is short of charge in the reset pulse). A second run with the two C2 plates put back and the 24th kept gave -21.91 ps, so the offset comes from the smaller unit, not from C2. At ss and 125 C it stays at -2.5 ps. No row judges the offset, and the loop bench runs ss at 125 C, but a loop at ss and -40 C settles near -20 ps, where a cycle just past the 20 ps of lock_sign carries little charge of its own sign (note 7.13). The up legs' recovery at 1.6 uA a unit is the likely cause; it was not traced.
 
 7. Closed loop
 ==============
@@ -908,20 +916,41 @@ tt 125 C   12.17          41.0        6.58           23.4
 
 So the fault moves phase_margin from a pass to a failure at ss, sf and ff at 125 C. These figures come from the model on the generator's fits with the patched filter fit, not from a whole bench run on the patched copy with the new table.
 
-9.11 Loop bandwidth and phase margin over temperature (open)
--------------------------------------------------------------
+9.11 Loop bandwidth and phase margin over temperature
+-----------------------------------------------------
 
-bw_low, bw_high and phase_margin are not met. The crossover of a (band, N) pair with one pump code moves about fourfold between -40 and 125 C, because the oscillator's gain near vmid does (band 4 at tt: 733 MHz/V at -40 C against 185 MHz/V at 125 C, note 2.8), while Icp R is held by a voltage. The specification's 1 to 3 MHz is a span of three, so no table of one code per (band, N) can hold every corner and temperature, and the margin falls where the crossover is high, since the half-period sampling delay, the V2I's pole and the filter's pole near 7 MHz all add lag there.
+The crossover of a (band, N) pair with one pump code moved about fourfold between -40 and 125 C, because the oscillator's gain near vmid does (band 4 at tt: 733 MHz/V at -40 C against 185 MHz/V at 125 C, note 2.8), while Icp R was held by a voltage. The specification's 1 to 3 MHz is a span of three, and the margin falls where the crossover is high, since the half-period sampling delay, the V2I's pole and the filter's pole all add lag there. Three attempts were made, each listed with the figure it reached over the search's picks at the ten corner runs (model on the generator's schematic fits).
 
-The attempts so far are listed below, each with the figure it reached.
+1. The table generated from the ten corner fits with the measured PFD gain (1.74 to 2.02) and the raised V2I pole (note 9.8). Crossovers 0.48 to 4.36 MHz and least margin 24.4 deg, also in the sign-off run of that design.
+2. The pump's unit current taken from the V2I's sum current (note 6.12), so that it rises by 1.13 to 1.35 from -40 to 125 C, with the three-stage fb driver and the pair-window search in the same fits (``python3 -m orplex.pump_table --neighbours 0 --workers 6``, 3166 s of ngspice CPU). Crossovers 0.83 to 3.38 MHz and least margin 31.0 deg. The generator still judged each pair at every run where it locks inside the window, and over those runs its codes spanned 0.77 to 3.83 MHz.
+3. One C2 plate and half the pump unit (note 6.13), and the generator judging each pair at the runs where the search picks it, because the loop locks in that pair there (a pair that no run picks is still judged wherever it locks inside the window). The fits were made again (the same command, 3002 s of ngspice CPU, 581 s of wall time), and the model over the picks gave crossovers 1.054 to 2.936 MHz, least margin 48.37 deg and at least 161 mV inside the window. The figures of each run are listed in note 9.13.
 
-1. The table generated from the ten corner fits with the measured PFD gain (1.74 to 2.02) and the raised V2I pole (note 9.8, regenerated on the integrated design by ``python3 -m orplex.pump_table --neighbours 0``). The least margin was 24.4 deg and the crossovers spanned 0.48 to 4.36 MHz over the generator's fits. The sign-off run's figures are in the README.
-2. The pump's unit current taken from the V2I's sum current, so that it rises by 1.13 to 1.35 from -40 to 125 C (note 6.12). Its fits and pump-current table have not been made yet, so it has no crossover or margin here.
-
-The next step is at the cause: a control gain that tracks the current the ring needs (for example a V2I whose transconductance is a fixed share of its own bias, so that Kvco/f holds over temperature), or a pump code that the logic trims at each start from a measured gain. Either changes the ring's bias, which belongs to the ring's corner work.
+The third attempt meets bw_low, bw_high and phase_margin at all ten runs, with little margin on bw_high (ss and -40 C) and bw_low (ss and 125 C). The gain's spread with temperature is still there and sets those two ends. A control gain that tracks the ring's current, or a pump code trimmed by the logic from a measured gain, would widen the margin and belongs to the ring's corner work. The generated file lists every entry that misses the 1.3 to 2.3 MHz target at the runs that judge it.
 
 9.12 Fit record
 ---------------
 
 The fit record may hold no bias start-up time, because the loop bench starts its model in lock and needs none. The loop bench therefore skips the bias run (about a minute of CPU a corner), and a loop model asked to raise en without that time stops with an error. The generated parameter sets carry a "generated" line naming the command that wrote them, which the record's reader passes over.
 
+9.13 Table run with one C2 plate and the smaller unit
+-----------------------------------------------------
+
+The committed table and parameter sets come from the generator's run of the third attempt in note 9.11 (``python3 -m orplex.pump_table --neighbours 0 --workers 6``, schematic with estimated wire loads). Its fits and the model's figures over the search's picks with the generated codes are listed below. Unit is code 0's current at vmid, and the codes are those of the picks for N = 8 to 12.
+
+========  ========  ======  =====  =====  ======  =========  =============  ======  ======
+Corner    Temp      R kOhm  C1 pF  C2 pF  Unit    Codes      Crossover MHz  PM deg  Window
+                                          uA      N=8..12                           mV
+========  ========  ======  =====  =====  ======  =========  =============  ======  ======
+tt        -40 C     11.85   30.3   1.013  2.48    2,3,3,3,2  1.54 to 2.40   54.5    256
+tt        125 C     12.20   30.3   1.014  3.02    6,4,4,7,5  1.07 to 2.17   55.5    165
+ss        -40 C     13.02   32.8   1.113  1.62    3,4,3,5,5  2.11 to 2.94   48.4    252
+ss        125 C     13.40   32.8   1.114  2.20    5,6,5,5,7  1.05 to 1.83   56.8    189
+ff        -40 C     10.68   27.6   0.913  3.55    2,1,1,1,2  1.46 to 2.15   55.8    167
+ff        125 C     10.99   27.6   0.914  4.04    2,3,3,3,3  1.10 to 1.47   53.9    177
+sf        -40 C     11.85   30.3   1.013  1.98    2,2,4,3,3  1.50 to 2.73   51.7    241
+sf        125 C     12.20   30.3   1.014  2.61    3,4,3,7,5  1.16 to 1.61   56.9    193
+fs        -40 C     11.85   30.3   1.013  2.37    2,3,3,3,3  1.80 to 2.14   55.9    252
+fs        125 C     12.20   30.3   1.014  2.90    3,4,3,5,5  1.09 to 1.62   56.8    161
+========  ========  ======  =====  =====  ======  =========  =============  ======  ======
+
+The model bench measures its own fits in its own run, and at ss and tt it printed the same crossovers, margins and windows (``signoff sim signoff/orplex.toml model --corner ss`` and ``--corner tt``).
