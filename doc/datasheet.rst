@@ -41,7 +41,7 @@ The analog core, orplex_core, has the pins below. Codes are most significant bit
      - oscillator band, higher code faster
    * - icp2..icp0
      - in
-     - pump current, (code + 1) x 5 uA
+     - pump current, (code + 1) x 2.5 uA at vmid at tt
    * - p2..p0
      - in
      - divide ratio 8 + p
@@ -183,9 +183,9 @@ The loop's blocks are listed below with their values at tt, as the model bench f
    * - Quantity
      - Value
    * - Pump current
-     - (code + 1) x 5 uA at vmid, the unit being a twelfth of the V2I's sum current, so it rises from -40 to 125 C; up and down within 0.93% at every code
+     - (code + 1) x 2.5 uA at vmid, the unit being a 24th of the V2I's sum current, so it rises from -40 to 125 C (2.48 to 3.02 uA at tt)
    * - Filter
-     - R = 11.9 kOhm rppd, C1 = 30.2 pF, C2 = 2.02 pF cap_cmim (AC fit)
+     - R = 11.9 kOhm rppd, C1 = 30.3 pF, C2 = 1.01 pF cap_cmim (AC fit)
    * - PFD
      - net on-time 1.8 times the offset within 20 ps of zero, 0.9 to 1.0 beyond 100 ps; reset pulse 99 ps
    * - V2I pole
@@ -282,7 +282,7 @@ The blocks and their measured figures are listed below, each from the bench or d
      - current steering with binary legs, unit current from the V2I, replica matching amplifier, two-stage dump buffer, buffered hold path
      - up and down within 0.93% at every code, static offset -1.9 to +3.6 ps at the window's ends (pump bench)
    * - orplex_lf
-     - 12 kOhm rppd, 25 plates for C1, 2 plates for C2
+     - 12 kOhm rppd, 25 plates for C1, one plate for C2
      - zero 0.44 MHz, pole 7.0 MHz (tt, AC fit)
    * - orplex_v2i
      - beta-multiplier reference with start-up, filtered 12 uA floor current, degenerated transconductor, separate vbp and vbn lines from one summing branch, a sixth of the sum to the pump

@@ -505,6 +505,10 @@ The loop bench was then run at tt and at ff with the same design (``signoff sim 
    CPU, all steps            ngspice             794 s    656 s    928 s
    ========================  ==================  =======  =======  =======  ======
 
+7.14 Settling run stopped on timestep too small at ff
+-----------------------------------------------------
+With one C2 plate and the smaller pump unit (note 6.13) the settling run at ff and -40 C stopped at 362 ns with "timestep too small" on the reference buffer's inner node. The same deck ran to its end with reltol at 2e-3 or with a 100 ps maximum step, and the tt and ss runs were not affected. A settling run that stops on that message is now repeated once at half the step, and any other failure still stops the bench. At ff the repeated run took 178 s of CPU against about 120 s at the 200 ps step, and its worst error over the last 20 cycles was -8.8 ps.
+
 8. Control logic
 ================
 
