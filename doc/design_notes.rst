@@ -338,6 +338,24 @@ Every offset lies within 7 ps, and up and down agree within 0.08% at every code.
 ---------------------------------------------------------
 The loop's phase margin fell where the crossover was high (note 9.11), and the filter's pole near 7 MHz took about 22 deg of it at 3 MHz. C2 is now one 1.0 pF plate (0.91 to 1.11 pF in the AC fits with the wiring), which moves the pole near 14 MHz and its lag at 3 MHz to about 11 deg. The pump's reference diode is now four units, so a unit is a 24th of the V2I's sum (2.5 uA at vmid at tt and 27 C). With a twelfth the table's codes fell at 0 to 3, where one code step changes the current by 1.5 to 2 times, and with a 24th they fall at 1 to 7. The pump bench at ss (``signoff sim signoff/orplex.toml pump --corner ss``, schematic with estimated wire loads, pump code 4) gave -51.52 dBc at -40 C and -79.50 dBc at 125 C, against -82.25 and -68.05 dBc with the twelfth and two plates, so the spur row keeps more than 20 dB of margin.
 
+The loop bench was run on this design at its three corners (``signoff sim signoff/orplex.toml loop --corner tt``, ``ss`` and ``ff``, schematic with estimated wire loads). Every loop row was met, as listed below.
+
+.. table:: Loop bench with one C2 plate and the 24th unit
+
+   ========================  ==================  =======  =======  =======  ======
+   Figure                    Run                 tt       ss       ff       Limit
+   ========================  ==================  =======  =======  =======  ======
+   band, pump code           step 1              4, 3     6, 7     2, 2
+   phase_err_ps              settling run        8.47     11.88    8.83     50
+   cycles                    transistor run      25       25       25       10 min
+   count_errors              transistor run      0        0        0        0
+   sign_errors               transistor run      0        0        0        0
+   cycles judged for sign    transistor run      21       12       24
+   power_mw                  transistor run      4.140    3.716    4.808    9 (tt)
+   model_err_pct             model               16.39    15.79    3.22     20
+   CPU, all steps            ngspice             650 s    557 s    750 s
+   ========================  ==================  =======  =======  =======  ======
+
 6.14 Static offset at ss and -40 C with the smaller unit (open)
 ---------------------------------------------------------------
 In the same pump run the static phase offset at ss and -40 C moved from +3.94 ps to -22.09 ps (fb early, so up is short of charge in the reset pulse). A second run with the two C2 plates put back and the 24th kept gave -21.91 ps, so the offset comes from the smaller unit, not from C2. At ss and 125 C it stays at -2.5 ps. No row judges the offset, and the loop bench runs ss at 125 C, but a loop at ss and -40 C settles near -20 ps, where a cycle just past the 20 ps of lock_sign carries little charge of its own sign (note 7.13). The up legs' recovery at 1.6 uA a unit is the likely cause; it was not traced.
@@ -919,6 +937,8 @@ tt 125 C   12.17          41.0        6.58           23.4
 =========  =============  ==========  =============  ==========
 
 So the fault moves phase_margin from a pass to a failure at ss, sf and ff at 125 C. These figures come from the model on the generator's fits with the patched filter fit, not from a whole bench run on the patched copy with the new table.
+
+With the third table run of note 9.11, phase_margin is met at all ten runs without the fault, so the fault is now a [[fault]] entry of the sign-off configuration. On a patched copy the model bench at tt (``signoff sim signoff/orplex.toml model --corner tt``, model on schematic fits) printed pm_min_deg 43.08 at -40 C and 37.77 at 125 C, against 54.48 and 55.46 without it, and bw_min_mhz fell to 1.027 and 0.771. The model on the generator's fits with R at 0.54 of its value gives a least margin of 33.8 to 49.6 deg over the ten runs, below 45 deg at nine of them.
 
 9.11 Loop bandwidth and phase margin over temperature
 -----------------------------------------------------
