@@ -29,12 +29,12 @@ The table lists every finding with its failing case, severity, fix and cover.
    * - 2
      - A pump current from a constant-gm reference goes as 1/(beta R^2), so a table entry set at typical leaves 0.8 to 4.1 MHz of bandwidth at the corners.
      - blocks bw rows and phase margin
-     - The pump's unit current is a fraction of vmid across an rppd of the filter resistor's width, so Icp R is a voltage ratio. The table is generated from the five corners' fits.
-     - The pump bench prints Icp per code at every corner and both temperature ends (up and down within 0.93%). The model bench prints bw_min_mhz, bw_max_mhz and pm_min_deg at every corner and both ends, with the generated table. bw_low, bw_high and phase_margin are not met (design notes 9.8), because the oscillator's gain changes about fourfold from -40 to 125 C, which one code per (band, N) cannot cover. Open, on the pending list.
+     - The pump's unit current is a 24th of the V2I's sum current, so it rises from -40 to 125 C with the current the ring runs on. The table is generated from the five corners' fits at both temperature ends, each (band, N) judged at the runs where the search picks it.
+     - The pump bench prints Icp per code at every corner and both temperature ends (up and down within 0.93%). The model bench prints bw_min_mhz, bw_max_mhz and pm_min_deg at every corner and both ends, with the generated table. Over the ten runs they were 1.054 to 2.936 MHz and 48.37 deg or more (design notes 9.11 and 9.13, ``signoff sim`` at each corner), met with little margin at ss. The filter_resistor_half fault must fail phase_margin.
    * - 3
      - A three-step binary search on an uneven bank can stop a whole step below the target band, so vctrl pins at 3VDD/4 (ss, N = 12, band 7 counting 33 picks band 6).
      - blocks lock at some corners
-     - A fourth compare keeps the nearer of the band and its upper neighbour. New row lock_window.
+     - A fourth compare counts the band and its upper neighbour over one 67-cycle pair window and keeps the upper band on a tie. New row lock_window.
      - tests/test_tuning.py holds the rule's cases, the RTL's search is checked against the same rule at every cold start of the logic bench, and the logic bench's band_edge_sweep case sweeps the ring speed in 1% steps across a band edge at ss. lock_window is printed by the model bench at every corner and both ends.
    * - 4
      - 32-cycle windows cannot see a steady error under 3.1%, so a loop pinned at 585 MHz for 600 MHz is declared locked and never sets lol.
@@ -170,7 +170,7 @@ The first transistor loop was reviewed as designers would read it: its sign-off 
      - The V2I's pole near 8 MHz and the PFD's gain of 1.65 near zero were left out of the loop numbers. Together they leave about 35 degrees at the nominal code, and the table's 2.3 MHz end moves to 3.3 MHz.
      - blocks phase_margin, bw_high
      - The V2I's pole is raised, the model carries the measured PFD transfer and the measured pole, and the pump-current table is generated with both.
-     - The V2I's pole is 23.9 MHz or more from 3/8 to 5/8 of VDD at tt (design notes 2.8 and 7.4; it falls to 14.8 MHz at VDD/4 at ss and -40 C, on the pending list). The model carries the measured PFD transfer (gain 1.74 to 2.02 within 20 ps) and the pole, and the table is generated with both. phase_margin and bw_high are still not met, because of the gain spread over temperature (finding 2 above). Open, on the pending list.
+     - The V2I's pole is 23.9 MHz or more from 3/8 to 5/8 of VDD at tt (design notes 2.8 and 7.4; it falls to 14.8 MHz at VDD/4 at ss and -40 C, on the pending list). The model carries the measured PFD transfer (gain 1.74 to 2.02 within 20 ps) and the pole, and the table is generated with both. With one C2 plate and the pump unit of finding 2, phase_margin and bw_high are met at the ten model runs (design notes 9.11).
    * - R3
      - The transistor run did not start in lock. The behavioural fit's static curve sat up to 17 mV from the transistors' lock point, which drifts more than the step in one reference cycle.
      - blocks model_agreement, lock_sign
