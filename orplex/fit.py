@@ -17,7 +17,12 @@ LEVELS = (0.0, 0.25, 0.375, 0.4375, 0.5, 0.5625, 0.625, 0.75, 1.0)
 # up, which sizes the windows there. The fits gave 0.36 or more at VDD/4 (ss and -40 C), 0.44 or
 # more at 0 (ff and -40 C) and 0.79 or more nearer vmid. A band slower than this is measured
 # again in longer windows.
-DROP = {0.4375: 0.6, 0.375: 0.6, 0.25: 0.3, 0.0: 0.3}
+DROP = {0.4375: 0.7, 0.375: 0.7, 0.25: 0.3, 0.0: 0.3}
+
+# Below vmid the frequency falls by at least this share of the V2I's sum current, read from each
+# level's static operating point, where that bound lies above DROP. The runs at ss gave 0.86 or
+# more of the current's ratio at the knee near VDD/4 at -40 C and more elsewhere.
+SUM_SHARE = 0.7
 
 # From VDD*3/8 up the released ring settles within 0.02% in 20 ns. Lower levels keep the sweep's
 # 40 ns, because there the floor current's slow filter still moves the frequency.
@@ -33,14 +38,18 @@ PUMP_STEPS = 24
 HOLD_STEPS = 240
 HOLD_SPAN = 0.02
 
+# the hold sweep keeps its VDD/240 grid over 0.4 to 0.6 of VDD, around vmid's divider at VDD/2
+HOLD_FIRST = 96
+HOLD_LAST = 144
+
 # The Fit record holds positive currents. At the rail a side's current falls to zero and its
 # leakage can reverse it by a nA, so such points are recorded as 1 pA.
 CURRENT_FLOOR = 1e-12
 
 # PFD offsets, fb minus ref, s; fine within 50 ps where the gain bends
-PFD_OFFSETS = (-300e-12, -200e-12, -150e-12, -100e-12, -75e-12, -50e-12, -40e-12, -30e-12, -20e-12,
+PFD_OFFSETS = (-300e-12, -200e-12, -100e-12, -75e-12, -50e-12, -40e-12, -30e-12, -20e-12,
                -10e-12, -5e-12, 0.0, 5e-12, 10e-12, 20e-12, 30e-12, 40e-12, 50e-12, 75e-12, 100e-12,
-               150e-12, 200e-12, 300e-12)
+               200e-12, 300e-12)
 PFD_PERIOD = 2.5e-9
 PFD_START = 2e-9
 PFD_WARMUP = 2
@@ -54,8 +63,9 @@ FILTER_STOP = 1e9
 # the search leaves the lock within VDD/8 of vmid, so the pole is taken over that span
 POLE_LEVELS = (0.375, 0.5, 0.625)
 
+# fb rises near 6, 13, 26 and 46 ns, and the last of those gives the delay
 DIVIDER_CLOCK = 600e6
-DIVIDER_CYCLES = 40
+DIVIDER_CYCLES = 29
 
 BIAS_BAND = 4
 BIAS_EN = 2e-9
@@ -67,6 +77,10 @@ BIAS_FASTEST = 1e9
 
 # the ring without its buffers ran 1.10 times its loaded band 4 at vmid (tt at -40 and 125 C)
 BIAS_HEADROOM = 1.25
+
+# The settling time is relative to the run's own settled frequency, so 25 steps a cycle serve.
+# At ss they moved it by 0.5% or less against 50.
+BIAS_STEPS_PER_CYCLE = 25
 
 
 class FitError(MeasurementError):
@@ -146,28 +160,34 @@ def tuning_curves(corner, folder, bands=None, neighbours=0, log=print):
     # up from vmid, then down, each level's windows from the level measured before it
     upward = [index for index, share in enumerate(shares) if share > 0.5]
     downward = [index for index, share in reversed(list(enumerate(shares))) if share < 0.5]
+    drops = tuning.sum_drops(corner, [0.5] + [shares[index] for index in downward], folder / "sum")
     for order in (upward, downward):
-        previous = at_vmid
+        previous, above = at_vmid, 0.5
         for index in order:
             level = shares[index] * corner.vdd
-            timing = level_timing(shares[index], bands, previous)
+            ratio = drops[shares[index]] / drops[above] if shares[index] < 0.5 else None
+            timing = level_timing(shares[index], bands, previous, ratio)
             previous = tuning.run_bands(corner, level, folder / f"level{index}", bands, "level", timing)
             table.update({(band, level): value for band, value in previous.items()})
+            above = shares[index]
     curves = {band: [table[band, level] for level in levels] for band in bands}
     visited = {band: value for band, value in at_vmid.items() if band not in curves}
     return levels, curves, visited, picks
 
 
-def band_windows(share, bands, previous, cycles=tuning.WINDOW_CYCLES):
+def band_windows(share, bands, previous, cycles=tuning.WINDOW_CYCLES, ratio=None):
     """Window of each band at vctrl = share * VDD, from its frequency at the level run before.
 
     Above vmid a band runs at least as fast as at the level below, so its own frequency there
-    sizes the window. Below vmid it may drop to DROP of it. A band without a frequency before
+    sizes the window. Below vmid it may drop to DROP of it, or to SUM_SHARE of ratio (the sum
+    current's ratio to the level before) where that is higher. A band without a frequency before
     gets the sweep's floor window.
     """
     windows = {}
     for band in bands:
         drop = 1.0 if share > 0.5 else DROP.get(share)
+        if drop is not None and share < 0.5 and ratio is not None:
+            drop = max(drop, SUM_SHARE * min(ratio, 1.0))
         if drop is None or not previous.get(band, 0) > 0:
             windows[band] = tuning.band_window(band, share)
         else:
@@ -175,7 +195,7 @@ def band_windows(share, bands, previous, cycles=tuning.WINDOW_CYCLES):
     return windows
 
 
-def level_timing(share, bands, previous):
+def level_timing(share, bands, previous, ratio=None):
     """Windows, settling and time step of one level's run, from the level run before it.
 
     Below vmid no band runs faster than at the level before, so the step is set from the fastest
@@ -186,7 +206,7 @@ def level_timing(share, bands, previous):
     fastest = max((previous.get(band, 0) for band in bands), default=0)
     if share < 0.5 and fastest > 0:
         step = max(step, 1 / (tuning.STEPS_PER_CYCLE * fastest))
-    return tuning.Timing(band_windows(share, bands, previous), first_settle=settle, max_step=step)
+    return tuning.Timing(band_windows(share, bands, previous, ratio=ratio), first_settle=settle, max_step=step)
 
 
 def fit_picks(record, n_range=N_RANGE):
@@ -212,7 +232,8 @@ def fit_picks(record, n_range=N_RANGE):
 def pump_deck(corner):
     vdd = corner.vdd
     sweep = f"dc vforce 0 {vdd} {vdd / PUMP_STEPS:.6g}"
-    hold_sweep = f"dc vforce 0 {vdd} {vdd / HOLD_STEPS:.6g}"
+    hold_step = vdd / HOLD_STEPS
+    hold_sweep = f"dc vforce {HOLD_FIRST * hold_step:.6g} {HOLD_LAST * hold_step:.6g} {hold_step:.6g}"
     lines = _preamble(corner, "pump currents and hold path") + [
         bench.logic_source("en", "en", 1, vdd),
         bench.logic_source("hold", "hold", 0, vdd),
@@ -545,7 +566,7 @@ def divider_delay(corner, folder):
 # ==============================================================================
 def bias_deck(corner, vmid, stop=BIAS_WINDOW, fastest=BIAS_FASTEST):
     vdd = corner.vdd
-    maxstep = 1 / (fastest * STEPS_PER_CYCLE)
+    maxstep = 1 / (fastest * BIAS_STEPS_PER_CYCLE)
     lines = _preamble(corner, "bias start-up") + [
         f"ven en 0 PWL(0 0 {BIAS_EN:.3g} 0 {BIAS_EN + EDGE:.3g} {vdd})",
         bench.code_sources("band", BIAS_BAND, 3, vdd),

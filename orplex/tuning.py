@@ -42,6 +42,9 @@ RING_SWING    = 0.25
 
 FALLBACK_NOTE = "Transient op started"
 
+# low end of the V2I's sum degeneration, whose drop to VDD gives the sum current
+SUM_NODE      = "xosc.xv2i.pi"
+
 # ring state on the cycle, one eighth of a period after n0 rises
 PRESET        = {"n0": 1, "n1": 1, "n2": 0, "n3": 0}
 
@@ -93,7 +96,7 @@ def _control_sources(corner, level):
     ]
 
 
-def bias_deck(corner, level, band=0):
+def bias_deck(corner, level, band=0, analysis=("op", "print all")):
     """DC solution of the oscillator with its ring held in the preset state."""
     vdd = corner.vdd
     lines = [
@@ -108,8 +111,7 @@ def bias_deck(corner, level, band=0):
         # ring held on its cycle
         *(f"vhold_{node} xosc.{node} 0 {vdd * level_share:g}" for node, level_share in PRESET.items()),
         ".control",
-        "op",
-        "print all",
+        *analysis,
         ".endc",
         ".end",
     ]
@@ -130,6 +132,28 @@ def parse_operating_point(text):
     if not voltages:
         raise measure.MeasurementError("operating point printed no node voltage")
     return voltages
+
+
+def sum_drops(corner, shares, folder, grid=16):
+    """Drop across the V2I's sum degeneration at each share of VDD: {share: V}.
+
+    The drop scales with the sum current, which sets the ring's current. One DC sweep of the held
+    oscillator in VDD/grid steps gives every share, and each share must lie on that grid.
+    """
+    step = corner.vdd / grid
+    top = max(shares) * corner.vdd
+    analysis = (f"dc vctrl_source 0 {top + step:.6g} {step:.6g}", f"wrdata sum.txt v({SUM_NODE})")
+    spice.run(bias_deck(corner, 0.0, analysis=analysis), folder, "sum")
+    sweep, (node,) = spice.read_wrdata(folder / "sum.txt", 1)
+    drops = {}
+    for share in shares:
+        index = np.nonzero(np.abs(sweep - share * corner.vdd) < step / 100)[0]
+        if index.size != 1:
+            raise measure.MeasurementError(f"no sum-current point at {share:g} of VDD")
+        drops[share] = corner.vdd - float(node[index[0]])
+    if not all(drop > 0 for drop in drops.values()):
+        raise measure.MeasurementError(f"sum degeneration carries no current: {drops}")
+    return drops
 
 
 def refuse_fallback(log):

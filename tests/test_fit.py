@@ -279,6 +279,9 @@ def test_each_level_is_sized_from_the_one_run_before(monkeypatch, tmp_path):
         return {band: 1e8 * (band + 1) * (0.5 + level / corner.vdd) for band in bands}
 
     monkeypatch.setattr(tuning, "run_bands", fake)
+
+    # a flat sum current, so each level below vmid takes SUM_SHARE where it lies above DROP
+    monkeypatch.setattr(tuning, "sum_drops", lambda corner, shares, folder: {share: 1.0 for share in shares})
     corner = type("Corner", (), {"vdd": 1.2})()
     levels, curves, _visited, _picks = fit.tuning_curves(corner, tmp_path, bands=[2])
     assert [share for share, _ in runs] == [0.5, 0.5625, 0.625, 0.75, 1.0, 0.4375, 0.375, 0.25, 0.0]
@@ -289,10 +292,52 @@ def test_each_level_is_sized_from_the_one_run_before(monkeypatch, tmp_path):
     for (share, timing), (before, _) in zip(runs[1:], runs):
         if share == 0.4375:
             before = 0.5
-        drop = 1.0 if share > 0.5 else fit.DROP[share]
+        drop = 1.0 if share > 0.5 else max(fit.DROP[share], fit.SUM_SHARE)
         expected = tuning.WINDOW_CYCLES / (drop * 3e8 * (0.5 + before))
         assert timing.windows[2] == pytest.approx(expected)
     assert curves[2] == pytest.approx([3e8 * (0.5 + share) for share in fit.LEVELS])
+
+
+def test_sum_current_ratio_is_taken_from_the_level_run_before(monkeypatch, tmp_path):
+    runs = []
+
+    def fake(corner, level, folder, bands, name="bands", timing=None):
+        runs.append((round(level / corner.vdd, 4), timing))
+        return {band: 3e8 for band in bands}
+
+    monkeypatch.setattr(tuning, "run_bands", fake)
+    drops = {0.5: 12e-3, 0.4375: 9e-3, 0.375: 6e-3, 0.25: 3e-3, 0.0: 2.7e-3}
+    asked = []
+
+    def fake_drops(corner, shares, folder):
+        asked.extend(shares)
+        return {share: drops[share] for share in shares}
+
+    monkeypatch.setattr(tuning, "sum_drops", fake_drops)
+    corner = type("Corner", (), {"vdd": 1.2})()
+    fit.tuning_curves(corner, tmp_path, bands=[2])
+    assert sorted(asked) == sorted(drops)
+    windows = {share: timing.windows[2] for share, timing in runs[1:]}
+    cycles = tuning.WINDOW_CYCLES / 3e8
+
+    # ratios 0.75 and 0.667 stay under DROP, 0.5 and 0.9 lift it
+    assert windows[0.4375] == pytest.approx(cycles / fit.DROP[0.4375])
+    assert windows[0.375] == pytest.approx(cycles / fit.DROP[0.375])
+    assert windows[0.25] == pytest.approx(cycles / (fit.SUM_SHARE * 0.5))
+    assert windows[0.0] == pytest.approx(cycles / (fit.SUM_SHARE * 0.9))
+    assert windows[0.5625] == pytest.approx(cycles)
+
+
+def test_sum_current_bound_only_below_vmid_and_never_above_one():
+    assert fit.band_windows(0.0, [2], {2: 2e8}, ratio=0.9)[2] == pytest.approx(
+        tuning.WINDOW_CYCLES / (fit.SUM_SHARE * 0.9 * 2e8))
+    assert fit.band_windows(0.0, [2], {2: 2e8}, ratio=0.2)[2] == pytest.approx(
+        tuning.WINDOW_CYCLES / (fit.DROP[0.0] * 2e8))
+    assert fit.band_windows(0.0, [2], {2: 2e8}, ratio=3.0)[2] == pytest.approx(
+        tuning.WINDOW_CYCLES / (fit.SUM_SHARE * 2e8))
+    assert fit.band_windows(0.75, [2], {2: 2e8}, ratio=0.2)[2] == pytest.approx(tuning.WINDOW_CYCLES / 2e8)
+    assert fit.level_timing(0.0, [2], {2: 2e8}, 0.9).windows[2] == pytest.approx(
+        tuning.WINDOW_CYCLES / (fit.SUM_SHARE * 0.9 * 2e8))
 
 
 def test_levels_near_vmid_settle_shorter():
@@ -340,4 +385,4 @@ def test_bias_step_follows_band_4_with_headroom():
 def test_bias_deck_takes_the_step(tmp_path):
     corner = type("Corner", (), {"vdd": 1.2, "includes": lambda self: "* models"})()
     deck = fit.bias_deck(corner, 0.6, 700e-9, 500e6)
-    assert ".tran 4e-11 7e-07 0 4e-11" in deck.splitlines()
+    assert ".tran 8e-11 7e-07 0 8e-11" in deck.splitlines()

@@ -358,3 +358,57 @@ def test_pole_of_garbled_input_fails():
         tuning.pole_frequency([1e6, 2e6], [1.0, 0.1])
     with pytest.raises(MeasurementError):
         tuning.pole_frequency(*low_pass(30e6)[:1], np.zeros(451))
+
+
+# ==============================================================================
+# Sum current of the static oscillator
+# ==============================================================================
+def _sum_sweep(monkeypatch, rows):
+    decks = []
+
+    def fake_run(deck, folder, name="run", timeout=None):
+        decks.append(deck)
+        folder.mkdir(parents=True, exist_ok=True)
+        (folder / "sum.txt").write_text("".join(f" {level:.8e}  {value:.8e}\n" for level, value in rows))
+        return ""
+
+    monkeypatch.setattr(tuning.spice, "run", fake_run)
+    return decks
+
+
+def test_sum_drops_of_a_known_sweep(monkeypatch, tmp_path):
+    corner = type("Corner", (), {"vdd": 1.2, "includes": lambda self: "* models"})()
+    rows = [(index * 0.075, 1.2 - 1e-3 * (index + 1)) for index in range(9)]
+    decks = _sum_sweep(monkeypatch, rows)
+    drops = tuning.sum_drops(corner, [0.5, 0.25, 0.0], tmp_path)
+    assert drops == {0.5: pytest.approx(9e-3), 0.25: pytest.approx(5e-3), 0.0: pytest.approx(1e-3)}
+    assert "dc vctrl_source 0 0.675 0.075" in decks[0].splitlines()
+    assert f"wrdata sum.txt v({tuning.SUM_NODE})" in decks[0].splitlines()
+    assert "op" not in decks[0].splitlines()
+
+
+def test_sum_drops_off_the_grid_fail(monkeypatch, tmp_path):
+    corner = type("Corner", (), {"vdd": 1.2, "includes": lambda self: "* models"})()
+    _sum_sweep(monkeypatch, [(index * 0.075, 1.19) for index in range(5)])
+    with pytest.raises(MeasurementError):
+        tuning.sum_drops(corner, [0.5], tmp_path)
+
+
+def test_sum_drops_without_current_fail(monkeypatch, tmp_path):
+    corner = type("Corner", (), {"vdd": 1.2, "includes": lambda self: "* models"})()
+    _sum_sweep(monkeypatch, [(index * 0.075, 1.2) for index in range(9)])
+    with pytest.raises(MeasurementError):
+        tuning.sum_drops(corner, [0.5, 0.0], tmp_path)
+
+
+def test_sum_drops_of_garbled_output_fail(monkeypatch, tmp_path):
+    corner = type("Corner", (), {"vdd": 1.2, "includes": lambda self: "* models"})()
+
+    def fake_run(deck, folder, name="run", timeout=None):
+        folder.mkdir(parents=True, exist_ok=True)
+        (folder / "sum.txt").write_text("0.0 1.19 0.5\n")
+        return ""
+
+    monkeypatch.setattr(tuning.spice, "run", fake_run)
+    with pytest.raises(tuning.spice.SimulationError):
+        tuning.sum_drops(corner, [0.0], tmp_path)
