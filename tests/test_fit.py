@@ -83,6 +83,16 @@ def test_hold_path_garbled_input_fails():
         fit.hold_path([0.0, 0.6, 0.3], [1e-3, 0.0, -1e-3])
 
 
+def test_hold_sweep_keeps_the_full_grid_around_vmid():
+    corner = type("Corner", (), {"vdd": 1.2, "includes": lambda self: "* models"})()
+    sweeps = [line.split() for line in fit.pump_deck(corner).splitlines() if line.startswith("dc ")]
+    _dc, _source, first, last, step = sweeps[-1]
+    assert float(step) == pytest.approx(1.2 / fit.HOLD_STEPS)
+    assert float(first) / float(step) == pytest.approx(round(float(first) / float(step)))
+    assert float(first) == pytest.approx(0.48) and float(last) == pytest.approx(0.72)
+    assert all(sweep[2:] == ["0", "1.2", "0.05"] for sweep in sweeps[:-1])
+
+
 def test_pump_codes_must_rise():
     up = {code: [0.0, (code + 1) * 5e-6, 0.0] for code in range(8)}
     fit.check_pump_codes(up, up)
@@ -158,6 +168,21 @@ def test_pfd_missing_fb_edge_fails():
 # ==============================================================================
 # Divider delay and bias start
 # ==============================================================================
+def test_pfd_offsets_keep_every_point_within_100_ps():
+    near = [offset for offset in fit.PFD_OFFSETS if abs(offset) <= 100e-12]
+    assert len(near) == 17 and 0.0 in near
+    assert min(fit.PFD_OFFSETS) == pytest.approx(-300e-12) and max(fit.PFD_OFFSETS) == pytest.approx(300e-12)
+    assert np.all(np.diff(fit.PFD_OFFSETS) > 0)
+
+
+def test_divider_run_holds_three_fb_edges_after_the_first():
+    # fb rises near 6, 13, 26 and 46 ns at N = 12 and 600 MHz, with up to 1.2 ns of delay
+    corner = type("Corner", (), {"vdd": 1.2, "includes": lambda self: "* models"})()
+    tran = next(line for line in fit.divider_deck(corner).splitlines() if line.startswith(".tran"))
+    stop = float(tran.split()[2])
+    assert 47.3e-9 < stop < 66e-9
+
+
 def test_divider_delay():
     period = 1 / 600e6
     clock = np.arange(1e-9, 80e-9, period)
