@@ -773,16 +773,16 @@ Each block is run in its own folder with its next stage as load. The measurement
      - orplex_lf alone, AC 1 kHz to 1 GHz
      - least squares on the admittance, Y (1 + s R C1) = s (C1 + C2) + s^2 R C1 C2, which is linear in R C1, C1 + C2 and R C1 C2; the fit must match within 5% at every point
    * - PFD transfer
-     - ref and fb through kit buffers, PFD into the pump, 23 offsets from -300 to +300 ps (every 10 ps within 50 ps) in one 2.5 ns-a-cycle run
+     - ref and fb through kit buffers, PFD into the pump, 21 offsets from -300 to +300 ps (every 10 ps within 50 ps, then 75, 100, 200 and 300 ps each side) in one 2.5 ns-a-cycle run
      - offset between the rising edges at the PFD inputs against the up minus down on-time; the both-on time at zero offset is the reset pulse
    * - V2I pole
      - the oscillator bench's pole deck (V2I into the ring held on its cycle), AC at 3/8, 1/2 and 5/8 of VDD
      - the lowest -3 dB frequency of the PMOS and NMOS starving paths over the three levels, because the search leaves the lock within VDD/8 of vmid
    * - Divider delay
-     - kit buffer, ph0 buffer into 0.5 pF and the divider at N = 12, 600 MHz
+     - kit buffer, ph0 buffer into 0.5 pF and the divider at N = 12, 600 MHz, 29 clock cycles
      - ph0 rise to the fb rise that it clocks
    * - Bias start
-     - V2I and ring, band 4, vctrl at vmid, en rising at 2 ns, 700 ns (doubled while the end is not settled), 50 steps a cycle of 1.25 times band 4's frequency at vmid from the band sweep
+     - V2I and ring, band 4, vctrl at vmid, en rising at 2 ns, 700 ns (doubled while the end is not settled), 20 steps a cycle of 1.25 times band 4's frequency at vmid from the band sweep
      - last cycle outside 1% of the settled frequency
 
 The model's crossover and phase margin carry the measured PFD gain (the slope of the transfer within 50 ps of zero), the mean of the up and down currents at the lock vctrl, the fitted filter, the V2I pole and a delay of half a reference period plus the divider delay.
@@ -859,43 +859,36 @@ The raised pole and the restored gain above VDD/2 make the bands steeper, so the
 9.9 Model bench cost
 --------------------
 
-The model bench took 454 to 653 s of simulator CPU a corner run in the last whole sign-off run, against the 2 minutes a corner planned, so it holds the sign-off run over its CPU budget (README, CI time). Run by ``signoff sim`` at tt on commit 7420e03, it took 424 s at -40 C and 374 s at 125 C. Its steps at -40 C are listed below, timed from the files of its run folders (one thread, so wall time stands for CPU), before and after the changes that follow.
+The model bench should take under 2 minutes of simulator CPU a corner run, because the planted fault on the filter resistor reruns it at all ten corner runs. Nothing it measures has been dropped to save time. A first cut (commit 0711630) took the tuning sweeps from 52047 to 29334 accepted time points at tt and -40 C and the run from 424 to 299 s, with these rules.
 
-==================  ========  ========
-Step                Before    After
-==================  ========  ========
-Tuning sweeps       298 s     184 s
-Bias start-up       68 s      59 s
-PFD transfer        25 s      24 s
-Pump and hold       17 s      17 s
-Divider delay       10 s      9 s
-Cold starts         6 s       6 s
-==================  ========  ========
+1. Each level's windows come from the frequencies measured at the level run before it. The levels above vmid are run upward from vmid and hold 3.2 periods of the level below. The levels below are run downward, and a band may fall there to a set share of its frequency at the level above (DROP in ``orplex/fit.py``). A band that still shows fewer than three edges is measured again in twice the windows. The vmid run's windows hold 3.2 periods of 250 MHz rising by the bank's step, because band 0 ran 308 MHz or more at vmid in every fit.
+2. The runs at 3/8 of VDD and above settle 20 ns before the first window. At 0 and VDD/4 the ring was still 0.06 to 0.24% off at 20 ns, so those levels keep 40 ns.
+3. Below vmid the time step is 50 a cycle of the fastest band at the level above.
 
-The tuning sweeps are nine runs, vmid with all eight bands and then each other level with the picked bands. Every run took an operating point, 40 ns of settling and a window a band sized for the slowest band at the slowest corner, at a 33 ps step. Four changes cut the sweeps and the bias run, and none changes what is measured.
+The second cut makes four more changes.
 
-1. Each level's windows come from the frequencies measured at the level run before it. The levels above vmid are run upward from vmid, and a band there runs at least as fast as at the level below, so 3.2 of those periods hold three edges. The levels below are run downward, and a band may fall to a set share of its frequency at the level above: 0.6 at 7/16 and 3/8 of VDD and 0.3 at VDD/4 and 0. The fits gave 0.79 or more, 0.36 or more (ss and -40 C) and 0.44 or more (ff and -40 C) there. A band that still shows fewer than three edges is measured again in twice the windows, as before. The vmid run's windows hold 3.2 periods of 250 MHz rising by the bank's step, against 170 MHz before, because band 0 ran 308 MHz or more at vmid in every fit.
-2. The runs at 3/8 of VDD and above, vmid included, settle 20 ns before the first window in place of 40 ns. In the bench's own waveforms at tt the released ring was within about 0.02% of its settled frequency by 20 ns at those levels. At 0 and VDD/4 it was still 0.06 to 0.24% off, so those levels keep 40 ns.
-3. Below vmid the time step is 50 a cycle of the fastest band at the level above, in place of 50 a cycle of 600 MHz. At 0 V the ring runs near 100 MHz, and the fixed step had set over 12000 of that run's 13200 time points.
-4. The bias start-up run's step is 50 a cycle of 1.25 times band 4's frequency at vmid from the band sweep, in place of 1 GHz. The ring without its buffers ran 1.10 times that frequency at tt at both ends.
+1. The bias start-up run takes 20 steps a cycle of 1.25 times band 4's frequency at vmid, in place of 50. The run was bound by its step (22890 points in 700 ns), and the settling time is taken against the run's own settled frequency. In a development run of the bias deck, 15 steps a cycle moved it by 1.8% at -40 C. The run stays 700 ns long, because at ss and -40 C a 600 ns run ends still settling (0.21% between its last two tenths) and would be repeated at twice the length.
+2. Below vmid a band's share is also bounded from below by 0.7 of the V2I's sum current at the level over its sum current at the level above, and the higher bound sizes the windows. The sum current is read as the drop across the sum branch's degeneration resistor, from one DC sweep of the held oscillator in VDD/16 steps. At ss and -40 C the picked bands fell from VDD/4 to 0 by 0.87 to 0.89 against 0.92 for the current, and at the knee from 3/8 to 1/4 of VDD by 0.36 to 0.37 against 0.43. At ss and 125 C the frequency kept more than the current's ratio at every level below vmid. DROP at 7/16 and 3/8 of VDD is now 0.7 in place of 0.6, since the fits gave 0.79 or more there.
+3. The divider-delay run lasts 29 clock cycles in place of 40. The delay is read at the fb edge near 46 ns in place of the one near 66 ns, and the two differed by 0.07 ps or less at ss.
+4. The PFD offsets of 150 ps each side are left out, which leaves 21. Every point within 100 ps is kept, so the gain does not change. Each cycle's on-time depends slightly on the offset of the cycle before, which moved the points at -100 and +200 ps, now preceded by other offsets, by 1.8 and 7.4 ps at ss and -40 C and by 0.9 and 2.7 ps at 125 C. The other points, the pump currents, the filter, the V2I pole and the divider delay were unchanged.
 
-The runs before and after are listed below (``signoff sim`` of the model bench, model on block fits from the schematic with estimated wire loads). The after runs are on commit 0711630, whose circuits, RTL and table are those of the before run. The machine was shared with other runs (load 2 to 4 on 8 cores), which moved the cost of a time point by up to a quarter between runs, so the tuning sweeps' accepted time points are given as well.
+The model bench was run at ss before and after the second cut (``signoff sim signoff/orplex.toml model --corner ss -j 2``, model on block fits from the schematic with estimated wire loads), with both temperatures at once on a shared machine. The before run is on commit 2e7a2eb and the after run on commit 40105ff. Their figures are listed below. CPU is the simulator CPU that the bench prints, and the bias run's time is taken from the files of its run folder.
 
-===========  ======  ======  ======  =========  =========  ======  ========  =======
-Run          Code    CPU     Tuning  bw_min     bw_max     pm_min  Window    lock_us
-                             points
-===========  ======  ======  ======  =========  =========  ======  ========  =======
-tt -40 C     before  424 s   52047   2.421 MHz  3.389 MHz  35.89   255.9 mV  8.12 us
-tt -40 C     after   299 s   29334   2.424 MHz  3.385 MHz  35.93   255.8 mV  8.06 us
-tt 125 C     before  374 s   46304   0.482 MHz  1.860 MHz  40.99   164.7 mV  9.16 us
-tt 125 C     after   272 s   29871   0.482 MHz  1.862 MHz  40.98   164.4 mV  9.16 us
-ss -40 C     after   315 s   27930   1.476 MHz  3.653 MHz  27.89   249.9 mV  8.04 us
-ss 125 C     after   253 s   27838   0.601 MHz  1.806 MHz  48.56   189.3 mV  8.72 us
-===========  ======  ======  ======  =========  =========  ======  ========  =======
+========  ======  ======  ==========  ======  =========  =========  ======  ========  ========
+Temp      Run     CPU     Tuning      Bias    bw_min     bw_max     pm_min  Window    lock_us
+                          points      run
+========  ======  ======  ==========  ======  =========  =========  ======  ========  ========
+-40 C     before  264 s   27902       46 s    2.106 MHz  2.936 MHz  48.37   252.4 mV  10.64 us
+-40 C     after   225 s   25202       20 s    2.106 MHz  2.935 MHz  48.39   252.4 mV  10.64 us
+125 C     before  242 s   27845       38 s    1.054 MHz  1.835 MHz  56.76   189.0 mV  10.58 us
+125 C     after   215 s   25321       18 s    1.054 MHz  1.835 MHz  56.76   189.0 mV  10.60 us
+========  ======  ======  ==========  ======  =========  =========  ======  ========  ========
 
-At ss only the after runs were made, and they agree with the fits of the table run in note 9.8 (1.48 to 3.65 MHz and 27.9 deg at -40 C, 0.60 to 1.80 MHz and 48.5 deg at 125 C, windows 250 and 189 mV). The figures moved by 0.2% or less, except lock_us at tt and -40 C, which moved by 0.7%.
+bw_max moved by -0.03%, pm_min by +0.04% and lock_us at 125 C by +0.19%. The other figures did not move. The bias start-up time moved from 419.2 to 417.9 ns at -40 C and from 394.8 to 392.8 ns at 125 C.
 
-The bench still takes 253 to 315 s a corner run against the 120 s planned, so ci_cpu_budget stays on the pending list, and the whole sign-off run has not been repeated. What remains is about 180 s of tuning sweeps, which need nine operating points, 20 to 40 ns of settling, 5 ns after each band switch and three periods a band, and about 60 s of bias start-up, which is 700 ns of ring at 50 steps a cycle. The pump currents are already DC sweeps. In a development run of the pump deck at tt and -40 C, one nested sweep over all eight codes in place of eight sweeps gave the same currents to 0.2 pA and took no less CPU.
+Some levers saved nothing or changed a figure, and were left out. A 66.7 ps maximum step in the vmid run in place of 33 ps took 27.5 s against about 29 s, because the edges set the step. A PFD run at a 25 ps maximum step misplaced the offsets by up to 20 ps, since the input edges were no longer resolved, and a 2.0 ns PFD cycle raised the gain by 0.55%. A hold sweep over 0.4 to 0.6 of VDD saved no CPU. Each of the pump deck's 17 DC sweeps starts with gmin stepping (about 0.44 s of its 0.8 s), and nodesets from a first solution made that deck take 181 s.
+
+The bench still takes 215 to 225 s a corner run against the 120 s planned, so ci_cpu_budget stays on the pending list. At ss and -40 C the tuning sweeps take 155 to 160 s, the PFD transfer 20 s, the bias start-up 20 s, the pump currents 11 s, the divider delay 6 s and the cold starts 6 s. The sweeps hold nine runs, and each needs 20 to 40 ns of settling from its operating point, 5 ns after each band switch and three periods a band. Levels joined in one run by a step in vctrl would have to settle through the V2I's pole near 20 MHz, which is expected to take longer than that. The bench was not run at tt, ff, sf or fs after the second cut. A band there that runs slower than its window's bound is measured again in longer windows, which costs one more run but not a figure.
 
 9.10 Planted fault: filter resistor at half value
 -------------------------------------------------

@@ -19,9 +19,9 @@ LEVELS = (0.0, 0.25, 0.375, 0.4375, 0.5, 0.5625, 0.625, 0.75, 1.0)
 # again in longer windows.
 DROP = {0.4375: 0.7, 0.375: 0.7, 0.25: 0.3, 0.0: 0.3}
 
-# Below vmid the frequency falls by at least this share of the V2I's sum current, read from each
-# level's static operating point, where that bound lies above DROP. The runs at ss gave 0.86 or
-# more of the current's ratio at the knee near VDD/4 at -40 C and more elsewhere.
+# Below vmid a band is taken to keep at least this share of the sum current's ratio to the level
+# above, where that bound lies above DROP. At ss the frequency kept 0.84 or more of that ratio at
+# the knee near VDD/4 at -40 C and 0.95 or more elsewhere.
 SUM_SHARE = 0.7
 
 # From VDD*3/8 up the released ring settles within 0.02% in 20 ns. Lower levels keep the sweep's
