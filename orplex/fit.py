@@ -228,8 +228,10 @@ def fit_picks(record, n_range=N_RANGE):
 # ==============================================================================
 def pump_deck(corner):
     vdd = corner.vdd
-    sweep = f"dc vforce 0 {vdd} {vdd / PUMP_STEPS:.6g}"
-    hold_sweep = f"dc vforce 0 {vdd} {vdd / HOLD_STEPS:.6g}"
+    # Each sweep runs down from VDD, because its first operating point solves faster there than at
+    # 0 V. The deck at ss and -40 C took 5 s against 11 s, with the same currents to 2 pA.
+    sweep = f"dc vforce {vdd} 0 {-vdd / PUMP_STEPS:.6g}"
+    hold_sweep = f"dc vforce {vdd} 0 {-vdd / HOLD_STEPS:.6g}"
     lines = _preamble(corner, "pump currents and hold path") + [
         bench.logic_source("en", "en", 1, vdd),
         bench.logic_source("hold", "hold", 0, vdd),
@@ -263,19 +265,31 @@ def pump_deck(corner):
     return "\n".join(lines) + "\n"
 
 
+def rising_sweep(path, vdd, steps):
+    """A falling DC sweep of vctrl, read in rising order with its levels put on the VDD/steps grid."""
+    sweep, (current,) = spice.read_wrdata(path, 1)
+    if sweep.size != steps + 1:
+        raise FitError(f"{path}: {sweep.size} points in the sweep, {steps + 1} expected")
+    if np.any(np.diff(sweep) >= 0):
+        raise FitError(f"{path}: the sweep does not fall from VDD")
+    step = vdd / steps
+    levels = np.round(sweep[::-1] / step) * step
+    if np.max(np.abs(levels - sweep[::-1])) > step / 100:
+        raise FitError(f"{path}: sweep points off the VDD/{steps} grid")
+    return levels, current[::-1]
+
+
 def pump_currents(corner, folder):
     spice.run(pump_deck(corner), folder, "pump")
     levels = None
     up, down = {}, {}
     for code in PUMP_CODES:
         for direction, table, sign in (("up", up, 1.0), ("down", down, -1.0)):
-            sweep, (current,) = spice.read_wrdata(folder / f"{direction}{code}.txt", 1)
-            if sweep.size != PUMP_STEPS + 1:
-                raise FitError(f"{direction} code {code}: {sweep.size} points in the sweep")
+            sweep, current = rising_sweep(folder / f"{direction}{code}.txt", corner.vdd, PUMP_STEPS)
             levels = sweep if levels is None else levels
             table[code] = [max(float(value), CURRENT_FLOOR) for value in sign * current]
     check_pump_codes(up, down)
-    sweep, (current,) = spice.read_wrdata(folder / "hold.txt", 1)
+    sweep, current = rising_sweep(folder / "hold.txt", corner.vdd, HOLD_STEPS)
     vmid, resistance = hold_path(sweep, current)
     return [float(level) for level in levels], up, down, vmid, resistance
 

@@ -83,6 +83,39 @@ def test_hold_path_garbled_input_fails():
         fit.hold_path([0.0, 0.6, 0.3], [1e-3, 0.0, -1e-3])
 
 
+def test_pump_sweeps_fall_from_vdd():
+    corner = type("Corner", (), {"vdd": 1.2, "includes": lambda self: "* models"})()
+    sweeps = [line for line in fit.pump_deck(corner).splitlines() if line.startswith("dc ")]
+    assert sweeps[:-1] == ["dc vforce 1.2 0 -0.05"] * 16
+    assert sweeps[-1] == "dc vforce 1.2 0 -0.005"
+
+
+def write_sweep(path, levels, currents):
+    path.write_text("".join(f" {level:.8e}  {current:.8e}\n" for level, current in zip(levels, currents)))
+
+
+def test_falling_sweep_is_read_rising_on_the_grid(tmp_path):
+    levels = [1.2 - 0.05 * index for index in range(25)]
+    levels[-1] = 1.8e-16
+    write_sweep(tmp_path / "up0.txt", levels, [2e-6 + level * 1e-6 for level in levels])
+    sweep, current = fit.rising_sweep(tmp_path / "up0.txt", 1.2, 24)
+    assert sweep[0] == 0.0 and sweep[-1] == pytest.approx(1.2) and np.all(np.diff(sweep) > 0)
+    assert current[0] == pytest.approx(2e-6) and current[-1] == pytest.approx(3.2e-6)
+
+
+def test_sweep_with_a_point_missing_or_rising_fails(tmp_path):
+    levels = [1.2 - 0.05 * index for index in range(24)]
+    write_sweep(tmp_path / "short.txt", levels, [1e-6] * 24)
+    with pytest.raises(MeasurementError):
+        fit.rising_sweep(tmp_path / "short.txt", 1.2, 24)
+    write_sweep(tmp_path / "rising.txt", levels[::-1] + [1.25], [1e-6] * 25)
+    with pytest.raises(MeasurementError):
+        fit.rising_sweep(tmp_path / "rising.txt", 1.2, 24)
+    write_sweep(tmp_path / "off.txt", [level + 0.01 for level in levels] + [0.0], [1e-6] * 25)
+    with pytest.raises(MeasurementError):
+        fit.rising_sweep(tmp_path / "off.txt", 1.2, 24)
+
+
 def test_pump_codes_must_rise():
     up = {code: [0.0, (code + 1) * 5e-6, 0.0] for code in range(8)}
     fit.check_pump_codes(up, up)
