@@ -764,7 +764,7 @@ Each block is run in its own folder with its next stage as load. The measurement
      - the fast band sweep (V2I, ring, four buffers into 0.5 pF and the divider), every band at VDD/2, then the picked bands at 9/16, 5/8, 3/4 and 1 of VDD and at 7/16, 3/8, 1/4 and 0 of VDD, each level's windows and time step set from the level run before it (note 9.9)
      - ph0 frequency; bands are those the search picks for N = 8 to 12 from the frequencies at VDD/2
    * - Pump currents
-     - V2I and pump, up or down steered to vctrl, vctrl forced, DC sweep 0 to VDD in 24 steps, each code
+     - V2I and pump, up or down steered to vctrl, vctrl forced, DC sweep from VDD to 0 in 24 steps, each code
      - current into vctrl
    * - Hold path
      - the same deck with hold asserted, DC sweep in VDD/240 steps
@@ -865,30 +865,31 @@ The model bench should take under 2 minutes of simulator CPU a corner run, becau
 2. The runs at 3/8 of VDD and above settle 20 ns before the first window. At 0 and VDD/4 the ring was still 0.06 to 0.24% off at 20 ns, so those levels keep 40 ns.
 3. Below vmid the time step is 50 a cycle of the fastest band at the level above.
 
-The second cut makes four more changes.
+The second cut makes five more changes.
 
 1. The bias start-up run takes 20 steps a cycle of 1.25 times band 4's frequency at vmid, in place of 50. The run was bound by its step (22890 points in 700 ns), and the settling time is taken against the run's own settled frequency. In a development run of the bias deck, 15 steps a cycle moved it by 1.8% at -40 C. The run stays 700 ns long, because at ss and -40 C a 600 ns run ends still settling (0.21% between its last two tenths) and would be repeated at twice the length.
 2. Below vmid a band's share is also bounded from below by 0.7 of the V2I's sum current at the level over its sum current at the level above, and the higher bound sizes the windows. The sum current is read as the drop across the sum branch's degeneration resistor, from one DC sweep of the held oscillator in VDD/16 steps. At ss and -40 C the picked bands fell from VDD/4 to 0 by 0.87 to 0.89 against 0.92 for the current, and at the knee from 3/8 to 1/4 of VDD by 0.36 to 0.37 against 0.43. At ss and 125 C the frequency kept more than the current's ratio at every level below vmid. DROP at 7/16 and 3/8 of VDD is now 0.7 in place of 0.6, since the fits gave 0.79 or more there.
 3. The divider-delay run lasts 29 clock cycles in place of 40. The delay is read at the fb edge near 46 ns in place of the one near 66 ns, and the two differed by 0.07 ps or less at ss.
-4. The PFD offsets of 150 ps each side are left out, which leaves 21. Every point within 100 ps is kept, so the gain does not change. Each cycle's on-time depends slightly on the offset of the cycle before, which moved the points at -100 and +200 ps, now preceded by other offsets, by 1.8 and 7.4 ps at ss and -40 C and by 0.9 and 2.7 ps at 125 C. The other points, the pump currents, the filter, the V2I pole and the divider delay were unchanged.
+4. Every DC sweep of the pump deck runs down from VDD in place of up from 0 V, and is read back in rising order on its grid. Each sweep begins with an operating point, which solves faster at VDD. At ss and -40 C the deck took 5 s in place of 11 s, and every current agreed within 2 pA.
+5. The PFD offsets of 150 ps each side are left out, which leaves 21. Every point within 100 ps is kept, so the gain does not change. Each cycle's on-time depends slightly on the offset of the cycle before, which moved the points at -100 and +200 ps, now preceded by other offsets, by 1.8 and 7.4 ps at ss and -40 C and by 0.9 and 2.7 ps at 125 C. The other points, the filter, the V2I pole and the divider delay were unchanged.
 
-The model bench was run at ss before and after the second cut (``signoff sim signoff/orplex.toml model --corner ss -j 2``, model on block fits from the schematic with estimated wire loads), with both temperatures at once on a shared machine. The before run is on commit 2e7a2eb and the after run on commit 40105ff. Their figures are listed below. CPU is the simulator CPU that the bench prints, and the bias run's time is taken from the files of its run folder.
+The model bench was run at ss before and after the second cut (``signoff sim signoff/orplex.toml model --corner ss -j 2``, model on block fits from the schematic with estimated wire loads), with both temperatures at once on a shared machine. The before run is on commit 2e7a2eb and the after run on commit 99bcc3c. Their figures are listed below. CPU is the simulator CPU that the bench prints, and the bias run's time is taken from the files of its run folder.
 
 ========  ======  ======  ==========  ======  =========  =========  ======  ========  ========
 Temp      Run     CPU     Tuning      Bias    bw_min     bw_max     pm_min  Window    lock_us
                           points      run
 ========  ======  ======  ==========  ======  =========  =========  ======  ========  ========
 -40 C     before  264 s   27902       46 s    2.106 MHz  2.936 MHz  48.37   252.4 mV  10.64 us
--40 C     after   225 s   25202       20 s    2.106 MHz  2.935 MHz  48.39   252.4 mV  10.64 us
+-40 C     after   221 s   25202       20 s    2.106 MHz  2.935 MHz  48.39   252.4 mV  10.64 us
 125 C     before  242 s   27845       38 s    1.054 MHz  1.835 MHz  56.76   189.0 mV  10.58 us
-125 C     after   215 s   25321       18 s    1.054 MHz  1.835 MHz  56.76   189.0 mV  10.60 us
+125 C     after   210 s   25321       18 s    1.054 MHz  1.835 MHz  56.76   189.0 mV  10.60 us
 ========  ======  ======  ==========  ======  =========  =========  ======  ========  ========
 
 bw_max moved by -0.03%, pm_min by +0.04% and lock_us at 125 C by +0.19%. The other figures did not move. The bias start-up time moved from 419.2 to 417.9 ns at -40 C and from 394.8 to 392.8 ns at 125 C.
 
-Some levers saved nothing or changed a figure, and were left out. A 66.7 ps maximum step in the vmid run in place of 33 ps took 27.5 s against about 29 s, because the edges set the step. A PFD run at a 25 ps maximum step misplaced the offsets by up to 20 ps, since the input edges were no longer resolved, and a 2.0 ns PFD cycle raised the gain by 0.55%. A hold sweep over 0.4 to 0.6 of VDD saved no CPU. Each of the pump deck's 17 DC sweeps starts with gmin stepping (about 0.44 s of its 0.8 s), and nodesets from a first solution made that deck take 181 s.
+Some levers saved nothing or changed a figure, and were left out. A 66.7 ps maximum step in the vmid run in place of 33 ps took 27.5 s against about 29 s, because the edges set the step. A PFD run at a 25 ps maximum step misplaced the offsets by up to 20 ps, since the input edges were no longer resolved, and a 2.0 ns PFD cycle raised the gain by 0.55%. A hold sweep over 0.4 to 0.6 of VDD saved no CPU, and nodesets from a first solution made the pump deck take 181 s.
 
-The bench still takes 215 to 225 s a corner run against the 120 s planned, so ci_cpu_budget stays on the pending list. At ss and -40 C the tuning sweeps take 155 to 160 s, the PFD transfer 20 s, the bias start-up 20 s, the pump currents 11 s, the divider delay 6 s and the cold starts 6 s. The sweeps hold nine runs, and each needs 20 to 40 ns of settling from its operating point, 5 ns after each band switch and three periods a band. Levels joined in one run by a step in vctrl would have to settle through the V2I's pole near 20 MHz, which is expected to take longer than that. The bench was not run at tt, ff, sf or fs after the second cut. A band there that runs slower than its window's bound is measured again in longer windows, which costs one more run but not a figure.
+The bench still takes 210 to 221 s a corner run against the 120 s planned, so ci_cpu_budget stays on the pending list. At ss and -40 C the tuning sweeps take 155 to 163 s, the PFD transfer 20 s, the bias start-up 20 s, the divider delay 6 s, the cold starts 6 s and the pump currents 5 s. The sweeps hold nine runs, and each needs 20 to 40 ns of settling from its operating point, 5 ns after each band switch and three periods a band. Levels joined in one run by a step in vctrl would have to settle through the V2I's pole near 20 MHz, which is expected to take longer than that. The bench was not run at tt, ff, sf or fs after the second cut. A band there that runs slower than its window's bound is measured again in longer windows, which costs one more run but not a figure.
 
 9.10 Planted fault: filter resistor at half value
 -------------------------------------------------

@@ -42,7 +42,7 @@ The plots in doc/ are small PNGs: `doc/lock_transient.png` shows the settling ru
 
 ## 2. CI time
 
-The last whole sign-off run (`bash .ci/run` on commit a0d69d5 in a fresh clone with an empty HOME, 2026-12-22) took 28 min 22 s of wall time on 8 cores and 207 CPU minutes in all. That is within the 30 minutes but over the 200 CPU minutes that keep a 2-core machine inside CI's 120 minutes, so the budget is on the pending list (ci_cpu_budget). The run before it, on commit 9ad7270 with the same circuits and benches, took 26 min 40 s and 195 CPU minutes. Each bench's share in the last run, from the CPU time that it prints for its simulator runs, is listed below. The rest is signoff itself, the tests, the installs and the search_sign fault's rerun of the logic bench. The model bench spends about 9 minutes a run against the 1.5 planned, most of it in its tuning curves, which is where the budget must be recovered; the loop bench spends about 18 minutes a corner against 15. The model bench has since been cut twice (design notes 9.9). In `signoff sim` runs at ss it now takes 225 s at -40 C and 215 s at 125 C, against 264 and 242 s before the second cut, with its figures within 0.2%. It was not run at the other corners after the second cut, and the whole run has not been repeated.
+The last whole sign-off run (`bash .ci/run` on commit a0d69d5 in a fresh clone with an empty HOME, 2026-12-22) took 28 min 22 s of wall time on 8 cores and 207 CPU minutes in all. That is within the 30 minutes but over the 200 CPU minutes that keep a 2-core machine inside CI's 120 minutes, so the budget is on the pending list (ci_cpu_budget). The run before it, on commit 9ad7270 with the same circuits and benches, took 26 min 40 s and 195 CPU minutes. Each bench's share in the last run, from the CPU time that it prints for its simulator runs, is listed below. The rest is signoff itself, the tests, the installs and the search_sign fault's rerun of the logic bench. The model bench spends about 9 minutes a run against the 1.5 planned, most of it in its tuning curves, which is where the budget must be recovered; the loop bench spends about 18 minutes a corner against 15. The model bench has since been cut twice (design notes 9.9). In `signoff sim` runs at ss it now takes 221 s at -40 C and 210 s at 125 C, against 264 and 242 s before the second cut, with its figures within 0.2%. It was not run at the other corners after the second cut, and the whole run has not been repeated.
 
 | Bench | Runs | CPU minutes | Per run |
 |---|---|---|---|
