@@ -59,7 +59,7 @@ The last whole sign-off run (`bash .ci/run` on commit a0d69d5 in a fresh clone w
 
 | Command | What it does |
 |---|---|
-| `make` | The loop bench at tt (band search, block fits, settling run, transistor run, model), each step printed with its CPU time as it ends, then `doc/lock_transient.png`; 15 to 20 minutes of CPU |
+| `make` | The loop bench at tt (band search, block fits, settling run, transistor run, model), each step printed with its CPU time as it ends, then `doc/lock_transient.png`; about 11 minutes of CPU |
 | `make check` | Measurement tests, then `signoff run signoff/orplex.toml` whole (what CI runs) |
 | `make test` | The measurement, model and logic-runner tests alone |
 | `make tuning` | The vco bench at tt with the rails added and the V2I's pole, then `doc/tuning_curves.png` |
