@@ -911,7 +911,7 @@ bw_max moved by -0.03%, pm_min by +0.04% and lock_us at 125 C by +0.19%. The oth
 
 Some levers saved nothing or changed a figure, and were left out. A 66.7 ps maximum step in the vmid run in place of 33 ps took 27.5 s against about 29 s, because the edges set the step. A PFD run at a 25 ps maximum step misplaced the offsets by up to 20 ps, since the input edges were no longer resolved, and a 2.0 ns PFD cycle raised the gain by 0.55%. A hold sweep over 0.4 to 0.6 of VDD saved no CPU, and nodesets from a first solution made the pump deck take 181 s.
 
-The bench still takes 210 to 221 s a corner run against the 120 s planned, so ci_cpu_budget stays on the pending list. At ss and -40 C the tuning sweeps take 155 to 163 s, the PFD transfer 20 s, the bias start-up 20 s, the divider delay 6 s, the cold starts 6 s and the pump currents 5 s. The sweeps hold nine runs, and each needs 20 to 40 ns of settling from its operating point, 5 ns after each band switch and three periods a band. Levels joined in one run by a step in vctrl would have to settle through the V2I's pole near 20 MHz, which is expected to take longer than that. The bench was not run at tt, ff, sf or fs after the second cut. A band there that runs slower than its window's bound is measured again in longer windows, which costs one more run but not a figure.
+The bench still takes 210 to 221 s a corner run against the 120 s planned. A whole sign-off run with it took 120 CPU minutes before the filter fault's rerun of this bench joined it (README, CI time). At ss and -40 C the tuning sweeps take 155 to 163 s, the PFD transfer 20 s, the bias start-up 20 s, the divider delay 6 s, the cold starts 6 s and the pump currents 5 s. The sweeps hold nine runs, and each needs 20 to 40 ns of settling from its operating point, 5 ns after each band switch and three periods a band. Levels joined in one run by a step in vctrl would have to settle through the V2I's pole near 20 MHz, which is expected to take longer than that. After the second cut the bench was run at tt, ff, sf and fs as well (``signoff sim signoff/orplex.toml model`` at each corner on commit 918ab54, eight runs at once). Every run finished, its crossovers, margins and windows within 0.2% of the runs before the cut and lock_us within 0.6%, and the runs took 216 to 264 s of simulator CPU with the machine fully loaded.
 
 9.10 Planted fault: filter resistor at half value
 -------------------------------------------------
@@ -932,7 +932,7 @@ tt 125 C   12.17          41.0        6.58           23.4
 
 So the fault moves phase_margin from a pass to a failure at ss, sf and ff at 125 C. These figures come from the model on the generator's fits with the patched filter fit, not from a whole bench run on the patched copy with the new table.
 
-With the third table run of note 9.11, phase_margin is met at all ten runs without the fault, so the fault now has a passing item to turn. It is not yet a [[fault]] entry of the sign-off configuration, because that entry would rerun the model bench at all ten runs, which CI's CPU budget does not hold at the bench's present cost (note 9.9). On a patched copy the model bench at tt (``signoff sim signoff/orplex.toml model --corner tt``, model on schematic fits) printed pm_min_deg 43.08 at -40 C and 37.77 at 125 C, against 54.48 and 55.46 without it, and bw_min_mhz fell to 1.027 and 0.771. The model on the generator's fits with R at 0.54 of its value gives a least margin of 33.8 to 49.6 deg over the ten runs, below 45 deg at nine of them.
+With the third table run of note 9.11, phase_margin is met at all ten runs without the fault, so the fault now has a passing item to turn. It is a [[fault]] entry of the sign-off configuration, which reruns the model bench on a patched copy at all ten runs. On a patched copy the model bench at tt (``signoff sim signoff/orplex.toml model --corner tt``, model on schematic fits) printed pm_min_deg 43.08 at -40 C and 37.77 at 125 C, against 54.48 and 55.46 without it, and bw_min_mhz fell to 1.027 and 0.771. The model on the generator's fits with R at 0.54 of its value gives a least margin of 33.8 to 49.6 deg over the ten runs, below 45 deg at nine of them.
 
 9.11 Loop bandwidth and phase margin over temperature
 -----------------------------------------------------

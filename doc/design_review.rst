@@ -30,7 +30,7 @@ The table lists every finding with its failing case, severity, fix and cover.
      - A pump current from a constant-gm reference goes as 1/(beta R^2), so a table entry set at typical leaves 0.8 to 4.1 MHz of bandwidth at the corners.
      - blocks bw rows and phase margin
      - The pump's unit current is a 24th of the V2I's sum current, so it rises from -40 to 125 C with the current the ring runs on. The table is generated from the five corners' fits at both temperature ends, each (band, N) judged at the runs where the search picks it.
-     - The pump bench prints Icp per code at every corner and both temperature ends (up and down within 0.93%). The model bench prints bw_min_mhz, bw_max_mhz and pm_min_deg at every corner and both ends, with the generated table. Over the ten runs they were 1.054 to 2.936 MHz and 48.37 deg or more (design notes 9.11 and 9.13, ``signoff sim`` at each corner), met with little margin at ss. The filter_resistor_half fault turns phase_margin to a failure in the model bench at tt (design notes 9.10); its fault entry waits on the pending list for the CPU budget.
+     - The pump bench prints Icp per code at every corner and both temperature ends (up and down within 0.93%). The model bench prints bw_min_mhz, bw_max_mhz and pm_min_deg at every corner and both ends, with the generated table. Over the ten runs they were 1.054 to 2.936 MHz and 48.37 deg or more (design notes 9.11 and 9.13, ``signoff sim`` at each corner), met with little margin at ss. The filter_resistor_half fault turns phase_margin to a failure (design notes 9.10), and signoff's fault run checks it.
    * - 3
      - A three-step binary search on an uneven bank can stop a whole step below the target band, so vctrl pins at 3VDD/4 (ss, N = 12, band 7 counting 33 picks band 6).
      - blocks lock at some corners
