@@ -209,35 +209,35 @@ The table below gives the characteristics measured so far, from the sign-off run
      - Limit
    * - Phase error, last 20 cycles of the settling run
      - 600 MHz, N = 12, tt / ss / ff
-     - 18.11 / 12.66 / 9.80 ps
+     - 9.39 / 11.85 / 8.83 ps
      - 50 ps at most
    * - Transistor run from a 500 ps step: cycles, count errors, wrong-sign cycles
      - tt / ss / ff
-     - 25, 0, 0 / 25, 0, 1 / 25, 0, 0
+     - 25, 0, 0 / 25, 0, 0 / 25, 0, 0
      - 10 at least, 0, 0
    * - Model against transistors on the same step
      - tt / ss / ff
-     - 9.71 / 20.01 / 4.03%
+     - 16.09 / 15.71 / 3.22%
      - 20% at most
    * - Supply power, locked, four buffers into 0.5 pF each
      - 600 MHz, tt / ss / ff
-     - 4.208 / 3.762 / 4.883 mW
+     - 4.140 / 3.716 / 4.808 mW
      - 9 mW at tt (stretch 6)
    * - Loop crossover over every band and N that the search picks
      - every corner, -40 and 125 C
-     - 0.482 to 4.359 MHz, not met
+     - 1.054 to 2.935 MHz
      - 1 to 3 MHz
    * - Phase margin, sampling delay and V2I pole included
      - every corner, -40 and 125 C
-     - 24.48 to 48.56 deg, not met
+     - 48.39 to 56.94 deg
      - 45 deg at least
    * - Lock distance from the window's ends
      - every corner, -40 and 125 C
-     - 100.8 to 255.9 mV
+     - 161.5 to 255.9 mV
      - 50 mV at least
    * - Cold start, enable to lock, worst N
      - every corner, -40 and 125 C
-     - 8.04 to 18.84 us, not met at ff and 125 C
+     - 10.54 to 11.3 us
      - 15 us at most
    * - Lowest output frequency (band 0, VDD/4)
      - every corner, -40 and 125 C
@@ -245,19 +245,19 @@ The table below gives the characteristics measured so far, from the sign-off run
      - 400 MHz at most
    * - Highest output frequency (band 7, 3VDD/4)
      - every corner, -40 and 125 C
-     - 770.58 to 1544.2 MHz
+     - 770.64 to 1544.3 MHz
      - 600 MHz at least
    * - Band overlap, least over adjacent bands
      - every corner, -40 and 125 C
-     - 36.87% to 86.79%
+     - 36.83% to 86.78%
      - 10% at least
    * - Divider headroom over the fastest oscillator (band 7, VDD)
      - every corner, -40 and 125 C
-     - 24.92% to 27.22%, lower bounds
+     - 24.92% to 27.46%, lower bounds
      - 10% at least
    * - Reference spur
      - every corner, -40 and 125 C
-     - -87.15 to -53.37 dBc
+     - -120.41 to -49.93 dBc
      - -30 dBc at most
    * - Area
      - 
@@ -280,10 +280,10 @@ The blocks and their measured figures are listed below, each from the bench or d
      - reset pulse 99 ps (tt) to 143 ps (ss, 125 C) in the model's fits
    * - orplex_cp
      - current steering with binary legs, unit current from the V2I, replica matching amplifier, two-stage dump buffer, buffered hold path
-     - up and down within 0.93% at every code, static offset -1.9 to +3.6 ps at the window's ends (pump bench)
+     - static offset -22.1 ps (ss, -40 C, design notes 6.14) to +8.6 ps in lock (pump bench, sign-off run)
    * - orplex_lf
      - 12 kOhm rppd, 25 plates for C1, one plate for C2
-     - zero 0.44 MHz, pole 7.0 MHz (tt, AC fit)
+     - zero 0.44 MHz, pole near 14 MHz (tt, AC fit)
    * - orplex_v2i
      - beta-multiplier reference with start-up, filtered 12 uA floor current, degenerated transconductor, separate vbp and vbn lines from one summing branch, a sixth of the sum to the pump
      - pole 23.9 MHz or more near vmid (model fit at tt), 0.60 mW at vmid (tt, development run)
@@ -303,4 +303,4 @@ The blocks and their measured figures are listed below, each from the bench or d
 8. Limitations
 ==============
 
-The rows that are not met, or have no bench yet, stand in the pending list (signoff/pending) with their reasons. For a user the main ones are the loop's bandwidth and phase margin over temperature, because the oscillator's gain near vmid changes about fourfold from -40 to 125 C and one pump code per band and N cannot cover that, and the ring's start-up from a symmetric state, which has no bench yet. The datasheet's margin trade-offs of latch polarity and position and the duty cycle of each phase come with the ring's corner work.
+The rows that have no bench yet stand in the pending list (signoff/pending) with their reasons: jitter, the ring's start-up, order, quadrature and latch margins, and the logic's flow. Every row with a bench is met, but the loop's crossover is met with little margin at ss (2.935 MHz at -40 C, 1.054 MHz at 125 C), because the oscillator's gain near vmid still changes about fourfold from -40 to 125 C. At ss and -40 C the pump's static phase offset is -22 ps (design notes 6.14). The datasheet's margin trade-offs of latch polarity and position and the duty cycle of each phase come with the ring's corner work.

@@ -932,7 +932,7 @@ tt 125 C   12.17          41.0        6.58           23.4
 
 So the fault moves phase_margin from a pass to a failure at ss, sf and ff at 125 C. These figures come from the model on the generator's fits with the patched filter fit, not from a whole bench run on the patched copy with the new table.
 
-With the third table run of note 9.11, phase_margin is met at all ten runs without the fault, so the fault now has a passing item to turn. It is a [[fault]] entry of the sign-off configuration, which reruns the model bench on a patched copy at all ten runs. On a patched copy the model bench at tt (``signoff sim signoff/orplex.toml model --corner tt``, model on schematic fits) printed pm_min_deg 43.08 at -40 C and 37.77 at 125 C, against 54.48 and 55.46 without it, and bw_min_mhz fell to 1.027 and 0.771. The model on the generator's fits with R at 0.54 of its value gives a least margin of 33.8 to 49.6 deg over the ten runs, below 45 deg at nine of them.
+With the third table run of note 9.11, phase_margin is met at all ten runs without the fault, so the fault now has a passing item to turn. It is a [[fault]] entry of the sign-off configuration, which reruns the model bench on a patched copy at all ten runs. In the sign-off run of commit b9b4beb (README) the patched copy's least margin was 34.04 to 50.27 deg over the ten runs, under 45 deg at eight of them, so the fault was caught. That rerun took 37.6 minutes of simulator CPU. On a patched copy the model bench at tt (``signoff sim signoff/orplex.toml model --corner tt``, model on schematic fits) printed pm_min_deg 43.08 at -40 C and 37.77 at 125 C, against 54.48 and 55.46 without it, and bw_min_mhz fell to 1.027 and 0.771. The model on the generator's fits with R at 0.54 of its value gives a least margin of 33.8 to 49.6 deg over the ten runs, below 45 deg at nine of them.
 
 9.11 Loop bandwidth and phase margin over temperature
 -----------------------------------------------------

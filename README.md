@@ -11,47 +11,50 @@ Orplex is a clock-generator IP for systems on chip in IHP SG13G2 1.2 V CMOS. It 
 
 ## 1. Results
 
-The table below gives every row of the specification that has a bench, with its figure and the run that made it. Loop figures come from the schematic with estimated wire loads (the settling run's oscillator and divider are behavioural, fitted at the corner), the model rows from the loop model fitted to the schematics at each corner and temperature, and the rest from the schematic. The limits are the specification's. "Sign-off run" is `bash .ci/run` in a fresh clone with an empty HOME on 2026-12-22 (section 2); the two whole runs of section 2 gave the same figures.
+The table below gives every row of the specification that has a bench, with its figure and the run that made it. Loop figures come from the schematic with estimated wire loads (the settling run's oscillator and divider are behavioural, fitted at the corner), the model rows from the loop model fitted to the schematics at each corner and temperature, and the rest from the schematic. The limits are the specification's. "Sign-off run" is `bash .ci/run` on commit b9b4beb in a fresh clone with an empty HOME on 2026-12-22 (section 2). A whole run on commit bd6ed3c, the same design without the filter fault's entry, gave the same figures.
 
 | Row | Limit | Figure | Run | Source |
 |---|---|---|---|---|
-| lock_tt: largest phase error, last 20 cycles of the settling run | at most 50 ps | 18.11 ps at tt | loop bench, sign-off run | schematic, behavioural oscillator and divider |
-| lock_corners: the same at tt, ss, ff | at most 50 ps | tt 18.11, ss 12.66, ff 9.80 ps | loop bench, sign-off run | as above |
+| lock_tt: largest phase error, last 20 cycles of the settling run | at most 50 ps | 9.39 ps at tt | loop bench, sign-off run | schematic, behavioural oscillator and divider |
+| lock_corners: the same at tt, ss, ff | at most 50 ps | tt 9.39, ss 11.85, ff 8.83 ps | loop bench, sign-off run | as above |
 | lock_cycles: transistor-run reference cycles | at least 10 | tt 25, ss 25, ff 25 | loop bench, sign-off run | schematic |
 | lock_count: fb intervals not holding N cycles | 0 | tt 0, ss 0, ff 0 | loop bench, sign-off run | schematic |
-| lock_sign: cycles over 20 ps with a wrong-sign charge | 0 | tt 0, ss 1, ff 0 (not met) | loop bench, sign-off run | schematic |
-| model_agreement: model against transistors on a 500 ps step | at most 20% | tt 9.71, ss 20.01, ff 4.03% (not met) | loop bench, sign-off run | model and schematic |
-| power: supply power at 600 MHz, buffers into 0.5 pF | at most 9 mW (stretch 6) | 4.208 mW at tt (ss 3.762, ff 4.883) | loop bench, sign-off run | schematic |
-| bw_low: least crossover | at least 1 MHz | 0.482 MHz at tt and 125 C (not met) | model bench, sign-off run | model |
-| bw_high: greatest crossover | at most 3 MHz | 4.359 MHz at sf and -40 C (not met) | model bench, sign-off run | model |
-| phase_margin: least margin | at least 45 deg | 24.48 deg at sf and -40 C (not met) | model bench, sign-off run | model |
-| lock_window: least distance of the lock from the window's ends | at least 50 mV | 100.8 mV at fs and 125 C | model bench, sign-off run | model |
-| cold_lock: enable to lock, worst N | at most 15 us | 18.84 us at ff and 125 C (not met) | model bench with the RTL under cocotb, sign-off run | model |
-| logic_bench, logic_cases, logic_reset | 0 failures, 12 cases, 0 unknown outputs | 0 failures, 44 cases, 0 unknown outputs | logic bench, sign-off run | RTL and model |
+| lock_sign: cycles over 20 ps with a wrong-sign charge | 0 | tt 0, ss 0, ff 0 | loop bench, sign-off run | schematic |
+| model_agreement: model against transistors on a 500 ps step | at most 20% | tt 16.09, ss 15.71, ff 3.22% | loop bench, sign-off run | model and schematic |
+| power: supply power at 600 MHz, buffers into 0.5 pF | at most 9 mW (stretch 6) | 4.140 mW at tt (ss 3.716, ff 4.808) | loop bench, sign-off run | schematic |
+| bw_low: least crossover | at least 1 MHz | 1.054 MHz at ss and 125 C | model bench, sign-off run | model |
+| bw_high: greatest crossover | at most 3 MHz | 2.935 MHz at ss and -40 C | model bench, sign-off run | model |
+| phase_margin: least margin | at least 45 deg | 48.39 deg at ss and -40 C | model bench, sign-off run | model |
+| lock_window: least distance of the lock from the window's ends | at least 50 mV | 161.5 mV at fs and 125 C | model bench, sign-off run | model |
+| cold_lock: enable to lock, worst N | at most 15 us | 11.3 us at ff and -40 C (10.54 to 11.3 us over the ten runs) | model bench with the RTL under cocotb, sign-off run | model |
+| logic_bench, logic_cases, logic_reset | 0 failures, 12 cases, 0 unknown outputs | 0 failures, 49 cases, 0 unknown outputs | logic bench, sign-off run | RTL and model |
 | range_low: band 0 at VDD/4 | at most 400 MHz | 294.84 MHz at ff and 125 C | vco bench, sign-off run | schematic |
-| range_high: band 7 at 3VDD/4 | at least 600 MHz | 770.58 MHz at ss and 125 C | vco bench, sign-off run | schematic |
-| band_overlap: least overlap of adjacent bands | at least 10% | 36.87% at ff and 125 C | vco bench, sign-off run | schematic |
+| range_high: band 7 at 3VDD/4 | at least 600 MHz | 770.64 MHz at ss and 125 C | vco bench, sign-off run | schematic |
+| band_overlap: least overlap of adjacent bands | at least 10% | 36.83% at ff and 125 C | vco bench, sign-off run | schematic |
 | divider_headroom | at least 10% | 24.92% at tt and -40 C (lower bound: no miscount up to the sweep's end) | div bench, sign-off run | schematic |
-| ref_spur | at most -30 dBc | -53.37 dBc at ss and -40 C | pump bench, sign-off run | schematic |
+| ref_spur | at most -30 dBc | -49.93 dBc at fs and -40 C | pump bench, sign-off run | schematic |
 
-Rows on the pending list (`signoff/pending`) are printed by every run and not met, or have no bench yet. Of those with a bench, bw_low, bw_high and phase_margin miss because the oscillator's gain near vmid changes about fourfold from -40 to 125 C, which one pump code per (band, N) cannot cover (design notes 9.11). cold_lock misses at ff and 125 C, where the search and the acquisition left the loop pinned at the rail (design notes 8.9). lock_sign and model_agreement, which missed narrowly at ss in the sign-off run, were met at tt, ss and ff by single loop bench runs after the divider's output stage was rebuilt (design notes 7.13). The rows without a bench are jitter, the flow's route, setup and hold, and the ring's start-up, order, quadrature and latch margins.
+Every row with a bench is met in the sign-off run. bw_high and bw_low are met with little margin at ss (2.935 and 1.054 MHz), because the oscillator's gain near vmid still changes about fourfold from -40 to 125 C. The pump's unit current from the V2I, one C2 plate and a table judged at the runs where the search picks each pair brought them inside (design notes 9.11). The rows on the pending list (`signoff/pending`) have no bench yet: jitter, the flow's route, setup and hold, and the ring's start-up, order, quadrature and latch margins. The planted faults search_sign and filter_resistor_half are both run by the sign-off's fault check.
 
-The whole transistor settling run (`make loop-transistor`: 3 us at tt with every block transistors, band 4 from the search rule, pump code 3 from the table, 20 mV above the lock estimate and the reference 1 ns early) was run on 2026-12-22 on commit 0c2e2c6, with the pump's fixed unit reference and the divider's single-inverter output stage that design notes 6.12 and 3.10 replace. Its largest phase error over the last 20 reference cycles was -18.9 ps and its power 4.210 mW, and the run took 2008 s of CPU, 0.67 s a simulated ns (schematic with estimated wire loads).
+The whole transistor settling run (`make loop-transistor`: 3 us at tt with every block transistors, band 4 from the search rule, pump code 3 from the table, 20 mV above the lock estimate and the reference 1 ns early) was run on 2026-12-22 on commit 0c2e2c6, with the pump's fixed unit reference, two C2 plates and the divider's single-inverter output stage that design notes 6.12, 6.13 and 3.10 replace. It has not been repeated on this edition. Its largest phase error over the last 20 reference cycles was -18.9 ps and its power 4.210 mW, and the run took 2008 s of CPU, 0.67 s a simulated ns (schematic with estimated wire loads).
 
 The plots in doc/ are small PNGs: `doc/lock_transient.png` shows the settling run and the transistor run against the model at tt from the sign-off run's loop bench, `doc/tuning_curves.png` the bands at tt from `make tuning` on the present V2I and bank (schematic with estimated wire loads), and `doc/lock_behavioural.png` the behavioural stand-in of `make behavioural`, which is no part of the IP.
 
 ## 2. CI time
 
-The last whole sign-off run (`bash .ci/run` on commit a0d69d5 in a fresh clone with an empty HOME, 2026-12-22) took 28 min 22 s of wall time on 8 cores and 207 CPU minutes in all. That is within the 30 minutes but over the 200 CPU minutes that keep a 2-core machine inside CI's 120 minutes, so the budget is on the pending list (ci_cpu_budget). The run before it, on commit 9ad7270 with the same circuits and benches, took 26 min 40 s and 195 CPU minutes. Each bench's share in the last run, from the CPU time that it prints for its simulator runs, is listed below. The rest is signoff itself, the tests, the installs and the search_sign fault's rerun of the logic bench. The model bench spends about 9 minutes a run against the 1.5 planned, most of it in its tuning curves, which is where the budget must be recovered; the loop bench spends about 18 minutes a corner against 15. The model bench has since been cut twice (design notes 9.9). In `signoff sim` runs at ss it now takes 221 s at -40 C and 210 s at 125 C, against 264 and 242 s before the second cut, with its figures within 0.2%. It was not run at the other corners after the second cut, and the whole run has not been repeated.
+The sign-off run (`bash .ci/run` on commit b9b4beb in a fresh clone with an empty HOME, 2026-12-22, timed by `/usr/bin/time`) took 26 min 57 s of wall time on 8 cores and 154 CPU minutes in all, within the 30 minutes and the 200 CPU minutes that keep a 2-core machine inside CI's 120 minutes. Each bench's share, from the CPU time that it prints for its simulator runs, is listed below. The filter_resistor_half fault reruns the model bench at all ten runs on a patched copy, and the search_sign fault reruns the logic bench. The rest is signoff itself, the tests and the installs. The run on commit bd6ed3c, before the filter fault had its entry, took 17 min 5 s and 120 CPU minutes.
 
 | Bench | Runs | CPU minutes | Per run |
 |---|---|---|---|
-| loop | 3 | 53.1 | 929 to 1181 s |
-| model | 10 | 91.0 | 454 to 653 s |
-| vco | 10 | 19.7 | 94 to 148 s |
-| div | 10 | 20.9 | 99 to 158 s |
-| pump | 10 | 19.1 | 100 to 128 s |
-| logic | 1 | 1.1 | 65 s |
+| loop | 3 | 30.7 | 516 to 725 s |
+| model | 10 | 37.1 | 201 to 252 s |
+| model, filter_resistor_half fault | 10 | 37.6 | |
+| vco | 10 | 13.4 | 70 to 96 s |
+| div | 10 | 17.1 | 79 to 123 s |
+| pump | 10 | 15.1 | 81 to 100 s |
+| logic and the search_sign fault's rerun | 2 | 2.4 | 70 and 74 s |
+
+The model bench takes about 3.5 minutes of CPU a run against the 2 planned, most of it in its nine tuning runs (design notes 9.9).
 
 ## 3. Using it
 
