@@ -42,7 +42,7 @@ The plots in doc/ are small PNGs: `doc/lock_transient.png` shows the settling ru
 
 ## 2. CI time
 
-The sign-off run (`bash .ci/run` on commit b9b4beb in a fresh clone with an empty HOME, 2026-12-22, timed by `/usr/bin/time`) took 26 min 57 s of wall time on 8 cores and 154 CPU minutes in all, within the 30 minutes and the 200 CPU minutes that keep a 2-core machine inside CI's 120 minutes. Each bench's share, from the CPU time that it prints for its simulator runs, is listed below. The filter_resistor_half fault reruns the model bench at all ten runs on a patched copy, and the search_sign fault reruns the logic bench. The rest is signoff itself, the tests and the installs. The run on commit bd6ed3c, before the filter fault had its entry, took 17 min 5 s and 120 CPU minutes.
+The sign-off run (`bash .ci/run` on commit b9b4beb in a fresh clone with an empty HOME, 2026-12-22, timed by `/usr/bin/time`) took 26 min 57 s of wall time on 8 cores and 154 CPU minutes in all, within the 30 minutes and the 200 CPU minutes that keep a 2-core machine inside CI's 120 minutes. Each bench's share, from the CPU time that it prints for its simulator runs, is listed below. The filter_resistor_half fault reruns the model bench at all ten runs on a patched copy, and the search_sign fault reruns the logic bench. The rest is signoff itself, the tests and the installs. The run on commit bd6ed3c, before the filter fault had its entry, took 17 min 5 s and 120 CPU minutes. A repeat on commit ec81e91, which changes only documents and a plot, gave the same figures and took 31 min 18 s and 180 CPU minutes, with every bench 10 to 20% slower than in the run above. The wall time therefore sits at the 30-minute target with no margin, which the pending list records (ci_wall_time).
 
 | Bench | Runs | CPU minutes | Per run |
 |---|---|---|---|
