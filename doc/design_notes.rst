@@ -336,7 +336,7 @@ Every offset lies within 7 ps, and up and down agree within 0.08% at every code.
 
 6.13 Ripple capacitor and pump unit for the loop's margin
 ---------------------------------------------------------
-The loop's phase margin fell where the crossover was high (note 9.11), and the filter's pole near 7 MHz took about 22 deg of it at 3 MHz. C2 is now one 1.0 pF plate (0.91 to 1.11 pF in the AC fits with the wiring), which moves the pole near 14 MHz and its lag at 3 MHz to about 11 deg. The pump's reference diode is now four units, so a unit is a 24th of the V2I's sum (2.5 uA at vmid at tt and 27 C). With a twelfth the table's codes fell at 0 to 3, where one code step changes the current by 1.5 to 2 times, and with a 24th they fall at 1 to 7. The pump bench at ss (``signoff sim signoff/orplex.toml pump --corner ss``, schematic with estimated wire loads, pump code 4) gave -51.52 dBc at -40 C and -79.50 dBc at 125 C, against -82.25 and -68.05 dBc with the twelfth and two plates, so the spur row keeps more than 20 dB of margin.
+The loop's phase margin fell where the crossover was high (note 9.11), and the filter's pole near 7 MHz took about 23 deg of it at 3 MHz. C2 is now one 1.0 pF plate (0.91 to 1.11 pF in the AC fits with the wiring), which moves the pole near 14 MHz and its lag at 3 MHz to about 12 deg. The pump's reference diode is now four units, so a unit is a 24th of the V2I's sum (2.5 uA at vmid at tt and 27 C). With a twelfth the table's codes fell at 0 to 3, where one code step changes the current by 1.5 to 2 times, and with a 24th they fall at 1 to 7. The pump bench at ss (``signoff sim signoff/orplex.toml pump --corner ss``, schematic with estimated wire loads, pump code 4) gave -51.52 dBc at -40 C and -79.50 dBc at 125 C, against -82.25 and -68.05 dBc with the twelfth and two plates, so the spur row keeps more than 20 dB of margin.
 
 The loop bench was run on this design at its three corners (``signoff sim signoff/orplex.toml loop --corner tt``, ``ss`` and ``ff``, schematic with estimated wire loads). Every loop row was met, as listed below.
 
@@ -526,6 +526,10 @@ The loop bench was then run at tt and at ff with the same design (``signoff sim 
 7.14 Settling run stopped on timestep too small at ff
 -----------------------------------------------------
 With one C2 plate and the smaller pump unit (note 6.13) the settling run at ff and -40 C stopped at 362 ns with "timestep too small" on the reference buffer's inner node. The same deck ran to its end with reltol at 2e-3 or with a 100 ps maximum step, and the tt and ss runs were not affected. A settling run that stops on that message is now repeated once at half the step, and any other failure still stops the bench. At ff the repeated run took 178 s of CPU against about 120 s at the 200 ps step, and its worst error over the last 20 cycles was -8.8 ps.
+
+7.15 Stand-in for the pump's reference diode
+--------------------------------------------
+Decks that hold the V2I without the pump load its iunit output with a copy of the pump's reference diode. Five decks still carried the two-unit diode after the pump's diode became four units (note 6.13). Only the drain of the V2I's iunit copy sees that load, so the tuning and the fits were not expected to move, but the copies had drifted from the netlist. The stand-in now comes from one function whose sizes a test compares with the pump's netlist. No bench was run again after this change.
 
 8. Control logic
 ================

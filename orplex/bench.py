@@ -64,6 +64,12 @@ def code_sources(prefix, code, bits, vdd):
     return "\n".join(lines)
 
 
+def pump_reference_loads():
+    """The pump's reference diodes on ibias and iunit, for decks that hold the V2I without the pump."""
+    return "\n".join(["xibias ibias ibias 0 0 sg13_lv_nmos w=4u l=2u",
+                      "xiunit iunit iunit 0 0 sg13_lv_nmos w=8u l=2u ng=4"])
+
+
 def phase_loads():
     """The SoC clock load on each phase: 0.5 pF of MIM and its wire."""
     lines = []

@@ -90,8 +90,7 @@ def _control_sources(corner, level):
         f"vctrl_source vctrl_source 0 {level:.6g}",
         "xrs vctrl_source vctrl 0 rppd w=1u l=40u",
         "xw_vctrl vctrl 0 cparasitic c=10f",
-        "xibias ibias ibias 0 0 sg13_lv_nmos w=4u l=2u",
-        "xiunit iunit iunit 0 0 sg13_lv_nmos w=4u l=2u ng=2",
+        bench.pump_reference_loads(),
         bench.phase_loads(),
     ]
 
@@ -425,8 +424,7 @@ def pole_deck(header, netlist, vdd, level):
         f"ven en 0 {vdd}",
         f"vctrl vctrl 0 dc {level:.6g} ac 1",
         "xv2i en vctrl vbp vbn ibias iunit vmid vdd 0 orplex_v2i",
-        "xibias ibias ibias 0 0 sg13_lv_nmos w=4u l=2u",
-        "xiunit iunit iunit 0 0 sg13_lv_nmos w=4u l=2u ng=2",
+        bench.pump_reference_loads(),
         "xring vbp vbn 0 0 0 n0 n1 n2 n3 vdd 0 orplex_ring",
         "xw_vbp vbp 0 cparasitic c=10f",
         "xw_vbn vbn 0 cparasitic c=10f",

@@ -4,7 +4,7 @@
 import numpy as np
 import pytest
 
-from orplex import tuning
+from orplex import bench, tuning
 from orplex.measure import MeasurementError
 
 
@@ -412,3 +412,16 @@ def test_sum_drops_of_garbled_output_fail(monkeypatch, tmp_path):
     monkeypatch.setattr(tuning.spice, "run", fake_run)
     with pytest.raises(tuning.spice.SimulationError):
         tuning.sum_drops(corner, [0.0], tmp_path)
+
+
+def test_pump_reference_loads_match_the_pump_diodes():
+    netlist = (bench.ROOT / "spice" / "orplex_cp.spice").read_text().splitlines()
+
+    def sizes(name):
+        line = next(line for line in netlist if line.split()[:1] == [name])
+        return [field for field in line.split(";")[0].split() if "=" in field]
+
+    loads = {line.split()[0]: [field for field in line.split() if "=" in field]
+             for line in bench.pump_reference_loads().splitlines()}
+    assert loads["xibias"] == sizes("XB1")
+    assert loads["xiunit"] == sizes("XU1")
