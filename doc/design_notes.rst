@@ -529,7 +529,7 @@ With one C2 plate and the smaller pump unit (note 6.13) the settling run at ff a
 
 7.15 Stand-in for the pump's reference diode
 --------------------------------------------
-Decks that hold the V2I without the pump load its iunit output with a copy of the pump's reference diode. Five decks still carried the two-unit diode after the pump's diode became four units (note 6.13). Only the drain of the V2I's iunit copy sees that load, so the tuning and the fits were not expected to move, but the copies had drifted from the netlist. The stand-in now comes from one function whose sizes a test compares with the pump's netlist. No bench was run again after this change.
+Decks that hold the V2I without the pump load its iunit output with a copy of the pump's reference diode. Five decks still carried the two-unit diode after the pump's diode became four units (note 6.13). Only the drain of the V2I's iunit copy sees that load, so the tuning and the fits were not expected to move, but the copies had drifted from the netlist. The stand-in now comes from one function whose sizes a test compares with the pump's netlist. The vco bench at tt was run again on commit 7b2754c (``signoff sim signoff/orplex.toml vco --corner tt``, schematic with estimated wire loads): band 7 at 3VDD/4 moved from 1244.74 to 1244.5 MHz and the least overlap from 82.15 to 82.13% at -40 C, and the 125 C figures moved by 0.01 MHz or less. The other benches were not run again after this change, and no whole sign-off run covers it.
 
 8. Control logic
 ================
