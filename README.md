@@ -42,17 +42,17 @@ The plots in doc/ are small PNGs: `doc/lock_transient.png` shows the settling ru
 
 ## 2. CI time
 
-The sign-off run (`bash .ci/run` on commit b9b4beb in a fresh clone with an empty HOME, 2026-12-22, timed by `/usr/bin/time`) took 26 min 57 s of wall time on 8 cores and 154 CPU minutes in all, within the 30 minutes and the 200 CPU minutes that keep a 2-core machine inside CI's 120 minutes. Each bench's share, from the CPU time that it prints for its simulator runs, is listed below. The filter_resistor_half fault reruns the model bench at all ten runs on a patched copy, and the search_sign fault reruns the logic bench. The rest is signoff itself, the tests and the installs. The run on commit bd6ed3c, before the filter fault had its entry, took 17 min 5 s and 120 CPU minutes. A repeat on commit ec81e91, which changes only documents and a plot, gave the same figures and took 31 min 18 s and 180 CPU minutes, with every bench 10 to 20% slower than in the run above. The wall time therefore sits at the 30-minute target with no margin, which the pending list records (ci_wall_time).
+The last whole sign-off run (`bash .ci/run` on commit fd54409 in a fresh clone with an empty HOME, 2026-12-22, timed by `/usr/bin/time`) took 27 min 56 s of wall time on 8 cores and 160 CPU minutes in all. Each bench's share, from the CPU time that it prints for its simulator runs, is listed below. The filter_resistor_half fault reruns the model bench at all ten runs on a patched copy, and the search_sign fault reruns the logic bench. The rest is signoff itself, the tests and the installs. Two earlier runs of the same design took 26 min 57 s and 154 CPU minutes (commit b9b4beb) and 31 min 18 s and 180 CPU minutes (commit ec81e91), with every bench 10 to 20% slower in the second, so the 30-minute target is not held with margin (ci_wall_time on the pending list). Commits after fd54409 change the decks' stand-in for the pump's reference diode, comments and documents (design notes 7.15), and no whole run covers them.
 
 | Bench | Runs | CPU minutes | Per run |
 |---|---|---|---|
-| loop | 3 | 30.7 | 516 to 725 s |
-| model | 10 | 37.1 | 201 to 252 s |
-| model, filter_resistor_half fault | 10 | 37.6 | |
-| vco | 10 | 13.4 | 70 to 96 s |
-| div | 10 | 17.1 | 79 to 123 s |
-| pump | 10 | 15.1 | 81 to 100 s |
-| logic and the search_sign fault's rerun | 2 | 2.4 | 70 and 74 s |
+| loop | 3 | 32.9 | 555 to 778 s |
+| model | 10 | 39.2 | 213 to 267 s |
+| model, filter_resistor_half fault | 10 | 36.9 | |
+| vco | 10 | 14.7 | 80 to 105 s |
+| div | 10 | 17.5 | 84 to 125 s |
+| pump | 10 | 15.4 | 81 to 103 s |
+| logic and the search_sign fault's rerun | 2 | 2.4 | 75 and 71 s |
 
 The model bench takes about 3.5 minutes of CPU a run against the 2 planned, most of it in its nine tuning runs (design notes 9.9).
 
