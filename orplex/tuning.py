@@ -48,6 +48,9 @@ SUM_NODE      = "xosc.xv2i.pi"
 # ring state on the cycle, one eighth of a period after n0 rises
 PRESET        = {"n0": 1, "n1": 1, "n2": 0, "n3": 0}
 
+# orplex_osc with the divider's clock inverter in place of the divider
+SWEEP_OSCILLATOR = "orplex_osc_sweep"
+
 
 # ==============================================================================
 # Start state
@@ -62,21 +65,29 @@ def ring_preset(instance, vdd):
     return ".ic " + " ".join(f"v({instance}.{node})={vdd * level:g}" for node, level in PRESET.items())
 
 
-def _oscillator_without_divider():
-    """orplex_osc from the top level, renamed and with its divider left out.
+def _oscillator_for_sweeps():
+    """orplex_osc from the top level, renamed, with its divider cut to the clock inverter.
 
-    The TSPC divider's dynamic nodes have no DC solution at some corners, and ngspice's fallback
-    (a transient operating point) then drops every .ic, so the bias is solved without it.
+    The clock inverter is the divider's whole load on ph0, and the rest of the divider, over
+    40% of the oscillator's devices, only moved the sweeps' frequencies within their own scatter
+    (design notes, 9.14). Its dynamic nodes also have no DC solution at some corners, and
+    ngspice's fallback (a transient operating point) then drops every .ic.
     """
     text = (spice.ROOT / "spice" / "orplex_core.spice").read_text()
     match = re.search(r"^\.subckt orplex_osc\b.*?^\.ends orplex_osc\b", text, re.MULTILINE | re.DOTALL | re.IGNORECASE)
     if not match:
         raise spice.SimulationError("orplex_osc not found in orplex_core.spice")
-    lines = [line for line in match.group(0).splitlines()
-             if not (line.split() and line.split()[-1].lower() == "orplex_div")]
+    lines = []
+    for line in match.group(0).splitlines():
+        fields = line.split()
+        if fields and fields[-1].lower() == "orplex_div":
+            line = f"{fields[0]} {fields[1]} ck vdd vss orplex_div_clock"
+        lines.append(line)
+    if not any(line.endswith("orplex_div_clock") for line in lines):
+        raise spice.SimulationError("orplex_osc has no divider to cut")
     body = "\n".join(lines)
-    body = re.sub(r"^\.subckt orplex_osc\b", ".subckt orplex_osc_static", body, flags=re.IGNORECASE | re.MULTILINE)
-    return re.sub(r"^\.ends orplex_osc\b", ".ends orplex_osc_static", body, flags=re.IGNORECASE | re.MULTILINE)
+    body = re.sub(r"^\.subckt orplex_osc\b", f".subckt {SWEEP_OSCILLATOR}", body, flags=re.IGNORECASE | re.MULTILINE)
+    return re.sub(r"^\.ends orplex_osc\b", f".ends {SWEEP_OSCILLATOR}", body, flags=re.IGNORECASE | re.MULTILINE)
 
 
 def _control_sources(corner, level):
@@ -101,10 +112,10 @@ def bias_deck(corner, level, band=0, analysis=("op", "print all")):
     lines = [
         "* orplex oscillator start state",
         corner.includes(),
-        _oscillator_without_divider(),
+        _oscillator_for_sweeps(),
         *_control_sources(corner, level),
         bench.code_sources("band", band, 3, vdd),
-        "xosc en vctrl band2 band1 band0 p2 p1 p0 ph0 ph90 ph180 ph270 fb ibias iunit vmid vdd 0 orplex_osc_static",
+        f"xosc en vctrl band2 band1 band0 p2 p1 p0 ph0 ph90 ph180 ph270 fb ibias iunit vmid vdd 0 {SWEEP_OSCILLATOR}",
         "rfb fb 0 1meg",  # fb has no driver without the divider
 
         # ring held on its cycle
@@ -199,13 +210,14 @@ def internal_nets(table, cell, path):
     return sorted(names)
 
 
-def start_state(corner, level, folder, band=0, instance="xosc"):
+def start_state(corner, level, folder, band=0, instance="xosc", divider=True):
     """.ic and .nodeset lines that start an orplex_osc at `instance` settled at vctrl = level.
 
-    The bias comes from a DC solution without the divider, given as nodesets, and the ring is
-    held in its preset state. The divider's nets are held at 0 V through the operating point,
-    because its dynamic nodes have no DC solution at some corners, and a failed operating point
-    falls back to a transient one that drops every .ic.
+    The bias comes from a DC solution of the sweeps' oscillator, given as nodesets, with the ring
+    held in its preset state. For a deck with the whole divider (divider True) the divider's nets
+    are held at 0 V through the operating point instead, because its dynamic nodes have no DC
+    solution at some corners, and a failed operating point falls back to a transient one that
+    drops every .ic.
     """
     output = spice.run(bias_deck(corner, level, band), folder, "bias")
     refuse_fallback(folder / "bias.log")
@@ -218,14 +230,17 @@ def start_state(corner, level, folder, band=0, instance="xosc"):
     for node, value in sorted(voltages.items()):
         if node in driven or node in ring:
             continue
+        if divider and (node == "xosc.ck" or node.startswith("xosc.xdiv.")):
+            continue
         if node.startswith("xosc."):
             node = f"{instance}.{node[len('xosc.'):]}"
         nodesets.append(f"v({node})={value:.6g}")
-    divider = internal_nets(subcircuits(corner.netlist.read_text()), "orplex_div", f"{instance}.xdiv")
     lines = [ring_preset(instance, corner.vdd)]
     lines += [".nodeset " + " ".join(nodesets[index:index + 8]) for index in range(0, len(nodesets), 8)]
-    lines += [".ic " + " ".join(f"v({node})=0" for node in divider[index:index + 8])
-              for index in range(0, len(divider), 8)]
+    if divider:
+        nets = internal_nets(subcircuits(corner.netlist.read_text()), "orplex_div", f"{instance}.xdiv")
+        lines += [".ic " + " ".join(f"v({node})=0" for node in nets[index:index + 8])
+                  for index in range(0, len(nets), 8)]
     return "\n".join(lines)
 
 
@@ -287,17 +302,17 @@ def band_sources(schedule, vdd, edge=BAND_EDGE):
 
 
 def band_deck(corner, level, schedule, state, max_step=MAX_STEP):
-    """Oscillator, buffers and divider at one control level, stepping the band code."""
+    """Oscillator, buffers and the divider's clock inverter at one control level, stepping the band code."""
     stop = schedule[-1][2]
     lines = [
         "* orplex oscillator band sweep",
         corner.includes(),
-        f".include {spice.stdcell_netlist()}",
         ".option method=trap",
         *_control_sources(corner, level),
         band_sources(schedule, corner.vdd),
-        "xosc en vctrl band2 band1 band0 p2 p1 p0 ph0 ph90 ph180 ph270 fb ibias iunit vmid vdd 0 orplex_osc",
-        "xfb_load fb_b fb vdd 0 sg13g2_inv_1",
+        _oscillator_for_sweeps(),
+        f"xosc en vctrl band2 band1 band0 p2 p1 p0 ph0 ph90 ph180 ph270 fb ibias iunit vmid vdd 0 {SWEEP_OSCILLATOR}",
+        "rfb fb 0 1meg",
         state,
         f".tran {max_step:.3g} {stop:.6g} 0 {max_step:.3g}",
         ".control",
@@ -362,7 +377,7 @@ def run_bands(corner, level, folder, bands=range(BANDS), name="bands", timing=No
 
 def _measure_bands(corner, level, folder, bands, name, scale, timing=None):
     """({band: Hz}, [bands with too few edges]) from one run."""
-    state = start_state(corner, level, folder, bands[0])
+    state = start_state(corner, level, folder, bands[0], divider=False)
     schedule = band_schedule(bands, level / corner.vdd, scale, timing)
     max_step = MAX_STEP if timing is None else timing.max_step
     spice.run(band_deck(corner, level, schedule, state, max_step), folder, name)

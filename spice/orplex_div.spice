@@ -72,6 +72,19 @@ XMN20 n8       modout   vss  vss  sg13_lv_nmos  w=0.3u  l=0.13u ; hold path, nea
 .ends orplex_div_cell
 
 * ------------------------------------------------------------------------------
+* clock inverter
+* ------------------------------------------------------------------------------
+
+* The divider's whole load on ph0. The oscillator's tuning sweeps place it alone
+* in place of the divider.
+.subckt orplex_div_clock clk ck vdd vss
+XMP1   ck    clk    vdd  vdd  sg13_lv_pmos  w=2.0u  l=0.13u ; sets the clk input capacitance
+XMN1   ck    clk    vss  vss  sg13_lv_nmos  w=1.0u  l=0.13u ; sets the clk input capacitance
+XC1    clk   vss    cparasitic  c=2f ; wire estimate, clock input
+XC2    ck    vss    cparasitic  c=2f ; wire estimate, clock across cell 1
+.ends orplex_div_clock
+
+* ------------------------------------------------------------------------------
 * divider
 * ------------------------------------------------------------------------------
 
@@ -80,8 +93,7 @@ XMN20 n8       modout   vss  vss  sg13_lv_nmos  w=0.3u  l=0.13u ; hold path, nea
 .subckt orplex_div clk p2 p1 p0 fb vdd vss
 
 * clock inverter
-XMP1   ck    clk    vdd  vdd  sg13_lv_pmos  w=2.0u  l=0.13u ; sets the clk input capacitance
-XMN1   ck    clk    vss  vss  sg13_lv_nmos  w=1.0u  l=0.13u ; sets the clk input capacitance
+Xclock clk   ck     vdd  vss  orplex_div_clock
 
 * modulus chain
 Xcell1 ck    mod2   p0   fo1  z1  mod1  mod1b  vdd  vss  orplex_div_cell
@@ -110,8 +122,6 @@ XMP4   fb    fbo2   vdd  vdd  sg13_lv_pmos  w=4.0u  l=0.13u ; taper of two, driv
 XMN4   fb    fbo2   vss  vss  sg13_lv_nmos  w=2.0u  l=0.13u ; taper of two, fall edge not used by the PFD
 
 * wire estimates
-XC1    clk   vss    cparasitic  c=2f ; wire estimate, clock input
-XC2    ck    vss    cparasitic  c=2f ; wire estimate, clock across cell 1
 XC3    fo1   vss    cparasitic  c=3f ; wire estimate, cell 1 to cell 2
 XC4    fo2   vss    cparasitic  c=3f ; wire estimate, cell 2 to cell 3
 XC5    mod2  vss    cparasitic  c=3f ; wire estimate, cell 2 to cell 1

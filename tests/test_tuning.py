@@ -425,3 +425,68 @@ def test_pump_reference_loads_match_the_pump_diodes():
              for line in bench.pump_reference_loads().splitlines()}
     assert loads["xibias"] == sizes("XB1")
     assert loads["xiunit"] == sizes("XU1")
+
+
+# oscillator of the sweeps
+
+def test_sweep_oscillator_keeps_the_clock_inverter_alone():
+    table = tuning.subcircuits(tuning._oscillator_for_sweeps())
+    ports, instances = table[tuning.SWEEP_OSCILLATOR]
+    children = [words[-1] for words in instances]
+    assert "orplex_div" not in children
+    assert ["xdiv", "ph0", "ck", "vdd", "vss", "orplex_div_clock"] in instances
+    assert children.count("orplex_buf") == 4 and "orplex_ring" in children
+
+
+def test_clock_inverter_is_the_dividers_only_load_on_its_clock():
+    text = (tuning.spice.ROOT / "spice" / "orplex_div.spice").read_text()
+    ports, instances = tuning.subcircuits(text)["orplex_div"]
+    on_clock = [words for words in instances if "clk" in words[1:-1]]
+    assert on_clock == [["xclock", "clk", "ck", "vdd", "vss", "orplex_div_clock"]]
+
+
+OPERATING_POINT = """
+xosc.n0 = 1.2
+xosc.n1 = 1.2
+xosc.n2 = 0
+xosc.n3 = 0
+xosc.vbp = 4.2e-01
+xosc.vbn = 5.5e-01
+xosc.ck = 1.0e-08
+xosc.xdiv.xc1.x = 1.2
+ph0 = 1.2
+vdd = 1.2
+"""
+
+DIVIDER_NETLIST = """
+.subckt orplex_div clk p2 p1 p0 fb vdd vss
+xclock clk ck vdd vss orplex_div_clock
+xm1 fb ck vss vss sg13_lv_nmos w=1u l=0.13u
+.ends orplex_div
+"""
+
+
+def start_lines(monkeypatch, tmp_path, divider):
+    monkeypatch.setattr(tuning.spice, "run", lambda deck, folder, name: OPERATING_POINT)
+    monkeypatch.setattr(tuning, "refuse_fallback", lambda log: None)
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(DIVIDER_NETLIST)
+    corner = type("Corner", (), {"vdd": 1.2, "includes": lambda self: "* models", "netlist": netlist})()
+    return tuning.start_state(corner, 0.6, tmp_path, divider=divider).splitlines()
+
+
+def test_sweep_start_keeps_the_clock_inverter_nodes(monkeypatch, tmp_path):
+    lines = start_lines(monkeypatch, tmp_path, divider=False)
+    assert not any(line.startswith(".ic v(xosc.xdiv") for line in lines)
+    nodesets = " ".join(line for line in lines if line.startswith(".nodeset"))
+    assert "v(xosc.ck)=1e-08" in nodesets and "v(xosc.xdiv.xc1.x)=1.2" in nodesets
+    assert "v(xosc.vbn)=0.55" in nodesets and "v(ph0)=1.2" in nodesets
+    assert "v(vdd)" not in nodesets and "v(xosc.n0)" not in nodesets
+
+
+def test_start_with_the_divider_holds_its_nets_instead(monkeypatch, tmp_path):
+    lines = start_lines(monkeypatch, tmp_path, divider=True)
+    nodesets = " ".join(line for line in lines if line.startswith(".nodeset"))
+    assert "xosc.ck" not in nodesets and "xosc.xdiv" not in nodesets
+    assert "v(xosc.vbn)=0.55" in nodesets
+    assert ".ic v(xosc.xdiv.ck)=0" in lines
