@@ -917,6 +917,8 @@ Some levers saved nothing or changed a figure, and were left out. A 66.7 ps maxi
 
 The bench still takes 210 to 221 s a corner run against the 120 s planned. A whole sign-off run with it took 120 CPU minutes before the filter fault's rerun of this bench joined it (README, CI time). At ss and -40 C the tuning sweeps take 155 to 163 s, the PFD transfer 20 s, the bias start-up 20 s, the divider delay 6 s, the cold starts 6 s and the pump currents 5 s. The sweeps hold nine runs, and each needs 20 to 40 ns of settling from its operating point, 5 ns after each band switch and three periods a band. Levels joined in one run by a step in vctrl would have to settle through the V2I's pole near 20 MHz, which is expected to take longer than that. After the second cut the bench was run at tt, ff, sf and fs as well (``signoff sim signoff/orplex.toml model`` at each corner on commit 918ab54, eight runs at once). Every run finished, its crossovers, margins and windows within 0.2% of the runs before the cut and lock_us within 0.6%, and the runs took 216 to 264 s of simulator CPU with the machine fully loaded.
 
+A third cut (note 9.14) ran the tuning sweeps without the divider, which took the bench at ss from 222 and 213 s in the sign-off run on commit fd54409 to 157 and 145 s, and at tt from 241 and 229 s to 178 and 166 s (development runs, both temperatures at once). That is still above the 120 s planned, so after three recorded cuts the item stays on the pending list with this figure. What remains at ss and -40 C is about 100 s of tuning sweeps, a bias start-up run of 20 to 33 s whose length is set by the slowest corner, the PFD transfer (22 s) and the divider delay and pump runs (12 s). Each of these is already at the 50-steps-a-cycle step or at the window its figure needs, and fewer tuning levels near vmid would change Kvco at lock, which sets bw_high and bw_low with about 2% of margin at ss.
+
 9.10 Planted fault: filter resistor at half value
 -------------------------------------------------
 
@@ -976,3 +978,25 @@ fs        125 C     12.20   30.3   1.014  2.90    3,4,3,5,5  1.09 to 1.62   56.8
 ========  ========  ======  =====  =====  ======  =========  =============  ======  ======
 
 The model bench measures its own fits in its own run, and at ss and tt it printed the same crossovers, margins and windows (``signoff sim signoff/orplex.toml model --corner ss`` and ``--corner tt``).
+
+
+9.14 Oscillator sweeps without the divider
+------------------------------------------
+
+The tuning sweeps of the model, vco and loop benches ran the whole orplex_osc, whose divider holds 126 of its 288 transistors and toggles on every ph0 edge. In a sweep the divider is only the ph0 buffer's load, and that load is its clock inverter. The inverter and its two wire estimates are now a subcircuit of their own (orplex_div_clock) inside the divider's netlist, and the sweeps place it alone where the divider was, in the transient and in its operating point. The divider's count, its delay and its holding at low frequency stay with the div bench, the model's divider-delay run and the loop's transistor run, which keep the whole divider.
+
+The decks of the sign-off run on commit fd54409 at tt and -40 C were run again with the inverter alone, four at a time. The nine sweep runs took 107 s of simulator CPU in place of 171 s, and the 44 frequencies moved by -0.04 to +0.07%. Consecutive periods within one run of either deck differ by up to 0.1%, so the move lies within the scatter of the measurement itself. The benches were then run on the change (commit 6d91b8a, ``signoff sim signoff/orplex.toml BENCH --corner CORNER -j 2``, schematic with estimated wire loads):
+
+================  ==========  =========  =====================================================================
+Run               CPU before  CPU after  Figures after (before)
+================  ==========  =========  =====================================================================
+model, tt, -40 C  241 s       178 s      bw 1.540 (1.544) to 2.400 (2.401) MHz, PM 54.49 (54.48) deg
+model, tt, 125 C  229 s       166 s      bw 1.080 (1.074) to 2.173 (2.177) MHz, PM 55.46 (55.44) deg
+model, ss, -40 C  222 s       157 s      bw 2.107 (2.106) to 2.938 (2.935) MHz, PM 48.36 (48.39) deg
+model, ss, 125 C  213 s       145 s      bw 1.065 (1.054) to 1.831 (1.835) MHz, PM 56.79 (56.76) deg
+vco, tt, -40 C    85 s        47 s       range 119.49 (119.48) to 1244.5 (1244.74) MHz, overlap 82.16 (82.15)%
+vco, tt, 125 C    82 s        44 s       range 252.72 (252.72) to 945.22 (945.18) MHz, overlap 50.37 (50.39)%
+================  ==========  =========  =====================================================================
+
+The before column is the sign-off run on commit fd54409, with eight benches sharing the machine. The after runs shared it with at most two other benches. bw_min at ss and 125 C moved by 1%, because its pair (N = 11, band 5) locks at 0.666 V on the segment from 0.641 to 0.712 V, whose slope rose 1.5% as its upper point moved by 0.2 MHz. The windows moved by 0.4 mV or less and lock_us by 0.02 us or less.
+

@@ -204,5 +204,5 @@ The first transistor loop was reviewed as designers would read it: its sign-off 
    * - D1
      - At ff and 125 C the divider split an N = 9 interval into 5 and 4 at 97 MHz, a dynamic node leaking through the long holds of cells 2 and 3 (design notes 3.2). The loop can pull the ring to its lowest frequency in pull-in.
      - blocks lock at the hot fast corner
-     - Keepers on the stage-3 outputs of cell 3, which holds longest. The oscillator benches take their operating point without the divider (design notes 2.12 and 3.3), so no shunt is needed.
+     - Keepers on the stage-3 outputs of cell 3, which holds longest. The oscillator benches take their operating point with the divider cut to its clock inverter (design notes 2.12, 3.3 and 9.14), so no shunt is needed.
      - The div bench checks the count at band 0 and vctrl of 0 V at every corner and both ends, ff and 125 C among them (design notes 3.2 and 3.9). The split of note 3.2 did not reappear with or without the keepers.
