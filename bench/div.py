@@ -69,7 +69,7 @@ def main():
     slowest = oscillator.frequency(corner, SLOWEST_BAND, 0.0, folder / "slowest", settle=8e-9,
                                    window=60e-9, expected_hz=400e6, tolerance=LOW_SETTLED)
     print(f"oscillator: band {FASTEST_BAND} at vctrl {corner.vdd:.3f} V runs {fastest / 1e6:.1f} MHz, "
-          f"band {SLOWEST_BAND} at 0 V runs {slowest / 1e6:.1f} MHz (V2I, ring, buffers and divider)")
+          f"band {SLOWEST_BAND} at 0 V runs {slowest / 1e6:.1f} MHz (V2I, ring, buffers and the divider's clock inverter)")
 
     # swept clock through the ph0 buffer
     source, duration = divider.chirp_expression(corner.vdd, SWEEP_START * fastest, SWEEP_STOP * fastest,

@@ -8,12 +8,11 @@ SETTLED = 0.01
 
 
 def point_deck(corner, band, level, stop, maxstep, state, p_code=4):
-    """V2I, ring, four buffers into their load and the divider at one band and vctrl."""
+    """V2I, ring, four buffers into their load and the divider's clock inverter at one band and vctrl."""
     vdd = corner.vdd
     lines = [
         "* orplex oscillator point",
         corner.includes(),
-        f".include {spice.stdcell_netlist()}",
         ".option method=trap",
         f"vdd vdd 0 {vdd}",
         bench.logic_source("en", "en", 1, vdd),
@@ -24,10 +23,11 @@ def point_deck(corner, band, level, stop, maxstep, state, p_code=4):
         f"vctrl_source vctrl_source 0 {level:.6g}",
         "xrs vctrl_source vctrl 0 rppd w=1u l=40u",
         "xw_vctrl vctrl 0 cparasitic c=10f",
-        "xosc en vctrl band2 band1 band0 p2 p1 p0 ph0 ph90 ph180 ph270 fb ibias iunit vmid vdd 0 orplex_osc",
+        tuning.sweep_oscillator(),
+        f"xosc en vctrl band2 band1 band0 p2 p1 p0 ph0 ph90 ph180 ph270 fb ibias iunit vmid vdd 0 {tuning.SWEEP_OSCILLATOR}",
+        "rfb fb 0 1meg",
         bench.pump_reference_loads(),
         bench.phase_loads(),
-        "xfb_load fb_b fb vdd 0 sg13g2_inv_1",
         state,
         f".tran {maxstep:.3g} {stop:.6g} 0 {maxstep:.3g}",
         ".control",

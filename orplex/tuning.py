@@ -48,7 +48,7 @@ SUM_NODE      = "xosc.xv2i.pi"
 # ring state on the cycle, one eighth of a period after n0 rises
 PRESET        = {"n0": 1, "n1": 1, "n2": 0, "n3": 0}
 
-# orplex_osc with the divider's clock inverter in place of the divider
+# orplex_osc with the divider's clock inverter in place of the divider, for frequency runs
 SWEEP_OSCILLATOR = "orplex_osc_sweep"
 
 
@@ -65,11 +65,11 @@ def ring_preset(instance, vdd):
     return ".ic " + " ".join(f"v({instance}.{node})={vdd * level:g}" for node, level in PRESET.items())
 
 
-def _oscillator_for_sweeps():
+def sweep_oscillator():
     """orplex_osc from the top level, renamed, with its divider cut to the clock inverter.
 
     The clock inverter is the divider's whole load on ph0, and the rest of the divider, over
-    40% of the oscillator's devices, only moved the sweeps' frequencies within their own scatter
+    40% of the oscillator's devices, only moved the measured frequencies within their own scatter
     (design notes, 9.14). Its dynamic nodes also have no DC solution at some corners, and
     ngspice's fallback (a transient operating point) then drops every .ic.
     """
@@ -112,7 +112,7 @@ def bias_deck(corner, level, band=0, analysis=("op", "print all")):
     lines = [
         "* orplex oscillator start state",
         corner.includes(),
-        _oscillator_for_sweeps(),
+        sweep_oscillator(),
         *_control_sources(corner, level),
         bench.code_sources("band", band, 3, vdd),
         f"xosc en vctrl band2 band1 band0 p2 p1 p0 ph0 ph90 ph180 ph270 fb ibias iunit vmid vdd 0 {SWEEP_OSCILLATOR}",
@@ -210,14 +210,11 @@ def internal_nets(table, cell, path):
     return sorted(names)
 
 
-def start_state(corner, level, folder, band=0, instance="xosc", divider=True):
-    """.ic and .nodeset lines that start an orplex_osc at `instance` settled at vctrl = level.
+def start_state(corner, level, folder, band=0, instance="xosc"):
+    """.ic and .nodeset lines that start the sweeps' oscillator at `instance` settled at vctrl = level.
 
-    The bias comes from a DC solution of the sweeps' oscillator, given as nodesets, with the ring
-    held in its preset state. For a deck with the whole divider (divider True) the divider's nets
-    are held at 0 V through the operating point instead, because its dynamic nodes have no DC
-    solution at some corners, and a failed operating point falls back to a transient one that
-    drops every .ic.
+    The bias comes from a DC solution of the same oscillator, given as nodesets, with the ring
+    held in its preset state.
     """
     output = spice.run(bias_deck(corner, level, band), folder, "bias")
     refuse_fallback(folder / "bias.log")
@@ -230,17 +227,11 @@ def start_state(corner, level, folder, band=0, instance="xosc", divider=True):
     for node, value in sorted(voltages.items()):
         if node in driven or node in ring:
             continue
-        if divider and (node == "xosc.ck" or node.startswith("xosc.xdiv.")):
-            continue
         if node.startswith("xosc."):
             node = f"{instance}.{node[len('xosc.'):]}"
         nodesets.append(f"v({node})={value:.6g}")
     lines = [ring_preset(instance, corner.vdd)]
     lines += [".nodeset " + " ".join(nodesets[index:index + 8]) for index in range(0, len(nodesets), 8)]
-    if divider:
-        nets = internal_nets(subcircuits(corner.netlist.read_text()), "orplex_div", f"{instance}.xdiv")
-        lines += [".ic " + " ".join(f"v({node})=0" for node in nets[index:index + 8])
-                  for index in range(0, len(nets), 8)]
     return "\n".join(lines)
 
 
@@ -310,7 +301,7 @@ def band_deck(corner, level, schedule, state, max_step=MAX_STEP):
         ".option method=trap",
         *_control_sources(corner, level),
         band_sources(schedule, corner.vdd),
-        _oscillator_for_sweeps(),
+        sweep_oscillator(),
         f"xosc en vctrl band2 band1 band0 p2 p1 p0 ph0 ph90 ph180 ph270 fb ibias iunit vmid vdd 0 {SWEEP_OSCILLATOR}",
         "rfb fb 0 1meg",
         state,
@@ -377,7 +368,7 @@ def run_bands(corner, level, folder, bands=range(BANDS), name="bands", timing=No
 
 def _measure_bands(corner, level, folder, bands, name, scale, timing=None):
     """({band: Hz}, [bands with too few edges]) from one run."""
-    state = start_state(corner, level, folder, bands[0], divider=False)
+    state = start_state(corner, level, folder, bands[0])
     schedule = band_schedule(bands, level / corner.vdd, scale, timing)
     max_step = MAX_STEP if timing is None else timing.max_step
     spice.run(band_deck(corner, level, schedule, state, max_step), folder, name)

@@ -430,7 +430,7 @@ def test_pump_reference_loads_match_the_pump_diodes():
 # oscillator of the sweeps
 
 def test_sweep_oscillator_keeps_the_clock_inverter_alone():
-    table = tuning.subcircuits(tuning._oscillator_for_sweeps())
+    table = tuning.subcircuits(tuning.sweep_oscillator())
     ports, instances = table[tuning.SWEEP_OSCILLATOR]
     children = [words[-1] for words in instances]
     assert "orplex_div" not in children
@@ -458,35 +458,14 @@ ph0 = 1.2
 vdd = 1.2
 """
 
-DIVIDER_NETLIST = """
-.subckt orplex_div clk p2 p1 p0 fb vdd vss
-xclock clk ck vdd vss orplex_div_clock
-xm1 fb ck vss vss sg13_lv_nmos w=1u l=0.13u
-.ends orplex_div
-"""
-
-
-def start_lines(monkeypatch, tmp_path, divider):
+def test_start_state_keeps_the_clock_inverter_nodes(monkeypatch, tmp_path):
     monkeypatch.setattr(tuning.spice, "run", lambda deck, folder, name: OPERATING_POINT)
     monkeypatch.setattr(tuning, "refuse_fallback", lambda log: None)
-    netlist = tmp_path / "cells.spice"
-    netlist.write_text(DIVIDER_NETLIST)
-    corner = type("Corner", (), {"vdd": 1.2, "includes": lambda self: "* models", "netlist": netlist})()
-    return tuning.start_state(corner, 0.6, tmp_path, divider=divider).splitlines()
-
-
-def test_sweep_start_keeps_the_clock_inverter_nodes(monkeypatch, tmp_path):
-    lines = start_lines(monkeypatch, tmp_path, divider=False)
-    assert not any(line.startswith(".ic v(xosc.xdiv") for line in lines)
-    nodesets = " ".join(line for line in lines if line.startswith(".nodeset"))
-    assert "v(xosc.ck)=1e-08" in nodesets and "v(xosc.xdiv.xc1.x)=1.2" in nodesets
-    assert "v(xosc.vbn)=0.55" in nodesets and "v(ph0)=1.2" in nodesets
-    assert "v(vdd)" not in nodesets and "v(xosc.n0)" not in nodesets
-
-
-def test_start_with_the_divider_holds_its_nets_instead(monkeypatch, tmp_path):
-    lines = start_lines(monkeypatch, tmp_path, divider=True)
-    nodesets = " ".join(line for line in lines if line.startswith(".nodeset"))
-    assert "xosc.ck" not in nodesets and "xosc.xdiv" not in nodesets
-    assert "v(xosc.vbn)=0.55" in nodesets
-    assert ".ic v(xosc.xdiv.ck)=0" in lines
+    corner = type("Corner", (), {"vdd": 1.2, "includes": lambda self: "* models"})()
+    lines = tuning.start_state(corner, 0.6, tmp_path, instance="xtop.xosc").splitlines()
+    assert lines[0] == ".ic v(xtop.xosc.n0)=1.2 v(xtop.xosc.n1)=1.2 v(xtop.xosc.n2)=0 v(xtop.xosc.n3)=0"
+    assert all(line.startswith(".nodeset") for line in lines[1:])
+    nodesets = " ".join(lines[1:])
+    assert "v(xtop.xosc.ck)=1e-08" in nodesets and "v(xtop.xosc.xdiv.xc1.x)=1.2" in nodesets
+    assert "v(xtop.xosc.vbn)=0.55" in nodesets and "v(ph0)=1.2" in nodesets
+    assert "v(vdd)" not in nodesets and "n0)" not in nodesets
