@@ -983,9 +983,9 @@ The model bench measures its own fits in its own run, and at ss and tt it printe
 9.14 Oscillator sweeps without the divider
 ------------------------------------------
 
-The tuning sweeps of the model, vco and loop benches ran the whole orplex_osc, whose divider holds 126 of its 288 transistors and toggles on every ph0 edge. In a sweep the divider is only the ph0 buffer's load, and that load is its clock inverter. The inverter and its two wire estimates are now a subcircuit of their own (orplex_div_clock) inside the divider's netlist, and the sweeps place it alone where the divider was, in the transient and in its operating point. The divider's count, its delay and its holding at low frequency stay with the div bench, the model's divider-delay run and the loop's transistor run, which keep the whole divider.
+The oscillator's frequency runs (the tuning sweeps of the model, vco and loop benches, and the single points of the div and pump benches) ran the whole orplex_osc, whose divider holds 126 of its 288 transistors and toggles on every ph0 edge. In a frequency run the divider is only the ph0 buffer's load, and that load is its clock inverter. The inverter and its two wire estimates are now a subcircuit of their own (orplex_div_clock) inside the divider's netlist, and the frequency runs place it alone where the divider was, in the transient and in its operating point. The divider's count, its delay and its holding at low frequency stay with the div bench's count runs, the model's divider-delay run and the loop's transistor run, which keep the whole divider.
 
-The decks of the sign-off run on commit fd54409 at tt and -40 C were run again with the inverter alone, four at a time. The nine sweep runs took 107 s of simulator CPU in place of 171 s, and the 44 frequencies moved by -0.04 to +0.07%. Consecutive periods within one run of either deck differ by up to 0.1%, so the move lies within the scatter of the measurement itself. The benches were then run on the change (commit 6d91b8a, ``signoff sim signoff/orplex.toml BENCH --corner CORNER -j 2``, schematic with estimated wire loads):
+The decks of the sign-off run on commit fd54409 at tt and -40 C were run again with the inverter alone, four at a time. The nine sweep runs took 107 s of simulator CPU in place of 171 s, and the 44 frequencies moved by -0.04 to +0.07%. Consecutive periods within one run of either deck differ by up to 0.1%, so the move lies within the scatter of the measurement itself. The benches were then run on the change (``signoff sim signoff/orplex.toml BENCH --corner CORNER -j 2``, schematic with estimated wire loads), the model and vco benches on commit 6d91b8a and the div and pump benches on commit d4a852e, which moved their points over as well:
 
 ================  ==========  =========  =====================================================================
 Run               CPU before  CPU after  Figures after (before)
@@ -996,7 +996,11 @@ model, ss, -40 C  222 s       157 s      bw 2.107 (2.106) to 2.938 (2.935) MHz, 
 model, ss, 125 C  213 s       145 s      bw 1.065 (1.054) to 1.831 (1.835) MHz, PM 56.79 (56.76) deg
 vco, tt, -40 C    85 s        47 s       range 119.49 (119.48) to 1244.5 (1244.74) MHz, overlap 82.16 (82.15)%
 vco, tt, 125 C    82 s        44 s       range 252.72 (252.72) to 945.22 (945.18) MHz, overlap 50.37 (50.39)%
+div, tt, -40 C    119 s       114 s      headroom 24.92 (24.92)%
+div, tt, 125 C    93 s        89 s       headroom 27.45 (27.46)%
+pump, tt, -40 C   101 s       86 s       spur -77.38 (-77.35) dBc
+pump, tt, 125 C   92 s        77 s       spur -65.99 (-65.99) dBc
 ================  ==========  =========  =====================================================================
 
-The before column is the sign-off run on commit fd54409, with eight benches sharing the machine. The after runs shared it with at most two other benches. bw_min at ss and 125 C moved by 1%, because its pair (N = 11, band 5) locks at 0.666 V on the segment from 0.641 to 0.712 V, whose slope rose 1.5% as its upper point moved by 0.2 MHz. The windows moved by 0.4 mV or less and lock_us by 0.02 us or less.
+The before column is the sign-off run on commit fd54409, with eight benches sharing the machine. The after runs shared it with at most three other benches. The loop bench at tt on commit 6d91b8a took 117 s in its first step (band search, tuning curve and block fits) in place of 177 s, and printed phase_err_ps 9.42 (9.39), power_mw 4.140 (4.140) and model_err_pct 15.48 (16.09), with no count or sign error in 25 cycles. bw_min at ss and 125 C moved by 1%, because its pair (N = 11, band 5) locks at 0.666 V on the segment from 0.641 to 0.712 V, whose slope rose 1.5% as its upper point moved by 0.2 MHz. The windows moved by 0.4 mV or less and lock_us by 0.02 us or less.
 
