@@ -36,7 +36,7 @@ The table below gives every row of the specification that has a bench, with its 
 
 Every row with a bench is met in the sign-off run. bw_high and bw_low are met with little margin at ss (2.935 and 1.054 MHz), because the oscillator's gain near vmid still changes about fourfold from -40 to 125 C. The pump's unit current from the V2I, one C2 plate and a table judged at the runs where the search picks each pair brought them inside (design notes 9.11). The rows on the pending list (`signoff/pending`) have no bench yet: jitter, the flow's route, setup and hold, and the ring's start-up, order, quadrature and latch margins. The planted faults search_sign and filter_resistor_half are both run by the sign-off's fault check.
 
-The whole transistor settling run (`make loop-transistor`: 3 us at tt with every block transistors, band 4 from the search rule, pump code 3 from the table, 20 mV above the lock estimate and the reference 1 ns early) was run on 2026-12-22 on commit 0c2e2c6, with the pump's fixed unit reference, two C2 plates and the divider's single-inverter output stage that design notes 6.12, 6.13 and 3.10 replace. It has not been repeated on this edition. Its largest phase error over the last 20 reference cycles was -18.9 ps and its power 4.210 mW, and the run took 2008 s of CPU, 0.67 s a simulated ns (schematic with estimated wire loads).
+The whole transistor settling run (`make loop-transistor`: 3 us at tt with every block transistors, band 4 from the search rule, pump code 3 from the table, 20 mV above the lock estimate and the reference 1 ns early) was run on 2026-12-22 on commit 6d91b8a, the present design. Its largest phase error over the last 20 reference cycles was +8.7 ps, vctrl sat at 0.5544 V over them and its power was 4.142 mW. The run took 1413 s of CPU, 0.47 s a simulated ns, and 24 min 52 s of wall time with its tuning step (schematic with estimated wire loads). The run before it, on commit 0c2e2c6 with the pump's fixed unit reference, two C2 plates and the divider's single-inverter output stage that design notes 6.12, 6.13 and 3.10 replace, gave -18.9 ps and 4.210 mW in 2008 s of CPU.
 
 The plots in doc/ are small PNGs: `doc/lock_transient.png` shows the settling run and the transistor run against the model at tt from the sign-off run's loop bench, `doc/tuning_curves.png` the bands at tt from `make tuning` on the present V2I and bank (schematic with estimated wire loads), and `doc/lock_behavioural.png` the behavioural stand-in of `make behavioural`, which is no part of the IP.
 
@@ -62,7 +62,7 @@ The model bench takes about 3.5 minutes of CPU a run against the 2 planned, most
 
 | Command | What it does |
 |---|---|
-| `make` | The loop bench at tt (band search, block fits, settling run, transistor run, model), each step printed with its CPU time as it ends, then `doc/lock_transient.png`; about 11 minutes of CPU |
+| `make` | The loop bench at tt (band search, block fits, settling run, transistor run, model), each step printed with its CPU time as it ends, then `doc/lock_transient.png`; about 10 minutes of CPU |
 | `make check` | Measurement tests, then `signoff run signoff/orplex.toml` whole (what CI runs) |
 | `make test` | The measurement, model and logic-runner tests alone |
 | `make tuning` | The vco bench at tt with the rails added and the V2I's pole, then `doc/tuning_curves.png` |
