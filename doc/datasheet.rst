@@ -209,7 +209,7 @@ The table below gives the characteristics measured so far, from the sign-off run
      - Limit
    * - Phase error, last 20 cycles of the settling run
      - 600 MHz, N = 12, tt / ss / ff
-     - 9.39 / 11.85 / 8.83 ps
+     - 9.42 / 11.88 / 11.66 ps
      - 50 ps at most
    * - Transistor run from a 500 ps step: cycles, count errors, wrong-sign cycles
      - tt / ss / ff
@@ -217,7 +217,7 @@ The table below gives the characteristics measured so far, from the sign-off run
      - 10 at least, 0, 0
    * - Model against transistors on the same step
      - tt / ss / ff
-     - 16.09 / 15.71 / 3.22%
+     - 15.48 / 15.23 / 3.33%
      - 20% at most
    * - Supply power, locked, four buffers into 0.5 pF each
      - 600 MHz, tt / ss / ff
@@ -225,15 +225,15 @@ The table below gives the characteristics measured so far, from the sign-off run
      - 9 mW at tt (stretch 6)
    * - Loop crossover over every band and N that the search picks
      - every corner, -40 and 125 C
-     - 1.054 to 2.935 MHz
+     - 1.065 to 2.938 MHz
      - 1 to 3 MHz
    * - Phase margin, sampling delay and V2I pole included
      - every corner, -40 and 125 C
-     - 48.39 to 56.94 deg
+     - 48.36 to 56.94 deg
      - 45 deg at least
    * - Lock distance from the window's ends
      - every corner, -40 and 125 C
-     - 161.5 to 255.9 mV
+     - 161.3 to 255.8 mV
      - 50 mV at least
    * - Cold start, enable to lock, worst N
      - every corner, -40 and 125 C
@@ -245,19 +245,19 @@ The table below gives the characteristics measured so far, from the sign-off run
      - 400 MHz at most
    * - Highest output frequency (band 7, 3VDD/4)
      - every corner, -40 and 125 C
-     - 770.64 to 1544.3 MHz
+     - 770.66 to 1544.4 MHz
      - 600 MHz at least
    * - Band overlap, least over adjacent bands
      - every corner, -40 and 125 C
-     - 36.83% to 86.78%
+     - 36.93% to 86.79%
      - 10% at least
    * - Divider headroom over the fastest oscillator (band 7, VDD)
      - every corner, -40 and 125 C
-     - 24.92% to 27.46%, lower bounds
+     - 24.92% to 27.45%, lower bounds
      - 10% at least
    * - Reference spur
      - every corner, -40 and 125 C
-     - -120.41 to -49.93 dBc
+     - -120.38 to -49.93 dBc
      - -30 dBc at most
    * - Area
      - 
@@ -303,4 +303,4 @@ The blocks and their measured figures are listed below, each from the bench or d
 8. Limitations
 ==============
 
-The rows that have no bench yet stand in the pending list (signoff/pending) with their reasons: jitter, the ring's start-up, order, quadrature and latch margins, and the logic's flow. Every row with a bench is met, but the loop's crossover is met with little margin at ss (2.935 MHz at -40 C, 1.054 MHz at 125 C), because the oscillator's gain near vmid still changes about fourfold from -40 to 125 C. At ss and -40 C the pump's static phase offset is -22 ps (design notes 6.14). The datasheet's margin trade-offs of latch polarity and position and the duty cycle of each phase come with the ring's corner work.
+The rows that have no bench yet stand in the pending list (signoff/pending) with their reasons: jitter, the ring's start-up, order, quadrature and latch margins, and the logic's flow. Every row with a bench is met, but the loop's crossover is met with little margin at ss (2.938 MHz at -40 C, 1.065 MHz at 125 C), because the oscillator's gain near vmid still changes about fourfold from -40 to 125 C. At ss and -40 C the pump's static phase offset is -22 ps (design notes 6.14). The datasheet's margin trade-offs of latch polarity and position and the duty cycle of each phase come with the ring's corner work.

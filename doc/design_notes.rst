@@ -1004,3 +1004,4 @@ pump, tt, 125 C   92 s        77 s       spur -65.99 (-65.99) dBc
 
 The before column is the sign-off run on commit fd54409, with eight benches sharing the machine. The after runs shared it with at most three other benches. The loop bench at tt on commit 6d91b8a took 117 s in its first step (band search, tuning curve and block fits) in place of 177 s, and printed phase_err_ps 9.42 (9.39), power_mw 4.140 (4.140) and model_err_pct 15.48 (16.09), with no count or sign error in 25 cycles. bw_min at ss and 125 C moved by 1%, because its pair (N = 11, band 5) locks at 0.666 V on the segment from 0.641 to 0.712 V, whose slope rose 1.5% as its upper point moved by 0.2 MHz. The windows moved by 0.4 mV or less and lock_us by 0.02 us or less.
 
+In the whole sign-off run on commit 3145a38 (README, CI time) the model bench took 154 to 183 s a run, the vco bench 41 to 54 s and the whole run 21 min 19 s and 126 CPU minutes, against 27 min 56 s and 160 CPU minutes on commit fd54409. Every row with a bench was met, and the figures moved as in the development runs above. The settling run at ff moved from 8.83 to 11.66 ps. The three earlier runs all gave 8.83 ps, and the log of the one on commit ec81e91 shows that run stopped on "timestep too small" and repeated at half its step (note 7.14), while this time it ran through at its own step.
