@@ -81,13 +81,21 @@ def sweep_oscillator():
     for line in match.group(0).splitlines():
         fields = line.split()
         if fields and fields[-1].lower() == "orplex_div":
-            line = f"{fields[0]} {fields[1]} ck vdd vss orplex_div_clock"
+            line = " ".join([fields[0], fields[1], "ck", *fields[-3:-1], "orplex_div_clock"])
         lines.append(line)
     if not any(line.endswith("orplex_div_clock") for line in lines):
         raise spice.SimulationError("orplex_osc has no divider to cut")
     body = "\n".join(lines)
     body = re.sub(r"^\.subckt orplex_osc\b", f".subckt {SWEEP_OSCILLATOR}", body, flags=re.IGNORECASE | re.MULTILINE)
     return re.sub(r"^\.ends orplex_osc\b", f".ends {SWEEP_OSCILLATOR}", body, flags=re.IGNORECASE | re.MULTILINE)
+
+
+def sweep_instance():
+    """The sweeps' oscillator at xosc, with a load on fb, which nothing drives without the divider."""
+    return "\n".join([
+        f"xosc en vctrl band2 band1 band0 p2 p1 p0 ph0 ph90 ph180 ph270 fb ibias iunit vmid vdd 0 {SWEEP_OSCILLATOR}",
+        "rfb fb 0 1meg",
+    ])
 
 
 def _control_sources(corner, level):
@@ -115,8 +123,7 @@ def bias_deck(corner, level, band=0, analysis=("op", "print all")):
         sweep_oscillator(),
         *_control_sources(corner, level),
         bench.code_sources("band", band, 3, vdd),
-        f"xosc en vctrl band2 band1 band0 p2 p1 p0 ph0 ph90 ph180 ph270 fb ibias iunit vmid vdd 0 {SWEEP_OSCILLATOR}",
-        "rfb fb 0 1meg",  # fb has no driver without the divider
+        sweep_instance(),
 
         # ring held on its cycle
         *(f"vhold_{node} xosc.{node} 0 {vdd * level_share:g}" for node, level_share in PRESET.items()),
@@ -302,8 +309,7 @@ def band_deck(corner, level, schedule, state, max_step=MAX_STEP):
         *_control_sources(corner, level),
         band_sources(schedule, corner.vdd),
         sweep_oscillator(),
-        f"xosc en vctrl band2 band1 band0 p2 p1 p0 ph0 ph90 ph180 ph270 fb ibias iunit vmid vdd 0 {SWEEP_OSCILLATOR}",
-        "rfb fb 0 1meg",
+        sweep_instance(),
         state,
         f".tran {max_step:.3g} {stop:.6g} 0 {max_step:.3g}",
         ".control",

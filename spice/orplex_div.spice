@@ -75,8 +75,8 @@ XMN20 n8       modout   vss  vss  sg13_lv_nmos  w=0.3u  l=0.13u ; hold path, nea
 * clock inverter
 * ------------------------------------------------------------------------------
 
-* The divider's whole load on ph0. The oscillator's tuning sweeps place it alone
-* in place of the divider.
+* The divider's whole load on ph0. The oscillator's frequency runs place it
+* alone in place of the divider.
 .subckt orplex_div_clock clk ck vdd vss
 XMP1   ck    clk    vdd  vdd  sg13_lv_pmos  w=2.0u  l=0.13u ; sets the clk input capacitance
 XMN1   ck    clk    vss  vss  sg13_lv_nmos  w=1.0u  l=0.13u ; sets the clk input capacitance
