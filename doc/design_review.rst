@@ -180,7 +180,7 @@ The first transistor loop was reviewed as designers would read it: its sign-off 
      - The CPU plan was under-costed two to four times at the measured rates.
      - costs CI time
      - Every bench is timed at tt before it joins CI, and the cheap forms are the rule (only the points a row needs, short windows, 50 steps a cycle, shared operating points).
-     - Every bench prints its own CPU time. The README gives each bench's CPU time from the sign-off run. The model bench still takes 154 to 183 s a run against its 2 minutes after three recorded cuts (design notes 9.9 and 9.14), and stands on the pending list as model_bench_cpu.
+     - Every bench prints its own CPU time. The README gives each bench's CPU time from the sign-off run. The model bench still takes 138 to 183 s a run in the whole sign-off runs against its 2 minutes after three recorded cuts (design notes 9.9 and 9.14), and stands on the pending list as model_bench_cpu.
    * - R5
      - A relock rule keyed on 1024 cycles misses a slow pin. Pinned 0.1% slow, the count drifts by 2 in 2000 cycles and the loop relocks in the same band for ever.
      - blocks start every time

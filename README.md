@@ -11,7 +11,7 @@ Orplex is a clock-generator IP for systems on chip in IHP SG13G2 1.2 V CMOS. It 
 
 ## 1. Results
 
-The table below gives every row of the specification that has a bench, with its figure and the run that made it. Loop figures come from the schematic with estimated wire loads (the settling run's oscillator and divider are behavioural, fitted at the corner), the model rows from the loop model fitted to the schematics at each corner and temperature, and the rest from the schematic. The limits are the specification's. "Sign-off run" is `bash .ci/run` on commit 3145a38 in a fresh clone with an empty HOME on 2026-12-22 (section 2).
+The table below gives every row of the specification that has a bench, with its figure and the run that made it. Loop figures come from the schematic with estimated wire loads (the settling run's oscillator and divider are behavioural, fitted at the corner), the model rows from the loop model fitted to the schematics at each corner and temperature, and the rest from the schematic. The limits are the specification's. "Sign-off run" is `bash .ci/run` on commit dc08de9 in a fresh clone with an empty HOME on 2026-12-22 (section 2).
 
 | Row | Limit | Figure | Run | Source |
 |---|---|---|---|---|
@@ -42,19 +42,19 @@ The plots in doc/ are small PNGs: `doc/lock_transient.png` shows the settling ru
 
 ## 2. CI time
 
-The last whole sign-off run (`bash .ci/run` on commit 3145a38 in a fresh clone with an empty HOME, 2026-12-22, timed by `/usr/bin/time`) took 21 min 19 s of wall time on 8 cores and 126 CPU minutes in all. Each bench's share, from the CPU time that it prints for its simulator runs, is listed below. The filter_resistor_half fault reruns the model bench at all ten runs on a patched copy, and the search_sign fault reruns the logic bench. The rest is signoff itself, the tests and the installs. Three runs of the design before the oscillator's frequency runs left out the divider (design notes 9.14) took 26 min 57 s to 31 min 18 s and 154 to 180 CPU minutes (commits b9b4beb, ec81e91 and fd54409). Commits after 3145a38 change documents, the pending list's text and the lock-transient plot only.
+The last whole sign-off run (`bash .ci/run` on commit dc08de9 in a fresh clone with an empty HOME, 2026-12-22, timed by `/usr/bin/time`) took 20 min 32 s of wall time on 8 cores and 121 CPU minutes in all. Each bench's share, from the CPU time that it prints for its simulator runs, is listed below. The filter_resistor_half fault reruns the model bench at all ten runs on a patched copy, and the search_sign fault reruns the logic bench. The rest is signoff itself, the tests and the installs. Three runs of the design before the oscillator's frequency runs left out the divider (design notes 9.14) took 26 min 57 s to 31 min 18 s and 154 to 180 CPU minutes (commits b9b4beb, ec81e91 and fd54409). Two runs of the same design on commits 3145a38 and c64e606 took 21 min 19 s and 20 min 6 s (126 and 119 CPU minutes) and gave the same figures. Commits after dc08de9 change the README, the review table's R4 line and the pending list's text only.
 
 | Bench | Runs | CPU minutes | Per run |
 |---|---|---|---|
-| loop | 3 | 30.0 | 525 to 679 s |
-| model | 10 | 28.0 | 154 to 183 s |
-| model, filter_resistor_half fault | 10 | 25.8 | |
-| vco | 10 | 7.7 | 41 to 54 s |
-| div | 10 | 17.6 | 81 to 134 s |
-| pump | 10 | 13.7 | 70 to 92 s |
-| logic and the search_sign fault's rerun | 2 | 2.5 | 74 and 74 s |
+| loop | 3 | 27.8 | 484 to 619 s |
+| model | 10 | 25.8 | 138 to 174 s |
+| model, filter_resistor_half fault | 10 | 26.3 | |
+| vco | 10 | 7.5 | 39 to 53 s |
+| div | 10 | 16.7 | 79 to 120 s |
+| pump | 10 | 13.3 | 68 to 92 s |
+| logic and the search_sign fault's rerun | 2 | 2.4 | 69 and 74 s |
 
-The model bench takes 154 to 183 s of CPU a run against the 2 minutes planned, after three recorded cuts (design notes 9.9 and 9.14), and stays on the pending list. Against the run on commit fd54409, the loop, model and vco figures moved within the scatter of the tuning sweeps (design notes 9.14), except the settling run's phase error at ff (8.83 to 11.66 ps). In the run on commit ec81e91, which gave the same 8.83 ps as the other two, it had stopped on "timestep too small" and was repeated at half its step, and this time it ran through at its own step.
+The model bench takes 138 to 174 s of CPU a run in this run (154 to 183 s in the run on 3145a38) against the 2 minutes planned, after three recorded cuts (design notes 9.9 and 9.14), and stays on the pending list. Against the run on commit fd54409, the loop, model and vco figures moved within the scatter of the tuning sweeps (design notes 9.14), except the settling run's phase error at ff (8.83 to 11.66 ps). In the run on commit ec81e91, which gave the same 8.83 ps as the other two, it had stopped on "timestep too small" and was repeated at half its step, and this time it ran through at its own step.
 
 ## 3. Using it
 
