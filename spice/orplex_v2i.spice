@@ -12,8 +12,8 @@ XEN  enb en vss vss   sg13_lv_nmos w=0.5u l=0.13u    ; logic inverter
 XE1  pb en vdd vdd    sg13_lv_pmos w=0.5u l=0.13u    ; parks the reference off
 XE2  nb enb vss vss   sg13_lv_nmos w=0.5u l=0.13u    ; parks the reference off
 XE3  nf enb vss vss   sg13_lv_nmos w=0.5u l=0.13u    ; drains the floor filter at once
-XE4  ge en vss vss    sg13_lv_nmos w=4u l=0.13u      ; transconductor foot, 60 Ohm against 3 kOhm
-XE5  vbi en vdd vdd   sg13_lv_pmos w=1u l=0.13u      ; holds the sum node off
+XE4  pf en vdd vdd    sg13_lv_pmos w=1u l=0.13u      ; holds the floor line off
+XE5  g en vdd vdd     sg13_lv_pmos w=1u l=0.13u      ; holds the transconductor lines off
 XE6  vbn enb vss vss  sg13_lv_nmos w=1u l=0.13u      ; vbn to vss stops the ring
 XE7  vbp en vdd vdd   sg13_lv_pmos w=1u l=0.13u      ; vbp to vdd stops the ring
 
@@ -44,44 +44,80 @@ XOB  ibias pb vdd vdd sg13_lv_pmos w=4u l=2u         ; copy of XBP2, 10 uA out
 * pole to the loop. The 0.1 us time constant settles well inside the bias phase.
 XRF  nb nf vss        rppd         w=0.5u l=190u b=0 ; 100 kOhm filter resistor
 XCF  vss nf vss vss   sg13_lv_nmos w=10u l=10u ng=2  ; about 1 pF gate capacitor
-XNF  vbi nf vss vss   sg13_lv_nmos w=2.4u l=2u ng=2  ; 1.2x XBN1, 12 uA floor, low enough that hot bands still span 1.3
+XNF  pf nf vss vss    sg13_lv_nmos w=2.4u l=2u ng=2  ; 1.2x XBN1, 12 uA floor through XPF
 
 * ------------------------------------------------------------------------------
 * transconductor
 * ------------------------------------------------------------------------------
-XNG  vbi vctrl sg vss sg13_lv_nmos w=8u l=1u ng=2    ; long for flicker noise, Vgs near Vt
-XRG  sg ge vss        rppd         w=1u l=12u b=0    ; 3.2 kOhm degeneration sets Kvco
+* The amplifier holds rv at vctrl, so XPT carries vctrl / Rv whatever its threshold.
+* XPT and the floor diode XPF share the sum degeneration, so XRPI carries exactly
+* the sum, and every line below repeats the pair at its own ratio.
+XRPI  vdd pi vss       rppd         w=2u l=2u b=0     ; sum degeneration, its drop reads the sum
+XPT   rv g pi vdd      sg13_lv_pmos w=24u l=1u ng=4   ; wide for headroom at 3VDD/4, ss, 1.14 V
+XPF   pf pf pi vdd     sg13_lv_pmos w=6u l=1u         ; floor diode
+XRV   rv vss vss       rppd         w=2u l=21.4u b=3  ; Rv, the filter's zero resistor, 12 kOhm
+
+* amplifier inputs
+* Each pair alone covers part of the window at 1.14 V and -40 C, the NMOS pair above
+* about VDD/2 and the PMOS pair below it. The rv-side gates are kept small because
+* with Rv they set the local loop's second pole.
+XAN1  d1 vctrl tn vss  sg13_lv_nmos w=3u l=1u         ; long for flicker noise, small for the rv pole
+XAN2  d2 rv tn vss     sg13_lv_nmos w=3u l=1u         ; pair of XAN1
+XANT  tn nb vss vss    sg13_lv_nmos w=10u l=2u        ; 5x XBN1, 50 uA for speed at 3VDD/4 hot
+XAP1  f vctrl tp vdd   sg13_lv_pmos w=4u l=1u         ; long for flicker noise, small for the rv pole
+XAP2  e rv tp vdd      sg13_lv_pmos w=4u l=1u         ; pair of XAP1
+XAPT  tp pb vdd vdd    sg13_lv_pmos w=20u l=2u        ; 5x XBP2, 50 uA for speed at VDD/4
+
+* amplifier folding
+* Every input drain goes to a diode and only two mirror outputs reach g. An input
+* drain on g ran out of headroom (NMOS side near 3VDD/4, PMOS side near VDD/4 hot).
+XAP3  d1 d1 vdd vdd    sg13_lv_pmos w=8u l=0.5u       ; low Vsg keeps XAN1 saturated at 3VDD/4
+XAP5  e d1 vdd vdd     sg13_lv_pmos w=8u l=0.5u       ; folds XAN1 into e
+XAN3  f f vss vss      sg13_lv_nmos w=2u l=0.5u       ; diode
+XAN5  d2 f vss vss     sg13_lv_nmos w=2u l=0.5u       ; folds XAP1 into d2
+
+* amplifier output
+XAP4  d2 d2 vdd vdd    sg13_lv_pmos w=8u l=0.5u       ; short for a fast mirror pole
+XAP6  g d2 vdd vdd     sg13_lv_pmos w=8u l=0.5u       ; pulls g up
+XAN6  e e vss vss      sg13_lv_nmos w=2u l=0.5u       ; short for a fast mirror pole
+XAN4  g e vss vss      sg13_lv_nmos w=2u l=0.5u       ; pulls g down
 
 * ------------------------------------------------------------------------------
-* sum branch and starving bias
+* starving bias
 * ------------------------------------------------------------------------------
-* Floor and transconductor currents add in the vbi diode, and vbn and vbp are
-* both copied from it. vbp is fed through its own light diode (vbx) rather than
-* from vbn, so each starving line sees one heavy pole and not two in series.
-XRPI vdd pi vss       rppd         w=2u l=2u b=0     ; degeneration
-XPI  vbi vbi pi vdd   sg13_lv_pmos w=24u l=1u ng=4   ; wide for headroom under XNG
+* vbp is fed through its own light diode (vbx) rather than from vbn, so each
+* starving line sees one heavy pole and not two in series. Each ring diode has a
+* twin of its own density, which doubles the gm on its line and leaves the ring's
+* ratios to the sum as they were.
 
 * vbn line
-XRPN vdd pn vss       rppd         w=4u l=2u b=0     ; degeneration, scaled with XPN
-XPN  vbn vbi pn vdd   sg13_lv_pmos w=48u l=1u ng=8   ; 2x the sum, gm for a vbn pole near 37 MHz
-XND  vbn vbn nd vss   sg13_lv_nmos w=8u l=1u ng=2    ; vbn diode, ring sources keep their 2.4x and 18x
-XRND nd vss vss       rppd         w=1u l=2u b=0     ; degeneration, same density as the ring's
+XRPN  vdd pn vss       rppd         w=6u l=2u b=0     ; degeneration, a third of XRPI
+XPNG  vbn g pn vdd     sg13_lv_pmos w=72u l=1u ng=12  ; 3x XPT
+XPNF  vbn pf pn vdd    sg13_lv_pmos w=18u l=1u ng=3   ; 3x XPF
+XND   vbn vbn nd vss   sg13_lv_nmos w=8u l=1u ng=2    ; vbn diode, 2x the sum; ring sources keep their 2.4x and 18x
+XRND  nd vss vss       rppd         w=1u l=2u b=0     ; degeneration, same density as the ring's
+XNDB  vbn vbn ndb vss  sg13_lv_nmos w=4u l=1u         ; half of XND at its density, for a faster vbn pole
+XRNDB ndb vss vss      rppd         w=0.5u l=2u b=0   ; degeneration, half of XRND
 
 * vbp line
-XRPX vdd px vss       rppd         w=2u l=2u b=0     ; degeneration, matches XRPI
-XPX  vbx vbi px vdd   sg13_lv_pmos w=24u l=1u ng=4   ; 1:1 copy of the sum
-XNX  vbx vbx nx vss   sg13_lv_nmos w=4u l=1u         ; light diode, only XNP on its gate
-XRNX nx vss vss       rppd         w=0.5u l=2u b=0   ; degeneration
-XNP  vbp vbx np vss   sg13_lv_nmos w=16u l=1u ng=4   ; 4x copy into the vbp diode
-XRNP np vss vss       rppd         w=2u l=2u b=0     ; degeneration, scaled with XNP
-XPD  vbp vbp pd vdd   sg13_lv_pmos w=24u l=1u ng=4   ; 1/3 of a ring source, so 12x the sum; vbp stays above 0.2 V
-XRPD vdd pd vss       rppd         w=4u l=2u b=0     ; degeneration, same density as the ring's
+XRPX  vdd px vss       rppd         w=4u l=2u b=0     ; degeneration, half of XRPI
+XPXG  vbx g px vdd     sg13_lv_pmos w=48u l=1u ng=8   ; 2x XPT
+XPXF  vbx pf px vdd    sg13_lv_pmos w=12u l=1u ng=2   ; 2x XPF
+XNX   vbx vbx nx vss   sg13_lv_nmos w=8u l=1u ng=2    ; light diode at 2x the sum, for a fast vbx pole
+XRNX  nx vss vss       rppd         w=1u l=2u b=0     ; degeneration
+XNP   vbp vbx np vss   sg13_lv_nmos w=32u l=1u ng=8   ; 4x XNX, so 8x the sum, 4x into each vbp diode
+XRNP  np vss vss       rppd         w=4u l=2u b=0     ; degeneration, scaled with XNP
+XPD   vbp vbp pd vdd   sg13_lv_pmos w=24u l=1u ng=4   ; 1/3 of a ring source, so 12x the sum; vbp stays above 0.2 V
+XRPD  vdd pd vss       rppd         w=4u l=2u b=0     ; degeneration, same density as the ring's
+XPDB  vbp vbp pdb vdd  sg13_lv_pmos w=24u l=1u ng=4   ; twin of XPD, for a faster vbp pole
+XRPDB vdd pdb vss      rppd         w=4u l=2u b=0     ; degeneration, matches XRPD
 
 * pump unit current
 * The pump takes its unit current from the sum, so that Icp follows the ring's current
 * over temperature and not a fixed reference.
-XRPU vdd pu vss       rppd         w=0.5u l=3u b=0   ; degeneration, six times XRPI for a sixth of its current
-XPU  iunit vbi pu vdd sg13_lv_pmos w=4u l=1u         ; 1/6 of XPI, 10 uA at vmid at tt, what the pump's fixed reference gave
+XRPU  vdd pu vss       rppd         w=0.5u l=3u b=0   ; degeneration, six times XRPI for a sixth of its current
+XPUG  iunit g pu vdd   sg13_lv_pmos w=4u l=1u         ; 1/6 of XPT
+XPUF  iunit pf pu vdd  sg13_lv_pmos w=1u l=1u         ; 1/6 of XPF
 
 * ------------------------------------------------------------------------------
 * vmid divider
@@ -92,7 +128,9 @@ XRM2 vmid vss vss     rppd         w=0.5u l=55u b=0  ; matches XRM1
 * ------------------------------------------------------------------------------
 * wire estimates
 * ------------------------------------------------------------------------------
-XWBI vbi vss          cparasitic   c=5f              ; wire estimate, sum node
+XWG  g vss            cparasitic   c=10f             ; wire estimate, gate line to every copy
+XWPF pf vss           cparasitic   c=10f             ; wire estimate, floor gate line
+XWRV rv vss           cparasitic   c=5f              ; wire estimate, local
 XWBP vbp vss          cparasitic   c=10f             ; wire estimate, vbp leaves the block
 XWBN vbn vss          cparasitic   c=10f             ; wire estimate, vbn leaves the block
 XWIB ibias vss        cparasitic   c=10f             ; wire estimate, to the charge pump
@@ -100,5 +138,11 @@ XWIU iunit vss        cparasitic   c=10f             ; wire estimate, to the cha
 XWVM vmid vss         cparasitic   c=10f             ; wire estimate, to the charge pump
 XWNF nf vss           cparasitic   c=2f              ; wire estimate, local
 XWBX vbx vss          cparasitic   c=5f              ; wire estimate, local
+XWD1 d1 vss           cparasitic   c=2f              ; wire estimate, local
+XWD2 d2 vss           cparasitic   c=2f              ; wire estimate, local
+XWE  e vss            cparasitic   c=2f              ; wire estimate, local
+XWF  f vss            cparasitic   c=2f              ; wire estimate, local
+XWTN tn vss           cparasitic   c=2f              ; wire estimate, local
+XWTP tp vss           cparasitic   c=2f              ; wire estimate, local
 
 .ends orplex_v2i
