@@ -63,9 +63,9 @@ XRV   rv vss vss       rppd         w=2u l=21.4u b=3  ; Rv, the filter's zero re
 * with Rv they set the local loop's second pole.
 XAN1  d1 vctrl tn vss  sg13_lv_nmos w=3u l=1u         ; long for flicker noise, small for the rv pole
 XAN2  d2 rv tn vss     sg13_lv_nmos w=3u l=1u         ; pair of XAN1
-XANT  tn nb vss vss    sg13_lv_nmos w=10u l=2u        ; 5x XBN1, 50 uA for speed at 3VDD/4 hot
-XAP1  f vctrl tp vdd   sg13_lv_pmos w=4u l=1u         ; long for flicker noise, small for the rv pole
-XAP2  e rv tp vdd      sg13_lv_pmos w=4u l=1u         ; pair of XAP1
+XANT  tn nb vss vss    sg13_lv_nmos w=6u l=2u         ; 3x XBN1, 30 uA; more peaks near VDD/2 when cold
+XAP1  f vctrl tp vdd   sg13_lv_pmos w=5u l=1u         ; long for flicker noise, small for the rv pole
+XAP2  e rv tp vdd      sg13_lv_pmos w=5u l=1u         ; pair of XAP1
 XAPT  tp pb vdd vdd    sg13_lv_pmos w=20u l=2u        ; 5x XBP2, 50 uA for speed at VDD/4
 
 * amplifier folding
