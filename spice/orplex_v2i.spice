@@ -63,14 +63,15 @@ XRV   rv vss vss       rppd         w=2u l=21.4u b=3  ; Rv, the filter's zero re
 * with Rv they set the local loop's second pole.
 XAN1  d1 vctrl tn vss  sg13_lv_nmos w=3u l=1u         ; long for flicker noise, small for the rv pole
 XAN2  d2 rv tn vss     sg13_lv_nmos w=3u l=1u         ; pair of XAN1
-XANT  tn nb vss vss    sg13_lv_nmos w=6u l=2u         ; 3x XBN1, 30 uA; more peaks near VDD/2 when cold
+XANT  tn nb vss vss    sg13_lv_nmos w=6u l=2u         ; 3x XBN1, 30 uA, the most that stays flat at VDD/2 cold
 XAP1  f vctrl tp vdd   sg13_lv_pmos w=5u l=1u         ; long for flicker noise, small for the rv pole
 XAP2  e rv tp vdd      sg13_lv_pmos w=5u l=1u         ; pair of XAP1
 XAPT  tp pb vdd vdd    sg13_lv_pmos w=20u l=2u        ; 5x XBP2, 50 uA for speed at VDD/4
 
 * amplifier folding
 * Every input drain goes to a diode and only two mirror outputs reach g. An input
-* drain on g ran out of headroom (NMOS side near 3VDD/4, PMOS side near VDD/4 hot).
+* drain on g would run out of headroom, the NMOS one near 3VDD/4 and the PMOS one
+* near VDD/4 when hot.
 XAP3  d1 d1 vdd vdd    sg13_lv_pmos w=8u l=0.5u       ; low Vsg keeps XAN1 saturated at 3VDD/4
 XAP5  e d1 vdd vdd     sg13_lv_pmos w=8u l=0.5u       ; folds XAN1 into e
 XAN3  f f vss vss      sg13_lv_nmos w=2u l=0.5u       ; diode
@@ -87,14 +88,14 @@ XAN4  g e vss vss      sg13_lv_nmos w=2u l=0.5u       ; pulls g down
 * ------------------------------------------------------------------------------
 * vbp is fed through its own light diode (vbx) rather than from vbn, so each
 * starving line sees one heavy pole and not two in series. Each ring diode has a
-* twin of its own density, which doubles the gm on its line and leaves the ring's
-* ratios to the sum as they were.
+* twin of its own density, which adds gm on its line for a faster pole and leaves
+* the ring's ratios to the sum as they were.
 
 * vbn line
 XRPN  vdd pn vss       rppd         w=6u l=2u b=0     ; degeneration, a third of XRPI
 XPNG  vbn g pn vdd     sg13_lv_pmos w=72u l=1u ng=12  ; 3x XPT
 XPNF  vbn pf pn vdd    sg13_lv_pmos w=18u l=1u ng=3   ; 3x XPF
-XND   vbn vbn nd vss   sg13_lv_nmos w=8u l=1u ng=2    ; vbn diode, 2x the sum; ring sources keep their 2.4x and 18x
+XND   vbn vbn nd vss   sg13_lv_nmos w=8u l=1u ng=2    ; vbn diode at 2x the sum, ring sources keep 2.4x and 18x
 XRND  nd vss vss       rppd         w=1u l=2u b=0     ; degeneration, same density as the ring's
 XNDB  vbn vbn ndb vss  sg13_lv_nmos w=4u l=1u         ; half of XND at its density, for a faster vbn pole
 XRNDB ndb vss vss      rppd         w=0.5u l=2u b=0   ; degeneration, half of XRND
