@@ -34,10 +34,9 @@ XC23  zero   vss   cap_cmim       w=28.7u  l=28.7u       ; C1 plate
 XC24  zero   vss   cap_cmim       w=28.7u  l=28.7u       ; C1 plate
 XC25  zero   vss   cap_cmim       w=28.7u  l=28.7u       ; C1 plate
 
-* ripple capacitor, 1 pF
-* One plate puts the filter's pole near 14 MHz, so it costs about 12 deg at a 3 MHz
-* crossover rather than 23 deg. The ripple it lets through stays far under the spur row.
-XC26  vctrl  vss   cap_cmim       w=25.8u  l=25.8u       ; C2, 1.0 pF
+* ripple capacitor, 2 pF
+XC26  vctrl  vss   cap_cmim       w=25.8u  l=25.8u       ; C2 half, 1.0 pF, the plate the first filter used
+XC27  vctrl  vss   cap_cmim       w=25.8u  l=25.8u       ; C2 half, pole near 7 MHz at 16 times the zero
 
 * wire estimates
 XW1   zero   vss   cparasitic     c=10f                  ; wire estimate, bus across the C1 array
