@@ -24,10 +24,16 @@ CASE_CORNERS = ("tt", "ss", "ff")
 CASE_EXTRA = (("ff", 125.0),)
 WORKERS = 2
 
-# crossover target for the table, and the specification's phase margin
-CROSSOVER_LOW = 1.3e6
-CROSSOVER_HIGH = 2.3e6
+# the specification's limits, and the crossover goal that the notes report against
+CROSSOVER_MIN = 1.0e6
+CROSSOVER_MAX = 3.0e6
 MARGIN_MIN = 45.0
+GOAL_LOW = 1.3e6
+GOAL_HIGH = 2.3e6
+
+# Degrees of phase margin that weigh as much as a factor e of crossover. From 2 to 2.4 MHz on
+# the specification's filter, with the sampling delay, the margin falls 15 to 20 deg for a factor e.
+PHASE_SCALE = 20.0
 
 # the generator also measures the search's neighbours, because acquisition may step the band
 NEIGHBOURS = 1
@@ -92,34 +98,44 @@ def read_table(path=TABLE):
 # ==============================================================================
 # Code selection
 # ==============================================================================
-def violation(crossover, margin):
-    """How far one corner's loop lies outside the table's target, as a share of the bound."""
-    return (max(0.0, CROSSOVER_LOW / crossover - 1) + max(0.0, crossover / CROSSOVER_HIGH - 1)
-            + max(0.0, (MARGIN_MIN - margin) / MARGIN_MIN))
+def limit_margin(crossover, margin):
+    """Distance of one run's loop to the specification's limits; negative outside them.
+
+    The least of ln(crossover / 1 MHz), ln(3 MHz / crossover) and (margin - 45 deg) / PHASE_SCALE.
+    """
+    crossover, margin = float(crossover), float(margin)
+    if not (math.isfinite(crossover) and crossover > 0 and math.isfinite(margin)):
+        raise TableError(f"crossover {crossover} Hz or margin {margin} deg is not a measurement")
+    return min(math.log(crossover / CROSSOVER_MIN), math.log(CROSSOVER_MAX / crossover),
+               (margin - MARGIN_MIN) / PHASE_SCALE)
 
 
 def choose_code(results):
-    """Code for one (band, N) from {code: [(crossover, margin) at each corner where it locks]}.
+    """Code for one (band, N) from {code: [(crossover, margin) at each judged run]}.
 
-    Every code that meets the target everywhere is a candidate, and the one whose crossovers sit
-    furthest inside 1.3 to 2.3 MHz (on a log scale) is kept. Otherwise the least worst violation.
-    Returns the code and its worst violation (zero when met).
+    The code whose worst run lies furthest inside the limits is kept; a tie goes to the code
+    nearest the default. Returns the code and that worst limit margin.
     """
     if not results:
         raise TableError("no codes to choose from")
-    worst = {code: max((violation(*point) for point in points), default=0.0) for code, points in results.items()}
-
-    def centring(code):
-        points = results[code]
-        return min(min(math.log(crossover / CROSSOVER_LOW), math.log(CROSSOVER_HIGH / crossover))
-                   for crossover, _ in points)
-
-    met = [code for code in sorted(results) if worst[code] == 0.0]
-    if met:
-        code = max(met, key=lambda code: (centring(code), -abs(code - DEFAULT_CODE)))
-    else:
-        code = min(sorted(results), key=lambda code: (worst[code], abs(code - DEFAULT_CODE)))
+    worst = {}
+    for code, points in results.items():
+        if not points:
+            raise TableError(f"code {code} has no runs to judge")
+        worst[code] = min(limit_margin(*point) for point in points)
+    code = max(sorted(results), key=lambda code: (worst[code], -abs(code - DEFAULT_CODE)))
     return code, worst[code]
+
+
+def pair_note(band, n, code, points, worst, judged):
+    """One line of the table's notes: the kept code's crossovers against the goal, least margin."""
+    low = min(crossover for crossover, _ in points)
+    high = max(crossover for crossover, _ in points)
+    margin = min(margin for _, margin in points)
+    goal = "inside" if GOAL_LOW <= low and high <= GOAL_HIGH else "outside"
+    return (f"band {band}, N = {n}: code {code}, crossover {low / 1e6:.2f} to {high / 1e6:.2f} MHz "
+            f"({goal} the {GOAL_LOW / 1e6:.1f} to {GOAL_HIGH / 1e6:.1f} MHz goal), least phase margin "
+            f"{margin:.1f} deg, limit margin {worst:+.3f} over {len(points)} {judged} runs")
 
 
 def locks_in_window(record, band, n):
@@ -133,7 +149,7 @@ def locks_in_window(record, band, n):
 
 
 def build_table(records):
-    """Codes for every (band, column) and the notes on entries that miss the target.
+    """Codes for every (band, column) and a note on every pair that was judged.
 
     A pair is judged at the corner runs where the search picks it, because the loop locks there
     with that pair. A pair that no run picks (one that acquisition may step to) is judged at every
@@ -154,14 +170,7 @@ def build_table(records):
             results = {code: [model.open_loop(record, band, n, code) for record in locking] for code in CODES}
             code, worst = choose_code(results)
             codes[band, column] = code
-            if worst > 0:
-                points = results[code]
-                low = min(crossover for crossover, _ in points) / 1e6
-                high = max(crossover for crossover, _ in points) / 1e6
-                margin = min(margin for _, margin in points)
-                judged = "picked" if picked else "locking"
-                notes.append(f"band {band}, N = {n}: code {code} misses the target (crossover {low:.2f} to "
-                             f"{high:.2f} MHz, margin {margin:.1f} deg over {len(points)} {judged} corner runs)")
+            notes.append(pair_note(band, n, code, results[code], worst, "picked" if picked else "locking"))
     return codes, notes
 
 

@@ -1,6 +1,8 @@
 # ------------------------------------------------------------------------------
 # test_pump_table.py  table file form and code selection
 # ------------------------------------------------------------------------------
+import math
+
 import pytest
 
 from orplex import fit, model, pump_table
@@ -54,36 +56,56 @@ def test_missing_table_fails(tmp_path):
 # ==============================================================================
 # Code selection
 # ==============================================================================
-def test_violation_is_zero_inside_and_grows_outside():
-    assert pump_table.violation(1.8e6, 55) == 0
-    assert pump_table.violation(2.6e6, 55) > 0
-    assert pump_table.violation(1.0e6, 55) > 0
-    assert pump_table.violation(1.8e6, 40) > 0
-    assert pump_table.violation(4.6e6, 55) > pump_table.violation(2.6e6, 55)
+def test_limit_margin_known_answer():
+    assert pump_table.limit_margin(1.8e6, 65.0) == pytest.approx(math.log(3 / 1.8))
+    assert pump_table.limit_margin(1.2e6, 65.0) == pytest.approx(math.log(1.2))
+    assert pump_table.limit_margin(2.0e6, 50.0) == pytest.approx(0.25)
+    assert pump_table.limit_margin(0.9e6, 65.0) == pytest.approx(math.log(0.9))
+    assert pump_table.limit_margin(3.5e6, 65.0) == pytest.approx(math.log(3 / 3.5))
+    assert pump_table.limit_margin(2.0e6, 40.0) == pytest.approx(-0.25)
 
 
-def crossover_results(gains):
-    """Crossover proportional to (code + 1) times each corner's gain, margin 55 degrees."""
-    return {code: [((code + 1) * 0.4e6 * gain, 55.0) for gain in gains] for code in range(8)}
+@pytest.mark.parametrize("point", [(0.0, 50.0), (-1e6, 50.0), (float("nan"), 50.0), (2e6, float("nan")),
+                                   (float("inf"), 50.0)])
+def test_garbled_run_fails(point):
+    with pytest.raises(MeasurementError):
+        pump_table.limit_margin(*point)
+    with pytest.raises(MeasurementError):
+        pump_table.choose_code({3: [(1.8e6, 60.0), point]})
+
+
+def crossover_results(gains, margin=65.0):
+    """Crossover proportional to (code + 1) times each corner's gain."""
+    return {code: [((code + 1) * 0.4e6 * gain, margin) for gain in gains] for code in range(8)}
 
 
 def test_unequal_corners_in_both_orders():
-    # alone the slow corner takes code 4; the fast one leaves only code 3
-    assert pump_table.choose_code(crossover_results([0.9])) == (4, 0.0)
+    # alone the slow corner takes code 4 (1.80 MHz); with the fast one code 3 (1.44 and 2.08 MHz)
+    assert pump_table.choose_code(crossover_results([0.9])) == (4, pytest.approx(math.log(3 / 1.8)))
     for gains in ([0.9, 1.3], [1.3, 0.9]):
-        assert pump_table.choose_code(crossover_results(gains)) == (3, 0.0)
+        assert pump_table.choose_code(crossover_results(gains)) == (3, pytest.approx(math.log(1.44)))
 
 
-def test_least_violation_when_no_code_fits():
+def test_worst_phase_margin_decides_in_both_orders():
+    # code 2 centres the crossover but one run has 50 deg; code 3 keeps 60 deg at 2 MHz
+    for first, second in (((1.7e6, 50.0), (1.7e6, 70.0)), ((1.7e6, 70.0), (1.7e6, 50.0))):
+        code, worst = pump_table.choose_code({2: [first, second], 3: [(2.0e6, 60.0), (2.0e6, 60.0)]})
+        assert code == 3
+        assert worst == pytest.approx(math.log(1.5))
+
+
+def test_least_shortfall_when_no_code_fits():
     for gains in ([0.5, 2.0], [2.0, 0.5]):
         code, worst = pump_table.choose_code(crossover_results(gains))
         assert code == 3
-        assert worst == pytest.approx(1.3 / 0.8e6 * 1e6 - 1)
+        assert worst == pytest.approx(math.log(0.8))
 
 
 def test_no_codes_fails():
     with pytest.raises(MeasurementError):
         pump_table.choose_code({})
+    with pytest.raises(MeasurementError):
+        pump_table.choose_code({3: []})
 
 
 def fit_record(scale, vdd=1.2, bands=(5,)):
@@ -103,9 +125,12 @@ def fit_record(scale, vdd=1.2, bands=(5,)):
 
 def test_table_keeps_every_corner_in_both_orders():
     records = [fit_record(1.0, bands=range(8)), fit_record(0.97, bands=range(8))]
-    first, _ = pump_table.build_table(records)
+    first, notes = pump_table.build_table(records)
     second, _ = pump_table.build_table(records[::-1])
     assert first == second
+    line = next(note for note in notes if note.startswith("band 5, N = 12: "))
+    assert f"code {first[5, 4]}, crossover " in line and "1.3 to 2.3 MHz goal" in line
+    assert "least phase margin" in line
     column = 12 - 8
     code = first[5, column]
     for record in records:
