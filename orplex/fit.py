@@ -57,8 +57,10 @@ STEPS_PER_CYCLE = 50
 FILTER_START = 1e3
 FILTER_STOP = 1e9
 
-# the search leaves the lock within VDD/8 of vmid, so the pole is taken over that span
-POLE_LEVELS = (0.375, 0.5, 0.625)
+# The V2I's response is kept over the control window, where every picked pair locks, and over
+# the loop's crossover region. One AC run holds every level.
+RESPONSE_LEVELS = (0.25, 0.375, 0.5, 0.625, 0.75)
+RESPONSE_FREQUENCIES = tuple(float(value) for value in np.geomspace(0.3e6, 10e6, 16))
 
 # fb rises near 6, 13, 26 and 46 ns, and the last of those gives the delay
 DIVIDER_CLOCK = 600e6
@@ -504,15 +506,30 @@ def phase_detector(corner, folder):
 
 
 # ==============================================================================
-# V2I pole
+# V2I response
 # ==============================================================================
-def v2i_pole(corner, folder):
-    """Lowest pole of the two starving paths over the levels where the loop locks."""
-    poles = []
-    for index, share in enumerate(POLE_LEVELS):
-        poles += tuning.v2i_pole(corner.header, corner.netlist, corner.vdd, share * corner.vdd,
-                                 folder / f"pole{index}")
-    return min(poles), poles
+def ring_response(pmos, nmos):
+    """The ring's share of the two starving paths, each relative to its own lowest frequency.
+
+    A stage's period is its rise time, set by the PMOS current, plus its fall time, set by the
+    NMOS current, so a small change in frequency follows the mean of the two relative changes.
+    """
+    pmos, nmos = np.asarray(pmos, complex), np.asarray(nmos, complex)
+    if pmos.shape != nmos.shape or pmos.size == 0 or not (abs(pmos[0]) > 0 and abs(nmos[0]) > 0):
+        raise FitError("starving paths differ in length or have no low-frequency gain")
+    return 0.5 * (pmos / pmos[0] + nmos / nmos[0])
+
+
+def v2i_response(corner, folder, shares=RESPONSE_LEVELS, grid=RESPONSE_FREQUENCIES):
+    """(levels, grid, gains, lags) of the V2I as the ring sees it, one row a level."""
+    levels = [share * corner.vdd for share in shares]
+    frequency, responses = tuning.v2i_response(corner.header, corner.netlist, corner.vdd, levels, folder)
+    gains, lags = [], []
+    for pmos, nmos in responses:
+        gain, lag = tuning.phase_response(frequency, ring_response(pmos, nmos), grid)
+        gains.append(gain)
+        lags.append(lag)
+    return levels, list(grid), gains, lags
 
 
 # ==============================================================================
@@ -647,6 +664,10 @@ def bias_start(corner, vmid, folder, window=BIAS_WINDOW, fastest=BIAS_FASTEST):
     return bias_start(corner, vmid, folder, 2 * window, fastest)
 
 
+def _at(frequencies, values, frequency):
+    return float(np.interp(np.log(frequency), np.log(frequencies), values))
+
+
 # ==============================================================================
 # Whole fit
 # ==============================================================================
@@ -676,9 +697,13 @@ def block_values(corner, folder, bands=None, log=print, neighbours=0, bias=True)
     pfd_offset, pfd_net, pfd_reset = phase_detector(corner, folder / "pfd")
     log(f"fit: PFD gain {pfd_gain(pfd_offset, pfd_net):.3f} within 20 ps, reset pulse {pfd_reset * 1e12:.1f} ps")
 
-    pole, poles = v2i_pole(corner, folder / "pole")
-    log("fit: V2I pole " + ", ".join(f"{value / 1e6:.2f}" for value in poles) + " MHz (PMOS and NMOS paths at "
-        + ", ".join(f"{share:g}" for share in POLE_LEVELS) + " VDD), lowest kept")
+    v2i_levels, v2i_frequency, v2i_gain, v2i_lag = v2i_response(corner, folder / "pole")
+    poles = []
+    for level, gain, lag in zip(v2i_levels, v2i_gain, v2i_lag):
+        poles.append(model.equivalent_pole(model.LAG_MATCH, [_at(v2i_frequency, lag, f) for f in model.LAG_MATCH]))
+        log(f"fit: V2I at {level:.3f} V: lag {_at(v2i_frequency, lag, 1e6):.2f}, {_at(v2i_frequency, lag, 2e6):.2f} "
+            f"and {_at(v2i_frequency, lag, 3e6):.2f} deg at 1, 2 and 3 MHz, gain {_at(v2i_frequency, gain, 3e6):.3f} "
+            f"at 3 MHz, one pole at {poles[-1] / 1e6:.1f} MHz matches 1 to 3 MHz")
 
     delay = divider_delay(corner, folder / "divider")
     log(f"fit: divider delay {delay * 1e12:.1f} ps (ph0 rise to fb rise)")
@@ -698,7 +723,8 @@ def block_values(corner, folder, bands=None, log=print, neighbours=0, bias=True)
         pump_levels=pump_levels, pump_up=up, pump_down=down,
         r=r, c1=c1, c2=c2,
         pfd_offset=pfd_offset, pfd_net=pfd_net, pfd_reset=pfd_reset,
-        v2i_pole=pole, divider_delay=delay,
+        v2i_pole=min(poles), divider_delay=delay,
+        v2i_levels=v2i_levels, v2i_frequency=v2i_frequency, v2i_gain=v2i_gain, v2i_lag=v2i_lag,
         hold_resistance=hold_resistance, vmid=vmid, bias_start=start,
         reference=bench.REFERENCE_HZ,
     )

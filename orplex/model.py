@@ -16,6 +16,9 @@ UNIT_CURRENT = 5e-6
 # PFD gain is read from the measured transfer within this offset of zero
 PFD_GAIN_SPAN = 50e-12
 
+# the edge-by-edge loop's single V2I pole matches the measured lag at these frequencies
+LAG_MATCH = (1.0e6, 1.5e6, 2.0e6, 2.5e6, 3.0e6)
+
 # time steps of the edge-by-edge loop
 STEP_RUNNING = 0.5e-9
 STEP_HOLD = 0.2e-9
@@ -74,12 +77,48 @@ def _interp(xs, ys, x):
     return y0 + (y1 - y0) * (x - x0) / (x1 - x0)
 
 
+def _spectrum(frequencies, values, frequency, proportional):
+    """Interpolation in frequency, in which a lag well below its poles is linear. Outside the grid
+    a proportional value (a lag) grows as frequency, like a pole's lag below it and faster than any
+    lag above it, and a gain is held."""
+    if frequency <= frequencies[0] or frequency >= frequencies[-1]:
+        edge = 0 if frequency <= frequencies[0] else -1
+        return values[edge] * frequency / frequencies[edge] if proportional else values[edge]
+    return _interp(frequencies, values, frequency)
+
+
+def equivalent_pole(frequencies, lags):
+    """Single pole whose lag best matches the lags in degrees, least squares on tan(lag)."""
+    if len(frequencies) != len(lags) or not frequencies:
+        raise MeasurementError("equivalent pole needs one lag a frequency")
+    if not all(math.isfinite(lag) and 0 < lag < 90 for lag in lags):
+        raise MeasurementError("equivalent pole needs lags between 0 and 90 degrees")
+    tangents = [math.tan(math.radians(lag)) for lag in lags]
+    inverse = sum(f * value for f, value in zip(frequencies, tangents)) / sum(f * f for f in frequencies)
+    return 1 / inverse
+
+
+def _rows(name, rows, count, length, positive):
+    rows = [[float(value) for value in row] for row in rows]
+    if len(rows) != count or any(len(row) != length for row in rows):
+        raise MeasurementError(f"{name} must hold {count} rows of {length} points")
+    if not all(math.isfinite(value) for row in rows for value in row):
+        raise MeasurementError(f"{name} holds a non-finite value")
+    if positive and any(value <= 0 for row in rows for value in row):
+        raise MeasurementError(f"{name} holds a value that is not positive")
+    return rows
+
+
 @dataclass
 class Fit:
     """Block parameters fitted at one corner and temperature.
 
     bias_start is None where it was not measured (a run that starts in lock needs none). tuning holds whole curves over levels for the bands measured from 0 to VDD; vmid_tuning holds
     the frequency at vmid of bands measured only there (the bands a band search visits).
+
+    v2i_gain and v2i_lag hold the V2I's response as the ring sees it, one row a level of
+    v2i_levels and one point a frequency of v2i_frequency (gain relative to DC, lag in degrees).
+    A record without them (an older one) stands for the V2I by its single pole v2i_pole.
     """
 
     corner: str
@@ -103,6 +142,10 @@ class Fit:
     bias_start: "float | None"
     reference: float = REFERENCE_HZ
     vmid_tuning: dict = field(default_factory=dict)
+    v2i_levels: list = field(default_factory=list)
+    v2i_frequency: list = field(default_factory=list)
+    v2i_gain: list = field(default_factory=list)
+    v2i_lag: list = field(default_factory=list)
 
     def __post_init__(self):
         self.vdd = float(self.vdd)
@@ -136,6 +179,14 @@ class Fit:
             setattr(self, name, value)
         if any(value <= 0 for value in self.vmid_tuning.values()):
             raise MeasurementError("vmid_tuning holds a value that is not positive")
+        if self.v2i_levels or self.v2i_frequency or self.v2i_gain or self.v2i_lag:
+            self.v2i_levels = _increasing("v2i_levels", self.v2i_levels, least=1)
+            self.v2i_frequency = _increasing("v2i_frequency", self.v2i_frequency)
+            if self.v2i_frequency[0] <= 0:
+                raise MeasurementError("v2i_frequency must be positive")
+            shape = (len(self.v2i_levels), len(self.v2i_frequency))
+            self.v2i_gain = _rows("v2i_gain", self.v2i_gain, *shape, positive=True)
+            self.v2i_lag = _rows("v2i_lag", self.v2i_lag, *shape, positive=False)
         self._curves = {}
 
     # ---- record ----------------------------------------------------------------
@@ -208,6 +259,27 @@ class Fit:
         index = min(max(bisect.bisect_right(levels, vctrl), 1), len(levels) - 1)
         return (curve[index] - curve[index - 1]) / (levels[index] - levels[index - 1])
 
+    # ---- V2I -------------------------------------------------------------------
+    def v2i(self, vctrl, frequency):
+        """(gain relative to DC, lag in degrees) of the V2I at vctrl and frequency.
+
+        The measured response is interpolated between levels and held beyond the outer ones.
+        """
+        if not self.v2i_levels:
+            ratio = frequency / self.v2i_pole
+            return 1 / math.sqrt(1 + ratio * ratio), math.degrees(math.atan(ratio))
+        gains = [_spectrum(self.v2i_frequency, row, frequency, False) for row in self.v2i_gain]
+        lags = [_spectrum(self.v2i_frequency, row, frequency, True) for row in self.v2i_lag]
+        if len(self.v2i_levels) == 1:
+            return gains[0], lags[0]
+        return _interp(self.v2i_levels, gains, vctrl), _interp(self.v2i_levels, lags, vctrl)
+
+    def v2i_equivalent(self, vctrl):
+        """Single pole in Hz that matches the V2I's lag at vctrl from 1 to 3 MHz."""
+        if not self.v2i_levels:
+            return self.v2i_pole
+        return equivalent_pole(LAG_MATCH, [self.v2i(vctrl, frequency)[1] for frequency in LAG_MATCH])
+
     # ---- pump ------------------------------------------------------------------
     def currents(self, code, vctrl):
         code = int(code)
@@ -266,6 +338,7 @@ def _terms(fit, band, n, code):
         kvco=kvco,
         series=fit.c1 * fit.c2 / (fit.c1 + fit.c2),
         delay=0.5 / fit.reference + fit.divider_delay,
+        vctrl=vctrl,
     )
 
 
@@ -274,18 +347,19 @@ def loop_gain(fit, band, n, code, frequency):
     terms = _terms(fit, band, n, code)
     s = 2j * math.pi * frequency
     impedance = (1 + s * fit.r * fit.c1) / (s * (fit.c1 + fit.c2) * (1 + s * fit.r * terms["series"]))
-    lag = 1 / (1 + s / (2 * math.pi * fit.v2i_pole))
+    gain, lag = fit.v2i(terms["vctrl"], frequency)
+    v2i = gain * complex(math.cos(math.radians(lag)), -math.sin(math.radians(lag)))
     delay = complex(math.cos(-2 * math.pi * frequency * terms["delay"]),
                     math.sin(-2 * math.pi * frequency * terms["delay"]))
-    return terms["kpd"] * impedance * terms["kvco"] / (s * n) * lag * delay
+    return terms["kpd"] * impedance * terms["kvco"] / (s * n) * v2i * delay
 
 
 def _margin(fit, terms, frequency):
     """180 degrees plus the loop's phase, summed term by term so that nothing wraps."""
     w = 2 * math.pi * frequency
     radians = (math.atan(w * fit.r * fit.c1) - math.atan(w * fit.r * terms["series"])
-               - math.atan(frequency / fit.v2i_pole) - w * terms["delay"])
-    return math.degrees(radians)
+               - w * terms["delay"])
+    return math.degrees(radians) - fit.v2i(terms["vctrl"], frequency)[1]
 
 
 def open_loop(fit, band, n, code):
@@ -319,6 +393,8 @@ class Loop:
 
     The filter, the V2I's lag and the oscillator's phase are integrated by fourth-order
     Runge-Kutta between events; reference edges, fb edges and the ends of pump pulses are events.
+    The V2I is one pole matched to its measured lag from 1 to 3 MHz at the lock vctrl of the
+    present band and N (at vmid where that pair does not lock).
     """
 
     def __init__(self, fit, n, band, code, vctrl, vc1=None, hold=False, en=True, phase=0.0, time=0.0):
@@ -342,8 +418,16 @@ class Loop:
         # PFD: start time of an open pulse, and its scheduled end once both edges are in
         self._up_start = self._down_start = None
         self._up_end = self._down_end = None
+        self._poles = {}
 
     # ---- continuous part -------------------------------------------------------
+    def v2i_pole(self):
+        key = (self.band, self.n)
+        if key not in self._poles:
+            lock = lock_vctrl(self.fit, self.band, self.n) if 0 <= self.band <= 7 else None
+            self._poles[key] = self.fit.v2i_equivalent(self.fit.vmid if lock is None else lock)
+        return self._poles[key]
+
     def _running(self, time):
         return self.en and time >= self._running_from
 
@@ -367,7 +451,7 @@ class Loop:
 
     def _lagged(self, start, begin, end, share, step):
         """The V2I's lagged control after share of the step, vctrl taken linear over the step."""
-        rate = 2 * math.pi * self.fit.v2i_pole
+        rate = 2 * math.pi * self.v2i_pole()
         span = share * step
         decay = math.exp(-rate * span)
         target = begin + (end - begin) * share

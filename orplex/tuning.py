@@ -420,21 +420,30 @@ def run_sweep(corner, windows, folder, name="sweep"):
 
 
 # ==============================================================================
-# V2I pole
+# V2I pole and phase
 # ==============================================================================
-def pole_deck(header, netlist, vdd, level):
+def pole_deck(header, netlist, vdd, levels):
     """Small-signal vctrl to starving current, the V2I loaded by the ring held on its cycle.
 
     With n0 and n1 held high and n2 and n3 low, stage 2's PMOS source feeds the n3 hold and
-    stage 0's NMOS source drains the n1 hold, so the two hold currents are the two paths.
+    stage 0's NMOS source drains the n1 hold, so the two hold currents are the two paths. One
+    run sweeps every level, each with its own operating point, into pole0.txt, pole1.txt and so on.
     """
+    levels = [float(level) for level in np.atleast_1d(levels)]
+    sweeps = []
+    for index, level in enumerate(levels):
+        if index:
+            sweeps.append(f"alter vctrl dc = {level:.6g}")
+        sweeps += ["ac dec 100 1e3 3e9",
+                   f"wrdata pole{index}.txt real(i(vhold_n3)) imag(i(vhold_n3)) "
+                   "real(i(vhold_n1)) imag(i(vhold_n1))"]
     return "\n".join([
         "* orplex V2I pole",
         f".include {header}",
         f".include {netlist}",
         f"vdd vdd 0 {vdd}",
         f"ven en 0 {vdd}",
-        f"vctrl vctrl 0 dc {level:.6g} ac 1",
+        f"vctrl vctrl 0 dc {levels[0]:.6g} ac 1",
         "xv2i en vctrl vbp vbn ibias iunit vmid vdd 0 orplex_v2i",
         bench.pump_reference_loads(),
         "xring vbp vbn 0 0 0 n0 n1 n2 n3 vdd 0 orplex_ring",
@@ -442,8 +451,7 @@ def pole_deck(header, netlist, vdd, level):
         "xw_vbn vbn 0 cparasitic c=10f",
         *(f"vhold_{node} {node} 0 {vdd * share:g}" for node, share in PRESET.items()),
         ".control",
-        "ac dec 100 1e5 3e9",
-        "wrdata pole.txt mag(i(vhold_n3)) mag(i(vhold_n1))",
+        *sweeps,
         ".endc",
         ".end",
     ]) + "\n"
@@ -468,11 +476,50 @@ def pole_frequency(frequency, magnitude):
     return math.exp(f0 + (level - m0) * (f1 - f0) / (m1 - m0))
 
 
+def phase_response(frequency, response, grid):
+    """(gain, lag in degrees) of a complex response at the grid frequencies.
+
+    Both are taken relative to the lowest measured frequency, which must lie well below the
+    V2I's poles, and interpolated on log frequency. The phase is unwrapped, so a lag past 180
+    degrees stays a lag.
+    """
+    frequency = np.asarray(frequency, float)
+    response = np.asarray(response, complex)
+    grid = np.asarray(grid, float)
+    if frequency.size < 3 or frequency.shape != response.shape or np.any(np.diff(frequency) <= 0):
+        raise measure.MeasurementError("response needs three or more increasing frequencies")
+    if not (np.all(np.isfinite(frequency)) and frequency[0] > 0 and np.all(np.isfinite(response))):
+        raise measure.MeasurementError("response holds a value that is not finite")
+    if not abs(response[0]) > 0:
+        raise measure.MeasurementError("response has no low-frequency gain")
+    if grid.size < 2 or np.any(np.diff(grid) <= 0) or grid[0] < frequency[0] or grid[-1] > frequency[-1]:
+        raise measure.MeasurementError("grid must increase and lie inside the measured frequencies")
+    relative = response / response[0]
+    lag = -np.degrees(np.unwrap(np.angle(relative)))
+    gain = np.abs(relative)
+    points = np.log(grid)
+    return (np.interp(points, np.log(frequency), gain).tolist(),
+            np.interp(points, np.log(frequency), lag).tolist())
+
+
+def v2i_response(header, netlist, vdd, levels, folder):
+    """frequency and [(PMOS path, NMOS path)] complex responses, one pair a level."""
+    levels = list(np.atleast_1d(levels))
+    spice.run(pole_deck(header, netlist, vdd, levels), folder, "pole")
+    frequency, responses = None, []
+    for index in range(len(levels)):
+        points, (pmos_real, pmos_imag, nmos_real, nmos_imag) = spice.read_wrdata(folder / f"pole{index}.txt", 4)
+        if frequency is not None and not np.array_equal(points, frequency):
+            raise measure.MeasurementError(f"pole{index}.txt holds other frequencies than pole0.txt")
+        frequency = points
+        responses.append((pmos_real + 1j * pmos_imag, nmos_real + 1j * nmos_imag))
+    return frequency, responses
+
+
 def v2i_pole(header, netlist, vdd, level, folder):
     """(PMOS path, NMOS path) pole in Hz at vctrl = level."""
-    spice.run(pole_deck(header, netlist, vdd, level), folder, "pole")
-    frequency, (pmos, nmos) = spice.read_wrdata(folder / "pole.txt", 2)
-    return pole_frequency(frequency, pmos), pole_frequency(frequency, nmos)
+    frequency, [(pmos, nmos)] = v2i_response(header, netlist, vdd, [level], folder)
+    return pole_frequency(frequency, np.abs(pmos)), pole_frequency(frequency, np.abs(nmos))
 
 
 # ==============================================================================

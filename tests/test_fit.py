@@ -248,6 +248,28 @@ def test_window_too_short_fails():
 
 
 # ==============================================================================
+# V2I response
+# ==============================================================================
+def test_ring_response_is_the_mean_of_the_relative_paths():
+    pmos = np.array([2e-4, 1e-4 - 1e-4j])
+    nmos = np.array([-4e-4, -4e-4j])
+    assert fit.ring_response(pmos, nmos) == pytest.approx([1.0, 0.25 + 0.25j])
+    assert fit.ring_response(nmos, pmos) == pytest.approx([1.0, 0.25 + 0.25j])
+
+
+def test_ring_response_of_garbled_paths_fails():
+    with pytest.raises(MeasurementError):
+        fit.ring_response([1e-4, 1e-4], [1e-4])
+    with pytest.raises(MeasurementError):
+        fit.ring_response([0.0, 1e-4], [1e-4, 1e-4])
+
+
+def test_response_grid_spans_the_crossovers():
+    assert fit.RESPONSE_FREQUENCIES[0] <= 0.3e6 and fit.RESPONSE_FREQUENCIES[-1] >= 10e6
+    assert fit.RESPONSE_LEVELS[0] <= 0.25 and fit.RESPONSE_LEVELS[-1] >= 0.75
+
+
+# ==============================================================================
 # Search picks and hand corner
 # ==============================================================================
 def test_search_picks_follow_n():

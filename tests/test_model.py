@@ -134,6 +134,108 @@ def test_open_loop_fails_outside_the_band():
 
 
 # ------------------------------------------------------------------------------
+# V2I response
+# ------------------------------------------------------------------------------
+GRID = [0.3e6 * 1.5 ** index for index in range(10)]
+
+
+def pole_rows(*poles, levels=(0.3, 0.9)):
+    """Gain and lag rows of a cascade of real poles, the same at every level."""
+    gain = [math.prod(1 / math.sqrt(1 + (f / pole) ** 2) for pole in poles) for f in GRID]
+    lag = [sum(math.degrees(math.atan(f / pole)) for pole in poles) for f in GRID]
+    return dict(v2i_levels=list(levels), v2i_frequency=GRID, v2i_gain=[gain] * len(levels),
+                v2i_lag=[lag] * len(levels))
+
+
+def test_stored_single_pole_matches_the_pole():
+    crossover, margin = model.open_loop(nominal(v2i_pole=20e6), 5, 12, 4)
+    stored_crossover, stored_margin = model.open_loop(nominal(**pole_rows(20e6)), 5, 12, 4)
+    assert stored_crossover == pytest.approx(crossover, rel=1e-3)
+    assert stored_margin == pytest.approx(margin, abs=0.05)
+
+
+def test_second_pole_costs_its_lag_at_the_crossover():
+    crossover, margin = model.open_loop(nominal(**pole_rows(40e6)), 5, 12, 4)
+    _, both = model.open_loop(nominal(**pole_rows(40e6, 40e6)), 5, 12, 4)
+    assert margin - both == pytest.approx(math.degrees(math.atan(crossover / 40e6)), abs=0.1)
+
+
+def test_response_is_taken_at_the_lock_vctrl():
+    # band 5 locks at 0.6 V at N = 12, halfway between the two levels
+    record = nominal(v2i_levels=[0.3, 0.9], v2i_frequency=GRID, v2i_gain=[[1.0] * 10, [1.0] * 10],
+                     v2i_lag=[[0.0] * 10, [20.0] * 10])
+    assert record.v2i(0.6, 2e6) == pytest.approx((1.0, 10.0))
+    assert record.v2i(0.2, 2e6) == pytest.approx((1.0, 0.0))
+    assert record.v2i(1.0, 2e6) == pytest.approx((1.0, 20.0))
+    _, base = model.open_loop(nominal(), 5, 12, 4)
+    crossover, margin = model.open_loop(record, 5, 12, 4)
+    assert crossover == pytest.approx(model.open_loop(nominal(), 5, 12, 4)[0])
+    assert base - margin == pytest.approx(10.0, abs=0.01)
+
+
+def test_response_beyond_the_grid():
+    record = nominal(**pole_rows(20e6))
+    gain, lag = record.v2i(0.6, GRID[0] / 3)
+    assert gain == pytest.approx(record.v2i_gain[0][0])
+    assert lag == pytest.approx(record.v2i_lag[0][0] / 3)
+    gain, lag = record.v2i(0.6, GRID[-1] * 2)
+    assert gain == pytest.approx(record.v2i_gain[0][-1])
+    assert lag == pytest.approx(record.v2i_lag[0][-1] * 2)
+
+
+def test_equivalent_pole_of_known_responses():
+    assert nominal(**pole_rows(20e6)).v2i_equivalent(0.6) == pytest.approx(20e6, rel=0.005)
+    # two equal poles lag like one at half their frequency, less their product term
+    assert nominal(**pole_rows(40e6, 40e6)).v2i_equivalent(0.6) == pytest.approx(20e6, rel=0.02)
+    assert nominal(v2i_pole=8e6).v2i_equivalent(0.6) == 8e6
+    with pytest.raises(MeasurementError):
+        model.equivalent_pole([1e6, 2e6], [5.0, 0.0])
+    with pytest.raises(MeasurementError):
+        model.equivalent_pole([1e6, 2e6], [5.0])
+
+
+def test_edge_loop_uses_the_equivalent_pole_at_lock():
+    record = nominal(v2i_levels=[0.3, 0.9], v2i_frequency=GRID,
+                     v2i_gain=[[1.0] * 10, [1.0] * 10],
+                     v2i_lag=[[math.degrees(math.atan(f / pole)) for f in GRID] for pole in (10e6, 30e6)])
+    loop = model.Loop(record, 12, 5, 4, 0.3)
+    assert loop.v2i_pole() == pytest.approx(record.v2i_equivalent(0.6))
+    assert 10e6 < loop.v2i_pole() < 30e6
+
+
+@pytest.mark.parametrize("change", [
+    dict(v2i_levels=[0.3, 0.9]),
+    dict(v2i_gain=[[1.0] * 10]),
+    dict(v2i_lag=[[1.0] * 9, [1.0] * 10]),
+    dict(v2i_gain=[[1.0] * 9 + [float("nan")], [1.0] * 10]),
+    dict(v2i_gain=[[1.0] * 9 + [0.0], [1.0] * 10]),
+    dict(v2i_levels=[0.9, 0.3]),
+    dict(v2i_frequency=GRID[::-1]),
+])
+def test_garbled_response_fails(change):
+    record = pole_rows(20e6)
+    if "v2i_levels" in change and len(change) == 1 and change["v2i_levels"] == [0.3, 0.9]:
+        record = dict(v2i_levels=[0.3, 0.9])
+    else:
+        record.update(change)
+    with pytest.raises(MeasurementError):
+        nominal(**record)
+
+
+def test_response_round_trip_and_older_record(tmp_path):
+    record = nominal(**pole_rows(20e6, 50e6))
+    record.save(tmp_path / "fit.json")
+    again = model.Fit.load(tmp_path / "fit.json")
+    assert again.v2i_lag == record.v2i_lag and again.v2i_levels == record.v2i_levels
+    text = json.loads((tmp_path / "fit.json").read_text())
+    for key in ("v2i_levels", "v2i_frequency", "v2i_gain", "v2i_lag"):
+        del text[key]
+    (tmp_path / "older.json").write_text(json.dumps(text))
+    older = model.Fit.load(tmp_path / "older.json")
+    assert older.v2i_levels == [] and older.v2i_equivalent(0.6) == older.v2i_pole
+
+
+# ------------------------------------------------------------------------------
 # edge-by-edge loop
 # ------------------------------------------------------------------------------
 def test_held_oscillator_divides_by_n():

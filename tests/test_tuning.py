@@ -1,6 +1,8 @@
 # ------------------------------------------------------------------------------
 # test_tuning.py  band search rule and tuning-curve arithmetic
 # ------------------------------------------------------------------------------
+import math
+
 import numpy as np
 import pytest
 
@@ -358,6 +360,48 @@ def test_pole_of_garbled_input_fails():
         tuning.pole_frequency([1e6, 2e6], [1.0, 0.1])
     with pytest.raises(MeasurementError):
         tuning.pole_frequency(*low_pass(30e6)[:1], np.zeros(451))
+
+
+def two_poles(first, second, frequency=np.logspace(3, 9.5, 651), gain=-2e-4):
+    s = 1j * frequency
+    return frequency, gain / ((1 + s / first) * (1 + s / second))
+
+
+def test_phase_response_of_known_poles():
+    grid = [1e6, 2e6, 3e6]
+    gain, lag = tuning.phase_response(*two_poles(30e6, 1e15), grid)
+    assert lag == pytest.approx([math.degrees(math.atan(f / 30e6)) for f in grid], abs=0.01)
+    assert gain == pytest.approx([1 / math.sqrt(1 + (f / 30e6) ** 2) for f in grid], rel=1e-4)
+    _, lag = tuning.phase_response(*two_poles(40e6, 40e6), grid)
+    assert lag == pytest.approx([2 * math.degrees(math.atan(f / 40e6)) for f in grid], abs=0.01)
+
+
+def test_phase_response_unwraps_past_180_degrees():
+    frequency, response = two_poles(10e6, 20e6)
+    response = response / (1 + 1j * frequency / 30e6)
+    _, lag = tuning.phase_response(frequency, response, [1e7, 1e9])
+    assert lag[1] == pytest.approx(3 * 90 - math.degrees(math.atan(1e7 / 1e9) + math.atan(2e7 / 1e9)
+                                                          + math.atan(3e7 / 1e9)), abs=0.05)
+
+
+def test_phase_response_of_garbled_input_fails():
+    frequency, response = two_poles(30e6, 1e15)
+    for bad in (response[:-1], np.where(np.arange(651) == 7, np.nan, response), np.zeros(651)):
+        with pytest.raises(MeasurementError):
+            tuning.phase_response(frequency, bad, [1e6, 2e6])
+    with pytest.raises(MeasurementError):
+        tuning.phase_response(frequency[::-1], response, [1e6, 2e6])
+    for grid in ([2e6, 1e6], [1e2, 1e6], [1e6, 1e10], [1e6]):
+        with pytest.raises(MeasurementError):
+            tuning.phase_response(frequency, response, grid)
+
+
+def test_pole_deck_runs_every_level_from_one_operating_point_each():
+    deck = tuning.pole_deck("h.spice", "n.spice", 1.2, [0.3, 0.6, 0.9])
+    assert "vctrl vctrl 0 dc 0.3 ac 1" in deck
+    assert deck.count("ac dec 100 1e3 3e9") == 3
+    assert "alter vctrl dc = 0.6" in deck and "alter vctrl dc = 0.9" in deck
+    assert "wrdata pole2.txt real(i(vhold_n3)) imag(i(vhold_n3))" in deck
 
 
 # ==============================================================================
