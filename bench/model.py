@@ -52,8 +52,12 @@ def main():
     if missing:
         raise bench.BenchError("; ".join(missing))
 
+    if record.pfd_charge:
+        print(f"model: within 50 ps of zero the pump's charge stands for a PFD gain of "
+              f"{record.pfd_gain(charge=True):.2f} against {record.pfd_gain():.2f} from the on-times; "
+              "the edge-by-edge loop delivers the charge, the crossovers below use the on-times")
     print("model: the four figures below come from the loop model fitted at this corner "
-          "(PFD gain, V2I pole, sampling delay and divider delay included)")
+          "(PFD gain, V2I response, sampling delay and divider delay included)")
     print(f"bw_min_mhz = {min(crossovers) / 1e6:.3f}")
     print(f"bw_max_mhz = {max(crossovers) / 1e6:.3f}")
     print(f"pm_min_deg = {min(margins):.2f}")

@@ -48,6 +48,7 @@ PFD_OFFSETS = (-300e-12, -200e-12, -100e-12, -75e-12, -50e-12, -40e-12, -30e-12,
                -10e-12, -5e-12, 0.0, 5e-12, 10e-12, 20e-12, 30e-12, 40e-12, 50e-12, 75e-12, 100e-12,
                200e-12, 300e-12)
 PFD_PERIOD = 2.5e-9
+PFD_CODE = 4
 PFD_START = 2e-9
 PFD_WARMUP = 2
 PFD_MAXSTEP = 10e-12
@@ -410,7 +411,7 @@ def pfd_deck(corner, schedule, period=PFD_PERIOD):
         f"vdd_clock vdd_clock 0 {vdd}",
         bench.logic_source("en", "en", 1, vdd),
         bench.logic_source("hold", "hold", 0, vdd),
-        bench.code_sources("icp", 4, 3, vdd),
+        bench.code_sources("icp", PFD_CODE, 3, vdd),
 
         # both inputs through kit buffers on their own supply
         _pwl("vref_source", "ref_source", [edge for edge, _ in schedule], vdd, period),
@@ -435,9 +436,9 @@ def pfd_deck(corner, schedule, period=PFD_PERIOD):
         f".ic v(xpfd.upn)={vdd} v(xpfd.dnn)={vdd}",
         f".tran {PFD_MAXSTEP:.3g} {stop:.6g} 0 {PFD_MAXSTEP:.3g}",
         ".control",
-        "save v(ref) v(fb) v(up) v(dn)",
+        "save v(ref) v(fb) v(up) v(dn) i(vforce)",
         "run",
-        "wrdata pfd.txt v(ref) v(fb) v(up) v(dn)",
+        "wrdata pfd.txt v(ref) v(fb) v(up) v(dn) i(vforce)",
         ".endc",
         ".end",
     ]
@@ -461,9 +462,12 @@ def _overlap(first, second):
     return sum(max(0.0, min(a1, b1) - max(a0, b0)) for a0, a1 in first for b0, b1 in second)
 
 
-def pfd_transfer(time, ref, fb, up, down, level, schedule, period=PFD_PERIOD, warmup=PFD_WARMUP):
-    """Offset at the PFD inputs, net up-minus-down on-time and both-on time of each measured cycle."""
-    offsets, nets, overlaps = [], [], []
+def pfd_transfer(time, ref, fb, up, down, level, schedule, period=PFD_PERIOD, warmup=PFD_WARMUP, current=None):
+    """Offset at the PFD inputs, net up-minus-down on-time and both-on time of each measured cycle.
+
+    With current (the pump's current into vctrl), a fourth array holds each cycle's net charge.
+    """
+    offsets, nets, overlaps, charges = [], [], [], []
     rising = [crossings(time, values, level, "rise") for values in (ref, fb)]
     for edge, _ in schedule[warmup:]:
         start, stop = edge - period / 4, edge + 3 * period / 4
@@ -476,11 +480,29 @@ def pfd_transfer(time, ref, fb, up, down, level, schedule, period=PFD_PERIOD, wa
         offsets.append(fb_edges[0] - ref_edges[0])
         nets.append(sum(b - a for a, b in up_pulses) - sum(b - a for a, b in down_pulses))
         overlaps.append(_overlap(up_pulses, down_pulses))
+        if current is not None:
+            charges.append(cycle_charge(time, current, start, stop))
     order = np.argsort(offsets)
     offsets = np.asarray(offsets)[order]
     if np.any(np.diff(offsets) <= 0):
         raise FitError("two PFD cycles measured the same offset")
-    return offsets, np.asarray(nets)[order], np.asarray(overlaps)[order]
+    result = (offsets, np.asarray(nets)[order], np.asarray(overlaps)[order])
+    if current is not None:
+        result += (np.asarray(charges)[order],)
+    return result
+
+
+def cycle_charge(time, current, start, stop):
+    """Charge of a current over [start, stop], the window's ends interpolated."""
+    time, current = np.asarray(time, float), np.asarray(current, float)
+    if time.shape != current.shape or time.size < 2 or np.any(np.diff(time) <= 0):
+        raise FitError("current record needs increasing times, one value each")
+    if not (np.all(np.isfinite(current)) and time[0] <= start < stop <= time[-1]):
+        raise FitError(f"current record does not cover {start * 1e9:.3f} to {stop * 1e9:.3f} ns")
+    inside = (time > start) & (time < stop)
+    points = np.concatenate(([start], time[inside], [stop]))
+    values = np.interp(points, time, current)
+    return float(np.sum(0.5 * (values[1:] + values[:-1]) * np.diff(points)))
 
 
 def pfd_gain(offsets, nets, span=20e-12):
@@ -493,16 +515,20 @@ def pfd_gain(offsets, nets, span=20e-12):
 
 
 def phase_detector(corner, folder):
+    """Offsets, net on-times, reset pulse and the pump's net charge of each cycle (PFD_CODE, vctrl at VDD/2)."""
     schedule = pfd_schedule()
     spice.run(pfd_deck(corner, schedule), folder, "pfd")
-    time, (ref, fb, up, down) = spice.read_wrdata(folder / "pfd.txt", 4)
-    offsets, nets, overlaps = pfd_transfer(time, ref, fb, up, down, corner.vdd / 2, schedule)
+    time, (ref, fb, up, down, current) = spice.read_wrdata(folder / "pfd.txt", 5)
+    offsets, nets, overlaps, charges = pfd_transfer(time, ref, fb, up, down, corner.vdd / 2, schedule,
+                                                    current=current)
     if not np.all(np.diff(nets) > 0):
         raise FitError("PFD net on-time is not monotonic in the offset")
+    if not charges[0] < 0 < charges[-1]:
+        raise FitError("pump charge does not follow the sign of the offset at the ends")
     reset = float(overlaps[np.argmin(np.abs(offsets))])
     if not reset > 0:
         raise FitError("no both-on reset pulse at zero offset")
-    return [float(x) for x in offsets], [float(x) for x in nets], reset
+    return [float(x) for x in offsets], [float(x) for x in nets], reset, [float(x) for x in charges]
 
 
 # ==============================================================================
@@ -694,8 +720,12 @@ def block_values(corner, folder, bands=None, log=print, neighbours=0, bias=True)
     r, c1, c2 = loop_filter(corner, folder / "filter")
     log(f"fit: filter R {r / 1e3:.3f} kOhm, C1 {c1 * 1e12:.2f} pF, C2 {c2 * 1e12:.3f} pF (AC fit)")
 
-    pfd_offset, pfd_net, pfd_reset = phase_detector(corner, folder / "pfd")
+    pfd_offset, pfd_net, pfd_reset, pfd_charge = phase_detector(corner, folder / "pfd")
+    pfd_current = 0.5 * sum(float(np.interp(corner.vdd / 2, pump_levels, side[PFD_CODE])) for side in (up, down))
     log(f"fit: PFD gain {pfd_gain(pfd_offset, pfd_net):.3f} within 20 ps, reset pulse {pfd_reset * 1e12:.1f} ps")
+    log("fit: pump charge at -50, -5, 0, +5 and +50 ps: " + ", ".join(
+        f"{np.interp(offset, pfd_offset, pfd_charge) * 1e15:+.3f}" for offset in (-50e-12, -5e-12, 0.0, 5e-12, 50e-12))
+        + f" fC, code {PFD_CODE} at {pfd_current * 1e6:.2f} uA")
 
     v2i_levels, v2i_frequency, v2i_gain, v2i_lag = v2i_response(corner, folder / "pole")
     poles = []
@@ -723,6 +753,7 @@ def block_values(corner, folder, bands=None, log=print, neighbours=0, bias=True)
         pump_levels=pump_levels, pump_up=up, pump_down=down,
         r=r, c1=c1, c2=c2,
         pfd_offset=pfd_offset, pfd_net=pfd_net, pfd_reset=pfd_reset,
+        pfd_charge=pfd_charge, pfd_current=pfd_current,
         v2i_pole=min(poles), divider_delay=delay,
         v2i_levels=v2i_levels, v2i_frequency=v2i_frequency, v2i_gain=v2i_gain, v2i_lag=v2i_lag,
         hold_resistance=hold_resistance, vmid=vmid, bias_start=start,

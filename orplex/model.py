@@ -119,6 +119,10 @@ class Fit:
     v2i_gain and v2i_lag hold the V2I's response as the ring sees it, one row a level of
     v2i_levels and one point a frequency of v2i_frequency (gain relative to DC, lag in degrees).
     A record without them (an older one) stands for the V2I by its single pole v2i_pole.
+
+    pfd_charge holds the pump's net charge in each cycle of the PFD run, whose code gives
+    pfd_current at vctrl = VDD/2. Without it the pump is taken to deliver its current for the
+    net on-time pfd_net.
     """
 
     corner: str
@@ -142,6 +146,8 @@ class Fit:
     bias_start: "float | None"
     reference: float = REFERENCE_HZ
     vmid_tuning: dict = field(default_factory=dict)
+    pfd_charge: list = field(default_factory=list)
+    pfd_current: float = 0.0
     v2i_levels: list = field(default_factory=list)
     v2i_frequency: list = field(default_factory=list)
     v2i_gain: list = field(default_factory=list)
@@ -179,6 +185,15 @@ class Fit:
             setattr(self, name, value)
         if any(value <= 0 for value in self.vmid_tuning.values()):
             raise MeasurementError("vmid_tuning holds a value that is not positive")
+        self.pfd_current = float(self.pfd_current)
+        if self.pfd_charge or self.pfd_current:
+            self.pfd_charge = [float(value) for value in self.pfd_charge]
+            if len(self.pfd_charge) != len(self.pfd_offset) or not all(map(math.isfinite, self.pfd_charge)):
+                raise MeasurementError("pfd_charge needs one finite value an offset")
+            if not (math.isfinite(self.pfd_current) and self.pfd_current > 0):
+                raise MeasurementError(f"pfd_current must be positive, not {self.pfd_current}")
+            if not self.pfd_charge[0] < 0 < self.pfd_charge[-1]:
+                raise MeasurementError("pfd_charge must take the offset's sign at both ends")
         if self.v2i_levels or self.v2i_frequency or self.v2i_gain or self.v2i_lag:
             self.v2i_levels = _increasing("v2i_levels", self.v2i_levels, least=1)
             self.v2i_frequency = _increasing("v2i_frequency", self.v2i_frequency)
@@ -297,9 +312,26 @@ class Fit:
             return self.pfd_net[-1] + (offset - self.pfd_offset[-1])
         return _interp(self.pfd_offset, self.pfd_net, offset)
 
-    def pfd_gain(self):
-        """Least-squares slope of the transfer within PFD_GAIN_SPAN of zero."""
-        points = [(x, y) for x, y in zip(self.pfd_offset, self.pfd_net) if abs(x) <= PFD_GAIN_SPAN]
+    def pump_transfer(self, offset):
+        """Net on-time that delivers the pump's measured charge at an fb-minus-ref offset.
+
+        The pump's switching adds charge that depends on which input leads, which the logic
+        on-times do not show, so the charge is taken where it was measured. Slope 1 beyond the span.
+        """
+        if not self.pfd_charge:
+            return self.pfd_transfer(offset)
+        nets = [charge / self.pfd_current for charge in self.pfd_charge]
+        if offset < self.pfd_offset[0]:
+            return nets[0] + (offset - self.pfd_offset[0])
+        if offset > self.pfd_offset[-1]:
+            return nets[-1] + (offset - self.pfd_offset[-1])
+        return _interp(self.pfd_offset, nets, offset)
+
+    def pfd_gain(self, charge=False):
+        """Least-squares slope of the transfer within PFD_GAIN_SPAN of zero; with charge, of the
+        on-time that the pump's measured charge stands for."""
+        transfer = self.pump_transfer if charge else self.pfd_transfer
+        points = [(x, transfer(x)) for x in self.pfd_offset if abs(x) <= PFD_GAIN_SPAN]
         if len(points) < 2:
             raise MeasurementError("PFD transfer has fewer than two points near zero")
         mean_x = sum(x for x, _ in points) / len(points)
@@ -538,7 +570,7 @@ class Loop:
     def _close(self, reference, feedback):
         """Both edges are in: schedule both pulse ends from the measured transfer."""
         now = max(reference, feedback)
-        net = self.fit.pfd_transfer(feedback - reference)
+        net = self.fit.pump_transfer(feedback - reference)
         if self._up_start is None:
             self._up_start = reference
         if self._down_start is None:
