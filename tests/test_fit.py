@@ -172,6 +172,32 @@ def test_pfd_reset_pulse_is_the_overlap():
     assert overlaps[np.argmin(np.abs(offsets))] == pytest.approx(150e-12, abs=3e-12)
 
 
+def test_pump_charge_of_each_cycle_in_offset_order():
+    offsets = (-100e-12, -20e-12, 0.0, 20e-12, 100e-12)
+    schedule = fit.pfd_schedule(offsets)
+    time, ref, fb, up, down = pulse_train(schedule, 1.0, 120e-12)
+    # 10 uA while up is high, -12 uA while down is high
+    current = np.where(up > 0.6, 10e-6, 0.0) - np.where(down > 0.6, 12e-6, 0.0)
+    *_, charges = fit.pfd_transfer(time, ref, fb, up, down, 0.6, schedule, current=current)
+    expected = [10e-6 * (120e-12 + max(x, 0.0)) - 12e-6 * (120e-12 + max(-x, 0.0)) for x in offsets]
+    assert charges == pytest.approx(expected, abs=0.03e-15)
+    assert len(fit.pfd_transfer(time, ref, fb, up, down, 0.6, schedule)) == 3
+
+
+def test_cycle_charge_known_answer_and_garbled_input():
+    time = np.linspace(0.0, 10e-9, 101)
+    assert fit.cycle_charge(time, np.full(101, 2e-6), 1.05e-9, 3.05e-9) == pytest.approx(4e-15)
+    assert fit.cycle_charge(time, time * 1e3, 0.0, 2e-9) == pytest.approx(2e-15)
+    with pytest.raises(MeasurementError):
+        fit.cycle_charge(time, np.full(101, 2e-6), 9e-9, 11e-9)
+    with pytest.raises(MeasurementError):
+        fit.cycle_charge(time[::-1], np.full(101, 2e-6), 1e-9, 2e-9)
+    bad = np.full(101, 2e-6)
+    bad[40] = np.nan
+    with pytest.raises(MeasurementError):
+        fit.cycle_charge(time, bad, 1e-9, 5e-9)
+
+
 def test_pfd_missing_pulse_edge_fails():
     schedule = fit.pfd_schedule((0.0, 10e-12))
     time, ref, fb, up, down = pulse_train(schedule, 1.0, 120e-12)

@@ -297,6 +297,44 @@ def test_pump_charge_follows_pfd_transfer_and_sign():
     assert charge_after_one_cycle(steep, 30e-12) == pytest.approx(icp * 1.65 * 30e-12, rel=0.03)
 
 
+def charged(jump=1e-15, current=25e-6):
+    """A pump whose charge steps by +-jump across zero on top of the on-time."""
+    offsets = [-300e-12, -50e-12, -5e-12, 5e-12, 50e-12, 300e-12]
+    charges = [current * x + (jump if x > 0 else -jump) for x in offsets]
+    return nominal(pfd_offset=offsets, pfd_net=offsets, pfd_charge=charges, pfd_current=current)
+
+
+def test_pump_transfer_follows_the_measured_charge():
+    fit = charged()
+    assert fit.pump_transfer(50e-12) == pytest.approx(90e-12)
+    assert fit.pump_transfer(-5e-12) == pytest.approx(-45e-12)
+    assert fit.pump_transfer(400e-12) == pytest.approx(440e-12)
+    assert fit.pfd_transfer(50e-12) == pytest.approx(50e-12)
+    assert fit.pfd_gain(charge=True) > 1.5 * fit.pfd_gain()
+    assert nominal().pump_transfer(50e-12) == nominal().pfd_transfer(50e-12)
+
+
+def test_edge_loop_delivers_the_measured_charge():
+    icp = model.pump_code_current(4)
+    assert charge_after_one_cycle(charged(), 30e-12) == pytest.approx(icp * 70e-12, rel=0.03)
+    assert charge_after_one_cycle(charged(), -30e-12) == pytest.approx(-icp * 70e-12, rel=0.03)
+
+
+@pytest.mark.parametrize("change", [
+    dict(pfd_charge=[-1e-15, 1e-15]),
+    dict(pfd_current=0.0),
+    dict(pfd_charge=[1e-15, 0.5e-15, 0.0, 0.0, 1e-15, 2e-15]),
+    dict(pfd_charge=[-2e-15, -1e-15, float("nan"), 0.0, 1e-15, 2e-15]),
+])
+def test_garbled_pump_charge_fails(change):
+    fit = charged()
+    record = dict(pfd_offset=fit.pfd_offset, pfd_net=fit.pfd_net, pfd_charge=fit.pfd_charge,
+                  pfd_current=fit.pfd_current)
+    record.update(change)
+    with pytest.raises(MeasurementError):
+        nominal(**record)
+
+
 def test_loop_settles_from_a_step():
     # plan's start: 20 mV above lock, reference 1 ns ahead of the first fb edge
     fit = nominal()
