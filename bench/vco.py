@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------------------
-# vco.py  oscillator tuning bench: range and band overlap
+# vco.py  oscillator tuning bench: range, overlap and gain
 # ------------------------------------------------------------------------------
 import os
 import sys
@@ -9,8 +9,12 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from orplex import bench, tuning  # noqa: E402
 
-# The window's ends serve every row. The plot target adds the rails and vmid.
-ROW_LEVELS = (0.25, 0.75)
+# The window's ends serve every row and vmid the search. The plot target adds the rails.
+ROW_LEVELS = (0.25, 0.5, 0.75)
+WINDOW = (0.25, 0.75)
+
+# Only the picked bands run at these, VDD/8 either side of vmid, for the slope at lock.
+SLOPE_LEVELS = (0.375, 0.625)
 PLOT_VARIABLE = "ORPLEX_TUNING_PLOT"
 
 
@@ -32,7 +36,7 @@ def main():
         print(f"band {band}: {curve} MHz at vctrl {', '.join(f'{level:.3f}' for level in levels)} V")
 
     # rows
-    low, high = ROW_LEVELS[0] * corner.vdd, ROW_LEVELS[1] * corner.vdd
+    low, high = WINDOW[0] * corner.vdd, WINDOW[1] * corner.vdd
     overlaps = [tuning.overlap_pct((table[band, low], table[band, high]),
                                    (table[band + 1, low], table[band + 1, high]))
                 for band in range(tuning.BANDS - 1)]
@@ -40,6 +44,23 @@ def main():
     print(f"f_lo_mhz = {table[0, low] / 1e6:.2f}")
     print(f"f_hi_mhz = {table[tuning.BANDS - 1, high] / 1e6:.2f}")
     print(f"overlap_pct = {min(overlaps):.2f}")
+
+    # gain at the search's picks
+    vmid = 0.5 * corner.vdd
+    picks = tuning.band_picks({band: table[band, vmid] for band in range(tuning.BANDS)})
+    picked = sorted({band for _n, band in picks})
+    slope_levels = [share * corner.vdd for share in SLOPE_LEVELS]
+    table.update(tuning.run_levels(corner, slope_levels, corner.folder, picked, name="slope"))
+    shares = sorted(set(shares) | set(SLOPE_LEVELS))
+    drops = {share * corner.vdd: drop for share, drop in tuning.sum_drops(corner, shares, corner.folder).items()}
+    curves = {band: {level: value for (swept, level), value in table.items() if swept == band} for band in picked}
+    points = tuning.lock_points(curves, drops, picks)
+    for n_divide, band, vctrl, slope in points:
+        print(f"lock N {n_divide}: band {band}, vctrl {vctrl:.3f} V, a {slope:.3f}")
+    span_band, span = tuning.least_span({band: (table[band, low], table[band, high]) for band in range(tuning.BANDS)})
+    print(f"least span over the window: band {span_band}")
+    print(f"a_lock = {min(slope for *_rest, slope in points):.3f}")
+    print(f"span_min = {span:.3f}")
 
     used = os.times()
     cpu = sum(getattr(used, key) - getattr(start, key)

@@ -21,6 +21,9 @@ PAIR_TARGET   = 67
 # control levels as shares of VDD: both rails, the window's ends and vmid
 LEVELS        = (0.0, 0.25, 0.5, 0.75, 1.0)
 
+# divide ratios of the product's 400 to 600 MHz
+N_LOCK        = range(8, 13)
+
 # band sweep timing
 STEPS_PER_CYCLE = 50
 MAX_STEP      = 1 / (bench.TARGET_HZ * STEPS_PER_CYCLE)
@@ -548,6 +551,79 @@ def overlap_pct(low_band, high_band):
     if not span > 0:
         raise measure.MeasurementError("band has no span over the window")
     return 100.0 * (low_top - high_bottom) / span
+
+
+# ==============================================================================
+# Gain and span at the lock points
+# ==============================================================================
+def band_picks(vmid_hz, n_values=N_LOCK):
+    """(N, band) that the search picks for each N, from every band's frequency at vmid.
+
+    vmid_hz maps each band to its frequency in Hz at vmid.
+    """
+    missing = [band for band in range(BANDS) if band not in vmid_hz]
+    if missing:
+        raise measure.MeasurementError(f"no frequency at vmid for bands {missing}")
+    picks = []
+    for n_divide in n_values:
+        band = search_band(lambda trial: search_count(vmid_hz[trial], n_divide))
+        picks.append((n_divide, band))
+    return picks
+
+
+def local_slope(levels, drops, frequencies_hz, level):
+    """d ln f / d ln I at vctrl = level, over the sampled segment that holds level.
+
+    drops are the sum degeneration's drops at levels, which scale with the sum current I.
+    """
+    levels, drops, values = (np.asarray(item, float) for item in (levels, drops, frequencies_hz))
+    if levels.size < 2 or not levels.shape == drops.shape == values.shape:
+        raise measure.MeasurementError("slope needs two or more levels, each with a drop and a frequency")
+    if np.any(np.diff(levels) <= 0):
+        raise measure.MeasurementError("slope needs increasing levels")
+    if not (np.all(np.isfinite(drops)) and np.all(drops > 0) and np.all(np.isfinite(values)) and np.all(values > 0)):
+        raise measure.MeasurementError("slope needs positive drops and frequencies")
+    if not levels[0] <= level <= levels[-1]:
+        raise measure.MeasurementError(f"vctrl {level:.3f} V lies outside the levels run")
+    index = min(int(np.searchsorted(levels, level, side="right")), levels.size - 1)
+    if drops[index] == drops[index - 1]:
+        raise measure.MeasurementError("sum current does not move between the levels")
+    return math.log(values[index] / values[index - 1]) / math.log(drops[index] / drops[index - 1])
+
+
+def lock_points(curves, drops, picks, reference=bench.REFERENCE_HZ):
+    """(N, band, lock vctrl, a) of each pick.
+
+    curves maps a band to {vctrl: Hz} and drops maps vctrl to the sum degeneration's drop.
+    """
+    points = []
+    for n_divide, band in picks:
+        if band not in curves:
+            raise measure.MeasurementError(f"band {band} was not swept")
+        levels = sorted(curves[band])
+        if any(level not in drops for level in levels):
+            raise measure.MeasurementError(f"band {band} has levels without a sum-current drop")
+        frequencies = [curves[band][level] for level in levels]
+        vctrl = lock_vctrl(levels, frequencies, n_divide * reference)
+        slope = local_slope(levels, [drops[level] for level in levels], frequencies, vctrl)
+        points.append((n_divide, band, vctrl, slope))
+    return points
+
+
+def least_span(bands_hz):
+    """(band, span) of the band whose frequency ratio over the window is least.
+
+    bands_hz maps each band to (Hz at VDD/4, Hz at 3VDD/4).
+    """
+    if not bands_hz:
+        raise measure.MeasurementError("no band to take a span of")
+    spans = {}
+    for band, (low, high) in bands_hz.items():
+        if not (low > 0 and high > 0 and math.isfinite(low) and math.isfinite(high)):
+            raise measure.MeasurementError(f"band {band} has no frequency at a window end")
+        spans[band] = high / low
+    band = min(spans, key=spans.get)
+    return band, spans[band]
 
 
 # ==============================================================================

@@ -469,3 +469,85 @@ def test_start_state_keeps_the_clock_inverter_nodes(monkeypatch, tmp_path):
     assert "v(xtop.xosc.ck)=1e-08" in nodesets and "v(xtop.xosc.xdiv.xc1.x)=1.2" in nodesets
     assert "v(xtop.xosc.vbn)=0.55" in nodesets and "v(ph0)=1.2" in nodesets
     assert "v(vdd)" not in nodesets and "n0)" not in nodesets
+
+
+# gain and span at the lock points
+
+def test_search_picks_from_vmid_frequencies():
+    # bands 1.15 apart from 400 MHz; at N = 10 the binary steps end at band 1 (29 counts) and the
+    # pair 34.5 x 0.92 + 32.5 x 1.058 = 66.1 takes band 2, at N = 11 the pair 69.1 keeps band 2
+    vmid = {band: 400e6 * 1.15 ** band for band in range(tuning.BANDS)}
+    assert tuning.band_picks(vmid, range(8, 13)) == [(8, 0), (9, 1), (10, 2), (11, 2), (12, 3)]
+
+
+def test_search_picks_need_every_band():
+    vmid = {band: 400e6 * 1.15 ** band for band in range(tuning.BANDS - 1)}
+    with pytest.raises(MeasurementError):
+        tuning.band_picks(vmid)
+
+
+def test_local_slope_of_a_known_power_law():
+    levels = [0.3, 0.45, 0.6, 0.75, 0.9]
+    drops = [0.01, 0.02, 0.04, 0.08, 0.16]
+    frequencies = [100e6 * (drop / 0.01) ** 0.7 for drop in drops]
+    assert tuning.local_slope(levels, drops, frequencies, 0.5) == pytest.approx(0.7)
+
+
+def test_local_slope_takes_the_segment_that_holds_the_level():
+    levels, drops = [0.3, 0.45, 0.6], [0.01, 0.02, 0.04]
+    frequencies = [100e6, 200e6, 240e6]
+    assert tuning.local_slope(levels, drops, frequencies, 0.4) == pytest.approx(1.0)
+    assert tuning.local_slope(levels, drops, frequencies, 0.5) == pytest.approx(np.log2(1.2))
+
+
+def test_local_slope_falls_with_a_falling_curve():
+    assert tuning.local_slope([0.3, 0.6], [0.01, 0.02], [200e6, 100e6], 0.4) == pytest.approx(-1.0)
+
+
+@pytest.mark.parametrize("levels, drops, frequencies, level", [
+    ([0.3], [0.01], [1e8], 0.3),
+    ([0.3, 0.6], [0.01, 0.02], [1e8], 0.4),
+    ([0.6, 0.3], [0.01, 0.02], [1e8, 2e8], 0.4),
+    ([0.3, 0.6], [0.0, 0.02], [1e8, 2e8], 0.4),
+    ([0.3, 0.6], [0.01, 0.01], [1e8, 2e8], 0.4),
+    ([0.3, 0.6], [0.01, 0.02], [1e8, float("nan")], 0.4),
+    ([0.3, 0.6], [0.01, 0.02], [1e8, 2e8], 0.7),
+])
+def test_local_slope_of_garbled_input_fails(levels, drops, frequencies, level):
+    with pytest.raises(MeasurementError):
+        tuning.local_slope(levels, drops, frequencies, level)
+
+
+def test_lock_points_of_known_curves():
+    # f = 500 MHz x (drop / 0.04)^0.6, so N = 10 locks at the 0.04 V drop, vctrl 0.6 V
+    drops = {0.3: 0.01, 0.45: 0.02, 0.6: 0.04, 0.75: 0.08, 0.9: 0.16}
+    curve = {level: 500e6 * (drop / 0.04) ** 0.6 for level, drop in drops.items()}
+    ((n_divide, band, vctrl, slope),) = tuning.lock_points({3: curve}, drops, [(10, 3)])
+    assert (n_divide, band) == (10, 3)
+    assert vctrl == pytest.approx(0.6)
+    assert slope == pytest.approx(0.6)
+
+
+def test_lock_points_of_an_unswept_band_fail():
+    drops = {0.3: 0.01, 0.6: 0.02}
+    with pytest.raises(MeasurementError):
+        tuning.lock_points({3: {0.3: 400e6, 0.6: 600e6}}, drops, [(10, 4)])
+    with pytest.raises(MeasurementError):
+        tuning.lock_points({3: {0.3: 400e6, 0.6: 600e6}}, {0.3: 0.01}, [(10, 3)])
+    with pytest.raises(MeasurementError):
+        tuning.lock_points({3: {0.3: 400e6, 0.6: 450e6}}, drops, [(10, 3)])
+
+
+def test_least_span_in_both_orders():
+    assert tuning.least_span({0: (200e6, 300e6), 1: (250e6, 320e6)}) == (1, pytest.approx(1.28))
+    assert tuning.least_span({0: (250e6, 320e6), 1: (200e6, 300e6)}) == (0, pytest.approx(1.28))
+
+
+def test_least_span_is_high_over_low():
+    assert tuning.least_span({5: (400e6, 600e6)})[1] == pytest.approx(1.5)
+
+
+@pytest.mark.parametrize("bands", [{}, {0: (0.0, 300e6)}, {0: (200e6, float("nan"))}, {0: (-1.0, 300e6)}])
+def test_least_span_of_garbled_input_fails(bands):
+    with pytest.raises(MeasurementError):
+        tuning.least_span(bands)
