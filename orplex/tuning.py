@@ -34,10 +34,11 @@ WINDOW_CYCLES = 3.2
 SLOW_RETRY    = 2
 
 # Each window holds WINDOW_CYCLES periods of an expected floor: band 0's at each of LEVELS, rising
-# by BANK_STEP a band. A band that runs slower (bands 0 to 6 at VDD/4 at ss and -40 C) leaves
-# under three edges and is measured again alone in SLOW_RETRY times longer windows.
-FLOOR_HZ      = (30e6, 100e6, 170e6, 280e6, 280e6)
-BANK_STEP     = 1.12
+# by BANK_STEP a band. A band that runs slower leaves under three edges and is measured again
+# alone in SLOW_RETRY times longer windows. The ring follows the sum current, which at VDD/4 at
+# ss and -40 C is a fifth of its vmid value, so band 0 runs near 46 MHz there.
+FLOOR_HZ      = (15e6, 42e6, 230e6, 380e6, 380e6)
+BANK_STEP     = 1.05
 
 # swing every period must reach, as a share of VDD from each rail
 FULL_SWING    = 0.1
@@ -572,9 +573,11 @@ def band_picks(vmid_hz, n_values=N_LOCK):
 
 
 def local_slope(levels, drops, frequencies_hz, level):
-    """d ln f / d ln I at vctrl = level, over the sampled segment that holds level.
+    """d ln f / d ln I at vctrl = level, from the sampled tuning curve.
 
-    drops are the sum degeneration's drops at levels, which scale with the sum current I.
+    drops are the sum degeneration's drops at levels, which scale with the sum current I. The
+    slope is that of a parabola in (ln I, ln f) through the three samples centred nearest level,
+    so the curve's bend between samples does not bias it. Two samples give their chord.
     """
     levels, drops, values = (np.asarray(item, float) for item in (levels, drops, frequencies_hz))
     if levels.size < 2 or not levels.shape == drops.shape == values.shape:
@@ -583,12 +586,18 @@ def local_slope(levels, drops, frequencies_hz, level):
         raise measure.MeasurementError("slope needs increasing levels")
     if not (np.all(np.isfinite(drops)) and np.all(drops > 0) and np.all(np.isfinite(values)) and np.all(values > 0)):
         raise measure.MeasurementError("slope needs positive drops and frequencies")
+    if np.any(np.diff(drops) <= 0):
+        raise measure.MeasurementError("sum current does not rise with vctrl")
     if not levels[0] <= level <= levels[-1]:
         raise measure.MeasurementError(f"vctrl {level:.3f} V lies outside the levels run")
-    index = min(int(np.searchsorted(levels, level, side="right")), levels.size - 1)
-    if drops[index] == drops[index - 1]:
-        raise measure.MeasurementError("sum current does not move between the levels")
-    return math.log(values[index] / values[index - 1]) / math.log(drops[index] / drops[index - 1])
+    current, frequency = np.log(drops), np.log(values)
+    if levels.size == 2:
+        return float((frequency[1] - frequency[0]) / (current[1] - current[0]))
+    middle = int(np.clip(np.argmin(np.abs(levels - level)), 1, levels.size - 2))
+    window = slice(middle - 1, middle + 2)
+    curve = np.polyfit(current[window], frequency[window], 2)
+    at = float(np.interp(level, levels, current))
+    return float(np.polyval(np.polyder(curve), at))
 
 
 def lock_points(curves, drops, picks, reference=bench.REFERENCE_HZ):

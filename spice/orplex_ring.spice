@@ -18,36 +18,36 @@ XIN0  bandb0 band0 vss vss sg13_lv_nmos w=0.5u l=0.13u    ; static level, size o
 * starved inverters, node k drives node k+1
 * ------------------------------------------------------------------------------
 * stage 0
-XRP0  vdd sp0 vss          rppd         w=12u l=2u b=0    ; degeneration, 1/3 of the vbp diode resistor
-XPS0  vp0 vbp sp0 vdd      sg13_lv_pmos w=72u l=1u ng=12  ; 3x the vbp diode; long for flicker noise
-XPW0  n1 n0 vp0 vdd        sg13_lv_pmos w=6u l=0.26u ng=2 ; 2x min L for matching; wide to keep headroom
-XNW0  n1 n0 vn0 vss        sg13_lv_nmos w=2u l=0.26u      ; 2x min L for matching and flicker noise
-XNS0  vn0 vbn sn0 vss      sg13_lv_nmos w=9.5u l=1u ng=2  ; 2.4x the sum; weak, so tr matches tf
-XRN0  sn0 vss vss          rppd         w=1.19u l=2u b=0  ; degeneration, scaled with XNS
+XRP0  vdd sp0 vss          rppd         w=5u l=2u b=0     ; degeneration, scaled with XPS
+XPS0  vp0 vbp sp0 vdd      sg13_lv_pmos w=30u l=1u ng=5   ; 5x the sum, starves the rise at lock
+XPW0  n1 n0 vp0 vdd        sg13_lv_pmos w=20u l=0.26u ng=4; 2x min L for flicker noise; 4x the source's need
+XNW0  n1 n0 vn0 vss        sg13_lv_nmos w=7.5u l=0.26u    ; 2x min L for flicker noise; wide so the tail sets tf
+XNS0  vn0 vbn sn0 vss      sg13_lv_nmos w=6u l=1u         ; 1.5x the sum
+XRN0  sn0 vss vss          rppd         w=0.75u l=2u b=0  ; degeneration, scaled with XNS
 
 * stage 1
-XRP1  vdd sp1 vss          rppd         w=12u l=2u b=0    ; degeneration, 1/3 of the vbp diode resistor
-XPS1  vp1 vbp sp1 vdd      sg13_lv_pmos w=72u l=1u ng=12  ; 3x the vbp diode; long for flicker noise
-XPW1  n2 n1 vp1 vdd        sg13_lv_pmos w=6u l=0.26u ng=2 ; 2x min L for matching; wide to keep headroom
-XNW1  n2 n1 vn1 vss        sg13_lv_nmos w=2u l=0.26u      ; 2x min L for matching and flicker noise
-XNS1  vn1 vbn sn1 vss      sg13_lv_nmos w=9.5u l=1u ng=2  ; 2.4x the sum; weak, so tr matches tf
-XRN1  sn1 vss vss          rppd         w=1.19u l=2u b=0  ; degeneration, scaled with XNS
+XRP1  vdd sp1 vss          rppd         w=5u l=2u b=0     ; degeneration, scaled with XPS
+XPS1  vp1 vbp sp1 vdd      sg13_lv_pmos w=30u l=1u ng=5   ; 5x the sum, starves the rise at lock
+XPW1  n2 n1 vp1 vdd        sg13_lv_pmos w=20u l=0.26u ng=4; 2x min L for flicker noise; 4x the source's need
+XNW1  n2 n1 vn1 vss        sg13_lv_nmos w=7.5u l=0.26u    ; 2x min L for flicker noise; wide so the tail sets tf
+XNS1  vn1 vbn sn1 vss      sg13_lv_nmos w=6u l=1u         ; 1.5x the sum
+XRN1  sn1 vss vss          rppd         w=0.75u l=2u b=0  ; degeneration, scaled with XNS
 
 * stage 2
-XRP2  vdd sp2 vss          rppd         w=12u l=2u b=0    ; degeneration, 1/3 of the vbp diode resistor
-XPS2  vp2 vbp sp2 vdd      sg13_lv_pmos w=72u l=1u ng=12  ; 3x the vbp diode; long for flicker noise
-XPW2  n3 n2 vp2 vdd        sg13_lv_pmos w=6u l=0.26u ng=2 ; 2x min L for matching; wide to keep headroom
-XNW2  n3 n2 vn2 vss        sg13_lv_nmos w=2u l=0.26u      ; 2x min L for matching and flicker noise
-XNS2  vn2 vbn sn2 vss      sg13_lv_nmos w=9.5u l=1u ng=2  ; 2.4x the sum; weak, so tr matches tf
-XRN2  sn2 vss vss          rppd         w=1.19u l=2u b=0  ; degeneration, scaled with XNS
+XRP2  vdd sp2 vss          rppd         w=5u l=2u b=0     ; degeneration, scaled with XPS
+XPS2  vp2 vbp sp2 vdd      sg13_lv_pmos w=30u l=1u ng=5   ; 5x the sum, starves the rise at lock
+XPW2  n3 n2 vp2 vdd        sg13_lv_pmos w=20u l=0.26u ng=4; 2x min L for flicker noise; 4x the source's need
+XNW2  n3 n2 vn2 vss        sg13_lv_nmos w=7.5u l=0.26u    ; 2x min L for flicker noise; wide so the tail sets tf
+XNS2  vn2 vbn sn2 vss      sg13_lv_nmos w=6u l=1u         ; 1.5x the sum
+XRN2  sn2 vss vss          rppd         w=0.75u l=2u b=0  ; degeneration, scaled with XNS
 
 * stage 3
-XRP3  vdd sp3 vss          rppd         w=12u l=2u b=0    ; degeneration, 1/3 of the vbp diode resistor
-XPS3  vp3 vbp sp3 vdd      sg13_lv_pmos w=72u l=1u ng=12  ; 3x the vbp diode; long for flicker noise
-XPW3  n0 n3 vp3 vdd        sg13_lv_pmos w=6u l=0.26u ng=2 ; 2x min L for matching; wide to keep headroom
-XNW3  n0 n3 vn3 vss        sg13_lv_nmos w=2u l=0.26u      ; 2x min L for matching and flicker noise
-XNS3  vn3 vbn sn3 vss      sg13_lv_nmos w=9.5u l=1u ng=2  ; 2.4x the sum; weak, so tr matches tf
-XRN3  sn3 vss vss          rppd         w=1.19u l=2u b=0  ; degeneration, scaled with XNS
+XRP3  vdd sp3 vss          rppd         w=5u l=2u b=0     ; degeneration, scaled with XPS
+XPS3  vp3 vbp sp3 vdd      sg13_lv_pmos w=30u l=1u ng=5   ; 5x the sum, starves the rise at lock
+XPW3  n0 n3 vp3 vdd        sg13_lv_pmos w=20u l=0.26u ng=4; 2x min L for flicker noise; 4x the source's need
+XNW3  n0 n3 vn3 vss        sg13_lv_nmos w=7.5u l=0.26u    ; 2x min L for flicker noise; wide so the tail sets tf
+XNS3  vn3 vbn sn3 vss      sg13_lv_nmos w=6u l=1u         ; 1.5x the sum
+XRN3  sn3 vss vss          rppd         w=0.75u l=2u b=0  ; degeneration, scaled with XNS
 
 * ------------------------------------------------------------------------------
 * NMOS latches on (n0, n2) and (n1, n3)
@@ -58,13 +58,13 @@ XRN3  sn3 vss vss          rppd         w=1.19u l=2u b=0  ; degeneration, scaled
 * through its own tail on vbn, so the latch current tracks the starving current.
 XL0   n0 n2 t02 vss        sg13_lv_nmos w=2u l=0.13u      ; high gm per fF for RSNM_H at light load
 XL2   n2 n0 t02 vss        sg13_lv_nmos w=2u l=0.13u      ; pair of XL0
-XT02  t02 vbn st02 vss     sg13_lv_nmos w=72u l=1u ng=18  ; tail 18x the sum, 1.5x the PMOS source
-XRT02 st02 vss vss         rppd         w=9u l=2u b=0     ; degeneration, scaled with XT
+XT02  t02 vbn st02 vss     sg13_lv_nmos w=30u l=1u ng=8   ; tail 7.5x the sum, 1.5x the PMOS source
+XRT02 st02 vss vss         rppd         w=3.75u l=2u b=0  ; degeneration, scaled with XT
 
 XL1   n1 n3 t13 vss        sg13_lv_nmos w=2u l=0.13u      ; high gm per fF for RSNM_H at light load
 XL3   n3 n1 t13 vss        sg13_lv_nmos w=2u l=0.13u      ; pair of XL1
-XT13  t13 vbn st13 vss     sg13_lv_nmos w=72u l=1u ng=18  ; tail 18x the sum, 1.5x the PMOS source
-XRT13 st13 vss vss         rppd         w=9u l=2u b=0     ; degeneration, scaled with XT
+XT13  t13 vbn st13 vss     sg13_lv_nmos w=30u l=1u ng=8   ; tail 7.5x the sum, 1.5x the PMOS source
+XRT13 st13 vss vss         rppd         w=3.75u l=2u b=0  ; degeneration, scaled with XT
 
 * ------------------------------------------------------------------------------
 * band bank, a low band bit switches its unit in
@@ -78,83 +78,83 @@ XRT13 st13 vss vss         rppd         w=9u l=2u b=0     ; degeneration, scaled
 * form. Left floating, its charge depended on the band history and moved band 7
 * by 7% at ss and -40 C.
 * node n0
-XCN02 cn02 n0 cn02 vss     sg13_lv_nmos w=3.61u l=1u      ; bit 2 unit, inversion capacitor
-XSN02 cn02 bandb2 vss vss  sg13_lv_nmos w=1.805u l=0.13u  ; switch, R well under the stage delay
+XCN02 cn02 n0 cn02 vss     sg13_lv_nmos w=1.625u l=1u      ; bit 2 unit, inversion capacitor
+XSN02 cn02 bandb2 vss vss  sg13_lv_nmos w=0.8125u l=0.13u  ; switch, R well under the stage delay
 XKN02 cn02 bandb2 vdd vdd  sg13_lv_pmos w=0.3u l=0.13u    ; holds the off plate at vdd, see above
-XCP02 cp02 n0 cp02 vdd     sg13_lv_pmos w=3.61u l=1u      ; bit 2 unit, matches XCN02
-XSP02 cp02 band2 vdd vdd   sg13_lv_pmos w=3.61u l=0.13u   ; switch, 2x XSN for equal R
+XCP02 cp02 n0 cp02 vdd     sg13_lv_pmos w=1.625u l=1u      ; bit 2 unit, matches XCN02
+XSP02 cp02 band2 vdd vdd   sg13_lv_pmos w=1.625u l=0.13u   ; switch, 2x XSN for equal R
 XKP02 cp02 band2 vss vss   sg13_lv_nmos w=0.3u l=0.13u    ; holds the off plate at vss, see above
-XCN01 cn01 n0 cn01 vss     sg13_lv_nmos w=1.72u l=1u      ; bit 1 unit, inversion capacitor
-XSN01 cn01 bandb1 vss vss  sg13_lv_nmos w=0.86u l=0.13u   ; switch, R well under the stage delay
+XCN01 cn01 n0 cn01 vss     sg13_lv_nmos w=0.774u l=1u      ; bit 1 unit, inversion capacitor
+XSN01 cn01 bandb1 vss vss  sg13_lv_nmos w=0.387u l=0.13u   ; switch, R well under the stage delay
 XKN01 cn01 bandb1 vdd vdd  sg13_lv_pmos w=0.3u l=0.13u    ; holds the off plate at vdd, see above
-XCP01 cp01 n0 cp01 vdd     sg13_lv_pmos w=1.72u l=1u      ; bit 1 unit, matches XCN01
-XSP01 cp01 band1 vdd vdd   sg13_lv_pmos w=1.72u l=0.13u   ; switch, 2x XSN for equal R
+XCP01 cp01 n0 cp01 vdd     sg13_lv_pmos w=0.774u l=1u      ; bit 1 unit, matches XCN01
+XSP01 cp01 band1 vdd vdd   sg13_lv_pmos w=0.774u l=0.13u   ; switch, 2x XSN for equal R
 XKP01 cp01 band1 vss vss   sg13_lv_nmos w=0.3u l=0.13u    ; holds the off plate at vss, see above
-XCN00 cn00 n0 cn00 vss     sg13_lv_nmos w=0.81u l=1u      ; bit 0 unit, inversion capacitor
-XSN00 cn00 bandb0 vss vss  sg13_lv_nmos w=0.405u l=0.13u  ; switch, R well under the stage delay
+XCN00 cn00 n0 cn00 vss     sg13_lv_nmos w=0.365u l=1u      ; bit 0 unit, inversion capacitor
+XSN00 cn00 bandb0 vss vss  sg13_lv_nmos w=0.1825u l=0.13u  ; switch, R well under the stage delay
 XKN00 cn00 bandb0 vdd vdd  sg13_lv_pmos w=0.3u l=0.13u    ; holds the off plate at vdd, see above
-XCP00 cp00 n0 cp00 vdd     sg13_lv_pmos w=0.81u l=1u      ; bit 0 unit, matches XCN00
-XSP00 cp00 band0 vdd vdd   sg13_lv_pmos w=0.81u l=0.13u   ; switch, 2x XSN for equal R
+XCP00 cp00 n0 cp00 vdd     sg13_lv_pmos w=0.365u l=1u      ; bit 0 unit, matches XCN00
+XSP00 cp00 band0 vdd vdd   sg13_lv_pmos w=0.365u l=0.13u   ; switch, 2x XSN for equal R
 XKP00 cp00 band0 vss vss   sg13_lv_nmos w=0.3u l=0.13u    ; holds the off plate at vss, see above
 
 * node n1
-XCN12 cn12 n1 cn12 vss     sg13_lv_nmos w=3.61u l=1u      ; bit 2 unit, inversion capacitor
-XSN12 cn12 bandb2 vss vss  sg13_lv_nmos w=1.805u l=0.13u  ; switch, R well under the stage delay
+XCN12 cn12 n1 cn12 vss     sg13_lv_nmos w=1.625u l=1u      ; bit 2 unit, inversion capacitor
+XSN12 cn12 bandb2 vss vss  sg13_lv_nmos w=0.8125u l=0.13u  ; switch, R well under the stage delay
 XKN12 cn12 bandb2 vdd vdd  sg13_lv_pmos w=0.3u l=0.13u    ; holds the off plate at vdd, see above
-XCP12 cp12 n1 cp12 vdd     sg13_lv_pmos w=3.61u l=1u      ; bit 2 unit, matches XCN12
-XSP12 cp12 band2 vdd vdd   sg13_lv_pmos w=3.61u l=0.13u   ; switch, 2x XSN for equal R
+XCP12 cp12 n1 cp12 vdd     sg13_lv_pmos w=1.625u l=1u      ; bit 2 unit, matches XCN12
+XSP12 cp12 band2 vdd vdd   sg13_lv_pmos w=1.625u l=0.13u   ; switch, 2x XSN for equal R
 XKP12 cp12 band2 vss vss   sg13_lv_nmos w=0.3u l=0.13u    ; holds the off plate at vss, see above
-XCN11 cn11 n1 cn11 vss     sg13_lv_nmos w=1.72u l=1u      ; bit 1 unit, inversion capacitor
-XSN11 cn11 bandb1 vss vss  sg13_lv_nmos w=0.86u l=0.13u   ; switch, R well under the stage delay
+XCN11 cn11 n1 cn11 vss     sg13_lv_nmos w=0.774u l=1u      ; bit 1 unit, inversion capacitor
+XSN11 cn11 bandb1 vss vss  sg13_lv_nmos w=0.387u l=0.13u   ; switch, R well under the stage delay
 XKN11 cn11 bandb1 vdd vdd  sg13_lv_pmos w=0.3u l=0.13u    ; holds the off plate at vdd, see above
-XCP11 cp11 n1 cp11 vdd     sg13_lv_pmos w=1.72u l=1u      ; bit 1 unit, matches XCN11
-XSP11 cp11 band1 vdd vdd   sg13_lv_pmos w=1.72u l=0.13u   ; switch, 2x XSN for equal R
+XCP11 cp11 n1 cp11 vdd     sg13_lv_pmos w=0.774u l=1u      ; bit 1 unit, matches XCN11
+XSP11 cp11 band1 vdd vdd   sg13_lv_pmos w=0.774u l=0.13u   ; switch, 2x XSN for equal R
 XKP11 cp11 band1 vss vss   sg13_lv_nmos w=0.3u l=0.13u    ; holds the off plate at vss, see above
-XCN10 cn10 n1 cn10 vss     sg13_lv_nmos w=0.81u l=1u      ; bit 0 unit, inversion capacitor
-XSN10 cn10 bandb0 vss vss  sg13_lv_nmos w=0.405u l=0.13u  ; switch, R well under the stage delay
+XCN10 cn10 n1 cn10 vss     sg13_lv_nmos w=0.365u l=1u      ; bit 0 unit, inversion capacitor
+XSN10 cn10 bandb0 vss vss  sg13_lv_nmos w=0.1825u l=0.13u  ; switch, R well under the stage delay
 XKN10 cn10 bandb0 vdd vdd  sg13_lv_pmos w=0.3u l=0.13u    ; holds the off plate at vdd, see above
-XCP10 cp10 n1 cp10 vdd     sg13_lv_pmos w=0.81u l=1u      ; bit 0 unit, matches XCN10
-XSP10 cp10 band0 vdd vdd   sg13_lv_pmos w=0.81u l=0.13u   ; switch, 2x XSN for equal R
+XCP10 cp10 n1 cp10 vdd     sg13_lv_pmos w=0.365u l=1u      ; bit 0 unit, matches XCN10
+XSP10 cp10 band0 vdd vdd   sg13_lv_pmos w=0.365u l=0.13u   ; switch, 2x XSN for equal R
 XKP10 cp10 band0 vss vss   sg13_lv_nmos w=0.3u l=0.13u    ; holds the off plate at vss, see above
 
 * node n2
-XCN22 cn22 n2 cn22 vss     sg13_lv_nmos w=3.61u l=1u      ; bit 2 unit, inversion capacitor
-XSN22 cn22 bandb2 vss vss  sg13_lv_nmos w=1.805u l=0.13u  ; switch, R well under the stage delay
+XCN22 cn22 n2 cn22 vss     sg13_lv_nmos w=1.625u l=1u      ; bit 2 unit, inversion capacitor
+XSN22 cn22 bandb2 vss vss  sg13_lv_nmos w=0.8125u l=0.13u  ; switch, R well under the stage delay
 XKN22 cn22 bandb2 vdd vdd  sg13_lv_pmos w=0.3u l=0.13u    ; holds the off plate at vdd, see above
-XCP22 cp22 n2 cp22 vdd     sg13_lv_pmos w=3.61u l=1u      ; bit 2 unit, matches XCN22
-XSP22 cp22 band2 vdd vdd   sg13_lv_pmos w=3.61u l=0.13u   ; switch, 2x XSN for equal R
+XCP22 cp22 n2 cp22 vdd     sg13_lv_pmos w=1.625u l=1u      ; bit 2 unit, matches XCN22
+XSP22 cp22 band2 vdd vdd   sg13_lv_pmos w=1.625u l=0.13u   ; switch, 2x XSN for equal R
 XKP22 cp22 band2 vss vss   sg13_lv_nmos w=0.3u l=0.13u    ; holds the off plate at vss, see above
-XCN21 cn21 n2 cn21 vss     sg13_lv_nmos w=1.72u l=1u      ; bit 1 unit, inversion capacitor
-XSN21 cn21 bandb1 vss vss  sg13_lv_nmos w=0.86u l=0.13u   ; switch, R well under the stage delay
+XCN21 cn21 n2 cn21 vss     sg13_lv_nmos w=0.774u l=1u      ; bit 1 unit, inversion capacitor
+XSN21 cn21 bandb1 vss vss  sg13_lv_nmos w=0.387u l=0.13u   ; switch, R well under the stage delay
 XKN21 cn21 bandb1 vdd vdd  sg13_lv_pmos w=0.3u l=0.13u    ; holds the off plate at vdd, see above
-XCP21 cp21 n2 cp21 vdd     sg13_lv_pmos w=1.72u l=1u      ; bit 1 unit, matches XCN21
-XSP21 cp21 band1 vdd vdd   sg13_lv_pmos w=1.72u l=0.13u   ; switch, 2x XSN for equal R
+XCP21 cp21 n2 cp21 vdd     sg13_lv_pmos w=0.774u l=1u      ; bit 1 unit, matches XCN21
+XSP21 cp21 band1 vdd vdd   sg13_lv_pmos w=0.774u l=0.13u   ; switch, 2x XSN for equal R
 XKP21 cp21 band1 vss vss   sg13_lv_nmos w=0.3u l=0.13u    ; holds the off plate at vss, see above
-XCN20 cn20 n2 cn20 vss     sg13_lv_nmos w=0.81u l=1u      ; bit 0 unit, inversion capacitor
-XSN20 cn20 bandb0 vss vss  sg13_lv_nmos w=0.405u l=0.13u  ; switch, R well under the stage delay
+XCN20 cn20 n2 cn20 vss     sg13_lv_nmos w=0.365u l=1u      ; bit 0 unit, inversion capacitor
+XSN20 cn20 bandb0 vss vss  sg13_lv_nmos w=0.1825u l=0.13u  ; switch, R well under the stage delay
 XKN20 cn20 bandb0 vdd vdd  sg13_lv_pmos w=0.3u l=0.13u    ; holds the off plate at vdd, see above
-XCP20 cp20 n2 cp20 vdd     sg13_lv_pmos w=0.81u l=1u      ; bit 0 unit, matches XCN20
-XSP20 cp20 band0 vdd vdd   sg13_lv_pmos w=0.81u l=0.13u   ; switch, 2x XSN for equal R
+XCP20 cp20 n2 cp20 vdd     sg13_lv_pmos w=0.365u l=1u      ; bit 0 unit, matches XCN20
+XSP20 cp20 band0 vdd vdd   sg13_lv_pmos w=0.365u l=0.13u   ; switch, 2x XSN for equal R
 XKP20 cp20 band0 vss vss   sg13_lv_nmos w=0.3u l=0.13u    ; holds the off plate at vss, see above
 
 * node n3
-XCN32 cn32 n3 cn32 vss     sg13_lv_nmos w=3.61u l=1u      ; bit 2 unit, inversion capacitor
-XSN32 cn32 bandb2 vss vss  sg13_lv_nmos w=1.805u l=0.13u  ; switch, R well under the stage delay
+XCN32 cn32 n3 cn32 vss     sg13_lv_nmos w=1.625u l=1u      ; bit 2 unit, inversion capacitor
+XSN32 cn32 bandb2 vss vss  sg13_lv_nmos w=0.8125u l=0.13u  ; switch, R well under the stage delay
 XKN32 cn32 bandb2 vdd vdd  sg13_lv_pmos w=0.3u l=0.13u    ; holds the off plate at vdd, see above
-XCP32 cp32 n3 cp32 vdd     sg13_lv_pmos w=3.61u l=1u      ; bit 2 unit, matches XCN32
-XSP32 cp32 band2 vdd vdd   sg13_lv_pmos w=3.61u l=0.13u   ; switch, 2x XSN for equal R
+XCP32 cp32 n3 cp32 vdd     sg13_lv_pmos w=1.625u l=1u      ; bit 2 unit, matches XCN32
+XSP32 cp32 band2 vdd vdd   sg13_lv_pmos w=1.625u l=0.13u   ; switch, 2x XSN for equal R
 XKP32 cp32 band2 vss vss   sg13_lv_nmos w=0.3u l=0.13u    ; holds the off plate at vss, see above
-XCN31 cn31 n3 cn31 vss     sg13_lv_nmos w=1.72u l=1u      ; bit 1 unit, inversion capacitor
-XSN31 cn31 bandb1 vss vss  sg13_lv_nmos w=0.86u l=0.13u   ; switch, R well under the stage delay
+XCN31 cn31 n3 cn31 vss     sg13_lv_nmos w=0.774u l=1u      ; bit 1 unit, inversion capacitor
+XSN31 cn31 bandb1 vss vss  sg13_lv_nmos w=0.387u l=0.13u   ; switch, R well under the stage delay
 XKN31 cn31 bandb1 vdd vdd  sg13_lv_pmos w=0.3u l=0.13u    ; holds the off plate at vdd, see above
-XCP31 cp31 n3 cp31 vdd     sg13_lv_pmos w=1.72u l=1u      ; bit 1 unit, matches XCN31
-XSP31 cp31 band1 vdd vdd   sg13_lv_pmos w=1.72u l=0.13u   ; switch, 2x XSN for equal R
+XCP31 cp31 n3 cp31 vdd     sg13_lv_pmos w=0.774u l=1u      ; bit 1 unit, matches XCN31
+XSP31 cp31 band1 vdd vdd   sg13_lv_pmos w=0.774u l=0.13u   ; switch, 2x XSN for equal R
 XKP31 cp31 band1 vss vss   sg13_lv_nmos w=0.3u l=0.13u    ; holds the off plate at vss, see above
-XCN30 cn30 n3 cn30 vss     sg13_lv_nmos w=0.81u l=1u      ; bit 0 unit, inversion capacitor
-XSN30 cn30 bandb0 vss vss  sg13_lv_nmos w=0.405u l=0.13u  ; switch, R well under the stage delay
+XCN30 cn30 n3 cn30 vss     sg13_lv_nmos w=0.365u l=1u      ; bit 0 unit, inversion capacitor
+XSN30 cn30 bandb0 vss vss  sg13_lv_nmos w=0.1825u l=0.13u  ; switch, R well under the stage delay
 XKN30 cn30 bandb0 vdd vdd  sg13_lv_pmos w=0.3u l=0.13u    ; holds the off plate at vdd, see above
-XCP30 cp30 n3 cp30 vdd     sg13_lv_pmos w=0.81u l=1u      ; bit 0 unit, matches XCN30
-XSP30 cp30 band0 vdd vdd   sg13_lv_pmos w=0.81u l=0.13u   ; switch, 2x XSN for equal R
+XCP30 cp30 n3 cp30 vdd     sg13_lv_pmos w=0.365u l=1u      ; bit 0 unit, matches XCN30
+XSP30 cp30 band0 vdd vdd   sg13_lv_pmos w=0.365u l=0.13u   ; switch, 2x XSN for equal R
 XKP30 cp30 band0 vss vss   sg13_lv_nmos w=0.3u l=0.13u    ; holds the off plate at vss, see above
 
 * ------------------------------------------------------------------------------

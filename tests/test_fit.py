@@ -307,9 +307,9 @@ def test_windows_below_vmid_allow_for_the_drop():
 
 
 def test_slow_bands_get_windows_longer_than_the_floor():
-    # bands 0 to 6 at VDD/4 at ss and -40 C run under the sweep's floor
-    windows = fit.band_windows(0.25, [2], {2: 278e6})
-    assert windows[2] == pytest.approx(tuning.WINDOW_CYCLES / (fit.DROP[0.25] * 278e6))
+    # a band at vmid that the drop to VDD/4 takes under the sweep's floor
+    windows = fit.band_windows(0.25, [2], {2: 50e6})
+    assert windows[2] == pytest.approx(tuning.WINDOW_CYCLES / (fit.DROP[0.25] * 50e6))
     assert windows[2] > tuning.band_window(2, 0.25)
 
 

@@ -208,7 +208,8 @@ def test_schedule_puts_windows_in_order():
 def test_windows_hold_enough_cycles_of_the_floor():
     for share, floor in zip(tuning.LEVELS, tuning.FLOOR_HZ):
         assert tuning.band_window(0, share) * floor == pytest.approx(tuning.WINDOW_CYCLES)
-    assert tuning.band_window(7, 0.25) < tuning.band_window(0, 0.25) / 2
+    assert tuning.band_window(7, 0.25) == pytest.approx(tuning.band_window(0, 0.25) / tuning.BANK_STEP ** 7)
+    assert tuning.BANK_STEP > 1
     assert tuning.band_window(0, 0.75) < tuning.band_window(0, 0.25)
 
 
@@ -493,11 +494,16 @@ def test_local_slope_of_a_known_power_law():
     assert tuning.local_slope(levels, drops, frequencies, 0.5) == pytest.approx(0.7)
 
 
-def test_local_slope_takes_the_segment_that_holds_the_level():
-    levels, drops = [0.3, 0.45, 0.6], [0.01, 0.02, 0.04]
-    frequencies = [100e6, 200e6, 240e6]
-    assert tuning.local_slope(levels, drops, frequencies, 0.4) == pytest.approx(1.0)
-    assert tuning.local_slope(levels, drops, frequencies, 0.5) == pytest.approx(np.log2(1.2))
+def test_local_slope_follows_the_bend_of_the_curve():
+    # ln f = 0.9 ln I - 0.1 (ln I)^2 has slope 0.9 - 0.2 ln I, 0.9 at I = 1 and 0.9 - 0.2 ln 2 at 2
+    levels, drops = [0.3, 0.45, 0.6, 0.75], [0.5, 1.0, 2.0, 4.0]
+    frequencies = [np.exp(0.9 * np.log(drop) - 0.1 * np.log(drop) ** 2) * 1e8 for drop in drops]
+    assert tuning.local_slope(levels, drops, frequencies, 0.45) == pytest.approx(0.9)
+    assert tuning.local_slope(levels, drops, frequencies, 0.6) == pytest.approx(0.9 - 0.2 * np.log(2))
+
+
+def test_local_slope_of_two_levels_is_their_chord():
+    assert tuning.local_slope([0.3, 0.6], [0.01, 0.02], [100e6, 120e6], 0.4) == pytest.approx(np.log2(1.2))
 
 
 def test_local_slope_falls_with_a_falling_curve():
