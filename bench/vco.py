@@ -15,6 +15,10 @@ WINDOW = (0.25, 0.75)
 
 # Only the picked bands run at these, VDD/8 either side of vmid, for the slope at lock.
 SLOPE_LEVELS = (0.375, 0.625)
+
+# Levels from 3/8 of VDD up settle within 20 ns of the held ring's release (design notes, 9.9).
+# The rows' levels keep the sweep's own settling.
+NEAR_VMID_SETTLE = 20e-9
 PLOT_VARIABLE = "ORPLEX_TUNING_PLOT"
 
 
@@ -23,7 +27,14 @@ def main():
     corner = bench.Corner()
     shares = tuning.LEVELS if os.environ.get(PLOT_VARIABLE) == "1" else ROW_LEVELS
     levels = [share * corner.vdd for share in shares]
-    table = tuning.run_levels(corner, levels, corner.folder)
+    table = {}
+    for index, (share, level) in enumerate(zip(shares, levels)):
+        timing = None
+        if share in (0.5, *SLOPE_LEVELS):
+            timing = tuning.Timing({band: tuning.band_window(band, share) for band in range(tuning.BANDS)},
+                                   first_settle=NEAR_VMID_SETTLE)
+        values = tuning.run_bands(corner, level, corner.folder / f"bands{index}", timing=timing)
+        table.update({(band, level): value for band, value in values.items()})
 
     # tuning table for the plots
     with open(corner.folder / "tuning.csv", "w") as out:
@@ -50,7 +61,11 @@ def main():
     picks = tuning.band_picks({band: table[band, vmid] for band in range(tuning.BANDS)})
     picked = sorted({band for _n, band in picks})
     slope_levels = [share * corner.vdd for share in SLOPE_LEVELS]
-    table.update(tuning.run_levels(corner, slope_levels, corner.folder, picked, name="slope"))
+    for index, (share, level) in enumerate(zip(SLOPE_LEVELS, slope_levels)):
+        timing = tuning.Timing({band: tuning.band_window(band, share) for band in picked},
+                               first_settle=NEAR_VMID_SETTLE)
+        values = tuning.run_bands(corner, level, corner.folder / f"slope{index}", picked, "slope", timing)
+        table.update({(band, level): value for band, value in values.items()})
     shares = sorted(set(shares) | set(SLOPE_LEVELS))
     drops = {share * corner.vdd: drop for share, drop in tuning.sum_drops(corner, shares, corner.folder).items()}
     curves = {band: {level: value for (swept, level), value in table.items() if swept == band} for band in picked}

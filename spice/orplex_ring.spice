@@ -18,36 +18,36 @@ XIN0  bandb0 band0 vss vss sg13_lv_nmos w=0.5u l=0.13u    ; static level, size o
 * starved inverters, node k drives node k+1
 * ------------------------------------------------------------------------------
 * stage 0
-XRP0  vdd sp0 vss          rppd         w=5u l=2u b=0     ; degeneration, scaled with XPS
-XPS0  vp0 vbp sp0 vdd      sg13_lv_pmos w=30u l=1u ng=5   ; 5x the sum, starves the rise at lock
-XPW0  n1 n0 vp0 vdd        sg13_lv_pmos w=20u l=0.26u ng=4; 2x min L for flicker noise; 4x the source's need
-XNW0  n1 n0 vn0 vss        sg13_lv_nmos w=7.5u l=0.26u    ; 2x min L for flicker noise; wide so the tail sets tf
-XNS0  vn0 vbn sn0 vss      sg13_lv_nmos w=6u l=1u         ; 1.5x the sum
-XRN0  sn0 vss vss          rppd         w=0.75u l=2u b=0  ; degeneration, scaled with XNS
+XRP0  vdd sp0 vss          rppd         w=18u l=2u b=0    ; a third of the scaled drop, for the high level
+XPS0  vp0 vbp sp0 vdd      sg13_lv_pmos w=36u l=1u ng=6   ; 6x the sum, sets the rise near vmid
+XPW0  n1 n0 vp0 vdd        sg13_lv_pmos w=20u l=0.26u ng=4 ; 2x min L for flicker noise; wide, so the source limits
+XNW0  n1 n0 vn0 vss        sg13_lv_nmos w=7.5u l=0.26u    ; 2x min L for flicker noise; wide, so the sources limit
+XNS0  vn0 vbn sn0 vss      sg13_lv_nmos w=7.2u l=1u ng=2  ; 1.8x the sum, the tail does most of the fall
+XRN0  sn0 vss vss          rppd         w=0.9u l=2u b=0   ; degeneration, scaled with XNS
 
 * stage 1
-XRP1  vdd sp1 vss          rppd         w=5u l=2u b=0     ; degeneration, scaled with XPS
-XPS1  vp1 vbp sp1 vdd      sg13_lv_pmos w=30u l=1u ng=5   ; 5x the sum, starves the rise at lock
-XPW1  n2 n1 vp1 vdd        sg13_lv_pmos w=20u l=0.26u ng=4; 2x min L for flicker noise; 4x the source's need
-XNW1  n2 n1 vn1 vss        sg13_lv_nmos w=7.5u l=0.26u    ; 2x min L for flicker noise; wide so the tail sets tf
-XNS1  vn1 vbn sn1 vss      sg13_lv_nmos w=6u l=1u         ; 1.5x the sum
-XRN1  sn1 vss vss          rppd         w=0.75u l=2u b=0  ; degeneration, scaled with XNS
+XRP1  vdd sp1 vss          rppd         w=18u l=2u b=0    ; a third of the scaled drop, for the high level
+XPS1  vp1 vbp sp1 vdd      sg13_lv_pmos w=36u l=1u ng=6   ; 6x the sum, sets the rise near vmid
+XPW1  n2 n1 vp1 vdd        sg13_lv_pmos w=20u l=0.26u ng=4 ; 2x min L for flicker noise; wide, so the source limits
+XNW1  n2 n1 vn1 vss        sg13_lv_nmos w=7.5u l=0.26u    ; 2x min L for flicker noise; wide, so the sources limit
+XNS1  vn1 vbn sn1 vss      sg13_lv_nmos w=7.2u l=1u ng=2  ; 1.8x the sum, the tail does most of the fall
+XRN1  sn1 vss vss          rppd         w=0.9u l=2u b=0   ; degeneration, scaled with XNS
 
 * stage 2
-XRP2  vdd sp2 vss          rppd         w=5u l=2u b=0     ; degeneration, scaled with XPS
-XPS2  vp2 vbp sp2 vdd      sg13_lv_pmos w=30u l=1u ng=5   ; 5x the sum, starves the rise at lock
-XPW2  n3 n2 vp2 vdd        sg13_lv_pmos w=20u l=0.26u ng=4; 2x min L for flicker noise; 4x the source's need
-XNW2  n3 n2 vn2 vss        sg13_lv_nmos w=7.5u l=0.26u    ; 2x min L for flicker noise; wide so the tail sets tf
-XNS2  vn2 vbn sn2 vss      sg13_lv_nmos w=6u l=1u         ; 1.5x the sum
-XRN2  sn2 vss vss          rppd         w=0.75u l=2u b=0  ; degeneration, scaled with XNS
+XRP2  vdd sp2 vss          rppd         w=18u l=2u b=0    ; a third of the scaled drop, for the high level
+XPS2  vp2 vbp sp2 vdd      sg13_lv_pmos w=36u l=1u ng=6   ; 6x the sum, sets the rise near vmid
+XPW2  n3 n2 vp2 vdd        sg13_lv_pmos w=20u l=0.26u ng=4 ; 2x min L for flicker noise; wide, so the source limits
+XNW2  n3 n2 vn2 vss        sg13_lv_nmos w=7.5u l=0.26u    ; 2x min L for flicker noise; wide, so the sources limit
+XNS2  vn2 vbn sn2 vss      sg13_lv_nmos w=7.2u l=1u ng=2  ; 1.8x the sum, the tail does most of the fall
+XRN2  sn2 vss vss          rppd         w=0.9u l=2u b=0   ; degeneration, scaled with XNS
 
 * stage 3
-XRP3  vdd sp3 vss          rppd         w=5u l=2u b=0     ; degeneration, scaled with XPS
-XPS3  vp3 vbp sp3 vdd      sg13_lv_pmos w=30u l=1u ng=5   ; 5x the sum, starves the rise at lock
-XPW3  n0 n3 vp3 vdd        sg13_lv_pmos w=20u l=0.26u ng=4; 2x min L for flicker noise; 4x the source's need
-XNW3  n0 n3 vn3 vss        sg13_lv_nmos w=7.5u l=0.26u    ; 2x min L for flicker noise; wide so the tail sets tf
-XNS3  vn3 vbn sn3 vss      sg13_lv_nmos w=6u l=1u         ; 1.5x the sum
-XRN3  sn3 vss vss          rppd         w=0.75u l=2u b=0  ; degeneration, scaled with XNS
+XRP3  vdd sp3 vss          rppd         w=18u l=2u b=0    ; a third of the scaled drop, for the high level
+XPS3  vp3 vbp sp3 vdd      sg13_lv_pmos w=36u l=1u ng=6   ; 6x the sum, sets the rise near vmid
+XPW3  n0 n3 vp3 vdd        sg13_lv_pmos w=20u l=0.26u ng=4 ; 2x min L for flicker noise; wide, so the source limits
+XNW3  n0 n3 vn3 vss        sg13_lv_nmos w=7.5u l=0.26u    ; 2x min L for flicker noise; wide, so the sources limit
+XNS3  vn3 vbn sn3 vss      sg13_lv_nmos w=7.2u l=1u ng=2  ; 1.8x the sum, the tail does most of the fall
+XRN3  sn3 vss vss          rppd         w=0.9u l=2u b=0   ; degeneration, scaled with XNS
 
 * ------------------------------------------------------------------------------
 * NMOS latches on (n0, n2) and (n1, n3)
@@ -58,13 +58,13 @@ XRN3  sn3 vss vss          rppd         w=0.75u l=2u b=0  ; degeneration, scaled
 * through its own tail on vbn, so the latch current tracks the starving current.
 XL0   n0 n2 t02 vss        sg13_lv_nmos w=2u l=0.13u      ; high gm per fF for RSNM_H at light load
 XL2   n2 n0 t02 vss        sg13_lv_nmos w=2u l=0.13u      ; pair of XL0
-XT02  t02 vbn st02 vss     sg13_lv_nmos w=30u l=1u ng=8   ; tail 7.5x the sum, 1.5x the PMOS source
-XRT02 st02 vss vss         rppd         w=3.75u l=2u b=0  ; degeneration, scaled with XT
+XT02  t02 vbn st02 vss     sg13_lv_nmos w=36u l=1u ng=9   ; tail 9x the sum, 1.5x the PMOS source
+XRT02 st02 vss vss         rppd         w=4.5u l=2u b=0   ; degeneration, scaled with XT
 
 XL1   n1 n3 t13 vss        sg13_lv_nmos w=2u l=0.13u      ; high gm per fF for RSNM_H at light load
 XL3   n3 n1 t13 vss        sg13_lv_nmos w=2u l=0.13u      ; pair of XL1
-XT13  t13 vbn st13 vss     sg13_lv_nmos w=30u l=1u ng=8   ; tail 7.5x the sum, 1.5x the PMOS source
-XRT13 st13 vss vss         rppd         w=3.75u l=2u b=0  ; degeneration, scaled with XT
+XT13  t13 vbn st13 vss     sg13_lv_nmos w=36u l=1u ng=9   ; tail 9x the sum, 1.5x the PMOS source
+XRT13 st13 vss vss         rppd         w=4.5u l=2u b=0   ; degeneration, scaled with XT
 
 * ------------------------------------------------------------------------------
 * band bank, a low band bit switches its unit in
@@ -72,8 +72,9 @@ XRT13 st13 vss vss         rppd         w=3.75u l=2u b=0  ; degeneration, scaled
 * Each unit pairs an NMOS and a PMOS gate capacitor so rise and fall see the same
 * charge. Frequency follows 1/C, so three binary units cannot give equal steps.
 * Units are weighted 1 : 2.12 : 4.46, within 0.5% of the least largest step for
-* this bank, and sized at ff and 125 C, where the top steps are largest (bank 2.9
-* at VDD/4, largest step 1.23).
+* a bank of 2.66. They are scaled to 0.45 of that bank, because each band spans
+* about 2 over the window once the stage follows its current, and the bank only
+* has to cover the corners' spread at vmid.
 * A switched-out plate is held at the far rail, where the unit's channel cannot
 * form. Left floating, its charge depended on the band history and moved band 7
 * by 7% at ss and -40 C.
