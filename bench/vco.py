@@ -17,9 +17,15 @@ WINDOW = (0.25, 0.75)
 SLOPE_LEVELS = (0.375, 0.625)
 
 # Levels from 3/8 of VDD up settle within 20 ns of the held ring's release (design notes, 9.9).
-# The rows' levels keep the sweep's own settling.
+# VDD/4 keeps the sweep's own settling.
 NEAR_VMID_SETTLE = 20e-9
 PLOT_VARIABLE = "ORPLEX_TUNING_PLOT"
+
+
+def level_timing(share, bands, at_vmid, drops):
+    settle = NEAR_VMID_SETTLE if share >= 0.375 else tuning.FIRST_SETTLE
+    ratio = drops[share] / drops[0.5] if share < 0.5 else None
+    return tuning.level_timing(share, bands, at_vmid, ratio, settle)
 
 
 def main():
@@ -27,12 +33,18 @@ def main():
     corner = bench.Corner()
     shares = tuning.LEVELS if os.environ.get(PLOT_VARIABLE) == "1" else ROW_LEVELS
     levels = [share * corner.vdd for share in shares]
-    table = {}
+    drops = tuning.sum_drops(corner, sorted(set(shares) | set(SLOPE_LEVELS)), corner.folder)
+
+    # vmid first, then every other level in windows sized from it
+    vmid = 0.5 * corner.vdd
+    floor = tuning.Timing({band: tuning.band_window(band, 0.5) for band in range(tuning.BANDS)},
+                          first_settle=NEAR_VMID_SETTLE)
+    at_vmid = tuning.run_bands(corner, vmid, corner.folder / "vmid", timing=floor)
+    table = {(band, vmid): value for band, value in at_vmid.items()}
     for index, (share, level) in enumerate(zip(shares, levels)):
-        timing = None
-        if share in (0.5, *SLOPE_LEVELS):
-            timing = tuning.Timing({band: tuning.band_window(band, share) for band in range(tuning.BANDS)},
-                                   first_settle=NEAR_VMID_SETTLE)
+        if share == 0.5:
+            continue
+        timing = level_timing(share, range(tuning.BANDS), at_vmid, drops)
         values = tuning.run_bands(corner, level, corner.folder / f"bands{index}", timing=timing)
         table.update({(band, level): value for band, value in values.items()})
 
@@ -57,17 +69,14 @@ def main():
     print(f"overlap_pct = {min(overlaps):.2f}")
 
     # gain at the search's picks
-    vmid = 0.5 * corner.vdd
     picks = tuning.band_picks({band: table[band, vmid] for band in range(tuning.BANDS)})
     picked = sorted({band for _n, band in picks})
     slope_levels = [share * corner.vdd for share in SLOPE_LEVELS]
     for index, (share, level) in enumerate(zip(SLOPE_LEVELS, slope_levels)):
-        timing = tuning.Timing({band: tuning.band_window(band, share) for band in picked},
-                               first_settle=NEAR_VMID_SETTLE)
+        timing = level_timing(share, picked, at_vmid, drops)
         values = tuning.run_bands(corner, level, corner.folder / f"slope{index}", picked, "slope", timing)
         table.update({(band, level): value for band, value in values.items()})
-    shares = sorted(set(shares) | set(SLOPE_LEVELS))
-    drops = {share * corner.vdd: drop for share, drop in tuning.sum_drops(corner, shares, corner.folder).items()}
+    drops = {share * corner.vdd: drop for share, drop in drops.items()}
     curves = {band: {level: value for (swept, level), value in table.items() if swept == band} for band in picked}
     points = tuning.lock_points(curves, drops, picks)
     for n_divide, band, vctrl, slope in points:

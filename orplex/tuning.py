@@ -40,6 +40,10 @@ SLOW_RETRY    = 2
 FLOOR_HZ      = (15e6, 42e6, 230e6, 380e6, 380e6)
 BANK_STEP     = 1.05
 
+# Below vmid a band's frequency falls by at most the sum current's ratio to this power. Between
+# VDD/4 and vmid the ring gave up to 1.3 at ss and -40 C.
+CURRENT_POWER = 1.6
+
 # swing every period must reach, as a share of VDD from each rail
 FULL_SWING    = 0.1
 RING_SWING    = 0.25
@@ -267,6 +271,26 @@ def band_window(band, share):
     """Measurement window of a band at vctrl = share * VDD."""
     floor = float(np.interp(share, LEVELS, FLOOR_HZ)) * BANK_STEP ** band
     return WINDOW_CYCLES / floor
+
+
+def level_timing(share, bands, at_vmid, ratio=None, settle=FIRST_SETTLE):
+    """Timing of one level's run, each band's window sized from its frequency at vmid.
+
+    Above vmid a band runs at least as fast as at vmid. Below, its frequency is taken to fall no
+    further than the sum current's ratio to vmid raised to CURRENT_POWER, and the time step is
+    50 a cycle of the fastest band at vmid.
+    """
+    if not all(at_vmid.get(band, 0) > 0 for band in bands):
+        raise measure.MeasurementError(f"no frequency at vmid for some of bands {list(bands)}")
+    scale = 1.0
+    step = MAX_STEP
+    if share < 0.5:
+        if not (ratio is not None and 0 < ratio <= 1):
+            raise measure.MeasurementError(f"no sum-current ratio below vmid: {ratio}")
+        scale = ratio ** CURRENT_POWER
+        step = max(step, 1 / (STEPS_PER_CYCLE * max(at_vmid[band] for band in bands)))
+    windows = {band: WINDOW_CYCLES / (scale * at_vmid[band]) for band in bands}
+    return Timing(windows, first_settle=settle, max_step=step)
 
 
 def band_schedule(bands, share, scale=1.0, timing=None):

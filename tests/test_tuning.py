@@ -557,3 +557,24 @@ def test_least_span_is_high_over_low():
 def test_least_span_of_garbled_input_fails(bands):
     with pytest.raises(MeasurementError):
         tuning.least_span(bands)
+
+
+def test_level_windows_come_from_vmid():
+    at_vmid = {0: 400e6, 7: 800e6}
+    above = tuning.level_timing(0.75, [0, 7], at_vmid)
+    assert above.windows[0] == pytest.approx(tuning.WINDOW_CYCLES / 400e6)
+    assert above.windows[7] == pytest.approx(tuning.WINDOW_CYCLES / 800e6)
+    assert above.max_step == tuning.MAX_STEP
+
+    # a quarter of the current at VDD/4 allows a fall to 0.25 ** CURRENT_POWER
+    below = tuning.level_timing(0.25, [0, 7], at_vmid, 0.25, settle=40e-9)
+    assert below.windows[0] == pytest.approx(tuning.WINDOW_CYCLES / (0.25 ** tuning.CURRENT_POWER * 400e6))
+    assert below.first_settle == 40e-9
+    assert below.max_step == pytest.approx(max(tuning.MAX_STEP, 1 / (tuning.STEPS_PER_CYCLE * 800e6)))
+
+
+@pytest.mark.parametrize("share, bands, ratio", [(0.75, [0, 3], None), (0.25, [0], None), (0.25, [0], 0.0),
+                                                 (0.25, [0], 1.5)])
+def test_level_windows_without_their_inputs_fail(share, bands, ratio):
+    with pytest.raises(MeasurementError):
+        tuning.level_timing(share, bands, {0: 400e6, 7: 800e6}, ratio)
