@@ -21,6 +21,9 @@ PAIR_TARGET   = 67
 # control levels as shares of VDD: both rails, the window's ends and vmid
 LEVELS        = (0.0, 0.25, 0.5, 0.75, 1.0)
 
+# divide ratios of the product's 400 to 600 MHz
+N_LOCK        = range(8, 13)
+
 # band sweep timing
 STEPS_PER_CYCLE = 50
 MAX_STEP      = 1 / (bench.TARGET_HZ * STEPS_PER_CYCLE)
@@ -31,10 +34,15 @@ WINDOW_CYCLES = 3.2
 SLOW_RETRY    = 2
 
 # Each window holds WINDOW_CYCLES periods of an expected floor: band 0's at each of LEVELS, rising
-# by BANK_STEP a band. A band that runs slower (bands 0 to 6 at VDD/4 at ss and -40 C) leaves
-# under three edges and is measured again alone in SLOW_RETRY times longer windows.
-FLOOR_HZ      = (30e6, 100e6, 170e6, 280e6, 280e6)
-BANK_STEP     = 1.12
+# by BANK_STEP a band. A band that runs slower leaves under three edges and is measured again
+# alone in SLOW_RETRY times longer windows. The ring follows the sum current, which at VDD/4 at
+# ss and -40 C is a fifth of its vmid value, so band 0 runs near 46 MHz there.
+FLOOR_HZ      = (15e6, 42e6, 230e6, 380e6, 380e6)
+BANK_STEP     = 1.05
+
+# Below vmid a band's frequency falls by at most the sum current's ratio to this power. Between
+# VDD/4 and vmid the ring gave up to 1.3 at ss and -40 C.
+CURRENT_POWER = 1.6
 
 # swing every period must reach, as a share of VDD from each rail
 FULL_SWING    = 0.1
@@ -263,6 +271,26 @@ def band_window(band, share):
     """Measurement window of a band at vctrl = share * VDD."""
     floor = float(np.interp(share, LEVELS, FLOOR_HZ)) * BANK_STEP ** band
     return WINDOW_CYCLES / floor
+
+
+def level_timing(share, bands, at_vmid, ratio=None, settle=FIRST_SETTLE):
+    """Timing of one level's run, each band's window sized from its frequency at vmid.
+
+    Above vmid a band runs at least as fast as at vmid. Below, its frequency is taken to fall no
+    further than the sum current's ratio to vmid raised to CURRENT_POWER, and the time step is
+    50 a cycle of the fastest band at vmid.
+    """
+    if not all(at_vmid.get(band, 0) > 0 for band in bands):
+        raise measure.MeasurementError(f"no frequency at vmid for some of bands {list(bands)}")
+    scale = 1.0
+    step = MAX_STEP
+    if share < 0.5:
+        if not (ratio is not None and 0 < ratio <= 1):
+            raise measure.MeasurementError(f"no sum-current ratio below vmid: {ratio}")
+        scale = ratio ** CURRENT_POWER
+        step = max(step, 1 / (STEPS_PER_CYCLE * max(at_vmid[band] for band in bands)))
+    windows = {band: WINDOW_CYCLES / (scale * at_vmid[band]) for band in bands}
+    return Timing(windows, first_settle=settle, max_step=step)
 
 
 def band_schedule(bands, share, scale=1.0, timing=None):
@@ -595,6 +623,87 @@ def overlap_pct(low_band, high_band):
     if not span > 0:
         raise measure.MeasurementError("band has no span over the window")
     return 100.0 * (low_top - high_bottom) / span
+
+
+# ==============================================================================
+# Gain and span at the lock points
+# ==============================================================================
+def band_picks(vmid_hz, n_values=N_LOCK):
+    """(N, band) that the search picks for each N, from every band's frequency at vmid.
+
+    vmid_hz maps each band to its frequency in Hz at vmid.
+    """
+    missing = [band for band in range(BANDS) if band not in vmid_hz]
+    if missing:
+        raise measure.MeasurementError(f"no frequency at vmid for bands {missing}")
+    picks = []
+    for n_divide in n_values:
+        band = search_band(lambda trial: search_count(vmid_hz[trial], n_divide))
+        picks.append((n_divide, band))
+    return picks
+
+
+def local_slope(levels, drops, frequencies_hz, level):
+    """d ln f / d ln I at vctrl = level, from the sampled tuning curve.
+
+    drops are the sum degeneration's drops at levels, which scale with the sum current I. The
+    slope is that of a parabola in (ln I, ln f) through the three samples centred nearest level,
+    so the curve's bend between samples does not bias it. Two samples give their chord.
+    """
+    levels, drops, values = (np.asarray(item, float) for item in (levels, drops, frequencies_hz))
+    if levels.size < 2 or not levels.shape == drops.shape == values.shape:
+        raise measure.MeasurementError("slope needs two or more levels, each with a drop and a frequency")
+    if np.any(np.diff(levels) <= 0):
+        raise measure.MeasurementError("slope needs increasing levels")
+    if not (np.all(np.isfinite(drops)) and np.all(drops > 0) and np.all(np.isfinite(values)) and np.all(values > 0)):
+        raise measure.MeasurementError("slope needs positive drops and frequencies")
+    if np.any(np.diff(drops) <= 0):
+        raise measure.MeasurementError("sum current does not rise with vctrl")
+    if not levels[0] <= level <= levels[-1]:
+        raise measure.MeasurementError(f"vctrl {level:.3f} V lies outside the levels run")
+    current, frequency = np.log(drops), np.log(values)
+    if levels.size == 2:
+        return float((frequency[1] - frequency[0]) / (current[1] - current[0]))
+    middle = int(np.clip(np.argmin(np.abs(levels - level)), 1, levels.size - 2))
+    window = slice(middle - 1, middle + 2)
+    curve = np.polyfit(current[window], frequency[window], 2)
+    at = float(np.interp(level, levels, current))
+    return float(np.polyval(np.polyder(curve), at))
+
+
+def lock_points(curves, drops, picks, reference=bench.REFERENCE_HZ):
+    """(N, band, lock vctrl, a) of each pick.
+
+    curves maps a band to {vctrl: Hz} and drops maps vctrl to the sum degeneration's drop.
+    """
+    points = []
+    for n_divide, band in picks:
+        if band not in curves:
+            raise measure.MeasurementError(f"band {band} was not swept")
+        levels = sorted(curves[band])
+        if any(level not in drops for level in levels):
+            raise measure.MeasurementError(f"band {band} has levels without a sum-current drop")
+        frequencies = [curves[band][level] for level in levels]
+        vctrl = lock_vctrl(levels, frequencies, n_divide * reference)
+        slope = local_slope(levels, [drops[level] for level in levels], frequencies, vctrl)
+        points.append((n_divide, band, vctrl, slope))
+    return points
+
+
+def least_span(bands_hz):
+    """(band, span) of the band whose frequency ratio over the window is least.
+
+    bands_hz maps each band to (Hz at VDD/4, Hz at 3VDD/4).
+    """
+    if not bands_hz:
+        raise measure.MeasurementError("no band to take a span of")
+    spans = {}
+    for band, (low, high) in bands_hz.items():
+        if not (low > 0 and high > 0 and math.isfinite(low) and math.isfinite(high)):
+            raise measure.MeasurementError(f"band {band} has no frequency at a window end")
+        spans[band] = high / low
+    band = min(spans, key=spans.get)
+    return band, spans[band]
 
 
 # ==============================================================================
