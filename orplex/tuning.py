@@ -36,7 +36,7 @@ SLOW_RETRY    = 2
 # Each window holds WINDOW_CYCLES periods of an expected floor: band 0's at each of LEVELS, rising
 # by BANK_STEP a band. A band that runs slower leaves under three edges and is measured again
 # alone in SLOW_RETRY times longer windows. The ring follows the sum current, which at VDD/4 at
-# ss and -40 C is a fifth of its vmid value, so band 0 runs near 46 MHz there.
+# ss and -40 C is a fifth of its vmid value, so band 0 runs near 54 MHz there.
 FLOOR_HZ      = (15e6, 42e6, 230e6, 380e6, 380e6)
 BANK_STEP     = 1.05
 
