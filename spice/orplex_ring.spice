@@ -22,7 +22,7 @@ XRP0  vdd sp0 vss          rppd         w=36u l=2u b=0    ; a sixth of the scale
 XPS0  vp0 vbp sp0 vdd      sg13_lv_pmos w=36u l=1u ng=6   ; 6x the sum, sets the rise near vmid
 XPW0  n1 n0 vp0 vdd        sg13_lv_pmos w=20u l=0.26u ng=4 ; 2x min L for flicker noise; wide, so the source limits
 XNW0  n1 n0 vn0 vss        sg13_lv_nmos w=7.5u l=0.26u    ; 2x min L for flicker noise; wide, so the sources limit
-XNS0  vn0 vbn sn0 vss      sg13_lv_nmos w=7.2u l=1u ng=2  ; 1.8x the sum, the tail does most of the fall
+XNS0  vn0 vbn sn0 vss      sg13_lv_nmos w=7.2u l=1u ng=2  ; 1.8x the sum, a fifth of the tail
 XRN0  sn0 vss vss          rppd         w=0.9u l=2u b=0   ; degeneration, scaled with XNS
 
 * stage 1
@@ -30,7 +30,7 @@ XRP1  vdd sp1 vss          rppd         w=36u l=2u b=0    ; a sixth of the scale
 XPS1  vp1 vbp sp1 vdd      sg13_lv_pmos w=36u l=1u ng=6   ; 6x the sum, sets the rise near vmid
 XPW1  n2 n1 vp1 vdd        sg13_lv_pmos w=20u l=0.26u ng=4 ; 2x min L for flicker noise; wide, so the source limits
 XNW1  n2 n1 vn1 vss        sg13_lv_nmos w=7.5u l=0.26u    ; 2x min L for flicker noise; wide, so the sources limit
-XNS1  vn1 vbn sn1 vss      sg13_lv_nmos w=7.2u l=1u ng=2  ; 1.8x the sum, the tail does most of the fall
+XNS1  vn1 vbn sn1 vss      sg13_lv_nmos w=7.2u l=1u ng=2  ; 1.8x the sum, a fifth of the tail
 XRN1  sn1 vss vss          rppd         w=0.9u l=2u b=0   ; degeneration, scaled with XNS
 
 * stage 2
@@ -38,7 +38,7 @@ XRP2  vdd sp2 vss          rppd         w=36u l=2u b=0    ; a sixth of the scale
 XPS2  vp2 vbp sp2 vdd      sg13_lv_pmos w=36u l=1u ng=6   ; 6x the sum, sets the rise near vmid
 XPW2  n3 n2 vp2 vdd        sg13_lv_pmos w=20u l=0.26u ng=4 ; 2x min L for flicker noise; wide, so the source limits
 XNW2  n3 n2 vn2 vss        sg13_lv_nmos w=7.5u l=0.26u    ; 2x min L for flicker noise; wide, so the sources limit
-XNS2  vn2 vbn sn2 vss      sg13_lv_nmos w=7.2u l=1u ng=2  ; 1.8x the sum, the tail does most of the fall
+XNS2  vn2 vbn sn2 vss      sg13_lv_nmos w=7.2u l=1u ng=2  ; 1.8x the sum, a fifth of the tail
 XRN2  sn2 vss vss          rppd         w=0.9u l=2u b=0   ; degeneration, scaled with XNS
 
 * stage 3
@@ -46,7 +46,7 @@ XRP3  vdd sp3 vss          rppd         w=36u l=2u b=0    ; a sixth of the scale
 XPS3  vp3 vbp sp3 vdd      sg13_lv_pmos w=36u l=1u ng=6   ; 6x the sum, sets the rise near vmid
 XPW3  n0 n3 vp3 vdd        sg13_lv_pmos w=20u l=0.26u ng=4 ; 2x min L for flicker noise; wide, so the source limits
 XNW3  n0 n3 vn3 vss        sg13_lv_nmos w=7.5u l=0.26u    ; 2x min L for flicker noise; wide, so the sources limit
-XNS3  vn3 vbn sn3 vss      sg13_lv_nmos w=7.2u l=1u ng=2  ; 1.8x the sum, the tail does most of the fall
+XNS3  vn3 vbn sn3 vss      sg13_lv_nmos w=7.2u l=1u ng=2  ; 1.8x the sum, a fifth of the tail
 XRN3  sn3 vss vss          rppd         w=0.9u l=2u b=0   ; degeneration, scaled with XNS
 
 * ------------------------------------------------------------------------------
