@@ -96,6 +96,16 @@ def worst_phase_error(reference_edges, feedback_edges, cycles):
     return worst(phase_errors(reference[-cycles:], feedback_edges))
 
 
+def scatter(values):
+    """Largest absolute change between consecutive values of a sequence."""
+    values = np.asarray(values, dtype=float)
+    if values.ndim != 1 or values.size < 2:
+        raise MeasurementError("a scatter needs two or more values")
+    if not np.all(np.isfinite(values)):
+        raise MeasurementError("sequence holds a non-finite value")
+    return float(np.max(np.abs(np.diff(values))))
+
+
 def average_power(time, supply_current, vdd, start, stop):
     """Mean power delivered by a supply over [start, stop].
 
@@ -125,14 +135,21 @@ def _edges(edges, name):
 
 
 def cycle_counts(clock_edges, divided_edges):
-    """Clock rising edges inside each interval (t_k, t_k+1] of the divided output."""
+    """Clock rising edges inside each interval (t_k, t_k+1] of the divided output.
+
+    Only the intervals that the clock edges cover are counted. An interval that starts before
+    the first clock edge or ends after the last one is dropped, because its count is unknown.
+    """
     clock = _edges(clock_edges, "clock")
     divided = _edges(divided_edges, "divided")
     if divided.size < 2:
         raise MeasurementError("two divided edges are needed to count an interval")
-    if clock.size == 0 or clock[0] > divided[0] or clock[-1] < divided[-1]:
-        raise MeasurementError("clock edges do not cover the divided intervals")
-    return np.diff(np.searchsorted(clock, divided, side="right"))
+    if clock.size == 0:
+        raise MeasurementError("no clock edges to count")
+    covered = divided[(divided >= clock[0]) & (divided <= clock[-1])]
+    if covered.size < 2:
+        raise MeasurementError("clock edges do not cover any divided interval")
+    return np.diff(np.searchsorted(clock, covered, side="right"))
 
 
 def capacitance(frequency, susceptance):

@@ -48,7 +48,28 @@ def test_count_with_missing_or_garbled_edges_fails():
     with pytest.raises(MeasurementError):
         measure.cycle_counts(clock[::-1], divided(clock, N))
     with pytest.raises(MeasurementError):
-        measure.cycle_counts(clock[:50], divided(clock, N))
+        measure.cycle_counts(clock[:20], divided(clock, N))
+    with pytest.raises(MeasurementError):
+        measure.cycle_counts(clock, [5e-9, np.nan, 40e-9])
+
+
+def test_count_judges_only_covered_intervals():
+    # last fb edge 1.1 ns after the last ph0 edge, as in the transistor run
+    clock = np.arange(1, 61) * CLOCK
+    edges = clock[N - 1::N] + 1.1e-9
+    assert edges[-1] > clock[-1]
+    counts = measure.cycle_counts(clock, edges)
+    assert counts.size == edges.size - 2
+    assert np.all(counts == N)
+
+    # an fb edge ahead of the first ph0 edge is not judged either
+    early = np.concatenate(([clock[0] - 0.5e-9], edges))
+    assert np.array_equal(measure.cycle_counts(clock, early), counts)
+
+    # a miscount in a covered interval is still caught
+    edges[2] -= CLOCK
+    counts = measure.cycle_counts(clock, edges)
+    assert counts.tolist() == [N, N - 1, N + 1]
 
 
 # net charge
