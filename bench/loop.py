@@ -11,7 +11,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from orplex import bench, fit, measure, model, pump_table, spice, tuning  # noqa: E402
+from orplex import bench, fit, measure, model, pump, spice, tuning  # noqa: E402
 
 # ==============================================================================
 # Settings
@@ -112,11 +112,8 @@ def tuning_curve(corner, band, folder):
 
 def table_code(band):
     """The pump-current table's reset code for the band at N = 12."""
-    code = pump_table.read_table()[band, bench.N_TARGET - 8]
-    first = pump_table.TABLE.read_text().splitlines()[0]
-    state = " (the table still holds its placeholder values)" if "placeholder" in first else ""
-    print(f"pump: code {code} from the pump-current table's entry for band {band} and N = {bench.N_TARGET}"
-          f"{state}", flush=True)
+    code, line = pump.table_code(band)
+    print(line, flush=True)
     return code
 
 

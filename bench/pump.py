@@ -11,6 +11,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from orplex import bench, measure, oscillator, pump, spice, tuning  # noqa: E402
 
+# set from the pump-current table once the band is known
 PUMP_CODE = 4
 SETTLE = 5e-9
 WINDOW = 15e-9
@@ -128,10 +129,13 @@ def cpu_seconds():
 
 
 def main():
+    global PUMP_CODE
     corner = bench.Corner()
 
     run = Oscillator(corner)
     band, vctrl, kvco = lock_point(corner, run)
+    PUMP_CODE, line = pump.table_code(band)
+    print(line)
     print(f"lock: band {band}, vctrl {vctrl:.4f} V, Kvco {kvco / 1e6:.1f} MHz/V "
           f"(Kvco/f {kvco / bench.TARGET_HZ:.3f} /V) on the loaded ring")
 
@@ -139,7 +143,8 @@ def main():
     offset, (drift, (time, control, start)) = locked_offset(corner, vctrl, "lock")
     amplitude = pump.fundamental(time, control, bench.REFERENCE_HZ, start, JUDGED)
     print(f"pump: static phase offset {offset * 1e12:+.2f} ps (positive: fb late), C1 drift "
-          f"{drift * 1e6:+.2f} uV a period, ripple at 50 MHz {amplitude * 1e6:.3f} uV, pump code {PUMP_CODE}")
+          f"{drift * 1e6:+.2f} uV a period, ripple at 50 MHz {amplitude * 1e6:.3f} uV, band {band}, "
+          f"pump code {PUMP_CODE}")
     print(f"spur_dbc = {pump.spur_dbc(kvco, amplitude, bench.REFERENCE_HZ):.2f}")
 
     # static offset at the window's ends, from the bracket alone

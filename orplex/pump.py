@@ -2,10 +2,11 @@
 # pump.py  locked pump state, control ripple and reference spur
 # ------------------------------------------------------------------------------
 import math
+from pathlib import Path
 
 import numpy as np
 
-from orplex import bench, measure, spice
+from orplex import bench, measure, pump_table, spice
 
 EDGE = 100e-12
 FIRST_EDGE = 5e-9
@@ -116,6 +117,21 @@ def zero_offset(offsets, drifts):
     if not slope > 0:
         raise measure.MeasurementError("drift does not rise with the fb delay")
     return float(-intercept / slope)
+
+
+# ==============================================================================
+# Pump-current table
+# ==============================================================================
+def table_code(band, n_divide=bench.N_TARGET, path=None):
+    """The table's reset code for a band and divide ratio, and a line that names its source."""
+    path = pump_table.TABLE if path is None else Path(path)
+    codes = pump_table.read_table(path)
+    if (band, n_divide - 8) not in codes:
+        raise measure.MeasurementError(f"the pump-current table holds no entry for band {band} and N = {n_divide}")
+    code = codes[band, n_divide - 8]
+    placeholder = "placeholder" in path.read_text().splitlines()[0]
+    state = " (the table still holds its placeholder values)" if placeholder else ""
+    return code, f"pump: code {code} from the pump-current table's entry for band {band} and N = {n_divide}{state}"
 
 
 # ==============================================================================

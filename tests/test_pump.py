@@ -6,7 +6,7 @@ import math
 import numpy as np
 import pytest
 
-from orplex import measure, oscillator, pump
+from orplex import measure, oscillator, pump, pump_table
 
 REFERENCE = 50e6
 
@@ -114,6 +114,44 @@ def test_currents_are_read_with_their_signs():
 def test_missing_or_garbled_currents_fail(output):
     with pytest.raises(measure.MeasurementError):
         pump.read_currents(output, [4])
+
+
+# ==============================================================================
+# Pump-current table
+# ==============================================================================
+def write_table(path):
+    codes = {(band, column): (3 * band + column) % 8 for band in range(8) for column in range(5)}
+    path.write_text(pump_table.format_table(codes))
+    return codes
+
+
+def test_table_code_is_the_band_and_ratio_entry(tmp_path):
+    path = tmp_path / "table.svh"
+    codes = write_table(path)
+    code, line = pump.table_code(6, 12, path)
+    assert code == codes[6, 4] == 6
+    assert "band 6 and N = 12" in line and line.startswith("pump: code 6 ")
+    assert pump.table_code(4, 12, path)[0] == codes[4, 4] == 0
+    assert pump.table_code(6, 8, path)[0] == codes[6, 0] == 2
+    assert "placeholder" not in line
+
+
+def test_table_code_names_a_placeholder_table(tmp_path):
+    path = tmp_path / "table.svh"
+    write_table(path)
+    lines = path.read_text().splitlines()
+    path.write_text("\n".join(["// placeholder values"] + lines[1:]) + "\n")
+    assert "placeholder values" in pump.table_code(2, 12, path)[1]
+
+
+def test_table_code_without_entry_or_table_fails(tmp_path):
+    path = tmp_path / "table.svh"
+    write_table(path)
+    for band, ratio in ((8, 12), (2, 13), (2, 7)):
+        with pytest.raises(measure.MeasurementError):
+            pump.table_code(band, ratio, path)
+    with pytest.raises(measure.MeasurementError):
+        pump.table_code(2, 12, tmp_path / "missing.svh")
 
 
 # ==============================================================================
