@@ -23,6 +23,7 @@ START_OFFSET = 0.020
 REFERENCE_LEAD = 1e-9
 SETTLING_RUN = 3e-6
 SETTLING_STEP = 200e-12
+SETTLING_TRTOL = 1
 FIRST_EDGE = 5e-9
 LAST_CYCLES = 20
 
@@ -223,7 +224,9 @@ def settling_deck(corner, band, oscillator, vctrl_start, stop, step=SETTLING_STE
         "* orplex settling run",
         corner.includes(),
         f".include {spice.stdcell_netlist()}",
-        ".option method=trap",
+        # At the default trtol of 7 the truncation-error control let the fb edge go by in one 200 ps
+        # step, also with a capacitor across the edge. A tighter trtol resolves it in 10 to 30 ps steps.
+        f".option method=trap trtol={SETTLING_TRTOL:g}",
         f"vdd vdd 0 {vdd}",
         f"vdd_reference vdd_reference 0 {vdd}",
         f"vdd_feedback vdd_feedback 0 {vdd}",
@@ -314,6 +317,7 @@ def settling_run(corner, band, oscillator, folder, stop=SETTLING_RUN):
     if reference_edges.size < LAST_CYCLES + 1:
         raise measure.MeasurementError(f"settling run: {reference_edges.size} reference edges")
     worst = measure.worst(errors[-LAST_CYCLES:])
+    scatter = measure.scatter(errors[-LAST_CYCLES:])
 
     # hand-over state, half a cycle after the last reference edge while the pump is idle
     handover = reference_edges[-1] + PERIOD / 2
@@ -325,7 +329,7 @@ def settling_run(corner, band, oscillator, folder, stop=SETTLING_RUN):
     print(f"settling run: first error {errors[0] * 1e12:+.1f} ps, worst of the last {LAST_CYCLES} "
           f"{worst * 1e12:+.1f} ps, vctrl {final_vctrl:.4f} V and C1 {final_c1:.4f} V at "
           f"{handover * 1e6:.3f} us", flush=True)
-    return abs(worst), final_vctrl, final_c1
+    return abs(worst), scatter, final_vctrl, final_c1
 
 
 def write_csv(path, header, rows):
@@ -715,8 +719,10 @@ def split(corner):
         oscillator = Oscillator(*curve, levels, vbp)
 
     with Step("step 2, settling run"):
-        worst, vctrl, vc1 = settling_run(corner, band, oscillator, folder / "settling")
+        worst, scatter, vctrl, vc1 = settling_run(corner, band, oscillator, folder / "settling")
     print(f"phase_err_ps = {worst * 1e12:.2f}   (settling run, behavioural oscillator and divider)", flush=True)
+    print(f"scatter_ps = {scatter * 1e12:.2f}   (settling run, largest change of the phase error between "
+          f"consecutive reference cycles over the last {LAST_CYCLES})", flush=True)
 
     with Step("step 3, transistor run"):
         result = transistor_run(corner, band, curve, vctrl, vc1, folder / "transistor")

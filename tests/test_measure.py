@@ -138,3 +138,21 @@ def test_power_window_outside_fails():
     time = np.linspace(0, 1e-6, 11)
     with pytest.raises(MeasurementError):
         measure.average_power(time, np.zeros(11), 1.2, 0.5e-6, 2e-6)
+
+
+def test_scatter_of_a_known_sequence():
+    errors = np.array([3.0, -6.0, 2.0, 4.0, 4.0]) * 1e-12
+    assert measure.scatter(errors) == pytest.approx(9e-12)
+    assert measure.scatter(errors[::-1]) == pytest.approx(9e-12)
+    assert measure.scatter(2 * errors) == pytest.approx(18e-12)
+
+
+def test_scatter_ignores_a_steady_offset_and_ramp():
+    assert measure.scatter(np.full(20, 25e-12)) == 0.0
+    assert measure.scatter(np.arange(20) * 1e-12 - 40e-12) == pytest.approx(1e-12)
+
+
+@pytest.mark.parametrize("values", [[], [1e-12], [1e-12, np.nan], [[1e-12, 2e-12]]])
+def test_scatter_of_too_few_or_garbled_values_fails(values):
+    with pytest.raises(MeasurementError):
+        measure.scatter(values)
