@@ -23,7 +23,7 @@ START_OFFSET = 0.020
 REFERENCE_LEAD = 1e-9
 SETTLING_RUN = 3e-6
 SETTLING_STEP = 200e-12
-SETTLING_TRTOL = 1
+SETTLING_RELTOL = 1e-4
 FIRST_EDGE = 5e-9
 LAST_CYCLES = 20
 
@@ -224,9 +224,10 @@ def settling_deck(corner, band, oscillator, vctrl_start, stop, step=SETTLING_STE
         "* orplex settling run",
         corner.includes(),
         f".include {spice.stdcell_netlist()}",
-        # At the default trtol of 7 the truncation-error control let the fb edge go by in one 200 ps
-        # step, also with a capacitor across the edge. A tighter trtol resolves it in 10 to 30 ps steps.
-        f".option method=trap trtol={SETTLING_TRTOL:g}",
+        # At the default reltol the truncation-error control let the fb edge go by in one 200 ps step,
+        # also with a capacitor across the edge, and the phase error scattered by up to 10 ps in lock.
+        # reltol 1e-4 resolves the edge in steps of 10 to 30 ps.
+        f".option method=trap reltol={SETTLING_RELTOL:g}",
         f"vdd vdd 0 {vdd}",
         f"vdd_reference vdd_reference 0 {vdd}",
         f"vdd_feedback vdd_feedback 0 {vdd}",
