@@ -226,7 +226,7 @@ def settling_deck(corner, band, oscillator, vctrl_start, stop, step=SETTLING_STE
         f".include {spice.stdcell_netlist()}",
         # At the default reltol the truncation-error control let the fb edge go by in one 200 ps step,
         # also with a capacitor across the edge, and the phase error scattered by up to 10 ps in lock.
-        # reltol 1e-4 resolves the edge in steps of 10 to 30 ps.
+        # reltol 1e-4 resolves the edge in steps of 10 to 60 ps.
         f".option method=trap reltol={SETTLING_RELTOL:g}",
         f"vdd vdd 0 {vdd}",
         f"vdd_reference vdd_reference 0 {vdd}",
