@@ -84,6 +84,26 @@ XAN6  e e vss vss      sg13_lv_nmos w=2u l=0.5u       ; short for a fast mirror 
 XAN4  g e vss vss      sg13_lv_nmos w=2u l=0.5u       ; pulls g down
 
 * ------------------------------------------------------------------------------
+* current limit
+* ------------------------------------------------------------------------------
+* Above the window XPT leaves saturation and the amplifier pulls g toward vss, while
+* every copy of XPT stays saturated and runs far above the sum. XPC copies XPT at 1/8
+* and XPR2 copies the limit set by XPR and XRC. Once XPC outruns it, c rises and XCL
+* starves the pull-down mirror, so g stops at the limit. c sits near vss in the window.
+XRPR  vdd pr vss       rppd         w=0.5u l=4u b=0   ; degeneration, eight times XRPI
+XPR   gc gc pr vdd     sg13_lv_pmos w=3u l=1u         ; 1/8 of XPT, its level at the limit
+XRC   gc rc vss        rppd         w=2u l=60u b=3    ; sets the limit near 1.2x the window top
+XE8   rc en vss vss    sg13_lv_nmos w=2u l=0.13u      ; no limit current when disabled
+XE9   gc en vdd vdd    sg13_lv_pmos w=0.5u l=0.13u    ; parks gc with XPR off
+XRPR2 vdd pr2 vss      rppd         w=0.5u l=4u b=0   ; matches XRPR
+XPR2  r gc pr2 vdd     sg13_lv_pmos w=3u l=1u         ; copy of XPR
+XNR   r r vss vss      sg13_lv_nmos w=2u l=1u         ; limit mirror diode
+XNC   c r vss vss      sg13_lv_nmos w=2u l=1u         ; limit current into c
+XRPC  vdd pc vss       rppd         w=0.5u l=4u b=0   ; matches XRPR
+XPC   c g pc vdd       sg13_lv_pmos w=3u l=1u         ; 1/8 of XPT, saturated above the window
+XCL   e c vss vss      sg13_lv_nmos w=1u l=0.5u       ; starves XAN6 and XAN4 at the limit
+
+* ------------------------------------------------------------------------------
 * starving bias
 * ------------------------------------------------------------------------------
 * vbp is fed through its own light diode (vbx) rather than from vbn, so each
@@ -145,5 +165,7 @@ XWE  e vss            cparasitic   c=2f              ; wire estimate, local
 XWF  f vss            cparasitic   c=2f              ; wire estimate, local
 XWTN tn vss           cparasitic   c=2f              ; wire estimate, local
 XWTP tp vss           cparasitic   c=2f              ; wire estimate, local
+XWC  c vss            cparasitic   c=2f              ; wire estimate, local
+XWGC gc vss           cparasitic   c=2f              ; wire estimate, local
 
 .ends orplex_v2i
