@@ -92,13 +92,13 @@ XAN4  g e vss vss      sg13_lv_nmos w=2u l=0.5u       ; pulls g down
 * starves the pull-down mirror, so g stops at the limit. c sits near vss in the window.
 XRPR  vdd pr vss       rppd         w=0.5u l=4u b=0   ; degeneration, eight times XRPI
 XPR   gc gc pr vdd     sg13_lv_pmos w=3u l=1u         ; 1/8 of XPT, its level at the limit
-XRC   gc rc vss        rppd         w=2u l=60u b=3    ; sets the limit near 1.2x the window top
+XRC   gc rc vss        rppd         w=2u l=80u b=3    ; sets the limit near 1.2x the window top
 XE8   rc en vss vss    sg13_lv_nmos w=2u l=0.13u      ; no limit current when disabled
 XE9   gc en vdd vdd    sg13_lv_pmos w=0.5u l=0.13u    ; parks gc with XPR off
 XRPR2 vdd pr2 vss      rppd         w=0.5u l=4u b=0   ; matches XRPR
 XPR2  r gc pr2 vdd     sg13_lv_pmos w=3u l=1u         ; copy of XPR
-XNR   r r vss vss      sg13_lv_nmos w=2u l=1u         ; limit mirror diode
-XNC   c r vss vss      sg13_lv_nmos w=2u l=1u         ; limit current into c
+XNR   r r vss vss      sg13_lv_nmos w=8u l=1u ng=2    ; limit mirror diode, wide for a low saturation voltage
+XNC   c r vss vss      sg13_lv_nmos w=8u l=1u ng=2    ; holds c near vss until XPC reaches the limit
 XRPC  vdd pc vss       rppd         w=0.5u l=4u b=0   ; matches XRPR
 XPC   c g pc vdd       sg13_lv_pmos w=3u l=1u         ; 1/8 of XPT, saturated above the window
 XCL   e c vss vss      sg13_lv_nmos w=1u l=0.5u       ; starves XAN6 and XAN4 at the limit
