@@ -92,7 +92,7 @@ XAN4  g e vss vss      sg13_lv_nmos w=2u l=0.5u       ; pulls g down
 * starves the pull-down mirror, so g stops at the limit. c sits near vss in the window.
 XRPR  vdd pr vss       rppd         w=0.5u l=4u b=0   ; degeneration, eight times XRPI
 XPR   gc gc pr vdd     sg13_lv_pmos w=3u l=1u         ; 1/8 of XPT, its level at the limit
-XRC   gc rc vss        rppd         w=2u l=72u b=3    ; 3.4x the length of Rv, lines stop 1.2 to 1.4x above the window top
+XRC   gc rc vss        rppd         w=2u l=80u b=3    ; 3.7x the length of Rv, lines stop 1.15 to 1.3x above the window top
 XE8   rc en vss vss    sg13_lv_nmos w=2u l=0.13u      ; no limit current when disabled
 XE9   gc en vdd vdd    sg13_lv_pmos w=0.5u l=0.13u    ; parks gc with XPR off
 XRPR2 vdd pr2 vss      rppd         w=0.5u l=4u b=0   ; matches XRPR
