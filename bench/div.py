@@ -29,6 +29,12 @@ LONGEST_STEP = 50e-12
 LOW_JUDGED = 3
 LOW_CYCLES = (SKIP + LOW_JUDGED + 1) * max(RATIOS) + 2
 
+# The bias lines settle within about 20 ns of the ring's release. The starved ring runs band 0
+# near 53 MHz at 0 V (ff and -40 C), so its window holds seven periods of that.
+FAST_SETTLE = 20e-9
+SLOW_SETTLE = 40e-9
+SLOW_WINDOW = 150e-9
+
 # The slowest point still drifts down by about 1% over tens of ns after its preset, so it is
 # accepted within 3% and the divider is checked 5% below it.
 LOW_SETTLED = 0.03
@@ -65,9 +71,9 @@ def main():
 
     # oscillator extremes at this corner
     fastest = oscillator.frequency(corner, FASTEST_BAND, corner.vdd, folder / "fastest",
-                                   settle=5e-9, window=6e-9, expected_hz=2e9)
-    slowest = oscillator.frequency(corner, SLOWEST_BAND, 0.0, folder / "slowest", settle=8e-9,
-                                   window=60e-9, expected_hz=400e6, tolerance=LOW_SETTLED)
+                                   settle=FAST_SETTLE, window=6e-9, expected_hz=2e9)
+    slowest = oscillator.frequency(corner, SLOWEST_BAND, 0.0, folder / "slowest", settle=SLOW_SETTLE,
+                                   window=SLOW_WINDOW, expected_hz=150e6, tolerance=LOW_SETTLED)
     print(f"oscillator: band {FASTEST_BAND} at vctrl {corner.vdd:.3f} V runs {fastest / 1e6:.1f} MHz, "
           f"band {SLOWEST_BAND} at 0 V runs {slowest / 1e6:.1f} MHz (V2I, ring, buffers and the divider's clock inverter)")
 

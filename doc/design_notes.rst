@@ -117,6 +117,301 @@ A switched-out unit's plate floated, and its charge depended on the band history
 ------------------------------------------
 At ff and 125 C the transconductor already conducts at VDD/4 and the floor current is at its highest, so the bottom of each band sat close to the top. Cutting the floor from 18 to 12 uA raised band 7's span over the window from 1.23 to 1.34 there, while the top of the band moved by under 1% (development runs of the vco bench's deck at ff and 125 C, schematic with estimated wire loads).
 
+2.16 Ring stage that follows its current
+----------------------------------------
+The loop gain is set by ratios, so the ring's frequency must follow the V2I's sum current I near the lock point. The gain is written a = d ln f / d ln I, and the review's finding R10 asks for a of 0.6 or more at the lock point of every band that the search picks for N = 8 to 12, and for a span of 1.27 or more over the window in every band. The old stage gave a near 0.2 at vmid (0.22 in band 5 at tt and 125 C), because its PMOS sources at 12x the sum, NMOS sources at 2.4x and latch tails at 18x were set far above what its 6 um and 2 um switches passed.
+
+The stage is now starved. Its sources are cut to 6x, 1.8x and 9x the sum, and the switches are widened until they drop little of the supply at those currents. The bank is scaled down, because each band now spans 2.4 or more over the window and the bank only has to cover the corners' spread at vmid. The table below gives the new sizes. The multiples follow from each source's width against its V2I diode (24 um for 4x on vbp, 8 um for 2x on vbn). The PMOS source's degeneration is cut to a sixth of the scaled drop for the high level (note 2.20), which adds a little to its 6x.
+
+==============  ==================================  ============================  =====================================
+Device          Old                                 New                           Reason
+==============  ==================================  ============================  =====================================
+PMOS source     72/1 um, ng=12 (12x)                36/1 um, ng=6 (6x)            sets the rise near vmid
+PMOS degen.     rppd 12/2 um                        rppd 36/2 um                  a sixth of the scaled drop, high level
+PMOS switch     6/0.26 um, ng=2                     20/0.26 um, ng=4              passes well over the starved current
+NMOS switch     2/0.26 um                           7.5/0.26 um                   passes well over the starved current
+NMOS source     9.5/1 um, ng=2 (2.4x)               7.2/1 um, ng=2 (1.8x)         the latch tail does most of the fall
+NMOS degen.     rppd 1.19/2 um                      rppd 0.9/2 um                 scaled with the source
+Latch tail      72/1 um, ng=18 (18x)                36/1 um, ng=9 (9x)            1.5x the PMOS source, as before
+Tail degen.     rppd 9/2 um                         rppd 4.5/2 um                 scaled with the tail
+Latch pair      2/0.13 um                           2/0.13 um                     unchanged
+Bank units      0.81, 1.72, 3.61 um (l=1 um)        0.365, 0.774, 1.625 um        0.45 of the old, weights unchanged
+Bank switches   0.405 to 3.61 um                    0.1825 to 1.625 um            scaled with the units
+==============  ==================================  ============================  =====================================
+
+The switches stay at 0.26 um, twice the minimum length, for flicker noise and matching. The latches are still NMOS, one stage apart, and the four stages, tails and banks are still identical, so the ring is unchanged by a shift of the node index. Switched-out plates are still held at the far rail (note 2.14).
+
+Two findings from the development runs shaped the sizes. First, a is set by the starving currents against the switches' drive and hardly by the load, so at one corner the bands differ little in a, and the bank can be sized for range alone. Second, every stage tried lost gain above vmid at the hot corners whatever its ratios, because the V2I's vbp line compresses there (note 2.17). The sizes were therefore chosen so that the band which the search picks for 600 MHz at ss and 125 C reaches it near vmid, where a is still above 0.6.
+
+2.17 The V2I's vbp line compresses above vmid (open)
+----------------------------------------------------
+A DC sweep of the oscillator with its ring held (development run at tt and 125 C, schematic with estimated wire loads) read the drops across the sum, vbp and vbn diode degenerations. From vctrl of 0.6 to 0.75 V the sum current rose by 1.34 and the vbn line's by 1.32, but the vbp diode's current rose by only 1.13. vbp fell from 0.31 to 0.27 V over that step, and the NMOS copy that feeds the vbp diode (XNP) is left with about 0.2 V across it, below its overdrive, so it leaves saturation. From 0.45 to 0.6 V the ratios were 1.44 for the sum and 1.29 for vbp.
+
+The ring's rise follows the PMOS sources, so any stage whose rise is starved loses gain there. In the development runs a at 0.6 of VDD was 0.07 to 0.3 below a at vmid for every set of sizes. Its effect on a_lock at the slow hot corners is the largest single loss in this design. The threshold-free V2I that replaces the present one should keep its vbp copy in saturation up to 3VDD/4 at ss and 125 C, and this ring's a at lock should then be measured again.
+
+2.18 Ring sizes tried
+---------------------
+Each row below is a development run of the vco bench's band sweep (the product's V2I, buffers and the divider's clock inverter, schematic with estimated wire loads) at tt and 125 C, with the sizes given as multiples of the sum and switch widths at 0.26 um. The gain a is the slope of a parabola in (ln I, ln f) at vmid, the same rule as the vco bench's, for the band named. Band 7 at 3VDD/4 is the top of the range.
+
+========  ============================  ============  ======  =======  ==================  =============================
+Set       PMOS : NMOS : tail (x sum)    Switches P/N  Bank    a, band  Band 7 at 3VDD/4    Note
+========  ============================  ============  ======  =======  ==================  =============================
+old       12 : 2.4 : 18                 6 / 2 um      1.0     0.22, 5  945 MHz
+A         4 : 1.2 : 6                   6 / 2 um      1.0     0.51, 5  596 MHz             switches still limit
+B         6 : 2.4 : 9                   9 / 3 um      1.0     0.31, 5  986 MHz
+C         12 : 2.4 : 4                  12 / 4 um     0.6     none     none                no edges above VDD/4
+D         6 : 2.4 : 9                   12 / 4 um     0.6     0.30, 7  1256 MHz            partial swing at 5VDD/8
+E         4 : 1.2 : 6                   12 / 4 um     0.5     0.72, 5  837 MHz
+F         8 : 1.2 : 6                   12 / 4 um     0.5     0.51, 5  1000 MHz            stronger rise lowers a
+G         4 : 2.4 : 12                  12 / 4 um     0.5     none     none                high level 0.88 V
+H         6 : 1.8 : 9                   16 / 5 um     0.5     0.49, 5  1122 MHz
+I         4 : 1.2 : 6                   16 / 6 um     0.5     0.88, 5  771 MHz
+J         4 : 2 : 3                     12 / 4 um     0.5     none     none                no edges at most levels
+K         4 : 1.2 : 6                   12 / 4 um     0.35    0.68, 5  911 MHz
+L         6 : 1.8 : 9                   24 / 9 um     0.5     0.74, 5  none                partial swing at 3VDD/4
+M         4 : 1.2 : 6                   16 / 6 um     0.3     0.85, 5  853 MHz             600 MHz above vmid at ss, 125 C
+N         4 : 1.2 : 6                   24 / 9 um     0.4     1.03, 5  650 MHz             too slow for range_high
+Q         5 : 1.5 : 7.5                 16 / 6 um     0.45    0.64, 5  1002 MHz
+R         5 : 1.5 : 7.5                 20 / 7.5 um   0.45    0.77, 5  929 MHz             high level 85% of VDD at tt
+S6        6 : 1.8 : 9, PMOS degen. /3   20 / 7.5 um   0.45    0.69, 5  1052 MHz
+final     6 : 1.8 : 9, PMOS degen. /6   20 / 7.5 um   0.45    0.73, 3  1045 MHz            a at lock (N = 12), note 2.19
+========  ============================  ============  ======  =======  ==================  =============================
+
+Sets R and S6 were also run at ss and 125 C, the corner that limits a_lock. With R the band for 600 MHz there (band 7) reached it at 0.52 of VDD, with a near 0.64, and with S6 band 6 reached it at 0.49 of VDD, with a near 0.65. A third of R's PMOS degeneration (set S4) raised the high level at vmid from 85.3 to 88.2% of VDD at tt and 27 C without moving a. A third of the NMOS side's degeneration as well (set S5) made the ring 14% faster but lowered the high level to 84.7%, so only the PMOS side's was cut.
+
+2.19 Gain, span and range over the corners
+------------------------------------------
+The table below gives the vco bench's figures at every corner and both temperature ends, each pair from one `signoff sim signoff/orplex.toml vco --corner C` on commit 4519213 (schematic with estimated wire loads, the present V2I). f_lo is band 0 at VDD/4 and f_hi band 7 at 3VDD/4. The bands are the search's picks for N = 8 to 12 from counts at vmid, a_lock is the least a over them and span_min the least span over the window over all bands. CPU is the whole bench with its ngspice runs on one thread.
+
+======  =====  ======  =========  ==========  =======  ==================  ================  ==============  ==============  =====
+Corner  Temp.  VDD     f_lo       f_hi        Overlap  Bands, N = 8 to 12  Lock vctrl        a_lock          span_min        CPU
+======  =====  ======  =========  ==========  =======  ==================  ================  ==============  ==============  =====
+tt      -40 C  1.2 V   72.7 MHz   1221.3 MHz  99.4%    0, 0, 1, 2, 4       0.545 to 0.600 V  0.954 (N = 11)  11.28 (band 0)  124 s
+tt      125 C  1.2 V   210.5 MHz  1044.8 MHz  95.6%    0, 0, 0, 2, 3       0.479 to 0.591 V  0.731 (N = 12)  3.02 (band 7)   93 s
+ss      -40 C  1.14 V  54.1 MHz   919.2 MHz   99.4%    2, 4, 6, 7, 7       0.567 to 0.611 V  0.789 (N = 12)  11.88 (band 7)  149 s
+ss      125 C  1.14 V  173.9 MHz  841.4 MHz   96.1%    0, 1, 3, 5, 6       0.539 to 0.574 V  0.650 (N = 12)  3.03 (band 7)   96 s
+ff      -40 C  1.26 V  102.5 MHz  1565.9 MHz  99.3%    0, 0, 0, 0, 0       0.515 to 0.622 V  1.043 (N = 12)  9.67 (band 0)   103 s
+ff      125 C  1.26 V  248.1 MHz  1242.4 MHz  95.3%    0, 0, 0, 0, 1       0.444 to 0.609 V  0.796 (N = 12)  3.00 (band 7)   93 s
+sf      -40 C  1.14 V  65.8 MHz   1084.4 MHz  99.4%    0, 2, 3, 5, 6       0.557 to 0.575 V  0.933 (N = 12)  11.25 (band 0)  139 s
+sf      125 C  1.14 V  198.2 MHz  969.0 MHz   96.1%    0, 0, 1, 3, 4       0.491 to 0.573 V  0.718 (N = 12)  3.07 (band 7)   96 s
+fs      -40 C  1.14 V  81.6 MHz   1130.4 MHz  99.2%    0, 0, 1, 2, 4       0.512 to 0.572 V  0.851 (N = 11)  9.43 (band 7)   114 s
+fs      125 C  1.14 V  237.8 MHz  980.1 MHz   93.4%    0, 0, 0, 2, 3       0.443 to 0.566 V  0.652 (N = 12)  2.41 (band 7)   77 s
+======  =====  ======  =========  ==========  =======  ==================  ================  ==============  ==============  =====
+
+The rows range_low, range_high and band_overlap were met at all ten runs. The highest f_lo is 248.1 MHz (ff and 125 C) against the row's 400 MHz and the plan's 260 MHz, the lowest f_hi 841.4 MHz (ss and 125 C) against 600 MHz, and at tt f_hi is 1044.8 MHz or more against the plan's 1015 MHz. The least overlap is 93.4% (fs and 125 C). a_lock is 0.650 or more everywhere, with the least at ss and 125 C and at fs and 125 C, both for N = 12. span_min is 2.41 or more (fs and 125 C, band 7), against 1.27. Every least a falls at N = 11 or 12, where the lock lies above or near vmid and the vbp line compresses (note 2.17), so the margin to 0.6 is only 0.05 at the hot corners.
+
+At the fast corners band 0 already runs above 400 MHz at vmid, so several N share band 0 and lock below vmid, down to 0.443 V (fs and 125 C). a is higher there. At ss and -40 C band 7 serves both N = 11 and 12.
+
+2.20 Swing, power and start-up
+------------------------------
+The high level of the ring nodes is lower than before. A starved PMOS source at the vbp diode's current density needs about 0.5 V across it to stay saturated, so near the top of a rise it works in triode and the node approaches the rail slowly. A third of the scaled PMOS degeneration raised the high level at vmid at tt and 27 C from 85.3 to 88.2% of VDD (sets R and S4, band 5), and a sixth raised it from 88.5 to 89.2% (band 3). Cutting the NMOS side's as well lowered it (note 2.18). The table below gives n0's extremes and the ring's own supply power for the old and new rings. Each row is a development run of the vco bench's band-sweep deck with a 0 V source in the ring's supply, averaged over whole ph0 periods (schematic with estimated wire loads). The new ring's rows ran with the final sizes before the NMOS degeneration (0.902 um) and the bank's widths were rounded, by under 0.3%.
+
+====  ======  =====  ====  ======  ==========  =======  =======  ======  ==========
+Ring  Corner  Temp.  Band  vctrl   f           n0 low   n0 high  Of VDD  Ring power
+====  ======  =====  ====  ======  ==========  =======  =======  ======  ==========
+old   tt      27 C   4     VDD/2   628.9 MHz   0.033 V  1.083 V  90.2%   0.487 mW
+new   tt      27 C   3     VDD/2   604.1 MHz   0.075 V  1.071 V  89.2%   0.547 mW
+old   tt      27 C   7     3VDD/4  1106.1 MHz  0.042 V  1.068 V  89.0%   0.549 mW
+new   tt      27 C   7     3VDD/4  1153.6 MHz  0.123 V  1.021 V  85.0%   0.700 mW
+old   ss      125 C  7     VDD/2   712.4 MHz   0.037 V  1.034 V  90.7%   0.330 mW
+new   ss      125 C  7     VDD/2   646.4 MHz   0.100 V  0.996 V  87.3%   0.389 mW
+old   ss      125 C  7     3VDD/4  770.6 MHz   0.036 V  1.025 V  89.9%   0.351 mW
+new   ss      125 C  7     3VDD/4  841.6 MHz   0.122 V  0.959 V  84.1%   0.457 mW
+old   ff      -40 C  7     3VDD/4  1543.8 MHz  0.059 V  1.106 V  87.8%   0.858 mW
+new   ff      -40 C  7     3VDD/4  1565.8 MHz  0.151 V  1.060 V  84.1%   1.080 mW
+====  ======  =====  ====  ======  ==========  =======  =======  ======  ==========
+
+Near 600 MHz the high level is 1 to 3.4 points of VDD under the old ring's, and at the top of the range 4 to 6 points under. The low level rose from 0.03 to 0.06 V to 0.08 to 0.15 V. The review's finding R19 is therefore made worse, not better, and stays open. The vco bench's own check (every ring-node period within a quarter of VDD of each rail) passed at all ten runs. A PMOS source at a lower current density, which only the V2I's vbp diode can set, would restore the high level without giving up a.
+
+Every run of the vco bench started from its preset state on the cycle and oscillated at every band and level. Start-up from the symmetric operating point was not run, since the ring bench that owns it is not built. The latch tail keeps its 1.5 ratio to the PMOS source. Sets with a weaker tail against the PMOS source (C, J) stopped, and one with a stronger tail against a weak PMOS source (G) did not reach the high level, so that ratio was not moved.
+
+2.21 Starving against the bank
+------------------------------
+The old ring took its range from the bank and the new one takes it from the control. The old bank spanned 2.66 and each band about 1.25 to 1.5 over the window. Now each band spans 2.4 or more over the window and the bank about 1.6 (820.2 against 511.2 MHz at vmid at tt and 125 C), so a fast corner locks N = 8 in band 0 below vmid (0.479 V at tt and 125 C). Kvco/f near vmid rises with a, to about 1.6 /V at tt and 125 C against 0.46 /V before (note 2.8), and the pump table must be generated again for it.
+
+At about 600 MHz at tt and 27 C the ring draws 0.547 mW against 0.487 mW for the old one (note 2.20), within its 0.8 mW budget. Added to the loop bench's 4.14 mW this gives about 4.20 mW for the whole PLL, an estimate and not a loop run. The ring's gate area falls from about 530 to 300 um², mostly because the PMOS sources and latch tails are half as wide and the bank is 0.45 of its size. The switches' gate area rises from 2.1 to 7.2 um² a stage, which lowers their flicker noise, but the delay now follows the starving sources, whose gate area halves. The sources' flicker noise therefore reaches the phase about as the control does, and the phase noise was not simulated.
+
+2.22 vco bench levels and cost
+------------------------------
+The vco bench now runs vmid first, every band, in windows of 3.2 periods of 230 MHz rising by 1.05 a band, and its counts give the search's picks for N = 8 to 12. VDD/4 and 3VDD/4 follow, every band, for the rows, and then 3VDD/8 and 5VDD/8 for the picked bands only. Each of these levels sizes its windows from the bands' frequencies at vmid. Below vmid a band is taken to fall by at most the sum current's ratio to vmid raised to the power 1.6, because the ring gave up to 1.3 between VDD/4 and vmid at ss and -40 C. A band that still runs slower is measured again alone in windows twice as long. The levels from 3VDD/8 up settle 20 ns after the held ring's release (note 9.9) and VDD/4 keeps 40 ns.
+
+The sum current comes from one DC sweep of the held oscillator, as the drop across the V2I's sum degeneration at each level. The lock vctrl of a pick is interpolated on its band's five levels, and a there is the slope of the parabola in (ln I, ln f) through the three levels centred nearest it. A chord over the 0.15 V segment would understate a just above vmid, where the curve bends. The bench prints N, band, lock vctrl and a for each pick, then a_lock (the least a) and span_min (the least ratio of a band's frequency at 3VDD/4 to that at VDD/4, over all bands).
+
+A run took 124 s of CPU at tt and -40 C and 93 s at tt and 125 C, 125 s of wall time for both (`signoff sim signoff/orplex.toml vco --corner tt` on commit 4519213), against 39 to 53 s before. Over the ten runs a run took 77 to 149 s of CPU, the most at ss and -40 C. In a development run of the bench at tt and 125 C, with 3VDD/4 still settling 40 ns and the ring of set S6, the vmid level took 37 s, VDD/4 39 s, 3VDD/4 28 s and the two slope levels 22 s. The extra cost is the vmid level and the slope levels, and at the cold corners the ring's slower bands at VDD/4. The sweep floors of the band sweep (15, 42, 230, 380 and 380 MHz at 0, VDD/4, vmid, 3VDD/4 and VDD, rising by 1.05 a band) were lowered for this ring, since band 0 runs near 54 MHz at VDD/4 at ss and -40 C. The model bench's fits share them, and its vmid windows, which rise by the same 1.05 a band in place of 1.12, are up to 1.57 times longer in band 7. Its cost was not measured with this ring.
+
+2.23 Threshold-free V2I
+-----------------------
+Figures in this section come from the schematic with estimated wire loads, in development runs of the V2I with the ring held on its cycle and the pump's reference diodes as load (the deck of the tuning module's pole_deck, with a 0 V meter added in series with the sum degeneration for the DC sweeps), unless a note names another run. The V2I is the one at commit c4db5ee, and later commits change only its comments. Corners are tt at 1.20 V, ss at 1.14 V with wcs passives, ff at 1.26 V with bcs passives, and sf and fs at 1.14 V.
+
+An amplifier holds the top of Rv (node rv) at vctrl, and its output g drives the PMOS XPT, whose drain feeds Rv. XPT therefore carries vctrl L/((1 + L) Rv) whatever its threshold. Rv is the filter's zero resistor repeated (rppd, w = 2 um, l = 21.4 um, 12 kOhm), so R/Rv is 1. No diode is stacked above XPT. vctrl drives only the amplifier's gates.
+
+The floor current (XNF, 12 uA at tt from the constant-gm reference, its gate still filtered by the 100 kOhm and 1 pF RC) flows through the PMOS diode XPF. XPT and XPF share the sum degeneration XRPI from vdd to pi, so XRPI carries exactly the sum, and the tuning module reads it at xosc.xv2i.pi as before. Each line repeats the pair XPT and XPF at its own ratio with a degeneration resistor scaled to match. The vbn line carries 3x the sum into XND (2x) and a half-size twin XNDB, the vbx line carries 2x the sum, XNP copies 8x the sum into XPD (4x) and a full twin XPDB, and the pump's unit current is 1/6 of the sum as before. The twins have the density and degeneration of the diodes they sit beside, so the ring's sources keep their ratios to the sum.
+
+At 1.14 V and -40 C vctrl runs from 0.285 to 0.855 V over the window. An NMOS pair there needs its gates above about 0.6 V and a PMOS pair needs them below about 0.5 V, so neither covers the window alone. The amplifier has both pairs (NMOS 3/1 um, PMOS 5/1 um, tails of 30 and 50 uA from the reference). Every input drain goes to a diode, the NMOS pair's into PMOS diodes and the PMOS pair's into NMOS diodes, and the currents are summed by folding mirrors, so only one PMOS and one NMOS mirror output reach g. g can then rise far enough to turn XPT off at vctrl = 0 V and fall to about 0.1 V. The rv-side input gates are kept small, because with Rv they set the local loop's second pole (note 2.33). The amplifier's mirrors are 0.5 um long for speed. g is the local loop's dominant pole, loaded by the gates of every copy.
+
+The enable parks g and pf at vdd, and vbn and vbp as before. With en low the V2I draws 21.4 uA at tt and 27 C, which is the vmid divider's current. The reference, its start-up, ibias, the vmid divider and the summing branch are unchanged.
+
+2.24 Present V2I's sum current
+------------------------------
+The sum current of the V2I it replaces (commit 00d9722) was measured first at tt and 27 C, from the current in its sum degeneration in a DC sweep of vctrl.
+
+==========  =========  =========  =========  =========  =========
+vctrl       0 V        VDD/4      3VDD/8     VDD/2      3VDD/4
+==========  =========  =========  =========  =========  =========
+Sum         11.65 uA   18.58 uA   35.81 uA   58.44 uA   106.83 uA
+==========  =========  =========  =========  =========  =========
+
+With Rv equal to R the new sum at VDD/2 at tt is 61.5 uA, 5% above the present 58.44 uA. The sum now rises linearly over the window, so it is about twice the present value at VDD/4 and 19% lower at 3VDD/4.
+
+2.25 Local loop gain
+--------------------
+L is the local loop's gain at 1 kHz, from an AC run with a series voltage source between rv and the amplifier's two rv-side gates (L = -v(rv)/v(gates)). At 1 kHz the gates draw no current, so the break does not load the loop. The table gives L at each control level. L is 10 or more everywhere, and 82 at 3VDD/4 at ss, 1.14 V and -40 C.
+
+==========  ======  ======  ======  ======  ======  ======
+Corner      Temp.   VDD/4   3VDD/8  VDD/2   5VDD/8  3VDD/4
+==========  ======  ======  ======  ======  ======  ======
+tt          -40 C   52      81      98      104     83
+tt          27 C    45      67      80      84      61
+tt          125 C   36      52      62      64      37
+ss          -40 C   45      78      97      96      82
+ss          125 C   35      51      60      60      36
+ff          -40 C   58      81      98      108     85
+ff          125 C   35      50      62      66      39
+sf          -40 C   44      75      93      99      79
+sf          125 C   33      49      59      61      36
+fs          -40 C   50      78      93      94      76
+fs          125 C   36      50      58      57      29
+==========  ======  ======  ======  ======  ======  ======
+
+The DC-slope form, L = 1/(d(vctrl - v(rv))/d vctrl) - 1, was tried at tt and 27 C and is not used. The amplifier's systematic offset (vctrl - v(rv)) moves from -4.2 mV at VDD/4 through -1.9 mV at VDD/2 to -5.3 mV at 3VDD/4, and its slope swamps 1/(1 + L), so that form gave 99 to 1491 and a negative value at 5VDD/8. The offset's slope does enter the sum current's gain, which note 2.26 gives directly.
+
+The phase margin of the same runs is not quoted, because above about 50 MHz the injection point's gate capacitance against Rv spoils the break. Stability is judged from the closed-loop responses of note 2.27 and the steps of note 2.28.
+
+2.26 Sum current
+----------------
+The table gives the sum current at each corner from a DC sweep of vctrl in VDD/400 steps. The column at 0 V is the floor.
+
+==========  ======  ========  ========  ========  ========
+Corner      Temp.   0 V       VDD/4     VDD/2     3VDD/4
+==========  ======  ========  ========  ========  ========
+tt          -40 C   9.9 uA    34.1 uA   59.2 uA   84.7 uA
+tt          27 C    13.1 uA   36.7 uA   61.5 uA   86.7 uA
+tt          125 C   19.2 uA   41.4 uA   65.5 uA   90.2 uA
+ss          -40 C   7.8 uA    28.6 uA   50.2 uA   72.0 uA
+ss          125 C   15.4 uA   34.7 uA   55.4 uA   76.5 uA
+ff          -40 C   12.6 uA   40.9 uA   70.2 uA   100.2 uA
+ff          125 C   24.1 uA   49.7 uA   77.8 uA   106.6 uA
+sf          -40 C   9.7 uA    32.4 uA   56.3 uA   80.4 uA
+sf          125 C   19.2 uA   39.7 uA   62.5 uA   85.8 uA
+fs          -40 C   9.5 uA    32.5 uA   56.3 uA   80.4 uA
+fs          125 C   18.1 uA   39.4 uA   62.2 uA   85.6 uA
+==========  ======  ========  ========  ========  ========
+
+From VDD/4 to 3VDD/4 the slope is 83.3 uA/V at tt and 27 C, and the small-signal gain of the sum from vctrl in the noise run of note 2.29 is 83.0 uA/V. The spread of the slope over the corners follows Rv (wcs and bcs passives), as intended. The floor rises with temperature because the constant-gm reference's current does.
+
+2.27 V2I pole
+-------------
+The table gives the V2I's pole (vctrl to the held ring's PMOS and NMOS source currents, PMOS path first) from the tuning module's v2i_pole at each corner. The tt and 27 C row was also run as ``python3 -m orplex.tuning tt 27 build/pole`` and gave the same figures. No response peaked by more than 5% below its pole.
+
+==========  ======  ===============  ===============  ===============
+Corner      Temp.   VDD/4 (MHz)      VDD/2 (MHz)      3VDD/4 (MHz)
+==========  ======  ===============  ===============  ===============
+tt          -40 C   58.2 / 58.1      148.9 / 158.3    98.8 / 94.5
+tt          27 C    55.1 / 54.3      117.7 / 130.9    83.0 / 63.8
+tt          125 C   48.5 / 44.7      86.1 / 85.0      64.2 / 42.4
+ss          -40 C   42.9 / 42.4      125.9 / 133.4    98.4 / 89.3
+ss          125 C   40.6 / 37.7      76.6 / 70.1      59.3 / 37.4
+ff          -40 C   77.6 / 78.7      169.6 / 180.1    100.9 / 99.9
+ff          125 C   55.8 / 50.7      94.8 / 97.3      68.7 / 47.7
+sf          -40 C   46.6 / 47.1      138.0 / 147.9    91.0 / 86.8
+sf          125 C   43.7 / 41.0      79.3 / 75.2      56.7 / 40.7
+fs          -40 C   57.1 / 56.7      135.5 / 145.9    103.0 / 86.6
+fs          125 C   46.5 / 42.3      83.3 / 73.3      57.9 / 33.8
+==========  ======  ===============  ===============  ===============
+
+Three NMOS-path figures are under 40 MHz (open, note 2.36). The V2I it replaces gave 19.1 / 21.3, 28.9 / 32.5 and 59.9 / 39.9 MHz at tt and 27 C in the same run.
+
+2.28 Step recovery
+------------------
+vctrl was stepped in 100 ps from 0 V and from VDD to VDD/2 after 10 ns, with the V2I settled at the start level, in a transient run (trap, 0.2 ns step) of the same deck. The table gives the time from the step until the sum current stays within 1% of its final value. The held ring's PMOS and NMOS source currents settled within the same times or sooner.
+
+==========  ======  ==========  ==========
+Corner      Temp.   From 0 V    From VDD
+==========  ======  ==========  ==========
+tt          27 C    16 ns       31 ns
+ss          -40 C   19 ns       37 ns
+ss          125 C   17 ns       27 ns
+ff          -40 C   17 ns       33 ns
+ff          125 C   12 ns       23 ns
+==========  ======  ==========  ==========
+
+Recovery from VDD is the slower, because the amplifier first has to pull g back up from near vss. Both are well inside the 2.2 us bias phase. sf and fs were not run.
+
+2.29 Noise
+----------
+A .noise run at VDD/2 at tt and 27 C (input vctrl, output the held ring's NMOS source current, and separately the sum current) gave the figures in the table. Input-referred noise is at vctrl.
+
+============  ==================  ==================  ==================
+Frequency     NMOS source noise   Referred to vctrl   Sum, referred
+============  ==================  ==================  ==================
+10 kHz        111.6 pA/rtHz       604.7 nV/rtHz       491.2 nV/rtHz
+100 kHz       38.9 pA/rtHz        210.8 nV/rtHz       174.5 nV/rtHz
+1 MHz         17.7 pA/rtHz        96.3 nV/rtHz        77.6 nV/rtHz
+10 MHz        10.9 pA/rtHz        59.5 nV/rtHz        35.4 nV/rtHz
+============  ==================  ==================  ==================
+
+In the NMOS source current at 10 and 100 kHz the largest contributors are XPT (14%), the reference devices XBN1, XBP1 and XBP2 (about 10% each), the ring's own source XNS0 (8%) and the amplifier's output mirror XAN4 (6%). At 10 MHz XPT gives 28% and XPNG 10%. In the sum at 10 kHz the reference devices give 47% and the amplifier's output mirrors XAN4, XAN6 and XAP6 give 25%. The input pairs are not among the six largest at any of the four frequencies, although they are small (note 2.33). The floor mirror's RC corner is near 1.6 MHz, so below it the reference's noise reaches the floor as in the V2I it replaces. Lengthening the 0.5 um output mirrors would cut their share at the cost of local loop speed.
+
+2.30 Power
+----------
+The V2I's own supply current was measured with a separate supply at tt and 27 C. The table compares it with the V2I it replaces.
+
+==========  =========  =========  =========  =========  =========
+vctrl       0 V        VDD/4      VDD/2      3VDD/4     VDD
+==========  =========  =========  =========  =========  =========
+This V2I    0.40 mW    0.78 mW    1.17 mW    1.48 mW    2.25 mW
+Replaced    0.18 mW    0.25 mW    0.62 mW    0.95 mW    1.04 mW
+==========  =========  =========  =========  =========  =========
+
+At VDD/2 the V2I takes 1.17 mW, above the 0.8 mW budget for the V2I and bias mirrors (open, note 2.36). The vbn and vbp twins take about 0.37 mW of it and the amplifier about 0.1 mW.
+
+2.31 Oscillator bench at tt
+---------------------------
+``signoff sim signoff/orplex.toml vco --corner tt`` with this V2I and the present ring (schematic with estimated wire loads) gave the figures in the table. band_overlap missed its 10% at 125 C.
+
+======  ==========  ==========  =========
+Temp.   f_lo        f_hi        Overlap
+======  ==========  ==========  =========
+-40 C   338.38 MHz  1205.4 MHz  55.87%
+125 C   303.28 MHz  934.14 MHz  6.08%
+======  ==========  ==========  =========
+
+At 125 C each band spans only 1.19 to 1.26 over the window, although the sum current spans 2.18 there, because the ring's frequency follows the current only as about its 0.27 power when hot. The miss comes from the ring's low a and not from the V2I's span.
+
+2.32 Input drains on g ran out of headroom
+------------------------------------------
+With the NMOS pair's own drain as the output at g (a plain mirror load), L fell to 0.9 at 3VDD/4 at tt, because g sits about 0.63 V below pi while the pair's sources rise to about 0.5 V there, leaving the output device 0.05 V. The PMOS pair's drain on g failed the same way near VDD/4 at 125 C, and it also held g below about 0.73 V at vctrl = 0 V, so XPT kept conducting and the floor was 29 uA at tt. Every input drain now goes to a diode and folding mirrors sum the currents (note 2.23). The floor at tt is 13.1 uA.
+
+2.33 Local loop rang with large input pairs
+-------------------------------------------
+With input pairs of 8/1 um (NMOS) and 16/1 um (PMOS) the rv node carried about 0.25 pF by estimate, and with Rv this put the loop's second pole near 50 MHz. The V2I's response peaked 2.5 times at 120 MHz at tt. A 0.4 pF Miller capacitor from g to rv did not help (the peak moved to 53 MHz), and a 50 fF one in a later version brought peaking back at VDD/2 at all four corners where it was run. The rv-side gates are now small (NMOS 3/1 um, PMOS 5/1 um), which puts the input pairs' flicker noise above that of a large pair. Note 1.7 shows that they are still not a leading contributor.
+
+2.34 Diode poles limited the V2I at VDD/4
+-----------------------------------------
+With g driven from an ideal source at its VDD/4 level at tt, the diode lines alone gave 27 MHz (PMOS path) and 33 MHz (NMOS path), below the 40 MHz target whatever the local loop does. The vbp pole (XPD against the four ring sources' gates) set the PMOS path, and doubling the vbx line alone moved it by 2%. The twins XNDB and XPDB add transconductance on their lines at the same density, and the vbx line was doubled as well. The final lines alone give 48.8 MHz (PMOS path) and 47.7 MHz (NMOS path) at VDD/4 at tt. This is what costs the V2I its power budget (note 2.30).
+
+2.35 More amplifier current peaked near VDD/2 when cold
+-------------------------------------------------------
+Near VDD/2 both input pairs conduct, so the amplifier's transconductance there is about twice that at either end. Raising the tails or widening the inputs for speed at the window's ends made the NMOS path peak by 11 to 14% near 130 to 145 MHz at VDD/2 at ff and tt at -40 C, which pole_frequency refuses. Extra capacitance on g did not cure it. A PMOS switch with its gate at vmid, meant to hand the PMOS tail to the NMOS pair above VDD/2, did nothing at 1.14 V, because the PMOS tail is already out of saturation there. The tails were settled at 30 uA (NMOS) and 50 uA (PMOS) with 5/1 um PMOS inputs.
+
+2.36 Pole, power and overdrive (open)
+-------------------------------------
+The pole misses 40 MHz on the NMOS path at ss and 125 C (37.7 MHz at VDD/4, 37.4 MHz at 3VDD/4) and at fs and 125 C (33.8 MHz at 3VDD/4). At VDD/4 this is the diode lines' own limit (38.2 MHz on the NMOS path with g driven ideally at ss and 125 C), so it needs still more line current. At 3VDD/4 hot the local loop is the limit, because XPT leaves saturation there (0.26 V across it at ss and 125 C) and its transconductance falls. A full vbn twin and a second vbp twin (1.56 mW at VDD/2) reached only 38.0 and 37.5 MHz at VDD/4 at ss and 125 C and peaked at VDD/2 at ff and -40 C, so they were not kept.
+
+The V2I takes 1.17 mW at VDD/2 at tt against the 0.8 mW budget.
+
+Above 3VDD/4 rv cannot follow vctrl, the amplifier pulls g toward vss and XPT enters triode while its copies do not. The lines then run ahead of the sum that pi reads. At vctrl = VDD the held ring's NMOS source carries 2.8 times the sum at tt and 3.5 times at ff and -40 C, against 2.3 and 2.4 times at VDD/2. The sum and the line currents still rise with vctrl up to VDD. A clamp on g was not tried.
+
 3. Divider
 ==========
 
@@ -360,6 +655,11 @@ The loop bench was run on this design at its three corners (``signoff sim signof
 ---------------------------------------------------------------
 In the same pump run the static phase offset at ss and -40 C moved from +3.94 ps to -22.09 ps (fb early, so up is short of charge in the reset pulse). A second run with the two C2 plates put back and the 24th kept gave -21.91 ps, so the offset comes from the smaller unit, not from C2. At ss and 125 C it stays at -2.5 ps. No row judges the offset, and the loop bench runs ss at 125 C, but a loop at ss and -40 C settles near -20 ps, where a cycle just past the 20 ps of lock_sign carries little charge of its own sign (note 7.13). The up legs' recovery at 1.6 uA a unit is the likely cause; it was not traced.
 
+6.15 Pump code from the table
+-----------------------------
+
+The pump bench ran pump code 4 at every corner, while the pump-current table picks codes 1 to 7 for 600 MHz. The bench now takes the table's entry for N = 12 and the band that the search rule picks from its own oscillator counts at vmid, and prints the band and code. The table lookup is shared with the loop bench (orplex/pump.py), with tests of the entry's order (band, then N), of a placeholder table and of a missing entry or table.
+
 7. Closed loop
 ==============
 
@@ -530,6 +830,87 @@ With one C2 plate and the smaller pump unit (note 6.13) the settling run at ff a
 7.15 Stand-in for the pump's reference diode
 --------------------------------------------
 Decks that hold the V2I without the pump load its iunit output with a copy of the pump's reference diode. Five decks still carried the two-unit diode after the pump's diode became four units (note 6.13). Only the drain of the V2I's iunit copy sees that load, so the tuning and the fits were not expected to move, but the copies had drifted from the netlist. The stand-in now comes from one function whose sizes a test compares with the pump's netlist. The vco bench at tt was run again on commit 7b2754c (``signoff sim signoff/orplex.toml vco --corner tt``, schematic with estimated wire loads): band 7 at 3VDD/4 moved from 1244.74 to 1244.5 MHz and the least overlap from 82.15 to 82.13% at -40 C, and the 125 C figures moved by 0.01 MHz or less. The other benches were not run again after this change, and no whole sign-off run covers it.
+
+7.16 fb edge after the last ph0 edge
+------------------------------------
+
+The loop bench's free run (the 100 ns open-loop run that sets the bank's plates before the transistor run) counts the ph0 cycles in each fb interval, and it stopped with "clock edges do not cover the divided intervals" whenever its last fb edge fell after its last ph0 edge. fb trails ph0 by about 1.1 ns, so an fb edge in the run's last 1.1 ns was enough, and at ff, 125 C, 1.14 V and at ss, -40 C this failed runs whose settling had locked. The count now judges only the intervals that the ph0 edges cover. An interval that starts before the first ph0 edge or ends after the last one is dropped, and the count still fails when no interval is covered or when an edge list is empty, unordered or not finite. The same count serves the pre-runs and the transistor run, which prints how many intervals it counted. A known-answer test holds an fb edge 1.1 ns after the last ph0 edge and one ahead of the first, and checks that a short interval inside the covered ones is still counted as 11 and 13.
+
+In the loop bench on commit 57b778a at both crossings (note 7.19) the free run's last fb edge fell after its last ph0 edge (99.744 against 98.677 ns at ff, 125 C, 1.14 V and 99.847 against 98.566 ns at ss, -40 C, 1.14 V). At both, the four covered intervals held 8, 12, 12 and 12 ph0 cycles, the first two of which the free run does not judge, and the bench went on through the transistor run with no count or sign error. The uncovered case did not arise at tt.
+
+7.17 fb edge stepped over in the settling run
+---------------------------------------------
+
+In the settling run the behavioural fb source (the phase integrator) drives a kit buffer, and ngspice stepped over the whole fb edge in one step of the 200 ps maximum. Through acquisition the phase error therefore moved in 200 ps quanta (-2015.5, -2215.9, -2217.6, -2414.8 ps on the 9th to 12th cycles at tt). The truncation-error control did not shorten the step, because its tolerance follows the capacitor currents, which a step across the edge raises by itself. A 1 pF capacitor across the fb source changed nothing, and an R-C stage of 50 Ohm and 1 pF ahead of the buffer resolved the edges only in lock and stopped on "timestep too small" at 1.03 us. The settling deck now sets reltol = 1e-4 in place of the default 1e-3, and keeps the 200 ps maximum step. The fb edge then takes steps of 10 to 60 ps through acquisition as well as in lock. The acquisition errors agree within 7 ps with the tightest run below (-56.9, -533.6, -939.3, -1288.9 ps on the third to sixth cycles, against -53.2, -530.5, -939.9, -1289.1 ps).
+
+The development runs of the settling deck at tt, 27 C and 1.2 V are listed below. Each ran the deck that the loop bench wrote on commit 00d9722 (band 4, pump code 3) with only its options and maximum step changed. Scatter is the largest change of the phase error between consecutive reference cycles over the last 20, and mean is the mean phase error over them. The CPU figures come from a machine shared with other runs and differ by up to about 1.5 times with its load, so only runs made side by side compare closely.
+
+====================  =====  ======  ======  =======  ======  =====
+Options               Step   Points  Worst   Scatter  Mean    CPU
+                      ps             ps      ps       ps      s
+====================  =====  ======  ======  =======  ======  =====
+default               200    20314   9.42    9.62     -0.63   136
+default               100    33876   -4.80   3.23     -2.63   199
+trtol 3               200    23795   3.03    2.56     1.42    197
+trtol 2               200    25727   9.56    10.53    2.38    232
+trtol 1               400    23871   5.65    6.24     1.97    242
+trtol 1               200    30226   5.46    5.96     1.96    233
+trtol 1               100    43521   5.94    5.32     2.00    314
+reltol 3e-4           200    25480   9.35    10.57    2.25    169
+reltol 1e-4           200    33045   2.96    1.61     1.97    283
+reltol 1e-4           100    46230   2.86    1.38     2.04    308
+trtol 1, reltol 1e-4  200    54428   2.52    0.57     2.15    560
+====================  =====  ======  ======  =======  ======  =====
+
+The default run at 200 ps is the before run's own settling step. Run side by side on the loaded machine, that deck took 159 s (0.053 s a simulated ns) and the loop bench's settling step at reltol = 1e-4 took 269 s (0.090 s a simulated ns), so the repair makes the settling run about 1.7 times slower. The loop bench at tt gains about 110 s of its 11 to 17 minutes.
+
+7.18 Cycle-to-cycle scatter in lock
+-----------------------------------
+
+The settling run prints scatter_ps, the largest change of the phase error between consecutive reference cycles over its last 20 cycles. With the default reltol the scatter was 2.6 to 10.5 ps, and it changed with every option in no order, while the mean stayed within 1.4 to 2.4 ps once the edge was resolved. The errors repeated in patterns of three or four cycles, which looked like a limit cycle of the loop. At reltol = 3e-4 it was still 10.6 ps. The scatter fell to 1.4 to 1.6 ps at reltol = 1e-4 and to 0.57 ps with trtol = 1 as well, so nearly all of it was the solver's. The loop's own cycle-to-cycle scatter in a noiseless run at tt is therefore at most 0.6 ps, and the printed figure at reltol = 1e-4 is an upper bound that still holds about 1 ps of the solver. The tightest setting costs about twice the CPU of reltol = 1e-4 alone and was not adopted.
+
+At ss, -40 C, 1.14 V the loop does hold a limit cycle. Its phase error repeats every four reference cycles between about -1.4 and 13.8 ps (mean 6.3 ps) at reltol = 1e-4 and again with trtol = 1 added (note 7.19), so the scatter there, 13.4 to 14.1 ps, does not come from the solver. It is reported as deterministic jitter of about 15 ps peak to peak at that crossing, in a noiseless run with the behavioural oscillator and divider. Its cause (the PFD's gain near zero, for instance) was not isolated.
+
+7.19 Loop and pump bench runs after the repairs
+-----------------------------------------------
+
+The benches were run from the worktree at tt (schematic with estimated wire loads, PFD, pump, filter and V2I transistors in the settling run, every block transistors in the transistor run). The loop bench before the change ran on commit 00d9722 and after it on commit e743cd3, and the pump bench on commit 2c26803.
+
+The loop and pump benches were run from the worktree at tt with ``signoff sim signoff/orplex.toml loop --corner tt`` and ``signoff sim signoff/orplex.toml pump --corner tt`` (schematic with estimated wire loads). The loop bench runs at 27 C and 1.2 V, with PFD, pump, filter and V2I transistors in the settling run and every block transistors in the transistor run. Its figures before and after the repair are listed below, with the ngspice CPU of its steps (band search, tuning curve and fits, settling run, transistor run). The second after run is the committed form. The CPU figures rose with the machine's load from the first run to the others (the band search took 27, 44 and 33 s for the same work).
+
+==================  ========  =====  =======  ======  =====  ====  =====  ======  ===================
+Run                 Commit    Phase  Scatter  Cycles  Count  Sign  Model  Power   CPU s
+                              ps     ps                            %      mW
+==================  ========  =====  =======  ======  =====  ====  =====  ======  ===================
+before              00d9722   9.42   none     25      0      0     15.48  4.14    27, 99, 136, 413
+after, trtol 1      e743cd3   5.46   5.96     25      0      0     16.37  4.14    44, 153, 359, 434
+after, reltol 1e-4  ec7a881   2.96   1.61     25      0      0     13.61  4.14    33, 122, 269, 381
+==================  ========  =====  =======  ======  =====  ====  =====  ======  ===================
+
+The three runs took 11 min 15 s, 16 min 30 s and 13 min 26 s of CPU in all. model_err_pct moves with the settling run's final vctrl and C1, from which the transistor run and the model start.
+
+The crossings of the design review were run on commit 57b778a, which holds all three repairs, with ``signoff sim signoff/orplex.toml loop --corner ff --at temp=125 --at vdd=1.14 -j 1`` and ``signoff sim signoff/orplex.toml loop --corner ss --at temp=-40 -j 1`` (the ss corner's supply is 1.14 V). Their figures are listed below.
+
+=====================  ====  ====  =====  =======  ======  =====  ====  =====  =====  ===================
+Run                    Band  Code  Phase  Scatter  Cycles  Count  Sign  Model  Power  CPU s
+                                   ps     ps                            %      mW
+=====================  ====  ====  =====  =======  ======  =====  ====  =====  =====  ===================
+ff, 125 C, 1.14 V      4     3     0.50   0.14     25      0      0     5.85   4.074  28, 99, 264, 341
+ss, -40 C, 1.14 V      5     5     14.30  14.05    25      0      0     20.01  3.624  26, 98, 276, 418
+=====================  ====  ====  =====  =======  ======  =====  ====  =====  =====  ===================
+
+At ss, -40 C model_err_pct is 20.01%, which misses the model_agreement row (at most 20%) by 0.01. The review's run there gave 15.41%, and the model's tail against the transistors' is a separate finding of the review. The settling run at ss, -40 C does not settle to one error. Its last 20 errors repeat in a pattern of four cycles (13.7, 13.3, -0.7, 0.3 ps and so on, mean 6.4 ps), so phase_err_ps and scatter_ps there are set by that pattern. The same deck run again with trtol = 1 added (435 s of CPU) gave the same pattern (13.2 to 13.8, 12.0 to 12.4, -1.4 to -1.0 and 0.2 to 0.6 ps, scatter 13.43 ps, mean 6.29 ps), so that pattern is the loop's own and not the solver's.
+
+The pump bench ran on commit 2c26803 at both temperature ends of tt, the two side by side. Its figures are listed below.
+
+=======  ====  ====  ========  ==============  ===============  =====
+Temp     Band  Code  spur_dbc  offset_low_ps   offset_high_ps   CPU s
+=======  ====  ====  ========  ==============  ===============  =====
+-40 C    3     2     -87.21    8.72            2.71             85
+125 C    5     5     -79.70    -2.48           0.95             77
+=======  ====  ====  ========  ==============  ===============  =====
+
+Both codes are the table's entries for N = 12 in the committed table. The bench's CPU stays within its former 68 to 92 s. The pump bench was not run at the other corners.
 
 8. Control logic
 ================
@@ -1005,3 +1386,67 @@ pump, tt, 125 C   92 s        77 s       spur -65.99 (-65.99) dBc
 The before column is the sign-off run on commit fd54409, with eight benches sharing the machine. The after runs shared it with at most three other benches. The loop bench at tt on commit 6d91b8a took 117 s in its first step (band search, tuning curve and block fits) in place of 177 s, and printed phase_err_ps 9.42 (9.39), power_mw 4.140 (4.140) and model_err_pct 15.48 (16.09), with no count or sign error in 25 cycles. bw_min at ss and 125 C moved by 1%, because its pair (N = 11, band 5) locks at 0.666 V on the segment from 0.641 to 0.712 V, whose slope rose 1.5% as its upper point moved by 0.2 MHz. The windows moved by 0.4 mV or less and lock_us by 0.02 us or less.
 
 In the whole sign-off run on commit 3145a38 (README, CI time) the model bench took 154 to 183 s a run, the vco bench 41 to 54 s and the whole run 21 min 19 s and 126 CPU minutes, against 27 min 56 s and 160 CPU minutes on commit fd54409. Every row with a bench was met, and the figures moved as in the development runs above. The settling run at ff moved from 8.83 to 11.66 ps. The three earlier runs all gave 8.83 ps, and the log of the one on commit ec81e91 shows that run stopped on "timestep too small" and repeated at half its step (note 7.14), while this time it ran through at its own step.
+
+
+9.15 Specification's filter restored
+------------------------------------
+
+The loop filter is again R = 12 kOhm of rppd, C1 = 31 pF and C2 = 2 pF of cap_cmim, with C2 drawn as two plates of 1.0 pF. The two plates are those of the first filter, whose AC fit gave 2.02 pF at tt, so the value is already measured. The one-plate C2 (1.0 pF, pole-to-zero ratio 31, centred near 2.5 MHz) is withdrawn. It bought phase margin for a crossover that spread 1.07 to 2.94 MHz with the near-threshold V2I, a spread that the ratio-set loop gain of the architecture removes, and it is not the specification's filter. The filter now fits R 11.82 kOhm, C1 30.25 pF and C2 2.015 pF at tt and -40 C (model bench, run on commit 1e232c2), a ratio of 16.0 between pole and zero.
+
+The planted fault on the zero resistor applies unchanged to the new deck (``git apply --check`` on a copy of the tree), because the resistor's line and its context did not move. Its first lines still describe a deliberate test bug.
+
+9.16 V2I response in place of one pole
+--------------------------------------
+
+The fit kept one V2I pole, the lowest -3 dB frequency of the two starving paths at 3/8, 1/2 and 5/8 of VDD, and the model used it as a single-pole lag. The V2I is at least second order (local loop and mirrors), and a -3 dB point does not give the phase near the crossover. At tt and 27 C the old V2I's paths fall 3 dB at 19.1 (PMOS) and 21.3 MHz (NMOS) at VDD/4, while the lag the ring sees at 2.2 MHz is 8.2 deg, against 6.3 deg for a single pole at the response's own -3 dB point (development run of the pole deck at tt and 27 C, schematic with estimated wire loads).
+
+The fit now keeps the response itself. One AC run of the pole deck (the V2I into the ring held on its cycle) steps vctrl through 1/4, 3/8, 1/2, 5/8 and 3/4 of VDD with ``alter``, each level with its own operating point, from 1 kHz to 3 GHz. The five levels cover the control window, where every pair that the search picks must lock. The ring's response is the mean of the PMOS and NMOS paths, each relative to its own value at 1 kHz, because a stage's period is a rise time set by the PMOS current plus a fall time set by the NMOS current, so a small change of frequency follows the mean of the two relative changes. Its gain and unwrapped lag are stored at 16 frequencies from 0.3 to 10 MHz. The run costs about 1 s of CPU.
+
+The s-domain loop takes the gain and lag at the crossover and at the lock vctrl of each (band, N), interpolated linearly in vctrl and in frequency and held at the outer levels. Below 0.3 MHz and above 10 MHz the lag is taken proportional to frequency, which is a pole's behaviour below it and more than any lag above it. The edge-by-edge loop keeps one pole, the one whose lag matches the measured lag at 1, 1.5, 2, 2.5 and 3 MHz in least squares on tan(lag), at the lock vctrl of its band and N (at vmid where that pair does not lock). No pole frequency is assumed anywhere, so a V2I whose slowest pole lies at 40 MHz or more is carried as measured.
+
+The fit record gains four entries (v2i_levels, v2i_frequency, v2i_gain and v2i_lag) and keeps v2i_pole, which now holds the least of the matched poles over the levels. A record without the response (the committed parameter sets of the logic bench) still loads, and the model then uses its v2i_pole as before. The committed sets were not regenerated.
+
+The model bench at tt on commit 1e232c2 gave the V2I lags below (model on schematic block fits).
+
+========  =======  ==========  ==========  ==========  ==========
+Temp      vctrl    Lag 1 MHz   Lag 2 MHz   Lag 3 MHz   Matched
+                                                       pole
+========  =======  ==========  ==========  ==========  ==========
+-40 C     0.300 V  4.04 deg    8.05 deg    12.04 deg   14.1 MHz
+-40 C     0.600 V  2.34 deg    4.67 deg    7.00 deg    24.4 MHz
+-40 C     0.900 V  1.45 deg    2.89 deg    4.33 deg    39.7 MHz
+125 C     0.300 V  3.88 deg    7.74 deg    11.58 deg   14.7 MHz
+125 C     0.600 V  2.56 deg    5.10 deg    7.65 deg    22.4 MHz
+125 C     0.900 V  1.73 deg    3.44 deg    5.16 deg    33.2 MHz
+========  =======  ==========  ==========  ==========  ==========
+
+At the lock points of that run (0.50 to 0.74 V) the matched poles lie at 19.2 to 27.8 MHz.
+
+9.17 Rule of the table generator
+--------------------------------
+
+The generator kept a code that met the 1.3 to 2.3 MHz goal and 45 deg wherever one existed, else the least violation. A spread of 1.77 in a, g and L fills that goal, and a code step is 25%, so no code could meet it at both ends of one entry's runs. For each (band, N) the generator now keeps the code with the largest worst-case limit margin over the runs that judge the pair (those where the search picks it, or every run where it locks inside the window if none picks it). The limit margin of one run is the least of ln(crossover / 1 MHz), ln(3 MHz / crossover) and (phase margin - 45 deg) / 20 deg. The 20 deg weighs a factor e of crossover, because from 2 to 2.4 MHz on the specification's filter, with the sampling delay, the phase margin falls 15 to 20 deg for a factor e. A tie goes to the code nearest the default code 4. The table's notes give, for every judged pair, the kept code, its crossover range against the 1.3 to 2.3 MHz goal, its least phase margin and its limit margin. The committed table was not regenerated, because the fits must first be made on the reworked V2I and ring. As a development evaluation the rule was applied to the four fits of the model bench runs at tt and ss (both temperatures, commit 4b16d84, table not written). Over those four runs the judged pairs reached limit margins of -0.135 to +0.392, and the least was band 5 at N = 11, judged at two picked runs, with code 4 at 0.87 to 2.30 MHz and 43.6 deg, where the spread between the runs leaves no code inside the limits.
+
+9.18 Tail of the model's step response
+--------------------------------------
+
+On the 500 ps step at tt the loop bench compares the edge-by-edge model with the transistor run. With the specification's filter and the single-pole model (``signoff sim signoff/orplex.toml loop --corner tt`` on commit 58c0468, schematic with estimated wire loads) the first eight cycles agree within 12.4 ps, then the transistors reach -81.5 ps at cycle 14 while the model reaches -126.3 ps at cycle 18, and model_err_pct is 15.64.
+
+The candidates were tried on that run's own fit and transistor waveforms by replaying the model's step (the bench's own model step, fed from its run folder). Each replay is listed with the model_err_pct it gives. The replay as fitted gives 15.75 against the bench's 15.64, because it reads the trimmed frequency from the bench's log to 1 kHz.
+
+==========================================================  =============
+Replay                                                      model_err_pct
+==========================================================  =============
+model as fitted                                             15.75
+no V2I lag                                                  15.12
+no both-on reset pulse (the pump's mismatch near lock)      15.73
+PFD gain of 1 near zero in place of the measured 1.81       28.08
+the pump's measured charge in place of the logic on-time    8.73
+the same, and no V2I lag                                    7.39
+==========================================================  =============
+
+The V2I's lag and the pump's mismatch during the reset pulse move the figure by under 0.7 points. The missing term is the pump's charge near zero offset. The transistor run records the net charge that reaches the filter in each reference cycle. Within 60 ps of zero it rises 0.0235 to 0.0265 fC a ps of phase error, which is 2.5 to 2.8 times the pump's 9.33 uA (code 3 at 0.554 V) against the 1.81 that the logic on-times give. The PFD run of the fit (2.5 ns a cycle, code 4 at VDD/2, 13.43 uA, tt and 27 C) was repeated by hand with the current into the forced vctrl integrated over each cycle. The charge steps across zero: -1.24, -0.86 and +0.75 fC at -5, 0 and +5 ps of offset, and -1.98 and +1.97 fC at -50 and +50 ps. So the pump's switching delivers about 0.8 to 1 fC of charge whose sign is that of the leading input, which the PFD's on-times do not show.
+
+The fit now integrates that current in the same PFD run and records the charge of each cycle with the code's current at VDD/2. The edge-by-edge loop sizes each cycle's net pulse so that the pump delivers the measured charge, scaled to the loop's own code and vctrl through the measured currents. That scaling takes the switching charge as proportional to the pump current, which no run has checked. The s-domain crossover and margin still use the slope of the logic on-times. The charge's slope within 50 ps of zero is higher, and the model bench now prints both (note 9.19). A crossover taken from the charge would rise by about that ratio, which would put the upper crossovers of the committed table over 3 MHz. Because the step is a jump rather than a slope, a small-signal crossover is not well defined there, and this is left as an open item for the table's next run.
+
+A PFD run at 20 ns and at 19.9 ns a cycle stopped on "timestep too small" at the forced vctrl source near 101 ns, so the charge is taken from the 2.5 ns run of the fit. The least-squares slope of its charge within 50 ps of zero, which includes the step, stands for a PFD gain of 3.51 at -40 C and 3.68 at 125 C (model bench at tt, note 9.19), against 2.5 to 2.8 from the transistor loop's cycles within 60 to 100 ps of zero at 27 C. The edge-by-edge loop uses the charge point by point, not that slope.
