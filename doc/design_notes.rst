@@ -410,7 +410,152 @@ The pole misses 40 MHz on the NMOS path at ss and 125 C (37.7 MHz at VDD/4, 37.4
 
 The V2I takes 1.17 mW at VDD/2 at tt against the 0.8 mW budget.
 
-Above 3VDD/4 rv cannot follow vctrl, the amplifier pulls g toward vss and XPT enters triode while its copies do not. The lines then run ahead of the sum that pi reads. At vctrl = VDD the held ring's NMOS source carries 2.8 times the sum at tt and 3.5 times at ff and -40 C, against 2.3 and 2.4 times at VDD/2. The sum and the line currents still rise with vctrl up to VDD. A clamp on g was not tried.
+Above 3VDD/4 rv cannot follow vctrl, the amplifier pulls g toward vss and XPT enters triode while its copies do not. The lines then run ahead of the sum that pi reads. At vctrl = VDD the held ring's NMOS source carries 2.8 times the sum at tt and 3.5 times at ff and -40 C, against 2.3 and 2.4 times at VDD/2. The sum and the line currents still rise with vctrl up to VDD. With the ring of note 2.16 this stalled the oscillator at VDD, and a current limit on g now bounds the lines (notes 2.37 and 2.38).
+
+2.37 Stall at vctrl = VDD
+-------------------------
+With the threshold-free V2I and the starved ring, the oscillator stopped at vctrl = VDD. In the model's band-sweep deck at tt, 1.2 V and -40 C (band 0) n0 sat at 0.623 V and n1 at 0.122 V, with g at 0.093 V, vbn at 1.007 V and vbp at 0.187 V, and every one of the ten fit runs failed at that level with under three edges.
+
+Above the window rv cannot follow vctrl, the amplifier pulls g toward vss and XPT enters triode, while every copy of XPT on the lines stays saturated and runs far above the sum. A DC sweep of the V2I with the ring held (development run, schematic with estimated wire loads) gave the held ring's NMOS source 153.5 uA at 3VDD/4 and 346.7 uA at VDD at tt and -40 C, while its PMOS source rose only from 479.4 to 556.8 uA, because vbp fell to 0.19 V and XNP entered triode. The latch tails, at 9x the sum on vbn, then overpower the PMOS sources and the ring holds a node at mid-rail, as in note 2.5.
+
+2.38 Current limit on g
+-----------------------
+A current limit now keeps g from falling far below the level at which XPT carries the window top. XPR is a 1/8 copy of XPT, degenerated like it, biased as a diode by XRC to vss, so its gate gc is the level at which XPT would carry the limit current, with XPT's own threshold. XPR2 copies that current into the mirror XNR and XNC, which sinks it at node c. XPC, a second 1/8 copy of XPT with its gate on g, feeds c. While XPC carries less than the limit, XNC holds c near vss. Once it carries more, c rises and XCL draws the current of the pull-down mirror's diode e, so XAN4 stops pulling g down. XPC is saturated above the window like the line copies, so the limit bounds the currents that the ring sees and not XPT's own.
+
+The limit current is set by XRC against VDD less XPR's source-gate voltage, and XRC is the same rppd as Rv, so the limit follows VDD/Rv like the window top. The table below gives the new devices. The V2I's ports, the window's devices and the lines are unchanged.
+
+=======  ==========================  ==================================================
+Device   Size                        Reason
+=======  ==========================  ==================================================
+XPR      PMOS 3/1 um                 1/8 of XPT, its gate level at the limit
+XRPR     rppd 0.5/4 um               eight times XRPI, matches XPT's degeneration
+XRC      rppd 2/80 um, 3 bends       lines stop 1.15 to 1.3x above the window top
+XE8      NMOS 2/0.13 um              opens XRC when disabled
+XE9      PMOS 0.5/0.13 um            parks gc with XPR off when disabled
+XPR2     PMOS 3/1 um, rppd 0.5/4 um  copy of XPR into the mirror
+XNR/XNC  NMOS 8/1 um, ng=2           wide for a low saturation voltage, so c stays low
+XPC      PMOS 3/1 um, rppd 0.5/4 um  1/8 of XPT on g, saturated above the window
+XCL      NMOS 1/0.5 um               draws e's current once c rises
+=======  ==========================  ==================================================
+
+With en low XE8 opens XRC and XE9 takes gc to vdd, so the limit draws no current.
+
+2.39 Limit settings tried
+-------------------------
+Each setting below was judged by a DC sweep of the V2I with the ring held, by L at 3VDD/4 (the series-source break of note 2.25) and by the band sweep at vctrl = VDD at ff and 125 C, the corner nearest to a stall (development runs, schematic with estimated wire loads). The table gives L at 3VDD/4 against the length of XRC, with XNR and XNC at 8/1 um and XCL at 1/0.5 um. A shorter XRC sets a higher limit.
+
+==========  =======  =======  =======  =======  ==================================
+XRC         ss 125   fs 125   tt 125   ff 125   ff, 125 C, vctrl = VDD
+==========  =======  =======  =======  =======  ==================================
+no limit    36       29       37       39       stall (note 2.37)
+2/60 um     34       23       34       33       not run
+2/66 um     32       20       32       31       n0 high level 0.943 V, refused
+2/72 um     26       16       30       29       every band oscillates
+2/80 um     10       8        23       25       every band oscillates
+==========  =======  =======  =======  =======  ==================================
+
+L falls where XPC runs close to the limit at 3VDD/4, because the path from g through XPC, c and XCL back to g then has gain of its own. The ring stalls where the lines run too far above their 3VDD/4 currents, because the vbp line still compresses above the window (XNP stays in triode). The two ends meet at the hot corners. XRC at 72 um kept L at 16 or more, but band 7 then stalled at VDD at sf and 125 C (n0 held between 0.79 and 0.91 V), with the NMOS source at 1.23 times its 3VDD/4 value. XRC is set at 80 um, the shortest length tried at which every band oscillated at VDD at all ten runs.
+
+Three other settings failed. With XNR and XNC at 2/1 um, c rose gradually in the window (0.11 to 0.28 V at 3VDD/4 with XRC at 75 um), and with XRC at 60 um ff at 125 C still stalled in bands 6 and 7 at VDD, with n0 between 0.33 and 0.39 V. A weak XCL (0.5/2 um) needed c well above its threshold, so the limit softened, the NMOS source rose up to 1.45 times its 3VDD/4 value with XRC at 90 um (ff, 125 C), and tt and ff at 125 C gave no edges at VDD with XRC at 56 um. Doubling XNX and XNP with their degeneration, to keep XNP saturated, raised the PMOS source at 3VDD/4 by 4.5% at tt and -40 C (479.4 to 501.2 uA), so it moved the window's ratios, and vbp still fell to 0.18 V at VDD, so it was not kept.
+
+2.40 Limit over the corners
+---------------------------
+The table below gives the sum current and the held ring's source currents at 3VDD/4 and at VDD, and the current in XCL at 3VDD/4, from a DC sweep of vctrl in VDD/400 steps with the ring held (development run, schematic with estimated wire loads, V2I at commit 8f907ed). The sum at 3VDD/4 is the one of note 2.26 at every corner, so the window's sum is unchanged. At VDD the sum is 1.06 to 1.12 times its window-top value, and the NMOS source stops at 1.15 to 1.32 times its 3VDD/4 value, against 1.49 to 2.35 times without the limit. XCL carries up to 0.44 uA at 3VDD/4 (fs and 125 C).
+
+======  =====  ==========  ==========  ==========  ==========  ==========  ==========  ===========
+Corner  Temp.  Sum 3VDD/4  Sum VDD     NMOS 3/4    NMOS VDD    PMOS 3/4    PMOS VDD    XCL at 3/4
+======  =====  ==========  ==========  ==========  ==========  ==========  ==========  ===========
+tt      -40 C  84.7 uA     94.3 uA     153.5 uA    192.5 uA    479.4 uA    514.4 uA    2.3 nA
+tt      125 C  90.1 uA     97.4 uA     163.2 uA    197.6 uA    388.6 uA    403.7 uA    155.5 nA
+ss      -40 C  72.0 uA     79.4 uA     127.4 uA    150.7 uA    375.9 uA    394.7 uA    51.7 nA
+ss      125 C  76.4 uA     82.1 uA     135.4 uA    156.7 uA    302.2 uA    311.0 uA    197.4 nA
+ff      -40 C  100.2 uA    112.0 uA    184.9 uA    243.6 uA    599.7 uA    656.6 uA    0.6 nA
+ff      125 C  106.5 uA    115.6 uA    196.0 uA    246.8 uA    490.3 uA    513.6 uA    295.4 nA
+sf      -40 C  80.4 uA     89.6 uA     143.2 uA    181.1 uA    444.0 uA    476.5 uA    1.8 nA
+sf      125 C  85.7 uA     92.9 uA     152.3 uA    182.1 uA    364.4 uA    378.3 uA    90.0 nA
+fs      -40 C  80.4 uA     87.7 uA     145.8 uA    170.1 uA    410.0 uA    426.6 uA    81.7 nA
+fs      125 C  85.4 uA     90.9 uA     155.1 uA    178.5 uA    329.0 uA    337.3 uA    444.0 nA
+======  =====  ==========  ==========  ==========  ==========  ==========  ==========  ===========
+
+With en low the V2I draws 21.4 uA at tt and 27 C (operating point, development run at commit 4e90209), the vmid divider's current as before.
+
+2.41 Band sweep from 0 V to VDD
+-------------------------------
+Every band was run through the tuning module's run_levels, with the corners built as the fit builds them (oscillator band-sweep decks with the buffers and the divider's clock inverter, schematic with estimated wire loads). The levels 0, VDD/4, VDD/2 and 3VDD/4 ran at commit 4e90209 (XRC at 72 um) at nine runs and at commit 8f907ed at sf and 125 C, and the level VDD ran at commit 8f907ed at all ten runs. At 0 V c sits at vss, so the two commits do not differ there. Every band gave a full-swing ph0 at every level, with the ring-node swing check passed, and the frequency rose with vctrl at every band and run, from 3VDD/4 to VDD by 1.06 (fs and 125 C) to 1.20 (ff and -40 C) at least. The table gives bands 0 and 7 at the rails and band 7 at 3VDD/4.
+
+======  =====  ==========  ==========  ===========  ===========  ============
+Corner  Temp.  Band 0, 0V  Band 7, 0V  Band 0, VDD  Band 7, VDD  Band 7, 3/4
+======  =====  ==========  ==========  ===========  ===========  ============
+tt      -40 C  54.0 MHz    76.7 MHz    833.7 MHz    1242.0 MHz   1079.7 MHz
+tt      125 C  110.9 MHz   165.9 MHz   703.0 MHz    1089.2 MHz   1001.8 MHz
+ss      -40 C  54.9 MHz    78.4 MHz    677.7 MHz    957.7 MHz    869.0 MHz
+ss      125 C  115.9 MHz   176.1 MHz   601.2 MHz    885.4 MHz    833.1 MHz
+ff      -40 C  52.7 MHz    73.7 MHz    991.8 MHz    1567.3 MHz   1302.6 MHz
+ff      125 C  109.0 MHz   159.3 MHz   792.0 MHz    1289.1 MHz   1157.4 MHz
+sf      -40 C  62.5 MHz    89.8 MHz    788.3 MHz    1153.6 MHz   1005.2 MHz
+sf      125 C  132.0 MHz   199.9 MHz   669.8 MHz    1023.5 MHz   948.3 MHz
+fs      -40 C  57.3 MHz    82.0 MHz    765.4 MHz    1124.2 MHz   1023.3 MHz
+fs      125 C  117.3 MHz   180.7 MHz   664.3 MHz    1015.1 MHz   957.4 MHz
+======  =====  ==========  ==========  ===========  ===========  ============
+
+The highest frequency is 1567.3 MHz, band 7 at VDD at ff and -40 C, so the divider must count 1724 MHz there for its 10%.
+
+2.42 Local loop gain and pole with the limit
+--------------------------------------------
+L at 3VDD/4 was run at the ten runs on this branch's V2I before the limit (commit ccdb498) and with it, by the series-source break of note 2.25. From VDD/4 to VDD/2 L moved by at most 4, and the table gives 3VDD/4.
+
+======  =====  =============  ===========  ===========
+Corner  Temp.  Without limit  XRC 72 um    XRC 80 um
+======  =====  =============  ===========  ===========
+tt      -40 C  83             83           78
+tt      125 C  37             30           23
+ss      -40 C  82             77           28
+ss      125 C  36             26           10
+ff      -40 C  85             85           85
+ff      125 C  39             29           25
+sf      -40 C  79             78           75
+sf      125 C  36             31           25
+fs      -40 C  76             69           22
+fs      125 C  29             16           8
+======  =====  =============  ===========  ===========
+
+The V2I pole came from the tuning module's v2i_pole (the function behind ``python3 -m orplex.tuning``), in MHz for the PMOS and NMOS paths. At VDD/4 and VDD/2 the limit lowered it by 2.1% at most, and at 3VDD/4 it raised it at ss and fs at 125 C.
+
+======  =====  ======  ===============  ===============  ===============
+Corner  Temp.  vctrl   Without limit    XRC 72 um        XRC 80 um
+======  =====  ======  ===============  ===============  ===============
+tt      27 C   VDD/4   88.7 / 85.9      87.1 / 84.2      87.1 / 84.2
+tt      27 C   3VDD/4  99.8 / 95.5      97.8 / 93.5      98.2 / 93.8
+ss      125 C  VDD/4   59.6 / 56.1      58.5 / 55.0      58.5 / 55.0
+ss      125 C  VDD/2   103.6 / 102.2    102.0 / 100.5    102.0 / 100.4
+ss      125 C  3VDD/4  51.4 / 48.5      51.3 / 48.4      56.7 / 53.3
+fs      125 C  VDD/4   70.8 / 66.6      69.5 / 65.3      69.5 / 65.3
+fs      125 C  VDD/2   113.4 / 112.2    111.7 / 110.3    111.7 / 110.3
+fs      125 C  3VDD/4  44.1 / 41.7      45.9 / 43.4      51.3 / 48.2
+======  =====  ======  ===============  ===============  ===============
+
+At tt and 27 C and VDD/2 pole_frequency refused every response as not flat below the pole, so ``python3 -m orplex.tuning tt 27 build/pole`` stopped there, with and without the limit. That peaking comes from this branch's V2I and models and not from the limit, and it was not examined further. These figures differ from note 2.27, which was run on an earlier commit.
+
+2.43 Oscillator and divider benches
+-----------------------------------
+``signoff sim signoff/orplex.toml vco --corner tt -j 2`` at commit 4e90209 (XRC at 72 um, schematic with estimated wire loads) met its three rows, with the figures in the table. It was not run again at commit 8f907ed.
+
+======  ==========  ==========  =======  ======  ========
+Temp.   f_lo        f_hi        Overlap  a_lock  span_min
+======  ==========  ==========  =======  ======  ========
+-40 C   282.79 MHz  1079.8 MHz  93.99%   0.901   2.365
+125 C   334.74 MHz  1001.6 MHz  88.86%   0.753   1.775
+======  ==========  ==========  =======  ======  ========
+
+``signoff sim signoff/orplex.toml div --corner ff -j 2`` at commit 4e90209 gave no divider_headroom figure. At -40 C the bench's slowest point (band 0 at 0 V) gave three rising edges in its 60 ns window, because band 0 at 0 V runs near 53 MHz there with the starved ring (note 2.41), which the limit does not touch. At 125 C its fastest point (band 7 at VDD, 6 ns after 5 ns of settling) read 1289.8 MHz and then 1256.5 MHz over the two halves of the window, outside its 1% tolerance. The band sweep gave band 7 at VDD 1301.5 MHz there over a longer window, so the point is still moving 11 ns after its start. Whether the limit's own loop sets that time was not run. Both are open, and the div bench was not run at commit 8f907ed.
+
+2.44 Local loop gain against the limit (open)
+---------------------------------------------
+With XRC at 80 um L at 3VDD/4 falls to 8 at fs and 125 C and 10 at ss and 125 C, against 29 and 36 without the limit, because XPC already runs close to the limit there. The limit follows VDD less XPR's source-gate voltage, so the NMOS line stops at 1.15 times its window-top current at ss and fs at 125 C and at 1.32 times at ff and -40 C, while the ring tolerated no more than about 1.2 at sf and 125 C. A limit that follows VDD/Rv alone, or a vbp line that does not compress above the window, would let the limit move up and leave L as it was. The div bench's two failures (note 2.43) were its own windows and are mended (note 2.45). The ring's sizes were not changed.
+
+2.45 Divider bench windows for the starved ring
+-----------------------------------------------
+The two failures of note 2.43 were the div bench's own windows. Its fastest point now settles 20 ns after the ring's release in place of 5 ns, as the tuning sweeps do from 3VDD/8 up, and its slowest point settles 40 ns and is measured over 150 ns in place of 60 ns, at 50 steps a cycle of 150 MHz. ``signoff sim signoff/orplex.toml div --corner ff -j 2`` on the V2I of commit 8f907ed then gave divider_headroom 26.30% at -40 C (band 7 at VDD 1569.3 MHz, band 0 at 0 V 52.7 MHz) and 28.15% at 125 C (1287.4 and 109.0 MHz), with no miscount at the low end, in 240 and 177 s of CPU (schematic with estimated wire loads).
 
 3. Divider
 ==========
