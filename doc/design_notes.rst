@@ -1595,3 +1595,49 @@ The V2I's lag and the pump's mismatch during the reset pulse move the figure by 
 The fit now integrates that current in the same PFD run and records the charge of each cycle with the code's current at VDD/2. The edge-by-edge loop sizes each cycle's net pulse so that the pump delivers the measured charge, scaled to the loop's own code and vctrl through the measured currents. That scaling takes the switching charge as proportional to the pump current, which no run has checked. The s-domain crossover and margin still use the slope of the logic on-times. The charge's slope within 50 ps of zero is higher, and the model bench now prints both (note 9.19). A crossover taken from the charge would rise by about that ratio, which would put the upper crossovers of the committed table over 3 MHz. Because the step is a jump rather than a slope, a small-signal crossover is not well defined there, and this is left as an open item for the table's next run.
 
 A PFD run at 20 ns and at 19.9 ns a cycle stopped on "timestep too small" at the forced vctrl source near 101 ns, so the charge is taken from the 2.5 ns run of the fit. The least-squares slope of its charge within 50 ps of zero, which includes the step, stands for a PFD gain of 3.51 at -40 C and 3.68 at 125 C (model bench at tt, note 9.19), against 2.5 to 2.8 from the transistor loop's cycles within 60 to 100 ps of zero at 27 C. The edge-by-edge loop uses the charge point by point, not that slope.
+
+9.19 Model and loop benches
+---------------------------
+
+The model bench was run at tt with the specification's filter (``signoff sim signoff/orplex.toml model --corner tt -j 1``, model on schematic block fits with estimated wire loads, today's V2I and ring), first with the V2I response (commit 1e232c2) and then with the pump's charge as well (commit 95a1552), and at ss on commit 4b16d84, whose code is that of 95a1552. The s-domain figures of the two runs agree, because the charge enters the edge-by-edge loop only. The figures are listed below with the one-plate filter's run of note 9.14 (commit 6d91b8a) for comparison. CPU is the simulator CPU that the bench prints, with other workers' benches sharing the machine.
+
+=======  ========  =======  =========  =========  =========  ========  ========  ======
+Corner   Temp      Commit   bw_min     bw_max     pm_min     Window    lock_us   CPU
+=======  ========  =======  =========  =========  =========  ========  ========  ======
+tt       -40 C     6d91b8a  1.540 MHz  2.400 MHz  54.49 deg  256 mV    10.64     178 s
+tt       -40 C     1e232c2  1.474 MHz  2.255 MHz  46.81 deg  255.8 mV  10.620    165 s
+tt       -40 C     95a1552  1.474 MHz  2.255 MHz  46.81 deg  255.8 mV  10.620    230 s
+tt       125 C     6d91b8a  1.080 MHz  2.173 MHz  55.46 deg  165 mV    11.10     166 s
+tt       125 C     1e232c2  1.042 MHz  2.049 MHz  47.96 deg  164.5 mV  11.100    201 s
+tt       125 C     95a1552  1.042 MHz  2.049 MHz  47.96 deg  164.5 mV  11.100    196 s
+ss       -40 C     6d91b8a  2.107 MHz  2.938 MHz  48.36 deg  252 mV    10.64     157 s
+ss       -40 C     4b16d84  1.971 MHz  2.684 MHz  39.09 deg  252.2 mV  10.640    209 s
+ss       125 C     6d91b8a  1.065 MHz  1.831 MHz  56.79 deg  189 mV    10.60     145 s
+ss       125 C     4b16d84  1.023 MHz  1.722 MHz  48.73 deg  189.4 mV  10.620    198 s
+=======  ========  =======  =========  =========  =========  ========  ========  ======
+
+At tt every row of the model bench is met with the committed table, and the least phase margin is 46.81 deg at N = 9 (band 1, code 3, 2.255 MHz). The same fits evaluated with C2 halved give 54.25 deg at -40 C and 55.10 deg at 125 C, so the second plate costs 7.4 and 7.1 deg, and the measured V2I response in place of the old single pole moved the least margin by -0.24 and -0.36 deg. With the measured response the margins at the picks are 1.6 to 3.4 deg above those that one pole at the least matched frequency (14.1 MHz at -40 C) would give, and the crossovers move by under 1%. At ss and -40 C phase_margin fails on today's V2I and ring, as expected. Three of the five picks fall under 45 deg, the least at 39.1 deg at N = 11 (band 5, code 5, 2.684 MHz), and 41.4 and 43.4 deg at N = 9 and 12. The table's codes there put the crossover at 1.97 to 2.68 MHz, where the specification's filter, the sampling delay and the V2I's lag (10.5 deg at 3 MHz and 0.43 V) leave too little. The reworked V2I and ring are expected to mend this, and the table must be generated again on them.
+
+The model bench was also run at the two crossings of the bw rows on commit 4b16d84, fast and hot at low supply (``--corner ff --at vdd=1.14 --at temp=125``) and slow and cold at high supply (``--corner ss --at vdd=1.26 --at temp=-40``). Their figures are listed below.
+
+=====================  =========  =========  =========  ========  ========  ======
+Run                    bw_min     bw_max     pm_min     Window    lock_us   CPU
+=====================  =========  =========  =========  ========  ========  ======
+ff, 125 C, 1.14 V      0.922 MHz  2.156 MHz  47.28 deg  166.3 mV  10.680    277 s
+ss, -40 C, 1.26 V      1.888 MHz  2.203 MHz  45.49 deg  288.0 mV  10.600    234 s
+=====================  =========  =========  =========  ========  ========  ======
+
+At ff, 125 C and 1.14 V bw_low fails at N = 9 (band 2, code 2, 0.922 MHz) and N = 12 (band 4, code 3, 0.963 MHz), against 0.949 MHz with the one-plate filter (design review, review after the logic and model, R7). The second plate adds C2 to the filter's capacitance at the crossover, which lowers the gain there, and the committed table's codes were chosen on the one-plate filter. At ss, -40 C and 1.26 V every row is met, with 0.49 deg of phase margin to spare at N = 12 (band 4, code 3, 2.203 MHz). Note that ss at its own 1.14 V fails phase_margin at -40 C (above), while the high-supply crossing does not.
+
+The loop bench at tt (``signoff sim signoff/orplex.toml loop --corner tt -j 1``) was run before and after the pump's charge entered the model, on the same filter, so the transistor runs are the same and only the model differs.
+
+==========  =============  ===========  ========  ===================  =============  ================
+Commit      phase_err_ps   power_mw     Cycles    Deepest transistor   Deepest model  model_err_pct
+==========  =============  ===========  ========  ===================  =============  ================
+58c0468     5.07           4.139        25        -81.5 ps (cycle 14)  -126.3 ps      15.64
+95a1552     5.07           4.139        25        -81.5 ps (cycle 14)  -111.5 ps      8.81
+==========  =============  ===========  ========  ===================  =============  ================
+
+Both runs had no count or sign error. The run on commit 95a1552 took 32 s for the band search, 112 s for the tuning curve and block fits, 180 s for the settling run and 493 s for the transistor run. After the change the model follows the transistors within 10.2 ps over the first ten cycles. The tail is still deeper (-111.5 against -81.5 ps). Replays on this run's fit and waveforms (as fitted 8.95) split what remains among small terms. The transistor pre-runs of the bench give 689 MHz/V at 0.554 V (601.185 MHz at 0.5559 V and 600.082 MHz at 0.5543 V), 1.9% above the 676 MHz/V chord of the fitted curve from 0.525 to 0.600 V, and a replay with the gain raised by that 1.9% gave 7.74. The fit's charge, scaled to code 3 at 0.554 V (9.45 uA), predicts the transistor loop's charge of each cycle within 0.95 to 1.06 over the first seven cycles (125 to 503 ps), while the cycles from -18 to -82 ps carry 0.96 to 1.12 times the prediction (the cycle at +14.6 ps, which straddles the step, 0.53). A replay with 10% more pump charge gave 6.22. A replay without the V2I's lag gave 7.40. None of these was changed, because the tuning curve's local slope and the charge at the loop's own 20 ns period are not measured by the fit, and the V2I's lag is measured.
+
+The charge also bears on the crossover rows. With the charge's slope within 50 ps in place of the on-times' slope, the model at tt would give crossovers of 2.69 to 4.00 MHz and margins of 28.7 to 43.2 deg at -40 C, and 1.95 to 3.74 MHz and 30.2 to 50.0 deg at 125 C, with the committed table. That slope includes the step at zero, which a small-signal crossover cannot represent, but the transistor loop's own cycles within 60 to 100 ps of zero still show 1.4 to 1.6 times the on-times' gain. The loop gain near lock may therefore be well above what the bw and phase_margin rows are judged on, and the next table run should settle which gain the s-domain model carries. The table and the parameter sets were not generated in this work, the model bench was not run at ff, sf and fs at their own temperatures, and the loop bench was run at tt only.

@@ -206,3 +206,88 @@ The first transistor loop was reviewed as designers would read it: its sign-off 
      - blocks lock at the hot fast corner
      - Keepers on the stage-3 outputs of cell 3, which holds longest. The oscillator benches take their operating point with the divider cut to its clock inverter (design notes 2.12, 3.3 and 9.14), so no shunt is needed.
      - The div bench checks the count at band 0 and vctrl of 0 V at every corner and both ends, ff and 125 C among them (design notes 3.2 and 3.9). The split of note 3.2 did not reappear with or without the keepers.
+
+5. Review after the logic and model
+===================================
+
+The landed logic, model and corner work was read as designers would read it, its sign-off run repeated in a fresh clone, and the loop, model, vco, div and pump benches run once at crossings of the specification's ranges that CI does not run. The control RTL was also run against an independent testbench with a behavioural oscillator of its own. The change to the plan that followed (the loop gain set by ratios) was worked through by hand by a reviewer who had only the specification and the plan. The findings and what covers them are listed below. R15 and R16 belong to the logic's lock flag and slip record and stay open until that work. W1 and W2 are faults met while the fixes of R7 to R13 were built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 10 25 25
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and status
+   * - R7
+     - C2 had been cut to one 1.0 pF plate (pole-to-zero ratio 31, centred near 2.5 MHz), which is not the specification's filter. It bought margin for a crossover that spread 1.065 to 2.938 MHz over the ten corner runs, because Kvco/f at the lock point changed about fourfold from -40 to 125 C. At ff, 125 C and 1.14 V the model bench gave 0.949 MHz.
+     - blocks bw_low at a crossing; the filter departed from the specification
+     - The loop gain is set by ratios: a threshold-free V2I (R11), the pump's unit a fixed fraction of the V2I's sum, a starved ring (R10), and the specification's filter again (C2 of two 1.0 pF plates, ratio 16.0 in the AC fit, design notes 9.15).
+     - bw_low, bw_high and phase_margin at all ten corner runs in the sign-off run ({BW}). The model bench at the crossings fast and hot at low supply and slow and cold at high supply (design notes 9.20).
+   * - R8
+     - The loop bench's free run failed with "clock edges do not cover the divided intervals" whenever its last fb edge fell after its last ph0 edge, which happened at both crossings after the settling runs had locked.
+     - blocks the crossings
+     - Only the intervals that the ph0 edges cover are judged. The count still fails when none is covered or an edge list is garbled (design notes 7.16).
+     - A known-answer test with an fb edge after the last ph0 edge and one before the first, and a miscount inside the covered intervals that is still caught (tests/test_loop_measure.py). The loop bench at both crossings ran through (design notes 7.19 and 9.20).
+   * - R9
+     - The model's tail was twice as deep as the transistors' (-107 against -55 ps on the 500 ps step at tt, model_err 15.48%).
+     - costs model fidelity
+     - The missing term was the pump's charge near zero offset, which steps by about 0.8 to 1 fC with the sign of the leading input and which the PFD's on-times do not show. The fit now records the charge of each PFD cycle and the edge-by-edge loop delivers it (design notes 9.18). model_err at tt fell from 15.64 to 8.81% on the same transistor run. The deeper tail that remains is spread over small terms, recorded in design notes 9.19.
+     - model_agreement at tt, ss and ff ({MODELERR}).
+   * - R10
+     - The ring followed its bias current only as about I^0.25 above vmid, so with a threshold-free V2I a band would span 1.24 over the window and the lock would move 0.29 V for a 10% search residue.
+     - blocks band_overlap, lock_window
+     - The stage is starved: sources at 6x, 1.8x and 9x the sum, switches 20 and 7.5 um at 0.26 um, the bank at 0.45 of its size with the same weights (design notes 2.16 to 2.22).
+     - The vco bench prints a at the lock point of every pick (a_lock) and the least band span (span_min) at every corner and both temperature ends ({ALOCK}).
+   * - R11
+     - With the sum's PMOS diode stacked above the transconductor there was no headroom at ss, 1.14 V, -40 C and 3VDD/4, so the local loop's gain fell to zero there.
+     - blocks the V2I's linearity
+     - An amplifier with an NMOS and a PMOS input pair holds vctrl across an rppd Rv equal to the filter's R, and drives the PMOS XPT at the top of Rv, whose gate is copied to every line. No diode is stacked above it (design notes 2.23).
+     - Development runs of L at five levels at all ten runs (design notes 2.25) and again with the current limit of W1 (design notes 2.42). L at 3VDD/4 at ss, 1.14 V and -40 C is 28. The limit lowers L at 3VDD/4 to 10 at ss and 125 C and 8 at fs and 125 C, under the plan's 10, and that stands on the pending list (v2i_loop_gain).
+   * - R12
+     - The V2I's second pole was left out of the model, and at 2.3 MHz a Q = 0.707 pair at 37 MHz costs 2.3 deg against one pole.
+     - blocks phase_margin near the top
+     - The fit keeps the V2I's measured gain and lag from 0.3 to 10 MHz at five levels over the window, and the s-domain loop takes them at each pair's lock vctrl (design notes 9.16).
+     - phase_margin at every corner run with the measured response. The V2I's -3 dB pole is 48 MHz or more at the corners run with the final ring (design notes 2.42). Its lag at 1 to 3 MHz is that of one pole at 27.8 MHz or more in the sign-off fits, which the model carries as measured.
+   * - R13
+     - A spread of 1.77 in a, g and L fills the 1.3 to 2.3 MHz goal, and a code step is 25%, so no code meets the goal at both ends of one entry's runs.
+     - costs margin
+     - The generator keeps, for each (band, N), the code with the largest worst-case margin to 1 MHz, 3 MHz and 45 deg over the runs where the search picks it, and reports the crossover against the goal (design notes 9.17).
+     - The generated table's notes give every judged pair's crossover range and least margin. Over the judged runs the table gives {TABLEBW}. bw and phase_margin rows.
+   * - R14
+     - Restoring the range after extraction by lowering Rv alone raises the crossover by the same factor.
+     - blocks bw_high, phase_margin on the drawn ring
+     - I, Rv, the diodes, mirrors and k scale together. Rv and the current limit's XRC are rppd like the filter's R.
+     - Open: the ring is not drawn (pending ring_layout and bank_rescale_after_extraction).
+   * - R15
+     - The slip record never expires, so glitch trains far apart walk the band into FAIL.
+     - costs availability
+     - The record clears after 2^16 clean locked cycles.
+     - Open until the logic's lock-flag work (pending logic_slip_record).
+   * - R16
+     - lock asserts on an output 0.3% off frequency.
+     - costs the clock-valid flag
+     - lock also needs the PFD block's phase flag clear over the same 256 cycles.
+     - Open until the logic's lock-flag work (pending logic_lock_flag).
+   * - R17
+     - The settling run resolved the fb edge only to its 200 ps step, and in lock its phase error scattered by about 9 ps from cycle to cycle in a noiseless run.
+     - costs the figure's meaning
+     - The settling deck runs at reltol = 1e-4, so the fb edge takes 10 to 60 ps steps. At tt nearly all the old scatter was the solver's (design notes 7.17 and 7.18).
+     - The loop bench prints scatter_ps, the largest change of the phase error between consecutive cycles over the last 20 ({SCATTER}). At ss, -40 C and 1.14 V a limit cycle of about 14 ps every four cycles remains, the loop's own, and the datasheet gives it as deterministic jitter.
+   * - R18
+     - The pump bench ran pump code 4 at every corner.
+     - costs the spur figure's meaning
+     - It takes the table's code for the band that the search picks at the corner for N = 12 (design notes 6.15).
+     - ref_spur at every corner and both temperature ends, with the band and code printed ({SPUR}).
+   * - W1
+     - With the threshold-free V2I and the starved ring the oscillator stalled at vctrl = VDD at every corner run: above the window XPT leaves saturation, its copies run far above the sum, and the latch tails overpower the PMOS sources (design notes 2.37).
+     - blocks pull-in and the divider row
+     - A current limit on g bounds the lines above the window at 1.06 to 1.12 times the sum at its top (design notes 2.38 to 2.41).
+     - The model's fits sweep every picked band from 0 V to VDD at all ten runs and fail on a band without edges. The div bench judges band 7 at VDD at every corner and both ends.
+   * - W2
+     - The pump's switching charge near zero offset raises the transistor loop's gain near lock to 1.4 to 1.6 times the gain of the PFD's on-times, on which the bw and phase_margin rows are judged (design notes 9.18 and 9.19).
+     - risks bw_high and phase_margin
+     - None yet. The charge's step at zero has no small-signal gain, so which gain the s-domain model carries must be settled against the transistor loop.
+     - Open, on the pending list (loop_gain_near_lock). The edge-by-edge loop and model_agreement carry the measured charge.
