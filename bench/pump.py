@@ -24,6 +24,8 @@ CYCLES = 7
 JUDGED = 3
 OFFSET_STEP = 20e-12
 OFFSET_TOLERANCE = 2e-12
+WIDEN = 3
+REFINE = 2
 
 
 # ==============================================================================
@@ -99,28 +101,51 @@ def pump_run(corner, vctrl, delay, name):
     return drift, (time, control, start)
 
 
-def bracket(corner, vctrl, name):
-    """Runs with fb early and late by OFFSET_STEP, and the zero of the line through them."""
-    runs = [(delay, pump_run(corner, vctrl, delay, f"{name}{index}"))
-            for index, delay in enumerate((-OFFSET_STEP, OFFSET_STEP))]
-    return runs, pump.zero_offset([delay for delay, _ in runs], [result[0] for _, result in runs])
+def bracket_offset(corner, vctrl, name):
+    """Zero of the drift from runs with fb early and late by OFFSET_STEP.
+
+    Between the two runs where their drifts change sign, else on the line through them.
+    """
+    delays = (-OFFSET_STEP, OFFSET_STEP)
+    drifts = [pump_run(corner, vctrl, delay, f"{name}{index}")[0] for index, delay in enumerate(delays)]
+    if min(drifts) <= 0 <= max(drifts):
+        return pump.bracketed_zero(delays, drifts)
+    return pump.zero_offset(delays, drifts)
 
 
 def locked_offset(corner, vctrl, name):
-    """fb delay at which the net pump charge per reference period is zero, refined once.
+    """fb delay at which the net pump charge per reference period is zero.
 
-    The PFD's gain is higher within 50 ps of zero, so the line through the bracket is refined
-    with the run at its zero.
+    Runs at -OFFSET_STEP and +OFFSET_STEP are widened on the side that lacks a sign change, up to
+    WIDEN times, and the zero between the bracketing runs is then refined twice at most.
     """
-    runs, offset = bracket(corner, vctrl, name)
-    result = pump_run(corner, vctrl, offset, f"{name}{len(runs)}")
-    runs.append((offset, result))
-    nearest = sorted(runs, key=lambda run: abs(run[1][0]))[:2]
-    refined = pump.zero_offset([delay for delay, _ in nearest], [result[0] for _, result in nearest])
-    if abs(refined - offset) > OFFSET_TOLERANCE:
-        result = pump_run(corner, vctrl, refined, f"{name}{len(runs)}")
+    runs = []
+
+    def trial(delay):
+        result = pump_run(corner, vctrl, delay, f"{name}{len(runs)}")
+        runs.append((delay, result))
+        return result
+
+    def zero():
+        delays = [delay for delay, _ in runs]
+        return pump.bracketed_zero(delays, [result[0] for _, result in runs])
+
+    for delay in (-OFFSET_STEP, OFFSET_STEP):
+        trial(delay)
+    for widen in range(WIDEN):
+        drifts = [result[0] for _, result in runs]
+        if min(drifts) <= 0 <= max(drifts):
+            break
+        step = OFFSET_STEP * 2 ** (widen + 1)
+        trial(-step if min(drifts) > 0 else step)
+    offset = zero()
+    for _ in range(REFINE):
+        result = trial(offset)
+        refined = zero()
+        if abs(refined - offset) <= OFFSET_TOLERANCE:
+            return offset, result
         offset = refined
-    return offset, result
+    return offset, trial(offset)
 
 
 def cpu_seconds():
@@ -147,9 +172,9 @@ def main():
           f"pump code {PUMP_CODE}")
     print(f"spur_dbc = {pump.spur_dbc(kvco, amplitude, bench.REFERENCE_HZ):.2f}")
 
-    # static offset at the window's ends, from the bracket alone
+    # static offset at the window's ends, from the first bracket alone
     for label, share in (("low", 0.25), ("high", 0.75)):
-        _runs, level_offset = bracket(corner, share * corner.vdd, f"offset_{label}")
+        level_offset = bracket_offset(corner, share * corner.vdd, f"offset_{label}")
         print(f"offset_{label}_ps = {level_offset * 1e12:.2f}")
 
     # pump current per code at vmid

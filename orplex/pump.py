@@ -119,6 +119,31 @@ def zero_offset(offsets, drifts):
     return float(-intercept / slope)
 
 
+def bracketed_zero(offsets, drifts):
+    """Zero of the drift inside the tightest pair of runs whose drifts change sign.
+
+    The pump's switching charge steps at zero offset, so a line through runs either side of the
+    step can put its zero far outside them. The zero is taken on the line between the two runs
+    that bracket it, so it always lies between them.
+    """
+    offsets = np.asarray(offsets, float)
+    drifts = np.asarray(drifts, float)
+    if offsets.size < 2 or offsets.shape != drifts.shape:
+        raise measure.MeasurementError("a zero needs two or more runs")
+    if not (np.all(np.isfinite(offsets)) and np.all(np.isfinite(drifts))):
+        raise measure.MeasurementError("runs hold a non-finite value")
+    order = np.argsort(offsets)
+    offsets, drifts = offsets[order], drifts[order]
+    if np.any(np.diff(offsets) <= 0):
+        raise measure.MeasurementError("runs repeat an offset")
+    for index in range(offsets.size - 1):
+        low, high = drifts[index], drifts[index + 1]
+        if low <= 0 <= high and high > low:
+            share = -low / (high - low)
+            return float(offsets[index] + share * (offsets[index + 1] - offsets[index]))
+    raise measure.MeasurementError("no pair of runs brackets a rising zero of the drift")
+
+
 # ==============================================================================
 # Pump-current table
 # ==============================================================================

@@ -178,3 +178,34 @@ def test_too_few_edges_fail():
     time, values = square(100e6, 20e-9)
     with pytest.raises(measure.MeasurementError):
         oscillator.settled_frequency(time, values, 0.6, 5e-9, 20e-9)
+
+
+# ==============================================================================
+# Zero inside a bracket
+# ==============================================================================
+@pytest.mark.parametrize("order", [slice(None), slice(None, None, -1)])
+def test_bracketed_zero_lies_between_the_runs_that_change_sign(order):
+    offsets = np.array([-40e-12, -20e-12, 20e-12])[order]
+    drifts = np.array([-300e-6, -100e-6, 60e-6])[order]
+    assert pump.bracketed_zero(offsets, drifts) == pytest.approx(-20e-12 + 40e-12 * 100 / 160)
+
+
+def test_bracketed_zero_stays_inside_a_step():
+    # a drift that jumps across zero with almost no slope either side: a line through both
+    # runs would put its zero far away, the bracket keeps it between them
+    offset = pump.bracketed_zero([-20e-12, 20e-12], [-1e-6, 1.001e-6])
+    assert -20e-12 < offset < 20e-12
+    assert offset == pytest.approx(-20e-12 + 40e-12 * 1 / 2.001)
+
+
+@pytest.mark.parametrize("drifts", [[100e-6, 50e-6], [-100e-6, -50e-6], [50e-6, -80e-6]])
+def test_bracketed_zero_without_a_rising_sign_change_fails(drifts):
+    with pytest.raises(measure.MeasurementError):
+        pump.bracketed_zero([-20e-12, 20e-12], drifts)
+
+
+@pytest.mark.parametrize("offsets, drifts", [([0.0], [1e-6]), ([0.0, 1e-12], [float("nan"), 1e-6]),
+                                             ([1e-12, 1e-12], [-1e-6, 1e-6])])
+def test_bracketed_zero_with_garbled_runs_fails(offsets, drifts):
+    with pytest.raises(measure.MeasurementError):
+        pump.bracketed_zero(offsets, drifts)
