@@ -236,31 +236,46 @@ async def rail_short(dut):
 # ==============================================================================
 # Search misled into a band that cannot reach the target
 # ==============================================================================
-def misleading_speed(fit, n):
-    """Least ring speed-up, in steps of 5 %, that leads the search to a band whose rail is short."""
+def misleading_speeds(fit, n):
+    """First pair of ring speeds, fast in 5 % steps and slow in 1 % steps, at which the band the
+    search picks at the fast speed runs short at its rail at the slow speed, while a band at most
+    two steps above reaches the target inside the window."""
     target = n * fit.reference
-    for step in range(1, 21):
-        speed = 1 + 0.05 * step
-        band = rule_band(fit, n, speed)
-        if band < 7 and fit.frequency(band, fit.vdd) < target:
-            return speed
+
+    def reaches(band, slow):
+        return slow * fit.frequency(band, 0.0) <= target <= slow * fit.frequency(band, fit.vdd)
+
+    for fast_step in range(1, 21):
+        fast = round(1 + 0.05 * fast_step, 2)
+        # A count may land one off the rule's own, so every band within 3 % of the speed must fit.
+        bands = {rule_band(fit, n, fast * spread) for spread in (0.97, 1.0, 1.03)}
+        for slow_step in range(1, 51):
+            slow = round(1 - 0.01 * slow_step, 2)
+            if any(slow * fit.frequency(band, fit.vdd) >= target for band in bands):
+                continue
+            if all(any(reaches(upper, slow) for upper in range(band + 1, min(band + 2, 7) + 1))
+                   for band in bands):
+                return fast, slow
+            break
     return None
 
 
 @cocotb.test()
 async def acquire_move(dut):
     fit = fits()["tt"]
-    fast = misleading_speed(fit, 12)
+    speeds = misleading_speeds(fit, 12)
 
     async def body():
-        # the ring runs fast through BIAS and the search, then returns to its fit
-        if fast is None:
-            return ["no ring speed-up up to 2 leads the search to a band that falls short"], ""
+        # the ring runs fast through BIAS and the search, then slow from ACQUIRE on
+        if speeds is None:
+            return ["no pair of ring speeds (fast up to 2, slow down to 0.5) leads the search to a band "
+                    "that falls short"], ""
+        fast, slow = speeds
         failures = []
         harness = await start(dut, fit, scale=fast)
         if not await run_until(harness, lambda out: out["state"] == ACQUIRE, 400):
             return [f"no ACQUIRE, ended in {harness.state_name()}"], ""
-        harness.loop.scale = 1.0
+        harness.loop.scale = slow
         chosen = harness.outputs["band"]
         failures += search_check(harness, fit, 12, fast)
         entry = harness.cycle
@@ -270,7 +285,8 @@ async def acquire_move(dut):
         if not chosen < band <= chosen + 2:
             failures.append(f"locked in band {band} from band {chosen}")
         await hold_check(harness, failures)
-        return failures, (f"ring {100 * (fast - 1):.0f}% fast in the search, band {chosen} moved to {band}, "
+        return failures, (f"ring {100 * (fast - 1):.0f}% fast in the search and {100 * (1 - slow):.0f}% slow "
+                          f"after it, band {chosen} moved to {band}, "
                           f"lock {harness.seconds(harness.cycle - entry) * 1e6:.2f} us after ACQUIRE began, "
                           f"vctrl {harness.loop.vctrl:.3f} V")
 
