@@ -247,7 +247,7 @@ def misleading_speeds(fit, n):
 
     for fast_step in range(1, 21):
         fast = round(1 + 0.05 * fast_step, 2)
-        # A count may land one off the rule's own, so every band within 3 % of the speed must fit.
+        # Every band picked within 3 % of the speed must fit, because a count can land one off the rule's own.
         bands = {rule_band(fit, n, fast * spread) for spread in (0.97, 1.0, 1.03)}
         for slow_step in range(1, 51):
             slow = round(1 - 0.01 * slow_step, 2)
