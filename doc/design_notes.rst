@@ -1296,6 +1296,27 @@ All three are mended (8.1). The last compare of the search is one pair window ov
 
 The model bench was not run again at tt, ss, sf and fs. The longer lock adds about 2.6 us to the 8.04 to 9.16 us that those eight runs gave in the first sign-off run, so cold_lock stays on the pending list until they are made.
 
+8.10 Band move in ACQUIRE on the starved ring
+---------------------------------------------
+
+On the parameter sets generated again on the starved ring, the logic bench failed acquire_band_move with "no ring speed-up up to 2 leads the search to a band that falls short". The case sped the ring up through BIAS and the search, so the search picked a band too low, and then returned the ring to its fit, which relied on a band whose rail at VDD is short of 600 MHz. Every band now reaches 600 MHz within the window (band 0 runs 785 MHz at VDD in the tt set), so no speed-up could build the case. The RTL was left unchanged.
+
+The ring now runs fast by one factor through BIAS and the search and slow by another from the start of ACQUIRE, as a supply or temperature step would. The pair is found by a search over the tt set: the fast factor rises in 5% steps up to 2, and for each the slow factor falls in 1% steps down to 0.5. The first pair is kept at which the band the search picks runs short of the target at its rail at the slow factor, while a band one or two steps above reaches the target between 0 V and VDD. The band is taken as every band that the search rule gives within 3% of the fast factor, because a count can read one off the rule's own and the pair window can then tip either way. When no pair exists the case fails, as it did before. The time limits and the checks (search_check, hold_check, chosen < band <= chosen + 2) are unchanged.
+
+The search found a fast factor of 1.05 and a slow factor of 0.68. At 1.05 the exact pair window over bands 1 and 2 is 67.53 against the limit of 67, so the search may take band 1 or 2. Their rails at 0.68 are listed below with those of the bands above.
+
+==========  ===============
+Band        Rail at 0.68
+==========  ===============
+1           561.1 MHz
+2           593.7 MHz
+3           628.8 MHz
+4           679.8 MHz
+==========  ===============
+
+In the logic bench on commit c5f0edf (``signoff sim signoff/orplex.toml logic``, model on the tt parameter set, not transistors) the pair window read 68, so the search took band 1. The case passed with "ring 5% fast in the search and 32% slow after it, band 1 moved to 3, lock 17.64 us after ACQUIRE began, vctrl 1.082 V", and all 49 cases passed. The pytest suite passed (331 tests). Only the tt set is used by the case, and no other corner was run for it.
+
+
 9. Loop model
 =============
 
