@@ -805,6 +805,10 @@ In the same pump run the static phase offset at ss and -40 C moved from +3.94 ps
 
 The pump bench ran pump code 4 at every corner, while the pump-current table picks codes 1 to 7 for 600 MHz. The bench now takes the table's entry for N = 12 and the band that the search rule picks from its own oscillator counts at vmid, and prints the band and code. The table lookup is shared with the loop bench (orplex/pump.py), with tests of the entry's order (band, then N), of a placeholder table and of a missing entry or table.
 
+6.16 Locked offset across the pump's charge step
+-----------------------------------------------
+In the whole sign-off run on commit 0daa397 the pump bench at tt and 125 C printed a static phase offset of +27420.76 ps and a spur of -23.57 dBc, which failed ref_spur. The bench found the locked offset on a straight line through runs with fb 20 ps early and late. The pump's switching charge steps at zero offset (note 9.18), so the drift hardly changes on either side of the step, and the line's zero fell far outside the two runs. The bench now widens the pair of runs on the side that lacks a sign change (up to three times) and takes the zero on the line between the two runs that bracket it, so the offset always lies between them, then refines it twice at most. The measurement (bracketed_zero in orplex/pump.py) has tests with a known answer in both orders, a step with almost no slope either side, runs without a rising sign change and garbled runs. The same bench at tt (``signoff sim signoff/orplex.toml pump --corner tt`` on commit 03cd861, schematic with estimated wire loads) gave +1.46 ps and -94.00 dBc at 125 C, and -9.42 ps and -68.67 dBc at -40 C.
+
 7. Closed loop
 ==============
 
@@ -1662,3 +1666,21 @@ Commit      phase_err_ps   power_mw     Cycles    Deepest transistor   Deepest m
 Both runs had no count or sign error. The run on commit 95a1552 took 32 s for the band search, 112 s for the tuning curve and block fits, 180 s for the settling run and 493 s for the transistor run. After the change the model follows the transistors within 10.2 ps over the first ten cycles. The tail is still deeper (-111.5 against -81.5 ps). Replays on this run's fit and waveforms (as fitted 8.95) split what remains among small terms. The transistor pre-runs of the bench give 689 MHz/V at 0.554 V (601.185 MHz at 0.5559 V and 600.082 MHz at 0.5543 V), 1.9% above the 676 MHz/V chord of the fitted curve from 0.525 to 0.600 V, and a replay with the gain raised by that 1.9% gave 7.74. The fit's charge, scaled to code 3 at 0.554 V (9.45 uA), predicts the transistor loop's charge of each cycle within 0.95 to 1.06 over the first seven cycles (125 to 503 ps), while the cycles from -18 to -82 ps carry 0.96 to 1.12 times the prediction (the cycle at +14.6 ps, which straddles the step, 0.53). A replay with 10% more pump charge gave 6.22. A replay without the V2I's lag gave 7.40. None of these was changed, because the tuning curve's local slope and the charge at the loop's own 20 ns period are not measured by the fit, and the V2I's lag is measured.
 
 The charge also bears on the crossover rows. With the charge's slope within 50 ps in place of the on-times' slope, the model at tt would give crossovers of 2.69 to 4.00 MHz and margins of 28.7 to 43.2 deg at -40 C, and 1.95 to 3.74 MHz and 30.2 to 50.0 deg at 125 C, with the committed table. That slope includes the step at zero, which a small-signal crossover cannot represent, but the transistor loop's own cycles within 60 to 100 ps of zero still show 1.4 to 1.6 times the on-times' gain. The loop gain near lock may therefore be well above what the bw and phase_margin rows are judged on, and the next table run should settle which gain the s-domain model carries. The table and the parameter sets were not generated in this work, the model bench was not run at ff, sf and fs at their own temperatures, and the loop bench was run at tt only.
+
+9.20 Table and loop figures on the ratio-set loop gain
+------------------------------------------------------
+
+The table and the logic bench's parameter sets were generated again on the threshold-free V2I with its current limit, the starved ring and the specification's filter (``python3 -m orplex.pump_table --neighbours 0 --workers 6`` on the tree of commit 5d4b264, 2873 s of ngspice CPU, 550 s of wall time). It judged 25 pairs. Over the runs that judge each pair the kept codes give crossovers of 1.18 to 2.66 MHz and 48.4 deg of phase margin or more, so every pair meets the specification's limits with a limit margin of +0.12 or more. 15 of the 25 pairs stay inside the 1.3 to 2.3 MHz goal at every run that judges them. A code step is 25% and a pair's runs spread by up to 1.8 (band 0, N = 8, picked at all ten runs), so the goal cannot hold at both ends of the widest pairs.
+
+The whole sign-off run on commit 0daa397 (``signoff run signoff/orplex.toml``, 32 min 12 s on 8 cores, 189 CPU minutes, schematic with estimated wire loads) gave, over the ten model runs, crossovers of 1.182 MHz (ss and 125 C) to 2.655 MHz (ff and -40 C) and phase margins of 48.85 deg (ff and -40 C) or more, against 1.065 to 2.938 MHz and 48.36 deg with the one-plate filter. The lock lies 87.1 mV or more inside the window (ff and 125 C) against 161.3 mV before, because the starved ring's bands overlap by 88% or more and a pick may lock further from vmid. Cold lock takes 11.44 to 11.92 us. The loop bench gave phase errors of 1.61, 2.97 and 3.01 ps (tt, ss, ff), scatter_ps of 0.33, 0.13 and 5.69 ps, no count or sign error in 25 cycles, model_err_pct of 2.49, 2.72 and 8.07%, and 4.911 mW at tt (4.290 at ss, 5.571 at ff). The power rose from 4.140 mW, mostly in the V2I (note 2.30). In the same run ref_spur failed at tt and 125 C (-23.57 dBc) and logic_bench failed one case, both mended after it (notes 6.16 and 8.10).
+
+The model and loop benches were run once outside CI at the crossings of the bw rows on commit 0daa397 (``signoff sim signoff/orplex.toml model loop --corner ff --at vdd=1.14 --at temp=125`` and ``--corner ss --at vdd=1.26 --at temp=-40``, schematic with estimated wire loads). The figures are listed below.
+
+=====================  =========  =========  =========  ========  ========  ==========================================
+Run                    bw_min     bw_max     pm_min     Window    lock_us   Loop bench
+=====================  =========  =========  =========  ========  ========  ==========================================
+ff, 125 C, 1.14 V      1.573 MHz  1.921 MHz  51.35 deg  50.2 mV   11.82     failed in its tuning sweep (below)
+ss, -40 C, 1.26 V      {SSX}
+=====================  =========  =========  =========  ========  ========  ==========================================
+
+At ff, 125 C and 1.14 V the model bench meets every row, with 0.2 mV to spare on the lock window, and bw_low, which failed there with the one-plate filter (0.949 MHz), is now 1.573 MHz. The loop bench stopped in its tuning sweep, because band 2 did not oscillate at vctrl = VDD: the ring held n0 between 1.03 and 1.09 V with ph0 high. The current limit of note 2.38 was set at 1.26 V and 1.14 V at the CI corners, and at this crossing it leaves the lines too far above their window-top currents. The failure is listed on the pending list (crossing_stall_ff_hot_low_supply) and is not mended. The transistor run was therefore not made there on the present design. The loop bench's repair of note 7.16 was shown at both crossings on the earlier design (note 7.19).

@@ -105,14 +105,20 @@ def gain(levels, frequencies_hz):
     return float(np.polyfit(levels, values, 1)[0])
 
 
-def zero_offset(offsets, drifts):
-    """Phase offset at which the drift is zero, by a straight line through two or more runs."""
+def _drift_runs(offsets, drifts):
+    """Offsets and drifts as arrays, two or more finite runs of each."""
     offsets = np.asarray(offsets, float)
     drifts = np.asarray(drifts, float)
     if offsets.size < 2 or offsets.shape != drifts.shape:
         raise measure.MeasurementError("a zero needs two or more runs")
     if not (np.all(np.isfinite(offsets)) and np.all(np.isfinite(drifts))):
         raise measure.MeasurementError("runs hold a non-finite value")
+    return offsets, drifts
+
+
+def zero_offset(offsets, drifts):
+    """Phase offset at which the drift is zero, by a straight line through two or more runs."""
+    offsets, drifts = _drift_runs(offsets, drifts)
     slope, intercept = np.polyfit(offsets, drifts, 1)
     if not slope > 0:
         raise measure.MeasurementError("drift does not rise with the fb delay")
@@ -126,12 +132,7 @@ def bracketed_zero(offsets, drifts):
     step can put its zero far outside them. The zero is taken on the line between the two runs
     that bracket it, so it always lies between them.
     """
-    offsets = np.asarray(offsets, float)
-    drifts = np.asarray(drifts, float)
-    if offsets.size < 2 or offsets.shape != drifts.shape:
-        raise measure.MeasurementError("a zero needs two or more runs")
-    if not (np.all(np.isfinite(offsets)) and np.all(np.isfinite(drifts))):
-        raise measure.MeasurementError("runs hold a non-finite value")
+    offsets, drifts = _drift_runs(offsets, drifts)
     order = np.argsort(offsets)
     offsets, drifts = offsets[order], drifts[order]
     if np.any(np.diff(offsets) <= 0):

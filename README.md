@@ -11,50 +11,52 @@ Orplex is a clock-generator IP for systems on chip in IHP SG13G2 1.2 V CMOS. It 
 
 ## 1. Results
 
-The table below gives every row of the specification that has a bench, with its figure and the run that made it. Loop figures come from the schematic with estimated wire loads (the settling run's oscillator and divider are behavioural, fitted at the corner), the model rows from the loop model fitted to the schematics at each corner and temperature, and the rest from the schematic. The limits are the specification's. "Sign-off run" is `bash .ci/run` on commit dc08de9 in a fresh clone with an empty HOME on 2026-12-22 (section 2).
+The table below gives every row of the specification that has a bench, with its figure and the run that made it. Loop figures come from the schematic with estimated wire loads (the settling run's oscillator and divider are behavioural, fitted at the corner), the model rows from the loop model fitted to the schematics at each corner and temperature, and the rest from the schematic. The limits are the specification's. "Sign-off run" is `signoff run signoff/orplex.toml` on commit 0daa397 in a working tree on 2026-12-23 (section 2). Two rows failed in it and were mended after it, and their figures come from the runs named.
 
 | Row | Limit | Figure | Run | Source |
 |---|---|---|---|---|
-| lock_tt: largest phase error, last 20 cycles of the settling run | at most 50 ps | 9.42 ps at tt | loop bench, sign-off run | schematic, behavioural oscillator and divider |
-| lock_corners: the same at tt, ss, ff | at most 50 ps | tt 9.42, ss 11.88, ff 11.66 ps | loop bench, sign-off run | as above |
+| lock_tt: largest phase error, last 20 cycles of the settling run | at most 50 ps | 1.61 ps at tt | loop bench, sign-off run | schematic, behavioural oscillator and divider |
+| lock_corners: the same at tt, ss, ff | at most 50 ps | tt 1.61, ss 2.97, ff 3.01 ps | loop bench, sign-off run | as above |
 | lock_cycles: transistor-run reference cycles | at least 10 | tt 25, ss 25, ff 25 | loop bench, sign-off run | schematic |
 | lock_count: fb intervals not holding N cycles | 0 | tt 0, ss 0, ff 0 | loop bench, sign-off run | schematic |
 | lock_sign: cycles over 20 ps with a wrong-sign charge | 0 | tt 0, ss 0, ff 0 | loop bench, sign-off run | schematic |
-| model_agreement: model against transistors on a 500 ps step | at most 20% | tt 15.48, ss 15.23, ff 3.33% | loop bench, sign-off run | model and schematic |
-| power: supply power at 600 MHz, buffers into 0.5 pF | at most 9 mW (stretch 6) | 4.140 mW at tt (ss 3.716, ff 4.808) | loop bench, sign-off run | schematic |
-| bw_low: least crossover | at least 1 MHz | 1.065 MHz at ss and 125 C | model bench, sign-off run | model |
-| bw_high: greatest crossover | at most 3 MHz | 2.938 MHz at ss and -40 C | model bench, sign-off run | model |
-| phase_margin: least margin | at least 45 deg | 48.36 deg at ss and -40 C | model bench, sign-off run | model |
-| lock_window: least distance of the lock from the window's ends | at least 50 mV | 161.3 mV at fs and 125 C | model bench, sign-off run | model |
-| cold_lock: enable to lock, worst N | at most 15 us | 11.3 us at ff and -40 C (10.54 to 11.3 us over the ten runs) | model bench with the RTL under cocotb, sign-off run | model |
-| logic_bench, logic_cases, logic_reset | 0 failures, 12 cases, 0 unknown outputs | 0 failures, 49 cases, 0 unknown outputs | logic bench, sign-off run | RTL and model |
-| range_low: band 0 at VDD/4 | at most 400 MHz | 294.84 MHz at ff and 125 C | vco bench, sign-off run | schematic |
-| range_high: band 7 at 3VDD/4 | at least 600 MHz | 770.66 MHz at ss and 125 C | vco bench, sign-off run | schematic |
-| band_overlap: least overlap of adjacent bands | at least 10% | 36.93% at ff and 125 C | vco bench, sign-off run | schematic |
-| divider_headroom | at least 10% | 24.92% at tt and -40 C (lower bound: no miscount up to the sweep's end) | div bench, sign-off run | schematic |
-| ref_spur | at most -30 dBc | -49.93 dBc at fs and -40 C | pump bench, sign-off run | schematic |
+| model_agreement: model against transistors on a 500 ps step | at most 20% | tt 2.49, ss 2.72, ff 8.07% | loop bench, sign-off run | model and schematic |
+| power: supply power at 600 MHz, buffers into 0.5 pF | at most 9 mW (stretch 6) | 4.911 mW at tt (ss 4.290, ff 5.571) | loop bench, sign-off run | schematic |
+| bw_low: least crossover | at least 1 MHz | 1.182 MHz at ss and 125 C | model bench, sign-off run | model |
+| bw_high: greatest crossover | at most 3 MHz | 2.655 MHz at ff and -40 C | model bench, sign-off run | model |
+| phase_margin: least margin | at least 45 deg | 48.85 deg at ff and -40 C | model bench, sign-off run | model |
+| lock_window: least distance of the lock from the window's ends | at least 50 mV | 87.1 mV at ff and 125 C | model bench, sign-off run | model |
+| cold_lock: enable to lock, worst N | at most 15 us | 11.92 us at fs and 125 C (11.44 to 11.92 us over the ten runs) | model bench with the RTL under cocotb, sign-off run | model |
+| logic_bench, logic_cases, logic_reset | 0 failures, 12 cases, 0 unknown outputs | 0 failures, 49 cases, 0 unknown outputs | logic bench by `signoff sim` on commit a88c457 (the sign-off run had one failed case, design notes 8.10) | RTL and model |
+| range_low: band 0 at VDD/4 | at most 400 MHz | 345.11 MHz at fs and 125 C | vco bench, sign-off run | schematic |
+| range_high: band 7 at 3VDD/4 | at least 600 MHz | 832.58 MHz at ss and 125 C | vco bench, sign-off run | schematic |
+| band_overlap: least overlap of adjacent bands | at least 10% | 88.29% at fs and 125 C | vco bench, sign-off run | schematic |
+| divider_headroom | at least 10% | 25.15% at tt and -40 C | div bench, sign-off run | schematic |
+| ref_spur | at most -30 dBc | -56.85 dBc at fs and -40 C (-118.47 to -56.85 dBc over the ten runs) | pump bench by `signoff sim` at all five corners on commit 03cd861 (the sign-off run failed it at tt and 125 C, design notes 6.16) | schematic |
 
-Every row with a bench is met in the sign-off run. bw_high and bw_low are met with little margin at ss (2.938 and 1.065 MHz), because the oscillator's gain near vmid still changes about fourfold from -40 to 125 C. The pump's unit current from the V2I, one C2 plate and a table judged at the runs where the search picks each pair brought them inside (design notes 9.11). The rows on the pending list (`signoff/pending`) have no bench yet: jitter, the flow's route, setup and hold, and the ring's start-up, order, quadrature and latch margins. The planted faults search_sign and filter_resistor_half are both run by the sign-off's fault check.
+Every row with a bench is met. The loop gain is now set by ratios (architecture section 2): a threshold-free V2I holds vctrl across an rppd resistor equal to the filter's R, the pump's unit is a fixed fraction of the V2I's sum current, and the starved ring follows that current with a = d ln f / d ln I of 0.627 or more at the lock point of every band that the search picks (vco bench, sign-off run, least at ss and 125 C). The filter is the specification's again (C2 of 2 pF, pole-to-zero ratio 16). Over the ten model runs the crossover spans 1.182 to 2.655 MHz against the 1.3 to 2.3 MHz goal, so it leaves the goal at ss and 125 C (low) and at ff and -40 C (high), and the generated table keeps 15 of its 25 judged pairs inside the goal at every run that judges them (design notes 9.20). The least band span over the window is 1.649 (ss and 125 C) against the plan's 1.27. The V2I's local loop gain L is 22 or more over the window except at 3VDD/4 at ss and fs at 125 C (10 and 8), where its current limit acts, and that stands on the pending list with the V2I's pole and power (design notes 2.23 to 2.45).
 
-The whole transistor settling run (`make loop-transistor`: 3 us at tt with every block transistors, band 4 from the search rule, pump code 3 from the table, 20 mV above the lock estimate and the reference 1 ns early) was run on 2026-12-22 on commit 6d91b8a, the present design. Its largest phase error over the last 20 reference cycles was +8.7 ps, vctrl sat at 0.5544 V over them and its power was 4.142 mW. The run took 1413 s of CPU, 0.47 s a simulated ns, and 24 min 52 s of wall time with its tuning step (schematic with estimated wire loads). The run before it, on commit 0c2e2c6 with the pump's fixed unit reference, two C2 plates and the divider's single-inverter output stage that design notes 6.12, 6.13 and 3.10 replace, gave -18.9 ps and 4.210 mW in 2008 s of CPU.
+The rows on the pending list (`signoff/pending`) without a bench are jitter, the flow's route, setup and hold, and the ring's start-up, order, quadrature and latch margins. The planted faults search_sign and filter_resistor_half are both run by the sign-off's fault check. At the crossing fast and hot at low supply (ff, 125 C, 1.14 V) the model rows are met, but the ring did not oscillate in band 2 at vctrl = VDD, so the loop bench stopped there (design notes 9.20, pending).
 
-The plots in doc/ are small PNGs: `doc/lock_transient.png` shows the settling run and the transistor run against the model at tt from the sign-off run's loop bench, `doc/tuning_curves.png` the bands at tt from `make tuning` on the present V2I and bank (schematic with estimated wire loads), and `doc/lock_behavioural.png` the behavioural stand-in of `make behavioural`, which is no part of the IP.
+The whole transistor settling run (`make loop-transistor`) was last run on commit 6d91b8a, the design before the threshold-free V2I and the starved ring, and was not run on the present design. On that design its largest phase error over the last 20 reference cycles was +8.7 ps and its power 4.142 mW, in 1413 s of CPU (schematic with estimated wire loads).
+
+The plots in doc/ are small PNGs. `doc/lock_transient.png`, `doc/tuning_curves.png` and `doc/lock_behavioural.png` were made on the design before the threshold-free V2I and the starved ring and were not made again, and `doc/lock_behavioural.png` shows the behavioural stand-in of `make behavioural`, which is no part of the IP.
 
 ## 2. CI time
 
-The last whole sign-off run (`bash .ci/run` on commit dc08de9 in a fresh clone with an empty HOME, 2026-12-22, timed by `/usr/bin/time`) took 20 min 32 s of wall time on 8 cores and 121 CPU minutes in all. Each bench's share, from the CPU time that it prints for its simulator runs, is listed below. The filter_resistor_half fault reruns the model bench at all ten runs on a patched copy, and the search_sign fault reruns the logic bench. The rest is signoff itself, the tests and the installs. Three runs of the design before the oscillator's frequency runs left out the divider (design notes 9.14) took 26 min 57 s to 31 min 18 s and 154 to 180 CPU minutes (commits b9b4beb, ec81e91 and fd54409). Two runs of the same design on commits 3145a38 and c64e606 took 21 min 19 s and 20 min 6 s (126 and 119 CPU minutes) and gave the same figures. Commits after dc08de9 change the README, the review table's R4 line and the pending list's text only.
+The last whole sign-off run (`signoff run signoff/orplex.toml` on commit 0daa397 in a working tree on 2026-12-23, timed by `/usr/bin/time`, the machine otherwise idle) took 32 min 12 s of wall time on 8 cores and 189 CPU minutes, over the 30 minutes aimed at, and that stands on the pending list (ci_wall_time). `bash .ci/run` adds the tests and the installs, about a minute. Each bench's share, from the CPU time that it prints for its simulator runs, is listed below. The filter_resistor_half fault reruns the model bench at all ten runs on a patched copy, and the search_sign fault reruns the logic bench.
 
 | Bench | Runs | CPU minutes | Per run |
 |---|---|---|---|
-| loop | 3 | 27.8 | 484 to 619 s |
-| model | 10 | 25.8 | 138 to 174 s |
-| model, filter_resistor_half fault | 10 | 26.3 | |
-| vco | 10 | 7.5 | 39 to 53 s |
-| div | 10 | 16.7 | 79 to 120 s |
-| pump | 10 | 13.3 | 68 to 92 s |
-| logic and the search_sign fault's rerun | 2 | 2.4 | 69 and 74 s |
+| loop | 3 | 41.8 | 778 to 898 s |
+| model | 10 | 39.4 | 204 to 270 s |
+| model, filter_resistor_half fault | 10 | 43.9 | |
+| vco | 10 | 16.0 | 85 to 107 s |
+| div | 10 | 26.3 | 116 to 201 s |
+| pump | 10 | 18.4 | 95 to 123 s |
+| logic and the search_sign fault's rerun | 2 | about 2.4 | |
 
-The model bench takes 138 to 174 s of CPU a run in this run (154 to 183 s in the run on 3145a38) against the 2 minutes planned, after three recorded cuts (design notes 9.9 and 9.14), and stays on the pending list. Against the run on commit fd54409, the loop, model and vco figures moved within the scatter of the tuning sweeps (design notes 9.14), except the settling run's phase error at ff (8.83 to 11.66 ps). In the run on commit ec81e91, which gave the same 8.83 ps as the other two, it had stopped on "timestep too small" and was repeated at half its step, and this time it ran through at its own step.
+Against the run on commit dc08de9 (121 CPU minutes), the loop bench's settling run now runs at reltol = 1e-4 to resolve the fb edge (design notes 7.17), the vco bench adds vmid and two levels near each pick's lock point (design notes 2.22), the div bench's slowest point is measured over 150 ns because band 0 at 0 V now runs near 53 MHz (design notes 2.45), and the model bench's fits run the slower starved ring. The model bench takes 204 to 270 s a run against the 2 minutes planned (pending, model_bench_cpu). A 2-core machine would need about 95 minutes for the same 189 CPU minutes.
 
 ## 3. Using it
 
