@@ -1680,7 +1680,7 @@ The model and loop benches were run once outside CI at the crossings of the bw r
 Run                    bw_min     bw_max     pm_min     Window    lock_us   Loop bench
 =====================  =========  =========  =========  ========  ========  ==========================================
 ff, 125 C, 1.14 V      1.573 MHz  1.921 MHz  51.35 deg  50.2 mV   11.82     failed in its tuning sweep (below)
-ss, -40 C, 1.26 V      {SSX}
+ss, -40 C, 1.26 V      1.604 MHz  2.582 MHz  45.87 deg  180 mV    11.48     4.88 ps, 25 cycles, no errors, 6.84%
 =====================  =========  =========  =========  ========  ========  ==========================================
 
-At ff, 125 C and 1.14 V the model bench meets every row, with 0.2 mV to spare on the lock window, and bw_low, which failed there with the one-plate filter (0.949 MHz), is now 1.573 MHz. The loop bench stopped in its tuning sweep, because band 2 did not oscillate at vctrl = VDD: the ring held n0 between 1.03 and 1.09 V with ph0 high. The current limit of note 2.38 was set at 1.26 V and 1.14 V at the CI corners, and at this crossing it leaves the lines too far above their window-top currents. The failure is listed on the pending list (crossing_stall_ff_hot_low_supply) and is not mended. The transistor run was therefore not made there on the present design. The loop bench's repair of note 7.16 was shown at both crossings on the earlier design (note 7.19).
+At ff, 125 C and 1.14 V the model bench meets every row, with 0.2 mV to spare on the lock window, and bw_low, which failed there with the one-plate filter (0.949 MHz), is now 1.573 MHz. The loop bench stopped in its tuning sweep, because band 2 did not oscillate at vctrl = VDD: the ring held n0 between 1.03 and 1.09 V with ph0 high. The current limit of note 2.38 was set at 1.26 V and 1.14 V at the CI corners, and at this crossing it leaves the lines too far above their window-top currents. The failure is listed on the pending list (crossing_stall_ff_hot_low_supply) and is not mended. The transistor run was therefore not made there on the present design. The loop bench's repair of note 7.16 was shown at both crossings on the earlier design (note 7.19). At ss, -40 C and 1.26 V every row of both benches is met. The phase margin keeps only 0.87 deg (45.87 deg), and the loop bench's settling run gave 4.88 ps with a scatter_ps of 4.03 ps, its transistor run 25 cycles with no count or sign error and 5.201 mW, and the model agreed within 6.84% of the step (1036 s of ngspice CPU for the loop bench).

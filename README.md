@@ -64,7 +64,7 @@ Against the run on commit dc08de9 (121 CPU minutes), the loop bench's settling r
 
 | Command | What it does |
 |---|---|
-| `make` | The loop bench at tt (band search, block fits, settling run, transistor run, model), each step printed with its CPU time as it ends, then `doc/lock_transient.png`; about 10 minutes of CPU |
+| `make` | The loop bench at tt (band search, block fits, settling run, transistor run, model), each step printed with its CPU time as it ends, then `doc/lock_transient.png`; about 14 minutes of CPU |
 | `make check` | Measurement tests, then `signoff run signoff/orplex.toml` whole (what CI runs) |
 | `make test` | The measurement, model and logic-runner tests alone |
 | `make tuning` | The vco bench at tt with the rails added and the V2I's pole, then `doc/tuning_curves.png` |
