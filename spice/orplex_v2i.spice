@@ -115,7 +115,7 @@ XCL   e c vss vss      sg13_lv_nmos w=1u l=0.5u       ; starves XAN6 and XAN4 at
 XRPN  vdd pn vss       rppd         w=6u l=2u b=0     ; degeneration, a third of XRPI
 XPNG  vbn g pn vdd     sg13_lv_pmos w=72u l=1u ng=12  ; 3x XPT
 XPNF  vbn pf pn vdd    sg13_lv_pmos w=18u l=1u ng=3   ; 3x XPF
-XND   vbn vbn nd vss   sg13_lv_nmos w=8u l=1u ng=2    ; vbn diode at 2x the sum, ring sources keep 2.4x and 18x
+XND   vbn vbn nd vss   sg13_lv_nmos w=8u l=1u ng=2    ; vbn diode at 2x the sum, ring NMOS sources at 1.8x and tails at 9x
 XRND  nd vss vss       rppd         w=1u l=2u b=0     ; degeneration, same density as the ring's
 XNDB  vbn vbn ndb vss  sg13_lv_nmos w=4u l=1u         ; half of XND at its density, for a faster vbn pole
 XRNDB ndb vss vss      rppd         w=0.5u l=2u b=0   ; degeneration, half of XRND
@@ -128,7 +128,7 @@ XNX   vbx vbx nx vss   sg13_lv_nmos w=8u l=1u ng=2    ; light diode at 2x the su
 XRNX  nx vss vss       rppd         w=1u l=2u b=0     ; degeneration
 XNP   vbp vbx np vss   sg13_lv_nmos w=32u l=1u ng=8   ; 4x XNX, so 8x the sum, 4x into each vbp diode
 XRNP  np vss vss       rppd         w=4u l=2u b=0     ; degeneration, scaled with XNP
-XPD   vbp vbp pd vdd   sg13_lv_pmos w=24u l=1u ng=4   ; 1/3 of a ring source, so 12x the sum; vbp stays above 0.2 V
+XPD   vbp vbp pd vdd   sg13_lv_pmos w=24u l=1u ng=4   ; vbp diode at 4x the sum, 2/3 of a ring source, which runs at 6x
 XRPD  vdd pd vss       rppd         w=4u l=2u b=0     ; degeneration, same density as the ring's
 XPDB  vbp vbp pdb vdd  sg13_lv_pmos w=24u l=1u ng=4   ; twin of XPD, for a faster vbp pole
 XRPDB vdd pdb vss      rppd         w=4u l=2u b=0     ; degeneration, matches XRPD
