@@ -21,7 +21,8 @@ SWEEP_CYCLES = 130
 SKIP = 2
 
 # 20 steps a cycle gave the same counts as 50 at tt in 60% of the time. A step over about 100 ps
-# stopped the ph0 buffer's transient with "timestep too small", so it is capped.
+# stopped the ph0 buffer's transient under the swept sine with "timestep too small", so it is
+# capped there. The low end's square clock puts breakpoints at its edges and takes the uncapped step.
 STEPS_PER_CYCLE = 20
 LONGEST_STEP = 50e-12
 
@@ -78,8 +79,8 @@ def main():
           f"band {SLOWEST_BAND} at 0 V runs {slowest / 1e6:.1f} MHz (V2I, ring, buffers and the divider's clock inverter)")
 
     # swept clock through the ph0 buffer
-    source, duration = divider.chirp_expression(corner.vdd, SWEEP_START * fastest, SWEEP_STOP * fastest,
-                                                SWEEP_CYCLES)
+    source, duration = divider.chirp_source(corner.vdd, SWEEP_START * fastest, SWEEP_STOP * fastest,
+                                            SWEEP_CYCLES)
     maxstep = min(1 / (STEPS_PER_CYCLE * SWEEP_STOP * fastest), LONGEST_STEP)
     sweep = count_run(corner, folder / "sweep", source, duration, maxstep)
     highest, limits = {}, {}
@@ -104,8 +105,8 @@ def main():
 
     # lowest reachable frequency
     low_hz = LOW_MARGIN * slowest
-    source, duration = divider.chirp_expression(corner.vdd, low_hz, low_hz, LOW_CYCLES)
-    maxstep = min(1 / (STEPS_PER_CYCLE * low_hz), LONGEST_STEP)
+    source, duration = divider.pulse_source(corner.vdd, low_hz, LOW_CYCLES)
+    maxstep = 1 / (STEPS_PER_CYCLE * low_hz)
     low = count_run(corner, folder / "low", source, duration, maxstep)
     failures = []
     for ratio, (counts, _frequencies) in low.items():

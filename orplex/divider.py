@@ -7,18 +7,23 @@ import numpy as np
 
 from orplex import bench, measure, spice
 
+PULSE_EDGE = 50e-12
 
 # ==============================================================================
 # Clock
 # ==============================================================================
+def _check_frequency(value):
+    if not (math.isfinite(value) and value > 0):
+        raise measure.MeasurementError(f"clock frequency must be positive: {value}")
+
+
 def chirp_expression(vdd, start_hz, stop_hz, cycles):
     """A sine whose frequency rises exponentially from start_hz to stop_hz over `cycles` periods.
 
     Returns the B-source expression and the sweep's duration. Equal frequencies give a plain sine.
     """
     for value in (start_hz, stop_hz):
-        if not (math.isfinite(value) and value > 0):
-            raise measure.MeasurementError(f"clock frequency must be positive: {value}")
+        _check_frequency(value)
     if stop_hz < start_hz or cycles < 1:
         raise measure.MeasurementError("the sweep must rise over at least one cycle")
     amplitude = f"{vdd / 2:.6g}+{vdd / 2:.6g}*sin"
@@ -27,6 +32,26 @@ def chirp_expression(vdd, start_hz, stop_hz, cycles):
     tau = cycles / (stop_hz - start_hz)
     duration = tau * math.log(stop_hz / start_hz)
     return f"{amplitude}(6.283185307179586*{start_hz * tau:.9e}*(exp(time/{tau:.9e})-1))", duration
+
+
+def chirp_source(vdd, start_hz, stop_hz, cycles):
+    """The chirp as the clock source's element text, with its duration."""
+    expression, duration = chirp_expression(vdd, start_hz, stop_hz, cycles)
+    return f"bclock_source clock_source 0 V={expression}", duration
+
+
+def pulse_source(vdd, hz, cycles, edge=PULSE_EDGE):
+    """A square clock at one frequency as the clock source's element text, with its duration.
+
+    Its corners are breakpoints, so the run may take long steps between edges. A sine through the
+    kit buffer at a step over about 200 ps stopped with "timestep too small" there.
+    """
+    _check_frequency(hz)
+    period = 1 / hz
+    if cycles < 1 or not 0 < edge < period / 4:
+        raise measure.MeasurementError(f"no square clock of {cycles} cycles at {hz:.4g} Hz with {edge:.3g} s edges")
+    return (f"vclock_source clock_source 0 PULSE(0 {vdd:.6g} 0 {edge:.6g} {edge:.6g} "
+            f"{period / 2 - edge:.9e} {period:.9e})"), cycles * period
 
 
 # ==============================================================================
@@ -161,8 +186,8 @@ def lowest(values):
 def divider_deck(corner, clock, ratios, stop, maxstep):
     """Dividers at each ratio, clocked together from a kit buffer through the ph0 buffer and load.
 
-    clock is the stimulus expression. The kit buffer squares it, so the divider sees the edges
-    of the product's own ph0 buffer into its load.
+    clock is the stimulus source's element line, driving node clock_source. The kit buffer squares
+    it, so the divider sees the edges of the product's own ph0 buffer into its load.
     """
     vdd = corner.vdd
     lines = [
@@ -172,7 +197,7 @@ def divider_deck(corner, clock, ratios, stop, maxstep):
         ".option method=trap",
         f"vdd vdd 0 {vdd}",
         f"vdd_clock vdd_clock 0 {vdd}",
-        f"bclock_source clock_source 0 V={clock}",
+        clock,
         "xclock_buffer clock_in clock_source vdd_clock 0 sg13g2_buf_4",
         "xw_clock_in clock_in 0 cparasitic c=3f",
         "xbuf clock_in ph0 vdd 0 orplex_buf",

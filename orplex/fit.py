@@ -1,6 +1,7 @@
 # ------------------------------------------------------------------------------
 # fit.py  block measurements for the loop model
 # ------------------------------------------------------------------------------
+from concurrent.futures import ThreadPoolExecutor, wait
 from pathlib import Path
 
 import numpy as np
@@ -32,6 +33,10 @@ NEAR_SHARE = 0.375
 # Band 0 ran 308 MHz or more at vmid in the fits (ss and 125 C), so the vmid sweep's windows hold
 # 3.2 periods of 250 MHz rising by the bank's step, against the band sweep's 170 MHz.
 VMID_FLOOR_HZ = 250e6
+
+# Block runs after the vmid sweep share this many threads, one ngspice process each. Two halve
+# the model bench's wall time, while the sign-off run's total CPU stays as it was.
+FIT_WORKERS = 2
 
 PUMP_CODES = range(8)
 PUMP_STEPS = 24
@@ -69,7 +74,10 @@ DIVIDER_CYCLES = 29
 
 BIAS_BAND = 4
 BIAS_EN = 2e-9
-BIAS_WINDOW = 700e-9
+
+# The floor filter's 0.1 us keeps the ring moving until 0.41 to 0.58 us after en, and a 0.7 us
+# window failed its tail check at every 125 C run, so each of those ran twice.
+BIAS_WINDOW = 1.0e-6
 BIAS_TAIL = 0.1
 BIAS_LONGEST = 2.8e-6
 BIAS_TOLERANCE = 0.01
@@ -137,41 +145,66 @@ def search_picks(frequency_at_vmid, n_range=N_RANGE):
             for n in n_range}
 
 
-def tuning_curves(corner, folder, bands=None, neighbours=0, log=print):
-    """ph0 frequency of each band at the tuning levels, on the loaded oscillator.
+def vmid_sweep(corner, folder, bands=None, neighbours=0):
+    """Every band at VDD/2 in one run, the search's picks, and the bands to measure over the levels.
 
-    Every band is measured at VDD/2 in one run, for the search. With bands None, the curves are
-    those of the search's picks for N = 8 to 12 and as many neighbours on each side.
+    With bands None, those are the search's picks for N = 8 to 12 and as many neighbours on each
+    side.
     """
-    levels = [share * corner.vdd for share in LEVELS]
-    middle = corner.vdd / 2
     floor = {band: tuning.WINDOW_CYCLES / (VMID_FLOOR_HZ * tuning.BANK_STEP ** band)
              for band in range(tuning.BANDS)}
-    at_vmid = tuning.run_bands(corner, middle, folder / "vmid", range(tuning.BANDS),
+    at_vmid = tuning.run_bands(corner, corner.vdd / 2, folder / "vmid", range(tuning.BANDS),
                                timing=tuning.Timing(floor, first_settle=NEAR_SETTLE))
     picks = {}
     if bands is None:
         picks = search_picks(at_vmid.__getitem__)
         bands = sorted({band + step for band in picks.values() for step in range(-neighbours, neighbours + 1)
                         if 0 <= band + step < tuning.BANDS})
-    shares = [share for share in LEVELS if share * corner.vdd != middle]
-    table = {(band, middle): at_vmid[band] for band in bands}
+    return at_vmid, picks, bands
 
-    # up from vmid, then down, each level's windows from the level measured before it
-    upward = [index for index, share in enumerate(shares) if share > 0.5]
-    downward = [index for index, share in reversed(list(enumerate(shares))) if share < 0.5]
-    drops = tuning.sum_drops(corner, [0.5] + [shares[index] for index in downward], folder / "sum")
-    for order in (upward, downward):
-        previous, above = at_vmid, 0.5
-        for index in order:
-            level = shares[index] * corner.vdd
-            ratio = drops[shares[index]] / drops[above] if shares[index] < 0.5 else None
-            timing = level_timing(shares[index], bands, previous, ratio)
-            previous = tuning.run_bands(corner, level, folder / f"level{index}", bands, "level", timing)
-            table.update({(band, level): value for band, value in previous.items()})
-            above = shares[index]
+
+def level_chains(corner):
+    """The levels other than vmid as two chains, up from vmid and down from it."""
+    shares = [share for share in LEVELS if share * corner.vdd != corner.vdd / 2]
+    upward = [(index, share) for index, share in enumerate(shares) if share > 0.5]
+    downward = [(index, share) for index, share in reversed(list(enumerate(shares))) if share < 0.5]
+    return upward, downward
+
+
+def level_chain(corner, folder, bands, at_vmid, chain):
+    """One chain's frequencies by (band, level), each level's windows from the level before it."""
+    drops = None
+    if chain and chain[0][1] < 0.5:
+        drops = tuning.sum_drops(corner, [0.5] + [share for _index, share in chain], folder / "sum")
+    table = {}
+    previous, above = at_vmid, 0.5
+    for index, share in chain:
+        level = share * corner.vdd
+        ratio = drops[share] / drops[above] if drops is not None else None
+        timing = level_timing(share, bands, previous, ratio)
+        previous = tuning.run_bands(corner, level, folder / f"level{index}", bands, "level", timing)
+        table.update({(band, level): value for band, value in previous.items()})
+        above = share
+    return table
+
+
+def tuning_table(corner, bands, at_vmid, chains):
+    """Levels, the curves of the measured bands and the vmid frequencies of the others."""
+    levels = [share * corner.vdd for share in LEVELS]
+    middle = corner.vdd / 2
+    table = {(band, middle): at_vmid[band] for band in bands}
+    for chain in chains:
+        table.update(chain)
     curves = {band: [table[band, level] for level in levels] for band in bands}
     visited = {band: value for band, value in at_vmid.items() if band not in curves}
+    return levels, curves, visited
+
+
+def tuning_curves(corner, folder, bands=None, neighbours=0, log=print):
+    """ph0 frequency of each band at the tuning levels, on the loaded oscillator, in one worker."""
+    at_vmid, picks, bands = vmid_sweep(corner, folder, bands, neighbours)
+    chains = [level_chain(corner, folder, bands, at_vmid, chain) for chain in level_chains(corner)]
+    levels, curves, visited = tuning_table(corner, bands, at_vmid, chains)
     return levels, curves, visited, picks
 
 
@@ -690,6 +723,26 @@ def bias_start(corner, vmid, folder, window=BIAS_WINDOW, fastest=BIAS_FASTEST):
     return bias_start(corner, vmid, folder, 2 * window, fastest)
 
 
+def pump_and_bias(corner, folder, fastest=None):
+    """Pump currents, then the bias start at the vmid that the pump run found (None for no fastest)."""
+    result = pump_currents(corner, folder / "pump")
+    if fastest is None:
+        return result, None
+    return result, bias_start(corner, result[3], folder / "bias", fastest=fastest)
+
+
+def run_jobs(jobs, workers=FIT_WORKERS):
+    """Each job (function, arguments...) on a pool of threads, results in the jobs' order.
+
+    Every job writes its own folder and runs one ngspice process at a time. The first failure is
+    raised once every job has ended.
+    """
+    with ThreadPoolExecutor(max_workers=max(1, workers)) as pool:
+        futures = [pool.submit(job[0], *job[1:]) for job in jobs]
+        wait(futures)
+    return [future.result() for future in futures]
+
+
 def _at(frequencies, values, frequency):
     return float(np.interp(np.log(frequency), np.log(frequencies), values))
 
@@ -697,37 +750,49 @@ def _at(frequencies, values, frequency):
 # ==============================================================================
 # Whole fit
 # ==============================================================================
-def block_values(corner, folder, bands=None, log=print, neighbours=0, bias=True):
+def block_values(corner, folder, bands=None, log=print, neighbours=0, bias=True, workers=FIT_WORKERS):
     """Every block measurement at the corner, keyed as the model's Fit record.
 
-    bias=False leaves out the bias start-up run (about a minute), which a loop started in lock
-    never uses; the record then holds None for it.
+    After the vmid sweep the two level chains and the block runs are independent, each in its own
+    folder, and run on `workers` threads, each driving one ngspice process. bias=False leaves out
+    the bias start-up run (about a minute), which a loop started in lock never uses; the record
+    then holds None for it.
     """
     folder = Path(folder)
-    levels, curves, visited, picks = tuning_curves(corner, folder / "tuning", bands, neighbours, log)
+    at_vmid, picks, bands = vmid_sweep(corner, folder / "tuning", bands, neighbours)
+    fastest = bias_fastest([at_vmid.get(BIAS_BAND, 0)]) if bias else None
+    jobs = [(pump_and_bias, corner, folder, fastest)]
+    jobs += [(level_chain, corner, folder / "tuning", bands, at_vmid, chain) for chain in level_chains(corner)]
+    jobs += [(phase_detector, corner, folder / "pfd"), (divider_delay, corner, folder / "divider"),
+             (v2i_response, corner, folder / "pole"), (loop_filter, corner, folder / "filter")]
+    (pump_result, start), *results = run_jobs(jobs, workers)
+    chains = results[:-4]
+    pfd_result, delay, pole_result, filter_result = results[-4:]
+
+    levels, curves, visited = tuning_table(corner, bands, at_vmid, chains)
     for n, band in picks.items():
         log(f"fit: search picks band {band} for N = {n}")
     for band, curve in curves.items():
         log(f"fit: band {band}: " + ", ".join(f"{value / 1e6:.1f}" for value in curve) + " MHz at "
             + ", ".join(f"{level:.3f}" for level in levels) + " V")
 
-    pump_levels, up, down, vmid, hold_resistance = pump_currents(corner, folder / "pump")
+    pump_levels, up, down, vmid, hold_resistance = pump_result
     middle = len(pump_levels) // 2
     log("fit: pump at {:.3f} V, up/down uA by code: {}".format(pump_levels[middle], ", ".join(
         f"{up[code][middle] * 1e6:.2f}/{down[code][middle] * 1e6:.2f}" for code in PUMP_CODES)))
     log(f"fit: hold path {hold_resistance:.0f} Ohm to {vmid:.4f} V")
 
-    r, c1, c2 = loop_filter(corner, folder / "filter")
+    r, c1, c2 = filter_result
     log(f"fit: filter R {r / 1e3:.3f} kOhm, C1 {c1 * 1e12:.2f} pF, C2 {c2 * 1e12:.3f} pF (AC fit)")
 
-    pfd_offset, pfd_net, pfd_reset, pfd_charge = phase_detector(corner, folder / "pfd")
+    pfd_offset, pfd_net, pfd_reset, pfd_charge = pfd_result
     pfd_current = 0.5 * sum(float(np.interp(corner.vdd / 2, pump_levels, side[PFD_CODE])) for side in (up, down))
     log(f"fit: PFD gain {pfd_gain(pfd_offset, pfd_net):.3f} within 20 ps, reset pulse {pfd_reset * 1e12:.1f} ps")
     log("fit: pump charge at -50, -5, 0, +5 and +50 ps: " + ", ".join(
         f"{np.interp(offset, pfd_offset, pfd_charge) * 1e15:+.3f}" for offset in (-50e-12, -5e-12, 0.0, 5e-12, 50e-12))
         + f" fC, code {PFD_CODE} at {pfd_current * 1e6:.2f} uA")
 
-    v2i_levels, v2i_frequency, v2i_gain, v2i_lag = v2i_response(corner, folder / "pole")
+    v2i_levels, v2i_frequency, v2i_gain, v2i_lag = pole_result
     poles = []
     for level, gain, lag in zip(v2i_levels, v2i_gain, v2i_lag):
         poles.append(model.equivalent_pole(model.LAG_MATCH, [_at(v2i_frequency, lag, f) for f in model.LAG_MATCH]))
@@ -735,13 +800,9 @@ def block_values(corner, folder, bands=None, log=print, neighbours=0, bias=True)
             f"and {_at(v2i_frequency, lag, 3e6):.2f} deg at 1, 2 and 3 MHz, gain {_at(v2i_frequency, gain, 3e6):.3f} "
             f"at 3 MHz, one pole at {poles[-1] / 1e6:.1f} MHz matches 1 to 3 MHz")
 
-    delay = divider_delay(corner, folder / "divider")
     log(f"fit: divider delay {delay * 1e12:.1f} ps (ph0 rise to fb rise)")
 
     if bias:
-        middle = min(range(len(levels)), key=lambda index: abs(levels[index] - corner.vdd / 2))
-        at_vmid = [curves[BIAS_BAND][middle]] if BIAS_BAND in curves else [visited.get(BIAS_BAND, 0)]
-        start = bias_start(corner, vmid, folder / "bias", fastest=bias_fastest(at_vmid))
         log(f"fit: bias start {start * 1e9:.1f} ns (en to the ring within {100 * BIAS_TOLERANCE:g}%)")
     else:
         start = None
@@ -761,9 +822,9 @@ def block_values(corner, folder, bands=None, log=print, neighbours=0, bias=True)
     )
 
 
-def measure(corner, folder, bands=None, log=print, neighbours=0, bias=True):
+def measure(corner, folder, bands=None, log=print, neighbours=0, bias=True, workers=FIT_WORKERS):
     """The model's Fit at this corner, from block runs in their own folders under folder."""
-    return model.Fit(**block_values(corner, folder, bands, log, neighbours, bias))
+    return model.Fit(**block_values(corner, folder, bands, log, neighbours, bias, workers))
 
 
 # ==============================================================================

@@ -198,7 +198,7 @@ def measure_run(name, temp, folder, neighbours=NEIGHBOURS):
     corner = fit.HandCorner(name, folder / f"{name}_{temp:g}", temp)
     lines = []
     started = clock.time()
-    record = fit.measure(corner, corner.folder, log=lines.append, neighbours=neighbours)
+    record = fit.measure(corner, corner.folder, log=lines.append, neighbours=neighbours, workers=1)
     lines.append(f"fit: {corner.label()}: bands {sorted(record.tuning)} measured, "
                  f"{clock.time() - started:.0f} s wall")
     return (name, temp), record, lines

@@ -146,6 +146,37 @@ def test_bad_sweeps_fail(start, stop, cycles):
         divider.chirp_expression(1.2, start, stop, cycles)
 
 
+def pulse_edges(line, vdd):
+    """Rising mid-level crossings of a PULSE element line, drawn out over its duration."""
+    low, high, delay, rise, fall, width, period = (float(value.replace("p", "e-12")) for value in
+                                                  line.split("PULSE(")[1].rstrip(")").split())
+    assert (low, high) == (0.0, vdd)
+    return delay + rise / 2 + period * np.arange(40), period, width + (rise + fall) / 2
+
+
+def test_square_clock_holds_its_frequency_duty_and_cycles():
+    line, duration = divider.pulse_source(1.14, 51.3e6, 92)
+    assert line.startswith("vclock_source clock_source 0 PULSE(")
+    edges, period, high_time = pulse_edges(line, 1.14)
+    assert period == pytest.approx(1 / 51.3e6, rel=1e-6)
+    assert high_time == pytest.approx(period / 2, rel=1e-6)
+    assert duration == pytest.approx(92 / 51.3e6, rel=1e-6)
+
+
+def test_chirp_source_carries_the_expression():
+    line, duration = divider.chirp_source(1.2, 2e9, 3e9, 130)
+    expression, same = divider.chirp_expression(1.2, 2e9, 3e9, 130)
+    assert line == f"bclock_source clock_source 0 V={expression}"
+    assert duration == same
+
+
+@pytest.mark.parametrize("hz, cycles, edge", [(0.0, 10, 50e-12), (-5e7, 10, 50e-12), (5e7, 0, 50e-12),
+                                              (5e9, 10, 50e-12), (5e7, 10, 0.0)])
+def test_bad_square_clocks_fail(hz, cycles, edge):
+    with pytest.raises(measure.MeasurementError):
+        divider.pulse_source(1.2, hz, cycles, edge)
+
+
 def test_an_fb_edge_on_a_rising_clock_edge_is_counted_on_the_falling_edges():
     period = 1e-9
     rising = pulse_train(period, 100)
