@@ -66,23 +66,34 @@ def cpu_seconds():
     return times.user + times.system + times.children_user + times.children_system
 
 
+def top_chain(corner, folder):
+    """The fastest point, then the swept clock through the ph0 buffer from it."""
+    fastest = oscillator.frequency(corner, FASTEST_BAND, corner.vdd, folder / "fastest",
+                                   settle=FAST_SETTLE, window=6e-9, expected_hz=2e9)
+    source, duration = divider.chirp_source(corner.vdd, SWEEP_START * fastest, SWEEP_STOP * fastest,
+                                            SWEEP_CYCLES)
+    maxstep = min(1 / (STEPS_PER_CYCLE * SWEEP_STOP * fastest), LONGEST_STEP)
+    return fastest, count_run(corner, folder / "sweep", source, duration, maxstep)
+
+
+def low_chain(corner, folder):
+    """The slowest point, then a square clock 5% below it."""
+    slowest = oscillator.frequency(corner, SLOWEST_BAND, 0.0, folder / "slowest", settle=SLOW_SETTLE,
+                                   window=SLOW_WINDOW, expected_hz=150e6, tolerance=LOW_SETTLED)
+    low_hz = LOW_MARGIN * slowest
+    source, duration = divider.pulse_source(corner.vdd, low_hz, LOW_CYCLES)
+    return slowest, low_hz, count_run(corner, folder / "low", source, duration, 1 / (STEPS_PER_CYCLE * low_hz))
+
+
 def main():
     corner = bench.Corner()
     folder = corner.folder
-
-    # oscillator extremes at this corner
-    fastest = oscillator.frequency(corner, FASTEST_BAND, corner.vdd, folder / "fastest",
-                                   settle=FAST_SETTLE, window=6e-9, expected_hz=2e9)
-    slowest = oscillator.frequency(corner, SLOWEST_BAND, 0.0, folder / "slowest", settle=SLOW_SETTLE,
-                                   window=SLOW_WINDOW, expected_hz=150e6, tolerance=LOW_SETTLED)
+    (fastest, sweep), (slowest, low_hz, low) = bench.run_jobs([(top_chain, corner, folder),
+                                                               (low_chain, corner, folder)])
     print(f"oscillator: band {FASTEST_BAND} at vctrl {corner.vdd:.3f} V runs {fastest / 1e6:.1f} MHz, "
           f"band {SLOWEST_BAND} at 0 V runs {slowest / 1e6:.1f} MHz (V2I, ring, buffers and the divider's clock inverter)")
 
     # swept clock through the ph0 buffer
-    source, duration = divider.chirp_source(corner.vdd, SWEEP_START * fastest, SWEEP_STOP * fastest,
-                                            SWEEP_CYCLES)
-    maxstep = min(1 / (STEPS_PER_CYCLE * SWEEP_STOP * fastest), LONGEST_STEP)
-    sweep = count_run(corner, folder / "sweep", source, duration, maxstep)
     highest, limits = {}, {}
     for ratio, (counts, frequencies) in sweep.items():
         value, limited = divider.highest_correct(frequencies, counts, ratio, SKIP)
@@ -104,10 +115,6 @@ def main():
             print("headroom: lower bound, the divider counted correctly to the sweep's end")
 
     # lowest reachable frequency
-    low_hz = LOW_MARGIN * slowest
-    source, duration = divider.pulse_source(corner.vdd, low_hz, LOW_CYCLES)
-    maxstep = 1 / (STEPS_PER_CYCLE * low_hz)
-    low = count_run(corner, folder / "low", source, duration, maxstep)
     failures = []
     for ratio, (counts, _frequencies) in low.items():
         wrong, judged = divider.miscounts(counts, ratio, SKIP, needed=LOW_JUDGED)

@@ -5,6 +5,7 @@ import argparse
 import resource
 import sys
 import time as clock
+from concurrent.futures import ThreadPoolExecutor, wait
 from pathlib import Path
 
 import numpy as np
@@ -296,22 +297,21 @@ def phase_record(time, reference, feedback, level):
     return reference_edges, feedback_edges, measure.phase_errors(reference_edges, feedback_edges)
 
 
-def settling_run(corner, band, oscillator, folder, stop=SETTLING_RUN):
+def settling_run(corner, band, oscillator, folder, stop=SETTLING_RUN, log=print):
     lock = oscillator.lock_vctrl(bench.TARGET_HZ)
     vctrl_start = lock + START_OFFSET
-    print(f"settling run: behavioural lock at {lock:.4f} V, start at {vctrl_start:.4f} V "
-          f"({START_OFFSET * 1e3:.0f} mV above), {oscillator.frequency(vctrl_start) / 1e6:.2f} MHz, "
-          f"reference {REFERENCE_LEAD * 1e9:.0f} ns early, pump code {PUMP_CODE}", flush=True)
+    log(f"settling run: behavioural lock at {lock:.4f} V, start at {vctrl_start:.4f} V "
+        f"({START_OFFSET * 1e3:.0f} mV above), {oscillator.frequency(vctrl_start) / 1e6:.2f} MHz, "
+        f"reference {REFERENCE_LEAD * 1e9:.0f} ns early, pump code {PUMP_CODE}")
     try:
         spice.run(settling_deck(corner, band, oscillator, vctrl_start, stop), folder, "settling")
     except spice.SimulationError:
         # At ff and -40 C ngspice stopped once on "timestep too small" at the 200 ps step; the
         # run is repeated once at half the step, and any other failure stands.
-        log = folder / "settling.log"
-        if not (log.is_file() and "timestep too small" in log.read_text().lower()):
+        record = folder / "settling.log"
+        if not (record.is_file() and "timestep too small" in record.read_text().lower()):
             raise
-        print(f"settling run: stopped on timestep too small, repeated at {SETTLING_STEP / 2 * 1e12:.0f} ps",
-              flush=True)
+        log(f"settling run: stopped on timestep too small, repeated at {SETTLING_STEP / 2 * 1e12:.0f} ps")
         spice.run(settling_deck(corner, band, oscillator, vctrl_start, stop, SETTLING_STEP / 2), folder, "settling")
     time, (ref, fb, vctrl, vc1) = spice.read_wrdata(folder / "settling.txt", 4)
     reference_edges, _, errors = phase_record(time, ref, fb, corner.vdd / 2)
@@ -327,9 +327,9 @@ def settling_run(corner, band, oscillator, folder, stop=SETTLING_RUN):
     final_vctrl = float(np.interp(handover, time, vctrl))
     final_c1 = float(np.interp(handover, time, vc1))
     write_csv(folder / "settling.csv", ["time_s", "phase_error_s"], zip(reference_edges, errors))
-    print(f"settling run: first error {errors[0] * 1e12:+.1f} ps, worst of the last {LAST_CYCLES} "
-          f"{worst * 1e12:+.1f} ps, vctrl {final_vctrl:.4f} V and C1 {final_c1:.4f} V at "
-          f"{handover * 1e6:.3f} us", flush=True)
+    log(f"settling run: first error {errors[0] * 1e12:+.1f} ps, worst of the last {LAST_CYCLES} "
+        f"{worst * 1e12:+.1f} ps, vctrl {final_vctrl:.4f} V and C1 {final_c1:.4f} V at "
+        f"{handover * 1e6:.3f} us")
     return abs(worst), scatter, final_vctrl, final_c1
 
 
@@ -581,7 +581,7 @@ def filter_capacitors(corner, folder):
     return total - c2, c2
 
 
-def transistor_run(corner, band, curve, vctrl, vc1, folder):
+def transistor_run(corner, band, curve, vctrl, vc1, folder, log=print):
     levels, values = curve
 
     # A free run checks the count and sets the bank's plates, and every later run starts from
@@ -589,12 +589,11 @@ def transistor_run(corner, band, curve, vctrl, vc1, folder):
     # plate once needed 400 ns.
     target = bench.TARGET_HZ
     settled, early, plates = settle_plates(corner, band, vctrl, vc1, folder / "plates")
-    print(f"hand-over: free run {early / 1e6:.3f} MHz at first and {settled / 1e6:.3f} MHz after "
-          f"{PLATE_RUN * 1e9:.0f} ns at vctrl {vctrl:.4f} V and C1 {vc1:.4f} V; plates preset from there",
-          flush=True)
+    log(f"hand-over: free run {early / 1e6:.3f} MHz at first and {settled / 1e6:.3f} MHz after "
+        f"{PLATE_RUN * 1e9:.0f} ns at vctrl {vctrl:.4f} V and C1 {vc1:.4f} V; plates preset from there")
     frequency, edge = pre_run(corner, band, vctrl, vc1, folder / "pre0", PRE_RUN, plates)
-    print(f"hand-over: pre-run 0 {frequency / 1e6:.3f} MHz at vctrl {vctrl:.4f} V, first fb edge at "
-          f"{edge * 1e9:.3f} ns", flush=True)
+    log(f"hand-over: pre-run 0 {frequency / 1e6:.3f} MHz at vctrl {vctrl:.4f} V, first fb edge at "
+        f"{edge * 1e9:.3f} ns")
 
     # trims, each checked by a pre-run
     previous = None
@@ -611,15 +610,14 @@ def transistor_run(corner, band, curve, vctrl, vc1, folder):
         trim = (target - frequency) / gain
         vctrl, vc1 = vctrl + trim, vc1 + trim
         frequency, edge = pre_run(corner, band, vctrl, vc1, folder / f"pre{attempt}", PRE_RUN, plates)
-        print(f"hand-over: trim {attempt} by {trim * 1e3:+.2f} mV at {gain / 1e6:.0f} MHz/V, pre-run {attempt} "
-              f"{frequency / 1e6:.3f} MHz at vctrl {vctrl:.4f} V, first fb edge at {edge * 1e9:.3f} ns",
-              flush=True)
+        log(f"hand-over: trim {attempt} by {trim * 1e3:+.2f} mV at {gain / 1e6:.0f} MHz/V, pre-run {attempt} "
+            f"{frequency / 1e6:.3f} MHz at vctrl {vctrl:.4f} V, first fb edge at {edge * 1e9:.3f} ns")
 
     # the reference source leads its PFD input by the kit buffer's delay
     delay = buffer_delay(corner, folder / "buffer")
     reference_edge = edge - PHASE_STEP - delay
-    print(f"hand-over: reference source at {reference_edge * 1e9:.3f} ns, {delay * 1e12:.1f} ps ahead of its "
-          f"PFD input, so {PHASE_STEP * 1e12:.0f} ps ahead of the fb edge", flush=True)
+    log(f"hand-over: reference source at {reference_edge * 1e9:.3f} ns, {delay * 1e12:.1f} ps ahead of its "
+        f"PFD input, so {PHASE_STEP * 1e12:.0f} ps ahead of the fb edge")
 
     # closed loop from the trimmed state
     stop = reference_edge + (TRANSISTOR_CYCLES - 1) * PERIOD + PERIOD / 2 + 2e-9
@@ -652,10 +650,10 @@ def transistor_run(corner, band, curve, vctrl, vc1, folder):
     write_csv(folder / "transistor.csv", ["time_s", "phase_error_s", "charge_c"],
               zip(reference_edges[:cycles], errors[:cycles], charges))
     for index in range(cycles):
-        print(f"transistor run: cycle {index + 1:2d} at {reference_edges[index] * 1e9:8.2f} ns, error "
-              f"{errors[index] * 1e12:+7.1f} ps, net charge {charges[index] * 1e15:+8.1f} fC")
-    print(f"transistor run: C1 {c1 * 1e12:.2f} pF, C2 {c2 * 1e12:.3f} pF; {judged} cycles over "
-          f"{SIGN_THRESHOLD * 1e12:.0f} ps judged for sign; {counts.size} fb intervals counted", flush=True)
+        log(f"transistor run: cycle {index + 1:2d} at {reference_edges[index] * 1e9:8.2f} ns, error "
+            f"{errors[index] * 1e12:+7.1f} ps, net charge {charges[index] * 1e15:+8.1f} fC")
+    log(f"transistor run: C1 {c1 * 1e12:.2f} pF, C2 {c2 * 1e12:.3f} pF; {judged} cycles over "
+        f"{SIGN_THRESHOLD * 1e12:.0f} ps judged for sign; {counts.size} fb intervals counted")
     return dict(cycles=cycles, count_errors=count_errors, sign_errors=sign_errors, power=power,
                 errors=errors[:cycles], reference_edges=reference_edges[:cycles],
                 feedback_edges=feedback_edges, frequency=frequency, vctrl=vctrl,
@@ -719,14 +717,28 @@ def split(corner):
                 f"{value / 1e6:.1f} MHz at {level:.3f} V" for level, value in zip(*curve))), flush=True)
         oscillator = Oscillator(*curve, levels, vbp)
 
-    with Step("step 2, settling run"):
-        worst, scatter, vctrl, vc1 = settling_run(corner, band, oscillator, folder / "settling")
-    print(f"phase_err_ps = {worst * 1e12:.2f}   (settling run, behavioural oscillator and divider)", flush=True)
-    print(f"scatter_ps = {scatter * 1e12:.2f}   (settling run, largest change of the phase error between "
-          f"consecutive reference cycles over the last {LAST_CYCLES})", flush=True)
-
-    with Step("step 3, transistor run"):
-        result = transistor_run(corner, band, curve, vctrl, vc1, folder / "transistor")
+    # The transistor run starts from the behavioural lock and trims its own frequency, so it needs
+    # nothing from the settling run, and the two run side by side, their lines printed in turn.
+    lock = oscillator.lock_vctrl(bench.TARGET_HZ)
+    settling_lines, transistor_lines = [], []
+    with Step("steps 2 and 3, settling and transistor runs side by side"):
+        with ThreadPoolExecutor(max_workers=2) as pool:
+            settling = pool.submit(settling_run, corner, band, oscillator, folder / "settling",
+                                   log=settling_lines.append)
+            transistor = pool.submit(transistor_run, corner, band, curve, lock, lock, folder / "transistor",
+                                     log=transistor_lines.append)
+            wait([settling, transistor])
+        print("\n".join(settling_lines), flush=True)
+        try:
+            worst, scatter, _vctrl, _vc1 = settling.result()
+        except Exception:
+            print("\n".join(transistor_lines), flush=True)
+            raise
+        print(f"phase_err_ps = {worst * 1e12:.2f}   (settling run, behavioural oscillator and divider)", flush=True)
+        print(f"scatter_ps = {scatter * 1e12:.2f}   (settling run, largest change of the phase error between "
+              f"consecutive reference cycles over the last {LAST_CYCLES})", flush=True)
+        print("\n".join(transistor_lines), flush=True)
+        result = transistor.result()
     print(f"cycles = {result['cycles']}   (transistor run)")
     print(f"count_errors = {result['count_errors']}   (transistor run)")
     print(f"sign_errors = {result['sign_errors']}   (transistor run)")

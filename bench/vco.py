@@ -41,11 +41,23 @@ def main():
                           first_settle=NEAR_VMID_SETTLE)
     at_vmid = tuning.run_bands(corner, vmid, corner.folder / "vmid", timing=floor)
     table = {(band, vmid): value for band, value in at_vmid.items()}
+
+    # the other levels and the slope levels at the search's picks, side by side
+    picks = tuning.band_picks({band: table[band, vmid] for band in range(tuning.BANDS)})
+    picked = sorted({band for _n, band in picks})
+    jobs = []
     for index, (share, level) in enumerate(zip(shares, levels)):
-        if share == 0.5:
-            continue
-        timing = level_timing(share, range(tuning.BANDS), at_vmid, drops)
-        values = tuning.run_bands(corner, level, corner.folder / f"bands{index}", timing=timing)
+        if share != 0.5:
+            timing = level_timing(share, range(tuning.BANDS), at_vmid, drops)
+            jobs.append((tuning.run_bands, corner, level, corner.folder / f"bands{index}", range(tuning.BANDS),
+                         "bands", timing))
+    slope_levels = [share * corner.vdd for share in SLOPE_LEVELS]
+    for index, (share, level) in enumerate(zip(SLOPE_LEVELS, slope_levels)):
+        timing = level_timing(share, picked, at_vmid, drops)
+        jobs.append((tuning.run_bands, corner, level, corner.folder / f"slope{index}", picked, "slope", timing))
+    row_levels = [level for share, level in zip(shares, levels) if share != 0.5]
+    results = bench.run_jobs(jobs)
+    for level, values in zip(row_levels + slope_levels, results):
         table.update({(band, level): value for band, value in values.items()})
 
     # tuning table for the plots
@@ -69,13 +81,6 @@ def main():
     print(f"overlap_pct = {min(overlaps):.2f}")
 
     # gain at the search's picks
-    picks = tuning.band_picks({band: table[band, vmid] for band in range(tuning.BANDS)})
-    picked = sorted({band for _n, band in picks})
-    slope_levels = [share * corner.vdd for share in SLOPE_LEVELS]
-    for index, (share, level) in enumerate(zip(SLOPE_LEVELS, slope_levels)):
-        timing = level_timing(share, picked, at_vmid, drops)
-        values = tuning.run_bands(corner, level, corner.folder / f"slope{index}", picked, "slope", timing)
-        table.update({(band, level): value for band, value in values.items()})
     drops = {share * corner.vdd: drop for share, drop in drops.items()}
     curves = {band: {level: value for (swept, level), value in table.items() if swept == band} for band in picked}
     points = tuning.lock_points(curves, drops, picks)

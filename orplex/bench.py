@@ -3,6 +3,7 @@
 # ------------------------------------------------------------------------------
 import os
 import sys
+from concurrent.futures import ThreadPoolExecutor, wait
 from pathlib import Path
 
 from orplex import measure, spice
@@ -12,9 +13,25 @@ REFERENCE_HZ = 50e6
 TARGET_HZ = 600e6
 N_TARGET = 12
 
+# Independent runs inside one bench share this many threads, one ngspice process each. Two halve
+# a bench's wall time, while the sign-off run's total CPU stays as it was.
+WORKERS = 2
+
 
 class BenchError(RuntimeError):
     pass
+
+
+def run_jobs(jobs, workers=WORKERS):
+    """Each job (function, arguments...) on a pool of threads, results in the jobs' order.
+
+    Every job writes its own folder and runs one ngspice process at a time. The first failure in
+    the jobs' order is raised once every job has ended.
+    """
+    with ThreadPoolExecutor(max_workers=max(1, workers)) as pool:
+        futures = [pool.submit(job[0], *job[1:]) for job in jobs]
+        wait(futures)
+    return [future.result() for future in futures]
 
 
 class Corner:

@@ -1,7 +1,6 @@
 # ------------------------------------------------------------------------------
 # fit.py  block measurements for the loop model
 # ------------------------------------------------------------------------------
-from concurrent.futures import ThreadPoolExecutor, wait
 from pathlib import Path
 
 import numpy as np
@@ -34,9 +33,8 @@ NEAR_SHARE = 0.375
 # 3.2 periods of 250 MHz rising by the bank's step, against the band sweep's 170 MHz.
 VMID_FLOOR_HZ = 250e6
 
-# Block runs after the vmid sweep share this many threads, one ngspice process each. Two halve
-# the model bench's wall time, while the sign-off run's total CPU stays as it was.
-FIT_WORKERS = 2
+# Block runs after the vmid sweep share this many threads, one ngspice process each
+FIT_WORKERS = bench.WORKERS
 
 PUMP_CODES = range(8)
 PUMP_STEPS = 24
@@ -731,18 +729,6 @@ def pump_and_bias(corner, folder, fastest=None):
     return result, bias_start(corner, result[3], folder / "bias", fastest=fastest)
 
 
-def run_jobs(jobs, workers=FIT_WORKERS):
-    """Each job (function, arguments...) on a pool of threads, results in the jobs' order.
-
-    Every job writes its own folder and runs one ngspice process at a time. The first failure is
-    raised once every job has ended.
-    """
-    with ThreadPoolExecutor(max_workers=max(1, workers)) as pool:
-        futures = [pool.submit(job[0], *job[1:]) for job in jobs]
-        wait(futures)
-    return [future.result() for future in futures]
-
-
 def _at(frequencies, values, frequency):
     return float(np.interp(np.log(frequency), np.log(frequencies), values))
 
@@ -765,7 +751,7 @@ def block_values(corner, folder, bands=None, log=print, neighbours=0, bias=True,
     jobs += [(level_chain, corner, folder / "tuning", bands, at_vmid, chain) for chain in level_chains(corner)]
     jobs += [(phase_detector, corner, folder / "pfd"), (divider_delay, corner, folder / "divider"),
              (v2i_response, corner, folder / "pole"), (loop_filter, corner, folder / "filter")]
-    (pump_result, start), *results = run_jobs(jobs, workers)
+    (pump_result, start), *results = bench.run_jobs(jobs, workers)
     chains = results[:-4]
     pfd_result, delay, pole_result, filter_result = results[-4:]
 
