@@ -26,6 +26,7 @@ OFFSET_STEP = 20e-12
 OFFSET_TOLERANCE = 2e-12
 WIDEN = 3
 REFINE = 2
+WINDOW_ENDS = (("low", 0.25), ("high", 0.75))
 
 
 # ==============================================================================
@@ -164,17 +165,19 @@ def main():
     print(f"lock: band {band}, vctrl {vctrl:.4f} V, Kvco {kvco / 1e6:.1f} MHz/V "
           f"(Kvco/f {kvco / bench.TARGET_HZ:.3f} /V) on the loaded ring")
 
-    # locked state and ripple
-    offset, (drift, (time, control, start)) = locked_offset(corner, vctrl, "lock")
+    # locked state and ripple, beside the static offset at the window's ends from the first
+    # bracket alone
+    def window_ends():
+        return [bracket_offset(corner, share * corner.vdd, f"offset_{label}") for label, share in WINDOW_ENDS]
+
+    (offset, (drift, (time, control, start))), ends = bench.run_jobs([(locked_offset, corner, vctrl, "lock"),
+                                                                      (window_ends,)])
     amplitude = pump.fundamental(time, control, bench.REFERENCE_HZ, start, JUDGED)
     print(f"pump: static phase offset {offset * 1e12:+.2f} ps (positive: fb late), C1 drift "
           f"{drift * 1e6:+.2f} uV a period, ripple at 50 MHz {amplitude * 1e6:.3f} uV, band {band}, "
           f"pump code {PUMP_CODE}")
     print(f"spur_dbc = {pump.spur_dbc(kvco, amplitude, bench.REFERENCE_HZ):.2f}")
-
-    # static offset at the window's ends, from the first bracket alone
-    for label, share in (("low", 0.25), ("high", 0.75)):
-        level_offset = bracket_offset(corner, share * corner.vdd, f"offset_{label}")
+    for (label, _share), level_offset in zip(WINDOW_ENDS, ends):
         print(f"offset_{label}_ps = {level_offset * 1e12:.2f}")
 
     # pump current per code at vmid
