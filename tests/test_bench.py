@@ -113,3 +113,35 @@ def test_operating_point_transient_is_bounded(monkeypatch, tmp_path):
     (tmp_path / "ihp-sg13g2").mkdir()
     monkeypatch.setenv("PDK_ROOT", str(tmp_path))
     assert "optran 1 1 1 1n 10n 0" in spice.spiceinit().splitlines()
+
+
+def test_jobs_return_in_their_own_order():
+    import threading
+    import time
+
+    release = threading.Event()
+
+    def slow(value):
+        release.wait(5)
+        return value
+
+    def fast(value):
+        release.set()
+        return value * 10
+
+    assert bench.run_jobs([(slow, 1), (fast, 2), (time.sleep, 0)]) == [1, 20, None]
+
+
+def test_a_failed_job_fails_after_the_others_end():
+    ended = []
+
+    def fails():
+        raise spice.SimulationError("no data written")
+
+    def ends():
+        ended.append(True)
+        return 3
+
+    with pytest.raises(spice.SimulationError, match="no data written"):
+        bench.run_jobs([(fails,), (ends,)], workers=1)
+    assert ended == [True]
