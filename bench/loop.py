@@ -29,6 +29,7 @@ FIRST_EDGE = 5e-9
 LAST_CYCLES = 20
 
 PHASE_STEP = 500e-12
+HANDOVER_TOLERANCE = 1e-3
 TRANSISTOR_CYCLES = 25
 PRE_RUN = 45e-9
 PRE_WINDOW = 20e-9
@@ -717,8 +718,9 @@ def split(corner):
                 f"{value / 1e6:.1f} MHz at {level:.3f} V" for level, value in zip(*curve))), flush=True)
         oscillator = Oscillator(*curve, levels, vbp)
 
-    # The transistor run starts from the behavioural lock and trims its own frequency, so it needs
-    # nothing from the settling run, and the two run side by side, their lines printed in turn.
+    # The transistor run starts from the settling run's state, which is the behavioural lock. It is
+    # started there at once beside the settling run and is run again from the settling run's own
+    # final vctrl and C1 where those lie more than HANDOVER_TOLERANCE away.
     lock = oscillator.lock_vctrl(bench.TARGET_HZ)
     settling_lines, transistor_lines = [], []
     with Step("steps 2 and 3, settling and transistor runs side by side"):
@@ -730,15 +732,24 @@ def split(corner):
             wait([settling, transistor])
         print("\n".join(settling_lines), flush=True)
         try:
-            worst, scatter, _vctrl, _vc1 = settling.result()
+            worst, scatter, vctrl, vc1 = settling.result()
         except Exception:
             print("\n".join(transistor_lines), flush=True)
             raise
         print(f"phase_err_ps = {worst * 1e12:.2f}   (settling run, behavioural oscillator and divider)", flush=True)
         print(f"scatter_ps = {scatter * 1e12:.2f}   (settling run, largest change of the phase error between "
               f"consecutive reference cycles over the last {LAST_CYCLES})", flush=True)
-        print("\n".join(transistor_lines), flush=True)
-        result = transistor.result()
+        apart = max(abs(vctrl - lock), abs(vc1 - lock))
+        if apart <= HANDOVER_TOLERANCE:
+            print(f"hand-over: the settling run ends {apart * 1e3:.2f} mV from the behavioural lock "
+                  f"{lock:.4f} V, where the transistor run started", flush=True)
+            print("\n".join(transistor_lines), flush=True)
+            result = transistor.result()
+        else:
+            print(f"hand-over: the settling run ends {apart * 1e3:.2f} mV from the behavioural lock "
+                  f"{lock:.4f} V, so the transistor run is made again from its vctrl and C1", flush=True)
+            result = transistor_run(corner, band, curve, vctrl, vc1, folder / "transistor",
+                                    log=lambda text: print(text, flush=True))
     print(f"cycles = {result['cycles']}   (transistor run)")
     print(f"count_errors = {result['count_errors']}   (transistor run)")
     print(f"sign_errors = {result['sign_errors']}   (transistor run)")
