@@ -1684,3 +1684,29 @@ ss, -40 C, 1.26 V      1.604 MHz  2.582 MHz  45.87 deg  180 mV    11.48     4.88
 =====================  =========  =========  =========  ========  ========  ==========================================
 
 At ff, 125 C and 1.14 V the model bench meets every row, with 0.2 mV to spare on the lock window, and bw_low, which failed there with the one-plate filter (0.949 MHz), is now 1.573 MHz. The loop bench stopped in its tuning sweep, because band 2 did not oscillate at vctrl = VDD: the ring held n0 between 1.03 and 1.09 V with ph0 high. The current limit of note 2.38 was set at 1.26 V and 1.14 V at the CI corners, and at this crossing it leaves the lines too far above their window-top currents. The failure is listed on the pending list (crossing_stall_ff_hot_low_supply) and is not mended. The transistor run was therefore not made there on the present design. The loop bench's repair of note 7.16 was shown at both crossings on the earlier design (note 7.19). At ss, -40 C and 1.26 V every row of both benches is met. The phase margin keeps only 0.87 deg (45.87 deg), and the loop bench's settling run gave 4.88 ps with a scatter_ps of 4.03 ps, its transistor run 25 cycles with no count or sign error and 5.201 mW, and the model agreed within 6.84% of the step (1036 s of ngspice CPU for the loop bench).
+
+9.21 Bench steps side by side
+-----------------------------
+
+The whole sign-off run on commit 0daa397 took 32 min 12 s, and the CI run on commit b24d045 41 min 6 s and 238 CPU minutes. The filter fault's rerun of the model bench came last and alone (4 runs at a time, 16.5 min), the loop bench's three runs took 16 to 20 min each with their settling and transistor runs in series, and the div bench's low end took 173 s of its 233 s at tt and -40 C. Each bench now runs its independent steps on two threads (``bench.run_jobs``), each thread driving one ngspice process in its own folder, and the runs below were cut. No step measures less than before.
+
+1. Model and loop fits. After the vmid sweep the level chain up from vmid, the chain down from it, the pump currents followed by the bias start, the PFD, the divider delay, the V2I response and the filter run side by side. The pump table's generator keeps one thread a fit, because it runs six fits at once.
+2. Bias start. The run begins 1 us long in place of 700 ns. Every 125 C run failed the 700 ns tail check and was made again at 1.4 us. On the development decks of the CI run the 1 us window gave 562.1 ns at ss and 125 C (579.7 ns at 1.4 us), 537.6 ns at fs and 125 C (549.0 ns) and 442.1 ns at tt and -40 C (415.0 ns at 700 ns), because the settled frequency is the mean of each run's own last tenth.
+3. Loop bench. The transistor run starts from the behavioural lock at once, beside the settling run, and trims its own frequency as before. The settling run's final vctrl and C1 must lie within 1 mV of that start, or the transistor run is made again from them, so it still starts from the settling run's state.
+4. vco bench. The two row levels and the two slope levels run side by side after vmid.
+5. div bench. The fastest point and the swept count run beside the slowest point and the low-end count. The low end's clock is a square wave with 50 ps edges in place of a sine, and its step is 20 a cycle with no 50 ps cap, since the square clock's corners are breakpoints. The sine through the kit buffer stopped with "timestep too small" at 400 ps and 1 ns steps. At tt and -40 C the square clock at 1 ns gave the same counts in every interval as the sine at 50 ps, in 41 s in place of 173 s.
+6. Pump bench. The window ends' brackets run beside the locked offset.
+
+The benches were run at tt with ``signoff sim signoff/orplex.toml BENCH --corner tt`` on commit 0b0e332, with another worker's runs sharing the machine (schematic with estimated wire loads). Their figures are those of the CI run on commit b24d045, except where the table says otherwise.
+
+=====  =======================  =========================  ===============================================
+Bench  Wall, each run           CPU, each run              Figures
+=====  =======================  =========================  ===============================================
+model  136 and 121 s            209 and 186 s              the same; lock_us 11.76 and 11.72 us (bias start)
+loop   about 500 s (tt)         765 s (tt)                 see below
+vco    61 s                     92 and 83 s                the same
+div    about 60 s               88 and 85 s                the same; N = 15 judged 3 intervals at -40 C, not 4
+pump   80 s                     108 and 98 s               the same
+=====  =======================  =========================  ===============================================
+
+The loop bench at tt gave phase_err_ps 1.61, scatter_ps 0.33, 25 cycles with no count or sign error and 4.912 mW, as before. Its transistor run started at 0.6095 V, the settling run's end, and was trimmed once by +0.54 mV to 600.004 MHz, where the run of commit b24d045 stayed untrimmed at 599.743 MHz. Without the 428 ppm frequency error, which had added 8.6 ps of fb delay each reference cycle, the transistors reached +27.5 ps at cycle 10 in place of +104.4 ps and undershot to -82.6 ps in place of -45.1 ps, and model_err_pct is 5.84% in place of 2.49%. The square clock starts the N = 15 divider one interval later at tt and -40 C, and LOW_CYCLES still leaves the three judged intervals that the low end needs.
