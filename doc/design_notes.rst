@@ -818,7 +818,7 @@ The whole transistor loop (about 460 PSP devices on one thread) ran at 1.2 s of 
 
 1. The search rule picks the band from the oscillator's frequency at vmid in one fast band sweep (three binary steps from band 4 and a last compare with the upper neighbour). The block fits of the model are then measured at the corner with that band's tuning curve from 0 to VDD, and the same curve serves the settling run, the trim and the model. A DC sweep of the V2I, loaded by the ring's gates, maps vctrl to vbp. The pump code is the pump-current table's entry for the band and N = 12.
 2. The settling run. PFD, pump, filter and V2I are transistors. The ring, buffers and divider are one behavioural phase integrator whose frequency is the measured curve read through vbp, so the V2I's own lag stays in the loop. Its fb leaves through a kit buffer with 100 ps edges. The V2I is loaded by an orplex_ring instance whose four nodes are tied together, which keeps every starving and tail gate on vbp and vbn without an oscillation to follow. The run starts 20 mV above the behavioural lock point with the reference 1 ns early, lasts 3 us at a 200 ps maximum step and prints phase_err_ps over its last 20 reference cycles.
-3. The transistor run. Every block is transistors, started from the settling run's final vctrl and C1 voltage with the ring preset on its cycle. The oscillator first runs free for 100 ns (the PFD's fb input held low and no reference edge, so the pump stays idle), which charges the band bank's floating plates (note 7.9) and checks that every fb interval holds 12 ph0 cycles. Every later run presets each plate from that free run. Open-loop pre-runs of 45 ns read the frequency over their last 20 ns and their first fb edge. vctrl and C1 are trimmed together, first by the secant from the pre-run point to the curve point beyond the target and then by the secant of two pre-runs, until the frequency is within 0.3 MHz of 600 MHz or two trims are spent. The reference is placed so that its edge at the PFD input leads the last pre-run's first fb edge by 500 ps, the kit buffer's measured delay included. The run lasts 25 reference cycles at a 33 ps maximum step. It prints cycles, count_errors (fb intervals that do not hold 12 ph0 cycles), sign_errors and power_mw over the last 20 cycles. The net pump charge of a cycle is C1 dv(zero) + C2 dv(vctrl) between the midpoints before and after its reference edge, with C1 and C2 from an AC run of the filter at the corner. A cycle with more than 20 ps of error must have a charge of the sign of its error (fb late needs a positive charge). The bench fails when no cycle has more than 20 ps of error, since the sign would then judge nothing.
+3. The transistor run. Every block is transistors, started from the settling run's final vctrl and C1 voltage with the ring preset on its cycle. It is started at the behavioural lock beside the settling run and made again from the settling run's end where that lies over 1 mV away (note 9.21). The oscillator first runs free for 100 ns (the PFD's fb input held low and no reference edge, so the pump stays idle), which charges the band bank's floating plates (note 7.9) and checks that every fb interval holds 12 ph0 cycles. Every later run presets each plate from that free run. Open-loop pre-runs of 45 ns read the frequency over their last 20 ns and their first fb edge. vctrl and C1 are trimmed together, first by the secant from the pre-run point to the curve point beyond the target and then by the secant of two pre-runs, until the frequency is within 0.3 MHz of 600 MHz or two trims are spent. The reference is placed so that its edge at the PFD input leads the last pre-run's first fb edge by 500 ps, the kit buffer's measured delay included. The run lasts 25 reference cycles at a 33 ps maximum step. It prints cycles, count_errors (fb intervals that do not hold 12 ph0 cycles), sign_errors and power_mw over the last 20 cycles. The net pump charge of a cycle is C1 dv(zero) + C2 dv(vctrl) between the midpoints before and after its reference edge, with C1 and C2 from an AC run of the filter at the corner. A cycle with more than 20 ps of error must have a charge of the sign of its error (fb late needs a positive charge). The bench fails when no cycle has more than 20 ps of error, since the sign would then judge nothing.
 4. The model (the edge-by-edge loop with this corner's block fits) starts from the transistor run's state at its first fb edge, with its frequency scaled by the last pre-run's frequency over the fit's frequency at that vctrl. model_err_pct is the largest difference of the two phase-error sequences as a share of the 500 ps step.
 
 The results below come from the bench before the V2I and bank changes of notes 2.13 to 2.15 and with code 4 in every entry of the pump-current table, on the schematic with estimated wire loads, so they hold a 400 ns free run (note 7.11). The sign-off run's figures of the present design are in the README. tt and ss were run by ``signoff sim signoff/orplex.toml loop``. ff was run by ``signoff sim`` with the earlier 150 ns free run (7.36 ps, 25 cycles, no count or sign error, 4.702 mW, 13.49%) and again outside signoff with the committed bench, whose figures are listed.
@@ -1684,3 +1684,29 @@ ss, -40 C, 1.26 V      1.604 MHz  2.582 MHz  45.87 deg  180 mV    11.48     4.88
 =====================  =========  =========  =========  ========  ========  ==========================================
 
 At ff, 125 C and 1.14 V the model bench meets every row, with 0.2 mV to spare on the lock window, and bw_low, which failed there with the one-plate filter (0.949 MHz), is now 1.573 MHz. The loop bench stopped in its tuning sweep, because band 2 did not oscillate at vctrl = VDD: the ring held n0 between 1.03 and 1.09 V with ph0 high. The current limit of note 2.38 was set at 1.26 V and 1.14 V at the CI corners, and at this crossing it leaves the lines too far above their window-top currents. The failure is listed on the pending list (crossing_stall_ff_hot_low_supply) and is not mended. The transistor run was therefore not made there on the present design. The loop bench's repair of note 7.16 was shown at both crossings on the earlier design (note 7.19). At ss, -40 C and 1.26 V every row of both benches is met. The phase margin keeps only 0.87 deg (45.87 deg), and the loop bench's settling run gave 4.88 ps with a scatter_ps of 4.03 ps, its transistor run 25 cycles with no count or sign error and 5.201 mW, and the model agreed within 6.84% of the step (1036 s of ngspice CPU for the loop bench).
+
+9.21 Bench steps side by side
+-----------------------------
+
+The whole sign-off run on commit 0daa397 took 32 min 12 s, and the CI run on commit b24d045 41 min 6 s and 238 CPU minutes. The filter fault's rerun of the model bench came last and alone (4 runs at a time, 16.5 min), the loop bench's three runs took 16 to 20 min each with their settling and transistor runs in series, and the div bench's low end took 173 s of its 233 s at tt and -40 C. Each bench now runs its independent steps on two threads (``bench.run_jobs``), each thread driving one ngspice process in its own folder, and the runs below were cut. No step measures less than before.
+
+1. Model and loop fits. After the vmid sweep the level chain up from vmid, the chain down from it, the pump currents followed by the bias start, the PFD, the divider delay, the V2I response and the filter run side by side. The pump table's generator keeps one thread a fit, because it runs six fits at once.
+2. Bias start. The run begins 1 us long in place of 700 ns. Every 125 C run failed the 700 ns tail check and was made again at 1.4 us. On the development decks of the CI run the 1 us window gave 562.1 ns at ss and 125 C (579.7 ns at 1.4 us), 537.6 ns at fs and 125 C (549.0 ns) and 442.1 ns at tt and -40 C (415.0 ns at 700 ns), because the settled frequency is the mean of each run's own last tenth.
+3. Loop bench. The transistor run starts from the behavioural lock at once, beside the settling run, and trims its own frequency as before. The settling run's final vctrl and C1 must lie within 1 mV of that start, or the transistor run is made again from them, so it still starts from the settling run's state.
+4. vco bench. The two row levels and the two slope levels run side by side after vmid.
+5. div bench. The fastest point and the swept count run beside the slowest point and the low-end count. The low end's clock is a square wave with 50 ps edges in place of a sine, and its step is 20 a cycle with no 50 ps cap, since the square clock's corners are breakpoints. The sine through the kit buffer stopped with "timestep too small" at 400 ps and 1 ns steps. At tt and -40 C the square clock at 1 ns gave the same counts in every interval as the sine at 50 ps, in 41 s in place of 173 s.
+6. Pump bench. The window ends' brackets run beside the locked offset.
+
+The benches were run at tt with ``signoff sim signoff/orplex.toml BENCH --corner tt`` on commit 0b0e332, with another worker's runs sharing the machine (schematic with estimated wire loads). Their figures are those of the CI run on commit b24d045, except where the table says otherwise.
+
+=====  =======================  =========================  ===============================================
+Bench  Wall, each run           CPU, each run              Figures
+=====  =======================  =========================  ===============================================
+model  136 and 121 s            209 and 186 s              the same; lock_us 11.76 and 11.72 us (bias start)
+loop   about 500 s (tt)         765 s (tt)                 see below
+vco    61 s                     92 and 83 s                the same
+div    about 60 s               88 and 85 s                the same; N = 15 judged 3 intervals at -40 C, not 4
+pump   80 s                     108 and 98 s               the same
+=====  =======================  =========================  ===============================================
+
+The loop bench at tt gave phase_err_ps 1.61, scatter_ps 0.33, 25 cycles with no count or sign error and 4.912 mW, as before. Its transistor run started at 0.6095 V, the settling run's end, and was trimmed once by +0.54 mV to 600.004 MHz, where the run of commit b24d045 stayed untrimmed at 599.743 MHz. Without the 428 ppm frequency error, which had added 8.6 ps of fb delay each reference cycle, the transistors reached +27.5 ps at cycle 10 in place of +104.4 ps and undershot to -82.6 ps in place of -45.1 ps, and model_err_pct is 5.84% in place of 2.49%. The square clock starts the N = 15 divider one interval later at tt and -40 C, and LOW_CYCLES still leaves the three judged intervals that the low end needs.
