@@ -88,20 +88,37 @@ XAN4  g e vss vss      sg13_lv_nmos w=2u l=0.5u       ; pulls g down
 * ------------------------------------------------------------------------------
 * Above the window XPT leaves saturation and the amplifier pulls g toward vss, while
 * every copy of XPT stays saturated and runs far above the sum. XPC copies XPT at 1/8
-* and XPR2 copies the limit set by XPR and XRC. Once XPC outruns it, c rises and XCL
-* starves the pull-down mirror, so g stops at the limit. c sits near vss in the window.
-XRPR  vdd pr vss       rppd         w=0.5u l=4u b=0   ; degeneration, eight times XRPI
-XPR   gc gc pr vdd     sg13_lv_pmos w=3u l=1u         ; 1/8 of XPT, its level at the limit
-XRC   gc rc vss        rppd         w=2u l=80u b=3    ; 3.7x the length of Rv, lines stop 1.15 to 1.3x above the window top
-XE8   rc en vss vss    sg13_lv_nmos w=2u l=0.13u      ; no limit current when disabled
+* and is compared at c with the limit current from XQ2. Once XPC outruns it, c falls
+* and XCLP pulls g up, so g stops at the limit. c sits near vdd in the window.
+
+* limit reference
+* The amplifier holds XRC, the same rppd as Rv, at VDD/4 from the vmid divider, so the
+* limit is VDD/Rv times a fixed ratio like the window top, whatever XPR's threshold.
+XLT   tl pb vdd vdd    sg13_lv_pmos w=1u l=2u         ; quarter of XBP2, 2.5 uA tail
+XLA   gc q1 tl vdd     sg13_lv_pmos w=4u l=1u         ; VDD/4 side of the pair
+XLB   ld rc tl vdd     sg13_lv_pmos w=4u l=1u         ; pair of XLA
+XLN1  ld ld vss vss    sg13_lv_nmos w=2u l=2u         ; mirror load
+XLN2  gc ld vss vss    sg13_lv_nmos w=2u l=2u         ; mirror load, output to gc
+XRPR  vdd pr vss       rppd         w=0.5u l=4u b=0   ; degeneration, matches XRPR2
+XPR   rc gc pr vdd     sg13_lv_pmos w=3u l=1u         ; narrow, so gc stays inside the pair's output range
+XRC   rc vss vss       rppd         w=2u l=50u b=3    ; 2.23 Rv, lines stop about 1.1x above the window top
 XE9   gc en vdd vdd    sg13_lv_pmos w=0.5u l=0.13u    ; parks gc with XPR off
+
+* limit current into c
 XRPR2 vdd pr2 vss      rppd         w=0.5u l=4u b=0   ; matches XRPR
-XPR2  r gc pr2 vdd     sg13_lv_pmos w=3u l=1u         ; copy of XPR
-XNR   r r vss vss      sg13_lv_nmos w=8u l=1u ng=2    ; limit mirror diode, wide for a low saturation voltage
-XNC   c r vss vss      sg13_lv_nmos w=8u l=1u ng=2    ; holds c near vss until XPC reaches the limit
-XRPC  vdd pc vss       rppd         w=0.5u l=4u b=0   ; matches XRPR
-XPC   c g pc vdd       sg13_lv_pmos w=3u l=1u         ; 1/8 of XPT, saturated above the window
-XCL   e c vss vss      sg13_lv_nmos w=1u l=0.5u       ; starves XAN6 and XAN4 at the limit
+XPR2  n1 gc pr2 vdd    sg13_lv_pmos w=3u l=1u         ; copy of XPR
+XN1   n1 n1 vss vss    sg13_lv_nmos w=4u l=4u         ; long for matching and output resistance
+XN2   q n1 vss vss     sg13_lv_nmos w=4u l=4u         ; copy of XN1
+XQ1   q q vdd vdd      sg13_lv_pmos w=48u l=2u ng=8   ; wide, so XQ2 holds c within a few Vt of vdd
+XQ2   c q vdd vdd      sg13_lv_pmos w=48u l=2u ng=8   ; copy of XQ1, the limit current into c
+
+* copy of XPT out of c
+XRPC  vdd pc vss       rppd         w=0.5u l=4u b=0   ; eight times XRPI, matches XPT's degeneration
+XPC   m g pc vdd       sg13_lv_pmos w=3u l=1u         ; 1/8 of XPT, its drain held by XM1
+XM1   m m vss vss      sg13_lv_nmos w=4u l=4u         ; matches XN1
+XM2   c m vss vss      sg13_lv_nmos w=4u l=4u         ; copy of XM1
+XE10  c en vdd vdd     sg13_lv_pmos w=0.5u l=0.13u    ; parks c with XCLP off
+XCLP  g c vdd vdd      sg13_lv_pmos w=4u l=1u         ; pulls g up once c falls, off within a few Vt of vdd
 
 * ------------------------------------------------------------------------------
 * starving bias
@@ -143,8 +160,10 @@ XPUF  iunit pf pu vdd  sg13_lv_pmos w=1u l=1u         ; 1/6 of XPF
 * ------------------------------------------------------------------------------
 * vmid divider
 * ------------------------------------------------------------------------------
-XRM1 vdd vmid vss     rppd         w=0.5u l=55u b=0  ; 29 kOhm, 15 kOhm source with XRM2
-XRM2 vmid vss vss     rppd         w=0.5u l=55u b=0  ; matches XRM1
+XRM1 vdd q3 vss       rppd         w=0.5u l=27.5u b=0 ; 14 kOhm, 14 kOhm source with XRM3 and XRM4
+XRM2 q3 vmid vss      rppd         w=0.5u l=27.5u b=0 ; matches XRM1
+XRM3 vmid q1 vss      rppd         w=0.5u l=27.5u b=0 ; matches XRM1
+XRM4 q1 vss vss       rppd         w=0.5u l=27.5u b=0 ; matches XRM1, its top is the limit's VDD/4
 
 * ------------------------------------------------------------------------------
 * wire estimates
@@ -167,5 +186,12 @@ XWTN tn vss           cparasitic   c=2f              ; wire estimate, local
 XWTP tp vss           cparasitic   c=2f              ; wire estimate, local
 XWC  c vss            cparasitic   c=2f              ; wire estimate, local
 XWGC gc vss           cparasitic   c=2f              ; wire estimate, local
+XWM  m vss            cparasitic   c=2f              ; wire estimate, local
+XWQ  q vss            cparasitic   c=5f              ; wire estimate, across XQ1 and XQ2
+XWN1 n1 vss           cparasitic   c=2f              ; wire estimate, local
+XWRC rc vss           cparasitic   c=2f              ; wire estimate, local
+XWLD ld vss           cparasitic   c=2f              ; wire estimate, local
+XWTL tl vss           cparasitic   c=2f              ; wire estimate, local
+XWQ1 q1 vss           cparasitic   c=5f              ; wire estimate, from the vmid divider
 
 .ends orplex_v2i
