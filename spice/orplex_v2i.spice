@@ -118,7 +118,7 @@ XPC   m g pc vdd       sg13_lv_pmos w=3u l=1u         ; 1/8 of XPT, its drain he
 XM1   m m vss vss      sg13_lv_nmos w=4u l=4u         ; matches XN1
 XM2   c m vss vss      sg13_lv_nmos w=4u l=4u         ; copy of XM1
 XE10  c en vdd vdd     sg13_lv_pmos w=0.5u l=0.13u    ; parks c with XCLP off
-XCLP  g c vdd vdd      sg13_lv_pmos w=4u l=1u         ; pulls g up once c falls, off within a few Vt of vdd
+XCLP  g c vdd vdd      sg13_lv_pmos w=2u l=1u         ; pulls g up once c falls, narrow to damp the limit's own loop
 
 * ------------------------------------------------------------------------------
 * starving bias
