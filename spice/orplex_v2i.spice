@@ -97,8 +97,9 @@ XAN4  g e vss vss      sg13_lv_nmos w=2u l=0.5u       ; pulls g down
 XLT   tl pb vdd vdd    sg13_lv_pmos w=1u l=2u         ; quarter of XBP2, 2.5 uA tail
 XLA   gc q1 tl vdd     sg13_lv_pmos w=4u l=1u         ; VDD/4 side of the pair
 XLB   ld rc tl vdd     sg13_lv_pmos w=4u l=1u         ; pair of XLA
-XLN1  ld ld vss vss    sg13_lv_nmos w=2u l=2u         ; mirror load
-XLN2  gc ld vss vss    sg13_lv_nmos w=2u l=2u         ; mirror load, output to gc
+XLN1  ld ld ls vss     sg13_lv_nmos w=2u l=2u         ; mirror load
+XLN2  gc ld ls vss     sg13_lv_nmos w=2u l=2u         ; mirror load, output to gc
+XE11  ls en vss vss    sg13_lv_nmos w=2u l=0.13u      ; opens the pair's path from gc to vss when disabled
 XRPR  vdd pr vss       rppd         w=0.5u l=4u b=0   ; degeneration, matches XRPR2
 XPR   rc gc pr vdd     sg13_lv_pmos w=3u l=1u         ; narrow, so gc stays inside the pair's output range
 XRC   rc vss vss       rppd         w=2u l=50u b=3    ; 2.23 Rv, lines stop about 1.1x above the window top
@@ -192,6 +193,7 @@ XWN1 n1 vss           cparasitic   c=2f              ; wire estimate, local
 XWRC rc vss           cparasitic   c=2f              ; wire estimate, local
 XWLD ld vss           cparasitic   c=2f              ; wire estimate, local
 XWTL tl vss           cparasitic   c=2f              ; wire estimate, local
+XWLS ls vss           cparasitic   c=2f              ; wire estimate, local
 XWQ1 q1 vss           cparasitic   c=5f              ; wire estimate, from the vmid divider
 
 .ends orplex_v2i
