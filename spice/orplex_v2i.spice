@@ -92,8 +92,8 @@ XAN4  g e vss vss      sg13_lv_nmos w=2u l=0.5u       ; pulls g down
 * and XCLP pulls g up, so g stops at the limit. c sits near vdd in the window.
 
 * limit reference
-* The amplifier holds XRC, the same rppd as Rv, at VDD/4 from the vmid divider, so the
-* limit is VDD/Rv times a fixed ratio like the window top, whatever XPR's threshold.
+* The pair holds the top of XRC, the same rppd as Rv, at VDD/4 from the vmid divider, so
+* the limit is VDD/Rv times a fixed ratio like the window top, whatever XPR's threshold.
 XLT   tl pb vdd vdd    sg13_lv_pmos w=1u l=2u         ; quarter of XBP2, 2.5 uA tail
 XLA   gc q1 tl vdd     sg13_lv_pmos w=4u l=1u         ; VDD/4 side of the pair
 XLB   ld rc tl vdd     sg13_lv_pmos w=4u l=1u         ; pair of XLA
@@ -102,7 +102,7 @@ XLN2  gc ld ls vss     sg13_lv_nmos w=2u l=2u         ; mirror load, output to g
 XE11  ls en vss vss    sg13_lv_nmos w=2u l=0.13u      ; opens the pair's path from gc to vss when disabled
 XRPR  vdd pr vss       rppd         w=0.5u l=4u b=0   ; degeneration, matches XRPR2
 XPR   rc gc pr vdd     sg13_lv_pmos w=3u l=1u         ; narrow, so gc stays inside the pair's output range
-XRC   rc vss vss       rppd         w=2u l=50u b=3    ; 2.23 Rv, lines stop about 1.1x above the window top
+XRC   rc vss vss       rppd         w=2u l=50u b=3    ; 2.23 Rv, lines stop 1.11 to 1.16x above the window top
 XE9   gc en vdd vdd    sg13_lv_pmos w=0.5u l=0.13u    ; parks gc with XPR off
 
 * limit current into c
