@@ -549,13 +549,189 @@ Temp.   f_lo        f_hi        Overlap  a_lock  span_min
 
 ``signoff sim signoff/orplex.toml div --corner ff -j 2`` at commit 4e90209 gave no divider_headroom figure. At -40 C the bench's slowest point (band 0 at 0 V) gave three rising edges in its 60 ns window, because band 0 at 0 V runs near 53 MHz there with the starved ring (note 2.41), which the limit does not touch. At 125 C its fastest point (band 7 at VDD, 6 ns after 5 ns of settling) read 1289.8 MHz and then 1256.5 MHz over the two halves of the window, outside its 1% tolerance. The band sweep gave band 7 at VDD 1301.5 MHz there over a longer window, so the point is still moving 11 ns after its start. Whether the limit's own loop sets that time was not run. Both are open, and the div bench was not run at commit 8f907ed.
 
-2.44 Local loop gain against the limit (open)
----------------------------------------------
+2.44 Local loop gain against the limit
+--------------------------------------
+This limit was replaced by one that follows VDD/Rv (note 2.46).
+
 With XRC at 80 um L at 3VDD/4 falls to 8 at fs and 125 C and 10 at ss and 125 C, against 29 and 36 without the limit, because XPC already runs close to the limit there. The limit follows VDD less XPR's source-gate voltage, so the NMOS line stops at 1.15 times its window-top current at ss and fs at 125 C and at 1.32 times at ff and -40 C, while the ring tolerated no more than about 1.2 at sf and 125 C. A limit that follows VDD/Rv alone, or a vbp line that does not compress above the window, would let the limit move up and leave L as it was. The div bench's two failures (note 2.43) were its own windows and are mended (note 2.45). The ring's sizes were not changed.
 
 2.45 Divider bench windows for the starved ring
 -----------------------------------------------
 The two failures of note 2.43 were the div bench's own windows. Its fastest point now settles 20 ns after the ring's release in place of 5 ns, as the tuning sweeps do from 3VDD/8 up, and its slowest point settles 40 ns and is measured over 150 ns in place of 60 ns, at 50 steps a cycle of 150 MHz. ``signoff sim signoff/orplex.toml div --corner ff -j 2`` on the V2I of commit 8f907ed then gave divider_headroom 26.30% at -40 C (band 7 at VDD 1569.3 MHz, band 0 at 0 V 52.7 MHz) and 28.15% at 125 C (1287.4 and 109.0 MHz), with no miscount at the low end, in 240 and 177 s of CPU (schematic with estimated wire loads).
+
+2.46 Current limit that follows VDD/Rv
+--------------------------------------
+Figures in this section come from the schematic with estimated wire loads. Unless a note names another run, they come from development decks under build/ (not committed) of the V2I with the ring held on its cycle and the pump's reference diodes as load. This is the circuit of the tuning module's pole_deck, with the V2I on its own supply, a 0 V meter in series with XRPI for the sum, and for L the series-source break of note 2.25. "Before" is the V2I of commit b24d045 (XRC at 80 um). "After" is the V2I of commit a2468ef, and later commits change only its comments and the pending list. The ten runs are tt at 1.20 V, ss at 1.14 V with wcs passives, ff at 1.26 V with bcs passives, and sf and fs at 1.14 V, each at -40 C and 125 C. The crossings are runs at a supply other than their corner's own.
+
+The limit current is no longer set by VDD less XPR's source-gate voltage. A small amplifier (the pair XLA and XLB, 2.5 uA tail XLT from pb, mirror load XLN1 and XLN2) holds the top of XRC (node rc) at VDD/4 through XPR. XRC is the same rppd as Rv (w = 2 um, 3 bends, l = 50 um, 2.23 Rv), so XPR carries VDD/(8.9 Rv) at every corner, whatever its threshold. VDD/4 is the tap q1 of the vmid divider, which is now four equal quarters (XRM1 to XRM4), so vmid stays exactly VDD/2. The extra contact resistance raises its source resistance from 14.03 to 14.10 kOhm at tt. XPR2 copies XPR's current, and the mirrors XN1/XN2 and XQ1/XQ2 turn it into the limit current that XQ2 sources into c.
+
+XPC is still a 1/8 copy of XPT on g. Its drain now goes to the NMOS diode XM1, so its source-drain voltage stays fixed, and XM2 sinks a copy of its current from c. In the window XQ2 wins and c sits within a few Vt of vdd. XQ2 is wide (48/2 um), so its triode drop there is small. Once XPC outruns the limit, c falls over most of the supply and the PMOS XCLP pulls g up, which stops g. Because c falls far before XCLP conducts, XCLP can be small, and its leakage no longer enters the local loop at the hot corners (note 2.51).
+
+The table lists the limit's devices. The window's devices, the lines, the reference and the vmid value are unchanged.
+
+=========  ==============================  =================================================
+Device     Size                            Reason
+=========  ==============================  =================================================
+XLT        PMOS 1/2 um                     quarter of XBP2, 2.5 uA tail
+XLA, XLB   PMOS 4/1 um                     pair at VDD/4, where a PMOS pair has headroom
+XLN1/2     NMOS 2/2 um                     mirror load, output to gc
+XE11       NMOS 2/0.13 um                  opens the pair's foot when disabled
+XPR        PMOS 3/1 um, rppd 0.5/4 um      narrow, so gc stays inside the pair's output range
+XRC        rppd 2/50 um, 3 bends           2.23 Rv, lines stop 1.11 to 1.16x above the top 
+XPR2       PMOS 3/1 um, rppd 0.5/4 um      copy of XPR
+XN1/2      NMOS 4/4 um                     long for matching and output resistance
+XQ1/2      PMOS 48/2 um, ng=8              wide, so c rests within a few Vt of vdd
+XPC        PMOS 3/1 um, rppd 0.5/4 um      1/8 of XPT on g
+XM1/2      NMOS 4/4 um                     matches XN1/2, holds XPC's drain
+XE10       PMOS 0.5/0.13 um                parks c with XCLP off
+XCLP       PMOS 2/1 um                     pulls g up once c falls, narrow to damp the limit
+XRM1 to 4  rppd 0.5/27.5 um each           vmid divider in quarters, q1 at VDD/4
+=========  ==============================  =================================================
+
+The old XRC, XE8, XNR, XNC and XCL are removed. With en low, pb is at vdd (XLT off), XE9 parks gc at vdd (XPR and XPR2 off), XE10 parks c at vdd (XCLP off), g is at vdd (XPC off), and XE11 opens the pair's foot. The V2I then draws 21.30 uA at tt and 27 C at vctrl = VDD/2 and VDD (operating point), against 21.41 uA before, which is the vmid divider's current. vbn is held at vss and vbp at vdd as before.
+
+2.47 Local loop gain
+--------------------
+L was measured at 1 kHz by the series-source break of note 2.25. The table gives it before and after at VDD/4, VDD/2 and 3VDD/4. A sweep of L from VDD/4 to 3VDD/4 in VDD/40 steps at the ten runs after the change gave 25.1 or more, the least at 3VDD/4 at fs and 125 C. L is 81.6 at 3VDD/4 at ss, 1.14 V and -40 C.
+
+======  ======  ======  ======  ======  ======  ======  ======  ======
+Corner  Temp.   VDD     Before                  After
+------  ------  ------  ----------------------  ----------------------
+..      ..      ..      VDD/4   VDD/2   3VDD/4  VDD/4   VDD/2   3VDD/4
+======  ======  ======  ======  ======  ======  ======  ======  ======
+tt      -40 C   1.20 V  51.8    98.5    78.1    51.8    98.5    83.2
+tt      125 C   1.20 V  36.0    60.3    22.8    36.2    61.9    33.3
+ss      -40 C   1.14 V  44.8    97.4    28.3    44.8    97.4    81.6
+ss      125 C   1.14 V  35.2    59.7    10.0    35.3    60.4    34.0
+ff      -40 C   1.26 V  58.0    98.1    84.8    58.0    98.1    84.9
+ff      125 C   1.26 V  34.3    58.1    24.9    34.8    61.4    32.8
+sf      -40 C   1.14 V  44.2    93.4    74.6    44.2    93.4    78.0
+sf      125 C   1.14 V  32.8    58.1    25.4    32.9    58.8    30.3
+fs      -40 C   1.14 V  50.0    93.4    22.0    50.0    93.4    75.8
+fs      125 C   1.14 V  35.2    54.6    7.6     35.6    57.9    25.1
+ff      125 C   1.14 V  31.6    52.0    15.5    32.1    55.4    22.1
+ss      -40 C   1.26 V  54.0    108.9   91.4    54.0    108.9   94.9
+ff      -40 C   1.14 V  49.0    88.9    65.8    49.0    88.9    71.2
+sf      125 C   1.26 V  36.3    64.7    38.2    36.3    65.4    40.5
+======  ======  ======  ======  ======  ======  ======  ======  ======
+
+At 3VDD/4 L is now 0.84 to 0.94 of its value without a limit (note 2.42) at the hot runs and equal to it at the cold ones. The last four rows are crossings.
+
+2.48 Line currents
+------------------
+The table gives the sum and the held ring's NMOS and PMOS source currents at 3VDD/4 and at VDD after the change, from a DC sweep of vctrl in VDD/400 steps. The column NMOS ratio is the NMOS source at VDD over its 3VDD/4 value, after and before.
+
+======  =====  ======  ========  ========  ========  ========  ========  ========  ===========
+Corner  Temp.  VDD     Sum 3/4   Sum VDD   NMOS 3/4  NMOS VDD  PMOS 3/4  PMOS VDD  NMOS ratio
+======  =====  ======  ========  ========  ========  ========  ========  ========  ===========
+tt      -40 C  1.20 V  84.7 uA   92.2 uA   153.5 uA  177.6 uA  479.4 uA  504.1 uA  1.16 / 1.25
+tt      125 C  1.20 V  90.1 uA   95.3 uA   163.4 uA  183.6 uA  388.7 uA  398.3 uA  1.12 / 1.21
+ss      -40 C  1.14 V  72.0 uA   78.8 uA   127.5 uA  147.3 uA  376.0 uA  392.5 uA  1.16 / 1.18
+ss      125 C  1.14 V  76.5 uA   81.2 uA   135.6 uA  151.8 uA  302.3 uA  309.2 uA  1.12 / 1.16
+ff      -40 C  1.26 V  100.2 uA  108.7 uA  184.9 uA  214.4 uA  599.7 uA  635.5 uA  1.16 / 1.32
+ff      125 C  1.26 V  106.6 uA  112.7 uA  196.3 uA  223.2 uA  490.6 uA  504.4 uA  1.14 / 1.26
+sf      -40 C  1.14 V  80.4 uA   87.6 uA   143.2 uA  166.3 uA  444.0 uA  466.6 uA  1.16 / 1.26
+sf      125 C  1.14 V  85.7 uA   90.9 uA   152.4 uA  170.9 uA  364.5 uA  373.7 uA  1.12 / 1.20
+fs      -40 C  1.14 V  80.4 uA   87.1 uA   145.9 uA  166.6 uA  410.1 uA  424.7 uA  1.14 / 1.17
+fs      125 C  1.14 V  85.6 uA   89.9 uA   155.9 uA  172.7 uA  329.3 uA  335.4 uA  1.11 / 1.15
+ff      125 C  1.14 V  96.9 uA   101.7 uA  176.7 uA  196.7 uA  398.1 uA  406.4 uA  1.11 / 1.19
+ss      -40 C  1.26 V  79.9 uA   87.7 uA   143.8 uA  166.9 uA  475.3 uA  507.0 uA  1.16 / 1.26
+ff      -40 C  1.14 V  90.7 uA   97.9 uA   165.4 uA  190.5 uA  487.4 uA  507.3 uA  1.15 / 1.25
+sf      125 C  1.26 V  94.5 uA   100.6 uA  170.5 uA  194.7 uA  451.3 uA  466.3 uA  1.14 / 1.27
+======  =====  ======  ========  ========  ========  ========  ========  ========  ===========
+
+The NMOS source now stops at 1.11 to 1.16 times its 3VDD/4 value at every run and crossing, against 1.15 to 1.32 before. The sum at 0 V, VDD/4 and VDD/2 is within 0.07% of its value before at every run and crossing. At 3VDD/4 it is up to 0.32% higher (fs and 125 C), because the old limit already pulled it down there. The limit's reference itself (XPR's current against XPC's at 3VDD/4) held 0.836 to 0.844 at tt and fs at 125 C and at tt and ss at -40 C in an earlier version with the same reference, which is what makes the ratio nearly equal at every corner.
+
+2.49 Band sweep at VDD
+----------------------
+Every band was run at vctrl = VDD through the tuning module's run_bands, with the corner built as the fit builds it (HandCorner with the worktree's spice files, its supply set for the crossings). Every band oscillated with full-swing ph0 and passed the ring-node swing check at all ten runs and at the four crossings. The table gives bands 0 and 7.
+
+======  =====  ======  ==========  ==========
+Corner  Temp.  VDD     Band 0      Band 7
+======  =====  ======  ==========  ==========
+tt      -40 C  1.20 V  792.5 MHz   1184.2 MHz
+tt      125 C  1.20 V  679.5 MHz   1057.2 MHz
+ss      -40 C  1.14 V  669.0 MHz   945.8 MHz
+ss      125 C  1.14 V  592.8 MHz   874.4 MHz
+ff      -40 C  1.26 V  907.3 MHz   1444.4 MHz
+ff      125 C  1.26 V  754.0 MHz   1234.5 MHz
+sf      -40 C  1.14 V  750.5 MHz   1099.7 MHz
+sf      125 C  1.14 V  650.8 MHz   997.5 MHz
+fs      -40 C  1.14 V  755.6 MHz   1110.6 MHz
+fs      125 C  1.14 V  654.3 MHz   1001.8 MHz
+ff      125 C  1.14 V  709.6 MHz   1119.9 MHz
+ss      -40 C  1.26 V  748.6 MHz   1097.5 MHz
+ff      -40 C  1.14 V  846.4 MHz   1294.0 MHz
+sf      125 C  1.26 V  701.7 MHz   1109.6 MHz
+======  =====  ======  ==========  ==========
+
+The same sweep at 3VDD/4 at the ten runs (on commit 46a6338, whose window is the same) gave every band rising from 3VDD/4 to VDD, by 1.045 (fs and 125 C) to 1.109 (ff and -40 C) at least. The highest frequency is now 1444.4 MHz (band 7 at VDD at ff and -40 C) against 1567.3 MHz before, so the divider's 10% needs 1589 MHz. The V2I with the old limit stalled in bands 4 to 7 at ff, 125 C and 1.14 V in the same sweep (n0 without three edges in twice the windows).
+
+2.50 Pole, recovery and power
+-----------------------------
+The pole came from the tuning module's v2i_pole (PMOS path / NMOS path, MHz). At tt, 27 C and VDD/2 it refused the response as not flat below the pole before and after, as in note 2.42.
+
+======  =====  ===============  ===============  ===============
+Corner  Temp.  VDD/4            VDD/2            3VDD/4
+======  =====  ===============  ===============  ===============
+tt      27 C   86.9 / 83.9      refused          97.6 / 93.3
+ss      125 C  58.3 / 54.9      101.8 / 100.2    50.6 / 47.7
+fs      125 C  69.3 / 65.1      111.5 / 110.0    43.6 / 41.4
+======  =====  ===============  ===============  ===============
+
+At VDD/4 and VDD/2 the figures are within 0.5% of those before. At 3VDD/4 at ss and fs at 125 C they fall back to within 2% of the values without a limit (note 2.42), because the old limit's own loop had raised them. The slowest is 41.4 MHz.
+
+Transient runs of the same deck (trap, 0.1 ns step, vctrl stepped in 100 ps after 10 ns) gave the time until the sum stays within 1% of its final value. The held ring's source currents settled within 1 to 2 ns of it for the first two columns.
+
+======  =====  ============  ============  ==============================
+Corner  Temp.  0 V to VDD/2  VDD to VDD/2  VDD/2 to VDD (sum / NMOS src)
+======  =====  ============  ============  ==============================
+tt      27 C   16.5 ns       15.1 ns       60.0 / 89.1 ns
+ss      -40 C  19.0 ns       18.8 ns       79.2 / 94.4 ns
+ff      125 C  12.1 ns       14.6 ns       68.5 / 102.2 ns
+fs      125 C  14.7 ns       13.8 ns       64.3 / 89.5 ns
+======  =====  ============  ============  ==============================
+
+Recovery from VDD is now as fast as from 0 V (31 ns at tt before, note 2.28), because g no longer falls toward vss. Entering the limit takes up to 102 ns on the NMOS source, against 14 to 25 ns for the old limit. It settles without ringing (0.09% peak to peak or less over 200 to 300 ns). Both are well inside the 2.2 us bias phase.
+
+The V2I's own supply at tt and 27 C (same deck, development run) is in the table.
+
+======  ========  ========  ========  ========  ========
+vctrl   0 V       VDD/4     VDD/2     3VDD/4    VDD
+======  ========  ========  ========  ========  ========
+Before  0.429 mW  0.815 mW  1.210 mW  1.521 mW  1.721 mW
+After   0.445 mW  0.836 mW  1.235 mW  1.551 mW  1.704 mW
+======  ========  ========  ========  ========  ========
+
+The limit adds 25 uW at VDD/2. This deck gives 1.21 mW before where note 2.30 gives 1.17 mW, so the V2I stays over its 0.8 mW plan.
+
+2.51 Limit settings tried
+-------------------------
+Every setting was judged by the DC sweep, L at VDD/4, VDD/2 and 3VDD/4 at the ten runs, and for the last ones the band sweep at VDD at ff, 125 C and 1.14 V.
+
+1. The VDD/4 replica with the old comparator (XPC into c, XNR and XNC sinking the limit, XCL stealing from e) tracked well (XPC at 0.84 of the limit at four corners), but traded L against the ratio as before. With a PMOS cascode on XPC (gate at vss) and XCL at 2/0.5 um, XRC at 46 um (XNC 16/1 um) gave L of 17.3 or more and an NMOS ratio up to 1.29, and at 48 um (XNC 16/2 um) L of 12.8 or more and a ratio of 1.15 to 1.21. At ff, 125 C and 1.14 V the latter stalled in bands 6 and 7 with a ratio of 1.15, while a setting with 1.16 oscillated, so the ratio alone does not predict the stall. Tying XCL's gate to vss brought L at 3VDD/4 at fs and 125 C from 10.1 back to 28.6, so XCL's conduction with c near 0.1 V was the cause. c could not fall further in the window, because the mirror XNC sits in triode at 85% of its current there.
+2. A wide XPR (24/1 um) let XPR2 feed c directly with a low triode drop, but the PMOS pair could not then drive gc high enough, and rc ran 3 to 26% above VDD/4. An NMOS pair at 3VDD/4 found a second operating point at tt and 125 C with rc at 1.13 V and the pair's input squeezed into triode, so it was not kept. The mirrors XN1/XN2 and XQ1/XQ2 now carry the current from a narrow XPR to a wide XQ2.
+3. With XCLP at 4/1 um the limit rang at about 36 MHz after a step from VDD/2 to VDD and decayed slowly (2.6% peak to peak at ff and 125 C between 200 and 300 ns). A MIM capacitor of 8 by 8 um to 12 by 12 um from g to c damped it but lowered the VDD/4 pole at ss and 125 C from 58.3 to 47.4 MHz and made the 3VDD/4 response peak, so it was not kept. XCLP at 1/1 um damped it, but L then fell before the ratio did. XCLP at 2/1 um is the compromise. Shorter XM1/XM2 (4/1 um) also damped it but lifted c in the window and took L at 3VDD/4 to 2.
+4. The first parking held gc at vdd while the pair's mirror stayed grounded, so current ran from XE9 through XLA and XLB into XLN1, and the V2I drew 60.0 uA with en low. XE11 now opens the mirror's foot.
+
+2.52 Oscillator bench
+---------------------
+``signoff sim signoff/orplex.toml vco --corner tt -j 2 --out build/signoff_tt`` and ``signoff sim signoff/orplex.toml vco --corner fs -j 2 --out build/signoff_fs`` on commit a2468ef (schematic with estimated wire loads) met their three rows, with the figures in the table.
+
+======  =====  ==========  ==========  =======  ======  ========
+Corner  Temp.  f_lo        f_hi        Overlap  a_lock  span_min
+======  =====  ==========  ==========  =======  ======  ========
+tt      -40 C  282.79 MHz  1079.7 MHz  94.01%   0.900   2.366
+tt      125 C  334.80 MHz  1002.4 MHz  88.90%   0.753   1.776
+fs      -40 C  300.28 MHz  1023.4 MHz  92.84%   0.812   2.102
+fs      125 C  345.22 MHz  958.42 MHz  88.34%   0.685   1.681
+======  =====  ==========  ==========  =======  ======  ========
+
+The bench reads the window only, so the tt rows equal those of note 2.43.
+
+2.53 Limit runs not made
+------------------------
+The loop and model benches were not run at ff, 125 C and 1.14 V on this V2I, so the loop bench's own tuning sweep there (note 9.20) is shown only through the band sweep of note 2.49. The div bench was not run, nor was the band sweep below 3VDD/4. The enable start-up was run only over 300 ns, which the floor filter's 0.1 us time constant leaves unsettled, so it is not quoted. The pump table and tests/cases were not regenerated. Mismatch of the limit's mirrors was not simulated. ``python3 -m orplex.tuning`` was not run as a hand run; its function v2i_pole gave the pole figures.
 
 3. Divider
 ==========
@@ -768,8 +944,8 @@ From -40 to 125 C the unit now rises by 1.13 (ff) to 1.35 (ss), which covers onl
 ======  ========  ====  =========  ============  ===========  =======  ==========  =================  ==================  =========  =======
 Corner  Temp (C)  Band  vctrl (V)  Kvco (MHz/V)  Offset (ps)  A1 (uV)  Spur (dBc)  Offset VDD/4 (ps)  Offset 3VDD/4 (ps)  Unit (uA)  CPU (s)
 ======  ========  ====  =========  ============  ===========  =======  ==========  =================  ==================  =========  =======
-ss      -40       5     0.5837     922.8         +3.94        8.364    -82.25      -6.96              3.42               3.10       119
-ss      125       6     0.5293     377.6         +6.29        104.868  -68.05      0.79               4.10               4.18       118
+ss      -40       5     0.5837     922.8         +3.94        8.364    -82.25      -6.96              3.42                3.10       119
+ss      125       6     0.5293     377.6         +6.29        104.868  -68.05      0.79               4.10                4.18       118
 ======  ========  ====  =========  ============  ===========  =======  ==========  =================  ==================  =========  =======
 
 Every offset lies within 7 ps, and up and down agree within 0.08% at every code. The pump's switch drive is unchanged. The copy adds a 4 um gate to the V2I's sum node. The vco bench at tt (``signoff sim signoff/orplex.toml vco --corner tt``, schematic with estimated wire loads) then gave 119.48 MHz, 1244.7 MHz and 82.15% at -40 C (100 s of CPU) and 252.72 MHz, 945.18 MHz and 50.39% at 125 C (94 s), within 0.03% of the figures in note 2.11. The crossover and phase margin need new fits and a regenerated pump-current table, which were not made with this change, so bw_low, bw_high and phase_margin keep the figures of note 9.8.
@@ -806,7 +982,7 @@ In the same pump run the static phase offset at ss and -40 C moved from +3.94 ps
 The pump bench ran pump code 4 at every corner, while the pump-current table picks codes 1 to 7 for 600 MHz. The bench now takes the table's entry for N = 12 and the band that the search rule picks from its own oscillator counts at vmid, and prints the band and code. The table lookup is shared with the loop bench (orplex/pump.py), with tests of the entry's order (band, then N), of a placeholder table and of a missing entry or table.
 
 6.16 Locked offset across the pump's charge step
------------------------------------------------
+------------------------------------------------
 In the whole sign-off run on commit 0daa397 the pump bench at tt and 125 C printed a static phase offset of +27420.76 ps and a spur of -23.57 dBc, which failed ref_spur. The bench found the locked offset on a straight line through runs with fb 20 ps early and late. The pump's switching charge steps at zero offset (note 9.18), so the drift hardly changes on either side of the step, and the line's zero fell far outside the two runs. The bench now widens the pair of runs on the side that lacks a sign change (up to three times) and takes the zero on the line between the two runs that bracket it, so the offset always lies between them, then refines it twice at most. The measurement (bracketed_zero in orplex/pump.py) has tests with a known answer in both orders, a step with almost no slope either side, runs without a rising sign change and garbled runs. The same bench at tt (``signoff sim signoff/orplex.toml pump --corner tt`` on commit 03cd861, schematic with estimated wire loads) gave +1.46 ps and -94.00 dBc at 125 C, and -9.42 ps and -68.67 dBc at -40 C.
 
 7. Closed loop
