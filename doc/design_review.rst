@@ -210,7 +210,7 @@ The first transistor loop was reviewed as designers would read it: its sign-off 
 5. Review after the logic and model
 ===================================
 
-The landed logic, model and corner work was read as designers would read it, its sign-off run repeated in a fresh clone, and the loop, model, vco, div and pump benches run once at crossings of the specification's ranges that CI does not run. The control RTL was also run against an independent testbench with a behavioural oscillator of its own. The change to the plan that followed (the loop gain set by ratios) was worked through by hand by a reviewer who had only the specification and the plan. The findings and what covers them are listed below. R15 and R16 belong to the logic's lock flag and slip record and stay open until that work. W1 and W2 are faults met while the fixes of R7 to R13 were built.
+The landed logic, model and corner work was read as designers would read it, its sign-off run repeated in a fresh clone, and the loop, model, vco, div and pump benches run once at crossings of the specification's ranges that CI does not run. The control RTL was also run against an independent testbench with a behavioural oscillator of its own. The change to the plan that followed (the loop gain set by ratios) was worked through from the specification and the plan alone. The findings and what covers them are listed below. R15 and R16 belong to the logic's lock flag and slip record and stay open until that work. W1 and W2 are faults met while the fixes of R7 to R13 were built.
 
 .. list-table::
    :header-rows: 1
@@ -245,12 +245,12 @@ The landed logic, model and corner work was read as designers would read it, its
      - With the sum's PMOS diode stacked above the transconductor there was no headroom at ss, 1.14 V, -40 C and 3VDD/4, so the local loop's gain fell to zero there.
      - blocks the V2I's linearity
      - An amplifier with an NMOS and a PMOS input pair holds vctrl across an rppd Rv equal to the filter's R, and drives the PMOS XPT at the top of Rv, whose gate is copied to every line. No diode is stacked above it (design notes 2.23).
-     - Development runs of L at five levels at all ten runs (design notes 2.25) and again with the current limit of W1 (design notes 2.42). L at 3VDD/4 at ss, 1.14 V and -40 C is 28. The limit lowers L at 3VDD/4 to 10 at ss and 125 C and 8 at fs and 125 C, under the plan's 10, and that stands on the pending list (v2i_loop_gain).
+     - Development runs of L at five levels at all ten runs (design notes 2.25), with the first current limit of W1 (design notes 2.42) and with the limit that follows VDD/Rv (design notes 2.47). L is now 25.1 or more over the window at all ten runs and four crossings, and 81.6 at 3VDD/4 at ss, 1.14 V and -40 C. The first limit had lowered L at 3VDD/4 to 10 at ss and 125 C and 7.6 at fs and 125 C.
    * - R12
      - The V2I's second pole was left out of the model, and at 2.3 MHz a Q = 0.707 pair at 37 MHz costs 2.3 deg against one pole.
      - blocks phase_margin near the top
      - The fit keeps the V2I's measured gain and lag from 0.3 to 10 MHz at five levels over the window, and the s-domain loop takes them at each pair's lock vctrl (design notes 9.16).
-     - phase_margin at every corner run with the measured response. The V2I's -3 dB pole is 48 MHz or more at the corners run with the final ring (design notes 2.42). Its lag at 1 to 3 MHz is that of one pole at 27.8 MHz or more in the sign-off fits, which the model carries as measured.
+     - phase_margin at every corner run with the measured response. The V2I's -3 dB pole is 41.4 MHz or more at the corners run with the final ring and limit (tt 27 C, ss and fs 125 C, design notes 2.50); the other corners stand on the pending list (v2i_pole). Its lag at 1 to 3 MHz is that of one pole at 27.8 MHz or more in the sign-off fits, which the model carries as measured.
    * - R13
      - A spread of 1.77 in a, g and L fills the 1.3 to 2.3 MHz goal, and a code step is 25%, so no code meets the goal at both ends of one entry's runs.
      - costs margin
@@ -284,8 +284,8 @@ The landed logic, model and corner work was read as designers would read it, its
    * - W1
      - With the threshold-free V2I and the starved ring the oscillator stalled at vctrl = VDD at every corner run: above the window XPT leaves saturation, its copies run far above the sum, and the latch tails overpower the PMOS sources (design notes 2.37).
      - blocks pull-in and the divider row
-     - A current limit on g bounds the lines above the window at 1.06 to 1.12 times the sum at its top (design notes 2.38 to 2.41).
-     - The model's fits sweep every picked band from 0 V to VDD at all ten runs and fail on a band without edges. The div bench judges band 7 at VDD at every corner and both ends.
+     - A current limit on g bounds the lines above the window. The first limit followed VDD less a PMOS's source-gate voltage and still stalled band 2 at ff, 125 C and 1.14 V (design notes 2.38 to 2.44 and 9.20). The limit now follows VDD/Rv through a replica of Rv held at VDD/4, and stops the ring's NMOS source at 1.11 to 1.16 times its 3VDD/4 value at every corner run and crossing (design notes 2.46 to 2.51).
+     - The model's fits sweep every picked band from 0 V to VDD at all ten runs and fail on a band without edges. The div bench judges band 7 at VDD at every corner and both ends. A band sweep at VDD ran every band at the ten runs and four crossings (design notes 2.49), and the loop bench ran at the crossings ({CROSS}).
    * - W2
      - The pump's switching charge near zero offset raises the transistor loop's gain near lock to 1.4 to 1.6 times the gain of the PFD's on-times, on which the bw and phase_margin rows are judged (design notes 9.18 and 9.19).
      - risks bw_high and phase_margin
