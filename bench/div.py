@@ -22,9 +22,11 @@ SKIP = 2
 
 # 20 steps a cycle gave the same counts as 50 at tt in 60% of the time. A step over about 100 ps
 # stopped the ph0 buffer's transient under the swept sine with "timestep too small", so it is
-# capped there. The low end's square clock puts breakpoints at its edges and takes the uncapped step.
+# capped there. The low end's square clock stopped the same way at 841 ps (sf and -40 C), so its
+# step is capped at 200 ps.
 STEPS_PER_CYCLE = 20
 LONGEST_STEP = 50e-12
+LOW_LONGEST_STEP = 200e-12
 
 # low end: start-up and three judged N = 15 intervals
 LOW_JUDGED = 3
@@ -82,7 +84,8 @@ def low_chain(corner, folder):
                                    window=SLOW_WINDOW, expected_hz=150e6, tolerance=LOW_SETTLED)
     low_hz = LOW_MARGIN * slowest
     source, duration = divider.pulse_source(corner.vdd, low_hz, LOW_CYCLES)
-    return slowest, low_hz, count_run(corner, folder / "low", source, duration, 1 / (STEPS_PER_CYCLE * low_hz))
+    maxstep = min(1 / (STEPS_PER_CYCLE * low_hz), LOW_LONGEST_STEP)
+    return slowest, low_hz, count_run(corner, folder / "low", source, duration, maxstep)
 
 
 def main():
