@@ -189,7 +189,7 @@ The loop's blocks are listed below with their values at tt, as the model bench f
    * - PFD
      - net on-time 1.8 times the offset within 20 ps of zero, 0.9 to 1.0 beyond 100 ps; reset pulse 99 ps
    * - V2I
-     - sum current vctrl/Rv plus a 13 uA floor (83.3 uA/V at tt), Rv equal to R; local loop gain 22 or more over the window except 10 and 8 at 3VDD/4 at ss and fs at 125 C; measured gain and lag carried from 0.3 to 10 MHz
+     - sum current vctrl/Rv plus a 13 uA floor (83.3 uA/V at tt), Rv equal to R; local loop gain 25.1 or more over the window at every corner and both temperature ends; measured gain and lag carried from 0.3 to 10 MHz
    * - Divider delay
      - 1.09 ns from the ph0 edge to the fb edge (loop bench's fit at tt, three-stage fb driver)
    * - Hold path
@@ -198,7 +198,7 @@ The loop's blocks are listed below with their values at tt, as the model bench f
 6. Characteristics
 ==================
 
-The table below gives the characteristics measured so far, from the sign-off run of 2026-12-23 on commit 0daa397 (README, section 1) unless a line names another run. Loop rows come from the schematic with estimated wire loads, the loop-dynamics rows from the model fitted to it. The limits are the specification's.
+The table below gives the characteristics measured so far, from the sign-off run of 2026-12-23 on commit 8141446 (README, section 1) unless a line names another run. Loop rows come from the schematic with estimated wire loads, the loop-dynamics rows from the model fitted to it. The limits are the specification's.
 
 .. list-table::
    :header-rows: 1
@@ -209,7 +209,7 @@ The table below gives the characteristics measured so far, from the sign-off run
      - Limit
    * - Phase error, last 20 cycles of the settling run
      - 600 MHz, N = 12, tt / ss / ff
-     - 1.61 / 2.97 / 3.01 ps
+     - 1.63 / 2.97 / 0.83 ps
      - 50 ps at most
    * - Transistor run from a 500 ps step: cycles, count errors, wrong-sign cycles
      - tt / ss / ff
@@ -217,47 +217,47 @@ The table below gives the characteristics measured so far, from the sign-off run
      - 10 at least, 0, 0
    * - Model against transistors on the same step
      - tt / ss / ff
-     - 2.49 / 2.72 / 8.07%
+     - 3.86 / 3.24 / 4.95%
      - 20% at most
    * - Supply power, locked, four buffers into 0.5 pF each
      - 600 MHz, tt / ss / ff
-     - 4.911 / 4.290 / 5.571 mW
+     - 4.937 / 4.311 / 5.599 mW
      - 9 mW at tt (stretch 6)
    * - Loop crossover over every band and N that the search picks
      - every corner, -40 and 125 C
-     - 1.182 to 2.655 MHz (goal 1.3 to 2.3 MHz)
+     - 1.184 to 2.656 MHz (goal 1.3 to 2.3 MHz)
      - 1 to 3 MHz
    * - Phase margin, sampling delay and the V2I's measured lag included
      - every corner, -40 and 125 C
-     - 48.85 to 53.36 deg
+     - 48.85 to 53.37 deg
      - 45 deg at least
    * - Lock distance from the window's ends
      - every corner, -40 and 125 C
-     - 87.1 to 168.6 mV
+     - 86.8 to 168.5 mV
      - 50 mV at least
    * - Cold start, enable to lock, worst N
      - every corner, -40 and 125 C
-     - 11.44 to 11.92 us
+     - 11.42 to 11.86 us
      - 15 us at most
    * - Lowest output frequency (band 0, VDD/4)
      - every corner, -40 and 125 C
-     - 270.55 to 345.11 MHz
+     - 270.58 to 345.22 MHz
      - 400 MHz at most
    * - Highest output frequency (band 7, 3VDD/4)
      - every corner, -40 and 125 C
-     - 832.58 to 1302.5 MHz
+     - 833.45 to 1302.4 MHz
      - 600 MHz at least
    * - Band overlap, least over adjacent bands
      - every corner, -40 and 125 C
-     - 88.29% to 95.42%
+     - 88.34% to 95.44%
      - 10% at least
    * - Divider headroom over the fastest oscillator (band 7, VDD)
      - every corner, -40 and 125 C
-     - 25.15% to 28.15%
+     - 25.15% to 27.68% (div bench on commit a77173e)
      - 10% at least
    * - Reference spur
      - every corner, -40 and 125 C
-     - -118.47 to -56.85 dBc (pump bench on commit 03cd861)
+     - -118.46 to -56.85 dBc
      - -30 dBc at most
    * - Area
      - 
@@ -277,19 +277,19 @@ The blocks and their measured figures are listed below, each from the bench or d
      - Measured
    * - orplex_pfd
      - nine-NAND tristate PFD, skewed two-inverter reset delay, matched true and complement outputs
-     - reset pulse 99 ps (tt) to 143 ps (ss, 125 C) in the model's fits
+     - reset pulse 68 ps (ff, -40 C) to 143 ps (ss, 125 C) in the model's fits
    * - orplex_cp
      - current steering with binary legs, unit current from the V2I, replica matching amplifier, two-stage dump buffer, buffered hold path
-     - static offset -22.1 ps (ss, -40 C, design notes 6.14) to +8.6 ps in lock (pump bench, sign-off run)
+     - static offset -9.42 ps (tt, -40 C) to +7.91 ps (fs, 125 C) in lock (pump bench, sign-off run)
    * - orplex_lf
      - 12 kOhm rppd, 25 plates for C1, two plates for C2
      - zero 0.44 MHz, pole near 7 MHz (tt, AC fit)
    * - orplex_v2i
-     - beta-multiplier reference with start-up, filtered floor current, threshold-free transconductor (complementary folded amplifier holding vctrl across Rv through a PMOS), current limit above the window, separate vbp and vbn lines from one summing branch, a sixth of the sum to the pump
-     - -3 dB pole 48 MHz or more at tt, ss and fs at 125 C (design notes 2.42), 1.17 mW at vmid (tt, development run)
+     - beta-multiplier reference with start-up, filtered floor current, threshold-free transconductor (complementary folded amplifier holding vctrl across Rv through a PMOS), current limit above the window that follows VDD/Rv through a replica of Rv held at VDD/4, separate vbp and vbn lines from one summing branch, a sixth of the sum to the pump
+     - -3 dB pole 41.4 MHz or more at tt 27 C and at ss and fs at 125 C, 1.235 mW at vmid, lines stopped at 1.11 to 1.16 times their window-top current above the window (tt, development runs, design notes 2.48 and 2.50)
    * - orplex_ring
      - four starved inverters (sources 6x and 1.8x the sum, switches 20 and 7.5 um at 0.26 um), two NMOS latches on tails at 9x the sum, three-bit weighted MOS-capacitor bank (1 : 2.12 : 4.46) at 0.45 of its first size, with its switched-out plates held at a rail
-     - a = d ln f / d ln I of 0.627 or more at every pick's lock point, each band spanning 1.649 or more over the window (vco bench, sign-off run)
+     - a = d ln f / d ln I of 0.627 or more at every pick's lock point, each band spanning 1.651 or more over the window (vco bench, sign-off run)
    * - orplex_buf
      - four tapered inverters, first stage 1/2 um at 0.26 um
      - 0.73 mW each at 600 MHz into 0.5 pF (tt, development testbench of the first loop)
@@ -303,4 +303,4 @@ The blocks and their measured figures are listed below, each from the bench or d
 8. Limitations
 ==============
 
-The rows that have no bench yet stand in the pending list (signoff/pending) with their reasons: jitter, the ring's start-up, order, quadrature and latch margins, and the logic's flow. Every row with a bench is met. The crossover leaves the 1.3 to 2.3 MHz goal at ss and 125 C (1.182 MHz) and at ff and -40 C (2.655 MHz), inside the specification's 1 to 3 MHz. The pump's switching charge steps at zero offset, so the transistor loop's gain near lock is 1.4 to 1.6 times the on-time gain on which the crossover is judged (design notes 9.18 and 9.19). In a noiseless settling run the phase error changes by up to 5.69 ps from cycle to cycle at ff (0.33 ps at tt), and at ss, -40 C and 1.14 V a limit cycle of about 14 ps every four reference cycles was seen on the earlier design (design notes 7.18). This is deterministic jitter and is not included in any random jitter figure. At ff, 125 C and 1.14 V the ring did not oscillate in band 2 at vctrl = VDD (design notes 9.20). The ring nodes' high level is 84 to 89% of VDD (design notes 2.20). The datasheet's margin trade-offs of latch polarity and position and the duty cycle of each phase come with the ring's corner work. The trade of starving against the band bank is given in design notes 2.21.
+The rows that have no bench yet stand in the pending list (signoff/pending) with their reasons: jitter, the ring's start-up, order, quadrature and latch margins, and the logic's flow. Every row with a bench is met. The crossover leaves the 1.3 to 2.3 MHz goal at ss and 125 C (1.184 MHz) and at ff and -40 C (2.656 MHz), inside the specification's 1 to 3 MHz. The pump's switching charge steps at zero offset, so the transistor loop's gain near lock is 1.4 to 1.6 times the on-time gain on which the crossover is judged (design notes 9.18 and 9.19). In a noiseless settling run the phase error changes by up to 1.47 ps from cycle to cycle at ff (0.25 ps at tt), and at ss, -40 C and 1.14 V a limit cycle of about 14 ps every four reference cycles was seen on the earlier design (design notes 7.18). This is deterministic jitter and is not included in any random jitter figure. The ring nodes' high level is 84 to 89% of VDD (design notes 2.20). The datasheet's margin trade-offs of latch polarity and position and the duty cycle of each phase come with the ring's corner work. The trade of starving against the band bank is given in design notes 2.21.

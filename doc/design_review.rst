@@ -210,7 +210,7 @@ The first transistor loop was reviewed as designers would read it: its sign-off 
 5. Review after the logic and model
 ===================================
 
-The landed logic, model and corner work was read as designers would read it, its sign-off run repeated in a fresh clone, and the loop, model, vco, div and pump benches run once at crossings of the specification's ranges that CI does not run. The control RTL was also run against an independent testbench with a behavioural oscillator of its own. The change to the plan that followed (the loop gain set by ratios) was worked through from the specification and the plan alone. The findings and what covers them are listed below. R15 and R16 belong to the logic's lock flag and slip record and stay open until that work. W1 and W2 are faults met while the fixes of R7 to R13 were built.
+The landed logic, model and corner work was read as designers would read it, its sign-off run repeated in a fresh clone, and the loop, model, vco, div and pump benches run once at crossings of the specification's ranges that CI does not run. The control RTL was also run against an independent testbench with a behavioural oscillator of its own. The change to the plan that followed (the loop gain set by ratios) was worked through from the specification and the plan alone. The findings and what covers them are listed below. R15 and R16 belong to the logic's lock flag and slip record and stay open until that work. W1 and W2 are faults met while the fixes of R7 to R13 were built. The sign-off run named in this section is ``signoff run signoff/orplex.toml`` on commit 8141446 in a working tree (README, section 2), schematic with estimated wire loads.
 
 .. list-table::
    :header-rows: 1
@@ -225,7 +225,7 @@ The landed logic, model and corner work was read as designers would read it, its
      - C2 had been cut to one 1.0 pF plate (pole-to-zero ratio 31, centred near 2.5 MHz), which is not the specification's filter. It bought margin for a crossover that spread 1.065 to 2.938 MHz over the ten corner runs, because Kvco/f at the lock point changed about fourfold from -40 to 125 C. At ff, 125 C and 1.14 V the model bench gave 0.949 MHz.
      - blocks bw_low at a crossing; the filter departed from the specification
      - The loop gain is set by ratios: a threshold-free V2I (R11), the pump's unit a fixed fraction of the V2I's sum, a starved ring (R10), and the specification's filter again (C2 of two 1.0 pF plates, ratio 16.0 in the AC fit, design notes 9.15).
-     - bw_low, bw_high and phase_margin at all ten corner runs in the sign-off run ({BW}). The model bench at the crossings fast and hot at low supply and slow and cold at high supply (design notes 9.20).
+     - bw_low, bw_high and phase_margin at all ten corner runs in the sign-off run (1.184 to 2.656 MHz and 48.85 deg or more). The model bench at the crossings fast and hot at low supply and slow and cold at high supply (design notes 9.20).
    * - R8
      - The loop bench's free run failed with "clock edges do not cover the divided intervals" whenever its last fb edge fell after its last ph0 edge, which happened at both crossings after the settling runs had locked.
      - blocks the crossings
@@ -235,12 +235,12 @@ The landed logic, model and corner work was read as designers would read it, its
      - The model's tail was twice as deep as the transistors' (-107 against -55 ps on the 500 ps step at tt, model_err 15.48%).
      - costs model fidelity
      - The missing term was the pump's charge near zero offset, which steps by about 0.8 to 1 fC with the sign of the leading input and which the PFD's on-times do not show. The fit now records the charge of each PFD cycle and the edge-by-edge loop delivers it (design notes 9.18). model_err at tt fell from 15.64 to 8.81% on the same transistor run. The deeper tail that remains is spread over small terms, recorded in design notes 9.19.
-     - model_agreement at tt, ss and ff ({MODELERR}).
+     - model_agreement at tt, ss and ff (3.86, 3.24 and 4.95% in the sign-off run).
    * - R10
      - The ring followed its bias current only as about I^0.25 above vmid, so with a threshold-free V2I a band would span 1.24 over the window and the lock would move 0.29 V for a 10% search residue.
      - blocks band_overlap, lock_window
      - The stage is starved: sources at 6x, 1.8x and 9x the sum, switches 20 and 7.5 um at 0.26 um, the bank at 0.45 of its size with the same weights (design notes 2.16 to 2.22).
-     - The vco bench prints a at the lock point of every pick (a_lock) and the least band span (span_min) at every corner and both temperature ends ({ALOCK}).
+     - The vco bench prints a at the lock point of every pick (a_lock) and the least band span (span_min) at every corner and both temperature ends (a_lock 0.627 or more and span_min 1.651 or more in the sign-off run).
    * - R11
      - With the sum's PMOS diode stacked above the transconductor there was no headroom at ss, 1.14 V, -40 C and 3VDD/4, so the local loop's gain fell to zero there.
      - blocks the V2I's linearity
@@ -255,7 +255,7 @@ The landed logic, model and corner work was read as designers would read it, its
      - A spread of 1.77 in a, g and L fills the 1.3 to 2.3 MHz goal, and a code step is 25%, so no code meets the goal at both ends of one entry's runs.
      - costs margin
      - The generator keeps, for each (band, N), the code with the largest worst-case margin to 1 MHz, 3 MHz and 45 deg over the runs where the search picks it, and reports the crossover against the goal (design notes 9.17).
-     - The generated table's notes give every judged pair's crossover range and least margin. Over the judged runs the table gives {TABLEBW}. bw and phase_margin rows.
+     - The generated table's notes give every judged pair's crossover range and least margin. Over the judged runs the table gives crossovers of 1.18 to 2.66 MHz and 48.4 deg or more, a limit margin of +0.122 or more. bw and phase_margin rows.
    * - R14
      - Restoring the range after extraction by lowering Rv alone raises the crossover by the same factor.
      - blocks bw_high, phase_margin on the drawn ring
@@ -275,12 +275,12 @@ The landed logic, model and corner work was read as designers would read it, its
      - The settling run resolved the fb edge only to its 200 ps step, and in lock its phase error scattered by about 9 ps from cycle to cycle in a noiseless run.
      - costs the figure's meaning
      - The settling deck runs at reltol = 1e-4, so the fb edge takes 10 to 60 ps steps. At tt nearly all the old scatter was the solver's (design notes 7.17 and 7.18).
-     - The loop bench prints scatter_ps, the largest change of the phase error between consecutive cycles over the last 20 ({SCATTER}). At ss, -40 C and 1.14 V a limit cycle of about 14 ps every four cycles remains, the loop's own, and the datasheet gives it as deterministic jitter.
+     - The loop bench prints scatter_ps, the largest change of the phase error between consecutive cycles over the last 20 (0.25, 0.13 and 1.47 ps at tt, ss and ff in the sign-off run). At ss, -40 C and 1.14 V a limit cycle of about 14 ps every four cycles remains, the loop's own, and the datasheet gives it as deterministic jitter.
    * - R18
      - The pump bench ran pump code 4 at every corner.
      - costs the spur figure's meaning
      - It takes the table's code for the band that the search picks at the corner for N = 12 (design notes 6.15).
-     - ref_spur at every corner and both temperature ends, with the band and code printed ({SPUR}).
+     - ref_spur at every corner and both temperature ends, with the band and code printed (-118.46 to -56.85 dBc in the sign-off run).
    * - W1
      - With the threshold-free V2I and the starved ring the oscillator stalled at vctrl = VDD at every corner run: above the window XPT leaves saturation, its copies run far above the sum, and the latch tails overpower the PMOS sources (design notes 2.37).
      - blocks pull-in and the divider row

@@ -11,32 +11,32 @@ Orplex is a clock-generator IP for systems on chip in IHP SG13G2 1.2 V CMOS. It 
 
 ## 1. Results
 
-The table below gives every row of the specification that has a bench, with its figure and the run that made it. Loop figures come from the schematic with estimated wire loads (the settling run's oscillator and divider are behavioural, fitted at the corner), the model rows from the loop model fitted to the schematics at each corner and temperature, and the rest from the schematic. The limits are the specification's. "Sign-off run" is `signoff run signoff/orplex.toml` on commit 0daa397 in a working tree on 2026-12-23 (section 2). Two rows failed in it and were mended after it, and their figures come from the runs named.
+The table below gives every row of the specification that has a bench, with its figure and the run that made it. Loop figures come from the schematic with estimated wire loads (the settling run's oscillator and divider are behavioural, fitted at the corner), the model rows from the loop model fitted to the schematics at each corner and temperature, and the rest from the schematic. The limits are the specification's. "Sign-off run" is `signoff run signoff/orplex.toml` on commit 8141446 in a working tree on 2026-12-23 (section 2). Its div bench stopped at two runs, which were mended on commit a77173e, and the div figures come from that commit's bench runs at all five corners.
 
 | Row | Limit | Figure | Run | Source |
 |---|---|---|---|---|
-| lock_tt: largest phase error, last 20 cycles of the settling run | at most 50 ps | 1.61 ps at tt | loop bench, sign-off run | schematic, behavioural oscillator and divider |
-| lock_corners: the same at tt, ss, ff | at most 50 ps | tt 1.61, ss 2.97, ff 3.01 ps | loop bench, sign-off run | as above |
+| lock_tt: largest phase error, last 20 cycles of the settling run | at most 50 ps | 1.63 ps at tt | loop bench, sign-off run | schematic, behavioural oscillator and divider |
+| lock_corners: the same at tt, ss, ff | at most 50 ps | tt 1.63, ss 2.97, ff 0.83 ps | loop bench, sign-off run | as above |
 | lock_cycles: transistor-run reference cycles | at least 10 | tt 25, ss 25, ff 25 | loop bench, sign-off run | schematic |
 | lock_count: fb intervals not holding N cycles | 0 | tt 0, ss 0, ff 0 | loop bench, sign-off run | schematic |
 | lock_sign: cycles over 20 ps with a wrong-sign charge | 0 | tt 0, ss 0, ff 0 | loop bench, sign-off run | schematic |
-| model_agreement: model against transistors on a 500 ps step | at most 20% | tt 2.49, ss 2.72, ff 8.07% | loop bench, sign-off run | model and schematic |
-| power: supply power at 600 MHz, buffers into 0.5 pF | at most 9 mW (stretch 6) | 4.911 mW at tt (ss 4.290, ff 5.571) | loop bench, sign-off run | schematic |
-| bw_low: least crossover | at least 1 MHz | 1.182 MHz at ss and 125 C | model bench, sign-off run | model |
-| bw_high: greatest crossover | at most 3 MHz | 2.655 MHz at ff and -40 C | model bench, sign-off run | model |
+| model_agreement: model against transistors on a 500 ps step | at most 20% | tt 3.86, ss 3.24, ff 4.95% | loop bench, sign-off run | model and schematic |
+| power: supply power at 600 MHz, buffers into 0.5 pF | at most 9 mW (stretch 6) | 4.937 mW at tt (ss 4.311, ff 5.599) | loop bench, sign-off run | schematic |
+| bw_low: least crossover | at least 1 MHz | 1.184 MHz at ss and 125 C | model bench, sign-off run | model |
+| bw_high: greatest crossover | at most 3 MHz | 2.656 MHz at ff and -40 C | model bench, sign-off run | model |
 | phase_margin: least margin | at least 45 deg | 48.85 deg at ff and -40 C | model bench, sign-off run | model |
-| lock_window: least distance of the lock from the window's ends | at least 50 mV | 87.1 mV at ff and 125 C | model bench, sign-off run | model |
-| cold_lock: enable to lock, worst N | at most 15 us | 11.92 us at fs and 125 C (11.44 to 11.92 us over the ten runs) | model bench with the RTL under cocotb, sign-off run | model |
-| logic_bench, logic_cases, logic_reset | 0 failures, 12 cases, 0 unknown outputs | 0 failures, 49 cases, 0 unknown outputs | logic bench by `signoff sim` on commit a88c457 (the sign-off run had one failed case, design notes 8.10) | RTL and model |
-| range_low: band 0 at VDD/4 | at most 400 MHz | 345.11 MHz at fs and 125 C | vco bench, sign-off run | schematic |
-| range_high: band 7 at 3VDD/4 | at least 600 MHz | 832.58 MHz at ss and 125 C | vco bench, sign-off run | schematic |
-| band_overlap: least overlap of adjacent bands | at least 10% | 88.29% at fs and 125 C | vco bench, sign-off run | schematic |
-| divider_headroom | at least 10% | 25.15% at tt and -40 C | div bench, sign-off run | schematic |
-| ref_spur | at most -30 dBc | -56.85 dBc at fs and -40 C (-118.47 to -56.85 dBc over the ten runs) | pump bench by `signoff sim` at all five corners on commit 03cd861 (the sign-off run failed it at tt and 125 C, design notes 6.16) | schematic |
+| lock_window: least distance of the lock from the window's ends | at least 50 mV | 86.8 mV at ff and 125 C | model bench, sign-off run | model |
+| cold_lock: enable to lock, worst N | at most 15 us | 11.86 us at sf and 125 C (11.42 to 11.86 us over the ten runs) | model bench with the RTL under cocotb, sign-off run | model |
+| logic_bench, logic_cases, logic_reset | 0 failures, 12 cases, 0 unknown outputs | 0 failures, 49 cases, 0 unknown outputs | logic bench, sign-off run | RTL and model |
+| range_low: band 0 at VDD/4 | at most 400 MHz | 345.22 MHz at fs and 125 C | vco bench, sign-off run | schematic |
+| range_high: band 7 at 3VDD/4 | at least 600 MHz | 833.45 MHz at ss and 125 C | vco bench, sign-off run | schematic |
+| band_overlap: least overlap of adjacent bands | at least 10% | 88.34% at fs and 125 C | vco bench, sign-off run | schematic |
+| divider_headroom | at least 10% | 25.15% at ff and -40 C (25.15 to 27.68% over the ten runs) | div bench by `signoff sim` at all five corners on commit a77173e | schematic |
+| ref_spur | at most -30 dBc | -56.85 dBc at fs and -40 C (-118.46 to -56.85 dBc over the ten runs) | pump bench, sign-off run | schematic |
 
-Every row with a bench is met. The loop gain is now set by ratios (architecture section 2): a threshold-free V2I holds vctrl across an rppd resistor equal to the filter's R, the pump's unit is a fixed fraction of the V2I's sum current, and the starved ring follows that current with a = d ln f / d ln I of 0.627 or more at the lock point of every band that the search picks (vco bench, sign-off run, least at ss and 125 C). The filter is the specification's again (C2 of 2 pF, pole-to-zero ratio 16). Over the ten model runs the crossover spans 1.182 to 2.655 MHz against the 1.3 to 2.3 MHz goal, so it leaves the goal at ss and 125 C (low) and at ff and -40 C (high), and the generated table keeps 15 of its 25 judged pairs inside the goal at every run that judges them (design notes 9.20). The least band span over the window is 1.649 (ss and 125 C) against the plan's 1.27. The V2I's local loop gain L is 22 or more over the window except at 3VDD/4 at ss and fs at 125 C (10 and 8), where its current limit acts, and that stands on the pending list with the V2I's pole and power (design notes 2.23 to 2.45).
+Every row with a bench is met. The loop gain is set by ratios (architecture section 2): a threshold-free V2I holds vctrl across an rppd resistor equal to the filter's R, the pump's unit is a fixed fraction of the V2I's sum current, and the starved ring follows that current with a = d ln f / d ln I of 0.627 or more at the lock point of every band that the search picks (vco bench, sign-off run, least at ss and 125 C). The filter is the specification's (C2 of 2 pF, pole-to-zero ratio 16). Over the ten model runs the crossover spans 1.184 to 2.656 MHz against the 1.3 to 2.3 MHz goal, so it leaves the goal at ss and 125 C (low) and at ff and -40 C (high), and the generated table keeps 15 of its 25 judged pairs inside the goal at every run that judges them (design notes 9.20). The least band span over the window is 1.651 (ss and 125 C) against the plan's 1.27. The V2I's local loop gain L is 25.1 or more over the window at the ten runs and four crossings, since its current limit above the window now follows VDD/Rv (design notes 2.46 to 2.53).
 
-The rows on the pending list (`signoff/pending`) without a bench are jitter, the flow's route, setup and hold, and the ring's start-up, order, quadrature and latch margins. The planted faults search_sign and filter_resistor_half are both run by the sign-off's fault check. At the crossing fast and hot at low supply (ff, 125 C, 1.14 V) the model rows are met, but the ring did not oscillate in band 2 at vctrl = VDD, so the loop bench stopped there (design notes 9.20, pending).
+The rows on the pending list (`signoff/pending`) without a bench are jitter, the flow's route, setup and hold, and the ring's start-up, order, quadrature and latch margins. The planted faults search_sign and filter_resistor_half are both run by the sign-off's fault check. The loop, model, vco, div and pump benches were run at the crossings fast and hot at low supply (ff, 125 C, 1.14 V) and slow and cold at high supply (ss, -40 C, 1.26 V), with the figures in design notes 9.22.
 
 The whole transistor settling run (`make loop-transistor`) was last run on commit 6d91b8a, the design before the threshold-free V2I and the starved ring, and was not run on the present design. On that design its largest phase error over the last 20 reference cycles was +8.7 ps and its power 4.142 mW, in 1413 s of CPU (schematic with estimated wire loads).
 
@@ -44,19 +44,19 @@ The plots in doc/ are small PNGs. `doc/lock_transient.png`, `doc/tuning_curves.p
 
 ## 2. CI time
 
-The last whole sign-off run (`signoff run signoff/orplex.toml` on commit 0daa397 in a working tree on 2026-12-23, timed by `/usr/bin/time`, the machine otherwise idle) took 32 min 12 s of wall time on 8 cores and 189 CPU minutes, over the 30 minutes aimed at, and that stands on the pending list (ci_wall_time). `bash .ci/run` adds the tests and the installs, about a minute. Each bench's share, from the CPU time that it prints for its simulator runs, is listed below. The filter_resistor_half fault reruns the model bench at all ten runs on a patched copy, and the search_sign fault reruns the logic bench.
+The last whole sign-off run (`signoff run signoff/orplex.toml` on commit 8141446 in a working tree on 2026-12-23, timed by `/usr/bin/time`, the machine otherwise idle) took 23 min 27 s of wall time on 8 cores and 169 CPU minutes (10092 s user, 75 s system). `bash .ci/run` adds the tests and the installs, about a minute. Each bench runs its independent steps on two threads, one ngspice process each, so a bench's wall time is shorter than its CPU time where cores are free (design notes 9.21). Each bench's share, from the CPU time that it prints for its simulator runs, is listed below. The filter_resistor_half fault reruns the model bench at all ten runs on a patched copy, and the search_sign fault reruns the logic bench. The div bench's figures come from commit a77173e's runs at all five corners, taken with other runs sharing the machine.
 
 | Bench | Runs | CPU minutes | Per run |
 |---|---|---|---|
-| loop | 3 | 41.8 | 778 to 898 s |
-| model | 10 | 39.4 | 204 to 270 s |
-| model, filter_resistor_half fault | 10 | 43.9 | |
-| vco | 10 | 16.0 | 85 to 107 s |
-| div | 10 | 26.3 | 116 to 201 s |
-| pump | 10 | 18.4 | 95 to 123 s |
-| logic and the search_sign fault's rerun | 2 | about 2.4 | |
+| loop | 3 | 44.0 | 805 to 959 s |
+| model | 10 | 39.4 | 202 to 276 s |
+| model, filter_resistor_half fault | 10 | 34.9 | 180 to 232 s |
+| vco | 10 | 16.2 | 87 to 111 s |
+| div | 10 | 17.0 | 87 to 117 s |
+| pump | 10 | 17.7 | 83 to 121 s |
+| logic and the search_sign fault's rerun | 2 | about 2.5 | |
 
-Against the run on commit dc08de9 (121 CPU minutes), the loop bench's settling run now runs at reltol = 1e-4 to resolve the fb edge (design notes 7.17), the vco bench adds vmid and two levels near each pick's lock point (design notes 2.22), the div bench's slowest point is measured over 150 ns because band 0 at 0 V now runs near 53 MHz (design notes 2.45), and the model bench's fits run the slower starved ring. The model bench takes 204 to 270 s a run against the 2 minutes planned (pending, model_bench_cpu). A 2-core machine would need about 95 minutes for the same 189 CPU minutes.
+The sign-off stage took 1030 s and the fault stage 377 s. Against the run on commit 0daa397 (32 min 12 s, 189 CPU minutes), the filter fault's ten model runs now take 6.3 minutes of wall time in place of 16.5, the loop bench's settling and transistor runs run side by side, and the div bench's low end takes a square clock at a longer step (design notes 9.21). A 2-core machine would need about 85 minutes for the same 169 CPU minutes. The model bench still takes about 200 s of CPU a run against the 2 minutes planned (pending, model_bench_cpu).
 
 ## 3. Using it
 
