@@ -303,4 +303,4 @@ The blocks and their measured figures are listed below, each from the bench or d
 8. Limitations
 ==============
 
-The rows that have no bench yet stand in the pending list (signoff/pending) with their reasons: jitter, the ring's start-up, order, quadrature and latch margins, and the logic's flow. Every row with a bench is met. The crossover leaves the 1.3 to 2.3 MHz goal at ss and 125 C (1.184 MHz) and at ff and -40 C (2.656 MHz), inside the specification's 1 to 3 MHz. The pump's switching charge steps at zero offset, so the transistor loop's gain near lock is 1.4 to 1.6 times the on-time gain on which the crossover is judged (design notes 9.18 and 9.19). In a noiseless settling run the phase error changes by up to 1.47 ps from cycle to cycle at ff (0.25 ps at tt), and at ss, -40 C and 1.14 V a limit cycle of about 14 ps every four reference cycles was seen on the earlier design (design notes 7.18). This is deterministic jitter and is not included in any random jitter figure. The ring nodes' high level is 84 to 89% of VDD (design notes 2.20). The datasheet's margin trade-offs of latch polarity and position and the duty cycle of each phase come with the ring's corner work. The trade of starving against the band bank is given in design notes 2.21.
+The rows that have no bench yet stand in the pending list (signoff/pending) with their reasons: jitter, the ring's start-up, order, quadrature and latch margins, and the logic's flow. Every row with a bench is met. The crossover leaves the 1.3 to 2.3 MHz goal at ss and 125 C (1.184 MHz) and at ff and -40 C (2.656 MHz), inside the specification's 1 to 3 MHz. The pump's switching charge steps at zero offset, so the transistor loop's gain near lock is 1.4 to 1.6 times the on-time gain on which the crossover is judged (design notes 9.18 and 9.19). In a noiseless settling run the phase error changes by up to 1.47 ps from cycle to cycle at ff (0.25 ps at tt), and at ss, -40 C and 1.14 V a limit cycle of about 14 ps every four reference cycles was seen on the earlier design (design notes 7.18). This is deterministic jitter and is not included in any random jitter figure. At the crossings of the supply and temperature ranges every row of the loop, model, vco, div and pump benches is met, but at ff, 125 C and 1.14 V N = 8 locks 50.0 mV above the window's bottom, on the lock-window limit, and at ss, -40 C and 1.26 V the least phase margin is 45.92 deg (design notes 9.22). The ring nodes' high level is 84 to 89% of VDD (design notes 2.20). The datasheet's margin trade-offs of latch polarity and position and the duty cycle of each phase come with the ring's corner work. The trade of starving against the band bank is given in design notes 2.21.

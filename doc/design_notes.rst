@@ -1886,3 +1886,32 @@ pump   80 s                     108 and 98 s               the same
 =====  =======================  =========================  ===============================================
 
 The loop bench at tt gave phase_err_ps 1.61, scatter_ps 0.33, 25 cycles with no count or sign error and 4.912 mW, as before. Its transistor run started at 0.6095 V, the settling run's end, and was trimmed once by +0.54 mV to 600.004 MHz, where the run of commit b24d045 stayed untrimmed at 599.743 MHz. Without the 428 ppm frequency error, which had added 8.6 ps of fb delay each reference cycle, the transistors reached +27.5 ps at cycle 10 in place of +104.4 ps and undershot to -82.6 ps in place of -45.1 ps, and model_err_pct is 5.84% in place of 2.49%. The square clock starts the N = 15 divider one interval later at tt and -40 C, and LOW_CYCLES still leaves the three judged intervals that the low end needs.
+
+9.22 Benches at the crossings
+-----------------------------
+
+The loop, model, vco, div and pump benches were run at the two crossings of the bw rows on commit a77173e (``signoff sim signoff/orplex.toml loop model vco div pump --corner ff --at vdd=1.14 --at temp=125 -j 3`` and ``--corner ss --at vdd=1.26 --at temp=-40``, schematic with estimated wire loads, other runs sharing the machine). Every row of the five benches is met at both. The figures are listed below.
+
+==================  ==================  ==================
+Figure              ff, 125 C, 1.14 V   ss, -40 C, 1.26 V
+==================  ==================  ==================
+phase_err_ps        0.80                5.30
+scatter_ps          0.24                6.60
+cycles, errors      25, 0, 0            25, 0, 0
+model_err_pct       0.59                2.33
+power_mw            4.702               5.225
+bw_min_mhz          1.575               1.597
+bw_max_mhz          1.922               2.578
+pm_min_deg          51.34               45.92
+window_margin_mv    50.0                179.9
+lock_us             11.80               11.46
+f_lo_mhz            365.57              253.04
+f_hi_mhz            1075.26             998.09
+overlap_pct         87.93               95.00
+a_lock, span_min    0.748, 1.732        0.955, 2.513
+headroom_pct        25.84               26.99
+spur_dbc            -61.33              -94.86
+==================  ==================  ==================
+
+The loop bench's tuning sweep, which stalled in band 2 at vctrl = VDD at ff, 125 C and 1.14 V on the first current limit (note 9.20), now passes, and the search picks band 2 for N = 12 there. Two figures keep little margin. At ff, 125 C and 1.14 V band 0 runs 365.5 MHz at VDD/4, so N = 8 locks at 0.335 V, 50.0 mV above the window's bottom, on the limit itself. The search already picks the lowest band, so only a slower band 0 at the window's bottom can move it, which is ring work, and it stands on the pending list (crossing_lock_window). At ss, -40 C and 1.26 V the least phase margin is 45.92 deg, at the top of the crossover range (2.578 MHz), and the settling run's phase error changes by up to 6.60 ps from cycle to cycle in a noiseless run, the limit cycle of note 7.18.
+

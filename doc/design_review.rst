@@ -285,7 +285,7 @@ The landed logic, model and corner work was read as designers would read it, its
      - With the threshold-free V2I and the starved ring the oscillator stalled at vctrl = VDD at every corner run: above the window XPT leaves saturation, its copies run far above the sum, and the latch tails overpower the PMOS sources (design notes 2.37).
      - blocks pull-in and the divider row
      - A current limit on g bounds the lines above the window. The first limit followed VDD less a PMOS's source-gate voltage and still stalled band 2 at ff, 125 C and 1.14 V (design notes 2.38 to 2.44 and 9.20). The limit now follows VDD/Rv through a replica of Rv held at VDD/4, and stops the ring's NMOS source at 1.11 to 1.16 times its 3VDD/4 value at every corner run and crossing (design notes 2.46 to 2.51).
-     - The model's fits sweep every picked band from 0 V to VDD at all ten runs and fail on a band without edges. The div bench judges band 7 at VDD at every corner and both ends. A band sweep at VDD ran every band at the ten runs and four crossings (design notes 2.49), and the loop bench ran at the crossings ({CROSS}).
+     - The model's fits sweep every picked band from 0 V to VDD at all ten runs and fail on a band without edges. The div bench judges band 7 at VDD at every corner and both ends. A band sweep at VDD ran every band at the ten runs and four crossings (design notes 2.49), and the loop bench ran at the crossings (ff, 125 C, 1.14 V and ss, -40 C, 1.26 V, every row of the loop, model, vco, div and pump benches met, design notes 9.22).
    * - W2
      - The pump's switching charge near zero offset raises the transistor loop's gain near lock to 1.4 to 1.6 times the gain of the PFD's on-times, on which the bw and phase_margin rows are judged (design notes 9.18 and 9.19).
      - risks bw_high and phase_margin
