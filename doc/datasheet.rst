@@ -286,7 +286,7 @@ The blocks and their measured figures are listed below, each from the bench or d
      - zero 0.44 MHz, pole near 7 MHz (tt, AC fit)
    * - orplex_v2i
      - beta-multiplier reference with start-up, filtered floor current, threshold-free transconductor (complementary folded amplifier holding vctrl across Rv through a PMOS), current limit above the window that follows VDD/Rv through a replica of Rv held at VDD/4, separate vbp and vbn lines from one summing branch, a sixth of the sum to the pump
-     - -3 dB pole 41.4 MHz or more at tt 27 C and at ss and fs at 125 C, 1.235 mW at vmid, lines stopped at 1.11 to 1.16 times their window-top current above the window (tt, development runs, design notes 2.48 and 2.50)
+     - -3 dB pole 41.4 MHz or more at every corner and both temperature ends, peaking by up to 49% near 100 to 143 MHz at VDD/2 at -40 C (design notes 2.54), 1.235 mW at vmid, lines stopped at 1.11 to 1.16 times their window-top current above the window (tt, development runs, design notes 2.48 and 2.50)
    * - orplex_ring
      - four starved inverters (sources 6x and 1.8x the sum, switches 20 and 7.5 um at 0.26 um), two NMOS latches on tails at 9x the sum, three-bit weighted MOS-capacitor bank (1 : 2.12 : 4.46) at 0.45 of its first size, with its switched-out plates held at a rail
      - a = d ln f / d ln I of 0.627 or more at every pick's lock point, each band spanning 1.651 or more over the window (vco bench, sign-off run)

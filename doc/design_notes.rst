@@ -733,6 +733,27 @@ The bench reads the window only, so the tt rows equal those of note 2.43.
 ------------------------
 The loop and model benches were not run at ff, 125 C and 1.14 V on this V2I, so the loop bench's own tuning sweep there (note 9.20) is shown only through the band sweep of note 2.49. The div bench was not run, nor was the band sweep below 3VDD/4. The enable start-up was run only over 300 ns, which the floor filter's 0.1 us time constant leaves unsettled, so it is not quoted. The pump table and tests/cases were not regenerated. Mismatch of the limit's mirrors was not simulated. ``python3 -m orplex.tuning`` was not run as a hand run; its function v2i_pole gave the pole figures.
 
+2.54 V2I response at every corner
+---------------------------------
+The V2I's response was run at the ten runs on commit 8141446 with the tuning module's pole deck (``python3 -m orplex.tuning CORNER TEMP FOLDER``, and the same deck read without its flatness check by a development script that is not committed, schematic with estimated wire loads, AC at 100 points a decade). The table gives, at each level, the first frequency at which the slower of the PMOS and NMOS paths has fallen 3 dB below its low-frequency gain, and the largest peak of the PMOS path at VDD/2, where the local loop's gain is highest.
+
+======  =====  =========  =========  =========  ==================
+Corner  Temp.  VDD/4      VDD/2      3VDD/4     Peak at VDD/2
+======  =====  =========  =========  =========  ==================
+tt      -40 C  88.2 MHz   180.2 MHz  133.5 MHz  44.8% at 124.6 MHz
+tt      125 C  71.7 MHz   121.8 MHz  56.9 MHz   4.0% at 71.7 MHz
+ss      -40 C  59.6 MHz   153.4 MHz  124.6 MHz  34.3% at 103.6 MHz
+ss      125 C  55.6 MHz   101.3 MHz  48.4 MHz   1.9% at 53.1 MHz
+ff      -40 C  124.6 MHz  206.9 MHz  143.1 MHz  48.9% at 143.1 MHz
+ff      125 C  86.2 MHz   139.8 MHz  65.4 MHz   5.1% at 86.2 MHz
+sf      -40 C  66.9 MHz   168.2 MHz  124.6 MHz  34.4% at 113.6 MHz
+sf      125 C  61.0 MHz   111.1 MHz  53.1 MHz   1.2% at 58.2 MHz
+fs      -40 C  86.2 MHz   168.2 MHz  124.6 MHz  33.8% at 113.6 MHz
+fs      125 C  65.4 MHz   111.1 MHz  42.2 MHz   1.7% at 59.6 MHz
+======  =====  =========  =========  =========  ==================
+
+The slowest figure is 42.2 MHz at the first point below (3VDD/4, fs and 125 C, 41.4 MHz interpolated in note 2.50), so the -3 dB pole stays at 40 MHz or more at every run. At VDD/2 at -40 C the response peaks by 34 to 49% near 100 to 143 MHz before it falls, and by 5.1% or less at 125 C. There L is highest (98 at tt), and the local loop's crossover moves up toward its second pole, so the loop is stable but underdamped, about 0.36 of critical damping at ff and -40 C if read as a second-order response. ``python3 -m orplex.tuning`` stops on that peaking at every -40 C run, as it did at tt and 27 C (note 2.50). The peak lies far above the PLL's crossover, where the model carries the measured gain and lag, so the loop rows do not see it. It does lift the V2I's own noise near 100 MHz into the ring, and it stands on the pending list for the noise estimate (v2i_peaking).
+
 3. Divider
 ==========
 

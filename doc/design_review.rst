@@ -250,7 +250,7 @@ The landed logic, model and corner work was read as designers would read it, its
      - The V2I's second pole was left out of the model, and at 2.3 MHz a Q = 0.707 pair at 37 MHz costs 2.3 deg against one pole.
      - blocks phase_margin near the top
      - The fit keeps the V2I's measured gain and lag from 0.3 to 10 MHz at five levels over the window, and the s-domain loop takes them at each pair's lock vctrl (design notes 9.16).
-     - phase_margin at every corner run with the measured response. The V2I's -3 dB pole is 41.4 MHz or more at the corners run with the final ring and limit (tt 27 C, ss and fs 125 C, design notes 2.50); the other corners stand on the pending list (v2i_pole). Its lag at 1 to 3 MHz is that of one pole at 27.8 MHz or more in the sign-off fits, which the model carries as measured.
+     - phase_margin at every corner run with the measured response. The V2I's -3 dB pole is 41.4 MHz or more at all ten runs with the final ring and limit (design notes 2.50 and 2.54). At VDD/2 at -40 C the response peaks by 34 to 49% near 100 to 143 MHz, which stands on the pending list (v2i_peaking). Its lag at 1 to 3 MHz is that of one pole at 27.8 MHz or more in the sign-off fits, which the model carries as measured.
    * - R13
      - A spread of 1.77 in a, g and L fills the 1.3 to 2.3 MHz goal, and a code step is 25%, so no code meets the goal at both ends of one entry's runs.
      - costs margin
