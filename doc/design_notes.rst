@@ -1891,7 +1891,7 @@ The whole sign-off run on commit 0daa397 took 32 min 12 s, and the CI run on com
 2. Bias start. The run begins 1 us long in place of 700 ns. Every 125 C run failed the 700 ns tail check and was made again at 1.4 us. On the development decks of the CI run the 1 us window gave 562.1 ns at ss and 125 C (579.7 ns at 1.4 us), 537.6 ns at fs and 125 C (549.0 ns) and 442.1 ns at tt and -40 C (415.0 ns at 700 ns), because the settled frequency is the mean of each run's own last tenth.
 3. Loop bench. The transistor run starts from the behavioural lock at once, beside the settling run, and trims its own frequency as before. The settling run's final vctrl and C1 must lie within 1 mV of that start, or the transistor run is made again from them, so it still starts from the settling run's state.
 4. vco bench. The two row levels and the two slope levels run side by side after vmid.
-5. div bench. The fastest point and the swept count run beside the slowest point and the low-end count. The low end's clock is a square wave with 50 ps edges in place of a sine, and its step is 20 a cycle with no 50 ps cap, since the square clock's corners are breakpoints. The sine through the kit buffer stopped with "timestep too small" at 400 ps and 1 ns steps. At tt and -40 C the square clock at 1 ns gave the same counts in every interval as the sine at 50 ps, in 41 s in place of 173 s. In the sign-off run on commit 8141446 the uncapped step (20 a cycle, 841 ps at sf and -40 C) stopped there with "timestep too small" at the divider's clock, and at ss and 125 C the corners' steps under 1e-15 s printed equal times, which the edge finder refused. The low end's step is now capped at 200 ps and the divider deck prints 13 digits (commit a77173e). The div bench then met its row at all ten runs, 25.15% (ff and -40 C) to 27.68%, in 87 to 117 s of CPU a run with other runs sharing the machine.
+5. div bench. The fastest point and the swept count run beside the slowest point and the low-end count. The low end's clock is a square wave with 50 ps edges in place of a sine, whose corners are breakpoints, and its step is 20 a cycle capped at 200 ps in place of 50 ps. The sine through the kit buffer stopped with "timestep too small" at 400 ps and 1 ns steps, and ran at 200 ps in 64 s at tt and -40 C. The square clock at 1 ns gave the same counts in every interval there as the sine at 50 ps, in 41 s in place of 173 s, but in the sign-off run on commit 8141446 its uncapped step (841 ps at sf and -40 C) stopped with "timestep too small" at the divider's clock, and at ss and 125 C the steps under 1e-15 s at its corners printed equal times, which the edge finder refused. Hence the 200 ps cap, and the divider deck prints 13 digits (commit a77173e). The square clock was kept at 200 ps because it is the one that has run at all ten runs and both crossings. The div bench then met its row at all ten runs, 25.15% (ff and -40 C) to 27.68%, in 87 to 117 s of CPU a run with other runs sharing the machine.
 6. Pump bench. The window ends' brackets run beside the locked offset.
 
 The benches were run at tt with ``signoff sim signoff/orplex.toml BENCH --corner tt`` on commit 0b0e332, with another worker's runs sharing the machine (schematic with estimated wire loads). Their figures are those of the CI run on commit b24d045, except where the table says otherwise.

@@ -43,8 +43,8 @@ def chirp_source(vdd, start_hz, stop_hz, cycles):
 def pulse_source(vdd, hz, cycles, edge=PULSE_EDGE):
     """A square clock at one frequency as the clock source's element text, with its duration.
 
-    Its corners are breakpoints, so the run may take long steps between edges. A sine through the
-    kit buffer at a step over about 200 ps stopped with "timestep too small" there.
+    Its corners are breakpoints, so the solver shortens its step at every edge by itself and the
+    caller's step cap only has to serve the flat parts.
     """
     _check_frequency(hz)
     period = 1 / hz

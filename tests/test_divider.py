@@ -146,18 +146,18 @@ def test_bad_sweeps_fail(start, stop, cycles):
         divider.chirp_expression(1.2, start, stop, cycles)
 
 
-def pulse_edges(line, vdd):
-    """Rising mid-level crossings of a PULSE element line, drawn out over its duration."""
-    low, high, delay, rise, fall, width, period = (float(value.replace("p", "e-12")) for value in
+def pulse_timing(line, vdd):
+    """Period and high time of a PULSE element line, its levels checked against vdd."""
+    low, high, delay, rise, fall, width, period = (float(value) for value in
                                                   line.split("PULSE(")[1].rstrip(")").split())
-    assert (low, high) == (0.0, vdd)
-    return delay + rise / 2 + period * np.arange(40), period, width + (rise + fall) / 2
+    assert (low, high, delay) == (0.0, vdd, 0.0)
+    return period, width + (rise + fall) / 2
 
 
 def test_square_clock_holds_its_frequency_duty_and_cycles():
     line, duration = divider.pulse_source(1.14, 51.3e6, 92)
     assert line.startswith("vclock_source clock_source 0 PULSE(")
-    edges, period, high_time = pulse_edges(line, 1.14)
+    period, high_time = pulse_timing(line, 1.14)
     assert period == pytest.approx(1 / 51.3e6, rel=1e-6)
     assert high_time == pytest.approx(period / 2, rel=1e-6)
     assert duration == pytest.approx(92 / 51.3e6, rel=1e-6)
