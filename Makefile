@@ -17,7 +17,7 @@ LOOP    := $(SIM).loop/spec/loop/tt
 WHOLE   := build/loop-transistor
 STOP    ?= 3e-6
 
-.PHONY: all loop loop-transistor check test signoff plots tuning behavioural clean
+.PHONY: all loop loop-transistor check test signoff plots tuning behavioural margins-sweep clean
 
 # ==============================================================================
 # Closed loop at typical
@@ -59,6 +59,10 @@ tuning: $(VENV)/ready
 	ORPLEX_TUNING_PLOT=1 signoff sim $(CONFIG) vco --corner tt
 	$(PYTHON) doc/plots.py tuning $(SIM).vco/spec/vco doc/tuning_curves.png
 	$(PYTHON) -m orplex.tuning tt 27 build/pole
+
+# latch margins against width and placement, on copies of the ring (about 10 CPU minutes)
+margins-sweep: $(VENV)/ready
+	$(PYTHON) -m orplex.margin_sweep build/margins-sweep
 
 # loop numbers on behavioural stand-ins
 behavioural: $(VENV)/ready
