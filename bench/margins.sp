@@ -45,7 +45,7 @@ xiunit iunit iunit 0 0 sg13_lv_nmos w=8u l=2u ng=4
 * Node fixtures
 * ==============================================================================
 * Each ring node is either held at an input level (bp, bq) or traced (et), chosen by
-* switching its two resistors between 10 mOhm and 1 TOhm. A traced curve leaves one
+* switching its two resistors between 1 mOhm and 1 TOhm. A traced curve leaves one
 * latch node free and holds its partner at the free node minus delta, so every
 * point is the free node's zero-current point on a line of slope one. Forcing one
 * node and reading the other folds, because both latch devices share one tail.
@@ -81,7 +81,7 @@ set appendwrite
 shell rm -f margins.txt
 let start = -span
 let fall = -step
-let on = 0.01
+let on = 1e-3
 let off = 1e12
 let first_case = 4 * first_band
 let last_case = 4 * last_band + 3
