@@ -27,7 +27,9 @@ Margins, all signed, in volts:
   lobe exists, and each side of u = 0 gets a negative margin, minus the widest
   gap the other way round, min(-d) or min(d) over that side, over sqrt(2).
 - RSNM_H is the lesser lobe margin with both inputs low (both stages pull the latch
-  nodes up), RSNM_L the same with both inputs high.
+  nodes up), RSNM_L the same with both inputs high. Where d rises through zero
+  twice, a stable state lies between (both nodes level, the latch stuck), and the
+  read margin is minus that state's own margin, the lesser of its two lobes.
 - WSNM, writing a low (p high, q low) or a high (p low, q high), is minus the old
   state's lobe margin where that lobe survives. Otherwise it is the least static
   noise in series with both inputs that brings the single state back across
@@ -233,30 +235,50 @@ class Butterfly:
         """Samples on one side of u = 0 (sign -1: a low, sign +1: a high), u = 0 included."""
         return sign * self.u >= -1e-12
 
+    def crossings(self):
+        """(u, kind) where d crosses zero, kind +1 rising (metastable) or -1 falling (stable)."""
+        signs = np.sign(self.d)
+        for index in range(signs.size - 2, -1, -1):
+            if signs[index] == 0:
+                signs[index] = signs[index + 1]
+        found = []
+        for index in np.nonzero(signs[:-1] * signs[1:] < 0)[0]:
+            found.append((self.crossing(index), 1 if signs[index + 1] > 0 else -1))
+        return found
+
     def metastable(self):
         """u where d rises through zero nearest u = 0, or None for a single state."""
-        rising = np.nonzero((self.d[:-1] < 0) & (self.d[1:] >= 0))[0]
-        if rising.size == 0:
+        rising = [u for u, kind in self.crossings() if kind > 0]
+        if not rising:
             return None
-        index = rising[np.argmin(np.abs(self.u[rising]))]
-        d0, d1 = self.d[index], self.d[index + 1]
-        return self.u[index] + (self.u[index + 1] - self.u[index]) * (-d0) / (d1 - d0)
+        return min(rising, key=abs)
 
     def lobe_span(self, sign):
         """u range of the lobe on one side of the metastable point, or None."""
         middle = self.metastable()
         if middle is None:
             return None
-        oriented = sign * self.d
-        beyond = sign * (self.u - middle) > 1e-9
-        outside = np.nonzero(beyond & (oriented <= 0))[0]
+        bounds = [u for u, _kind in self.crossings()]
         if sign < 0:
-            end = outside.max() if outside.size else None
-            start = self.u[0] if end is None else self.crossing(end)
-            return start, middle
-        end = outside.min() if outside.size else None
-        stop = self.u[-1] if end is None else self.crossing(end - 1)
-        return middle, stop
+            return max([u for u in bounds if u < middle - 1e-9], default=self.u[0]), middle
+        return middle, min([u for u in bounds if u > middle + 1e-9], default=self.u[-1])
+
+    def stuck(self):
+        """Margin of the strongest stable state between two metastable points, or None (V)."""
+        found = self.crossings()
+        rising = [u for u, kind in found if kind > 0]
+        if len(rising) < 2:
+            return None
+        bounds = [u for u, _kind in found]
+        strongest = None
+        for u, kind in found:
+            if kind > 0 or not rising[0] < u < rising[-1]:
+                continue
+            left = max(bound for bound in bounds if bound < u - 1e-9)
+            right = min(bound for bound in bounds if bound > u + 1e-9)
+            margin = min(self.nested_square((left, u)), self.nested_square((u, right)))
+            strongest = margin if strongest is None else max(strongest, margin)
+        return strongest
 
     def crossing(self, index):
         """u where d crosses zero between samples index and index + 1."""
@@ -296,7 +318,10 @@ class Butterfly:
         return largest_square(mask) * PITCH
 
     def read(self):
-        """Read margin: the lesser of the two lobes (V)."""
+        """Read margin: the lesser of the two lobes, or minus a stuck state's margin (V)."""
+        stuck = self.stuck()
+        if stuck is not None:
+            return -stuck
         return min(self.lobe(-1), self.lobe(1))
 
     def write(self, toward):

@@ -90,6 +90,23 @@ def test_monostable_pair_is_negative():
     assert pair.read() == pytest.approx(-VDD / 3, abs=1e-6)
 
 
+def profile_butterfly(profile):
+    """Curves on either side of the line a + b = VDD, d(delta) = profile(delta)."""
+    curve_a = (DELTAS, (VDD + DELTAS) / 2, (VDD - DELTAS) / 2)
+    shift = profile(DELTAS) / math.sqrt(2)
+    curve_b = (DELTAS, (VDD + DELTAS) / 2 - shift, (VDD - DELTAS) / 2 - shift)
+    return margins.Butterfly(curve_a, curve_b, VDD)
+
+
+def test_stable_middle_state_is_negative():
+    # d falls through zero at delta = 0: a third state with both nodes equal, so the latch is stuck
+    stuck = profile_butterfly(lambda delta: -0.2 * np.sin(3 * math.pi * delta / VDD))
+    mirrored = profile_butterfly(lambda delta: 0.2 * np.sin(3 * math.pi * delta / VDD))
+    assert stuck.read() < -0.02
+    assert stuck.read() == pytest.approx(-mirrored.lobe(1), abs=2 * margins.PITCH)
+    assert profile_butterfly(lambda delta: 0.2 * np.sin(math.pi * delta / 0.8)).read() > 0.02
+
+
 def test_latch_that_cannot_act_is_far_negative():
     # both stages pull down and nothing pulls up: one state, both nodes low
     pair = butterfly(constant(0.0), constant(0.0))
