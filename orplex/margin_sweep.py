@@ -1,12 +1,6 @@
 # ------------------------------------------------------------------------------
 # margin_sweep.py  latch margins against width and placement
 # ------------------------------------------------------------------------------
-"""Latch margins against latch NMOS width and latch placement, on copies of the ring.
-
-Run as a make target (make margins-sweep). Every run is the margins deck on a
-temporary copy of the ring, through a corner header from orplex.spice; the product
-file is never edited.
-"""
 import re
 import sys
 import time
@@ -58,7 +52,7 @@ PLACEMENTS = (
 # Ring copies and runs
 # ==============================================================================
 def ring_copy(latches, ring=None):
-    """The ring's text with its latch devices replaced by `latches`."""
+    """The ring's text with its latch devices replaced by `latches`, for a run's own copy."""
     text = Path(ring or spice.ROOT / "spice" / "orplex_ring.spice").read_text()
     lines = text.splitlines(keepends=True)
     found = [index for index, line in enumerate(lines) if line.split()[:1] and line.split()[0] in LATCH_DEVICES]
