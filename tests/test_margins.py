@@ -6,7 +6,7 @@ import math
 import numpy as np
 import pytest
 
-from orplex import margins
+from orplex import margin_sweep, margins, spice
 from orplex.measure import MeasurementError
 
 VDD = 1.2
@@ -268,3 +268,22 @@ def test_deck_takes_settings_after_the_includes():
 def test_deck_refuses_an_unknown_setting():
     with pytest.raises(MeasurementError):
         margins.deck_text(".include corner.spice", {"vtune": 0.6})
+
+
+# ==============================================================================
+# Ring copies of the margin sweep
+# ==============================================================================
+def test_ring_copy_replaces_every_latch_device():
+    text = margin_sweep.ring_copy(margin_sweep.NMOS_A.format(width=4) + margin_sweep.PMOS_B.format(pwidth=8))
+    devices = [line.split()[0] for line in text.splitlines() if line[:1] == "X"]
+    assert [name for name in devices if name in ("XL1", "XL3", "XT13", "XRT13")] == []
+    assert devices.count("XL0") == 1 and devices.count("XLP1") == 1
+    assert "sg13_lv_nmos w=4u l=0.13u" in text and "sg13_lv_pmos w=8u l=0.13u" in text
+
+
+def test_ring_copy_of_a_ring_without_its_latches_fails(tmp_path):
+    ring = tmp_path / "ring.spice"
+    ring.write_text("\n".join(line for line in (spice.ROOT / "spice" / "orplex_ring.spice").read_text().splitlines()
+                              if not line.startswith("XL3")))
+    with pytest.raises(spice.SimulationError):
+        margin_sweep.ring_copy(margin_sweep.NMOS_A.format(width=2), ring)
