@@ -1,0 +1,270 @@
+# ------------------------------------------------------------------------------
+# startup.py  ring start-up judgement from a held preset
+# ------------------------------------------------------------------------------
+"""Start-up of the ring from a held preset, judged on its waveforms.
+
+Full swing: every ring node crosses 10% and 90% of VDD in every cycle, and the four buffered
+phases ph0, ph90, ph180 and ph270 likewise.
+
+Correct order: the rising edges run n0, n3, n2, n1 (ph0, ph90, ph180, ph270), each once and one
+after another within each period. A ring period runs from one rising mid-level crossing of n0 to
+the next, and the buffered phases are judged over the ph0 period that begins inside it.
+
+A start is judged only over cycles after the bias lines have settled. Each cycle's bias level is
+the mean of vbp and of vbn over that cycle, their final values are the means of the last three
+cycles, and the bias has settled from the first cycle after which every cycle stays within 1% of
+both final values. At least three such cycles must be seen, every one of them full swing in
+correct order.
+
+The start-up time runs from the release (t = 0) to the start of the first cycle from which every
+later cycle in the window is full swing in correct order. A start that never gets there is an
+order error (a stall, a wrong order or a partial swing) and counts with the run's length as its
+start-up time. A ring whose last rising n0 edge lies more than two periods before the end of the
+run has stalled, whatever it did before.
+"""
+import math
+from dataclasses import dataclass, field
+
+import numpy as np
+
+from orplex import measure, spice
+
+# wrdata columns of the ring deck
+COLUMNS       = ("n0", "n1", "n2", "n3", "ph0", "ph90", "ph180", "ph270", "vbp", "vbn")
+RING_ORDER    = ("n0", "n3", "n2", "n1")
+PHASE_ORDER   = ("ph0", "ph90", "ph180", "ph270")
+BIAS          = ("vbp", "vbn")
+
+FULL_SWING    = 0.1
+BIAS_SETTLED  = 0.01
+JUDGED_CYCLES = 3
+STALL_PERIODS = 2
+
+STALL         = "stall"
+WRONG_ORDER   = "wrong order"
+PARTIAL_SWING = "partial swing"
+UNSETTLED     = "unsettled"
+SHORT         = "short"
+GOOD          = "ok"
+
+
+@dataclass
+class Cycle:
+    start: float
+    stop: float
+    fault: str = None
+    lows: dict = field(default_factory=dict)
+    highs: dict = field(default_factory=dict)
+    bias: dict = field(default_factory=dict)
+
+
+@dataclass
+class Start:
+    """One start's verdict and figures; times in s, levels in V."""
+
+    verdict: str
+    stop: float
+    startup: float = None
+    settle: float = None
+    period: float = None
+    judged: int = 0
+    needed_stop: float = None
+    ring_levels: tuple = (math.nan, math.nan)
+    phase_levels: tuple = (math.nan, math.nan)
+
+    @property
+    def good(self):
+        return self.verdict == GOOD
+
+    def startup_or_stop(self):
+        """Start-up time, or the run's length for a start that never got there."""
+        return self.startup if self.good else self.stop
+
+
+# ==============================================================================
+# Waveforms
+# ==============================================================================
+def read_waveforms(path):
+    """(time, {name: values}) from the ring deck's wrdata file."""
+    try:
+        time, columns = spice.read_wrdata(path, len(COLUMNS))
+    except (spice.SimulationError, ValueError) as error:
+        raise measure.MeasurementError(f"unreadable waveforms: {error}") from error
+    return time, dict(zip(COLUMNS, columns))
+
+
+def _checked(time, waves):
+    time = np.asarray(time, float)
+    if time.ndim != 1 or time.size < 3:
+        raise measure.MeasurementError("waveforms hold fewer than three points")
+    if not np.all(np.isfinite(time)) or np.any(np.diff(time) <= 0):
+        raise measure.MeasurementError("time does not increase")
+    missing = [name for name in COLUMNS if name not in waves]
+    if missing:
+        raise measure.MeasurementError(f"waveforms lack {', '.join(missing)}")
+    checked = {}
+    for name in COLUMNS:
+        values = np.asarray(waves[name], float)
+        if values.shape != time.shape or not np.all(np.isfinite(values)):
+            raise measure.MeasurementError(f"{name} is garbled")
+        checked[name] = values
+    return time, checked
+
+
+# ==============================================================================
+# Cycles
+# ==============================================================================
+def _levels(time, values, start, stop):
+    inside = (time >= start) & (time <= stop)
+    if not inside.any():
+        raise measure.MeasurementError(f"no samples from {start * 1e9:.3f} to {stop * 1e9:.3f} ns")
+    return float(values[inside].min()), float(values[inside].max())
+
+
+def _mean(time, values, start, stop):
+    grid = np.concatenate(([start], time[(time > start) & (time < stop)], [stop]))
+    return float(np.trapezoid(np.interp(grid, time, values), grid) / (stop - start))
+
+
+def cycles(time, waves, order, vdd):
+    """Complete periods of order[0], each with its fault (None, wrong order or partial swing)."""
+    edges = {name: measure.crossings(time, waves[name], vdd / 2, "rise") for name in order}
+    result = []
+    for start, stop in zip(edges[order[0]][:-1], edges[order[0]][1:]):
+        cycle = Cycle(start, stop)
+        times = [start]
+        for name in order[1:]:
+            inside = edges[name][(edges[name] >= start) & (edges[name] < stop)]
+            times.append(inside[0] if inside.size == 1 else math.nan)
+        if any(math.isnan(value) for value in times) or np.any(np.diff(times) <= 0):
+            cycle.fault = WRONG_ORDER
+        for name in order:
+            cycle.lows[name], cycle.highs[name] = _levels(time, waves[name], start, stop)
+        full = all(cycle.lows[name] < FULL_SWING * vdd and cycle.highs[name] > (1 - FULL_SWING) * vdd
+                   for name in order)
+        if not full and cycle.fault is None:
+            cycle.fault = PARTIAL_SWING
+        result.append(cycle)
+    return result
+
+
+def combined_cycles(time, waves, vdd):
+    """Ring periods, each joined with the buffered phases' period that begins inside it.
+
+    The run ends at the first ring period whose phase period is not complete.
+    """
+    ring = cycles(time, waves, RING_ORDER, vdd)
+    phases = cycles(time, waves, PHASE_ORDER, vdd)
+    phase_edges = measure.crossings(time, waves["ph0"], vdd / 2, "rise")
+    result = []
+    for cycle in ring:
+        starts = phase_edges[(phase_edges >= cycle.start) & (phase_edges < cycle.stop)]
+        if starts.size == 0:
+            cycle.fault = cycle.fault or PARTIAL_SWING
+        else:
+            match = [phase for phase in phases if phase.start == starts[0]]
+            if not match:
+                break
+            phase = match[0]
+            cycle.lows.update(phase.lows)
+            cycle.highs.update(phase.highs)
+            cycle.fault = cycle.fault or phase.fault
+        for name in BIAS:
+            cycle.bias[name] = _mean(time, waves[name], cycle.start, cycle.stop)
+        result.append(cycle)
+    return result
+
+
+def worst_levels(chosen, names):
+    """(highest low, lowest high) of the named signals over the chosen cycles."""
+    if not chosen:
+        return math.nan, math.nan
+    low = max(cycle.lows[name] for cycle in chosen for name in names if name in cycle.lows)
+    high = min(cycle.highs[name] for cycle in chosen for name in names if name in cycle.highs)
+    return low, high
+
+
+def settle_time(chosen):
+    """Start of the first cycle after which both bias lines stay within 1% of their final values."""
+    if len(chosen) < JUDGED_CYCLES:
+        return None
+    final = {name: np.mean([cycle.bias[name] for cycle in chosen[-JUDGED_CYCLES:]]) for name in BIAS}
+    settled = None
+    for cycle in reversed(chosen):
+        if any(abs(cycle.bias[name] - final[name]) > BIAS_SETTLED * abs(final[name]) for name in BIAS):
+            break
+        settled = cycle.start
+    return settled
+
+
+# ==============================================================================
+# Judgement
+# ==============================================================================
+def judge(time, waves, vdd):
+    """Verdict, start-up and settling times and swing levels of one start."""
+    time, waves = _checked(time, waves)
+    if not vdd > 0:
+        raise measure.MeasurementError(f"no supply to judge against: {vdd}")
+    stop = float(time[-1])
+    periods = combined_cycles(time, waves, vdd)
+    start = Start(verdict=STALL, stop=stop)
+
+    # levels of the last cycles, or of the run's last tenth with none
+    last = periods[-JUDGED_CYCLES:]
+    if last:
+        start.period = float(np.mean([cycle.stop - cycle.start for cycle in last]))
+        start.ring_levels = worst_levels(last, RING_ORDER)
+        start.phase_levels = worst_levels(last, PHASE_ORDER)
+    else:
+        tail = time >= 0.9 * stop
+        start.ring_levels = (max(waves[name][tail].min() for name in RING_ORDER),
+                             min(waves[name][tail].max() for name in RING_ORDER))
+        start.phase_levels = (max(waves[name][tail].min() for name in PHASE_ORDER),
+                              min(waves[name][tail].max() for name in PHASE_ORDER))
+
+    # stall: no period, or none for two periods before the end
+    edges = measure.crossings(time, waves["n0"], vdd / 2, "rise")
+    if not periods or stop - edges[-1] > STALL_PERIODS * start.period:
+        return start
+
+    good = []
+    for cycle in reversed(periods):
+        if cycle.fault:
+            break
+        good.insert(0, cycle)
+    if not good:
+        start.verdict = periods[-1].fault
+        return start
+
+    start.settle = settle_time(periods)
+    if start.settle is not None:
+        judged = [cycle for cycle in good if cycle.start >= start.settle]
+        start.judged = len(judged)
+        if start.judged >= JUDGED_CYCLES:
+            start.verdict = GOOD
+            start.startup = good[0].start
+            start.ring_levels = worst_levels(judged, RING_ORDER)
+            start.phase_levels = worst_levels(judged, PHASE_ORDER)
+            return start
+
+    # good cycles at the end, but too few of them after the bias settled
+    begin = max(good[0].start, start.settle if start.settle is not None else periods[-1].stop)
+    start.verdict = SHORT
+    start.needed_stop = begin + (JUDGED_CYCLES + 0.5) * start.period + start.period
+    return start
+
+
+def final(start):
+    """A start's verdict once no longer run is made: too few settled cycles is unsettled."""
+    if start.verdict == SHORT:
+        start.verdict = UNSETTLED
+    return start
+
+
+def worst(starts):
+    """(start-up in s, order errors) of a sweep; a failed start counts with its run's length."""
+    if not starts:
+        raise measure.MeasurementError("no start to judge")
+    if any(start.verdict == SHORT for start in starts):
+        raise measure.MeasurementError("a start was left short of its judged cycles")
+    return max(start.startup_or_stop() for start in starts), sum(not start.good for start in starts)

@@ -1,0 +1,176 @@
+# ------------------------------------------------------------------------------
+# test_startup.py  ring start-up judgement on known waveforms
+# ------------------------------------------------------------------------------
+import math
+
+import numpy as np
+import pytest
+
+from orplex import startup
+from orplex.measure import MeasurementError
+
+VDD = 1.2
+PERIOD = 2e-9
+RAMP = 0.1
+
+# rising delay of each node within the period, as a share of it
+CORRECT = {"n0": 0.0, "n3": 0.25, "n2": 0.5, "n1": 0.75}
+REVERSED = {"n0": 0.0, "n1": 0.25, "n2": 0.5, "n3": 0.75}
+BUFFER_DELAY = 0.1e-9
+
+
+def trapezoid(time, begin, shift, low=0.0, high=VDD, end=None):
+    """Square wave with linear edges from begin, rising at shift of each period; 0.45 VDD before."""
+    phase = np.mod((time - begin) / PERIOD - shift, 1.0)
+    shape = np.select([phase < RAMP, phase < 0.5, phase < 0.5 + RAMP],
+                      [phase / RAMP, 1.0, 1 - (phase - 0.5) / RAMP], 0.0)
+    values = low + (high - low) * shape
+    values = np.where(time < begin, 0.45 * VDD, values)
+    if end is not None:
+        values = np.where(time > end, 0.45 * VDD, values)
+    return values
+
+
+def waves(begin=5e-9, stop=30e-9, order=CORRECT, high=VDD, phase_high=VDD, end=None, vbn=None):
+    time = np.arange(0, stop, PERIOD / 200)
+    result = {}
+    for node, shift in order.items():
+        result[node] = trapezoid(time, begin, shift, high=high, end=end)
+    for phase, node in zip(startup.PHASE_ORDER, ("n0", "n3", "n2", "n1")):
+        result[phase] = trapezoid(time, begin + BUFFER_DELAY, order[node], high=phase_high, end=end)
+    result["vbp"] = np.full_like(time, 0.6)
+    result["vbn"] = np.full_like(time, 0.4) if vbn is None else vbn(time)
+    return time, result
+
+
+# first rising mid-level crossing of n0 after begin
+FIRST_EDGE = 5e-9 + RAMP * PERIOD / 2
+
+
+def test_correct_order_starts_at_its_first_full_cycle():
+    start = startup.judge(*waves(), VDD)
+    assert start.verdict == startup.GOOD
+    assert start.startup == pytest.approx(FIRST_EDGE, abs=20e-12)
+    assert start.period == pytest.approx(PERIOD, rel=1e-3)
+    assert start.ring_levels[0] < 0.01 and start.ring_levels[1] > 1.19
+    assert start.judged >= 3
+
+
+def test_later_start_gives_later_time():
+    start = startup.judge(*waves(begin=12e-9), VDD)
+    assert start.verdict == startup.GOOD
+    assert start.startup == pytest.approx(12e-9 + RAMP * PERIOD / 2, abs=20e-12)
+
+
+def test_reversed_order_fails():
+    start = startup.judge(*waves(order=REVERSED), VDD)
+    assert start.verdict == startup.WRONG_ORDER
+    assert start.startup_or_stop() == pytest.approx(start.stop)
+
+
+def test_held_ring_is_a_stall():
+    start = startup.judge(*waves(begin=40e-9), VDD)
+    assert start.verdict == startup.STALL
+    assert start.startup is None
+
+
+def test_ring_that_stops_is_a_stall():
+    start = startup.judge(*waves(end=15e-9), VDD)
+    assert start.verdict == startup.STALL
+
+
+def test_ring_nodes_at_88_percent_fail():
+    start = startup.judge(*waves(high=0.88 * VDD), VDD)
+    assert start.verdict == startup.PARTIAL_SWING
+    assert start.ring_levels[1] == pytest.approx(0.88 * VDD, abs=1e-3)
+    assert start.phase_levels[1] == pytest.approx(VDD, abs=1e-3)
+
+
+def test_phases_at_88_percent_fail():
+    start = startup.judge(*waves(phase_high=0.88 * VDD), VDD)
+    assert start.verdict == startup.PARTIAL_SWING
+    assert start.phase_levels[1] == pytest.approx(0.88 * VDD, abs=1e-3)
+
+
+def test_swing_that_falls_after_three_cycles_fails():
+    time, result = waves()
+    partial = trapezoid(time, 5e-9, 0.0, high=0.88 * VDD)
+    result["n0"] = np.where(time > 15e-9, partial, result["n0"])
+    assert startup.judge(time, result, VDD).verdict == startup.PARTIAL_SWING
+
+
+def test_late_bias_moves_the_judging_window():
+    settled = startup.judge(*waves(), VDD)
+    late = startup.judge(*waves(vbn=lambda time: 0.4 + 0.04 * np.exp(-time / 6e-9)), VDD)
+    assert settled.settle == pytest.approx(FIRST_EDGE, abs=20e-12)
+
+    # cycle means within 1% of the last three cycles' from about 13 ns
+    assert 12e-9 < late.settle < 15e-9
+    assert late.verdict == startup.GOOD
+    assert late.startup == pytest.approx(FIRST_EDGE, abs=20e-12)
+    assert late.judged < settled.judged
+
+
+def test_bias_settling_near_the_end_asks_for_a_longer_run():
+    # vbn steps into place at 24 ns, inside the last three cycles
+    start = startup.judge(*waves(vbn=lambda time: np.where(time < 24e-9, 0.44, 0.4)), VDD)
+    assert start.settle is None or start.settle > 24e-9
+    assert start.verdict == startup.SHORT
+    assert start.needed_stop > start.stop
+    assert startup.final(start).verdict == startup.UNSETTLED
+
+
+def test_worst_start_in_either_order():
+    quick = startup.Start(startup.GOOD, 30e-9, startup=3e-9)
+    slow = startup.Start(startup.GOOD, 30e-9, startup=7e-9)
+    assert startup.worst([quick, slow]) == (7e-9, 0)
+    assert startup.worst([slow, quick]) == (7e-9, 0)
+    stalled = startup.Start(startup.STALL, 40e-9)
+    assert startup.worst([stalled, quick]) == (40e-9, 1)
+    assert startup.worst([quick, stalled]) == (40e-9, 1)
+
+
+def test_short_or_no_start_cannot_be_summed():
+    with pytest.raises(MeasurementError):
+        startup.worst([])
+    with pytest.raises(MeasurementError):
+        startup.worst([startup.Start(startup.SHORT, 30e-9)])
+
+
+def test_worst_levels_in_either_order():
+    first = startup.Cycle(0, 1, lows={"n0": 0.02, "n1": 0.05}, highs={"n0": 1.15, "n1": 1.19})
+    second = startup.Cycle(1, 2, lows={"n0": 0.08, "n1": 0.01}, highs={"n0": 1.18, "n1": 1.10})
+    assert startup.worst_levels([first, second], ("n0", "n1")) == (0.08, 1.10)
+    assert startup.worst_levels([second, first], ("n0", "n1")) == (0.08, 1.10)
+    assert all(math.isnan(value) for value in startup.worst_levels([], ("n0",)))
+
+
+def test_missing_or_garbled_waveforms_raise(tmp_path):
+    with pytest.raises(MeasurementError):
+        startup.read_waveforms(tmp_path / "ring.txt")
+    garbled = tmp_path / "garbled.txt"
+    garbled.write_text(" ".join(["0", "abc"] * 10) + "\n")
+    with pytest.raises(MeasurementError):
+        startup.read_waveforms(garbled)
+    short = tmp_path / "short.txt"
+    short.write_text("0 1 0 1\n")
+    with pytest.raises(MeasurementError):
+        startup.read_waveforms(short)
+
+    time, result = waves()
+    del result["vbn"]
+    with pytest.raises(MeasurementError):
+        startup.judge(time, result, VDD)
+    time, result = waves()
+    result["n2"][100] = math.nan
+    with pytest.raises(MeasurementError):
+        startup.judge(time, result, VDD)
+
+
+def test_written_waveforms_read_back(tmp_path):
+    time, result = waves()
+    rows = np.column_stack([column for name in startup.COLUMNS for column in (time, result[name])])
+    path = tmp_path / "ring.txt"
+    np.savetxt(path, rows)
+    read_time, read = startup.read_waveforms(path)
+    assert startup.judge(read_time, read, VDD).startup == pytest.approx(FIRST_EDGE, abs=20e-12)
