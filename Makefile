@@ -17,7 +17,7 @@ LOOP    := $(SIM).loop/spec/loop/tt
 WHOLE   := build/loop-transistor
 STOP    ?= 3e-6
 
-.PHONY: all loop loop-transistor check test signoff plots tuning behavioural clean
+.PHONY: all loop loop-transistor check test signoff plots tuning behavioural ring-slowest clean
 
 # ==============================================================================
 # Closed loop at typical
@@ -63,6 +63,13 @@ tuning: $(VENV)/ready
 # loop numbers on behavioural stand-ins
 behavioural: $(VENV)/ready
 	$(PYTHON) bench/loop_behavioural.py
+
+# ring start-up at ss, -40 C, band 0 and 0 V over 30 mismatch samples
+# The row fails while the ring is not mended, so the distribution is printed whatever sim returns.
+SLOWEST := build/ring-slowest
+ring-slowest: $(VENV)/ready
+	-ORPLEX_RING_SLOWEST=1 signoff sim $(CONFIG) ring --corner ss --at temp=-40 --samples 30 -j 1 --out $(SLOWEST)
+	$(PYTHON) bench/ring.py distribution $(SLOWEST)/spec/ring
 
 $(VENV)/ready: requirements.txt
 	python3 -m venv $(VENV)

@@ -90,7 +90,11 @@ def log_line(preset, band, level, result):
     return (f"{preset:<4} band {band} vctrl {level:.2f} V: start {nanoseconds(result.startup)}, "
             f"bias settled {nanoseconds(result.settle)}, ring {ring_low:.3f} to {ring_high:.3f} V, "
             f"phases {phase_low:.3f} to {phase_high:.3f} V, {frequency}, run {nanoseconds(result.stop)}, "
-            f"{result.verdict}")
+            f"{result.verdict}" + (held(result) if result.verdict == startup.STALL else ""))
+
+
+def held(result):
+    return " at " + ", ".join(f"{name} {value:.3f}" for name, value in result.held.items()) + " V"
 
 
 def main():

@@ -71,6 +71,7 @@ class Start:
     needed_stop: float = None
     ring_levels: tuple = (math.nan, math.nan)
     phase_levels: tuple = (math.nan, math.nan)
+    held: dict = field(default_factory=dict)
 
     @property
     def good(self):
@@ -177,11 +178,11 @@ def combined_cycles(time, waves, vdd):
 
 def worst_levels(chosen, names):
     """(highest low, lowest high) of the named signals over the chosen cycles."""
-    if not chosen:
+    lows = [cycle.lows[name] for cycle in chosen for name in names if name in cycle.lows]
+    highs = [cycle.highs[name] for cycle in chosen for name in names if name in cycle.highs]
+    if not (lows and highs):
         return math.nan, math.nan
-    low = max(cycle.lows[name] for cycle in chosen for name in names if name in cycle.lows)
-    high = min(cycle.highs[name] for cycle in chosen for name in names if name in cycle.highs)
-    return low, high
+    return max(lows), min(highs)
 
 
 def settle_time(chosen):
@@ -208,6 +209,7 @@ def judge(time, waves, vdd):
     stop = float(time[-1])
     periods = combined_cycles(time, waves, vdd)
     start = Start(verdict=STALL, stop=stop)
+    start.held = {name: float(waves[name][-1]) for name in COLUMNS[:4]}
 
     # levels of the last cycles, or of the run's last tenth with none
     last = periods[-JUDGED_CYCLES:]

@@ -72,6 +72,7 @@ def test_held_ring_is_a_stall():
     start = startup.judge(*waves(begin=40e-9), VDD)
     assert start.verdict == startup.STALL
     assert start.startup is None
+    assert start.held["n0"] == pytest.approx(0.45 * VDD)
 
 
 def test_ring_that_stops_is_a_stall():
@@ -90,6 +91,15 @@ def test_phases_at_88_percent_fail():
     start = startup.judge(*waves(phase_high=0.88 * VDD), VDD)
     assert start.verdict == startup.PARTIAL_SWING
     assert start.phase_levels[1] == pytest.approx(0.88 * VDD, abs=1e-3)
+
+
+def test_ring_without_buffered_phases_fails():
+    time, result = waves()
+    for phase in startup.PHASE_ORDER:
+        result[phase] = np.zeros_like(time)
+    start = startup.judge(time, result, VDD)
+    assert start.verdict == startup.PARTIAL_SWING
+    assert math.isnan(start.phase_levels[0])
 
 
 def test_swing_that_falls_after_three_cycles_fails():
