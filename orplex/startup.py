@@ -20,7 +20,8 @@ The start-up time runs from the release (t = 0) to the start of the first cycle 
 later cycle in the window is full swing in correct order. A start that never gets there is an
 order error (a stall, a wrong order or a partial swing) and counts with the run's length as its
 start-up time. A ring whose last rising n0 edge lies more than two periods before the end of the
-run has stalled, whatever it did before.
+run has stalled, whatever it did before, and so has one with a period in which another node does
+not rise at all (n0 wobbling about mid-rail while the others stand still).
 """
 import math
 from dataclasses import dataclass, field
@@ -139,6 +140,8 @@ def cycles(time, waves, order, vdd):
             times.append(inside[0] if inside.size == 1 else math.nan)
         if any(math.isnan(value) for value in times) or np.any(np.diff(times) <= 0):
             cycle.fault = WRONG_ORDER
+        if any(not np.any((edges[name] >= start) & (edges[name] < stop)) for name in order[1:]):
+            cycle.fault = STALL
         for name in order:
             cycle.lows[name], cycle.highs[name] = _levels(time, waves[name], start, stop)
         full = all(cycle.lows[name] < FULL_SWING * vdd and cycle.highs[name] > (1 - FULL_SWING) * vdd

@@ -80,6 +80,12 @@ def test_ring_that_stops_is_a_stall():
     assert start.verdict == startup.STALL
 
 
+def test_node_wobbling_about_mid_rail_is_a_stall():
+    time, result = waves(begin=40e-9)
+    result["n0"] = 0.5 * VDD + 0.05 * np.sin(2 * np.pi * time / 3e-9)
+    assert startup.judge(time, result, VDD).verdict == startup.STALL
+
+
 def test_ring_nodes_at_88_percent_fail():
     start = startup.judge(*waves(high=0.88 * VDD), VDD)
     assert start.verdict == startup.PARTIAL_SWING
