@@ -3,34 +3,36 @@
 # ------------------------------------------------------------------------------
 import os
 import re
-import statistics
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from orplex import bench, measure, spice, startup, tuning  # noqa: E402
+from orplex import bench, spice, startup, tuning  # noqa: E402
 
-DECK = Path(__file__).resolve().parent / "ring.sp"
-DIVIDER = spice.ROOT / "spice" / "orplex_div.spice"
+DECK             = Path(__file__).resolve().parent / "ring.sp"
+DIVIDER          = spice.ROOT / "spice" / "orplex_div.spice"
 
-PRESETS = {"low": 0.0, "high": 1.0, "mid": 0.5}
-RAILS = (0.0, 1.0)
-BANDS = range(tuning.BANDS)
+PRESETS          = {"low": 0.0, "high": 1.0, "mid": 0.5}
+RAILS            = (0.0, 1.0)
+BANDS            = range(tuning.BANDS)
 
 # Band 0's frequency over the ten corner runs of the band sweeps was 52.7 to 132.0 MHz at 0 V
 # and 592.8 to 907.3 MHz at VDD, and band 7's up to 1.5 times more. The floor sizes the window
 # and the ceiling the step, each with a margin for mismatch.
-FLOOR_HZ = {0.0: 45e6, 1.0: 520e6}
-CEILING_HZ = {0.0: 145e6, 1.0: 960e6}
-FLOOR_STEP = 1.04
-CEILING_STEP = 1.07
-STEPS_PER_CYCLE = 50
+FLOOR_HZ         = {0.0: 45e6, 1.0: 520e6}
+CEILING_HZ       = {0.0: 145e6, 1.0: 960e6}
+FLOOR_STEP       = 1.04
+CEILING_STEP     = 1.07
+STEPS_PER_CYCLE  = 50
 
 # The first window holds the row's 20 ns and three and a half periods of the floor. Only a start
 # with too few cycles after its bias settled runs again, to the end its own period asks for.
-ALLOWANCE = 20e-9
-LONGEST = 4
+ALLOWANCE        = 20e-9
+LONGEST          = 4
+
+# the ring_start row's limit, for the sample distribution
+ROW_NS           = 20
 
 # restricts the sweep to band 0 at 0 V for the make target's mismatch runs
 SLOWEST_VARIABLE = "ORPLEX_RING_SLOWEST"
@@ -124,21 +126,10 @@ def main():
 # Distribution over mismatch samples
 # ==============================================================================
 def distribution(folder):
-    """Worst and median start-up over the sample runs that signoff left in folder."""
-    values, errors = [], 0
-    logs = sorted(Path(folder).glob("*sample_*/command.log"))
-    for log in logs:
-        text = log.read_text()
-        found = re.search(r"^startup_ns = ([-+0-9.eE]+)$", text, re.MULTILINE)
-        count = re.search(r"^order_errors = (\d+)$", text, re.MULTILINE)
-        if not (found and count):
-            raise measure.MeasurementError(f"{log} holds no start-up figures")
-        values.append(float(found.group(1)))
-        errors += int(count.group(1))
-    if not values:
-        raise measure.MeasurementError(f"no sample runs under {folder}")
-    print(f"{len(values)} samples: worst {max(values):.2f} ns, median {statistics.median(values):.2f} ns, "
-          f"{sum(value > 20 for value in values)} over 20 ns, {errors} order errors")
+    values, errors = startup.sample_figures(folder)
+    worst, median = startup.spread(values)
+    print(f"{len(values)} samples: worst {worst:.2f} ns, median {median:.2f} ns, "
+          f"{sum(value > ROW_NS for value in values)} over {ROW_NS:g} ns, {errors} order errors")
 
 
 if __name__ == "__main__":

@@ -24,7 +24,10 @@ run has stalled, whatever it did before, and so has one with a period in which a
 not rise at all (n0 wobbling about mid-rail while the others stand still).
 """
 import math
+import re
+import statistics
 from dataclasses import dataclass, field
+from pathlib import Path
 
 import numpy as np
 
@@ -273,3 +276,30 @@ def worst(starts):
     if any(start.verdict == SHORT for start in starts):
         raise measure.MeasurementError("a start was left short of its judged cycles")
     return max(start.startup_or_stop() for start in starts), sum(not start.good for start in starts)
+
+
+# ==============================================================================
+# Mismatch samples
+# ==============================================================================
+def sample_figures(folder):
+    """([startup_ns of each sample], order errors in all) from the sample runs signoff left in folder."""
+    values, errors = [], 0
+    logs = sorted(Path(folder).glob("*sample_*/command.log"))
+    for log in logs:
+        text = log.read_text()
+        found = re.search(r"^startup_ns = ([-+0-9.eE]+)$", text, re.MULTILINE)
+        count = re.search(r"^order_errors = (\d+)$", text, re.MULTILINE)
+        if not (found and count):
+            raise measure.MeasurementError(f"{log} holds no start-up figures")
+        values.append(float(found.group(1)))
+        errors += int(count.group(1))
+    if not values:
+        raise measure.MeasurementError(f"no sample runs under {folder}")
+    return values, errors
+
+
+def spread(values):
+    """(worst, median) of the samples' start-up times."""
+    if not values:
+        raise measure.MeasurementError("no sample to take a spread of")
+    return max(values), statistics.median(values)

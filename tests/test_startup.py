@@ -190,3 +190,28 @@ def test_written_waveforms_read_back(tmp_path):
     np.savetxt(path, rows)
     read_time, read = startup.read_waveforms(path)
     assert startup.judge(read_time, read, VDD).startup == pytest.approx(FIRST_EDGE, abs=20e-12)
+
+
+def sample_run(folder, name, text):
+    (folder / name).mkdir()
+    (folder / name / "command.log").write_text(text)
+
+
+def test_sample_figures_and_spread_in_either_order(tmp_path):
+    sample_run(tmp_path, "ss_sample_1", "low band 0\nstartup_ns = 16.5\norder_errors = 0\n")
+    sample_run(tmp_path, "ss_sample_2", "startup_ns = 25.35\norder_errors = 1\n")
+    sample_run(tmp_path, "ss_sample_3", "startup_ns = 10.0\norder_errors = 0\n")
+    values, errors = startup.sample_figures(tmp_path)
+    assert sorted(values) == [10.0, 16.5, 25.35] and errors == 1
+    assert startup.spread([25.35, 10.0, 16.5]) == (25.35, 16.5)
+    assert startup.spread([10.0, 16.5, 25.35]) == (25.35, 16.5)
+
+
+def test_sample_figures_refuse_missing_runs(tmp_path):
+    with pytest.raises(MeasurementError):
+        startup.sample_figures(tmp_path)
+    sample_run(tmp_path, "ss_sample_1", "Traceback (most recent call last):\n")
+    with pytest.raises(MeasurementError):
+        startup.sample_figures(tmp_path)
+    with pytest.raises(MeasurementError):
+        startup.spread([])
