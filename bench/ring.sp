@@ -8,10 +8,10 @@
 .param tstop  = 30n
 .param tmax   = 33p
 
-* Runs by hand after the corner's include lines: the models (with .param vdd),
-* the cells, and orplex_div.spice for the divider's clock inverter. preset is
-* the share of VDD at which all four ring nodes are held through the operating
-* point; the transient releases them at t = 0.
+* Runs by hand after the corner's include lines, which give the models with
+* .param vdd, the cells and orplex_div.spice for the divider's clock inverter.
+* All four ring nodes are held at preset times VDD through the operating point
+* and released at t = 0.
 
 .option method=trap
 
