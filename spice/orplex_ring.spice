@@ -56,13 +56,13 @@ XRN3  sn3 vss vss          rppd         w=0.9u l=2u b=0   ; degeneration, scaled
 * be positive ("An Optimal Design Method for CMOS Even-Stage Ring Oscillators
 * Containing Plural Latches", Sections 2 and 4, Fig. 7(a)). Each pair returns
 * through its own tail on vbn, so the latch current tracks the starving current.
-XL0   n0 n2 t02 vss        sg13_lv_nmos w=4u l=0.13u      ; holds its low node under the stage PMOS at vctrl = VDD
-XL2   n2 n0 t02 vss        sg13_lv_nmos w=4u l=0.13u      ; pair of XL0
+XL0   n0 n2 t02 vss        sg13_lv_nmos w=3u l=0.13u      ; holds its low node under the stage PMOS at vctrl = VDD
+XL2   n2 n0 t02 vss        sg13_lv_nmos w=3u l=0.13u      ; pair of XL0
 XT02  t02 vbn st02 vss     sg13_lv_nmos w=36u l=1u ng=9   ; tail 9x the sum, 1.5x the PMOS source
 XRT02 st02 vss vss         rppd         w=4.5u l=2u b=0   ; degeneration, scaled with XT
 
-XL1   n1 n3 t13 vss        sg13_lv_nmos w=4u l=0.13u      ; holds its low node under the stage PMOS at vctrl = VDD
-XL3   n3 n1 t13 vss        sg13_lv_nmos w=4u l=0.13u      ; pair of XL1
+XL1   n1 n3 t13 vss        sg13_lv_nmos w=3u l=0.13u      ; holds its low node under the stage PMOS at vctrl = VDD
+XL3   n3 n1 t13 vss        sg13_lv_nmos w=3u l=0.13u      ; pair of XL1
 XT13  t13 vbn st13 vss     sg13_lv_nmos w=36u l=1u ng=9   ; tail 9x the sum, 1.5x the PMOS source
 XRT13 st13 vss vss         rppd         w=4.5u l=2u b=0   ; degeneration, scaled with XT
 
