@@ -114,6 +114,9 @@ def main():
     worst, errors = startup.worst(results)
     print(f"startup_ns = {worst * 1e9:.3f}")
     print(f"order_errors = {errors}")
+    high, low = startup.swing_shares(results, corner.vdd)
+    print(f"high_min_pct = {high:.2f}")
+    print(f"low_max_pct = {low:.2f}")
 
     used = os.times()
     cpu = sum(getattr(used, key) - getattr(begin, key)

@@ -278,6 +278,23 @@ def worst(starts):
     return max(start.startup_or_stop() for start in starts), sum(not start.good for start in starts)
 
 
+def swing_shares(starts, vdd):
+    """(lowest high level, highest low level) of the ring nodes over a sweep, in % of VDD.
+
+    Printed beside the count, so that a sweep whose every start fails still shows the swing that
+    each mismatch sample reached.
+    """
+    if not starts:
+        raise measure.MeasurementError("no start to judge")
+    if not vdd > 0:
+        raise measure.MeasurementError(f"no supply to judge against: {vdd}")
+    lows = [start.ring_levels[0] for start in starts]
+    highs = [start.ring_levels[1] for start in starts]
+    if not all(math.isfinite(value) for value in lows + highs):
+        raise measure.MeasurementError("a start has no ring levels")
+    return 100 * min(highs) / vdd, 100 * max(lows) / vdd
+
+
 # ==============================================================================
 # Mismatch samples
 # ==============================================================================

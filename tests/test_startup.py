@@ -215,3 +215,22 @@ def test_sample_figures_refuse_missing_runs(tmp_path):
         startup.sample_figures(tmp_path)
     with pytest.raises(MeasurementError):
         startup.spread([])
+
+
+def test_swing_shares_pick_the_worst_levels_in_either_order():
+    first = startup.Start(verdict=startup.GOOD, stop=30e-9)
+    first.ring_levels = (0.06, 1.10)
+    second = startup.Start(verdict=startup.STALL, stop=30e-9)
+    second.ring_levels = (0.12, 0.96)
+    for starts in ([first, second], [second, first]):
+        high, low = startup.swing_shares(starts, 1.2)
+        assert high == pytest.approx(80.0)
+        assert low == pytest.approx(10.0)
+
+
+def test_swing_shares_refuse_missing_levels():
+    start = startup.Start(verdict=startup.STALL, stop=30e-9)
+    with pytest.raises(MeasurementError):
+        startup.swing_shares([start], 1.2)
+    with pytest.raises(MeasurementError):
+        startup.swing_shares([], 1.2)
