@@ -754,6 +754,452 @@ fs      125 C  65.4 MHz   111.1 MHz  42.2 MHz   1.7% at 59.6 MHz
 
 The slowest figure is 42.2 MHz at the first point below (3VDD/4, fs and 125 C, 41.4 MHz interpolated in note 2.50), so the -3 dB pole stays at 40 MHz or more at every run. At VDD/2 at -40 C the response peaks by 34 to 49% near 100 to 143 MHz before it falls, and by 5.1% or less at 125 C. There L is highest (98 at tt), and the local loop's crossover moves up toward its second pole, so the loop is stable but underdamped, about 0.36 of critical damping at ff and -40 C if read as a second-order response. ``python3 -m orplex.tuning`` stops on that peaking at every -40 C run, as it did at tt and 27 C (note 2.50). The peak lies far above the PLL's crossover, where the model carries the measured gain and lag, so the loop rows do not see it. It does lift the V2I's own noise near 100 MHz into the ring, and it stands on the pending list for the noise estimate (v2i_peaking).
 
+2.55 Latch margins bench
+------------------------
+The margins bench (``bench/margins.py`` on the deck ``bench/margins.sp``, measurement in ``orplex/margins.py``) traces the DC curves of both latch pseudo-SRAMs with the product V2I biasing the product ring, the pump's reference diodes on ibias and iunit and en high. Latch A's pseudo-SRAM is the latch on (n0, n2) with stages 3 and 1, and latch B's the latch on (n1, n3) with stages 0 and 2. Each curve is traced along lines of constant delta = a - b: one latch node is left free and its partner is held at the free node minus delta, while the two driving stages' inputs are held at 0 V or VDD. Every band from 0 to 7 and vctrl at 0 V and VDD are run, with delta from -VDD to VDD in 21 points. One DC sweep covers every band and input pair of one latch and curve, so a rail's run holds eight sweeps, and the first band is then swept again with delta falling.
+
+The margins are the sides of the largest squares nested between the curves, found on a 2 mV raster of each lobe, whose ends are the curves' crossings in rotated coordinates. RSNM_H and RSNM_L are the lesser lobes with both inputs low and both high. WSNM is the least static noise that brings a stable state back on the old state's side, or minus the old lobe where it survives. The read margin that the placement needs is min(max(RSNM_H(B), RSNM_L(A)), max(RSNM_H(A), RSNM_L(B))) ("An Optimal Design Method for CMOS Even-Stage Ring Oscillators Containing Plural Latches", SSDM 2009, Sections 2 and 4), and the write margin is the least WSNM over both latches and directions. Every figure is signed. A latch that cannot act at all (the NMOS latches' RSNM_L) gives about -VDD, the widest gap the other way round over the traced span.
+
+The failures met while it was built, with their fixes:
+
+1. Forcing one latch node and reading the other folds, because both latch devices share one tail. In a development grid with both nodes forced (tt, 27 C, vctrl 0 V, band 5, both inputs low), the current into n0 had three zeros at n2 = 0.96 V (n0 = 0.16, 0.80 and 1.16 V), while along every line of slope one in that grid it had one zero at most. Each point of a traced curve is therefore unique, and in every run of the bench the rising and falling sweeps agreed within 0.2 uV.
+2. A full grid of both nodes (61 by 61 points) took 10.4 s of ngspice CPU for one input pair, 2.8 ms a point, which is over 20 minutes a run for 128 pairs. The line trace takes 21 points a curve.
+3. The node curves are not monotone (n0's curve rises from (0.59, 0.83) to (1.09, 1.09) V in that grid), so the largest diagonal gap of the rotated method is not the nested square in general. The bench searches the square itself. The two agreed within 2 mV on the product (354 against 356 mV).
+4. A first version took each lobe on its own side of u = 0. That cut a lobe of 0.7 V to 0.6 V on an asymmetric test pair, so each lobe now runs from the metastable point to the next crossing.
+5. With 1 um latches at tt the curves cross five times when both inputs are low, and the middle state, both nodes near 1.09 V, is stable. That is a latch that does not resolve, so its read margin is minus the middle state's own margin.
+6. A held node reached 2.4 V at delta = -VDD with the PMOS latch of the planted fault, and its 10 mOhm fixture then dropped 1.35 mV, which the bench's 1 mV check on the line refused (tt, -40 C). The fixtures switch at 1 mOhm now.
+7. 16 sweeps a band, each with its own operating point, took 25 s of CPU a rail at 41 points. The input pair and band are now an outer sweep source of the same DC command, and delta steps VDD/10. At tt, 27 C and vctrl = VDD, steps of 0.1 and 0.12 V gave RSNM_H 38 mV against 40 mV at 0.02 V steps (development runs of the deck in band 0, the 0.12 V figure read from every sixth point of the 0.02 V run).
+
+The bench took 25 to 40 s of CPU a run at the ten runs of note 2.56, the -40 C runs the longest, against the 30 s aimed at. The planted fault reruns it at every run, so the pair costs about 10 to 13 CPU minutes in a sign-off run.
+
+2.56 Read margin at the top of the control range
+------------------------------------------------
+The drawn ring misses read_margin at nine of the ten runs and meets write_margin at all ten. The table below gives the bench's figures, one ``signoff sim signoff/orplex.toml margins --corner C -j 1`` per corner, on commit f104927 (schematic with estimated wire loads). Every band gave the same margins, as a DC bench on a gate-capacitance bank should. The least read margin fell at vctrl = VDD and the least write margin at vctrl = 0 V in every run. The rising and falling sweeps agreed within 0.2 uV in every run. At sf and -40 C the read-high curves cross once, on the diagonal, so the latch cannot leave the state with both nodes level at all.
+
+======  ======  ======  ==================  ===================  ==========  =====
+Corner  Supply  Temp.   RSNM_H, vctrl 0 V   rsnm (vctrl = VDD)   wsnm        CPU
+======  ======  ======  ==================  ===================  ==========  =====
+tt      1.20 V  -40 C   370 mV              18 mV                800.7 mV    36 s
+tt      1.20 V  125 C   292 mV              38 mV                880.6 mV    26 s
+ss      1.14 V  -40 C   318 mV              2 mV                 805.0 mV    40 s
+ss      1.14 V  125 C   246 mV              22 mV                877.5 mV    28 s
+ff      1.26 V  -40 C   410 mV              36 mV                790.0 mV    33 s
+ff      1.26 V  125 C   328 mV              46 mV                890.1 mV    26 s
+sf      1.14 V  -40 C   308 mV              -290.1 mV            815.2 mV    32 s
+sf      1.14 V  125 C   222 mV              6 mV                 902.5 mV    28 s
+fs      1.14 V  -40 C   356 mV              42 mV                755.7 mV    34 s
+fs      1.14 V  125 C   282 mV              72 mV                830.2 mV    25 s
+======  ======  ======  ==================  ===================  ==========  =====
+
+Write margins are large everywhere, because a single-channel latch cannot hold against a stage that pulls its high node down. The read margin is RSNM_H of either latch, since both are NMOS and identical, and it falls as vctrl rises (354 mV at 0 V and 40 mV at VDD at tt and 27 C). The skewed corner sf (slow NMOS, fast PMOS) is the worst. The margin sweep (note 2.57) gives a latch width that meets the row, and note 2.65 gives the width taken.
+
+2.57 Margin sweep against latch width
+-------------------------------------
+``make margins-sweep`` runs the margins deck on temporary copies of the ring with XL0 to XL3 swept, at tt and 1.2 V, three temperatures and both rails, in band 0, and then runs the drawn sizing at every band. Its run on commit f104927 (199 s of wall time, two ngspice processes) gave the table below, in mV, with delta in VDD/20 steps. The whole output is written to ``build/margins-sweep/table.rst``.
+
+======  =========  ==========  ======  ==========  ======
+W (um)  vctrl (V)  Least rsnm  At (C)  Least wsnm  At (C)
+======  =========  ==========  ======  ==========  ======
+0.5     0.00       -365        125     1048        -40
+0.5     1.20       -783        -40     1098        125
+1       0.00       -6          -40     905         -40
+1       1.20       -486        125     1040        125
+2       0.00       296         125     798         -40
+2       1.20       18          -40     974         125
+3       0.00       354         125     749         -40
+3       1.20       112         -40     935         125
+4       0.00       388         125     716         -40
+4       1.20       176         -40     909         125
+6       0.00       420         125     675         -40
+6       1.20       256         -40     860         125
+======  =========  ==========  ======  ==========  ======
+
+Each row is the least of -40, 27 and 125 C. Below 2 um a state with both latch nodes at 1.04 to 1.12 V is stable in every run, beside the two resolved states at vctrl = 0 V (note 2.55, item 5) and alone at vctrl = VDD. The read margin rises with width and the write margin falls slowly, so the trade is set by read margin alone up to 6 um. The drawn ring's 2 um gives the same figures at every band (the sweep's second table, bands 0 to 7 at both rails and three temperatures), 18 mV at vctrl = VDD and -40 C at its least.
+
+Latches of 4/0.13 um would meet the row where the drawn 2 um fails worst. Three ``signoff sim signoff/orplex.toml margins --corner C -j 1`` runs on scratch clones of commit dfa9877 with only XL0 to XL3 widened gave the figures below (schematic with estimated wire loads).
+
+=====  ======  ======  ========  ========
+Width  Corner  Temp.   rsnm      wsnm
+=====  ======  ======  ========  ========
+4 um   sf      -40 C   122 mV    732.5 mV
+4 um   sf      125 C   160 mV    781.9 mV
+4 um   ss      -40 C   140 mV    728.2 mV
+4 um   ss      125 C   188 mV    768.4 mV
+6 um   sf      -40 C   196 mV    692.1 mV
+6 um   sf      125 C   246 mV    727.1 mV
+=====  ======  ======  ========  ========
+
+The other corners with 4 um latches, the ring's frequency range, rise and fall, start-up and power with them were not run. The latch pairs' gate load on n0 to n3 doubles, so the vco and ring benches must be run again before the width is changed in the ring.
+
+2.58 Latch polarity and position
+--------------------------------
+The same make target runs the placements of the reference's Fig. 7 on copies of the ring at tt, 27 C and 1.2 V, band 0. PMOS latches are 4/0.13 um with a tail from vdd on vbp at 1.5 times the PMOS source (54/1 um, ng=9, rppd 54/2 um), and NMOS latches are the drawn 2/0.13 um. The table below gives the margins each placement has and the ones it needs.
+
+==================================  =========  ============================  ========  ========  ========  ========  ====  =====
+Placement                           vctrl (V)  Needs                         RSNM_H A  RSNM_L A  RSNM_H B  RSNM_L B  wsnm  rsnm
+==================================  =========  ============================  ========  ========  ========  ========  ====  =====
+NMOS on both pairs                  0.00       WSNM, RSNM_H of both          354       -1200     354       -1200     817   354
+NMOS on both pairs                  1.20       WSNM, RSNM_H of both          40        -1200     40        -1200     995   40
+PMOS on both pairs                  0.00       WSNM, RSNM_L of both          -1200     528       -1200     528       573   528
+PMOS on both pairs                  1.20       WSNM, RSNM_L of both          -1200     276       -1200     276       874   276
+NMOS on (n0, n2), PMOS on (n1, n3)  0.00       none leaves the stuck states  354       -1200     -1200     528       573   -1200
+NMOS on (n0, n2), PMOS on (n1, n3)  1.20       none leaves the stuck states  40        -1200     -1200     276       874   -1200
+NMOS and PMOS on (n0, n2)           0.00       WSNM, RSNM_H and RSNM_L of A  354       544       -1200     -1200     -270  354
+NMOS and PMOS on (n0, n2)           1.20       WSNM, RSNM_H and RSNM_L of A  40        280       -1200     -1200     249   40
+==================================  =========  ============================  ========  ========  ========  ========  ====  =====
+
+Two PMOS latches one stage apart keep the most read margin at vctrl = VDD (276 mV against 40 mV). A PMOS latch's tail, at 9 times the sum, resolves against the stages' NMOS sources at 1.8 times the sum, while an NMOS latch's tail at the same 9 times resolves against PMOS sources at 6 times. Complementary latches one stage apart leave the stuck states unresolved, as the reference's rule says. An NMOS and a PMOS latch on the same pair need all three margins of one pseudo-SRAM, and its write fails at vctrl = 0 V (WSNM -270 mV), where the stages run on their floor current. The PMOS latches were sized by the NMOS latch's ratios and not swept. None of these placements was run beyond tt, and none changes the drawn ring.
+
+2.59 Planted latch-polarity fault
+---------------------------------
+``tests/faults/latch_polarity.patch`` makes latch B a PMOS latch (4/0.13 um, tail 54/1 um from vdd on vbp), complementary to latch A and one stage away. On a scratch clone with the patch applied, ``signoff sim signoff/orplex.toml margins --corner tt -j 1`` printed rsnm_mv = -1199.9 and wsnm_mv = 577.3 at -40 C, and rsnm_mv = -1199.9 and wsnm_mv = 562.8 at 125 C (commit f104927 with the patch, 32 and 24 s of CPU). RSNM_H of the PMOS latch and RSNM_L of the NMOS latch are both about -VDD, so neither latch leaves the stuck state n0 = n2 low, n1 = n3 high, and read_margin fails. Only tt was run. The whole sign-off run's fault rerun at every corner was not run.
+
+2.60 Latch width for the top of the control range
+-------------------------------------------------
+Notes 2.60 to 2.64 are the runs of the first mend, latch pairs XL0 to XL3 at 4/0.13 um, twice the earlier 2/0.13 um. Note 2.65 gives why 3/0.13 um was taken in the end. The tails are unchanged (36/1 um, ng=9, with rppd 4.5/2 um), so each tail still carries 1.5 times the PMOS source's current. At vctrl = VDD the stages' PMOS sources carry their largest share of the current, and with both inputs low the latch must keep its low node low against the PMOS of the stage that drives it. With 2 um latches the node it held sat too high. That gave a read margin (RSNM_H) of -290 mV at sf and -40 C (note 2.56), and at tt and -40 C every start from a held preset stopped with n0 at 0.613 V against stage 3's PMOS, too high for stage 0 to pull n1 up. The wider pair carries the same tail current at a lower drain voltage, which mends both at their common cause. The ring stays identical under a shift of the node index, with NMOS-only latches one stage apart. Every run below used the netlist of commit 7918bee, and commit a8eed12 changes only the latches' comments.
+
+A width of 3/0.13 um was also run (``signoff sim signoff/orplex.toml margins --corner sf -j 1`` on a scratch clone of commit 7918bee with only XL0 to XL3 at 3 um, schematic with estimated wire loads). It gave rsnm_mv = 62 and wsnm_mv = 764.9 at -40 C and rsnm_mv = 94 and wsnm_mv = 826.8 at 125 C. That is only 12 mV over the row, so it was not taken.
+
+2.61 Latch margins with 4 um latches
+------------------------------------
+Each corner was run once with ``signoff sim signoff/orplex.toml margins --corner C -j 1`` on commit 7918bee (schematic with estimated wire loads, no mismatch). The table below gives the bench's figures next to those of the 2 um latches (note 2.56). Every band gave the same margins. In the fs runs, the only run folders kept, the least read margin fell at vctrl = VDD and the least write margin at vctrl = 0 V, as before.
+
+======  ======  =====  ==========  ==========  ==========  ==========
+Corner  Supply  Temp.  rsnm, 2 um  rsnm, 4 um  wsnm, 2 um  wsnm, 4 um
+======  ======  =====  ==========  ==========  ==========  ==========
+tt      1.20 V  -40 C  18 mV       176 mV      800.7 mV    716.3 mV
+tt      1.20 V  125 C  38 mV       216 mV      880.6 mV    761.9 mV
+ss      1.14 V  -40 C  2 mV        140 mV      805.0 mV    728.2 mV
+ss      1.14 V  125 C  22 mV       188 mV      877.5 mV    768.4 mV
+ff      1.26 V  -40 C  36 mV       214 mV      790.0 mV    699.6 mV
+ff      1.26 V  125 C  46 mV       238 mV      890.1 mV    761.0 mV
+sf      1.14 V  -40 C  -290.1 mV   122 mV      815.2 mV    732.5 mV
+sf      1.14 V  125 C  6 mV        160 mV      902.5 mV    781.9 mV
+fs      1.14 V  -40 C  42 mV       196 mV      755.7 mV    674.3 mV
+fs      1.14 V  125 C  72 mV       238 mV      830.2 mV    716.5 mV
+======  ======  =====  ==========  ==========  ==========  ==========
+
+read_margin and write_margin are met at all ten runs. The least read margin is 122 mV (sf, -40 C) and the least write margin 674.3 mV (fs, -40 C), against 50 mV for both. The fs run at -40 C took 35 s of CPU, and the CPU of the other runs was not kept. The margins were not run with mismatch.
+
+2.62 Starts at vctrl = VDD
+--------------------------
+The starts below are development runs of the ring deck (``bench/ring.sp``) through the ring bench's own start function, at vctrl = VDD from the three held presets (all low, all high, mid-rail), in bands 0 and 7 (schematic with estimated wire loads). The ring is that of commit 7918bee. Each run's header repeats the corner lines of ``signoff sim``, without mismatch (seed 1) or with the mismatch libraries and seed 2, which is sample 2 of the ring bench. With the 2 um ring the same driver gave the stall of the ring bench exactly. At tt, -40 C and seed 2, five of its six starts stopped at n0 0.613 V, n1 0.202 V, n2 1.198 V and n3 0 V, and band 7 from the low preset at n0 0, n1 0.618, n2 0.310 and n3 1.188 V. Without mismatch all six stopped with two nodes near 0 V and two near 1.02 V.
+
+With 4 um latches every one of the 36 starts oscillates in correct order. The table below gives the start-up times for the low, high and mid presets, and the frequency and ring levels of the last three periods, which differed between the presets by 8 mV and 2 MHz at most (the table gives the worst). Each set of six starts took 29 to 39 s of CPU.
+
+======  =====  ========  ====  =======================  =========  ========  =========
+Corner  Temp.  Mismatch  Band  Start-up (low/high/mid)  f          Ring low  Ring high
+======  =====  ========  ====  =======================  =========  ========  =========
+tt      -40 C  none      0     9.65/13.53/13.90 ns      730.5 MHz  0.050 V   1.075 V
+tt      -40 C  none      7     7.58/9.04/8.95 ns        1084 MHz   0.063 V   1.066 V
+tt      -40 C  seed 2    0     2.73/2.88/2.30 ns        744.3 MHz  0.053 V   1.065 V
+tt      -40 C  seed 2    7     2.55/1.96/1.58 ns        1105 MHz   0.066 V   1.058 V
+tt      125 C  none      0     13.71/12.63/11.82 ns     574.6 MHz  0.071 V   1.002 V
+tt      125 C  none      7     9.53/8.51/8.60 ns        890.3 MHz  0.091 V   0.979 V
+tt      125 C  seed 2    0     4.02/1.80/3.66 ns        580.8 MHz  0.076 V   0.993 V
+tt      125 C  seed 2    7     3.70/1.25/2.30 ns        901.5 MHz  0.096 V   0.970 V
+sf      -40 C  none      0     12.52/16.11/16.98 ns     704 MHz    0.060 V   1.034 V
+sf      -40 C  none      7     10.00/12.23/12.50 ns     1016 MHz   0.066 V   1.027 V
+sf      -40 C  seed 2    0     4.76/6.02/4.35 ns        716 MHz    0.057 V   1.028 V
+sf      -40 C  seed 2    7     4.24/3.95/4.08 ns        1034 MHz   0.066 V   1.028 V
+======  =====  ========  ====  =======================  =========  ========  =========
+
+At sf and 1.14 V every start also meets the bench's 10% and 90% lines. At tt the high level is 88 to 90% of VDD at -40 C and 81 to 84% at 125 C, so the start function calls those starts partial swing. Their start-up times come from the same saved waveforms judged again with the lines at 20% and 80% of VDD, which leaves the stall and order tests as they are. The low swing is finding R19 and is not mended here.
+
+The wider latch does not lower the swing. Both rings were started on the cycle (n0 and n1 high, n2 and n3 low) at tt without mismatch, vctrl = VDD, in development runs of the same deck with a 15 ps step. The table below gives the last three periods.
+
+=====  ====  =====  ==========  ================
+Temp.  Band  Latch  f           Ring levels
+=====  ====  =====  ==========  ================
+-40 C  0     2 um   793.3 MHz   0.089 to 1.073 V
+-40 C  0     4 um   730.4 MHz   0.050 to 1.075 V
+-40 C  7     2 um   1185.2 MHz  0.104 to 1.070 V
+-40 C  7     4 um   1083.7 MHz  0.063 to 1.067 V
+125 C  0     2 um   680.0 MHz   0.140 to 0.971 V
+125 C  0     4 um   574.6 MHz   0.071 to 1.003 V
+125 C  7     2 um   1058.4 MHz  0.159 to 0.963 V
+125 C  7     4 um   889.9 MHz   0.091 to 0.979 V
+=====  ====  =====  ==========  ================
+
+The low level falls by 39 to 69 mV, and the high level moves by -3 to +32 mV. The ring is 8 to 16% slower at vctrl = VDD.
+
+2.63 Slower start at vctrl = 0 V (open)
+---------------------------------------
+The wider latch's gate and drain load slows the ring most at the floor current. In development runs of the ring deck at vctrl = 0 V, tt, -40 C and band 0 (three presets each), band 0 ran at the frequencies and start-up times below.
+
+=====  ========  ========  =======================
+Latch  Mismatch  f         Start-up (low/high/mid)
+=====  ========  ========  =======================
+2 um   none      54.0 MHz  26.81/25.88/21.99 ns
+4 um   none      42.9 MHz  21.08/29.30/15.03 ns
+2 um   seed 2    55.5 MHz  11.98/15.74/8.86 ns
+3 um   seed 2    48.2 MHz  16.86/18.80/13.07 ns
+4 um   seed 2    43.9 MHz  20.35/21.01/16.18 ns
+=====  ========  ========  =======================
+
+A period at 0 V is now about 23 ns, and a start-up time moves in whole periods, so with mismatch the 4 um ring's starts at 0 V took 16.2 to 21.0 ns where the 2 um ring's took 8.9 to 15.7 ns. Without mismatch the 2 um ring took over 20 ns from all three presets and the 4 um ring from two. The high preset with seed 2 took 21.01 ns, over the ring_start row's 20 ns. Band 0 at 0 V also falls under the ring bench's 45 MHz floor, which its longer second window then covers. The escape from the balanced state at 0 V is review finding R21, and it gets later with this change. The full ring bench (48 starts a run) was not run at any corner with 4 um latches, and no other corner or band was run at 0 V.
+
+2.64 Frequency range and gain with 4 um latches
+-----------------------------------------------
+The vco bench was run at tt and ss with the 4 um latches (``signoff sim signoff/orplex.toml vco --corner C -j 1``, commit 7918bee) and, for comparison, on a scratch clone of commit 0e3d83c with the 2 um latches. Both are schematics with estimated wire loads. The table below gives the bench's figures.
+
+======  =====  =====  ==========  ==========  =======  ======  ========  ===============  ====
+Corner  Temp.  Latch  f_lo        f_hi        Overlap  a_lock  span_min  Bands, N = 8-12  CPU
+======  =====  =====  ==========  ==========  =======  ======  ========  ===============  ====
+tt      -40 C  2 um   282.79 MHz  1079.7 MHz  94.01%   0.900   2.366     0, 0, 0, 1, 2    91 s
+tt      -40 C  4 um   205.09 MHz  988.75 MHz  96.9%    1.186   3.211     not kept         -
+tt      125 C  2 um   334.8 MHz   1002.4 MHz  88.9%    0.753   1.776     0, 0, 0, 2, 3    81 s
+tt      125 C  4 um   245.13 MHz  842.65 MHz  93.05%   0.865   2.171     not kept         -
+ss      -40 C  2 um   274.66 MHz  869.07 MHz  93.61%   0.760   2.093     0, 0, 2, 3, 5    91 s
+ss      -40 C  4 um   219.18 MHz  820.28 MHz  95.59%   0.870   2.515     0, 1, 3, 5, 6    89 s
+ss      125 C  2 um   322.19 MHz  833.45 MHz  88.48%   0.627   1.651     0, 0, 2, 3, 5    78 s
+ss      125 C  4 um   260.05 MHz  734.61 MHz  90.77%   0.661   1.798     0, 2, 4, 5, 7    80 s
+======  =====  =====  ==========  ==========  =======  ======  ========  ===============  ====
+
+range_low, range_high and band_overlap are met at all four runs. The least f_hi is 734.61 MHz (ss, 125 C) against 600 MHz, 12% under the 2 um ring's. a_lock rises at every run, to 0.661 or more (0.627 before), and span_min to 1.798 or more (1.651 before). The ring is slower near vmid, so the search picks higher bands, and at ss and 125 C N = 12 now needs band 7, locking at 0.547 V. A further slowing of the ring at that corner would push the lock for N = 12 above vmid. The bands picked move, so the pump table must be generated again. The vco bench was not run at ff, sf or fs, and the model, loop, pump and div benches were not run with 4 um latches.
+
+2.65 Latch width taken, 3 um
+----------------------------
+The pump table was generated again with the 4 um latches (``python3 -m orplex.pump_table --neighbours 0 --workers 6`` on commit c5f266e, 424 s of wall time, 2210 s of ngspice CPU). The wider latch raised a at the cold corners far more than at ss and 125 C, so one code per band and N could no longer hold every run that the search picks. Band 4 at N = 11 gave crossovers of 0.97 to 2.17 MHz over its four picked runs (limit margin -0.035), and band 4 at N = 9 and band 5 at N = 10 went under 1 MHz at runs where they lock without being picked. That table was not kept.
+
+The latch pairs were then set to 3/0.13 um. The margins bench gave rsnm_mv of 62 mV or more and wsnm_mv of 706.1 mV or more at all ten runs (``signoff sim signoff/orplex.toml margins --corner tt,ss,ff,sf,fs -j 2`` on a scratch copy of commit c5f266e with the 3 um pairs, schematic with estimated wire loads). The least read margin is at sf and -40 C, as with every width. Development runs of the ring deck at tt and -40 C, at vctrl = VDD, bands 0 and 7 and the three presets, without mismatch and with seed 2, oscillated in correct order from every preset (765 to 1160 MHz, ring nodes 0.064 to 1.073 V, so partial swing as in note 2.66). The table generated with these latches (same command on commit 8333d41, 406 s of wall time, 2076 s of ngspice CPU) keeps every picked pair inside the rows: the least limit margin over picked runs is +0.033 (band 0 at N = 8, 1.35 to 2.90 MHz), against +0.122 with the 2 um latches. One pair that locks without being picked, band 3 at N = 9, reaches 3.08 MHz at one such run (limit margin -0.025), which the model bench does not judge because the search does not pick it there. It stands on the pending list (table_unpicked_pair). The model bench at ss and sf (``signoff sim signoff/orplex.toml model --corner ss,sf -j 2`` on commit 8333d41) gave bw 1.138 to 1.968 MHz, phase margin 51.79 deg or more, lock window 148.5 mV or more and cold lock 11.44 us or less, and the logic bench passed its 49 cases on the new parameter sets.
+
+2.66 Why the ring nodes stop short
+----------------------------------
+A development run of the oscillator at tt, 27 C, band 7 and vctrl = VDD (base ring, 1143.7 MHz) was read node by node. n0 peaks at 1.02 V when n3 crosses about 0.5 V, a quarter period after n0's own mid-level crossing, and the waveform is close to a sine. Over the whole rise the PMOS source XPS3 sits in triode, with 0.1 to 0.25 V across it against a source-gate voltage of 0.97 V, so the pull-up acts as a resistor rather than a current source near the top. As n3 rises, the switch XPW3 loses its drive and the stage's own NMOS path (XNW3 and XNS3) starts to pull n0 down well before n2 rises and the latch takes over. n0 fell by 0.37 V in the 0.2 ns after its peak. So the rise is cut by the loop, as expected, and the stage's NMOS path adds a fall of its own to that cut.
+
+The low level is the mirror case. n0's minimum lies where XPW3 turns on again as n3 falls. The latch tail node t02 stays at 0.02 to 0.047 V, so the tail is in triode and the fall is set by the 2 um latch devices and the stage's NMOS path, not by the tail current.
+
+Every set below trades the swing against the gain a and the speed. The stage's NMOS path is part of what makes the ring fast, and cutting it mends the swing most but slows the fall and lowers a at ss and 125 C. Lower current density in the PMOS source lifts the high level at the top of the window but lowers a, because the source then conducts more in triode above vmid. A wider switch, a wider latch pair and half the degeneration each raise a and slow the ring. The vco bench's a_lock is taken at the lock point of N = 12, so a slower ring moves that point above vmid, where a falls with the vbp line (design notes, 2.17).
+
+2.67 Swing development deck
+---------------------------
+Every level in this section comes from a development deck under build/ (not committed): the vco bench's sweep oscillator (V2I, ring, buffers into 0.5 pF and the divider's clock inverter) at one band and one vctrl, started on the cycle from the tuning module's start_state, with a 0 V meter in the ring's supply. It runs 40 ns at a 12 ps maximum step with trap integration and measures over the ph0 periods after 20 ns. The points at vctrl = 0 V run 200 ns at 25 ps and measure after 60 ns. High is the least of the per-period maxima of n0 to n3 and low the greatest of the per-period minima, each as a share of VDD, so a point passes when high is 90% or more and low 10% or less. Ring power is the meter's mean current over whole ph0 periods times VDD. The gain a is the slope of a parabola in (ln I, ln f) through three levels, with I read as the mean drop across the V2I's sum degeneration during the run. The figures come from the schematic with estimated wire loads. Corners are tt at 1.20 V and 27 C, ff at -40 C and 1.26 V, ff at 125 C and 1.14 V (a crossing), and ss at -40 C and 125 C, both at 1.14 V.
+
+The deck's a is lower than the vco bench's by 0.03 to 0.06 at the same band and level, because the bench reads I from a DC sweep with the ring held. The bench's a_lock is the figure that counts.
+
+2.68 Swing mends tried
+----------------------
+The sets are given as changes to the ring of commit 9753465 (PMOS source 36/1 um at 6x the sum, NMOS source 7.2/1 um at 1.8x, latch tail 36/1 um at 9x, PMOS switch 20/0.26 um, NMOS switch 7.5/0.26 um, latch pair 2/0.13 um). Every resistor named as scaled keeps its device's density of drop.
+
+=====  ==========================================================================================
+Set    Change
+=====  ==========================================================================================
+base   commit 9753465
+V1     mend 1, PMOS sources 72 um and both vbp diodes (XPD, XPDB) 48 um, so half the current density at the same 6x
+G2     mend 2, every source degeneration at half its drop, ring and V2I diodes together (XRP, XRN, XRT, XRPD, XRPDB, XRND, XRNDB)
+V4     mend 3, latch pair 3 um
+V5     mend 3, latch pair at 0.18 um
+V6     mend 3, latch tail 24 um (6x the sum)
+V2     PMOS switch 30 um
+V3     NMOS source 4.8 um (1.2x)
+C2     V1 with NMOS source 0.9x and latch pair 3 um
+C4     C2 with NMOS switch 4 um
+F2     PMOS source 72 um at 8x with vbp diodes 36 um, NMOS source 0.9x, tail 12x, latch 3 um, switches 15 and 4 um
+K1     V1 with NMOS source 1.2x, latch 3 um, NMOS switch 5 um
+K2     V1 with NMOS source 1.5x, latch 3 um, NMOS switch 6 um
+K3     V1 with NMOS source 1.0x, latch 3 um, NMOS switch 4 um
+K5     K1 with PMOS source 84 um at 7x, tail 10.5x, PMOS switch 25 um
+P3     G2 with latch 3 um, PMOS switch 25 um, NMOS source 1.5x and switch 6 um, PMOS source 48 um at 8x, tail 12x
+P6     P3 with PMOS switch 20 um
+P8     G2 with latch 3 um, PMOS switch 25 um, PMOS source 42 um at 7x, tail 10.5x
+P9     P8 with NMOS source 6 um (1.5x) and NMOS switch 6 um, the set delivered
+=====  ==========================================================================================
+
+The table gives high and low as a share of VDD at the two hardest points, band 3 at vmid at tt (frequency, levels and ring power), band 7's frequency at vmid at ss and 125 C, a from the deck (band 3 at tt about vmid, band 7 at ss and 125 C about 0.5625 of VDD) and a_lock at ss and 125 C from the vco bench where it was run. The vco bench runs were ``signoff sim signoff/orplex.toml vco --corner ss -j 1`` in copies of commit 9753465 under /tmp with the set's ring and V2I files (schematic with estimated wire loads). "nr" is not run, and "stop" means fewer than three edges in the window (the ring stopped).
+
+======  ==============  ==============  =====================================  ==========  ========  ========  ==========
+Set     ff 125 C, b7,   tt, b7, VDD     tt, b3, VDD/2                          ss 125 C,   a, tt b3  a, ss     a_lock,
+        VDD, high/low   high/low        f, high/low, ring power                b7, VDD/2             b7        ss 125 C
+======  ==============  ==============  =====================================  ==========  ========  ========  ==========
+base    76.8 / 15.9%    85.2 / 10.2%    629.0 MHz, 89.1 / 6.5%, 0.561 mW       698.3 MHz   0.82      0.56      0.627
+V1      84.2 / 15.7%    90.3 / 10.7%    746.5 MHz, 89.3 / 8.5%, 0.632 mW       789.2 MHz   0.68      nr        nr
+G2      77.8 / 13.5%    85.8 / 8.3%     607.3 MHz, 89.2 / 5.3%, 0.556 mW       680.3 MHz   0.84      0.59      nr
+V4      79.0 / 10.7%    85.4 / 7.4%     587.4 MHz, 89.1 / 4.6%, 0.589 mW       659.3 MHz   0.93      nr        nr
+V5      stop            84.6 / 10.1%    619.4 MHz, 88.5 / 6.5%, 0.574 mW       692.4 MHz   0.84      nr        nr
+V6      stop            84.6 / 12.0%    633.3 MHz, 89.0 / 8.2%, 0.547 mW       708.6 MHz   0.82      nr        nr
+V2      79.7 / 15.4%    87.0 / 10.2%    521.3 MHz, 91.3 / 6.0%, 0.587 mW       579.3 MHz   0.97      nr        nr
+V3      85.2 / 10.8%    91.6 / 6.7%     456.4 MHz, 94.7 / 3.7%, 0.493 mW       508.4 MHz   0.86      nr        nr
+C2      91.1 / 7.9%     95.3 / 4.8%     423.9 MHz, 94.8 / 2.2%, 0.553 mW       496.9 MHz   1.22      nr        nr
+C4      92.0 / 7.3%     95.8 / 4.6%     431.9 MHz, 95.1 / 1.9%, 0.553 mW       525.4 MHz   1.36      0.58      nr
+F2      92.5 / 5.4%     96.3 / 3.3%     507.1 MHz, 96.0 / 1.5%, 0.596 mW       573.0 MHz   0.82      nr        0.501
+K1      89.5 / 9.1%     93.9 / 6.0%     544.1 MHz, 92.5 / 3.4%, 0.592 mW       618.1 MHz   1.08      0.53      0.588
+K2      87.1 / 10.6%    92.0 / 7.2%     643.1 MHz, 90.3 / 5.0%, 0.631 mW       702.0 MHz   0.87      0.50      0.590
+K3      91.3 / 7.8%     95.3 / 5.0%     471.6 MHz, 94.2 / 2.3%, 0.566 mW       559.7 MHz   1.27      0.56      0.552
+K5      91.3 / 9.3%     95.5 / 6.0%     539.6 MHz, 93.9 / 3.4%, 0.666 mW       596.1 MHz   1.08      0.53      0.563
+P3      86.8 / 7.3%     92.6 / 4.2%     514.8 MHz, 94.5 / 2.2%, 0.659 mW       569.1 MHz   0.97      0.59      0.595
+P6      86.0 / 7.2%     91.9 / 4.2%     570.2 MHz, 93.4 / 2.4%, 0.639 mW       630.0 MHz   0.85      0.55      0.585
+P8      82.0 / 9.2%     88.6 / 5.5%     547.2 MHz, 91.4 / 3.2%, 0.648 mW       609.1 MHz   0.99      0.61      0.659
+P9      85.5 / 7.3%     91.5 / 4.3%     472.9 MHz, 94.1 / 2.1%, 0.613 mW       538.2 MHz   1.08      0.64      0.634
+======  ==============  ==============  =====================================  ==========  ========  ========  ==========
+
+Mend 1 (V1) lifts the high level at the top of the window by 5 to 7 points and speeds the ring by 13 to 19%, but leaves the low level where it was and lowers a at tt from 0.82 to 0.68. With C2's lighter NMOS source added it reaches full swing at every point of the table, and F2, at 8x and two thirds of the old density, has full swing at all 30 points of note 2.70's grid. The V2I's vbp line carries the wider sources, so its PMOS path falls to 38.0 MHz at 3VDD/4 at fs and 125 C with V1's density at 8x (PMOS sources 96 um, a set between C2 and F2), under the review's 40 MHz, and to 39.3 MHz with F2's sizes.
+
+Mend 2 (G2) changes little on its own (high 77.8% against 76.8% at ff, 125 C, 1.14 V), since the PMOS source's drop was already a sixth of the scaled one. It raises a at ss and 125 C by about 0.03 at the same speed, and that is why it stays in the delivered set.
+
+Mend 3 acts through the latch. A longer pair (V5) and a weaker tail (V6) both stopped the ring at ff, 125 C, 1.14 V, band 7 and vctrl = VDD (no edge in 20 ns), as sets C and J of design notes 2.18 did. A wider pair (V4) lowers the low level by 2 to 5 points and raises a, at 6% of speed, and it stays in the delivered set.
+
+F2 and the K sets reach or nearly reach full swing, but their a at lock falls to 0.50 to 0.59 at ss and 125 C. The lighter NMOS source slows the fall, so the ring is slower against its switching speed, and N = 12 then locks in band 7 above vmid, where a drops with the vbp line. No set that reached full swing at ff, 125 C, 1.14 V kept a_lock at 0.6. F2 in the same ss bench gave f_lo 197.75 and 258.49 MHz, f_hi 746.24 and 674.6 MHz, overlap 91.45 and 86.36% and a_lock 0.651 and 0.501 at -40 C and 125 C. F2 would serve if the vbp line kept its gain above vmid at ss and 125 C (design notes, 2.17), and its sizes are in the table above. P9 was delivered because it keeps a_lock over 0.6 and mends all of the low level and most of the high level.
+
+2.69 Swing set P9
+-----------------
+Set P9 is committed. It keeps the four identical stages, the two NMOS latches one stage apart and the bank, so the ring is still unchanged by a shift of the node index. The table lists the devices that changed.
+
+=============  ==============================  ==============================  ===========================================
+Device         Before                          After                           Reason
+=============  ==============================  ==============================  ===========================================
+XPS            PMOS 36/1 um, ng=6 (6x)         PMOS 42/1 um, ng=7 (7x)         speed lost to the lighter NMOS source
+XRP            rppd 36/2 um                    rppd 84/2 um                    a sixth of the scaled drop, as before
+XPW            PMOS 20/0.26 um, ng=4           PMOS 25/0.26 um, ng=5           still conducts as n(k-1) rises, for a
+XNW            NMOS 7.5/0.26 um                NMOS 6/0.26 um                  scaled with the source
+XNS            NMOS 7.2/1 um, ng=2 (1.8x)      NMOS 6/1 um, ng=2 (1.5x)        fights the rise less
+XRN            rppd 0.9/2 um                   rppd 1.5/2 um                   half the old drop, for a
+XL0 to XL3     NMOS 2/0.13 um                  NMOS 3/0.13 um                  low level
+XT02, XT13     NMOS 36/1 um, ng=9 (9x)         NMOS 42/1 um, ng=7 (10.5x)      1.5x the PMOS source, as before
+XRT02, XRT13   rppd 4.5/2 um                   rppd 10.5/2 um                  half the old drop
+XRPD, XRPDB    rppd 4/2 um                     rppd 8/2 um                     half the old drop, same density as the ring
+XRND, XRNDB    rppd 1/2 and 0.5/2 um           rppd 2/2 and 1/2 um             half the old drop, same density as the ring
+=============  ==============================  ==============================  ===========================================
+
+The V2I's transistors, its currents and the vbp diodes' density are unchanged, so the ring's sources keep their density against the diodes and only their multiples of the sum change.
+
+2.70 Swing over the corners
+---------------------------
+The grid below is the development deck of note 2.67 on commit 9b96d95 (P9), at bands 0 and 7 and vctrl of 0 V, VDD/2 and VDD. Each cell gives high and low as a share of VDD and the ph0 frequency.
+
+======  =====  ======  ====  ===========================  ===========================  ===========================
+Corner  Temp.  VDD     Band  0 V                          VDD/2                        VDD
+======  =====  ======  ====  ===========================  ===========================  ===========================
+tt      27 C   1.20 V  0     100.6 / -0.2%, 48.5 MHz      94.8 / 1.7%, 407.7 MHz       92.1 / 3.4%, 611.7 MHz
+tt      27 C   1.20 V  7     100.7 / -0.3%, 63.5 MHz      93.1 / 2.7%, 610.0 MHz       91.5 / 4.3%, 882.7 MHz
+ff      -40 C  1.26 V  0     100.6 / -0.2%, 38.2 MHz      95.9 / 1.0%, 396.0 MHz       92.7 / 3.2%, 710.4 MHz
+ff      -40 C  1.26 V  7     100.9 / -0.3%, 50.1 MHz      93.7 / 1.8%, 613.5 MHz       91.5 / 4.4%, 1063.6 MHz
+ff      125 C  1.14 V  0     98.4 / 0.1%, 87.3 MHz        90.9 / 4.1%, 415.8 MHz       87.1 / 5.9%, 569.9 MHz
+ff      125 C  1.14 V  7     98.3 / 0.0%, 117.0 MHz       88.4 / 5.7%, 637.3 MHz       85.5 / 7.3%, 859.0 MHz
+ss      -40 C  1.14 V  0     101.3 / -0.2%, 36.9 MHz      98.4 / 1.0%, 385.1 MHz       97.3 / 2.0%, 569.2 MHz
+ss      -40 C  1.14 V  7     101.6 / -0.3%, 48.2 MHz      98.0 / 1.6%, 536.5 MHz       97.7 / 2.6%, 768.5 MHz
+ss      125 C  1.14 V  0     99.5 / -0.1%, 74.3 MHz       93.3 / 3.0%, 373.9 MHz       90.6 / 4.2%, 497.7 MHz
+ss      125 C  1.14 V  7     99.2 / -0.1%, 99.8 MHz       92.1 / 4.1%, 538.2 MHz       90.0 / 5.0%, 701.4 MHz
+======  =====  ======  ====  ===========================  ===========================  ===========================
+
+Every low level is now 7.3% of VDD or less (15.9% before), and the high level reaches 90% everywhere except at ff, 125 C and 1.14 V, where it stops at 85.5 to 88.4% (76.8% before) in band 7 at VDD/2 and VDD and band 0 at VDD. Band 7 at VDD at ss and 125 C reaches 1.0261 V against 1.0260 V, so it passes with no margin. Full swing is therefore not reached at the fast, hot, low-supply crossing, and R19 stays open there. The same grid on the ring of commit 9753465 gave highs of 76.8 to 89.9% at every point with vctrl above 0 V, except at ss and -40 C.
+
+2.71 Oscillator bench with set P9
+----------------------------------
+``signoff sim signoff/orplex.toml vco --corner C -j 1`` was run at tt and ff on commit e7770ec, whose devices are those of 9b96d95 (schematic with estimated wire loads), and at ss on a copy of commit 9753465 under /tmp with P9's two spice files. Every row met. A run took 76 to 102 s of CPU a temperature end.
+
+======  =====  ==========  ==========  =======  ======  ========  ===========================
+Corner  Temp.  f_lo        f_hi        Overlap  a_lock  span_min  Lock for N = 12
+======  =====  ==========  ==========  =======  ======  ========  ===========================
+tt      -40 C  181.15 MHz  835.72 MHz  97.21%   1.149   3.225     band 7, 0.597 V
+tt      125 C  227.72 MHz  757.12 MHz  94.23%   0.844   2.213     band 7, 0.611 V
+ss      -40 C  193.25 MHz  703.69 MHz  96.08%   0.773   2.544     band 7, 0.671 V
+ss      125 C  238.59 MHz  660.00 MHz  92.37%   0.634   1.867     band 7, 0.711 V
+ff      -40 C  164.51 MHz  947.10 MHz  98.04%   1.540   3.804     band 7, 0.620 V
+ff      125 C  215.11 MHz  831.50 MHz  95.70%   1.050   2.490     band 7, 0.605 V
+======  =====  ==========  ==========  =======  ======  ========  ===========================
+
+a_lock is 0.634 at ss and 125 C against 0.627 for the ring of commit 9753465 in the same bench. The ring is slower than before (f_hi at ss and 125 C 660.0 against 833.5 MHz), so at ss N = 12 locks in band 7 at 0.671 V and 0.711 V, 0.1 to 0.14 V above vmid, against 0.541 V before. a now spans 0.634 to 1.54 at the lock points over these runs, against about 0.65 to 1.04 in design notes 2.19, so the pump table must be generated again for this ring, and the crossover's spread should be checked by the model bench.
+
+2.72 V2I pole and ring power
+----------------------------
+The V2I's response on commit e7770ec came from the tuning module's v2i_response (pole deck, AC at 100 points a decade), read as the first -3 dB point of each path (PMOS / NMOS) in a development script.
+
+======  =====  ===============  ===============  ===============
+Corner  Temp.  VDD/4            VDD/2            3VDD/4
+======  =====  ===============  ===============  ===============
+tt      27 C   84.2 / 88.1 MHz  151.6 / 159.1    96.1 / 100.8
+ss      125 C  56.7 / 57.0 MHz  100.2 / 103.8    50.8 / 50.9
+fs      125 C  67.2 / 67.8 MHz  109.6 / 114.1    43.6 / 43.5
+======  =====  ===============  ===============  ===============
+
+The slowest is 43.5 MHz (3VDD/4, fs and 125 C), against 41.4 MHz before, so the 40 MHz of the review's R12 holds. The PMOS path peaks by 18.8% at VDD/2 at tt, as before. The V2I's transistors and currents are unchanged, so its power was not measured again.
+
+The ring's own supply at 610.0 MHz (tt, 27 C, band 7, VDD/2) is 0.624 mW, against 0.561 mW at 629.0 MHz (band 3) before, within the 0.8 mW budget (note 2.67's deck).
+
+2.73 Swing runs not made
+------------------------
+The ring bench (start-up from the presets with mismatch), the margins bench and the quad bench were not run on this ring, so its write and read margins and start-up are not shown. The sf and fs corners were not run in the swing grid, nor the vco bench at sf and fs. The pump table and the parameter sets were not regenerated, and the loop and model benches were not run.
+
+2.74 Swing left open (R19)
+--------------------------
+Set P9 of note 2.69 was not taken. The ring bench on it at tt (``signoff sim signoff/orplex.toml ring --corner tt -j 3`` on a scratch copy of commit 1d14d45 with P9's two files, three samples at each temperature end, schematic with estimated wire loads) gave no order error at -40 C, but start-up times of 17.2 to 25.8 ns there, and at 125 C every start at vctrl = VDD in every band ended at a partial swing, with the ring nodes' high level at 1.055 to 1.064 V against 1.080 V. P9 also slows the ring so that N = 12 locks 0.1 to 0.14 V above vmid at ss, and it needs the table generated again. Every set that reached full swing at every point tried (F2, C2, C4) lowered a at lock at ss and 125 C to 0.50 to 0.58, since the lighter NMOS path slows the fall and moves the lock above vmid where the vbp line compresses (note 2.17). The full-swing fault of review finding R19 therefore stays open after the attempts of note 2.68, with the ring of note 2.65 as the landed design. Its best figures in the ring bench are given in note 2.83.
+
+2.75 Ring bench
+---------------
+The ring bench holds the product oscillator as the ring bench of the architecture names it: the V2I, the ring and the four output buffers into their 0.5 pF loads, with the divider's clock inverter on ph0, the pump's reference diodes on ibias and iunit, and vctrl from a source through the filter-sized rppd. The deck (``bench/ring.sp``) is written by hand with the wire estimates of the oscillator's top level and runs by hand after the corner's include lines. Its settings are .param lines at the top (band, vctrl, preset, stop time and maximum step). The preset is an .ic of the four ring nodes, all low, all high or all at VDD/2, so the operating point is solved with the ring held there and the transient releases it at t = 0. The run starts from that operating point and never from a state on the cycle, and nothing kicks the ring.
+
+The clock inverter comes from the divider's own netlist under spice/, because the bench's cells are the V2I, the ring and the buffers, and sign-off hands over only those.
+
+A run makes 48 starts (three presets, eight bands, vctrl at 0 V and at VDD), two ngspice processes at a time, one process a start. The first window holds 20 ns and three and a half periods of a frequency floor (45 MHz at 0 V and 520 MHz at VDD, rising by 1.04 a band), and the maximum step is 50 a cycle of a ceiling (145 MHz and 960 MHz, rising by 1.07 a band). Both come from the band sweeps at the ten corner runs (notes 2.41 and 2.49) with a margin for mismatch. A start that shows fewer than three cycles after its bias settled is run once more, to the end that its own period asks for and at most four times the first window.
+
+2.76 Start-up judgement
+-----------------------
+The judgement is in the startup module, whose docstring holds the definitions. Full swing is every ring node and every buffered phase crossing 10% and 90% of VDD in every period. Correct order is rising edges n0, n3, n2, n1 (ph0, ph90, ph180, ph270), each once and in turn within each period. The bias of a period is the mean of vbp and of vbn over it, because both lines ripple by about 2% at the ring frequency and a pointwise 1% test would never settle. The bias has settled from the first period after which every period stays within 1% of the mean of the last three. At least three good periods must follow that time. The start-up time is the start of the first period from which every later period is good. A start that never gets there counts as an order error, named stall, wrong order, partial swing or unsettled, and counts with the run's length as its start-up time.
+
+Two failure shapes were met that the first form of the judgement misread. A period in which a ring node or phase never rises is a stall, because at vctrl = VDD one node wobbled by tens of mV about mid-rail at 270 to 380 MHz while the others stood still, and it was first read as a wrong order. A period without a buffered phase edge stopped the level summary on an empty list, and such a period is now a partial swing.
+
+2.77 Start-up runs with 2 um latches
+------------------------------------
+Each run made all 48 starts. The runs with mismatch are the rows' own, three samples (seeds 1 to 3) at -40 and 125 C at each corner, made with ``signoff sim signoff/orplex.toml ring --corner tt -j 1`` and then ``--corner ss,ff,sf,fs -j 1``. The tt runs ran on commits d0d30b4 (-40 C) and 805558e (125 C), and sample 1 at -40 C stopped there on the empty-list fault of note 2.76. Every tt run's saved waveforms were therefore judged again with the module of commit 7dbf656, and the table gives those verdicts (under the older module the stalls at 125 C read as wrong order). The other corners ran on commits 7dbf656 to 88ce3d5, which judge alike. The run without mismatch (``--corner tt --samples 0``, 27 C) ran on commit d0d30b4.
+
+The table below sums each corner and temperature over its three samples. Ring low is the highest and ring high the lowest level that any ring node reached in a judged period of a good start at 0 V. CPU is the bench's own last line, ngspice included, and is not read for the tt runs judged again.
+
+======  =====  ====  ========  ============  ========  =========  ==========================  =========
+Corner  Temp.  Runs  0 V ok    0 V start-up  Ring low  Ring high  VDD                         CPU a run
+======  =====  ====  ========  ============  ========  =========  ==========================  =========
+tt      -40 C  3     72 of 72  2.3-15.7 ns   0.076 V   1.099 V    72 stall                    -        
+tt      125 C  3     72 of 72  2.4-10.2 ns   0.084 V   1.086 V    72 stall                    -        
+ss      -40 C  3     72 of 72  5.5-17.8 ns   0.038 V   1.104 V    72 stall                    195-204 s
+ss      125 C  3     72 of 72  2.7-14.4 ns   0.049 V   1.046 V    72 stall                    240-243 s
+ff      -40 C  3     72 of 72  1.9-18.7 ns   0.079 V   1.140 V    72 stall                    197-205 s
+ff      125 C  3     72 of 72  1.8-8.7 ns    0.034 V   1.195 V    72 stall                    222-227 s
+sf      -40 C  3     72 of 72  2.8-15.6 ns   0.077 V   1.028 V    72 stall                    198-200 s
+sf      125 C  3     72 of 72  2.2-11.7 ns   0.101 V   1.034 V    72 stall                    230-239 s
+fs      -40 C  3     72 of 72  2.9-17.0 ns   0.056 V   1.052 V    72 stall                    224-230 s
+fs      125 C  3     72 of 72  2.5-12.6 ns   0.037 V   1.051 V    57 partial swing, 15 stall  243-246 s
+======  =====  ====  ========  ============  ========  =========  ==========================  =========
+
+Every start at 0 V, in every band, from every preset, ended full swing in correct order within 18.7 ns. The ring's high level there came closest to the 90% line at sf (1.028 V at -40 C against 1.026 V). The run at tt and 27 C without mismatch gave 24 of 24 at 0 V too, but took 10.8 to 24.4 ns, because only the ph0 load breaks the symmetry (finding R21). Its lowest high level was 1.083 V against 1.080 V.
+
+Every start at vctrl = VDD failed. All stalled except at fs and 125 C, where 66 of 72 ended in a partial swing, a small oscillation about mid-rail (ring nodes 0.44 to 0.61 V at 160 to 171 MHz in band 0). Each run gave startup_ns = 26.731 ns (its run's length) and order_errors = 24. At ss and -40 C signoff reported both rows as not measured, because all three samples printed the same figures. The bench must print an analog figure beside the count for that check, which is not yet done. Both rows therefore fail at every corner. The ring leaves the held preset into a static state with two nodes at the rails and one or two near mid-rail (at tt, -40 C, sample 2, band 0, low preset: n0 0.613 V, n1 0.202 V, n2 1.198 V, n3 0.000 V), in which one latch holds a node against the stage that drives it. A development run of that deck taken to 100 ns stayed there from 10 ns on. The same deck started from a state on the cycle (n0 and n1 high, n2 and n3 low) oscillated at 808 MHz with the ring nodes at 0.099 to 1.057 V. At VDD the ring therefore has both an oscillation and a stuck state, and the held presets lead into the stuck one. This is the mechanism of note 2.37, which the current limit cured only for starts on the cycle. In some stalls one node wobbles by tens of mV about mid-rail at 270 to 380 MHz. Without mismatch the 27 C starts at VDD stalled as well, with n0 and n2 low and n1 and n3 high. Finding R19 (partial swing) stands behind the stall, since the oscillation from the cycle reaches only 88% of VDD. Both faults are for the ring circuit to mend, and the bench keeps the 10% and 90% lines.
+
+2.78 Ring bench cost
+--------------------
+A run took 195 to 253 s of CPU and about 2 minutes of wall time with two ngspice processes, on a machine shared with other runs. The six runs at tt took 12.2 minutes of wall time. At about 220 s a run the 30 runs of the two rows would take about 120 CPU minutes, against 45 in the architecture's table and 100 to 190 in review finding R4. A start costs 4 to 5 s. Four decks of the ss and 125 C run, run again by hand, took 5.4 and 5.6 s at 0 V (bands 0 and 7, 98 and 79 ns) and 3.7 and 5.1 s at VDD (stalled, 27 and 25 ns). The 0 V windows are long because they hold three periods of the slowest band, and the VDD starts are dense because their step is set for 1.5 GHz. A start's operating point costs about 0.2 s (ngspice's dynamic gmin stepping, which converges), against about 0.45 s to load the models, so nodesets from a first DC solution were not added. The stalled starts at VDD run only their first 25 to 27 ns window.
+
+2.79 Slowest start with mismatch
+--------------------------------
+``make ring-slowest`` runs the bench at ss, -40 C, band 0 and vctrl = 0 V with the three presets over 30 mismatch samples (seeds 1 to 30), and prints the worst and median start-up time of the samples. It ran once on commit 7dbf656 and printed::
+
+    30 samples: worst 25.35 ns, median 16.23 ns, 6 over 20 ns, 0 order errors
+
+Every one of the 90 starts ended full swing in correct order, at 45.3 to 75.3 MHz with the ring nodes' high level at 1.051 V or more (90% of 1.14 V is 1.026 V). Six samples of 30 started later than the row's 20 ns. By preset the start-up times were:
+
+======  ========  ========  ========  ============
+Preset  Least     Median    Worst     Over 20 ns
+======  ========  ========  ========  ============
+low     8.08 ns   14.82 ns  25.35 ns  5 of 30
+high    2.42 ns   11.95 ns  17.19 ns  0 of 30
+mid     5.05 ns   14.97 ns  21.62 ns  2 of 30
+======  ========  ========  ========  ============
+
+The tail therefore crosses 20 ns, against 16.9 ns for the slowest start in review finding R21, and the three samples a corner of the sign-off run do not bound it. The escape from the balanced state has to be made deterministic in the circuit (R21), and the bench is left as it is. The start-up time is the start of the first good period, so at about 18 ns a period it moves in steps of a whole period. The 30 runs took 372 s of CPU in all, 12.4 s a run.
+
+2.80 Quad bench
+---------------
+The quad bench (bench/quad.py with the deck bench/quad.sp) holds the V2I, the ring, four buffers into 0.5 pF each and the whole divider on ph0 at N = 12, with the pump's reference diodes and vctrl through the filter's rppd. The band is the one the search rule picks from the counts at vmid, where only the bands that the rule reads are run. vctrl is set by a secant until ph0 lies within 1% of 600 MHz, and the spacings are the mean over one fb period (12 or 13 ph0 cycles) after 10 ns of settling, at 50 steps a cycle. The deck's own operating point, with the ring preset and the divider held at 0 V, converged by dynamic gmin stepping at tt in about 1.5 s, so no nodesets are used. The search runs use the sweep deck, whose mismatch draw differs from that of the quad deck.
+
+2.81 Quadrature figures
+-----------------------
+Made by ``signoff sim -j 2 signoff/orplex.toml quad --corner tt`` (10 samples) and ``--corner ss,ff,sf,fs --samples 2`` on commit 6aa375a, schematic with estimated wire loads, each corner at its own temperature. At tt quad_err_deg ran 0.726 to 3.641 deg (mean 2.19, sigma 0.92). The pooled sigma of a spacing was 1.57 deg against the 1.2 deg budget (2.22 deg for ph0 to ph90). ss gave 3.06 and 3.22, ff 1.80 and 2.29, sf 2.52 and 2.80, fs 2.55 and 2.56 deg. Bands picked were 2 or 3 at tt, 5 at ss, 1 at ff and 3 at sf and fs. Duty cycles were 53 to 57% at the phases and 50.4 to 55.4% at the ring nodes. A run took 19 to 45 s of CPU at tt (mean 30 s, 298 s for the 10 samples). A hand run at tt without mismatch gave 89.78, 90.08, 89.95 and 90.19 deg (0.217 deg), the ph0 buffer being late by about 1 ps from the divider's load.
+
+2.82 Source of the quadrature spread
+------------------------------------
+Development runs of the final tt decks of the 10 samples with mismatch on one block alone (mm_ok=0 on every other device) gave a pooled sigma a spacing of 1.65 deg for the buffers, 1.07 deg for the ring, 0.13 deg for the divider and 0.12 deg for the V2I. The buffers' input stage (1/0.26 and 2/0.26 um) dominates, so its area must grow for the 1.2 deg budget. The worst of 50 samples is likely to approach the 5 deg row. Not run: the other corners with 10 samples.
+
+@@283@@
+
 3. Divider
 ==========
 
