@@ -1198,7 +1198,9 @@ Made by ``signoff sim -j 2 signoff/orplex.toml quad --corner tt`` (10 samples) a
 ------------------------------------
 Development runs of the final tt decks of the 10 samples with mismatch on one block alone (mm_ok=0 on every other device) gave a pooled sigma a spacing of 1.65 deg for the buffers, 1.07 deg for the ring, 0.13 deg for the divider and 0.12 deg for the V2I. The buffers' input stage (1/0.26 and 2/0.26 um) dominates, so its area must grow for the 1.2 deg budget. The worst of 50 samples is likely to approach the 5 deg row. Not run: the other corners with 10 samples.
 
-@@283@@
+2.83 Start-up with 3 um latches
+-------------------------------
+In the sign-off run on commit adcfd35 (``signoff run signoff/orplex.toml`` in a working tree, schematic with estimated wire loads) the ring bench's 30 runs gave no stall at vctrl = VDD at any corner, temperature end or sample. Every start at 0 V, in every band and from every preset, ended full swing in correct order. At every run but ss and -40 C the 24 starts at VDD ended at a partial swing, with the ring nodes' least high level from 77.63% of VDD (ff, 125 C) to 88.71% (tt, -40 C) and the greatest low level up to 11.98%, so both start-up rows fail there. At ss and -40 C all 48 starts of every sample were good, the high level at 90.37% or more, and the worst start took 18.316, 19.803 and 20.447 ns over the three samples. A run took 278 to 327 s of CPU.
 
 3. Divider
 ==========

@@ -80,7 +80,7 @@ The table lists every finding with its failing case, severity, fix and cover.
      - Rising-edge spacings alternate between tr and tf, so 12% of tr - tf spends the whole 5 degrees of quadrature.
      - withdrawn
      - Withdrawn by R6: the ring is unchanged when every node index shifts by one, so its rising edges are a quarter period apart whatever tr and tf are, and their difference moves only the duty cycle.
-     - The quad bench measures the spacing under mismatch and the datasheet reports the duty cycle (R6). Open (the quad bench is not built).
+     - The quad bench measures the spacing under mismatch and the datasheet reports the duty cycle (R6, datasheet section 7).
    * - 13
      - Bias-line noise had no budget line. A stand-in V2I at 0.26 um gave 44 ps of integrated jitter.
      - blocks jitter
@@ -90,7 +90,7 @@ The table lists every finding with its failing case, severity, fix and cover.
      - Quadrature had no mismatch budget. A stand-in gave 2.4 degrees sigma a spacing.
      - blocks quadrature
      - 1.2 degrees sigma a spacing sets the ring devices' and the buffers' first stage area.
-     - The quad bench with 10 samples at every corner. Open (not built).
+     - The quad bench with 10 samples at every corner (quadrature row, 4.186 deg at worst over 42 of the 50 runs (ss, sample 7) in the sign-off run). Its pooled sigma a spacing is 1.57 deg at tt, against the 1.2 deg budget, set by the buffers' input stage (design notes 2.82, pending quadrature_sigma).
    * - 15
      - The logic was missing from the area budget.
      - minor
@@ -190,7 +190,7 @@ The first transistor loop was reviewed as designers would read it: its sign-off 
      - Finding 12's formula does not hold for this ring, whose rising edges are a quarter period apart whatever the rise and fall delays. A run at fs gave 89.7 to 90.2 degrees, a duty cycle of 47% and a high level of 91% of VDD.
      - costs design freedom
      - No rise-against-fall target. Quadrature is budgeted on mismatch and unequal loading, and the duty cycle is reported.
-     - Open. The quad bench with mismatch at sf and fs and the duty cycle in the datasheet belong to the ring's corner work, which is not built.
+     - The quad bench at all five corners with 10 mismatch samples (4.186 deg at worst over 42 of the 50 runs (ss, sample 7) in the sign-off run). Without mismatch a run at tt gave spacings of 89.78 to 90.19 deg (design notes 2.81). The duty cycle of each phase is in the datasheet (section 7).
    * - C1
      - C1 charges to Vmid through the 12 kOhm zero resistor, so the 640 ns of BIAS in the first plan leaves it 25% short at ss and -40 C (design notes 6.8).
      - blocks search accuracy
@@ -291,3 +291,38 @@ The landed logic, model and corner work was read as designers would read it, its
      - risks bw_high and phase_margin
      - None yet. The charge's step at zero has no small-signal gain, so which gain the s-domain model carries must be settled against the transistor loop.
      - Open, on the pending list (loop_gain_near_lock). The edge-by-edge loop and model_agreement carry the measured charge.
+
+6. Review of the ring's start-up
+================================
+
+An independent start-up testbench of the landed ring (R19 to R21) and the ring's own benches, built after it, found the faults below. The ring, quad and margins benches ran in the sign-off run ``signoff run signoff/orplex.toml`` on commit adcfd35 in a working tree (README, section 2), schematic with estimated wire loads.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 10 25 25
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and status
+   * - R19
+     - The ring nodes do not swing fully: their high level stops at 88 to 89% of VDD at tt in every band at both rails, and lower at ff, 125 C and 1.14 V.
+     - blocks ring_start
+     - Full swing is every ring node crossing 10% and 90% of VDD in every cycle, and the buffered phases rail to rail; the ring is to be mended with the threshold kept. Eighteen stage sets were tried (design notes 2.66 to 2.74). The sets with full swing at every point lowered the gain a at lock at ss and 125 C to 0.50 to 0.59, and the set that kept a (P9) still stopped at 1.055 to 1.064 V at tt and 125 C at vctrl = VDD.
+     - The ring bench judges every start at every corner, temperature end and sample (ring_start, ring_order). Open: in the sign-off run the starts at vctrl = VDD end at a partial swing (77.63% of VDD at ff and 125 C at worst), on the pending list.
+   * - R20
+     - A start stopped after three good cycles passed at 1.27 ns, but vbn dips by about 30 mV when the ring is released, and run to 40 ns it settled at a partial swing.
+     - costs the row's meaning
+     - A start is judged only over cycles after vbp and vbn settle within 1% (each cycle's mean against the last three), and at least three such cycles must follow (design notes 2.76).
+     - tests/test_startup.py holds a late-settling bias that moves the judging window and a swing that falls after three cycles. The ring bench logs each start's bias settling time.
+   * - R21
+     - Every preset leads into the balanced state, which only asymmetry leaves, so three samples a corner do not bound the start-up time's tail.
+     - risks ring_start
+     - The slowest case runs with 30 samples outside CI (``make ring-slowest``); a designed asymmetry in the ring is the mend where the tail crosses 20 ns.
+     - ``make ring-slowest`` on the 2 um latches: worst 25.35 ns, median 16.23 ns, 6 of 30 samples over 20 ns (design notes 2.79). Open: the asymmetry is not built, and the 3 um latches slow band 0 at 0 V (design notes 2.63), on the pending list (ring_start_tail).
+   * - W3
+     - With 2 um latches every start from the presets at vctrl = VDD stalled at every corner run, with one latch holding a node near mid-rail against the stage that drives it, and the read margin at VDD was -290 mV at sf and -40 C.
+     - blocks ring_order, read_margin and pull-in
+     - Latch pairs widened to 3/0.13 um. 4 um gave more margin but spread the loop gain beyond what one pump code per band and N holds (design notes 2.60 to 2.65).
+     - margins bench at every corner and both ends (read margin 62 mV and write margin 706.1 mV at least in the sign-off run). The ring bench's starts at VDD: no stall at any run; the starts at VDD end at a partial swing (R19). The planted fault latch_polarity turns read_margin to a failure.

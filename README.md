@@ -1,6 +1,6 @@
 # Orplex
 
-Orplex is a clock-generator IP for systems on chip in IHP SG13G2 1.2 V CMOS. It is an integer-N charge-pump PLL that multiplies a 50 MHz reference by N = 8 to 12 to 400, 450, 500, 550 or 600 MHz and delivers four quadrature phases. Its oscillator is a four-stage even ring of current-starved inverters kept oscillating by two NMOS-only latches one stage apart, after "An Optimal Design Method for CMOS Even-Stage Ring Oscillators Containing Plural Latches" (SSDM 2009), Sections 2 and 4. Every analog block is hand-written SPICE on the kit's sg13_lv devices, rppd and cap_cmim. The control logic (rtl/orplex_ctrl.sv) biases the loop, searches the band, sets the pump current from a table generated from the loop model, acquires and watches the lock, with no software. The ring's layout, its start-up, quadrature and margin benches, the noise estimate and the logic's OpenROAD flow are not built yet.
+Orplex is a clock-generator IP for systems on chip in IHP SG13G2 1.2 V CMOS. It is an integer-N charge-pump PLL that multiplies a 50 MHz reference by N = 8 to 12 to 400, 450, 500, 550 or 600 MHz and delivers four quadrature phases. Its oscillator is a four-stage even ring of current-starved inverters kept oscillating by two NMOS-only latches one stage apart, after "An Optimal Design Method for CMOS Even-Stage Ring Oscillators Containing Plural Latches" (SSDM 2009), Sections 2 and 4. Every analog block is hand-written SPICE on the kit's sg13_lv devices, rppd and cap_cmim. The control logic (rtl/orplex_ctrl.sv) biases the loop, searches the band, sets the pump current from a table generated from the loop model, acquires and watches the lock, with no software. The ring's layout, the noise estimate and the logic's OpenROAD flow are not built yet.
 
 ```
  ref ──► PFD ──up/dn──► CP ──► LF ──vctrl──► V2I ──vbp/vbn──► RING ──n0..n3──► BUF x4 ──► ph0 ph90 ph180 ph270
@@ -11,32 +11,37 @@ Orplex is a clock-generator IP for systems on chip in IHP SG13G2 1.2 V CMOS. It 
 
 ## 1. Results
 
-The table below gives every row of the specification that has a bench, with its figure and the run that made it. Loop figures come from the schematic with estimated wire loads (the settling run's oscillator and divider are behavioural, fitted at the corner), the model rows from the loop model fitted to the schematics at each corner and temperature, and the rest from the schematic. The limits are the specification's. "Sign-off run" is `signoff run signoff/orplex.toml` on commit 8141446 in a working tree on 2026-12-23 (section 2). Its div bench stopped at two runs, which were mended on commit a77173e, and the div figures come from that commit's bench runs at all five corners.
+The table below gives every row of the specification that has a bench, with its figure and the run that made it. Loop figures come from the schematic with estimated wire loads (the settling run's oscillator and divider are behavioural, fitted at the corner), the model rows from the loop model fitted to the schematics at each corner and temperature, and the rest from the schematic. The limits are the specification's. "Sign-off run" is `signoff run signoff/orplex.toml` on commit adcfd35 in a working tree on 2026-12-23, with the ring's 3 um latch pairs and the table generated for them (section 2). The loop bench's transistor run at tt had not ended when this table was written, so its tt figures of lock_cycles, lock_count, lock_sign, model_agreement and power are not copied here; CI prints them. The previous run on commit 8141446 (2 um latches) gave 25, 0, 0, 3.86% and 4.937 mW there.
 
 | Row | Limit | Figure | Run | Source |
 |---|---|---|---|---|
-| lock_tt: largest phase error, last 20 cycles of the settling run | at most 50 ps | 1.63 ps at tt | loop bench, sign-off run | schematic, behavioural oscillator and divider |
-| lock_corners: the same at tt, ss, ff | at most 50 ps | tt 1.63, ss 2.97, ff 0.83 ps | loop bench, sign-off run | as above |
-| lock_cycles: transistor-run reference cycles | at least 10 | tt 25, ss 25, ff 25 | loop bench, sign-off run | schematic |
-| lock_count: fb intervals not holding N cycles | 0 | tt 0, ss 0, ff 0 | loop bench, sign-off run | schematic |
-| lock_sign: cycles over 20 ps with a wrong-sign charge | 0 | tt 0, ss 0, ff 0 | loop bench, sign-off run | schematic |
-| model_agreement: model against transistors on a 500 ps step | at most 20% | tt 3.86, ss 3.24, ff 4.95% | loop bench, sign-off run | model and schematic |
-| power: supply power at 600 MHz, buffers into 0.5 pF | at most 9 mW (stretch 6) | 4.937 mW at tt (ss 4.311, ff 5.599) | loop bench, sign-off run | schematic |
-| bw_low: least crossover | at least 1 MHz | 1.184 MHz at ss and 125 C | model bench, sign-off run | model |
-| bw_high: greatest crossover | at most 3 MHz | 2.656 MHz at ff and -40 C | model bench, sign-off run | model |
-| phase_margin: least margin | at least 45 deg | 48.85 deg at ff and -40 C | model bench, sign-off run | model |
-| lock_window: least distance of the lock from the window's ends | at least 50 mV | 86.8 mV at ff and 125 C | model bench, sign-off run | model |
-| cold_lock: enable to lock, worst N | at most 15 us | 11.86 us at sf and 125 C (11.42 to 11.86 us over the ten runs) | model bench with the RTL under cocotb, sign-off run | model |
+| lock_tt: largest phase error, last 20 cycles of the settling run | at most 50 ps | 1.45 ps at tt | loop bench, sign-off run | schematic, behavioural oscillator and divider |
+| lock_corners: the same at tt, ss, ff | at most 50 ps | tt 1.45, ss 3.10, ff 5.99 ps | loop bench, sign-off run | as above |
+| lock_cycles: transistor-run reference cycles | at least 10 | ss 25, ff 25 | loop bench, sign-off run | schematic |
+| lock_count: fb intervals not holding N cycles | 0 | ss 0, ff 0 | loop bench, sign-off run | schematic |
+| lock_sign: cycles over 20 ps with a wrong-sign charge | 0 | ss 0, ff 0 | loop bench, sign-off run | schematic |
+| model_agreement: model against transistors on a 500 ps step | at most 20% | ss 4.05, ff 4.91% | loop bench, sign-off run | model and schematic |
+| power: supply power at 600 MHz, buffers into 0.5 pF | at most 9 mW (stretch 6) | ss 4.326, ff 5.633 mW; tt not copied (see below) | loop bench, sign-off run | schematic |
+| bw_low: least crossover | at least 1 MHz | 1.138 MHz at sf and -40 C | model bench, sign-off run | model |
+| bw_high: greatest crossover | at most 3 MHz | 2.902 MHz at ff and -40 C | model bench, sign-off run | model |
+| phase_margin: least margin | at least 45 deg | 47.47 deg at ff and -40 C | model bench, sign-off run | model |
+| lock_window: least distance of the lock from the window's ends | at least 50 mV | 148.5 mV at sf and 125 C | model bench, sign-off run | model |
+| cold_lock: enable to lock, worst N | at most 15 us | 11.48 us at fs and -40 C (10.92 to 11.48 us over the ten runs) | model bench with the RTL under cocotb, sign-off run | model |
 | logic_bench, logic_cases, logic_reset | 0 failures, 12 cases, 0 unknown outputs | 0 failures, 49 cases, 0 unknown outputs | logic bench, sign-off run | RTL and model |
-| range_low: band 0 at VDD/4 | at most 400 MHz | 345.22 MHz at fs and 125 C | vco bench, sign-off run | schematic |
-| range_high: band 7 at 3VDD/4 | at least 600 MHz | 833.45 MHz at ss and 125 C | vco bench, sign-off run | schematic |
-| band_overlap: least overlap of adjacent bands | at least 10% | 88.34% at fs and 125 C | vco bench, sign-off run | schematic |
-| divider_headroom | at least 10% | 25.15% at ff and -40 C (25.15 to 27.68% over the ten runs) | div bench by `signoff sim` at all five corners on commit a77173e | schematic |
-| ref_spur | at most -30 dBc | -56.85 dBc at fs and -40 C (-118.46 to -56.85 dBc over the ten runs) | pump bench, sign-off run | schematic |
+| range_low: band 0 at VDD/4 | at most 400 MHz | 303.99 MHz at sf and 125 C | vco bench, sign-off run | schematic |
+| range_high: band 7 at 3VDD/4 | at least 600 MHz | 782.60 MHz at ss and 125 C | vco bench, sign-off run | schematic |
+| band_overlap: least overlap of adjacent bands | at least 10% | 88.84% at fs and 125 C | vco bench, sign-off run | schematic |
+| divider_headroom | at least 10% | 24.92% at ff and 125 C (24.92 to 28.15% over the ten runs) | div bench, sign-off run | schematic |
+| ref_spur | at most -30 dBc | -59.17 dBc at fs and -40 C (-89.30 to -59.17 dBc over the ten runs) | pump bench, sign-off run | schematic |
+| ring_start: start-up, full swing in correct order, every preset, band and rail | at most 20 ns | not met: 24 of 48 starts partial swing at vctrl = VDD at most runs (ring nodes' high level down to 77.63% of VDD, ff and 125 C); at ss and -40 C every start is good and the worst is 18.316 to 20.447 ns | ring bench, sign-off run (30 runs) | schematic |
+| ring_order: starts ending wrong, stalled or short of full swing | 0 | not met: 24 a run at every run except ss and -40 C (0) | ring bench, sign-off run | schematic |
+| quadrature: largest departure of a phase spacing from 90 deg, 600 MHz | at most 5 deg | 4.186 deg at ss (sample 7), worst of the 42 of 50 runs ended when this table was written | quad bench, sign-off run (50 runs) | schematic |
+| write_margin: least write margin | at least 50 mV | 706.1 mV at fs and -40 C | margins bench, sign-off run | schematic |
+| read_margin: least read margin the placement needs | at least 50 mV | 62 mV at sf and -40 C | margins bench, sign-off run | schematic |
 
-Every row with a bench is met. The loop gain is set by ratios (architecture section 2): a threshold-free V2I holds vctrl across an rppd resistor equal to the filter's R, the pump's unit is a fixed fraction of the V2I's sum current, and the starved ring follows that current with a = d ln f / d ln I of 0.627 or more at the lock point of every band that the search picks (vco bench, sign-off run, least at ss and 125 C). The filter is the specification's (C2 of 2 pF, pole-to-zero ratio 16). Over the ten model runs the crossover spans 1.184 to 2.656 MHz against the 1.3 to 2.3 MHz goal, so it leaves the goal at ss and 125 C (low) and at ff and -40 C (high), and the generated table keeps 15 of its 25 judged pairs inside the goal at every run that judges them (design notes 9.20). The least band span over the window is 1.651 (ss and 125 C) against the plan's 1.27. The V2I's local loop gain L is 25.1 or more over the window at the ten runs and four crossings, since its current limit above the window now follows VDD/Rv (design notes 2.46 to 2.53).
+The ring's two start-up rows are not met and stand on the pending list. Every start at vctrl = 0 V, in every band and from every preset, reaches full swing in correct order, but at vctrl = VDD the ring nodes' high level stops short of 90% of VDD (review finding R19). The swing sets that reached full swing everywhere cut the ring's gain at lock at ss and 125 C to 0.50 to 0.59, and were not taken (design notes 2.66 to 2.74). The latch pairs were widened from 2 to 3 um, which mends the read margin at vctrl = VDD (it was -290 mV at sf and -40 C) and the stall that every start at VDD met with 2 um latches (design notes 2.56 and 2.65). Every other row with a bench is met. The loop gain is set by ratios (architecture section 2), with a = d ln f / d ln I of 0.642 or more at the lock point of every band that the search picks and a least band span of 1.692 over the window (vco bench, sign-off run). Over the ten model runs the crossover spans 1.138 to 2.902 MHz, against the 1.3 to 2.3 MHz goal. The V2I's local loop gain is 25.1 or more over the window (design notes 2.46 to 2.53, on the 2 um ring).
 
-The rows on the pending list (`signoff/pending`) without a bench are jitter, the flow's route, setup and hold, and the ring's start-up, order, quadrature and latch margins. The planted faults search_sign and filter_resistor_half are both run by the sign-off's fault check. The loop, model, vco, div and pump benches were run at the crossings fast and hot at low supply (ff, 125 C, 1.14 V) and slow and cold at high supply (ss, -40 C, 1.26 V), with the figures in design notes 9.22.
+The rows on the pending list (`signoff/pending`) without a bench are jitter and the flow's route, setup and hold. The planted faults search_sign, filter_resistor_half and latch_polarity are run by the sign-off's fault check. The crossings of design notes 9.22 were run on the 2 um ring and were not run again.
 
 The whole transistor settling run (`make loop-transistor`) was last run on commit 6d91b8a, the design before the threshold-free V2I and the starved ring, and was not run on the present design. On that design its largest phase error over the last 20 reference cycles was +8.7 ps and its power 4.142 mW, in 1413 s of CPU (schematic with estimated wire loads).
 
@@ -44,19 +49,22 @@ The plots in doc/ are small PNGs. `doc/lock_transient.png`, `doc/tuning_curves.p
 
 ## 2. CI time
 
-The last whole sign-off run (`signoff run signoff/orplex.toml` on commit 8141446 in a working tree on 2026-12-23, timed by `/usr/bin/time`, the machine otherwise idle) took 23 min 27 s of wall time on 8 cores and 169 CPU minutes (10092 s user, 75 s system). `bash .ci/run` adds the tests and the installs, about a minute. Each bench runs its independent steps on two threads, one ngspice process each, so a bench's wall time is shorter than its CPU time where cores are free (design notes 9.21). Each bench's share, from the CPU time that it prints for its simulator runs, is listed below. The filter_resistor_half fault reruns the model bench at all ten runs on a patched copy, and the search_sign fault reruns the logic bench. The div bench's figures come from commit a77173e's runs at all five corners, taken with other runs sharing the machine.
+The last CI run before the ring's benches joined (`bash .ci/run` on commit 9753465) took 23 min 5 s of wall time on 8 cores and 165 CPU minutes. The ring, quad and margins benches add about 190 CPU minutes, so the whole sign-off run now takes about 350 CPU minutes, over the 200 aimed at (pending, ci_cpu), and a 2-core machine would need about 175 minutes. The sign-off run on commit adcfd35 in a working tree had run 47 minutes, with its fault stage still to come, when this section was written. Each bench's share, from the CPU time that it prints for its simulator runs in that run (loop, vco, model and the new benches) or in the run on commit 8141446 (div and pump), is listed below.
 
 | Bench | Runs | CPU minutes | Per run |
 |---|---|---|---|
-| loop | 3 | 44.0 | 805 to 959 s |
-| model | 10 | 39.4 | 202 to 276 s |
-| model, filter_resistor_half fault | 10 | 34.9 | 180 to 232 s |
-| vco | 10 | 16.2 | 87 to 111 s |
-| div | 10 | 17.0 | 87 to 117 s |
-| pump | 10 | 17.7 | 83 to 121 s |
+| loop | 3 | about 45 | 805 to 959 s (commit 8141446) |
+| model | 10 | 37.6 | 205 to 247 s |
+| model, filter_resistor_half fault | 10 | about 35 | |
+| ring | 30 | about 150 | 278 to 327 s |
+| quad | 50 | about 25 | 18 to 53 s |
+| margins and the latch_polarity fault's rerun | 20 | about 11 | 25 to 40 s |
+| vco | 10 | 15.5 | 86 to 102 s |
+| div | 10 | about 17 | 87 to 117 s (commit a77173e) |
+| pump | 10 | about 18 | 83 to 121 s (commit 8141446) |
 | logic and the search_sign fault's rerun | 2 | about 2.5 | |
 
-The sign-off stage took 1030 s and the fault stage 377 s. Against the run on commit 0daa397 (32 min 12 s, 189 CPU minutes), the filter fault's ten model runs now take 6.3 minutes of wall time in place of 16.5, the loop bench's settling and transistor runs run side by side, and the div bench's low end takes a square clock at a longer step (design notes 9.21). A 2-core machine would need about 85 minutes for the same 169 CPU minutes. The model bench still takes about 200 s of CPU a run against the 2 minutes planned (pending, model_bench_cpu).
+The ring bench is the largest share. Its starts at 0 V hold three periods of the slowest band after the bias settles, and the starts at VDD run at a step set for 1.5 GHz (design notes 2.78). The model bench still takes about 200 s of CPU a run against the 2 minutes planned (pending, model_bench_cpu).
 
 ## 3. Using it
 
@@ -70,6 +78,8 @@ The sign-off stage took 1030 s and the fault stage 377 s. Against the run on com
 | `make tuning` | The vco bench at tt with the rails added and the V2I's pole, then `doc/tuning_curves.png` |
 | `make loop-transistor` | The whole 3 us settling run at tt with every block transistors (about an hour of CPU); `STOP=...` shortens it |
 | `make behavioural` | The loop on behavioural stand-ins (not the IP) and `doc/lock_behavioural.png` |
+| `make ring-slowest` | The ring bench's slowest case (ss, -40 C, band 0, vctrl 0 V, three presets) over 30 mismatch samples, with the worst and median start-up |
+| `make margins-sweep` | The latch margins against latch width and the placements of the reference's Fig. 7, on copies of the ring, into `build/margins-sweep/table.rst` |
 | `python3 -m orplex.pump_table` | Block fits at all five corners and both temperature ends, then the generated pump-current table (`rtl/orplex_icp_table.svh`) and the logic bench's parameter sets (`tests/cases/fit_*.json`) |
 
 CI runs `bash .ci/run`, which installs what is missing, stops where ngspice, signoff or Icarus Verilog is missing, and runs `make check`.
@@ -81,7 +91,7 @@ CI runs `bash .ci/run`, which installs what is missing, stops where ngspice, sig
 | spice/ | one block a file; orplex_core.spice composes them |
 | rtl/ | orplex_ctrl.sv and the generated pump-current table |
 | tb/ | the cocotb cases and the reset test of the logic |
-| bench/ | the loop, model, vco, div, pump and logic command benches, and the behavioural stand-in |
+| bench/ | the loop, model, vco, div, pump, ring, quad, margins and logic command benches, the ring, quad and margins decks, and the behavioural stand-in |
 | orplex/ | measurements, band search rule, block fits, the loop model, the table generator, the ngspice and cocotb runners |
 | signoff/ | orplex.toml, the locked limits copies, the pending list |
 | tests/ | pytest tests, cases/ (generated parameter sets), faults/ (planted test bugs) |
