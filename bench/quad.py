@@ -179,9 +179,12 @@ def next_vctrl(points, target=bench.TARGET_HZ):
 
 def trim(corner, band, at_vmid, folder, log):
     """The run whose ph0 lies within TOLERANCE of 600 MHz, with its vctrl."""
-    points = [(corner.vdd / 2, at_vmid)]
+    # The search's vmid frequency comes from the sweep deck, whose mismatch draw and load differ
+    # from this deck's, so it only aims the first run. A secant through it and a quad run once
+    # read no gain (589.6 against 589.1 MHz) and stepped to 0.117 V, where the ring runs slow.
+    points = []
     for index in range(TRIMS):
-        vctrl = next_vctrl(points)
+        vctrl = next_vctrl(points or [(corner.vdd / 2, at_vmid)])
         if not 0 <= vctrl <= corner.vdd:
             raise bench.BenchError(f"600 MHz needs vctrl {vctrl:.3f} V in band {band}, outside 0 to VDD")
         result = quad_run(corner, band, vctrl, folder / f"trim{index}")

@@ -219,8 +219,6 @@ def divider_deck(corner, clock, ratios, stop, maxstep):
         f".tran {maxstep:.3g} {stop:.6g} 0 {maxstep:.3g}",
         ".control",
         "save " + " ".join(saves),
-        # the square clock's corners take steps under 1e-15 s, which the default digits print as equal times
-        "set numdgt=12",
         "run",
         "wrdata divider.txt " + " ".join(saves),
         ".endc",

@@ -65,6 +65,9 @@ def spiceinit():
     # ngspice's last resort for an operating point is 10 us of transient in 100 ns steps, which
     # ran for over 30 minutes on the oscillator at fs and -40 C. 10 ns in 1 ns steps settles it.
     lines = ["set num_threads=1", "set ngbehavior=hsa", "optran 1 1 1 1n 10n 0"]
+    # Steps near sharp edges can be under 1e-15 s apart, which wrdata's default digits print as
+    # equal times, and every edge measurement then refuses the waveform.
+    lines += ["set numdgt=12"]
     lines += [f"osdi '{osdi / name}'" for name in OSDI]
     return "\n".join(lines) + "\n"
 
