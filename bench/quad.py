@@ -49,13 +49,7 @@ STOP = SETTLE + (CYCLES + 1.5) / bench.TARGET_HZ
 # ==============================================================================
 def deck_text(template, settings):
     """The deck with each .param line of settings set to its value."""
-    text = template
-    for name, value in settings.items():
-        pattern = re.compile(rf"^\.param\s+{name}\s*=.*$", re.MULTILINE)
-        if len(pattern.findall(text)) != 1:
-            raise bench.BenchError(f"{DECK.name} holds no single .param {name} line")
-        text = pattern.sub(f".param {name:<6} = {value:.6g}", text)
-    return text
+    return spice.set_params(template, settings)
 
 
 def held_nets(template):
@@ -92,6 +86,11 @@ def quad_run(corner, band, vctrl, folder):
 def measure_run(time, waves, vdd, start, stop):
     level = vdd / 2
     frequency = oscillator.settled_frequency(time, waves["ph0"], level, start, stop, SETTLED)
+
+    # A trim run off 600 MHz only gives the secant its frequency. Its window is sized for
+    # 600 MHz, so well below it can hold fewer whole cycles than the spacings need.
+    if abs(frequency / bench.TARGET_HZ - 1) > TOLERANCE:
+        return {"frequency": frequency}
     edges = [measure.crossings(time, waves[phase], level, "rise") for phase in PHASES]
     cycles = quadrature.cycle_spacings(edges, start, stop)
     if len(cycles) < CYCLES:

@@ -2,7 +2,6 @@
 # ring.py  ring start-up bench from the held presets
 # ------------------------------------------------------------------------------
 import os
-import re
 import sys
 from pathlib import Path
 
@@ -44,11 +43,7 @@ SLOWEST_VARIABLE = "ORPLEX_RING_SLOWEST"
 def deck(corner, settings):
     """ring.sp with its .param lines set and the corner's include lines after its title."""
     title, body = DECK.read_text().split("\n", 1)
-    for name, value in settings.items():
-        body, count = re.subn(rf"^\.param {name}\s*=.*$", f".param {name} = {value:.6g}", body,
-                              count=1, flags=re.MULTILINE)
-        if count != 1:
-            raise bench.BenchError(f"ring.sp has no .param {name}")
+    body = spice.set_params(body, settings)
     includes = "\n".join([corner.includes(), f".include {DIVIDER}"])
     return "\n".join([title, includes, body])
 

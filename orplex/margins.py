@@ -48,7 +48,6 @@ Latches", SSDM 2009, Sections 2 and 4). The write margin is the least WSNM over
 both latches and both directions.
 """
 import math
-import re
 from pathlib import Path
 
 import numpy as np
@@ -83,11 +82,10 @@ def deck_text(includes, settings, template=None):
     """The margins deck with the corner's includes after its title and its settings applied."""
     text = (DECK if template is None else Path(template)).read_text()
     title, _, body = text.partition("\n")
-    for name, value in settings.items():
-        pattern = re.compile(rf"^(\.param\b.*\s){name}=\S+", re.MULTILINE)
-        body, count = pattern.subn(lambda match: f"{match.group(1)}{name}={value:.6g}", body)
-        if count != 1:
-            raise MeasurementError(f"the margins deck has {count} settings named {name}")
+    try:
+        body = spice.set_params(body, settings)
+    except spice.SimulationError as error:
+        raise MeasurementError(f"the margins deck: {error}") from error
     return f"{title}\n{includes}\n{body}"
 
 

@@ -98,6 +98,16 @@ def run(deck, folder, name="run", timeout=None):
     return result.stdout
 
 
+def set_params(text, settings):
+    """A deck's text with the value of each named .param replaced; each must be set exactly once."""
+    for name, value in settings.items():
+        pattern = re.compile(rf"^(\.param\b[^\n]*?\s{re.escape(name)}\s*=\s*)(?:\{{[^}}]*\}}|\S+)", re.MULTILINE)
+        text, count = pattern.subn(lambda match: f"{match.group(1)}{value:.6g}", text)
+        if count != 1:
+            raise SimulationError(f"the deck sets .param {name} {count} times; once is needed")
+    return text
+
+
 def read_wrdata(path, columns):
     """Read a wrdata file of `columns` vectors into lists (time, values...)."""
     path = Path(path)

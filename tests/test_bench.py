@@ -145,3 +145,26 @@ def test_a_failed_job_fails_after_the_others_end():
     with pytest.raises(spice.SimulationError, match="no data written"):
         bench.run_jobs([(fails,), (ends,)], workers=1)
     assert ended == [True]
+
+
+def test_set_params_replaces_each_value_once():
+    from orplex import spice
+    deck = ".param band   = 0\n.param first=0 last=7\n.param bit0 = {band - 1}\nvband band 0 {band}\n"
+    text = spice.set_params(deck, {"band": 5, "last": 3, "first": 2})
+    assert ".param band   = 5\n" in text
+    assert ".param first=2 last=3\n" in text
+    assert ".param bit0 = {band - 1}" in text and "vband band 0 {band}" in text
+
+
+def test_set_params_refuses_a_missing_or_repeated_name():
+    from orplex import spice
+    with pytest.raises(spice.SimulationError):
+        spice.set_params(".param band = 0\n", {"vctrl": 0.6})
+    with pytest.raises(spice.SimulationError):
+        spice.set_params(".param band = 0\n.param band = 1\n", {"band": 2})
+
+
+def test_set_params_replaces_a_braced_expression_whole():
+    from orplex import spice
+    text = spice.set_params(".param span={vdd} step={vdd / 10}\n", {"step": 0.06})
+    assert text == ".param span={vdd} step=0.06\n"
