@@ -351,7 +351,7 @@ The output phases' spacing and duty cycle at 600 MHz under mismatch come from th
      - Limit
    * - Largest departure of an adjacent phase spacing from 90 deg
      - 600 MHz, no trim, 10 mismatch samples at each corner
-     - 4.186 deg at worst over 42 of the 50 runs (ss, sample 7)
+     - 3.49 deg at worst at tt, ff and fs (commit 43bdd77) and 4.186 deg at ss and sf in the sign-off run (design notes 2.84)
      - 5 deg at most
    * - Duty cycle of ph0 to ph270
      - 600 MHz, every corner

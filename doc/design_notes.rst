@@ -1202,6 +1202,10 @@ Development runs of the final tt decks of the 10 samples with mismatch on one bl
 -------------------------------
 In the sign-off run on commit adcfd35 (``signoff run signoff/orplex.toml`` in a working tree, schematic with estimated wire loads) the ring bench's 30 runs gave no stall at vctrl = VDD at any corner, temperature end or sample. Every start at 0 V, in every band and from every preset, ended full swing in correct order. At every run but ss and -40 C the 24 starts at VDD ended at a partial swing, with the ring nodes' least high level from 77.63% of VDD (ff, 125 C) to 88.71% (tt, -40 C) and the greatest low level up to 11.98%, so both start-up rows fail there. At ss and -40 C all 48 starts of every sample were good, the high level at 90.37% or more, and the worst start took 18.316, 19.803 and 20.447 ns over the three samples. A run took 278 to 327 s of CPU.
 
+2.84 Quad bench trim
+--------------------
+In the CI run on commit 2e10841, 8 of the 50 quad runs stopped. At tt and fs the secant of the 600 MHz trim ran through the search's vmid frequency, which comes from the sweep deck with its own mismatch draw and no whole divider, and through the first quad run. At tt, sample 4, the two read 589.6 and 589.1 MHz, so the secant saw almost no gain and stepped to 0.117 V, where ph0 gave three rising edges in the window. At ff the first quad run landed at 557.4 MHz, and its window, sized for 600 MHz, held 11 whole ph0 cycles against the 12 that the spacings need. The vmid frequency now only aims the first run and the secant uses the quad deck's own runs, and a trim run off 600 MHz by more than 1% gives only its frequency. ``signoff sim signoff/orplex.toml quad --corner ff,fs,tt -j 8`` on commit 43bdd77 then ran all 30 runs, with quad_err_deg of 0.851 to 3.49 deg (schematic with estimated wire loads).
+
 3. Divider
 ==========
 
@@ -2384,3 +2388,6 @@ spur_dbc            -61.33              -94.86
 
 The loop bench's tuning sweep, which stalled in band 2 at vctrl = VDD at ff, 125 C and 1.14 V on the first current limit (note 9.20), now passes, and the search picks band 2 for N = 12 there. Two figures keep little margin. At ff, 125 C and 1.14 V band 0 runs 365.5 MHz at VDD/4, so N = 8 locks at 0.335 V, 50.0 mV above the window's bottom, on the limit itself. The search already picks the lowest band, so only a slower band 0 at the window's bottom can move it, which is ring work, and it stands on the pending list (crossing_lock_window). At ss, -40 C and 1.26 V the least phase margin is 45.92 deg, at the top of the crossover range (2.578 MHz), and the settling run's phase error changes by up to 6.60 ps from cycle to cycle in a noiseless run, the limit cycle of note 7.18.
 
+9.23 Printed time digits
+------------------------
+In the same CI run the loop bench at tt stopped on "time must increase strictly" after its hand-over had trimmed the oscillator to 600.047 MHz. The transistor run's wrdata file held two rows at 189.42919 ns, because ngspice took two steps under 1e-15 s apart and printed eight digits. The divider deck already set twelve digits for the same reason (note 9.21). Every project run now sets them in the .spiceinit that the ngspice runner writes, and the divider deck's own line is gone.

@@ -90,7 +90,7 @@ The table lists every finding with its failing case, severity, fix and cover.
      - Quadrature had no mismatch budget. A stand-in gave 2.4 degrees sigma a spacing.
      - blocks quadrature
      - 1.2 degrees sigma a spacing sets the ring devices' and the buffers' first stage area.
-     - The quad bench with 10 samples at every corner (quadrature row, 4.186 deg at worst over 42 of the 50 runs (ss, sample 7) in the sign-off run). Its pooled sigma a spacing is 1.57 deg at tt, against the 1.2 deg budget, set by the buffers' input stage (design notes 2.82, pending quadrature_sigma).
+     - The quad bench with 10 samples at every corner (quadrature row, 3.49 deg at worst at tt, ff and fs (commit 43bdd77) and 4.186 deg at ss and sf in the sign-off run (design notes 2.84) in the sign-off run). Its pooled sigma a spacing is 1.57 deg at tt, against the 1.2 deg budget, set by the buffers' input stage (design notes 2.82, pending quadrature_sigma).
    * - 15
      - The logic was missing from the area budget.
      - minor
@@ -190,7 +190,7 @@ The first transistor loop was reviewed as designers would read it: its sign-off 
      - Finding 12's formula does not hold for this ring, whose rising edges are a quarter period apart whatever the rise and fall delays. A run at fs gave 89.7 to 90.2 degrees, a duty cycle of 47% and a high level of 91% of VDD.
      - costs design freedom
      - No rise-against-fall target. Quadrature is budgeted on mismatch and unequal loading, and the duty cycle is reported.
-     - The quad bench at all five corners with 10 mismatch samples (4.186 deg at worst over 42 of the 50 runs (ss, sample 7) in the sign-off run). Without mismatch a run at tt gave spacings of 89.78 to 90.19 deg (design notes 2.81). The duty cycle of each phase is in the datasheet (section 7).
+     - The quad bench at all five corners with 10 mismatch samples (3.49 deg at worst at tt, ff and fs (commit 43bdd77) and 4.186 deg at ss and sf in the sign-off run (design notes 2.84) in the sign-off run). Without mismatch a run at tt gave spacings of 89.78 to 90.19 deg (design notes 2.81). The duty cycle of each phase is in the datasheet (section 7).
    * - C1
      - C1 charges to Vmid through the 12 kOhm zero resistor, so the 640 ns of BIAS in the first plan leaves it 25% short at ss and -40 C (design notes 6.8).
      - blocks search accuracy

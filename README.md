@@ -11,17 +11,17 @@ Orplex is a clock-generator IP for systems on chip in IHP SG13G2 1.2 V CMOS. It 
 
 ## 1. Results
 
-The table below gives every row of the specification that has a bench, with its figure and the run that made it. Loop figures come from the schematic with estimated wire loads (the settling run's oscillator and divider are behavioural, fitted at the corner), the model rows from the loop model fitted to the schematics at each corner and temperature, and the rest from the schematic. The limits are the specification's. "Sign-off run" is `signoff run signoff/orplex.toml` on commit adcfd35 in a working tree on 2026-12-23, with the ring's 3 um latch pairs and the table generated for them (section 2). The loop bench's transistor run at tt had not ended when this table was written, so its tt figures of lock_cycles, lock_count, lock_sign, model_agreement and power are not copied here; CI prints them. The previous run on commit 8141446 (2 um latches) gave 25, 0, 0, 3.86% and 4.937 mW there.
+The table below gives every row of the specification that has a bench, with its figure and the run that made it. Loop figures come from the schematic with estimated wire loads (the settling run's oscillator and divider are behavioural, fitted at the corner), the model rows from the loop model fitted to the schematics at each corner and temperature, and the rest from the schematic. The limits are the specification's. "Sign-off run" is `signoff run signoff/orplex.toml` on commit adcfd35 in a working tree on 2026-12-23, with the ring's 3 um latch pairs and the table generated for them (section 2). The loop bench's tt figures of lock_cycles, lock_count, lock_sign, model_agreement and power come from `signoff sim signoff/orplex.toml loop --corner tt` on commit 43bdd77, because the sign-off run was stopped before its tt transistor run ended.
 
 | Row | Limit | Figure | Run | Source |
 |---|---|---|---|---|
 | lock_tt: largest phase error, last 20 cycles of the settling run | at most 50 ps | 1.45 ps at tt | loop bench, sign-off run | schematic, behavioural oscillator and divider |
 | lock_corners: the same at tt, ss, ff | at most 50 ps | tt 1.45, ss 3.10, ff 5.99 ps | loop bench, sign-off run | as above |
-| lock_cycles: transistor-run reference cycles | at least 10 | ss 25, ff 25 | loop bench, sign-off run | schematic |
-| lock_count: fb intervals not holding N cycles | 0 | ss 0, ff 0 | loop bench, sign-off run | schematic |
-| lock_sign: cycles over 20 ps with a wrong-sign charge | 0 | ss 0, ff 0 | loop bench, sign-off run | schematic |
-| model_agreement: model against transistors on a 500 ps step | at most 20% | ss 4.05, ff 4.91% | loop bench, sign-off run | model and schematic |
-| power: supply power at 600 MHz, buffers into 0.5 pF | at most 9 mW (stretch 6) | ss 4.326, ff 5.633 mW; tt not copied (see below) | loop bench, sign-off run | schematic |
+| lock_cycles: transistor-run reference cycles | at least 10 | tt 25, ss 25, ff 25 | loop bench, sign-off run | schematic |
+| lock_count: fb intervals not holding N cycles | 0 | tt 0, ss 0, ff 0 | loop bench, sign-off run | schematic |
+| lock_sign: cycles over 20 ps with a wrong-sign charge | 0 | tt 0, ss 0, ff 0 | loop bench, sign-off run | schematic |
+| model_agreement: model against transistors on a 500 ps step | at most 20% | tt 2.39, ss 4.05, ff 4.91% | loop bench, sign-off run | model and schematic |
+| power: supply power at 600 MHz, buffers into 0.5 pF | at most 9 mW (stretch 6) | 4.977 mW at tt (ss 4.326, ff 5.633 mW) | loop bench, sign-off run | schematic |
 | bw_low: least crossover | at least 1 MHz | 1.138 MHz at sf and -40 C | model bench, sign-off run | model |
 | bw_high: greatest crossover | at most 3 MHz | 2.902 MHz at ff and -40 C | model bench, sign-off run | model |
 | phase_margin: least margin | at least 45 deg | 47.47 deg at ff and -40 C | model bench, sign-off run | model |
@@ -35,7 +35,7 @@ The table below gives every row of the specification that has a bench, with its 
 | ref_spur | at most -30 dBc | -59.17 dBc at fs and -40 C (-89.30 to -59.17 dBc over the ten runs) | pump bench, sign-off run | schematic |
 | ring_start: start-up, full swing in correct order, every preset, band and rail | at most 20 ns | not met: 24 of 48 starts partial swing at vctrl = VDD at most runs (ring nodes' high level down to 77.63% of VDD, ff and 125 C); at ss and -40 C every start is good and the worst is 18.316 to 20.447 ns | ring bench, sign-off run (30 runs) | schematic |
 | ring_order: starts ending wrong, stalled or short of full swing | 0 | not met: 24 a run at every run except ss and -40 C (0) | ring bench, sign-off run | schematic |
-| quadrature: largest departure of a phase spacing from 90 deg, 600 MHz | at most 5 deg | 4.186 deg at ss (sample 7), worst of the 42 of 50 runs ended when this table was written | quad bench, sign-off run (50 runs) | schematic |
+| quadrature: largest departure of a phase spacing from 90 deg, 600 MHz | at most 5 deg | 3.49 deg at fs (sample 7) over the 30 runs at tt, ff and fs by `signoff sim` on commit 43bdd77; ss and sf gave 4.186 deg or less in the sign-off run, before the trim was mended (design notes 2.84) | quad bench, runs named | schematic |
 | write_margin: least write margin | at least 50 mV | 706.1 mV at fs and -40 C | margins bench, sign-off run | schematic |
 | read_margin: least read margin the placement needs | at least 50 mV | 62 mV at sf and -40 C | margins bench, sign-off run | schematic |
 
@@ -49,19 +49,20 @@ The plots in doc/ are small PNGs. `doc/lock_transient.png`, `doc/tuning_curves.p
 
 ## 2. CI time
 
-The last CI run before the ring's benches joined (`bash .ci/run` on commit 9753465) took 23 min 5 s of wall time on 8 cores and 165 CPU minutes. The ring, quad and margins benches add about 190 CPU minutes, so the whole sign-off run now takes about 350 CPU minutes, over the 200 aimed at (pending, ci_cpu), and a 2-core machine would need about 175 minutes. The sign-off run on commit adcfd35 in a working tree had run 47 minutes, with its fault stage still to come, when this section was written. Each bench's share, from the CPU time that it prints for its simulator runs in that run (loop, vco, model and the new benches) or in the run on commit 8141446 (div and pump), is listed below.
+The last whole run is `bash .ci/run` in a fresh clone of commit 2e10841 with an empty HOME on 2026-12-23, timed by `/usr/bin/time`: 54 min 17 s of wall time on 8 cores and 370 CPU minutes (22021 s user, 185 s system). That is over the 30 minutes aimed at and the 200 CPU minutes in which a 2-core machine would end inside 120 minutes; such a machine would need about 185 minutes (pending, ci_cpu). In that run the loop bench at tt and 8 of the 50 quad runs stopped on faults of the benches that commits aa3cc65 and 43bdd77 mend, so their shares below are a little short. Each bench's share, from the CPU time that it prints for its simulator runs, is listed below.
 
 | Bench | Runs | CPU minutes | Per run |
 |---|---|---|---|
-| loop | 3 | about 45 | 805 to 959 s (commit 8141446) |
-| model | 10 | 37.6 | 205 to 247 s |
-| model, filter_resistor_half fault | 10 | about 35 | |
-| ring | 30 | about 150 | 278 to 327 s |
-| quad | 50 | about 25 | 18 to 53 s |
-| margins and the latch_polarity fault's rerun | 20 | about 11 | 25 to 40 s |
-| vco | 10 | 15.5 | 86 to 102 s |
-| div | 10 | about 17 | 87 to 117 s (commit a77173e) |
-| pump | 10 | about 18 | 83 to 121 s (commit 8141446) |
+| ring | 30 | 144.7 | 255 to 321 s |
+| loop | 3 | about 44 | 757 and 888 s at ss and ff |
+| model | 10 | 37.6 | 201 to 256 s |
+| model, filter_resistor_half fault | 10 | 42.9 | 219 to 323 s |
+| quad | 50 | 25.2 (42 runs ended) | 19 to 68 s |
+| div | 10 | 20.5 | 103 to 136 s |
+| pump | 10 | 20.3 | 94 to 142 s |
+| vco | 10 | 17.2 | 96 to 121 s |
+| margins | 10 | 6.4 | 32 to 49 s |
+| margins, latch_polarity fault | 10 | 6.3 | 29 to 47 s |
 | logic and the search_sign fault's rerun | 2 | about 2.5 | |
 
 The ring bench is the largest share. Its starts at 0 V hold three periods of the slowest band after the bias settles, and the starts at VDD run at a step set for 1.5 GHz (design notes 2.78). The model bench still takes about 200 s of CPU a run against the 2 minutes planned (pending, model_bench_cpu).
