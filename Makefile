@@ -68,11 +68,13 @@ margins-sweep: $(VENV)/ready
 behavioural: $(VENV)/ready
 	$(PYTHON) bench/loop_behavioural.py
 
-# ring start-up at ss, -40 C, band 0 and 0 V over 30 mismatch samples
+# ring start-up at -40 C, band 0 and 0 V over 30 mismatch samples, at ss or sf
+# (make ring-slowest SLOWEST_CORNER=sf)
 # The row fails while the ring is not mended, so the distribution is printed whatever sim returns.
-SLOWEST := build/ring-slowest
+SLOWEST_CORNER ?= ss
+SLOWEST        := build/ring-slowest-$(SLOWEST_CORNER)
 ring-slowest: $(VENV)/ready
-	-ORPLEX_RING_SLOWEST=1 signoff sim $(CONFIG) ring --corner ss --at temp=-40 --samples 30 -j 1 --out $(SLOWEST)
+	-ORPLEX_RING_SLOWEST=1 signoff sim $(CONFIG) ring --corner $(SLOWEST_CORNER) --at temp=-40 --samples 30 -j 1 --out $(SLOWEST)
 	$(PYTHON) bench/ring.py distribution $(SLOWEST)/spec/ring
 
 $(VENV)/ready: requirements.txt

@@ -2,6 +2,8 @@
 # ring.py  ring start-up bench from the held presets
 # ------------------------------------------------------------------------------
 import os
+import re
+import subprocess
 import sys
 from pathlib import Path
 
@@ -26,9 +28,17 @@ CEILING_STEP     = 1.07
 STEPS_PER_CYCLE  = 50
 
 # The first window holds the row's 20 ns and three and a half periods of the floor. Only a start
-# with too few cycles after its bias settled runs again, to the end its own period asks for.
+# with too few cycles after its bias settled goes on past it, to the end its own period asks for.
 ALLOWANCE        = 20e-9
 LONGEST          = 4
+
+# A start is judged at halts inside the first window and ends at the first halt where it is good.
+# A start with too few settled cycles halts next where its period says they are in, any other
+# every few periods of the ceiling.
+FIRST_HALT       = 5
+HALT_PERIODS     = 4
+
+WAVES            = " ".join(f"v({name})" for name in startup.COLUMNS)
 
 # the ring_start row's limit, for the sample distribution
 ROW_NS           = 20
@@ -49,27 +59,104 @@ def deck(corner, settings):
 
 
 def window(band, share):
-    """(first stop time, maximum step) of one start."""
+    """(first window, maximum step, ceiling period) of one start."""
     floor = FLOOR_HZ[share] * FLOOR_STEP ** band
     ceiling = CEILING_HZ[share] * CEILING_STEP ** band
-    return ALLOWANCE + (startup.JUDGED_CYCLES + 0.5) / floor, 1 / (STEPS_PER_CYCLE * ceiling)
+    return ALLOWANCE + (startup.JUDGED_CYCLES + 0.5) / floor, 1 / (STEPS_PER_CYCLE * ceiling), 1 / ceiling
 
 
-def simulate(corner, folder, band, share, preset, stop, step):
-    settings = dict(band=band, vctrl=share * corner.vdd, preset=preset, tstop=stop, tmax=step)
-    spice.run(deck(corner, settings), folder, "ring")
-    tuning.refuse_fallback(folder / "ring.log")
-    time, waves = startup.read_waveforms(folder / "ring.txt")
-    return startup.judge(time, waves, corner.vdd)
+# ==============================================================================
+# ngspice in pipe mode
+# ==============================================================================
+class Session:
+    """One ngspice process on one deck, run on to each halt and judged there."""
+
+    def __init__(self, folder, text):
+        self.folder = Path(folder)
+        self.folder.mkdir(parents=True, exist_ok=True)
+        (self.folder / ".spiceinit").write_text(spice.spiceinit())
+        (self.folder / "ring.sp").write_text(text)
+        self.log = self.folder / "ring.log"
+        self.output = []
+        self.marks = 0
+        self.started = False
+        self.process = subprocess.Popen(["ngspice", "-p", "ring.sp"], cwd=self.folder, text=True,
+                                        stdin=subprocess.PIPE, stdout=subprocess.PIPE,
+                                        stderr=subprocess.STDOUT)
+
+    def command(self, *lines):
+        """Send lines and read ngspice's answer up to an echoed mark; any error raises."""
+        self.marks += 1
+        mark = f"@@ring_mark_{self.marks}"
+        answer = []
+        try:
+            self.process.stdin.write("\n".join(lines + (f"echo {mark}",)) + "\n")
+            self.process.stdin.flush()
+            for line in self.process.stdout:
+                if line.strip() == mark:
+                    break
+                answer.append(line)
+            else:
+                raise spice.SimulationError(f"{self.folder}: ngspice ended during {lines[0]!r} "
+                                            f"(exit {self.process.wait()})")
+        except BrokenPipeError as error:
+            raise spice.SimulationError(f"{self.folder}: ngspice ended before {lines[0]!r}") from error
+        finally:
+            self.output += answer
+            self.log.write_text("".join(self.output))
+        faults = [line for line in answer
+                  if (re.search(r"\berror\b", line, re.IGNORECASE) and "no error" not in line.lower())
+                  or "aborted" in line.lower()]
+        if faults:
+            raise spice.SimulationError(f"{self.folder}: {faults[0].strip()} (log {self.log})")
+        return "".join(answer)
+
+    def run_to(self, halt):
+        """Waveforms from the release to the first accepted point past halt."""
+        self.command("delete all", f"stop when time > {halt:.6e}", "resume" if self.started else "run",
+                     f"wrdata ring.txt {WAVES}")
+        self.started = True
+        if not self.output or "Initial Transient Solution" not in "".join(self.output):
+            raise spice.SimulationError(f"{self.folder}: no transient run (log {self.log})")
+        tuning.refuse_fallback(self.log)
+        return startup.read_waveforms(self.folder / "ring.txt")
+
+    def close(self):
+        """Quit with ngspice's resource figures at the end of the log."""
+        if self.process.poll() is None:
+            try:
+                rest, _ = self.process.communicate("rusage all\nquit\n")
+                self.output.append(rest)
+                self.log.write_text("".join(self.output))
+            except BrokenPipeError:
+                self.process.wait()
+        else:
+            self.process.wait()
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, *exception):
+        self.close()
 
 
-def start(corner, folder, band, share, preset):
-    """One start, run again once in a longer window if too few settled cycles were seen."""
-    stop, step = window(band, share)
-    result = simulate(corner, folder, band, share, PRESETS[preset], stop, step)
-    if result.verdict == startup.SHORT:
-        longer = min(result.needed_stop, LONGEST * stop)
-        result = simulate(corner, folder / "longer", band, share, PRESETS[preset], longer, step)
+def start(corner, folder, band, share, preset, step):
+    """One start, halted and judged until good, to the first window, then on once if short."""
+    first, _, period = window(band, share)
+    longest = LONGEST * first
+    settings = dict(band=band, vctrl=share * corner.vdd, preset=PRESETS[preset], tstop=longest, tmax=step)
+    with Session(folder, deck(corner, settings)) as ngspice:
+        halt = min(FIRST_HALT * period, first)
+        while True:
+            result = startup.judge(*ngspice.run_to(halt), corner.vdd)
+            if result.good or halt >= first:
+                break
+            if result.verdict == startup.SHORT:
+                halt = min(max(result.needed_stop - result.period, result.stop + period), first)
+            else:
+                halt = min(result.stop + HALT_PERIODS * period, first)
+        if result.verdict == startup.SHORT and result.needed_stop > result.stop:
+            result = startup.judge(*ngspice.run_to(min(result.needed_stop, longest)), corner.vdd)
     return startup.final(result)
 
 
@@ -100,8 +187,8 @@ def main():
     bands, rails = (BANDS, RAILS) if os.environ.get(SLOWEST_VARIABLE) != "1" else ((0,), (0.0,))
 
     cases = [(preset, band, share) for share in rails for band in bands for preset in PRESETS]
-    jobs = [(start, corner, corner.folder / f"{preset}_b{band}_v{share:g}", band, share, preset)
-            for preset, band, share in cases]
+    jobs = [(start, corner, corner.folder / f"{preset}_b{band}_v{share:g}", band, share, preset,
+             window(band, share)[1]) for preset, band, share in cases]
     results = bench.run_jobs(jobs)
 
     for (preset, band, share), result in zip(cases, results):
@@ -109,6 +196,11 @@ def main():
     worst, errors = startup.worst(results)
     print(f"startup_ns = {worst * 1e9:.3f}")
     print(f"order_errors = {errors}")
+    good = startup.longest_good(results)
+    if good is None:
+        print("no good start, so no good_startup_ns")
+    else:
+        print(f"good_startup_ns = {good * 1e9:.3f}")
     high, low = startup.swing_shares(results, corner.vdd)
     print(f"high_min_pct = {high:.2f}")
     print(f"low_max_pct = {low:.2f}")
@@ -117,7 +209,8 @@ def main():
     cpu = sum(getattr(used, key) - getattr(begin, key)
               for key in ("user", "system", "children_user", "children_system"))
     print(f"corner: {corner.label()}, seed {corner.seed or 'none'}; schematic with estimated wire loads; "
-          f"{len(cases)} starts, {cpu:.0f} s of CPU")
+          f"{len(cases)} starts, one ngspice run each, {sum(result.points for result in results)} "
+          f"accepted time points, {cpu:.0f} s of CPU")
 
 
 # ==============================================================================
@@ -128,6 +221,13 @@ def distribution(folder):
     worst, median = startup.spread(values)
     print(f"{len(values)} samples: worst {worst:.2f} ns, median {median:.2f} ns, "
           f"{sum(value > ROW_NS for value in values)} over {ROW_NS:g} ns, {errors} order errors")
+
+    # by preset, a failed start counted with its run's length
+    for preset, (values, failed) in startup.preset_figures(folder, tuple(PRESETS)).items():
+        worst, median = startup.spread(values)
+        print(f"{preset:<4} {len(values)} starts: least {min(values):.2f} ns, median {median:.2f} ns, "
+              f"worst {worst:.2f} ns, {sum(value > ROW_NS for value in values)} over {ROW_NS:g} ns, "
+              f"{failed} order errors")
 
 
 if __name__ == "__main__":

@@ -8,8 +8,8 @@
 .param tstop  = 30n
 .param tmax   = 33p
 
-* Runs by hand after the corner's include lines, which give the models with
-* .param vdd, the cells and orplex_div.spice for the divider's clock inverter.
+* Runs after the corner's include lines, which give the models with .param
+* vdd, the cells and orplex_div.spice for the divider's clock inverter.
 * All four ring nodes are held at preset times VDD through the operating point
 * and released at t = 0.
 
@@ -80,10 +80,10 @@ xw_vmid  vmid  0 cparasitic c=10f
 .ic v(n0)={preset * vdd} v(n1)={preset * vdd} v(n2)={preset * vdd} v(n3)={preset * vdd}
 .tran {tmax} {tstop} 0 {tmax}
 
+* The bench loads this deck in ngspice's pipe mode and runs it with "stop when
+* time > t" breakpoints, writing ring.txt at each halt, so .control only saves.
 .control
 save v(n0) v(n1) v(n2) v(n3) v(ph0) v(ph90) v(ph180) v(ph270) v(vbp) v(vbn)
-run
-wrdata ring.txt v(n0) v(n1) v(n2) v(n3) v(ph0) v(ph90) v(ph180) v(ph270) v(vbp) v(vbn)
 .endc
 
 .end

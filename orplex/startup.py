@@ -76,6 +76,7 @@ class Start:
     ring_levels: tuple = (math.nan, math.nan)
     phase_levels: tuple = (math.nan, math.nan)
     held: dict = field(default_factory=dict)
+    points: int = 0
 
     @property
     def good(self):
@@ -214,7 +215,7 @@ def judge(time, waves, vdd):
         raise measure.MeasurementError(f"no supply to judge against: {vdd}")
     stop = float(time[-1])
     periods = combined_cycles(time, waves, vdd)
-    start = Start(verdict=STALL, stop=stop)
+    start = Start(verdict=STALL, stop=stop, points=time.size)
     start.held = {name: float(waves[name][-1]) for name in COLUMNS[:4]}
 
     # levels of the last cycles, or of the run's last tenth with none
@@ -278,6 +279,26 @@ def worst(starts):
     return max(start.startup_or_stop() for start in starts), sum(not start.good for start in starts)
 
 
+def longest_good(starts):
+    """Start-up in s of the slowest good start of a sweep, or None when no start is good.
+
+    Printed beside the row's figure, which counts a failed start with its run's length, so that
+    the good starts of a sweep with failures still show their tail.
+    """
+    if not starts:
+        raise measure.MeasurementError("no start to judge")
+    if any(start.verdict == SHORT for start in starts):
+        raise measure.MeasurementError("a start was left short of its judged cycles")
+    times = []
+    for start in starts:
+        if not start.good:
+            continue
+        if start.startup is None or not 0 <= start.startup <= start.stop:
+            raise measure.MeasurementError(f"a good start has no usable start-up time: {start.startup}")
+        times.append(start.startup)
+    return max(times) if times else None
+
+
 def swing_shares(starts, vdd):
     """(lowest high level, highest low level) of the ring nodes over a sweep, in % of VDD.
 
@@ -313,6 +334,46 @@ def sample_figures(folder):
     if not values:
         raise measure.MeasurementError(f"no sample runs under {folder}")
     return values, errors
+
+
+ROW = re.compile(r"^(?P<preset>\w+) +band (?P<band>\d+) vctrl (?P<vctrl>[-0-9.]+) V: "
+                 r"start (?P<start>-|[0-9.]+ ns), .*, run (?P<run>[0-9.]+) ns, "
+                 r"(?P<verdict>[a-z]+(?: [a-z]+)?)(?: at .*)?$")
+VERDICTS = (STALL, WRONG_ORDER, PARTIAL_SWING, UNSETTLED, GOOD)
+
+
+def log_starts(text, presets):
+    """[(preset, start-up or run length in ns, good)] of the start rows in one run's log."""
+    rows = []
+    for line in text.splitlines():
+        if not line.split(" ", 1)[0] in presets:
+            continue
+        found = ROW.match(line)
+        if not found or found["verdict"] not in VERDICTS:
+            raise measure.MeasurementError(f"unreadable start row: {line}")
+        good = found["verdict"] == GOOD
+        if good == (found["start"] == "-"):
+            raise measure.MeasurementError(f"start time and verdict disagree: {line}")
+        value = float(found["start"].split()[0]) if good else float(found["run"])
+        rows.append((found["preset"], value, good))
+    return rows
+
+
+def preset_figures(folder, presets):
+    """{preset: ([start-up or run length in ns of each start], failed starts)} over the sample runs."""
+    figures = {preset: ([], 0) for preset in presets}
+    logs = sorted(Path(folder).glob("*sample_*/command.log"))
+    if not logs:
+        raise measure.MeasurementError(f"no sample runs under {folder}")
+    for log in logs:
+        rows = log_starts(log.read_text(), presets)
+        if {preset for preset, _, _ in rows} != set(presets):
+            raise measure.MeasurementError(f"{log} lacks start rows of some presets")
+        for preset, value, good in rows:
+            values, failed = figures[preset]
+            values.append(value)
+            figures[preset] = (values, failed + (not good))
+    return figures
 
 
 def spread(values):

@@ -234,3 +234,93 @@ def test_swing_shares_refuse_missing_levels():
         startup.swing_shares([start], 1.2)
     with pytest.raises(MeasurementError):
         startup.swing_shares([], 1.2)
+
+
+def test_longest_good_start_in_either_order():
+    quick = startup.Start(startup.GOOD, 30e-9, startup=3e-9)
+    slow = startup.Start(startup.GOOD, 30e-9, startup=17.5e-9)
+    failed = startup.Start(startup.PARTIAL_SWING, 26.731e-9)
+    assert startup.longest_good([quick, slow, failed]) == 17.5e-9
+    assert startup.longest_good([failed, slow, quick]) == 17.5e-9
+    assert startup.worst([quick, slow, failed]) == (26.731e-9, 1)
+
+
+def test_longest_good_start_of_judged_waveforms():
+    early = startup.judge(*waves(), VDD)
+    late = startup.judge(*waves(begin=12e-9), VDD)
+    assert startup.longest_good([early, late]) == pytest.approx(12e-9 + RAMP * PERIOD / 2, abs=20e-12)
+    assert startup.longest_good([late, early]) == pytest.approx(12e-9 + RAMP * PERIOD / 2, abs=20e-12)
+
+
+def test_no_good_start_gives_no_figure():
+    stalled = startup.Start(startup.STALL, 40e-9)
+    partial = startup.Start(startup.PARTIAL_SWING, 26.731e-9)
+    assert startup.longest_good([stalled, partial]) is None
+
+
+def test_longest_good_start_refuses_garbled_starts():
+    with pytest.raises(MeasurementError):
+        startup.longest_good([])
+    with pytest.raises(MeasurementError):
+        startup.longest_good([startup.Start(startup.SHORT, 30e-9)])
+    for value in (None, math.nan, -1e-9, 31e-9):
+        with pytest.raises(MeasurementError):
+            startup.longest_good([startup.Start(startup.GOOD, 30e-9, startup=value)])
+
+
+ROWS = {
+    "low": "low  band 0 vctrl 0.00 V: start {}, bias settled 2.51 ns, ring -0.003 to 1.205 V, "
+           "phases -0.002 to 1.200 V, 47.1 MHz, run 97.78 ns, {}",
+    "high": "high band 0 vctrl 0.00 V: start {}, bias settled 18.02 ns, ring -0.003 to 1.205 V, "
+            "phases -0.001 to 1.200 V, 47.1 MHz, run 97.78 ns, {}",
+    "mid": "mid  band 0 vctrl 0.00 V: start {}, bias settled 0.72 ns, ring -0.003 to 1.205 V, "
+           "phases -0.000 to 1.200 V, 47.2 MHz, run 97.78 ns, {}",
+}
+PRESETS = ("low", "high", "mid")
+
+
+def sample_log(low, high, mid):
+    rows = []
+    for preset, value in zip(PRESETS, (low, high, mid)):
+        if value is None:
+            rows.append(ROWS[preset].format("-", "stall at n0 0.540, n1 0.540, n2 0.540, n3 0.540 V"))
+        else:
+            rows.append(ROWS[preset].format(f"{value:.2f} ns", "ok"))
+    return "\n".join(rows) + "\nstartup_ns = 97.780\norder_errors = 0\n"
+
+
+def test_preset_figures_in_either_order(tmp_path):
+    sample_run(tmp_path, "ss_temp_-40_sample_1", sample_log(25.35, 2.42, 5.05))
+    sample_run(tmp_path, "ss_temp_-40_sample_2", sample_log(8.08, 17.19, None))
+    sample_run(tmp_path, "ss_temp_-40_sample_3", sample_log(14.82, 11.95, 21.62))
+    figures = startup.preset_figures(tmp_path, PRESETS)
+    assert sorted(figures["low"][0]) == [8.08, 14.82, 25.35] and figures["low"][1] == 0
+    assert sorted(figures["high"][0]) == [2.42, 11.95, 17.19]
+    assert sorted(figures["mid"][0]) == [5.05, 21.62, 97.78] and figures["mid"][1] == 1
+    assert startup.spread(figures["low"][0]) == (25.35, 14.82)
+    assert startup.spread(list(reversed(figures["low"][0]))) == (25.35, 14.82)
+
+
+def test_preset_figures_refuse_garbled_or_missing_rows(tmp_path):
+    with pytest.raises(MeasurementError):
+        startup.preset_figures(tmp_path, PRESETS)
+    garbled = tmp_path / "garbled"
+    garbled.mkdir()
+    sample_run(garbled, "ss_temp_-40_sample_1", sample_log(25.35, 2.42, 5.05).replace("2.42 ns", "2.42"))
+    with pytest.raises(MeasurementError):
+        startup.preset_figures(garbled, PRESETS)
+    missing = tmp_path / "missing"
+    missing.mkdir()
+    sample_run(missing, "ss_temp_-40_sample_1", sample_log(25.35, 2.42, 5.05))
+    sample_run(missing, "ss_temp_-40_sample_2", "\n".join(sample_log(8.08, 17.19, 3.0).splitlines()[1:]))
+    with pytest.raises(MeasurementError):
+        startup.preset_figures(missing, PRESETS)
+
+
+def test_log_starts_refuse_a_good_row_without_its_time():
+    row = ROWS["low"].format("-", "ok")
+    with pytest.raises(MeasurementError):
+        startup.log_starts(row, PRESETS)
+    row = ROWS["low"].format("9.00 ns", "stall")
+    with pytest.raises(MeasurementError):
+        startup.log_starts(row, PRESETS)
