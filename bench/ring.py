@@ -25,7 +25,7 @@ FLOOR_HZ         = {0.0: 45e6, 1.0: 520e6}
 CEILING_HZ       = {0.0: 145e6, 1.0: 960e6}
 FLOOR_STEP       = 1.04
 CEILING_STEP     = 1.07
-STEPS_PER_CYCLE  = 50
+STEPS_PER_CYCLE  = 30
 
 # The first window holds the row's 20 ns and three and a half periods of the floor. Only a start
 # with too few cycles after its bias settled goes on past it, to the end its own period asks for.
@@ -113,7 +113,7 @@ class Session:
 
     def run_to(self, halt):
         """Waveforms from the release to the first accepted point past halt."""
-        self.command("delete all", f"stop when time > {halt:.6e}", "resume" if self.started else "run",
+        self.command("delete all", f"stop when time > {halt:.12e}", "resume" if self.started else "run",
                      f"wrdata ring.txt {WAVES}")
         self.started = True
         if not self.output or "Initial Transient Solution" not in "".join(self.output):
@@ -140,15 +140,24 @@ class Session:
         self.close()
 
 
-def start(corner, folder, band, share, preset, step):
+def start(corner, folder, band, share, preset):
     """One start, halted and judged until good, to the first window, then on once if short."""
-    first, _, period = window(band, share)
+    first, step, period = window(band, share)
+    first = float(f"{first:.6g}")
     longest = LONGEST * first
-    settings = dict(band=band, vctrl=share * corner.vdd, preset=PRESETS[preset], tstop=longest, tmax=step)
+    settings = dict(band=band, vctrl=share * corner.vdd, preset=PRESETS[preset], tstop=longest, tmax=step,
+                    window=first)
     with Session(folder, deck(corner, settings)) as ngspice:
         halt = min(FIRST_HALT * period, first)
         while True:
-            result = startup.judge(*ngspice.run_to(halt), corner.vdd)
+            time, waves = ngspice.run_to(halt)
+
+            # The first window ends on the deck's time point at its end, as a run to it would, and
+            # ngspice halts one point later.
+            if halt == first:
+                kept = time <= first * (1 + 1e-9)
+                time, waves = time[kept], {name: values[kept] for name, values in waves.items()}
+            result = startup.judge(time, waves, corner.vdd)
             if result.good or halt >= first:
                 break
             if result.verdict == startup.SHORT:
@@ -187,8 +196,8 @@ def main():
     bands, rails = (BANDS, RAILS) if os.environ.get(SLOWEST_VARIABLE) != "1" else ((0,), (0.0,))
 
     cases = [(preset, band, share) for share in rails for band in bands for preset in PRESETS]
-    jobs = [(start, corner, corner.folder / f"{preset}_b{band}_v{share:g}", band, share, preset,
-             window(band, share)[1]) for preset, band, share in cases]
+    jobs = [(start, corner, corner.folder / f"{preset}_b{band}_v{share:g}", band, share, preset)
+            for preset, band, share in cases]
     results = bench.run_jobs(jobs)
 
     for (preset, band, share), result in zip(cases, results):

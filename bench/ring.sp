@@ -7,6 +7,7 @@
 .param preset = 0.5
 .param tstop  = 30n
 .param tmax   = 33p
+.param window = 30n
 
 * Runs after the corner's include lines, which give the models with .param
 * vdd, the cells and orplex_div.spice for the divider's clock inverter.
@@ -78,6 +79,9 @@ xw_vmid  vmid  0 cparasitic c=10f
 * Held preset and release
 * ==============================================================================
 .ic v(n0)={preset * vdd} v(n1)={preset * vdd} v(n2)={preset * vdd} v(n3)={preset * vdd}
+
+* a time point exactly at the end of the first window, where the bench halts
+vwindow window_end 0 pwl(0 0 {window} 0)
 .tran {tmax} {tstop} 0 {tmax}
 
 * The bench loads this deck in ngspice's pipe mode and runs it with "stop when
