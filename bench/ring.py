@@ -113,6 +113,8 @@ class Session:
 
     def run_to(self, halt):
         """Waveforms from the release to the first accepted point past halt."""
+        # ngspice reports a halt with its last message, which after gmin stepping reads "Too many
+        # iterations without convergence"; only an error or an aborted run stops the bench.
         self.command("delete all", f"stop when time > {halt:.12e}", "resume" if self.started else "run",
                      f"wrdata ring.txt {WAVES}")
         self.started = True
