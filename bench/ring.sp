@@ -82,6 +82,7 @@ xw_vmid  vmid  0 cparasitic c=10f
 
 * a time point exactly at the end of the first window, where the bench halts
 vwindow window_end 0 pwl(0 0 {window} 0)
+
 .tran {tmax} {tstop} 0 {tmax}
 
 * The bench loads this deck in ngspice's pipe mode and runs it with "stop when

@@ -346,7 +346,7 @@ def log_starts(text, presets):
     """[(preset, start-up or run length in ns, good)] of the start rows in one run's log."""
     rows = []
     for line in text.splitlines():
-        if not line.split(" ", 1)[0] in presets:
+        if line.split(" ", 1)[0] not in presets:
             continue
         found = ROW.match(line)
         if not found or found["verdict"] not in VERDICTS:
