@@ -20,7 +20,9 @@ BANDS            = range(tuning.BANDS)
 
 # Band 0's frequency over the ten corner runs of the band sweeps was 52.7 to 132.0 MHz at 0 V
 # and 592.8 to 907.3 MHz at VDD, and band 7's up to 1.5 times more. The floor sizes the window
-# and the ceiling the step, each with a margin for mismatch.
+# and the ceiling the step, each with a margin for mismatch. With the 3 um latches band 0 ran down
+# to 39.7 MHz at 0 V at ss and -40 C over 30 mismatch samples, under the floor, and such a start
+# runs on past its first window when it has too few settled cycles there.
 FLOOR_HZ         = {0.0: 45e6, 1.0: 520e6}
 CEILING_HZ       = {0.0: 145e6, 1.0: 960e6}
 FLOOR_STEP       = 1.04
