@@ -39,7 +39,7 @@ def main():
     vmid = 0.5 * corner.vdd
     floor = tuning.Timing({band: tuning.band_window(band, 0.5) for band in range(tuning.BANDS)},
                           first_settle=NEAR_VMID_SETTLE)
-    at_vmid = tuning.run_bands(corner, vmid, corner.folder / "vmid", timing=floor)
+    at_vmid = tuning.run_bands_counted(corner, vmid, corner.folder / "vmid", timing=floor)
     table = {(band, vmid): value for band, value in at_vmid.items()}
 
     # the other levels and the slope levels at the search's picks, side by side
@@ -49,12 +49,12 @@ def main():
     for index, (share, level) in enumerate(zip(shares, levels)):
         if share != 0.5:
             timing = level_timing(share, range(tuning.BANDS), at_vmid, drops)
-            jobs.append((tuning.run_bands, corner, level, corner.folder / f"bands{index}", range(tuning.BANDS),
+            jobs.append((tuning.run_bands_counted, corner, level, corner.folder / f"bands{index}", range(tuning.BANDS),
                          "bands", timing))
     slope_levels = [share * corner.vdd for share in SLOPE_LEVELS]
     for index, (share, level) in enumerate(zip(SLOPE_LEVELS, slope_levels)):
         timing = level_timing(share, picked, at_vmid, drops)
-        jobs.append((tuning.run_bands, corner, level, corner.folder / f"slope{index}", picked, "slope", timing))
+        jobs.append((tuning.run_bands_counted, corner, level, corner.folder / f"slope{index}", picked, "slope", timing))
     row_levels = [level for share, level in zip(shares, levels) if share != 0.5]
     results = bench.run_jobs(jobs)
     for level, values in zip(row_levels + slope_levels, results):

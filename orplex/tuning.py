@@ -422,6 +422,109 @@ def _measure_bands(corner, level, folder, bands, name, scale, timing=None):
     return values, slow
 
 
+# ==============================================================================
+# Band sweep with counted windows
+# ==============================================================================
+COUNTED_EDGES = 3
+
+
+def counted_control(bands, timing, vdd, edges=COUNTED_EDGES, cap=SLOW_RETRY):
+    """Control lines that move to the next band once a window holds `edges` full-swing ph0 cycles.
+
+    A window closes at the first point above 90% of VDD after its last counted rising edge, or at
+    `cap` times its timing window if that comes first. Each closed window is echoed as
+    'window BAND BEGIN STOP'. Every cycle counted runs below 10% and above 90% of VDD, so the
+    window holds `edges` rising mid-level crossings with a full swing between each pair.
+
+    After a band switch the window opens at the first rising edge that follows a low, or once the
+    band's settling time is up if that comes first. The first whole cycle after a switch can be a
+    few percent off and the next one lies within the period scatter (0.1%), so a window's cycles
+    start at the second rising edge after the switch.
+    """
+    low, high = FULL_SWING * vdd, (1 - FULL_SWING) * vdd
+    lines = [f"stop when time > {timing.first_settle:.6g}", "run", "delete all"]
+    for index, band in enumerate(bands):
+        if index:
+            previous = bands[index - 1]
+            lines += [f"alter vband{bit} dc = {vdd if (band >> bit) & 1 else 0:g}"
+                      for bit in reversed(range(3)) if (band ^ previous) >> bit & 1]
+            lines += ["let tsettle = time[length(time) - 1] + " + f"{timing.band_settle:.6g}"]
+            for condition in (f"v(ph0) < {low:.6g}", f"v(ph0) > {high:.6g}"):
+                lines += [f"stop when {condition}", "stop when time > $&tsettle", "resume", "delete all"]
+        lines += ["let tbegin = time[length(time) - 1]",
+                  f"let tcap = tbegin + {cap * timing.windows[band]:.6g}"]
+        for _ in range(edges):
+            for condition in (f"v(ph0) < {low:.6g}", f"v(ph0) > {high:.6g}"):
+                lines += [f"stop when {condition}", "stop when time > $&tcap", "resume", "delete all"]
+        lines += ["let tend = time[length(time) - 1]", f"echo window {band} $&tbegin $&tend"]
+    return lines
+
+
+def counted_windows(output, bands):
+    """[(band, begin, stop)] from the echoed windows of a counted run, in the bands' order."""
+    found = []
+    for line in output.splitlines():
+        words = line.split()
+        if words[:1] != ["window"]:
+            continue
+        try:
+            band, begin, stop = int(words[1]), float(words[2]), float(words[3])
+        except (IndexError, ValueError) as error:
+            raise measure.MeasurementError(f"unreadable window line: {line!r}") from error
+        if len(words) != 4 or not 0 <= begin < stop:
+            raise measure.MeasurementError(f"unreadable window line: {line!r}")
+        found.append((band, begin, stop))
+    if [band for band, _begin, _stop in found] != list(bands):
+        raise measure.MeasurementError(f"windows for bands {[band for band, *_ in found]}, expected {list(bands)}")
+    return found
+
+
+def counted_deck(corner, level, bands, timing, state):
+    """Oscillator at one control level, moving through the bands as each window fills."""
+    stop = timing.first_settle + sum(timing.band_settle + SLOW_RETRY * timing.windows[band] for band in bands)
+    first = bands[0]
+    lines = [
+        "* orplex oscillator band sweep, counted windows",
+        corner.includes(),
+        ".option method=trap",
+        *_control_sources(corner, level),
+        *(f"vband{bit} band{bit} 0 {corner.vdd if (first >> bit) & 1 else 0:g}" for bit in reversed(range(3))),
+        sweep_oscillator(),
+        sweep_instance(),
+        state,
+        f".tran {timing.max_step:.3g} {stop:.6g} 0 {timing.max_step:.3g}",
+        ".control",
+        "save v(ph0) v(xosc.n0)",
+        *counted_control(bands, timing, corner.vdd),
+        "wrdata bands.txt v(ph0) v(xosc.n0)",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def run_bands_counted(corner, level, folder, bands=range(BANDS), name="bands", timing=None):
+    """ph0 frequency in Hz of each band at one control level, each window closed at its third edge.
+
+    The timing's windows only bound each band's window, at SLOW_RETRY times their length, and a
+    band with under three edges by then fails. The band code steps without an edge.
+    """
+    bands = list(bands)
+    if timing is None:
+        timing = Timing({band: band_window(band, level / corner.vdd) for band in bands})
+    state = start_state(corner, level, folder, bands[0])
+    output = spice.run(counted_deck(corner, level, bands, timing, state), folder, name)
+    refuse_fallback(folder / f"{name}.log")
+    windows = counted_windows(output, bands)
+    time, (ph0, node) = spice.read_wrdata(folder / "bands.txt", 2)
+    values = {}
+    for band, begin, stop in windows:
+        values[band] = window_frequency(time, ph0, corner.vdd, begin, stop)
+        edges = window_edges(time, ph0, corner.vdd, begin, stop)
+        check_swing(time, node, edges, corner.vdd, RING_SWING)
+    return values
+
+
 def run_levels(corner, levels, folder, bands=range(BANDS), name="bands"):
     """Every band at every control level, one run a level: {(band, level): Hz}."""
     table = {}

@@ -622,3 +622,102 @@ def test_level_windows_come_from_vmid():
 def test_level_windows_without_their_inputs_fail(share, bands, ratio):
     with pytest.raises(MeasurementError):
         tuning.level_timing(share, bands, {0: 400e6, 7: 800e6}, ratio)
+
+
+# counted windows
+
+def test_counted_windows_are_read_in_band_order():
+    output = "window 0 2.0E-08 2.7E-08\nnoise\nwindow 5 3.2e-08 3.6e-08\n"
+    assert tuning.counted_windows(output, [0, 5]) == [(0, 2.0e-8, 2.7e-8), (5, 3.2e-8, 3.6e-8)]
+
+
+@pytest.mark.parametrize("output", [
+    "window 0 2e-08 2.7e-08\n",
+    "window 5 3.2e-08 3.6e-08\nwindow 0 2e-08 2.7e-08\n",
+    "window 0 2e-08 2.7e-08\nwindow 5 3.6e-08 3.2e-08\n",
+    "window 0 2e-08 2.7e-08\nwindow 5 3.2e-08\n",
+    "window 0 2e-08 2.7e-08\nwindow 5 x 3.6e-08\n",
+    "",
+])
+def test_missing_or_garbled_windows_fail(output):
+    with pytest.raises(MeasurementError):
+        tuning.counted_windows(output, [0, 5])
+
+
+def test_counted_control_counts_three_full_swing_cycles_a_band():
+    timing = tuning.Timing({0: 10e-9, 5: 8e-9}, first_settle=20e-9, band_settle=5e-9)
+    lines = tuning.counted_control([0, 5], timing, 1.2)
+    assert lines[:3] == ["stop when time > 2e-08", "run", "delete all"]
+    second = lines.index("echo window 0 $&tbegin $&tend") + 1
+
+    # the second band first waits out one cycle after its switch
+    for part, cycles in ((lines[:second], tuning.COUNTED_EDGES), (lines[second:], tuning.COUNTED_EDGES + 1)):
+        assert part.count("stop when v(ph0) < 0.12") == cycles
+        assert part.count("stop when v(ph0) > 1.08") == cycles
+        assert part.count("resume") == 2 * cycles
+    settle = lines.index("let tsettle = time[length(time) - 1] + 5e-09")
+    assert lines[settle + 1:settle + 3] == ["stop when v(ph0) < 0.12", "stop when time > $&tsettle"]
+    assert lines.index("let tbegin = time[length(time) - 1]", second) > settle + 8
+    assert "let tcap = tbegin + 2e-08" in lines[:second]
+    assert "let tcap = tbegin + 1.6e-08" in lines[second:]
+
+    # 0 to 5 moves bits 2 and 0 alone, before the band's settling
+    switches = [line for line in lines if line.startswith("alter")]
+    assert switches == ["alter vband2 dc = 1.2", "alter vband0 dc = 1.2"]
+    assert lines.index(switches[-1]) < settle
+    assert lines[-1] == "echo window 5 $&tbegin $&tend"
+
+
+def test_counted_deck_starts_in_the_first_band_and_runs_to_every_cap():
+    corner = type("Corner", (), {"vdd": 1.2, "includes": lambda self: "* models"})()
+    timing = tuning.Timing({6: 10e-9, 1: 8e-9}, first_settle=20e-9, band_settle=5e-9, max_step=30e-12)
+    lines = tuning.counted_deck(corner, 0.6, [6, 1], timing, "* state").splitlines()
+    assert [line for line in lines if line.startswith("vband")] == ["vband2 band2 0 1.2", "vband1 band1 0 1.2",
+                                                                    "vband0 band0 0 0"]
+    tran = next(line for line in lines if line.startswith(".tran")).split()
+    assert float(tran[2]) == pytest.approx(20e-9 + 2 * 5e-9 + tuning.SLOW_RETRY * 18e-9, rel=1e-5)
+    assert float(tran[1]) == float(tran[4]) == pytest.approx(30e-12)
+
+
+def counted_run(monkeypatch, frequencies, node_low=0.0):
+    """Fakes for run_bands_counted: a square ph0 at each band's frequency inside its echoed window."""
+    windows, begin = [], 20e-9
+    for frequency in frequencies:
+        windows.append((begin, begin + 3.2 / frequency))
+        begin += 3.2 / frequency + 5e-9
+    time = np.arange(0, begin, 2e-12)
+    ph0 = np.zeros_like(time)
+    for (start, stop), frequency in zip(windows, frequencies):
+        inside = (time >= start) & (time <= stop)
+        ph0[inside] = np.where(((time[inside] - start) * frequency) % 1 >= 0.5, 1.2, 0.0)
+    node = np.where(ph0 > 0.6, 1.2, node_low)
+    echo = "".join(f"window {band} {start:.9e} {stop:.9e}\n" for band, (start, stop) in enumerate(windows))
+    monkeypatch.setattr(tuning, "start_state", lambda corner, level, folder, band: "* state")
+    monkeypatch.setattr(tuning.spice, "run", lambda deck, folder, name: echo)
+    monkeypatch.setattr(tuning.spice, "read_wrdata", lambda path, columns: (time, [ph0, node]))
+    monkeypatch.setattr(tuning, "refuse_fallback", lambda log: None)
+
+
+def test_counted_run_gives_each_band_its_own_frequency(monkeypatch, tmp_path):
+    corner = type("Corner", (), {"vdd": 1.2, "includes": lambda self: "* models"})()
+    counted_run(monkeypatch, [300e6, 650e6])
+    timing = tuning.Timing({0: 10e-9, 1: 5e-9})
+    values = tuning.run_bands_counted(corner, 0.6, tmp_path, [0, 1], timing=timing)
+    assert values[0] == pytest.approx(300e6, rel=2e-3)
+    assert values[1] == pytest.approx(650e6, rel=2e-3)
+
+
+def test_counted_run_refuses_a_weak_ring_node(monkeypatch, tmp_path):
+    corner = type("Corner", (), {"vdd": 1.2, "includes": lambda self: "* models"})()
+    counted_run(monkeypatch, [300e6, 650e6], node_low=0.5)
+    with pytest.raises(MeasurementError):
+        tuning.run_bands_counted(corner, 0.6, tmp_path, [0, 1], timing=tuning.Timing({0: 10e-9, 1: 5e-9}))
+
+
+def test_counted_run_with_a_window_short_of_edges_fails(monkeypatch, tmp_path):
+    corner = type("Corner", (), {"vdd": 1.2, "includes": lambda self: "* models"})()
+    counted_run(monkeypatch, [300e6, 650e6])
+    echo = "window 0 2e-08 2.3e-08\nwindow 1 3e-08 3.5e-08\n"
+    monkeypatch.setattr(tuning.spice, "run", lambda deck, folder, name: echo)
+    with pytest.raises(tuning.FewEdges):
+        tuning.run_bands_counted(corner, 0.6, tmp_path, [0, 1], timing=tuning.Timing({0: 10e-9, 1: 5e-9}))
