@@ -22,11 +22,15 @@ SKIP = 2
 
 # 20 steps a cycle gave the same counts as 50 at tt in 60% of the time. A step over about 100 ps
 # stopped the ph0 buffer's transient under the swept sine with "timestep too small", so it is
-# capped there. The low end's square clock stopped the same way at 841 ps (sf and -40 C), so its
-# step is capped at 200 ps.
+# capped there.
 STEPS_PER_CYCLE = 20
 LONGEST_STEP = 50e-12
-LOW_LONGEST_STEP = 200e-12
+
+# The low end judges counts alone, so it takes 30 steps a cycle. At sf and -40 C its square clock
+# stopped with "timestep too small" 1.08 ns into the run at 651 and 841 ps and ran at 400 ps, so
+# the step is capped there.
+LOW_STEPS_PER_CYCLE = 30
+LOW_LONGEST_STEP = 400e-12
 
 # low end: start-up and three judged N = 15 intervals
 LOW_JUDGED = 3
@@ -84,7 +88,7 @@ def low_chain(corner, folder):
                                    window=SLOW_WINDOW, expected_hz=150e6, tolerance=LOW_SETTLED)
     low_hz = LOW_MARGIN * slowest
     source, duration = divider.pulse_source(corner.vdd, low_hz, LOW_CYCLES)
-    maxstep = min(1 / (STEPS_PER_CYCLE * low_hz), LOW_LONGEST_STEP)
+    maxstep = min(1 / (LOW_STEPS_PER_CYCLE * low_hz), LOW_LONGEST_STEP)
     return slowest, low_hz, count_run(corner, folder / "low", source, duration, maxstep)
 
 
