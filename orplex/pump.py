@@ -225,9 +225,15 @@ def pump_deck(corner, vctrl, delay, cycles, code, maxstep=100e-12):
 def current_deck(corner, level, codes):
     """Pump output current per code with up, then down, held on and vctrl held at `level`.
 
-    The bench's source on vctrl stands for the filter here and measures the current.
+    The bench's source on vctrl stands for the filter here and measures the current. One DC sweep
+    of a case source steps through every code up, then down (case = 8 for down + code), so each
+    point starts from the one before rather than from a cold operating point.
     """
     vdd = corner.vdd
+    codes = list(codes)
+    if not codes or any(not 0 <= code < 8 for code in codes):
+        raise measure.MeasurementError(f"pump codes must lie in 0 to 7: {codes}")
+    down = "u(v(case) - 7.5)"
     lines = [
         "* orplex pump current per code",
         corner.includes(),
@@ -235,11 +241,16 @@ def current_deck(corner, level, codes):
         f"vdd vdd 0 {vdd}",
         bench.logic_source("en", "en", 1, vdd),
         bench.logic_source("hold", "hold", 0, vdd),
-        bench.code_sources("icp", 0, 3, vdd),
-        bench.logic_source("up", "up", 0, vdd),
-        bench.logic_source("upb", "upb", 1, vdd),
-        bench.logic_source("dn", "dn", 0, vdd),
-        bench.logic_source("dnb", "dnb", 1, vdd),
+
+        # case source: code in the low three bits, down in the fourth
+        "vcase case 0 0",
+        *(f"bicp{bit} icp{bit} 0 v = {vdd:g} * (floor(v(case) / {2 ** bit} + 0.01) "
+          f"- 2 * floor(floor(v(case) / {2 ** bit} + 0.01) / 2))" for bit in reversed(range(3))),
+        f"bup up 0 v = {vdd:g} * (1 - {down})",
+        f"bupb upb 0 v = {vdd:g} * {down}",
+        f"bdn dn 0 v = {vdd:g} * {down}",
+        f"bdnb dnb 0 v = {vdd:g} * (1 - {down})",
+
         f"vmeter vctrl 0 {level:.6g}",
         "xcp up upb dn dnb icp2 icp1 icp0 hold ibias iunit vmid vctrl vdd 0 orplex_cp",
         "xv2i en vctrl vbp vbn ibias iunit vmid vdd 0 orplex_v2i",
@@ -249,15 +260,13 @@ def current_deck(corner, level, codes):
         "xw_vbp vbp 0 cparasitic c=10f",
         "xw_vbn vbn 0 cparasitic c=10f",
         ".control",
+        "dc vcase 0 15 1",
+        "let meter = i(vmeter)",
     ]
-    drives = {"up": dict(up=1, upb=0, dn=0, dnb=1), "down": dict(up=0, upb=1, dn=1, dnb=0)}
-    for side, drive in drives.items():
+    for side_index, side in enumerate(("up", "down")):
         for code in codes:
-            for bit in range(3):
-                lines.append(f"alter vicp{bit} {vdd if (code >> bit) & 1 else 0}")
-            for name, level_on in drive.items():
-                lines.append(f"alter v{name} {vdd if level_on else 0}")
-            lines += ["op", f"echo current {side} {code} $&i(vmeter)"]
+            case = 8 * side_index + code
+            lines += [f"let point = meter[{case}]", f"echo current {side} {code} $&point"]
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 

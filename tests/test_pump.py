@@ -116,6 +116,43 @@ def test_missing_or_garbled_currents_fail(output):
         pump.read_currents(output, [4])
 
 
+def case_levels(deck, case):
+    """Each B-source's level in the current deck at one value of its case source."""
+    levels = {}
+    for line in deck.splitlines():
+        if line.startswith("b") and " v = " in line:
+            name, expression = line.split()[1], line.split(" v = ", 1)[1]
+            expression = expression.replace("v(case)", repr(float(case))).replace("u(", "step(")
+            levels[name] = eval(expression, {"floor": math.floor, "step": lambda value: float(value > 0)})
+    return levels
+
+
+def test_current_deck_steps_every_code_up_then_down():
+    corner = type("Corner", (), {"vdd": 1.2, "includes": lambda self: "* models"})()
+    deck = pump.current_deck(corner, 0.6, range(8))
+    assert "dc vcase 0 15 1" in deck
+    for case in range(16):
+        levels = case_levels(deck, case)
+        code = sum(1 << bit for bit in range(3) if levels[f"icp{bit}"] > 0.6)
+        assert code == case % 8
+        down = case >= 8
+        assert (levels["up"], levels["upb"], levels["dn"], levels["dnb"]) == (
+            (0.0, 1.2, 1.2, 0.0) if down else (1.2, 0.0, 0.0, 1.2))
+
+    # each echoed current is read from its own point of the sweep
+    lines = deck.splitlines()
+    for side, offset in (("up", 0), ("down", 8)):
+        for code in (1, 6):
+            echo = lines.index(f"echo current {side} {code} $&point")
+            assert lines[echo - 1] == f"let point = meter[{offset + code}]"
+
+
+def test_current_deck_refuses_a_code_outside_the_pump():
+    corner = type("Corner", (), {"vdd": 1.2, "includes": lambda self: "* models"})()
+    with pytest.raises(measure.MeasurementError):
+        pump.current_deck(corner, 0.6, [3, 8])
+
+
 # ==============================================================================
 # Pump-current table
 # ==============================================================================
