@@ -2,6 +2,7 @@
 # plots.py  datasheet plots from bench run folders
 # ------------------------------------------------------------------------------
 import csv
+import io
 import sys
 from pathlib import Path
 
@@ -9,6 +10,7 @@ import matplotlib
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
+from PIL import Image  # noqa: E402
 
 SIZE = (6.0, 3.5)
 DPI = 80
@@ -75,7 +77,15 @@ def tuning(folder, output):
     axes[0][-1].legend(fontsize=6, ncol=2)
     figure.suptitle("Tuning curves, transistors (schematic with estimated wire loads)", fontsize=9)
     figure.tight_layout()
-    figure.savefig(output, dpi=DPI)
+    save_small(figure, output)
+
+
+def save_small(figure, output):
+    """The figure as a PNG of 64 colours, about a third of matplotlib's own size."""
+    buffer = io.BytesIO()
+    figure.savefig(buffer, dpi=DPI)
+    buffer.seek(0)
+    Image.open(buffer).convert("RGB").quantize(64).save(output, optimize=True)
 
 
 if __name__ == "__main__":

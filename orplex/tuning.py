@@ -607,6 +607,30 @@ def pole_frequency(frequency, magnitude):
     return math.exp(f0 + (level - m0) * (f1 - f0) / (m1 - m0))
 
 
+def first_fall(frequency, magnitude):
+    """(first -3 dB frequency, largest gain over the low-frequency gain, its frequency) of a response.
+
+    Unlike pole_frequency this allows a peak below the -3 dB point, as the V2I's local loop gives
+    where its gain is highest, and reports it.
+    """
+    frequency, magnitude = np.asarray(frequency, float), np.asarray(magnitude, float)
+    if frequency.size < 3 or frequency.shape != magnitude.shape or np.any(np.diff(frequency) <= 0):
+        raise measure.MeasurementError("response needs three or more increasing frequencies")
+    if not (np.all(np.isfinite(frequency)) and frequency[0] > 0 and np.all(np.isfinite(magnitude))
+            and magnitude[0] > 0):
+        raise measure.MeasurementError("response has no low-frequency gain")
+    level = magnitude[0] / math.sqrt(2)
+    below = np.nonzero(magnitude < level)[0]
+    if below.size == 0:
+        raise measure.MeasurementError("response never falls 3 dB")
+    index = below[0]
+    f0, f1 = math.log(frequency[index - 1]), math.log(frequency[index])
+    m0, m1 = magnitude[index - 1], magnitude[index]
+    fall = math.exp(f0 + (level - m0) * (f1 - f0) / (m1 - m0))
+    peak = int(np.argmax(magnitude[:index]))
+    return fall, float(magnitude[peak] / magnitude[0]), float(frequency[peak])
+
+
 def phase_response(frequency, response, grid):
     """(gain, lag in degrees) of a complex response at the grid frequencies.
 
@@ -822,10 +846,16 @@ def main(arguments):
     header.write_text(spice.corner_header(name, temp=temp))
     netlist = folder / "cells.spice"
     netlist.write_text("".join((spice.ROOT / "spice" / f"orplex_{cell}.spice").read_text() for cell in ("v2i", "ring")))
-    for share in (0.25, 0.5, 0.75):
-        pmos, nmos = v2i_pole(header, netlist, vdd, share * vdd, folder / f"pole{share}")
-        print(f"{name} {temp:g} C, vctrl {share * vdd:.3f} V: PMOS path {pmos / 1e6:.1f} MHz, "
-              f"NMOS path {nmos / 1e6:.1f} MHz (schematic with estimated wire loads)")
+    shares = (0.25, 0.5, 0.75)
+    frequency, responses = v2i_response(header, netlist, vdd, [share * vdd for share in shares], folder)
+    for share, paths in zip(shares, responses):
+        parts = []
+        for label, response in zip(("PMOS", "NMOS"), paths):
+            fall, peak, at = first_fall(frequency, np.abs(response))
+            shape = f"peak +{100 * (peak - 1):.1f}% at {at / 1e6:.1f} MHz" if peak > 1 else "no peak"
+            parts.append(f"{label} path -3 dB at {fall / 1e6:.1f} MHz, {shape}")
+        print(f"{name} {temp:g} C, vctrl {share * vdd:.3f} V: " + "; ".join(parts) +
+              " (schematic with estimated wire loads)")
 
 
 if __name__ == "__main__":

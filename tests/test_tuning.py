@@ -352,6 +352,43 @@ def test_pole_of_a_response_that_never_falls_fails():
         tuning.pole_frequency(frequency[::-1], magnitude[::-1])
 
 
+def peaking(natural_hz, damping, frequency=np.logspace(5, 9.5, 451), gain=2e-4):
+    ratio = frequency / natural_hz
+    return frequency, gain / np.sqrt((1 - ratio ** 2) ** 2 + (2 * damping * ratio) ** 2)
+
+
+def test_first_fall_of_a_known_low_pass_has_no_peak():
+    fall, peak, at = tuning.first_fall(*low_pass(30e6))
+    assert fall == pytest.approx(30e6, rel=0.01)
+    assert peak == pytest.approx(1.0)
+    assert at == pytest.approx(1e5)
+
+
+def test_first_fall_reports_a_peak_that_pole_frequency_refuses():
+    # a second-order pair with damping 0.3: peak 1 / (2 z sqrt(1 - z^2)) = 1.747 at
+    # fn sqrt(1 - 2 z^2) = 0.906 fn, -3 dB at 1.454 fn
+    frequency, magnitude = peaking(100e6, 0.3)
+    fall, peak, at = tuning.first_fall(frequency, magnitude)
+    assert peak == pytest.approx(1.747, rel=0.01)
+    assert at == pytest.approx(90.6e6, rel=0.02)
+    assert fall == pytest.approx(145.4e6, rel=0.01)
+    with pytest.raises(MeasurementError):
+        tuning.pole_frequency(frequency, magnitude)
+
+
+def test_first_fall_of_a_flat_or_garbled_response_fails():
+    frequency, magnitude = low_pass(30e6)
+    with pytest.raises(MeasurementError):
+        tuning.first_fall(frequency, np.full(frequency.shape, 2e-4))
+    with pytest.raises(MeasurementError):
+        tuning.first_fall(frequency[::-1], magnitude[::-1])
+    magnitude[10] = float("nan")
+    with pytest.raises(MeasurementError):
+        tuning.first_fall(frequency, magnitude)
+    with pytest.raises(MeasurementError):
+        tuning.first_fall(frequency[:2], magnitude[:2])
+
+
 def test_pole_of_garbled_input_fails():
     frequency, magnitude = low_pass(30e6)
     magnitude[10] = float("nan")
