@@ -187,7 +187,8 @@ def divider_deck(corner, clock, ratios, stop, maxstep):
     """Dividers at each ratio, clocked together from a kit buffer through the ph0 buffer and load.
 
     clock is the stimulus source's element line, driving node clock_source. The kit buffer squares
-    it, so the divider sees the edges of the product's own ph0 buffer into its load.
+    it, so the divider sees the edges of the product's own ph0 buffer into its load. The run starts
+    with the supplies on and every other node at 0 V.
     """
     vdd = corner.vdd
     lines = [
@@ -215,8 +216,11 @@ def divider_deck(corner, clock, ratios, stop, maxstep):
             f"xfb_load{ratio} fb{ratio}_b fb{ratio} vdd 0 sg13g2_inv_1",
         ]
         saves.append(f"v(fb{ratio})")
+    # Gmin and source stepping took 2 to 6 s on the dividers' dynamic nodes and fail at some
+    # corners before ngspice's transient fallback, so the run starts from every node at 0 V with
+    # the supplies on. The count skips the start-up intervals either way.
     lines += [
-        f".tran {maxstep:.3g} {stop:.6g} 0 {maxstep:.3g}",
+        f".tran {maxstep:.3g} {stop:.6g} 0 {maxstep:.3g} uic",
         ".control",
         "save " + " ".join(saves),
         "run",

@@ -193,3 +193,18 @@ def test_a_real_miscount_shows_on_either_edge_set():
     falling = rising + period / 2
     feedback = rising[[5, 13, 22, 30]] + 0.3e-9
     assert list(divider.interval_counts(rising, feedback, falling)) == [8, 9, 8]
+
+
+# ==============================================================================
+# Deck
+# ==============================================================================
+def test_divider_deck_starts_from_zero_with_one_divider_a_ratio(monkeypatch):
+    monkeypatch.setattr(divider.spice, "stdcell_netlist", lambda: "stdcells.spice")
+    corner = type("Corner", (), {"vdd": 1.2, "includes": lambda self: "* models"})()
+    lines = divider.divider_deck(corner, "vclock_source clock_source 0 0", (8, 15), 2e-6, 4e-10).splitlines()
+    assert next(line for line in lines if line.startswith(".tran")) == ".tran 4e-10 2e-06 0 4e-10 uic"
+    assert [line.split()[-1] for line in lines if line.startswith("xdiv")] == ["orplex_div", "orplex_div"]
+    # N = 15 is 8 + 7: every code bit high
+    assert [line for line in lines if line.startswith("vp15_")] == ["vp15_2 p15_2 0 1.2", "vp15_1 p15_1 0 1.2",
+                                                                    "vp15_0 p15_0 0 1.2"]
+    assert lines[-2:] == [".endc", ".end"]
