@@ -16,14 +16,17 @@ WINDOW = (0.25, 0.75)
 # Only the picked bands run at these, VDD/8 either side of vmid, for the slope at lock.
 SLOPE_LEVELS = (0.375, 0.625)
 
-# Levels from 3/8 of VDD up settle within 20 ns of the held ring's release (design notes, 9.9).
-# VDD/4 keeps the sweep's own settling.
-NEAR_VMID_SETTLE = 20e-9
+# Settling after the held ring's release, by share of VDD. Over the ten corner runs of the
+# fixed-window bench, ph0's period stayed within 0.15% of its settled value from 9.9 ns on at
+# vmid and above, from 11.4 ns on at 3/8 of VDD and from 14.5 ns on at VDD/4. The rails, run for
+# the plot alone, keep their earlier 40 ns (0 V) and 20 ns (VDD).
+SETTLE = {0.25: 25e-9, 0.375: 20e-9, 0.5: 15e-9, 0.625: 15e-9, 0.75: 15e-9}
+RAIL_SETTLE = {0.0: tuning.FIRST_SETTLE, 1.0: 20e-9}
 PLOT_VARIABLE = "ORPLEX_TUNING_PLOT"
 
 
 def level_timing(share, bands, at_vmid, drops):
-    settle = NEAR_VMID_SETTLE if share >= 0.375 else tuning.FIRST_SETTLE
+    settle = SETTLE[share] if share in SETTLE else RAIL_SETTLE[share]
     ratio = drops[share] / drops[0.5] if share < 0.5 else None
     return tuning.level_timing(share, bands, at_vmid, ratio, settle)
 
@@ -38,7 +41,7 @@ def main():
     # vmid first, then every other level in windows sized from it
     vmid = 0.5 * corner.vdd
     floor = tuning.Timing({band: tuning.band_window(band, 0.5) for band in range(tuning.BANDS)},
-                          first_settle=NEAR_VMID_SETTLE)
+                          first_settle=SETTLE[0.5])
     at_vmid = tuning.run_bands_counted(corner, vmid, corner.folder / "vmid", timing=floor)
     table = {(band, vmid): value for band, value in at_vmid.items()}
 
