@@ -55,13 +55,13 @@ MAX_STEP = 1 / (bench.TARGET_HZ * STEPS_PER_CYCLE)
 # ==============================================================================
 # Progress and CPU time
 # ==============================================================================
-def children_cpu():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+def cpu_time(who):
+    usage = resource.getrusage(who)
     return usage.ru_utime + usage.ru_stime
 
 
 class Step:
-    """Prints a step's start and its end with the CPU time of its ngspice runs."""
+    """Prints a step's start and its end with the CPU time of its ngspice runs and of Python."""
 
     spent = {}
 
@@ -70,16 +70,18 @@ class Step:
 
     def __enter__(self):
         print(f"[{self.name}] started", flush=True)
-        self.cpu = children_cpu()
+        self.cpu = cpu_time(resource.RUSAGE_CHILDREN)
+        self.python = cpu_time(resource.RUSAGE_SELF)
         self.wall = clock.time()
         return self
 
     def __exit__(self, kind, value, trace):
-        cpu = children_cpu() - self.cpu
+        cpu = cpu_time(resource.RUSAGE_CHILDREN) - self.cpu
+        python = cpu_time(resource.RUSAGE_SELF) - self.python
         Step.spent[self.name] = Step.spent.get(self.name, 0.0) + cpu
         state = "done" if kind is None else "failed"
-        print(f"[{self.name}] {state}: {cpu:.0f} s CPU in ngspice, {clock.time() - self.wall:.0f} s wall",
-              flush=True)
+        print(f"[{self.name}] {state}: {cpu:.0f} s CPU in ngspice, {python:.1f} s CPU in Python, "
+              f"{clock.time() - self.wall:.0f} s wall", flush=True)
         return False
 
 
