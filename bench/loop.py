@@ -642,11 +642,7 @@ def transistor_run(corner, band, curve, vctrl, vc1, folder, log=print):
     samples = samples[samples <= time[-1]]
     cycles = min(reference_edges.size, samples.size - 1)
     charges = measure.net_charges(time, [vc1_wave, vctrl_wave], [c1, c2], samples[:cycles + 1])
-    judged = int(np.count_nonzero(np.abs(errors[:cycles]) > SIGN_THRESHOLD))
     sign_errors = measure.sign_errors(errors[:cycles], charges, SIGN_THRESHOLD)
-    if judged == 0:
-        raise measure.MeasurementError(
-            f"transistor run: no cycle with over {SIGN_THRESHOLD * 1e12:.0f} ps of error, so the sign is not judged")
 
     start = reference_edges[-min(LAST_CYCLES, cycles)]
     power = measure.average_power(time, supply, corner.vdd, start, samples[cycles])
@@ -655,9 +651,14 @@ def transistor_run(corner, band, curve, vctrl, vc1, folder, log=print):
     for index in range(cycles):
         log(f"transistor run: cycle {index + 1:2d} at {reference_edges[index] * 1e9:8.2f} ns, error "
             f"{errors[index] * 1e12:+7.1f} ps, net charge {charges[index] * 1e15:+8.1f} fC")
-    log(f"transistor run: C1 {c1 * 1e12:.2f} pF, C2 {c2 * 1e12:.3f} pF; {judged} cycles over "
+    try:
+        late, early = measure.sign_cycles(errors[:cycles], SIGN_THRESHOLD)
+    except measure.MeasurementError as error:
+        raise measure.MeasurementError(f"transistor run: {error}") from error
+    log(f"transistor run: C1 {c1 * 1e12:.2f} pF, C2 {c2 * 1e12:.3f} pF; {late + early} cycles over "
         f"{SIGN_THRESHOLD * 1e12:.0f} ps judged for sign; {counts.size} fb intervals counted")
     return dict(cycles=cycles, count_errors=count_errors, sign_errors=sign_errors, power=power,
+                sign_late=late, sign_early=early,
                 errors=errors[:cycles], reference_edges=reference_edges[:cycles],
                 feedback_edges=feedback_edges, frequency=frequency, vctrl=vctrl,
                 time=time, vctrl_wave=vctrl_wave, vc1_wave=vc1_wave)
@@ -755,6 +756,10 @@ def split(corner):
     print(f"cycles = {result['cycles']}   (transistor run)")
     print(f"count_errors = {result['count_errors']}   (transistor run)")
     print(f"sign_errors = {result['sign_errors']}   (transistor run)")
+    print(f"sign_late_cycles = {result['sign_late']}   (transistor run, cycles with fb late by over "
+          f"{SIGN_THRESHOLD * 1e12:.0f} ps, judged for sign)")
+    print(f"sign_early_cycles = {result['sign_early']}   (transistor run, cycles with fb early by over "
+          f"{SIGN_THRESHOLD * 1e12:.0f} ps, judged for sign)")
     print(f"power_mw = {result['power'] * 1e3:.3f}   (transistor run, last {LAST_CYCLES} cycles)", flush=True)
 
     model_errors = None

@@ -199,6 +199,31 @@ def sign_errors(errors, charges, threshold):
     return int(np.count_nonzero(judged & (np.sign(charges) != np.sign(errors))))
 
 
+def sign_cycles(errors, threshold):
+    """Cycles over `threshold` with the feedback late and with it early, both of which must occur.
+
+    A run that judges only one sign leaves half of the pump's correction unchecked (a dead down
+    current would pass a run that never undershoots), so a missing sign fails.
+    """
+    try:
+        errors = np.asarray(errors, dtype=float)
+    except (TypeError, ValueError) as error:
+        raise MeasurementError(f"unreadable phase errors: {error}") from error
+    if errors.ndim != 1 or errors.size == 0:
+        raise MeasurementError("no phase errors to judge")
+    if not np.all(np.isfinite(errors)):
+        raise MeasurementError("phase errors must be finite")
+    if not (math.isfinite(threshold) and threshold > 0):
+        raise MeasurementError("sign threshold must be positive")
+    late = int(np.count_nonzero(errors > threshold))
+    early = int(np.count_nonzero(errors < -threshold))
+    if late == 0 or early == 0:
+        raise MeasurementError(
+            f"{late} cycles with fb late and {early} with fb early by over {threshold * 1e12:.0f} ps, "
+            "so one sign of the correction is not judged")
+    return late, early
+
+
 def sequence_difference_pct(first, second, step):
     """Largest difference of two phase-error sequences as a share of the step."""
     first = np.asarray(first, dtype=float)

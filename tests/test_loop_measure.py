@@ -141,6 +141,43 @@ def test_sign_with_missing_or_garbled_input_fails():
         measure.sign_errors([30e-12], [float("nan")], 20e-12)
 
 
+# cycles judged for each sign
+
+def test_sign_cycles_of_a_step_response():
+    # +500 ps step, undershoot and settling, as the transistor run gives
+    errors = np.array([500, 420, 300, 150, 40, -25, -60, -45, -21, -20, -8, 19, 21]) * 1e-12
+    assert measure.sign_cycles(errors, 20e-12) == (6, 4)
+    assert measure.sign_cycles(-errors, 20e-12) == (4, 6)
+
+
+def test_sign_cycles_threshold_is_strict():
+    errors = np.array([20e-12, -20e-12, 20.5e-12, -20.5e-12])
+    assert measure.sign_cycles(errors, 20e-12) == (1, 1)
+
+
+def test_sign_cycles_with_one_sign_missing_fails():
+    ended_early = np.array([500, 420, 300, 150, 40, 15, -10]) * 1e-12
+    with pytest.raises(MeasurementError, match="0 with fb early"):
+        measure.sign_cycles(ended_early, 20e-12)
+    with pytest.raises(MeasurementError, match="0 cycles with fb late"):
+        measure.sign_cycles(-ended_early, 20e-12)
+    with pytest.raises(MeasurementError):
+        measure.sign_cycles([5e-12, -5e-12], 20e-12)
+
+
+def test_sign_cycles_with_missing_or_garbled_input_fails():
+    with pytest.raises(MeasurementError):
+        measure.sign_cycles([], 20e-12)
+    with pytest.raises(MeasurementError):
+        measure.sign_cycles([500e-12, float("nan"), -40e-12], 20e-12)
+    with pytest.raises(MeasurementError):
+        measure.sign_cycles([[500e-12, -40e-12]], 20e-12)
+    with pytest.raises(MeasurementError):
+        measure.sign_cycles([500e-12, -40e-12], 0.0)
+    with pytest.raises(MeasurementError):
+        measure.sign_cycles(["late", "early"], 20e-12)
+
+
 # model against transistors
 
 def test_sequence_difference_known_answer():
