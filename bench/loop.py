@@ -88,9 +88,8 @@ class Step:
 # ==============================================================================
 # Step 1: band and tuning curve at this corner
 # ==============================================================================
-def pick_band(corner, folder):
+def pick_band(at_vmid):
     """The band that the search rule picks from this corner's tuning at vmid."""
-    at_vmid = tuning.run_bands(corner, corner.vdd / 2, folder / "search", range(tuning.BANDS), "search")
     visited = []
 
     def count(band):
@@ -347,11 +346,12 @@ def write_csv(path, header, rows):
 # Step 3: transistor run
 # ==============================================================================
 def core_deck(corner, band, vctrl, vc1, reference_edge, stop, title, data, open_loop=False, presets=None,
-              probes=()):
+              probes=(), guess=None):
     """The whole loop on transistors from a preset state.
 
     With open_loop the PFD's fb input is held low and no reference edge comes, so the
-    pump stays idle and the oscillator runs free.
+    pump stays idle and the oscillator runs free. guess ({node: V}) gives nodesets for the
+    operating point on every node that no .ic sets.
     """
     vdd = corner.vdd
     lines = [
@@ -397,6 +397,7 @@ def core_deck(corner, band, vctrl, vc1, reference_edge, stop, title, data, open_
     nodes = sorted(presets or {})
     lines += [".ic " + " ".join(f"v({node})={presets[node]:.5f}" for node in nodes[index:index + 6])
               for index in range(0, len(nodes), 6)]
+    lines += nodeset_lines(guess or {}, nodes)
     saved = f"v(ref) v(fb) v(ph0) v(vctrl) v(xcore.xlf.{C1_NODE}) i(vdd)" + "".join(
         f" v({node})" for node in probes)
     lines += [
@@ -409,6 +410,15 @@ def core_deck(corner, band, vctrl, vc1, reference_edge, stop, title, data, open_
         ".end",
     ]
     return "\n".join(lines) + "\n"
+
+
+def nodeset_lines(guess, presets):
+    """.nodeset lines for every guessed node that neither the presets nor the deck's own .ic set."""
+    held = set(presets) | {"vctrl", f"xcore.xlf.{C1_NODE}", "xcore.xpfd.upn", "xcore.xpfd.dnn"}
+    held |= {f"xcore.xosc.{node}" for node in RING_NODES}
+    nodes = sorted(node for node in guess if node not in held)
+    return [".nodeset " + " ".join(f"v({node})={guess[node]:.6g}" for node in nodes[index:index + 6])
+            for index in range(0, len(nodes), 6)]
 
 
 def open_core():
@@ -427,6 +437,44 @@ def open_core():
     words[2] = "fb_pfd"
     body[pfd[0]] = " ".join(words)
     return "\n".join(body) + "\n.ends orplex_core_open"
+
+
+def initial_solution(text):
+    """Node voltages of the initial transient solution that ngspice prints: {node: V}.
+
+    Branch currents are left out. Only the loop's own nodes (under xcore) are kept, because the
+    open-loop and closed-loop decks differ in their top-level sources.
+    """
+    lines = text.splitlines()
+    heading = [index for index, line in enumerate(lines) if line.strip() == "Initial Transient Solution"]
+    if len(heading) != 1:
+        raise measure.MeasurementError(f"{len(heading)} initial transient solutions printed; one is needed")
+    voltages = {}
+    body = iter(lines[heading[0] + 1:])
+    for line in body:
+        if line.split()[:2] == ["Node", "Voltage"]:
+            break
+    else:
+        raise measure.MeasurementError("initial transient solution has no node table")
+    for line in body:
+        words = line.split()
+        if not words:
+            break
+        if set(line.strip()) <= {"-", " "}:
+            continue
+        if len(words) != 2:
+            raise measure.MeasurementError(f"unreadable line in the initial solution: {line.strip()!r}")
+        try:
+            value = float(words[1])
+        except ValueError as error:
+            raise measure.MeasurementError(f"unreadable value in the initial solution: {line.strip()!r}") from error
+        if not np.isfinite(value):
+            raise measure.MeasurementError(f"non-finite value in the initial solution: {line.strip()!r}")
+        if words[0].lower().startswith("xcore.") and "#" not in words[0]:
+            voltages[words[0].lower()] = value
+    if not voltages:
+        raise measure.MeasurementError("initial transient solution holds no node of the loop")
+    return voltages
 
 
 def bank_plates(corner):
@@ -448,11 +496,11 @@ def divider_nets(corner):
     return tuning.internal_nets(table, "orplex_div", "xcore.xosc.xdiv")
 
 
-def settle_plates(corner, band, vctrl, vc1, folder):
+def settle_plates(corner, band, vctrl, vc1, folder, guess=None):
     """Free-running transistors that set the state every later run starts from.
 
-    Returns the frequency at the start and over the last 20 ns, and a preset for each bank plate
-    and each divider net. The state is taken at a moment when the ring nodes come nearest their
+    Returns the frequency at the start and over the last 20 ns, a preset for each bank plate
+    and each divider net, and the run's operating point as nodesets for the later runs. The state is taken at a moment when the ring nodes come nearest their
     preset levels, one in each ph0 cycle of the run's second-last fb period, choosing the one whose
     next fb edge lies nearest FEEDBACK_LEAD ahead. Each plate is moved with its own ring node onto
     that node's preset level, so the charge across the capacitor is kept, and the divider's nets
@@ -462,8 +510,8 @@ def settle_plates(corner, band, vctrl, vc1, folder):
     nodes = [f"xcore.xosc.{node}" for node in RING_NODES]
     divider = divider_nets(corner)
     probes = nodes + list(plates) + divider
-    spice.run(core_deck(corner, band, vctrl, vc1, None, PLATE_RUN, "open-loop plate settling", "pre.txt",
-                        True, probes=probes), folder, "pre")
+    output = spice.run(core_deck(corner, band, vctrl, vc1, None, PLATE_RUN, "open-loop plate settling",
+                                 "pre.txt", True, probes=probes, guess=guess), folder, "pre")
     time, columns = spice.read_wrdata(folder / "pre.txt", 6 + len(probes))
     level = corner.vdd / 2
     frequency = measure.frequency(time, columns[2], level, PLATE_RUN - 20e-9, time[-1])
@@ -502,13 +550,13 @@ def settle_plates(corner, band, vctrl, vc1, folder):
     values = {plate: float(wave[plate][moment] - wave[node][moment] + preset[node])
               for plate, node in plates.items()}
     values.update({net: float(wave[net][moment]) for net in divider})
-    return frequency, start, values
+    return frequency, start, values, initial_solution(output)
 
 
-def pre_run(corner, band, vctrl, vc1, folder, stop, presets=None):
+def pre_run(corner, band, vctrl, vc1, folder, stop, presets=None, guess=None):
     """Free-running transistors from a preset state: frequency, first fb edge and ph0 edges."""
-    spice.run(core_deck(corner, band, vctrl, vc1, None, stop, "open-loop pre-run", "pre.txt", True, presets),
-              folder, "pre")
+    spice.run(core_deck(corner, band, vctrl, vc1, None, stop, "open-loop pre-run", "pre.txt", True, presets,
+                        guess=guess), folder, "pre")
     time, (_ref, fb, ph0, _vctrl, _vc1, _supply) = spice.read_wrdata(folder / "pre.txt", 6)
     level = corner.vdd / 2
     feedback = measure.crossings(time, fb, level, "rise")
@@ -584,21 +632,29 @@ def filter_capacitors(corner, folder):
     return total - c2, c2
 
 
-def transistor_run(corner, band, curve, vctrl, vc1, folder, log=print):
+def transistor_run(corner, band, curve, vctrl, vc1, folder, log=print, guess=None):
     levels, values = curve
+
+    target = bench.TARGET_HZ
 
     # A free run checks the count and sets the bank's plates, and every later run starts from
     # their state. Switched-out plates are now held at a rail, so 100 ns serves where a floating
-    # plate once needed 400 ns.
-    target = bench.TARGET_HZ
-    settled, early, plates = settle_plates(corner, band, vctrl, vc1, folder / "plates")
+    # plate once needed 400 ns. Every later run also takes the free run's operating point as
+    # nodesets, because from scratch the loop's operating point needs source stepping.
+    settled, early, plates, solution = settle_plates(corner, band, vctrl, vc1, folder / "plates", guess)
     log(f"hand-over: free run {early / 1e6:.3f} MHz at first and {settled / 1e6:.3f} MHz after "
         f"{PLATE_RUN * 1e9:.0f} ns at vctrl {vctrl:.4f} V and C1 {vc1:.4f} V; plates preset from there")
-    frequency, edge = pre_run(corner, band, vctrl, vc1, folder / "pre0", PRE_RUN, plates)
+
+    # The free run's settled frequency gives the first trim, so the first pre-run is often the
+    # last. Up to TRIMS more trims follow, each checked by a pre-run.
+    if abs(settled - target) >= TRIM_TOLERANCE:
+        gain = measure.secant_gain(levels, values, vctrl, settled, target)
+        trim = (target - settled) / gain
+        vctrl, vc1 = vctrl + trim, vc1 + trim
+        log(f"hand-over: trim 0 by {trim * 1e3:+.2f} mV at {gain / 1e6:.0f} MHz/V from the free run")
+    frequency, edge = pre_run(corner, band, vctrl, vc1, folder / "pre0", PRE_RUN, plates, solution)
     log(f"hand-over: pre-run 0 {frequency / 1e6:.3f} MHz at vctrl {vctrl:.4f} V, first fb edge at "
         f"{edge * 1e9:.3f} ns")
-
-    # trims, each checked by a pre-run
     previous = None
     for attempt in range(1, TRIMS + 1):
         if abs(frequency - target) < TRIM_TOLERANCE:
@@ -612,7 +668,7 @@ def transistor_run(corner, band, curve, vctrl, vc1, folder, log=print):
         previous = (vctrl, frequency)
         trim = (target - frequency) / gain
         vctrl, vc1 = vctrl + trim, vc1 + trim
-        frequency, edge = pre_run(corner, band, vctrl, vc1, folder / f"pre{attempt}", PRE_RUN, plates)
+        frequency, edge = pre_run(corner, band, vctrl, vc1, folder / f"pre{attempt}", PRE_RUN, plates, solution)
         log(f"hand-over: trim {attempt} by {trim * 1e3:+.2f} mV at {gain / 1e6:.0f} MHz/V, pre-run {attempt} "
             f"{frequency / 1e6:.3f} MHz at vctrl {vctrl:.4f} V, first fb edge at {edge * 1e9:.3f} ns")
 
@@ -625,7 +681,7 @@ def transistor_run(corner, band, curve, vctrl, vc1, folder, log=print):
     # closed loop from the trimmed state
     stop = reference_edge + (TRANSISTOR_CYCLES - 1) * PERIOD + PERIOD / 2 + 2e-9
     spice.run(core_deck(corner, band, vctrl, vc1, reference_edge, stop, "transistor run",
-                        "loop.txt", presets=plates), folder, "loop")
+                        "loop.txt", presets=plates, guess=solution), folder, "loop")
     time, (ref, fb, ph0, vctrl_wave, vc1_wave, supply) = spice.read_wrdata(folder / "loop.txt", 6)
     level = corner.vdd / 2
     reference_edges, feedback_edges, errors = phase_record(time, ref, fb, level)
@@ -658,7 +714,7 @@ def transistor_run(corner, band, curve, vctrl, vc1, folder, log=print):
     log(f"transistor run: C1 {c1 * 1e12:.2f} pF, C2 {c2 * 1e12:.3f} pF; {late + early} cycles over "
         f"{SIGN_THRESHOLD * 1e12:.0f} ps judged for sign; {counts.size} fb intervals counted")
     return dict(cycles=cycles, count_errors=count_errors, sign_errors=sign_errors, power=power,
-                sign_late=late, sign_early=early,
+                sign_late=late, sign_early=early, solution=solution,
                 errors=errors[:cycles], reference_edges=reference_edges[:cycles],
                 feedback_edges=feedback_edges, frequency=frequency, vctrl=vctrl,
                 time=time, vctrl_wave=vctrl_wave, vc1_wave=vc1_wave)
@@ -667,11 +723,11 @@ def transistor_run(corner, band, curve, vctrl, vc1, folder, log=print):
 # ==============================================================================
 # Step 4: model
 # ==============================================================================
-def block_fits(corner, band, folder):
+def block_fits(corner, band, folder, at_vmid):
     """This corner's block fits with the band's tuning curve, or None and the reason."""
     try:
         record = fit.measure(corner, folder, bands=[band], log=lambda text: print(text, flush=True),
-                             bias=False)
+                             bias=False, at_vmid=at_vmid)
     except (measure.MeasurementError, spice.SimulationError) as error:
         print(f"model: block fits failed: {error}", flush=True)
         return None, f"the block fits failed ({error})"
@@ -705,14 +761,16 @@ def split(corner):
     global PUMP_CODE
     folder = corner.folder
 
+    # The block fits' sweep of every band at vmid serves the search as well.
     with Step("step 1, band search"):
-        band = pick_band(corner, folder)
+        at_vmid = fit.vmid_sweep(corner, folder / "fit" / "tuning", bands=())[0]
+        band = pick_band(at_vmid)
         PUMP_CODE = table_code(band)
         levels, vbp = bias_map(corner, band, folder / "map")
 
     # One tuning curve serves the behavioural oscillator, the trim and the model.
     with Step("step 1, tuning curve and block fits"):
-        record, reason = block_fits(corner, band, folder / "fit")
+        record, reason = block_fits(corner, band, folder / "fit", at_vmid)
         if record is None:
             curve = tuning_curve(corner, band, folder)
         else:
@@ -751,8 +809,13 @@ def split(corner):
         else:
             print(f"hand-over: the settling run ends {apart * 1e3:.2f} mV from the behavioural lock "
                   f"{lock:.4f} V, so the transistor run is made again from its vctrl and C1", flush=True)
+            # the first run's operating point serves as nodesets, whatever became of that run
+            try:
+                guess = transistor.result()["solution"]
+            except (measure.MeasurementError, spice.SimulationError):
+                guess = None
             result = transistor_run(corner, band, curve, vctrl, vc1, folder / "transistor",
-                                    log=lambda text: print(text, flush=True))
+                                    log=lambda text: print(text, flush=True), guess=guess)
     print(f"cycles = {result['cycles']}   (transistor run)")
     print(f"count_errors = {result['count_errors']}   (transistor run)")
     print(f"sign_errors = {result['sign_errors']}   (transistor run)")
@@ -791,7 +854,8 @@ def whole(corner, stop):
     folder = corner.folder
 
     with Step("step 1, band and tuning curve"):
-        band = pick_band(corner, folder)
+        band = pick_band(tuning.run_bands(corner, corner.vdd / 2, folder / "search", range(tuning.BANDS),
+                                                  "search"))
         PUMP_CODE = table_code(band)
         curve = tuning_curve(corner, band, folder)
         lock = refine_lock_vctrl(corner, band, curve, folder)

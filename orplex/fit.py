@@ -736,16 +736,23 @@ def _at(frequencies, values, frequency):
 # ==============================================================================
 # Whole fit
 # ==============================================================================
-def block_values(corner, folder, bands=None, log=print, neighbours=0, bias=True, workers=FIT_WORKERS):
+def block_values(corner, folder, bands=None, log=print, neighbours=0, bias=True, workers=FIT_WORKERS,
+                 at_vmid=None):
     """Every block measurement at the corner, keyed as the model's Fit record.
 
     After the vmid sweep the two level chains and the block runs are independent, each in its own
     folder, and run on `workers` threads, each driving one ngspice process. bias=False leaves out
     the bias start-up run (about a minute), which a loop started in lock never uses; the record
-    then holds None for it.
+    then holds None for it. at_vmid ({band: Hz}, every band) stands in for the vmid sweep where the
+    caller has run it (fit.vmid_sweep), and bands must then be given.
     """
     folder = Path(folder)
-    at_vmid, picks, bands = vmid_sweep(corner, folder / "tuning", bands, neighbours)
+    if at_vmid is None:
+        at_vmid, picks, bands = vmid_sweep(corner, folder / "tuning", bands, neighbours)
+    elif bands is None or set(at_vmid) != set(range(tuning.BANDS)):
+        raise FitError("a vmid sweep handed in needs every band and the bands to measure")
+    else:
+        picks = {}
     fastest = bias_fastest([at_vmid.get(BIAS_BAND, 0)]) if bias else None
     jobs = [(pump_and_bias, corner, folder, fastest)]
     jobs += [(level_chain, corner, folder / "tuning", bands, at_vmid, chain) for chain in level_chains(corner)]
@@ -808,9 +815,9 @@ def block_values(corner, folder, bands=None, log=print, neighbours=0, bias=True,
     )
 
 
-def measure(corner, folder, bands=None, log=print, neighbours=0, bias=True, workers=FIT_WORKERS):
+def measure(corner, folder, bands=None, log=print, neighbours=0, bias=True, workers=FIT_WORKERS, at_vmid=None):
     """The model's Fit at this corner, from block runs in their own folders under folder."""
-    return model.Fit(**block_values(corner, folder, bands, log, neighbours, bias, workers))
+    return model.Fit(**block_values(corner, folder, bands, log, neighbours, bias, workers, at_vmid))
 
 
 # ==============================================================================

@@ -262,3 +262,64 @@ def test_mean_window_outside_or_reversed_fails():
         measure.mean(time, np.zeros(401), 30e-9, 50e-9)
     with pytest.raises(MeasurementError):
         measure.mean(time, np.zeros(401), 30e-9, 10e-9)
+
+
+# operating point handed to the later transistor runs
+
+def load_loop_bench():
+    import importlib.util
+    from pathlib import Path
+
+    path = Path(__file__).resolve().parent.parent / "bench" / "loop.py"
+    spec = importlib.util.spec_from_file_location("loop_bench", path)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+SOLUTION = """Note: Compatibility modes selected: hs a
+Initial Transient Solution
+--------------------------
+
+Node                                   Voltage
+----                                   -------
+vdd                                        1.2
+fb_held                                      0
+xcore.xpfd.refb                            1.2
+xcore.xosc.xv2i.pi                    0.963217
+xcore.xlf.zero                       0.6179
+vfb_held#branch                    1.64686e-11
+xcore.xosc.xring.xm1#branch        -2.5e-06
+
+ Reference value :  0.00000e+00
+No. of Data Rows : 3939
+"""
+
+
+def test_initial_solution_keeps_the_loop_nodes():
+    loop = load_loop_bench()
+    voltages = loop.initial_solution(SOLUTION)
+    assert voltages == {"xcore.xpfd.refb": 1.2, "xcore.xosc.xv2i.pi": pytest.approx(0.963217),
+                        "xcore.xlf.zero": pytest.approx(0.6179)}
+
+
+def test_initial_solution_missing_or_garbled_fails():
+    loop = load_loop_bench()
+    with pytest.raises(MeasurementError):
+        loop.initial_solution("No. of Data Rows : 3939\n")
+    with pytest.raises(MeasurementError):
+        loop.initial_solution(SOLUTION.replace("0.963217", "0.96x"))
+    with pytest.raises(MeasurementError):
+        loop.initial_solution(SOLUTION.replace("xcore.xosc.xv2i.pi                    0.963217",
+                                               "xcore.xosc.xv2i.pi  0.96 V"))
+    with pytest.raises(MeasurementError):
+        loop.initial_solution(SOLUTION.replace("xcore.", "xother."))
+    with pytest.raises(MeasurementError):
+        loop.initial_solution(SOLUTION + SOLUTION)
+
+
+def test_nodesets_leave_out_the_held_nodes():
+    loop = load_loop_bench()
+    guess = {"xcore.xpfd.refb": 1.2, "xcore.xlf.zero": 0.61, "xcore.xosc.n0": 1.2, "xcore.xosc.xdiv.q1": 0.0}
+    lines = [line for line in loop.nodeset_lines(guess, {"xcore.xosc.xdiv.q1"})]
+    assert lines == [".nodeset v(xcore.xpfd.refb)=1.2"]
