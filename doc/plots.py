@@ -2,6 +2,7 @@
 # plots.py  datasheet plots from bench run folders
 # ------------------------------------------------------------------------------
 import csv
+import subprocess
 import sys
 from pathlib import Path
 
@@ -26,8 +27,33 @@ def read_columns(path):
     return header, [[float(value) for value in row] for row in body]
 
 
+def source_commit():
+    """The checked-out commit, marked where tracked files differ from it; empty outside git."""
+    root = Path(__file__).resolve().parent.parent
+    try:
+        commit = subprocess.run(["git", "-C", str(root), "rev-parse", "--short", "HEAD"], capture_output=True,
+                                text=True, check=True).stdout.strip()
+        changed = subprocess.run(["git", "-C", str(root), "status", "--porcelain", "--untracked-files=no"],
+                                 capture_output=True, text=True, check=True).stdout.strip()
+    except (OSError, subprocess.CalledProcessError):
+        return ""
+    return commit + (" with local changes" if changed else "")
+
+
+def run_label(folder):
+    """The corner line that the loop bench prints last, from its log beside the run's folders."""
+    log = Path(folder) / "command.log"
+    if not log.is_file():
+        sys.exit(f"plots: {log} is missing; run the loop bench first")
+    lines = [line for line in log.read_text().splitlines() if line.startswith("corner: ")]
+    if not lines:
+        sys.exit(f"plots: {log} holds no corner line; the loop bench did not finish")
+    return lines[-1][len("corner: "):].split(";")[0]
+
+
 def lock(folder, output):
     folder = Path(folder)
+    label = run_label(folder)
     _, settling = read_columns(folder / "settling" / "settling.csv")
     _, transistor = read_columns(folder / "transistor" / "transistor.csv")
     model_path = folder / "model" / "model.csv"
@@ -52,8 +78,10 @@ def lock(folder, output):
         axis.axhline(50, color="grey", lw=0.5, ls="--")
         axis.axhline(-50, color="grey", lw=0.5, ls="--")
         axis.grid(True, lw=0.3)
-    figure.suptitle("Lock at tt, 600 MHz (schematic)", fontsize=9)
-    figure.tight_layout()
+    commit = source_commit()
+    figure.suptitle(f"Lock at 600 MHz, {label} (schematic with estimated wire loads)", fontsize=8)
+    figure.text(0.01, 0.01, "loop bench" + (f", commit {commit}" if commit else ""), fontsize=6, color="grey")
+    figure.tight_layout(rect=(0, 0.03, 1, 1))
     figure.savefig(output, dpi=DPI)
 
 
