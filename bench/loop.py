@@ -404,6 +404,10 @@ def core_deck(corner, band, vctrl, vc1, reference_edge, stop, title, data, open_
         f".tran {MAX_STEP:.3g} {stop:.6g} 0 {MAX_STEP:.3g}",
         ".control",
         f"save {saved}",
+
+        # Both gmin stepping methods fail on the whole loop and spend about 9 s before source
+        # stepping solves it, so they are skipped. The rest is the runner's own setting.
+        "optran 1 0 1 1n 10n 0",
         "run",
         f"wrdata {data} {saved}",
         ".endc",
