@@ -503,12 +503,13 @@ def divider_nets(corner):
 def settle_plates(corner, band, vctrl, vc1, folder, guess=None):
     """Free-running transistors that set the state every later run starts from.
 
-    Returns the frequency at the start and over the last 20 ns, a preset for each bank plate
-    and each divider net, and the run's operating point as nodesets for the later runs. The state is taken at a moment when the ring nodes come nearest their
-    preset levels, one in each ph0 cycle of the run's second-last fb period, choosing the one whose
-    next fb edge lies nearest FEEDBACK_LEAD ahead. Each plate is moved with its own ring node onto
-    that node's preset level, so the charge across the capacitor is kept, and the divider's nets
-    keep their values, so the divider goes on counting from where it was.
+    Returns the frequency at the start and over the last 20 ns, a preset for each bank plate and
+    each divider net, and the run's operating point for the later runs' nodesets. The state is
+    taken at a moment when the ring nodes come nearest their preset levels, one in each ph0 cycle
+    of the run's second-last fb period, choosing the one whose next fb edge lies nearest
+    FEEDBACK_LEAD ahead. Each plate is moved with its own ring node onto that node's preset level,
+    so the charge across the capacitor is kept, and the divider's nets keep their values, so the
+    divider goes on counting from where it was.
     """
     plates = bank_plates(corner)
     nodes = [f"xcore.xosc.{node}" for node in RING_NODES]
@@ -638,7 +639,6 @@ def filter_capacitors(corner, folder):
 
 def transistor_run(corner, band, curve, vctrl, vc1, folder, log=print, guess=None):
     levels, values = curve
-
     target = bench.TARGET_HZ
 
     # A free run checks the count and sets the bank's plates, and every later run starts from
