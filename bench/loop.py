@@ -813,7 +813,7 @@ def split(corner):
         else:
             print(f"hand-over: the settling run ends {apart * 1e3:.2f} mV from the behavioural lock "
                   f"{lock:.4f} V, so the transistor run is made again from its vctrl and C1", flush=True)
-            # the first run's operating point serves as nodesets, whatever became of that run
+            # the first run's operating point gives the nodesets where that run got through
             try:
                 guess = transistor.result()["solution"]
             except (measure.MeasurementError, spice.SimulationError):
