@@ -25,42 +25,57 @@ def main():
     started = clock.time()
     before = os.times()
 
-    record = fit.measure(corner, corner.folder / "fit")
+    record = fit.measure(corner, corner.folder / "fit", window=True)
     fit_path = corner.folder / "fit.json"
     record.save(fit_path)
     codes = pump_table.read_table()
     picks = fit.fit_picks(record)
-
-    # every (band, N) that the search picks, with the table's code
     vdd = record.vdd
-    crossovers, margins, windows, missing = [], [], [], []
+
+    # lock window: every (band, N) that the search picks
+    windows, missing = [], []
     for n, band in sorted(picks.items()):
-        code = codes[band, n - 8]
-        vctrl = model.lock_vctrl(record, band, n)
-        if vctrl is None:
+        point = model.lock_point(record, band, n)
+        if point is None:
             missing.append(f"band {band} does not reach {n * record.reference / 1e6:.0f} MHz "
                            f"inside 0..{vdd:.2f} V at N = {n}")
-            print(f"model: N = {n}, band {band}, code {code}: no lock vctrl inside 0..VDD")
+            print(f"model: N = {n}, band {band}: no lock vctrl inside 0..VDD")
             continue
-        crossover, margin = model.open_loop(record, band, n, code)
-        window = min(vctrl - vdd / 4, 3 * vdd / 4 - vctrl)
-        crossovers.append(crossover)
-        margins.append(margin)
+        window = min(point[0] - vdd / 4, 3 * vdd / 4 - point[0])
         windows.append(window)
-        print(f"model: N = {n}, band {band}, code {code}: lock vctrl {vctrl:.4f} V, crossover "
-              f"{crossover / 1e6:.3f} MHz, phase margin {margin:.1f} deg, {window * 1e3:.1f} mV inside the window")
+        print(f"model: N = {n}, band {band} picked: lock vctrl {point[0]:.4f} V, "
+              f"{window * 1e3:.1f} mV inside the window")
     if missing:
         raise bench.BenchError("; ".join(missing))
+
+    # bandwidth and margin: every pair locking inside the window, and the picks
+    results = {}
+    for (band, n), vctrl in model.judged_pairs(record, picks).items():
+        code = codes[band, n - 8]
+        results[band, n] = model.open_loop(record, band, n, code)
+        crossover, margin = results[band, n]
+        kind = "picked" if picks.get(n) == band else "unpicked"
+        print(f"model: band {band}, N = {n}, code {code} ({kind}): lock vctrl {vctrl:.4f} V, crossover "
+              f"{crossover / 1e6:.3f} MHz, phase margin {margin:.1f} deg")
+    worst = model.worst_pairs(results)
+    for name, text in (("bw_min", "least crossover"), ("bw_max", "greatest crossover"),
+                       ("pm_min", "least phase margin")):
+        band, n = worst[name]
+        crossover, margin = results[band, n]
+        print(f"model: {text} at band {band}, N = {n}, code {codes[band, n - 8]}: "
+              f"{crossover / 1e6:.3f} MHz, {margin:.2f} deg")
 
     if record.pfd_charge:
         print(f"model: within 50 ps of zero the pump's charge stands for a PFD gain of "
               f"{record.pfd_gain(charge=True):.2f} against {record.pfd_gain():.2f} from the on-times; "
               "the edge-by-edge loop delivers the charge, the crossovers below use the on-times")
-    print("model: the four figures below come from the loop model fitted at this corner "
-          "(PFD gain, V2I response, sampling delay and divider delay included)")
-    print(f"bw_min_mhz = {min(crossovers) / 1e6:.3f}")
-    print(f"bw_max_mhz = {max(crossovers) / 1e6:.3f}")
-    print(f"pm_min_deg = {min(margins):.2f}")
+    print("model: the figures below come from the loop model fitted at this corner "
+          "(PFD gain, V2I response, sampling delay and divider delay included); bw and phase margin "
+          "over every pair judged above, the window over the picks")
+    print(f"pairs_judged = {len(results)}")
+    print(f"bw_min_mhz = {results[worst['bw_min']][0] / 1e6:.3f}")
+    print(f"bw_max_mhz = {results[worst['bw_max']][0] / 1e6:.3f}")
+    print(f"pm_min_deg = {results[worst['pm_min']][1]:.2f}")
     print(f"window_margin_mv = {min(windows) * 1e3:.1f}")
 
     # cold start with the RTL in the loop

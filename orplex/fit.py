@@ -13,6 +13,9 @@ N_RANGE = range(8, 13)
 # control levels as shares of VDD, dense near vmid where the loops lock and the gain bends
 LEVELS = (0.0, 0.25, 0.375, 0.4375, 0.5, 0.5625, 0.625, 0.75, 1.0)
 
+# the pump's window, as shares of VDD, over which every band is measured where the pairs are judged
+WINDOW_SHARES = (0.25, 0.75)
+
 # Least ratio of a band's frequency at each level below vmid to its frequency at the next level
 # up, which sizes the windows there. The fits gave 0.36 or more at VDD/4 (ss and -40 C), 0.44 or
 # more at 0 (ff and -40 C) and 0.79 or more nearer vmid. A band slower than this is measured
@@ -169,8 +172,20 @@ def level_chains(corner):
     return upward, downward
 
 
-def level_chain(corner, folder, bands, at_vmid, chain):
-    """One chain's frequencies by (band, level), each level's windows from the level before it."""
+def in_window(share):
+    return WINDOW_SHARES[0] <= share <= WINDOW_SHARES[1]
+
+
+def window_bands(bands, window=True):
+    """The bands measured at the window's levels alone: every band outside bands, or none."""
+    return [band for band in range(tuning.BANDS) if band not in bands] if window else []
+
+
+def level_chain(corner, folder, bands, at_vmid, chain, window=()):
+    """One chain's frequencies by (band, level), each level's windows from the level before it.
+
+    The window bands join the levels inside the pump's window.
+    """
     drops = None
     if chain and chain[0][1] < 0.5:
         drops = tuning.sum_drops(corner, [0.5] + [share for _index, share in chain], folder / "sum")
@@ -179,8 +194,9 @@ def level_chain(corner, folder, bands, at_vmid, chain):
     for index, share in chain:
         level = share * corner.vdd
         ratio = drops[share] / drops[above] if drops is not None else None
-        timing = level_timing(share, bands, previous, ratio)
-        previous = tuning.run_bands(corner, level, folder / f"level{index}", bands, "level", timing)
+        here = sorted(set(bands) | (set(window) if in_window(share) else set()))
+        timing = level_timing(share, here, previous, ratio)
+        previous = tuning.run_bands(corner, level, folder / f"level{index}", here, "level", timing)
         table.update({(band, level): value for band, value in previous.items()})
         above = share
     return table
@@ -196,6 +212,16 @@ def tuning_table(corner, bands, at_vmid, chains):
     curves = {band: [table[band, level] for level in levels] for band in bands}
     visited = {band: value for band, value in at_vmid.items() if band not in curves}
     return levels, curves, visited
+
+
+def window_table(corner, window, at_vmid, chains):
+    """The window bands' frequencies at the levels inside the pump's window: {band: [Hz]}."""
+    middle = corner.vdd / 2
+    table = {(band, middle): at_vmid[band] for band in window}
+    for chain in chains:
+        table.update(chain)
+    inside = [share * corner.vdd for share in LEVELS if in_window(share)]
+    return {band: [table[band, level] for level in inside] for band in window}
 
 
 def tuning_curves(corner, folder, bands=None, neighbours=0, log=print):
@@ -736,19 +762,23 @@ def _at(frequencies, values, frequency):
 # ==============================================================================
 # Whole fit
 # ==============================================================================
-def block_values(corner, folder, bands=None, log=print, neighbours=0, bias=True, workers=FIT_WORKERS):
+def block_values(corner, folder, bands=None, log=print, neighbours=0, bias=True, workers=FIT_WORKERS,
+                 window=False):
     """Every block measurement at the corner, keyed as the model's Fit record.
 
     After the vmid sweep the two level chains and the block runs are independent, each in its own
     folder, and run on `workers` threads, each driving one ngspice process. bias=False leaves out
     the bias start-up run (about a minute), which a loop started in lock never uses; the record
-    then holds None for it.
+    then holds None for it. window=True also measures every other band at the levels inside the
+    pump's window, so that every pair locking there can be judged.
     """
     folder = Path(folder)
     at_vmid, picks, bands = vmid_sweep(corner, folder / "tuning", bands, neighbours)
+    others = window_bands(bands, window)
     fastest = bias_fastest([at_vmid.get(BIAS_BAND, 0)]) if bias else None
     jobs = [(pump_and_bias, corner, folder, fastest)]
-    jobs += [(level_chain, corner, folder / "tuning", bands, at_vmid, chain) for chain in level_chains(corner)]
+    jobs += [(level_chain, corner, folder / "tuning", bands, at_vmid, chain, others)
+             for chain in level_chains(corner)]
     jobs += [(phase_detector, corner, folder / "pfd"), (divider_delay, corner, folder / "divider"),
              (v2i_response, corner, folder / "pole"), (loop_filter, corner, folder / "filter")]
     (pump_result, start), *results = bench.run_jobs(jobs, workers)
@@ -756,11 +786,16 @@ def block_values(corner, folder, bands=None, log=print, neighbours=0, bias=True,
     pfd_result, delay, pole_result, filter_result = results[-4:]
 
     levels, curves, visited = tuning_table(corner, bands, at_vmid, chains)
+    points = window_table(corner, others, at_vmid, chains)
     for n, band in picks.items():
         log(f"fit: search picks band {band} for N = {n}")
     for band, curve in curves.items():
         log(f"fit: band {band}: " + ", ".join(f"{value / 1e6:.1f}" for value in curve) + " MHz at "
             + ", ".join(f"{level:.3f}" for level in levels) + " V")
+    inside = [level for share, level in zip(LEVELS, levels) if in_window(share)]
+    for band, curve in points.items():
+        log(f"fit: band {band} over the window: " + ", ".join(f"{value / 1e6:.1f}" for value in curve)
+            + " MHz at " + ", ".join(f"{level:.3f}" for level in inside) + " V")
 
     pump_levels, up, down, vmid, hold_resistance = pump_result
     middle = len(pump_levels) // 2
@@ -796,7 +831,7 @@ def block_values(corner, folder, bands=None, log=print, neighbours=0, bias=True,
 
     return dict(
         corner=corner.name, vdd=corner.vdd, temp=corner.temp,
-        levels=levels, tuning=curves, vmid_tuning=visited,
+        levels=levels, tuning=curves, vmid_tuning=visited, window_tuning=points,
         pump_levels=pump_levels, pump_up=up, pump_down=down,
         r=r, c1=c1, c2=c2,
         pfd_offset=pfd_offset, pfd_net=pfd_net, pfd_reset=pfd_reset,
@@ -808,9 +843,9 @@ def block_values(corner, folder, bands=None, log=print, neighbours=0, bias=True,
     )
 
 
-def measure(corner, folder, bands=None, log=print, neighbours=0, bias=True, workers=FIT_WORKERS):
+def measure(corner, folder, bands=None, log=print, neighbours=0, bias=True, workers=FIT_WORKERS, window=False):
     """The model's Fit at this corner, from block runs in their own folders under folder."""
-    return model.Fit(**block_values(corner, folder, bands, log, neighbours, bias, workers))
+    return model.Fit(**block_values(corner, folder, bands, log, neighbours, bias, workers, window))
 
 
 # ==============================================================================

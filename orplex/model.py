@@ -152,6 +152,7 @@ class Fit:
     v2i_frequency: list = field(default_factory=list)
     v2i_gain: list = field(default_factory=list)
     v2i_lag: list = field(default_factory=list)
+    window_tuning: dict = field(default_factory=dict)
 
     def __post_init__(self):
         self.vdd = float(self.vdd)
@@ -194,6 +195,14 @@ class Fit:
                 raise MeasurementError(f"pfd_current must be positive, not {self.pfd_current}")
             if not self.pfd_charge[0] < 0 < self.pfd_charge[-1]:
                 raise MeasurementError("pfd_charge must take the offset's sign at both ends")
+        if self.window_tuning:
+            inside = self.window_levels()
+            if len(inside) < 2 or abs(inside[0] - self.vdd / 4) > 1e-9 or abs(inside[-1] - 0.75 * self.vdd) > 1e-9:
+                raise MeasurementError("window_tuning needs levels at both ends of the window")
+            self.window_tuning = _table("window_tuning", self.window_tuning, len(inside))
+            for band in self.window_tuning:
+                if not 0 <= band <= 7 or band in self.tuning:
+                    raise MeasurementError(f"window_tuning band {band} is outside 0..7 or already in tuning")
         if self.v2i_levels or self.v2i_frequency or self.v2i_gain or self.v2i_lag:
             self.v2i_levels = _increasing("v2i_levels", self.v2i_levels, least=1)
             self.v2i_frequency = _increasing("v2i_frequency", self.v2i_frequency)
@@ -208,7 +217,7 @@ class Fit:
     def save(self, path, note=None):
         """Write the record as JSON; a note (what generated it) goes first, under "generated"."""
         record = asdict(self)
-        for key in ("tuning", "pump_up", "pump_down", "vmid_tuning"):
+        for key in ("tuning", "pump_up", "pump_down", "vmid_tuning", "window_tuning"):
             record[key] = {str(index): values for index, values in sorted(record[key].items())}
         if note:
             record = {"generated": note, **record}
@@ -269,10 +278,20 @@ class Fit:
 
     def gain(self, band, vctrl):
         """Local slope of the band's curve in Hz/V (the segment holding vctrl)."""
-        curve = self._curve(band)
-        levels = self.levels
-        index = min(max(bisect.bisect_right(levels, vctrl), 1), len(levels) - 1)
-        return (curve[index] - curve[index - 1]) / (levels[index] - levels[index - 1])
+        return _slope(self.levels, self._curve(band), vctrl)
+
+    def window_levels(self):
+        """The tuning levels from VDD/4 to 3VDD/4."""
+        return [level for level in self.levels if self.vdd / 4 - 1e-9 <= level <= 0.75 * self.vdd + 1e-9]
+
+    def measured(self, band):
+        """(levels, frequencies) that were measured for the band, or None."""
+        band = int(band)
+        if band in self.tuning:
+            return self.levels, self.tuning[band]
+        if band in self.window_tuning:
+            return self.window_levels(), self.window_tuning[band]
+        return None
 
     # ---- V2I -------------------------------------------------------------------
     def v2i(self, vctrl, frequency):
@@ -342,14 +361,12 @@ class Fit:
         return sum((x - mean_x) * (y - mean_y) for x, y in points) / spread
 
 
-# ==============================================================================
-# Small-signal loop
-# ==============================================================================
-def lock_vctrl(fit, band, n):
-    """vctrl at which the band runs at n times the reference; None outside the curve."""
-    target = n * fit.reference
-    curve = fit._curve(band)
-    levels = fit.levels
+def _slope(levels, curve, vctrl):
+    index = min(max(bisect.bisect_right(levels, vctrl), 1), len(levels) - 1)
+    return (curve[index] - curve[index - 1]) / (levels[index] - levels[index - 1])
+
+
+def _crossing(levels, curve, target):
     for index in range(1, len(levels)):
         f0, f1 = curve[index - 1], curve[index]
         if f0 <= target <= f1 and f1 > f0:
@@ -357,12 +374,81 @@ def lock_vctrl(fit, band, n):
     return None
 
 
-def _terms(fit, band, n, code):
-    vctrl = lock_vctrl(fit, band, n)
+# ==============================================================================
+# Small-signal loop
+# ==============================================================================
+def lock_vctrl(fit, band, n):
+    """vctrl at which the band runs at n times the reference; None outside the curve."""
+    return _crossing(fit.levels, fit._curve(band), n * fit.reference)
+
+
+def lock_point(fit, band, n):
+    """(vctrl, Hz/V) of the band's lock at N = n, on its measured points where it has them."""
+    points = fit.measured(band)
+    levels, curve = points if points is not None else (fit.levels, fit._curve(band))
+    vctrl = _crossing(levels, curve, n * fit.reference)
     if vctrl is None:
+        return None
+    return vctrl, _slope(levels, curve, vctrl)
+
+
+def window_lock(fit, band, n):
+    """Lock vctrl of a measured band when it lies inside VDD/4 to 3VDD/4, else None."""
+    if fit.measured(band) is None:
+        return None
+    point = lock_point(fit, band, n)
+    if point is None or not fit.vdd / 4 <= point[0] <= 0.75 * fit.vdd:
+        return None
+    return point[0]
+
+
+def judged_pairs(fit, picks, n_range=range(8, 13)):
+    """{(band, N): lock vctrl} of every pair whose lock lies inside the window, and of the picks.
+
+    Every band must have been measured over the window, or a pair that locks there would go
+    unjudged. picks ({N: band}) are judged wherever they lock.
+    """
+    missing = [band for band in range(8) if fit.measured(band) is None]
+    if missing:
+        raise MeasurementError(f"bands {missing} were not measured over the window")
+    pairs = {}
+    for n in n_range:
+        for band in range(8):
+            vctrl = window_lock(fit, band, n)
+            if vctrl is not None:
+                pairs[band, n] = vctrl
+    for n, band in picks.items():
+        point = lock_point(fit, band, n)
+        if point is not None:
+            pairs[band, n] = point[0]
+    return dict(sorted(pairs.items()))
+
+
+def worst_pairs(results):
+    """Least and greatest crossover and least margin, each with its pair.
+
+    results maps (band, N) to (crossover, margin). A tie keeps the pair first in band and N order.
+    """
+    if not results:
+        raise MeasurementError("no pair to judge")
+    for pair, (crossover, margin) in results.items():
+        if not (math.isfinite(crossover) and crossover > 0 and math.isfinite(margin)):
+            raise MeasurementError(f"pair {pair}: crossover {crossover} or margin {margin} is not a measurement")
+    pairs = sorted(results)
+    return dict(
+        bw_min=min(pairs, key=lambda pair: results[pair][0]),
+        bw_max=max(pairs, key=lambda pair: (results[pair][0], [-value for value in pair])),
+        pm_min=min(pairs, key=lambda pair: results[pair][1]),
+    )
+
+
+def _terms(fit, band, n, code):
+    point = lock_point(fit, band, n)
+    if point is None:
         raise MeasurementError(f"band {band} does not reach {n * fit.reference / 1e6:.0f} MHz")
+    vctrl, slope = point
     up, down = fit.currents(code, vctrl)
-    kvco = 2 * math.pi * fit.gain(band, vctrl)
+    kvco = 2 * math.pi * slope
     if not kvco > 0:
         raise MeasurementError(f"band {band} has no positive gain at {vctrl:.3f} V")
     return dict(

@@ -127,7 +127,7 @@ def choose_code(results):
     return code, worst[code]
 
 
-def pair_note(band, n, code, points, worst, judged):
+def pair_note(band, n, code, points, worst, picked):
     """One line of the table's notes: the kept code's crossovers against the goal, least margin."""
     low = min(crossover for crossover, _ in points)
     high = max(crossover for crossover, _ in points)
@@ -135,42 +135,46 @@ def pair_note(band, n, code, points, worst, judged):
     goal = "inside" if GOAL_LOW <= low and high <= GOAL_HIGH else "outside"
     return (f"band {band}, N = {n}: code {code}, crossover {low / 1e6:.2f} to {high / 1e6:.2f} MHz "
             f"({goal} the {GOAL_LOW / 1e6:.1f} to {GOAL_HIGH / 1e6:.1f} MHz goal), least phase margin "
-            f"{margin:.1f} deg, limit margin {worst:+.3f} over {len(points)} {judged} runs")
+            f"{margin:.1f} deg, limit margin {worst:+.3f} over {len(points)} runs ({picked} picking it)")
 
 
 def locks_in_window(record, band, n):
     """Lock vctrl of a measured band when it lies inside VDD/4..3VDD/4, else None."""
-    if band not in record.tuning:
-        return None
-    vctrl = model.lock_vctrl(record, band, n)
-    if vctrl is None or not record.vdd / 4 <= vctrl <= 3 * record.vdd / 4:
-        return None
-    return vctrl
+    return model.window_lock(record, band, n)
+
+
+def judged_runs(records, band, n):
+    """The runs that judge one pair: those where its lock lies inside the window, and those where
+    the search picks it and it locks at all, as the model bench judges them. Also how many of
+    those runs pick it."""
+    runs, picked = [], 0
+    for record in records:
+        picks = fit.fit_picks(record)
+        if (band, n) in model.judged_pairs(record, picks):
+            runs.append(record)
+            picked += picks.get(n) == band
+    return runs, picked
 
 
 def build_table(records):
     """Codes for every (band, column) and a note on every pair that was judged.
 
-    A pair is judged at the corner runs where the search picks it, because the loop locks there
-    with that pair. A pair that no run picks (one that acquisition may step to) is judged at every
-    run where it locks inside the window.
+    A pair is judged at every run where its lock lies inside the window, because the search or a
+    later band step in acquisition or lock can reach it there, and at every run where the search
+    picks it. Every band must have been measured over the window at every run.
     """
-    picks = [fit.fit_picks(record) for record in records]
     codes, notes = {}, []
     for band in BANDS:
         for column in COLUMNS:
             n = column + 8
-            locking = [record for record in records if locks_in_window(record, band, n) is not None]
-            picked = [record for record, chosen in zip(records, picks)
-                      if chosen.get(n) == band and record in locking]
-            locking = picked or locking
-            if not locking:
+            runs, picked = judged_runs(records, band, n)
+            if not runs:
                 codes[band, column] = DEFAULT_CODE
                 continue
-            results = {code: [model.open_loop(record, band, n, code) for record in locking] for code in CODES}
+            results = {code: [model.open_loop(record, band, n, code) for record in runs] for code in CODES}
             code, worst = choose_code(results)
             codes[band, column] = code
-            notes.append(pair_note(band, n, code, results[code], worst, "picked" if picked else "locking"))
+            notes.append(pair_note(band, n, code, results[code], worst, picked))
     return codes, notes
 
 
@@ -198,7 +202,7 @@ def measure_run(name, temp, folder, neighbours=NEIGHBOURS):
     corner = fit.HandCorner(name, folder / f"{name}_{temp:g}", temp)
     lines = []
     started = clock.time()
-    record = fit.measure(corner, corner.folder, log=lines.append, neighbours=neighbours, workers=1)
+    record = fit.measure(corner, corner.folder, log=lines.append, neighbours=neighbours, workers=1, window=True)
     lines.append(f"fit: {corner.label()}: bands {sorted(record.tuning)} measured, "
                  f"{clock.time() - started:.0f} s wall")
     return (name, temp), record, lines

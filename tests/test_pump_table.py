@@ -1,6 +1,7 @@
 # ------------------------------------------------------------------------------
 # test_pump_table.py  table file form and code selection
 # ------------------------------------------------------------------------------
+import dataclasses
 import math
 
 import pytest
@@ -142,15 +143,32 @@ def test_table_keeps_every_corner_in_both_orders():
     assert first[0, 4] == pump_table.DEFAULT_CODE
 
 
-def test_pair_judged_only_where_the_search_picks_it():
+def test_pair_judged_wherever_it_locks_inside_the_window():
     # band 5 at N = 12 is picked on the slow record and only locks in the window on the fast one
     slow, fast = fit_record(1.0, bands=range(8)), fit_record(1.08, bands=range(8))
     assert fit.fit_picks(slow)[12] == 5 and fit.fit_picks(fast)[12] != 5
     assert pump_table.locks_in_window(fast, 5, 12) is not None
+    both = {code: [model.open_loop(record, 5, 12, code) for record in (slow, fast)] for code in range(8)}
     for records in ([slow, fast], [fast, slow]):
-        codes, _ = pump_table.build_table(records)
-        alone, _ = pump_table.build_table([slow])
-        assert codes[5, 4] == alone[5, 4]
+        codes, notes = pump_table.build_table(records)
+        assert codes[5, 4] == pump_table.choose_code(both)[0]
+        line = next(note for note in notes if note.startswith("band 5, N = 12: "))
+        assert line.endswith("over 2 runs (1 picking it)")
+
+
+def test_pair_outside_the_window_is_not_judged_there():
+    # band 0 at N = 12 lies above 3VDD/4 on both records, so it keeps the default code
+    records = [fit_record(1.0, bands=range(8)), fit_record(1.08, bands=range(8))]
+    assert all(pump_table.locks_in_window(record, 0, 12) is None for record in records)
+    assert pump_table.judged_runs(records, 0, 12) == ([], 0)
+    assert pump_table.build_table(records)[0][0, 4] == pump_table.DEFAULT_CODE
+
+
+def test_record_without_the_window_bands_fails():
+    values = dataclasses.asdict(fit_record(1.0, bands=range(8)))
+    values["vmid_tuning"] = {band: values["tuning"].pop(band)[3] for band in (0, 1, 2, 7)}
+    with pytest.raises(MeasurementError):
+        pump_table.build_table([model.Fit(**values)])
 
 
 def test_record_without_the_search_bands_fails():
