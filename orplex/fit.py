@@ -17,20 +17,28 @@ LEVELS = (0.0, 0.25, 0.375, 0.4375, 0.5, 0.5625, 0.625, 0.75, 1.0)
 WINDOW_SHARES = (0.25, 0.75)
 
 # Least ratio of a band's frequency at each level below vmid to its frequency at the next level
-# up, which sizes the windows there. The fits gave 0.36 or more at VDD/4 (ss and -40 C), 0.44 or
-# more at 0 (ff and -40 C) and 0.79 or more nearer vmid. A band slower than this is measured
-# again in longer windows.
-DROP = {0.4375: 0.7, 0.375: 0.7, 0.25: 0.3, 0.0: 0.3}
+# up, which sizes the windows there. The fits gave 0.36 or more at VDD/4 (ss and -40 C) and 0.79
+# or more nearer vmid. At 0 V the ring fell to 0.19 of its VDD/4 frequency at tt and -40 C, so the
+# sum current's bound decides there. A band slower than this is measured again in longer windows.
+DROP = {0.4375: 0.7, 0.375: 0.7, 0.25: 0.3, 0.0: 0.1}
 
 # Below vmid a band is taken to keep at least this share of the sum current's ratio to the level
 # above, where that bound lies above DROP. At ss the frequency kept 0.84 or more of that ratio at
-# the knee near VDD/4 at -40 C and 0.95 or more elsewhere.
+# the knee near VDD/4 at -40 C and 0.95 or more elsewhere. At 0 V it kept only 0.66 to 0.68 at tt
+# and -40 C (0.19 against 0.29), where the ring's current is mostly the floor's.
 SUM_SHARE = 0.7
+SUM_SHARE_RAIL = 0.55
 
-# From VDD*3/8 up the released ring settles within 0.02% in 20 ns. Lower levels keep the sweep's
-# 40 ns, because there the floor current's slow filter still moves the frequency.
+# From VDD/4 up the released ring settles within 0.02% in 20 ns (tt and -40 C, ss at both ends;
+# 0.05% at 17.9 ns at ss and 125 C). 0 V keeps the sweep's 40 ns, because there the floor
+# current's slow filter still moves the frequency.
 NEAR_SETTLE = 20e-9
-NEAR_SHARE = 0.375
+NEAR_SHARE = 0.25
+
+# After a band switch the first whole period of the new band already lies within the sweep's
+# period-to-period scatter (0.1% or less) at VDD/4 and 3VDD/4 (tt and -40 C, ss at both ends), so
+# each band waits this many periods of its expected frequency, never more than the sweep's 5 ns.
+SETTLE_PERIODS = 1.5
 
 # Band 0 ran 308 MHz or more at vmid in the fits (ss and 125 C), so the vmid sweep's windows hold
 # 3.2 periods of 250 MHz rising by the bank's step, against the band sweep's 170 MHz.
@@ -176,6 +184,19 @@ def in_window(share):
     return WINDOW_SHARES[0] <= share <= WINDOW_SHARES[1]
 
 
+def window_needs(share, frequency, n_range=N_RANGE, reference=bench.REFERENCE_HZ):
+    """Whether a window band, at frequency on the level before, is run at the next level out.
+
+    Going down from vmid a band is run while it is still faster than the lowest target, and going
+    up while it is slower than the highest, since beyond that no N can lock further out.
+    """
+    if not in_window(share):
+        return False
+    if share < 0.5:
+        return frequency > min(n_range) * reference
+    return frequency < max(n_range) * reference
+
+
 def window_bands(bands, window=True):
     """The bands measured at the window's levels alone: every band outside bands, or none."""
     return [band for band in range(tuning.BANDS) if band not in bands] if window else []
@@ -184,7 +205,7 @@ def window_bands(bands, window=True):
 def level_chain(corner, folder, bands, at_vmid, chain, window=()):
     """One chain's frequencies by (band, level), each level's windows from the level before it.
 
-    The window bands join the levels inside the pump's window.
+    The window bands join the levels inside the pump's window while window_needs holds.
     """
     drops = None
     if chain and chain[0][1] < 0.5:
@@ -194,7 +215,8 @@ def level_chain(corner, folder, bands, at_vmid, chain, window=()):
     for index, share in chain:
         level = share * corner.vdd
         ratio = drops[share] / drops[above] if drops is not None else None
-        here = sorted(set(bands) | (set(window) if in_window(share) else set()))
+        here = sorted(set(bands) | {band for band in window
+                                    if band in previous and window_needs(share, previous[band])})
         timing = level_timing(share, here, previous, ratio)
         previous = tuning.run_bands(corner, level, folder / f"level{index}", here, "level", timing)
         table.update({(band, level): value for band, value in previous.items()})
@@ -215,13 +237,14 @@ def tuning_table(corner, bands, at_vmid, chains):
 
 
 def window_table(corner, window, at_vmid, chains):
-    """The window bands' frequencies at the levels inside the pump's window: {band: [Hz]}."""
+    """The window bands' frequencies at the levels inside the pump's window, None where a band
+    was not run: {band: [Hz]}."""
     middle = corner.vdd / 2
     table = {(band, middle): at_vmid[band] for band in window}
     for chain in chains:
         table.update(chain)
     inside = [share * corner.vdd for share in LEVELS if in_window(share)]
-    return {band: [table[band, level] for level in inside] for band in window}
+    return {band: [table.get((band, level)) for level in inside] for band in window}
 
 
 def tuning_curves(corner, folder, bands=None, neighbours=0, log=print):
@@ -244,7 +267,7 @@ def band_windows(share, bands, previous, cycles=tuning.WINDOW_CYCLES, ratio=None
     for band in bands:
         drop = 1.0 if share > 0.5 else DROP.get(share)
         if drop is not None and share < 0.5 and ratio is not None:
-            drop = max(drop, SUM_SHARE * min(ratio, 1.0))
+            drop = max(drop, (SUM_SHARE_RAIL if share == 0.0 else SUM_SHARE) * min(ratio, 1.0))
         if drop is None or not previous.get(band, 0) > 0:
             windows[band] = tuning.band_window(band, share)
         else:
@@ -263,7 +286,9 @@ def level_timing(share, bands, previous, ratio=None):
     fastest = max((previous.get(band, 0) for band in bands), default=0)
     if share < 0.5 and fastest > 0:
         step = max(step, 1 / (tuning.STEPS_PER_CYCLE * fastest))
-    return tuning.Timing(band_windows(share, bands, previous, ratio=ratio), first_settle=settle, max_step=step)
+    windows = band_windows(share, bands, previous, ratio=ratio)
+    switch = min(tuning.BAND_SETTLE, SETTLE_PERIODS / tuning.WINDOW_CYCLES * max(windows.values()))
+    return tuning.Timing(windows, first_settle=settle, band_settle=switch, max_step=step)
 
 
 def fit_picks(record, n_range=N_RANGE):
@@ -794,7 +819,8 @@ def block_values(corner, folder, bands=None, log=print, neighbours=0, bias=True,
             + ", ".join(f"{level:.3f}" for level in levels) + " V")
     inside = [level for share, level in zip(LEVELS, levels) if in_window(share)]
     for band, curve in points.items():
-        log(f"fit: band {band} over the window: " + ", ".join(f"{value / 1e6:.1f}" for value in curve)
+        log(f"fit: band {band} over the window: " + ", ".join("-" if value is None else f"{value / 1e6:.1f}"
+                                                                for value in curve)
             + " MHz at " + ", ".join(f"{level:.3f}" for level in inside) + " V")
 
     pump_levels, up, down, vmid, hold_resistance = pump_result

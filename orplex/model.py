@@ -196,13 +196,7 @@ class Fit:
             if not self.pfd_charge[0] < 0 < self.pfd_charge[-1]:
                 raise MeasurementError("pfd_charge must take the offset's sign at both ends")
         if self.window_tuning:
-            inside = self.window_levels()
-            if len(inside) < 2 or abs(inside[0] - self.vdd / 4) > 1e-9 or abs(inside[-1] - 0.75 * self.vdd) > 1e-9:
-                raise MeasurementError("window_tuning needs levels at both ends of the window")
-            self.window_tuning = _table("window_tuning", self.window_tuning, len(inside))
-            for band in self.window_tuning:
-                if not 0 <= band <= 7 or band in self.tuning:
-                    raise MeasurementError(f"window_tuning band {band} is outside 0..7 or already in tuning")
+            self.window_tuning = self._window_points(self.window_tuning)
         if self.v2i_levels or self.v2i_frequency or self.v2i_gain or self.v2i_lag:
             self.v2i_levels = _increasing("v2i_levels", self.v2i_levels, least=1)
             self.v2i_frequency = _increasing("v2i_frequency", self.v2i_frequency)
@@ -212,6 +206,33 @@ class Fit:
             self.v2i_gain = _rows("v2i_gain", self.v2i_gain, *shape, positive=True)
             self.v2i_lag = _rows("v2i_lag", self.v2i_lag, *shape, positive=False)
         self._curves = {}
+
+    def _window_points(self, table):
+        """Each band's points at the window's levels, None where not measured; the measured ones
+        must run without a gap through vmid."""
+        inside = self.window_levels()
+        if len(inside) < 2 or abs(inside[0] - self.vdd / 4) > 1e-9 or abs(inside[-1] - 0.75 * self.vdd) > 1e-9:
+            raise MeasurementError("window_tuning needs levels at both ends of the window")
+        middle = min(range(len(inside)), key=lambda index: abs(inside[index] - self.vmid))
+        result = {}
+        for key, values in table.items():
+            try:
+                band = int(key)
+            except (TypeError, ValueError) as error:
+                raise MeasurementError(f"window_tuning: key {key!r} is not a band") from error
+            if not 0 <= band <= 7 or band in self.tuning:
+                raise MeasurementError(f"window_tuning band {band} is outside 0..7 or already in tuning")
+            if len(values) != len(inside):
+                raise MeasurementError(f"window_tuning[{band}] has {len(values)} points, {len(inside)} expected")
+            values = [None if value is None else float(value) for value in values]
+            if any(value is not None and not (math.isfinite(value) and value > 0) for value in values):
+                raise MeasurementError(f"window_tuning[{band}] holds a value that is not a frequency")
+            present = [index for index, value in enumerate(values) if value is not None]
+            if not present or present != list(range(present[0], present[-1] + 1)) \
+                    or not present[0] <= middle <= present[-1]:
+                raise MeasurementError(f"window_tuning[{band}] must run without a gap through vmid")
+            result[band] = values
+        return result
 
     # ---- record ----------------------------------------------------------------
     def save(self, path, note=None):
@@ -290,7 +311,9 @@ class Fit:
         if band in self.tuning:
             return self.levels, self.tuning[band]
         if band in self.window_tuning:
-            return self.window_levels(), self.window_tuning[band]
+            pairs = [(level, value) for level, value in zip(self.window_levels(), self.window_tuning[band])
+                     if value is not None]
+            return [level for level, _ in pairs], [value for _, value in pairs]
         return None
 
     # ---- V2I -------------------------------------------------------------------
@@ -405,12 +428,25 @@ def window_lock(fit, band, n):
 def judged_pairs(fit, picks, n_range=range(8, 13)):
     """{(band, N): lock vctrl} of every pair whose lock lies inside the window, and of the picks.
 
-    Every band must have been measured over the window, or a pair that locks there would go
-    unjudged. picks ({N: band}) are judged wherever they lock.
+    Every band must have been measured from vmid out to each end of the window, or to a level
+    beyond the lowest or highest target, or a pair that locks there would go unjudged. picks
+    ({N: band}) are judged wherever they lock.
     """
-    missing = [band for band in range(8) if fit.measured(band) is None]
-    if missing:
-        raise MeasurementError(f"bands {missing} were not measured over the window")
+    low, high = min(n_range) * fit.reference, max(n_range) * fit.reference
+    bottom, top = fit.vdd / 4, 0.75 * fit.vdd
+    short = []
+    for band in range(8):
+        points = fit.measured(band)
+        if points is None:
+            short.append(band)
+            continue
+        levels, curve = points
+        inside = [(level, value) for level, value in zip(levels, curve) if bottom - 1e-9 <= level <= top + 1e-9]
+        if not inside or not (inside[0][0] <= bottom + 1e-9 or inside[0][1] <= low) \
+                or not (inside[-1][0] >= top - 1e-9 or inside[-1][1] >= high):
+            short.append(band)
+    if short:
+        raise MeasurementError(f"bands {short} were not measured far enough over the window")
     pairs = {}
     for n in n_range:
         for band in range(8):

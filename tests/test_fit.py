@@ -388,7 +388,8 @@ def test_each_level_is_sized_from_the_one_run_before(monkeypatch, tmp_path):
     for (share, timing), (before, _) in zip(runs[1:], runs):
         if share == 0.4375:
             before = 0.5
-        drop = 1.0 if share > 0.5 else max(fit.DROP[share], fit.SUM_SHARE)
+        share_of_sum = fit.SUM_SHARE_RAIL if share == 0.0 else fit.SUM_SHARE
+        drop = 1.0 if share > 0.5 else max(fit.DROP[share], share_of_sum)
         expected = tuning.WINDOW_CYCLES / (drop * 3e8 * (0.5 + before))
         assert timing.windows[2] == pytest.approx(expected)
     assert curves[2] == pytest.approx([3e8 * (0.5 + share) for share in fit.LEVELS])
@@ -420,27 +421,44 @@ def test_sum_current_ratio_is_taken_from_the_level_run_before(monkeypatch, tmp_p
     assert windows[0.4375] == pytest.approx(cycles / fit.DROP[0.4375])
     assert windows[0.375] == pytest.approx(cycles / fit.DROP[0.375])
     assert windows[0.25] == pytest.approx(cycles / (fit.SUM_SHARE * 0.5))
-    assert windows[0.0] == pytest.approx(cycles / (fit.SUM_SHARE * 0.9))
+    assert windows[0.0] == pytest.approx(cycles / (fit.SUM_SHARE_RAIL * 0.9))
     assert windows[0.5625] == pytest.approx(cycles)
 
 
 def test_sum_current_bound_only_below_vmid_and_never_above_one():
     assert fit.band_windows(0.0, [2], {2: 2e8}, ratio=0.9)[2] == pytest.approx(
-        tuning.WINDOW_CYCLES / (fit.SUM_SHARE * 0.9 * 2e8))
-    assert fit.band_windows(0.0, [2], {2: 2e8}, ratio=0.2)[2] == pytest.approx(
+        tuning.WINDOW_CYCLES / (fit.SUM_SHARE_RAIL * 0.9 * 2e8))
+    assert fit.band_windows(0.0, [2], {2: 2e8}, ratio=0.1)[2] == pytest.approx(
         tuning.WINDOW_CYCLES / (fit.DROP[0.0] * 2e8))
     assert fit.band_windows(0.0, [2], {2: 2e8}, ratio=3.0)[2] == pytest.approx(
-        tuning.WINDOW_CYCLES / (fit.SUM_SHARE * 2e8))
+        tuning.WINDOW_CYCLES / (fit.SUM_SHARE_RAIL * 2e8))
+    assert fit.band_windows(0.25, [2], {2: 2e8}, ratio=0.9)[2] == pytest.approx(
+        tuning.WINDOW_CYCLES / (fit.SUM_SHARE * 0.9 * 2e8))
     assert fit.band_windows(0.75, [2], {2: 2e8}, ratio=0.2)[2] == pytest.approx(tuning.WINDOW_CYCLES / 2e8)
     assert fit.level_timing(0.0, [2], {2: 2e8}, 0.9).windows[2] == pytest.approx(
-        tuning.WINDOW_CYCLES / (fit.SUM_SHARE * 0.9 * 2e8))
+        tuning.WINDOW_CYCLES / (fit.SUM_SHARE_RAIL * 0.9 * 2e8))
+
+
+def test_rail_bound_holds_the_cold_ring_at_0_v():
+    # tt and -40 C: band 0 fell from 238.6 to 47.0 MHz while the sum current fell to 0.29
+    window = fit.band_windows(0.0, [0], {0: 238.6e6}, ratio=0.29)[0]
+    assert 3 <= window * 47.0e6 < 2 * tuning.WINDOW_CYCLES
 
 
 def test_levels_near_vmid_settle_shorter():
     assert fit.level_timing(0.375, [1], {1: 3e8}).first_settle == pytest.approx(fit.NEAR_SETTLE)
     assert fit.level_timing(1.0, [1], {1: 3e8}).first_settle == pytest.approx(fit.NEAR_SETTLE)
-    assert fit.level_timing(0.25, [1], {1: 3e8}).first_settle == pytest.approx(tuning.FIRST_SETTLE)
+    assert fit.level_timing(0.25, [1], {1: 3e8}).first_settle == pytest.approx(fit.NEAR_SETTLE)
+    assert fit.level_timing(0.0, [1], {1: 3e8}).first_settle == pytest.approx(tuning.FIRST_SETTLE)
     assert fit.level_timing(0.0, [1], {1: 3e8}).band_settle == pytest.approx(tuning.BAND_SETTLE)
+
+
+def test_band_switch_waits_periods_of_the_slowest_band():
+    assert fit.level_timing(0.75, [1], {1: 6e8}).band_settle == pytest.approx(2.5e-9)
+    for previous in ({1: 6e8, 4: 9e8}, {4: 9e8, 1: 6e8}):
+        assert fit.level_timing(0.75, [4, 1], previous).band_settle == pytest.approx(2.5e-9)
+    # a slow band never waits longer than the sweep's own settling
+    assert fit.level_timing(0.75, [1], {1: 1e8}).band_settle == pytest.approx(tuning.BAND_SETTLE)
 
 
 def test_schedule_follows_a_timing():
@@ -482,3 +500,33 @@ def test_bias_deck_takes_the_step(tmp_path):
     corner = type("Corner", (), {"vdd": 1.2, "includes": lambda self: "* models"})()
     deck = fit.bias_deck(corner, 0.6, 700e-9, 500e6)
     assert ".tran 1e-10 7e-07 0 1e-10" in deck.splitlines()
+
+
+def test_window_bands_run_while_a_target_lies_further_out(monkeypatch, tmp_path):
+    runs = {}
+
+    def fake(corner, level, folder, bands, name="bands", timing=None):
+        runs[round(level / corner.vdd, 4)] = list(bands)
+        return {band: 1e8 * (band + 1) * (0.5 + level / corner.vdd) for band in bands}
+
+    monkeypatch.setattr(tuning, "run_bands", fake)
+    monkeypatch.setattr(tuning, "sum_drops", lambda corner, shares, folder: {share: 1.0 for share in shares})
+    corner = type("Corner", (), {"vdd": 1.2})()
+    at_vmid = {band: 1e8 * (band + 1) for band in range(8)}
+    others = fit.window_bands([2])
+    chains = [fit.level_chain(corner, tmp_path, [2], at_vmid, chain, others) for chain in fit.level_chains(corner)]
+
+    # band 3 runs 400 MHz at vmid and band 5 600 MHz, the lowest and highest targets
+    assert runs[0.5625] == runs[0.625] == runs[0.75] == [0, 1, 2, 3, 4]
+    assert runs[0.4375] == runs[0.375] == runs[0.25] == [2, 4, 5, 6, 7]
+    assert runs[1.0] == runs[0.0] == [2]
+    points = fit.window_table(corner, others, at_vmid, chains)
+    assert points[3] == [None, None, None, 4e8, pytest.approx(4.25e8), pytest.approx(4.5e8), pytest.approx(5e8)]
+    assert points[5][3:] == [6e8, None, None, None]
+    assert 2 not in points
+
+
+def test_window_needs_follows_the_targets():
+    assert fit.window_needs(0.4375, 401e6) and not fit.window_needs(0.4375, 400e6)
+    assert fit.window_needs(0.75, 599e6) and not fit.window_needs(0.75, 600e6)
+    assert not fit.window_needs(0.0, 900e6) and not fit.window_needs(1.0, 100e6)

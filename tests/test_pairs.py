@@ -175,3 +175,41 @@ def test_judged_pairs_feed_open_loop():
     # a straight ladder has one slope, so the crossover falls as N rises whatever the band
     assert worst["bw_min"][1] == 12 and worst["bw_max"][1] == 8
     assert all(math.isfinite(margin) for _, margin in results.values())
+
+
+def trimmed(band):
+    """A window band's points as the fit runs them: out from vmid while a target lies beyond."""
+    values = straight(band, WINDOW)
+    middle = WINDOW.index(0.6)
+    kept = [False] * len(WINDOW)
+    kept[middle] = True
+    for step in (-1, 1):
+        index = middle
+        while 0 <= index + step < len(WINDOW) and (values[index] > 400e6 if step < 0 else values[index] < 600e6):
+            index += step
+            kept[index] = True
+    return [value if keep else None for value, keep in zip(values, kept)]
+
+
+def test_trimmed_window_points_judge_the_same_pairs():
+    full = ladder()
+    record = ladder(window_tuning={band: trimmed(band) for band in (1, 3, 4, 5, 6, 7)})
+    assert record.window_tuning[5] == [600e6, 675e6, 750e6, None, None]
+    assert record.window_tuning[1] == [400e6, 475e6, 550e6, 625e6, None]
+    assert model.judged_pairs(record, {}) == pytest.approx(model.judged_pairs(full, {}))
+
+
+def test_window_points_stopped_short_fail():
+    points = {band: trimmed(band) for band in (1, 3, 4, 5, 6, 7)}
+    points[1] = [400e6, 475e6, 550e6, None, None]
+    with pytest.raises(MeasurementError):
+        model.judged_pairs(ladder(window_tuning=points), {})
+    points[1] = [None, 475e6, 550e6, 625e6, None]
+    with pytest.raises(MeasurementError):
+        model.judged_pairs(ladder(window_tuning=points), {})
+
+
+def test_window_points_with_a_gap_fail():
+    with pytest.raises(MeasurementError):
+        ladder(window_tuning={**{band: trimmed(band) for band in (3, 4, 5, 6, 7)},
+                              1: [400e6, None, 550e6, 625e6, None]})
