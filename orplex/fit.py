@@ -40,9 +40,11 @@ NEAR_SHARE = 0.25
 # each band waits this many periods of its expected frequency, never more than the sweep's 5 ns.
 SETTLE_PERIODS = 1.5
 
-# Band 0 ran 308 MHz or more at vmid in the fits (ss and 125 C), so the vmid sweep's windows hold
-# 3.2 periods of 250 MHz rising by the bank's step, against the band sweep's 170 MHz.
-VMID_FLOOR_HZ = 250e6
+# Band 0 ran 438 MHz or more at vmid in the fits of tt, ss and ff (ss and 125 C), and at ss and
+# -40 C it runs 247 MHz at VDD/4, where every fit ran at under 0.67 of its vmid frequency. The vmid
+# sweep's windows therefore hold 3.2 periods of 350 MHz rising by the bank's step; a slower band
+# is measured again in longer windows.
+VMID_FLOOR_HZ = 350e6
 
 # Block runs after the vmid sweep share this many threads, one ngspice process each
 FIT_WORKERS = bench.WORKERS
