@@ -35,6 +35,11 @@ SUM_SHARE_RAIL = 0.55
 NEAR_SETTLE = 20e-9
 NEAR_SHARE = 0.25
 
+# At 0 V the ring runs on the floor current and fell further than the sum current (0.197 against
+# 0.29 at tt and -40 C, 0.316 against 0.464 at 125 C), so that level's step is set from the sum
+# current's ratio times the fastest band at VDD/4. A band measured faster than that step allows
+# is run again at the step of the level before.
+
 # After a band switch the first whole period of the new band already lies within the sweep's
 # period-to-period scatter (0.1% or less) at VDD/4 and 3VDD/4 (tt and -40 C, ss at both ends), so
 # each band waits this many periods of its expected frequency, never more than the sweep's 5 ns.
@@ -220,7 +225,11 @@ def level_chain(corner, folder, bands, at_vmid, chain, window=()):
         here = sorted(set(bands) | {band for band in window
                                     if band in previous and window_needs(share, previous[band])})
         timing = level_timing(share, here, previous, ratio)
-        previous = tuning.run_bands(corner, level, folder / f"level{index}", here, "level", timing)
+        values = tuning.run_bands(corner, level, folder / f"level{index}", here, "level", timing)
+        if timing.max_step * tuning.STEPS_PER_CYCLE * max(values.values()) > 1 + 1e-9:
+            timing = level_timing(share, here, previous, ratio, bound=True)
+            values = tuning.run_bands(corner, level, folder / f"level{index}" / "bound", here, "level", timing)
+        previous = values
         table.update({(band, level): value for band, value in previous.items()})
         above = share
     return table
@@ -277,15 +286,18 @@ def band_windows(share, bands, previous, cycles=tuning.WINDOW_CYCLES, ratio=None
     return windows
 
 
-def level_timing(share, bands, previous, ratio=None):
+def level_timing(share, bands, previous, ratio=None, bound=False):
     """Windows, settling and time step of one level's run, from the level run before it.
 
     Below vmid no band runs faster than at the level before, so the step is set from the fastest
-    of them there, still 50 a cycle.
+    of them there, still 50 a cycle. At 0 V the fastest is taken to fall with the sum current
+    unless bound asks for the level before's own.
     """
     settle = NEAR_SETTLE if share >= NEAR_SHARE else tuning.FIRST_SETTLE
     step = tuning.MAX_STEP
     fastest = max((previous.get(band, 0) for band in bands), default=0)
+    if share == 0.0 and ratio is not None and not bound:
+        fastest *= min(ratio, 1.0)
     if share < 0.5 and fastest > 0:
         step = max(step, 1 / (tuning.STEPS_PER_CYCLE * fastest))
     windows = band_windows(share, bands, previous, ratio=ratio)

@@ -530,3 +530,36 @@ def test_window_needs_follows_the_targets():
     assert fit.window_needs(0.4375, 401e6) and not fit.window_needs(0.4375, 400e6)
     assert fit.window_needs(0.75, 599e6) and not fit.window_needs(0.75, 600e6)
     assert not fit.window_needs(0.0, 900e6) and not fit.window_needs(1.0, 100e6)
+
+
+def test_rail_step_follows_the_sum_current():
+    timing = fit.level_timing(0.0, [1, 2], {1: 100e6, 2: 300e6}, 0.3)
+    assert timing.max_step == pytest.approx(1 / (tuning.STEPS_PER_CYCLE * 90e6))
+    bound = fit.level_timing(0.0, [1, 2], {1: 100e6, 2: 300e6}, 0.3, bound=True)
+    assert bound.max_step == pytest.approx(1 / (tuning.STEPS_PER_CYCLE * 300e6))
+    # only the rail level, and never a step coarser than the level before would give at a ratio over one
+    step = 1 / (tuning.STEPS_PER_CYCLE * 300e6)
+    assert fit.level_timing(0.25, [2], {2: 300e6}, 0.3).max_step == pytest.approx(step)
+    assert fit.level_timing(0.0, [2], {2: 300e6}, 1.5).max_step == pytest.approx(step)
+
+
+def test_band_faster_than_the_rail_step_is_run_again(monkeypatch, tmp_path):
+    runs = []
+
+    def fake(corner, level, folder, bands, name="bands", timing=None):
+        runs.append((round(level / corner.vdd, 4), timing.max_step, folder.name))
+        # every band holds 0.4 of its frequency at the level above, over the sum current's 0.3
+        return {band: 3e8 * (band + 1) * (0.4 if level == 0.0 else 1.0) for band in bands}
+
+    monkeypatch.setattr(tuning, "run_bands", fake)
+    drops = {0.5: 1.0, 0.4375: 1.0, 0.375: 1.0, 0.25: 1.0, 0.0: 0.3}
+    monkeypatch.setattr(tuning, "sum_drops",
+                        lambda corner, shares, folder: {share: drops[share] for share in shares})
+    corner = type("Corner", (), {"vdd": 1.2})()
+    chain = fit.level_chains(corner)[1]
+    table = fit.level_chain(corner, tmp_path, [0, 1], {0: 3e8, 1: 6e8}, chain)
+    rail = [run for run in runs if run[0] == 0.0]
+    assert [name for _, _, name in rail] == ["level0", "bound"]
+    assert rail[0][1] == pytest.approx(1 / (tuning.STEPS_PER_CYCLE * 0.3 * 6e8))
+    assert rail[1][1] == pytest.approx(1 / (tuning.STEPS_PER_CYCLE * 6e8))
+    assert table[1, 0.0] == pytest.approx(2.4e8)
