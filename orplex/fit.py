@@ -226,7 +226,7 @@ def level_chain(corner, folder, bands, at_vmid, chain, window=()):
                                     if band in previous and window_needs(share, previous[band])})
         timing = level_timing(share, here, previous, ratio)
         values = tuning.run_bands(corner, level, folder / f"level{index}", here, "level", timing)
-        if timing.max_step * tuning.STEPS_PER_CYCLE * max(values.values()) > 1 + 1e-9:
+        if share == 0.0 and timing.max_step * tuning.STEPS_PER_CYCLE * max(values.values()) > 1 + 1e-9:
             timing = level_timing(share, here, previous, ratio, bound=True)
             values = tuning.run_bands(corner, level, folder / f"level{index}" / "bound", here, "level", timing)
         previous = values

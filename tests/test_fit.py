@@ -563,3 +563,20 @@ def test_band_faster_than_the_rail_step_is_run_again(monkeypatch, tmp_path):
     assert rail[0][1] == pytest.approx(1 / (tuning.STEPS_PER_CYCLE * 0.3 * 6e8))
     assert rail[1][1] == pytest.approx(1 / (tuning.STEPS_PER_CYCLE * 6e8))
     assert table[1, 0.0] == pytest.approx(2.4e8)
+
+
+def test_only_the_rail_level_is_checked_against_its_step(monkeypatch, tmp_path):
+    folders = []
+
+    def fake(corner, level, folder, bands, name="bands", timing=None):
+        folders.append(folder.name)
+        # faster than 50 steps a cycle of the sweep's own step at every level
+        return {band: 2e9 for band in bands}
+
+    monkeypatch.setattr(tuning, "run_bands", fake)
+    monkeypatch.setattr(tuning, "sum_drops", lambda corner, shares, folder: {share: 1.0 for share in shares})
+    corner = type("Corner", (), {"vdd": 1.2})()
+    for chain in fit.level_chains(corner):
+        fit.level_chain(corner, tmp_path, [0], {0: 3e8}, chain)
+    assert folders.count("bound") == 1
+    assert folders[folders.index("bound") - 1] == "level0"
