@@ -13,25 +13,43 @@ N_RANGE = range(8, 13)
 # control levels as shares of VDD, dense near vmid where the loops lock and the gain bends
 LEVELS = (0.0, 0.25, 0.375, 0.4375, 0.5, 0.5625, 0.625, 0.75, 1.0)
 
+# the pump's window, as shares of VDD, over which every band is measured where the pairs are judged
+WINDOW_SHARES = (0.25, 0.75)
+
 # Least ratio of a band's frequency at each level below vmid to its frequency at the next level
-# up, which sizes the windows there. The fits gave 0.36 or more at VDD/4 (ss and -40 C), 0.44 or
-# more at 0 (ff and -40 C) and 0.79 or more nearer vmid. A band slower than this is measured
-# again in longer windows.
-DROP = {0.4375: 0.7, 0.375: 0.7, 0.25: 0.3, 0.0: 0.3}
+# up, which sizes the windows there. The fits gave 0.36 or more at VDD/4 (ss and -40 C) and 0.79
+# or more nearer vmid. At 0 V the ring fell to 0.19 of its VDD/4 frequency at tt and -40 C, so the
+# sum current's bound decides there. A band slower than this is measured again in longer windows.
+DROP = {0.4375: 0.7, 0.375: 0.7, 0.25: 0.3, 0.0: 0.1}
 
 # Below vmid a band is taken to keep at least this share of the sum current's ratio to the level
 # above, where that bound lies above DROP. At ss the frequency kept 0.84 or more of that ratio at
-# the knee near VDD/4 at -40 C and 0.95 or more elsewhere.
+# the knee near VDD/4 at -40 C and 0.95 or more elsewhere. At 0 V it kept only 0.66 to 0.68 at tt
+# and -40 C (0.19 against 0.29), where the ring's current is mostly the floor's.
 SUM_SHARE = 0.7
+SUM_SHARE_RAIL = 0.55
 
-# From VDD*3/8 up the released ring settles within 0.02% in 20 ns. Lower levels keep the sweep's
-# 40 ns, because there the floor current's slow filter still moves the frequency.
+# From VDD/4 up the released ring settles within 0.02% in 20 ns (tt and -40 C, ss at both ends;
+# 0.05% at 17.9 ns at ss and 125 C). 0 V keeps the sweep's 40 ns, because there the floor
+# current's slow filter still moves the frequency.
 NEAR_SETTLE = 20e-9
-NEAR_SHARE = 0.375
+NEAR_SHARE = 0.25
 
-# Band 0 ran 308 MHz or more at vmid in the fits (ss and 125 C), so the vmid sweep's windows hold
-# 3.2 periods of 250 MHz rising by the bank's step, against the band sweep's 170 MHz.
-VMID_FLOOR_HZ = 250e6
+# At 0 V the ring runs on the floor current and fell further than the sum current (0.197 against
+# 0.29 at tt and -40 C, 0.316 against 0.464 at 125 C), so that level's step is set from the sum
+# current's ratio times the fastest band at VDD/4. A band measured faster than that step allows
+# is run again at the step of the level before.
+
+# After a band switch the first whole period of the new band already lies within the sweep's
+# period-to-period scatter (0.1% or less) at VDD/4 and 3VDD/4 (tt and -40 C, ss at both ends), so
+# each band waits this many periods of its expected frequency, never more than the sweep's 5 ns.
+SETTLE_PERIODS = 1.5
+
+# Band 0 ran 438 MHz or more at vmid in the fits of tt, ss and ff (ss and 125 C), and at ss and
+# -40 C it runs 247 MHz at VDD/4, where every fit ran at under 0.67 of its vmid frequency. The vmid
+# sweep's windows therefore hold 3.2 periods of 350 MHz rising by the bank's step; a slower band
+# is measured again in longer windows.
+VMID_FLOOR_HZ = 350e6
 
 # Block runs after the vmid sweep share this many threads, one ngspice process each
 FIT_WORKERS = bench.WORKERS
@@ -169,8 +187,33 @@ def level_chains(corner):
     return upward, downward
 
 
-def level_chain(corner, folder, bands, at_vmid, chain):
-    """One chain's frequencies by (band, level), each level's windows from the level before it."""
+def in_window(share):
+    return WINDOW_SHARES[0] <= share <= WINDOW_SHARES[1]
+
+
+def window_needs(share, frequency, n_range=N_RANGE, reference=bench.REFERENCE_HZ):
+    """Whether a window band, at frequency on the level before, is run at the next level out.
+
+    Going down from vmid a band is run while it is still faster than the lowest target, and going
+    up while it is slower than the highest, since beyond that no N can lock further out.
+    """
+    if not in_window(share):
+        return False
+    if share < 0.5:
+        return frequency > min(n_range) * reference
+    return frequency < max(n_range) * reference
+
+
+def window_bands(bands, window=True):
+    """The bands measured at the window's levels alone: every band outside bands, or none."""
+    return [band for band in range(tuning.BANDS) if band not in bands] if window else []
+
+
+def level_chain(corner, folder, bands, at_vmid, chain, window=()):
+    """One chain's frequencies by (band, level), each level's windows from the level before it.
+
+    The window bands join the levels inside the pump's window while window_needs holds.
+    """
     drops = None
     if chain and chain[0][1] < 0.5:
         drops = tuning.sum_drops(corner, [0.5] + [share for _index, share in chain], folder / "sum")
@@ -179,8 +222,14 @@ def level_chain(corner, folder, bands, at_vmid, chain):
     for index, share in chain:
         level = share * corner.vdd
         ratio = drops[share] / drops[above] if drops is not None else None
-        timing = level_timing(share, bands, previous, ratio)
-        previous = tuning.run_bands(corner, level, folder / f"level{index}", bands, "level", timing)
+        here = sorted(set(bands) | {band for band in window
+                                    if band in previous and window_needs(share, previous[band])})
+        timing = level_timing(share, here, previous, ratio)
+        values = tuning.run_bands(corner, level, folder / f"level{index}", here, "level", timing)
+        if share == 0.0 and timing.max_step * tuning.STEPS_PER_CYCLE * max(values.values()) > 1 + 1e-9:
+            timing = level_timing(share, here, previous, ratio, bound=True)
+            values = tuning.run_bands(corner, level, folder / f"level{index}" / "bound", here, "level", timing)
+        previous = values
         table.update({(band, level): value for band, value in previous.items()})
         above = share
     return table
@@ -196,6 +245,17 @@ def tuning_table(corner, bands, at_vmid, chains):
     curves = {band: [table[band, level] for level in levels] for band in bands}
     visited = {band: value for band, value in at_vmid.items() if band not in curves}
     return levels, curves, visited
+
+
+def window_table(corner, window, at_vmid, chains):
+    """The window bands' frequencies at the levels inside the pump's window, None where a band
+    was not run: {band: [Hz]}."""
+    middle = corner.vdd / 2
+    table = {(band, middle): at_vmid[band] for band in window}
+    for chain in chains:
+        table.update(chain)
+    inside = [share * corner.vdd for share in LEVELS if in_window(share)]
+    return {band: [table.get((band, level)) for level in inside] for band in window}
 
 
 def tuning_curves(corner, folder, bands=None, neighbours=0, log=print):
@@ -218,7 +278,7 @@ def band_windows(share, bands, previous, cycles=tuning.WINDOW_CYCLES, ratio=None
     for band in bands:
         drop = 1.0 if share > 0.5 else DROP.get(share)
         if drop is not None and share < 0.5 and ratio is not None:
-            drop = max(drop, SUM_SHARE * min(ratio, 1.0))
+            drop = max(drop, (SUM_SHARE_RAIL if share == 0.0 else SUM_SHARE) * min(ratio, 1.0))
         if drop is None or not previous.get(band, 0) > 0:
             windows[band] = tuning.band_window(band, share)
         else:
@@ -226,18 +286,23 @@ def band_windows(share, bands, previous, cycles=tuning.WINDOW_CYCLES, ratio=None
     return windows
 
 
-def level_timing(share, bands, previous, ratio=None):
+def level_timing(share, bands, previous, ratio=None, bound=False):
     """Windows, settling and time step of one level's run, from the level run before it.
 
     Below vmid no band runs faster than at the level before, so the step is set from the fastest
-    of them there, still 50 a cycle.
+    of them there, still 50 a cycle. At 0 V the fastest is taken to fall with the sum current
+    unless bound asks for the level before's own.
     """
     settle = NEAR_SETTLE if share >= NEAR_SHARE else tuning.FIRST_SETTLE
     step = tuning.MAX_STEP
     fastest = max((previous.get(band, 0) for band in bands), default=0)
+    if share == 0.0 and ratio is not None and not bound:
+        fastest *= min(ratio, 1.0)
     if share < 0.5 and fastest > 0:
         step = max(step, 1 / (tuning.STEPS_PER_CYCLE * fastest))
-    return tuning.Timing(band_windows(share, bands, previous, ratio=ratio), first_settle=settle, max_step=step)
+    windows = band_windows(share, bands, previous, ratio=ratio)
+    switch = min(tuning.BAND_SETTLE, SETTLE_PERIODS / tuning.WINDOW_CYCLES * max(windows.values()))
+    return tuning.Timing(windows, first_settle=settle, band_settle=switch, max_step=step)
 
 
 def fit_picks(record, n_range=N_RANGE):
@@ -737,14 +802,16 @@ def _at(frequencies, values, frequency):
 # Whole fit
 # ==============================================================================
 def block_values(corner, folder, bands=None, log=print, neighbours=0, bias=True, workers=FIT_WORKERS,
-                 at_vmid=None):
+                 at_vmid=None, window=False):
     """Every block measurement at the corner, keyed as the model's Fit record.
 
     After the vmid sweep the two level chains and the block runs are independent, each in its own
     folder, and run on `workers` threads, each driving one ngspice process. bias=False leaves out
     the bias start-up run (about a minute), which a loop started in lock never uses; the record
     then holds None for it. at_vmid ({band: Hz}, every band) stands in for the vmid sweep where the
-    caller has run it (fit.vmid_sweep), and bands must then be given.
+    caller has run it (fit.vmid_sweep), and bands must then be given. window=True also measures
+    every other band at the levels inside the pump's window, so that every pair locking there can
+    be judged.
     """
     folder = Path(folder)
     if at_vmid is None:
@@ -753,9 +820,11 @@ def block_values(corner, folder, bands=None, log=print, neighbours=0, bias=True,
         raise FitError("a vmid sweep handed in needs every band and the bands to measure")
     else:
         picks = {}
+    others = window_bands(bands, window)
     fastest = bias_fastest([at_vmid.get(BIAS_BAND, 0)]) if bias else None
     jobs = [(pump_and_bias, corner, folder, fastest)]
-    jobs += [(level_chain, corner, folder / "tuning", bands, at_vmid, chain) for chain in level_chains(corner)]
+    jobs += [(level_chain, corner, folder / "tuning", bands, at_vmid, chain, others)
+             for chain in level_chains(corner)]
     jobs += [(phase_detector, corner, folder / "pfd"), (divider_delay, corner, folder / "divider"),
              (v2i_response, corner, folder / "pole"), (loop_filter, corner, folder / "filter")]
     (pump_result, start), *results = bench.run_jobs(jobs, workers)
@@ -763,11 +832,17 @@ def block_values(corner, folder, bands=None, log=print, neighbours=0, bias=True,
     pfd_result, delay, pole_result, filter_result = results[-4:]
 
     levels, curves, visited = tuning_table(corner, bands, at_vmid, chains)
+    points = window_table(corner, others, at_vmid, chains)
     for n, band in picks.items():
         log(f"fit: search picks band {band} for N = {n}")
     for band, curve in curves.items():
         log(f"fit: band {band}: " + ", ".join(f"{value / 1e6:.1f}" for value in curve) + " MHz at "
             + ", ".join(f"{level:.3f}" for level in levels) + " V")
+    inside = [level for share, level in zip(LEVELS, levels) if in_window(share)]
+    for band, curve in points.items():
+        log(f"fit: band {band} over the window: " + ", ".join("-" if value is None else f"{value / 1e6:.1f}"
+                                                                for value in curve)
+            + " MHz at " + ", ".join(f"{level:.3f}" for level in inside) + " V")
 
     pump_levels, up, down, vmid, hold_resistance = pump_result
     middle = len(pump_levels) // 2
@@ -803,7 +878,7 @@ def block_values(corner, folder, bands=None, log=print, neighbours=0, bias=True,
 
     return dict(
         corner=corner.name, vdd=corner.vdd, temp=corner.temp,
-        levels=levels, tuning=curves, vmid_tuning=visited,
+        levels=levels, tuning=curves, vmid_tuning=visited, window_tuning=points,
         pump_levels=pump_levels, pump_up=up, pump_down=down,
         r=r, c1=c1, c2=c2,
         pfd_offset=pfd_offset, pfd_net=pfd_net, pfd_reset=pfd_reset,
@@ -815,9 +890,10 @@ def block_values(corner, folder, bands=None, log=print, neighbours=0, bias=True,
     )
 
 
-def measure(corner, folder, bands=None, log=print, neighbours=0, bias=True, workers=FIT_WORKERS, at_vmid=None):
+def measure(corner, folder, bands=None, log=print, neighbours=0, bias=True, workers=FIT_WORKERS, at_vmid=None,
+            window=False):
     """The model's Fit at this corner, from block runs in their own folders under folder."""
-    return model.Fit(**block_values(corner, folder, bands, log, neighbours, bias, workers, at_vmid))
+    return model.Fit(**block_values(corner, folder, bands, log, neighbours, bias, workers, at_vmid, window))
 
 
 # ==============================================================================
