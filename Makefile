@@ -17,7 +17,7 @@ LOOP    := $(SIM).loop/spec/loop/tt
 WHOLE   := build/loop-transistor
 STOP    ?= 3e-6
 
-.PHONY: all loop loop-transistor check test signoff plots tuning behavioural margins-sweep ring-slowest clean
+.PHONY: all loop loop-transistor check test signoff plots tuning behavioural margins-sweep ring-slowest quad-sigma clean
 
 # ==============================================================================
 # Closed loop at typical
@@ -74,6 +74,16 @@ SLOWEST := build/ring-slowest
 ring-slowest: $(VENV)/ready
 	-ORPLEX_RING_SLOWEST=1 signoff sim $(CONFIG) ring --corner ss --at temp=-40 --samples 30 -j 1 --out $(SLOWEST)
 	$(PYTHON) bench/ring.py distribution $(SLOWEST)/spec/ring
+
+# pooled sigma of a phase spacing, quad bench at every corner with its 10 samples
+# The spread is read whatever sim returns, because a missed row must not hide it.
+# A sample that stopped leaves no spacing line, so the reading fails there.
+QUAD_SIGMA := build/quad-sigma
+QUAD_CORNERS := tt,ss,ff,sf,fs
+quad-sigma: $(VENV)/ready
+	rm -rf $(QUAD_SIGMA)
+	-signoff sim $(CONFIG) quad --corner $(QUAD_CORNERS) -j 2 --out $(QUAD_SIGMA)
+	$(PYTHON) -m orplex.quadrature $(QUAD_SIGMA)/spec/quad --corners $(QUAD_CORNERS) --samples 10
 
 $(VENV)/ready: requirements.txt
 	python3 -m venv $(VENV)

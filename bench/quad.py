@@ -215,12 +215,13 @@ def main():
     vctrl, result = trim(corner, band, measured[band], corner.folder, lambda line: print(line, flush=True))
     spacings = result["spacings"]
     index, departure = quadrature.worst_error(spacings)
-    names = [f"{PHASES[step]}-{PHASES[(step + 1) % 4]}" for step in range(4)]
+    names = quadrature.SPACING_NAMES
     print(f"quad: band {band}, vctrl {vctrl:.4f} V, {result['frequency'] / 1e6:.2f} MHz over {result['cycles']} "
           f"ph0 cycles from {SETTLE * 1e9:g} ns; spacings "
           + ", ".join(f"{name} {value:.3f}" for name, value in zip(names, spacings))
           + " deg; duty " + ", ".join(f"{name} {100 * result['duty'][name]:.2f}%" for name in PHASES + RING_NODES)
           + f"; worst {names[index]} {departure:+.3f} deg")
+    print(quadrature.spacing_line(spacings))
     print(f"quad_err_deg = {abs(departure):.3f}")
     seed = f", seed {corner.seed}" if corner.seed else ", no mismatch"
     print(f"corner: {corner.label()}{seed}; schematic with estimated wire loads; {cpu_seconds(start):.0f} s of CPU")

@@ -84,3 +84,112 @@ def duty_cycle(time, values, level, start, stop):
                 f"{inside.size} falling edges in the period at {begin * 1e9:.3f} ns; one is needed")
         shares.append((inside[0] - begin) / (end - begin))
     return float(np.mean(shares))
+
+
+# ==============================================================================
+# Spread over the quad bench's samples
+# ==============================================================================
+SPACING_NAMES = tuple(f"{PHASES[step]}-{PHASES[(step + 1) % 4]}" for step in range(4))
+SPACING_LINE = "spacings:"
+FULL_TURN = 360.0
+
+
+def spacing_line(values):
+    """The bench's log line that holds one sample's four mean spacings."""
+    values = np.asarray(values, dtype=float)
+    if values.shape != (len(PHASES),) or not np.all(np.isfinite(values)):
+        raise measure.MeasurementError(f"four finite spacings are needed, got {values.tolist()}")
+    return SPACING_LINE + " " + " ".join(f"{name} {value:.4f}" for name, value in zip(SPACING_NAMES, values)) + " deg"
+
+
+def read_spacings(text, source="log"):
+    """The four spacings of the one spacing line in a bench log."""
+    lines = [line for line in text.splitlines() if line.startswith(SPACING_LINE)]
+    if len(lines) != 1:
+        raise measure.MeasurementError(f"{source}: {len(lines)} spacing lines; one is needed")
+    words = lines[0].split()[1:]
+    if len(words) != 2 * len(SPACING_NAMES) + 1 or words[-1] != "deg":
+        raise measure.MeasurementError(f"{source}: unreadable spacing line {lines[0]!r}")
+    values = []
+    for index, name in enumerate(SPACING_NAMES):
+        if words[2 * index] != name:
+            raise measure.MeasurementError(f"{source}: {words[2 * index]!r} where {name} is expected")
+        try:
+            values.append(float(words[2 * index + 1]))
+        except ValueError as error:
+            raise measure.MeasurementError(f"{source}: {error}") from error
+    values = np.asarray(values)
+    if not np.all(np.isfinite(values)) or abs(values.sum() - FULL_TURN) > 0.01:
+        raise measure.MeasurementError(f"{source}: spacings {values.tolist()} do not add up to {FULL_TURN:g} deg")
+    return values
+
+
+def _sample_table(samples):
+    table = np.asarray(samples, dtype=float)
+    if table.ndim != 2 or table.shape[1] != len(PHASES) or table.shape[0] < 2:
+        raise measure.MeasurementError(f"two or more samples of four spacings are needed, got shape {table.shape}")
+    if not np.all(np.isfinite(table)):
+        raise measure.MeasurementError("a sample holds a spacing that is not finite")
+    return table
+
+
+def pooled_sigma(samples):
+    """Pooled standard deviation of a spacing, each about its own mean over the samples."""
+    table = _sample_table(samples)
+    return float(np.sqrt(np.mean(table.var(axis=0, ddof=1))))
+
+
+def largest_error(samples):
+    """(sample index, spacing index, signed departure from 90 deg) farthest from 90 deg."""
+    table = _sample_table(samples)
+    departures = table - QUARTER
+    sample, spacing = np.unravel_index(int(np.argmax(np.abs(departures))), departures.shape)
+    return int(sample), int(spacing), float(departures[sample, spacing])
+
+
+def corner_spread(folder, corner, samples):
+    """(pooled sigma, (sample number, spacing name, departure)) from a corner's sample logs.
+
+    folder is the quad bench's folder of a signoff sim run, holding CORNER_sample_N/command.log.
+    Every sample from 1 to `samples` must be there with its spacing line.
+    """
+    table = []
+    for number in range(1, samples + 1):
+        log = folder / f"{corner}_sample_{number}" / "command.log"
+        if not log.is_file():
+            raise measure.MeasurementError(f"{log} is missing")
+        table.append(read_spacings(log.read_text(), str(log)))
+    extra = sorted(path.name for path in folder.glob(f"{corner}_sample_*")
+                   if path.name.rsplit("_", 1)[-1] not in {str(number) for number in range(1, samples + 1)})
+    if extra:
+        raise measure.MeasurementError(f"{folder}: samples beyond {samples}: {', '.join(extra)}")
+    sample, spacing, departure = largest_error(table)
+    return pooled_sigma(table), (sample + 1, SPACING_NAMES[spacing], departure)
+
+
+def main(argv=None):
+    import argparse
+    from pathlib import Path
+
+    parser = argparse.ArgumentParser(prog="python -m orplex.quadrature",
+                                     description="Pooled sigma of a phase spacing from the quad bench's sample logs")
+    parser.add_argument("folder", type=Path, help="the quad bench's folder of a signoff sim run (.../spec/quad)")
+    parser.add_argument("--corners", default="tt,ss,ff,sf,fs")
+    parser.add_argument("--samples", type=int, default=10)
+    arguments = parser.parse_args(argv)
+
+    failed = False
+    for corner in arguments.corners.split(","):
+        try:
+            sigma, (sample, name, departure) = corner_spread(arguments.folder, corner, arguments.samples)
+        except measure.MeasurementError as error:
+            print(f"{corner}: failed: {error}")
+            failed = True
+            continue
+        print(f"{corner}: {arguments.samples} samples, pooled sigma of a spacing {sigma:.3f} deg, "
+              f"largest spacing error {departure:+.3f} deg ({name}, sample {sample})")
+    return 1 if failed else 0
+
+
+if __name__ == "__main__":
+    raise SystemExit(main())

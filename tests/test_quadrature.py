@@ -140,3 +140,97 @@ def test_duty_cycle_needs_two_rising_edges():
     time = np.linspace(0, 10e-9, 1001)
     with pytest.raises(MeasurementError):
         quadrature.duty_cycle(time, np.full(time.size, 1.2), 0.6, 0, 10e-9)
+
+
+# spread over samples
+
+def test_pooled_sigma_of_a_known_spread():
+    samples = [[91, 89, 90, 90], [89, 91, 90, 90]]
+    assert quadrature.pooled_sigma(samples) == pytest.approx(1.0, abs=1e-12)
+
+
+def test_pooled_sigma_scales_with_the_spread():
+    samples = [[92, 88, 90, 90], [88, 92, 90, 90]]
+    assert quadrature.pooled_sigma(samples) == pytest.approx(2.0, abs=1e-12)
+
+
+def test_pooled_sigma_is_taken_about_each_spacings_own_mean():
+    # a fixed skew of every sample adds nothing to the spread
+    samples = [[93, 87, 90, 90], [93, 87, 90, 90], [93, 87, 90, 90]]
+    assert quadrature.pooled_sigma(samples) == pytest.approx(0.0, abs=1e-12)
+
+
+def test_largest_error_in_both_orders():
+    samples = [[90.5, 89.5, 90, 90], [87, 91, 92, 90]]
+    assert quadrature.largest_error(samples) == (1, 0, pytest.approx(-3))
+    assert quadrature.largest_error(samples[::-1]) == (0, 0, pytest.approx(-3))
+    samples = [[90, 90, 93.5, 86.5], [91, 89, 90, 90]]
+    assert quadrature.largest_error(samples) == (0, 2, pytest.approx(3.5))
+    assert quadrature.largest_error(samples[::-1]) == (1, 2, pytest.approx(3.5))
+
+
+@pytest.mark.parametrize("samples", [[], [[90, 90, 90, 90]], [[90, 90, 90]] * 2, [[90, 90, np.nan, 90]] * 2])
+def test_spread_needs_two_whole_samples(samples):
+    with pytest.raises(MeasurementError):
+        quadrature.pooled_sigma(samples)
+
+
+# sample logs
+
+def write_log(folder, corner, number, text):
+    sample = folder / f"{corner}_sample_{number}"
+    sample.mkdir(parents=True)
+    (sample / "command.log").write_text(text)
+
+
+def log_text(values):
+    return "search: band 3\n" + quadrature.spacing_line(values) + "\nquad_err_deg = 1.000\n"
+
+
+def test_spacing_line_reads_back():
+    line = quadrature.spacing_line([92.235, 88.351, 89.719, 89.695])
+    assert quadrature.read_spacings(line) == pytest.approx([92.235, 88.351, 89.719, 89.695], abs=1e-9)
+
+
+@pytest.mark.parametrize("text", [
+    "quad_err_deg = 1.000\n",
+    "spacings: ph0-ph90 92.0 ph90-ph180 88.0 ph180-ph270 90.0 deg\n",
+    "spacings: ph0-ph90 92.0 ph90-ph180 88.0 ph180-ph270 90.0 ph270-ph0 nine deg\n",
+    "spacings: ph0-ph90 92.0 ph180-ph270 88.0 ph90-ph180 90.0 ph270-ph0 90.0 deg\n",
+    "spacings: ph0-ph90 92.0 ph90-ph180 88.0 ph180-ph270 90.0 ph270-ph0 95.0 deg\n",
+    "spacings: ph0-ph90 92.0 ph90-ph180 88.0 ph180-ph270 90.0 ph270-ph0 90.0 deg\n" * 2,
+])
+def test_garbled_spacing_line_fails(text):
+    with pytest.raises(MeasurementError):
+        quadrature.read_spacings(text)
+
+
+def test_corner_spread_from_logs(tmp_path):
+    write_log(tmp_path, "ss", 1, log_text([91, 89, 90, 90]))
+    write_log(tmp_path, "ss", 2, log_text([89.5, 91, 92, 87.5]))
+    sigma, worst = quadrature.corner_spread(tmp_path, "ss", 2)
+    assert sigma == pytest.approx(np.sqrt((1.125 + 2 + 2 + 3.125) / 4), abs=1e-9)
+    assert worst == (2, "ph270-ph0", pytest.approx(-2.5))
+
+
+def test_missing_sample_log_fails(tmp_path):
+    write_log(tmp_path, "tt", 1, log_text([91, 89, 90, 90]))
+    write_log(tmp_path, "tt", 3, log_text([89, 91, 90, 90]))
+    with pytest.raises(MeasurementError, match="tt_sample_2"):
+        quadrature.corner_spread(tmp_path, "tt", 3)
+
+
+def test_log_without_spacings_fails(tmp_path):
+    write_log(tmp_path, "ff", 1, log_text([91, 89, 90, 90]))
+    write_log(tmp_path, "ff", 2, "quad bench failed: ph0 not within 1% of 600 MHz after 4 runs\n")
+    with pytest.raises(MeasurementError, match="ff_sample_2"):
+        quadrature.corner_spread(tmp_path, "ff", 2)
+
+
+def test_command_fails_on_a_missing_corner(tmp_path, capsys):
+    for number in (1, 2):
+        write_log(tmp_path, "tt", number, log_text([91, 89, 90, 90]))
+    assert quadrature.main([str(tmp_path), "--corners", "tt,ss", "--samples", "2"]) == 1
+    lines = capsys.readouterr().out.splitlines()
+    assert lines[0].startswith("tt: 2 samples, pooled sigma of a spacing 0.000 deg")
+    assert lines[1].startswith("ss: failed")
