@@ -11,7 +11,7 @@
 * skewed alternately to even the phases' rise and fall.
 
 * input stage
-XN1  x1   in   vss  vss  sg13_lv_nmos  w=3u   l=0.26u  ng=2   ; 0.78 um2, sets the rising edge's offset
+XN1  x1   in   vss  vss  sg13_lv_nmos  w=4u   l=0.26u  ng=2   ; 1.04 um2, sets the rising edge's offset
 XP1  x1   in   vdd  vdd  sg13_lv_pmos  w=1u   l=0.26u  ng=1   ; weak, keeps the trip point on XN1
 
 * taper
