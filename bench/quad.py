@@ -29,9 +29,11 @@ SEARCH_FLOOR_HZ = 300e6
 SEARCH_STEP = 1.10
 FASTEST_STEP = 1.3
 
-# 600 MHz trim, first step from the architecture's Kvco/f near vmid
+# 600 MHz trim. The quad deck's own runs in the picked band gave d ln f / d vctrl of 0.82 /V at
+# ss, 1.2 to 1.35 /V at tt and sf and 1.8 to 1.9 /V at ff, where the architecture's 0.7 /V
+# overshot and took 2.3 runs a sample.
 TOLERANCE = 0.01
-GAIN_GUESS = 0.7
+GAIN_GUESS = 1.3
 TRIMS = 4
 
 # The bias settles within about 8 ns of the ring's release at tt. One window holds a whole fb
