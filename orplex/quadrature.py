@@ -1,6 +1,9 @@
 # ------------------------------------------------------------------------------
-# quadrature.py  phase spacing and duty cycle of four phases
+# quadrature.py  spacing, duty cycle and sample spread of four phases
 # ------------------------------------------------------------------------------
+import argparse
+from pathlib import Path
+
 import numpy as np
 
 from orplex import measure
@@ -153,6 +156,7 @@ def corner_spread(folder, corner, samples):
     folder is the quad bench's folder of a signoff sim run, holding CORNER_sample_N/command.log.
     Every sample from 1 to `samples` must be there with its spacing line.
     """
+    folder = Path(folder)
     table = []
     for number in range(1, samples + 1):
         log = folder / f"{corner}_sample_{number}" / "command.log"
@@ -168,9 +172,6 @@ def corner_spread(folder, corner, samples):
 
 
 def main(argv=None):
-    import argparse
-    from pathlib import Path
-
     parser = argparse.ArgumentParser(prog="python -m orplex.quadrature",
                                      description="Pooled sigma of a phase spacing from the quad bench's sample logs")
     parser.add_argument("folder", type=Path, help="the quad bench's folder of a signoff sim run (.../spec/quad)")

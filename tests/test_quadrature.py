@@ -227,6 +227,13 @@ def test_log_without_spacings_fails(tmp_path):
         quadrature.corner_spread(tmp_path, "ff", 2)
 
 
+def test_samples_beyond_the_count_fail(tmp_path):
+    for number in (1, 2, 3):
+        write_log(tmp_path, "sf", number, log_text([91, 89, 90, 90]))
+    with pytest.raises(MeasurementError, match="sf_sample_3"):
+        quadrature.corner_spread(tmp_path, "sf", 2)
+
+
 def test_command_fails_on_a_missing_corner(tmp_path, capsys):
     for number in (1, 2):
         write_log(tmp_path, "tt", number, log_text([91, 89, 90, 90]))
