@@ -29,9 +29,11 @@ SEARCH_FLOOR_HZ = 300e6
 SEARCH_STEP = 1.10
 FASTEST_STEP = 1.3
 
-# 600 MHz trim, first step from the architecture's Kvco/f near vmid
+# 600 MHz trim. The quad deck's own runs in the picked band gave d ln f / d vctrl of 0.82 /V at
+# ss, 1.2 to 1.35 /V at tt and sf and 1.8 to 1.9 /V at ff, where the architecture's 0.7 /V
+# overshot and took 2.3 runs a sample.
 TOLERANCE = 0.01
-GAIN_GUESS = 0.7
+GAIN_GUESS = 1.3
 TRIMS = 4
 
 # The bias settles within about 8 ns of the ring's release at tt. One window holds a whole fb
@@ -215,12 +217,13 @@ def main():
     vctrl, result = trim(corner, band, measured[band], corner.folder, lambda line: print(line, flush=True))
     spacings = result["spacings"]
     index, departure = quadrature.worst_error(spacings)
-    names = [f"{PHASES[step]}-{PHASES[(step + 1) % 4]}" for step in range(4)]
+    names = quadrature.SPACING_NAMES
     print(f"quad: band {band}, vctrl {vctrl:.4f} V, {result['frequency'] / 1e6:.2f} MHz over {result['cycles']} "
           f"ph0 cycles from {SETTLE * 1e9:g} ns; spacings "
           + ", ".join(f"{name} {value:.3f}" for name, value in zip(names, spacings))
           + " deg; duty " + ", ".join(f"{name} {100 * result['duty'][name]:.2f}%" for name in PHASES + RING_NODES)
           + f"; worst {names[index]} {departure:+.3f} deg")
+    print(quadrature.spacing_line(spacings))
     print(f"quad_err_deg = {abs(departure):.3f}")
     seed = f", seed {corner.seed}" if corner.seed else ", no mismatch"
     print(f"corner: {corner.label()}{seed}; schematic with estimated wire loads; {cpu_seconds(start):.0f} s of CPU")
