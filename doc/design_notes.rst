@@ -1206,6 +1206,68 @@ In the sign-off run on commit adcfd35 (``signoff run signoff/orplex.toml`` in a 
 --------------------
 In the CI run on commit 2e10841, 8 of the 50 quad runs stopped. At tt and fs the secant of the 600 MHz trim ran through the search's vmid frequency, which comes from the sweep deck with its own mismatch draw and no whole divider, and through the first quad run. At tt, sample 4, the two read 589.6 and 589.1 MHz, so the secant saw almost no gain and stepped to 0.117 V, where ph0 gave three rising edges in the window. At ff the first quad run landed at 557.4 MHz, and its window, sized for 600 MHz, held 11 whole ph0 cycles against the 12 that the spacings need. The vmid frequency now only aims the first run and the secant uses the quad deck's own runs, and a trim run off 600 MHz by more than 1% gives only its frequency. ``signoff sim signoff/orplex.toml quad --corner ff,fs,tt -j 8`` on commit 43bdd77 then ran all 30 runs, with quad_err_deg of 0.851 to 3.49 deg (schematic with estimated wire loads).
 
+2.85 Ring bench profile
+-----------------------
+The ring bench was profiled at tt on commit 556463c with ``signoff sim signoff/orplex.toml ring --corner tt --samples 2 -j 1`` (signoff refuses one sample), which makes four runs, both temperature ends with samples 1 and 2. Every ngspice process was timed with ``/usr/bin/time`` and its deck given ``rusage all`` by a wrapper on the path, outside the repository. Process start and model load were timed by loading four of the decks with no analysis (three times each), and the operating point by running the same decks to one maximum step. The table below gives each run's split.
+
+=================  =======  ===============  ======  ========  ==========  ============  ======  ==========
+Run                CPU (s)  Start, load (s)  Op (s)  Tran (s)  Python (s)  ngspice runs  Points  Iterations
+=================  =======  ===============  ======  ========  ==========  ============  ======  ==========
+tt, -40 C, seed 1  260      12               22      224       1.6         48            64,594  271,455
+tt, -40 C, seed 2  256      12               22      221       1.0         48            64,647  273,669
+tt, 125 C, seed 1  235      12               20      201       1.6         48            65,614  252,633
+tt, 125 C, seed 2  247      12               20      214       1.5         48            65,889  253,711
+=================  =======  ===============  ======  ========  ==========  ============  ======  ==========
+
+A start takes 0.24 to 0.26 s to start ngspice and load the deck and models, and about 0.45 s (-40 C) or 0.41 s (125 C) more to set up the circuit and solve its held operating point, which converges by dynamic gmin stepping in about 250 or 140 Newton iterations (the Op column holds both). No start ran again in a longer window, so every run made exactly 48 ngspice runs. The transient is 85 to 87% of a run. The 24 starts at vctrl = VDD take 126 to 159 s and 39,553 to 41,249 accepted points, and the 24 at 0 V take 96 to 111 s and 23,380 to 26,336 points. Every start at VDD ended at a partial swing (review finding R19) and so ran its whole first window (25.1 to 26.7 ns), band 0 in 5.8 to 5.9 s with 1,449 points. At 0 V band 0 took 3.6 to 4.0 s for 97.8 ns and 876 points. Both counts lie close to the 1,285 and 709 points that the maximum step alone would give over the two windows, so the maximum step, more than the edges, sets them.
+
+2.86 Ring bench cuts
+--------------------
+Each start now runs in one ngspice process in pipe mode. The bench halts it with ``stop when time > t``, writes its waveforms and judges them, and ends it at the first halt where it is good. A start that is not yet good runs on, to where its own period puts three settled cycles when it has too few of them, and otherwise by four periods of the ceiling, up to the first window. The first window ends on a time point that a PWL source on an unconnected node places there, so a start that fails is judged over the same waveform as a run to the window's end, and a start still short of settled cycles runs on from there rather than again from its release. The judgement is unchanged. The maximum step is 30 steps a cycle of the ceiling in place of 50, since the bench judges only order and levels. Both cuts were run at tt as in note 2.85, the first on commit 1aafd98 and both on commit c4c8c64, and every start was compared with the run before. The comparison is summarized below.
+
+======================  ===============  ==============  ==================  =============================
+Comparison              Verdicts         Start-up        Ring levels         Phase levels
+======================  ===============  ==============  ==================  =============================
+halts against 556463c   all 192 equal    all equal       within 0.08% VDD    equal within the rails
+30 steps against 50     all 192 equal    within 0.53 ns  within 0.25% VDD    equal within the rails
+======================  ===============  ==============  ==================  =============================
+
+The start-up times moved by 0.033 periods at most. The buffered phases' overshoot beyond the rails, which no check reads, moved by up to 0.58% of VDD with the halts and by up to 1.17% with 30 steps (1.213 V against 1.219 V at 125 C at VDD, and -0.010 V against -0.002 V at 0 V), so the 0.5% bound holds for every level inside the rails but not for that overshoot. The cost of each run is listed below.
+
+=================  ============  ============  =============  ==============  ===============
+Run                556463c CPU   1aafd98 CPU   c4c8c64 CPU    Points          Iterations
+=================  ============  ============  =============  ==============  ===============
+tt, -40 C, seed 1  260 s         254 s         221 s          45,463          229,878
+tt, -40 C, seed 2  256 s         267 s         225 s          45,008          230,458
+tt, 125 C, seed 1  235 s         205 s         186 s          38,698          182,314
+tt, 125 C, seed 2  247 s         199 s         185 s          38,310          179,378
+=================  ============  ============  =============  ==============  ===============
+
+The two cuts together take 18% of the CPU and 22% of the Newton iterations at tt. The halts save 23% of the simulated time, all of it at 0 V (10,941 to 8,429 ns summed over the 192 starts). A good start at 0 V ended at 30 to 69 ns at 125 C and at 53 to 98 ns at -40 C, where band 0 runs at 47 MHz, against windows of 79 to 98 ns, so the halts save 19 to 20% of the iterations at 125 C but 3% at -40 C. The starts at VDD gain nothing from the halts at tt, because every one of them fails on swing, and their halts cost them 1.5% more points. At 30 steps a start at VDD accepts 25% fewer points but rejects twice as many (9,212 against 4,492 in the run at -40 C, seed 1), so its iterations fall by 9 to 10% only. The operating point and model load stay at about 34 s a run. Scaled by the CPU at tt, the 30 runs would take about 157 CPU minutes against the 192 of CI's run, an estimate that no clean-clone run has checked, and this misses the architecture's 100. The starts at VDD are two thirds of what is left. They fail on swing at 8 of the 10 runs and run their whole window there, until the ring is mended (review finding R19).
+
+Three further cuts were tried by hand on decks of the run at tt, -40 C, seed 1 and not kept. A step sized from the mid preset's own period (three times the ceiling's step at 0 V) moved the low preset's start-up in band 0 by 2.4 ns and the high preset's phase levels to -0.033 and 1.238 V against -0.001 and 1.200 V. Nodesets from the operating point of band 0 with the same preset and rail let band 7's operating point converge in 13 Newton iterations without gmin stepping, against 292, but saved only 0.09 s of CPU a start (0.66 against 0.75 s for the load, the operating point and 16 time points, five runs each), and nodesets from another preset did not converge faster (279 iterations). Running the three presets of one band in one ngspice process, with ``alterparam`` and ``reset`` between them, saved about 0.2 s a start in one trial. Most of a start's fixed 0.7 s is the process, the deck and the circuit's setup, and the two together would save about 5% of a run.
+
+2.87 Longest good start
+-----------------------
+startup_ns counts a failed start with its run's length, so at the runs where the starts at VDD fail on swing it reads the window (26.731 ns) and hides the starts that succeed (review finding R23). The bench now prints good_startup_ns, the longest start-up time of the run's good starts, beside startup_ns. When no start is good it prints a line saying so and no figure, never a zero. startup_ns and order_errors are unchanged. In the runs of note 2.86 on commit c4c8c64, good_startup_ns was 17.754 and 18.487 ns at tt and -40 C and 8.110 and 8.755 ns at 125 C, while startup_ns read 26.731 ns at all four.
+
+2.88 Slowest start with the 3 um latches
+----------------------------------------
+``make ring-slowest`` takes its corner (``SLOWEST_CORNER=ss`` by default, or ``sf``) and runs the bench at that corner and -40 C, band 0 and vctrl = 0 V with the three presets over 30 mismatch samples (seeds 1 to 30). It prints the worst and median of the samples' startup_ns and, by preset, the least, median and worst start-up time and the count over 20 ns, a failed start counted with its run's length. Both corners were run on commit c4c8c64 with ``make ring-slowest SLOWEST_CORNER=ss`` and ``make ring-slowest SLOWEST_CORNER=sf`` (schematic with estimated wire loads). The distributions are listed below.
+
+=======  ======  =========  ========  ========  ========  ============  ============
+Corner   Preset  Starts     Least     Median    Worst     Over 20 ns    Order errors
+=======  ======  =========  ========  ========  ========  ============  ============
+ss       low     30         7.15 ns   17.31 ns  26.15 ns  10 of 30      0
+ss       high    30         2.55 ns   12.23 ns  21.20 ns  2 of 30       0
+ss       mid     30         4.09 ns   7.54 ns   20.09 ns  1 of 30       0
+sf       low     30         4.95 ns   10.89 ns  20.27 ns  1 of 30       0
+sf       high    30         1.98 ns   11.37 ns  17.64 ns  0 of 30       0
+sf       mid     30         3.07 ns   7.71 ns   14.60 ns  0 of 30       0
+=======  ======  =========  ========  ========  ========  ============  ============
+
+Over the samples, startup_ns was worst 26.15 ns with a median of 17.97 ns and 11 of 30 samples over 20 ns at ss, and worst 20.27 ns with a median of 13.14 ns and 1 of 30 over 20 ns at sf. Every one of the 180 starts ended full swing in correct order, with the ring nodes' high level at 90.9% of VDD or more (1.036 V at ss, 1.079 V at sf), so good_startup_ns equals startup_ns in every sample. On the 2 um latches ss gave a worst of 25.35 ns and 6 samples over 20 ns (note 2.79), so the 3 um latches have lengthened the tail, and the low preset is again the slowest. The ring ran at 39.7 to 64.2 MHz at ss and 44.9 to 72.8 MHz at sf. In 24 of the 90 starts at ss it ran below the 45 MHz floor that sizes the first window, and two of those starts (samples 18 and 26) ran on past it to 123.25 and 128.87 ns before their three settled cycles were in. The 30 runs took 296 s of CPU at ss and 314 s at sf (9.9 and 10.5 s a run), against 372 s at ss on the 2 um latches. The tail crosses 20 ns at both corners, so the escape from the balanced state still has to be made deterministic in the circuit (review finding R21).
+
 3. Divider
 ==========
 
@@ -1709,6 +1771,114 @@ Temp     Band  Code  spur_dbc  offset_low_ps   offset_high_ps   CPU s
 =======  ====  ====  ========  ==============  ===============  =====
 
 Both codes are the table's entries for N = 12 in the committed table. The bench's CPU stays within its former 68 to 92 s. The pump bench was not run at the other corners.
+
+7.20 Cycles of each sign judged for lock_sign
+---------------------------------------------
+lock_sign counts the transistor-run cycles with over 20 ps of phase error whose net pump charge has the wrong sign, and a run could pass it while judging only one sign (design review R24). After the +500 ps step the loop judges late fb edges first and early ones only once it undershoots. A run that ended before the undershoot, or a pump whose down current had failed, would therefore still print sign_errors = 0. The loop bench now prints sign_late_cycles and sign_early_cycles, the cycles with fb late and with fb early by over 20 ps. It stops with both counts in its message when either is zero, so no figure is printed from such a run. The transistor run keeps its 25 cycles. The count is ``measure.sign_cycles``. Its tests hold a step response with 6 late and 4 early cycles and the same sequence negated, a threshold crossed by 0.5 ps, a run that ends before the undershoot in both signs, and empty, non-finite, two-dimensional and unreadable input, which must fail.
+
+The counts from the runs of notes 7.21 and 7.22 are listed below (``signoff sim signoff/orplex.toml loop --corner CORNER -j 1``, schematic with estimated wire loads). No cycle had the wrong sign.
+
+.. table:: Cycles judged for sign in the transistor run
+
+   ======  ========  ===========  ============  ===========
+   Corner  Commit    fb late      fb early      sign_errors
+   ======  ========  ===========  ============  ===========
+   tt      42a0c5f   10           14            0
+   ss      c83e196   9            13            0
+   ff      c83e196   6            15            0
+   ======  ========  ===========  ============  ===========
+
+7.21 Loop bench profile
+-----------------------
+The loop bench was profiled at tt on commit 67b9855 with ``signoff sim signoff/orplex.toml loop --corner tt -j 1 --out build/loop-profile`` (schematic with estimated wire loads, other runs sharing the machine). Every ngspice run was started through a stand-in on the PATH that added ``rusage all`` to a copy of its deck and recorded the process's own CPU time, and nothing else in the runs was changed. ngspice reports its phases in wall time, so each run's CPU time is split in the ratio of its phases. Start is the process start, the models' load and the netlist's parse. Op is the operating point, or the whole analysis of a DC or AC run. Tran is the transient. The bench's own Python took 0.7 s. The profile is listed below.
+
+.. table:: Loop bench profile at tt before the cuts (commit 67b9855)
+
+   ======================================  ====  =====  =====  ====  =====  ======  ==========
+   Step                                    Runs  CPU s  Start  Op    Tran   Points  Iterations
+   ======================================  ====  =====  =====  ====  =====  ======  ==========
+   Band search at vmid and V2I map         3     28.4   1.3    0.6   26.4   6932    33276
+   Block fits, vmid sweep                  2     23.8   0.9    0.2   22.6   5844    27724
+   Block fits, levels and sum current      17    44.0   7.6    1.7   34.7   9177    43442
+   Block fits, PFD                         1     22.5   0.8    1.4   20.3   6470    19981
+   Block fits, pump, divider, V2I, filter  4     14.3   1.3    8.4   4.6    1969    20569
+   Settling run                            1     228.8  0.8    1.1   226.9  33124   144578
+   Free run that sets the bank's plates    1     56.4   1.3    9.0   46.1   3939    23443
+   Pre-runs                                2     53.4   2.2    9.1   42.1   3605    19786
+   Buffer delay and filter capacitors      2     0.7    0.4    0.0   0.2    5014    10196
+   Transistor run (25 cycles)              1     245.3  1.2    3.9   240.2  20872   105832
+   Model                                   0     0      0      0     0      0       0
+   Total                                   34    717.5  17.8   35.4  664.3  96946   448827
+   ======================================  ====  =====  =====  ====  =====  ======  ==========
+
+The settling run and the transistor run take two thirds, and both are set by what the rows judge: 3 us of settling at the 200 ps step and the reltol of note 7.17, and 25 reference cycles at 50 steps a 600 MHz cycle. Three other costs are not. The band search swept every band at vmid in a run of its own, and the block fits swept them again at vmid in the next step. The operating point of each transistor deck took 4 to 9 s (557 to 3696 Newton iterations), because both gmin stepping methods fail on the whole loop and source stepping then solves it. Pre-run 0 read 599.599 MHz, 0.4 MHz off, so one trim and a second pre-run followed, while the free run had already read 599.659 MHz at the same vctrl.
+
+7.22 Loop bench cuts
+--------------------
+Four cuts were made. None changes a row's definition, a transistor cycle, a corner, the settling run's 3 us or a time step.
+
+1. The search takes the block fits' sweep of every band at vmid, and the fits take that sweep in turn (``at_vmid`` of ``fit.measure``) instead of sweeping again. At tt the fits' sweep read band 3 at 587.0 MHz where the search's own run had read 586.9 MHz, and the search rule picked band 3 from both. The fitted curve is the one the bench used before.
+2. Every transistor run after the free run takes the free run's operating point (the initial transient solution that ngspice prints) as nodesets on every node that its presets leave free. Its operating point then takes 13 Newton iterations in place of 557 to 746. On the profiled pre-run deck the two operating points differ by 0.13 mV at most, within ngspice's own tolerance, and the pre-run read 599.614 MHz against 599.599 MHz, with its first fb edge 2.8 ps earlier. A transistor run made again from the settling run's end takes the first run's operating point as nodesets for its own free run. That path was run at tt on a copy of commit 7b6a175 with the hand-over's 1 mV tolerance set to zero, so that the run was made again. The second free run's operating point took 13 iterations, and the bench printed 25 cycles, no count or sign error, 10 late and 14 early cycles, 4.976 mW and 1.31% (hand-over at 599.945 MHz).
+3. The transistor decks skip gmin stepping (``optran 1 0 1``), since both of its methods fail there. On the free run's deck the operating point then took 317 iterations in place of 3696, and every node agreed within 2 uV with the operating point found before.
+4. The first trim is taken from the free run's frequency after 100 ns, so one pre-run usually serves. At the same vctrl the free run and the pre-run from its presets read 599.659 and 599.599 MHz at tt and 600.261 and 600.285 MHz at ff. Up to two more trims follow, each checked by a pre-run, as before.
+
+A 400 ps maximum step in the settling run (50 steps a reference cycle) was tried on the profiled deck and stopped at 0.49 us with "timestep too small" on the reference buffer's inner node, so the 200 ps step stays.
+
+The runs before and after at tt are listed below. Cuts 1, 2 and 4 were run together on commit e835212, and cut 3 was added on commit 42a0c5f, whose run is ``make loop``, which also made the lock plot. The machine was shared, and its load moved the CPU time of the unchanged settling run (the same 33124 points and 144578 iterations) from 228.8 s to 240.1 s and 261.6 s. The Newton iterations do not depend on the load, so the last row gives each run's CPU time at the first run's CPU cost an iteration, taken step by step.
+
+.. table:: Loop bench at tt before and after the cuts
+
+   =======================  =======  =======  =======  ===================================
+   Figure                   67b9855  e835212  42a0c5f  Tolerance held
+   =======================  =======  =======  =======  ===================================
+   band, pump code          3, 2     3, 2     3, 2     the same
+   phase_err_ps             1.45     1.45     1.45     the same (settling run unchanged)
+   scatter_ps               0.25     0.25     0.25     the same
+   cycles                   25       25       25       the same
+   count_errors             0        0        0        the same
+   sign_errors              0        0        0        the same
+   power_mw                 4.977    4.976    4.976    0.1%
+   model_err_pct            2.39     2.01     1.73     moves with the hand-over's residual
+   hand-over, MHz           600.035  599.995  599.969  within 0.3 MHz of 600 MHz (trim)
+   pre-runs                 2        1        1
+   ngspice runs             34       31       31
+   Newton iterations        448827   404997   401742
+   CPU s, measured          718      687      721
+   CPU s, first run's rate  718      660      652
+   =======================  =======  =======  =======  ===================================
+
+The transistor run's phase errors moved by up to 17.8 ps (cycle 10) between the first and the last run, because the hand-over's residual frequency moved from +0.035 to -0.031 MHz, both inside the trim's 0.3 MHz. The model starts from the measured frequency, and its agreement moved from 2.39 to 1.73%. The cuts save about 66 s of ngspice CPU at tt, 9% of the bench, and 11% of its Newton iterations.
+
+The bench was run at ss and ff on commit c83e196 with the same command, one corner after the other. Its figures and CPU time are listed below.
+
+.. table:: Loop bench at ss and ff after the cuts (commit c83e196)
+
+   ====================  ==================  ==================
+   Figure                ss, 1.14 V, 125 C   ff, 1.26 V, -40 C
+   ====================  ==================  ==================
+   band, pump code       6, 3                3, 2
+   phase_err_ps          3.10                6.14
+   scatter_ps            0.14                8.17
+   cycles                25                  25
+   count_errors          0                   0
+   sign_errors           0                   0
+   fb late, fb early     9, 13               6, 15
+   power_mw              4.326               5.633
+   model_err_pct         3.14                3.61
+   hand-over frequency   600.043 MHz         600.285 MHz
+   trims, pre-runs       1, 1                0, 1
+   CPU s, measured       672                 848
+   ====================  ==================  ==================
+
+The same figures came from commit b094928, which held cuts 1, 2 and 4, at ss, and at ff except where the hand-over ended at 599.964 MHz after one trim (7 late and 12 early cycles, power_mw 5.635, model_err_pct 3.59). The sign-off run on commit adcfd35 gave the same phase_err_ps at ss and power_mw at both corners.
+
+At ff the settling run stopped on "timestep too small" on the reference buffer's inner node at 643.5 ns, at an fb edge, and was made again at the 100 ps step (note 7.14). The stopped run cost 78 s and the repeat 260 s, against about 230 s for a run at 200 ps, so the fallback adds about 110 s at ff. Raising itl4 to 40 did not move the stop. The cause was not found.
+
+Against the architecture's line of 45 CPU minutes for the three runs, the bench now takes 37.4 CPU minutes here (tt 721 s, ss 672 s and ff 848 s, on a machine loaded to 6 to 8 of its 8 cores). The clean-clone CI run's 53 minutes were measured with 8 runs at once on an older commit, so the cut is given here as the share of work removed at tt (9% of the CPU, 11% of the iterations), not as a new CI figure. The block fits (84 s at tt) are shared with the model bench, and their own cuts will reach this bench too.
+
+7.23 Lock plot
+--------------
+``doc/lock_transient.png`` was made again on the present design by ``make loop`` on commit 42a0c5f (tt, band 3, pump code 2, schematic with estimated wire loads). Its left panel is the settling run with the behavioural oscillator and divider. Its right panel is the transistor run's answer to the 500 ps step and the model's answer from the same start. The plot now takes its corner and band from the bench's log and prints the commit it was made on. The run's figures are phase_err_ps 1.45, scatter_ps 0.25, 25 cycles, no count or sign error, 10 late and 14 early cycles judged for sign, power_mw 4.976 and model_err_pct 1.73, and its steps took 25, 84 and 613 s of ngspice CPU.
 
 8. Control logic
 ================
@@ -2391,3 +2561,274 @@ The loop bench's tuning sweep, which stalled in band 2 at vctrl = VDD at ff, 125
 9.23 Printed time digits
 ------------------------
 In the same CI run the loop bench at tt stopped on "time must increase strictly" after its hand-over had trimmed the oscillator to 600.047 MHz. The transistor run's wrdata file held two rows at 189.42919 ns, because ngspice took two steps under 1e-15 s apart and printed eight digits. The divider deck already set twelve digits for the same reason (note 9.21). Every project run now sets them in the .spiceinit that the ngspice runner writes, and the divider deck's own line is gone.
+
+9.24 Cost of the vco, div, pump and margins benches
+---------------------------------------------------
+
+Each bench was run at tt with ``signoff sim signoff/orplex.toml BENCH --corner tt -j 1 --out build/BENCH-profile`` on commit 556463c (schematic with estimated wire loads, other workers' runs sharing the machine at a load of 6 to 8 on 8 cores). For the profile, ``rusage all`` was added before the end of every deck's control block and each ngspice process was timed by ``/usr/bin/time``, both through a wrapper kept outside the repository. Start is the process's CPU less ngspice's analysis time (process start, model load and netlist parsing). The table gives the sums over one corner run.
+
+=======  =====  ====  =======  ======  ======  =========  ===============
+Bench    Temp.  Runs  ngspice  Start   OP      Transient  Accepted points
+=======  =====  ====  =======  ======  ======  =========  ===============
+vco      -40 C  11    88.5 s   3.1 s   1.7 s   86.4 s     21193
+vco      125 C  11    83.3 s   4.0 s   1.1 s   81.6 s     20720
+div      -40 C  6     100.3 s  0.9 s   5.6 s   103.2 s    22377
+div      125 C  6     89.9 s   3.1 s   9.8 s   77.0 s     17576
+pump     -40 C  22    106.1 s  11.2 s  17.9 s  76.9 s     21499
+pump     125 C  22    96.5 s   11.7 s  12.9 s  72.0 s     21116
+margins  -40 C  2     36.2 s   0.8 s   35.4 s  0          3024 DC points
+margins  125 C  2     26.3 s   0.7 s   25.5 s  0          3024 DC points
+=======  =====  ====  =======  ======  ======  =========  ===============
+
+The analysis times are ngspice's own and can exceed the process's CPU by a few percent under load. Python took 0.2 to 0.5 s a run in every bench. The steps of each bench at -40 C are listed below (runs, accepted points and ngspice CPU).
+
+=======  ==================================  ====  ======  ======
+Bench    Step                                Runs  Points  CPU
+=======  ==================================  ====  ======  ======
+vco      sum-current DC sweep                1     0       0.7 s
+vco      vmid, held OP and band run          2     6261    25.7 s
+vco      VDD/4 and 3VDD/4, OP and band runs  4     10818   43.7 s
+vco      slope levels, OP and band runs      4     4114    18.5 s
+div      fastest point, OP and run           2     2612    8.6 s
+div      slowest point, OP and run           2     1689    7.3 s
+div      swept count                         1     3514    23.7 s
+div      low-end count                       1     14562   60.7 s
+pump     oscillator points, OP and run       12    4987    26.6 s
+pump     locked offset, pump runs            5     9284    39.6 s
+pump     window ends, pump runs              4     7228    30.6 s
+pump     currents per code                   1     0       9.2 s
+margins  one DC deck a rail                  2     0       36.2 s
+=======  ==================================  ====  ======  ======
+
+In the vco bench every band run spent about 3.9 ms an accepted point, and the windows at vmid held 6.5 to 8 periods where three edges are needed. In the div bench 9226 of the low end's points sat at its 200 ps cap, and each divider deck spent 2.3 to 4.8 s on its operating point, found by source stepping at -40 C and, after gmin and source stepping fail, by ngspice's transient fallback at 125 C. In the pump bench 1316 of each pump run's 1800 points sat at the 100 ps cap, each pump run spent 0.9 s in gmin stepping, and the current deck solved sixteen cold operating points. The margins decks took 31344 Newton iterations for 3024 points at -40 C and vctrl = 0 V, with 45 dynamic gmin steppings inside the sweeps.
+
+The step count, not the process start, sets the cost of the vco, div and pump benches, and Newton iterations set the margins bench's.
+
+9.25 Counted band windows in the vco bench
+------------------------------------------
+
+At vmid each band window held 3.2 periods of a floor (230 MHz rising by 1.05 a band) that covers every corner, so at tt it held 6.5 to 8 periods, and every band waited 5 ns after its switch. The vco bench now runs a counted band sweep (``tuning.run_bands_counted``). The control block stops the transient whenever ph0 crosses 10% or 90% of VDD, and after three full-swing cycles it closes the window and switches the band (``alter`` of the band bits' DC sources). The old window, doubled, still bounds each band, and a band with under three edges by then fails as the slow-band retry did. In the old runs the first whole cycle after a band switch was up to 4.2% off its settled period and the second within 0.12%, at every level of both temperatures. After a switch a window therefore opens at the first rising edge that follows a low, or after the old 5 ns if that comes first, and its cycles start at the second rising edge after the switch. Every level, band and slope point is still run, and the bench judges the same rows.
+
+The table compares the bench at tt before (commit 556463c) and after (commit 31514d9), both with ``signoff sim signoff/orplex.toml vco --corner tt -j 1`` (schematic with estimated wire loads).
+
+===========  ===============  ===============
+Figure       -40 C            125 C
+===========  ===============  ===============
+f_lo_mhz     238.69 / 238.68  286.07 / 286.09
+f_hi_mhz     1039.8 / 1040.1  919.55 / 919.9
+overlap_pct  95.65 / 95.64    90.48 / 90.47
+a_lock       1.027 / 1.025    0.798 / 0.797
+span_min     2.782 / 2.783    1.931 / 1.931
+points       21193 / 13890    20720 / 13593
+ngspice CPU  88.5 / 61.0 s    83.3 / 55.3 s
+===========  ===============  ===============
+
+Each of the 24 band frequencies a run prints moved by 0.09% or less (band 2 at 3VDD/4 and -40 C, 768.7 to 769.4 MHz), inside the 0.1% scatter of consecutive periods in one run (note 9.14). The picked bands and lock points did not move. A development run of the bench with counted windows but the 5 ns settle kept after every switch gave 16186 and 16050 points and moved no frequency by more than 0.06%. After this change the settle after the held ring's release took 120 ns of the 350 ns that a temperature simulates, the windows 180 ns and the band settles 52 ns.
+
+The bench was also run at the slowest corner, ss and -40 C (``signoff sim signoff/orplex.toml vco --corner ss --at temp=-40 -j 1``), on commits 556463c and 31514d9. Every frequency agreed within 0.04%, f_lo 247.16 MHz in both, f_hi 848.87 against 848.95 MHz, overlap 94.55 against 94.56%, a_lock 0.826 against 0.827 and span_min 2.267 in both, the picks did not move, and the run took 64.0 s of ngspice CPU in place of 100.7 s (13789 points in place of 20880). At ff and 125 C, where the bands run fastest (``--corner ff --at temp=125``), every frequency agreed within 0.07%, f_lo 273.13 against 273.15 MHz, f_hi 1033.73 against 1033.85 MHz, overlap 93.05 against 93.04%, a_lock 0.953 against 0.952 and span_min 2.294 in both, and the run took 64.6 s in place of 100.2 s (14369 points in place of 22058).
+
+The settle after the held ring's release was then cut by level. The bench was run on commit 556463c at every corner and both temperature ends (``signoff sim signoff/orplex.toml vco -j 1``), and in each run's fixed windows the time after release from which ph0's period stayed within 0.15% of its settled value (the mean of the window's last three periods) was read. Over the ten runs it was 6.3 to 9.9 ns at vmid, 6.2 to 9.4 ns at 3VDD/4, 6.6 to 10.3 ns at 5VDD/8, 8.2 to 11.4 ns at 3VDD/8 and 8.9 to 14.5 ns at VDD/4, the longest at ss and 125 C. The settles are now 15 ns at vmid and above (from 20 ns), 20 ns at 3VDD/8 (unchanged) and 25 ns at VDD/4 (from 40 ns). The rails, run only for the plot, keep 40 ns at 0 V and 20 ns at VDD. The table compares the ten runs on commit 556463c with those on commit a1a9e09, both ``signoff sim signoff/orplex.toml vco -j 1`` (schematic with estimated wire loads). CPU is the bench's own figure.
+
+=========  ===============  =================  =============  =============  ============  ==========
+Run        f_lo_mhz         f_hi_mhz           overlap_pct    a_lock         Largest move  CPU
+=========  ===============  =================  =============  =============  ============  ==========
+tt, -40 C  238.69 / 238.63  1039.80 / 1040.24  95.65 / 95.66  1.027 / 1.025  0.064%        89 / 57 s
+tt, 125 C  286.07 / 286.04  919.55 / 919.89    90.48 / 90.46  0.798 / 0.797  0.042%        84 / 51 s
+ss, -40 C  247.16 / 247.15  848.87 / 848.90    94.55 / 94.55  0.826 / 0.827  0.032%        99 / 59 s
+ss, 125 C  292.18 / 292.17  782.76 / 782.98    89.25 / 89.23  0.642 / 0.642  0.043%        89 / 53 s
+ff, -40 C  217.41 / 217.41  1224.71 / 1224.77  97.18 / 97.18  1.359 / 1.359  0.075%        98 / 59 s
+ff, 125 C  273.13 / 273.16  1033.73 / 1034.35  93.05 / 93.04  0.953 / 0.953  0.113%        101 / 57 s
+sf, -40 C  259.80 / 259.79  971.23 / 971.60    94.96 / 94.96  0.927 / 0.928  0.049%        95 / 58 s
+sf, 125 C  303.99 / 303.96  873.81 / 874.01    89.53 / 89.49  0.692 / 0.692  0.041%        84 / 54 s
+fs, -40 C  257.27 / 257.22  988.64 / 988.63    94.02 / 94.04  0.873 / 0.874  0.052%        88 / 61 s
+fs, 125 C  300.74 / 300.75  884.07 / 884.07    88.84 / 88.86  0.704 / 0.705  0.033%        95 / 55 s
+=========  ===============  =================  =============  =============  ============  ==========
+
+Largest move is the largest change of any of the 24 band frequencies a run prints (band 5 at 3VDD/4 at ff and 125 C, 884.4 to 883.4 MHz). span_min moved by 0.002 or less and the picked bands did not move. The ten runs took 564 s of CPU in place of 922 s, 39% less. A window now averages two periods where the old one averaged four to eight, so single-period scatter (0.1%) shows a little more in each figure.
+
+9.26 Low end and start state of the div bench
+---------------------------------------------
+
+The low end judges counts alone, so its square clock now takes 30 steps a cycle (the rule for order) with the cap raised from 200 to 400 ps. At sf and -40 C the low-end deck stopped with "timestep too small" 1.08 ns into the run at 651 ps (30 steps a cycle uncapped), as it had at 841 ps, and also with a 50 ps first step under a 651 ps cap. At 400 ps it ran (48.3 s and 9210 points, against 58.4 s and 13129 points at 200 ps) and gave the same counts as at 200 ps, 9 intervals judged at N = 8 and 3 at N = 15, none wrong (hand runs of the bench's deck, schematic with estimated wire loads).
+
+Each divider deck (the swept count and the low end) then spent 2.1 to 5.8 s on its operating point, found by source stepping at -40 C and by ngspice's transient fallback at 125 C, after gmin and source stepping fail on the dividers' dynamic nodes (note 3.3). Going straight to that fallback (``optran 1 0 0``) failed with "Transient op failed" at tt and both temperatures. The count runs now start with the supplies on and every other node at 0 V (``uic``), and the count skips the start-up intervals as before. The dividers then start in another phase, so the last whole N = 15 interval of the sweep ends at another frequency. Where no interval miscounts, headroom_pct is that interval's frequency over the oscillator's highest, a lower bound, and it moves within one N = 15 interval of the sweep (about 4%).
+
+The table compares the bench at tt on commit 556463c, after the low-end step (commit 340b7b9) and after the start at 0 V (commit e7bf858), each with ``signoff sim signoff/orplex.toml div --corner tt -j 1`` (schematic with estimated wire loads).
+
+======================  =================================================  =====================
+Figure                  -40 C                                              125 C
+======================  =================================================  =====================
+headroom_pct            25.84 / 25.84 / 27.68                              27.22 / 27.22 / 27.58
+N = 8 highest (MHz)     1462.0 / 1462.0 / 1464.7 1241.6 / 1241.6 / 1237.1
+N = 15 highest (MHz)    1431.8 / 1431.8 / 1452.8 1233.7 / 1233.7 / 1238.2
+low end judged, 8 / 15  9, 3 / 9, 4 / 8, 3                                 9, 3 / 9, 4 / 9, 4
+low-end points          14562 / 10018 / 10013                              9468 / 7383 / 7409
+operating points        5.6 / 5.0 / 0.7 s                                  9.8 / 11.7 / 0.4 s
+ngspice CPU             100.3 / 88.1 / 107.4 s                             89.9 / 86.7 / 80.3 s
+======================  =================================================  =====================
+
+No interval miscounted in any run, and every run counted correctly to the end of the sweep. The step count fell by a fifth at -40 C and an eighth at 125 C, and the operating points by 4 to 11 s a run. The CPU column follows the machine's load as much as the bench (the last run at -40 C took 5.9 ms a point in the low end against 4.9 ms before with the same deck size), so the points and operating points are the figures to compare. At sf and -40 C the bench on commit e7bf858 met its row with 25.15% (N = 15 to 1324.6 MHz, oscillator 1058.4 MHz), against 26.77% for the same sweep from the old operating point, and judged 9 and 3 low-end intervals, none wrong (``signoff sim signoff/orplex.toml div --corner sf --at temp=-40 -j 1``).
+
+The swept count still runs at 20 steps a cycle (note 3.6), under the project's 30 for runs that judge order. It was not changed here.
+
+9.27 Pump currents in one sweep
+-------------------------------
+
+The current deck solved sixteen cold operating points (each code up, then down), each by dynamic gmin stepping. It now sweeps one case source over the sixteen cases (code in the low three bits, down in the fourth, through B sources), so each point starts from the one before. At tt it took 4.0 s in place of 9.2 s at -40 C and 3.6 s in place of 6.5 s at 125 C, and every current, mismatch, offset and the spur printed the same digits as before (``signoff sim signoff/orplex.toml pump --corner tt -j 1``, commit 556463c before and commit 5b379ed after, schematic with estimated wire loads).
+
+A step cap of 400 ps (50 steps a reference cycle) in place of 100 ps in the nine pump and filter runs was tried and not kept. It halved their points (1809 to 841), but at 125 C the spur moved from -69.93 to -87.05 dBc. The locked offset moved from +0.98 to +1.51 ps, and with it the residual C1 drift of the last run from 12.09 to 1.98 uV a period and the ripple at 50 MHz from 53.8 to 7.5 uV. At -40 C the drift stayed near 11 uV and the spur moved by 0.28 dB. The ripple that the bench reads therefore follows the residual net charge of its last run, which the offset search leaves anywhere within its 2 ps tolerance, more than the step. The spur is conservative while that residual is large, but it is not repeatable to better than about 17 dB, and a change to the pump runs' numerics cannot be judged against it. The charge step of a pump run settles from its preset by a factor of about 0.42 a period (-21.87, -24.30, -25.38, -25.83, -26.01 and -26.07 uV in the first bracket run at tt and -40 C), so six cycles in place of seven would judge a drift 0.9% short and five 3% short. Any such change moves the locked offset and with it the spur, as the step cap did, so the pump runs were left as they are until the ripple is read at zero net charge. The pump bench's cost is about 90 to 105 s a run at tt.
+
+9.28 Margins bench
+------------------
+
+Two changes were tried on the margins deck at tt and not kept. An iteration limit of 200 in place of 50 for the DC sweeps (itl2) left 43 gmin steppings of 45 and raised the Newton iterations from 31344 to 35604 at -40 C and vctrl = 0 V (hand run of the bench's deck). Running each input pair through the bands in turn, rather than each band through the pairs, gives neighbouring cases the same DC solution, since the bands differ only in capacitance and every band gave the same margins to 0.1 mV. It printed the same margins, but over the four rail runs the iterations fell only from 90113 to 86902 and gmin steppings rose at 125 C and VDD (14 to 28), with CPU inside the machine's load scatter (``signoff sim signoff/orplex.toml margins --corner tt -j 1``). The bench's time goes to Newton iterations within the DC sweeps (about 10 a point), and it stays at 26 to 36 s a run at tt.
+
+The planted latch_polarity fault still fails read_margin. With tests/faults/latch_polarity.patch applied to a copy of commit 5b379ed, ``signoff sim signoff/orplex.toml margins --corner tt -j 1`` gave rsnm_mv -1199.9 at -40 and 125 C (read_margin missed) and wsnm_mv 552.3 and 522.7.
+
+9.29 Tuning curves
+------------------
+
+doc/tuning_curves.png was made again on the present design by ``make tuning``, last on commit a1a9e09 (committed as 2df75a0), where the target ran end to end (exit 0). signoff sim was held to one run at a time (``-j 1``, added by a wrapper) on the shared machine. The vco bench ran at tt with the rails added (schematic with estimated wire loads), and the table gives its output frequency in MHz for three of the eight bands.
+
+=====  ====  =====  =====  =====  ======  ======
+Temp.  Band  0 V    VDD/4  VDD/2  3VDD/4  VDD
+=====  ====  =====  =====  =====  ======  ======
+-40 C  0     47.0   238.6  502.5  693.7   764.7
+-40 C  3     52.9   279.2  593.8  810.8   892.7
+-40 C  7     64.7   373.7  786.7  1040.2  1136.3
+125 C  0     90.4   286.0  467.6  588.8   625.2
+125 C  3     102.6  340.6  557.5  697.7   738.9
+125 C  7     127.8  476.5  752.7  919.9   968.3
+=====  ====  =====  =====  =====  ======  ======
+
+The rows of that run are f_lo 238.63 and 286.04 MHz, f_hi 1040.2 and 919.89 MHz and overlap 95.66 and 90.46% at -40 and 125 C, those of the row run on the same commit. On commit 5b379ed the target's last step, the V2I hand run (``python -m orplex.tuning tt 27 build/pole``), stopped on "response is not flat below its pole", because the V2I's response peaks at VDD/2 (note 2.54). The hand run now prints each path's first -3 dB point and its peak (``tuning.first_fall``, commit ac938ef), and its three levels run in one ngspice process. At tt and 27 C it gave 86.6 and 84.0 MHz at VDD/4 for the PMOS and NMOS paths with no peak, 152.7 and 154.3 MHz at VDD/2 with peaks of 20.4 and 18.1% at 103.6 MHz, and 97.1 and 93.4 MHz at 3VDD/4 with no peak. The PNG is saved with 64 colours, 12 kB in place of 45 kB. The output buffers are being resized, so the plot is to be made again after that.
+
+9.30 Bandwidth and phase margin over every pair that locks
+----------------------------------------------------------
+
+The rows bw_low, bw_high and phase_margin hold every band and N that locks, and the logic reaches pairs that the search does not pick, because ACQUIRE and LOCKED move the band a step on a persistent slip (design review R22). The model bench judged them only on the five pairs that the search picks. It now judges every (band, N), N = 8 to 12, whose lock vctrl lies inside the pump's window (VDD/4 to 3VDD/4) at the run, and the picks wherever they lock, each with its code from the pump-current table. It prints each pair's crossover and margin, pairs_judged, and the pair that gives each worst figure. lock_window stays on the picks, as its row says, and cold_lock is unchanged.
+
+To judge a pair the bench needs the band's curve where the pair locks, so the fits now measure every band over the window, not only the picked ones. A band that the search does not pick is run at the window's levels (VDD/4, 3VDD/8, 7VDD/16, vmid, 9VDD/16, 5VDD/8 and 3VDD/4) in the same runs as the picked bands. It is run out from vmid only while a target still lies further out, that is downward while it runs faster than 400 MHz and upward while it runs slower than 600 MHz, since beyond that point no N can lock. The fit record keeps these points apart from the picked bands' whole curves (window_tuning, with no value where a band was not run), so the edge-by-edge loop of the cold start still takes such a band from its vmid point as before. The bench fails when a band was not run far enough out to settle every pair.
+
+At tt every pair but a few at 125 C locks inside the window, because each band spans about 2.9 (-40 C) to 2.1 (125 C) over the window while the bank steps by 1.05 to 1.08 a band at vmid. The model bench at tt (``signoff sim signoff/orplex.toml model --corner tt -j 1`` on commit 73d3191, model on block fits from the schematic with estimated wire loads) judged 40 pairs at -40 C and 36 at 125 C, against 5 before. With the table of that commit, which held the default code 4 for every pair that no run picked, it gave 4.109 MHz and 31.87 deg at band 7 and N = 8 at -40 C, so the table had to be generated again over the same pairs (note 9.31).
+
+9.31 Table over every pair that locks
+-------------------------------------
+
+The generator now keeps, for each pair, the code with the largest worst-case limit margin (note 9.17) over every corner run where the pair locks inside the window and every run where the search picks it, the same pairs that the model bench judges. Before, a pair that some run picked was judged only at its picked runs, so band 3 at N = 9, picked at no run where it locks, and every picked pair at its unpicked runs went unchecked (design notes 2.65). The committed table and the logic bench's parameter sets come from ``python3 -m orplex.pump_table --neighbours 0 --workers 4`` on commit 63a54de (2659 s user and 16 s system CPU, 2668 s of it ngspice and Icarus, 774 s of wall time with four runs at once and other work sharing the machine, schematic with estimated wire loads). The same command on commit 0aeb2cf, before the 0 V step of note 9.32, took 2330 s of ngspice CPU and wrote the same table, so only the parameter sets' 0 V points differ between the two. The generator is deterministic, and the model bench's own fits at tt and ff gave exactly the figures that the generator's fits give with its codes.
+
+All 40 pairs are judged, each at 4 to 10 runs. 28 pairs keep a limit margin of +0.004 or more. 12 pairs are held by no code, and the least margin of each, with its code, the run that sets it and the next codes' least margins, is listed below (model on the generator's fits of commit 0aeb2cf, whose every point above 0 V the run on commit 63a54de repeated exactly).
+
+=======  ==  ====  ======  ===============  ==========  =========  ===========================
+Band     N   Code  Margin  Run              Crossover   PM         Codes either side
+=======  ==  ====  ======  ===============  ==========  =========  ===========================
+3        9   2     -0.025  ff, -40 C        3.08 MHz    46.2 deg   1: -0.102, 3: -0.279
+4        10  2     -0.040  ff, -40 C        3.12 MHz    45.9 deg   1: -0.107, 3: -0.301
+4        11  2     -0.013  ff, -40 C        3.04 MHz    46.6 deg   1: -0.270, 3: -0.262
+5        8   1     -0.001  ss, 125 C        1.00 MHz    53.7 deg   0: -0.568, 2: -0.060
+5        11  2     -0.052  ff, -40 C        3.16 MHz    45.6 deg   1: -0.213, 3: -0.320
+5        12  2     -0.026  ff, -40 C        3.08 MHz    46.3 deg   1: -0.268, 3: -0.275
+6        9   1     -0.020  ss, 125 C        0.98 MHz    53.7 deg   0: -0.585, 2: -0.074
+6        11  2     -0.095  ff, -40 C        3.30 MHz    44.5 deg   1: -0.161, 3: -0.395
+6        12  2     -0.067  ff, -40 C        3.21 MHz    45.2 deg   1: -0.225, 3: -0.344
+7        10  1     -0.041  ss, 125 C        0.96 MHz    53.7 deg   0: -0.603, 2: -0.098
+7        11  1     -0.011  ss, 125 C        0.99 MHz    54.1 deg   0: -0.578, 2: -0.067
+7        12  2     -0.041  ff, -40 C        3.12 MHz    45.8 deg   1: -0.173, 3: -0.340
+=======  ==  ====  ======  ===============  ==========  =========  ===========================
+
+Band 4 at N = 11 and band 6 at N = 12 are pairs that the search picks at two runs each. The crossover of a failing pair spans 2.2 to 2.85 over the runs where it locks inside the window (band 6 at N = 11: 1.21 to 3.30 MHz with code 2). The specification's 1 MHz and the crossover near 3 MHz where the margin falls to 45 deg leave about 2.9, and codes 1 and 2 lie a factor of 1.5 apart, so a pair spanning more than about 1.9 fits only where the codes happen to fall right. The run that sets the top is always ff at -40 C and the one that sets the bottom ss at 125 C, so the spread is that of the loop gain over the corners (a at the lock point, L and the PFD gain), which the architecture trims with one code per pair. With the generated codes the model gives the worst figures below at each run.
+
+=========  =====  ====================  ====================  ====================
+Run        Pairs  bw_min                bw_max                pm_min
+=========  =====  ====================  ====================  ====================
+tt -40 C   40     1.659 (band 1, N 12)  2.452 (band 7, N 12)  48.75 (band 7, N 12)
+tt 125 C   36     1.328 (band 2, N 12)  2.100 (band 3, N 9)   50.18 (band 3, N 9)
+ss -40 C   40     1.034 (band 7, N 11)  1.674 (band 0, N 8)   53.01 (band 0, N 8)
+ss 125 C   33     0.960 (band 7, N 10)  1.343 (band 0, N 8)   53.67 (band 5, N 8)
+ff -40 C   40     1.982 (band 2, N 8)   3.301 (band 6, N 11)  44.47 (band 6, N 11)
+ff 125 C   38     1.825 (band 1, N 12)  2.981 (band 7, N 12)  45.19 (band 7, N 12)
+sf -40 C   40     1.429 (band 0, N 12)  2.198 (band 6, N 11)  50.32 (band 6, N 11)
+sf 125 C   34     1.202 (band 1, N 11)  1.910 (band 1, N 8)   51.19 (band 1, N 8)
+fs -40 C   39     1.398 (band 0, N 12)  2.199 (band 3, N 9)   50.43 (band 3, N 9)
+fs 125 C   33     1.131 (band 7, N 11)  1.832 (band 1, N 8)   51.78 (band 1, N 8)
+=========  =====  ====================  ====================  ====================
+
+The model bench on commit 780432b, whose fits above 0 V are those of the committed code, confirmed tt and ff (``signoff sim signoff/orplex.toml model --corner tt -j 1`` and ``--corner ff``). At tt every row is met. At ff and -40 C bw_high (3.301 MHz) and phase_margin (44.47 deg) fail at band 6, N = 11, and at ss and 125 C bw_low would fail at band 7, N = 10 (0.960 MHz, from the generator's fits, not run as a bench). The logic bench passed its 49 cases with no failure and no unknown output on the new parameter sets (``signoff sim signoff/orplex.toml logic`` on commits 780432b and 63a54de).
+
+Three evaluations were made on the generator's fits to see whether the table alone can hold the 12 pairs, each rescaling the pump's measured currents and choosing the codes again (model only, no circuit was changed):
+
+1. The pump as drawn: 12 pairs below zero, the least -0.095 (band 6, N = 11).
+2. Half the pump unit, so that the codes used move to 3 to 5 and a step falls to 1.2 to 1.33: 4 pairs below zero, the least -0.035 (band 6, N = 12, code 4, 0.97 to 2.73 MHz).
+3. Two thirds of the unit: 7 pairs below zero, the least -0.030 (band 4, N = 12, code 4, 1.14 to 3.09 MHz).
+
+A finer code step cuts the shortfall but leaves pairs whose crossover spans 2.8 over the runs, so the spread of the loop gain over the corners has to come down in the ring and the V2I, which the table cannot do.
+
+9.32 Model bench cost
+---------------------
+
+In the clean-clone CI run the model bench took 201 to 256 s of CPU a run, and the filter fault's rerun as much again, against the architecture's 50 CPU minutes for the 20 runs (150 s a run). It was profiled at tt and -40 C on commit 556463c by running every deck of its run folder again alone with ngspice's ``rusage all`` (``python3 -m orplex.profile RUN_FOLDER SCRATCH``, a tool added in this work). The bench itself printed 207 s (``signoff sim signoff/orplex.toml model --corner tt -j 1`` on the same commit). Its steps are listed below. Start is the process start, the OSDI models and the netlist, about 0.47 s a process, of which 0.15 s is the netlist and models.
+
+=============================  =====  =======  =======  ========
+Step                           Runs   CPU      Start    Accepted
+                                                        points
+=============================  =====  =======  =======  ========
+vmid sweep, 8 bands            2      25.0 s   0.9 s    5951
+levels, picked bands           16     75.6 s   7.5 s    17389
+0 V level again, longer        2      14.0 s   0.9 s    4507
+sum-current sweep              1      0.7 s    0.5 s    DC
+bias start-up (1 us)           1      46.8 s   0.5 s    16067
+PFD transfer (23 cycles)       1      23.3 s   0.5 s    6470
+pump currents and hold         1      7.7 s    0.5 s    DC
+divider delay                  1      6.5 s    0.5 s    2090
+V2I response, filter           2      2.1 s    0.9 s    AC
+cold starts (Icarus, cocotb)   5      7.0 s              
+model and its Python           1      under 2 s
+=============================  =====  =======  =======  ========
+
+The operating points cost 0.01 to 0.04 s in each band run, which starts from nodesets, 0.2 to 0.4 s in each held solution that makes them, and under 1 s in the other decks, about 5 s in all. The transients take about 90% of the time. Each level run spent 20 ns (40 ns at VDD/4 and 0 V) settling after the ring's release and 5 ns after every band switch, against 2 to 4 ns of window a band above vmid. At -40 C the 0 V level ran twice, because band 0 fell to 0.197 of its VDD/4 frequency there while its windows allowed 0.3.
+
+Judging every pair that locks (note 9.30) adds up to five bands to the six levels inside the window, which the cuts below pay for in part. The band-switch and release transients were measured in development runs of the sweep deck with 20 ns windows back to back (every band at VDD/4 and 3VDD/4 at tt and -40 C, and at VDD/4 at ss at both ends, schematic with estimated wire loads).
+
+1. After a band switch the first whole period of the new band already lay within the sweep's period-to-period scatter (0.1% at 3VDD/4, 0.03% at VDD/4), so a band waits 1.5 periods of its expected frequency, never more than the 5 ns of before.
+2. After the release the ring was within 0.02% by 17.3 ns at tt and -40 C and by 17.0 ns at ss and -40 C at VDD/4, and within 0.05% at 17.9 ns and 0.002% at 21.3 ns at ss and 125 C, so VDD/4 settles 20 ns like the levels above it. 0 V keeps 40 ns.
+3. At 0 V the ring fell further than the sum current (0.197 against 0.29 at tt and -40 C, 0.316 against 0.464 at 125 C), so that level's windows allow 0.55 of the sum current's ratio in place of 0.3 of the frequency, and its step is 50 a cycle of the fastest band's frequency scaled by that ratio. A band measured faster than the step allows is run again at the step of the level before.
+4. Band 0 ran 438 MHz or more at vmid in all eleven fits of the generator and at least 1.5 times its VDD/4 frequency, which is 247 MHz at ss and -40 C, so the vmid sweep's windows hold 3.2 periods of 350 MHz rising by the bank's step in place of 250 MHz. A slower band is measured again in longer windows.
+
+The fits before and after the four cuts are compared below at tt, before on commit 556463c and after on commit 63a54de (both by ``signoff sim signoff/orplex.toml model --corner tt -j 1``), with the old table's codes on the five picks so that only the fit differs. The filter, PFD transfer, pump currents, hold path, V2I response, divider delay and bias start did not move. The tolerance is the sweep's own period-to-period scatter of 0.1%.
+
+=================================  ===================  ===================
+Figure                             -40 C                125 C
+=================================  ===================  ===================
+picked bands' points, window       0.066% at most       0.036% at most
+picked bands' points, VDD          0.026%               0.036%
+picked bands' points, 0 V          0.153%               0.105%
+every band at vmid                 0.034% at most       0.008% at most
+picks' crossovers, same codes      0.18% at most        0.09% at most
+picks' phase margins, same codes   0.03 deg at most     0.01 deg at most
+=================================  ===================  ===================
+
+The 0 V points moved most, with the coarser step there, and they enter only the cold start's loop below VDD/4. On the new table the bench gave at tt 40 pairs judged, 1.659 to 2.452 MHz and 48.75 deg at -40 C, and 36 pairs, 1.328 to 2.100 MHz and 50.18 deg at 125 C, with lock windows of 176.0 and 170.1 mV and cold locks of 11.24 and 11.12 us.
+
+The same profile of the bench at tt and -40 C on commit 63a54de is listed below.
+
+=============================  =====  =======  =======  ========
+Step                           Runs   CPU      Start    Accepted
+                                                        points
+=============================  =====  =======  =======  ========
+vmid sweep, 8 bands            2      20.9 s   0.9 s    4931
+levels, picked and window      16     104.7 s  7.5 s    23550
+bands (0 V alone)              (2)    (8.7 s)  (0.9 s)  (1606)
+sum-current sweep              1      0.7 s    0.5 s    DC
+bias start-up (1 us)           1      46.8 s   0.5 s    16067
+PFD transfer (23 cycles)       1      23.1 s   0.5 s    6470
+pump currents and hold         1      8.0 s    0.5 s    DC
+divider delay                  1      6.2 s    0.5 s    2090
+V2I response, filter           2      2.1 s    0.9 s    AC
+cold starts (Icarus, cocotb)   5      7.0 s              
+=============================  =====  =======  =======  ========
+
+The bench printed 231 s of simulator CPU at -40 C and 215 s at 125 C, against 207 and 188 s before, while it now judges 40 and 36 pairs in place of 5. The cuts saved about 20 s at -40 C (0 V 14.1 s, vmid 4.2 s, the levels at 3VDD/4 and VDD 2.2 s) and the window bands cost about 31 s at the five levels from VDD/4 to 5VDD/8, where up to eight bands now run. At tt's rate the bench and its filter fault's rerun take about 75 CPU minutes over the 20 runs, and about 90 at the 13% rise on the 80 minutes of the last CI run, against the architecture's 50, so the bench is further from its line than before and model_bench_cpu stays on the pending list. What remains at tt and -40 C is the level runs (105 s, 20 ns of release settling each and up to eight bands), the bias start-up run (47 s, set by its 1 us window at 20 steps a cycle), and the PFD transfer (23 s at its 10 ps step).
+
+Three levers were looked at and not taken. The nine held operating points cost about 0.75 s each, of which 0.47 s is the process, but each must become the nodesets of its own level's deck, with the first band of that level, which is known only once the level before has run, so they cannot share one process without a first band assumed in advance. Leaving out the PFD offsets at 30 and 40 ps each side would save about 4 s and moves the PFD gain by -0.14% (1.7765 to 1.7741 at -40 C on the fit of commit 556463c), which was not taken. A shorter bias window changes that figure, since its settled frequency is the run's own last tenth (note 9.21).
+
+The planted fault on the zero resistor still fails phase_margin. On a copy of commit 780432b with ``tests/faults/filter_resistor_half.patch`` applied, the model bench at tt (``signoff sim signoff/orplex.toml model --corner tt -j 1``) fitted R at 6.391 and 6.578 kOhm and gave pm_min_deg 43.32 at -40 C (band 2, N = 8, code 1, 1.103 MHz) and 40.48 at 125 C (band 2, N = 12, code 2, 0.916 MHz), and bw_min_mhz 0.916 at 125 C, against 48.75 and 50.18 deg without it.
