@@ -198,7 +198,7 @@ The loop's blocks are listed below with their values at tt, as the model bench f
 6. Characteristics
 ==================
 
-The table below gives the characteristics measured so far, from the sign-off run of 2026-12-23 on commit 8141446 (README, section 1) unless a line names another run. Loop rows come from the schematic with estimated wire loads, the loop-dynamics rows from the model fitted to it. The limits are the specification's.
+The table below gives the characteristics measured so far, from the sign-off run of 2026-12-24 on commit ab3fba3 (README, section 1). Loop rows come from the schematic with estimated wire loads, the loop-dynamics rows from the model fitted to it. The limits are the specification's.
 
 .. list-table::
    :header-rows: 1
@@ -209,55 +209,55 @@ The table below gives the characteristics measured so far, from the sign-off run
      - Limit
    * - Phase error, last 20 cycles of the settling run
      - 600 MHz, N = 12, tt / ss / ff
-     - 1.63 / 2.97 / 0.83 ps
+     - 1.46 / 3.90 / 6.24 ps
      - 50 ps at most
    * - Transistor run from a 500 ps step: cycles, count errors, wrong-sign cycles
      - tt / ss / ff
-     - 25, 0, 0 / 25, 0, 0 / 25, 0, 0
+     - 25, 0, 0 / 25, 0, 0 / 25, 0, 0 (9, 11 and 6 late and 15, 12 and 13 early cycles judged for sign)
      - 10 at least, 0, 0
    * - Model against transistors on the same step
      - tt / ss / ff
-     - 3.86 / 3.24 / 4.95%
+     - 3.12 / 2.58 / 4.10%
      - 20% at most
    * - Supply power, locked, four buffers into 0.5 pF each
      - 600 MHz, tt / ss / ff
-     - 4.937 / 4.311 / 5.599 mW
+     - 4.977 / 4.324 / 5.634 mW
      - 9 mW at tt (stretch 6)
-   * - Loop crossover over every band and N that the search picks
-     - every corner, -40 and 125 C
-     - 1.184 to 2.656 MHz (goal 1.3 to 2.3 MHz)
+   * - Loop crossover over every band and N that locks inside the window
+     - every corner, -40 and 125 C, 33 to 40 pairs a run
+     - 0.960 to 3.301 MHz (goal 1.3 to 2.3 MHz), not met at ss and 125 C and at ff and -40 C
      - 1 to 3 MHz
    * - Phase margin, sampling delay and the V2I's measured lag included
      - every corner, -40 and 125 C
-     - 48.85 to 53.37 deg
+     - 44.47 to 53.67 deg, not met at ff and -40 C (band 6, N = 11)
      - 45 deg at least
    * - Lock distance from the window's ends
      - every corner, -40 and 125 C
-     - 86.8 to 168.5 mV
+     - 148.4 to 201.0 mV
      - 50 mV at least
    * - Cold start, enable to lock, worst N
      - every corner, -40 and 125 C
-     - 11.42 to 11.86 us
+     - 10.92 to 11.50 us
      - 15 us at most
    * - Lowest output frequency (band 0, VDD/4)
      - every corner, -40 and 125 C
-     - 270.58 to 345.22 MHz
+     - 217.41 to 303.96 MHz
      - 400 MHz at most
    * - Highest output frequency (band 7, 3VDD/4)
      - every corner, -40 and 125 C
-     - 833.45 to 1302.4 MHz
+     - 782.98 to 1224.77 MHz
      - 600 MHz at least
    * - Band overlap, least over adjacent bands
      - every corner, -40 and 125 C
-     - 88.34% to 95.44%
+     - 88.86% to 97.18%
      - 10% at least
    * - Divider headroom over the fastest oscillator (band 7, VDD)
      - every corner, -40 and 125 C
-     - 25.15% to 27.68% (div bench on commit a77173e)
+     - 25.15% to 27.69%
      - 10% at least
    * - Reference spur
      - every corner, -40 and 125 C
-     - -118.46 to -56.85 dBc
+     - -89.31 to -58.04 dBc
      - -30 dBc at most
    * - Area
      - 
@@ -351,15 +351,19 @@ The output phases' spacing and duty cycle at 600 MHz under mismatch come from th
      - Limit
    * - Largest departure of an adjacent phase spacing from 90 deg
      - 600 MHz, no trim, 10 mismatch samples at each corner
-     - 3.49 deg at worst at tt, ff and fs (commit 43bdd77) and 4.186 deg at ss and sf in the sign-off run (design notes 2.84)
+     - 4.179 deg at worst (ss, sample 7)
+   * - Pooled sigma of a phase spacing over the 10 samples
+     - 600 MHz, tt / ss / ff / sf / fs
+     - 1.476 / 1.780 / 1.426 / 1.613 / 1.566 deg, over the plan's 1.2 deg (design notes 4.8)
+     - reported
      - 5 deg at most
    * - Duty cycle of ph0 to ph270
      - 600 MHz, every corner
-     - 50.8 to 55.3%
+     - 50.7 to 55.5%
      - reported
    * - Start-up, full swing in correct order, from presets low, high, mid
      - every band, vctrl 0 V and VDD, 3 samples, every corner, -40 and 125 C
-     - not met: partial swing at vctrl = VDD at every run but ss and -40 C, where the worst start took 18.316 to 20.447 ns
+     - not met: partial swing at vctrl = VDD at 25 of 30 runs; the longest good start 5.378 to 20.295 ns, and 26.15 ns at ss and 20.27 ns at sf, both at -40 C, over 30 samples of the slowest case (design notes 2.88)
      - 20 ns at most
 
 
@@ -388,7 +392,7 @@ The blocks and their measured figures are listed below, each from the bench or d
      - -3 dB pole 41.4 MHz or more at every corner and both temperature ends, peaking by up to 49% near 100 to 143 MHz at VDD/2 at -40 C (design notes 2.54), 1.235 mW at vmid, lines stopped at 1.11 to 1.16 times their window-top current above the window (tt, development runs, design notes 2.48 and 2.50)
    * - orplex_ring
      - four starved inverters (sources 6x and 1.8x the sum, switches 20 and 7.5 um at 0.26 um), two NMOS latches of 3/0.13 um pairs on tails at 9x the sum, three-bit weighted MOS-capacitor bank (1 : 2.12 : 4.46) at 0.45 of its first size, with its switched-out plates held at a rail
-     - a = d ln f / d ln I of 0.642 or more at every pick's lock point, each band spanning 1.692 or more over the window (vco bench, sign-off run), read margin 62 mV or more and write margin 706.1 mV or more (margins bench, sign-off run)
+     - a = d ln f / d ln I of 0.642 or more at every pick's lock point, each band spanning 1.693 or more over the window (vco bench, sign-off run), read margin 62 mV or more and write margin 706.1 mV or more (margins bench, sign-off run)
    * - orplex_buf
      - four tapered inverters, first stage 1/2 um at 0.26 um
      - 0.73 mW each at 600 MHz into 0.5 pF (tt, development testbench of the first loop)
@@ -402,4 +406,4 @@ The blocks and their measured figures are listed below, each from the bench or d
 9. Limitations
 ==============
 
-The rows that have no bench yet stand in the pending list (signoff/pending) with their reasons: jitter and the logic's flow. The ring's start-up rows are not met: at vctrl = VDD the ring nodes' high level stops short of 90% of VDD (down to 77.63% at ff and 125 C), and at ss and -40 C one start took 20.447 ns (design notes 2.83). Every other row with a bench is met. Figures of section 6 come from the sign-off run on commit 8141446, with the ring's first 2 um latches, except where section 7 and the README give the present run. The crossover leaves the 1.3 to 2.3 MHz goal at ss and 125 C (1.184 MHz) and at ff and -40 C (2.656 MHz), inside the specification's 1 to 3 MHz. The pump's switching charge steps at zero offset, so the transistor loop's gain near lock is 1.4 to 1.6 times the on-time gain on which the crossover is judged (design notes 9.18 and 9.19). In a noiseless settling run the phase error changes by up to 1.47 ps from cycle to cycle at ff (0.25 ps at tt), and at ss, -40 C and 1.14 V a limit cycle of about 14 ps every four reference cycles was seen on the earlier design (design notes 7.18). This is deterministic jitter and is not included in any random jitter figure. At the crossings of the supply and temperature ranges every row of the loop, model, vco, div and pump benches is met, but at ff, 125 C and 1.14 V N = 8 locks 50.0 mV above the window's bottom, on the lock-window limit, and at ss, -40 C and 1.26 V the least phase margin is 45.92 deg (design notes 9.22). The margin trade-offs, quadrature and duty cycle are in section 7.
+The rows that have no bench yet stand in the pending list (signoff/pending) with their reasons: jitter and the logic's flow. The crossover and phase-margin rows are judged over every band and N that locks inside the window, and 12 of the 40 pairs are held by no pump code: bw_high and phase_margin fail at ff and -40 C (3.301 MHz and 44.47 deg at band 6, N = 11) and bw_low at ss and 125 C (0.960 MHz at band 7, N = 10), because a pair's crossover spans 2.2 to 2.85 over the corner runs (design notes 9.31). Two of the failing pairs, band 4 at N = 11 and band 6 at N = 12, are pairs that the search picks at other runs. The ring's start-up rows are not met: at vctrl = VDD the ring nodes' high level stops short of 90% of VDD (down to 77.58% at ff and 125 C), and at ss and -40 C the slowest start took 20.295 ns in the sign-off run and 26.15 ns over 30 samples. The quadrature row is met, but the pooled sigma of a spacing is 1.426 to 1.780 deg against the plan's 1.2 deg. The pump's switching charge steps at zero offset, so the transistor loop's gain near lock is 1.4 to 1.6 times the on-time gain on which the crossover is judged (design notes 9.18 and 9.19). In a noiseless settling run the phase error changes by up to 7.67 ps from cycle to cycle at ff (0.28 ps at tt). This is deterministic jitter and is not included in any random jitter figure. The crossings of the supply and temperature ranges were run on the earlier 2 um ring (design notes 9.22). The margin trade-offs, quadrature and duty cycle are in section 7.

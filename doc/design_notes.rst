@@ -1196,7 +1196,7 @@ Made by ``signoff sim -j 2 signoff/orplex.toml quad --corner tt`` (10 samples) a
 
 2.82 Source of the quadrature spread
 ------------------------------------
-Development runs of the final tt decks of the 10 samples with mismatch on one block alone (mm_ok=0 on every other device) gave a pooled sigma a spacing of 1.65 deg for the buffers, 1.07 deg for the ring, 0.13 deg for the divider and 0.12 deg for the V2I. The buffers' input stage (1/0.26 and 2/0.26 um) dominates, so its area must grow for the 1.2 deg budget. The worst of 50 samples is likely to approach the 5 deg row. Not run: the other corners with 10 samples.
+Development runs of the final tt decks of the 10 samples with mismatch on one block alone (mm_ok=0 on every other device) gave a pooled sigma a spacing of 1.65 deg for the buffers, 1.07 deg for the ring, 0.13 deg for the divider and 0.12 deg for the V2I. The buffers' input stage (1/0.26 and 2/0.26 um) dominates, so its area must grow for the 1.2 deg budget. The worst of 50 samples is likely to approach the 5 deg row. Not run: the other corners with 10 samples. The one-block shares do not add in quadrature to the 1.57 deg measured with mismatch on every block (they would give 1.97 deg), and the ring nodes measured in place pooled at 0.93 deg at tt (note 4.5), so the ring's 1.07 deg above is an upper figure.
 
 2.83 Start-up with 3 um latches
 -------------------------------
@@ -1267,6 +1267,31 @@ sf       mid     30         3.07 ns   7.71 ns   14.60 ns  0 of 30       0
 =======  ======  =========  ========  ========  ========  ============  ============
 
 Over the samples, startup_ns was worst 26.15 ns with a median of 17.97 ns and 11 of 30 samples over 20 ns at ss, and worst 20.27 ns with a median of 13.14 ns and 1 of 30 over 20 ns at sf. Every one of the 180 starts ended full swing in correct order, with the ring nodes' high level at 90.9% of VDD or more (1.036 V at ss, 1.079 V at sf), so good_startup_ns equals startup_ns in every sample. On the 2 um latches ss gave a worst of 25.35 ns and 6 samples over 20 ns (note 2.79), so the 3 um latches have lengthened the tail, and the low preset is again the slowest. The ring ran at 39.7 to 64.2 MHz at ss and 44.9 to 72.8 MHz at sf. In 24 of the 90 starts at ss it ran below the 45 MHz floor that sizes the first window, and two of those starts (samples 18 and 26) ran on past it to 123.25 and 128.87 ns before their three settled cycles were in. The 30 runs took 296 s of CPU at ss and 314 s at sf (9.9 and 10.5 s a run), against 372 s at ss on the 2 um latches. The tail crosses 20 ns at both corners, so the escape from the balanced state still has to be made deterministic in the circuit (review finding R21).
+
+2.89 Quad bench cost
+--------------------
+In the CI run on commit 2e10841 the quad bench took 49 CPU minutes over its 50 runs against 30 in the architecture's table. ``signoff sim signoff/orplex.toml quad --corner tt --samples 2 -j 1 --out build/quad-profile`` on commit 556463c took 28 s of CPU a run, and every ngspice deck of the two runs was run again with ``rusage all`` to split the time. A run holds four ngspice processes: the bias operating point of the sweep deck, one search run (bands 2, 3 and 4 at vmid, 44.1 ns), and two quad-deck trim runs of 32.5 ns each, the second within 1% of 600 MHz. The split is given below (sums over both runs). Python's part is the bench's imports (0.46 s a run) and its reading and measuring, timed apart on the same files.
+
+=====================  ======  =====
+Part                   CPU s   Share
+=====================  ======  =====
+Process start, models    4.6     8%
+Operating points         3.4     6%
+Transient               48.9    84%
+Python                   1.1     2%
+=====================  ======  =====
+
+The search run took 7.0 s of transient over about 1820 accepted points (3.8 ms a point) and each quad run 8.7 s over about 1320 accepted points and 360 rejected ones (6.6 ms a point with the whole divider). The transient of the quad deck is therefore the cost, and the number of quad runs a sample sets it. The start does not dominate any run (0.47 s of the bias run's 0.63 s is the most), so no processes were merged.
+
+2.90 Quad bench trim aim
+------------------------
+The 600 MHz trim stepped its first one or two runs through 0.7 /V, the architecture's Kvco/f near vmid. The quad deck's own runs in the picked band gave d ln f / d vctrl of 0.82 /V at ss, 1.2 to 1.35 /V at tt and sf and 1.8 to 1.9 /V at ff, so each such step overshot, and a sample took 2.25 quad runs on average. The steps were replayed offline on the recorded (vctrl, frequency) points of the 150 samples of the three attempt runs in note 4.5, with ln f taken as linear in vctrl through each sample's own points (1.2 /V where a sample held one). A gain of 1.3 /V took 1.61 quad runs and 52 ns of quad transient a sample against 73 ns. A short probe run ahead of the whole run cost as much as it saved, so none was added. The trim now steps through 1.3 /V (commit 9428cc9). The band, the deck, 50 steps a cycle and the 1% tolerance on the measured run are unchanged.
+
+The cut was compared on the same buffer devices. ``make quad-sigma`` on commit 9428cc9 took 27.9 CPU minutes for the 50 runs (18 to 63 s a run, from the CPU that each run prints) with 71 quad runs, against 32.6 CPU minutes and 116 quad runs for ``signoff sim signoff/orplex.toml quad --corner tt,ss,ff,sf,fs -j 2`` on commit 0626fca. The pooled sigmas agree within 0.02 deg at every corner (table in note 4.6). The profile's own command on commit 41c5880 (``--out build/quad-profile2``) ran each tt sample with one quad run, three ngspice processes in all, in 21 s of CPU, against 28 s and four processes on commit 556463c, on the slower ring whose first trim run at 0.7 /V took 2 to 3 quad runs. Both runs held 85 search runs, because with the slower bands 35 of the 50 samples need a second search run for bands 5 to 7. Reading bands 2 to 6 in the first run would save that run at tt, sf and fs but lengthen every first run by about as much, so the search was left as it is.
+
+2.91 Pooled sigma of the spacings
+---------------------------------
+The quad bench prints each sample's four mean spacings on a line of its own, and ``make quad-sigma`` runs the bench at every corner with its 10 samples and prints, a line a corner, the pooled sigma of a spacing (each spacing about its own mean over the samples, with n - 1) and the largest departure of a spacing from 90 deg. A sample whose log lacks its spacing line, or whose spacings do not add up to 360 deg, fails the reading.
 
 3. Divider
 ==========
@@ -1363,6 +1388,72 @@ The fixed input stage switches at 0.55 V with a weak PMOS, which gave -58 ps of 
 4.2 Slow edges at ss
 --------------------
 A 24/46 um output stage gave 91 ps edges at ss and 125 C. It was raised to 28/62 um, which costs 0.04 mW a buffer.
+
+4.3 Source of the buffers' share
+--------------------------------
+A development deck drove 160 copies of the buffer, each into 0.5 pF, from one recorded ring-node waveform of the quad deck (tt, band 3, 595 MHz), and took the spread of their delays, with mismatch on one stage at a time (mm_ok=0 on the others). With the first sizing it gave 1.63 deg for a spacing (sqrt(2) times the spread of one buffer's delay), against 1.65 deg in note 2.82. The shares were 1.32 deg for the input stage, 0.84 deg for stage 2, 0.32 deg for stage 3 and 0.40 deg for the output stage.
+
+The ring node crosses the input stage's trip point at 1.75 V/ns at 0.6 V and 2.1 V/ns at 0.4 V (tt, 600 MHz), and about the same at every corner. The rising edge's timing offset is the trip point's offset over that slew. With a weak PMOS the trip point follows XN1's threshold, whose sigma is 3.9 mV um over sqrt(W L), 7.65 mV at 1/0.26 um, so the offset is 4.37 ps, or 1.34 deg for a spacing. That is the input stage's share found above, and a 4/0.5 um XN1 (2 um2) gave 1.57 ps against the 1.58 ps of the same rule. The input stage's share therefore falls as the square root of XN1's area, while its gate loads the ring node in proportion to that area. Stages 3 and 4 (0.13 um) take most of their share from the kit's length and width mismatch (2 nm and 4 nm a device), which is drawn once an instance whatever its finger count and does not fall with area. A longer channel at stages 3 and 4 (0.18 um, widths scaled for the same drive) slowed the chain and gave no less spread (0.71 against 0.68 deg, 160 copies).
+
+4.4 Ring load of the input stage
+--------------------------------
+Band 3 at vmid at tt, without mismatch, ran 587.0 MHz with the first buffers (quad deck, development run). Each um2 added to the input stage's gate took about 10% off every band: 570.9 MHz with 1.04 um2 (3/0.26 and 1/0.26 um), 552.1 MHz with 1.30 um2, 478.0 MHz with 2.60 um2 and 371.5 MHz with 5.40 um2. The search then picks higher bands. With the first buffers it picked band 2 or 3 at tt and band 5 at ss. With 1.04 um2 it picks band 4 at tt and band 6 at ss, and with 2.60 um2 band 7 at tt, the top of the bank. The band plan at ss therefore bounds the input stage near 1 to 1.3 um2.
+
+4.5 Input stage attempts
+------------------------
+Each attempt below was run by ``signoff sim signoff/orplex.toml quad --corner tt,ss,ff,sf,fs -j 2`` with its 10 samples a corner, schematic with estimated wire loads, at the commit named. The figure is the pooled sigma of a phase spacing in degrees. The CI run on commit 2e10841 gave 1.35 to 1.69 deg with the first buffers.
+
+The table below gives each attempt's sizing (W/L in um), the input stage's gate area, band 3's frequency at vmid at tt without mismatch (quad deck, development run) and the pooled sigma at every corner.
+
+=======  =======  ========  ========  ========  =========  ======  ======  ======  ======  ======
+Attempt  Commit   XN1       XP1       Stage 2   Gate um2   Band 3  tt      ss      ff      sf      fs
+=======  =======  ========  ========  ========  =========  ======  ======  ======  ======  ======
+first    556463c  1/0.26    2/0.26    3/3       0.78       587.0   1.35 to 1.69 deg (CI run on 2e10841)
+1        0626fca  3/0.26    1/0.26    3/5       1.04       570.9   1.131   1.445   1.043   1.207   1.176
+2        f8a5a66  4/0.26    1/0.26    3/5       1.30       552.1   1.066   1.435   1.061   1.216   1.151
+3        35115e5  8/0.26    2/0.26    5/8       2.60       478.0   1.003   1.265   0.956   1.130   1.059
+=======  =======  ========  ========  ========  =========  ======  ======  ======  ======  ======
+
+Stage 2 is N/P at 0.13 um, and band 3 is in MHz. The largest spacing error over the 50 samples was 2.963 deg (attempt 1, ss, sample 4), 2.891 deg (attempt 2, ss) and 2.523 deg (attempt 3, ss). Attempt 2 adds 3% of ring load to attempt 1 and gives the same figures at ss and sf. Attempt 3 gives the best figures but misses 1.2 deg at ss as well, and it takes 19% off every band, so the search picks band 7 at tt and ss needs vctrl = 0.72 V in band 7 for 600 MHz.
+
+The ring's own share was read from the same runs, as the pooled sigma of the ring nodes' rising mid-level crossings (n0, n3, n2, n1): 0.93 deg at tt, 1.01 deg at ss, 0.92 deg at ff, 0.99 deg at sf and 0.95 deg at fs with attempt 1, and 0.90 to 1.05 deg at every level from 0.2 to 0.8 V. With the ring's 0.95 deg near the trip point and 0.18 deg for the divider and V2I (note 2.82), the 1.2 deg budget leaves about 0.72 deg for the buffers at ss. The development deck, driven by an ss ring-node waveform of attempt 1, gives attempt 1 1.14 deg there (input stage 0.86, stage 2 0.54, stage 3 0.33 and output stage 0.41 deg). Stages 2 to 4 alone take 0.75 deg, more than is left, so no input-stage area meets the budget at ss, and attempt 3 (2.60 um2) still gave 1.265 deg. The buffers alone therefore cannot meet 1.2 deg at ss, and the ring's own share has to come down.
+
+4.6 Attempt 1 with the new trim
+------------------------------
+Attempt 1 was carried furthest (commit 8bf9ead, whose devices are those of 0626fca), because it loads the ring least of the three. Attempt 2 gave the same figures at ss and sf for 3% more ring load, and attempt 3 needs band 7 at tt. The figures below compare the first buffers with it at tt, band 3, without mismatch, in the quad deck with the four buffers on a supply source of their own (development runs).
+
+===============================================  ==============  ==============
+Figure                                           First buffers   Taken
+===============================================  ==============  ==============
+Band 3 at vmid                                   587.0 MHz       570.9 MHz
+vctrl for 600 MHz                                0.618 V         0.641 V
+Four buffers' supply current at 600 MHz          2.438 mA        2.443 mA
+V2I, ring, buffers and divider at 600 MHz        4.035 mA        4.067 mA
+===============================================  ==============  ==============
+
+The supply rises by 0.03 mA in band 3, about 0.04 mW. The search now picks band 4 at tt (2 or 3 before), band 6 at ss (5 before), band 3 or 4 at ff, and band 4 at sf and fs, so the pump-current table must be generated again. ``signoff sim signoff/orplex.toml div --corner ff -j 1`` on commit 8bf9ead gave a divider headroom of 25.84% at -40 C and 24.92% at 125 C, with band 7 at VDD running 1063.4 MHz at 125 C. ``signoff sim signoff/orplex.toml vco --corner ss -j 2`` on commit 41c5880 (the buffers of 8bf9ead) gave band 7 at 3VDD/4 of 762.08 MHz at 125 C and 827.25 MHz at -40 C (782.60 MHz at 125 C in the sign-off run on commit adcfd35), a band overlap of 89.69% or more, a at lock of 0.627 or more and band 0 at VDD/4 of 284.04 MHz or less. The pump and model benches were not run on the new buffers. ``signoff sim signoff/orplex.toml loop --corner tt -j 1`` on commit 41c5880, with the table generated for the first buffers, locked in band 4 and gave power_mw = 4.932 (4.977 mW before), phase_err_ps = 2.08, 25 cycles with no count or sign error and model_err_pct = 4.19. The loop bench was not run at ss or ff.
+
+``make quad-sigma`` on commit 9428cc9 (attempt 1 and the trim of note 2.90) gave the figures below, schematic with estimated wire loads, against the plan's 1.2 deg.
+
+======  =============  ======================  ==============
+Corner  Pooled sigma   Largest spacing error   Attempt 1 run
+======  =============  ======================  ==============
+tt      1.123 deg      -2.430 deg (sample 9)   1.131 deg
+ss      1.452 deg      -3.025 deg (sample 9)   1.445 deg
+ff      1.056 deg      -2.534 deg (sample 9)   1.043 deg
+sf      1.223 deg      -2.578 deg (sample 9)   1.207 deg
+fs      1.171 deg      -2.586 deg (sample 9)   1.176 deg
+======  =============  ======================  ==============
+
+The plan's 1.2 deg is met at tt, ff and fs and missed at ss and sf. The quadrature row's 5 deg is met with 3.025 deg at worst.
+
+4.7 Duty cycle with the skewed input stage
+------------------------------------------
+With the first buffers the phases were high for 53.2 to 54.7% of the period at tt. With attempt 1 they are high for 69.8 to 71.2% at tt and 67.6 to 74.7% over the five corners (quad bench, attempt 1 run), while the ring nodes stay at 50.4 to 53.0%. The trip point sits well below mid-rail, so each rising edge of a ring node is caught early and each falling edge late, and the weak XP1 then raises x1 slowly. The duty cycle has no row. Restoring it in stages 2 to 4 would slow the rising path, whose delay spread sets the quadrature. The attempt was therefore not taken (note 4.8).
+
+4.8 First buffers kept
+----------------------
+None of the three attempts meets 1.2 deg at ss, and each buys its spread with a trip point well below mid-rail, which leaves the phases high for 67.6 to 74.7% of the period against about 54% with the first buffers (note 4.7). A clock of 70% duty cycle is not what a user of the four phases expects, and every attempt also moves the picked band up by one at every corner, so the pump-current table would have to be generated again. The first buffers (1/0.26 and 2/0.26 um) are therefore kept (commit af03a5d), and quadrature_sigma stays on the pending list with the best figure, 1.265 deg at ss from attempt 3. The ring nodes alone pool at 0.92 to 1.04 deg, which leaves about 0.7 deg for any buffer at ss, so the ring's own share must come down next. A balanced input stage of larger area, whose trip point stays near mid-rail and so keeps the duty cycle, is the buffer's part of that work. In the sign-off run on commit ab3fba3 (``make signoff``, schematic with estimated wire loads) the first buffers gave a pooled sigma of 1.476 deg at tt, 1.780 at ss, 1.426 at ff, 1.613 at sf and 1.566 at fs (read by ``python -m orplex.quadrature`` from that run's quad folders), and a largest spacing error of 4.179 deg (ss, sample 7). On a normal tail about 2% of parts would then miss the 5 deg row at ss, against about 0.2% with attempt 1, so the duty cycle was bought with yield, and the quadrature spread stays the first item of the ring's next work.
 
 5. Phase-frequency detector
 ===========================
@@ -1529,7 +1620,7 @@ The whole transistor loop (about 460 PSP devices on one thread) ran at 1.2 s of 
 
 1. The search rule picks the band from the oscillator's frequency at vmid in one fast band sweep (three binary steps from band 4 and a last compare with the upper neighbour). The block fits of the model are then measured at the corner with that band's tuning curve from 0 to VDD, and the same curve serves the settling run, the trim and the model. A DC sweep of the V2I, loaded by the ring's gates, maps vctrl to vbp. The pump code is the pump-current table's entry for the band and N = 12.
 2. The settling run. PFD, pump, filter and V2I are transistors. The ring, buffers and divider are one behavioural phase integrator whose frequency is the measured curve read through vbp, so the V2I's own lag stays in the loop. Its fb leaves through a kit buffer with 100 ps edges. The V2I is loaded by an orplex_ring instance whose four nodes are tied together, which keeps every starving and tail gate on vbp and vbn without an oscillation to follow. The run starts 20 mV above the behavioural lock point with the reference 1 ns early, lasts 3 us at a 200 ps maximum step and prints phase_err_ps over its last 20 reference cycles.
-3. The transistor run. Every block is transistors, started from the settling run's final vctrl and C1 voltage with the ring preset on its cycle. It is started at the behavioural lock beside the settling run and made again from the settling run's end where that lies over 1 mV away (note 9.21). The oscillator first runs free for 100 ns (the PFD's fb input held low and no reference edge, so the pump stays idle), which charges the band bank's floating plates (note 7.9) and checks that every fb interval holds 12 ph0 cycles. Every later run presets each plate from that free run. Open-loop pre-runs of 45 ns read the frequency over their last 20 ns and their first fb edge. vctrl and C1 are trimmed together, first by the secant from the pre-run point to the curve point beyond the target and then by the secant of two pre-runs, until the frequency is within 0.3 MHz of 600 MHz or two trims are spent. The reference is placed so that its edge at the PFD input leads the last pre-run's first fb edge by 500 ps, the kit buffer's measured delay included. The run lasts 25 reference cycles at a 33 ps maximum step. It prints cycles, count_errors (fb intervals that do not hold 12 ph0 cycles), sign_errors and power_mw over the last 20 cycles. The net pump charge of a cycle is C1 dv(zero) + C2 dv(vctrl) between the midpoints before and after its reference edge, with C1 and C2 from an AC run of the filter at the corner. A cycle with more than 20 ps of error must have a charge of the sign of its error (fb late needs a positive charge). The bench fails when no cycle has more than 20 ps of error, since the sign would then judge nothing.
+3. The transistor run. Every block is transistors, started from the settling run's final vctrl and C1 voltage with the ring preset on its cycle. It is started at the behavioural lock beside the settling run and made again from the settling run's end where that lies over 1 mV away (note 9.21). The oscillator first runs free for 100 ns (the PFD's fb input held low and no reference edge, so the pump stays idle), which charges the band bank's floating plates (note 7.9) and checks that every fb interval holds 12 ph0 cycles. Every later run presets each plate from that free run. Open-loop pre-runs of 45 ns read the frequency over their last 20 ns and their first fb edge. vctrl and C1 are trimmed together, first from the free run's frequency after 100 ns and then by the secant of two pre-runs, until the frequency is within 0.3 MHz of 600 MHz or the trims are spent (note 7.22). The reference is placed so that its edge at the PFD input leads the last pre-run's first fb edge by 500 ps, the kit buffer's measured delay included. The run lasts 25 reference cycles at a 33 ps maximum step. It prints cycles, count_errors (fb intervals that do not hold 12 ph0 cycles), sign_errors and power_mw over the last 20 cycles. The net pump charge of a cycle is C1 dv(zero) + C2 dv(vctrl) between the midpoints before and after its reference edge, with C1 and C2 from an AC run of the filter at the corner. A cycle with more than 20 ps of error must have a charge of the sign of its error (fb late needs a positive charge). The bench prints the cycles of each sign that it judged and fails when either count is zero (note 7.20).
 4. The model (the edge-by-edge loop with this corner's block fits) starts from the transistor run's state at its first fb edge, with its frequency scaled by the last pre-run's frequency over the fit's frequency at that vctrl. model_err_pct is the largest difference of the two phase-error sequences as a share of the 500 ps step.
 
 The results below come from the bench before the V2I and bank changes of notes 2.13 to 2.15 and with code 4 in every entry of the pump-current table, on the schematic with estimated wire loads, so they hold a 400 ns free run (note 7.11). The sign-off run's figures of the present design are in the README. tt and ss were run by ``signoff sim signoff/orplex.toml loop``. ff was run by ``signoff sim`` with the earlier 150 ns free run (7.36 ps, 25 cycles, no count or sign error, 4.702 mW, 13.49%) and again outside signoff with the committed bench, whose figures are listed.

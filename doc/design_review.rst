@@ -326,3 +326,43 @@ An independent start-up testbench of the landed ring (R19 to R21) and the ring's
      - blocks ring_order, read_margin and pull-in
      - Latch pairs widened to 3/0.13 um. 4 um gave more margin but spread the loop gain beyond what one pump code per band and N holds (design notes 2.60 to 2.65).
      - margins bench at every corner and both ends (read margin 62 mV and write margin 706.1 mV at least in the sign-off run). The ring bench's starts at VDD: no stall at any run; the starts at VDD end at a partial swing (R19). The planted fault latch_polarity turns read_margin to a failure.
+
+7. Review after the ring's rows
+===============================
+
+The landed ring, quadrature and margins work was read again against the specification, and its sign-off run was repeated in a clean clone with an empty HOME (72 min 31 s of wall time and 496 CPU minutes on 8 cores). A proposal to cut CI's cost by running fewer corners was rejected (R25), because corners, samples, bands, presets, rails and transistor cycles are what the rows judge. The findings below were each worked through here before they were entered.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 10 25 25
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and status
+   * - R22
+     - The model bench judged the crossover and phase margin only on the pairs that the search picks, while the rows hold every band and N that locks, and ACQUIRE and LOCKED move the band a step on a persistent slip. Band 3 at N = 9 locks inside the window at ff and -40 C and crossed over at 3.08 MHz with its code.
+     - blocks bw_high on a reachable pair
+     - The model bench judges bw_low, bw_high and phase_margin over every pair whose lock point lies inside the window at the run and prints how many it judged. The table is generated over the same pairs, each keeping the code with the largest worst-case margin (design notes 9.30 and 9.31). lock_window stays on the picked pairs.
+     - Model bench at every corner run (pairs_judged, and the pair behind each worst figure); tests/test_pairs.py. Open: 12 of the 40 pairs are held by no code, because their crossover spans 2.2 to 2.85 over the corner runs while codes 1 and 2 lie 1.5 apart. bw_high and phase_margin fail at ff and -40 C and bw_low at ss and 125 C, on the pending list with three recorded evaluations (table_every_pair).
+   * - R23
+     - ring.startup_ns counts a failed start with its run's length, so where the starts at vctrl = VDD fail on swing it reads 26.731 ns and hides the starts at 0 V. Where no start failed, the slow tail showed 20.447 ns at ss and -40 C and 21.235 ns at sf and -40 C.
+     - hides a miss
+     - The bench prints good_startup_ns, the longest good start, beside the row's figure, and nothing for it when no start is good (design notes 2.87). ``make ring-slowest`` takes ss or sf.
+     - tests/test_startup.py; ring bench logs. ``make ring-slowest`` at ss and -40 C gave a worst of 26.15 ns with 11 of 30 samples over 20 ns, and at sf and -40 C 20.27 ns with 1 of 30 (design notes 2.88). Open: the designed asymmetry of R21 is not built (ring_start_tail).
+   * - R24
+     - lock_sign could pass without judging a cycle of each sign. A run that ended before the undershoot would judge late fb edges only, and a pump whose down current failed would pass.
+     - risks a false pass
+     - The loop bench prints sign_late_cycles and sign_early_cycles and stops when either is zero. The transistor run keeps its 25 cycles (design notes 7.20).
+     - tests/test_loop_measure.py; loop bench at tt, ss and ff (10 late and 14 early at tt, 9 and 13 at ss, 6 and 15 at ff in development runs).
+   * - R25
+     - CI had no room left: 72 min 31 s and 496 CPU minutes on 8 cores, with the noise, flow and drawn-ring benches still to join.
+     - blocks every later landing
+     - Each bench was profiled at tt and cut where its time goes, with every corner, sample, band, preset, rail and transistor cycle kept: ring starts halted once good and run at 30 steps a cycle, vco windows closed at their third edge, the pump currents in one sweep, the divider's count runs started from 0 V, the loop's transistor runs preset from the free run, and the model's settling and band-switch waits shortened (design notes 2.85, 2.86, 7.21, 7.22, 9.24 to 9.27 and 9.32).
+     - The README's CI time, with each bench's share. Open where a bench misses its line (ci_cpu).
+   * - R26
+     - Quadrature passed on its fixed samples with little to spare: the pooled sigma of a phase spacing was 1.35 to 1.69 deg against the plan's 1.2, so about one part in 80 would miss 5 deg at ss.
+     - risks quadrature under mismatch
+     - The buffers' input stage was sized in three recorded attempts (1.04, 1.30 and 2.60 um2 of gate against 0.78). The best gave 1.265 deg at ss, still over 1.2, took 19% off every band, and each attempt's low trip point left the phases high for 67.6 to 74.7% of the period. The first buffers were kept, and the ring's own share (0.92 to 1.04 deg) is the next step (design notes 4.3 to 4.8).
+     - ``make quad-sigma`` prints the pooled sigma and largest spacing error at every corner from the quad bench's samples (tests/test_quadrature.py). Open: with the first buffers the pooled sigma is 1.426 to 1.780 deg (1.780 at ss) in the sign-off run on commit ab3fba3, and the row's worst is 4.179 deg, on the pending list (quadrature_sigma).

@@ -590,21 +590,10 @@ def pole_deck(header, netlist, vdd, levels):
 
 def pole_frequency(frequency, magnitude):
     """-3 dB frequency of a low-pass response, log-interpolated between points."""
-    frequency, magnitude = np.asarray(frequency, float), np.asarray(magnitude, float)
-    if frequency.size < 3 or frequency.shape != magnitude.shape or np.any(np.diff(frequency) <= 0):
-        raise measure.MeasurementError("response needs three or more increasing frequencies")
-    if not (np.all(np.isfinite(magnitude)) and magnitude[0] > 0):
-        raise measure.MeasurementError("response has no low-frequency gain")
-    level = magnitude[0] / math.sqrt(2)
-    below = np.nonzero(magnitude < level)[0]
-    if below.size == 0:
-        raise measure.MeasurementError("response never falls 3 dB")
-    index = below[0]
-    if index == 0 or np.any(magnitude[:index] > 1.05 * magnitude[0]):
+    fall, peak, _ = first_fall(frequency, magnitude)
+    if peak > 1.05:
         raise measure.MeasurementError("response is not flat below its pole")
-    f0, f1 = math.log(frequency[index - 1]), math.log(frequency[index])
-    m0, m1 = magnitude[index - 1], magnitude[index]
-    return math.exp(f0 + (level - m0) * (f1 - f0) / (m1 - m0))
+    return fall
 
 
 def first_fall(frequency, magnitude):
