@@ -11,7 +11,7 @@ Orplex is a clock-generator IP for systems on chip in IHP SG13G2 1.2 V CMOS. It 
 
 ## 1. Results
 
-The table below gives every row of the specification that has a bench, with its figure. Every figure comes from the sign-off run, `signoff run signoff/orplex.toml` (`make signoff`) on commit ab3fba3 in a working tree on 2026-12-24, unless the line names another run. Loop figures come from the schematic with estimated wire loads (the settling run's oscillator and divider are behavioural, fitted at the corner), the model rows from the loop model fitted to the schematics at each corner and temperature, and the rest from the schematic. The limits are the specification's.
+The table below gives every row of the specification that has a bench, with its figure. Every figure comes from the last whole CI run, `bash .ci/run` in a fresh clone of commit 2d07d78 on 2026-12-24 (section 2), unless the line names another run. The working-tree sign-off run on commit ab3fba3, which differs from it in documents only, gave the same figures. Loop figures come from the schematic with estimated wire loads (the settling run's oscillator and divider are behavioural, fitted at the corner), the model rows from the loop model fitted to the schematics at each corner and temperature, and the rest from the schematic. The limits are the specification's.
 
 | Row | Limit | Figure | Bench | Source |
 |---|---|---|---|---|
@@ -49,23 +49,23 @@ The rows on the pending list without a bench are jitter and the flow's route, se
 
 ## 2. CI time
 
-The sign-off run on commit ab3fba3, `make signoff` in a working tree on an otherwise idle machine, timed by `/usr/bin/time`, took 44 min 58 s of wall time on 8 cores and 299 CPU minutes (17728 s user, 188 s system). `bash .ci/run` adds the package check and the tests, about a minute. The clean-clone run before these cuts, on commit 556463c, took 72 min 31 s and 496 CPU minutes. Each bench's share, from the CPU time that it prints for its simulator runs, is listed below against the architecture's line.
+The last whole CI run, `bash .ci/run` in a fresh clone of commit 2d07d78 with an empty HOME on 8 cores, timed by `/usr/bin/time`, took 51 min 52 s of wall time and 346 CPU minutes (20539 s user, 219 s system), and ended in SIGNOFF OPEN with 516 tests passed. Its sign-off took 37 min 18 s for the rows and 14 min 10 s for the three planted faults, which run after them. The clean-clone run before the cuts of design notes 2.86, 2.90, 7.22 and 9.25 to 9.32, on commit 556463c, took 72 min 31 s and 496 CPU minutes. Each bench's share in the run on 2d07d78, from the CPU time that it prints for its simulator runs, is listed below against the architecture's line.
 
 | Bench | Runs | CPU minutes | Per run | Line |
 |---|---|---|---|---|
-| ring | 30 | 102.5 | 145 to 289 s | 100 |
-| model | 10 | 39.0 | 222 to 251 s | 50 with its fault |
-| model, filter_resistor_half fault | 10 | 40.7 | | |
-| loop | 3 | 37.5 | 695 to 808 s | 45 |
-| quad | 50 | 22.9 | 18 to 45 s | 30 |
-| pump | 10 | 17.7 | 84 to 120 s | 45 for the three |
-| div | 10 | 13.9 | 76 to 92 s | |
-| vco | 10 | 9.2 | 52 to 60 s | |
-| margins | 10 | 5.6 | 27 to 44 s | 15 with its fault |
-| margins, latch_polarity fault | 10 | 5.8 | | |
+| ring | 30 | 123.7 | 152 to 356 s | 100 |
+| model | 10 | 41.5 | 240 to 258 s | 50 with its fault |
+| model, filter_resistor_half fault | 10 | 45.2 | 246 to 298 s | |
+| loop | 3 | 40.5 | 734 to 886 s | 45 |
+| quad | 50 | 29.6 | 20 to 67 s | 30 |
+| pump | 10 | 20.0 | 84 to 138 s | 45 for the three |
+| div | 10 | 16.8 | 89 to 115 s | |
+| vco | 10 | 11.2 | 58 to 77 s | |
+| margins | 10 | 6.8 | 32 to 52 s | 15 with its fault |
+| margins, latch_polarity fault | 10 | 6.7 | 30 to 51 s | |
 | logic and the search_sign fault's rerun | 2 | about 2.5 | | 3 |
 
-The ring bench misses its line by 2.5 CPU minutes and the model bench with its fault by 30 (pending, ci_cpu). The ring's starts at vctrl = VDD fail on swing at most runs and so run their whole window, which is two thirds of the bench (design notes 2.86), and the model now measures every band over the window to judge every pair (design notes 9.32). Each bench was profiled at tt before it was cut, and the profiles are in design notes 2.85, 2.89, 7.21, 9.24 and 9.32.
+The run misses the 45-minute target by 7 minutes. The ring bench misses its line by 24 CPU minutes, the model bench with its fault by 37 and vco, div and pump together by 3 (pending, ci_cpu). The same benches took 299 CPU minutes in a working-tree sign-off run on commit ab3fba3 on an otherwise idle machine (44 min 58 s), so about a sixth of the clean-clone run's CPU is the machine's load rather than the benches. The ring's starts at vctrl = VDD fail on swing at most runs and so run their whole window, which is two thirds of the bench (design notes 2.86), and the model now measures every band over the window to judge every pair (design notes 9.32). The filter fault's rerun repeats the whole model bench at every corner, although signoff cannot count it while phase_margin fails. Each bench was profiled at tt before it was cut, and the profiles are in design notes 2.85, 2.89, 7.21, 9.24 and 9.32.
 
 ## 3. Using it
 
