@@ -17,7 +17,7 @@ LOOP    := $(SIM).loop/spec/loop/tt
 WHOLE   := build/loop-transistor
 STOP    ?= 3e-6
 
-.PHONY: all loop loop-transistor check test signoff plots tuning behavioural margins-sweep ring-slowest quad-sigma clean
+.PHONY: all loop loop-transistor check test signoff plots tuning phase-noise behavioural margins-sweep ring-slowest quad-sigma clean
 
 # ==============================================================================
 # Closed loop at typical
@@ -59,6 +59,13 @@ tuning: $(VENV)/ready
 	ORPLEX_TUNING_PLOT=1 signoff sim $(CONFIG) vco --corner tt
 	$(PYTHON) doc/plots.py tuning $(SIM).vco/spec/vco doc/tuning_curves.png
 	$(PYTHON) -m orplex.tuning tt 27 build/pole
+
+# jitter estimate at typical and its phase-noise plot
+NOISE := build/phase-noise
+phase-noise: $(VENV)/ready
+	rm -rf $(NOISE)
+	signoff sim $(CONFIG) noise --corner tt -j 1 --out $(NOISE)
+	$(PYTHON) doc/plots.py phase-noise $(NOISE)/spec/noise/tt doc/phase_noise.png
 
 # latch margins against width and placement, on copies of the ring (about 10 CPU minutes)
 margins-sweep: $(VENV)/ready

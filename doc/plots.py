@@ -3,6 +3,7 @@
 # ------------------------------------------------------------------------------
 import csv
 import io
+import math
 import subprocess
 import sys
 from pathlib import Path
@@ -108,6 +109,44 @@ def tuning(folder, output):
     save_small(figure, output)
 
 
+def phase_noise(folder, output):
+    folder = Path(folder)
+    label = run_label(folder)
+    header, rows = read_columns(folder / "phase_noise.csv")
+    lines = (folder / "command.log").read_text().splitlines()
+    figure_line = next((line for line in lines if line.startswith("jitter_ps = ")), None)
+    if figure_line is None:
+        sys.exit(f"plots: {folder / 'command.log'} holds no jitter_ps line; the noise bench did not finish")
+    value, _, note = figure_line[len("jitter_ps = "):].partition("(")
+    gain = note.rstrip(")").split(", ")[-2] if ", " in note else ""
+
+    # offsets from 10 kHz to 25 MHz, as L = 10 log10(S_phi / 2)
+    frequency = [row[0] for row in rows]
+    inside = [index for index, value in enumerate(frequency) if 10e3 <= value <= 25e6]
+
+    def level(column):
+        return [10 * math.log10(rows[index][column] / 2) for index in inside]
+
+    offsets = [frequency[index] for index in inside]
+    figure, axis = plt.subplots(figsize=SIZE)
+    for column, name in enumerate(header[1:-2], start=1):
+        axis.semilogx(offsets, level(column), lw=0.7, label=name)
+    axis.semilogx(offsets, level(len(header) - 2), color="black", lw=1.6, label="sum, loop closed")
+    axis.semilogx(offsets, level(len(header) - 1), color="grey", lw=1.0, ls="--",
+                  label="oscillator free-running")
+    axis.set_xlabel("offset (Hz)")
+    axis.set_ylabel("L (dBc/Hz)")
+    axis.grid(True, which="both", lw=0.3)
+    axis.legend(fontsize=5, ncol=2)
+    commit = source_commit()
+    axis.set_title(f"Phase noise at 600 MHz, {label}\n{value.strip()} ps rms from 10 kHz to 25 MHz, {gain}",
+                   fontsize=8)
+    figure.text(0.01, 0.01, "noise bench, model estimate from .noise and the ISF, reference noiseless"
+                + (f", commit {commit}" if commit else ""), fontsize=6, color="grey")
+    figure.tight_layout(rect=(0, 0.03, 1, 1))
+    save_small(figure, output)
+
+
 def save_small(figure, output):
     """The figure as a PNG of 64 colours, about a third of matplotlib's own size."""
     buffer = io.BytesIO()
@@ -117,6 +156,7 @@ def save_small(figure, output):
 
 
 if __name__ == "__main__":
-    if len(sys.argv) != 4 or sys.argv[1] not in ("lock", "tuning"):
-        sys.exit("usage: plots.py lock|tuning RUN_FOLDER OUTPUT.png")
-    {"lock": lock, "tuning": tuning}[sys.argv[1]](sys.argv[2], sys.argv[3])
+    plots = {"lock": lock, "tuning": tuning, "phase-noise": phase_noise}
+    if len(sys.argv) != 4 or sys.argv[1] not in plots:
+        sys.exit("usage: plots.py lock|tuning|phase-noise RUN_FOLDER OUTPUT.png")
+    plots[sys.argv[1]](sys.argv[2], sys.argv[3])
