@@ -10,7 +10,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 import loop as loop_bench  # noqa: E402  (bench/loop.py, the script's own folder)
-from orplex import bench, fit, jitter, model  # noqa: E402
+from orplex import bench, fit, jitter, measure, model, spice  # noqa: E402
 
 SOURCE_MODULES = ("orplex.isf", "orplex.bias_noise")
 DATA = "phase_noise.csv"
@@ -62,6 +62,26 @@ def collect(module, corner, point, folder, frequency):
     if not isinstance(records, list) or not records:
         raise bench.BenchError(f"{module.__name__}.sources returned no source records")
     return records
+
+
+def supply_power(corner, point):
+    """Mean core supply power in W over the last three fb periods of the loop bench's free run,
+    which holds vctrl at the lock level and the reference still."""
+    # the loop bench's decks take their pump code from this global
+    loop_bench.PUMP_CODE = point["code"]
+    folder = corner.folder / "power"
+    loop_bench.settle_plates(corner, point["band"], point["vctrl"], point["vctrl"], folder)
+    probes = len(loop_bench.RING_NODES) + len(loop_bench.bank_plates(corner)) + len(loop_bench.divider_nets(corner))
+    time, waves = spice.read_wrdata(folder / "pre.txt", 6 + probes)
+    level = corner.vdd / 2
+    feedback = measure.crossings(time, waves[1], level, "rise")
+    if feedback.size < 4:
+        raise measure.MeasurementError(f"free run: {feedback.size} fb edges, 4 needed for the power")
+    frequency = measure.frequency(time, waves[2], level, feedback[-4], feedback[-1])
+    power = measure.average_power(time, waves[5], corner.vdd, feedback[-4], feedback[-1])
+    log(f"noise: free run at {point['vctrl']:.4f} V: {frequency / 1e6:.2f} MHz, core supply {power * 1e3:.3f} mW "
+        f"over {feedback[-4] * 1e9:.1f} to {feedback[-1] * 1e9:.1f} ns")
+    return power
 
 
 def loops(point, frequency):
@@ -118,6 +138,9 @@ def main():
     with loop_bench.Step("bias path, pump, filter and PFD sources"):
         records += collect(modules[1], corner, point, folder / "bias_noise", frequency)
 
+    with loop_bench.Step("supply power"):
+        power = supply_power(corner, point)
+
     with loop_bench.Step("loop shaping"):
         sources = jitter.check_sources(records, frequency)
         shaped = loops(point, frequency)
@@ -150,7 +173,9 @@ def main():
     print(f"jitter_ps = {chosen.jitter() * 1e12:.3f}   ({ESTIMATE}, {chosen.loop.label} gain, the larger)")
     print(f"pn_1mhz_dbc = {spot:.2f}   (free-running phase noise at 1 MHz, ring and bias path, {ESTIMATE})")
     print(f"crossover_mhz = {crossover / 1e6:.3f}   ({chosen.loop.label} gain, the one jitter_ps used)")
-    log("noise: the figure of merit is not printed, because this bench does not measure the supply power")
+    print(f"power_mw = {power * 1e3:.3f}   (core supply, free run of the whole core at the lock vctrl, schematic)")
+    print(f"fom_db = {jitter.figure_of_merit(chosen.jitter(), power * 1e3):.2f}   "
+          f"(10 log10(jitter^2 power / 1 mW), jitter_ps and power_mw above)")
     log(f"corner: {corner.label()}, band {point['band']}, code {point['code']}; {ESTIMATE}, "
         "block fits and sources from the schematic with estimated wire loads")
     log("cpu: " + ", ".join(f"{name} {seconds:.0f} s" for name, seconds in loop_bench.Step.spent.items())

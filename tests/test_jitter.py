@@ -1,12 +1,16 @@
 # ------------------------------------------------------------------------------
 # test_jitter.py  loop shaping, integration, shares and figure of merit
 # ------------------------------------------------------------------------------
+import csv
+import importlib.util
 import math
+import types
+from pathlib import Path
 
 import numpy as np
 import pytest
 
-from orplex import jitter, model
+from orplex import bench, jitter, model
 from orplex.jitter import JitterError
 
 F1, F2 = jitter.BAND
@@ -273,3 +277,48 @@ def test_figure_of_merit():
 def test_figure_of_merit_rejects_bad_input(arguments):
     with pytest.raises(JitterError):
         jitter.figure_of_merit(*arguments)
+
+
+# ------------------------------------------------------------------------------
+# noise bench
+# ------------------------------------------------------------------------------
+def noise_bench(monkeypatch):
+    folder = Path(__file__).resolve().parent.parent / "bench"
+    monkeypatch.syspath_prepend(str(folder))
+    spec = importlib.util.spec_from_file_location("noise_bench", folder / "noise.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+@pytest.mark.parametrize("name", ["orplex.no_such_sources", "orplex.jitter"])
+def test_bench_fails_without_a_source_module(monkeypatch, name):
+    noise = noise_bench(monkeypatch)
+    monkeypatch.setattr(noise, "SOURCE_MODULES", (name,))
+    with pytest.raises(bench.BenchError, match=name):
+        noise.source_modules()
+
+
+@pytest.mark.parametrize("behaviour", ["raises", "empty", "not a list"])
+def test_bench_fails_on_a_bad_source_module(monkeypatch, tmp_path, behaviour):
+    noise = noise_bench(monkeypatch)
+
+    def sources(corner, point, folder, frequency, log=print):
+        if behaviour == "raises":
+            raise ValueError("no operating point")
+        return [] if behaviour == "empty" else {"ring": source()}
+
+    module = types.SimpleNamespace(__name__="orplex.isf", sources=sources)
+    with pytest.raises(bench.BenchError, match="orplex.isf"):
+        noise.collect(module, None, {}, tmp_path, FREQUENCY)
+
+
+def test_bench_data_file(monkeypatch, tmp_path):
+    noise = noise_bench(monkeypatch)
+    records = jitter.check_sources(every_group(psd=1e3 / FREQUENCY ** 2), FREQUENCY)
+    result = jitter.budget(records, first_order())
+    noise.write_data(tmp_path / "data.csv", FREQUENCY, result, jitter.free_running(records, first_order()))
+    rows = list(csv.reader(open(tmp_path / "data.csv")))
+    assert rows[0][0] == "frequency_hz" and rows[0][-2:] == ["sum", "free running oscillator"]
+    assert len(rows) == FREQUENCY.size + 1 and len(rows[1]) == len(jitter.GROUPS) + 3
+    assert float(rows[1][-2]) == pytest.approx(result.summed()[0], rel=1e-5)
