@@ -16,6 +16,10 @@ SOURCE_MODULES = ("orplex.isf", "orplex.bias_noise")
 DATA = "phase_noise.csv"
 ESTIMATE = "model estimate from .noise and the ISF, reference noiseless"
 
+# Three fb edges or more in the open-loop power run. The bank's floating plates settle within the first
+# fb period, and the power over the second agreed with a 100 ns run's within 0.05% at tt.
+POWER_RUN = 55e-9
+
 
 def log(text):
     print(text, flush=True)
@@ -65,22 +69,19 @@ def collect(module, corner, point, folder, frequency):
 
 
 def supply_power(corner, point):
-    """Mean core supply power in W over the last three fb periods of the loop bench's free run,
-    which holds vctrl at the lock level and the reference still."""
+    """Mean core supply power in W over the last fb period of an open-loop run of the whole core,
+    vctrl at the lock level and the reference still."""
     # the loop bench's decks take their pump code from this global
     loop_bench.PUMP_CODE = point["code"]
     folder = corner.folder / "power"
-    loop_bench.settle_plates(corner, point["band"], point["vctrl"], point["vctrl"], folder)
-    probes = len(loop_bench.RING_NODES) + len(loop_bench.bank_plates(corner)) + len(loop_bench.divider_nets(corner))
-    time, waves = spice.read_wrdata(folder / "pre.txt", 6 + probes)
-    level = corner.vdd / 2
-    feedback = measure.crossings(time, waves[1], level, "rise")
-    if feedback.size < 4:
-        raise measure.MeasurementError(f"free run: {feedback.size} fb edges, 4 needed for the power")
-    frequency = measure.frequency(time, waves[2], level, feedback[-4], feedback[-1])
-    power = measure.average_power(time, waves[5], corner.vdd, feedback[-4], feedback[-1])
-    log(f"noise: free run at {point['vctrl']:.4f} V: {frequency / 1e6:.2f} MHz, core supply {power * 1e3:.3f} mW "
-        f"over {feedback[-4] * 1e9:.1f} to {feedback[-1] * 1e9:.1f} ns")
+    frequency, _ = loop_bench.pre_run(corner, point["band"], point["vctrl"], point["vctrl"], folder, POWER_RUN)
+    time, waves = spice.read_wrdata(folder / "pre.txt", 6)
+    feedback = measure.crossings(time, waves[1], corner.vdd / 2, "rise")
+    if feedback.size < 3:
+        raise measure.MeasurementError(f"power run: {feedback.size} fb edges, 3 needed")
+    power = measure.average_power(time, waves[5], corner.vdd, feedback[-2], feedback[-1])
+    log(f"noise: open-loop run at {point['vctrl']:.4f} V: {frequency / 1e6:.2f} MHz, core supply "
+        f"{power * 1e3:.3f} mW from {feedback[-2] * 1e9:.2f} to {feedback[-1] * 1e9:.2f} ns")
     return power
 
 
@@ -173,7 +174,8 @@ def main():
     print(f"jitter_ps = {chosen.jitter() * 1e12:.3f}   ({ESTIMATE}, {chosen.loop.label} gain, the larger)")
     print(f"pn_1mhz_dbc = {spot:.2f}   (free-running phase noise at 1 MHz, ring and bias path, {ESTIMATE})")
     print(f"crossover_mhz = {crossover / 1e6:.3f}   ({chosen.loop.label} gain, the one jitter_ps used)")
-    print(f"power_mw = {power * 1e3:.3f}   (core supply, free run of the whole core at the lock vctrl, schematic)")
+    print(f"power_mw = {power * 1e3:.3f}   (core supply, open-loop run of the whole core at the lock vctrl, "
+          "schematic)")
     print(f"fom_db = {jitter.figure_of_merit(chosen.jitter(), power * 1e3):.2f}   "
           f"(10 log10(jitter^2 power / 1 mW), jitter_ps and power_mw above)")
     log(f"corner: {corner.label()}, band {point['band']}, code {point['code']}; {ESTIMATE}, "
