@@ -138,12 +138,12 @@ def main():
         records += collect(modules[0], corner, point, folder / "isf", frequency)
     with loop_bench.Step("bias path, pump, filter and PFD sources"):
         records += collect(modules[1], corner, point, folder / "bias_noise", frequency)
+    sources = jitter.check_sources(records, frequency)
 
     with loop_bench.Step("supply power"):
         power = supply_power(corner, point)
 
     with loop_bench.Step("loop shaping"):
-        sources = jitter.check_sources(records, frequency)
         shaped = loops(point, frequency)
         budgets = [jitter.budget(sources, loop) for loop, _ in shaped]
         chosen = jitter.worse(budgets)
@@ -153,7 +153,8 @@ def main():
 
     # shares
     on_time, near_lock = budgets
-    log(f"noise: {'source':28s} {'group':7s} {'kind':8s} {'on-time':>9s} {'near-lock':>10s} {'share':>7s}")
+    log(f"noise: {'source':28s} {'group':7s} {'kind':8s} {'on-time':>9s} {'near-lock':>10s} "
+        f"share of the variance, {chosen.loop.label} gain")
     for source in sources:
         name = source["name"]
         log(f"noise: {name:28s} {source['group']:7s} {source['kind']:8s} {on_time.jitter(name) * 1e12:6.3f} ps "
