@@ -571,8 +571,10 @@ def pfd_settings(point, force, held):
 def pfd_stage(corner, point, folder, cell_text, stage):
     """.noise at one stage's node, its path input cut and held at the trip point by force.
 
-    The trip point is found by DC sweeps in a first run. The noise run starts from its node
-    voltages, because a fresh operating point there needed source stepping (about 5 s a stage).
+    The trip point is found by DC sweeps of the PFD alone in a first run. The noise run starts
+    from its node voltages, because a fresh operating point there needed source stepping (about
+    5 s a stage). The stages after the node settle at their own DC response to it, which sets
+    the node's Miller load.
     """
     node, _, idle, devices, held = stage
     folder = Path(folder)
@@ -581,8 +583,8 @@ def pfd_stage(corner, point, folder, cell_text, stage):
     start = vdd * idle
     cells = f".include {spice.stdcell_netlist()}"
     (folder / "sweep.raw").unlink(missing_ok=True)
-    spice.run(deck("noise_pfd", corner, pfd_settings(point, start, vdd), "\n".join([cut, cells, trip_search(node, start, vdd)])),
-              folder, "trip")
+    spice.run(deck("noise_trip", corner, dict(force=start, held=vdd), "\n".join([cut, trip_search(node, start, vdd)])),
+              folder, "noise_trip")
     level, nodesets = trip_state(folder / "sweep.raw", node, vdd)
     seeds = "\n".join(".nodeset " + " ".join(nodesets[index:index + 8]) for index in range(0, len(nodesets), 8))
     (noise,) = run_deck("noise_pfd", corner, pfd_settings(point, level, vdd), folder, ("stage.raw",),
@@ -677,21 +679,43 @@ def open_loop_phase(point, source, frequency):
     raise MeasurementError(f"unknown source kind {kind!r}")
 
 
-def closed_loop_jitter(point, found, frequency, low=10e3, high=25e6):
-    """rms jitter in s of each group, shaped by the model's loop at the lock point and integrated."""
+def loop_gain(point, frequency):
     from orplex import model
 
-    gain = np.array([model.loop_gain(point["record"], point["band"], point["n"], point["code"], value)
+    return np.array([model.loop_gain(point["record"], point["band"], point["n"], point["code"], value)
                      for value in frequency])
+
+
+def integrated(point, phase, frequency, gain, kind="phase", low=10e3, high=25e6):
+    """rms jitter in s of an open-loop phase density, shaped by the model's loop and integrated."""
+    shaping = np.abs(gain / (1 + gain)) ** 2 if kind == "input" else np.abs(1 / (1 + gain)) ** 2
     inside = (frequency >= low) & (frequency <= high)
-    carrier = 2 * np.pi * point["n"] * point["record"].reference
+    variance = np.trapezoid((phase * shaping)[inside], frequency[inside])
+    return math.sqrt(variance) / (2 * np.pi * point["n"] * point["record"].reference)
+
+
+def closed_loop_jitter(point, found, frequency):
+    """rms jitter in s of each group with the model's loop at the lock point."""
+    gain = loop_gain(point, frequency)
     groups = {}
     for source in found:
-        shaping = np.abs(gain / (1 + gain)) ** 2 if source["kind"] == "input" else np.abs(1 / (1 + gain)) ** 2
-        phase = open_loop_phase(point, source, frequency) * shaping
-        variance = np.trapezoid(phase[inside], frequency[inside])
-        groups[source["group"]] = groups.get(source["group"], 0.0) + variance
-    return {group: math.sqrt(variance) / carrier for group, variance in groups.items()}
+        jitter = integrated(point, open_loop_phase(point, source, frequency), frequency, gain, source["kind"])
+        groups[source["group"]] = math.hypot(groups.get(source["group"], 0.0), jitter)
+    return groups
+
+
+def device_jitter(point, folder, dfdvbn, dfdvbp, frequency):
+    """(jitter in s, device, kind, entry) of every V2I generator kind, largest first, with the loop."""
+    lines = [read_noise(Path(folder) / name) for name in ("vbn.raw", "vbp.raw", "across.raw")]
+    gain = loop_gain(point, frequency)
+    rows = []
+    for path in lines[0].devices:
+        if path.startswith("xv2i."):
+            for kind in ("thermal", "flicker"):
+                density = coherent(dfdvbn, dfdvbp, *(run.devices[path][kind] for run in lines))
+                phase = on_grid(lines[0].frequency, density, frequency) / frequency ** 2
+                rows.append((integrated(point, phase, frequency, gain), path, kind, v2i_entry(path)))
+    return sorted(rows, reverse=True)
 
 
 def main(arguments=None):
@@ -731,6 +755,18 @@ def main(arguments=None):
     for group, jitter in closed_loop_jitter(point, found, frequency).items():
         print(f"bias noise: {group}: {jitter * 1e12:.2f} ps rms from 10 kHz to 25 MHz with the model's loop "
               f"(code {code}), estimate")
+
+    # bias path by device and by entry, with the loop
+    figures = found[0]["figures"]
+    rows = device_jitter(point, folder / "noise" / "v2i", figures["dF/dvbn MHz/V"] * 1e6,
+                         figures["dF/dvbp MHz/V"] * 1e6, frequency)
+    total = sum(jitter ** 2 for jitter, *_ in rows)
+    for jitter, path, kind, entry in rows[:16]:
+        print(f"bias noise: {path} {kind} ({entry}): {jitter * 1e12:.2f} ps, {jitter ** 2 / total:.1%} of the bias path")
+    for entry in V2I_ENTRY:
+        for kind in ("thermal", "flicker"):
+            part = sum(jitter ** 2 for jitter, _, other_kind, other in rows if other == entry and other_kind == kind)
+            print(f"bias noise: {entry} {kind}: {math.sqrt(part) * 1e12:.2f} ps, {part / total:.1%} of the bias path")
     print(f"bias noise: {cpu_between(middle, after):.0f} s of ngspice CPU for these sources; every figure is an "
           "estimate from .noise and simulated sensitivities, with the reference taken as noiseless")
 
