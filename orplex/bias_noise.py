@@ -24,9 +24,6 @@ SHIFT_STOP     = 35e-9
 SHIFT_STEPS    = 100
 SHIFT_SETTLED  = 1e-3
 
-# figures are printed at these offsets
-SPOT_HZ        = (10e3, 1e6)
-
 # generator names of the kit's PSP, r3_cmc and MIM models that carry 1/f noise
 FLICKER        = re.compile(r"flicker|1/f|1overf", re.IGNORECASE)
 
@@ -313,7 +310,7 @@ def bias_sources(point, shifted, lines, frequency):
         "dF/dvbn MHz/V": dfdvbn / 1e6,
         "dF/dvbp MHz/V": dfdvbp / 1e6,
         "dF/dvbp over dF/dvbn": dfdvbp / dfdvbn,
-        "Kvco through the V2I MHz/V": math.sqrt(at(grid, gain, SPOT_HZ[0])) / 1e6,
+        "Kvco through the V2I MHz/V": math.sqrt(at(grid, gain, 10e3)) / 1e6,
         "Kvco of the tuning curve MHz/V": point["kvco"] / 1e6,
         "V2I noise at vctrl, 10 kHz nV/rtHz": 1e9 * math.sqrt(at(grid, referred, 10e3)),
         "V2I noise at vctrl, 1 MHz nV/rtHz": 1e9 * math.sqrt(at(grid, referred, 1e6)),

@@ -292,3 +292,42 @@ def test_cut_moves_only_the_named_gates():
 def test_cut_of_a_missing_device_fails():
     with pytest.raises(MeasurementError):
         bias_noise.cut_pfd(PFD_TEXT, ("xnif",), {})
+
+
+# ==============================================================================
+# Loop shaping of the development run
+# ==============================================================================
+def shaping_point():
+    record = SimpleNamespace(r=12e3, c1=31e-12, c2=2e-12, reference=50e6, v2i=lambda vctrl, frequency: (0.5, 10.0))
+    return dict(record=record, vctrl=0.6, kvco=700e6, n=12)
+
+
+def test_vctrl_noise_reaches_the_phase_through_kvco_and_the_v2i():
+    source = dict(kind="vctrl", psd=np.full(2, 1e-16))
+    phase = bias_noise.open_loop_phase(shaping_point(), source, np.array([1e5, 1e6]))
+    assert np.allclose(phase, 1e-16 * (0.5 * 700e6 / np.array([1e5, 1e6])) ** 2)
+
+
+def test_current_noise_reaches_vctrl_through_the_filter():
+    frequency = np.array([2e6])
+    current = bias_noise.open_loop_phase(shaping_point(), dict(kind="current", psd=np.array([1e-24])), frequency)
+    voltage = bias_noise.open_loop_phase(shaping_point(), dict(kind="vctrl", psd=np.array([1.0])), frequency)
+    s = 2j * math.pi * frequency[0]
+    impedance = (1 + s * 12e3 * 31e-12) / (s * 33e-12 * (1 + s * 12e3 * 31e-12 * 2 / 33))
+    assert current[0] == pytest.approx(1e-24 * abs(impedance) ** 2 * voltage[0], rel=1e-9)
+
+
+def test_input_timing_reaches_the_output_phase_at_the_carrier():
+    phase = bias_noise.open_loop_phase(shaping_point(), dict(kind="input", psd=np.array([1e-32])), np.array([1e6]))
+    assert phase[0] == pytest.approx(1e-32 * (2 * math.pi * 600e6) ** 2)
+
+
+def test_unknown_source_kind_fails():
+    with pytest.raises(MeasurementError):
+        bias_noise.open_loop_phase(shaping_point(), dict(kind="voltage", psd=np.ones(1)), np.array([1e6]))
+
+
+def test_integrated_jitter_of_a_flat_phase_density():
+    frequency = np.linspace(1e3, 100e6, 100001)
+    jitter = bias_noise.integrated(shaping_point(), np.full(frequency.size, 1e-12), frequency, np.zeros(frequency.size))
+    assert jitter == pytest.approx(math.sqrt(1e-12 * (25e6 - 10e3)) / (2 * math.pi * 600e6), rel=1e-3)
