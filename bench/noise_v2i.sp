@@ -39,7 +39,6 @@ xw_iunit iunit 0 cparasitic c=10f
 xw_vmid  vmid  0 cparasitic c=10f
 
 .control
-op
 set sqrnoise
 set filetype=ascii
 noise v(vbn) vctrl_source dec 20 1k 100meg 1

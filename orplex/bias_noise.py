@@ -616,7 +616,8 @@ def pfd_sources(corner, point, folder, frequency, workers=bench.WORKERS):
     figures["timing noise at 10 kHz s^2/Hz"] = at(frequency, density, 10e3)
     note = ("estimate: each stage from ref and fb to up and dn held at its trip point with its path input "
             "cut and driven ideally; thermal .noise integrated to 1 THz over the stage's slew at the edge "
-            "(simultaneous ref and fb edges, pump as load), one sample a reference cycle; flicker as v / slew")
+            "(simultaneous ref and fb edges, pump as load), one sample a reference cycle, white up to f_ref / 2; "
+            "flicker as v / slew")
     return [dict(name="PFD edges", group="pfd", kind="input", psd=density, note=note, figures=figures)]
 
 
