@@ -763,7 +763,8 @@ def main(arguments=None):
         print(f"bias noise: {path} {kind} ({entry}): {jitter * 1e12:.2f} ps, {jitter ** 2 / total:.1%} of the bias path")
     for entry in V2I_ENTRY:
         for kind in ("thermal", "flicker"):
-            part = sum(jitter ** 2 for jitter, _, other_kind, other in rows if other == entry and other_kind == kind)
+            part = sum(jitter ** 2 for jitter, _, other_kind, other in rows
+                       if other == entry and other_kind == kind)
             print(f"bias noise: {entry} {kind}: {math.sqrt(part) * 1e12:.2f} ps, {part / total:.1%} of the bias path")
     print(f"bias noise: {cpu_between(middle, after):.0f} s of ngspice CPU for these sources; every figure is an "
           "estimate from .noise and simulated sensitivities, with the reference taken as noiseless")
