@@ -159,14 +159,17 @@ def phase_before(times, phases, moment):
 
 
 def kick_phases(node_rises, centres):
-    """Phase of each kick in the cycle of the kicked node, 0 at its rising mid-level crossing."""
+    """Phase of each kick in the cycle of the kicked node, 0 at its rising mid-level crossing.
+
+    The period is the cycle's before the kick, because the kick itself moves the next edge.
+    """
     node_rises = np.asarray(node_rises, float)
     theta = []
     for centre in centres:
         index = np.searchsorted(node_rises, centre) - 1
-        if index < 0 or index + 1 >= node_rises.size:
+        if index < 1:
             raise IsfError(f"kick at {centre * 1e9:.3f} ns lies outside the node's cycles")
-        start, period = node_rises[index], node_rises[index + 1] - node_rises[index]
+        start, period = node_rises[index], node_rises[index] - node_rises[index - 1]
         theta.append(2 * np.pi * (centre - start) / period)
     return np.asarray(theta)
 
