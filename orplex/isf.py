@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from orplex import bench, spice
+from orplex import bench, spice, tuning
 from orplex.measure import MeasurementError, crossings
 
 ISF_DECK = bench.ROOT / "bench" / "noise_isf.sp"
@@ -31,6 +31,7 @@ KICK_CHARGE = 1e-15
 KICK_EDGE = 1e-12
 KICK_WIDTH = 2e-12
 LINEARITY = (0.5, 2.0)
+LINEARITY_TOLERANCE = 0.05
 
 DC_CURRENT = 2e-6
 DC_CYCLES = 12
@@ -384,6 +385,7 @@ def dbc(phase_density):
 def transient(corner, folder, settings):
     """One run of noise_isf.sp: (time, n0, n1, n2, n3, ph0)."""
     spice.run(deck(corner, ISF_DECK, settings), folder, "isf")
+    tuning.refuse_fallback(Path(folder) / "isf.log")
     time, values = read_waves(Path(folder) / "isf.txt", 7)
     return (time, *values[:5])
 
@@ -452,6 +454,7 @@ def sources(corner, point, folder, frequency, log=print):
     jobs += [(transient, corner, folder / "dc", timing.settings(band, vctrl, stop=timing.dc_stop, current=DC_CURRENT)),
              (transient, corner, folder / "drain", timing.settings(band, vctrl, stop=timing.dc_stop, drain=DC_CURRENT))]
     reference, kicked, *linear, injected, drained = bench.run_jobs(jobs)
+    kicked_at = os.times()
     points = sum(run[0].size for run in [reference, kicked, *linear, injected, drained])
 
     def rises(run, column):
@@ -475,7 +478,9 @@ def sources(corner, point, folder, frequency, log=print):
         ratios.append(value / first_h)
     log("isf: linearity at the first kick's phase: h at " + ", ".join(
         f"{share:g}x the charge is {ratio:.4f}" for share, ratio in zip(LINEARITY, ratios))
-        + " of h at 1 fC")
+        + f" of h at 1 fC (within {100 * LINEARITY_TOLERANCE:g}% needed)")
+    if any(abs(ratio - 1) > LINEARITY_TOLERANCE for ratio in ratios):
+        raise IsfError("the phase step is not linear in the kick's charge")
 
     # DC injection against the ISF's mean
     base = frequency_in(rises(reference, 5), SETTLE, timing.dc_stop)
@@ -494,6 +499,7 @@ def sources(corner, point, folder, frequency, log=print):
     jobs = [(frozen_point, corner, folder / f"point{index:02d}", band, vctrl, level, node_weights(theta, h, phase),
              frequency) for index, (phase, level) in enumerate(zip(phases, levels))]
     frozen = bench.run_jobs(jobs)
+    frozen_at = os.times()
     grid = frozen[0][0]
     if any(item[0].shape != grid.shape or np.any(np.abs(item[0] / grid - 1) > 1e-9) for item in frozen):
         raise IsfError("the bias points' .noise grids differ")
@@ -532,7 +538,7 @@ def sources(corner, point, folder, frequency, log=print):
     flicker_1m = float(on_grid(grid, rate_to_phase(grid, flicker), at)[0])
     bound_1m = float(on_grid(grid, rate_to_phase(grid, bound), at)[0])
     used = os.times()
-    cpu = (used.children_user - begin.children_user) + (used.children_system - begin.children_system)
+    cpu = children(begin, used)
     runs = len(jobs) + 6
     log(f"isf: free-running ring at 1 MHz: thermal {dbc(thermal_1m):.1f} dBc/Hz, flicker {dbc(flicker_1m):.1f} "
         f"dBc/Hz (bound {dbc(bound_1m):.1f}), both {dbc(thermal_1m + flicker_1m):.1f} dBc/Hz; estimates from "
@@ -541,7 +547,9 @@ def sources(corner, point, folder, frequency, log=print):
         f"{name} {dbc(float(on_grid(grid, rate_to_phase(grid, share), at)[0])):.1f}"
         for name, share in sorted(shares.items(), key=lambda item: -item[1][0])))
     log(f"isf: stage copies' power-averaged flicker within {100 * spread:.2f}% of stage 0's")
-    log(f"isf: {runs} ngspice runs, {points} accepted time points, {cpu:.0f} s of ngspice CPU")
+    log(f"isf: {runs} ngspice runs, {points} accepted time points, {cpu:.0f} s of ngspice CPU "
+        f"({children(begin, kicked_at):.0f} s in 6 transients, {children(kicked_at, frozen_at):.0f} s at "
+        f"{len(jobs)} frozen points), {used.user + used.system - begin.user - begin.system:.1f} s of Python CPU")
 
     figures = {
         "h_rms_rad_per_c": h_rms, "h_dc_rad_per_c": h_dc, "kicks": KICKS, "bias_points": BIAS_POINTS,
@@ -562,6 +570,10 @@ def sources(corner, point, folder, frequency, log=print):
                   f"{dbc(bound_1m):.1f} dBc/Hz at 1 MHz)",
              figures=dict(flicker_bound_dbc_1mhz=dbc(bound_1m))),
     ]
+
+
+def children(before, after):
+    return (after.children_user - before.children_user) + (after.children_system - before.children_system)
 
 
 def symmetry_spread(frozen):
