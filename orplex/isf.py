@@ -463,8 +463,10 @@ def sources(corner, point, folder, frequency, log=print):
     theta, h = isf_from_edges(rises(reference, 5), rises(kicked, 5), rises(kicked, 1),
                               timing.starts(), timing.centres(), timing.stop, KICK_CHARGE)
     h_rms, h_dc = isf_figures(theta, h)
-    log(f"isf: {KICKS} kicks of {KICK_CHARGE * 1e15:g} fC into n0 at {target / 1e6:.1f} MHz (band {band}, "
-        f"vctrl {vctrl:.4f} V held), h rms {h_rms:.4g} rad/C, h dc {h_dc:.4g} rad/C")
+    running = frequency_in(rises(reference, 5), SETTLE, timing.stop)
+    log(f"isf: {KICKS} kicks of {KICK_CHARGE * 1e15:g} fC into n0 at the lock for {target / 1e6:.1f} MHz (band {band}, "
+        f"vctrl {vctrl:.4f} V held, the unkicked ring at {running / 1e6:.2f} MHz), h rms {h_rms:.4g} rad/C, "
+        f"h dc {h_dc:.4g} rad/C")
     log("isf: h(theta) of n0, rad/fC: " + ", ".join(f"{angle / (2 * np.pi):.3f}:{value * 1e-15:+.4f}"
                                                   for angle, value in zip(theta, h)))
 
