@@ -509,10 +509,12 @@ def sources(corner, point, folder, frequency, log=print):
     white = cycle_average([sum(value[0] for value in item[1].values()) for item in frozen])
     bound = cycle_average([sum(value[1] for value in item[1].values()) for item in frozen])
     shares = {"other devices (power average)": np.zeros_like(grid)}
+    bounds = {}
     for name in frozen[0][1]:
         if name in INJECTED:
             amplitudes = [np.sign(item[2][name]) * np.sqrt(item[1][name][1]) for item in frozen]
             shares[f"{name} and copies"] = INJECTED[name] * coherent_average(amplitudes)
+            bounds[f"{name} and copies"] = INJECTED[name] * cycle_average(np.square(amplitudes))
         elif not any(name in copies for copies in COPIES.values()):
             shares["other devices (power average)"] += cycle_average([item[1][name][1] for item in frozen])
     missing = [name for name in INJECTED if f"{name} and copies" not in shares]
@@ -545,8 +547,11 @@ def sources(corner, point, folder, frequency, log=print):
     log(f"isf: free-running ring at 1 MHz: thermal {dbc(thermal_1m):.1f} dBc/Hz, flicker {dbc(flicker_1m):.1f} "
         f"dBc/Hz (bound {dbc(bound_1m):.1f}), both {dbc(thermal_1m + flicker_1m):.1f} dBc/Hz; estimates from "
         "simulated sensitivities and device noise, not a noise transient")
-    log("isf: flicker at 1 MHz by device, dBc/Hz: " + ", ".join(
-        f"{name} {dbc(float(on_grid(grid, rate_to_phase(grid, share), at)[0])):.1f}"
+    def at_1m(rate):
+        return dbc(float(on_grid(grid, rate_to_phase(grid, rate), at)[0]))
+
+    log("isf: flicker at 1 MHz by device, estimate (bound), dBc/Hz: " + ", ".join(
+        f"{name} {at_1m(share):.1f}" + (f" ({at_1m(bounds[name]):.1f})" if name in bounds else "")
         for name, share in sorted(shares.items(), key=lambda item: -item[1][0])))
     log(f"isf: stage copies' power-averaged flicker within {100 * spread:.2f}% of stage 0's")
     log(f"isf: {runs} ngspice runs, {points} accepted time points, {cpu:.0f} s of ngspice CPU "
