@@ -19,8 +19,8 @@
 
 * Runs after the corner's include lines, which give the models with .param
 * vdd, the cells and orplex_div.spice for the divider's clock inverter.
-* g0 to g3 are node n0 to n3's ISF at this point in rad/pC, so v(rate) is the
-* excess phase rate in 1e-12 rad/s a volt.
+* g0 to g3 are node n0 to n3's ISF at this point in rad/pC, so one volt of
+* v(rate) stands for 1e12 rad/s of excess phase rate.
 
 .csparam fstart    = {fstart}
 .csparam fstop     = {fstop}

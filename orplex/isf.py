@@ -46,7 +46,7 @@ BIAS_POINTS = 16
 POINTS_PER_DECADE = 5
 TRANSFER_HZ = 1e3
 
-# v(rate) of noise_ring.sp is the phase rate in 1e-12 rad/s a volt
+# one volt of v(rate) in noise_ring.sp stands for 1e12 rad/s of excess phase rate
 RATE_SCALE = 1e12
 
 MIN_KICKS = 20
@@ -375,6 +375,11 @@ def on_grid(source, values, target):
     return np.exp(np.interp(np.log(target), np.log(source), np.log(np.maximum(values, floor))))
 
 
+def phase_at(grid, rate, frequency=1e6):
+    """Phase density at one offset from a phase-rate density on the .noise grid."""
+    return float(on_grid(grid, rate_to_phase(grid, rate), np.array([frequency]))[0])
+
+
 def dbc(phase_density):
     return 10 * math.log10(phase_density / 2)
 
@@ -537,21 +542,16 @@ def sources(corner, point, folder, frequency, log=print):
 
     thermal_phase = on_grid(grid, rate_to_phase(grid, white), frequency)
     flicker_phase = on_grid(grid, rate_to_phase(grid, flicker), frequency)
-    at = np.array([1e6])
-    thermal_1m = float(on_grid(grid, rate_to_phase(grid, white), at)[0])
-    flicker_1m = float(on_grid(grid, rate_to_phase(grid, flicker), at)[0])
-    bound_1m = float(on_grid(grid, rate_to_phase(grid, bound), at)[0])
+    thermal_1m, flicker_1m, bound_1m = (phase_at(grid, rate) for rate in (white, flicker, bound))
     used = os.times()
     cpu = children(begin, used)
     runs = len(jobs) + 6
     log(f"isf: free-running ring at 1 MHz: thermal {dbc(thermal_1m):.1f} dBc/Hz, flicker {dbc(flicker_1m):.1f} "
         f"dBc/Hz (bound {dbc(bound_1m):.1f}), both {dbc(thermal_1m + flicker_1m):.1f} dBc/Hz; estimates from "
         "simulated sensitivities and device noise, not a noise transient")
-    def at_1m(rate):
-        return dbc(float(on_grid(grid, rate_to_phase(grid, rate), at)[0]))
-
     log("isf: flicker at 1 MHz by device, estimate (bound), dBc/Hz: " + ", ".join(
-        f"{name} {at_1m(share):.1f}" + (f" ({at_1m(bounds[name]):.1f})" if name in bounds else "")
+        f"{name} {dbc(phase_at(grid, share)):.1f}"
+        + (f" ({dbc(phase_at(grid, bounds[name])):.1f})" if name in bounds else "")
         for name, share in sorted(shares.items(), key=lambda item: -item[1][0])))
     log(f"isf: stage copies' power-averaged flicker within {100 * spread:.2f}% of stage 0's")
     log(f"isf: {runs} ngspice runs, {points} accepted time points, {cpu:.0f} s of ngspice CPU "
