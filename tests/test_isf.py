@@ -266,3 +266,21 @@ def test_missing_or_garbled_transfer_raises():
 
 def test_the_error_is_a_measurement_error():
     assert issubclass(isf.IsfError, MeasurementError)
+
+
+class NetlistCorner:
+    def __init__(self, path):
+        self.netlist = path
+
+
+def test_injected_devices_must_be_in_the_ring(tmp_path):
+    ring = (isf.bench.ROOT / "spice" / "orplex_ring.spice").read_text()
+    path = tmp_path / "cells.spice"
+    path.write_text(ring)
+    isf.check_injections(NetlistCorner(path))
+    path.write_text(ring.replace("XNS0 ", "XNSA "))
+    with pytest.raises(isf.IsfError):
+        isf.check_injections(NetlistCorner(path))
+    path.write_text("* no ring\n")
+    with pytest.raises(isf.IsfError):
+        isf.check_injections(NetlistCorner(path))
