@@ -445,33 +445,38 @@ def sources(corner, point, folder, frequency, log=print):
     band, vctrl = int(point["band"]), float(point["vctrl"])
     record = point["record"]
     target = point["n"] * record.reference
-    period = 1 / target
-    timing = Timing(period)
+    nominal = Timing(1 / target)
     check_injections(corner)
     vdd = corner.vdd
 
-    # kicked, unkicked, linearity and DC runs
+    def rises(run, column):
+        return crossings(run[0], run[column], vdd / 2, "rise")
+
+    # The ring runs a little off the target at the fit's lock level (601.05 MHz at tt), so a
+    # short unkicked run sets the kicks' spacing, and the 24 kicks then span exactly one period.
+    jobs = [(transient, corner, folder / name, nominal.settings(band, vctrl, stop=nominal.dc_stop, **extra))
+            for name, extra in (("probe", {}), ("dc", dict(current=DC_CURRENT)), ("drain", dict(drain=DC_CURRENT)))]
+    probe, injected, drained = bench.run_jobs(jobs)
+    base = frequency_in(rises(probe, 5), SETTLE, nominal.dc_stop)
+    timing = Timing(1 / base)
+
+    # kicked, unkicked and linearity runs
     one = float(f"{timing.first + timing.spacing:.6g}")
     jobs = [(transient, corner, folder / "reference", timing.settings(band, vctrl)),
             (transient, corner, folder / "kicked", timing.settings(band, vctrl, KICK_CHARGE))]
     jobs += [(transient, corner, folder / f"linear{share:g}", timing.settings(band, vctrl, share * KICK_CHARGE, one))
              for share in LINEARITY]
-    jobs += [(transient, corner, folder / "dc", timing.settings(band, vctrl, stop=timing.dc_stop, current=DC_CURRENT)),
-             (transient, corner, folder / "drain", timing.settings(band, vctrl, stop=timing.dc_stop, drain=DC_CURRENT))]
-    reference, kicked, *linear, injected, drained = bench.run_jobs(jobs)
+    reference, kicked, *linear = bench.run_jobs(jobs)
     kicked_at = os.times()
-    points = sum(run[0].size for run in [reference, kicked, *linear, injected, drained])
-
-    def rises(run, column):
-        return crossings(run[0], run[column], vdd / 2, "rise")
+    points = sum(run[0].size for run in [probe, injected, drained, reference, kicked, *linear])
 
     theta, h = isf_from_edges(rises(reference, 5), rises(kicked, 5), rises(kicked, 1),
                               timing.starts(), timing.centres(), timing.stop, KICK_CHARGE)
     h_rms, h_dc = isf_figures(theta, h)
     running = frequency_in(rises(reference, 5), SETTLE, timing.stop)
     log(f"isf: {KICKS} kicks of {KICK_CHARGE * 1e15:g} fC into n0 at the lock for {target / 1e6:.1f} MHz (band {band}, "
-        f"vctrl {vctrl:.4f} V held, the unkicked ring at {running / 1e6:.2f} MHz), h rms {h_rms:.4g} rad/C, "
-        f"h dc {h_dc:.4g} rad/C")
+        f"vctrl {vctrl:.4f} V held, the unkicked ring at {running / 1e6:.2f} MHz, {base / 1e6:.2f} MHz in the "
+        f"probe run that spaced the kicks), h rms {h_rms:.4g} rad/C, h dc {h_dc:.4g} rad/C")
     log("isf: h(theta) of n0, rad/fC: " + ", ".join(f"{angle / (2 * np.pi):.3f}:{value * 1e-15:+.4f}"
                                                   for angle, value in zip(theta, h)))
 
@@ -490,8 +495,7 @@ def sources(corner, point, folder, frequency, log=print):
         raise IsfError("the phase step is not linear in the kick's charge")
 
     # DC injection against the ISF's mean
-    base = frequency_in(rises(reference, 5), SETTLE, timing.dc_stop)
-    shifted = frequency_in(rises(injected, 5), SETTLE, timing.dc_stop)
+    shifted = frequency_in(rises(injected, 5), SETTLE, nominal.dc_stop)
     measured = 2 * np.pi * (shifted - base)
     predicted = h_dc * DC_CURRENT
     error = abs(measured - predicted) / (h_rms * DC_CURRENT)
@@ -530,7 +534,7 @@ def sources(corner, point, folder, frequency, log=print):
 
     # DC drain current against the transfers' mean
     transfers = np.array([item[2][DRAIN_CHECK] for item in frozen])
-    drain_measured = 2 * np.pi * (frequency_in(rises(drained, 5), SETTLE, timing.dc_stop) - base)
+    drain_measured = 2 * np.pi * (frequency_in(rises(drained, 5), SETTLE, nominal.dc_stop) - base)
     drain_predicted = float(cycle_average(transfers)) * DC_CURRENT
     drain_error = abs(drain_measured - drain_predicted) / (float(np.sqrt(np.mean(transfers ** 2))) * DC_CURRENT)
     log(f"isf: {DC_CURRENT * 1e6:g} uA DC beside {DRAIN_CHECK} moved ph0 by {drain_measured / (2 * np.pi) / 1e3:+.1f} "
@@ -545,7 +549,7 @@ def sources(corner, point, folder, frequency, log=print):
     thermal_1m, flicker_1m, bound_1m = (phase_at(grid, rate) for rate in (white, flicker, bound))
     used = os.times()
     cpu = children(begin, used)
-    runs = len(jobs) + 6
+    runs = len(jobs) + 7
     log(f"isf: free-running ring at 1 MHz: thermal {dbc(thermal_1m):.1f} dBc/Hz, flicker {dbc(flicker_1m):.1f} "
         f"dBc/Hz (bound {dbc(bound_1m):.1f}), both {dbc(thermal_1m + flicker_1m):.1f} dBc/Hz; estimates from "
         "simulated sensitivities and device noise, not a noise transient")
@@ -555,7 +559,7 @@ def sources(corner, point, folder, frequency, log=print):
         for name, share in sorted(shares.items(), key=lambda item: -item[1][0])))
     log(f"isf: stage copies' power-averaged flicker within {100 * spread:.2f}% of stage 0's")
     log(f"isf: {runs} ngspice runs, {points} accepted time points, {cpu:.0f} s of ngspice CPU "
-        f"({children(begin, kicked_at):.0f} s in 6 transients, {children(kicked_at, frozen_at):.0f} s at "
+        f"({children(begin, kicked_at):.0f} s in 7 transients, {children(kicked_at, frozen_at):.0f} s at "
         f"{len(jobs)} frozen points), {used.user + used.system - begin.user - begin.system:.1f} s of Python CPU")
 
     figures = {
