@@ -107,13 +107,17 @@ def read_waves(path, columns):
 # Kicks
 # ==============================================================================
 class Timing:
-    """Kick times of one run, from the deck's rounded settings."""
+    """Kick times of one run, from the deck's rounded settings.
 
-    def __init__(self, period, kicks=KICKS):
+    lag is the mean phase step of a kick (rad). Each kick comes that much later, so that the kicks
+    still step through the cycle by 1/kicks of a period while the ring falls behind.
+    """
+
+    def __init__(self, period, kicks=KICKS, lag=0.0):
         self.period = period
         self.tmax = float(f"{period / STEPS_PER_CYCLE:.6g}")
         self.first = float(f"{SETTLE:.6g}")
-        self.spacing = float(f"{KICK_CYCLES * period + period / kicks:.6g}")
+        self.spacing = float(f"{KICK_CYCLES * period + period / kicks - period * lag / (2 * np.pi):.6g}")
         self.kicks = kicks
         self.stop = float(f"{self.first + kicks * self.spacing:.6g}")
         self.dc_stop = float(f"{SETTLE + DC_CYCLES * period:.6g}")
@@ -452,13 +456,15 @@ def sources(corner, point, folder, frequency, log=print):
     def rises(run, column):
         return crossings(run[0], run[column], vdd / 2, "rise")
 
-    # The ring runs a little off the target at the fit's lock level (601.05 MHz at tt), so a
-    # short unkicked run sets the kicks' spacing, and the 24 kicks then span exactly one period.
+    # The ring runs a little off the target at the fit's lock level (601.05 MHz at tt), and every
+    # kick leaves it further behind, so the kicks are spaced from a short unkicked run and from the
+    # DC run's mean sensitivity. The 24 kicks then step evenly through one period.
     jobs = [(transient, corner, folder / name, nominal.settings(band, vctrl, stop=nominal.dc_stop, **extra))
             for name, extra in (("probe", {}), ("dc", dict(current=DC_CURRENT)), ("drain", dict(drain=DC_CURRENT)))]
     probe, injected, drained = bench.run_jobs(jobs)
     base = frequency_in(rises(probe, 5), SETTLE, nominal.dc_stop)
-    timing = Timing(1 / base)
+    shifted = frequency_in(rises(injected, 5), SETTLE, nominal.dc_stop)
+    timing = Timing(1 / base, lag=2 * np.pi * (shifted - base) / DC_CURRENT * KICK_CHARGE)
 
     # kicked, unkicked and linearity runs
     one = float(f"{timing.first + timing.spacing:.6g}")
@@ -495,7 +501,6 @@ def sources(corner, point, folder, frequency, log=print):
         raise IsfError("the phase step is not linear in the kick's charge")
 
     # DC injection against the ISF's mean
-    shifted = frequency_in(rises(injected, 5), SETTLE, nominal.dc_stop)
     measured = 2 * np.pi * (shifted - base)
     predicted = h_dc * DC_CURRENT
     error = abs(measured - predicted) / (h_rms * DC_CURRENT)

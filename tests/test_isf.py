@@ -284,3 +284,15 @@ def test_injected_devices_must_be_in_the_ring(tmp_path):
     path.write_text("* no ring\n")
     with pytest.raises(isf.IsfError):
         isf.check_injections(NetlistCorner(path))
+
+
+def test_kicks_step_evenly_while_the_ring_falls_behind():
+    # a constant ISF leaves the ring further behind at every kick
+    lag = -6e12 * CHARGE
+    timing = isf.Timing(PERIOD, lag=lag)
+    reference = np.arange(int(timing.stop / PERIOD) + 2) * PERIOD + 0.1 * PERIOD
+    kicked = reference.copy()
+    for centre in timing.centres():
+        kicked[kicked > centre] -= lag * PERIOD / (2 * np.pi)
+    theta = isf.kick_phases(kicked, timing.centres())
+    assert np.diff(np.unwrap(theta)) == pytest.approx(np.full(23, 2 * np.pi / 24), abs=1e-4)
