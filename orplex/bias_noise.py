@@ -321,7 +321,8 @@ def bias_sources(point, shifted, lines, frequency):
         figures[f"{key[0]} {key[1]} share at 1 MHz"] = at(grid, density, 1e6) / at(grid, total, 1e6)
         figures[f"{key[0]} {key[1]} share at 10 kHz"] = at(grid, density, 10e3) / at(grid, total, 10e3)
     leaders = device_leaders(lines, dfdvbn, dfdvbp, "flicker", 10e3)
-    figures["largest flicker at 10 kHz"] = ", ".join(f"{path.split('.')[-1]} {share:.0%}" for path, share in leaders)
+    for path, share in leaders:
+        figures[f"{path.split('.')[-1]} share of the flicker at 10 kHz"] = share
 
     note = (f"estimate: .noise of orplex_v2i at vctrl {point['vctrl']:.4f} V (ideal source), ring gates frozen as "
             f"load, on vbn, vbp and across; dF/dvbn and dF/dvbp from +-{SHIFT * 1e3:g} mV DC shifts in four "
@@ -609,8 +610,11 @@ def pfd_sources(corner, point, folder, frequency, workers=bench.WORKERS):
         flicker = flicker + on_grid(noise.frequency, slow, frequency) / slopes[node] ** 2
         rows[node] = (math.sqrt(total), slopes[node], math.sqrt(variance))
     density = timing_density(variances, flicker, reference)
-    figures = {f"{node} mV, V/ns, fs": f"{noise_v * 1e3:.3f}, {slope * 1e-9:.2f}, {sigma * 1e15:.1f}"
-               for node, (noise_v, slope, sigma) in rows.items()}
+    figures = {}
+    for node, (noise_v, slope, sigma) in rows.items():
+        figures[f"{node} noise mV"] = noise_v * 1e3
+        figures[f"{node} slew V/ns"] = slope * 1e-9
+        figures[f"{node} edge noise fs"] = sigma * 1e15
     figures["edge noise per cycle fs rms"] = 1e15 * math.sqrt(sum(variances))
     figures["timing noise at 1 MHz s^2/Hz"] = at(frequency, density, 1e6)
     figures["timing noise at 10 kHz s^2/Hz"] = at(frequency, density, 10e3)
