@@ -40,6 +40,12 @@ LONGEST          = 4
 FIRST_HALT       = 5
 HALT_PERIODS     = 4
 
+# A good verdict before the first window's end stands only where every judged level clears the
+# 10% and 90% lines by more than 0.4% of VDD. The halts moved the levels by up to 0.08% of VDD and
+# 30 steps a cycle by up to 0.25%, and a longer window can only lower the worst high level, so a
+# start nearer the line than that is judged at the first window's end.
+CLEARANCE        = 0.004
+
 WAVES            = " ".join(f"v({name})" for name in startup.COLUMNS)
 
 # the ring_start row's limit, for the sample distribution
@@ -145,7 +151,7 @@ class Session:
 
 
 def start(corner, folder, band, share, preset):
-    """One start, halted and judged until good, to the first window, then on once if short."""
+    """One start, halted and judged until clearly good, to the first window, then on once if short."""
     first, step, period = window(band, share)
     first = float(f"{first:.6g}")
     longest = LONGEST * first
@@ -162,9 +168,11 @@ def start(corner, folder, band, share, preset):
                 kept = time <= first * (1 + 1e-9)
                 time, waves = time[kept], {name: values[kept] for name, values in waves.items()}
             result = startup.judge(time, waves, corner.vdd)
-            if result.good or halt >= first:
+            if halt >= first or (result.good and startup.clears(result, corner.vdd, CLEARANCE)):
                 break
-            if result.verdict == startup.SHORT:
+            if result.good:
+                halt = first
+            elif result.verdict == startup.SHORT:
                 halt = min(max(result.needed_stop - result.period, result.stop + period), first)
             else:
                 halt = min(result.stop + HALT_PERIODS * period, first)

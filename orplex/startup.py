@@ -263,6 +263,17 @@ def judge(time, waves, vdd):
     return start
 
 
+def clears(start, vdd, margin):
+    """True when a start's ring and phase levels clear the 10% and 90% lines by more than margin x VDD."""
+    if not vdd > 0:
+        raise measure.MeasurementError(f"no supply to judge against: {vdd}")
+    low, high = (FULL_SWING - margin) * vdd, (1 - FULL_SWING + margin) * vdd
+    levels = (*start.ring_levels, *start.phase_levels)
+    if not all(math.isfinite(value) for value in levels):
+        return False
+    return all(level[0] < low and level[1] > high for level in (start.ring_levels, start.phase_levels))
+
+
 def final(start):
     """A start's verdict once no longer run is made: too few settled cycles is unsettled."""
     if start.verdict == SHORT:
