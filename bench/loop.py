@@ -481,6 +481,18 @@ def initial_solution(text):
     return voltages
 
 
+def nodesets_from(text, log=print):
+    """The free run's initial solution for the later runs' nodesets, or None where it can't be read.
+
+    The nodesets only speed up the operating point, so an unreadable table costs time and nothing else.
+    """
+    try:
+        return initial_solution(text)
+    except measure.MeasurementError as error:
+        log(f"hand-over: later runs take no nodesets, because the free run's {error}")
+        return None
+
+
 def bank_plates(corner):
     """The ring's MOS-capacitor plates (drain tied to source) and the ring node on each gate."""
     table = tuning.subcircuits(corner.netlist.read_text())
@@ -500,7 +512,7 @@ def divider_nets(corner):
     return tuning.internal_nets(table, "orplex_div", "xcore.xosc.xdiv")
 
 
-def settle_plates(corner, band, vctrl, vc1, folder, guess=None):
+def settle_plates(corner, band, vctrl, vc1, folder, guess=None, log=print):
     """Free-running transistors that set the state every later run starts from.
 
     Returns the frequency at the start and over the last 20 ns, a preset for each bank plate and
@@ -517,6 +529,7 @@ def settle_plates(corner, band, vctrl, vc1, folder, guess=None):
     probes = nodes + list(plates) + divider
     output = spice.run(core_deck(corner, band, vctrl, vc1, None, PLATE_RUN, "open-loop plate settling",
                                  "pre.txt", True, probes=probes, guess=guess), folder, "pre")
+    tuning.refuse_fallback(folder / "pre.log")
     time, columns = spice.read_wrdata(folder / "pre.txt", 6 + len(probes))
     level = corner.vdd / 2
     frequency = measure.frequency(time, columns[2], level, PLATE_RUN - 20e-9, time[-1])
@@ -555,13 +568,14 @@ def settle_plates(corner, band, vctrl, vc1, folder, guess=None):
     values = {plate: float(wave[plate][moment] - wave[node][moment] + preset[node])
               for plate, node in plates.items()}
     values.update({net: float(wave[net][moment]) for net in divider})
-    return frequency, start, values, initial_solution(output)
+    return frequency, start, values, nodesets_from(output, log)
 
 
 def pre_run(corner, band, vctrl, vc1, folder, stop, presets=None, guess=None):
     """Free-running transistors from a preset state: frequency, first fb edge and ph0 edges."""
     spice.run(core_deck(corner, band, vctrl, vc1, None, stop, "open-loop pre-run", "pre.txt", True, presets,
                         guess=guess), folder, "pre")
+    tuning.refuse_fallback(folder / "pre.log")
     time, (_ref, fb, ph0, _vctrl, _vc1, _supply) = spice.read_wrdata(folder / "pre.txt", 6)
     level = corner.vdd / 2
     feedback = measure.crossings(time, fb, level, "rise")
@@ -645,7 +659,7 @@ def transistor_run(corner, band, curve, vctrl, vc1, folder, log=print, guess=Non
     # their state. Switched-out plates are now held at a rail, so 100 ns serves where a floating
     # plate once needed 400 ns. Every later run also takes the free run's operating point as
     # nodesets, because from scratch the loop's operating point needs source stepping.
-    settled, early, plates, solution = settle_plates(corner, band, vctrl, vc1, folder / "plates", guess)
+    settled, early, plates, solution = settle_plates(corner, band, vctrl, vc1, folder / "plates", guess, log)
     log(f"hand-over: free run {early / 1e6:.3f} MHz at first and {settled / 1e6:.3f} MHz after "
         f"{PLATE_RUN * 1e9:.0f} ns at vctrl {vctrl:.4f} V and C1 {vc1:.4f} V; plates preset from there")
 
@@ -686,6 +700,7 @@ def transistor_run(corner, band, curve, vctrl, vc1, folder, log=print, guess=Non
     stop = reference_edge + (TRANSISTOR_CYCLES - 1) * PERIOD + PERIOD / 2 + 2e-9
     spice.run(core_deck(corner, band, vctrl, vc1, reference_edge, stop, "transistor run",
                         "loop.txt", presets=plates, guess=solution), folder, "loop")
+    tuning.refuse_fallback(folder / "loop.log")
     time, (ref, fb, ph0, vctrl_wave, vc1_wave, supply) = spice.read_wrdata(folder / "loop.txt", 6)
     level = corner.vdd / 2
     reference_edges, feedback_edges, errors = phase_record(time, ref, fb, level)
@@ -813,10 +828,13 @@ def split(corner):
         else:
             print(f"hand-over: the settling run ends {apart * 1e3:.2f} mV from the behavioural lock "
                   f"{lock:.4f} V, so the transistor run is made again from its vctrl and C1", flush=True)
-            # the first run's operating point gives the nodesets where that run got through
+            # The first run's operating point gives the nodesets where that run got through. Any
+            # failure of that run is dropped with it, because the run is made again.
             try:
                 guess = transistor.result()["solution"]
-            except (measure.MeasurementError, spice.SimulationError):
+            except Exception as error:
+                print(f"hand-over: the first transistor run gives no nodesets ({type(error).__name__}: "
+                      f"{error})", flush=True)
                 guess = None
             result = transistor_run(corner, band, curve, vctrl, vc1, folder / "transistor",
                                     log=lambda text: print(text, flush=True), guess=guess)
@@ -858,8 +876,7 @@ def whole(corner, stop):
     folder = corner.folder
 
     with Step("step 1, band and tuning curve"):
-        band = pick_band(tuning.run_bands(corner, corner.vdd / 2, folder / "search", range(tuning.BANDS),
-                                                  "search"))
+        band = pick_band(fit.vmid_sweep(corner, folder / "fit" / "tuning", bands=())[0])
         PUMP_CODE = table_code(band)
         curve = tuning_curve(corner, band, folder)
         lock = refine_lock_vctrl(corner, band, curve, folder)
@@ -875,6 +892,7 @@ def whole(corner, stop):
               flush=True)
         spice.run(core_deck(corner, band, vctrl, vctrl, reference_edge, stop, "whole transistor settling run",
                             "loop.txt"), folder / "whole", "loop")
+        tuning.refuse_fallback(folder / "whole" / "loop.log")
     time, (ref, fb, _ph0, vctrl_wave, _vc1, supply) = spice.read_wrdata(folder / "whole" / "loop.txt", 6)
     reference_edges, _, errors = phase_record(time, ref, fb, corner.vdd / 2)
     if reference_edges.size < LAST_CYCLES + 1:

@@ -323,3 +323,14 @@ def test_nodesets_leave_out_the_held_nodes():
     guess = {"xcore.xpfd.refb": 1.2, "xcore.xlf.zero": 0.61, "xcore.xosc.n0": 1.2, "xcore.xosc.xdiv.q1": 0.0}
     lines = [line for line in loop.nodeset_lines(guess, {"xcore.xosc.xdiv.q1"})]
     assert lines == [".nodeset v(xcore.xpfd.refb)=1.2"]
+
+
+def test_unreadable_solution_gives_no_nodesets_and_says_so():
+    loop = load_loop_bench()
+    said = []
+    assert loop.nodesets_from(SOLUTION, said.append) == loop.initial_solution(SOLUTION)
+    assert said == []
+    for text in ("No. of Data Rows : 3939\n", SOLUTION.replace("0.963217", "0.96x"), ""):
+        said = []
+        assert loop.nodesets_from(text, said.append) is None
+        assert len(said) == 1 and "no nodesets" in said[0]
