@@ -74,6 +74,7 @@ behavioural: $(VENV)/ready
 SLOWEST_CORNER ?= ss
 SLOWEST        := build/ring-slowest-$(SLOWEST_CORNER)
 ring-slowest: $(VENV)/ready
+	rm -rf $(SLOWEST)
 	-ORPLEX_RING_SLOWEST=1 signoff sim $(CONFIG) ring --corner $(SLOWEST_CORNER) --at temp=-40 --samples 30 -j 1 --out $(SLOWEST)
 	$(PYTHON) bench/ring.py distribution $(SLOWEST)/spec/ring
 
