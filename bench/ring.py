@@ -41,10 +41,10 @@ FIRST_HALT       = 5
 HALT_PERIODS     = 4
 
 # A good verdict before the first window's end stands only where every judged level clears the
-# 10% and 90% lines by more than 0.4% of VDD. The halts moved the levels by up to 0.08% of VDD and
-# 30 steps a cycle by up to 0.25%, and a longer window can only lower the worst high level, so a
-# start nearer the line than that is judged at the first window's end.
-CLEARANCE        = 0.004
+# 10% and 90% lines by more than 1.5% of VDD, and a start nearer a line is judged at the first
+# window's end. At sf and -40 C the halts and 30 steps a cycle each moved the ring's levels at
+# vctrl = VDD by up to 0.7% of VDD, against 0.08% and 0.25% at tt.
+CLEARANCE        = 0.015
 
 WAVES            = " ".join(f"v({name})" for name in startup.COLUMNS)
 

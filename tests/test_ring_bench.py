@@ -91,12 +91,19 @@ def test_clearly_good_start_stops_at_the_first_halt(ring, tmp_path):
 
 
 def test_start_near_the_line_runs_to_the_first_window(ring, tmp_path):
-    # 0.2% of VDD over the 90% line, inside the clearance
-    result = start(ring, tmp_path, high=0.902 * VDD)
+    # 1% of VDD over the 90% line, inside the clearance
+    result = start(ring, tmp_path, high=0.91 * VDD)
     assert FakeSession.halts == [pytest.approx(ring.FIRST_HALT * CEILING_PERIOD), FIRST]
     assert result.verdict == startup.GOOD
     assert result.stop == pytest.approx(FIRST, abs=STEP / 2)
-    assert result.ring_levels[1] == pytest.approx(0.902 * VDD, abs=1e-3)
+    assert result.ring_levels[1] == pytest.approx(0.91 * VDD, abs=1e-3)
+
+
+def test_start_clear_of_the_line_stops_early(ring, tmp_path):
+    # 2.5% of VDD over the 90% line, outside the clearance
+    result = start(ring, tmp_path, high=0.925 * VDD)
+    assert FakeSession.halts == [pytest.approx(ring.FIRST_HALT * CEILING_PERIOD)]
+    assert result.verdict == startup.GOOD
 
 
 def test_failing_start_is_judged_on_the_first_window(ring, tmp_path):
