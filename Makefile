@@ -76,7 +76,7 @@ SLOWEST        := build/ring-slowest-$(SLOWEST_CORNER)
 ring-slowest: $(VENV)/ready
 	rm -rf $(SLOWEST)
 	-ORPLEX_RING_SLOWEST=1 signoff sim $(CONFIG) ring --corner $(SLOWEST_CORNER) --at temp=-40 --samples 30 -j 1 --out $(SLOWEST)
-	$(PYTHON) bench/ring.py distribution $(SLOWEST)/spec/ring
+	$(PYTHON) bench/ring.py distribution $(SLOWEST)/spec/ring 30
 
 # pooled sigma of a phase spacing, quad bench at every corner with its 10 samples
 # The spread is read whatever sim returns, because a missed row must not hide it.

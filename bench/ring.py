@@ -237,8 +237,8 @@ def main():
 # ==============================================================================
 # Distribution over mismatch samples
 # ==============================================================================
-def distribution(folder):
-    values, errors = startup.sample_figures(folder)
+def distribution(folder, samples):
+    values, errors = startup.sample_figures(folder, samples)
     worst, median = startup.spread(values)
     print(f"{len(values)} samples: worst {worst:.2f} ns, median {median:.2f} ns, "
           f"{sum(value > ROW_NS for value in values)} over {ROW_NS:g} ns, {errors} order errors")
@@ -252,7 +252,9 @@ def distribution(folder):
 
 
 if __name__ == "__main__":
-    if sys.argv[1:2] == ["distribution"] and len(sys.argv) == 3:
-        bench.run("ring", lambda: distribution(sys.argv[2]))
+    if sys.argv[1:2] == ["distribution"]:
+        if len(sys.argv) != 4:
+            sys.exit("usage: bench/ring.py distribution FOLDER SAMPLES")
+        bench.run("ring", lambda: distribution(sys.argv[2], int(sys.argv[3])))
     else:
         bench.run("ring", main)

@@ -330,10 +330,15 @@ def swing_shares(starts, vdd):
 # ==============================================================================
 # Mismatch samples
 # ==============================================================================
-def sample_figures(folder):
-    """([startup_ns of each sample], order errors in all) from the sample runs signoff left in folder."""
+def sample_figures(folder, count=None):
+    """([startup_ns of each sample], order errors in all) from the sample runs signoff left in folder.
+
+    With count, exactly that many sample runs must be there.
+    """
     values, errors = [], 0
     logs = sorted(Path(folder).glob("*sample_*/command.log"))
+    if count is not None and len(logs) != count:
+        raise measure.MeasurementError(f"{len(logs)} sample runs under {folder}; {count} are needed")
     for log in logs:
         text = log.read_text()
         found = re.search(r"^startup_ns = ([-+0-9.eE]+)$", text, re.MULTILINE)

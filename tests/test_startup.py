@@ -210,6 +210,10 @@ def test_sample_figures_and_spread_in_either_order(tmp_path):
 def test_sample_figures_refuse_missing_runs(tmp_path):
     with pytest.raises(MeasurementError):
         startup.sample_figures(tmp_path)
+    sample_run(tmp_path, "ss_sample_2", "startup_ns = 25.35\norder_errors = 1\n")
+    assert startup.sample_figures(tmp_path, 1) == ([25.35], 1)
+    with pytest.raises(MeasurementError):
+        startup.sample_figures(tmp_path, 2)
     sample_run(tmp_path, "ss_sample_1", "Traceback (most recent call last):\n")
     with pytest.raises(MeasurementError):
         startup.sample_figures(tmp_path)
