@@ -40,6 +40,12 @@ LONGEST          = 4
 FIRST_HALT       = 5
 HALT_PERIODS     = 4
 
+# A good verdict before the first window's end stands only where every judged level clears the
+# 10% and 90% lines by more than 1.5% of VDD, and a start nearer a line is judged at the first
+# window's end. At sf and -40 C the halts and 30 steps a cycle each moved the ring's levels at
+# vctrl = VDD by up to 0.7% of VDD, against 0.08% and 0.25% at tt.
+CLEARANCE        = 0.015
+
 WAVES            = " ".join(f"v({name})" for name in startup.COLUMNS)
 
 # the ring_start row's limit, for the sample distribution
@@ -145,7 +151,7 @@ class Session:
 
 
 def start(corner, folder, band, share, preset):
-    """One start, halted and judged until good, to the first window, then on once if short."""
+    """One start, halted and judged until clearly good, to the first window, then on once if short."""
     first, step, period = window(band, share)
     first = float(f"{first:.6g}")
     longest = LONGEST * first
@@ -162,9 +168,11 @@ def start(corner, folder, band, share, preset):
                 kept = time <= first * (1 + 1e-9)
                 time, waves = time[kept], {name: values[kept] for name, values in waves.items()}
             result = startup.judge(time, waves, corner.vdd)
-            if result.good or halt >= first:
+            if halt >= first or (result.good and startup.clears(result, corner.vdd, CLEARANCE)):
                 break
-            if result.verdict == startup.SHORT:
+            if result.good:
+                halt = first
+            elif result.verdict == startup.SHORT:
                 halt = min(max(result.needed_stop - result.period, result.stop + period), first)
             else:
                 halt = min(result.stop + HALT_PERIODS * period, first)
@@ -229,8 +237,8 @@ def main():
 # ==============================================================================
 # Distribution over mismatch samples
 # ==============================================================================
-def distribution(folder):
-    values, errors = startup.sample_figures(folder)
+def distribution(folder, samples):
+    values, errors = startup.sample_figures(folder, samples)
     worst, median = startup.spread(values)
     print(f"{len(values)} samples: worst {worst:.2f} ns, median {median:.2f} ns, "
           f"{sum(value > ROW_NS for value in values)} over {ROW_NS:g} ns, {errors} order errors")
@@ -244,7 +252,9 @@ def distribution(folder):
 
 
 if __name__ == "__main__":
-    if sys.argv[1:2] == ["distribution"] and len(sys.argv) == 3:
-        bench.run("ring", lambda: distribution(sys.argv[2]))
+    if sys.argv[1:2] == ["distribution"]:
+        if len(sys.argv) != 4:
+            sys.exit("usage: bench/ring.py distribution FOLDER SAMPLES")
+        bench.run("ring", lambda: distribution(sys.argv[2], int(sys.argv[3])))
     else:
         bench.run("ring", main)
