@@ -1223,7 +1223,7 @@ A start takes 0.24 to 0.26 s to start ngspice and load the deck and models, and 
 
 2.86 Ring bench cuts
 --------------------
-Each start now runs in one ngspice process in pipe mode. The bench halts it with ``stop when time > t``, writes its waveforms and judges them, and ends it at the first halt where it is good. A start that is not yet good runs on, to where its own period puts three settled cycles when it has too few of them, and otherwise by four periods of the ceiling, up to the first window. The first window ends on a time point that a PWL source on an unconnected node places there, so a start that fails is judged over the same waveform as a run to the window's end, and a start still short of settled cycles runs on from there rather than again from its release. The judgement is unchanged. The maximum step is 30 steps a cycle of the ceiling in place of 50, since the bench judges only order and levels. Both cuts were run at tt as in note 2.85, the first on commit 1aafd98 and both on commit c4c8c64, and every start was compared with the run before. The comparison is summarized below.
+Each start now runs in one ngspice process in pipe mode. The bench halts it with ``stop when time > t``, writes its waveforms and judges them, and ends it at the first halt where it is good. A start that is not yet good runs on, to where its own period puts three settled cycles when it has too few of them, and otherwise by four periods of the ceiling, up to the first window. The first window ends on a time point that a PWL source on an unconnected node places there, so a start that fails is judged over the same waveform as a run to the window's end, and a start still short of settled cycles runs on from there rather than again from its release. The judgement was unchanged at tt, where every start at vctrl = VDD failed on swing and ran its whole window under both cuts. At sf and -40 C, where the high level at VDD sits within 0.7% of VDD of the line, each cut moves the levels by up to 0.7% of VDD and the start-up times by up to 17 ns, and early good verdicts stand only with 1.5% of clearance (note 2.92). The maximum step is 30 steps a cycle of the ceiling in place of 50, since the bench judges only order and levels. Both cuts were run at tt as in note 2.85, the first on commit 1aafd98 and both on commit c4c8c64, and every start was compared with the run before. The comparison is summarized below.
 
 ======================  ===============  ==============  ==================  =============================
 Comparison              Verdicts         Start-up        Ring levels         Phase levels
@@ -1292,6 +1292,66 @@ The cut was compared on the same buffer devices. ``make quad-sigma`` on commit 9
 2.91 Pooled sigma of the spacings
 ---------------------------------
 The quad bench prints each sample's four mean spacings on a line of its own, and ``make quad-sigma`` runs the bench at every corner with its 10 samples and prints, a line a corner, the pooled sigma of a spacing (each spacing about its own mean over the samples, with n - 1) and the largest departure of a spacing from 90 deg. A sample whose log lacks its spacing line, or whose spacings do not add up to 360 deg, fails the reading.
+
+2.92 Early good verdicts at the swing line
+------------------------------------------
+Since note 2.86 a ring start ended at the first halt where it was judged good. At sf and -40 C the ring nodes' high level at vctrl = VDD sits within 0.7% of VDD of the 90% line (1.026 V), so an early verdict was taken on fewer and earlier cycles than the first window holds, with the bias reference taken at the halt, and it could pass a start that a run to the window's end fails. A good verdict before the first window's end now stands only where every judged ring and phase level clears the 10% and 90% lines by more than 1.5% of VDD. Any other start is halted on to the first window's end and judged there as before, and a start still short of settled cycles runs on from there. The margin was first set to 0.4% of VDD, a little above the 0.08% and 0.25% that note 2.86 measured at tt, but the runs below measured up to 0.7% of VDD for each cut at sf and -40 C, so 1.5% was taken, a little above their sum.
+
+Five runs of the bench at sf and -40 C and one at ss and -40 C (1.14 V, seeds 1 to 3, schematic with estimated wire loads) were compared:
+
+- A, the sign-off run of the last clean-clone CI run on commit 2d07d78;
+- B, the 0.4% margin, ``signoff sim signoff/orplex.toml ring --corner sf --at temp=-40 -j 1 --out build/ring-sf`` on commit b5ce7e1;
+- C, the 1.5% margin, the same command with ``--out build/ring-sf15`` on commit a83fc65;
+- D, no halts and 30 steps a cycle, ``signoff sim build/ring-scratch30/orplex.toml ring --corner sf --at temp=-40 -j 1 --out build/ring-sf-30``, where the configuration's copy runs a scratch copy of bench/ring.py at b5ce7e1 whose first halt is the first window's end (neither copy committed);
+- E, no halts and 50 steps a cycle, the same with build/ring-scratch/orplex.toml and ``--out build/ring-sf-50``, whose scratch copy also sets STEPS_PER_CYCLE = 50;
+- F, the 1.5% margin at ss and -40 C, ``signoff sim signoff/orplex.toml ring --corner ss --at temp=-40 -j 1 --out build/ring-ss15`` on commit a83fc65.
+
+Each sample's figures are listed below. CPU is what the bench prints, on a machine shared with other benches, so the accepted time points are the fairer measure of cost.
+
+======  ======  ==========  ============  ===============  ============  ======  =======
+Run     Sample  startup_ns  order_errors  good_startup_ns  high_min_pct  Points  CPU
+======  ======  ==========  ============  ===============  ============  ======  =======
+A       1       15.696      0             15.696           90.01         28,115  193 s
+A       2       25.532      3             16.191           89.82         30,272  203 s
+A       3       18.338      0             18.338           90.01         26,814  214 s
+B       1       23.801      0             23.801           90.02         40,228  324 s
+B       2       28.355      4             21.817           89.82         42,101  325 s
+B       3       18.338      0             18.338           90.01         31,943  253 s
+C       1       23.801      0             23.801           90.02         43,719  308 s
+C       2       28.355      4             21.817           89.82         42,101  281 s
+C       3       18.338      0             18.338           90.01         42,511  255 s
+D       1       16.050      0             16.050           90.01         45,194  315 s
+D       2       27.559      5             23.599           89.85         45,671  289 s
+D       3       18.338      0             18.338           90.02         45,461  287 s
+E       1       15.933      0             15.933           90.02         63,990  326 s
+E       2       21.235      0             21.235           90.00         64,194  344 s
+E       3       18.627      0             18.627           90.25         64,499  356 s
+======  ======  ==========  ============  ===============  ============  ======  =======
+
+Every start at 0 V was good in every run, with the same start-up time in A to D and 0.02 to 0.35 ns later in E. Their ring levels clear the lines by 1.6% of VDD or more, so the slowest-start runs of note 2.88 (band 0 at 0 V) are not affected by the margin. The starts at VDD moved as follows:
+
+- In A, all 69 good starts at VDD stopped at 9.9 to 17.9 ns. In B, 21 stopped early, with high levels of 1.031 to 1.034 V (0.44 to 0.70% of VDD over the line), and the other 51 ran to the window's end or past it. In C all 72 did.
+- In B and C, three good starts of sample 1 (band 5) began their last full-swing run of cycles later than in A (20.17, 18.13 and 23.80 ns against 8.70, 10.83 and 9.20 ns), because a cycle after the halt where A had stopped fell short of the line. In sample 2 two starts of band 4 took 21.82 ns or ended unsettled, where A had stopped them good at 13 to 14 ns.
+- B and C gave the same verdicts and start-up times. C runs the 21 starts that B stopped early on to the window's end, where their high level came out up to 4 mV (0.35% of VDD) lower, still over the line.
+- D, which differs from C only in the halts, gave 5 order errors in sample 2 against 4, and start-up times that differ from C's by up to 16.7 ns, with ring levels up to 8 mV (0.7% of VDD) apart at the same window's end. The waveform after a halt is not the one that a run without it gives, so the levels of a start that runs to the window's end move as well.
+- E, at 50 steps, gave no order error in any sample. Band 5 of sample 2 reached 1.026 V there, against 1.024 V at 30 steps, and its levels at VDD differ from D's by up to 8 mV and its start-up times by up to 14 ns. The mid preset at 0 V in band 7 of sample 3 reached 1.061 V at 50 steps against 1.045 V at 30 (1.4% of VDD), well clear of the line.
+
+The verdicts at sf and -40 C are therefore decided within the bench's numerical error. The ring nodes' high level at VDD stays within 0.7% of VDD of the 90% line there, about what the halts or 30 steps a cycle move it by, and a start-up time changes by up to 17 ns when one cycle dips under the line. Every run fails ring_start at sample 2 (21.2 to 28.4 ns), and B and C fail it at sample 1 too. ring_order at sample 2 reads 3 to 5 at 30 steps and 0 at 50. The row stands or falls with the swing at VDD, which the ring must gain before either count means much (review R19).
+
+At ss and -40 C (run F) the high level at VDD lies 1.030 to 1.043 V, 0.36 to 1.5% of VDD over the line. All 72 starts at VDD now run to the window's end, and every verdict, start-up time and ring level came out as in the sign-off run, with startup_ns at 20.295, 18.352 and 19.852 ns, no order error and high_min_pct at 90.37, 90.72 and 90.36. Only the phases' overshoot beyond the rails, which no check reads, moved, by up to 7 mV.
+
+At the other 24 runs of A every start at VDD failed and ran its whole window already. Ten good starts at 0 V in eight of those runs and in ss, -40 C, sample 2 (low or mid preset, high level 1.028 to 1.041 V) also lie within the clearance and now run to their window's end. Each was run again alone on commit f0a51c1 by a scratch script that calls bench/ring.py's start() with the CI run's own header and netlist (``python build/ring-near/near.py``, not committed). All ten stayed good with the same start-up time, and their high levels came out equal or higher (1.028 to 1.094 V), because the bias settled later in the longer run. They took 59 s of CPU together.
+
+The cost of the margin is listed below, from the CPU and accepted points that the bench prints.
+
+=================  ==========  ==========  ===========  ===========
+Runs at -40 C      A CPU       C or F CPU  A points     C or F points
+=================  ==========  ==========  ===========  ===========
+sf, seeds 1 to 3   610 s       844 s       85,201       128,331
+ss, seeds 1 to 3   485 s       806 s       77,079       125,035
+=================  ==========  ==========  ===========  ===========
+
+The margin adds about 10 CPU minutes to the ring bench's 124 in CI's run, so about 134 in all, against the architecture's line of 100. E took 1,026 s at sf, so the halts and 30 steps still save 18% of the CPU there.
 
 3. Divider
 ==========
@@ -1970,6 +2030,12 @@ Against the architecture's line of 45 CPU minutes for the three runs, the bench 
 7.23 Lock plot
 --------------
 ``doc/lock_transient.png`` was made again on the present design by ``make loop`` on commit 42a0c5f (tt, band 3, pump code 2, schematic with estimated wire loads). Its left panel is the settling run with the behavioural oscillator and divider. Its right panel is the transistor run's answer to the 500 ps step and the model's answer from the same start. The plot now takes its corner and band from the bench's log and prints the commit it was made on. The run's figures are phase_err_ps 1.45, scatter_ps 0.25, 25 cycles, no count or sign error, 10 late and 14 early cycles judged for sign, power_mw 4.976 and model_err_pct 1.73, and its steps took 25, 84 and 613 s of ngspice CPU.
+
+7.24 Transient fallback refused in the transistor runs
+------------------------------------------------------
+The loop bench presets vctrl, C1, the ring nodes, the PFD outputs, the bank plates and the divider nets through .ic, and skips both gmin stepping methods in its transistor decks, so source stepping is the last solver in front of ngspice's transient fallback, which drops every .ic. The free run, each open-loop pre-run, the transistor run and the whole transistor settling run now fail where their log holds "Transient op started", as the ring, quad and tuning decks already do. The free run's initial solution only feeds the later runs' nodesets, so where it is missing or unreadable the bench now says so and goes on without nodesets, and on the made-again path a failure of the discarded first transistor run no longer fails the bench. The whole transistor settling run now picks its band from the block fits' sweep at vmid, as the split bench has done since note 7.22.
+
+``signoff sim signoff/orplex.toml loop --corner tt -j 1 --out build/loop-tt`` on commit 8532a3c (schematic with estimated wire loads) met every row and printed the same figures and hand-over lines as CI's run on commit 2d07d78 (phase_err_ps 1.46, 25 cycles, 0 count and sign errors over 9 late and 15 early cycles, 4.977 mW, model_err_pct 3.12). No log of its free run, pre-run or transistor run held the fallback's note. It took 992 s of ngspice CPU (24 s search, 97 s fits, 871 s for the settling and transistor runs) and 10 min 4 s of wall time. The whole transistor settling run (``make loop-transistor``) was not run.
 
 8. Control logic
 ================
@@ -2923,3 +2989,287 @@ The bench printed 231 s of simulator CPU at -40 C and 215 s at 125 C, against 20
 Three levers were looked at and not taken. The nine held operating points cost about 0.75 s each, of which 0.47 s is the process, but each must become the nodesets of its own level's deck, with the first band of that level, which is known only once the level before has run, so they cannot share one process without a first band assumed in advance. Leaving out the PFD offsets at 30 and 40 ps each side would save about 4 s and moves the PFD gain by -0.14% (1.7765 to 1.7741 at -40 C on the fit of commit 556463c), which was not taken. A shorter bias window changes that figure, since its settled frequency is the run's own last tenth (note 9.21).
 
 The planted fault on the zero resistor still fails phase_margin. On a copy of commit 780432b with ``tests/faults/filter_resistor_half.patch`` applied, the model bench at tt (``signoff sim signoff/orplex.toml model --corner tt -j 1``) fitted R at 6.391 and 6.578 kOhm and gave pm_min_deg 43.32 at -40 C (band 2, N = 8, code 1, 1.103 MHz) and 40.48 at 125 C (band 2, N = 12, code 2, 0.916 MHz), and bw_min_mhz 0.916 at 125 C, against 48.75 and 50.18 deg without it.
+
+10. Jitter estimate
+===================
+
+ngspice has no periodic noise analysis and its devices are silent in a transient, so the jitter row is judged on an estimate. Each noise source is simulated where it enters the loop, turned into the output's phase with the loop open, shaped by the loop's transfer from the model fitted at the corner, and integrated from 10 kHz to 25 MHz. The reference is taken as noiseless. Every figure below is a model estimate built on .noise and the ring's impulse sensitivity function from the schematic with estimated wire loads.
+
+10.1 Sources and their shaping
+------------------------------
+
+Every source is given as a one-sided spectral density on one frequency grid, with the budget line of architecture section 7 that it belongs to (ring, bias, pump, filter or PFD). How it reaches the output depends on where it enters, as the table below gives. G is the model's open-loop gain at the lock point (``orplex.model.loop_gain`` at the corner's fit, the picked band, N = 12 and the table's code), which carries 1/N, the sampling delay and the V2I's measured response. Kvco is dF/dvctrl at the lock in Hz/V, v2i the V2I's measured response relative to DC at the lock vctrl, and Z the filter's impedance from vctrl to vss with R, C1 and C2 from the fit's AC run.
+
+=========  ===============================================  ==========================================================
+Kind       Given as                                         Output phase, loop closed (rad^2/Hz)
+=========  ===============================================  ==========================================================
+phase      output excess phase, loop open (rad^2/Hz)        S |1/(1+G)|^2
+vctrl      voltage at vctrl, loop open (V^2/Hz)             |v2i|^2 Kvco^2 S / f^2 |1/(1+G)|^2
+current    current into vctrl, cycle average (A^2/Hz)       |v2i|^2 Kvco^2 |Z|^2 S / f^2 |1/(1+G)|^2
+input      timing at the PFD's inputs (s^2/Hz)              (2 pi f_out)^2 S |G/(1+G)|^2
+=========  ===============================================  ==========================================================
+
+An input timing error t moves the reference's phase by 2 pi f_ref t, and the output follows the reference's phase through N G/(1+G). The output therefore sees (2 pi f_ref)^2 |N G/(1+G)|^2 S, which is (2 pi f_out)^2 |G/(1+G)|^2 S, so within the loop's bandwidth an input edge's timing error reaches the output as the same timing error. Written as (2 pi f_out)^2 |N G/(1+G)|^2 S, the shaping would count the PFD's noise N^2 = 144 times too high. The sources are taken as uncorrelated, so their variances add. Noise shared by the four ring stages through vbn and vbp is summed coherently inside the bias path's own source, not here.
+
+The variance is sigma_phi^2 = integral of S_phi df from 10 kHz to 25 MHz, and the jitter is sigma_t = sigma_phi / (2 pi f_out). The bench prints each source's own integrated jitter and its share of the summed variance, each budget line's total and the sum. The free-running phase noise at 1 MHz is L = 10 log10(S_phi / 2) of the ring's and the bias path's sources together with the loop open.
+
+The loop is taken in continuous time with the sampling delay of half a reference period and the divider's delay. Folding of noise above 25 MHz by the PFD's sampling is not included.
+
+10.2 Frequency grid
+-------------------
+
+The sources are evaluated on 501 offsets from 1 kHz to 100 MHz, 100 a decade. The integral is a trapezoid in ln f over the grid's points inside the band, with both ends of the band added by log-log interpolation. At every run the bench integrates 1/(f^2 + fc^2) with fc = 2 MHz on the same grid and fails if the result is more than 0.1% off the closed form (atan(f2/fc) - atan(f1/fc)) / fc. The grid gives -2.5e-6. The tests in ``tests/test_jitter.py`` check each kind through a first-order loop G = fc / (j f) against its closed-form integral within 0.1%, and a white current into a node with a sinusoidal ISF against its closed-form jitter.
+
+10.3 Loop gain near lock
+------------------------
+
+The pump's switching charge steps at zero offset (notes 9.18 and 9.19), so the loop that small noise sees is not the on-time loop of the bw rows. The bench therefore shapes every source twice: with the on-time PFD gain (``pfd_gain()``) and with the gain that the pump's measured charge stands for (``pfd_gain(charge=True)``), both least-squares slopes within 50 ps of zero. The near-lock loop is the on-time loop with its gain multiplied by their ratio. The larger of the two jitter figures is printed as jitter_ps, with the gain that gave it.
+
+At tt (development run of the bench's operating-point step on the tree of commit 2d07d78, schematic with estimated wire loads) the fit gave the figures below for band 3, code 2 and N = 12, at a lock vctrl of 0.6192 V with dF/dvctrl of 678.7 MHz/V.
+
+==================  ==========  ==========  ============
+Gain                PFD gain    Crossover   Phase margin
+==================  ==========  ==========  ============
+on-time             1.766       1.576 MHz   53.9 deg
+near lock (charge)  3.615       2.967 MHz   44.3 deg
+==================  ==========  ==========  ============
+
+The charge's slope includes the step at zero, which no small-signal gain represents, and it reads 2.05 times the on-time gain against the 1.4 to 1.6 that the transistor loop's own cycles within 60 to 100 ps of zero show (note 9.19). For jitter of a few ps the step acts like a bang-bang detector, whose effective gain depends on the rms phase error itself. That reading was not made. Where the oscillator's sources dominate, a higher gain lowers the integrated jitter until the margin falls, so the on-time figure is expected to be the larger. In the bench's run of note 10.18 the near-lock gain gave 14.11 ps against 19.72 ps at the on-time gain, so jitter_ps is the on-time figure.
+
+10.4 Supply power and figure of merit
+-------------------------------------
+
+The figure of merit is FoM = 10 log10((sigma_t / 1 s)^2 (P / 1 mW)) after "Jitter Analysis and a Benchmarking Figure-of-Merit for Phase-Locked Loops" (Gao, Klumperink, Geraedts and Nauta, IEEE TCAS-II, 2009). The noise bench measures P itself in an open-loop run of the whole core on transistors (the loop bench's pre-run, ``pre_run``), with vctrl and C1 held at the lock level, the reference still and the PFD's fb input held low, for 55 ns. The core supply is averaged over the run's last whole fb period. The bank's floating plates settle within the first fb period, and at tt the second period's power (4.939 mW from 26.68 to 46.66 ns) agreed within 0.05% with the last three fb periods of the loop bench's 100 ns free run (4.937 mW), which costs about twice the CPU (33 s for the bench's 55 ns run against 64 to 81 s). Both runs were made on the tree of commit 2d07d78 at 600.6 MHz, and the bench's own run printed 4.939 mW. The loop bench's closed-loop transistor run gave 4.977 mW in the sign-off run on commit ab3fba3, 0.8% more. The open-loop run leaves out the PFD's switching on the reference and fb edges and the pump's reset pulse (both currents on for about 99 ps a reference cycle, code 2), which were estimated at a few uW, and the loop bench's window follows a 500 ps phase step. The difference was not split among these causes. The bench prints power_mw and fom_db beside jitter_ps, and the datasheet's figure of merit takes both from the same run.
+
+10.5 Impulse sensitivity of the ring
+------------------------------------
+The ring's impulse sensitivity function (ISF) is read at tt, 27 C and 1.2 V on the oscillator of the other oscillator benches (V2I, ring, four buffers into their 0.5 pF loads and the divider's clock inverter on ph0), in the band that the search picks for N = 12 (band 3) with vctrl held by an ideal source at the lock level of the model's fit (0.6192 V). The deck is ``bench/noise_isf.sp``. After 20 ns of settling, 24 charge kicks of 1 fC go into n0, each a 4 ps trapezoid of current with 1 ps edges. The kicks are 5 periods plus 1/24 of a period apart, so each lands later in the cycle than the one before. The period is the ring's own, from a 40 ns unkicked run of the same deck, because the ring ran at 601.05 MHz rather than 600 MHz at the fit's lock level. Each kick also leaves the ring behind by its phase step, on average h dc times the charge, so the spacing is lengthened by that much, with h dc from the DC run below. The kicks then step through the period by 0.038 to 0.048 of it. The run holds 200 steps a period with trap integration. Each kick's phase step is the shift of ph0's rising edges against an unkicked run of the same deck (the kick source is kept at zero charge, so both runs share their breakpoints), read at the last ph0 edge before the next kick less the shift already there before it. In a development run of the deck before it was committed (vctrl 0.618 V, five kicks 8.4 ns apart), a kick's edge settled within 0.03 ps in two to three periods and then crept by about 0.01 ps a period while vbn recovered. The kick's phase is taken from n0's rising mid-level crossing before it and the period before that crossing.
+
+The ring is unchanged by a shift of the node index and its rising edges run n0, n3, n2, n1, so node k's ISF is n0's a quarter period earlier for each step of k. The figures from ``python -m orplex.isf --corner tt --out build/isf`` on commit b13c8d2 are given in the table below (schematic with estimated wire loads).
+
+=================================================  ==============================================
+Figure                                             Value
+=================================================  ==============================================
+h rms over the cycle, n0                           1.482e13 rad/C (0.0148 rad/fC)
+h dc over the cycle, n0                            -6.713e12 rad/C, -0.45 of the rms
+Most negative and most positive h                  -0.0291 rad/fC at 0.32, +0.0152 at 0.91
+2 uA DC into n0, against the unkicked run          -2143.2 kHz
+The same from h dc times the current over 2 pi     -2136.7 kHz (0.1% of h rms times the current)
+Kick of 0.5 and 2 fC at the first kick's phase     h at 1.0020 and 0.9934 of its value at 1 fC
+=================================================  ==============================================
+
+h is negative from about 0.04 to 0.71 of the period after n0 rises and positive over the rest, the part before n0 rises. The mean is a large share of the rms, so the ring's slow noise reaches its frequency strongly. The bench fails when the DC check differs from the ISF's mean by more than 10% of h rms times the current, or when a kick of half or twice the charge moves h by more than 5%. Before the spacing followed the ring's own period and h dc (commits cde34fb and d32806f), the kicks spread over 1.17 periods, and then over 0.93 with a gap of 0.074, and h rms, h dc and the phase noise below moved by 0.2%, 0.5% and 0.1 dB at most. The ring nodes swing from 0.057 to 1.068 V in this run, the partial swing of review R19, and the ISF is that of the ring as it stands.
+
+The ISF's rms was checked once against a noise of known density outside the bench. A seeded white current of 2.0e-23 A^2/Hz (one-sided, a PWL source of independent samples every 8 ps) went into n0 of the same deck for 100 periods after 20 ns of settling, against the same deck with the source at zero. The period jitter of ph0 was 0.484 ps, where h rms predicts sqrt(h_rms^2 S_i T / 2) / (2 pi f) = 0.506 ps. A sigma from 99 periods is itself uncertain by about 7%, so the two agree. The two runs took 11 minutes of CPU, because the source's 21,000 breakpoints set the step.
+
+10.6 Device noise over the cycle
+--------------------------------
+The ring's device noise is read at 16 points spaced evenly over one settled period of the unkicked run. At each point ``bench/noise_ring.sp`` holds n0 to n3 at the transient's levels with ideal sources, keeps the V2I, the buffers and the loads as in the transient, and runs .noise from 1 kHz to 100 MHz at 5 points a decade. Each hold source's current is turned into a voltage by a CCVS whose gain is that node's ISF at the point's phase, and the four CCVS are in series, so the noise of the sum is the phase-rate noise with the correlation of each device's noise between the four nodes kept. Controlled sources make no noise. With a summary asked for (``noise ... 1``) ngspice keeps every noise generator of every device in the noise1 plot, which the deck writes as an ASCII raw file. Only devices inside the ring instance count. Generators named flicker (PSP) or 1/f (rppd) are the flicker, and the rest of each device's total is taken as white. The white part averaged in power over the 16 points gives the phase rate's density, and the phase noise is that density over (2 pi f)^2. The V2I's own noise reaches the ring through vbn and vbp and belongs to the bias path's source, and the buffers' noise is not counted here.
+
+10.7 Flicker of the ring
+------------------------
+A flicker generator is much slower than the cycle. Its amplitude follows the device's bias over the cycle, and only the mean over the cycle of its ISF-weighted current moves the frequency, so a power average over the points overestimates it. The estimate takes the sign of each device's weighted transfer from an AC run at 1 kHz at the same point, with a current source across the device's channel (drain to source) or the resistor, switched on alone. The signed amplitude at a point is that sign times the square root of the device's flicker in the phase-rate output. The device's rate density is the square of the mean of its signed amplitude over the 16 points. Stage 0's nine devices (XPS0, XPW0, XNW0, XNS0, XRP0, XRN0, the latch XL0, the tail XT02 and XRT02) are injected, and their copies in the other stages are counted by the ring's symmetry. Their power averages agreed with stage 0's within 0.01%. The band bank and band decode add no flicker in the power average (-274.5 dBc/Hz at 1 MHz). The power average over every device is printed beside the estimate as its bound, which it is by the Cauchy-Schwarz inequality.
+
+A 2 uA DC current beside XNS0 (drain to source), the largest contributor, moved ph0 by +1627.8 kHz, where the mean of its transfer over the 16 points predicts +1508.6 kHz. That is 4.7% of the rms transfer times the current (the bench fails over 10%), and the prediction is 7.3% low, so XNS's flicker may be about 0.7 dB higher than estimated. The estimate also assumes that no injected device's current reverses over the cycle, and that the flicker of a device is one slow process scaled by its bias. The figures at 1 MHz from the same run are given below as L = 10 log10(S_phi / 2).
+
+=============================================  ===================
+Free-running ring at 1 MHz offset              dBc/Hz
+=============================================  ===================
+White (thermal) part                           -97.0
+Flicker, estimate                              -106.5
+Flicker, bound (power average)                 -93.5
+White and flicker estimate together            -96.5
+=============================================  ===================
+
+The flicker by device at 1 MHz from the same run is listed below, each device with its copies, as the estimate and as the power average that bounds it.
+
+==========  ========  ========  ===================================================
+Device      Estimate  Bound     Role
+==========  ========  ========  ===================================================
+XNS         -108.1    -103.5    NMOS starving source
+XPS         -115.7    -103.4    PMOS starving source
+XL          -117.1    -96.2     NMOS latch
+XNW         -117.2    -109.3    NMOS switch
+XRN         -127.1    -122.7    NMOS source degeneration
+XPW         -131.0    -100.0    PMOS switch
+XT          -144.2    -127.0    latch tail
+XRT         -154.1    -139.1    latch tail degeneration
+XRP         -171.4    -158.4    PMOS source degeneration
+==========  ========  ========  ===================================================
+
+The flicker estimate crosses the white part near 110 kHz (1/f^3 below it). The NMOS starving sources set the ring's flicker. Their weighted transfer changes sign over 5 of the 16 points, where their flicker in the output is at least 30 dB below its peak, so the estimate stays within 4.6 dB of the bound. The latches and the PMOS switches carry the largest bounds, but their flicker falls on both signs of the transfer and cancels by 21 and 31 dB. Both figures are estimates from simulated sensitivities and device noise, not from a noise transient, because ngspice's devices are silent in a transient. The reference is taken as noiseless by the jitter estimate that uses them.
+
+10.8 Approximations of the ring's noise estimate
+------------------------------------------------
+The estimate rests on the approximations listed below.
+
+1. The frozen points are quasi-static. The held nodes are at the transient's levels, but every internal node (the starving sources' drains, the latch tails) is at its DC solution, and the cycle's capacitive currents are absent.
+2. White noise is folded from every harmonic of the cycle, which the power average of the frozen low-frequency noise stands for. The white density is flat within 0.1% from 1 kHz to 100 MHz.
+3. The ISF of n1 to n3 is n0's shifted by a quarter period, without mismatch, and the flicker of stages 1 to 3 is stage 0's by the same symmetry.
+4. The ISF is linear to within 1% from 0.5 to 2 fC (note 10.5), and it is read on the ring as simulated, with its partial swing.
+5. Only the ring's own devices are counted. The V2I, its mirrors and the bias lines are the bias path's source, and the buffers and divider are not counted.
+
+10.9 Cost of the ring's noise runs
+----------------------------------
+The ring's part runs three 40 ns transients (the probe, DC into n0 and DC beside XNS0), then the unkicked, kicked and two linearity transients, then the 16 frozen points, each group on two workers and each run an ngspice process of its own. On commit b13c8d2, with other runs sharing the machine, it took 296 s of ngspice CPU (234 s in the seven transients and 62 s at the 16 frozen points) and 2.2 s of Python CPU, in 23 ngspice runs with 75,590 accepted time points. The split from ngspice's own transient times is given below.
+
+====================================  =====  ===========  ===============  =====
+Run                                   Runs   Simulated    Accepted points  CPU
+====================================  =====  ===========  ===============  =====
+Unkicked transient                    1      221.4 ns     27,060           81 s
+Kicked transient (24 kicks)           1      221.4 ns     27,060           82 s
+Linearity (0.5 and 2 fC)              2      28.4 ns      3,439 each       21 s
+Probe, DC into n0, DC beside XNS0     3      40.0 ns      4,864 each       44 s
+Frozen points (.noise, 9 AC runs)     16     .            .                62 s
+====================================  =====  ===========  ===============  =====
+
+The two long transients are over half of the cost. They hold the 24 kicks at five periods each, the least spacing at which a kick's edge has settled, and 200 steps a period. The operating point that the noise bench finds (vmid sweep and block fits) took 128 s more in that run. The part is within its 8 CPU minutes.
+
+10.10 Ring frequency against vbn and vbp
+----------------------------------------
+Every figure in these notes is an estimate from .noise and simulated sensitivities of the schematic with estimated wire loads, at tt, 27 C and 1.2 V, with the reference taken as noiseless. ngspice has no periodic noise analysis and its devices are silent in a transient, so none of them is random jitter from a run. They come from ``python -m orplex.bias_noise --corner tt --out build/bias-final`` on commit a50d622, and every figure quoted here was the same in the run of that command on commit 252137d. The operating point is the noise bench's: band 3 (the search rule's pick at N = 12), pump code 2, lock at vctrl = 0.6192 V with a tuning slope of 678.7 MHz/V, a reset pulse of 99.2 ps and the fitted filter of 11.927 kOhm, 30.24 pF and 2.016 pF. The integrated figures in ps use the model's loop at that point (code 2) from 10 kHz to 25 MHz, as a development figure only, since the jitter row's number is the noise bench's.
+
+The four stages share vbn and vbp, so the ring's frequency is read against each line as a whole. A DC source in series between the V2I's output and the ring's gates shifts one line by plus and minus 5 mV, with vctrl held at the lock level by an ideal source and the ring loaded by its buffers, the SoC load and the divider's clock inverter. Each of the four transients runs 35 ns at 100 steps a cycle from a state on the cycle, and the frequency is taken from interpolated ph0 crossings over whole cycles from 15 to 35 ns, whose halves must agree within 0.1%. The table below gives the result.
+
+==========  ============  ============  ==============
+Line        +5 mV         -5 mV         dF/dv
+==========  ============  ============  ==============
+vbn         610.332 MHz   591.547 MHz   1879 MHz/V
+vbp         599.312 MHz   602.501 MHz   -318.9 MHz/V
+==========  ============  ============  ==============
+
+vbp moves the ring 0.170 times as much as vbn, and in the opposite sense. The same transients at plus and minus 10 mV (``orplex.bias_noise.shift_run`` on commit bf95933, outside the bench) gave 1876.5 and -319.7 MHz/V, within 0.25%, so the 5 mV shifts lie in the linear range. Taken through the V2I's small-signal gain from vctrl (0.318 V/V to vbn and 0.314 V/V to vbp at 10 kHz, from the same .noise runs), the two figures give a gain of 697.5 MHz/V from vctrl, 2.8% above the slope of the measured tuning curve, which checks both the shifts and the V2I's transfer.
+
+10.11 Correlation of the two lines
+----------------------------------
+Every V2I device moves vbn and vbp together, so its noise must reach the frequency as k_n v_n + k_p v_p and never as a sum of powers. .noise cannot return a device's complex transfer, so the V2I is run three times in one ngspice process, with the output on vbn, on vbp and across the two. For each generator the cross density is (S_n + S_p - S_across) / 2, and the frequency density k_n^2 S_n + k_p^2 S_p + 2 k_n k_p C follows. At 1 MHz the lines' correlation is -0.83 (a source that raises vbn lowers vbp), and with sensitivities of opposite sign the cross term is 22% of the frequency noise, which a power sum would lose. A copy of the run's V2I deck with a noiseless controlled source summing 1879 MHz/V v(vbn) and -318.9 MHz/V v(vbp) as its one output (commit a3639af) gave the same frequency density to every printed digit, at every point, in total and for XPT alone. Running the three outputs in place of the controlled source lets the V2I's run proceed beside the shift transients, before the sensitivities are known.
+
+10.12 Bias path noise by entry
+------------------------------
+The V2I is run at the lock vctrl from an ideal source, with the ring's gates frozen as its load (its four nodes tied, as in the loop bench's ring load) and the pump's reference diodes on ibias and iunit. Referred to vctrl through the gain of 10.10, its noise is 571.2 nV/rtHz at 10 kHz and 91.93 nV/rtHz at 1 MHz, against 604.7 and 96.3 nV/rtHz at VDD/2 in the noise run of note 2.29. The free-running phase noise of the bias path is -86.9 dBc/Hz at 1 MHz. The noise of the ring's frozen gates and of the pump diodes reaching the lines is 6e-7 of the V2I's and is left out. The table below gives the free-running phase noise at 1 MHz, each entry's share of the frequency noise at 1 MHz and 10 kHz, and the jitter each gives alone with the model's loop from 10 kHz to 25 MHz. The split follows architecture section 2: sources referred to vctrl (the amplifier, Rv, the current limit and the vmid divider) against the sum-side sources (the floor chain with the constant-gm reference, the transconductor XPT with every mirror of it, and the bias diodes). XPT sits on the sum side because the local loop holds its own current at vctrl / Rv, so its channel noise is written onto g and copied to the sum at the full mirror ratio.
+
+=========================  ============  ============  =============  ============
+Entry                      At 1 MHz      Share, 1 MHz  Share, 10 kHz  With loop
+=========================  ============  ============  =============  ============
+Control, thermal           -96.6 dBc/Hz  10.16%         0.3%           6.84 ps
+Control, flicker           -95.6 dBc/Hz  13.7%         35.2%          6.52 ps
+Floor chain, thermal                     38.0%         1.8%           10.06 ps
+Floor chain, flicker                     8.0%          36.0%          4.95 ps
+XPT and mirrors, thermal                 17.8%         0.5%           8.83 ps
+XPT and mirrors, flicker                 8.4%          21.4%          5.10 ps
+Bias diodes, thermal                     1.6%          0.04%          2.63 ps
+Bias diodes, flicker                     1.9%          4.8%           2.41 ps
+Sum side, thermal          -89.3 dBc/Hz  57.4%         2.3%           13.64 ps
+Sum side, flicker          -94.3 dBc/Hz  18.2%         62.2%          7.50 ps
+Whole bias path            -86.9 dBc/Hz  100%          100%           18.26 ps
+=========================  ============  ============  =============  ============
+
+The method has three approximations. The ring's gates are frozen at one bias, while in oscillation their capacitance and the lines' impedance swing with every cycle. The ring follows vbn and vbp quasi-statically, with the sensitivities measured at DC, which holds far below 600 MHz. vctrl is ideal, while in the loop it sees the filter, which matters little because the V2I's input is a gate.
+
+Thermal noise is 70% of the integrated bias path and flicker 30% (15.3 and 9.9 ps alone). The loop's 1/(1+G) is -2.6 dB at 1 MHz and peaks at +2.7 dB near 3.2 MHz, so the integral is set between about 1 and 10 MHz, where thermal noise leads. At 10 kHz flicker is 97% of the density, but there the loop suppresses far more than its 37 dB at 100 kHz.
+
+10.13 Bias path against its 5 ps line (open)
+--------------------------------------------
+The bias path alone gives 18.26 ps with the model's loop, against the architecture's 5 ps line for the V2I and bias mirrors and over the specification's 15 ps for the whole loop, and its flicker part alone (9.9 ps) is twice the line. The leading generators, each with the jitter it gives alone, are listed below.
+
+=======  ========  =================  ========  ==========
+Device   Noise     Entry              Jitter    Share
+=======  ========  =================  ========  ==========
+XPT      thermal   XPT and mirrors    7.07 ps   15.1%
+XRF      thermal   floor chain        5.08 ps   7.8%
+XPT      flicker   XPT and mirrors    4.41 ps   5.9%
+XBP1     thermal   floor chain        4.21 ps   5.3%
+XBP2     thermal   floor chain        4.05 ps   5.0%
+XBN1     thermal   floor chain        3.59 ps   3.9%
+XPNG     thermal   XPT and mirrors    3.54 ps   3.8%
+XPF      thermal   floor chain        3.31 ps   3.3%
+XRV      thermal   control            3.07 ps   2.8%
+XRPI     thermal   XPT and mirrors    3.02 ps   2.8%
+XAN4     flicker   control            2.89 ps   2.5%
+XAN6     flicker   control            2.76 ps   2.3%
+XAP6     flicker   control            2.57 ps   2.0%
+XBN1     flicker   floor chain        2.52 ps   1.9%
+=======  ========  =================  ========  ==========
+
+Three causes stand out. XPT is the master of every copy and its degeneration XRPI is one square of rppd, so the copies see its channel noise almost undegenerated (21% of the power with its flicker). The floor filter's 100 kOhm XRF and the 1 pF gate capacitor put their corner near 1.6 MHz, inside the band where the loop does not suppress, so the resistor's own noise and the constant-gm reference's (XBP1, XBP2, XBN1, XRB) pass to the floor mirror unfiltered (38% of the power with their flicker). The flicker part is led by XPT, the amplifier's 0.5 um output mirrors XAN4, XAN6, XAP6 and XAP4 (note 2.29) and the reference devices XBN1, XBP1 and XBP2. Following design review R27 and R28, the sum-side devices are to be cut by degeneration and area (XRPI and the copies' degenerations raised together, so the ratios stay), and the floor's RC is to reach a lower corner with a smaller resistor and a larger capacitor, within the 0.5 us bound of design review R30. None of these was adopted here, because they change the V2I that every bench uses, and the bias line stands on the pending list.
+
+One of them was run as a trial on copies of the cells outside the repository, with the V2I's noise run of commit a50d622 and the sensitivities and loop of the run above. The floor's RC carries no DC current, so the operating point and the sensitivities stay as they were. XRF was shortened to 47.5 um and the gate capacitor XCF widened four and twenty times (the widest is 2000 um² of gate). The trial sums the V2I's devices, which gives 18.22 ps as drawn against the 18.26 ps of the sources. The results are listed below.
+
+===================================================  ===========  ===========
+Floor filter                                         Floor chain  Bias path
+===================================================  ===========  ===========
+100 kOhm and 1 pF, 0.1 us (as drawn)                 11.21 ps     18.22 ps
+25 kOhm and 4 pF, 0.1 us                             8.59 ps      16.73 ps
+25 kOhm and 20 pF, 0.5 us (the bound of review R30)  5.47 ps      15.38 ps
+===================================================  ===========  ===========
+
+The floor alone cannot bring the bias path to 5 ps. The sum side without the floor (XPT, its copies and the diodes, 10.17 ps) and the control side (9.4 ps) each exceed the line, and Rv's thermal noise alone gives 3.07 ps, about what the filter's equal resistor gives (note 10.15), because both reach the ring through the same Kvco. Meeting the line therefore needs every entry cut by about 3.6 in amplitude, which is a change of the V2I's design (degeneration and area throughout, and a lower Kvco or Rv with the filter's R), not a trim.
+
+10.14 Pump noise
+----------------
+At lock both legs conduct only through the reset pulse. .noise of orplex_cp with up and dn both asserted, code 2, vctrl held at the lock level by an ideal source, and the V2I supplying ibias, iunit and vmid gives 3.25 pA/rtHz into vctrl at 1 MHz and 11.0 pA/rtHz at 10 kHz, 99.7% of it from the pump's own devices at 1 MHz and the rest from the V2I's iunit copies. The on-state density is then averaged over the reference cycle. White noise gated by a pulse train keeps the duty (99.2 ps / 20 ns = 4.96e-3) of its density, and noise much slower than the reference is carried by the train's mean, so flicker keeps the duty squared. That gives 0.215 pA/rtHz at 1 MHz, -118.1 dBc/Hz of open-loop phase noise at 1 MHz and 0.70 ps with the loop. The scaling is an estimate: it takes the pulse as rectangular with both legs fully on, and leaves out the switches' transitions, the charge they share with the dump node and the reference's sampling of the pump current.
+
+10.15 Filter noise
+------------------
+.noise of orplex_lf alone at the lock vctrl, with the pump open and a noiseless 1 GOhm controlled conductance setting the DC level (corner near 5 Hz), gives 13.24 nV/rtHz at vctrl at 10 kHz and 13.11 nV/rtHz at 1 MHz. Its thermal part is 1.009 of 4kTR through C2 against R and C1 in series, with the fitted R, C1 and C2, at 1 MHz, and the bench fails when that ratio is outside 0.75 to 1.25. The rppd's 1/f noise is negligible (7e-19 of the density at 10 kHz). Through the V2I and the ring it gives -104.1 dBc/Hz at 1 MHz with the loop open and 2.70 ps with the loop, over the budget's 2 ps line for the filter. The design review's 1.8 ps for the filter and pump together was an estimate before the V2I and the filter were fitted.
+
+10.16 PFD edge noise
+--------------------
+At lock the net pump charge depends on the arrival of the up edge against the dn edge, so the PFD's noise is taken on both paths from the inputs to up and dn (six stages each) and referred to the input edges. The reset path is common to both pulses and is left out. Each stage is held at its trip point: its gates on the path input are cut from that net and driven by an ideal source, gates on nets that switch after the edge (upn and dnn on the edge gates) are held at their level before it, and DC sweeps of the PFD alone put the stage's output at VDD/2. .noise of the stage's output at that point, with the pump as load, gives the thermal noise integrated to 1 THz, and the output's slew at its crossing comes from a transient with ref and fb rising together through kit buffers. The table below gives each stage of the ref path.
+
+==========  ===========  ===========  ==========
+Node        Noise, rms   Slew         Edge, rms
+==========  ===========  ===========  ==========
+refb        2.909 mV     32.97 V/ns   88.2 fs
+ref_gate    2.439 mV     7.48 V/ns    326.1 fs
+upn         1.245 mV     12.68 V/ns   98.2 fs
+up_buf1     1.611 mV     22.88 V/ns   70.4 fs
+up_buf2     1.461 mV     30.30 V/ns   48.2 fs
+up          1.604 mV     31.20 V/ns   51.4 fs
+==========  ===========  ===========  ==========
+
+The fb path gives the same figures within 1%, except fb_gate at 1.901 mV and 254.5 fs. The twelve stages give 475 fs rms an edge pair, one sample a reference cycle, which is a white timing density of 2 sigma^2 / f_ref = 9.0e-33 s^2/Hz. Flicker at each node is taken as a slow shift of its crossing (v / slew), which brings the density to 3.35e-32 s^2/Hz at 1 MHz. With the loop this is 0.44 ps. The method is an estimate. The noise bandwidth of the held stage stands for the one the edge sees, the stages are taken as independent, and the stages after the held node settle at their own DC response to it, which sets the node's Miller load. At fbb an earlier version, seeded from sweeps that held the pump and V2I too, settled with the stages after the node switched and gave 3.403 mV against 2.915 mV, and ref_gate and fb_gate differ by as much (2.44 against 1.90 mV in mirrored circuits), so the stage figures are good to about 30%, which does not matter against the bias path.
+
+10.17 Cost
+----------
+The sources run once in the noise bench, after the operating point that the bench finds for every source (117 and 137 s of ngspice CPU at tt in the two runs above, on two workers). The table below gives the sources' own runs, each timed alone with ``/usr/bin/time`` on the decks that the run on commit a50d622 wrote.
+
+==============================  =====  ===============  ==========
+Run                             Runs   CPU a run        CPU
+==============================  =====  ===============  ==========
+Bias-line shifts (35 ns)        4      9.9 to 11.4 s    41.4 s
+V2I .noise, three outputs       1      1.8 s            1.8 s
+Pump .noise                     1      2.2 s            2.2 s
+Filter .noise                   1      0.2 s            0.2 s
+PFD edges (2.5 ns)              1      7.4 s            7.4 s
+PFD trip sweeps                 12     0.6 to 1.4 s     11.0 s
+PFD stage .noise                12     1.6 to 6.6 s     31.6 s
+All                             32                      95.5 s
+==============================  =====  ===============  ==========
+
+The command itself reported 95 s of ngspice CPU for the sources, on two workers, and about 10 s of Python over the whole command, most of it reading the ASCII noise files (7 to 8 MB each for the V2I and the pump). The shifts are 43% of it. Before the PFD's trip sweeps were moved to the PFD alone (commit 252137d) they cost 5.8 to 43.6 s each, because the pump and V2I were swept with it, and the stage runs needed source stepping from a fresh operating point (about 5 s each) until they were seeded with the sweeps' node voltages. Nothing was cut from the shifts, which keep 100 steps a cycle.
+
+10.18 Noise bench at tt
+-----------------------
+The noise bench (``bench/noise.py``) finds the operating point as the loop bench's first step does (the search rule's band at N = 12 from the fits' vmid sweep, the block fits with that band's curve, the lock vctrl and Kvco from the fitted curve, and the table's code), runs the ring's sources (notes 10.5 to 10.9) and the bias path's, pump's, filter's and PFD's (notes 10.10 to 10.17), measures the core's supply power in an open-loop run at the lock (note 10.4), and shapes every source by the model's loop (notes 10.1 to 10.3). It fails when a source module is missing or raises, when a source's density is not finite and positive on the grid, or when a figure it returns is not a number. Until the sources existed the chain was run end to end with made-up spectra outside the tree, which only showed that it works.
+
+``signoff sim signoff/orplex.toml noise --corner tt -j 1 --out build/noise-tt`` on commit 40d2d57 (schematic with estimated wire loads, model shaping, reference noiseless) gave the figures below, each a model estimate from .noise and the ISF. The jitter is the on-time figure, which is the larger. The bench prints every source's own figures beside its share.
+
+=============================  ===========  ===========  ==============
+Source                         On-time      Near lock    Share, on-time
+=============================  ===========  ===========  ==============
+Ring thermal                   6.592 ps     5.419 ps     11.18%
+Ring flicker                   1.839 ps     1.130 ps     0.87%
+Bias path, control, thermal    6.856 ps     5.638 ps     12.09%
+Bias path, control, flicker    6.549 ps     4.021 ps     11.03%
+Bias path, sum side, thermal   13.686 ps    9.831 ps     48.16%
+Bias path, sum side, flicker   7.539 ps     4.337 ps     14.61%
+Pump                           0.703 ps     0.658 ps     0.13%
+Filter resistor                2.703 ps     2.067 ps     1.88%
+PFD edges                      0.444 ps     0.513 ps     0.05%
+Sum                            19.720 ps    14.107 ps    100%
+=============================  ===========  ===========  ==============
+
+The free-running phase noise of the ring and the bias path at 1 MHz is -86.47 dBc/Hz. The core took 4.939 mW in the open-loop run, so the figure of merit is -207.17 dB. The bias path gives 93% of the variance, and its sum side alone (13.69 and 7.54 ps) is over the ring's whole line. The row (15 ps) is not met, and its mend is the bias path (note 10.13).
+
+The bench took 625 s of ngspice CPU and 6 min 9 s of wall time on two workers (operating point 140 s, ring sources 348 s, bias path, pump, filter and PFD sources 104 s, supply power 33 s, shaping 0.1 s of Python), in 80 ngspice runs. The operating point is the loop bench's first step and was not cut. The two long transients of the ISF are a third of the bench.
