@@ -7,7 +7,7 @@ Orplex PLL clock generator, datasheet
 
 Orplex is an integer-N charge-pump PLL in IHP SG13G2 1.2 V CMOS. It multiplies a 50 MHz reference by N = 8 to 12 and delivers four quadrature phases at 400 to 600 MHz. The oscillator is an even ring of four current-starved inverters held in oscillation by two NMOS-only cross-coupled latches, one on (n0, n2) and one on (n1, n3). Two latches of the same polarity one stage apart need only the write margin and the high read margin, after "An Optimal Design Method for CMOS Even-Stage Ring Oscillators Containing Plural Latches" (SSDM 2009), Sections 2 and 4. Rising edges run n0, n3, n2, n1 a quarter period apart and give ph0, ph90, ph180 and ph270 through four equal buffers.
 
-The control logic (orplex_ctrl) brings the loop up from reset without software. It biases the loop, searches the oscillator's band with the control voltage held at mid-rail, sets the pump current from a table indexed by band and N, acquires, and watches the lock. This edition covers the analog core and the logic. The ring's layout, the noise estimate and the logic's OpenROAD flow are not built yet. Every analog figure below comes from the schematic with estimated wire loads, and every loop-dynamics figure from the model fitted to those schematics.
+The control logic (orplex_ctrl) brings the loop up from reset without software. It biases the loop, searches the oscillator's band with the control voltage held at mid-rail, sets the pump current from a table indexed by band and N, acquires, and watches the lock. This edition covers the analog core, the logic and the jitter estimate. The ring's layout and the logic's OpenROAD flow are not built yet. Every analog figure below comes from the schematic with estimated wire loads, and every loop-dynamics figure from the model fitted to those schematics.
 
 .. code-block:: text
 
@@ -198,7 +198,7 @@ The loop's blocks are listed below with their values at tt, as the model bench f
 6. Characteristics
 ==================
 
-The table below gives the characteristics measured so far, from the sign-off run of 2026-12-24 on commit ab3fba3 (README, section 1). Loop rows come from the schematic with estimated wire loads, the loop-dynamics rows from the model fitted to it. The limits are the specification's.
+The table below gives the characteristics measured so far, from the clean-clone CI run of 2026-12-24 on commit 2d07d78 (README, section 1), which repeated every figure of the sign-off run on commit ab3fba3, and the jitter rows from the noise bench at tt on commit 40d2d57. Loop rows come from the schematic with estimated wire loads, the loop-dynamics rows from the model fitted to it. The limits are the specification's.
 
 .. list-table::
    :header-rows: 1
@@ -259,10 +259,45 @@ The table below gives the characteristics measured so far, from the sign-off run
      - every corner, -40 and 125 C
      - -89.31 to -58.04 dBc
      - -30 dBc at most
+   * - Integrated jitter, 10 kHz to 25 MHz, reference noiseless (model estimate from .noise and the ring's ISF, schematic)
+     - 600 MHz, N = 12, tt, 27 C
+     - not met: 19.72 ps rms with the on-time PFD gain, 14.11 ps with the pump charge's gain near lock; the larger is judged
+     - 15 ps at most (stretch 12)
+   * - Free-running phase noise at 1 MHz, ring and bias path (model estimate, schematic)
+     - 600 MHz, tt, 27 C
+     - -86.47 dBc/Hz (ring alone -96.5 dBc/Hz)
+     - reported
+   * - Figure of merit, 10 log10((sigma_t / 1 s)^2 (P / 1 mW)) after Gao, Klumperink, Geraedts and Nauta, "Jitter Analysis and a Benchmarking Figure-of-Merit for Phase-Locked Loops" (IEEE TCAS-II, 2009)
+     - 600 MHz, tt, 27 C, jitter and core power (4.939 mW, open-loop run at the lock) of the noise bench's run
+     - -207.17 dB
+     - reported
    * - Area
      - 
      - not reported, the ring is not drawn yet
      - reported only
+
+The jitter is an estimate, because ngspice has no periodic noise analysis and its devices are silent in a transient. Each source is simulated where it enters the loop, the ring's own devices through its impulse sensitivity function and .noise at 16 points of its cycle, the V2I's through .noise on vbn and vbp and the ring's measured sensitivity to each line, and the pump, filter and PFD through .noise at their lock bias. Every source is shaped by the model's loop at tt, and the reference is taken as noiseless (design notes 10.1 to 10.18). The phase error that a noiseless settling run shows from cycle to cycle is deterministic and is not part of it. The plot below gives the phase noise by source. The bias path gives 93% of the variance, led by the thermal noise of the transconductor's copies and of the floor chain, and the ring gives 6.84 ps.
+
+.. image:: phase_noise.png
+   :alt: Phase noise at 600 MHz by source and in sum, 10 kHz to 25 MHz, tt
+
+The trade of starving against the band bank is listed below with its noise column, from the figures of the present design. The ring takes its range from the control, and every source referred to vctrl reaches the output through Kvco/f, 1.131 /V at the lock at tt.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Range from
+     - Effect on range and overlap
+     - Power and area
+     - Noise
+   * - Starving (the control)
+     - each band spans 1.693 or more over the window (vco bench), so the bands overlap by 88.86% or more
+     - the V2I's sum current follows vctrl, 1.235 mW for the V2I at vmid
+     - vctrl-referred sources (amplifier, Rv, filter) enter through Kvco/f of 1.131 /V: 23% of the variance from the V2I's control side and 1.9% from the filter
+   * - The band bank
+     - three weighted units, steps of 1.05 to 1.08 at vmid, 0.45 of its first size
+     - gate capacitance only, no current
+     - none of its own (its devices add -274.5 dBc/Hz at 1 MHz); a wider bank would let Kvco/f fall and the vctrl-referred noise with it
 
 7. Ring margins and trade-offs
 ==============================
@@ -352,18 +387,18 @@ The output phases' spacing and duty cycle at 600 MHz under mismatch come from th
    * - Largest departure of an adjacent phase spacing from 90 deg
      - 600 MHz, no trim, 10 mismatch samples at each corner
      - 4.179 deg at worst (ss, sample 7)
+     - 5 deg at most
    * - Pooled sigma of a phase spacing over the 10 samples
      - 600 MHz, tt / ss / ff / sf / fs
      - 1.476 / 1.780 / 1.426 / 1.613 / 1.566 deg, over the plan's 1.2 deg (design notes 4.8)
      - reported
-     - 5 deg at most
    * - Duty cycle of ph0 to ph270
      - 600 MHz, every corner
      - 50.7 to 55.5%
      - reported
    * - Start-up, full swing in correct order, from presets low, high, mid
      - every band, vctrl 0 V and VDD, 3 samples, every corner, -40 and 125 C
-     - not met: partial swing at vctrl = VDD at 25 of 30 runs; the longest good start 5.378 to 20.295 ns, and 26.15 ns at ss and 20.27 ns at sf, both at -40 C, over 30 samples of the slowest case (design notes 2.88)
+     - not met: partial swing at vctrl = VDD at 25 of 30 runs; the longest good start 5.378 to 23.801 ns (23.801 ns at sf and -40 C with the stricter early verdict of design notes 2.92), and 26.15 ns at ss and 20.27 ns at sf, both at -40 C, over 30 samples of the slowest case (design notes 2.88)
      - 20 ns at most
 
 
@@ -406,4 +441,4 @@ The blocks and their measured figures are listed below, each from the bench or d
 9. Limitations
 ==============
 
-The rows that have no bench yet stand in the pending list (signoff/pending) with their reasons: jitter and the logic's flow. The crossover and phase-margin rows are judged over every band and N that locks inside the window, and 12 of the 40 pairs are held by no pump code: bw_high and phase_margin fail at ff and -40 C (3.301 MHz and 44.47 deg at band 6, N = 11) and bw_low at ss and 125 C (0.960 MHz at band 7, N = 10), because a pair's crossover spans 2.2 to 2.85 over the corner runs (design notes 9.31). Two of the failing pairs, band 4 at N = 11 and band 6 at N = 12, are pairs that the search picks at other runs. The ring's start-up rows are not met: at vctrl = VDD the ring nodes' high level stops short of 90% of VDD (down to 77.58% at ff and 125 C), and at ss and -40 C the slowest start took 20.295 ns in the sign-off run and 26.15 ns over 30 samples. The quadrature row is met, but the pooled sigma of a spacing is 1.426 to 1.780 deg against the plan's 1.2 deg. The pump's switching charge steps at zero offset, so the transistor loop's gain near lock is 1.4 to 1.6 times the on-time gain on which the crossover is judged (design notes 9.18 and 9.19). In a noiseless settling run the phase error changes by up to 7.67 ps from cycle to cycle at ff (0.28 ps at tt). This is deterministic jitter and is not included in any random jitter figure. The crossings of the supply and temperature ranges were run on the earlier 2 um ring (design notes 9.22). The margin trade-offs, quadrature and duty cycle are in section 7.
+The rows that have no bench yet stand in the pending list (signoff/pending) with their reasons: the logic's flow. The jitter estimate is 19.72 ps at tt against 15 ps, and the bias path must come down (design notes 10.13). The buffers' and the divider's noise are not in the estimate. The crossover and phase-margin rows are judged over every band and N that locks inside the window, and 12 of the 40 pairs are held by no pump code: bw_high and phase_margin fail at ff and -40 C (3.301 MHz and 44.47 deg at band 6, N = 11) and bw_low at ss and 125 C (0.960 MHz at band 7, N = 10), because a pair's crossover spans 2.2 to 2.85 over the corner runs (design notes 9.31). Two of the failing pairs, band 4 at N = 11 and band 6 at N = 12, are pairs that the search picks at other runs. The ring's start-up rows are not met: at vctrl = VDD the ring nodes' high level stops short of 90% of VDD (down to 77.58% at ff and 125 C), and at ss and -40 C the slowest start took 20.295 ns in the sign-off run and 26.15 ns over 30 samples. The quadrature row is met, but the pooled sigma of a spacing is 1.426 to 1.780 deg against the plan's 1.2 deg. The pump's switching charge steps at zero offset, so the transistor loop's gain near lock is 1.4 to 1.6 times the on-time gain on which the crossover is judged (design notes 9.18 and 9.19). In a noiseless settling run the phase error changes by up to 7.67 ps from cycle to cycle at ff (0.28 ps at tt). This is deterministic jitter and is not included in any random jitter figure. The crossings of the supply and temperature ranges were run on the earlier 2 um ring (design notes 9.22). The margin trade-offs, quadrature and duty cycle are in section 7.
