@@ -85,7 +85,7 @@ The table lists every finding with its failing case, severity, fix and cover.
      - Bias-line noise had no budget line. A stand-in V2I at 0.26 um gave 44 ps of integrated jitter.
      - blocks jitter
      - Bias devices long, large and degenerated, floor current filtered on its own gate, a 5 ps budget line.
-     - Built into orplex_v2i and orplex_ring. The noise bench split by source and .noise of the V2I are open (not built).
+     - Built into orplex_v2i and orplex_ring. The noise bench prints each source's share with .noise of the V2I on vbn and vbp (design notes 10.10 to 10.13 and 10.18). Open: the bias path gives 18.28 ps at tt against its 5 ps line (bias_noise_line).
    * - 14
      - Quadrature had no mismatch budget. A stand-in gave 2.4 degrees sigma a spacing.
      - blocks quadrature
@@ -366,3 +366,39 @@ The landed ring, quadrature and margins work was read again against the specific
      - risks quadrature under mismatch
      - The buffers' input stage was sized in three recorded attempts (1.04, 1.30 and 2.60 um2 of gate against 0.78). The best gave 1.265 deg at ss, still over 1.2, took 19% off every band, and each attempt's low trip point left the phases high for 67.6 to 74.7% of the period. The first buffers were kept, and the ring's own share (0.92 to 1.04 deg) is the next step (design notes 4.3 to 4.8).
      - ``make quad-sigma`` prints the pooled sigma and largest spacing error at every corner from the quad bench's samples (tests/test_quadrature.py). Open: with the first buffers the pooled sigma is 1.426 to 1.780 deg (1.780 at ss) in the sign-off run on commit ab3fba3, and the row's worst is 4.179 deg, on the pending list (quadrature_sigma).
+
+8. Read-through of the cost cuts and the noise plan
+===================================================
+
+The CI-cost cuts, the sign counts and the model's judging of every pair were read again from their diff, their benches and their sign-off logs, without new runs. The plan's paragraph on noise had been read by a second reviewer with the V2I, ring, pump and filter netlists (design review R27 and R28), and the noise bench now measures what those findings name. The findings and what covers them are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 10 25 25
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and status
+   * - T1
+     - A ring start halted at the first check where it was judged good, and note 2.86 compared the cut only at tt, where every start at vctrl = VDD failed. At sf and -40 C the high level at VDD lies within 0.7% of VDD of the 90% line, so an early verdict on fewer cycles could pass a start that a run to the window's end fails.
+     - risks a false pass
+     - An early good verdict stands only with every level 1.5% of VDD clear of the swing lines; any other start runs to the first window's end (design notes 2.92).
+     - tests/test_ring_bench.py; the ring bench at sf and ss, -40 C, with the rule, against runs without halts at 30 and 50 steps a cycle (design notes 2.92). Open: at sf and -40 C the verdicts still move with the step (ring_step_verdicts).
+   * - T2
+     - The loop bench's transistor decks preset their state through .ic and skip gmin stepping, but never refused ngspice's transient fallback, which drops every .ic.
+     - risks a false pass
+     - Every preset run of the loop bench fails where its log holds the fallback's note, and missing nodesets only cost time (design notes 7.24).
+     - tests/test_loop_measure.py; the loop bench at tt gave the figures of the CI run.
+   * - R27
+     - A bias-path source reaches the frequency by where it enters, through Kvco/f from vctrl or as a dI/I from the sum onward.
+     - would misdirect the jitter mend
+     - The noise bench splits the bias path into its control and sum sides, thermal and flicker, and by device (design notes 10.12 and 10.13).
+     - Noise bench at tt: control side 6.86 and 6.55 ps, sum side 13.69 and 7.54 ps (thermal and flicker). Open: bias_noise_line.
+   * - R28
+     - A larger floor share, heavily filtered, moves noise rather than removing it.
+     - would misdirect the jitter mend
+     - The floor chain's noise is measured apart (38% of the bias path's density at 1 MHz, thermal), and its filter's corner is the lever before its share (design notes 10.13).
+     - Noise bench at tt, the floor chain's share by device. Open: bias_noise_line.
+
