@@ -41,11 +41,12 @@ XOB  ibias pb vdd vdd sg13_lv_pmos w=4u l=2u         ; copy of XBP2, 10 uA out
 * floor current, filtered
 * ------------------------------------------------------------------------------
 * The RC sits on the floor mirror gate only, outside the vctrl path, so it adds no
-* pole to the loop. The 0.1 us time constant settles well inside the bias phase.
-* XCF charges from nb, and the beta multiplier can spare little current for it, so
-* a larger XCF slows the whole reference's start and not only the floor. With 18 pF
-* on 25 kOhm the bias had not settled 4 us after en.
-XRF  nb nf vss        rppd         w=0.5u l=190u b=0 ; 100 kOhm filter resistor
+* pole to the loop. XCF charges from nb, and the beta multiplier can spare little
+* current for it, so a larger XCF slows the whole reference's start and not only
+* the floor (with 18 pF on 25 kOhm the bias had not settled 4 us after en). The
+* time constant is therefore raised through XRF alone, to about 0.23 us, which
+* settles within 1.6 us of en.
+XRF  nb nf vss        rppd         w=0.5u l=380u b=0 ; 200 kOhm, corner near 700 kHz, below the band the loop leaves unsuppressed
 XCF  vss nf vss vss   sg13_lv_nmos w=10u l=10u ng=2  ; about 1 pF gate capacitor, little charge below threshold
 XNF  pf nf vss vss    sg13_lv_nmos w=2.4u l=2u ng=2  ; 1.2x XBN1, 12 uA floor through XPF
 
