@@ -91,9 +91,9 @@ DIVIDER_CYCLES = 29
 BIAS_BAND = 4
 BIAS_EN = 2e-9
 
-# The floor filter's 0.1 us keeps the ring moving until 0.41 to 0.58 us after en, and a 0.7 us
-# window failed its tail check at every 125 C run, so each of those ran twice.
-BIAS_WINDOW = 1.0e-6
+# The floor filter's 0.23 us keeps the ring moving until 0.84 to 0.96 us after en, and a 1 us
+# window failed its tail check at tt and ss, so each of those ran twice.
+BIAS_WINDOW = 2.0e-6
 BIAS_TAIL = 0.1
 BIAS_LONGEST = 2.8e-6
 BIAS_TOLERANCE = 0.01
