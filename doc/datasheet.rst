@@ -198,7 +198,7 @@ The loop's blocks are listed below with their values at tt, as the model bench f
 6. Characteristics
 ==================
 
-The table below gives the characteristics measured so far, from the clean-clone CI run of 2026-12-24 on commit 2d07d78 (README, section 1), which repeated every figure of the sign-off run on commit ab3fba3, and the jitter rows from the noise bench at tt on commit 40d2d57. Loop rows come from the schematic with estimated wire loads, the loop-dynamics rows from the model fitted to it. The limits are the specification's.
+The table below gives the characteristics measured so far, from the clean-clone CI run of 2026-12-24 on commit 2d07d78 (README, section 1), which repeated every figure of the sign-off run on commit ab3fba3, and the jitter rows from the noise bench at tt on commit ed77da1. Loop rows come from the schematic with estimated wire loads, the loop-dynamics rows from the model fitted to it. The limits are the specification's.
 
 .. list-table::
    :header-rows: 1
@@ -261,22 +261,22 @@ The table below gives the characteristics measured so far, from the clean-clone 
      - -30 dBc at most
    * - Integrated jitter, 10 kHz to 25 MHz, reference noiseless (model estimate from .noise and the ring's ISF, schematic)
      - 600 MHz, N = 12, tt, 27 C
-     - not met: 19.72 ps rms with the on-time PFD gain, 14.11 ps with the pump charge's gain near lock; the larger is judged
+     - not met: 18.90 ps rms with the on-time PFD gain, 13.69 ps with the pump charge's gain near lock; the larger is judged
      - 15 ps at most (stretch 12)
    * - Free-running phase noise at 1 MHz, ring and bias path (model estimate, schematic)
      - 600 MHz, tt, 27 C
-     - -86.47 dBc/Hz (ring alone -96.5 dBc/Hz)
+     - -87.07 dBc/Hz (ring alone -96.5 dBc/Hz)
      - reported
    * - Figure of merit, 10 log10((sigma_t / 1 s)^2 (P / 1 mW)) after Gao, Klumperink, Geraedts and Nauta, "Jitter Analysis and a Benchmarking Figure-of-Merit for Phase-Locked Loops" (IEEE TCAS-II, 2009)
      - 600 MHz, tt, 27 C, jitter and core power (4.939 mW, open-loop run at the lock) of the noise bench's run
-     - -207.17 dB
+     - -207.54 dB
      - reported
    * - Area
      - 
      - not reported, the ring is not drawn yet
      - reported only
 
-The jitter is an estimate, because ngspice has no periodic noise analysis and its devices are silent in a transient. Each source is simulated where it enters the loop, the ring's own devices through its impulse sensitivity function and .noise at 16 points of its cycle, the V2I's through .noise on vbn and vbp and the ring's measured sensitivity to each line, and the pump, filter and PFD through .noise at their lock bias. Every source is shaped by the model's loop at tt, and the reference is taken as noiseless (design notes 10.1 to 10.18). The phase error that a noiseless settling run shows from cycle to cycle is deterministic and is not part of it. The plot below gives the phase noise by source. The bias path gives 93% of the variance, led by the thermal noise of the transconductor's copies and of the floor chain, and the ring gives 6.84 ps.
+The jitter is an estimate, because ngspice has no periodic noise analysis and its devices are silent in a transient. Each source is simulated where it enters the loop, the ring's own devices through its impulse sensitivity function and .noise at 16 points of its cycle, the V2I's through .noise on vbn and vbp and the ring's measured sensitivity to each line, and the pump, filter and PFD through .noise at their lock bias. Every source is shaped by the model's loop at tt, and the reference is taken as noiseless (design notes 10.1 to 10.25). The phase error that a noiseless settling run shows from cycle to cycle is deterministic and is not part of it. The plot below gives the phase noise by source. The bias path gives 85% of the variance, led by the thermal noise of the transconductor's copies and of the floor chain, and the ring gives 6.84 ps.
 
 .. image:: phase_noise.png
    :alt: Phase noise at 600 MHz by source and in sum, 10 kHz to 25 MHz, tt
@@ -293,7 +293,7 @@ The trade of starving against the band bank is listed below with its noise colum
    * - Starving (the control)
      - each band spans 1.693 or more over the window (vco bench), so the bands overlap by 88.86% or more
      - the V2I's sum current follows vctrl, 1.235 mW for the V2I at vmid
-     - vctrl-referred sources (amplifier, Rv, filter) enter through Kvco/f of 1.131 /V: 23% of the variance from the V2I's control side and 1.9% from the filter
+     - vctrl-referred sources (amplifier, Rv, filter) enter through Kvco/f of 1.131 /V: 25% of the variance from the V2I's control side and 2.1% from the filter
    * - The band bank
      - three weighted units, steps of 1.05 to 1.08 at vmid, 0.45 of its first size
      - gate capacitance only, no current
@@ -423,7 +423,7 @@ The blocks and their measured figures are listed below, each from the bench or d
      - 12 kOhm rppd, 25 plates for C1, two plates for C2
      - zero 0.44 MHz, pole near 7 MHz (tt, AC fit)
    * - orplex_v2i
-     - beta-multiplier reference with start-up, filtered floor current, threshold-free transconductor (complementary folded amplifier holding vctrl across Rv through a PMOS), current limit above the window that follows VDD/Rv through a replica of Rv held at VDD/4, separate vbp and vbn lines from one summing branch, a sixth of the sum to the pump
+     - beta-multiplier reference with start-up, filtered floor current (200 kOhm and 1 pF, 0.23 us), threshold-free transconductor (complementary folded amplifier holding vctrl across Rv through a PMOS), current limit above the window that follows VDD/Rv through a replica of Rv held at VDD/4, separate vbp and vbn lines from one summing branch, a sixth of the sum to the pump
      - -3 dB pole 41.4 MHz or more at every corner and both temperature ends, peaking by up to 49% near 100 to 143 MHz at VDD/2 at -40 C (design notes 2.54), 1.235 mW at vmid, lines stopped at 1.11 to 1.16 times their window-top current above the window (tt, development runs, design notes 2.48 and 2.50)
    * - orplex_ring
      - four starved inverters (sources 6x and 1.8x the sum, switches 20 and 7.5 um at 0.26 um), two NMOS latches of 3/0.13 um pairs on tails at 9x the sum, three-bit weighted MOS-capacitor bank (1 : 2.12 : 4.46) at 0.45 of its first size, with its switched-out plates held at a rail
@@ -441,4 +441,4 @@ The blocks and their measured figures are listed below, each from the bench or d
 9. Limitations
 ==============
 
-The rows that have no bench yet stand in the pending list (signoff/pending) with their reasons: the logic's flow. The jitter estimate is 19.72 ps at tt against 15 ps, and the bias path must come down (design notes 10.13). The buffers' and the divider's noise are not in the estimate. The crossover and phase-margin rows are judged over every band and N that locks inside the window, and 12 of the 40 pairs are held by no pump code: bw_high and phase_margin fail at ff and -40 C (3.301 MHz and 44.47 deg at band 6, N = 11) and bw_low at ss and 125 C (0.960 MHz at band 7, N = 10), because a pair's crossover spans 2.2 to 2.85 over the corner runs (design notes 9.31). Two of the failing pairs, band 4 at N = 11 and band 6 at N = 12, are pairs that the search picks at other runs. The ring's start-up rows are not met: at vctrl = VDD the ring nodes' high level stops short of 90% of VDD (down to 77.58% at ff and 125 C), and at ss and -40 C the slowest start took 20.295 ns in the sign-off run and 26.15 ns over 30 samples. The quadrature row is met, but the pooled sigma of a spacing is 1.426 to 1.780 deg against the plan's 1.2 deg. The pump's switching charge steps at zero offset, so the transistor loop's gain near lock is 1.4 to 1.6 times the on-time gain on which the crossover is judged (design notes 9.18 and 9.19). In a noiseless settling run the phase error changes by up to 7.67 ps from cycle to cycle at ff (0.28 ps at tt). This is deterministic jitter and is not included in any random jitter figure. The crossings of the supply and temperature ranges were run on the earlier 2 um ring (design notes 9.22). The margin trade-offs, quadrature and duty cycle are in section 7.
+The rows that have no bench yet stand in the pending list (signoff/pending) with their reasons: the logic's flow. The jitter estimate is 18.90 ps at tt against 15 ps, and the bias path must come down, which needs a change of the V2I's architecture (design notes 10.23). The buffers' and the divider's noise are not in the estimate. The crossover and phase-margin rows are judged over every band and N that locks inside the window, and 12 of the 40 pairs are held by no pump code: bw_high and phase_margin fail at ff and -40 C (3.301 MHz and 44.47 deg at band 6, N = 11) and bw_low at ss and 125 C (0.960 MHz at band 7, N = 10), because a pair's crossover spans 2.2 to 2.85 over the corner runs (design notes 9.31). Two of the failing pairs, band 4 at N = 11 and band 6 at N = 12, are pairs that the search picks at other runs. The ring's start-up rows are not met: at vctrl = VDD the ring nodes' high level stops short of 90% of VDD (down to 77.58% at ff and 125 C), and at ss and -40 C the slowest start took 20.295 ns in the sign-off run and 26.15 ns over 30 samples. The quadrature row is met, but the pooled sigma of a spacing is 1.426 to 1.780 deg against the plan's 1.2 deg. The pump's switching charge steps at zero offset, so the transistor loop's gain near lock is 1.4 to 1.6 times the on-time gain on which the crossover is judged (design notes 9.18 and 9.19). In a noiseless settling run the phase error changes by up to 7.67 ps from cycle to cycle at ff (0.28 ps at tt). This is deterministic jitter and is not included in any random jitter figure. The crossings of the supply and temperature ranges were run on the earlier 2 um ring (design notes 9.22). The margin trade-offs, quadrature and duty cycle are in section 7.

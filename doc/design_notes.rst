@@ -3273,3 +3273,161 @@ Sum                            19.720 ps    14.107 ps    100%
 The free-running phase noise of the ring and the bias path at 1 MHz is -86.47 dBc/Hz. The core took 4.939 mW in the open-loop run, so the figure of merit is -207.17 dB. The bias path gives 93% of the variance, and its sum side alone (13.69 and 7.54 ps) is over the ring's whole line. The row (15 ps) is not met, and its mend is the bias path (note 10.13).
 
 The bench took 625 s of ngspice CPU and 6 min 9 s of wall time on two workers (operating point 140 s, ring sources 348 s, bias path, pump, filter and PFD sources 104 s, supply power 33 s, shaping 0.1 s of Python), in 80 ngspice runs. The operating point is the loop bench's first step and was not cut. The two long transients of the ISF are a third of the bench.
+
+10.19 Floor filter at 200 kOhm
+------------------------------
+The floor filter's resistor XRF is doubled to 200 kOhm (rppd, w = 0.5 um, l = 380 um) with the same 1 pF gate capacitor XCF, which lowers the filter's corner from 1.41 MHz to 701 kHz at tt and 27 C (0.23 us) and to 640 kHz at ss and 125 C (0.25 us). The corner is read from the AC transfer from nb to nf in a development deck of the V2I with the noise bench's frozen ring load (not committed). The reference devices' noise above the corner is cut by about 6 dB where the loop no longer suppresses it. The resistor's own noise stays about as it was, because its density doubles while the corner halves. The RC carries no DC current except XCF's gate leakage, so the operating point stays. The added area is 190 um of 0.5 um rppd.
+
+``python -m orplex.bias_noise --corner tt --out build/bn-a1b`` on commit 63f9892 gave the figures below against the same command on commit 3d3820f (schematic with estimated wire loads, model's loop, estimate). The lock point stayed at band 3 and 0.6194 V (0.6192 V before), with a slope of 678.9 MHz/V (678.7 MHz/V before).
+
+=========================  ============  ============
+Figure                     3d3820f       63f9892
+=========================  ============  ============
+Floor chain, thermal       10.06 ps      8.75 ps
+Floor chain, flicker       4.95 ps       4.24 ps
+Bias path at 1 MHz         -86.9 dBc/Hz  -87.6 dBc/Hz
+Bias path with loop        18.26 ps      17.37 ps
+=========================  ============  ============
+
+The static behaviour and the rows stay. ``signoff sim signoff/orplex.toml vco --corner C -j 1 --out build/a1b-vco-C`` for tt, ss and ff on commit 63f9892 (schematic with estimated wire loads) gave the figures below against the last CI run on commit 2d07d78, whose V2I differs only in XRF. No band at any level moved more than 0.084% at tt, and a_lock moved by 0.001 at most, so the pump-current table stands.
+
+======  =====  ========================  ========================  ===============  ===============  ===============  ===========
+Corner  Temp.  f_lo_mhz                  f_hi_mhz                  overlap_pct      a_lock           span_min         Largest move
+======  =====  ========================  ========================  ===============  ===============  ===============  ===========
+tt      -40 C  238.63 / 238.61           1040.24 / 1040.01         95.66 / 95.64    1.025 / 1.025    2.783 / 2.783    0.084%
+tt      125 C  286.04 / 285.92           919.89 / 919.91           90.46 / 90.47    0.797 / 0.797    1.931 / 1.932    0.066%
+ss      -40 C  247.15 / 247.15           848.90 / 848.95           94.55 / 94.55    0.827 / 0.827    2.267 / 2.267    0.040%
+ss      125 C  292.17 / 292.14           782.98 / 782.82           89.23 / 89.22    0.642 / 0.642    1.693 / 1.692    0.041%
+ff      -40 C  217.41 / 217.39           1224.77 / 1224.75         97.18 / 97.17    1.359 / 1.358    3.485 / 3.485    0.045%
+ff      125 C  273.16 / 272.70           1034.35 / 1033.87         93.04 / 93.06    0.953 / 0.952    2.294 / 2.298    0.201%
+======  =====  ========================  ========================  ===============  ===============  ===============  ===========
+
+The move at ff and 125 C comes from XCF's gate leakage, whose drop across XRF doubles with the resistor (nb less nf at vctrl = 0.3 V is 1.14 mV against 0.57 mV, and the floor current is 0.3% lower, in the development deck). ``signoff sim signoff/orplex.toml model --corner tt -j 1 --out build/a1b-model-tt`` on the same commit (model on block fits from the schematic with estimated wire loads, 660 s of simulator CPU and 6 min of wall time) gave the figures below (CI run first, then this commit).
+
+======  ===============  ===============  ===============  ===============  ===============  ==============  ===============
+Temp.   bw_min_mhz       bw_max_mhz       pm_min_deg       window (mV)      lock_us          Bias start      V2I pole, 0.3 V
+======  ===============  ===============  ===============  ===============  ===============  ==============  ===============
+-40 C   1.659 / 1.664    2.452 / 2.460    48.75 / 48.69    176.0 / 176.1    11.24 / 11.26    463 / 839 ns    39.9 / 39.9 MHz
+125 C   1.328 / 1.332    2.100 / 2.107    50.18 / 50.17    170.1 / 170.2    11.12 / 11.16    560 / 960 ns    33.3 / 33.7 MHz
+======  ===============  ===============  ===============  ===============  ===============  ==============  ===============
+
+The same bench at ss (``--corner ss --out build/a1b-model-ss``, same commit, 656 s of simulator CPU) gave the figures below in the same order. bw_min_mhz at 125 C was already under 1 MHz in the CI run.
+
+======  ===============  ===============  ===============  ===============  ===============  ==============
+Temp.   bw_min_mhz       bw_max_mhz       pm_min_deg       window (mV)      lock_us          Bias start
+======  ===============  ===============  ===============  ===============  ===============  ==============
+-40 C   1.034 / 1.036    1.674 / 1.680    53.01 / 53.06    194.5 / 194.5    11.20 / 11.22    480 / 868 ns
+125 C   0.960 / 0.961    1.343 / 1.345    53.67 / 53.84    195.9 / 196.0    11.12 / 11.14    567 / 963 ns
+======  ===============  ===============  ===============  ===============  ===============  ==============
+
+The bias start (en to the ring within 1%) grows by about 0.4 us and stays well inside the 2.2 us of BIAS, and lock_us rises by 0.02 to 0.04 us. The fit's bias run no longer settles within its first 1 us window and is repeated at 2 us at both temperatures, which raises the model bench's simulator CPU at tt from 255 and 242 s in the CI run to 334 and 326 s. Since the planted filter fault reruns this bench at all ten corner runs, a first window of 2 us in the fit would save the wasted 1 us run. The V2I's fitted lag at 1 MHz fell slightly at every level except 0.9 V at -40 C (1.01 to 1.02 deg), most at 0.6 V and -40 C (1.07 to 0.89 deg). Its cause was not traced further, although nb, the filter's input, is also the gate line of the amplifier's NMOS tail. The fitted pole at 0.3 V was already under the architecture's 40 MHz at 125 C and is unchanged. XRF's own thermal noise is now the largest floor generator (5.21 ps alone), while XBP1, XBP2 and XBN1 fell from 4.21, 4.05 and 3.59 ps to 3.09, 2.98 and 2.63 ps.
+
+10.20 Floor filter with a larger capacitor, not kept
+----------------------------------------------------
+The first form of this change followed design review R30's bound directly. XRF was cut to 25 kOhm (l = 47.5 um) and XCF widened to an NMOS gate of 40 by 40 um in four fingers (1600 um², 18.0 pF at tt), which put the corner at 362 kHz at tt (0.44 us), 331 kHz at ss and 125 C (0.48 us) and 391 kHz at ff and -40 C (0.41 us). ``python -m orplex.bias_noise --corner tt --out build/bn-a1`` on commit 4ed3ca3 gave 15.44 ps for the bias path with the loop (18.26 ps before), -89.0 dBc/Hz at 1 MHz, and the floor chain's thermal and flicker parts fell to 4.87 and 2.92 ps. It was taken back on commit 9b3d59e for two reasons.
+
+First, the model bench failed at tt (``signoff sim signoff/orplex.toml model --corner tt -j 1 --out build/a1-model-tt`` on commit 4ed3ca3, 1186 s of CPU and 14 min of wall time), because the fit's bias start-up run was still settling at the end of its longest window, 4 us, at both temperatures (-0.31% at -40 C and -0.71% at 125 C between the last two shares of the window). At -40 C the ring in that run climbed from 600.8 MHz at 0.1 us through 643 MHz at 1 us to 703 MHz at 3.9 us. A transient of the V2I alone from en (development deck with the noise bench's frozen ring load, vctrl at 0.6 V, 4 us at a 1 ns step, not committed) shows the cause. XCF is charged from nb, and the beta multiplier has only its own 10 uA for it, so nb sagged to 0.36 V at 0.1 us against its final 0.44 V, the start-up kick stayed active, and nb was still 2 mV short after 4 us. With the drawn filter nb, nf and vbn were within 1 mV of their final values 0.76 us after en at tt and -40 C, 0.83 us at ss and -40 C and 0.91 us at ff and 125 C. Because the needed charge, and not the time constant alone, sets the delay, every form with more capacitance settled later in the same deck, as the table below shows. The MIM forms use one cap_cmim plate each, so they have no gate leakage. Re-using XE3 as a switch across XRF while the start-up node st is high did not help (3.68 to 3.88 us with 25 kOhm and 1600 um²), because the charge still comes from nb.
+
+==================================================  =========  ==============  ==============
+Floor filter                                        Corner     Bias path       nb, nf, vbn
+                                                    at tt      (trial)         within 1 mV
+==================================================  =========  ==============  ==============
+100 kOhm and 1 pF of gate (as drawn)                1.41 MHz   18.22 ps        0.76 to 0.91 us
+200 kOhm and 1 pF of gate (kept)                    701 kHz    17.35 ps        1.36 to 1.53 us
+300 kOhm and 1 pF of gate                           464 kHz    16.85 ps        1.96 to 2.18 us
+100 kOhm and cap_cmim 36 by 36 um, 1296 um²         824 kHz    17.01 ps        1.41 to 1.93 us
+100 kOhm and cap_cmim 50 by 50 um, 2500 um²         433 kHz    16.02 ps        2.62 to 3.39 us
+25 kOhm and 1600 um² of gate                        362 kHz    15.46 ps        over 4 us
+Buffered by a 40 uA diode, 25 kOhm and 1600 um²     362 kHz    15.64 ps        2.61 to 2.80 us
+==================================================  =========  ==============  ==============
+
+The trial column sums the V2I's devices from its noise run alone, with the sensitivities and the loop of the run on commit 3d3820f (development runs on copies of the cells, not committed), which gives 18.22 ps as drawn against the bench's 18.26 ps. The settling column covers tt and -40 C, ss and -40 C and ff and 125 C. A floor filter at R30's 0.5 us therefore needs its own source, such as the buffered form in the last row, where nb settled within 0.3 us and only the filter's own RC remained (about six time constants to 1 mV). It adds two devices that the noise bench must place in its floor entry, and 40 uA.
+
+Second, the gate capacitor leaks. Its gate current through XRF lowered nf against nb at vctrl = 0.3 V by 0.43 mV at tt and 125 C (0.15 mV as drawn) and by 1.53 mV at ff and 125 C (0.57 mV), and the floor current at ff and 125 C by 1.3%. ``signoff sim signoff/orplex.toml vco --corner ff -j 1`` on commit 4ed3ca3 gave f_lo_mhz of 270.93 at 125 C against 273.16 in the last CI run, and the largest move of any band and level there was 0.96%. At tt the largest was 0.25% (bands 0 to 7 at 0.3 V and 125 C), a_lock moved from 1.025 and 0.797 to 1.027 and 0.798, and at ss no level moved more than 0.075%. Since the leakage's drop scales with the time constant, a slow filter with a gate capacitor also moves the floor at the fast hot corner.
+
+10.21 Transconductor degeneration, not kept
+-------------------------------------------
+At the lock point (tt, 27 C, vctrl = 0.6192 V) XPT carries 51.7 uA with a transconductance of 0.42 mS, and XRPI is 293 Ohm, so gm R is only 0.12. The local loop holds XPT's drain current, so its channel noise moves g by i/gm and reaches every copy as k i/(1 + gm R), with R the degeneration at XPT's own source. XRPI and every copy's degeneration (XRPN, XRPX, XRPU and XRPC) were lengthened together by a factor F, which keeps the ratios. The table below gives the trials on copies of the cells of commit 4ed3ca3 (with the 0.44 us filter of note 10.20). L is the local loop gain at 1 kHz by the series-source break of design note 2.25 at vctrl = 3VDD/4, and the pole is the NMOS path's from the tuning module's first_fall in the deck of v2i_pole (development runs, not committed).
+
+=====================================  ========  ========  ========  ========
+Figure                                 F = 1     F = 2     F = 3     F = 4
+=====================================  ========  ========  ========  ========
+Bias path with loop (trial)            15.46 ps  14.82 ps  14.32 ps  13.93 ps
+L, ss, 1.14 V, -40 C                   81.6      67.7      55.7      44.8
+L, ss, 1.14 V, 125 C                   34.0      23.2      9.3       2.0
+L, fs, 1.14 V, 125 C                   25.2      13.4      2.9       0.86
+L, tt, 27 C, vctrl = 0.9 V             60.3      47.2      34.5      19.5
+Pole at 3VDD/4, ss, 125 C              47.7 MHz  39.3 MHz
+Pole at 3VDD/4, fs, 125 C              41.3 MHz  35.3 MHz
+Pole at 3VDD/4, sf, 125 C              52.6 MHz  42.7 MHz
+=====================================  ========  ========  ========  ========
+
+At ss and -40 C, the point that the architecture names, L stays above 10 up to F = 4. The hot corners set the limit, because XPT already sits at the edge of saturation at 3VDD/4 there (0.26 V across it at ss and 125 C against a saturation voltage of 0.29 V), and every added millivolt across XRPI comes out of that. F = 2 already puts the pole under 40 MHz at ss and fs at 125 C, so no factor was kept. The gain is small for a second reason. A degenerated source gives 4kT gm (γ + gm R) / (1 + gm R)² of current noise, so the resistor beats the channel only once its drop exceeds about 2 / (γ gm / I), about 0.3 V here, which is more than XPT's whole headroom at 3VDD/4. XPT's thermal noise is therefore bounded by the window's top, not by its sizing.
+
+10.22 Amplifier mirrors and reference by area, not kept
+-------------------------------------------------------
+Further causes were tried on copies of the cells, with the trial sums of note 10.20 and the pole runs of note 10.21 at tt, ss, ff, sf and fs (development runs, not committed). The table below lists them with the response's peak over its low-frequency gain at VDD/2, where the V2I already peaks (1.20 at tt and 27 C, 1.34 at ss and -40 C and 1.48 at ff and -40 C as drawn).
+
+==========================================  ==========  ================  ==================================================
+Change                                      Bias path   Peak at VDD/2     Other
+==========================================  ==========  ================  ==================================================
+None (filter of note 10.20)                 15.46 ps    1.20, 1.34, 1.48
+Output mirrors at four times the area       14.80 ps    1.81, 2.13, 2.47  XAP4 and XAP6 at 16/1 um, XAN4 and XAN6 at 4/1 um,
+                                                                          peaks at VDD/4 and 3VDD/4 too
+Folding mirrors at four times the area      15.22 ps    1.37, 1.51, 1.79  XAP3 and XAP5 at 16/1 um, XAN3 and XAN5 at 4/1 um,
+                                                                          VDD/4 pole at ss, 125 C 48.0 MHz (54.9 MHz)
+Both                                        14.56 ps    2.33, 2.83, 3.69
+Floor diode and copies degenerated          14.99 ps                      20 kOhm for XPF and four new resistors, floor at
+                                                                          0 V 5.3% low at tt, XNF short of headroom at ss
+                                                                          and 125 C
+Reference, its tails and XNF at 4 um        17.06 ps    1.21, 1.35, 1.51  same W/L, on the drawn filter (18.22 ps), floor
+                                                                          2.3 to 6.2% low, and with XNF at 5 um 1.7% low to
+                                                                          5.1% high, VDD/4 pole at ss, -40 C 40.5 / 39.5
+                                                                          MHz (61.4 / 59.3 MHz)
+==========================================  ==========  ================  ==================================================
+
+The amplifier's mirrors do not load rv, but each is a pole inside the local loop, and four times the gate area raises the peak at VDD/2 at tt from 1.20 to 1.81 for the output mirrors and to 2.33 for both. The floor diode's degeneration moves the floor's DC level through XNF's drain voltage and adds devices, and the longer reference changes the floor's temperature dependence and slows the amplifier's tails. Each would need the pump-current table generated again, and none was kept.
+
+10.23 Bias path against its 5 ps line (open)
+--------------------------------------------
+With the filter of note 10.19 the bias path gives 17.37 ps with the loop, still 3.5 times the architecture's 5 ps line and over the specification's 15 ps alone. The table below gives its entries from the noise command on commit 63f9892, with what bounds each one.
+
+=======================  ==========  ==========  ===================================================
+Entry                    Thermal     Flicker     Bound found here
+=======================  ==========  ==========  ===================================================
+Control                  6.84 ps     6.52 ps     Rv, equal to the filter's R, and the amplifier's
+                                                 mirrors, poles of the local loop (note 10.22)
+Floor chain              8.75 ps     4.24 ps     XCF must be charged by the reference (note 10.20)
+XPT and mirrors          8.82 ps     5.09 ps     XPT's headroom at 3VDD/4 when hot (note 10.21)
+Bias diodes              2.63 ps     2.41 ps     not tried
+=======================  ==========  ==========  ===================================================
+
+No entry can be cut by 3.5 in amplitude by sizing within the present V2I. The floor can reach about 15.6 ps of bias path with a buffered filter source at R30's time constant (note 10.20), which needs two devices and whose own RC took 2.6 to 2.8 us to settle within 1 mV, so the search's first count would have to be judged against R30 again. The sum side then stays near 10 ps from XPT and its copies alone, because XPT's current noise is copied at the full ratio to every line and its degeneration is bounded by the window's top. Meeting the line therefore needs a change of the V2I's architecture, such as a master that carries a larger share of the line current or more headroom above 3VDD/4, and is left open.
+
+10.24 Runs not made
+-------------------
+For the kept filter the noise command ran at tt only, the model bench at tt and ss, and the vco bench at tt, ss and ff. sf and fs were not run with either bench, and the model bench was not run at ff. The enable start-up of the whole loop was judged only through the model bench's bias run at tt and through development transients of the V2I. The trials of notes 10.20 to 10.22 are development runs, and only the floor filter forms of commits 4ed3ca3 and 63f9892 went through the noise command itself. The pump-current table was not generated again, because no band moved by more than 0.2% and a_lock by more than 0.001. Design notes 2.23, 2.29 and 9.4 and the floor figures of notes 10.12 and 10.13 still describe the 100 kOhm filter.
+
+10.25 Noise bench with the 200 kOhm floor filter
+------------------------------------------------
+The fit's bias run now starts with a 2 us window in place of 1 us, because with the floor filter of note 10.19 its first window no longer settled at tt and ss and every run was made twice. ``signoff sim signoff/orplex.toml model --corner tt -j 1 --out build/model-tt2`` on commit ed77da1 gave a bias start of 838.7 and 960.4 ns at -40 and 125 C in one run each, the rows as in note 10.19, and 278 and 291 s of simulator CPU a run against 240 to 258 s in the last CI run.
+
+``signoff sim signoff/orplex.toml noise --corner tt -j 1 --out build/noise-tt2`` on the same commit (schematic with estimated wire loads, model shaping, reference noiseless) gave the figures below, each a model estimate from .noise and the ISF, against the run of note 10.18.
+
+=============================  ============  ============  ==============
+Source                         40d2d57       ed77da1       Share, ed77da1
+=============================  ============  ============  ==============
+Ring thermal                   6.592 ps      6.588 ps      12.16%
+Ring flicker                   1.839 ps      1.841 ps      0.95%
+Bias path, control, thermal    6.856 ps      6.853 ps      13.15%
+Bias path, control, flicker    6.549 ps      6.542 ps      11.99%
+Bias path, sum side, thermal   13.686 ps     12.742 ps     45.47%
+Bias path, sum side, flicker   7.539 ps      7.081 ps      14.04%
+Pump                           0.703 ps      0.704 ps      0.14%
+Filter resistor                2.703 ps      2.706 ps      2.05%
+PFD edges                      0.444 ps      0.444 ps      0.06%
+Sum, on-time gain              19.720 ps     18.897 ps     100%
+Sum, gain near lock            14.107 ps     13.694 ps
+=============================  ============  ============  ==============
+
+The free-running phase noise of the ring and the bias path at 1 MHz is -87.07 dBc/Hz, and the figure of merit is -207.54 dB with the run's 4.939 mW. The bench took 512 s of ngspice CPU and 5 min 7 s of wall time in 80 ngspice runs (operating point 120 s, ring sources 275 s, bias path, pump, filter and PFD sources 87 s, supply power 30 s). The jitter row stays unmet at 18.90 ps after the three attempts of notes 10.19 to 10.22, and the bias path is its cause (note 10.23).

@@ -85,7 +85,7 @@ The table lists every finding with its failing case, severity, fix and cover.
      - Bias-line noise had no budget line. A stand-in V2I at 0.26 um gave 44 ps of integrated jitter.
      - blocks jitter
      - Bias devices long, large and degenerated, floor current filtered on its own gate, a 5 ps budget line.
-     - Built into orplex_v2i and orplex_ring. The noise bench prints each source's share with .noise of the V2I on vbn and vbp (design notes 10.10 to 10.13 and 10.18). Open: the bias path gives 18.28 ps at tt against its 5 ps line (bias_noise_line).
+     - Built into orplex_v2i and orplex_ring. The noise bench prints each source's share with .noise of the V2I on vbn and vbp (design notes 10.10 to 10.13 and 10.18). Open: the bias path gives 17.39 ps at tt against its 5 ps line after three recorded attempts (design notes 10.19 to 10.23, bias_noise_line).
    * - 14
      - Quadrature had no mismatch budget. A stand-in gave 2.4 degrees sigma a spacing.
      - blocks quadrature
@@ -395,10 +395,10 @@ The CI-cost cuts, the sign counts and the model's judging of every pair were rea
      - A bias-path source reaches the frequency by where it enters, through Kvco/f from vctrl or as a dI/I from the sum onward.
      - would misdirect the jitter mend
      - The noise bench splits the bias path into its control and sum sides, thermal and flicker, and by device (design notes 10.12 and 10.13).
-     - Noise bench at tt: control side 6.86 and 6.55 ps, sum side 13.69 and 7.54 ps (thermal and flicker). Open: bias_noise_line.
+     - Noise bench at tt: control side 6.85 and 6.54 ps, sum side 12.74 and 7.08 ps (thermal and flicker) with the 200 kOhm floor filter. Open: bias_noise_line.
    * - R28
      - A larger floor share, heavily filtered, moves noise rather than removing it.
      - would misdirect the jitter mend
-     - The floor chain's noise is measured apart (38% of the bias path's density at 1 MHz, thermal), and its filter's corner is the lever before its share (design notes 10.13).
+     - The floor chain's noise is measured apart (38% of the bias path's density at 1 MHz, thermal, with the first filter), and its filter's corner is the lever before its share. The resistor was doubled, and a larger capacitor delayed the bias start past 4 us (design notes 10.13, 10.19 and 10.20).
      - Noise bench at tt, the floor chain's share by device. Open: bias_noise_line.
 

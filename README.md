@@ -36,7 +36,7 @@ The table below gives every row of the specification that has a bench, with its 
 | ring_start: start-up, full swing in correct order, every preset, band and rail | at most 20 ns | not met: at 25 of 30 runs the starts at vctrl = VDD end at a partial swing (ring nodes' high level down to 77.58% of VDD, ff and 125 C), at ss and -40 C, where every start is good, the worst took 20.295 ns (sample 1), and at sf and -40 C the good starts took up to 23.801 ns (sample 1, `signoff sim` of the ring bench at sf and -40 C on commit a83fc65, which holds the stricter early verdict of design notes 2.92), with the high level at VDD within 0.7% of VDD of the 90% line; good_startup_ns, the longest good start, is 5.378 to 23.801 ns | ring (30 runs) | schematic |
 | ring_order: starts ending wrong, stalled or short of full swing | 0 | not met: 24 a run at 24 runs, 4 at sf, -40 C, sample 2 (three partial swings at 1.024 V and one unsettled start, 0 at 50 steps a cycle), and 0 at ss, -40 C and at sf, -40 C, samples 1 and 3 | ring | schematic |
 | quadrature: largest departure of a phase spacing from 90 deg, 600 MHz | at most 5 deg | 4.179 deg at ss (sample 7); pooled sigma of a spacing 1.426 to 1.780 deg over the corners | quad (50 runs) | schematic |
-| jitter: integrated jitter 10 kHz to 25 MHz at 600 MHz | at most 15 ps (stretch 12) | not met: 19.72 ps at tt with the on-time gain (14.11 ps with the gain near lock), 93% of the variance from the bias path; free-running phase noise -86.47 dBc/Hz at 1 MHz | noise, `signoff sim` at tt on commit 40d2d57 | model estimate from .noise and the ISF of the schematic, reference noiseless |
+| jitter: integrated jitter 10 kHz to 25 MHz at 600 MHz | at most 15 ps (stretch 12) | not met: 18.90 ps at tt with the on-time gain (13.69 ps with the gain near lock), 85% of the variance from the bias path; free-running phase noise -87.07 dBc/Hz at 1 MHz | noise, `signoff sim` at tt on commit ed77da1 | model estimate from .noise and the ISF of the schematic, reference noiseless |
 | write_margin: least write margin | at least 50 mV | 706.1 mV at fs and -40 C | margins | schematic |
 | read_margin: least read margin the placement needs | at least 50 mV | 62 mV at sf and -40 C | margins | schematic |
 
@@ -44,7 +44,7 @@ Five binding rows are not met and stand on the pending list (`signoff/pending`) 
 
 The quadrature row is met, but the pooled sigma of a spacing (1.78 deg at ss) is over the plan's 1.2 deg. Three sizings of the buffers' input stage reached 1.265 deg at ss at best and left the phases high for about 70% of the period, so the first buffers were kept (design notes 4.5 to 4.8). With them the phases are high for about 54% of the period.
 
-The jitter row is not met: the estimate gives 19.72 ps at tt, and the V2I's bias path gives 93% of its variance, led by the thermal noise of the transconductor's nearly undegenerated copies and of the floor chain, whose filter corner near 1.6 MHz leaves the reference's noise unfiltered where the loop no longer suppresses (design notes 10.13 and 10.18). The figure is an estimate from .noise and the ring's impulse sensitivity function, with the reference taken as noiseless, because ngspice has no periodic noise analysis and its devices are silent in a transient. `doc/phase_noise.png` comes from the same run. The rows on the pending list without a bench are the flow's route, setup and hold. The crossings of design notes 9.22 were run on the 2 um ring and were not run again. The whole transistor settling run (`make loop-transistor`) was last run on commit 6d91b8a, before the threshold-free V2I, and not on the present design.
+The jitter row is not met: the estimate gives 18.90 ps at tt, and the V2I's bias path gives 85% of its variance, led by the thermal noise of the transconductor's copies and of the floor chain (design notes 10.13 and 10.25). Of three recorded attempts on the V2I, a floor filter of 200 kOhm was kept (19.72 to 18.90 ps); a slower filter delayed the bias start past 4 us, and degeneration or larger mirrors took the V2I's local loop out of its limits at the hot corners, so the V2I's architecture must change (design notes 10.19 to 10.23). The figure is an estimate from .noise and the ring's impulse sensitivity function, with the reference taken as noiseless, because ngspice has no periodic noise analysis and its devices are silent in a transient. `doc/phase_noise.png` comes from the same run. The rows on the pending list without a bench are the flow's route, setup and hold. The crossings of design notes 9.22 were run on the 2 um ring and were not run again. The whole transistor settling run (`make loop-transistor`) was last run on commit 6d91b8a, before the threshold-free V2I, and not on the present design.
 
 `doc/lock_transient.png` comes from `make loop` on commit 42a0c5f (tt, band 3, code 2, the present circuits and table code for that pair) and `doc/tuning_curves.png` from `make tuning` on commit a1a9e09 (vco bench at tt with the rails), both schematic with estimated wire loads. `doc/lock_behavioural.png` shows the behavioural stand-in of `make behavioural`, which is no part of the IP.
 
@@ -65,9 +65,9 @@ The last whole CI run, `bash .ci/run` in a fresh clone of commit 2d07d78 with an
 | margins | 10 | 6.8 | 32 to 52 s | 15 with its fault |
 | margins, latch_polarity fault | 10 | 6.7 | 30 to 51 s | |
 | logic and the search_sign fault's rerun | 2 | about 2.5 | | 3 |
-| noise (joined after this run; `signoff sim` at tt on commit 40d2d57) | 1 | 10.4 | 625 s | 40 with the flow and the drawn ring |
+| noise (joined after this run; `signoff sim` at tt on commit ed77da1) | 1 | 8.5 | 512 s | 40 with the flow and the drawn ring |
 
-The run misses the 45-minute target by 7 minutes. The ring bench misses its line by 24 CPU minutes, the model bench with its fault by 37 and vco, div and pump together by 3 (pending, ci_cpu). The same benches took 299 CPU minutes in a working-tree sign-off run on commit ab3fba3 on an otherwise idle machine (44 min 58 s), so about a sixth of the clean-clone run's CPU is the machine's load rather than the benches. The ring's starts at vctrl = VDD fail on swing at most runs and so run their whole window, which is two thirds of the bench (design notes 2.86), and the model now measures every band over the window to judge every pair (design notes 9.32). The filter fault's rerun repeats the whole model bench at every corner, although signoff cannot count it while phase_margin fails. Two changes made after this run add to it. The noise bench joins CI and took 10.4 CPU minutes and 6 min 9 s of wall time at tt (design notes 10.18). The ring bench's stricter early verdict (design notes 2.92) lets the starts near the swing line run to their window's end, which added 234 s of CPU at sf and 321 s at ss, both at -40 C, so about 10 CPU minutes to the ring bench. Each bench was profiled at tt before it was cut, and the profiles are in design notes 2.85, 2.89, 7.21, 9.24 and 9.32. The noise bench's profile is in design notes 10.18.
+The run misses the 45-minute target by 7 minutes. The ring bench misses its line by 24 CPU minutes, the model bench with its fault by 37 and vco, div and pump together by 3 (pending, ci_cpu). The same benches took 299 CPU minutes in a working-tree sign-off run on commit ab3fba3 on an otherwise idle machine (44 min 58 s), so about a sixth of the clean-clone run's CPU is the machine's load rather than the benches. The ring's starts at vctrl = VDD fail on swing at most runs and so run their whole window, which is two thirds of the bench (design notes 2.86), and the model now measures every band over the window to judge every pair (design notes 9.32). The filter fault's rerun repeats the whole model bench at every corner, although signoff cannot count it while phase_margin fails. Two changes made after this run add to it. The noise bench joins CI and took 8.5 CPU minutes and 5 min 7 s of wall time at tt (design notes 10.25). The floor filter's 2 us bias window adds about 35 s of CPU to each model run (design notes 10.25). The ring bench's stricter early verdict (design notes 2.92) lets the starts near the swing line run to their window's end, which added 234 s of CPU at sf and 321 s at ss, both at -40 C, so about 10 CPU minutes to the ring bench. Each bench was profiled at tt before it was cut, and the profiles are in design notes 2.85, 2.89, 7.21, 9.24 and 9.32. The noise bench's profile is in design notes 10.18 and 10.25.
 
 ## 3. Using it
 
