@@ -81,6 +81,7 @@ The run misses the 45-minute target by 7 minutes. The ring bench misses its line
 | `make tuning` | The vco bench at tt with the rails added and the V2I's pole, then `doc/tuning_curves.png` |
 | `make loop-transistor` | The whole 3 us settling run at tt with every block transistors (about an hour of CPU); `STOP=...` shortens it |
 | `make behavioural` | The loop on behavioural stand-ins (not the IP) and `doc/lock_behavioural.png` |
+| `make phase-noise` | The noise bench at tt (the ring's impulse sensitivity and .noise, the bias path's, pump's, filter's and PFD's noise, shaped by the model's loop), then `doc/phase_noise.png`; about 9 minutes of CPU |
 | `make ring-slowest` | The ring bench's slowest case (-40 C, band 0, vctrl 0 V, three presets) over 30 mismatch samples at ss, or at sf with `SLOWEST_CORNER=sf`, with the worst and median start-up and the figures by preset |
 | `make quad-sigma` | The quad bench at every corner with its 10 mismatch samples, then the pooled sigma of a phase spacing and the largest spacing error at each corner |
 | `make margins-sweep` | The latch margins against latch width and the placements of the reference's Fig. 7, on copies of the ring, into `build/margins-sweep/table.rst` |
@@ -95,8 +96,8 @@ CI runs `bash .ci/run`, which installs what is missing, stops where ngspice, sig
 | spice/ | one block a file; orplex_core.spice composes them |
 | rtl/ | orplex_ctrl.sv and the generated pump-current table |
 | tb/ | the cocotb cases and the reset test of the logic |
-| bench/ | the loop, model, vco, div, pump, ring, quad, margins and logic command benches, the ring, quad and margins decks, and the behavioural stand-in |
-| orplex/ | measurements, band search rule, block fits, the loop model, the table generator, the ngspice and cocotb runners |
+| bench/ | the loop, model, noise, vco, div, pump, ring, quad, margins and logic command benches, the ring, quad, margins and noise decks, and the behavioural stand-in |
+| orplex/ | measurements, band search rule, block fits, the loop model, the noise sources (ring ISF, bias path, pump, filter, PFD) and the jitter shaping, the table generator, the ngspice and cocotb runners |
 | signoff/ | orplex.toml, the locked limits copies, the pending list |
 | tests/ | pytest tests, cases/ (generated parameter sets), faults/ (planted test bugs) |
 | doc/ | datasheet, design review record, design notes, plots |
