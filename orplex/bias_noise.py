@@ -10,7 +10,7 @@ from pathlib import Path
 
 import numpy as np
 
-from orplex import bench, oscillator, spice
+from orplex import bench, oscillator, spice, tuning
 from orplex.measure import MeasurementError
 
 DECKS          = spice.ROOT / "bench"
@@ -270,6 +270,7 @@ def shift_run(corner, point, folder, shift_n, shift_p):
     folder = Path(folder)
     (folder / "shift.txt").unlink(missing_ok=True)
     spice.run(deck("noise_shift", corner, settings), folder, "noise_shift")
+    tuning.refuse_fallback(folder / "noise_shift.log")
     time, (ph0, _, _) = spice.read_wrdata(folder / "shift.txt", 3)
     return oscillator.settled_frequency(time, ph0, corner.vdd / 2, SHIFT_SETTLE, SHIFT_STOP, SHIFT_SETTLED)
 

@@ -297,6 +297,15 @@ def device_noise(names, values, prefix="onoise_"):
         result[name[len(prefix):]] = (powers[name], flicker)
     if not result:
         raise IsfError("the .noise output holds no device")
+
+    # The deck leaves sqrnoise unset, so every value is a density's root. The devices' powers must
+    # add up to the output's, or the values were read in the wrong unit.
+    if prefix + "spectrum" not in names:
+        raise IsfError("the .noise output holds no total spectrum")
+    output = np.asarray(values[names.index(prefix + "spectrum")], float) ** 2
+    summed = sum(total for total, _ in result.values())
+    if np.any(np.abs(summed - output) > 1e-6 * output):
+        raise IsfError("the devices' noise does not add up to the output's")
     return result
 
 

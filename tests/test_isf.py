@@ -189,9 +189,18 @@ def raw_text(rows):
 
 
 ROWS = [
-    [1e3, 0, 9, 5.0, 3.0, 2.0, 3.0, 4.0, 1.0, 3.0, 7.0, 6.0, 2.0, 1.0],
-    [1e4, 0, 9, 4.0, 2.0, 2.0, 2.0, 3.0, 0.5, 2.0, 5.0, 4.0, 2.0, 0.5],
+    [1e3, 0, 94 ** 0.5, 5.0, 3.0, 2.0, 3.0, 4.0, 1.0, 3.0, 7.0, 6.0, 2.0, 1.0],
+    [1e4, 0, 54 ** 0.5, 4.0, 2.0, 2.0, 2.0, 3.0, 0.5, 2.0, 5.0, 4.0, 2.0, 0.5],
 ]
+
+
+def test_raw_file_whose_devices_miss_the_total_fails(tmp_path):
+    # the total read as a power, as with sqrnoise set, no longer matches the devices' roots
+    squared = [row[:2] + [row[2] ** 2] + row[3:] for row in ROWS]
+    path = tmp_path / "noise_ring.raw"
+    path.write_text(raw_text(squared))
+    with pytest.raises(isf.IsfError):
+        isf.device_noise(*isf.read_raw(path)[1:])
 
 
 def test_raw_file_gives_ring_devices_apart(tmp_path):
