@@ -17,7 +17,7 @@ LOOP    := $(SIM).loop/spec/loop/tt
 WHOLE   := build/loop-transistor
 STOP    ?= 3e-6
 
-.PHONY: all loop loop-transistor check test signoff plots tuning phase-noise behavioural margins-sweep ring-slowest quad-sigma clean
+.PHONY: all loop loop-transistor check test signoff plots tuning phase-noise behavioural margins-sweep ring-slowest quad-sigma ring-layout ring-png clean
 
 # ==============================================================================
 # Closed loop at typical
@@ -41,6 +41,27 @@ loop-transistor: $(VENV)/ready
 	SIGNOFF_HEADER=$(abspath $(WHOLE))/header.spice SIGNOFF_NETLIST=$(abspath $(WHOLE))/cells.spice \
 	  SIGNOFF_DIR=$(abspath $(WHOLE)) SIGNOFF_CORNER=tt SIGNOFF_VDD=1.2 SIGNOFF_TEMP=27 \
 	  $(PYTHON) bench/loop.py --whole --stop $(STOP)
+
+# ==============================================================================
+# Drawn ring
+# ==============================================================================
+# The schematic for the layout check drops the wire estimates, which the extraction
+# replaces.
+RING_GDS := build/ring/orplex_ring.gds
+KLAYOUT  ?= klayout
+
+ring-layout: $(RING_GDS) build/ring/orplex_ring.spice
+
+$(RING_GDS): layout/orplex_ring.py spice/orplex_ring.spice
+	@mkdir -p $(dir $@)
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(KLAYOUT) -zz -r layout/orplex_ring.py -rd out=$@
+
+build/ring/orplex_ring.spice: spice/orplex_ring.spice
+	@mkdir -p $(dir $@)
+	grep -v 'cparasitic' $< > $@
+
+ring-png: $(RING_GDS)
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(KLAYOUT) -zz -r layout/orplex_ring.py -rd out=$(RING_GDS) -rd png=doc/ring_layout.png
 
 # tests and the whole sign-off
 check: test signoff
