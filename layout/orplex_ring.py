@@ -35,6 +35,7 @@ LINK_PITCH  = 700       # Metal4 link pitch
 GATE_Y      = -1000     # centre of every gate contact
 STRAP_UP    = 550       # drain and source pads above the active top
 CHANNEL_GAP = 1500      # device row to the first track
+RING_PITCH  = 2400      # ring track to ring track, a shield between
 TAP_SPACING = 12000     # latch-up ties, against the deck's 20 um
 
 # ==============================================================================
@@ -271,36 +272,52 @@ for x1, y1, x2, y2 in nwell_groups:
 # Every pad climbs on Metal2 to its net's Metal3 track, drains and sources to the
 # channel above the row and gates to the channel below it. A net with pads in both
 # channels is joined by one Metal4 link inside both spans.
+#
+# The ring tracks lie next to the row in a band of their own, each between two vss
+# shields, in opposite orders above and below so that every ring link has the same
+# length. Every ring stub runs to the far edge of its band, so n0 to n3 carry
+# exactly the same wire whichever track is theirs.
 top_y = max(y for _, _, y, channel in pins if channel == "top") + CHANNEL_GAP
 bottom_y = GATE_Y - CHANNEL_GAP
-
-
-def channel_nets(channel):
-    names = sorted({net for net, _, _, where in pins if where == channel})
-    ring = [net for net in RING if net in names]
-    return ring + [net for net in names if net not in ring]
-
+RING_ORDER = {"top": RING, "bottom": RING[::-1]}
 
 spans = {}
 for net, px, _, channel in pins:
     low, high = spans.get((net, channel), (px, px))
     spans[(net, channel)] = (min(low, px), max(high, px))
 
-# the four ring tracks share one span, so n0 to n3 carry the same wire
 ring_low = min(spans[key][0] for key in spans if key[0] in RING)
 ring_high = max(spans[key][1] for key in spans if key[0] in RING)
-for key in spans:
-    if key[0] in RING:
-        spans[key] = (ring_low, ring_high)
+for channel in ("top", "bottom"):
+    for net in RING:
+        spans[(net, channel)] = (ring_low, ring_high)
 
-track_y = {}
-for index, net in enumerate(channel_nets("top")):
-    track_y[(net, "top")] = top_y + index * PITCH
-for index, net in enumerate(channel_nets("bottom")):
-    track_y[(net, "bottom")] = bottom_y - index * PITCH
+track_y, band_edge, shields = {}, {}, []
+for channel, sign, start in (("top", 1, top_y), ("bottom", -1, bottom_y)):
+    offset = 0
+    for net in RING_ORDER[channel]:
+        shields.append(start + sign * offset)
+        track_y[(net, channel)] = start + sign * (offset + RING_PITCH // 2)
+        offset += RING_PITCH
+    shields.append(start + sign * offset)
+    band_edge[channel] = track_y[(RING_ORDER[channel][-1], channel)]
+    others = sorted({net for net, where in spans if where == channel and net not in RING})
+    for index, net in enumerate(others):
+        track_y[(net, channel)] = start + sign * (offset + (index + 1) * PITCH)
+
+# shields tied to the vss track by a strap beyond each end of the band
+straps = [grid(ring_low - 300 - LINK_PITCH), grid(ring_high + 300 + LINK_PITCH)]
+for y in shields:
+    box(METAL3, straps[0] - 300, y - TRACK // 2, straps[1] + 300, y + TRACK // 2)
+vss_low, vss_high = spans[("vss", "top")]
+spans[("vss", "top")] = (min(vss_low, straps[0]), max(vss_high, straps[1]))
+for strap in straps:
+    for y in shields + [track_y[("vss", "top")]]:
+        square(VIA3, strap, y, CUT)
+    box(METAL4, strap - STUB // 2, min(shields) - 150, strap + STUB // 2, track_y[("vss", "top")] + 150)
 
 # links
-links = []
+links = list(straps)
 for net in sorted({net for net, _ in spans}):
     if (net, "top") not in spans or (net, "bottom") not in spans:
         continue
@@ -325,9 +342,9 @@ for (net, channel), (low, high) in spans.items():
     box(METAL3, low - 300, y - TRACK // 2, high + 300, y + TRACK // 2)
 
 for net, px, py, channel in pins:
-    y = track_y[(net, channel)]
+    y = band_edge[channel] if net in RING else track_y[(net, channel)]
     box(METAL2, px - STUB // 2, py - 150 if channel == "top" else py + 150, px + STUB // 2, y + 150 if channel == "top" else y - 150)
-    square(VIA2, px, y, CUT)
+    square(VIA2, px, track_y[(net, channel)], CUT)
 
 # port labels at the left end of each port's upper track
 for net in PORTS:
