@@ -361,3 +361,12 @@ os.makedirs(os.path.dirname(os.path.abspath(OUT)), exist_ok=True)
 layout.write(OUT)
 outline = top.bbox()
 print("orplex_ring: %d devices, %.1f x %.1f um, %.0f um2" % (len(devices), outline.width() / 1000, outline.height() / 1000, outline.width() * outline.height() / 1e6))
+
+# picture for the documents
+if PNG:
+    view = pya.LayoutView()
+    view.load_layout(OUT, False)
+    view.load_layer_props(os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "klayout", "tech", "sg13g2.lyp"))
+    view.max_hier()
+    view.zoom_fit()
+    view.save_image(PNG, 2400, 300)
