@@ -15,6 +15,7 @@ PNG = globals().get("png", "")
 
 PORTS = ["vbp", "vbn", "band2", "band1", "band0", "n0", "n1", "n2", "n3", "vdd", "vss"]
 RING = ["n0", "n1", "n2", "n3"]
+FAMILIES = [["t02", "t13"], ["st02", "st13"]] + [[name + k for k in "0123"] for name in ("vp", "vn", "sp", "sn")]
 
 # ==============================================================================
 # Layers and rules (nm)
@@ -36,6 +37,9 @@ GATE_Y      = -1000     # centre of every gate contact
 STRAP_UP    = 550       # drain and source pads above the active top
 CHANNEL_GAP = 1500      # device row to the first track
 RING_PITCH  = 2400      # ring track to ring track, a shield between
+RING_LINK_SPACING = 10000   # between the ring's Metal4 links
+RING_CLEARANCE    = 3000    # other links to a ring link
+NODE_GAP    = 3000      # added between ring devices of different nodes
 TAP_SPACING = 12000     # latch-up ties, against the deck's 20 um
 
 # ==============================================================================
@@ -180,6 +184,14 @@ def tap(kind, net):
     return dx, cell
 
 
+def ring_node(name):
+    found = re.match(r"^X(PW|NW|CN|CP|L)(\d)", name)
+    return found.group(2) if found else None
+
+
+previous_node = None
+
+
 def close_well():
     dx, cell = tap("ntap", "vdd")
     group = nwell_groups[-1]
@@ -205,6 +217,12 @@ for device in devices:
     if kind != "pmos" and (previous != kind or x - last_tap["ptap1"] > TAP_SPACING):
         tap("ptap1", "vss")
     previous = kind
+
+    # ring devices of different nodes stand apart, so no two nodes see more of each other than the rest
+    node = ring_node(device["name"])
+    if node is not None and previous_node is not None and node != previous_node:
+        x += NODE_GAP
+    previous_node = node
 
     params = dict(device["params"])
     if kind == "rppd":
@@ -276,7 +294,9 @@ for x1, y1, x2, y2 in nwell_groups:
 # The ring tracks lie next to the row in a band of their own, each between two vss
 # shields, in opposite orders above and below so that every ring link has the same
 # length. Every ring stub runs to the far edge of its band, so n0 to n3 carry
-# exactly the same wire whichever track is theirs.
+# exactly the same wire whichever track is theirs. The latch tails and the stage
+# nets follow, also one between two shields, so that no stage sees a neighbour
+# that another stage does not.
 top_y = max(y for _, _, y, channel in pins if channel == "top") + CHANNEL_GAP
 bottom_y = GATE_Y - CHANNEL_GAP
 RING_ORDER = {"top": RING, "bottom": RING[::-1]}
@@ -286,27 +306,46 @@ for net, px, _, channel in pins:
     low, high = spans.get((net, channel), (px, px))
     spans[(net, channel)] = (min(low, px), max(high, px))
 
-ring_low = min(spans[key][0] for key in spans if key[0] in RING)
-ring_high = max(spans[key][1] for key in spans if key[0] in RING)
-for channel in ("top", "bottom"):
-    for net in RING:
+# each family shares one span, so its members carry the same wire
+for family in [RING] + FAMILIES:
+    for channel in ("top", "bottom"):
+        keys = [(net, channel) for net in family if (net, channel) in spans]
+        if keys:
+            low = min(spans[key][0] for key in keys)
+            high = max(spans[key][1] for key in keys)
+            for key in keys:
+                spans[key] = (low, high)
+ring_low = min(spans[(RING[0], channel)][0] for channel in ("top", "bottom"))
+ring_high = max(spans[(RING[0], channel)][1] for channel in ("top", "bottom"))
+for net in RING:
+    for channel in ("top", "bottom"):
         spans[(net, channel)] = (ring_low, ring_high)
 
 track_y, band_edge, shields = {}, {}, []
+shielded = set(RING)
 for channel, sign, start in (("top", 1, top_y), ("bottom", -1, bottom_y)):
     offset = 0
     for net in RING_ORDER[channel]:
         shields.append(start + sign * offset)
         track_y[(net, channel)] = start + sign * (offset + RING_PITCH // 2)
         offset += RING_PITCH
-    shields.append(start + sign * offset)
     band_edge[channel] = track_y[(RING_ORDER[channel][-1], channel)]
-    others = sorted({net for net, where in spans if where == channel and net not in RING})
+    for family in FAMILIES:
+        for net in family:
+            if (net, channel) in spans:
+                shields.append(start + sign * offset)
+                track_y[(net, channel)] = start + sign * (offset + PITCH)
+                offset += 2 * PITCH
+                shielded.add(net)
+    shields.append(start + sign * offset)
+    others = sorted({net for net, where in spans if where == channel and net not in shielded})
     for index, net in enumerate(others):
         track_y[(net, channel)] = start + sign * (offset + (index + 1) * PITCH)
 
 # shields tied to the vss track by a strap beyond each end of the band
-straps = [grid(ring_low - 300 - LINK_PITCH), grid(ring_high + 300 + LINK_PITCH)]
+shield_low = min(spans[key][0] for key in spans if key[0] in shielded)
+shield_high = max(spans[key][1] for key in spans if key[0] in shielded)
+straps = [grid(shield_low - 300 - LINK_PITCH), grid(shield_high + 300 + LINK_PITCH)]
 for y in shields:
     box(METAL3, straps[0] - 300, y - TRACK // 2, straps[1] + 300, y + TRACK // 2)
 vss_low, vss_high = spans[("vss", "top")]
@@ -316,20 +355,29 @@ for strap in straps:
         square(VIA3, strap, y, CUT)
     box(METAL4, strap - STUB // 2, min(shields) - 150, strap + STUB // 2, track_y[("vss", "top")] + 150)
 
-# links
+# links, the ring's first and well apart so that no two ring nodes run side by side
+centre = grid((ring_low + ring_high) / 2)
+ring_links = {net: centre + (2 * index - 3) * RING_LINK_SPACING // 2 for index, net in enumerate(RING)}
 links = list(straps)
-for net in sorted({net for net, _ in spans}):
+for net in RING + sorted({net for net, _ in spans if net not in RING}):
     if (net, "top") not in spans or (net, "bottom") not in spans:
         continue
-    low = max(spans[(net, "top")][0], spans[(net, "bottom")][0])
-    high = min(spans[(net, "top")][1], spans[(net, "bottom")][1])
-    if low > high:
-        low = high = grid((low + high) / 2)
-    low, high = grid(low), grid(high)
-    candidates = sorted(range(low, high + 1, 50), key=lambda c: abs(c - (low + high) // 2)) or [low]
-    place_x = next((c for c in candidates if all(abs(c - other) >= LINK_PITCH for other in links)), None)
-    if place_x is None:
-        place_x = max(links) + LINK_PITCH
+    if net in RING:
+        place_x = ring_links[net]
+    else:
+        low = max(spans[(net, "top")][0], spans[(net, "bottom")][0])
+        high = min(spans[(net, "top")][1], spans[(net, "bottom")][1])
+        if low > high:
+            low = high = grid((low + high) / 2)
+        low, high = grid(low), grid(high)
+        candidates = sorted(range(low, high + 1, 50), key=lambda c: abs(c - (low + high) // 2)) or [low]
+
+        def free(c):
+            return all(abs(c - other) >= LINK_PITCH for other in links) and all(abs(c - other) >= RING_CLEARANCE for other in ring_links.values())
+
+        place_x = next((c for c in candidates if free(c)), None)
+        if place_x is None:
+            place_x = max(links) + LINK_PITCH
     links.append(place_x)
     for channel in ("top", "bottom"):
         a, b = spans[(net, channel)]
