@@ -1,8 +1,6 @@
 # ------------------------------------------------------------------------------
 # orplex_ring.py  drawn ring with band bank, KLayout
 # ------------------------------------------------------------------------------
-# Run with: KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/orplex_ring.py
-#           -rd out=build/ring/orplex_ring.gds [-rd png=doc/ring_layout.png]
 import os
 import re
 
@@ -25,22 +23,22 @@ METAL1, VIA1, METAL2, VIA2 = (8, 0), (19, 0), (10, 0), (29, 0)
 METAL3, VIA3, METAL4 = (30, 0), (49, 0), (50, 0)
 METAL3_PIN, METAL3_TEXT = (30, 2), (30, 25)
 
-GAP         = 1000      # device to device, outline to outline
-PAD         = 300       # contact and via landing pads
-CUT         = 190       # Via1 to Via3
-CONT_SIZE   = 160
-STUB        = 260       # Metal2 and Metal4 vertical width
-TRACK       = 300       # Metal3 track width
-PITCH       = 600       # Metal3 track pitch
-LINK_PITCH  = 700       # Metal4 link pitch
-GATE_Y      = -1000     # centre of every gate contact
-STRAP_UP    = 550       # drain and source pads above the active top
-CHANNEL_GAP = 1500      # device row to the first track
-RING_PITCH  = 2400      # ring track to ring track, a shield between
-RING_LINK_SPACING = 10000   # between the ring's Metal4 links
-RING_CLEARANCE    = 3000    # other links to a ring link
-NODE_GAP    = 3000      # added between ring devices of different nodes
-TAP_SPACING = 12000     # latch-up ties, against the deck's 20 um
+GAP               = 1000      # device to device, outline to outline
+PAD               = 300       # contact and via landing pads
+CUT               = 190       # Via1 to Via3
+CONT_SIZE         = 160
+STUB              = 260       # Metal2 and Metal4 vertical width
+TRACK             = 300       # Metal3 track width
+PITCH             = 600       # Metal3 track pitch
+LINK_PITCH        = 700       # Metal4 link pitch
+GATE_Y            = -1000     # centre of every gate contact
+STRAP_UP          = 550       # drain and source pads above the active top
+CHANNEL_GAP       = 1500      # device row to the first track
+RING_PITCH        = 2400      # ring track to ring track, a shield between
+RING_LINK_SPACING = 10000     # between the ring's Metal4 links
+RING_CLEARANCE    = 3000      # other links to a ring link
+NODE_GAP          = 3000      # added between ring devices of different nodes
+TAP_SPACING       = 12000     # latch-up ties, against the deck's 20 um
 
 # ==============================================================================
 # Schematic devices, in file order
@@ -52,7 +50,7 @@ def read_devices():
         if not line.startswith("X"):
             continue
         words = line.split()
-        model = next(w for w in words[1:] if not re.match(r"^[a-z0-9_]+$", w) or w.startswith("sg13") or w in ("rppd", "cparasitic"))
+        model = next(w for w in words[1:] if w.startswith("sg13_") or w in ("rppd", "cparasitic"))
         index = words.index(model)
         params = dict(w.split("=") for w in words[index + 1:])
         if model == "cparasitic":
@@ -62,9 +60,10 @@ def read_devices():
 
 
 def snap(value):
-    # the kit draws on a 5 nm grid
+    # The kit draws on a 5 nm grid. A width between two grid points (XSN00 to XSN30,
+    # 0.1825 um) is drawn at the lower one and left for LVS to report.
     nm = float(value.rstrip("u")) * 1000
-    return "%gu" % (round(nm / 5) * 5 / 1000)
+    return "%gu" % (int(nm / 5 + 0.5 - 1e-6) * 5 / 1000)
 
 
 # ==============================================================================
@@ -146,7 +145,6 @@ devices = row_order(read_devices())
 pins = []          # (net, x, y, channel)
 nwell_groups = []  # [x1, y1, x2, y2] of each run of PMOS
 x = 0
-heights = []
 previous = None
 last_tap = {"ntap": 0, "ptap1": 0}
 
@@ -180,7 +178,6 @@ def tap(kind, net):
     cx, cy = grid(dx + (metal[0] + metal[2]) / 2), grid((metal[1] + metal[3]) / 2)
     via1_pad(cx, cy)
     pins.append((net, cx, cy, "top"))
-    heights.append(cell.bbox().top)
     return dx, cell
 
 
@@ -239,7 +236,6 @@ for device in devices:
         via1_pad(xb, yb)
         pins.append((device["nets"][0], xa, ya, "top"))
         pins.append((device["nets"][1], xb, yb, "top"))
-        heights.append(cell.bbox().top)
         continue
 
     drain, gate, source, _ = device["nets"]
@@ -269,7 +265,6 @@ for device in devices:
     square(CONT, centre, GATE_Y, CONT_SIZE)
     via1_pad(centre, GATE_Y)
     pins.append((gate, centre, GATE_Y, "bottom"))
-    heights.append(active.top)
 
     if kind == "pmos":
         group = nwell_groups[-1]
