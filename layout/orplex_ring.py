@@ -69,7 +69,7 @@ def snap(value):
 # ==============================================================================
 # Row order
 # ==============================================================================
-# Ring-node devices sit together in the middle, so the four ring tracks stay short
+# Ring-node devices sit together, so the four ring tracks stay short
 # and are given one common span. Wide resistors and tails go to the ends.
 def row_order(devices):
     by_name = {d["name"]: d for d in devices}
