@@ -69,9 +69,10 @@ check: test signoff
 test: $(VENV)/ready
 	$(PYTHON) -m pytest -q tests
 
-signoff: $(VENV)/ready
+signoff: $(VENV)/ready ring-layout
 	@echo "Open items (signoff/pending):"
 	@grep -v '^\s*#' signoff/pending | grep -v '^\s*$$' | sed 's/^/  /'
+	signoff run signoff/ring.toml
 	signoff run $(CONFIG)
 
 # tuning curves at typical, rails included, and the V2I pole

@@ -7,7 +7,7 @@ Orplex PLL clock generator, datasheet
 
 Orplex is an integer-N charge-pump PLL in IHP SG13G2 1.2 V CMOS. It multiplies a 50 MHz reference by N = 8 to 12 and delivers four quadrature phases at 400 to 600 MHz. The oscillator is an even ring of four current-starved inverters held in oscillation by two NMOS-only cross-coupled latches, one on (n0, n2) and one on (n1, n3). Two latches of the same polarity one stage apart need only the write margin and the high read margin, after "An Optimal Design Method for CMOS Even-Stage Ring Oscillators Containing Plural Latches" (SSDM 2009), Sections 2 and 4. Rising edges run n0, n3, n2, n1 a quarter period apart and give ph0, ph90, ph180 and ph270 through four equal buffers.
 
-The control logic (orplex_ctrl) brings the loop up from reset without software. It biases the loop, searches the oscillator's band with the control voltage held at mid-rail, sets the pump current from a table indexed by band and N, acquires, and watches the lock. This edition covers the analog core, the logic and the jitter estimate. The ring's layout and the logic's OpenROAD flow are not built yet. Every analog figure below comes from the schematic with estimated wire loads, and every loop-dynamics figure from the model fitted to those schematics.
+The control logic (orplex_ctrl) brings the loop up from reset without software. It biases the loop, searches the oscillator's band with the control voltage held at mid-rail, sets the pump current from a table indexed by band and N, acquires, and watches the lock. This edition covers the analog core, the logic, the jitter estimate and the ring's first drawing. The rows still run on the ring's schematic, and the logic's OpenROAD flow is not built yet. Every analog figure below comes from the schematic with estimated wire loads, and every loop-dynamics figure from the model fitted to those schematics.
 
 .. code-block:: text
 
@@ -273,7 +273,7 @@ The table below gives the characteristics measured so far, from the clean-clone 
      - reported
    * - Area
      - 
-     - not reported, the ring is not drawn yet
+     - orplex_ring 47,525 um2 as first drawn (one row, signoff/ring.toml, DRC and LVS clean); the other blocks are not drawn
      - reported only
 
 The jitter is an estimate, because ngspice has no periodic noise analysis and its devices are silent in a transient. Each source is simulated where it enters the loop, the ring's own devices through its impulse sensitivity function and .noise at 16 points of its cycle, the V2I's through .noise on vbn and vbp and the ring's measured sensitivity to each line, and the pump, filter and PFD through .noise at their lock bias. Every source is shaped by the model's loop at tt, and the reference is taken as noiseless (design notes 10.1 to 10.25). The phase error that a noiseless settling run shows from cycle to cycle is deterministic and is not part of it. The plot below gives the phase noise by source. The bias path gives 85% of the variance, led by the thermal noise of the transconductor's copies and of the floor chain, and the ring gives 6.84 ps.

@@ -3431,3 +3431,83 @@ Sum, gain near lock            14.107 ps     13.694 ps
 =============================  ============  ============  ==============
 
 The free-running phase noise of the ring and the bias path at 1 MHz is -87.07 dBc/Hz, and the figure of merit is -207.54 dB with the run's 4.939 mW. The bench took 512 s of ngspice CPU and 5 min 7 s of wall time in 80 ngspice runs (operating point 120 s, ring sources 275 s, bias path, pump, filter and PFD sources 87 s, supply power 30 s). The jitter row stays unmet at 18.90 ps after the three attempts of notes 10.19 to 10.22, and the bias path is its cause (note 10.23).
+
+11. Ring layout
+===============
+
+11.1 Floorplan
+--------------
+The ring is drawn by the klayout.db script layout/orplex_ring.py from the kit's PCells (nmos, pmos, rppd, ptap1) and one plain n-well tie cell. It reads the devices and sizes from the ring's schematic and places all 110 in a single row with their active areas on one line. Drains, sources and resistor ends are strapped on Metal1 to a Metal2 stub that climbs to a Metal3 track in the channel above the row. Gate fingers are joined by a poly bar below the active and contacted once, 1 um below it, and the gate stub drops to a track in the channel below. A net with pads in both channels is joined by one vertical Metal4 link inside both of its spans. The cell measures 611.3 by 77.8 um (47,525 um2, signoff's figure orplex_ring.area_um2 in ``signoff run signoff/ring.toml`` on commit 24c366a). The four 36 um rppd sources take a quarter of the row's length. A larger bank only lengthens the middle of the row, because the script places and wires every device from the schematic again. The layout is drawn by ``make ring-layout`` into build/ring/orplex_ring.gds, and doc/ring_layout.png is drawn by ``make ring-png`` with the same script.
+
+11.2 Device placement
+---------------------
+The row runs from left to right as follows.
+
+===========================  ============================================================
+Group                        Devices
+===========================  ============================================================
+Band decode                  XIN2 to XIN0, then XIP2 to XIP0
+Stage PMOS                   XPS0 to XPS3, XPW0 to XPW3
+Ring NMOS                    XNW0 to XNW3, XL0 to XL3
+Bank units                   XCN and XCP by node (0 to 3), bit 2 to bit 0
+Bank switches and keepers    XSP, XKN, XSN, XKP by node, bit 2 to bit 0
+Sources and tails            XNS0 to XNS3, XT02, XT13
+Resistors                    XRN0 to XRN3, XRT02, XRT13, XRP0 to XRP3
+===========================  ============================================================
+
+Every device that touches a ring node (XPW, XNW, XL, XCN, XCP) sits in one stretch of the row, so the ring tracks span 190.3 um. Each run of PMOS shares one n-well. Well and substrate ties are placed at every change of device type and about every 12 um, against the deck's 20 um latch-up rules (LU.a, LU.b). The kit's ntap1 also draws nBuLay, which merges with the buried layer that the deck grows under a wide well and broke NBL.a even at 1 um, so the script copies its other layers into a plain cell. Multi-finger devices keep the schematic's ng, and every strip gets its own stub.
+
+11.3 Symmetry of n0 to n3
+-------------------------
+The first drawing (commit 4121a1d) put the ring tracks side by side with the other nets in name order. Adjacent ring tracks coupled by 37 to 39 fF, and n0, the outer one, had only one ring neighbour, so the ring nodes carried 65.8 to 95.7 fF. With the ring tracks shielded and their stubs made equal (commit e2c3c96) the totals agreed within 3.3%, but the quad bench still gave 7.285 deg at tt against 0.153 deg on the schematic (``signoff sim build/ring/probe.toml quad --corner tt -j 1 --schematic``). The ring links stood side by side (4.46 fF from n0 to n1, 2.91 fF from n0 to n2), and the tail t13 lay beside the vdd track with 39 fF to it while t02 had none. The drawing now follows four rules:
+
+- n0 to n3 lie in a band next to the row, each between two vss shields, on the same span. The order is reversed below the row, so every ring link has the same length.
+- Every ring stub runs to the far edge of its band, so it crosses the other three ring tracks whichever track is its own.
+- The latch tails and the stage nets (vp, vn, sp, sn, st) also lie one between two shields, with a common span in each family.
+- The four ring links are 10 um apart and other links keep 3 um from them. Ring devices of different nodes stand 3 um further apart than the 1 um device gap.
+
+The extracted wiring capacitance of each ring node and its coupling to the others is given below (``signoff extract build/ring/probe.toml orplex_ring``, Magic, capacitance only, commit 24c366a).
+
+=====  ===========  ==========  ==========  ==========  ==========
+Node   Total (fF)   to n0       to n1       to n2       to n3
+=====  ===========  ==========  ==========  ==========  ==========
+n0     72.54        ...         1.75        1.01        1.34
+n1     72.80        1.75        ...         1.64        1.04
+n2     72.41        1.01        1.64        ...         1.69
+n3     72.64        1.34        1.04        1.69        ...
+=====  ===========  ==========  ==========  ==========  ==========
+
+The quad bench, run on the extracted ring with the schematics of the V2I, the buffers and the divider, gave the quadrature errors below. Each run is ``signoff sim build/ring/probe.toml quad --corner C -j 1``, at no mismatch, on commit 24c366a. The configuration build/ring/probe.toml is a scratch copy of signoff/ring.toml that lists the three other cells as schematics and uses the schematic with XSN00 to XSN30 at 0.18 um (note 11.4), and it is not committed.
+
+======  ==========  =======  ===========  ================  ==============================
+Corner  Error       Band     vctrl        Frequency         Bands at vmid (MHz)
+======  ==========  =======  ===========  ================  ==============================
+tt      0.139 deg   4        0.6021 V     599.75 MHz        534.1 (band 2) to 704.1 (band 7)
+ss      0.160 deg   7        0.8659 V     598.51 MHz        422.8 (band 2) to 537.7 (band 7)
+ff      0.142 deg   1        0.6260 V     600.44 MHz        567.8 (band 0) to 744.8 (band 4)
+======  ==========  =======  ===========  ================  ==============================
+
+The ring nodes now carry 72.5 fF of wire in place of the schematic's 3 fF estimate. At tt the bands read at vmid moved down by about one band (band 4 runs 598.4 MHz against 660.2 MHz on the schematic). At ss and 125 C band 7 reaches 600 MHz only at vctrl = 0.866 V, so the slow corner is left with little margin at the top of the window. This belongs to the extraction factor and the loop on the extraction, which are not part of this work. Doubling the ring band's pitch to 4.8 um was tried and gave 70.2 fF a node for 59,262 um2, so it was not kept. Most of the load comes from the two 190 um ring tracks of each node and their shields, and a shorter span needs the bank units in a second row.
+
+11.4 DRC and LVS
+----------------
+The schematic gave the four smallest bank switches (XSN00 to XSN30) w=0.1825u, which is off the kit's 5 nm grid. The PCell draws 0.18 um, 1.4% under, and 0.185 um would be 1.4% over, so neither was within signoff's 1% and no drawing could match. The schematic now gives 0.18u, which moves each switch's resistance by 1.4% in the unit that switches the least capacitance. The 3 fF and 10 fF wire estimates (XW0 to XWB0) are ideal elements that LVS refuses, so ``make ring-layout`` also writes build/ring/orplex_ring.spice, the schematic without its cparasitic lines, and signoff/ring.toml names that file. The extraction replaces those estimates.
+
+``make ring-layout`` and ``signoff run signoff/ring.toml`` on the merged tree with the 0.18u switches gave the results below (58.6 s of wall time and 2.4 CPU minutes).
+
+==========  ========  ====================================================================
+Check       Result    Remarks
+==========  ========  ====================================================================
+lock        pass      ring.limits.toml unchanged
+drc         pass      zero markers in the kit's main and extra rules; density and antenna
+                      rules are not run
+lvs         pass      every device, net and port of orplex_ring
+pex         pass      4,359.5 fF of wiring, capacitance only
+spec        fail      ring_quadrature met on the extraction, but not counted (note 11.5)
+==========  ========  ====================================================================
+
+11.5 Quadrature on the extraction
+---------------------------------
+bench/quad.py instantiates orplex_v2i, orplex_buf and orplex_div beside the ring and looks up their inner nets in the netlist that signoff writes, so signoff/ring.toml lists those three with their schematics and no layout, and the quad bench takes all four cells. In the run of note 11.4 the extracted ring gave 0.139 deg at tt (band 4 picked), 0.160 deg at ss (band 7) and 0.142 deg at ff (band 1), without mismatch, against the row's 5 deg. signoff does not count the row, because the bench's other three cells have no layout yet, and it stands on the pending list until they are drawn or the row can be judged on the ring alone.
+
+At ss and 125 C the search read band 7 at only 537.7 MHz at vmid on the extraction, so N = 12 locks near 0.866 V, above the window's top. Each ring node carries 72.4 to 72.8 fF of wire against the schematic's 3 fF estimate, and at tt the bands dropped by about one. The range must be restored by scaling the V2I's current with Rv, its mirrors and the pump fraction together (architecture section 3), and the bank's units must be rescaled against the extracted fixed load. Neither is done, the rows of signoff/orplex.toml still run on the schematic, and the planted bank-bit fault is not drawn. Mismatch and the sf and fs corners were not run on the extraction, and the long Metal3 band lines (band and bandb, 106 to 251 fF each) were not shortened.

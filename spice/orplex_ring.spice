@@ -92,7 +92,7 @@ XCP01 cp01 n0 cp01 vdd     sg13_lv_pmos w=0.774u l=1u      ; bit 1 unit, matches
 XSP01 cp01 band1 vdd vdd   sg13_lv_pmos w=0.774u l=0.13u   ; switch, 2x XSN for equal R
 XKP01 cp01 band1 vss vss   sg13_lv_nmos w=0.3u l=0.13u    ; holds the off plate at vss, see above
 XCN00 cn00 n0 cn00 vss     sg13_lv_nmos w=0.365u l=1u      ; bit 0 unit, inversion capacitor
-XSN00 cn00 bandb0 vss vss  sg13_lv_nmos w=0.1825u l=0.13u  ; switch, R well under the stage delay
+XSN00 cn00 bandb0 vss vss  sg13_lv_nmos w=0.18u l=0.13u    ; switch, R well under the stage delay; 0.18 on the 5 nm grid
 XKN00 cn00 bandb0 vdd vdd  sg13_lv_pmos w=0.3u l=0.13u    ; holds the off plate at vdd, see above
 XCP00 cp00 n0 cp00 vdd     sg13_lv_pmos w=0.365u l=1u      ; bit 0 unit, matches XCN00
 XSP00 cp00 band0 vdd vdd   sg13_lv_pmos w=0.365u l=0.13u   ; switch, 2x XSN for equal R
@@ -112,7 +112,7 @@ XCP11 cp11 n1 cp11 vdd     sg13_lv_pmos w=0.774u l=1u      ; bit 1 unit, matches
 XSP11 cp11 band1 vdd vdd   sg13_lv_pmos w=0.774u l=0.13u   ; switch, 2x XSN for equal R
 XKP11 cp11 band1 vss vss   sg13_lv_nmos w=0.3u l=0.13u    ; holds the off plate at vss, see above
 XCN10 cn10 n1 cn10 vss     sg13_lv_nmos w=0.365u l=1u      ; bit 0 unit, inversion capacitor
-XSN10 cn10 bandb0 vss vss  sg13_lv_nmos w=0.1825u l=0.13u  ; switch, R well under the stage delay
+XSN10 cn10 bandb0 vss vss  sg13_lv_nmos w=0.18u l=0.13u    ; switch, R well under the stage delay; 0.18 on the 5 nm grid
 XKN10 cn10 bandb0 vdd vdd  sg13_lv_pmos w=0.3u l=0.13u    ; holds the off plate at vdd, see above
 XCP10 cp10 n1 cp10 vdd     sg13_lv_pmos w=0.365u l=1u      ; bit 0 unit, matches XCN10
 XSP10 cp10 band0 vdd vdd   sg13_lv_pmos w=0.365u l=0.13u   ; switch, 2x XSN for equal R
@@ -132,7 +132,7 @@ XCP21 cp21 n2 cp21 vdd     sg13_lv_pmos w=0.774u l=1u      ; bit 1 unit, matches
 XSP21 cp21 band1 vdd vdd   sg13_lv_pmos w=0.774u l=0.13u   ; switch, 2x XSN for equal R
 XKP21 cp21 band1 vss vss   sg13_lv_nmos w=0.3u l=0.13u    ; holds the off plate at vss, see above
 XCN20 cn20 n2 cn20 vss     sg13_lv_nmos w=0.365u l=1u      ; bit 0 unit, inversion capacitor
-XSN20 cn20 bandb0 vss vss  sg13_lv_nmos w=0.1825u l=0.13u  ; switch, R well under the stage delay
+XSN20 cn20 bandb0 vss vss  sg13_lv_nmos w=0.18u l=0.13u    ; switch, R well under the stage delay; 0.18 on the 5 nm grid
 XKN20 cn20 bandb0 vdd vdd  sg13_lv_pmos w=0.3u l=0.13u    ; holds the off plate at vdd, see above
 XCP20 cp20 n2 cp20 vdd     sg13_lv_pmos w=0.365u l=1u      ; bit 0 unit, matches XCN20
 XSP20 cp20 band0 vdd vdd   sg13_lv_pmos w=0.365u l=0.13u   ; switch, 2x XSN for equal R
@@ -152,7 +152,7 @@ XCP31 cp31 n3 cp31 vdd     sg13_lv_pmos w=0.774u l=1u      ; bit 1 unit, matches
 XSP31 cp31 band1 vdd vdd   sg13_lv_pmos w=0.774u l=0.13u   ; switch, 2x XSN for equal R
 XKP31 cp31 band1 vss vss   sg13_lv_nmos w=0.3u l=0.13u    ; holds the off plate at vss, see above
 XCN30 cn30 n3 cn30 vss     sg13_lv_nmos w=0.365u l=1u      ; bit 0 unit, inversion capacitor
-XSN30 cn30 bandb0 vss vss  sg13_lv_nmos w=0.1825u l=0.13u  ; switch, R well under the stage delay
+XSN30 cn30 bandb0 vss vss  sg13_lv_nmos w=0.18u l=0.13u    ; switch, R well under the stage delay; 0.18 on the 5 nm grid
 XKN30 cn30 bandb0 vdd vdd  sg13_lv_pmos w=0.3u l=0.13u    ; holds the off plate at vdd, see above
 XCP30 cp30 n3 cp30 vdd     sg13_lv_pmos w=0.365u l=1u      ; bit 0 unit, matches XCN30
 XSP30 cp30 band0 vdd vdd   sg13_lv_pmos w=0.365u l=0.13u   ; switch, 2x XSN for equal R

@@ -1,6 +1,6 @@
 # Orplex
 
-Orplex is a clock-generator IP for systems on chip in IHP SG13G2 1.2 V CMOS. It is an integer-N charge-pump PLL that multiplies a 50 MHz reference by N = 8 to 12 to 400, 450, 500, 550 or 600 MHz and delivers four quadrature phases. Its oscillator is a four-stage even ring of current-starved inverters kept oscillating by two NMOS-only latches one stage apart, after "An Optimal Design Method for CMOS Even-Stage Ring Oscillators Containing Plural Latches" (SSDM 2009), Sections 2 and 4. Every analog block is hand-written SPICE on the kit's sg13_lv devices, rppd and cap_cmim. The control logic (rtl/orplex_ctrl.sv) biases the loop, searches the band, sets the pump current from a table generated from the loop model, acquires and watches the lock, with no software. The ring's layout and the logic's OpenROAD flow are not built yet.
+Orplex is a clock-generator IP for systems on chip in IHP SG13G2 1.2 V CMOS. It is an integer-N charge-pump PLL that multiplies a 50 MHz reference by N = 8 to 12 to 400, 450, 500, 550 or 600 MHz and delivers four quadrature phases. Its oscillator is a four-stage even ring of current-starved inverters kept oscillating by two NMOS-only latches one stage apart, after "An Optimal Design Method for CMOS Even-Stage Ring Oscillators Containing Plural Latches" (SSDM 2009), Sections 2 and 4. Every analog block is hand-written SPICE on the kit's sg13_lv devices, rppd and cap_cmim. The control logic (rtl/orplex_ctrl.sv) biases the loop, searches the band, sets the pump current from a table generated from the loop model, acquires and watches the lock, with no software. The ring is drawn (`layout/orplex_ring.py`, `doc/ring_layout.png`) and passes DRC and LVS in `signoff/ring.toml`, but the rows still run on its schematic, and the logic's OpenROAD flow is not built yet.
 
 ```
  ref ──► PFD ──up/dn──► CP ──► LF ──vctrl──► V2I ──vbp/vbn──► RING ──n0..n3──► BUF x4 ──► ph0 ph90 ph180 ph270
@@ -67,21 +67,22 @@ The last whole CI run, `bash .ci/run` in a fresh clone of commit 2d07d78 with an
 | logic and the search_sign fault's rerun | 2 | about 2.5 | | 3 |
 | noise (joined after this run; `signoff sim` at tt on commit ed77da1) | 1 | 8.5 | 512 s | 40 with the flow and the drawn ring |
 
-The run misses the 45-minute target by 7 minutes. The ring bench misses its line by 24 CPU minutes, the model bench with its fault by 37 and vco, div and pump together by 3 (pending, ci_cpu). The same benches took 299 CPU minutes in a working-tree sign-off run on commit ab3fba3 on an otherwise idle machine (44 min 58 s), so about a sixth of the clean-clone run's CPU is the machine's load rather than the benches. The ring's starts at vctrl = VDD fail on swing at most runs and so run their whole window, which is two thirds of the bench (design notes 2.86), and the model now measures every band over the window to judge every pair (design notes 9.32). The filter fault's rerun repeats the whole model bench at every corner, although signoff cannot count it while phase_margin fails. Two changes made after this run add to it. The noise bench joins CI and took 8.5 CPU minutes and 5 min 7 s of wall time at tt (design notes 10.25). The floor filter's 2 us bias window adds about 35 s of CPU to each model run (design notes 10.25). The ring bench's stricter early verdict (design notes 2.92) lets the starts near the swing line run to their window's end, which added 234 s of CPU at sf and 321 s at ss, both at -40 C, so about 10 CPU minutes to the ring bench. Each bench was profiled at tt before it was cut, and the profiles are in design notes 2.85, 2.89, 7.21, 9.24 and 9.32. The noise bench's profile is in design notes 10.18 and 10.25.
+The run misses the 45-minute target by 7 minutes. The ring bench misses its line by 24 CPU minutes, the model bench with its fault by 37 and vco, div and pump together by 3 (pending, ci_cpu). The same benches took 299 CPU minutes in a working-tree sign-off run on commit ab3fba3 on an otherwise idle machine (44 min 58 s), so about a sixth of the clean-clone run's CPU is the machine's load rather than the benches. The ring's starts at vctrl = VDD fail on swing at most runs and so run their whole window, which is two thirds of the bench (design notes 2.86), and the model now measures every band over the window to judge every pair (design notes 9.32). The filter fault's rerun repeats the whole model bench at every corner, although signoff cannot count it while phase_margin fails. Three changes made after this run add to it. The drawn ring's configuration, `signoff run signoff/ring.toml` after `make ring-layout`, took 59 s of wall time and 2.4 CPU minutes (design notes 11.4). The noise bench joins CI and took 8.5 CPU minutes and 5 min 7 s of wall time at tt (design notes 10.25). The floor filter's 2 us bias window adds about 35 s of CPU to each model run (design notes 10.25). The ring bench's stricter early verdict (design notes 2.92) lets the starts near the swing line run to their window's end, which added 234 s of CPU at sf and 321 s at ss, both at -40 C, so about 10 CPU minutes to the ring bench. Each bench was profiled at tt before it was cut, and the profiles are in design notes 2.85, 2.89, 7.21, 9.24 and 9.32. The noise bench's profile is in design notes 10.18 and 10.25.
 
 ## 3. Using it
 
-`signoff` is a required tool, installed on the project's machines. Only a last line of `SIGNOFF PASS` from `signoff run signoff/orplex.toml` is signed off; `SIGNOFF OPEN` means every failure is on the pending list. ngspice 45 with the kit's OSDI models, the IHP SG13G2 PDK under `PDK_ROOT` (default `/opt/pdk`) and Icarus Verilog (`iverilog`, `vvp`) are needed too. Python packages, cocotb among them, are installed into `.venv` by the Makefile.
+`signoff` is a required tool, installed on the project's machines. Only a last line of `SIGNOFF PASS` from `signoff run signoff/orplex.toml`, and from `signoff run signoff/ring.toml` for the drawn ring, is signed off; `SIGNOFF OPEN` means every failure is on the pending list. ngspice 45 with the kit's OSDI models, the IHP SG13G2 PDK under `PDK_ROOT` (default `/opt/pdk`) and Icarus Verilog (`iverilog`, `vvp`) are needed too. Python packages, cocotb among them, are installed into `.venv` by the Makefile.
 
 | Command | What it does |
 |---|---|
 | `make` | The loop bench at tt (block fits with the band search, settling run, transistor run, model), each step printed with its CPU time as it ends, then `doc/lock_transient.png`; about 12 minutes of CPU |
-| `make check` | Measurement tests, then `signoff run signoff/orplex.toml` whole (what CI runs) |
+| `make check` | Measurement tests, then the ring's drawing, `signoff run signoff/ring.toml` and `signoff run signoff/orplex.toml` whole (what CI runs) |
 | `make test` | The measurement, model and logic-runner tests alone |
 | `make tuning` | The vco bench at tt with the rails added and the V2I's pole, then `doc/tuning_curves.png` |
 | `make loop-transistor` | The whole 3 us settling run at tt with every block transistors (about an hour of CPU); `STOP=...` shortens it |
 | `make behavioural` | The loop on behavioural stand-ins (not the IP) and `doc/lock_behavioural.png` |
 | `make phase-noise` | The noise bench at tt (the ring's impulse sensitivity and .noise, the bias path's, pump's, filter's and PFD's noise, shaped by the model's loop), then `doc/phase_noise.png`; about 9 minutes of CPU |
+| `make ring-layout` | Draws the ring with the kit's PCells (`layout/orplex_ring.py`) into `build/ring/` with the schematic that LVS compares; `make ring-png` redraws `doc/ring_layout.png` |
 | `make ring-slowest` | The ring bench's slowest case (-40 C, band 0, vctrl 0 V, three presets) over 30 mismatch samples at ss, or at sf with `SLOWEST_CORNER=sf`, with the worst and median start-up and the figures by preset |
 | `make quad-sigma` | The quad bench at every corner with its 10 mismatch samples, then the pooled sigma of a phase spacing and the largest spacing error at each corner |
 | `make margins-sweep` | The latch margins against latch width and the placements of the reference's Fig. 7, on copies of the ring, into `build/margins-sweep/table.rst` |
@@ -98,6 +99,7 @@ CI runs `bash .ci/run`, which installs what is missing, stops where ngspice, sig
 | tb/ | the cocotb cases and the reset test of the logic |
 | bench/ | the loop, model, noise, vco, div, pump, ring, quad, margins and logic command benches, the ring, quad, margins and noise decks, and the behavioural stand-in |
 | orplex/ | measurements, band search rule, block fits, the loop model, the noise sources (ring ISF, bias path, pump, filter, PFD) and the jitter shaping, the table generator, the ngspice and cocotb runners |
-| signoff/ | orplex.toml, the locked limits copies, the pending list |
+| layout/ | the ring's klayout.db drawing script |
+| signoff/ | orplex.toml, ring.toml (the drawn ring), the locked limits copies, the pending list |
 | tests/ | pytest tests, cases/ (generated parameter sets), faults/ (planted test bugs) |
 | doc/ | datasheet, design review record, design notes, plots |
