@@ -50,24 +50,24 @@ The jitter row is not met: the estimate gives 18.90 ps at tt, and the V2I's bias
 
 ## 2. CI time
 
-The last whole CI run, `bash .ci/run` in a fresh clone of commit 2d07d78 with an empty HOME on 8 cores, timed by `/usr/bin/time`, took 51 min 52 s of wall time and 346 CPU minutes (20539 s user, 219 s system), and ended in SIGNOFF OPEN with 516 tests passed. Its sign-off took 37 min 18 s for the rows and 14 min 10 s for the three planted faults, which run after them. The clean-clone run before the cuts of design notes 2.86, 2.90, 7.22 and 9.25 to 9.32, on commit 556463c, took 72 min 31 s and 496 CPU minutes. Each bench's share in the run on 2d07d78, from the CPU time that it prints for its simulator runs, is listed below against the architecture's line.
+The last whole CI run, `bash .ci/run` in a fresh clone of commit bee9966 with an empty HOME on 8 cores, timed by `/usr/bin/time`, took 50 min 29 s of wall time and 339 CPU minutes (20127 s user, 205 s system), and ended in SIGNOFF OPEN for both configurations with 651 tests passed. The drawn ring's configuration took 56 s, the main rows 36 min 2 s and the three planted faults 13 min 5 s. Each bench's share, from the CPU time that it prints for its simulator runs, is listed below against the architecture's line. The results table of section 1 comes from the run on commit 2d07d78; the run on bee9966 moved no met row out of its limit (design notes 10.25 and 2.92 give the causes of the small moves).
 
-| Bench | Runs | CPU minutes | Per run | Line |
-|---|---|---|---|---|
-| ring | 30 | 123.7 | 152 to 356 s | 100 |
-| model | 10 | 41.5 | 240 to 258 s | 50 with its fault |
-| model, filter_resistor_half fault | 10 | 45.2 | 246 to 298 s | |
-| loop | 3 | 40.5 | 734 to 886 s | 45 |
-| quad | 50 | 29.6 | 20 to 67 s | 30 |
-| pump | 10 | 20.0 | 84 to 138 s | 45 for the three |
-| div | 10 | 16.8 | 89 to 115 s | |
-| vco | 10 | 11.2 | 58 to 77 s | |
-| margins | 10 | 6.8 | 32 to 52 s | 15 with its fault |
-| margins, latch_polarity fault | 10 | 6.7 | 30 to 51 s | |
-| logic and the search_sign fault's rerun | 2 | about 2.5 | | 3 |
-| noise (joined after this run; `signoff sim` at tt on commit ed77da1) | 1 | 8.5 | 512 s | 40 with the flow and the drawn ring |
+| Bench | Runs | CPU minutes | Line |
+|---|---|---|---|
+| ring | 30 | 111.9 | 100 |
+| model | 10 | 46.9 | 50 with its fault |
+| model, filter_resistor_half fault | 10 | 46.2 | |
+| loop | 3 | 39.0 | 45 |
+| quad | 50 | 26.1 | 30 |
+| pump | 10 | 17.9 | 45 for the three |
+| div | 10 | 14.4 | |
+| vco | 10 | 10.4 | |
+| noise | 1 | 8.4 | 40 with the flow and the drawn ring |
+| drawn ring (signoff/ring.toml) | 1 | about 2.4 | |
+| margins | 10 | 5.7 | 15 with its fault |
+| margins, latch_polarity fault | 10 | 5.3 | |
 
-The run misses the 45-minute target by 7 minutes. The ring bench misses its line by 24 CPU minutes, the model bench with its fault by 37 and vco, div and pump together by 3 (pending, ci_cpu). The same benches took 299 CPU minutes in a working-tree sign-off run on commit ab3fba3 on an otherwise idle machine (44 min 58 s), so about a sixth of the clean-clone run's CPU is the machine's load rather than the benches. The ring's starts at vctrl = VDD fail on swing at most runs and so run their whole window, which is two thirds of the bench (design notes 2.86), and the model now measures every band over the window to judge every pair (design notes 9.32). The filter fault's rerun repeats the whole model bench at every corner, although signoff cannot count it while phase_margin fails. Three changes made after this run add to it. The drawn ring's configuration, `signoff run signoff/ring.toml` after `make ring-layout`, took 59 s of wall time and 2.4 CPU minutes (design notes 11.4). The noise bench joins CI and took 8.5 CPU minutes and 5 min 7 s of wall time at tt (design notes 10.25). The floor filter's 2 us bias window adds about 35 s of CPU to each model run (design notes 10.25). The ring bench's stricter early verdict (design notes 2.92) lets the starts near the swing line run to their window's end, which added 234 s of CPU at sf and 321 s at ss, both at -40 C, so about 10 CPU minutes to the ring bench. Each bench was profiled at tt before it was cut, and the profiles are in design notes 2.85, 2.89, 7.21, 9.24 and 9.32. The noise bench's profile is in design notes 10.18 and 10.25.
+The run misses the 45-minute target by 5.5 minutes. The ring bench misses its line by 12 CPU minutes, the model bench with its fault by 43 and vco, div and pump together by 2.7 (pending, ci_cpu). Each bench was profiled at tt before it was cut, and the profiles are in design notes 2.85, 2.89, 7.21, 9.24, 9.32, 10.18 and 10.25.
 
 ## 3. Using it
 
