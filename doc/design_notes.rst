@@ -3511,3 +3511,11 @@ spec        fail      ring_quadrature met on the extraction, but not counted (no
 bench/quad.py instantiates orplex_v2i, orplex_buf and orplex_div beside the ring and looks up their inner nets in the netlist that signoff writes, so signoff/ring.toml lists those three with their schematics and no layout, and the quad bench takes all four cells. In the run of note 11.4 the extracted ring gave 0.139 deg at tt (band 4 picked), 0.160 deg at ss (band 7) and 0.142 deg at ff (band 1), without mismatch, against the row's 5 deg. signoff does not count the row, because the bench's other three cells have no layout yet, and it stands on the pending list until they are drawn or the row can be judged on the ring alone.
 
 At ss and 125 C the search read band 7 at only 537.7 MHz at vmid on the extraction, so N = 12 locks near 0.866 V, above the window's top. Each ring node carries 72.4 to 72.8 fF of wire against the schematic's 3 fF estimate, and at tt the bands dropped by about one. The range must be restored by scaling the V2I's current with Rv, its mirrors and the pump fraction together (architecture section 3), and the bank's units must be rescaled against the extracted fixed load. Neither is done, the rows of signoff/orplex.toml still run on the schematic, and the planted bank-bit fault is not drawn. Mismatch and the sf and fs corners were not run on the extraction, and the long Metal3 band lines (band and bandb, 106 to 251 fF each) were not shortened.
+
+11.6 Characteristics against the drawn ring and mismatch
+--------------------------------------------------------
+The README and the datasheet gave three characteristics that the part does not hold. The range row was shown as met with no word of the drawn ring, although on the extraction band 7 at ss and 125 C reaches 600 MHz only at 0.866 V, above the window's top at 1.14 V (note 11.5). The quadrature row was shown as met under mismatch, although the pooled sigma of 1.426 to 1.780 deg puts about 2% of parts past 5 deg at ss (note 4.8), and only the quad bench's ten fixed samples a corner stayed under it. The pin table still gave the pump unit as 2.5 uA at vmid at tt, the figure of note 6.13, while the loop table of the same datasheet gave the pump bench's 2.74 uA at -40 C and 3.09 uA at 125 C.
+
+The first two misses were shown by runs of the oscillator on the extracted ring that are not among the project's benches. At ss and 125 C band 7 stayed under 600 MHz at the window's top. With the kit's mismatch, samples beyond the quad bench's ten missed 5 deg at sf and fs while the ring nodes stayed close to quadrature, so the spread came from the four buffers, which the schematic shares. Other samples on the schematic ring at sf stayed under 5 deg, so the drawn ring is not shown to be worse. Those runs are not committed and their figures are not given here. For the project's own benches, mismatch and the sf and fs corners are still not run on the extraction (note 11.5).
+
+The characteristics had been written from the rows that signoff judges on the schematic and from the fixed samples, and the pin table had not followed the unit's change. The README's results, the datasheet's sections 2, 6, 7 and 9 and the pending entry quadrature_sigma now state the misses, and the rows stay open under ring_layout and quadrature_sigma.

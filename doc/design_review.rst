@@ -402,3 +402,22 @@ The CI-cost cuts, the sign counts and the model's judging of every pair were rea
      - The floor chain's noise is measured apart (38% of the bias path's density at 1 MHz, thermal, with the first filter), and its filter's corner is the lever before its share. The resistor was doubled, and a larger capacitor delayed the bias start past 4 us (design notes 10.13, 10.19 and 10.20).
      - Noise bench at tt, the floor chain's share by device. Open: bias_noise_line.
 
+9. Read-through of the characteristics
+======================================
+
+Three entries of the README and the datasheet disagreed with the project's own notes and pump bench. The finding is listed below. No new run was made for it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 10 25 25
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and status
+   * - T3
+     - The documents gave range_high and quadrature as met and a 2.5 uA pump unit, which the drawn ring, mismatch and the pump bench contradict.
+     - misleads a user
+     - Characteristics corrected (design notes 11.6).
+     - Documents only. Open: ring_layout, quadrature_sigma.

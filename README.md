@@ -29,20 +29,20 @@ The table below gives every row of the specification that has a bench, with its 
 | cold_lock: enable to lock, worst N | at most 15 us | 11.50 us at fs and -40 C (10.92 to 11.50 us over the ten runs) | model with the RTL under cocotb | model |
 | logic_bench, logic_cases, logic_reset | 0 failures, 12 cases, 0 unknown outputs | 0 failures, 49 cases, 0 unknown outputs | logic | RTL and model |
 | range_low: band 0 at VDD/4 | at most 400 MHz | 303.96 MHz at sf and 125 C | vco | schematic |
-| range_high: band 7 at 3VDD/4 | at least 600 MHz | 782.98 MHz at ss and 125 C | vco | schematic |
+| range_high: band 7 at 3VDD/4 | at least 600 MHz | 782.98 MHz at ss and 125 C on the schematic; fails on the extracted ring at ss and 125 C, where band 7 reaches 600 MHz only at 0.866 V, above the window's top (design notes 11.5) | vco | schematic |
 | band_overlap: least overlap of adjacent bands | at least 10% | 88.86% at fs and 125 C | vco | schematic |
 | divider_headroom | at least 10% | 25.15% at sf and -40 C | div | schematic |
 | ref_spur | at most -30 dBc | -58.04 dBc at ff and -40 C (-89.31 to -58.04 dBc over the ten runs) | pump | schematic |
 | ring_start: start-up, full swing in correct order, every preset, band and rail | at most 20 ns | not met: at 25 of 30 runs the starts at vctrl = VDD end at a partial swing (ring nodes' high level down to 77.58% of VDD, ff and 125 C), at ss and -40 C, where every start is good, the worst took 20.295 ns (sample 1), and at sf and -40 C the good starts took up to 23.801 ns (sample 1, `signoff sim` of the ring bench at sf and -40 C on commit a83fc65, which holds the stricter early verdict of design notes 2.92), with the high level at VDD within 0.7% of VDD of the 90% line; good_startup_ns, the longest good start, is 5.378 to 23.801 ns | ring (30 runs) | schematic |
 | ring_order: starts ending wrong, stalled or short of full swing | 0 | not met: 24 a run at 24 runs, 4 at sf, -40 C, sample 2 (three partial swings at 1.024 V and one unsettled start, 0 at 50 steps a cycle), and 0 at ss, -40 C and at sf, -40 C, samples 1 and 3 | ring | schematic |
-| quadrature: largest departure of a phase spacing from 90 deg, 600 MHz | at most 5 deg | 4.179 deg at ss (sample 7); pooled sigma of a spacing 1.426 to 1.780 deg over the corners | quad (50 runs) | schematic |
+| quadrature: largest departure of a phase spacing from 90 deg, 600 MHz | at most 5 deg | not met under mismatch: 4.179 deg at ss (sample 7); pooled sigma of a spacing 1.426 to 1.780 deg over the corners | quad (50 runs) | schematic |
 | jitter: integrated jitter 10 kHz to 25 MHz at 600 MHz | at most 15 ps (stretch 12) | not met: 18.90 ps at tt with the on-time gain (13.69 ps with the gain near lock), 85% of the variance from the bias path; free-running phase noise -87.07 dBc/Hz at 1 MHz | noise, `signoff sim` at tt on commit ed77da1 | model estimate from .noise and the ISF of the schematic, reference noiseless |
 | write_margin: least write margin | at least 50 mV | 706.1 mV at fs and -40 C | margins | schematic |
 | read_margin: least read margin the placement needs | at least 50 mV | 62 mV at sf and -40 C | margins | schematic |
 
 Five binding rows are not met and stand on the pending list (`signoff/pending`) with their recorded attempts. The crossover and phase-margin rows are now judged over every band and N whose lock point lies inside the window at the run (design review R22), 33 to 40 pairs a run against the 5 that the search picks. 12 of the 40 pairs are held by no pump code, because a pair's crossover spans 2.2 to 2.85 over the corner runs while the low codes lie a factor of 1.5 apart (design notes 9.31). The ring's start-up rows are not met because the ring nodes stop short of 90% of VDD at vctrl = VDD (review R19), and the slow start from the balanced state (R21) reached 26.15 ns at ss and 20.27 ns at sf, both at -40 C, over 30 samples of `make ring-slowest` (design notes 2.88). The planted faults search_sign and latch_polarity are caught. The filter fault still takes the least phase margin to 37.40 deg, but signoff cannot count it while phase_margin fails without it, so it is on the pending list too. The loop gain is set by ratios (architecture section 2), with a = d ln f / d ln I of 0.642 or more at the lock point of every band that the search picks and a least band span of 1.693 over the window (vco bench).
 
-The quadrature row is met, but the pooled sigma of a spacing (1.78 deg at ss) is over the plan's 1.2 deg. Three sizings of the buffers' input stage reached 1.265 deg at ss at best and left the phases high for about 70% of the period, so the first buffers were kept (design notes 4.5 to 4.8). With them the phases are high for about 54% of the period.
+The quadrature row is not met under mismatch. The pooled sigma of a spacing is 1.426 to 1.780 deg against the plan's 1.2 deg, so some parts miss 5 deg, and samples beyond the ten fail at sf and fs. Three sizings of the buffers' input stage reached 1.265 deg at ss at best and left the phases high for about 70% of the period, so the first buffers were kept (design notes 4.5 to 4.8). With them the phases are high for about 54% of the period.
 
 The jitter row is not met: the estimate gives 18.90 ps at tt, and the V2I's bias path gives 85% of its variance, led by the thermal noise of the transconductor's copies and of the floor chain (design notes 10.13 and 10.25). Of three recorded attempts on the V2I, a floor filter of 200 kOhm was kept (19.72 to 18.90 ps); a slower filter delayed the bias start past 4 us, and degeneration or larger mirrors took the V2I's local loop out of its limits at the hot corners, so the V2I's architecture must change (design notes 10.19 to 10.23). The figure is an estimate from .noise and the ring's impulse sensitivity function, with the reference taken as noiseless, because ngspice has no periodic noise analysis and its devices are silent in a transient. `doc/phase_noise.png` comes from the same run. The rows on the pending list without a bench are the flow's route, setup and hold. The crossings of design notes 9.22 were run on the 2 um ring and were not run again. The whole transistor settling run (`make loop-transistor`) was last run on commit 6d91b8a, before the threshold-free V2I, and not on the present design.
 
