@@ -245,7 +245,7 @@ The table below gives the characteristics measured so far, from the clean-clone 
      - 400 MHz at most
    * - Highest output frequency (band 7, 3VDD/4)
      - every corner, -40 and 125 C
-     - 782.98 to 1224.77 MHz on the schematic; fails on the extracted ring at ss and 125 C, where band 7 reaches 600 MHz only at 0.866 V, above the window's top (design notes 11.5)
+     - 782.98 to 1224.77 MHz on the schematic; fails on the extracted ring at ss and 125 C, where band 7 reaches 600 MHz only near 0.866 V, above the window's top (598.5 MHz at 0.866 V, quad bench on the extracted ring, commit 24c366a, design notes 11.3 and 11.5)
      - 600 MHz at least
    * - Band overlap, least over adjacent bands
      - every corner, -40 and 125 C
@@ -386,7 +386,7 @@ The output phases' spacing and duty cycle at 600 MHz under mismatch come from th
      - Limit
    * - Largest departure of an adjacent phase spacing from 90 deg
      - 600 MHz, no trim, 10 mismatch samples at each corner
-     - not met under mismatch: 4.179 deg at worst over the ten fixed samples a corner (ss, sample 7, schematic), but the pooled sigma in the next row puts about 2% of parts past 5 deg at ss, and mismatch samples beyond the ten fail at sf and fs
+     - not met under mismatch: 4.179 deg at worst over the ten fixed samples a corner (ss, sample 7, schematic), but the pooled sigma in the next row puts about 2% of parts past 5 deg at ss, and mismatch samples beyond the ten fail at sf and fs (design notes 11.6)
      - 5 deg at most
    * - Pooled sigma of a phase spacing over the 10 samples
      - 600 MHz, tt / ss / ff / sf / fs
@@ -441,4 +441,4 @@ The blocks and their measured figures are listed below, each from the bench or d
 9. Limitations
 ==============
 
-The rows that have no bench yet stand in the pending list (signoff/pending) with their reasons: the logic's flow. The jitter estimate is 18.90 ps at tt against 15 ps, and the bias path must come down, which needs a change of the V2I's architecture (design notes 10.23). The buffers' and the divider's noise are not in the estimate. The crossover and phase-margin rows are judged over every band and N that locks inside the window, and 12 of the 40 pairs are held by no pump code: bw_high and phase_margin fail at ff and -40 C (3.301 MHz and 44.47 deg at band 6, N = 11) and bw_low at ss and 125 C (0.960 MHz at band 7, N = 10), because a pair's crossover spans 2.2 to 2.85 over the corner runs (design notes 9.31). Two of the failing pairs, band 4 at N = 11 and band 6 at N = 12, are pairs that the search picks at other runs. The ring's start-up rows are not met: at vctrl = VDD the ring nodes' high level stops short of 90% of VDD (down to 77.58% at ff and 125 C), and at ss and -40 C the slowest start took 20.295 ns in the sign-off run and 26.15 ns over 30 samples. The quadrature row is not met under mismatch. The pooled sigma of a spacing is 1.426 to 1.780 deg against the plan's 1.2 deg, so some parts miss 5 deg, and samples beyond the ten fail at sf and fs. On the drawn ring the range row fails at ss and 125 C until the V2I's current is scaled for the extracted wiring. The pump's switching charge steps at zero offset, so the transistor loop's gain near lock is 1.4 to 1.6 times the on-time gain on which the crossover is judged (design notes 9.18 and 9.19). In a noiseless settling run the phase error changes by up to 7.67 ps from cycle to cycle at ff (0.28 ps at tt). This is deterministic jitter and is not included in any random jitter figure. The crossings of the supply and temperature ranges were run on the earlier 2 um ring (design notes 9.22). The margin trade-offs, quadrature and duty cycle are in section 7.
+The rows that have no bench yet stand in the pending list (signoff/pending) with their reasons: the logic's flow. The jitter estimate is 18.90 ps at tt against 15 ps, and the bias path must come down, which needs a change of the V2I's architecture (design notes 10.23). The buffers' and the divider's noise are not in the estimate. The crossover and phase-margin rows are judged over every band and N that locks inside the window, and 12 of the 40 pairs are held by no pump code: bw_high and phase_margin fail at ff and -40 C (3.301 MHz and 44.47 deg at band 6, N = 11) and bw_low at ss and 125 C (0.960 MHz at band 7, N = 10), because a pair's crossover spans 2.2 to 2.85 over the corner runs (design notes 9.31). Two of the failing pairs, band 4 at N = 11 and band 6 at N = 12, are pairs that the search picks at other runs. The ring's start-up rows are not met: at vctrl = VDD the ring nodes' high level stops short of 90% of VDD (down to 77.58% at ff and 125 C), and at ss and -40 C the slowest start took 20.295 ns in the sign-off run and 26.15 ns over 30 samples. The quadrature row is not met under mismatch. The pooled sigma of a spacing is 1.426 to 1.780 deg against the plan's 1.2 deg, so some parts miss 5 deg, and samples beyond the ten fail at sf and fs (design notes 11.6). On the drawn ring the range row fails at ss and 125 C until the V2I's current is scaled for the extracted wiring. The pump's switching charge steps at zero offset, so the transistor loop's gain near lock is 1.4 to 1.6 times the on-time gain on which the crossover is judged (design notes 9.18 and 9.19). In a noiseless settling run the phase error changes by up to 7.67 ps from cycle to cycle at ff (0.28 ps at tt). This is deterministic jitter and is not included in any random jitter figure. The crossings of the supply and temperature ranges were run on the earlier 2 um ring (design notes 9.22). The margin trade-offs, quadrature and duty cycle are in section 7.

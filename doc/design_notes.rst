@@ -3514,7 +3514,7 @@ At ss and 125 C the search read band 7 at only 537.7 MHz at vmid on the extracti
 
 11.6 Characteristics against the drawn ring and mismatch
 --------------------------------------------------------
-The README and the datasheet gave three characteristics that the part does not hold. The range row was shown as met with no word of the drawn ring, although on the extraction band 7 at ss and 125 C reaches 600 MHz only at 0.866 V, above the window's top at 1.14 V (note 11.5). The quadrature row was shown as met under mismatch, although the pooled sigma of 1.426 to 1.780 deg puts about 2% of parts past 5 deg at ss (note 4.8), and only the quad bench's ten fixed samples a corner stayed under it. The pin table still gave the pump unit as 2.5 uA at vmid at tt, the figure of note 6.13, while the loop table of the same datasheet gave the pump bench's 2.74 uA at -40 C and 3.09 uA at 125 C.
+The README and the datasheet gave three characteristics that the part does not hold. The range row was shown as met with no word of the drawn ring, although on the extraction band 7 at ss and 125 C reaches 600 MHz only near 0.866 V, above the window's top at 1.14 V (598.5 MHz at 0.866 V, note 11.3). The quadrature row was shown as met under mismatch, although the pooled sigma of 1.426 to 1.780 deg puts about 2% of parts past 5 deg at ss (note 4.8), and only the quad bench's ten fixed samples a corner stayed under it. The pin table still gave the pump unit as 2.5 uA at vmid at tt, the figure of note 6.13, while the loop table of the same datasheet gave the pump bench's 2.74 uA at -40 C and 3.09 uA at 125 C.
 
 The first two misses were shown by runs of the oscillator on the extracted ring that are not among the project's benches. At ss and 125 C band 7 stayed under 600 MHz at the window's top. With the kit's mismatch, samples beyond the quad bench's ten missed 5 deg at sf and fs while the ring nodes stayed close to quadrature, so the spread came from the four buffers, which the schematic shares. Other samples on the schematic ring at sf stayed under 5 deg, so the drawn ring is not shown to be worse. Those runs are not committed and their figures are not given here. For the project's own benches, mismatch and the sf and fs corners are still not run on the extraction (note 11.5).
 

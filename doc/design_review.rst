@@ -25,7 +25,7 @@ The table lists every finding with its failing case, severity, fix and cover.
      - Typical bands of 290 to 1150 MHz over a 0.65 to 1.4 corner spread put band 0 at 406 MHz at ff and band 7 under 600 MHz at ss after extraction.
      - blocks range rows
      - Typical range designed to 260 MHz or less (band 0, VDD/4) and 1015 MHz or more (band 7, 3VDD/4) with wire loads. Extraction factor measured on the drawn ring and the range restored by the V2I current scale.
-     - vco bench rows range_low, range_high and band_overlap at all five corners and both temperature ends, on the schematic, with the V2I and bank of design notes 2.13 to 2.15. Figures of the sign-off run are in the README. Open for the extracted ring (layout not built).
+     - vco bench rows range_low, range_high and band_overlap at all five corners and both temperature ends, on the schematic, with the V2I and bank of design notes 2.13 to 2.15. Figures of the sign-off run are in the README. Open for the extracted ring: at ss and 125 C band 7 reaches 600 MHz only near 0.866 V, above the window (design notes 11.5, ring_layout).
    * - 2
      - A pump current from a constant-gm reference goes as 1/(beta R^2), so a table entry set at typical leaves 0.8 to 4.1 MHz of bandwidth at the corners.
      - blocks bw rows and phase margin

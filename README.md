@@ -29,7 +29,7 @@ The table below gives every row of the specification that has a bench, with its 
 | cold_lock: enable to lock, worst N | at most 15 us | 11.50 us at fs and -40 C (10.92 to 11.50 us over the ten runs) | model with the RTL under cocotb | model |
 | logic_bench, logic_cases, logic_reset | 0 failures, 12 cases, 0 unknown outputs | 0 failures, 49 cases, 0 unknown outputs | logic | RTL and model |
 | range_low: band 0 at VDD/4 | at most 400 MHz | 303.96 MHz at sf and 125 C | vco | schematic |
-| range_high: band 7 at 3VDD/4 | at least 600 MHz | 782.98 MHz at ss and 125 C on the schematic; fails on the extracted ring at ss and 125 C, where band 7 reaches 600 MHz only at 0.866 V, above the window's top (design notes 11.5) | vco | schematic |
+| range_high: band 7 at 3VDD/4 | at least 600 MHz | 782.98 MHz at ss and 125 C on the schematic; fails on the extracted ring at ss and 125 C, where band 7 reaches 600 MHz only near 0.866 V, above the window's top (598.5 MHz at 0.866 V, quad bench on the extracted ring, commit 24c366a, design notes 11.3 and 11.5) | vco | schematic |
 | band_overlap: least overlap of adjacent bands | at least 10% | 88.86% at fs and 125 C | vco | schematic |
 | divider_headroom | at least 10% | 25.15% at sf and -40 C | div | schematic |
 | ref_spur | at most -30 dBc | -58.04 dBc at ff and -40 C (-89.31 to -58.04 dBc over the ten runs) | pump | schematic |
@@ -40,9 +40,9 @@ The table below gives every row of the specification that has a bench, with its 
 | write_margin: least write margin | at least 50 mV | 706.1 mV at fs and -40 C | margins | schematic |
 | read_margin: least read margin the placement needs | at least 50 mV | 62 mV at sf and -40 C | margins | schematic |
 
-Five binding rows are not met and stand on the pending list (`signoff/pending`) with their recorded attempts. The crossover and phase-margin rows are now judged over every band and N whose lock point lies inside the window at the run (design review R22), 33 to 40 pairs a run against the 5 that the search picks. 12 of the 40 pairs are held by no pump code, because a pair's crossover spans 2.2 to 2.85 over the corner runs while the low codes lie a factor of 1.5 apart (design notes 9.31). The ring's start-up rows are not met because the ring nodes stop short of 90% of VDD at vctrl = VDD (review R19), and the slow start from the balanced state (R21) reached 26.15 ns at ss and 20.27 ns at sf, both at -40 C, over 30 samples of `make ring-slowest` (design notes 2.88). The planted faults search_sign and latch_polarity are caught. The filter fault still takes the least phase margin to 37.40 deg, but signoff cannot count it while phase_margin fails without it, so it is on the pending list too. The loop gain is set by ratios (architecture section 2), with a = d ln f / d ln I of 0.642 or more at the lock point of every band that the search picks and a least band span of 1.693 over the window (vco bench).
+Six binding rows are not met and stand on the pending list (`signoff/pending`) with their recorded attempts. The crossover and phase-margin rows are now judged over every band and N whose lock point lies inside the window at the run (design review R22), 33 to 40 pairs a run against the 5 that the search picks. 12 of the 40 pairs are held by no pump code, because a pair's crossover spans 2.2 to 2.85 over the corner runs while the low codes lie a factor of 1.5 apart (design notes 9.31). The ring's start-up rows are not met because the ring nodes stop short of 90% of VDD at vctrl = VDD (review R19), and the slow start from the balanced state (R21) reached 26.15 ns at ss and 20.27 ns at sf, both at -40 C, over 30 samples of `make ring-slowest` (design notes 2.88). The planted faults search_sign and latch_polarity are caught. The filter fault still takes the least phase margin to 37.40 deg, but signoff cannot count it while phase_margin fails without it, so it is on the pending list too. The loop gain is set by ratios (architecture section 2), with a = d ln f / d ln I of 0.642 or more at the lock point of every band that the search picks and a least band span of 1.693 over the window (vco bench).
 
-The quadrature row is not met under mismatch. The pooled sigma of a spacing is 1.426 to 1.780 deg against the plan's 1.2 deg, so some parts miss 5 deg, and samples beyond the ten fail at sf and fs. Three sizings of the buffers' input stage reached 1.265 deg at ss at best and left the phases high for about 70% of the period, so the first buffers were kept (design notes 4.5 to 4.8). With them the phases are high for about 54% of the period.
+The quadrature row is not met under mismatch. The pooled sigma of a spacing is 1.426 to 1.780 deg against the plan's 1.2 deg, so some parts miss 5 deg, and samples beyond the ten fail at sf and fs (design notes 11.6). Three sizings of the buffers' input stage reached 1.265 deg at ss at best and left the phases high for about 70% of the period, so the first buffers were kept (design notes 4.5 to 4.8). With them the phases are high for about 54% of the period.
 
 The jitter row is not met: the estimate gives 18.90 ps at tt, and the V2I's bias path gives 85% of its variance, led by the thermal noise of the transconductor's copies and of the floor chain (design notes 10.13 and 10.25). Of three recorded attempts on the V2I, a floor filter of 200 kOhm was kept (19.72 to 18.90 ps); a slower filter delayed the bias start past 4 us, and degeneration or larger mirrors took the V2I's local loop out of its limits at the hot corners, so the V2I's architecture must change (design notes 10.19 to 10.23). The figure is an estimate from .noise and the ring's impulse sensitivity function, with the reference taken as noiseless, because ngspice has no periodic noise analysis and its devices are silent in a transient. `doc/phase_noise.png` comes from the same run. The rows on the pending list without a bench are the flow's route, setup and hold. The crossings of design notes 9.22 were run on the 2 um ring and were not run again. The whole transistor settling run (`make loop-transistor`) was last run on commit 6d91b8a, before the threshold-free V2I, and not on the present design.
 
@@ -50,24 +50,26 @@ The jitter row is not met: the estimate gives 18.90 ps at tt, and the V2I's bias
 
 ## 2. CI time
 
-The last whole CI run, `bash .ci/run` in a fresh clone of commit bee9966 with an empty HOME on 8 cores, timed by `/usr/bin/time`, took 50 min 29 s of wall time and 339 CPU minutes (20127 s user, 205 s system), and ended in SIGNOFF OPEN for both configurations with 651 tests passed. The drawn ring's configuration took 56 s, the main rows 36 min 2 s and the three planted faults 13 min 5 s. Each bench's share, from the CPU time that it prints for its simulator runs, is listed below against the architecture's line. The results table of section 1 comes from the run on commit 2d07d78; the run on bee9966 moved no met row out of its limit (design notes 10.25 and 2.92 give the causes of the small moves).
+The last whole CI run, `bash .ci/run` in a fresh clone of commit e92bc47 with an empty HOME on 8 cores, timed by `/usr/bin/time`, took 1 h 14 min 9 s of wall time and 500 CPU minutes (29709 s user, 273 s system), and ended in SIGNOFF OPEN for both configurations with 651 tests passed. The main rows took 53 min 26 s and the three planted faults 18 min 31 s. Each bench's share, from the CPU time that it prints for its simulator runs, is listed below against the architecture's line. The results table of section 1 comes from the run on commit 2d07d78, and the run on e92bc47 moved no met row out of its limit.
 
 | Bench | Runs | CPU minutes | Line |
 |---|---|---|---|
-| ring | 30 | 111.9 | 100 |
-| model | 10 | 46.9 | 50 with its fault |
-| model, filter_resistor_half fault | 10 | 46.2 | |
-| loop | 3 | 39.0 | 45 |
-| quad | 50 | 26.1 | 30 |
-| pump | 10 | 17.9 | 45 for the three |
-| div | 10 | 14.4 | |
-| vco | 10 | 10.4 | |
-| noise | 1 | 8.4 | 40 with the flow and the drawn ring |
-| drawn ring (signoff/ring.toml) | 1 | about 2.4 | |
-| margins | 10 | 5.7 | 15 with its fault |
-| margins, latch_polarity fault | 10 | 5.3 | |
+| ring | 30 | 167.3 | 100 |
+| model | 10 | 73.5 | 50 with its fault |
+| model, filter_resistor_half fault | 10 | 65.9 | |
+| loop | 3 | 61.7 | 45 |
+| quad | 50 | 33.8 | 30 |
+| pump | 10 | 24.6 | 45 for the three |
+| div | 10 | 21.1 | |
+| vco | 10 | 12.6 | |
+| noise | 1 | 13.3 | 40 with the flow and the drawn ring |
+| drawn ring (signoff/ring.toml, quad) | 3 | 3.5 | |
+| margins | 10 | 7.8 | 15 with its fault |
+| margins, latch_polarity fault | 10 | 8.5 | |
+| logic, search_sign fault | 1 | 1.6 | |
+| logic | 1 | 1.7 | |
 
-The run misses the 45-minute target by 5.5 minutes. The ring bench misses its line by 12 CPU minutes, the model bench with its fault by 43 and vco, div and pump together by 2.7 (pending, ci_cpu). Each bench was profiled at tt before it was cut, and the profiles are in design notes 2.85, 2.89, 7.21, 9.24, 9.32, 10.18 and 10.25.
+The run misses the 45-minute target by 29 minutes. The code of every bench is that of the run on commit bee9966 (50 min 29 s, 339 CPU minutes), yet every bench took 30 to 60% more CPU, which points to a slower machine for this run. Against their lines the ring bench misses by 67 CPU minutes, the model bench with its fault by 89, the loop by 17, vco, div and pump together by 13, quad by 4 and margins with its fault by 1.3 (pending, ci_cpu). The noise bench and the drawn ring meet theirs. Each bench was profiled at tt before it was cut, and the profiles are in design notes 2.85, 2.89, 7.21, 9.24, 9.32, 10.18 and 10.25.
 
 ## 3. Using it
 
