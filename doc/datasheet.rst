@@ -41,7 +41,7 @@ The analog core, orplex_core, has the pins below. Codes are most significant bit
      - oscillator band, higher code faster
    * - icp2..icp0
      - in
-     - pump current, (code + 1) units, a unit being a 24th of the V2I's sum current (2.74 uA at -40 C to 3.09 uA at 125 C at vmid at tt, pump bench)
+     - pump current, (code + 1) units, a unit being a 24th of the V2I's sum current (2.74 uA at -40 C to 3.09 uA at 125 C at vmid at tt, pump bench in the CI runs on commits e92bc47 and 3e07664)
    * - p2..p0
      - in
      - divide ratio 8 + p

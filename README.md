@@ -50,26 +50,26 @@ The jitter row is not met: the estimate gives 18.90 ps at tt, and the V2I's bias
 
 ## 2. CI time
 
-The last whole CI run, `bash .ci/run` in a fresh clone of commit e92bc47 with an empty HOME on 8 cores, timed by `/usr/bin/time`, took 1 h 14 min 9 s of wall time and 500 CPU minutes (29709 s user, 273 s system), and ended in SIGNOFF OPEN for both configurations with 651 tests passed. The main rows took 53 min 26 s and the three planted faults 18 min 31 s. Each bench's share, from the CPU time that it prints for its simulator runs, is listed below against the architecture's line. The results table of section 1 comes from the run on commit 2d07d78, and the run on e92bc47 moved no met row out of its limit.
+The last whole CI run, `bash .ci/run` in a fresh clone of commit 3e07664 with an empty HOME on 8 cores, timed by `/usr/bin/time`, took 1 h 1 min 59 s of wall time and 419 CPU minutes (24871 s user, 245 s system), and ended in SIGNOFF OPEN for both configurations with 651 tests passed. The main rows took 45 min 34 s and the three planted faults 14 min 40 s. That commit differs from this one in documents only. Each bench's share, from the CPU time that it prints for its simulator runs, is listed below against the architecture's line. The results table of section 1 comes from the run on commit 2d07d78, and the run on 3e07664 moved no met row out of its limit.
 
 | Bench | Runs | CPU minutes | Line |
 |---|---|---|---|
-| ring | 30 | 167.3 | 100 |
-| model | 10 | 73.5 | 50 with its fault |
-| model, filter_resistor_half fault | 10 | 65.9 | |
-| loop | 3 | 61.7 | 45 |
-| quad | 50 | 33.8 | 30 |
-| pump | 10 | 24.6 | 45 for the three |
-| div | 10 | 21.1 | |
-| vco | 10 | 12.6 | |
-| noise | 1 | 13.3 | 40 with the flow and the drawn ring |
-| drawn ring (signoff/ring.toml, quad) | 3 | 3.5 | |
-| margins | 10 | 7.8 | 15 with its fault |
-| margins, latch_polarity fault | 10 | 8.5 | |
-| logic, search_sign fault | 1 | 1.6 | |
-| logic | 1 | 1.7 | |
+| ring | 30 | 141.7 | 100 |
+| model | 10 | 60.2 | 50 with its fault |
+| model, filter_resistor_half fault | 10 | 51.5 | |
+| loop | 3 | 49.9 | 45 |
+| quad | 50 | 30.5 | 30 |
+| pump | 10 | 21.8 | 45 for the three |
+| div | 10 | 17.9 | |
+| vco | 10 | 12.8 | |
+| noise | 1 | 10.9 | 40 with the flow and the drawn ring |
+| drawn ring (signoff/ring.toml, quad) | 3 | 2.6 | |
+| margins | 10 | 7.3 | 15 with its fault |
+| margins, latch_polarity fault | 10 | 6.5 | |
+| logic, search_sign fault | 1 | 1.4 | |
+| logic | 1 | 1.4 | |
 
-The run misses the 45-minute target by 29 minutes. The code of every bench is that of the run on commit bee9966 (50 min 29 s, 339 CPU minutes), yet every bench took 30 to 60% more CPU, which points to a slower machine for this run. Against their lines the ring bench misses by 67 CPU minutes, the model bench with its fault by 89, the loop by 17, vco, div and pump together by 13, quad by 4 and margins with its fault by 1.3 (pending, ci_cpu). The noise bench and the drawn ring meet theirs. Each bench was profiled at tt before it was cut, and the profiles are in design notes 2.85, 2.89, 7.21, 9.24, 9.32, 10.18 and 10.25.
+The run misses the 45-minute target by 17 minutes. The code of every bench is that of the runs on commit bee9966 (50 min 29 s, 339 CPU minutes) and e92bc47 (1 h 14 min 9 s, 500 CPU minutes), so the same work took from 339 to 500 CPU minutes on this kind of machine. Against their lines the ring bench misses by 41.7 CPU minutes, the model bench with its fault by 61.7, vco, div and pump together by 7.5, the loop by 4.9 and quad by 0.5 (pending, ci_cpu). Margins with its fault (13.8 of 15), the noise bench and the drawn ring (13.5 of 40) meet theirs. During the ring bench 16 ngspice processes were seen running at once on the 8 cores. Each bench was profiled at tt before it was cut, and the profiles are in design notes 2.85, 2.89, 7.21, 9.24, 9.32, 10.18 and 10.25.
 
 ## 3. Using it
 
